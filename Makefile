@@ -1,0 +1,39 @@
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+CONFIG := signoff/rdphy.toml
+CORNER ?= typ
+
+.PHONY: all netlist channel lane bench test plots clean
+
+all: netlist channel
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' --tcl 'set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@! grep -n -E '^[^*].* net[0-9]+( |$$)' $@ || (echo "$@: unnamed net, a pin is not on its device"; rm -f $@; exit 1)
+
+channel: build/channel/channel.spice
+
+build/channel/channel.spice: model/channel.py model/channel_rlgc.toml
+	$(PYTHON) -m model.channel --out build/channel
+
+# one bench at one corner through signoff, e.g. make bench BENCH=delays CORNER=slow
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+lane: all
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+plots:
+	$(PYTHON) -m model.plot_channel
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build/netlist build/channel build/signoff

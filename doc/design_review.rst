@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was read before design by reviewers who had no part in it, with the requirements and the plan alone. Each finding below is a case that they worked by hand and showed to fail. The plan was fixed for each, and no limit was eased. A second reading of the plan added cases S1 to S6. The last column names the test or run that covers each case, and says plainly where that part is not built yet.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fast corner, 7-bit centring delay of 700 ps. One UI is 113 codes, so a move from the lower guard lands inside the upper one and the code ping-pongs, slipping a bit each time. Two DQ0 windows fit in the sweep for few phase alignments.
+     - serious
+     - ctr_delay has 8 bits (range at least 1.45 ns at fast). One UI is measured between like edges of adjacent windows, and a move goes only to a code at least 8 steps clear of the other end.
+     - Rows centre_range and centre_step in the delays bench (built). The logic bench case that drifts through a range end is not built yet.
+   * - R2
+     - Slow corner, tracking dithers between centring codes 63 and 64 while an edge is inside the line. Two pulses merge and the divider loses two bits for the rest of the burst.
+     - serious
+     - Reads are bursts, and every code changes only while the gate is shut. The logic copies shadow registers out between bursts.
+     - The lane bench runs five bursts with a gate close and reopen between each, with codes static. The logic assertion that no code output moves while the gate is open is not built yet.
+   * - R3
+     - The gate opened in 10 ns clk steps against a preamble of a few UI, and the idle strobe floated, so the gate could open on noise or after the first bits.
+     - serious
+     - dqs_park pulls the idle strobe to a static low, dqs_gate is a latch clock gate that is transparent while the strobe is low, and the divider is held in reset while the gate is shut.
+     - The dqs_gate bench moves EN across a whole strobe period and counts runt pulses. The lane bench opens the gate in the idle gap. The logic bench with random clk-to-strobe phases is not built yet.
+   * - R4
+     - A BL16 read with a 1.5 tCK postamble. The last group needs strobe edges that never come, and the last CMP and RST never fire.
+     - serious
+     - The deserialiser's outputs hold after the strobe stops, and a burst's strobe carries a whole number of groups of edges (see S1 and S5). pd_timer completes each word within its own edges and holds RST while the gate is shut.
+     - The deser bench checks the hold and the last group. The pd_timer bench checks EN, CMP and RST against their UI positions. Logic bench cases with BL16 and BL32 are not built yet.
+   * - R5
+     - Slow corner at transition density 0.05. The comparator's offset and the reset charge move the lock about 75 ps when the gain is low.
+     - serious
+     - Gain at least 0.5 mV/ps per transition, the PD comparator trimmed in place, VINT reset to its own tap VREFPD, and the lock taken where the comparator's decisions balance.
+     - Row pd_lock, whose bench is not built yet. The pd_core bench measures the gain and the zero of the core alone.
+   * - R6
+     - pd_timer clocked by RCLK fired RST over the next word's first p1 and moved the lock by up to 26 ps.
+     - serious
+     - pd_timer runs on the PD's own CLK and CLKB, admits boundaries 0 to 10, fires CMP at 14.5 UI and holds RST from just after 14.5 UI to 15.5 UI.
+     - The pd_timer bench at typical, slow and fast corners checks every edge's position and the RST delay after CMP.
+   * - R7
+     - Slow corner, centring code 95 to 96. A loaded section also slows the next, so the step is about 61 ps against a deskew step of 16 ps, and a carry turns negative at fast.
+     - serious
+     - Eight identical sections, section 1 binary on bits 0 to 4 and sections 2 to 8 unary from a thermometer decode of bits 5 to 7.
+     - Rows centre_step and centre_monotonic over all 256 codes at every corner, in the delays bench.
+   * - R8
+     - CI ran over its 30-minute aim because the flow and the mismatch samples were under-counted.
+     - serious
+     - The logic stays under 3,000 cells, a mismatch sample costs at most 10 CPU seconds, and faults use short benches.
+     - CI's wall time and each bench's CPU time are recorded in the README.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 26 28
+
+   * - Case
+     - Finding
+     - Fix
+     - Covered by
+   * - m1
+     - Only 11 of 16 boundaries are admitted, so 0.69 of words carry a transition at density 0.1.
+     - Settling is estimated at about 260 words.
+     - Row centring_settle in the model, not built yet.
+   * - m2
+     - Centring dither of one step and phase-trim quantisation were missing from the timing budget.
+     - Added to the budget.
+     - Row sampling_margin in the lane bench.
+   * - m3
+     - After a reset in training the UI distance read 0, so the range guard would slip on every word.
+     - The distance is invalid until measured again.
+     - Logic bench, not built yet.
+   * - m4
+     - RST dumped up to 0.15 pC a word into the shared VREF.
+     - VINT resets to the separate tap VREFPD.
+     - rx_vref has two taps, and rx_centre wires the reset to VREFPD.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - S1
+     - With a static preamble, the strobe path (receiver, gate, eight centring sections, deskew) is more than one UI late, so the first edge samples bit 1 and bit 0 of every burst is lost. A compare that aligns first can hide it.
+     - fixed
+     - Every burst's strobe toggles for 8 UI before the data, so the path may be up to 8 UI late, and the word former drops the leading samples.
+     - The lane bench finds the latency on the first burst, holds it for every burst, and compares every data bit of every burst.
+   * - S2
+     - A 4-entry read FIFO is overwritten in a seamless read of more than four groups, at every clk phase.
+     - not built yet
+     - The FIFO gets at least eight entries. The logic bench gets a long seamless read at several clk phases.
+     - Listed in the pending list until the logic is built.
+   * - S3
+     - In a seamless read of 256 words, the filter steps every four words and the next gap applies 64 steps at once.
+     - not built yet
+     - While a changed code waits to be applied, the filter is held clear and ignores decisions.
+     - Listed in the pending list until the logic is built.
+   * - S4
+     - The PD integrates the idle gap before a burst's first strobe edge, because EN is high and Q1 holds the previous burst's last bit.
+     - fixed
+     - pd_timer holds RST and keeps EN low through the whole first word after the gate opens, which is also the preamble.
+     - The pd_timer bench checks that EN stays low and RST high until edge 15 of the first word.
+   * - S5
+     - After a one-UI range move the last bit of a burst never leaves the deserialiser, because the postamble has too few edges.
+     - fixed in the circuit, logic not built yet
+     - Every burst's strobe carries a whole number of groups of 8 edges, with an 8 UI postamble, so the group that holds the last bit loads for any latency up to 8 UI.
+     - The lane bench and the deser bench check the last group of every burst.
+   * - S6
+     - Resetting the divider can capture the last group twice, once on the reset's falling RCLK and once by a fetch on clk.
+     - fixed in the circuit, logic not built yet
+     - The divider's reset drives RCLK low, and that falling edge is the one that captures the last group. The logic has no separate fetch.
+     - The deser bench checks that RCLK falls at reset with Q held. The logic bench with the reset edge is not built yet.
