@@ -13,8 +13,9 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || (echo "$@: no subcircuit line"; rm -f $@; exit 1)
 	@! grep -n -E '^[^*].* net[0-9]+( |$$)' $@ || (echo "$@: unnamed net, a pin is not on its device"; rm -f $@; exit 1)
 
 channel: build/channel/channel.spice

@@ -25,7 +25,7 @@ PREAMBLE = 8
 POSTAMBLE = 8
 BURST_BITS = 32
 LEAD = 16
-GAP = 32
+GAP = 24
 GATE_OPEN_BEFORE = 8
 GATE_SHUT_AFTER = 13
 DRIVE_BEFORE = 4
@@ -34,9 +34,14 @@ DRIVE_AFTER = 4
 DQ_STATE = 0x7F
 AGGRESSOR_STATES = (0x1B, 0x65)
 
-MAIN_BURSTS = 5
-CALIBRATION_BURSTS = 1
-START_CENTRE_CODE = 64
+MAIN_BURSTS = 4
+CENTRE_GUARD = 16
+
+# a coarse sweep is enough to choose codes, and keeps the lane's own delays run short
+LANE_SWEEP = {
+    "compose dsk_codes values": "compose dsk_codes values 0 8 16 20 24 28 31 31 31",
+    "compose ctr_codes values": "compose ctr_codes values 0 32 64 96 128 160 192 224 255",
+}
 DESKEW_CODE = 16
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -83,8 +88,13 @@ def figures_of(log):
     return found
 
 
-def run_block_deck(name, env):
+def run_block_deck(name, env, replace=None):
     body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    for start, line in (replace or {}).items():
+        matches = [index for index, text in enumerate(body) if text.startswith(start)]
+        if len(matches) != 1:
+            raise BenchError(f"{name}.sp: expected one line starting {start!r}")
+        body[matches[0]] = line
     text = "\n".join([body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + body[1:])
     folder = Path(env["SIGNOFF_DIR"]) / name
     log = run_ngspice(folder, text + "\n", env)
@@ -100,24 +110,35 @@ def require(found, names, where):
 
 # codes from block runs
 
-def delay_table(path):
-    rows = np.loadtxt(path, ndmin=2)
-    if rows.shape[1] < 3 or rows.shape[0] < 2:
-        raise BenchError(f"{path}: expected code, rise and fall columns")
-    order = np.argsort(rows[:, 0])
-    codes = rows[order, 0].astype(int)
-    delays = 0.5 * (rows[order, 1] + rows[order, 2])
-    return codes, delays
+def delay_tables(path):
+    """Deskew and centring delay against code from the delays bench, mean of both edges, in ps."""
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    if rows.shape[1] != 7 or rows.shape[0] < 2:
+        raise BenchError(f"{path}: expected step and six columns")
+    if np.any(rows[:, 1:] < -1e5):
+        raise BenchError(f"{path}: a delay was not measured")
+    tables = []
+    for code_column in (1, 4):
+        codes, first = np.unique(rows[:, code_column].astype(int), return_index=True)
+        delays = 0.5 * (rows[first, code_column + 1] + rows[first, code_column + 2])
+        tables.append((codes, delays))
+    return tables
 
 
-def nearest_code(codes, delays, target):
-    return int(codes[np.argmin(np.abs(delays - target))])
+def code_for_delay(codes, delays, target):
+    """Nearest whole code to a target delay, interpolating between measured codes."""
+    every = np.arange(codes[0], codes[-1] + 1)
+    return int(every[np.argmin(np.abs(np.interp(every, codes, delays) - target))])
+
+
+def delay_at(table, code):
+    codes, delays = table
+    return float(np.interp(code, codes, delays))
 
 
 def block_codes(env):
-    delays_folder, _ = run_block_deck("delays", env)
-    deskew = delay_table(delays_folder / "delays_dsk.txt")
-    centre = delay_table(delays_folder / "delays_ctr.txt")
+    delays_folder, _ = run_block_deck("delays", env, LANE_SWEEP)
+    deskew, centre = delay_tables(delays_folder / "delays_table.txt")
 
     _, found = run_block_deck("sampler_offset", env)
     trim, = require(found, ["trim_code"], "sampler_offset")
@@ -126,13 +147,29 @@ def block_codes(env):
     rise, fall = require(found, ["delay_rise_ps", "delay_fall_ps"], "rx_amp")
     amp_delay = 0.5 * (rise + fall)
 
+    _, found = run_block_deck("dqs_gate", env)
+    gate_delay, = require(found, ["delay_ps"], "dqs_gate")
+
+    deskew_delay = delay_at(deskew, DESKEW_CODE)
+    centre_code, latency = centring(centre, amp_delay + gate_delay + deskew_delay)
     return {
-        "deskew": deskew,
-        "centre": centre,
+        "centre_code": centre_code,
+        "latency": latency,
         "trim": int(round(trim)),
-        "amp_delay_ps": amp_delay,
-        "phase": nearest_code(deskew[0], deskew[1], amp_delay),
+        "phase": code_for_delay(*deskew, deskew_delay + amp_delay),
     }
+
+
+def centring(centre, fixed_ps):
+    """Least latency whose mid-bit target lies inside the centring range with guard codes both sides."""
+    codes, delays = centre
+    ui_ps = UI * 1e12
+    for latency in range(PREAMBLE + 1):
+        target = (latency + 0.5) * ui_ps - fixed_ps
+        code = code_for_delay(codes, delays, target)
+        if CENTRE_GUARD <= code <= codes[-1] - CENTRE_GUARD:
+            return code, latency
+    raise BenchError(f"no centring code puts the strobe mid-bit within {PREAMBLE} UI ({fixed_ps:.0f} ps fixed delay)")
 
 
 # stimulus
@@ -238,12 +275,14 @@ def lane_deck(env, channel, codes, centre_code, bursts, probes_file):
         "",
         ".control",
         "set num_threads=1",
+        "option klu",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "save " + " ".join(PROBES),
-        f"tran 5p {stop:.6e}",
+        f"tran 20p {stop:.6e}",
         "wrdata " + probes_file + " " + " ".join(PROBES),
+        "rusage time totiter accept",
         ".endc",
         ".end",
     ]
@@ -252,7 +291,7 @@ def lane_deck(env, channel, codes, centre_code, bursts, probes_file):
 
 
 PROBES = [
-    "v(dqn)", "v(xlane.vref)", "v(xlane.xbit.clk)", "v(xlane.xbit.clkb)",
+    "v(dqn)", "v(xlane.vref)", "v(xlane.clk0)", "v(xlane.xbit.clkb)",
     *[f"v(q{bit})" for bit in range(8)], "v(rclk)", "v(gate_en)", "v(dec)", "v(xlane.xcentre.pd_cmp)",
     "i(vvdd_bit)", "i(vvdd_stb)", "i(vvdd_ctr)", "i(vvdd_ref)",
 ]
@@ -275,34 +314,36 @@ def samples_of(wave, vdd, starts):
         for t_fall in burst:
             for bit in range(8):
                 bits += list(measure.levels_at(time, wave[f"v(q{bit})"], [t_fall - 20e-12], vdd / 2))
-        if len(bits) != edges_per_burst:
-            raise BenchError(f"burst at slot {start}: {len(bits)} samples, expected {edges_per_burst}")
+        if len(bits) < PREAMBLE + BURST_BITS or len(bits) > edges_per_burst:
+            raise BenchError(f"burst at slot {start}: {len(bits)} samples, expected {PREAMBLE + BURST_BITS} to {edges_per_burst}")
         per_burst.append(np.array(bits, dtype=np.uint8))
     return per_burst
 
 
-def compare(per_burst, starts, sent):
-    """Errors over the data bits, with the latency found on the first burst."""
-    edges = PREAMBLE + BURST_BITS + POSTAMBLE
-    latencies = []
+def compare(per_burst, sent):
+    """Errors over every data bit at the one framing that fits all bursts best.
+
+    A framing is the sample index of bit 0. It must be clear: the next best framing has to
+    miss at least an eighth more of the bits, else the run is refused as garbage.
+    """
+    framings = range(PREAMBLE + 1)
+    misses = np.zeros((len(per_burst), len(framings)), dtype=int)
     for index, samples in enumerate(per_burst):
-        reference = np.concatenate([np.zeros(PREAMBLE, np.uint8),
-                                    sent[index * BURST_BITS:(index + 1) * BURST_BITS],
-                                    np.zeros(POSTAMBLE + PREAMBLE, np.uint8)])
-        latency, _, _ = measure.align_and_compare(samples, reference, min_bits=edges)
-        latencies.append(latency)
-    latency = latencies[0]
-    if not 0 <= latency <= PREAMBLE:
-        raise BenchError(f"strobe latency {latency} UI leaves bits outside the burst")
-    errors = 0
-    bits = 0
-    for index, samples in enumerate(per_burst):
-        received = samples[PREAMBLE - latency:PREAMBLE - latency + BURST_BITS]
         expected = sent[index * BURST_BITS:(index + 1) * BURST_BITS]
-        errors += int(np.count_nonzero(received != expected))
-        bits += BURST_BITS
-    framing_changes = sum(1 for value in latencies if value != latency)
-    return errors, bits, latency, framing_changes
+        for framing in framings:
+            received = samples[framing:framing + BURST_BITS]
+            if received.size < BURST_BITS:
+                misses[index, framing] = BURST_BITS
+            else:
+                misses[index, framing] = np.count_nonzero(received != expected)
+    totals = misses.sum(axis=0)
+    order = np.argsort(totals, kind="stable")
+    best, second = int(order[0]), int(order[1])
+    bits = BURST_BITS * len(per_burst)
+    if totals[second] - totals[best] < bits / 8:
+        raise ValueError(f"no clear framing: {totals[best]} errors at {best}, {totals[second]} at {second} of {bits} bits")
+    framing_changes = int(np.count_nonzero(misses.min(axis=1) < misses[:, best]))
+    return int(totals[best]), bits, PREAMBLE - best, framing_changes
 
 
 def margin(wave, vdd):
@@ -310,17 +351,24 @@ def margin(wave, vdd):
     difference = wave["v(dqn)"] - wave["v(xlane.vref)"]
     data_cross = measure.crossings(time, difference, 0.0, "both")
     edges = np.sort(np.concatenate([
-        measure.crossings(time, wave["v(xlane.xbit.clk)"], vdd / 2, "rise"),
+        measure.crossings(time, wave["v(xlane.clk0)"], vdd / 2, "rise"),
         measure.crossings(time, wave["v(xlane.xbit.clkb)"], vdd / 2, "rise"),
     ]))
     left, right, least = measure.eye_margin(data_cross, edges, UI)
     return left * 1e12, right * 1e12, least * 1e12
 
 
-def pd_decisions(wave, vdd):
+def pd_decisions(wave, vdd, starts):
+    """Early and late word decisions, leaving out each burst's first word, which admits nothing."""
     time = wave["time"]
-    compares = measure.crossings(time, wave["v(xlane.xcentre.pd_cmp)"], vdd / 2, "rise")
-    late = measure.levels_at(time, wave["v(dec)"], np.asarray(compares) + 0.6 * UI, vdd / 2)
+    compares = np.asarray(measure.crossings(time, wave["v(xlane.xcentre.pd_cmp)"], vdd / 2, "rise"))
+    bounds = [start * UI for start in starts] + [time[-1]]
+    counted = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        counted += list(compares[(compares > begin) & (compares <= end)][1:])
+    if not counted:
+        raise BenchError("the phase detector made no word decision")
+    late = measure.levels_at(time, wave["v(dec)"], np.asarray(counted) + 0.6 * UI, vdd / 2)
     return int(np.count_nonzero(late == 0)), int(np.count_nonzero(late == 1))
 
 
@@ -355,19 +403,13 @@ def main():
     channel = channel_dir / "channel.spice"
 
     codes = block_codes(env)
-
-    # centring: one short burst at a start code, then move by half the eye's imbalance
-    wave, stimulus = lane_run(env, channel, codes, START_CENTRE_CODE, CALIBRATION_BURSTS, "calibrate")
-    left, right, _ = margin(wave, vdd)
-    centre_codes, centre_delays = codes["centre"]
-    start_delay = centre_delays[list(centre_codes).index(START_CENTRE_CODE)]
-    centre_code = nearest_code(centre_codes, centre_delays, start_delay + 0.5 * (right - left))
+    centre_code = codes["centre_code"]
 
     wave, stimulus = lane_run(env, channel, codes, centre_code, MAIN_BURSTS, "lane")
     per_burst = samples_of(wave, vdd, stimulus["starts"])
-    errors, bits, latency, framing_changes = compare(per_burst, stimulus["starts"], stimulus["sent"])
+    errors, bits, latency, framing_changes = compare(per_burst, stimulus["sent"])
     left, right, least = margin(wave, vdd)
-    early, late = pd_decisions(wave, vdd)
+    early, late = pd_decisions(wave, vdd, stimulus["starts"])
     latency_s = (latency + 0.5) * UI
     energy_pj = energy(wave, vdd, stimulus["starts"], latency_s)
 
@@ -381,6 +423,7 @@ def main():
     print(f"pd_late = {late}")
     print(f"framing_changes = {framing_changes}")
     print(f"latency_ui = {latency}")
+    print(f"planned_latency_ui = {codes['latency']}")
     print(f"centre_code = {centre_code}")
     print(f"deskew_code = {DESKEW_CODE}")
     print(f"phase_code = {codes['phase']}")

@@ -1,0 +1,281 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -800 0 0 {name=p90 lab=VDD}
+C {iopin.sym} -600 -760 0 0 {name=p91 lab=VSS}
+C {ipin.sym} -600 -720 0 0 {name=p92 lab=INP}
+C {ipin.sym} -600 -680 0 0 {name=p93 lab=INN}
+C {ipin.sym} -600 -640 0 0 {name=p94 lab=CLK}
+C {ipin.sym} -600 -600 0 0 {name=p95 lab=CAL}
+C {ipin.sym} -600 -560 0 0 {name=p96 lab=T0}
+C {ipin.sym} -600 -520 0 0 {name=p97 lab=T1}
+C {ipin.sym} -600 -480 0 0 {name=p98 lab=T2}
+C {ipin.sym} -600 -440 0 0 {name=p99 lab=T3}
+C {ipin.sym} -600 -400 0 0 {name=p100 lab=T4}
+C {opin.sym} -600 -360 0 0 {name=p101 lab=Q}
+C {opin.sym} -600 -320 0 0 {name=p102 lab=QB}
+T {calibration mux} 0 -860 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -800 0 0 {name=xcal VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 -800 0 0 {name=l1 lab=CAL}
+C {lab_pin.sym} 40 -800 0 0 {name=l2 lab=CALB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -650 0 0 {name=MPASSN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -680 0 0 {name=l3 lab=INP}
+C {lab_pin.sym} 20 -620 0 0 {name=l4 lab=PLUS}
+C {lab_pin.sym} -20 -650 0 0 {name=l5 lab=CALB}
+C {lab_pin.sym} 20 -650 0 0 {name=l6 lab=VSS}
+T {1.5u so the kick settles in the hold at about 20 fF pin load} 50 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -650 0 0 {name=MPASSP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 -680 0 0 {name=l7 lab=PLUS}
+C {lab_pin.sym} 270 -620 0 0 {name=l8 lab=INP}
+C {lab_pin.sym} 230 -650 0 0 {name=l9 lab=CAL}
+C {lab_pin.sym} 270 -650 0 0 {name=l10 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -650 0 0 {name=MCALN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -680 0 0 {name=l11 lab=INN}
+C {lab_pin.sym} 520 -620 0 0 {name=l12 lab=PLUS}
+C {lab_pin.sym} 480 -650 0 0 {name=l13 lab=CAL}
+C {lab_pin.sym} 520 -650 0 0 {name=l14 lab=VSS}
+T {same size as the pass gate, so cal sees the same source impedance} 550 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -650 0 0 {name=MCALP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 -680 0 0 {name=l15 lab=PLUS}
+C {lab_pin.sym} 770 -620 0 0 {name=l16 lab=INN}
+C {lab_pin.sym} 730 -650 0 0 {name=l17 lab=CALB}
+C {lab_pin.sym} 770 -650 0 0 {name=l18 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MREFN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -530 0 0 {name=l19 lab=INN}
+C {lab_pin.sym} 20 -470 0 0 {name=l20 lab=MINUS}
+C {lab_pin.sym} -20 -500 0 0 {name=l21 lab=VDD}
+C {lab_pin.sym} 20 -500 0 0 {name=l22 lab=VSS}
+T {copy of the pass gate on the minus side} 50 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -500 0 0 {name=MREFP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 -530 0 0 {name=l23 lab=MINUS}
+C {lab_pin.sym} 270 -470 0 0 {name=l24 lab=INN}
+C {lab_pin.sym} 230 -500 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 270 -500 0 0 {name=l26 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -500 0 0 {name=MDUMN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -530 0 0 {name=l27 lab=INN}
+C {lab_pin.sym} 520 -470 0 0 {name=l28 lab=MINUS}
+C {lab_pin.sym} 480 -500 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 520 -500 0 0 {name=l30 lab=VSS}
+T {off copy of the cal gate, balances the two input nodes} 550 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -500 0 0 {name=MDUMP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 -530 0 0 {name=l31 lab=MINUS}
+C {lab_pin.sym} 770 -470 0 0 {name=l32 lab=INN}
+C {lab_pin.sym} 730 -500 0 0 {name=l33 lab=VDD}
+C {lab_pin.sym} 770 -500 0 0 {name=l34 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -650 0 0 {name=MNEUTP l=0.15u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 -680 0 0 {name=l35 lab=CLK}
+C {lab_pin.sym} 1120 -620 0 0 {name=l36 lab=CLK}
+C {lab_pin.sym} 1080 -650 0 0 {name=l37 lab=PLUS}
+C {lab_pin.sym} 1120 -650 0 0 {name=l38 lab=VSS}
+T {3u, channel charge leaving at the clock rise cancels the input pair kick} 1150 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -650 0 0 {name=MNEUTN l=0.15u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 -680 0 0 {name=l39 lab=CLK}
+C {lab_pin.sym} 1370 -620 0 0 {name=l40 lab=CLK}
+C {lab_pin.sym} 1330 -650 0 0 {name=l41 lab=MINUS}
+C {lab_pin.sym} 1370 -650 0 0 {name=l42 lab=VSS}
+T {strongarm} 0 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l43 lab=TAIL}
+C {lab_pin.sym} 20 30 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} -20 0 0 0 {name=l45 lab=CLK}
+C {lab_pin.sym} 20 0 0 0 {name=l46 lab=VSS}
+T {8u keeps the tail under 30 mV in evaluation} 50 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MINP l=0.15u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -180 0 0 {name=l47 lab=DPLUS}
+C {lab_pin.sym} 20 -120 0 0 {name=l48 lab=TAIL}
+C {lab_pin.sym} -20 -150 0 0 {name=l49 lab=PLUS}
+C {lab_pin.sym} 20 -150 0 0 {name=l50 lab=VSS}
+T {8u x 0.15u for about 5 mV pair offset sigma within the pin load} 50 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -150 0 0 {name=MINN l=0.15u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 -180 0 0 {name=l51 lab=DMINUS}
+C {lab_pin.sym} 270 -120 0 0 {name=l52 lab=TAIL}
+C {lab_pin.sym} 230 -150 0 0 {name=l53 lab=MINUS}
+C {lab_pin.sym} 270 -150 0 0 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MLATN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=l55 lab=OUTN}
+C {lab_pin.sym} 20 -270 0 0 {name=l56 lab=DPLUS}
+C {lab_pin.sym} -20 -300 0 0 {name=l57 lab=OUTP}
+C {lab_pin.sym} 20 -300 0 0 {name=l58 lab=VSS}
+T {2u sets regeneration against the output load} 50 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -300 0 0 {name=MLATP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 -330 0 0 {name=l59 lab=OUTP}
+C {lab_pin.sym} 270 -270 0 0 {name=l60 lab=DMINUS}
+C {lab_pin.sym} 230 -300 0 0 {name=l61 lab=OUTN}
+C {lab_pin.sym} 270 -300 0 0 {name=l62 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MLOADN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 520 -270 0 0 {name=l64 lab=OUTN}
+C {lab_pin.sym} 480 -300 0 0 {name=l65 lab=OUTP}
+C {lab_pin.sym} 520 -300 0 0 {name=l66 lab=VDD}
+T {2u restores the losing output} 550 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -300 0 0 {name=MLOADP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 -330 0 0 {name=l67 lab=VDD}
+C {lab_pin.sym} 770 -270 0 0 {name=l68 lab=OUTP}
+C {lab_pin.sym} 730 -300 0 0 {name=l69 lab=OUTN}
+C {lab_pin.sym} 770 -300 0 0 {name=l70 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -150 0 0 {name=MPREN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -180 0 0 {name=l71 lab=VDD}
+C {lab_pin.sym} 520 -120 0 0 {name=l72 lab=OUTN}
+C {lab_pin.sym} 480 -150 0 0 {name=l73 lab=CLK}
+C {lab_pin.sym} 520 -150 0 0 {name=l74 lab=VDD}
+T {0.5u recharges the outputs well inside the low phase} 550 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -150 0 0 {name=MPREP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 -180 0 0 {name=l75 lab=VDD}
+C {lab_pin.sym} 770 -120 0 0 {name=l76 lab=OUTP}
+C {lab_pin.sym} 730 -150 0 0 {name=l77 lab=CLK}
+C {lab_pin.sym} 770 -150 0 0 {name=l78 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MPRESN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 0 {name=l79 lab=VDD}
+C {lab_pin.sym} 520 30 0 0 {name=l80 lab=DPLUS}
+C {lab_pin.sym} 480 0 0 0 {name=l81 lab=CLK}
+C {lab_pin.sym} 520 0 0 0 {name=l82 lab=VDD}
+T {1u for full precharge, else the last decision leaks into the next} 550 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 0 0 0 {name=MPRESP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 770 -30 0 0 {name=l83 lab=VDD}
+C {lab_pin.sym} 770 30 0 0 {name=l84 lab=DMINUS}
+C {lab_pin.sym} 730 0 0 0 {name=l85 lab=CLK}
+C {lab_pin.sym} 770 0 0 0 {name=l86 lab=VDD}
+T {trim} 0 140 0 0 0.3 0.3 {}
+T {a set bit moves its units from plus to minus, so the threshold rises with code} 0 170 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 360 0 0 {name=xtrim0 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 360 0 0 {name=l87 lab=T0}
+C {lab_pin.sym} 40 360 0 0 {name=l88 lab=T0B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 360 0 0 {name=MUNITP0 l=0.13u w=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 330 0 0 {name=l89 lab=DPLUS}
+C {lab_pin.sym} 270 390 0 0 {name=l90 lab=SRCP0}
+C {lab_pin.sym} 230 360 0 0 {name=l91 lab=INN}
+C {lab_pin.sym} 270 360 0 0 {name=l92 lab=VSS}
+T {0.18u unit biased like the input pair, steered to plus or minus} 300 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 360 0 0 {name=MSWP0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 330 0 0 {name=l93 lab=SRCP0}
+C {lab_pin.sym} 520 390 0 0 {name=l94 lab=TAIL}
+C {lab_pin.sym} 480 360 0 0 {name=l95 lab=T0B}
+C {lab_pin.sym} 520 360 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 360 0 0 {name=MUNITN0 l=0.13u w=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 330 0 0 {name=l97 lab=DMINUS}
+C {lab_pin.sym} 770 390 0 0 {name=l98 lab=SRCN0}
+C {lab_pin.sym} 730 360 0 0 {name=l99 lab=INN}
+C {lab_pin.sym} 770 360 0 0 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=MSWN0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 330 0 0 {name=l101 lab=SRCN0}
+C {lab_pin.sym} 1020 390 0 0 {name=l102 lab=TAIL}
+C {lab_pin.sym} 980 360 0 0 {name=l103 lab=T0}
+C {lab_pin.sym} 1020 360 0 0 {name=l104 lab=VSS}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 520 0 0 {name=xtrim1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 520 0 0 {name=l105 lab=T1}
+C {lab_pin.sym} 40 520 0 0 {name=l106 lab=T1B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 520 0 0 {name=MUNITP1 l=0.13u w=0.18u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 490 0 0 {name=l107 lab=DPLUS}
+C {lab_pin.sym} 270 550 0 0 {name=l108 lab=SRCP1}
+C {lab_pin.sym} 230 520 0 0 {name=l109 lab=INN}
+C {lab_pin.sym} 270 520 0 0 {name=l110 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 520 0 0 {name=MSWP1 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 490 0 0 {name=l111 lab=SRCP1}
+C {lab_pin.sym} 520 550 0 0 {name=l112 lab=TAIL}
+C {lab_pin.sym} 480 520 0 0 {name=l113 lab=T1B}
+C {lab_pin.sym} 520 520 0 0 {name=l114 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 520 0 0 {name=MUNITN1 l=0.13u w=0.18u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 490 0 0 {name=l115 lab=DMINUS}
+C {lab_pin.sym} 770 550 0 0 {name=l116 lab=SRCN1}
+C {lab_pin.sym} 730 520 0 0 {name=l117 lab=INN}
+C {lab_pin.sym} 770 520 0 0 {name=l118 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 520 0 0 {name=MSWN1 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 490 0 0 {name=l119 lab=SRCN1}
+C {lab_pin.sym} 1020 550 0 0 {name=l120 lab=TAIL}
+C {lab_pin.sym} 980 520 0 0 {name=l121 lab=T1}
+C {lab_pin.sym} 1020 520 0 0 {name=l122 lab=VSS}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 680 0 0 {name=xtrim2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 680 0 0 {name=l123 lab=T2}
+C {lab_pin.sym} 40 680 0 0 {name=l124 lab=T2B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 680 0 0 {name=MUNITP2 l=0.13u w=0.18u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 650 0 0 {name=l125 lab=DPLUS}
+C {lab_pin.sym} 270 710 0 0 {name=l126 lab=SRCP2}
+C {lab_pin.sym} 230 680 0 0 {name=l127 lab=INN}
+C {lab_pin.sym} 270 680 0 0 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 680 0 0 {name=MSWP2 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 650 0 0 {name=l129 lab=SRCP2}
+C {lab_pin.sym} 520 710 0 0 {name=l130 lab=TAIL}
+C {lab_pin.sym} 480 680 0 0 {name=l131 lab=T2B}
+C {lab_pin.sym} 520 680 0 0 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 680 0 0 {name=MUNITN2 l=0.13u w=0.18u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 650 0 0 {name=l133 lab=DMINUS}
+C {lab_pin.sym} 770 710 0 0 {name=l134 lab=SRCN2}
+C {lab_pin.sym} 730 680 0 0 {name=l135 lab=INN}
+C {lab_pin.sym} 770 680 0 0 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 680 0 0 {name=MSWN2 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 650 0 0 {name=l137 lab=SRCN2}
+C {lab_pin.sym} 1020 710 0 0 {name=l138 lab=TAIL}
+C {lab_pin.sym} 980 680 0 0 {name=l139 lab=T2}
+C {lab_pin.sym} 1020 680 0 0 {name=l140 lab=VSS}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 840 0 0 {name=xtrim3 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 840 0 0 {name=l141 lab=T3}
+C {lab_pin.sym} 40 840 0 0 {name=l142 lab=T3B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 840 0 0 {name=MUNITP3 l=0.13u w=0.18u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 810 0 0 {name=l143 lab=DPLUS}
+C {lab_pin.sym} 270 870 0 0 {name=l144 lab=SRCP3}
+C {lab_pin.sym} 230 840 0 0 {name=l145 lab=INN}
+C {lab_pin.sym} 270 840 0 0 {name=l146 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 840 0 0 {name=MSWP3 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 810 0 0 {name=l147 lab=SRCP3}
+C {lab_pin.sym} 520 870 0 0 {name=l148 lab=TAIL}
+C {lab_pin.sym} 480 840 0 0 {name=l149 lab=T3B}
+C {lab_pin.sym} 520 840 0 0 {name=l150 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 840 0 0 {name=MUNITN3 l=0.13u w=0.18u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 810 0 0 {name=l151 lab=DMINUS}
+C {lab_pin.sym} 770 870 0 0 {name=l152 lab=SRCN3}
+C {lab_pin.sym} 730 840 0 0 {name=l153 lab=INN}
+C {lab_pin.sym} 770 840 0 0 {name=l154 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 840 0 0 {name=MSWN3 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 810 0 0 {name=l155 lab=SRCN3}
+C {lab_pin.sym} 1020 870 0 0 {name=l156 lab=TAIL}
+C {lab_pin.sym} 980 840 0 0 {name=l157 lab=T3}
+C {lab_pin.sym} 1020 840 0 0 {name=l158 lab=VSS}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1000 0 0 {name=xtrim4 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 1000 0 0 {name=l159 lab=T4}
+C {lab_pin.sym} 40 1000 0 0 {name=l160 lab=T4B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1000 0 0 {name=MUNITP4 l=0.13u w=0.18u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 970 0 0 {name=l161 lab=DPLUS}
+C {lab_pin.sym} 270 1030 0 0 {name=l162 lab=SRCP4}
+C {lab_pin.sym} 230 1000 0 0 {name=l163 lab=INN}
+C {lab_pin.sym} 270 1000 0 0 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MSWP4 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 970 0 0 {name=l165 lab=SRCP4}
+C {lab_pin.sym} 520 1030 0 0 {name=l166 lab=TAIL}
+C {lab_pin.sym} 480 1000 0 0 {name=l167 lab=T4B}
+C {lab_pin.sym} 520 1000 0 0 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1000 0 0 {name=MUNITN4 l=0.13u w=0.18u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 970 0 0 {name=l169 lab=DMINUS}
+C {lab_pin.sym} 770 1030 0 0 {name=l170 lab=SRCN4}
+C {lab_pin.sym} 730 1000 0 0 {name=l171 lab=INN}
+C {lab_pin.sym} 770 1000 0 0 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=MSWN4 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 0 {name=l173 lab=SRCN4}
+C {lab_pin.sym} 1020 1030 0 0 {name=l174 lab=TAIL}
+C {lab_pin.sym} 980 1000 0 0 {name=l175 lab=T4}
+C {lab_pin.sym} 1020 1000 0 0 {name=l176 lab=VSS}
+T {output latch} 1100 -360 0 0 0.3 0.3 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 -300 0 0 {name=xbufn1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1060 -300 0 0 {name=l177 lab=OUTN}
+C {lab_pin.sym} 1140 -300 0 0 {name=l178 lab=SET}
+T {inverters keep the latch state off the strongarm outputs} 1170 -340 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 -150 0 0 {name=xbufp1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1060 -150 0 0 {name=l179 lab=OUTP}
+C {lab_pin.sym} 1140 -150 0 0 {name=l180 lab=RESET}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 -300 0 0 {name=xbufn2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1260 -300 0 0 {name=l181 lab=SET}
+C {lab_pin.sym} 1340 -300 0 0 {name=l182 lab=SETB}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1300 -150 0 0 {name=xbufp2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1260 -150 0 0 {name=l183 lab=RESET}
+C {lab_pin.sym} 1340 -150 0 0 {name=l184 lab=RESETB}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1550 -300 0 0 {name=xset VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1490 -320 0 0 {name=l185 lab=SETB}
+C {lab_pin.sym} 1490 -280 0 0 {name=l186 lab=QB}
+C {lab_pin.sym} 1610 -300 0 0 {name=l187 lab=Q}
+T {nand sr latch holds q through precharge} 1620 -340 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1550 -150 0 0 {name=xreset VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1490 -170 0 0 {name=l188 lab=RESETB}
+C {lab_pin.sym} 1490 -130 0 0 {name=l189 lab=Q}
+C {lab_pin.sym} 1610 -150 0 0 {name=l190 lab=QB}

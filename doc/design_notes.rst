@@ -1,0 +1,71 @@
+Design notes
+============
+
+Changes to the plan
+-------------------
+
+Burst format
+   The strobe path from the pad to the sampler clock (receiver, gate, eight centring sections and deskew) is more than one UI long at every corner and code. With the plan's static 2 tCK preamble, the first strobe edge would sample bit 1, and bit 0 of every burst would be lost. Every burst's strobe now toggles for 8 UI before the first data bit and 8 UI after the last, so the strobe path may be up to 8 UI late, and a burst carries 32 (BL16) or 48 (BL32) edges, a whole number of groups of eight. The word former drops the leading samples. The lane bench finds the framing once for all bursts and compares every data bit.
+
+Word timer
+   pd_timer keeps EN low and RST high through the whole first word after the gate opens, which is the preamble, so the detector never integrates the idle gap before the first strobe edge. RST rises a few gate delays after CMP (at least 100 ps at the fast corner), so the comparator has decided before the integrator is reset.
+
+Deserialiser end of burst
+   The divider's reset drives RCLK low, and that falling edge captures the last loaded group, while the output registers hold. The logic needs no separate fetch of the last group.
+
+Energy accounting
+   rx_lane has separate supplies for DQ0's own cells (deskew, samplers, deserialiser), the strobe path, the centring detector and the reference. The energy figure counts the first in full and the other three divided by eight. The seven deskew cells that stand for the other bits' load on the strobe have a supply of their own and are not counted, because DQ0's cells already stand for one bit.
+
+Design failures
+---------------
+
+Netlists with the subcircuit line commented out
+   xschem keeps only the last ``--tcl`` option, so ``set undo_type memory`` given after ``set top_is_subckt 1`` undid the latter, and every leaf came out with its ``.subckt`` line commented. Both settings now go in one option, and the Makefile refuses a netlist without the subcircuit line.
+
+Channel skin-effect fit
+   A resistance rising as the square root of frequency with a constant inductance is not causal, and the R-L ladder branches could follow it only within 15% of the impedance. The exact model now gives the skin term its equal internal reactance, and the fit holds within 0.6% with six branches.
+
+Channel dielectric fit
+   A constant capacitance with conductance proportional to frequency is not causal either. Fitting the conductance tightly moved the capacitance 2.2%, so the fit is weighted on the admittance magnitude. The loss of the 2 mm line moves by 0.01 dB or less up to 5 GHz.
+
+Vector fit at 0 Hz
+   With a 0 Hz sample the scikit-rf fit diverged. The fit now leaves 0 Hz out and enforces the DC value.
+
+Receiver delay
+   A classic Bazes amplifier with its tail gates on one branch output took 225 ps at typical, because that output nearly shuts the PMOS tail at the start of each rising edge. The tail gates now take the average of both branch outputs through two 5 kΩ rppd resistors, and OUT is taken from the inverting branch through one inverter.
+
+Receiver duty cycle
+   The switching point follows VDD/2 while the strobe swings about a fixed 0.6 V, which spread the duty-cycle error from 19 to 28 ps over corners. A weak cross-coupled pair across OUT and its complement, with a matched dummy load, holds the crossing near mid rail.
+
+Strobe gate delay
+   The kit's latch clock gate with a buffer took 256 ps at the slow corner. A custom NAND and driver, with the enable devices sized off the fast path, brought it to 114 ps.
+
+Strobe gate with a master latch
+   A master latch open while the strobe is high, ahead of the gating latch, removed runt pulses but held its old value while the strobe sat low, so an enable change in the idle gap never reached the gate, and after a burst the gate stayed open. It was removed.
+
+Strobe gate with one latch
+   With the gating latch alone, the runt bench found 2 runt pulses at typical and 4 at slow, because the latch's D-to-Q delay lets the gated enable change after the strobe has risen.
+
+Sampler latch hysteresis
+   A NAND SR latch straight on the StrongARM outputs loaded them by its state and gave more than 10 mV of hysteresis. Two inverters now sit between them.
+
+Sampler trim
+   Trim legs switched at the drain through one minimum switch a bit were not monotonic (the 15 to 16 step was −42 mV). Unit devices now drive the integration nodes directly, with the code switch in their source.
+
+Sampler calibration path
+   The residual offset after trim had a 3σ of 19 mV at typical, because the pass gate and the calibration gate mismatch acted on a 100 mV kick at the gate nodes. Kick-cancelling devices on the inner inputs brought σ to about 2 mV.
+
+Sampler offset bench
+   The first decision after the operating point differs, because the tail starts at 0.53 V instead of 0.27 V, so only the second is read. Moving both inputs in the bisection also moved the trim devices' gate bias, so INN stays at VREF and INP moves.
+
+Word timer edges
+   A word timer decoded from flop outputs raised RST about 800 ps after edge 14 at the slow corner, more than one UI. CMP and both EN edges are now gated straight from the clock phases, and every edge is within 295 ps of its strobe edge at slow.
+
+Bench that passed on a failed run
+   ``tran 1p {tstop}`` is not expanded inside ``.control``, so the deserialiser bench's simulation failed and it still printed ``errors = 0``. Every check now counts a failure unless it positively passes.
+
+Lane run time
+   The lane holds about 2,400 transistors, and with PSP models each Newton iteration costs about 25 ms, so a 5 ps maximum step cost 20 CPU seconds a nanosecond. The lane runs with a 20 ps maximum step (the truncation-error control still shortens it at edges) and KLU, which brings a run of four BL32 bursts to about 20 CPU minutes.
+
+Lane framing
+   Aligning each burst on its own was ambiguous, because a PRBS7 segment that opens with a run of zeros also fits one UI earlier against the idle zeros. The bench now takes one framing for all bursts together and refuses a run whose next best framing is not clearly worse.
