@@ -10,8 +10,11 @@ Burst format
 Word timer
    pd_timer keeps EN low and RST high through the whole first word after the gate opens, which is the preamble, so the detector never integrates the idle gap before the first strobe edge. RST rises a few gate delays after CMP (at least 100 ps at the fast corner), so the comparator has decided before the integrator is reset.
 
-Deserialiser end of burst
-   The divider's reset drives RCLK low, and that falling edge captures the last loaded group, while the output registers hold. The logic needs no separate fetch of the last group.
+Deserialiser capture and end of burst
+   The sampler's output is valid up to 640 ps after its clock edge at the slow corner, later than the opposite edge. Each sample is therefore captured one whole strobe period after its own sampling edge (DA on the next CLK rise, DB on the next CLKB rise), and group g loads on the CLKB rise of edge 8g+9, two edges after its last sample. The group that holds the last data bit (group 4 of a BL32 burst, group 2 of a BL16 burst) loads and is captured on an RCLK fall inside the postamble, and the pure postamble group is dropped. RCLK is already low when the gate shuts, so the divider's reset makes no extra edge and the output registers hold. The logic needs no separate fetch of the last group.
+
+PD data matching delay
+   The phase-trim deskew cell has a code-0 delay of about 475 ps at typical, far more than the 95 ps of the PD's data amplifier, so with the amplifier alone the trim would sit below code 0. rx_centre delays the PD's data through a deskew cell held at mid-code, and the phase trim then lands about one amplifier delay above mid-code, tracking it over corners.
 
 Energy accounting
    rx_lane has separate supplies for DQ0's own cells (deskew, samplers, deserialiser), the strobe path, the centring detector and the reference. The energy figure counts the first in full and the other three divided by eight. The seven deskew cells that stand for the other bits' load on the strobe have a supply of their own and are not counted, because DQ0's cells already stand for one bit.
@@ -69,3 +72,27 @@ Lane run time
 
 Lane framing
    Aligning each burst on its own was ambiguous, because a PRBS7 segment that opens with a run of zeros also fits one UI earlier against the idle zeros. The bench now takes one framing for all bursts together and refuses a run whose next best framing is not clearly worse.
+
+Delay line stages
+   All-inverter delay stages spread 2.55 to 1 in step between the slow and fast corners, so the range at fast could not reach its target without the step at slow passing 20 ps. A series rppd resistor now dominates each stage's drive resistance, and it spreads only about 10% over corners.
+
+Switched capacitors on a node that idles high
+   With nmos bottom-plate switches on a node that idles high, the first falling edge drove the floating plate below ground and the off units still loaded the edge. Those nodes now have pmos switches to VDD.
+
+Centring delay duty cycle
+   The centring delay's duty cycle drifted by up to 340 ps with code, because the second stage was fed from the first stage's slow loaded node, and because the first strobe period after idle is not settled at high codes. A light inverter pair now sits between the stages, and the delays bench measures the second period.
+
+Centring carries
+   A carry cost about 1.2 units because section 1's input edge differed from the other sections'. The same inverter pair now drives every section.
+
+Delays bench run time
+   With its real next stages, one code of the delays bench costs about 15 CPU seconds at a 5 ps maximum step, and a coarser step adds 0.5 to 2 ps of noise to the steps. The bench measures every deskew code, every step of centring section 1 and every carry, 47 code pairs, because the eight sections are identical and their delays add. The centring delay drives the deskew cells' input inverters, which are its whole load, and the deskew cell drives two real samplers and the deserialiser's clock buffers.
+
+Strobe gate, clocked latch
+   A transmission-gate latch with weak enable buffers let the keeper fight the input, and a gate whose halves were switched at different times left the enable at about 0.7 V, the inverter's switching point. The latch is a clocked inverter, data devices next to the storage node, with its keeper clocked by the strobe and its fast complement, and the enable driver on the far side of a small storage loop.
+
+Strobe gate residual window
+   A fine sweep of EN in 0.5 ps steps at typical found a window about 2.5 ps wide, 134 ps before the strobe's rising crossing, in which a falling EN gives a partial pulse. Every gate with an asynchronous enable has such a window. The bench's 64 positions do not land in it, so its runts = 0 does not show that none exists. In use, EN changes only in the idle gap, where the strobe is static.
+
+Deserialiser lock-up latch
+   Q7 first took DB straight on the group clock, which trails CLKB by two gates, and a sweep of the arrival time failed at 80 and 100 ps at the fast corner. A lock-up latch on CLKB now holds sample 8g+7 for half a period.

@@ -119,10 +119,10 @@ Second reading
    * - S5
      - After a one-UI range move the last bit of a burst never leaves the deserialiser, because the postamble has too few edges.
      - fixed in the circuit, logic not built yet
-     - Every burst's strobe carries a whole number of groups of 8 edges, with an 8 UI postamble, so the group that holds the last bit loads for any latency up to 8 UI.
+     - Every burst's strobe carries an 8 UI postamble, and the deserialiser loads a group two edges after its last sample, so the group that holds the last bit loads at edge 41 or earlier for any latency up to 8 UI.
      - The lane bench and the deser bench check the last group of every burst.
    * - S6
      - Resetting the divider can capture the last group twice, once on the reset's falling RCLK and once by a fetch on clk.
      - fixed in the circuit, logic not built yet
-     - The divider's reset drives RCLK low, and that falling edge is the one that captures the last group. The logic has no separate fetch.
-     - The deser bench checks that RCLK falls at reset with Q held. The logic bench with the reset edge is not built yet.
+     - Every group that holds data is captured on an RCLK fall inside the burst, and RCLK is already low when the gate shuts, so the reset makes no extra edge. The logic has no separate fetch.
+     - The deser bench checks that RCLK stays low from the gate shutting to the next burst's first load, with Q held. The logic bench is not built yet.
