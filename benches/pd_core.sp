@@ -299,24 +299,64 @@ let dense = vector(3)
 let dense_shift = vector(3)
 let shift[0] = (c1 - d1 + c2 - d2)/2 - 312.5p
 let isolated[0] = (v1 + v2)/2
-let ripple[0] = ((abs(high1) + abs(low1) + abs(abs(high1) - abs(low1)))/2 + (abs(high2) + abs(low2) + abs(abs(high2) - abs(low2)))/2 + abs((abs(high1) + abs(low1) + abs(abs(high1) - abs(low1)))/2 - (abs(high2) + abs(low2) + abs(abs(high2) - abs(low2)))/2))/2
-let residual[0] = (abs(r1) + abs(r2) + abs(abs(r1) - abs(r2)))/2
+let peaks = vector(4)
+let peaks[0] = high1
+let peaks[1] = low1
+let peaks[2] = high2
+let peaks[3] = low2
+let ripple[0] = vecmax(abs(peaks))
+let pair = vector(2)
+let pair[0] = r1
+let pair[1] = r2
+let residual[0] = vecmax(abs(pair))
 let shift[1] = (c3 - d3 + c4 - d4)/2 - 312.5p
 let isolated[1] = (v3 + v4)/2
-let ripple[1] = ((abs(high3) + abs(low3) + abs(abs(high3) - abs(low3)))/2 + (abs(high4) + abs(low4) + abs(abs(high4) - abs(low4)))/2 + abs((abs(high3) + abs(low3) + abs(abs(high3) - abs(low3)))/2 - (abs(high4) + abs(low4) + abs(abs(high4) - abs(low4)))/2))/2
-let residual[1] = (abs(r3) + abs(r4) + abs(abs(r3) - abs(r4)))/2
+let peaks = vector(4)
+let peaks[0] = high3
+let peaks[1] = low3
+let peaks[2] = high4
+let peaks[3] = low4
+let ripple[1] = vecmax(abs(peaks))
+let pair = vector(2)
+let pair[0] = r3
+let pair[1] = r4
+let residual[1] = vecmax(abs(pair))
 let shift[2] = (c5 - d5 + c6 - d6)/2 - 312.5p
 let isolated[2] = (v5 + v6)/2
-let ripple[2] = ((abs(high5) + abs(low5) + abs(abs(high5) - abs(low5)))/2 + (abs(high6) + abs(low6) + abs(abs(high6) - abs(low6)))/2 + abs((abs(high5) + abs(low5) + abs(abs(high5) - abs(low5)))/2 - (abs(high6) + abs(low6) + abs(abs(high6) - abs(low6)))/2))/2
-let residual[2] = (abs(r5) + abs(r6) + abs(abs(r5) - abs(r6)))/2
+let peaks = vector(4)
+let peaks[0] = high5
+let peaks[1] = low5
+let peaks[2] = high6
+let peaks[3] = low6
+let ripple[2] = vecmax(abs(peaks))
+let pair = vector(2)
+let pair[0] = r5
+let pair[1] = r6
+let residual[2] = vecmax(abs(pair))
 let shift[3] = (c7 - d7 + c8 - d8)/2 - 312.5p
 let isolated[3] = (v7 + v8)/2
-let ripple[3] = ((abs(high7) + abs(low7) + abs(abs(high7) - abs(low7)))/2 + (abs(high8) + abs(low8) + abs(abs(high8) - abs(low8)))/2 + abs((abs(high7) + abs(low7) + abs(abs(high7) - abs(low7)))/2 - (abs(high8) + abs(low8) + abs(abs(high8) - abs(low8)))/2))/2
-let residual[3] = (abs(r7) + abs(r8) + abs(abs(r7) - abs(r8)))/2
+let peaks = vector(4)
+let peaks[0] = high7
+let peaks[1] = low7
+let peaks[2] = high8
+let peaks[3] = low8
+let ripple[3] = vecmax(abs(peaks))
+let pair = vector(2)
+let pair[0] = r7
+let pair[1] = r8
+let residual[3] = vecmax(abs(pair))
 let shift[4] = (c9 - d9 + c10 - d10)/2 - 312.5p
 let isolated[4] = (v9 + v10)/2
-let ripple[4] = ((abs(high9) + abs(low9) + abs(abs(high9) - abs(low9)))/2 + (abs(high10) + abs(low10) + abs(abs(high10) - abs(low10)))/2 + abs((abs(high9) + abs(low9) + abs(abs(high9) - abs(low9)))/2 - (abs(high10) + abs(low10) + abs(abs(high10) - abs(low10)))/2))/2
-let residual[4] = (abs(r9) + abs(r10) + abs(abs(r9) - abs(r10)))/2
+let peaks = vector(4)
+let peaks[0] = high9
+let peaks[1] = low9
+let peaks[2] = high10
+let peaks[3] = low10
+let ripple[4] = vecmax(abs(peaks))
+let pair = vector(2)
+let pair[0] = r9
+let pair[1] = r10
+let residual[4] = vecmax(abs(pair))
 let dense[0] = v11/6
 let dense_shift[0] = 50p + (shift[2] - 0p)
 let dense[1] = v12/6

@@ -96,3 +96,21 @@ Strobe gate residual window
 
 Deserialiser lock-up latch
    Q7 first took DB straight on the group clock, which trails CLKB by two gates, and a sweep of the arrival time failed at 80 and 100 ps at the fast corner. A lock-up latch on CLKB now holds sample 8g+7 for half a period.
+
+Phase detector bias
+   A bias of an rppd resistor into a diode spread the integrator's I/C by 2 to 1 over corners, because the resistor and the MIM capacitor move the same way at slow and fast. A constant-gm core with a start-up now biases the current sources, and I/C spreads 1.00, 1.03 and 1.21 at typical, slow and fast.
+
+Phase detector switches
+   Steering switches of 4 µm (PMOS) and 2 µm (NMOS) left the current sources out of saturation. The switches were enlarged, and the PMOS switch bodies are tied to their tails.
+
+Phase detector p1 replica
+   The decision cell's real clock-to-output path is its merge multiplexer's select, not the latch, so a latch replica for p1 left rising and falling data 75 ps apart. The replicas now go through the select path, one for each select direction, and dummy loads give every replica and decision output the same load.
+
+Phase detector reset
+   A reset switch of 8 µm (NMOS) and 16 µm (PMOS) had a time constant of 340 ps and carried 19% of a word's charge into the next. It is now 32 µm and 64 µm.
+
+Phase detector gating
+   Gating the pulses with three-input NANDs shrank every pulse by 40 to 50 ps. Two-input NANDs now gate them, with RST folded into the EN path.
+
+Phase detector current match (open)
+   The up and down currents differ by about 13% at typical, against the 2% that the lock needs, because the NMOS mirror runs in weak inversion and its outputs see other drain voltages than its diode, and the currents move with VINT's swing. The kit's XOR is also 100 to 200 ps slower on its A input than on its B input at slow, so rising and falling data lock 52 ps apart at typical. The core's zero is −4.9 ps at typical but +39 ps at slow and −28 ps at fast, and its gain is 0.49, 0.53 and 0.43 mV/ps. Cascoded steering switches driven from a replica of the on-switch stack, mirrors in stronger inversion, and opposite XOR pin orders for paired pulses are the next step. Row pd_lock stays pending.
