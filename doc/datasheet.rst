@@ -60,12 +60,100 @@ Codes are static CMOS levels, bit 0 is the LSB, and code 0 is the shortest delay
 Lane results
 ------------
 
-LANE_TABLE
+From the lane bench in the run ``signoff run signoff/rdphy.toml``, schematic netlists, 128 PRBS7 bits a corner in four BL32 bursts with both aggressors toggling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - bit errors (bits compared)
+     - 0 (128)
+     - 0 (128)
+     - 0 (128)
+   * - sampling margin, left and right (ps)
+     - 323, 271
+     - 319, 259
+     - 323, 262
+   * - energy per DQ bit, shares included (pJ)
+     - 1.02
+     - 0.91
+     - 1.20
+   * - strobe latency, pad to sampling edge (UI)
+     - 5
+     - 7
+     - 4
+   * - centring, deskew, phase-trim and sampler trim codes
+     - 50, 16, 26, 15
+     - 42, 16, 28, 15
+     - 103, 16, 26, 15
+   * - detector word decisions, early and late
+     - 0, 8
+     - 0, 8
+     - 0, 8
+
+The margin is the least distance of a sampling edge at the sampler's clock pin from a crossing of DQ0 with VREF at the sampler input. The sampler's own aperture is not included. Energy is counted over the data part of each burst.
 
 Block results
 -------------
 
-BLOCK_TABLE
+Rows from the run ``signoff run signoff/rdphy.toml``, and the rest from each block's own bench (``make bench BENCH=name CORNER=corner`` or the deck in benches/ at each corner), all on schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and figure
+     - typ
+     - slow
+     - fast
+   * - rx_vref, VREF and VREFPD (mV), supply (µA)
+     - 600, 76
+     - 570, 65
+     - 630, 89
+   * - rx_amp, strobe delay rise and fall (ps)
+     - 101, 98
+     - 144, 152
+     - 73, 64
+   * - rx_amp, duty-cycle error, strobe and one-input-static (ps)
+     - 2.6, 0.1
+     - 8.4, 30.2
+     - 8.9, 14.1
+   * - dqs_gate, delay (ps), runts
+     - 169, 0
+     - 243, 0
+     - 122, 0
+   * - dsk_delay, code-0 delay (ps), largest step (ps), range (ps)
+     - 475, 11.7, 296
+     - 657, 16.4, 394
+     - 350, 8.3, 216
+   * - ctr_delay, code-0 delay (ps), range (ps), step ratio
+     - 2180, 1860, 0.81
+     - 3013, 2511, 0.78
+     - 1619, 1339, 0.90
+   * - sampler, clock to Q at ±10 mV (ps)
+     - 415
+     - 636
+     - 276
+   * - sampler, offset after trim, mean ± 3σ (mV)
+     - −9.9 to +7.1
+     - −12.4 to +10.8
+     - −12.7 to +9.0
+   * - deser, group errors, edges after a group's last sample
+     - 0, 2
+     - 0, 2
+     - 0, 2
+   * - pd_timer, edges off place, CMP-to-RST delay (ps)
+     - 0, 217
+     - 0, 305
+     - 0, 163
+   * - pd_core, gain (mV/ps), zero (ps), ripple (mV)
+     - 0.49, −4.9, 200
+     - 0.53, +39, 230
+     - 0.43, −28, 237
+
+The sampler's clock-to-Q at slow is longer than one UI, so the deserialiser captures each sample a whole strobe period after its sampling edge. pd_core's first cut misses its current match, so its zero moves over corners and row pd_lock stays open.
 
 Known limits of the first lane
 ------------------------------

@@ -19,6 +19,16 @@ PD data matching delay
 Energy accounting
    rx_lane has separate supplies for DQ0's own cells (deskew, samplers, deserialiser), the strobe path, the centring detector and the reference. The energy figure counts the first in full and the other three divided by eight. The seven deskew cells that stand for the other bits' load on the strobe have a supply of their own and are not counted, because DQ0's cells already stand for one bit.
 
+Rules for the logic
+-------------------
+
+The logic is not built yet. These rules come from the circuits and the design review, and its benches must cover them.
+
+- The read FIFO from RCLK to clk holds at least eight groups, because in a seamless read the fifth group is written before the first word has crossed two synchroniser flops at 100 MHz. The logic bench runs a long seamless read at several clk phases.
+- While a changed centring code waits for a gap to be applied, the filter is held clear and ignores decisions, and it counts again only with words sampled at the new code. Otherwise a seamless read of 256 words piles up 64 steps.
+- The word former drops the samples of the preamble edges that come before bit 0, a number fixed by the codes, and takes every group that the deserialiser delivers. It makes no separate fetch after the gate shuts.
+- The gate opens in the idle gap and shuts after the postamble, at least 13 UI after the last strobe edge at the far end, so that the last data group has been captured.
+
 Design failures
 ---------------
 

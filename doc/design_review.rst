@@ -49,7 +49,7 @@ Serious findings
      - Slow corner, centring code 95 to 96. A loaded section also slows the next, so the step is about 61 ps against a deskew step of 16 ps, and a carry turns negative at fast.
      - serious
      - Eight identical sections, section 1 binary on bits 0 to 4 and sections 2 to 8 unary from a thermometer decode of bits 5 to 7.
-     - Rows centre_step and centre_monotonic over all 256 codes at every corner, in the delays bench.
+     - Rows centre_step and centre_monotonic at every corner, in the delays bench, over every step of section 1 and every carry between sections. The steps inside sections 2 to 8 repeat section 1's, because the sections are identical and their delays add. A sweep of all 256 codes is not run.
    * - R8
      - CI ran over its 30-minute aim because the flow and the mismatch samples were under-counted.
      - serious

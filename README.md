@@ -14,7 +14,28 @@ rdphy is the read path of an LPDDR-style PHY in IHP SG13G2 1.2 V CMOS. It receiv
  VDD ─┤rx_vref├─ VREF, VREFPD          pd_timer on the PD clock: EN, CMP, RST
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic netlists with estimated wire loads (no block is drawn yet), in the run `signoff run signoff/rdphy.toml` of the first lane, and CI repeats that run at every landing. The lane carries 128 PRBS7 bits a corner in four BL32 bursts, with both aggressors toggling and a gate close and reopen between bursts. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient.
+
+| Row | Limit | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors, transistor lane | 0 | 0 of 128 | 0 of 128 | 0 of 128 | schematic |
+| sampling margin at the sampler input | ≥ 125 ps (slow) | 271 ps | 259 ps | 262 ps | schematic (the specification asks for pd_core extracted) |
+| energy per DQ bit, shares included (stretch) | ≤ 3 pJ/bit (typ) | 1.02 pJ/bit | 0.91 pJ/bit | 1.20 pJ/bit | schematic |
+| sampler offset after trim, mean ± 3σ of 30 samples | within ±15 mV | −9.9 to +7.1 mV | −12.4 to +10.8 mV | −12.7 to +9.0 mV | schematic |
+| deskew step, largest | ≤ 20 ps | 11.7 ps | 16.4 ps | 8.4 ps | schematic |
+| deskew range | ≥ 200 ps | 296 ps | 394 ps | 216 ps | schematic |
+| centring range | ≥ 625 ps | 1860 ps | 2511 ps | 1339 ps | schematic |
+| centring step over deskew step | ≤ 1.0 | 0.81 | 0.78 | 0.90 | schematic |
+| deskew and centring monotonic (least step) | ≥ 0 ps | 8.3, 6.2 ps | 10.3, 6.6 ps | 6.2, 4.6 ps | schematic |
+| phase-detector lock point | ±30 ps | not built | | | |
+| eye height at 1e-12, model agreement, centring settling | | not built | | | model |
+| logic bench, reset test, flow slack | | not built | | | |
+
+The lane's codes come from block runs at the same corner (centring code 50, 42 and 103 at typ, slow and fast, deskew 16, trims from the offset search), because the logic and the model come later. The centring detector's word decisions are counted (8 late and 0 early at every corner) but steer nothing yet. Rows not yet met or not yet built stand in signoff/pending with their reasons.
+
+The lane bench costs about 30 CPU minutes a corner (1,765 CPU seconds at typ: block runs of about 5 minutes and a 190 ns transient of about 2,400 transistors), against a plan of 8 minutes. The whole signoff run took 29 minutes of wall time on 8 cores, with its benches in parallel.
 
 ## Commands
 
