@@ -45,6 +45,7 @@ The lane bench costs about 30 CPU minutes a corner (1,765 CPU seconds at typ: bl
 | `make lane` | runs the transistor lane at the typical corner through `signoff sim` and prints its figures |
 | `make bench BENCH=delays CORNER=slow` | runs one bench at one corner |
 | `make plots` | redraws the channel plot in doc/ |
+| `python3 benches/plot_eye.py PROBES` | draws doc/lane_eye.png from the probes file of a lane run (build/signoff/rdphy/spec/lane/typ/lane/probes.txt) |
 
 `signoff` is a tool that the project needs: it is installed on the machine, and `signoff run signoff/rdphy.toml` judges every row of the specification at its corners. Its last line decides. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which CI prints at the end. `.ci/run` installs the Python packages, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints the pending list.
 
@@ -62,4 +63,4 @@ ngspice 45, xschem and the IHP SG13G2 PDK under `$PDK_ROOT` come with the machin
 | model/ | channel model, PRBS and waveform measurements (Python) |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | unit tests, tests/cases/ for inputs written here |
-| doc/ | datasheet, design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, and plots made by model/plot_channel.py and benches/plot_eye.py |
