@@ -36,6 +36,7 @@ AGGRESSOR_STATES = (0x1B, 0x65)
 
 MAIN_BURSTS = 4
 CENTRE_GUARD = 16
+DECISION_DELAY = 4 * UI
 
 # a coarse sweep is enough to choose codes, and keeps the lane's own delays run short
 LANE_SWEEP = {
@@ -368,7 +369,8 @@ def pd_decisions(wave, vdd, starts):
         counted += list(compares[(compares > begin) & (compares <= end)][1:])
     if not counted:
         raise BenchError("the phase detector made no word decision")
-    late = measure.levels_at(time, wave["v(dec)"], np.asarray(counted) + 0.6 * UI, vdd / 2)
+    # the comparator's latch holds its decision for a whole word, and it needs up to 640 ps at slow
+    late = measure.levels_at(time, wave["v(dec)"], np.asarray(counted) + DECISION_DELAY, vdd / 2)
     return int(np.count_nonzero(late == 0)), int(np.count_nonzero(late == 1))
 
 

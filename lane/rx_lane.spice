@@ -21,7 +21,7 @@ xload5 VDD_LOAD VSS STB VSS VSS VSS VSS VDD_LOAD load_clk5 load_clkb5 dsk_delay
 xload6 VDD_LOAD VSS STB VSS VSS VSS VSS VDD_LOAD load_clk6 load_clkb6 dsk_delay
 xload7 VDD_LOAD VSS STB VSS VSS VSS VSS VDD_LOAD load_clk7 load_clkb7 dsk_delay
 
-* their clock loads: two sampler clock pins and the deserialiser, about 40 fF a side
+* their clock loads: one sampler clock pin, a deserialiser clock buffer and wire, about 40 fF a side
 xw_load1 load_clk1 VSS cparasitic C=40f
 xw_load1b load_clkb1 VSS cparasitic C=40f
 xw_load2 load_clk2 VSS cparasitic C=40f

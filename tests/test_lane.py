@@ -117,3 +117,32 @@ def test_code_for_delay_interpolates_between_measured_codes():
     delays = np.array([1000.0, 1224.0, 1448.0])
     assert lane.code_for_delay(codes, delays, 1112.0) == 16
     assert lane.code_for_delay(codes, delays, 1300.0) == 43
+
+
+def decision_wave(decisions, starts):
+    """CMP pulses at edge 14 of each word, with DEC settling 1 ns after each."""
+    time = np.arange(0.0, 200e-9, 5e-12)
+    compare = np.zeros_like(time)
+    decision = np.zeros_like(time)
+    words = []
+    for start in starts:
+        for word in range(3):
+            words.append((start + 16 * word + 14.5) * lane.UI)
+    for t_word, late in zip(words, decisions):
+        compare[(time >= t_word) & (time < t_word + lane.UI)] = 1.2
+        decision[time >= t_word + 1e-9] = 1.2 * late
+    return {"time": time, "v(xlane.xcentre.pd_cmp)": compare, "v(dec)": decision}
+
+
+def test_pd_decisions_skip_each_burst_first_word_and_count_both_ways():
+    starts = [16, 120]
+    wave = decision_wave([1, 1, 0, 0, 0, 1], starts)
+    early, late = lane.pd_decisions(wave, 1.2, starts)
+    assert (early, late) == (2, 2)
+
+
+def test_pd_decisions_refuse_a_run_without_decisions():
+    time = np.arange(0.0, 50e-9, 5e-12)
+    wave = {"time": time, "v(xlane.xcentre.pd_cmp)": np.zeros_like(time), "v(dec)": np.zeros_like(time)}
+    with pytest.raises(lane.BenchError):
+        lane.pd_decisions(wave, 1.2, [16])
