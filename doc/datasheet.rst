@@ -91,7 +91,7 @@ From the lane bench in the run ``signoff run signoff/rdphy.toml``, schematic net
      - 103, 16, 26, 15
    * - detector word decisions, early and late
      - 0, 8
-     - 0, 8
+     - 1, 7
      - 0, 8
 
 The margin is the least distance of a sampling edge at the sampler's clock pin from a crossing of DQ0 with VREF at the sampler input. The sampler's own aperture is not included. Energy is counted over the data part of each burst.

@@ -33,9 +33,21 @@ Every figure below comes from the schematic netlists with estimated wire loads (
 | eye height at 1e-12, model agreement, centring settling | | not built | | | model |
 | logic bench, reset test, flow slack | | not built | | | |
 
-The lane's codes come from block runs at the same corner (centring code 50, 42 and 103 at typ, slow and fast, deskew 16, trims from the offset search), because the logic and the model come later. The centring detector's word decisions are counted (8 late and 0 early at every corner) but steer nothing yet. Rows not yet met or not yet built stand in signoff/pending with their reasons.
+The lane's codes come from block runs at the same corner (centring code 50, 42 and 103 at typ, slow and fast, deskew 16, trims from the offset search), because the logic and the model come later. The centring detector's word decisions are counted (8 late and 0 early at typ and fast, 7 late and 1 early at slow) but steer nothing yet. Rows not yet met or not yet built stand in signoff/pending with their reasons.
 
-The lane bench costs about 30 CPU minutes a corner (1,765 CPU seconds at typ: block runs of about 5 minutes and a 190 ns transient of about 2,400 transistors), against a plan of 8 minutes. The whole signoff run took 29 minutes of wall time on 8 cores, with its benches in parallel.
+## Run time
+
+signoff runs the benches and corners in parallel. The CPU time of each run, from the signoff run above:
+
+| Bench | CPU a run | Plan |
+|---|---|---|
+| lane (block runs, then a 190 ns transient of about 2,400 transistors) | about 29 minutes (1,765 s at typ) | 8 minutes |
+| delays (47 code pairs) | about 3 minutes | 1 minute |
+| sampler_offset | about 7 s a sample, 30 samples a corner | 10 s a sample |
+| dqs_gate | about 2 minutes | |
+| deser, pd_timer | about 2 minutes each | |
+
+The last clean run of .ci/run (a fresh clone, HOME unset) took 35 minutes of wall time, 33 of them in `signoff run`, against an aim of 30 minutes. Its figures equal those in the table above.
 
 ## Commands
 
