@@ -219,7 +219,7 @@ def drive_points(starts):
     return points
 
 
-def code_sources(prefix, pins, code, vdd):
+def code_sources(pins, code, vdd):
     return [f"v{pin.lower()} {pin} 0 {vdd if (code >> bit) & 1 else 0.0}" for bit, pin in enumerate(pins)]
 
 
@@ -261,12 +261,12 @@ def lane_deck(env, channel, codes, centre_code, bursts, probes_file):
         "* gate enable and codes, static during each burst",
         pwl_text("vsrc_gate", "src_gate", gate_points(starts, vdd)),
         "rgate src_gate gate_en 200",
-        *code_sources("c", [f"C{bit}" for bit in range(8)], centre_code, vdd),
-        *code_sources("d", [f"D{bit}" for bit in range(5)], DESKEW_CODE, vdd),
-        *code_sources("p", [f"P{bit}" for bit in range(5)], codes["phase"], vdd),
-        *code_sources("te", [f"TE{bit}" for bit in range(5)], codes["trim"], vdd),
-        *code_sources("to", [f"TO{bit}" for bit in range(5)], codes["trim"], vdd),
-        *code_sources("tp", [f"TP{bit}" for bit in range(5)], codes["trim"], vdd),
+        *code_sources([f"C{bit}" for bit in range(8)], centre_code, vdd),
+        *code_sources([f"D{bit}" for bit in range(5)], DESKEW_CODE, vdd),
+        *code_sources([f"P{bit}" for bit in range(5)], codes["phase"], vdd),
+        *code_sources([f"TE{bit}" for bit in range(5)], codes["trim"], vdd),
+        *code_sources([f"TO{bit}" for bit in range(5)], codes["trim"], vdd),
+        *code_sources([f"TP{bit}" for bit in range(5)], codes["trim"], vdd),
         "vcal CAL 0 0",
         "",
         "xlane VDD_BIT VDD_STB VDD_CTR VDD_REF VDD_LOAD 0 dqn stn scn gate_en",

@@ -37,6 +37,6 @@ xw_load6b load_clkb6 VSS cparasitic C=40f
 xw_load7 load_clk7 VSS cparasitic C=40f
 xw_load7b load_clkb7 VSS cparasitic C=40f
 
-* vref runs to all sixteen data samplers and two receivers, about 600 um
+* vref runs to all sixteen data samplers and the detector's receiver, about 600 um
 xw_vref VREF VSS cparasitic C=80f
 .ends rx_lane
