@@ -126,4 +126,40 @@ Phase detector current match (open)
    The up and down currents differ by about 13% at typical, against the 2% that the lock needs, because the NMOS mirror runs in weak inversion and its outputs see other drain voltages than its diode, and the currents move with VINT's swing. The kit's XOR is also 100 to 200 ps slower on its A input than on its B input at slow, so rising and falling data lock 52 ps apart at typical. The core's zero is −4.9 ps at typical but +39 ps at slow and −28 ps at fast, and its gain is 0.49, 0.53 and 0.43 mV/ps. Cascoded steering switches driven from a replica of the on-switch stack, mirrors in stronger inversion, and opposite XOR pin orders for paired pulses are the next step. Row pd_lock stays pending.
 
 Lane time-out
-   A clean CI run failed because the lane at the slow corner had not finished within the bench's 30-minute time-out, while a second lane simulation shared the machine. A lane run alone takes about 29 minutes of wall time with every corner in parallel (block runs 5 minutes, the transient 23 minutes), so the lane bench now has a 60-minute time-out. Its cost against the plan's 8 CPU minutes stays open: lighter flops in the deserialiser, pd_timer and pd_core, which hold 1,700 of the lane's 2,400 transistors, are the way to cut it.
+   A clean CI run failed because the lane at the slow corner had not finished within the bench's 30-minute time-out, while a second lane simulation shared the machine. A lane run alone takes about 29 minutes of wall time with every corner in parallel (block runs 5 minutes, the transient 23 minutes), so the lane bench now has a 60-minute time-out. Its cost against the plan's 8 CPU minutes stays open (see the next note).
+
+Lane run time, solver settings
+   The lane holds 2,821 transistors, counted through every cell of the flattened netlist, of which the deserialiser has 782, pd_core 692 and pd_timer 444. A 25 ns window of the lane at typical (the idle start, preamble and first 16 bits, codes 50, 16, 26 and 15) was run once with each solver setting below. Device evaluation took 182 of its 210 CPU seconds with KLU, 26.5 ms an iteration, or about 9.4 µs for each PSP transistor.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - CPU s
+        - Iterations
+        - Timepoints
+      * - KLU, 20 ps maximum step (the bench)
+        - 210
+        - 6,875
+        - 1,804
+      * - Sparse 1.3 instead of KLU
+        - 335
+        - 8,729
+        -
+      * - Gear integration
+        - 239
+        - 7,552
+        - 1,965
+      * - reltol 2e-3
+        - 240
+        - 7,735
+        - 1,602
+      * - bypass
+        - 216
+        - 6,875
+        - 1,804
+
+   Over a whole burst (55 ns) a 50 ps or 100 ps maximum step saved 8% and 11% of the CPU time, but moved the margin from 273.6 ps to 246.4 ps and 249.8 ps, because the output points on the slow data edges at the sampler input then lie too far apart for the crossing to be interpolated. The bench keeps KLU and a 20 ps step.
+
+   The timepoints follow the strobe. Each strobe edge takes about 2 ns, three UI, through the receiver, gate, centring sections, deskew cell and sampler, so several edges are in flight at once, some node switches through most of every UI, and the steps average 15 ps during a burst. Four BL32 bursts in 8 CPU minutes would need about 2.5 CPU seconds a nanosecond against the 7.3 measured, three times fewer device evaluations. Lighter flops in place of the 29 kit flops of 34 transistors in the deserialiser and pd_timer would remove about 300 devices, about 10%. The plan's 8 CPU minutes is therefore out of reach for this lane, and the item stays on the pending list with its measured cost.
+

@@ -41,7 +41,7 @@ signoff runs the benches and corners in parallel. The CPU time of each run, from
 
 | Bench | CPU a run | Plan |
 |---|---|---|
-| lane (block runs, then a 190 ns transient of about 2,400 transistors) | about 29 minutes (1,765 s at typ) | 8 minutes |
+| lane (block runs, then a 190 ns transient of 2,821 transistors) | about 29 minutes (1,765 s at typ) | 8 minutes |
 | delays (47 code pairs) | about 3 minutes | 1 minute |
 | sampler_offset | about 7 s a sample, 30 samples a corner | 10 s a sample |
 | dqs_gate | about 2 minutes | |
