@@ -96,7 +96,7 @@ Centring carries
    A carry cost about 1.2 units because section 1's input edge differed from the other sections'. The same inverter pair now drives every section.
 
 Delays bench run time
-   With its real next stages, one code of the delays bench costs about 15 CPU seconds at a 5 ps maximum step, and a coarser step adds 0.5 to 2 ps of noise to the steps. The bench measures every deskew code, every step of centring section 1 and every carry, 47 code pairs, because the eight sections are identical and their delays add. The centring delay drives the deskew cells' input inverters, which are its whole load, and the deskew cell drives two real samplers and the deserialiser's clock buffers.
+   With its real next stages, one code of the delays bench costs about 15 CPU seconds at a 5 ps maximum step, and a coarser step adds 0.5 to 2 ps of noise to the steps. The bench measures every deskew code, every step of centring section 1 and every carry, 47 code pairs, because the eight sections are identical and their delays add. The centring delay drives the deskew cells' input inverters, which are its whole load, and the deskew cell drives two real samplers and the deserialiser's clock buffers. The bench so costs about 16 CPU minutes a corner (972 s at typical), against the plan's 1 minute, and stays on the pending list. It runs beside the lane, whose 29 minutes set CI's wall time.
 
 Strobe gate, clocked latch
    A transmission-gate latch with weak enable buffers let the keeper fight the input, and a gate whose halves were switched at different times left the enable at about 0.7 V, the inverter's switching point. The latch is a clocked inverter, data devices next to the storage node, with its keeper clocked by the strobe and its fast complement, and the enable driver on the far side of a small storage loop. The strobe reaches the NAND through three inverters, so the latch has settled before the strobe does. The gate so takes 169 ps at typical and 243 ps at slow, against 120 ps planned, which the 8 UI preamble absorbs.

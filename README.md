@@ -37,17 +37,18 @@ The lane's codes come from block runs at the same corner (centring code 50, 42 a
 
 ## Run time
 
-signoff runs the benches and corners in parallel. The CPU time of each run, from the signoff run above:
+signoff runs the benches and corners in parallel. The CPU time of one run at typical, each bench run alone through `signoff sim` (the lane from the signoff run above):
 
 | Bench | CPU a run | Plan |
 |---|---|---|
-| lane (block runs, then a 190 ns transient of 2,821 transistors) | about 29 minutes (1,765 s at typ) | 8 minutes |
-| delays (47 code pairs) | about 3 minutes | 1 minute |
-| sampler_offset | about 7 s a sample, 30 samples a corner | 10 s a sample |
-| dqs_gate | about 2 minutes | |
-| deser, pd_timer | about 2 minutes each | |
+| lane (block runs, then a 190 ns transient of 2,821 transistors) | about 29 minutes (1,765 s) | 8 minutes |
+| delays (47 code pairs) | about 16 minutes (972 s) | 1 minute |
+| sampler_offset | about 8 s a sample, 30 samples a corner (232 s) | 10 s a sample |
+| pd_timer | about 4.5 minutes (265 s) | |
+| deser | about 3 minutes (175 s) | |
+| dqs_gate | about 2.5 minutes (136 s) | |
 
-The last clean run of .ci/run (a fresh clone, HOME unset) took 35 minutes of wall time, 33 of them in `signoff run`, against an aim of 30 minutes. Its figures equal those in the table above.
+The last clean run of .ci/run (a fresh clone, HOME unset, on 8 cores) took 35 minutes of wall time, 34 of them in `signoff run`, against an aim of 30 minutes, with 190 CPU minutes in all. signoff runs as many benches at once as the machine has cores, so on 2 cores the same run would take at least 95 minutes, inside CI's 120-minute limit but three times its aim. Its figures equal those in the table above.
 
 ## Commands
 
