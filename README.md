@@ -37,7 +37,7 @@ The lane's codes come from block runs at the same corner (centring code 50, 42 a
 
 ## Run time
 
-signoff runs the benches and corners in parallel. The CPU time of one run at typical, each bench run alone through `signoff sim` (the lane from the signoff run above):
+signoff runs the benches and corners in parallel. The CPU time of one run at typical, from `signoff sim` of each bench at that corner (the lane from the signoff run above):
 
 | Bench | CPU a run | Plan |
 |---|---|---|
