@@ -48,7 +48,7 @@ signoff runs the benches and corners in parallel. The CPU time of one run at typ
 | deser | about 3 minutes (175 s) | |
 | dqs_gate | about 2.5 minutes (136 s) | |
 
-The last clean run of .ci/run (a fresh clone, HOME unset, on 8 cores) took 35 minutes of wall time, 34 of them in `signoff run`, against an aim of 30 minutes, with 190 CPU minutes in all. signoff runs as many benches at once as the machine has cores, so on 2 cores the same run would take at least 95 minutes, inside CI's 120-minute limit but three times its aim. Its figures equal those in the table above.
+The last clean run of .ci/run (a fresh clone, HOME unset, on 8 cores) took 34 minutes of wall time, nearly all of it in `signoff run`, against an aim of 30 minutes, with 180 CPU minutes in all. signoff runs as many benches at once as the machine has cores, so on 2 cores the same run would take at least 90 minutes, inside CI's 120-minute limit but three times its aim. Its figures equal those in the table above.
 
 ## Commands
 
