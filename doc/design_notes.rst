@@ -145,7 +145,7 @@ Lane run time, solver settings
       * - Sparse 1.3 instead of KLU
         - 335
         - 8,729
-        -
+        - not read
       * - Gear integration
         - 239
         - 7,552
@@ -161,5 +161,5 @@ Lane run time, solver settings
 
    Over a whole burst (55 ns) a 50 ps or 100 ps maximum step saved 8% and 11% of the CPU time, but moved the margin from 273.6 ps to 246.4 ps and 249.8 ps, because the output points on the slow data edges at the sampler input then lie too far apart for the crossing to be interpolated. The bench keeps KLU and a 20 ps step.
 
-   The timepoints follow the strobe. Each strobe edge takes about 2 ns, three UI, through the receiver, gate, centring sections, deskew cell and sampler, so several edges are in flight at once, some node switches through most of every UI, and the steps average 15 ps during a burst. Four BL32 bursts in 8 CPU minutes would need about 2.5 CPU seconds a nanosecond against the 7.3 measured, three times fewer device evaluations. Lighter flops in place of the 29 kit flops of 34 transistors in the deserialiser and pd_timer would remove about 300 devices, about 10%. The plan's 8 CPU minutes is therefore out of reach for this lane, and the item stays on the pending list with its measured cost.
+   The timepoints follow the strobe. Each strobe edge takes about 2 ns, three UI, through the receiver, gate, centring sections, deskew cell and sampler (the block runs' delays added up), so several edges are in flight at once, some node switches through most of every UI, and the steps average 16 ps over a burst's window. Four BL32 bursts (190 ns) in 8 CPU minutes would need at most 2.5 CPU seconds a nanosecond, against 7.9 in the transient of a whole lane run at typical (1,497 s), so three times fewer device evaluations. Flops of about 24 transistors in place of the 29 kit flops of 34 in the deserialiser and pd_timer would remove about 300 devices, about 10%. The plan's 8 CPU minutes is therefore out of reach for this lane, and the item stays on the pending list with its measured cost.
 
