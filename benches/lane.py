@@ -24,18 +24,26 @@ SWING_HIGH = 0.8
 PREAMBLE = 8
 POSTAMBLE = 8
 BURST_BITS = 32
-LEAD = 16
-GAP = 24
-GATE_OPEN_BEFORE = 8
-GATE_SHUT_AFTER = 13
+SEAMLESS_BURSTS = 2
+SEGMENTS = 2
+LEAD = 6
+GAP = 48
+FIRST_GATE_BEFORE = 3
 DRIVE_BEFORE = 4
 DRIVE_AFTER = 4
+
+# GATE_EN moves on the 100 MHz clk, 16 UI steps at an unknown phase to the strobe. The lane takes the
+# earliest phase, falling 13 UI and rising 29 UI after the last far-end strobe edge, which is the
+# tightest case for the last group's capture and the last decision.
+GATE_FALL_AFTER = 13
+GATE_RISE_AFTER = 29
+READ_AFTER_SHUT = 1
 
 DQ_STATE = 0x7F
 AGGRESSOR_STATES = (0x1B, 0x65)
 
-MAIN_BURSTS = 4
 CENTRE_GUARD = 16
+LOGIC_CONSTANTS = ("WORD_UI", "ADMIT_FIRST", "ADMIT_LAST", "MIN_TRANS_RESET")
 DECISION_DELAY = 4 * UI
 
 # a coarse sweep is enough to choose codes, and keeps the lane's own delays run short
@@ -153,11 +161,15 @@ def block_codes(env):
 
     deskew_delay = delay_at(deskew, DESKEW_CODE)
     centre_code, latency = centring(centre, amp_delay + gate_delay + deskew_delay)
+    trim = int(round(trim))
     return {
-        "centre_code": centre_code,
-        "latency": latency,
-        "trim": int(round(trim)),
+        "centre": centre_code,
+        "deskew": DESKEW_CODE,
         "phase": code_for_delay(*deskew, deskew_delay + amp_delay),
+        "trim_even": trim,
+        "trim_odd": trim,
+        "trim_pd": trim,
+        "latency": latency,
     }
 
 
@@ -175,24 +187,34 @@ def centring(centre, fixed_ps):
 
 # stimulus
 
-def timeline(bursts):
-    """UI slots of the run: burst starts, strobe, DQ and gate windows."""
-    starts = [LEAD + b * (PREAMBLE + BURST_BITS + POSTAMBLE + GAP) for b in range(bursts)]
-    length = starts[-1] + PREAMBLE + BURST_BITS + POSTAMBLE + GAP
+def timeline():
+    """UI slots of the run: segments of seamless bursts, strobe levels, data slots and gate windows."""
+    edges = PREAMBLE + SEAMLESS_BURSTS * BURST_BITS + POSTAMBLE
+    starts = [LEAD + segment * (edges + GAP) for segment in range(SEGMENTS)]
+    last_edges = [start + edges - 1 for start in starts]
+    length = last_edges[-1] + GATE_FALL_AFTER + READ_AFTER_SHUT + 1
+
     strobe = np.zeros(length, dtype=np.uint8)
     data_slots = []
     for start in starts:
-        for edge in range(PREAMBLE + BURST_BITS + POSTAMBLE):
-            strobe[start + edge] = 1 if edge % 2 == 0 else 0
-        data_slots.append(np.arange(start + PREAMBLE, start + PREAMBLE + BURST_BITS))
-    return starts, length, strobe, data_slots
+        strobe[start:start + edges:2] = 1
+        data_slots.append(np.arange(start + PREAMBLE, start + edges - POSTAMBLE))
+
+    opens = [starts[0] - FIRST_GATE_BEFORE] + [last + GATE_RISE_AFTER for last in last_edges[:-1]]
+    shuts = [last + GATE_FALL_AFTER for last in last_edges]
+    for start, slot in zip(starts, opens):
+        if not 0 < slot < start:
+            raise BenchError(f"the gate opens at slot {slot}, not in the idle time before slot {start}")
+    return {
+        "starts": starts, "edges": edges, "length": length, "strobe": strobe, "data_slots": data_slots,
+        "windows": [(slot_open * UI, slot_shut * UI) for slot_open, slot_shut in zip(opens, shuts)],
+    }
 
 
 def pattern(length, data_slots, state):
     levels = np.zeros(length, dtype=np.uint8)
-    bits = prbs.prbs7(len(data_slots) * BURST_BITS, state=state)
-    for index, slots in enumerate(data_slots):
-        levels[slots] = bits[index * BURST_BITS:(index + 1) * BURST_BITS]
+    bits = prbs.prbs7(sum(len(slots) for slots in data_slots), state=state)
+    levels[np.concatenate(data_slots)] = bits
     return levels, bits
 
 
@@ -200,21 +222,19 @@ def pwl_text(name, node, points):
     return f"{name} {node} 0 " + prbs.pwl_text(np.asarray(points, dtype=float))
 
 
-def gate_points(starts, vdd):
+def gate_points(windows, vdd):
     points = [(0.0, 0.0)]
     ramp = 100e-12
-    for start in starts:
-        t_open = (start - GATE_OPEN_BEFORE) * UI
-        t_shut = (start + PREAMBLE + BURST_BITS + POSTAMBLE + GATE_SHUT_AFTER) * UI
+    for t_open, t_shut in windows:
         points += [(t_open, 0.0), (t_open + ramp, vdd), (t_shut, vdd), (t_shut + ramp, 0.0)]
     return points
 
 
-def drive_points(starts):
+def drive_points(starts, edges):
     points = [(0.0, 0.0)]
     for start in starts:
         t_on = (start - DRIVE_BEFORE) * UI
-        t_off = (start + PREAMBLE + BURST_BITS + POSTAMBLE + DRIVE_AFTER) * UI
+        t_off = (start + edges + DRIVE_AFTER) * UI
         points += [(t_on, 0.0), (t_on + 10e-12, 1.0), (t_off, 1.0), (t_off + 10e-12, 0.0)]
     return points
 
@@ -223,17 +243,17 @@ def code_sources(pins, code, vdd):
     return [f"v{pin.lower()} {pin} 0 {vdd if (code >> bit) & 1 else 0.0}" for bit, pin in enumerate(pins)]
 
 
-def lane_deck(env, channel, codes, centre_code, bursts, probes_file):
+def lane_deck(env, channel, codes, probes_file):
     vdd = float(env["SIGNOFF_VDD"])
-    starts, length, strobe, data_slots = timeline(bursts)
-    dq, sent = pattern(length, data_slots, DQ_STATE)
-    aggressors = [pattern(length, data_slots, state)[0] for state in AGGRESSOR_STATES]
-    stop = length * UI
+    plan = timeline()
+    dq, sent = pattern(plan["length"], plan["data_slots"], DQ_STATE)
+    aggressors = [pattern(plan["length"], plan["data_slots"], state)[0] for state in AGGRESSOR_STATES]
+    stop = plan["length"] * UI
 
     def waveform(levels):
         return prbs.pwl(levels, UI, 0.0, SWING_LOW, SWING_HIGH, EDGE)
 
-    strobe_c = 1 - strobe
+    strobe = plan["strobe"]
     lines = [
         "rdphy transistor lane",
         f".include {env['SIGNOFF_HEADER']}",
@@ -249,24 +269,24 @@ def lane_deck(env, channel, codes, centre_code, bursts, probes_file):
         pwl_text("vsrc_a1", "src_a1", waveform(aggressors[0])),
         pwl_text("vsrc_a2", "src_a2", waveform(aggressors[1])),
         pwl_text("vsrc_st", "src_st", waveform(strobe)),
-        pwl_text("vsrc_sc", "src_sc", waveform(strobe_c)),
+        pwl_text("vsrc_sc", "src_sc", waveform(1 - strobe)),
         *[f"rdrv_{name} src_{name} {name}f {DRIVER_OHMS}" for name in ("dq", "a1", "a2")],
         "* the strobe driver lets go between bursts, so dqs_park holds the idle strobe",
         *[f"rdrv_{name} src_{name} drv_{name} {DRIVER_OHMS}" for name in ("st", "sc")],
         *[f"sdrv_{name} drv_{name} {name}f drive_on 0 driver_switch" for name in ("st", "sc")],
-        pwl_text("vsrc_drive", "drive_on", drive_points(starts)),
+        pwl_text("vsrc_drive", "drive_on", drive_points(plan["starts"], plan["edges"])),
         ".model driver_switch sw(vt=0.5 vh=0.1 ron=0.01 roff=1e12)",
         "xchannel a1f dqf a2f stf scf a1n dqn a2n stn scn 0 channel",
         "",
         "* gate enable and codes, static during each burst",
-        pwl_text("vsrc_gate", "src_gate", gate_points(starts, vdd)),
+        pwl_text("vsrc_gate", "src_gate", gate_points(plan["windows"], vdd)),
         "rgate src_gate gate_en 200",
-        *code_sources([f"C{bit}" for bit in range(8)], centre_code, vdd),
-        *code_sources([f"D{bit}" for bit in range(5)], DESKEW_CODE, vdd),
+        *code_sources([f"C{bit}" for bit in range(8)], codes["centre"], vdd),
+        *code_sources([f"D{bit}" for bit in range(5)], codes["deskew"], vdd),
         *code_sources([f"P{bit}" for bit in range(5)], codes["phase"], vdd),
-        *code_sources([f"TE{bit}" for bit in range(5)], codes["trim"], vdd),
-        *code_sources([f"TO{bit}" for bit in range(5)], codes["trim"], vdd),
-        *code_sources([f"TP{bit}" for bit in range(5)], codes["trim"], vdd),
+        *code_sources([f"TE{bit}" for bit in range(5)], codes["trim_even"], vdd),
+        *code_sources([f"TO{bit}" for bit in range(5)], codes["trim_odd"], vdd),
+        *code_sources([f"TP{bit}" for bit in range(5)], codes["trim_pd"], vdd),
         "vcal CAL 0 0",
         "",
         "xlane VDD_BIT VDD_STB VDD_CTR VDD_REF VDD_LOAD 0 dqn stn scn gate_en",
@@ -287,7 +307,7 @@ def lane_deck(env, channel, codes, centre_code, bursts, probes_file):
         ".endc",
         ".end",
     ]
-    stimulus = {"starts": starts, "sent": sent, "stop": stop}
+    stimulus = dict(plan, sent=sent, dq=dq, aggressors=aggressors, stop=stop)
     return "\n".join(lines) + "\n", stimulus
 
 
@@ -300,51 +320,49 @@ PROBES = [
 
 # reading the run
 
-def samples_of(wave, vdd, starts):
-    """Deserialiser groups at each RCLK fall, one list of samples a burst."""
+def samples_of(wave, vdd, windows, edges, bits):
+    """Deserialiser groups at each RCLK fall while the gate is open, one array of samples a window."""
     time = wave["time"]
     falls = measure.crossings(time, wave["v(rclk)"], vdd / 2, "fall")
-    per_burst = []
-    edges_per_burst = PREAMBLE + BURST_BITS + POSTAMBLE
-    bounds = list(starts[1:]) + [None]
-    for start, following in zip(starts, bounds):
-        t_begin = start * UI
-        t_end = following * UI if following is not None else time[-1]
-        burst = [t for t in falls if t_begin < t <= t_end]
-        bits = []
-        for t_fall in burst:
+    per_window = []
+    for t_open, t_shut in windows:
+        samples = []
+        for t_fall in falls[(falls > t_open) & (falls <= t_shut)]:
             for bit in range(8):
-                bits += list(measure.levels_at(time, wave[f"v(q{bit})"], [t_fall - 20e-12], vdd / 2))
-        if len(bits) < PREAMBLE + BURST_BITS or len(bits) > edges_per_burst:
-            raise BenchError(f"burst at slot {start}: {len(bits)} samples, expected {PREAMBLE + BURST_BITS} to {edges_per_burst}")
-        per_burst.append(np.array(bits, dtype=np.uint8))
-    return per_burst
+                samples += list(measure.levels_at(time, wave[f"v(q{bit})"], [t_fall - 20e-12], vdd / 2))
+        if not PREAMBLE + bits <= len(samples) <= edges:
+            raise BenchError(f"gate window at {t_open * 1e9:.2f} ns: {len(samples)} samples, "
+                             f"expected {PREAMBLE + bits} to {edges}")
+        per_window.append(np.array(samples, dtype=np.uint8))
+    return per_window
 
 
-def compare(per_burst, sent):
-    """Errors over every data bit at the one framing that fits all bursts best.
+def compare(per_window, sent, bits):
+    """Errors over every data bit at the one framing that fits all windows best.
 
     A framing is the sample index of bit 0. It must be clear: the next best framing has to
     miss at least an eighth more of the bits, else the run is refused as garbage.
     """
+    if len(sent) != bits * len(per_window):
+        raise ValueError(f"{len(sent)} bits sent, {bits} expected in each of {len(per_window)} windows")
     framings = range(PREAMBLE + 1)
-    misses = np.zeros((len(per_burst), len(framings)), dtype=int)
-    for index, samples in enumerate(per_burst):
-        expected = sent[index * BURST_BITS:(index + 1) * BURST_BITS]
+    misses = np.zeros((len(per_window), len(framings)), dtype=int)
+    for index, samples in enumerate(per_window):
+        expected = sent[index * bits:(index + 1) * bits]
         for framing in framings:
-            received = samples[framing:framing + BURST_BITS]
-            if received.size < BURST_BITS:
-                misses[index, framing] = BURST_BITS
+            received = samples[framing:framing + bits]
+            if received.size < bits:
+                misses[index, framing] = bits
             else:
                 misses[index, framing] = np.count_nonzero(received != expected)
     totals = misses.sum(axis=0)
     order = np.argsort(totals, kind="stable")
     best, second = int(order[0]), int(order[1])
-    bits = BURST_BITS * len(per_burst)
-    if totals[second] - totals[best] < bits / 8:
-        raise ValueError(f"no clear framing: {totals[best]} errors at {best}, {totals[second]} at {second} of {bits} bits")
+    compared = bits * len(per_window)
+    if totals[second] - totals[best] < compared / 8:
+        raise ValueError(f"no clear framing: {totals[best]} errors at {best}, {totals[second]} at {second} of {compared} bits")
     framing_changes = int(np.count_nonzero(misses.min(axis=1) < misses[:, best]))
-    return int(totals[best]), bits, PREAMBLE - best, framing_changes
+    return int(totals[best]), compared, PREAMBLE - best, framing_changes
 
 
 def margin(wave, vdd):
@@ -359,77 +377,165 @@ def margin(wave, vdd):
     return left * 1e12, right * 1e12, least * 1e12
 
 
-def pd_decisions(wave, vdd, starts):
-    """Early and late word decisions, leaving out each burst's first word, which admits nothing."""
+def data_spans(starts, bits, latency):
+    """Times in which the sampling edges of each window's data bits fall."""
+    return [((start + PREAMBLE + latency) * UI, (start + PREAMBLE + bits + latency + 1) * UI) for start in starts]
+
+
+def duty_error(time, clock, vdd, spans):
+    """CLK high time minus half a strobe period, over the pulses that rise inside the spans.
+
+    Returns (mean, least, most) in ps. A pulse that does not fall within one strobe period is
+    refused.
+    """
+    rises = measure.crossings(time, clock, vdd / 2, "rise")
+    falls = measure.crossings(time, clock, vdd / 2, "fall")
+    highs = []
+    for begin, end in spans:
+        for rise in rises[(rises >= begin) & (rises < end)]:
+            later = falls[falls > rise]
+            if later.size == 0 or later[0] - rise >= 2 * UI:
+                raise BenchError(f"the sampling clock rising at {rise * 1e9:.3f} ns does not fall within a period")
+            highs.append(later[0] - rise)
+    if not highs:
+        raise BenchError("no sampling clock pulse inside the data spans")
+    errors = (np.array(highs) - UI) * 1e12
+    return float(errors.mean()), float(errors.min()), float(errors.max())
+
+
+def package_constants(path, names):
+    """Integer localparams of the logic package."""
+    text = Path(path).read_text()
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*(-?\d+)\s*;", text, re.MULTILINE)
+        if len(matches) != 1:
+            raise BenchError(f"{path}: expected one localparam int {name}")
+        found[name] = int(matches[0])
+    return found
+
+
+def admitted_transitions(levels, word, logic):
+    """DQ0 transitions at the boundaries that pd_timer admits in one detector word.
+
+    levels[i] is the data bit that the detector's edge i samples, edge 0 being the first after
+    the gate opens. Boundary k of word w is the transition into the bit of edge w * WORD_UI + k.
+    """
+    first = word * logic["WORD_UI"]
+    boundaries = np.arange(logic["ADMIT_FIRST"], logic["ADMIT_LAST"] + 1) + first
+    if boundaries[0] < 1 or boundaries[-1] >= len(levels):
+        raise BenchError(f"word {word} reaches outside the {len(levels)} edges of its window")
+    return int(np.count_nonzero(levels[boundaries] != levels[boundaries - 1]))
+
+
+def pd_words(wave, vdd, windows, words_per_window):
+    """Each detector word's decision, read once as the logic reads it: (window, word, late).
+
+    Words are counted from the first strobe edge after the gate opens and word 0, held in reset,
+    is dropped. The windows hold no idle time with the gate open, so no other word is dropped.
+    A word's decision is read a latch time after its CMP, and the window's last decision after
+    the gate shuts, from the comparator's latch.
+    """
+    if words_per_window < 2:
+        raise BenchError("a gate window must hold at least two detector words")
     time = wave["time"]
-    compares = np.asarray(measure.crossings(time, wave["v(xlane.xcentre.pd_cmp)"], vdd / 2, "rise"))
-    bounds = [start * UI for start in starts] + [time[-1]]
-    counted = []
-    for begin, end in zip(bounds[:-1], bounds[1:]):
-        counted += list(compares[(compares > begin) & (compares <= end)][1:])
-    if not counted:
-        raise BenchError("the phase detector made no word decision")
-    # the comparator's latch holds its decision for a whole word, and it needs up to 640 ps at slow
-    late = measure.levels_at(time, wave["v(dec)"], np.asarray(counted) + DECISION_DELAY, vdd / 2)
-    return int(np.count_nonzero(late == 0)), int(np.count_nonzero(late == 1))
+    compares = measure.crossings(time, wave["v(xlane.xcentre.pd_cmp)"], vdd / 2, "rise")
+    records = []
+    for index, (t_open, t_shut) in enumerate(windows):
+        inside = compares[(compares > t_open) & (compares < t_shut)]
+        if inside.size != words_per_window:
+            raise BenchError(f"gate window {index}: {inside.size} detector compares, expected {words_per_window}")
+        reads = list(inside[1:-1] + DECISION_DELAY) + [t_shut + READ_AFTER_SHUT * UI]
+        late = measure.levels_at(time, wave["v(dec)"], reads, vdd / 2)
+        records += [(index, word, int(level)) for word, level in enumerate(late, start=1)]
+    return records
 
 
-def energy(wave, vdd, starts, latency_s):
+def window_levels(dq, starts, edges, latency):
+    """The data bit that each detector edge samples, one array a window."""
+    return [dq[start + latency:start + latency + edges] for start in starts]
+
+
+def pd_counts(records, levels, logic):
+    """Early and late decisions over the words that the logic counts (MIN_TRANS admitted transitions)."""
+    early = late = 0
+    for window, word, decision in records:
+        if admitted_transitions(levels[window], word, logic) >= logic["MIN_TRANS_RESET"]:
+            late += decision
+            early += 1 - decision
+    return early, late
+
+
+def energy(wave, vdd, starts, bits, latency_s):
     time = wave["time"]
     supplies = {name: (vdd, -wave[f"i(vvdd_{name})"]) for name in ("bit", "stb", "ctr", "ref")}
     shares = {"bit": 1.0, "stb": 1 / 8, "ctr": 1 / 8, "ref": 1 / 8}
     total = 0.0
     for start in starts:
         t0 = (start + PREAMBLE) * UI + latency_s
-        t1 = t0 + BURST_BITS * UI
-        total += measure.energy_pj(time, supplies, t0, t1, BURST_BITS, shares) * BURST_BITS
-    return total / (BURST_BITS * len(starts))
+        t1 = t0 + bits * UI
+        total += measure.energy_pj(time, supplies, t0, t1, bits, shares) * bits
+    return total / (bits * len(starts))
 
 
-def lane_run(env, channel, codes, centre_code, bursts, name):
+def lane_run(env, channel, codes, name):
     folder = Path(env["SIGNOFF_DIR"]) / name
     probes = "probes.txt"
-    deck, stimulus = lane_deck(env, channel, codes, centre_code, bursts, probes)
-    run_ngspice(folder, deck, env)
+    deck, stimulus = lane_deck(env, channel, codes, probes)
+    log = run_ngspice(folder, deck, env)
     wave = measure.read_wrdata(folder / probes, PROBES)
-    return wave, stimulus
+    return wave, stimulus, cpu_seconds(log)
+
+
+def cpu_seconds(log):
+    """Transient CPU time from ngspice's rusage report."""
+    matches = re.findall(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log, re.MULTILINE)
+    if len(matches) != 1:
+        raise BenchError("ngspice printed no single total analysis time")
+    return float(matches[0])
 
 
 def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     run_dir = Path(env["SIGNOFF_DIR"])
+    logic = package_constants(ROOT / "rtl" / "rdphy_pkg.sv", LOGIC_CONSTANTS)
 
     channel_dir = run_dir / "channel"
     subprocess.run([sys.executable, "-m", "model.channel", "--out", str(channel_dir)], cwd=ROOT, check=True)
     channel = channel_dir / "channel.spice"
 
     codes = block_codes(env)
-    centre_code = codes["centre_code"]
 
-    wave, stimulus = lane_run(env, channel, codes, centre_code, MAIN_BURSTS, "lane")
-    per_burst = samples_of(wave, vdd, stimulus["starts"])
-    errors, bits, latency, framing_changes = compare(per_burst, stimulus["sent"])
+    wave, stimulus, cpu = lane_run(env, channel, codes, "lane")
+    starts, edges = stimulus["starts"], stimulus["edges"]
+    bits = SEAMLESS_BURSTS * BURST_BITS
+    per_window = samples_of(wave, vdd, stimulus["windows"], edges, bits)
+    errors, compared, latency, framing_changes = compare(per_window, stimulus["sent"], bits)
     left, right, least = margin(wave, vdd)
-    early, late = pd_decisions(wave, vdd, stimulus["starts"])
-    latency_s = (latency + 0.5) * UI
-    energy_pj = energy(wave, vdd, stimulus["starts"], latency_s)
+    duty_mean, duty_least, duty_most = duty_error(wave["time"], wave["v(xlane.clk0)"], vdd,
+                                                  data_spans(starts, bits, latency))
+    records = pd_words(wave, vdd, stimulus["windows"], edges // logic["WORD_UI"])
+    early, late = pd_counts(records, window_levels(stimulus["dq"], starts, edges, latency), logic)
+    energy_pj = energy(wave, vdd, starts, bits, (latency + 0.5) * UI)
 
     print(f"errors = {errors}")
-    print(f"bits = {bits}")
+    print(f"bits = {compared}")
     print(f"margin_ps = {least:.1f}")
     print(f"margin_left_ps = {left:.1f}")
     print(f"margin_right_ps = {right:.1f}")
+    print(f"duty_error_ps = {duty_mean:.1f}")
+    print(f"duty_error_least_ps = {duty_least:.1f}")
+    print(f"duty_error_most_ps = {duty_most:.1f}")
     print(f"energy_pj = {energy_pj:.3f}")
     print(f"pd_early = {early}")
     print(f"pd_late = {late}")
     print(f"framing_changes = {framing_changes}")
     print(f"latency_ui = {latency}")
     print(f"planned_latency_ui = {codes['latency']}")
-    print(f"centre_code = {centre_code}")
-    print(f"deskew_code = {DESKEW_CODE}")
-    print(f"phase_code = {codes['phase']}")
-    print(f"trim_code = {codes['trim']}")
+    for name in ("centre", "deskew", "phase", "trim_even", "trim_odd", "trim_pd"):
+        print(f"{name}_code = {codes[name]}")
+    print(f"transient_cpu_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":

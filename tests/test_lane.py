@@ -9,11 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
 from model import prbs  # noqa: E402
 
-EDGES = lane.PREAMBLE + lane.BURST_BITS + lane.POSTAMBLE
+BITS = lane.SEAMLESS_BURSTS * lane.BURST_BITS
+EDGES = lane.PREAMBLE + BITS + lane.POSTAMBLE
 
 
-def burst_samples(sent, latency, flips=()):
-    """Samples of a burst whose strobe is latency UI late, with chosen bits inverted."""
+def window_samples(sent, latency, flips=()):
+    """Samples of a gate window whose strobe is latency UI late, with chosen bits inverted."""
     slots = np.concatenate([np.zeros(lane.PREAMBLE, np.uint8), sent,
                             np.zeros(lane.POSTAMBLE + lane.PREAMBLE, np.uint8)])
     samples = slots[latency:latency + EDGES].copy()
@@ -23,39 +24,120 @@ def burst_samples(sent, latency, flips=()):
 
 
 def test_compare_finds_latency_and_counts_every_error():
-    sent = prbs.prbs7(3 * lane.BURST_BITS)
-    bursts = [burst_samples(sent[b * 32:(b + 1) * 32], 3, flips=[0, 31] if b == 1 else [])
-              for b in range(3)]
-    errors, bits, latency, framing = lane.compare(bursts, sent)
-    assert (errors, bits, latency, framing) == (2, 96, 3, 0)
+    sent = prbs.prbs7(3 * BITS)
+    windows = [window_samples(sent[w * BITS:(w + 1) * BITS], 3, flips=[0, BITS - 1] if w == 1 else [])
+               for w in range(3)]
+    errors, bits, latency, framing = lane.compare(windows, sent, BITS)
+    assert (errors, bits, latency, framing) == (2, 3 * BITS, 3, 0)
 
 
 def test_compare_reports_a_framing_change():
-    sent = prbs.prbs7(4 * lane.BURST_BITS)
+    sent = prbs.prbs7(4 * BITS)
     latencies = [2, 2, 4, 2]
-    bursts = [burst_samples(sent[b * 32:(b + 1) * 32], latencies[b]) for b in range(4)]
-    errors, bits, latency, framing = lane.compare(bursts, sent)
+    windows = [window_samples(sent[w * BITS:(w + 1) * BITS], latencies[w]) for w in range(4)]
+    errors, bits, latency, framing = lane.compare(windows, sent, BITS)
     assert latency == 2
     assert framing == 1
     assert errors > 8
 
 
 def test_compare_refuses_garbage():
-    sent = prbs.prbs7(lane.BURST_BITS)
+    sent = prbs.prbs7(BITS)
     noise = np.random.default_rng(5).integers(0, 2, EDGES).astype(np.uint8)
     with pytest.raises(ValueError):
-        lane.compare([noise], sent)
+        lane.compare([noise], sent, BITS)
+
+
+def test_compare_refuses_a_short_reference():
+    sent = prbs.prbs7(2 * BITS)
+    with pytest.raises(ValueError):
+        lane.compare([window_samples(sent[:BITS], 2)], sent[:BITS - 1], BITS)
 
 
 def test_compare_counts_a_lost_first_bit():
-    sent = prbs.prbs7(lane.BURST_BITS, state=0x55)
-    good = burst_samples(sent, 2)
-    errors, _, _, _ = lane.compare([good], sent)
+    sent = prbs.prbs7(BITS, state=0x55)
+    good = window_samples(sent, 2)
+    errors, _, _, _ = lane.compare([good], sent, BITS)
     assert errors == 0
     lost = good.copy()
     lost[lane.PREAMBLE - 2] = 1 - sent[0]
-    errors, _, _, _ = lane.compare([lost], sent)
+    errors, _, _, _ = lane.compare([lost], sent, BITS)
     assert errors == 1
+
+
+def test_timeline_holds_two_seamless_pairs_and_a_gap_the_logic_can_make():
+    plan = lane.timeline()
+    assert len(plan["starts"]) == 2
+    assert sum(len(slots) for slots in plan["data_slots"]) >= 127
+    first_end = plan["starts"][0] + plan["edges"]
+    assert plan["starts"][1] - first_end >= 48
+    last_edge = first_end - 1
+    (open0, shut0), (open1, shut1) = plan["windows"]
+    assert shut0 / lane.UI == pytest.approx(last_edge + 13)
+    assert open1 / lane.UI == pytest.approx(last_edge + 29)
+    assert open0 / lane.UI < plan["starts"][0]
+    strobe = plan["strobe"]
+    assert strobe[plan["starts"][1] - 1] == 0 and strobe[plan["starts"][1]] == 1
+    assert np.count_nonzero(np.diff(strobe[plan["starts"][0] - 1:first_end + 1].astype(int))) == plan["edges"]
+    assert plan["length"] * lane.UI > shut1 + lane.READ_AFTER_SHUT * lane.UI
+
+
+def test_pattern_fills_only_the_data_slots():
+    slots = [np.arange(10, 20), np.arange(30, 40)]
+    levels, bits = lane.pattern(50, slots, 0x7F)
+    assert np.array_equal(levels[10:20], bits[:10])
+    assert np.array_equal(levels[30:40], bits[10:])
+    assert not levels[:10].any() and not levels[20:30].any() and not levels[40:].any()
+
+
+def clock(highs, period=2 * lane.UI, step=1e-12):
+    """Rail-to-rail clock with the given high times, one pulse a period, starting low."""
+    time = np.arange(0.0, (len(highs) + 1) * period, step)
+    level = np.zeros_like(time)
+    for index, high in enumerate(highs):
+        rise = (index + 0.5) * period
+        level[(time >= rise) & (time < rise + high)] = 1.2
+    return time, level
+
+
+def test_duty_error_known_answer_and_sign():
+    time, level = clock([600e-12] * 6)
+    mean, least, most = lane.duty_error(time, level, 1.2, [(0.0, time[-1])])
+    assert mean == pytest.approx(-25.0, abs=1.5)
+    time, level = clock([650e-12] * 6)
+    mean, _, _ = lane.duty_error(time, level, 1.2, [(0.0, time[-1])])
+    assert mean == pytest.approx(25.0, abs=1.5)
+
+
+@pytest.mark.parametrize("highs", [[600e-12, 640e-12, 620e-12], [640e-12, 620e-12, 600e-12]])
+def test_duty_error_finds_both_extremes_in_either_order(highs):
+    time, level = clock(highs)
+    mean, least, most = lane.duty_error(time, level, 1.2, [(0.0, time[-1])])
+    assert least == pytest.approx(-25.0, abs=1.5)
+    assert most == pytest.approx(15.0, abs=1.5)
+    assert mean == pytest.approx(-5.0, abs=1.5)
+
+
+def test_duty_error_counts_only_pulses_inside_the_spans():
+    time, level = clock([500e-12, 600e-12, 600e-12, 500e-12])
+    period = 2 * lane.UI
+    mean, least, most = lane.duty_error(time, level, 1.2, [(1.2 * period, 2.9 * period)])
+    assert least == pytest.approx(-25.0, abs=1.5) and most == pytest.approx(-25.0, abs=1.5)
+
+
+def test_duty_error_refuses_a_clock_without_pulses_or_stuck_high():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    with pytest.raises(lane.BenchError):
+        lane.duty_error(time, np.zeros_like(time), 1.2, [(0.0, time[-1])])
+    stuck = np.where(time > 1e-9, 1.2, 0.0)
+    with pytest.raises(lane.BenchError):
+        lane.duty_error(time, stuck, 1.2, [(0.0, time[-1])])
+
+
+def test_data_spans_follow_the_latency():
+    spans = lane.data_spans([10], 64, 3)
+    assert spans[0][0] == pytest.approx((10 + lane.PREAMBLE + 3) * lane.UI)
+    assert spans[0][1] == pytest.approx((10 + lane.PREAMBLE + 64 + 3 + 1) * lane.UI)
 
 
 def table(codes, first, step):
@@ -119,30 +201,121 @@ def test_code_for_delay_interpolates_between_measured_codes():
     assert lane.code_for_delay(codes, delays, 1300.0) == 43
 
 
-def decision_wave(decisions, starts):
-    """CMP pulses at edge 14 of each word, with DEC settling 1 ns after each."""
-    time = np.arange(0.0, 200e-9, 5e-12)
+LOGIC = {"WORD_UI": 16, "ADMIT_FIRST": 0, "ADMIT_LAST": 10, "MIN_TRANS_RESET": 1}
+
+
+def decision_wave(decisions, windows, words):
+    """CMP pulses at edge 14 of each word of each gate window, DEC settling 600 ps after each."""
+    time = np.arange(0.0, windows[-1][1] + 4e-9, 5e-12)
     compare = np.zeros_like(time)
     decision = np.zeros_like(time)
-    words = []
-    for start in starts:
-        for word in range(3):
-            words.append((start + 16 * word + 14.5) * lane.UI)
-    for t_word, late in zip(words, decisions):
-        compare[(time >= t_word) & (time < t_word + lane.UI)] = 1.2
-        decision[time >= t_word + 1e-9] = 1.2 * late
+    moments = []
+    for t_open, _ in windows:
+        moments += [t_open + (16 * word + 14.5) * lane.UI for word in range(words)]
+    for moment, late in zip(moments, decisions):
+        compare[(time >= moment) & (time < moment + lane.UI)] = 1.2
+        decision[time >= moment + 600e-12] = 1.2 * late
     return {"time": time, "v(xlane.xcentre.pd_cmp)": compare, "v(dec)": decision}
 
 
-def test_pd_decisions_skip_each_burst_first_word_and_count_both_ways():
-    starts = [16, 120]
-    wave = decision_wave([1, 1, 0, 0, 0, 1], starts)
-    early, late = lane.pd_decisions(wave, 1.2, starts)
-    assert (early, late) == (2, 2)
+WINDOWS = [(2e-9, 2e-9 + 70 * lane.UI), (60e-9, 60e-9 + 70 * lane.UI)]
 
 
-def test_pd_decisions_refuse_a_run_without_decisions():
-    time = np.arange(0.0, 50e-9, 5e-12)
-    wave = {"time": time, "v(xlane.xcentre.pd_cmp)": np.zeros_like(time), "v(dec)": np.zeros_like(time)}
+def test_pd_words_drop_word_0_and_read_each_word_once():
+    wave = decision_wave([1, 0, 1, 1, 0, 0, 1, 0], WINDOWS, 4)
+    records = lane.pd_words(wave, 1.2, WINDOWS, 4)
+    assert records == [(0, 1, 0), (0, 2, 1), (0, 3, 1), (1, 1, 0), (1, 2, 1), (1, 3, 0)]
+
+
+def test_pd_words_read_the_last_decision_after_the_gate_shuts():
+    wave = decision_wave([0, 0, 0, 0, 0, 0, 0, 0], WINDOWS, 4)
+    t_shut = WINDOWS[1][1]
+    wave["v(dec)"][wave["time"] > t_shut] = 1.2
+    records = lane.pd_words(wave, 1.2, WINDOWS, 4)
+    assert [record[2] for record in records] == [0, 0, 0, 0, 0, 1]
+
+
+def test_pd_words_refuse_a_missing_or_extra_compare():
+    wave = decision_wave([0] * 8, WINDOWS, 4)
     with pytest.raises(lane.BenchError):
-        lane.pd_decisions(wave, 1.2, [16])
+        lane.pd_words(wave, 1.2, WINDOWS, 5)
+    with pytest.raises(lane.BenchError):
+        lane.pd_words(wave, 1.2, WINDOWS, 3)
+    time = wave["time"]
+    flat = {"time": time, "v(xlane.xcentre.pd_cmp)": np.zeros_like(time), "v(dec)": np.zeros_like(time)}
+    with pytest.raises(lane.BenchError):
+        lane.pd_words(flat, 1.2, WINDOWS, 4)
+
+
+def test_admitted_transitions_counts_boundaries_0_to_10_only():
+    levels = np.zeros(48, np.uint8)
+    levels[16] = 1
+    assert lane.admitted_transitions(levels, 1, LOGIC) == 2
+    levels = np.zeros(48, np.uint8)
+    levels[16 + 11:16 + 16] = 1
+    assert lane.admitted_transitions(levels, 1, LOGIC) == 0
+    levels[16 + 10] = 1
+    assert lane.admitted_transitions(levels, 1, LOGIC) == 1
+
+
+def test_admitted_transitions_refuse_a_word_outside_the_window():
+    with pytest.raises(lane.BenchError):
+        lane.admitted_transitions(np.zeros(40, np.uint8), 2, LOGIC)
+    with pytest.raises(lane.BenchError):
+        lane.admitted_transitions(np.zeros(40, np.uint8), 0, LOGIC)
+
+
+def test_pd_counts_skip_words_without_admitted_transitions():
+    quiet = np.zeros(48, np.uint8)
+    busy = np.zeros(48, np.uint8)
+    busy[16 + 3] = 1
+    records = [(0, 1, 1), (1, 1, 1), (1, 2, 0)]
+    busy[32 + 5] = 1
+    assert lane.pd_counts(records, [quiet, busy], LOGIC) == (1, 1)
+    assert lane.pd_counts(records, [busy, busy], LOGIC) == (1, 2)
+
+
+def test_window_levels_shift_by_the_latency():
+    dq = np.arange(100) % 2
+    levels = lane.window_levels(dq, [10, 50], 8, 3)
+    assert list(levels[0]) == list(dq[13:21])
+    assert list(levels[1]) == list(dq[53:61])
+
+
+def test_package_constants_read_and_refuse(tmp_path):
+    package = tmp_path / "pkg.sv"
+    package.write_text("package p;\n  localparam int WORD_UI = 16;\n  localparam int ADMIT_LAST = 10;\nendpackage\n")
+    assert lane.package_constants(package, ["WORD_UI", "ADMIT_LAST"]) == {"WORD_UI": 16, "ADMIT_LAST": 10}
+    with pytest.raises(lane.BenchError):
+        lane.package_constants(package, ["ADMIT_FIRST"])
+    package.write_text("localparam int WORD_UI = 16;\nlocalparam int WORD_UI = 8;\n")
+    with pytest.raises(lane.BenchError):
+        lane.package_constants(package, ["WORD_UI"])
+
+
+def test_package_constants_of_the_project():
+    found = lane.package_constants(lane.ROOT / "rtl" / "rdphy_pkg.sv", lane.LOGIC_CONSTANTS)
+    assert found["WORD_UI"] == 16
+
+
+def test_cpu_seconds_reads_rusage_and_refuses_its_absence():
+    log = "Total analysis time (seconds) = 812.25\nTotal elapsed time (seconds) = 830.1\n"
+    assert lane.cpu_seconds(log) == pytest.approx(812.25)
+    with pytest.raises(lane.BenchError):
+        lane.cpu_seconds("Total elapsed time (seconds) = 830.1\n")
+
+
+def devices(text, subcircuit):
+    """Instance lines of one subcircuit, names and nets aside: (model, sizes) in order."""
+    body = text.split(f".subckt {subcircuit} ")[1].split(".ends")[0].splitlines()[1:]
+    return [line.split() for line in body if line[:1] in ("x", "X")]
+
+
+def test_the_other_bits_load_matches_the_deskew_cell_input_stage():
+    cell = (lane.ROOT / "build" / "netlist" / "dsk_delay.spice").read_text()
+    stage = devices((lane.ROOT / "lane" / "rx_lane.spice").read_text(), "dsk_input")
+    first = devices(cell, "dsk_delay")
+    inverter = next(line for line in first if line[2] == "IN")
+    driver = [line for line in first if line[2] == inverter[1]]
+    assert stage[0][-1] == inverter[-1]
+    assert [line[5:] for line in stage[1:]] == [line[5:] for line in driver]
