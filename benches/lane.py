@@ -26,10 +26,10 @@ POSTAMBLE = 8
 BURST_BITS = 32
 SEAMLESS_BURSTS = 2
 SEGMENTS = 2
-LEAD = 6
-GAP = 48
-FIRST_GATE_BEFORE = 3
-DRIVE_BEFORE = 4
+LEAD = 4
+GAP = 47
+FIRST_GATE_BEFORE = 2
+DRIVE_BEFORE = 3
 DRIVE_AFTER = 4
 
 # GATE_EN moves on the 100 MHz clk, 16 UI steps at an unknown phase to the strobe. The lane takes the
@@ -193,6 +193,8 @@ def timeline():
     starts = [LEAD + segment * (edges + GAP) for segment in range(SEGMENTS)]
     last_edges = [start + edges - 1 for start in starts]
     length = last_edges[-1] + GATE_FALL_AFTER + READ_AFTER_SHUT + 1
+    if starts[-1] - last_edges[0] < 48:
+        raise BenchError("the gate can shut and reopen only in gaps of at least 48 UI")
 
     strobe = np.zeros(length, dtype=np.uint8)
     data_slots = []
@@ -208,6 +210,7 @@ def timeline():
     return {
         "starts": starts, "edges": edges, "length": length, "strobe": strobe, "data_slots": data_slots,
         "windows": [(slot_open * UI, slot_shut * UI) for slot_open, slot_shut in zip(opens, shuts)],
+        "stop": (length - 0.5) * UI,
     }
 
 
@@ -248,7 +251,6 @@ def lane_deck(env, channel, codes, probes_file):
     plan = timeline()
     dq, sent = pattern(plan["length"], plan["data_slots"], DQ_STATE)
     aggressors = [pattern(plan["length"], plan["data_slots"], state)[0] for state in AGGRESSOR_STATES]
-    stop = plan["length"] * UI
 
     def waveform(levels):
         return prbs.pwl(levels, UI, 0.0, SWING_LOW, SWING_HIGH, EDGE)
@@ -297,17 +299,20 @@ def lane_deck(env, channel, codes, probes_file):
         ".control",
         "set num_threads=1",
         "option klu",
+        "* a 1 nA current tolerance, against the default 1 pA, takes the operating point from about",
+        "* 1,700 iterations of gmin stepping to about 650 and moves no clock edge by more than 2 ps",
+        "option abstol=1e-9",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "save " + " ".join(PROBES),
-        f"tran 20p {stop:.6e}",
+        f"tran 20p {plan['stop']:.6e}",
         "wrdata " + probes_file + " " + " ".join(PROBES),
-        "rusage time totiter accept",
+        "rusage all",
         ".endc",
         ".end",
     ]
-    stimulus = dict(plan, sent=sent, dq=dq, aggressors=aggressors, stop=stop)
+    stimulus = dict(plan, sent=sent, dq=dq, aggressors=aggressors)
     return "\n".join(lines) + "\n", stimulus
 
 
@@ -488,11 +493,14 @@ def lane_run(env, channel, codes, name):
 
 
 def cpu_seconds(log):
-    """Transient CPU time from ngspice's rusage report."""
-    matches = re.findall(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log, re.MULTILINE)
-    if len(matches) != 1:
-        raise BenchError("ngspice printed no single total analysis time")
-    return float(matches[0])
+    """Whole analysis and transient CPU time from ngspice's rusage report, in s."""
+    found = []
+    for label in ("Total analysis time", "Transient analysis time"):
+        matches = re.findall(rf"^\s*{label}(?: \(seconds\))?\s*=\s*([0-9.eE+-]+)\s*$", log, re.MULTILINE)
+        if len(matches) != 1:
+            raise BenchError(f"ngspice printed no single {label.lower()}")
+        found.append(float(matches[0]))
+    return tuple(found)
 
 
 def main():
@@ -535,7 +543,8 @@ def main():
     print(f"planned_latency_ui = {codes['latency']}")
     for name in ("centre", "deskew", "phase", "trim_even", "trim_odd", "trim_pd"):
         print(f"{name}_code = {codes[name]}")
-    print(f"transient_cpu_s = {cpu:.0f}")
+    print(f"analysis_cpu_s = {cpu[0]:.0f}")
+    print(f"transient_cpu_s = {cpu[1]:.0f}")
 
 
 if __name__ == "__main__":

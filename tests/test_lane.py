@@ -70,7 +70,7 @@ def test_timeline_holds_two_seamless_pairs_and_a_gap_the_logic_can_make():
     assert len(plan["starts"]) == 2
     assert sum(len(slots) for slots in plan["data_slots"]) >= 127
     first_end = plan["starts"][0] + plan["edges"]
-    assert plan["starts"][1] - first_end >= 48
+    assert plan["starts"][1] - (first_end - 1) >= 48
     last_edge = first_end - 1
     (open0, shut0), (open1, shut1) = plan["windows"]
     assert shut0 / lane.UI == pytest.approx(last_edge + 13)
@@ -79,7 +79,7 @@ def test_timeline_holds_two_seamless_pairs_and_a_gap_the_logic_can_make():
     strobe = plan["strobe"]
     assert strobe[plan["starts"][1] - 1] == 0 and strobe[plan["starts"][1]] == 1
     assert np.count_nonzero(np.diff(strobe[plan["starts"][0] - 1:first_end + 1].astype(int))) == plan["edges"]
-    assert plan["length"] * lane.UI > shut1 + lane.READ_AFTER_SHUT * lane.UI
+    assert plan["stop"] > shut1 + lane.READ_AFTER_SHUT * lane.UI
 
 
 def test_pattern_fills_only_the_data_slots():
@@ -299,10 +299,13 @@ def test_package_constants_of_the_project():
 
 
 def test_cpu_seconds_reads_rusage_and_refuses_its_absence():
-    log = "Total analysis time (seconds) = 812.25\nTotal elapsed time (seconds) = 830.1\n"
-    assert lane.cpu_seconds(log) == pytest.approx(812.25)
+    log = ("Total analysis time (seconds) = 812.25\nTotal elapsed time (seconds) = 830.1\n"
+           "Transient analysis time = 790.5\nTransient iterations = 40000\n")
+    assert lane.cpu_seconds(log) == (pytest.approx(812.25), pytest.approx(790.5))
     with pytest.raises(lane.BenchError):
-        lane.cpu_seconds("Total elapsed time (seconds) = 830.1\n")
+        lane.cpu_seconds("Total elapsed time (seconds) = 830.1\nTransient analysis time = 790.5\n")
+    with pytest.raises(lane.BenchError):
+        lane.cpu_seconds("Total analysis time (seconds) = 812.25\n")
 
 
 def devices(text, subcircuit):
