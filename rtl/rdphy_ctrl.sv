@@ -1,0 +1,470 @@
+module rdphy_ctrl
+  import rdphy_pkg::*;
+(
+  input  logic         clk,
+  input  logic         rst_n,
+
+  // register bus
+  input  logic [7:0]   addr,
+  input  logic [15:0]  wdata,
+  input  logic         write,
+  input  logic         read,
+  output logic [15:0]  rdata,
+
+  // reads from the controller, command phase in half clk cycles
+  input  logic         rd_cmd,
+  input  logic         rd_bl32,
+  input  logic         rd_phase,
+
+  // read command to the memory
+  output logic         cmd_read,
+  output logic         cmd_bl32,
+  output logic         cmd_phase,
+
+  // analog side
+  input  logic         rclk,
+  input  logic [63:0]  group_q,
+  input  logic         dec,
+  output logic         gate_en,
+  output logic         cal,
+  output logic         pd_hold,
+  output logic [7:0]   centre_code,
+  output logic [39:0]  deskew_code,
+  output logic [4:0]   phase_code,
+  output logic [39:0]  trim_even,
+  output logic [39:0]  trim_odd,
+  output logic [4:0]   trim_pd,
+
+  // read data, DQ0 in bits 15:0, oldest bit first
+  output logic         word_valid,
+  output logic [127:0] word_data,
+  output logic [3:0]   status,
+  output logic         busy
+);
+
+  // configuration
+  logic start, track, trim_invert, clear_counts;
+  logic [3:0] gate_delay, gate_len, thresh, min_transitions;
+  logic [4:0] ratio;
+  logic [7:0] limit;
+  logic [15:0] timeout_offset, timeout_sweep, timeout_phase;
+  logic write_centre, write_offset, write_phase, write_trim_pd;
+  logic write_deskew, write_trim_even, write_trim_odd;
+  logic [2:0] write_lane;
+  logic [7:0] write_value;
+
+  // shadow codes
+  logic [7:0] centre_shadow;
+  logic [3:0] offset_shadow;
+  logic [39:0] deskew_shadow;
+  logic [4:0] phase_shadow;
+  logic [79:0] sampler_shadow;
+  logic [4:0] pd_shadow;
+  logic cal_shadow, pd_hold_shadow;
+  logic [3:0] offset_active;
+
+  logic seq_read;
+  logic issue, issue_bl32, issue_phase;
+  assign issue = busy ? seq_read : rd_cmd;
+  assign issue_bl32 = busy ? 1'b1 : rd_bl32;
+  assign issue_phase = busy ? 1'b0 : rd_phase;
+
+  // data end of the last burst, in half clk cycles from now
+  logic signed [6:0] end_rel;
+  logic signed [6:0] gap;
+  logic seamless, short_gap, long_gap;
+  assign gap = $signed({6'd0, issue_phase}) - end_rel;
+  assign seamless = (gap == 7'sd0);
+  assign short_gap = (gap >= 7'sd2) && (gap < 7'sd8);
+  assign long_gap = (gap >= 7'sd8);
+
+  logic [1:0] tag;
+  logic [15:0] pipe_valid, pipe_bl32, pipe_long;
+  logic [1:0] pipe_tag [16];
+  logic [3:0] hold;
+  logic [3:0] shut_count;
+  logic [1:0] session_tag;
+  logic [1:0] opened_tag;
+  wire [3:0] tap = (gate_delay == 4'd0) ? 4'd0 : gate_delay - 4'd1;
+  wire delayed = pipe_valid[tap];
+
+  // burst descriptors for the word slots
+  logic [1:0] desc_tag [16];
+  logic [2:0] desc_info [16];
+  logic [4:0] desc_wr, desc_rd;
+  logic push;
+  assign push = issue && (seamless || short_gap || long_gap);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cmd_read <= 1'b0;
+      cmd_bl32 <= 1'b0;
+      cmd_phase <= 1'b0;
+      end_rel <= -7'sd32;
+      tag <= '0;
+      pipe_valid <= '0;
+      pipe_bl32 <= '0;
+      pipe_long <= '0;
+      for (int j = 0; j < 16; j++) pipe_tag[j] <= '0;
+      hold <= '0;
+      shut_count <= '0;
+      gate_en <= 1'b0;
+      opened_tag <= '0;
+      desc_wr <= '0;
+      for (int j = 0; j < 16; j++) begin
+        desc_info[j] <= '0;
+        desc_tag[j] <= '0;
+      end
+    end else begin
+      cmd_read <= push;
+      cmd_bl32 <= issue_bl32;
+      cmd_phase <= issue_phase;
+
+      // classify against the previous burst, gaps in units of 8 UI
+      if (end_rel > -7'sd32) end_rel <= end_rel - 7'sd2;
+      if (push) begin
+        end_rel <= $signed({6'd0, issue_phase}) + (issue_bl32 ? 7'sd4 : 7'sd2) - 7'sd2;
+        if (long_gap) tag <= tag + 2'd1;
+        desc_info[desc_wr[3:0]] <= {short_gap, issue_bl32, !seamless};
+        desc_tag[desc_wr[3:0]] <= long_gap ? tag + 2'd1 : tag;
+        desc_wr <= desc_wr + 5'd1;
+      end
+
+      pipe_valid <= {pipe_valid[14:0], push};
+      pipe_bl32 <= {pipe_bl32[14:0], issue_bl32};
+      pipe_long <= {pipe_long[14:0], long_gap};
+      pipe_tag[0] <= long_gap ? tag + 2'd1 : tag;
+      for (int j = 1; j < 16; j++) pipe_tag[j] <= pipe_tag[j - 1];
+
+      // the gate stays open through gaps shorter than 48 UI
+      if (push && !long_gap) hold <= gate_delay;
+      else if (hold != 4'd0) hold <= hold - 4'd1;
+
+      if (delayed) begin
+        gate_en <= 1'b1;
+        shut_count <= (pipe_bl32[tap] ? 4'd2 : 4'd1) + gate_len;
+        if (pipe_long[tap]) opened_tag <= pipe_tag[tap];
+      end else if (shut_count != 4'd0) begin
+        if (shut_count != 4'd1 || hold == 4'd0) shut_count <= shut_count - 4'd1;
+        if (shut_count == 4'd1 && hold == 4'd0) gate_en <= 1'b0;
+      end
+    end
+  end
+
+  logic [65:0] fifo [FIFO_DEPTH];
+  logic [3:0] wbin, wgray, rbin;
+  logic [3:0] wgray_meta, wgray_sync;
+  logic first_group;
+
+  // each group is captured on RCLK falling, with the detector's decision beside it
+  always_ff @(negedge rclk or negedge rst_n) begin
+    if (!rst_n) begin
+      wbin <= '0;
+      wgray <= '0;
+    end else begin
+      fifo[wbin[2:0]] <= {first_group, dec, group_q};
+      wbin <= wbin + 4'd1;
+      wgray <= (wbin + 4'd1) ^ ((wbin + 4'd1) >> 1);
+    end
+  end
+
+  // RCLK is stopped and low whenever the gate is shut
+  always_ff @(negedge rclk or negedge gate_en) begin
+    if (!gate_en) first_group <= 1'b1;
+    else first_group <= 1'b0;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      wgray_meta <= '0;
+      wgray_sync <= '0;
+    end else begin
+      wgray_meta <= wgray;
+      wgray_sync <= wgray_meta;
+    end
+  end
+
+  function automatic logic [3:0] gray_to_binary(input logic [3:0] gray);
+    logic [3:0] value;
+    value[3] = gray[3];
+    for (int b = 2; b >= 0; b--) value[b] = value[b + 1] ^ gray[b];
+    return value;
+  endfunction
+
+  wire [3:0] wbin_sync = gray_to_binary(wgray_sync);
+
+  wire [3:0] available = wbin_sync - rbin;
+  wire [65:0] head = fifo[rbin[2:0]];
+  wire [2:0] next_index = rbin[2:0] + 3'd1;
+  wire second_first = fifo[next_index][65];
+  wire [63:0] second_group = fifo[next_index][63:0];
+
+  // session close: the last decision is read on clk after the gate shuts
+  logic gate_prev, dec_meta, dec_sync, dec_last;
+  logic [1:0] close_age;
+  logic closing, groups_seen, close_now, flushing;
+  wire pop_zero = available != 4'd0 && head[65] && !closing && !flushing;
+  wire pop_pair = available >= 4'd2 && !head[65] && !second_first;
+  wire pop_lone = available != 4'd0 && !head[65] && !pop_pair
+                  && (available >= 4'd2 || (closing && close_age == 2'd3));
+  wire desc_stale = desc_rd != desc_wr && desc_tag[desc_rd[3:0]] == session_tag;
+  assign close_now = closing && close_age == 2'd3 && !pop_pair && !pop_lone
+                     && (available == 4'd0 || head[65]);
+
+  logic group_zero, group_pair, older_late, session_start;
+  logic [63:0] older, newer;
+  logic slot_valid, slot_data, slot_first;
+  logic [1:0] slot_pos;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rbin <= '0;
+      gate_prev <= 1'b0;
+      dec_meta <= 1'b0;
+      dec_sync <= 1'b0;
+      dec_last <= 1'b0;
+      close_age <= '0;
+      closing <= 1'b0;
+      flushing <= 1'b0;
+      session_tag <= '0;
+      groups_seen <= 1'b0;
+      group_zero <= 1'b0;
+      group_pair <= 1'b0;
+      older_late <= 1'b0;
+      session_start <= 1'b0;
+      older <= '0;
+      newer <= '0;
+      slot_valid <= 1'b0;
+      slot_data <= 1'b0;
+      slot_first <= 1'b0;
+      slot_pos <= '0;
+      desc_rd <= '0;
+    end else begin
+      gate_prev <= gate_en;
+      dec_meta <= dec;
+      dec_sync <= dec_meta;
+      group_zero <= 1'b0;
+      group_pair <= 1'b0;
+      session_start <= 1'b0;
+      slot_valid <= 1'b0;
+
+      if (gate_prev && !gate_en) begin
+        closing <= 1'b1;
+        close_age <= 2'd1;
+      end else if (closing && close_age != 2'd3) begin
+        close_age <= close_age + 2'd1;
+        if (close_age == 2'd2) dec_last <= dec_sync;
+      end
+      if (close_now) begin
+        closing <= 1'b0;
+        groups_seen <= 1'b0;
+        flushing <= 1'b1;
+      end
+
+      // slots left by a session that delivered fewer words than it was sent
+      if (flushing) begin
+        if (desc_stale) begin
+          desc_rd <= desc_rd + 5'd1;
+          slot_pos <= '0;
+        end else begin
+          flushing <= 1'b0;
+        end
+      end
+
+      if (pop_zero) begin
+        rbin <= rbin + 4'd1;
+        group_zero <= 1'b1;
+        newer <= head[63:0];
+        session_start <= 1'b1;
+        groups_seen <= 1'b1;
+        session_tag <= opened_tag;
+      end else if (pop_pair) begin
+        rbin <= rbin + 4'd2;
+        group_pair <= 1'b1;
+        older <= head[63:0];
+        older_late <= head[64];
+        newer <= second_group;
+
+        // one word slot for each pair
+        if (desc_rd != desc_wr && desc_tag[desc_rd[3:0]] == session_tag) begin
+          logic [2:0] info;
+          logic [1:0] slots;
+          info = desc_info[desc_rd[3:0]];
+          slots = {1'b0, info[2]} + (info[1] ? 2'd2 : 2'd1);
+          slot_valid <= 1'b1;
+          slot_data <= !(info[2] && slot_pos == 2'd0);
+          slot_first <= info[0] && slot_pos == {1'b0, info[2]};
+          if (slot_pos + 2'd1 == slots) begin
+            slot_pos <= '0;
+            desc_rd <= desc_rd + 5'd1;
+          end else begin
+            slot_pos <= slot_pos + 2'd1;
+          end
+        end
+      end else if (pop_lone) begin
+        rbin <= rbin + 4'd1;
+      end
+    end
+  end
+
+  wire close_event = close_now && groups_seen;
+
+  logic word_first;
+  logic pd_valid, pd_late, pd_drop;
+  logic [3:0] pd_transitions;
+
+  rdphy_word word_former (
+    .clk, .rst_n, .group_zero, .group_pair, .older, .newer, .older_late,
+    .offset(offset_active), .slot_valid, .slot_data, .slot_first,
+    .close(close_event), .close_late(dec_last),
+    .word_valid, .word_first, .word(word_data),
+    .pd_valid, .pd_late, .pd_drop, .pd_transitions
+  );
+
+  logic [7:0] lane_errors;
+  logic [4:0] lane_bits [LANES];
+  for (genvar i = 0; i < LANES; i++) begin : g_check
+    rdphy_prbs prbs_check (
+      .clk, .rst_n, .valid(word_valid), .first(word_first), .word(word_data[16*i +: 16]),
+      .error(lane_errors[i]), .error_bits(lane_bits[i])
+    );
+  end
+
+  // bit errors and words checked, since the last clear
+  logic [15:0] errors, checked_words;
+  logic checked;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      errors <= '0;
+      checked_words <= '0;
+      checked <= 1'b0;
+    end else begin
+      logic [7:0] total;
+      checked <= word_valid;
+      total = '0;
+      for (int i = 0; i < LANES; i++) total = total + 8'(lane_bits[i]);
+      if (clear_counts) begin
+        errors <= '0;
+        checked_words <= '0;
+      end else if (checked) begin
+        errors <= (errors + 16'(total) < errors) ? 16'hffff : errors + 16'(total);
+        if (checked_words != 16'hffff) checked_words <= checked_words + 16'd1;
+      end
+    end
+  end
+
+  // offset trims
+  logic offset_start, collect_samplers, collect_pd, abort;
+  logic sampler_step, sampler_done, sampler_fail;
+  logic pd_step, pd_done, pd_fail;
+  logic [7:0] sampler_valid;
+  logic [127:0] sampler_decision;
+
+  always_comb begin
+    sampler_valid = {{4{(group_pair || group_zero) && collect_samplers}}, {4{group_pair && collect_samplers}}};
+    for (int n = 0; n < 16; n++)
+      for (int k = 0; k < 8; k++)
+        sampler_decision[n*8 + k] = (k < 4) ? older[8*(n % 8) + 2*k + n / 8]
+                                            : newer[8*(n % 8) + 2*(k - 4) + n / 8];
+  end
+
+  rdphy_offset #(.N(16), .K(8), .DECISIONS(OFFSET_DECISIONS)) samplers (
+    .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
+    .decision_valid(sampler_valid), .decision(sampler_decision),
+    .write(write_trim_even || write_trim_odd), .write_index({1'b0, write_trim_odd, write_lane}),
+    .write_code(write_value[4:0]), .codes(sampler_shadow),
+    .step(sampler_step), .done(sampler_done), .range_fail(sampler_fail)
+  );
+
+  rdphy_offset #(.N(1), .K(1), .DECISIONS(OFFSET_DECISIONS)) detector (
+    .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
+    .decision_valid(pd_valid && !pd_drop && collect_pd), .decision(pd_late),
+    .write(write_trim_pd), .write_index(1'b0), .write_code(write_value[4:0]), .codes(pd_shadow),
+    .step(pd_step), .done(pd_done), .range_fail(pd_fail)
+  );
+
+  // deskew and phase trim
+  logic sweep_clear, sweep_valid, compute, compute_done;
+  logic [7:0] sweep_code, sweep_pass, centre_found, ui_codes, top;
+  logic [3:0] compute_status;
+  logic phase_start, collect_phase, phase_step, phase_done, phase_fail;
+
+  rdphy_deskew deskew (
+    .clk, .rst_n, .abort, .sweep_clear, .sweep_valid, .sweep_code, .sweep_pass,
+    .compute, .ratio, .top, .compute_done, .compute_status, .centre(centre_found), .ui_codes,
+    .phase_start, .pd_valid(pd_valid && collect_phase), .pd_late, .pd_drop, .pd_transitions,
+    .min_transitions, .phase_done, .phase_step, .phase_fail,
+    .write_deskew, .write_lane, .write_phase, .write_code(write_value[4:0]),
+    .deskew_codes(deskew_shadow), .phase_code(phase_shadow)
+  );
+
+  // centring loop
+  logic load, ui_valid, pending, copy;
+  logic [7:0] load_code, steps, moves;
+  logic [3:0] load_offset;
+
+  rdphy_centre centre (
+    .clk, .rst_n, .track(track && !busy && status == ST_DONE), .pd_valid, .pd_late, .pd_drop,
+    .pd_transitions, .thresh, .min_transitions, .session_start, .copied(copy),
+    .top, .ui_codes, .ui_valid, .load, .load_code, .load_offset,
+    .write_code(write_centre), .write_offset, .write_value,
+    .code(centre_shadow), .offset(offset_shadow), .pending, .steps, .moves
+  );
+
+  logic [15:0] words;
+  logic seq_cal, seq_pd_hold;
+  rdphy_seq seq (
+    .clk, .rst_n, .start, .timeout_offset, .timeout_sweep, .timeout_phase, .limit,
+    .session_start, .session_end(close_now), .word_valid, .word_first,
+    .dq0_word(word_data[15:0]), .lane_errors,
+    .sampler_step, .sampler_done, .sampler_fail, .pd_step, .pd_done, .pd_fail,
+    .offset_start, .collect_samplers, .collect_pd,
+    .sweep_clear, .sweep_valid, .sweep_code, .sweep_pass, .compute, .compute_done,
+    .compute_status, .centre(centre_found), .ui_codes,
+    .phase_start, .collect_phase, .phase_step, .phase_done, .phase_fail,
+    .load, .load_code, .load_offset, .top, .ui_valid,
+    .cmd_read(seq_read), .cal(seq_cal), .pd_hold(seq_pd_hold), .abort, .busy, .status, .words
+  );
+  assign cal_shadow = seq_cal;
+  assign pd_hold_shadow = seq_pd_hold;
+
+  // codes move only while the gate is shut and the last session is closed
+  assign copy = !gate_en && !delayed && !closing;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      centre_code <= '0;
+      offset_active <= 4'd8;
+      deskew_code <= {LANES{5'd16}};
+      phase_code <= 5'd16;
+      trim_even <= {LANES{5'd16}};
+      trim_odd <= {LANES{5'd16}};
+      trim_pd <= 5'd16;
+      cal <= 1'b0;
+      pd_hold <= 1'b0;
+    end else if (copy) begin
+      centre_code <= centre_shadow;
+      offset_active <= offset_shadow;
+      deskew_code <= deskew_shadow;
+      phase_code <= phase_shadow;
+      trim_even <= sampler_shadow[39:0];
+      trim_odd <= sampler_shadow[79:40];
+      trim_pd <= pd_shadow;
+      cal <= cal_shadow;
+      pd_hold <= pd_hold_shadow;
+    end
+  end
+
+  rdphy_regs regs (
+    .clk, .rst_n, .addr, .wdata, .write, .read, .rdata,
+    .start, .track, .trim_invert, .gate_delay, .gate_len, .thresh, .min_transitions,
+    .ratio, .limit, .timeout_offset, .timeout_sweep, .timeout_phase, .clear_counts,
+    .write_centre, .write_offset, .write_phase, .write_trim_pd, .write_deskew,
+    .write_trim_even, .write_trim_odd, .write_lane, .write_value,
+    .status, .busy, .ui_valid, .pending, .top, .ui_codes, .steps, .moves,
+    .errors, .words(checked_words), .train_words(words), .centre(centre_shadow), .offset(offset_shadow),
+    .phase(phase_shadow), .trim_pd(pd_shadow), .deskew(deskew_shadow),
+    .trim_even(sampler_shadow[39:0]), .trim_odd(sampler_shadow[79:40])
+  );
+
+endmodule

@@ -1,0 +1,342 @@
+module rdphy_seq
+  import rdphy_pkg::*;
+(
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic [15:0] timeout_offset,
+  input  logic [15:0] timeout_sweep,
+  input  logic [15:0] timeout_phase,
+  input  logic [7:0]  limit,
+
+  // datapath events
+  input  logic        session_start,
+  input  logic        session_end,
+  input  logic        word_valid,
+  input  logic        word_first,
+  input  logic [15:0] dq0_word,
+  input  logic [7:0]  lane_errors,
+
+  // offset trims
+  input  logic        sampler_step,
+  input  logic        sampler_done,
+  input  logic        sampler_fail,
+  input  logic        pd_step,
+  input  logic        pd_done,
+  input  logic        pd_fail,
+  output logic        offset_start,
+  output logic        collect_samplers,
+  output logic        collect_pd,
+
+  // sweep and deskew
+  output logic        sweep_clear,
+  output logic        sweep_valid,
+  output logic [7:0]  sweep_code,
+  output logic [7:0]  sweep_pass,
+  output logic        compute,
+  input  logic        compute_done,
+  input  logic [3:0]  compute_status,
+  input  logic [7:0]  centre,
+  input  logic [7:0]  ui_codes,
+
+  // phase trim
+  output logic        phase_start,
+  output logic        collect_phase,
+  input  logic        phase_step,
+  input  logic        phase_done,
+  input  logic        phase_fail,
+
+  // centring code and word offset
+  output logic        load,
+  output logic [7:0]  load_code,
+  output logic [3:0]  load_offset,
+  output logic [7:0]  top,
+  output logic        ui_valid,
+
+  // reads and state
+  output logic        cmd_read,
+  output logic        cal,
+  output logic        pd_hold,
+  output logic        abort,
+  output logic        busy,
+  output logic [3:0]  status,
+  output logic [15:0] words
+);
+
+  typedef enum logic [3:0] {
+    IDLE, OFFSET, SWEEP_NEXT, SWEEP, COMPUTE, ALIGN, PHASE, STOP
+  } state_t;
+
+  localparam logic [23:0] HEAD = prbs7_head(DQ0_SEED);
+
+  state_t state;
+  logic [15:0] elapsed;
+  logic [15:0] limit_words;
+  logic [3:0] fail_status;
+
+  // session runner, seamless BL32 reads then wait for the gate to shut
+  logic running;
+  logic [4:0] issued;
+  logic issue_phase;
+  logic session_done;
+
+  // sweep bookkeeping
+  logic [8:0] code;
+  logic [4:0] counted;
+  logic [7:0] failed;
+  logic checking;
+  logic [7:0] derived_top;
+  logic aligned;
+  logic [3:0] found;
+
+  assign top = (derived_top < limit) ? derived_top : limit;
+  assign busy = (state != IDLE) && (state != STOP);
+  assign sweep_code = code[7:0];
+
+  // framing: DQ0's first word at offset 8 against the pattern's head
+  always_comb begin
+    aligned = 1'b0;
+    found = '0;
+    for (int shift = 8; shift >= 0; shift--) begin
+      if (dq0_word == HEAD[shift +: 16]) begin
+        aligned = 1'b1;
+        found = 4'(8 - shift);
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      running <= 1'b0;
+      issued <= '0;
+      issue_phase <= 1'b0;
+      cmd_read <= 1'b0;
+      session_done <= 1'b0;
+    end else begin
+      cmd_read <= 1'b0;
+      session_done <= 1'b0;
+      if (abort) begin
+        running <= 1'b0;
+      end else if ((state == OFFSET || state == SWEEP || state == ALIGN || state == PHASE) && !running && !session_done) begin
+        running <= 1'b1;
+        issued <= '0;
+        issue_phase <= 1'b0;
+      end else if (running) begin
+        if (issued != 5'(SESSION_READS)) begin
+          issue_phase <= ~issue_phase;
+          if (!issue_phase) begin
+            cmd_read <= 1'b1;
+            issued <= issued + 5'd1;
+          end
+        end else if (session_end) begin
+          running <= 1'b0;
+          session_done <= 1'b1;
+        end
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= IDLE;
+      status <= ST_IDLE;
+      fail_status <= ST_IDLE;
+      elapsed <= '0;
+      limit_words <= '0;
+      words <= '0;
+      cal <= 1'b0;
+      pd_hold <= 1'b0;
+      abort <= 1'b0;
+      offset_start <= 1'b0;
+      collect_samplers <= 1'b0;
+      collect_pd <= 1'b0;
+      collect_phase <= 1'b0;
+      sweep_clear <= 1'b0;
+      sweep_valid <= 1'b0;
+      sweep_pass <= '0;
+      compute <= 1'b0;
+      phase_start <= 1'b0;
+      load <= 1'b0;
+      load_code <= '0;
+      load_offset <= 4'd8;
+      ui_valid <= 1'b0;
+      code <= '0;
+      counted <= '0;
+      failed <= '0;
+      checking <= 1'b0;
+      derived_top <= 8'd255;
+    end else begin
+      offset_start <= 1'b0;
+      sweep_clear <= 1'b0;
+      sweep_valid <= 1'b0;
+      compute <= 1'b0;
+      phase_start <= 1'b0;
+      load <= 1'b0;
+      abort <= 1'b0;
+
+      if (busy) begin
+        elapsed <= elapsed + 16'd1;
+        if (words != 16'hffff) words <= words + 16'd1;
+      end
+
+      // every step has its own time-out in words
+      if (busy && state != COMPUTE && elapsed >= limit_words) begin
+        status <= fail_status;
+        state <= STOP;
+        abort <= 1'b1;
+        cal <= 1'b0;
+        pd_hold <= 1'b0;
+      end else begin
+        case (state)
+          IDLE, STOP: begin
+            if (start) begin
+              state <= OFFSET;
+              status <= ST_BUSY;
+              fail_status <= ST_OFFSET_TIMEOUT;
+              limit_words <= timeout_offset;
+              elapsed <= '0;
+              words <= '0;
+              ui_valid <= 1'b0;
+              derived_top <= 8'd255;
+              cal <= 1'b1;
+              pd_hold <= 1'b1;
+              offset_start <= 1'b1;
+              collect_samplers <= 1'b0;
+              collect_pd <= 1'b0;
+            end
+          end
+
+          // trims of the 16 samplers with CAL, the detector's comparator in place
+          OFFSET: begin
+            if (session_start) begin
+              collect_samplers <= 1'b1;
+              collect_pd <= 1'b1;
+            end
+            if (sampler_step) collect_samplers <= 1'b0;
+            if (pd_step) collect_pd <= 1'b0;
+            if (sampler_done && sampler_fail || pd_done && pd_fail) begin
+              status <= ST_OFFSET_RANGE;
+              state <= STOP;
+              abort <= 1'b1;
+              cal <= 1'b0;
+              pd_hold <= 1'b0;
+            end else if (session_done && !cal && !pd_hold) begin
+              state <= SWEEP_NEXT;
+              fail_status <= ST_SWEEP_TIMEOUT;
+              limit_words <= timeout_sweep;
+              elapsed <= '0;
+              sweep_clear <= 1'b1;
+              code <= '0;
+            end else begin
+              if (sampler_done) cal <= 1'b0;
+              if (pd_done) pd_hold <= 1'b0;
+            end
+          end
+
+          // loop open, centring code stepped over its range
+          SWEEP_NEXT: begin
+            load <= 1'b1;
+            load_code <= code[7:0];
+            load_offset <= 4'd8;
+            counted <= '0;
+            failed <= '0;
+            checking <= 1'b0;
+            state <= SWEEP;
+          end
+
+          SWEEP: begin
+            if (word_valid && counted != 5'(SWEEP_WORDS)) begin
+              counted <= counted + 5'd1;
+              checking <= 1'b1;
+            end else begin
+              checking <= 1'b0;
+            end
+            if (checking) failed <= failed | lane_errors;
+            if (session_done) begin
+              if (counted == 5'(SWEEP_WORDS)) begin
+                sweep_valid <= 1'b1;
+                sweep_pass <= ~failed;
+                if (code == 9'd255) begin
+                  state <= COMPUTE;
+                  compute <= 1'b1;
+                end else begin
+                  code <= code + 9'd1;
+                  state <= SWEEP_NEXT;
+                end
+              end else begin
+                state <= SWEEP_NEXT;
+              end
+            end
+          end
+
+          COMPUTE: begin
+            if (compute_done) begin
+              if (compute_status != ST_BUSY) begin
+                status <= compute_status;
+                state <= STOP;
+              end else begin
+                ui_valid <= 1'b1;
+                load <= 1'b1;
+                load_code <= centre;
+                load_offset <= 4'd8;
+                fail_status <= ST_SWEEP_TIMEOUT;
+                state <= ALIGN;
+                counted <= '0;
+              end
+            end
+          end
+
+          // word offset from the checker's alignment
+          ALIGN: begin
+            if (word_valid && word_first && counted == '0) begin
+              counted <= 5'd1;
+              if (aligned) begin
+                load_offset <= found;
+                derived_top <= 8'(((11'(found) * 11'(ui_codes)) + 11'(centre) + 11'(ui_codes[7:2])) > 11'd255
+                               ? 11'd255 : (11'(found) * 11'(ui_codes)) + 11'(centre) + 11'(ui_codes[7:2]));
+              end else begin
+                load_offset <= 4'd15;
+              end
+            end
+            if (session_done) begin
+              if (counted == '0) begin
+                counted <= '0;
+              end else if (load_offset == 4'd15) begin
+                status <= ST_ALIGN;
+                state <= STOP;
+              end else begin
+                load <= 1'b1;
+                load_code <= centre;
+                state <= PHASE;
+                fail_status <= ST_PHASE_TIMEOUT;
+                limit_words <= timeout_phase;
+                elapsed <= '0;
+                phase_start <= 1'b1;
+                collect_phase <= 1'b0;
+              end
+            end
+          end
+
+          // phase trim until the detector's decisions balance at the centre
+          PHASE: begin
+            if (session_start) collect_phase <= 1'b1;
+            if (phase_step) collect_phase <= 1'b0;
+            if (phase_done) begin
+              collect_phase <= 1'b0;
+              if (phase_fail) begin
+                status <= ST_PHASE_RANGE;
+                state <= STOP;
+              end else begin
+                status <= ST_DONE;
+                state <= IDLE;
+              end
+            end
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

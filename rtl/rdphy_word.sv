@@ -1,0 +1,93 @@
+module rdphy_word
+  import rdphy_pkg::*;
+(
+  input  logic         clk,
+  input  logic         rst_n,
+
+  // groups from the read FIFO, a lone group 0 or a pair 2m+1, 2m+2
+  input  logic         group_zero,
+  input  logic         group_pair,
+  input  logic [63:0]  older,
+  input  logic [63:0]  newer,
+  input  logic         older_late,
+  input  logic [3:0]   offset,
+
+  // word slot of the pair
+  input  logic         slot_valid,
+  input  logic         slot_data,
+  input  logic         slot_first,
+
+  // last detector word of a session, its decision read after the gate shut
+  input  logic         close,
+  input  logic         close_late,
+
+  output logic         word_valid,
+  output logic         word_first,
+  output logic [127:0] word,
+  output logic         pd_valid,
+  output logic         pd_late,
+  output logic         pd_drop,
+  output logic [3:0]   pd_transitions
+);
+
+  logic [63:0] held;
+  logic        held_last;
+  logic [7:0]  pairs;
+
+  // admitted boundaries between samples 16m+k-1 and 16m+k of DQ0
+  function automatic logic [3:0] admitted(input logic [16:0] samples);
+    logic [3:0] total;
+    total = '0;
+    for (int k = ADMIT_FIRST; k <= ADMIT_LAST; k++) total = total + 4'(samples[k] ^ samples[k + 1]);
+    return total;
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      held <= '0;
+      held_last <= 1'b0;
+      pairs <= '0;
+      word_valid <= 1'b0;
+      word_first <= 1'b0;
+      word <= '0;
+      pd_valid <= 1'b0;
+      pd_late <= 1'b0;
+      pd_drop <= 1'b0;
+      pd_transitions <= '0;
+    end else begin
+      word_valid <= 1'b0;
+      pd_valid <= 1'b0;
+
+      if (group_zero) begin
+        held <= newer;
+        held_last <= 1'b0;
+        pairs <= '0;
+      end else if (group_pair) begin
+        for (int i = 0; i < LANES; i++) begin
+          logic [WORD_UI + 7:0] window;
+          window = {newer[8*i +: 8], older[8*i +: 8], held[8*i +: 8]};
+          word[16*i +: 16] <= window[{1'b0, offset} +: 16];
+        end
+        word_valid <= slot_valid && slot_data;
+        word_first <= slot_first;
+
+        pd_valid <= 1'b1;
+        pd_late <= older_late;
+        pd_drop <= (pairs == 8'd0) || (slot_valid && slot_first);
+        pd_transitions <= admitted({older[7:0], held[7:0], held_last});
+
+        held <= newer;
+        held_last <= older[7];
+        if (pairs != 8'hff) pairs <= pairs + 8'd1;
+      end else if (close) begin
+        // the undelivered postamble group holds the line's last level
+        pd_valid <= 1'b1;
+        pd_late <= close_late;
+        pd_drop <= (pairs == 8'd0);
+        pd_transitions <= admitted({{8{held[7]}}, held[7:0], held_last});
+        pairs <= '0;
+      end
+    end
+  end
+
+endmodule
