@@ -1,0 +1,326 @@
+import heapq
+import math
+
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from tb.model import (
+    ADMIT, CLK_PS, DESER_PS, INJECTION_MV, LANES, SEEDS, SKEWS_PS, UI, Analog, Lines, prbs7,
+)
+
+STATUS_NAMES = {
+    0: "IDLE", 1: "BUSY", 2: "DONE", 3: "OFFSET_RANGE", 4: "OFFSET_TIMEOUT",
+    5: "SWEEP_TIMEOUT", 6: "NO_WINDOW", 7: "DESKEW_RANGE", 8: "ALIGN",
+    9: "PHASE_TIMEOUT", 10: "PHASE_RANGE",
+}
+
+CODE_PORTS = ("centre_code", "deskew_code", "phase_code", "trim_even", "trim_odd", "trim_pd", "cal", "pd_hold")
+
+
+def field(value, index, width=5):
+    return (value >> (width * index)) & ((1 << width) - 1)
+
+
+class Byte:
+    """The memory, the channel's timing and the analog receiver around rdphy_ctrl."""
+
+    def __init__(self, dut, analog, phase_ps, gate_delay=4, strobe=True):
+        self.dut = dut
+        self.a = analog
+        self.phase_ps = phase_ps
+        self.gate_delay = gate_delay
+        self.strobe = strobe
+        self.lines = Lines(phase_ps)
+        self.toggling = np.zeros(1 << 12, dtype=bool)
+        self.last_slot = -1
+        self.next_slot = 0
+        self.events = []
+        self.sequence = 0
+        self.data_end = None
+        self.states = list(SEEDS)
+        self.sent = []
+        self.received = []
+        self.session = None
+        self.gate = 0
+        self.code_moves_open = 0
+        self.sessions = 0
+        self.session_log = []
+        self.stopped = False
+        self.ctr_drift_ps_per_clk = 0.0
+
+    # far-end slots, t_ref + slot * UI
+    def slot_time(self, slot):
+        return self.phase_ps + slot * UI
+
+    def command(self, t_edge, bl32, phase):
+        length = 32 if bl32 else 16
+        t_first = t_edge + CLK_PS + (self.gate_delay - 1) * CLK_PS + phase * CLK_PS // 2 + self.phase_ps
+        first = round((t_first - self.phase_ps) / UI)
+        data = first + 8
+
+        # the pattern runs on through seamless bursts and restarts after idle time
+        if self.data_end != data:
+            self.states = list(SEEDS)
+        bits = np.zeros((LANES, length), dtype=np.int8)
+        for lane in range(LANES):
+            bits[lane], self.states[lane] = prbs7(length, self.states[lane])
+        self.lines.drive(data, bits)
+        self.data_end = data + length
+        for word in range(length // 16):
+            self.sent.append(bits[:, 16 * word:16 * word + 16].copy())
+
+        end = first + 16 + length
+        while end >= self.toggling.size:
+            self.toggling = np.concatenate([self.toggling, np.zeros_like(self.toggling)])
+        if self.strobe:
+            self.toggling[first:end] = True
+        self.last_slot = max(self.last_slot, end - 1)
+
+    def codes(self):
+        return {name: int(getattr(self.dut, name).value) for name in CODE_PORTS}
+
+    def push(self, t, kind, value=None):
+        self.sequence += 1
+        heapq.heappush(self.events, (int(round(t)), self.sequence, kind, value))
+
+    # one strobe edge through the gate, the samplers and the detector's clock
+    def sample(self, slot, t_far):
+        session = self.session
+        codes = session["codes"]
+        k = len(session["t_s0"])
+        rising = slot % 2 == 0
+        late = 0.0 if rising else self.a.duty
+        strobe = self.a.strobe_ps(codes["centre_code"]) + late
+        deskew = [self.a.dsk(field(codes["deskew_code"], lane)) for lane in range(LANES)]
+
+        bits = []
+        noise = self.a.noise_mv(LANES)
+        for lane in range(LANES):
+            if rising:
+                index, trim = lane, field(codes["trim_even"], lane)
+            else:
+                index, trim = LANES + lane, field(codes["trim_odd"], lane)
+            value = 0.0 if codes["cal"] else self.lines.voltage(lane, t_far + strobe + deskew[lane])
+            value += self.a.offset_mv(index, trim) + noise[lane]
+            bits.append(1 if value > 0 else 0)
+        session["bits"].append(bits)
+        session["t_s0"].append(t_far + strobe + deskew[0])
+        session["t_pd"].append(t_far + strobe + deskew[0] + self.a.dsk(field(codes["phase_code"], 0)))
+
+        # group g loads on edge 8g+9, RCLK falls on edge 8g+13
+        if k >= 9 and (k - 9) % 8 == 0:
+            group = (k - 9) // 8
+            word = 0
+            for lane in range(LANES):
+                for j in range(8):
+                    word |= session["bits"][8 * group + j][lane] << (8 * lane + j)
+            self.push(session["t_s0"][k] + DESER_PS, "load", word)
+        if k >= 13 and (k - 13) % 8 == 0:
+            self.push(session["t_s0"][k] + DESER_PS, "fall")
+
+        # CMP at 14.5 UI of each detector word, DEC a comparator delay later
+        if k % 16 == 14:
+            word = k // 16
+            decision = self.decision(word)
+            self.push(session["t_pd"][k] + UI / 2 + self.a.p["pd_dec_delay_ps"], "dec", decision)
+
+    def decision(self, word):
+        session = self.session
+        codes = session["codes"]
+        offset = self.a.offset_mv(16, field(codes["trim_pd"], 0)) + float(self.a.noise_mv())
+        if word == 0:
+            return int(offset - INJECTION_MV > 0)
+        times = session["t_far"][16 * word - 1:16 * word + 16]
+        if max(np.diff(times)) > 1.5 * UI:
+            return int(self.a.rng.integers(0, 2))
+        if codes["pd_hold"]:
+            return int(offset > 0)
+
+        # each admitted transition adds G times its phase error from the balance point
+        origin = self.phase_ps + SKEWS_PS[0] + self.a.p["pd_amp_delay_ps"] + self.a.dsk(16)
+        value = offset
+        transitions = 0
+        for boundary in ADMIT:
+            k = 16 * word + boundary
+            t_now, t_before = session["t_pd"][k], session["t_pd"][k - 1]
+            slot = math.floor((t_now - origin) / UI)
+            slot_before = math.floor((t_before - origin) / UI)
+            if self.lines.level(0, slot) != self.lines.level(0, slot_before):
+                error = t_now - (origin + (slot + 0.5) * UI)
+                value += self.a.gain * (error - self.a.zero)
+                transitions += 1
+        session["decisions"].append((word, transitions, int(value > 0)))
+        return int(value > 0)
+
+    async def run(self):
+        dut = self.dut
+        dut.rclk.value = 0
+        dut.group_q.value = 0
+        dut.dec.value = 0
+        rx = self.a.p["rx_amp_delay_ps"]
+        while not self.stopped:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            now = get_sim_time("ps")
+
+            # the memory takes the command on the next clk edge
+            if int(dut.cmd_read.value):
+                self.command(now, int(dut.cmd_bl32.value), int(dut.cmd_phase.value))
+
+            gate = int(dut.gate_en.value)
+            if gate and not self.gate:
+                self.session = {"codes": self.codes(), "bits": [], "t_s0": [], "t_pd": [],
+                                "t_far": [], "first_slot": None, "decisions": [], "passing": False}
+                self.sessions += 1
+                self.session_log.append(self.session)
+            elif gate and self.session is not None:
+                if self.codes() != self.session["codes"]:
+                    self.code_moves_open += 1
+            self.gate = gate
+            if self.ctr_drift_ps_per_clk:
+                self.a.ctr_shift_ps += self.ctr_drift_ps_per_clk
+
+            # strobe edges reaching the gate in this clk cycle, rising edges pass only while it is open
+            while self.next_slot <= self.last_slot and self.slot_time(self.next_slot) + rx < now + CLK_PS:
+                slot = self.next_slot
+                self.next_slot += 1
+                session = self.session
+                if not self.toggling[slot] or session is None:
+                    continue
+                if slot % 2 == 0:
+                    session["passing"] = bool(gate)
+                if not session.get("passing"):
+                    continue
+                if session["first_slot"] is None:
+                    session["first_slot"] = slot
+                t_far = self.slot_time(slot)
+                session["t_far"].append(t_far)
+                self.sample(slot, t_far)
+            if not gate:
+                self.session = None
+
+            # deserialiser and comparator outputs due before the next clk edge
+            while self.events and self.events[0][0] < now + CLK_PS:
+                t, _, kind, value = heapq.heappop(self.events)
+                await Timer(max(1, t - get_sim_time("ps")), unit="ps")
+                if kind == "load":
+                    dut.group_q.value = value
+                    dut.rclk.value = 1
+                elif kind == "fall":
+                    dut.rclk.value = 0
+                else:
+                    dut.dec.value = value
+
+    # read words as the logic delivers them
+    async def collect(self):
+        dut = self.dut
+        while not self.stopped:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if int(dut.word_valid.value):
+                value = int(dut.word_data.value)
+                self.received.append(np.array([[(value >> (16 * lane + j)) & 1 for j in range(16)]
+                                               for lane in range(LANES)], dtype=np.int8))
+
+
+class Harness:
+    def __init__(self, dut, params, phase_ps=1900, seed=1, offsets_mv=None, strobe=True, gate_delay=4):
+        self.dut = dut
+        self.analog = Analog(params, seed=seed, offsets_mv=offsets_mv)
+        self.byte = Byte(dut, self.analog, phase_ps, gate_delay=gate_delay, strobe=strobe)
+
+    async def start(self):
+        dut = self.dut
+        Clock(dut.clk, 10, unit="ns").start(start_high=False)
+        for name in ("addr", "wdata", "write", "read", "rd_cmd", "rd_bl32", "rd_phase"):
+            getattr(dut, name).value = 0
+        dut.rst_n.value = 0
+        dut.rclk.value = 0
+        dut.group_q.value = 0
+        dut.dec.value = 0
+
+    async def reset(self, cycles=3):
+        dut = self.dut
+        dut.rst_n.value = 0
+        for _ in range(cycles):
+            await RisingEdge(dut.clk)
+        dut.rst_n.value = 1
+        await RisingEdge(dut.clk)
+
+    async def write(self, addr, data):
+        dut = self.dut
+        dut.addr.value = addr
+        dut.wdata.value = data
+        dut.write.value = 1
+        await RisingEdge(dut.clk)
+        dut.write.value = 0
+
+    async def read(self, addr):
+        dut = self.dut
+        dut.addr.value = addr
+        dut.read.value = 1
+        await RisingEdge(dut.clk)
+        dut.read.value = 0
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        value = int(dut.rdata.value)
+        await RisingEdge(dut.clk)
+        return value
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk)
+
+    async def train(self, limit_cycles=60000):
+        dut = self.dut
+        invert = 1 if self.analog.step < 0 else 0
+        await self.write(0x00, 0x1 | 0x2 | (invert << 3))
+        await self.cycles(2)
+        for cycle in range(limit_cycles):
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if int(dut.status.value) != 1:
+                break
+        await RisingEdge(dut.clk)
+        return int(dut.status.value)
+
+    async def codes(self):
+        dut = self.dut
+        deskew = int(dut.deskew_code.value)
+        even = int(dut.trim_even.value)
+        odd = int(dut.trim_odd.value)
+        status = int(dut.status.value)
+        return {
+            "centre": int(dut.centre_code.value),
+            "deskew": [field(deskew, lane) for lane in range(LANES)],
+            "phase": int(dut.phase_code.value),
+            "trim_even": [field(even, lane) for lane in range(LANES)],
+            "trim_odd": [field(odd, lane) for lane in range(LANES)],
+            "trim_pd": int(dut.trim_pd.value),
+            "status": status,
+            "status_name": STATUS_NAMES.get(status, "UNKNOWN"),
+            "words": await self.read(0x0D),
+        }
+
+    # controller reads: (bl32, phase, gap in clk cycles before the next command)
+    async def reads(self, plan):
+        dut = self.dut
+        for bl32, phase, wait in plan:
+            dut.rd_cmd.value = 1
+            dut.rd_bl32.value = bl32
+            dut.rd_phase.value = phase
+            await RisingEdge(dut.clk)
+            dut.rd_cmd.value = 0
+            for _ in range(wait - 1):
+                await RisingEdge(dut.clk)
+
+    async def drain(self, cycles=30):
+        await self.cycles(cycles)
+
+    def word_errors(self):
+        """Bit errors between the words sent and the words delivered, in order."""
+        sent, received = self.byte.sent, self.byte.received
+        errors = sum(int(np.sum(a != b)) for a, b in zip(sent, received))
+        return errors, len(sent), len(received)

@@ -1,0 +1,182 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+UI = 625.0
+CLK_PS = 10000
+LANES = 8
+
+PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "rdphy_pkg.sv"
+
+
+def package_value(name, path=PACKAGE):
+    """One `localparam int NAME = VALUE;` line of the logic's package."""
+    found = re.findall(rf"^\s*localparam int {name} = (-?\d+);", Path(path).read_text(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"{path} has {len(found)} lines for {name}")
+    return int(found[0])
+
+
+ADMIT = range(package_value("ADMIT_FIRST"), package_value("ADMIT_LAST") + 1)
+
+# far-end DQ-to-DQS skews, DQ0 first
+SKEWS_PS = (20.0, -35.0, 50.0, -15.0, 65.0, -50.0, 5.0, -25.0)
+
+# training pattern seeds, DQ0 first
+SEEDS = (0x7F, 0x3A, 0x55, 0x1C, 0x66, 0x2B, 0x71, 0x0E)
+
+REQUIRED = (
+    "generator", "corner", "process", "vdd", "temp", "ui_ps",
+    "dq_input_cap_ff", "dqs_input_cap_ff", "rx_amp_delay_ps", "pd_amp_delay_ps",
+    "dqs_gate_delay_ps", "ctr_delay", "dsk_delay", "duty_error_ps",
+    "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
+    "sampler_aperture_ps", "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps",
+    "pd_residual_mv", "pd_dec_delay_ps", "supply_ua",
+)
+
+# received data: levels about VREF, edge width as a fraction of UI, neighbour coupling
+LEVEL_MV = 200.0
+EDGE_FRACTION = 0.28
+CROSSTALK_MV = 15.0
+
+# the reset switch's charge, seen by the detector's comparator only when RST is released
+INJECTION_MV = 4.0
+
+# deserialiser output delay after its loading edge
+DESER_PS = 150.0
+
+
+def load_params(path):
+    with open(path) as stream:
+        params = json.load(stream)
+    check_params(params)
+    return params
+
+
+def check_params(params):
+    missing = [key for key in REQUIRED if key not in params]
+    if missing:
+        raise ValueError(f"parameter file lacks {', '.join(missing)}")
+    if float(params["ui_ps"]) != UI:
+        raise ValueError(f"ui_ps is {params['ui_ps']}, the logic runs at {UI}")
+    for name, last in (("ctr_delay", 255), ("dsk_delay", 31)):
+        table = params[name]
+        codes, delays = table.get("codes"), table.get("delay_ps")
+        if not codes or not delays or len(codes) != len(delays):
+            raise ValueError(f"{name} needs codes and delay_ps of equal length")
+        if codes[0] != 0 or codes[-1] != last or any(b <= a for a, b in zip(codes, codes[1:])):
+            raise ValueError(f"{name} codes must ascend from 0 to {last}")
+    if params["trim_step_mv"] == 0:
+        raise ValueError("trim_step_mv is zero")
+    return params
+
+
+def prbs7(count, state):
+    bits = np.zeros(count, dtype=np.int8)
+    for k in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits[k] = bit
+    return bits, state
+
+
+class Analog:
+    """Delays, comparators and the detector of the byte, from one block parameter file."""
+
+    def __init__(self, params, seed=1, offsets_mv=None, ctr_shift_ps=0.0):
+        self.p = check_params(params)
+        self.rng = np.random.default_rng(seed)
+        self.ctr_codes = np.asarray(params["ctr_delay"]["codes"], float)
+        self.ctr_ps = np.asarray(params["ctr_delay"]["delay_ps"], float)
+        self.dsk_codes = np.asarray(params["dsk_delay"]["codes"], float)
+        self.dsk_ps = np.asarray(params["dsk_delay"]["delay_ps"], float)
+        self.step = float(params["trim_step_mv"])
+        self.noise = float(params["input_noise_mv_rms"])
+        self.gain = float(params["pd_gain_mv_per_ps"])
+        self.zero = float(params["pd_zero_ps"])
+        self.duty = float(params["duty_error_ps"])
+        self.ctr_shift_ps = ctr_shift_ps
+
+        # untrimmed offsets: 8 even samplers, 8 odd, then the detector's comparator
+        sigma = float(params["sampler_sigma_mv"])
+        mean = float(params["sampler_offset_mv"])
+        raw = mean + sigma * np.random.default_rng(seed + 1000).standard_normal(17)
+        if offsets_mv is not None:
+            for index, value in offsets_mv.items():
+                raw[index] = value
+        self.raw_mv = raw
+        best = 16 - round((raw[16] + INJECTION_MV) / self.step)
+        self.pd_best = int(min(31, max(0, best)))
+
+    def ctr(self, code):
+        return float(np.interp(code, self.ctr_codes, self.ctr_ps)) + self.ctr_shift_ps
+
+    def dsk(self, code):
+        return float(np.interp(code, self.dsk_codes, self.dsk_ps))
+
+    def strobe_ps(self, centre):
+        return self.p["rx_amp_delay_ps"] + self.p["dqs_gate_delay_ps"] + self.ctr(centre)
+
+    def offset_mv(self, index, code):
+        if index == 16:
+            return self.p["pd_residual_mv"] + self.step * (code - self.pd_best)
+        return self.raw_mv[index] + self.step * (code - 16)
+
+    def noise_mv(self, count=None):
+        return self.rng.normal(0.0, self.noise, count)
+
+
+class Lines:
+    """Far-end levels of the eight DQ lines on one UI grid, held between bursts."""
+
+    def __init__(self, t_ref):
+        self.t_ref = t_ref
+        self.bits = np.zeros((LANES, 1 << 12), dtype=np.int8)
+        self.driven = -1
+
+    def drive(self, slot, bits):
+        end = slot + bits.shape[1]
+        while end >= self.bits.shape[1]:
+            self.bits = np.concatenate([self.bits, np.zeros_like(self.bits)], axis=1)
+        if self.driven >= 0 and slot > self.driven + 1:
+            self.bits[:, self.driven + 1:slot] = self.bits[:, self.driven:self.driven + 1]
+        self.bits[:, slot:end] = bits
+        self.driven = max(self.driven, end - 1)
+
+    def level(self, lane, slot):
+        if slot < 0:
+            return 0
+        if slot > self.driven:
+            return int(self.bits[lane, self.driven]) if self.driven >= 0 else 0
+        return int(self.bits[lane, slot])
+
+    def voltage(self, lane, t):
+        """Level about VREF (mV) at the sampler input of a lane at far-end time t."""
+        x = (t - SKEWS_PS[lane] - self.t_ref) / UI
+        slot = math.floor(x)
+        frac = x - slot
+        here = self.level(lane, slot)
+        value = LEVEL_MV if here else -LEVEL_MV
+        half = EDGE_FRACTION / 2
+        if frac < half:
+            before = self.level(lane, slot - 1)
+            if before != here:
+                value *= 2 * (frac + half) / EDGE_FRACTION - 1
+        elif frac > 1 - half:
+            after = self.level(lane, slot + 1)
+            if after != here:
+                value *= 1 - 2 * (frac - 1 + half) / EDGE_FRACTION
+
+        # a neighbour's edge couples in with its own sign
+        for other in (lane - 1, lane + 1):
+            if 0 <= other < LANES:
+                y = (t - SKEWS_PS[other] - self.t_ref) / UI
+                edge = round(y)
+                distance = abs(y - edge)
+                if distance < half:
+                    change = self.level(other, edge) - self.level(other, edge - 1)
+                    value += CROSSTALK_MV * change * (1 - distance / half)
+        return value

@@ -1,0 +1,28 @@
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in (
+    "rdphy_pkg", "rdphy_prbs", "rdphy_offset", "rdphy_deskew", "rdphy_centre",
+    "rdphy_word", "rdphy_regs", "rdphy_seq", "rdphy_ctrl")]
+
+
+def run(test_module, testcases, build_dir, env):
+    """Build rdphy_ctrl in Icarus and run cocotb tests; returns the results file."""
+    from cocotb_tools.runner import get_runner
+
+    build_dir = Path(build_dir).resolve()
+    runner = get_runner("icarus")
+    runner.build(sources=SOURCES, hdl_toplevel="rdphy_ctrl", build_args=["-g2012"],
+                 build_dir=build_dir, timescale=("1ps", "1ps"), always=True)
+    extra = dict(env)
+    extra["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH", "")]))
+    results = build_dir / f"{test_module.rsplit('.', 1)[-1]}_results.xml"
+    if results.exists():
+        results.unlink()
+    runner.test(hdl_toplevel="rdphy_ctrl", test_module=test_module, testcase=testcases,
+                build_dir=build_dir, extra_env=extra, results_xml=results, test_dir=build_dir)
+    if not results.exists():
+        sys.exit(f"cocotb wrote no results to {results}")
+    return results
