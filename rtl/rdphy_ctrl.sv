@@ -384,13 +384,13 @@ module rdphy_ctrl
   );
 
   // deskew and phase trim
-  logic sweep_clear, sweep_valid, compute, compute_done;
+  logic sweep_clear, sweep_valid, sweep_complete, compute, compute_done;
   logic [7:0] sweep_code, sweep_pass, centre_found, ui_codes, top;
   logic [3:0] compute_status;
   logic phase_start, collect_phase, phase_step, phase_done, phase_fail;
 
   rdphy_deskew deskew (
-    .clk, .rst_n, .abort, .sweep_clear, .sweep_valid, .sweep_code, .sweep_pass,
+    .clk, .rst_n, .abort, .sweep_clear, .sweep_valid, .sweep_code, .sweep_pass, .sweep_complete,
     .compute, .ratio, .top, .compute_done, .compute_status, .centre(centre_found), .ui_codes,
     .phase_start, .pd_valid(pd_valid && collect_phase), .pd_late, .pd_drop, .pd_transitions,
     .min_transitions, .phase_done, .phase_step, .phase_fail,
@@ -419,7 +419,7 @@ module rdphy_ctrl
     .dq0_word(word_data[15:0]), .lane_errors,
     .sampler_step, .sampler_done, .sampler_fail, .pd_step, .pd_done, .pd_fail,
     .offset_start, .collect_samplers, .collect_pd,
-    .sweep_clear, .sweep_valid, .sweep_code, .sweep_pass, .compute, .compute_done,
+    .sweep_clear, .sweep_valid, .sweep_code, .sweep_pass, .sweep_complete, .compute, .compute_done,
     .compute_status, .centre(centre_found), .ui_codes,
     .phase_start, .collect_phase, .phase_step, .phase_done, .phase_fail,
     .load, .load_code, .load_offset, .top, .ui_valid,

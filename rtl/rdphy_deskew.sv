@@ -10,6 +10,7 @@ module rdphy_deskew
   input  logic        sweep_valid,
   input  logic [7:0]  sweep_code,
   input  logic [7:0]  sweep_pass,
+  output logic        sweep_complete,
 
   // deskew from the recorded windows
   input  logic        compute,
@@ -104,6 +105,12 @@ module rdphy_deskew
         end
       end
     end
+  end
+
+  // every lane has a whole window and DQ0 the edge of its next one
+  always_comb begin
+    sweep_complete = second_seen;
+    for (int i = 0; i < LANES; i++) if (window[i] != W_DONE) sweep_complete = 1'b0;
   end
 
   // centre and deskew codes

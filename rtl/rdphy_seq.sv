@@ -33,6 +33,7 @@ module rdphy_seq
   output logic        sweep_valid,
   output logic [7:0]  sweep_code,
   output logic [7:0]  sweep_pass,
+  input  logic        sweep_complete,
   output logic        compute,
   input  logic        compute_done,
   input  logic [3:0]  compute_status,
@@ -235,13 +236,18 @@ module rdphy_seq
 
           // loop open, centring code stepped over its range
           SWEEP_NEXT: begin
+            if (code == 9'd256 || sweep_complete) begin
+              state <= COMPUTE;
+              compute <= 1'b1;
+            end else begin
+              state <= SWEEP;
+            end
             load <= 1'b1;
             load_code <= code[7:0];
             load_offset <= 4'd8;
             counted <= '0;
             failed <= '0;
             checking <= 1'b0;
-            state <= SWEEP;
           end
 
           SWEEP: begin
@@ -256,13 +262,8 @@ module rdphy_seq
               if (counted == 5'(SWEEP_WORDS)) begin
                 sweep_valid <= 1'b1;
                 sweep_pass <= ~failed;
-                if (code == 9'd255) begin
-                  state <= COMPUTE;
-                  compute <= 1'b1;
-                end else begin
-                  code <= code + 9'd1;
-                  state <= SWEEP_NEXT;
-                end
+                code <= code + 9'd1;
+                state <= SWEEP_NEXT;
               end else begin
                 state <= SWEEP_NEXT;
               end

@@ -88,48 +88,62 @@ class Byte:
     # one strobe edge through the gate, the samplers and the detector's clock
     def sample(self, slot, t_far):
         session = self.session
-        codes = session["codes"]
-        k = len(session["t_s0"])
-        rising = slot % 2 == 0
-        late = 0.0 if rising else self.a.duty
-        strobe = self.a.strobe_ps(codes["centre_code"]) + late
-        deskew = [self.a.dsk(field(codes["deskew_code"], lane)) for lane in range(LANES)]
+        late = 0.0 if slot % 2 == 0 else self.a.duty
+        session["t_far"].append(t_far)
+        session["odd"].append(slot % 2)
+        session["t_s0"].append(t_far + session["strobe"] + late + session["deskew"][0])
+        session["t_pd"].append(session["t_s0"][-1] + session["phase"])
 
-        bits = []
-        noise = self.a.noise_mv(LANES)
-        for lane in range(LANES):
-            if rising:
-                index, trim = lane, field(codes["trim_even"], lane)
-            else:
-                index, trim = LANES + lane, field(codes["trim_odd"], lane)
-            value = 0.0 if codes["cal"] else self.lines.voltage(lane, t_far + strobe + deskew[lane])
-            value += self.a.offset_mv(index, trim) + noise[lane]
-            bits.append(1 if value > 0 else 0)
-        session["bits"].append(bits)
-        session["t_s0"].append(t_far + strobe + deskew[0])
-        session["t_pd"].append(t_far + strobe + deskew[0] + self.a.dsk(field(codes["phase_code"], 0)))
+    def decide(self, first):
+        """Sampler decisions of samples first.. on every lane, then the events they make due."""
+        session = self.session
+        count = len(session["t_far"]) - first
+        if count <= 0:
+            return
+        t_far = np.repeat(np.asarray(session["t_far"][first:]), LANES)
+        odd = np.repeat(np.asarray(session["odd"][first:], dtype=bool), LANES)
+        lanes = np.tile(np.arange(LANES), count)
+        t_sample = t_far + session["strobe"] + np.where(odd, self.a.duty, 0.0) + session["deskew"][lanes]
+        value = np.zeros(t_sample.shape) if session["codes"]["cal"] else self.lines.voltages(lanes, t_sample)
+        value += np.where(odd, session["offset_odd"][lanes], session["offset_even"][lanes])
+        value += self.a.noise_mv(value.size)
+        bits = (value > 0).reshape(count, LANES)
+        packed = (bits.astype(np.int64) << (np.arange(LANES) * 8)).sum(axis=1)
+        session["packed"].extend(int(v) for v in packed)
 
-        # group g loads on edge 8g+9, RCLK falls on edge 8g+13
-        if k >= 9 and (k - 9) % 8 == 0:
-            group = (k - 9) // 8
-            word = 0
-            for lane in range(LANES):
-                for j in range(8):
-                    word |= session["bits"][8 * group + j][lane] << (8 * lane + j)
-            self.push(session["t_s0"][k] + DESER_PS, "load", word)
-        if k >= 13 and (k - 13) % 8 == 0:
-            self.push(session["t_s0"][k] + DESER_PS, "fall")
+        for k in range(first, first + count):
+            # group g loads on edge 8g+9, RCLK falls on edge 8g+13
+            if k >= 9 and (k - 9) % 8 == 0:
+                group = (k - 9) // 8
+                word = 0
+                for j, value in enumerate(session["packed"][8 * group:8 * group + 8]):
+                    word |= value << j
+                self.push(session["t_s0"][k] + DESER_PS, "load", word)
+            if k >= 13 and (k - 13) % 8 == 0:
+                self.push(session["t_s0"][k] + DESER_PS, "fall")
 
-        # CMP at 14.5 UI of each detector word, DEC a comparator delay later
-        if k % 16 == 14:
-            word = k // 16
-            decision = self.decision(word)
-            self.push(session["t_pd"][k] + UI / 2 + self.a.p["pd_dec_delay_ps"], "dec", decision)
+            # CMP at 14.5 UI of each detector word, DEC a comparator delay later
+            if k % 16 == 14:
+                decision = self.decision(k // 16)
+                self.push(session["t_pd"][k] + UI / 2 + self.a.p["pd_dec_delay_ps"], "dec", decision)
+
+    def open_session(self):
+        codes = self.codes()
+        session = {"codes": codes, "t_s0": [], "t_pd": [], "t_far": [], "odd": [], "packed": [],
+                   "first_slot": None, "decisions": [], "passing": False}
+        session["strobe"] = self.a.strobe_ps(codes["centre_code"])
+        session["deskew"] = np.array([self.a.dsk(field(codes["deskew_code"], lane)) for lane in range(LANES)])
+        session["phase"] = self.a.dsk(codes["phase_code"])
+        session["offset_even"] = np.array([self.a.offset_mv(lane, field(codes["trim_even"], lane))
+                                           for lane in range(LANES)])
+        session["offset_odd"] = np.array([self.a.offset_mv(LANES + lane, field(codes["trim_odd"], lane))
+                                          for lane in range(LANES)])
+        return session
 
     def decision(self, word):
         session = self.session
         codes = session["codes"]
-        offset = self.a.offset_mv(16, field(codes["trim_pd"], 0)) + float(self.a.noise_mv())
+        offset = self.a.offset_mv(16, codes["trim_pd"]) + float(self.a.noise_mv())
         if word == 0:
             return int(offset - INJECTION_MV > 0)
         times = session["t_far"][16 * word - 1:16 * word + 16]
@@ -165,14 +179,18 @@ class Byte:
             await ReadOnly()
             now = get_sim_time("ps")
 
+            if int(dut.word_valid.value):
+                value = int(dut.word_data.value)
+                self.received.append(np.array([[(value >> (16 * lane + j)) & 1 for j in range(16)]
+                                               for lane in range(LANES)], dtype=np.int8))
+
             # the memory takes the command on the next clk edge
             if int(dut.cmd_read.value):
                 self.command(now, int(dut.cmd_bl32.value), int(dut.cmd_phase.value))
 
             gate = int(dut.gate_en.value)
             if gate and not self.gate:
-                self.session = {"codes": self.codes(), "bits": [], "t_s0": [], "t_pd": [],
-                                "t_far": [], "first_slot": None, "decisions": [], "passing": False}
+                self.session = self.open_session()
                 self.sessions += 1
                 self.session_log.append(self.session)
             elif gate and self.session is not None:
@@ -183,6 +201,7 @@ class Byte:
                 self.a.ctr_shift_ps += self.ctr_drift_ps_per_clk
 
             # strobe edges reaching the gate in this clk cycle, rising edges pass only while it is open
+            first = len(self.session["t_far"]) if self.session is not None else 0
             while self.next_slot <= self.last_slot and self.slot_time(self.next_slot) + rx < now + CLK_PS:
                 slot = self.next_slot
                 self.next_slot += 1
@@ -195,9 +214,9 @@ class Byte:
                     continue
                 if session["first_slot"] is None:
                     session["first_slot"] = slot
-                t_far = self.slot_time(slot)
-                session["t_far"].append(t_far)
-                self.sample(slot, t_far)
+                self.sample(slot, self.slot_time(slot))
+            if self.session is not None:
+                self.decide(first)
             if not gate:
                 self.session = None
 
@@ -212,18 +231,6 @@ class Byte:
                     dut.rclk.value = 0
                 else:
                     dut.dec.value = value
-
-    # read words as the logic delivers them
-    async def collect(self):
-        dut = self.dut
-        while not self.stopped:
-            await RisingEdge(dut.clk)
-            await ReadOnly()
-            if int(dut.word_valid.value):
-                value = int(dut.word_data.value)
-                self.received.append(np.array([[(value >> (16 * lane + j)) & 1 for j in range(16)]
-                                               for lane in range(LANES)], dtype=np.int8))
-
 
 class Harness:
     def __init__(self, dut, params, phase_ps=1900, seed=1, offsets_mv=None, strobe=True, gate_delay=4):

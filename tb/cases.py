@@ -13,7 +13,6 @@ async def train(dut):
     harness = Harness(dut, params)
     await harness.start()
     cocotb.start_soon(harness.byte.run())
-    cocotb.start_soon(harness.byte.collect())
     await harness.reset()
     status = await harness.train()
     codes = await harness.codes()

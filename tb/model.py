@@ -153,6 +153,45 @@ class Lines:
             return int(self.bits[lane, self.driven]) if self.driven >= 0 else 0
         return int(self.bits[lane, slot])
 
+    def levels(self, lanes, slots):
+        slots = np.asarray(slots)
+        clipped = np.clip(slots, 0, max(self.driven, 0))
+        values = self.bits[lanes, clipped].astype(np.int8)
+        if self.driven < 0:
+            return np.zeros_like(values)
+        values = np.where(slots > self.driven, self.bits[lanes, self.driven], values)
+        return np.where(slots < 0, 0, values)
+
+    def voltages(self, lanes, t):
+        """voltage() for arrays of lanes and far-end times."""
+        lanes = np.asarray(lanes)
+        x = (np.asarray(t, float) - np.asarray(SKEWS_PS)[lanes] - self.t_ref) / UI
+        slot = np.floor(x).astype(int)
+        frac = x - slot
+        here = self.levels(lanes, slot)
+        before = self.levels(lanes, slot - 1)
+        after = self.levels(lanes, slot + 1)
+        value = np.where(here == 1, LEVEL_MV, -LEVEL_MV)
+        half = EDGE_FRACTION / 2
+        scale = np.ones_like(x)
+        left = (frac < half) & (before != here)
+        right = (frac > 1 - half) & (after != here)
+        scale = np.where(left, 2 * (frac + half) / EDGE_FRACTION - 1, scale)
+        scale = np.where(right, 1 - 2 * (frac - 1 + half) / EDGE_FRACTION, scale)
+        value = value * scale
+
+        for step in (-1, 1):
+            other = lanes + step
+            valid = (other >= 0) & (other < LANES)
+            other = np.clip(other, 0, LANES - 1)
+            y = (np.asarray(t, float) - np.asarray(SKEWS_PS)[other] - self.t_ref) / UI
+            edge = np.round(y).astype(int)
+            distance = np.abs(y - edge)
+            change = self.levels(other, edge).astype(int) - self.levels(other, edge - 1).astype(int)
+            near = valid & (distance < half)
+            value = value + np.where(near, CROSSTALK_MV * change * (1 - distance / half), 0.0)
+        return value
+
     def voltage(self, lane, t):
         """Level about VREF (mV) at the sampler input of a lane at far-end time t."""
         x = (t - SKEWS_PS[lane] - self.t_ref) / UI
