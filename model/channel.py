@@ -1,4 +1,5 @@
 import argparse
+import shutil
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -354,6 +355,8 @@ def main():
 
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "channel.spice").write_text(ladder(load(args.rlgc), args.sections))
+    # the model's comparison with the lane reads the very file that made the ladder
+    shutil.copy(args.rlgc, args.out / "channel_rlgc.toml")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,181 @@
+* char_sampler: offset against trim code, aperture, clock to q and input noise of the nominal sampler
+
+.param vref={vdd/2} tper=1250p
+
+vdd vdd 0 {vdd}
+
+* clock stand-in for the dsk_delay driver
+vclk clksrc 0 pulse({vdd} 0 10p 40p 40p {tper/2-40p} {tper})
+rclk clksrc clkin 100
+xdrv clk clkin vdd 0 sg13g2_inv_4
+
+* vref stand-in with ladder impedance and decoupling
+vinn refsrc 0 {vref}
+rref refsrc inn 1k
+cref inn 0 20p
+
+vcal cal 0 0
+vlow low 0 0
+vhigh high 0 {vdd}
+
+* offset at codes 0, 16 and 31, each input from a 40 ohm driver into the 150 fF pad
+vp0 p0src 0 {vref}
+rp0 p0src p0 40
+cp0 p0 0 150f
+xs0 vdd 0 p0 inn clk cal low low low low low q0 qb0 sampler
+vp16 p16src 0 {vref}
+rp16 p16src p16 40
+cp16 p16 0 150f
+xs16 vdd 0 p16 inn clk cal low low low low high q16 qb16 sampler
+vp31 p31src 0 {vref}
+rp31 p31src p31 40
+cp31 p31 0 150f
+xs31 vdd 0 p31 inn clk cal high high high high high q31 qb31 sampler
+
+* aperture: a step from 90 mV below to 10 mV above the threshold, and the reverse
+vae_base ae_base 0 {vref}
+vae_step ae_src ae_base pulse(-90m 10m 1.2n 20p 20p 10n 20n)
+rae ae_src ae 40
+cae ae 0 150f
+xae vdd 0 ae inn clk cal low low low low high qae qbae sampler
+val_base al_base 0 {vref}
+val_step al_src al_base pulse(-10m 90m 1.2n 20p 20p 10n 20n)
+ral al_src al 40
+cal_pad al 0 150f
+xal vdd 0 al inn clk cal low low low low high qal qbal sampler
+
+* clock to q at 10 mV: low for the first evaluation, high for the second, low for the third
+vcq_base cq_base 0 {vref}
+vcq_step cq_src cq_base pwl(0 -10m 0.9n -10m 0.95n 10m 1.9n 10m 1.95n -10m)
+rcq cq_src cq 40
+ccq cq 0 150f
+xcq vdd 0 cq inn clk cal low low low low high qcq qbcq sampler
+
+* deser flop input and wire on every output
+cq0 q0 0 8f
+cqb0 qb0 0 8f
+cq16 q16 0 8f
+cqb16 qb16 0 8f
+cq31 q31 0 8f
+cqb31 qb31 0 8f
+cqae qae 0 8f
+cqbae qbae 0 8f
+cqal qal 0 8f
+cqbal qbal 0 8f
+cqcq qcq 0 8f
+cqbcq qbcq 0 8f
+
+* noise: a copy with its clock at 0.4 vdd, where the input pair conducts while the precharge
+* devices still hold the integration nodes up, as at the start of an evaluation
+vnclk nclk 0 {0.4*vdd}
+vnin nin 0 dc {vref} ac 1
+xn vdd 0 nin inn nclk cal low low low low high qn qbn sampler
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+let vmid = supply / 2
+
+* offsets by bisection, all three codes at once; a high decision puts the threshold below the input
+let lo = vector(3) * 0 - 96m
+let hi = vector(3) * 0 + 96m
+let tries = 0
+while tries lt 8
+  let mid = (lo + hi) / 2
+  let level = vmid + mid[0]
+  alter vp0 dc = $&level
+  let level = vmid + mid[1]
+  alter vp16 dc = $&level
+  let level = vmid + mid[2]
+  alter vp31 dc = $&level
+  * the first evaluation starts from the operating point, so the second is read
+  tran 50p 2100p
+  meas tran r0 avg v(q0) from=2000p to=2100p
+  meas tran r16 avg v(q16) from=2000p to=2100p
+  meas tran r31 avg v(q31) from=2000p to=2100p
+  set d0 = "$&r0"
+  set d16 = "$&r16"
+  set d31 = "$&r31"
+  setplot const
+  destroy all
+  let reads = vector(3)
+  let reads[0] = $d0
+  let reads[1] = $d16
+  let reads[2] = $d31
+  let high_read = reads gt vmid
+  let hi = high_read * mid + (1 - high_read) * hi
+  let lo = high_read * lo + (1 - high_read) * mid
+  let tries = tries + 1
+end
+let offsets = (lo + hi) / 2
+let offset16 = offsets[1]
+
+* sampling instants by bisection on the step time about the second clock edge
+let bases = vmid + offset16
+alter vae_base dc = $&bases
+alter val_base dc = $&bases
+alter vcq_base dc = $&bases
+let early = vector(2) * 0 + 1000p
+let late = vector(2) * 0 + 1600p
+let tries = 0
+while tries lt 9
+  let when = (early + late) / 2
+  let at = when[0]
+  alter @vae_step[pulse] = [ -90m 10m $&at 20p 20p 10n 20n ]
+  let at = when[1]
+  alter @val_step[pulse] = [ -10m 90m $&at 20p 20p 10n 20n ]
+  tran 50p 2100p
+  meas tran rae avg v(qae) from=2000p to=2100p
+  meas tran ral avg v(qal) from=2000p to=2100p
+  set dae = "$&rae"
+  set dal = "$&ral"
+  setplot const
+  destroy all
+  let reads = vector(2)
+  let reads[0] = $dae
+  let reads[1] = $dal
+  * a high decision means the step came early enough to win
+  let high_read = reads gt vmid
+  let early = high_read * when + (1 - high_read) * early
+  let late = high_read * late + (1 - high_read) * when
+  let tries = tries + 1
+end
+let instants = (early + late) / 2
+
+let offset_mv = offsets * 1000
+let offset_code0_mv = offset_mv[0]
+let offset_code16_mv = offset_mv[1]
+let offset_code31_mv = offset_mv[2]
+echo "offset_code0_mv = $&offset_code0_mv"
+echo "offset_code16_mv = $&offset_code16_mv"
+echo "offset_code31_mv = $&offset_code31_mv"
+let aperture_ps = (instants[1] - instants[0]) * 1e12
+echo "aperture_ps = $&aperture_ps"
+let instant_ps = (instants[0] + instants[1]) / 2 * 1e12
+
+* clock edge and clock to q at 10 mV
+tran 10p 3300p
+meas tran clk2 when v(clk)=vmid rise=2
+meas tran clk3 when v(clk)=vmid rise=3
+meas tran qrise when v(qcq)=vmid rise=1 from=1000p
+meas tran qfall when v(qcq)=vmid fall=1 from=2400p
+let rise_ps = (qrise - clk2) * 1e12
+let fall_ps = (qfall - clk3) * 1e12
+let sample_delay_ps = const.instant_ps - clk2 * 1e12
+echo "clk_to_q_rise_ps = $&rise_ps"
+echo "clk_to_q_fall_ps = $&fall_ps"
+echo "sample_delay_ps = $&sample_delay_ps"
+
+* input-referred noise density at 100 MHz, at the integration nodes
+op
+let noise_node_v = min(v(xn.dplus), v(xn.dminus))
+let noise_split_mv = abs(v(xn.dplus) - v(xn.dminus)) * 1000
+echo "noise_node_v = $&noise_node_v"
+echo "noise_split_mv = $&noise_split_mv"
+noise v(xn.dplus, xn.dminus) vnin lin 1 100meg 100meg
+setplot noise1
+let noise_nv = inoise_spectrum * 1e9
+echo "noise_density_nv = $&noise_nv"
+rusage time
+.endc
+.end

@@ -1,0 +1,35 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+from model import characterise
+
+FIGURES = ("dq_input_cap_ff", "dqs_input_cap_ff", "rx_amp_delay_ps", "pd_amp_delay_ps", "dqs_gate_delay_ps",
+           "duty_error_ps", "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
+           "sampler_aperture_ps", "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps", "pd_residual_mv",
+           "pd_dec_delay_ps")
+
+
+def main():
+    env = characterise.environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    channel_dir = folder / "channel"
+    subprocess.run([sys.executable, "-m", "model.channel", "--out", str(channel_dir)],
+                   cwd=characterise.ROOT, check=True)
+    values, cpu = characterise.characterise(env, folder, channel_dir / "channel.spice")
+    characterise.write_parameters(folder / "blocks.json", values)
+
+    for name in FIGURES:
+        print(f"{name} = {values[name]:.4g}")
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_characterisation_s = {sum(cpu.values()):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (characterise.CharacterisationError, OSError, ValueError, subprocess.CalledProcessError) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

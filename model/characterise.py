@@ -1,0 +1,625 @@
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import measure, prbs
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+LANE = ROOT / "lane"
+
+UI_PS = 625.0
+UI = UI_PS * 1e-12
+PERIOD = 2 * UI
+EDGE = 60e-12
+SWING_LOW = 0.4
+SWING_HIGH = 0.8
+
+# strobe deck: each step sets one centring and one deskew code in an idle gap, then
+# toggles the strobe for a burst. The first period and the last two are left out,
+# because the first edge after idle and the edges at a burst's end are slower.
+CTR_CODES = (0, 64, 128, 192, 255)
+DSK_CODES = (0, 8, 16, 24, 31)
+BURST_PERIODS = 5
+SETTLED = slice(1, BURST_PERIODS - 2)
+STEP_LEAD = 1.0e-9
+STEP_GAP = 8.5e-9
+CODE_RAMP = 50e-12
+DQ_STATE = 0x7F
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
+NGSPICE_FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|doAnalyses|timestep too small)", re.IGNORECASE)
+CPU_TIME = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# ngspice runs
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+             "SIGNOFF_TEMP", "SIGNOFF_PROCESS")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise CharacterisationError("missing environment: " + " ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def deck_text(name, env, includes=(), values=None):
+    """A bench deck with the corner's header, the cells and the given files included.
+
+    values fills {key} fields in the deck's control section, where ngspice does not
+    expand parameters.
+    """
+    path = BENCHES / f"{name}.sp"
+    if not path.is_file():
+        raise CharacterisationError(f"no deck {path}")
+    body = path.read_text().splitlines()
+    text = "\n".join(body[1:])
+    for key, value in (values or {}).items():
+        text = text.replace("{" + key + "}", value)
+    head = [body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    head += [f".include {item}" for item in includes]
+    return "\n".join(head) + "\n" + text + "\n"
+
+
+def run_ngspice(folder, text):
+    """Run one deck in its own folder; returns (log, cpu seconds)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    failures = [line for line in log.splitlines()
+                if NGSPICE_FAILURE.search(line) and "warning" not in line.lower()]
+    if result.returncode != 0 or failures:
+        raise CharacterisationError(f"ngspice failed in {folder}: " + "; ".join(failures[:5]))
+    times = [float(value) for value in CPU_TIME.findall(log)]
+    return log, sum(times)
+
+
+def figures_of(log):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def require(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CharacterisationError(f"{where} printed no {' '.join(missing)}")
+    values = [found[name] for name in names]
+    if not all(np.isfinite(values)):
+        raise CharacterisationError(f"{where}: a figure that is not finite among {' '.join(names)}")
+    return values
+
+
+# strobe deck
+
+def strobe_schedule(ctr_codes=CTR_CODES, dsk_codes=DSK_CODES):
+    """UI slots of each step: (code change time, first strobe slot, slot count of the run)."""
+    if len(ctr_codes) != len(dsk_codes):
+        raise ValueError("one deskew code a centring code")
+    step_slots = int(round((STEP_LEAD + BURST_PERIODS * PERIOD + STEP_GAP) / UI))
+    lead_slots = int(round(STEP_LEAD / UI))
+    steps = []
+    for index in range(len(ctr_codes)):
+        first = index * step_slots + lead_slots
+        steps.append((index * step_slots * UI, first))
+    return steps, len(ctr_codes) * step_slots
+
+
+def code_source(name, node, bit, codes, change_times, vdd):
+    points = []
+    for code, t_change in zip(codes, change_times):
+        level = vdd if (code >> bit) & 1 else 0.0
+        if not points:
+            points.append((0.0, level))
+        elif points[-1][1] != level:
+            points += [(t_change, points[-1][1]), (t_change + CODE_RAMP, level)]
+    return f"{name} {node} 0 " + prbs.pwl_text(np.array(points))
+
+
+def strobe_stimulus(vdd, ctr_codes=CTR_CODES, dsk_codes=DSK_CODES):
+    steps, slots = strobe_schedule(ctr_codes, dsk_codes)
+    strobe = np.zeros(slots, dtype=np.uint8)
+    data = np.zeros(slots, dtype=np.uint8)
+    bits = prbs.prbs7(2 * BURST_PERIODS * len(steps), DQ_STATE)
+    for index, (_, first) in enumerate(steps):
+        span = slice(first, first + 2 * BURST_PERIODS)
+        strobe[span] = np.tile([1, 0], BURST_PERIODS)
+        data[span] = bits[index * 2 * BURST_PERIODS:(index + 1) * 2 * BURST_PERIODS]
+
+    def source(name, node, levels):
+        return f"{name} {node} 0 " + prbs.pwl_text(prbs.pwl(levels, UI, 0.0, SWING_LOW, SWING_HIGH, EDGE))
+
+    lines = [source("vsrc_st", "src_st", strobe), source("vsrc_sc", "src_sc", 1 - strobe),
+             source("vsrc_dq", "src_dq", data)]
+    changes = [t for t, _ in steps]
+    lines += [code_source(f"vc{bit}", f"c{bit}", bit, ctr_codes, changes, vdd) for bit in range(8)]
+    lines += [code_source(f"vd{bit}", f"d{bit}", bit, dsk_codes, changes, vdd) for bit in range(5)]
+    return "\n".join(lines) + "\n", steps, slots * UI
+
+
+def idle_level(t, v, level, at):
+    return bool(np.interp(at, t, v) > level)
+
+
+def paired_delays(t, v_in, level_in, v_out, level_out, windows):
+    """Mean delay of the settled rising and falling input edges in each window, in s.
+
+    Each window starts with both lines idle and holds whole bursts, so the k-th edge
+    in and the k-th edge out belong together. An output that idles at the other level
+    is inverting, and its edges are paired with the opposite input edges.
+    Returns arrays (rise, fall) with one entry a window, keyed by the input's edge.
+    """
+    rises, falls = [], []
+    for start, end in windows:
+        inverting = idle_level(t, v_in, level_in, start) != idle_level(t, v_out, level_out, start)
+        inside = (t >= start) & (t <= end)
+        if np.count_nonzero(inside) < 2:
+            raise CharacterisationError(f"no samples in window {start:.3e} to {end:.3e}")
+        edges_in = [measure.crossings(t[inside], v_in[inside], level_in, d) for d in ("rise", "fall")]
+        edges_out = [measure.crossings(t[inside], v_out[inside], level_out, d) for d in ("rise", "fall")]
+        if inverting:
+            edges_out = edges_out[::-1]
+        for side in range(2):
+            if len(edges_in[side]) == 0 or len(edges_in[side]) != len(edges_out[side]):
+                raise CharacterisationError(
+                    f"window {start * 1e9:.2f} ns: {len(edges_in[side])} input edges, {len(edges_out[side])} output edges")
+        if len(edges_in[0]) != BURST_PERIODS or len(edges_in[1]) != BURST_PERIODS:
+            raise CharacterisationError(f"window {start * 1e9:.2f} ns: not {BURST_PERIODS} periods")
+        delay_rise = edges_out[0][SETTLED] - edges_in[0][SETTLED]
+        delay_fall = edges_out[1][SETTLED] - edges_in[1][SETTLED]
+        if np.any(delay_rise <= 0) or np.any(delay_fall <= 0):
+            raise CharacterisationError(f"window {start * 1e9:.2f} ns: an output edge before its input edge")
+        rises.append(delay_rise.mean())
+        falls.append(delay_fall.mean())
+    return np.array(rises), np.array(falls)
+
+
+def between(t, first, second, level, windows, second_edge="fall"):
+    """Mean time from each settled rise of `first` to the next `second_edge` of `second`, a window."""
+    times = []
+    for start, end in windows:
+        inside = (t >= start) & (t <= end)
+        up = measure.crossings(t[inside], first[inside], level, "rise")
+        other = measure.crossings(t[inside], second[inside], level, second_edge)
+        if len(up) != BURST_PERIODS:
+            raise CharacterisationError(f"window {start * 1e9:.2f} ns: not {BURST_PERIODS} periods")
+        spans = []
+        for rise in up[SETTLED]:
+            after = other[other > rise]
+            if after.size == 0:
+                raise CharacterisationError(f"window {start * 1e9:.2f} ns: no edge after a rise")
+            spans.append(after[0] - rise)
+        times.append(np.mean(spans))
+    return np.array(times)
+
+
+def every_edge_delay(t, v_in, level_in, v_out, level_out, windows):
+    """Mean delay of rising and of falling input edges, every edge of every window, in s.
+
+    For data lines, where the count of edges differs from window to window.
+    """
+    rises, falls = [], []
+    for start, end in windows:
+        inverting = idle_level(t, v_in, level_in, start) != idle_level(t, v_out, level_out, start)
+        inside = (t >= start) & (t <= end)
+        edges_in = [measure.crossings(t[inside], v_in[inside], level_in, d) for d in ("rise", "fall")]
+        edges_out = [measure.crossings(t[inside], v_out[inside], level_out, d) for d in ("rise", "fall")]
+        if inverting:
+            edges_out = edges_out[::-1]
+        for side, store in ((0, rises), (1, falls)):
+            if len(edges_in[side]) != len(edges_out[side]):
+                raise CharacterisationError(
+                    f"window {start * 1e9:.2f} ns: {len(edges_in[side])} input edges, {len(edges_out[side])} output edges")
+            store += list(edges_out[side] - edges_in[side])
+    rises, falls = np.array(rises), np.array(falls)
+    if rises.size == 0 or falls.size == 0:
+        raise CharacterisationError("no data edges")
+    if np.any(rises <= 0) or np.any(falls <= 0):
+        raise CharacterisationError("a data output edge before its input edge")
+    return float(rises.mean()), float(falls.mean())
+
+
+def burst_current(t, drawn, windows, toggle_time):
+    """Mean current while toggling: idle current plus the extra charge of every window over toggle_time."""
+    idle = []
+    extra = 0.0
+    for start, end in windows:
+        settle = end - 0.5e-9
+        end = min(end, t[-1])
+        idle_now = measure.charge(t, drawn, settle, end) / (end - settle)
+        idle.append(idle_now)
+        extra += measure.charge(t, drawn, start, end) - idle_now * (end - start)
+    return float(np.mean(idle) + extra / toggle_time)
+
+
+STROBE_PROBES = ["v(stn)", "v(scn)", "v(xstrobe.amp_out)", "v(xstrobe.gate_out)", "v(stb)", "v(clk0)",
+                 "v(clkb)", "v(dqn)", "v(vref)", "v(pd_amp)", "i(vstb)", "i(vbit)", "i(vctr)", "i(vref)"]
+
+
+def strobe_figures(wave, steps, stop, vdd, ctr_codes=CTR_CODES, dsk_codes=DSK_CODES):
+    t = wave["time"]
+    half = vdd / 2
+    starts = [start for start, _ in steps] + [min(stop, t[-1])]
+    windows = list(zip(starts[:-1], starts[1:]))
+    pad = wave["v(stn)"] - wave["v(scn)"]
+
+    amp_rise, amp_fall = paired_delays(t, pad, 0.0, wave["v(xstrobe.amp_out)"], half, windows)
+    gate_rise, gate_fall = paired_delays(t, wave["v(xstrobe.amp_out)"], half, wave["v(xstrobe.gate_out)"], half, windows)
+    ctr_rise, ctr_fall = paired_delays(t, wave["v(xstrobe.gate_out)"], half, wave["v(stb)"], half, windows)
+    dsk_rise, dsk_fall = paired_delays(t, wave["v(stb)"], half, wave["v(clk0)"], half, windows)
+    clk_high = between(t, wave["v(clk0)"], wave["v(clk0)"], half, windows, "fall")
+    clk_to_clkb = between(t, wave["v(clk0)"], wave["v(clkb)"], half, windows, "rise")
+
+    data = wave["v(dqn)"] - wave["v(vref)"]
+    pd_rise, pd_fall = every_edge_delay(t, data, 0.0, wave["v(pd_amp)"], half, windows)
+
+    toggle_time = len(windows) * BURST_PERIODS * PERIOD
+    supply = {name: burst_current(t, -wave[f"i({source})"], windows, toggle_time) * 1e6
+              for name, source in (("stb", "vstb"), ("bit", "vbit"), ("ctr", "vctr"), ("ref", "vref"))}
+
+    ps = 1e12
+    return {
+        "rx_amp_delay_ps": float(np.mean((amp_rise + amp_fall) / 2) * ps),
+        "rx_amp_delay_rise_ps": float(np.mean(amp_rise) * ps),
+        "rx_amp_delay_fall_ps": float(np.mean(amp_fall) * ps),
+        "dqs_gate_delay_ps": float(np.mean((gate_rise + gate_fall) / 2) * ps),
+        "ctr_delay": {"codes": [int(c) for c in ctr_codes],
+                      "delay_ps": [round(float(d) * ps, 2) for d in (ctr_rise + ctr_fall) / 2]},
+        "dsk_delay": {"codes": [int(c) for c in dsk_codes],
+                      "delay_ps": [round(float(d) * ps, 2) for d in (dsk_rise + dsk_fall) / 2]},
+        "duty_error_by_code": {"codes": [int(c) for c in ctr_codes],
+                               "clk_ps": [round(float(d) * ps - UI_PS, 2) for d in clk_high],
+                               "clkb_ps": [round(float(d) * ps - UI_PS, 2) for d in clk_to_clkb]},
+        "pd_amp_delay_ps": (pd_rise + pd_fall) / 2 * ps,
+        "pd_amp_delay_rise_ps": pd_rise * ps,
+        "pd_amp_delay_fall_ps": pd_fall * ps,
+        "strobe_supply_ua": supply,
+    }
+
+
+def characterise_strobe(env, folder, channel):
+    vdd = float(env["SIGNOFF_VDD"])
+    stimulus, steps, stop = strobe_stimulus(vdd)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.spice").write_text(stimulus)
+    includes = [channel, *(LANE / name for name in ("rx_strobe.spice", "rx_bit.spice")), folder / "stimulus.spice"]
+    text = deck_text("char_strobe", env, includes, {"tstop": f"{stop:.6e}", "tmax": "200p"})
+    _, cpu = run_ngspice(folder, text)
+    wave = measure.read_wrdata(folder / "strobe.txt", STROBE_PROBES)
+    return strobe_figures(wave, steps, stop, vdd), cpu
+
+
+# detector deck: words of PD_WORD_UI with one admitted transition at boundary 1, the
+# clock phase stepped word by word; blank words give the reset pedestal
+PD_WORD_UI = 8
+PD_LEAD_UI = 4
+PD_PHASES_PS = (None, 50.0, 50.0, 0.0, 0.0, -50.0, -50.0, None)
+PD_EDGE = 50e-12
+
+
+def pd_schedule(phases=PD_PHASES_PS):
+    """Word starts (s) and the nominal phase of each word's transition (None: no transition)."""
+    starts = [(PD_LEAD_UI + k * PD_WORD_UI) * UI for k in range(len(phases))]
+    return starts, (PD_LEAD_UI + len(phases) * PD_WORD_UI + 2) * UI
+
+
+def pd_stimulus(vdd, phases=PD_PHASES_PS):
+    starts, stop = pd_schedule(phases)
+
+    def ramp_points(edges, start_level):
+        level = start_level
+        points = [(0.0, level)]
+        for t_edge, new in edges:
+            if new == level:
+                continue
+            points += [(t_edge - PD_EDGE / 2, level), (t_edge + PD_EDGE / 2, new)]
+            level = new
+        points.append((stop, level))
+        return np.array(points)
+
+    # clock edges mid-UI, clk rising on even UI
+    slots = int(round(stop / UI))
+    clock = [((n + 0.5) * UI, vdd if n % 2 == 0 else 0.0) for n in range(slots)]
+    clock_b = [(t, vdd - level) for t, level in clock]
+
+    data, enable, reset, compare = [], [], [], []
+    level = 0.0
+    for start, phase in zip(starts, phases):
+        if phase is not None:
+            level = vdd - level
+            data.append((start + UI - phase * 1e-12, level))
+        enable += [(start - 0.5 * UI, vdd), (start + 3.5 * UI, 0.0)]
+        reset += [(start - 0.5 * UI - 20e-12, 0.0), (start + 6.5 * UI + 20e-12, vdd)]
+        compare += [(start + 6.5 * UI, vdd), (start + 7.0 * UI, 0.0)]
+
+    lines = [f"vclk clksrc 0 " + prbs.pwl_text(ramp_points(clock[1:], 0.0)),
+             f"vclkb clkbsrc 0 " + prbs.pwl_text(ramp_points(clock_b[1:], vdd)),
+             f"vdata datasrc 0 " + prbs.pwl_text(ramp_points(data, 0.0)),
+             f"ven ensrc 0 " + prbs.pwl_text(ramp_points(enable, 0.0)),
+             f"vrst rstsrc 0 " + prbs.pwl_text(ramp_points(reset, vdd)),
+             f"vcmp cmpsrc 0 " + prbs.pwl_text(ramp_points(compare, 0.0))]
+    return "\n".join(lines) + "\n", starts, stop
+
+
+PD_PROBES = ["v(d)", "v(clk)", "v(clkb)", "v(cmp)", "v(vint)", "v(vrefpd)", "v(dec)", "i(vddpd)", "i(vddcmp)"]
+
+
+def line_fit(x, y):
+    """Slope and x-intercept of the least-squares line through (x, y)."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.size < 2 or np.ptp(x) == 0:
+        raise CharacterisationError("a line fit needs two distinct points")
+    slope, offset = np.polyfit(x, y, 1)
+    if slope == 0:
+        raise CharacterisationError("flat line fit")
+    return float(slope), float(-offset / slope)
+
+
+def pd_figures(wave, starts, vdd, phases=PD_PHASES_PS):
+    t = wave["time"]
+    half = vdd / 2
+    compares = measure.crossings(t, wave["v(cmp)"], half, "rise")
+    if len(compares) != len(starts):
+        raise CharacterisationError(f"{len(compares)} compare strobes for {len(starts)} words")
+    sampling = np.sort(np.concatenate([measure.crossings(t, wave["v(clk)"], half, "rise"),
+                                       measure.crossings(t, wave["v(clkb)"], half, "rise")]))
+    data_edges = measure.crossings(t, wave["v(d)"], half, "both")
+    held = wave["v(vint)"] - wave["v(vrefpd)"]
+
+    pedestal, points = [], []
+    for start, phase, t_compare in zip(starts, phases, compares):
+        value = float(np.interp(t_compare - 10e-12, t, held))
+        inside = data_edges[(data_edges > start) & (data_edges < start + 3 * UI)]
+        if phase is None:
+            if inside.size:
+                raise CharacterisationError("a data edge in a blank word")
+            pedestal.append(value)
+            continue
+        if inside.size != 1:
+            raise CharacterisationError(f"{inside.size} data edges in a word, expected 1")
+        edge = sampling[sampling > inside[0]]
+        if edge.size == 0:
+            raise CharacterisationError("no sampling edge after a data edge")
+        rising = bool(np.interp(inside[0] + 100e-12, t, wave["v(d)"]) > half)
+        points.append((edge[0] - inside[0] - UI / 2, value, rising))
+    if not pedestal or len(points) < 4:
+        raise CharacterisationError("too few detector words")
+
+    base = float(np.mean(pedestal))
+    phase_ps = np.array([p[0] for p in points]) * 1e12
+    charge_mv = (np.array([p[1] for p in points]) - base) * 1e3
+    rising = np.array([p[2] for p in points])
+    gain, zero = line_fit(phase_ps, charge_mv)
+    _, zero_rise = line_fit(phase_ps[rising], charge_mv[rising])
+    _, zero_fall = line_fit(phase_ps[~rising], charge_mv[~rising])
+
+    # decision delay wherever the decision changed
+    delays = []
+    dec = wave["v(dec)"]
+    changes = measure.crossings(t, dec, half, "both")
+    for t_compare in compares:
+        after = changes[(changes > t_compare) & (changes < t_compare + PD_WORD_UI * UI)]
+        if after.size:
+            delays.append(after[0] - t_compare)
+    if not delays:
+        raise CharacterisationError("the comparator never changed its decision")
+
+    window = (starts[0], starts[-1] + PD_WORD_UI * UI)
+    core = measure.charge(t, -wave["i(vddpd)"], *window) / (window[1] - window[0])
+    comparator = measure.charge(t, -wave["i(vddcmp)"], *window) / (window[1] - window[0])
+    return {
+        "pd_gain_mv_per_ps": gain,
+        "pd_zero_ps": zero,
+        "pd_zero_rise_ps": zero_rise,
+        "pd_zero_fall_ps": zero_fall,
+        "pd_pedestal_mv": base * 1e3,
+        "pd_dec_delay_ps": float(np.max(delays) * 1e12),
+        "pd_points": [{"phase_ps": round(float(p), 2), "charge_mv": round(float(c), 2), "rising": bool(r)}
+                      for p, c, r in zip(phase_ps, charge_mv, rising)],
+        "pd_core_ua": core * 1e6,
+        "pd_comparator_ua": comparator * 1e6,
+    }
+
+
+def characterise_pd(env, folder):
+    vdd = float(env["SIGNOFF_VDD"])
+    stimulus, starts, stop = pd_stimulus(vdd)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.spice").write_text(stimulus)
+    text = deck_text("char_pd", env, [folder / "stimulus.spice"], {"tstop": f"{stop:.6e}", "tmax": "50p"})
+    _, cpu = run_ngspice(folder, text)
+    wave = measure.read_wrdata(folder / "pd.txt", PD_PROBES)
+    return pd_figures(wave, starts, vdd), cpu
+
+
+# sampler decks
+
+def mismatch_header(env, folder):
+    """The corner's header with the MOS models swapped for their mismatch variant."""
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    swapped, count = re.subn(r"(cornerMOSlv\.lib\s+)(mos_[a-z]+)\s*$", r"\1\2_mismatch", text, flags=re.MULTILINE)
+    if count != 1:
+        raise CharacterisationError("header: no single low-voltage MOS library line to swap for mismatch")
+    path = Path(folder) / "header_mismatch.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(swapped)
+    return path
+
+
+def characterise_sampler(env, folder):
+    log, cpu = run_ngspice(folder, deck_text("char_sampler", env))
+    found = figures_of(log)
+    names = ["offset_code0_mv", "offset_code16_mv", "offset_code31_mv", "aperture_ps", "sample_delay_ps",
+             "clk_to_q_rise_ps", "clk_to_q_fall_ps", "noise_density_nv"]
+    values = dict(zip(names, require(found, names, "char_sampler")))
+    node, split = require(found, ["noise_node_v", "noise_split_mv"], "char_sampler")
+    vdd = float(env["SIGNOFF_VDD"])
+    if node < vdd / 2 or split > 20:
+        raise CharacterisationError(f"char_sampler: noise bias off balance ({node:.3f} V, {split:.1f} mV apart)")
+    return values, cpu
+
+
+def characterise_mismatch(env, folder):
+    folder = Path(folder)
+    header = mismatch_header(env, folder)
+    text = deck_text("char_mismatch", dict(env, SIGNOFF_HEADER=str(header)))
+    log, cpu = run_ngspice(folder, text)
+    samples = [float(m.group(2)) for m in map(FIGURE.match, log.splitlines())
+               if m and m.group(1) == "offset_sample_mv"]
+    if len(samples) < 5 or not np.all(np.isfinite(samples)):
+        raise CharacterisationError(f"char_mismatch: {len(samples)} offset samples")
+    if np.any(np.abs(samples) > 63):
+        raise CharacterisationError("char_mismatch: an offset at the end of the search range")
+    return samples, cpu
+
+
+def characterise_input(env, folder):
+    log, cpu = run_ngspice(folder, deck_text("char_input", env))
+    dq, dqs = require(figures_of(log), ["dq_input_cap_ff", "dqs_input_cap_ff"], "char_input")
+    return {"dq_input_cap_ff": dq, "dqs_input_cap_ff": dqs}, cpu
+
+
+# the parameter file
+
+def noise_rms_mv(density_nv, aperture_ps):
+    """Input noise of a sampler that integrates over its aperture: white density over 1/(2 aperture)."""
+    if density_nv <= 0 or aperture_ps <= 0:
+        raise CharacterisationError("noise density and aperture must be positive")
+    bandwidth = 1 / (2 * aperture_ps * 1e-12)
+    return density_nv * 1e-9 * np.sqrt(bandwidth) * 1e3
+
+
+def trimmed_residual(offset_mv, step_mv):
+    """What is left of an offset after the nearest whole trim code, in mV."""
+    if step_mv == 0:
+        raise CharacterisationError("a trim step of zero")
+    return offset_mv - step_mv * round(offset_mv / step_mv)
+
+
+def centre_code(ctr_table, fixed_ps, guard=16, preamble=8):
+    """Least latency whose mid-bit code lies inside the range with guard codes both sides."""
+    codes = np.arange(ctr_table["codes"][0], ctr_table["codes"][-1] + 1)
+    delays = np.interp(codes, ctr_table["codes"], ctr_table["delay_ps"])
+    for latency in range(preamble + 1):
+        target = (latency + 0.5) * UI_PS - fixed_ps
+        code = int(codes[np.argmin(np.abs(delays - target))])
+        if guard <= code <= codes[-1] - guard:
+            return code
+    raise CharacterisationError("no centring code puts the strobe mid-bit within the preamble")
+
+
+def parameters(env, strobe, sampler, samples, inputs, pd):
+    step = (sampler["offset_code31_mv"] - sampler["offset_code0_mv"]) / 31
+    dsk_mid = float(np.interp(16, strobe["dsk_delay"]["codes"], strobe["dsk_delay"]["delay_ps"]))
+    fixed = strobe["rx_amp_delay_ps"] + strobe["dqs_gate_delay_ps"] + dsk_mid
+    code = centre_code(strobe["ctr_delay"], fixed)
+    duty = strobe["duty_error_by_code"]
+    comparator_threshold = sampler["offset_code16_mv"] - pd["pd_pedestal_mv"]
+    return {
+        "generator": "model/make_blocks.py (signoff sim signoff/rdphy.toml model, which runs model/characterise.py)",
+        "corner": env["SIGNOFF_CORNER"],
+        "process": env["SIGNOFF_PROCESS"],
+        "vdd": float(env["SIGNOFF_VDD"]),
+        "temp": float(env["SIGNOFF_TEMP"]),
+        "ui_ps": UI_PS,
+        "dq_input_cap_ff": round(inputs["dq_input_cap_ff"], 2),
+        "dqs_input_cap_ff": round(inputs["dqs_input_cap_ff"], 2),
+        "rx_amp_delay_ps": round(strobe["rx_amp_delay_ps"], 2),
+        "pd_amp_delay_ps": round(strobe["pd_amp_delay_ps"], 2),
+        "dqs_gate_delay_ps": round(strobe["dqs_gate_delay_ps"], 2),
+        "ctr_delay": strobe["ctr_delay"],
+        "dsk_delay": strobe["dsk_delay"],
+        "duty_error_ps": round(float(np.interp(code, duty["codes"], duty["clk_ps"])), 2),
+        "duty_error_code": code,
+        "duty_error_by_code": duty,
+        "sampler_offset_mv": round(sampler["offset_code16_mv"], 3),
+        "trim_step_mv": round(step, 3),
+        "sampler_offset_code0_mv": round(sampler["offset_code0_mv"], 3),
+        "sampler_offset_code31_mv": round(sampler["offset_code31_mv"], 3),
+        "sampler_sigma_mv": round(float(np.std(samples, ddof=1)), 3),
+        "sampler_sigma_samples": len(samples),
+        "input_noise_mv_rms": round(noise_rms_mv(sampler["noise_density_nv"], sampler["aperture_ps"]), 3),
+        "input_noise_density_nv": round(sampler["noise_density_nv"], 3),
+        "sampler_aperture_ps": round(sampler["aperture_ps"], 2),
+        "sampler_sample_delay_ps": round(sampler["sample_delay_ps"], 2),
+        "sampler_clk_to_q_ps": round(max(sampler["clk_to_q_rise_ps"], sampler["clk_to_q_fall_ps"]), 2),
+        "pd_gain_mv_per_ps": round(pd["pd_gain_mv_per_ps"], 4),
+        "pd_zero_ps": round(pd["pd_zero_ps"], 2),
+        "pd_zero_rise_ps": round(pd["pd_zero_rise_ps"], 2),
+        "pd_zero_fall_ps": round(pd["pd_zero_fall_ps"], 2),
+        "pd_pedestal_mv": round(pd["pd_pedestal_mv"], 3),
+        "pd_residual_mv": round(trimmed_residual(comparator_threshold, step), 3),
+        "pd_dec_delay_ps": round(pd["pd_dec_delay_ps"], 2),
+        "pd_points": pd["pd_points"],
+        "supply_ua": {
+            "bit": round(strobe["strobe_supply_ua"]["bit"], 1),
+            "stb": round(strobe["strobe_supply_ua"]["stb"], 1),
+            "ctr": round(strobe["strobe_supply_ua"]["ctr"] + pd["pd_core_ua"] + pd["pd_comparator_ua"], 1),
+            "ref": round(strobe["strobe_supply_ua"]["ref"], 1),
+        },
+        "supply_covers": {
+            "bit": "dsk_delay, both samplers and the deserialiser's clock buffers; the deserialiser's flops are not simulated",
+            "stb": "dqs_park, rx_amp, dqs_gate and ctr_delay",
+            "ctr": "the detector's rx_amp, matching and phase-trim dsk_delay, pd_core and its comparator; pd_timer is not simulated",
+            "ref": "rx_vref",
+        },
+    }
+
+
+def characterise(env, folder, channel):
+    """Every block run at the corner; returns (parameters, cpu seconds by deck)."""
+    folder = Path(folder)
+    cpu = {}
+    inputs, cpu["char_input"] = characterise_input(env, folder / "char_input")
+    strobe, cpu["char_strobe"] = characterise_strobe(env, folder / "char_strobe", channel)
+    sampler, cpu["char_sampler"] = characterise_sampler(env, folder / "char_sampler")
+    samples, cpu["char_mismatch"] = characterise_mismatch(env, folder / "char_mismatch")
+    pd, cpu["char_pd"] = characterise_pd(env, folder / "char_pd")
+    return parameters(env, strobe, sampler, samples, inputs, pd), cpu
+
+
+def write_parameters(path, values):
+    Path(path).write_text(json.dumps(values, indent=1) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="characterise the blocks at the signoff corner")
+    parser.add_argument("--out", type=Path, help="parameter file, default blocks.json in SIGNOFF_DIR")
+    args = parser.parse_args()
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    channel_dir = folder / "channel"
+    subprocess.run([sys.executable, "-m", "model.channel", "--out", str(channel_dir)], cwd=ROOT, check=True)
+    values, cpu = characterise(env, folder, channel_dir / "channel.spice")
+    write_parameters(args.out or folder / "blocks.json", values)
+    for name, seconds in cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CharacterisationError, OSError, ValueError, subprocess.CalledProcessError) as problem:
+        print(f"characterisation failed: {problem}", file=sys.stderr)
+        sys.exit(1)
