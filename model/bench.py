@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import characterise
+from model import characterise, eye, response, settle
 
 FIGURES = ("dq_input_cap_ff", "dqs_input_cap_ff", "rx_amp_delay_ps", "pd_amp_delay_ps", "dqs_gate_delay_ps",
            "duty_error_ps", "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
@@ -20,6 +20,20 @@ def main():
     values, cpu = characterise.characterise(env, folder, channel_dir / "channel.spice")
     characterise.write_parameters(folder / "blocks.json", values)
 
+    logic = settle.logic_parameters()
+    words = settle.worst_settle(values, logic)
+    if words is None:
+        raise characterise.CharacterisationError(f"the centring loop did not settle within {settle.WORD_LIMIT} words")
+
+    ui = values["ui_ps"] * 1e-12
+    steps = response.edge_responses(values["dq_input_cap_ff"] * 1e-15)
+    found = eye.statistical_eye(response.pulse_responses(steps, ui), ui, values["duty_error_ps"] * 1e-12,
+                                values["input_noise_mv_rms"] * 1e-3, vref_offset=values["vdd"] / 2 - 0.6)
+
+    print(f"eye_height_mv = {found['height'] * 1e3:.1f}")
+    print(f"eye_width_ps = {found['width'] * 1e12:.1f}")
+    print(f"eye_aggressor_shift_ps = {found['aggressor_shift'] * 1e12:.1f}")
+    print(f"settle_words = {words}")
     for name in FIGURES:
         print(f"{name} = {values[name]:.4g}")
     for name, seconds in cpu.items():

@@ -30,7 +30,7 @@ DSK_CODES = (0, 8, 16, 24, 31)
 BURST_PERIODS = 5
 SETTLED = slice(1, BURST_PERIODS - 2)
 STEP_LEAD = 1.0e-9
-STEP_GAP = 8.5e-9
+STEP_GAP = 11e-9
 CODE_RAMP = 50e-12
 DQ_STATE = 0x7F
 
@@ -160,15 +160,16 @@ def idle_level(t, v, level, at):
     return bool(np.interp(at, t, v) > level)
 
 
-def paired_delays(t, v_in, level_in, v_out, level_out, windows):
+def paired_delays(t, v_in, level_in, v_out, level_out, windows, lost_edges=None):
     """Mean delay of the settled rising and falling input edges in each window, in s.
 
     Each window starts with both lines idle and holds whole bursts, so the k-th edge
     in and the k-th edge out belong together. An output that idles at the other level
     is inverting, and its edges are paired with the opposite input edges.
-    Returns arrays (rise, fall) with one entry a window, keyed by the input's edge.
+    Returns arrays (rise, fall) with one entry a window, keyed by the input's edge;
+    the count of edges that never came out is appended to lost_edges.
     """
-    rises, falls = [], []
+    rises, falls, lost = [], [], []
     for start, end in windows:
         inverting = idle_level(t, v_in, level_in, start) != idle_level(t, v_out, level_out, start)
         inside = (t >= start) & (t <= end)
@@ -178,18 +179,22 @@ def paired_delays(t, v_in, level_in, v_out, level_out, windows):
         edges_out = [measure.crossings(t[inside], v_out[inside], level_out, d) for d in ("rise", "fall")]
         if inverting:
             edges_out = edges_out[::-1]
+        # a burst's last edges may be lost in a long line, which the settled edges must not be
+        if len(edges_in[0]) != BURST_PERIODS or len(edges_in[1]) != BURST_PERIODS:
+            raise CharacterisationError(f"window {start * 1e9:.2f} ns: not {BURST_PERIODS} periods in")
         for side in range(2):
-            if len(edges_in[side]) == 0 or len(edges_in[side]) != len(edges_out[side]):
+            if len(edges_out[side]) < SETTLED.stop or len(edges_out[side]) > BURST_PERIODS:
                 raise CharacterisationError(
                     f"window {start * 1e9:.2f} ns: {len(edges_in[side])} input edges, {len(edges_out[side])} output edges")
-        if len(edges_in[0]) != BURST_PERIODS or len(edges_in[1]) != BURST_PERIODS:
-            raise CharacterisationError(f"window {start * 1e9:.2f} ns: not {BURST_PERIODS} periods")
+            lost.append(BURST_PERIODS - len(edges_out[side]))
         delay_rise = edges_out[0][SETTLED] - edges_in[0][SETTLED]
         delay_fall = edges_out[1][SETTLED] - edges_in[1][SETTLED]
         if np.any(delay_rise <= 0) or np.any(delay_fall <= 0):
             raise CharacterisationError(f"window {start * 1e9:.2f} ns: an output edge before its input edge")
         rises.append(delay_rise.mean())
         falls.append(delay_fall.mean())
+    if lost_edges is not None:
+        lost_edges.append(int(sum(lost)))
     return np.array(rises), np.array(falls)
 
 
@@ -200,8 +205,8 @@ def between(t, first, second, level, windows, second_edge="fall"):
         inside = (t >= start) & (t <= end)
         up = measure.crossings(t[inside], first[inside], level, "rise")
         other = measure.crossings(t[inside], second[inside], level, second_edge)
-        if len(up) != BURST_PERIODS:
-            raise CharacterisationError(f"window {start * 1e9:.2f} ns: not {BURST_PERIODS} periods")
+        if len(up) < SETTLED.stop:
+            raise CharacterisationError(f"window {start * 1e9:.2f} ns: too few periods")
         spans = []
         for rise in up[SETTLED]:
             after = other[other > rise]
@@ -262,10 +267,12 @@ def strobe_figures(wave, steps, stop, vdd, ctr_codes=CTR_CODES, dsk_codes=DSK_CO
     windows = list(zip(starts[:-1], starts[1:]))
     pad = wave["v(stn)"] - wave["v(scn)"]
 
-    amp_rise, amp_fall = paired_delays(t, pad, 0.0, wave["v(xstrobe.amp_out)"], half, windows)
-    gate_rise, gate_fall = paired_delays(t, wave["v(xstrobe.amp_out)"], half, wave["v(xstrobe.gate_out)"], half, windows)
-    ctr_rise, ctr_fall = paired_delays(t, wave["v(xstrobe.gate_out)"], half, wave["v(stb)"], half, windows)
-    dsk_rise, dsk_fall = paired_delays(t, wave["v(stb)"], half, wave["v(clk0)"], half, windows)
+    lost = []
+    amp_rise, amp_fall = paired_delays(t, pad, 0.0, wave["v(xstrobe.amp_out)"], half, windows, lost)
+    gate_rise, gate_fall = paired_delays(t, wave["v(xstrobe.amp_out)"], half, wave["v(xstrobe.gate_out)"], half,
+                                         windows, lost)
+    ctr_rise, ctr_fall = paired_delays(t, wave["v(xstrobe.gate_out)"], half, wave["v(stb)"], half, windows, lost)
+    dsk_rise, dsk_fall = paired_delays(t, wave["v(stb)"], half, wave["v(clk0)"], half, windows, lost)
     clk_high = between(t, wave["v(clk0)"], wave["v(clk0)"], half, windows, "fall")
     clk_to_clkb = between(t, wave["v(clk0)"], wave["v(clkb)"], half, windows, "rise")
 
@@ -293,6 +300,7 @@ def strobe_figures(wave, steps, stop, vdd, ctr_codes=CTR_CODES, dsk_codes=DSK_CO
         "pd_amp_delay_rise_ps": pd_rise * ps,
         "pd_amp_delay_fall_ps": pd_fall * ps,
         "strobe_supply_ua": supply,
+        "lost_edges": {"rx_amp": lost[0], "dqs_gate": lost[1], "ctr_delay": lost[2], "dsk_delay": lost[3]},
     }
 
 
@@ -572,6 +580,7 @@ def parameters(env, strobe, sampler, samples, inputs, pd):
         "pd_residual_mv": round(trimmed_residual(comparator_threshold, step), 3),
         "pd_dec_delay_ps": round(pd["pd_dec_delay_ps"], 2),
         "pd_points": pd["pd_points"],
+        "lost_edges": strobe["lost_edges"],
         "supply_ua": {
             "bit": round(strobe["strobe_supply_ua"]["bit"], 1),
             "stb": round(strobe["strobe_supply_ua"]["stb"], 1),

@@ -49,7 +49,7 @@ def test_paired_delays_inverting_output(time):
 def test_paired_delays_missing_edge_fails(time):
     period = 2 * UI
     v_in = square(time, 1e-9, UI, period, c.BURST_PERIODS)
-    v_out = square(time, 1e-9, UI, period, c.BURST_PERIODS - 1, delay=200e-12)
+    v_out = square(time, 1e-9, UI, period, 1, delay=200e-12)
     with pytest.raises(c.CharacterisationError):
         c.paired_delays(time, v_in, VDD / 2, v_out, VDD / 2, [(0.0, time[-1])])
 
@@ -180,3 +180,13 @@ def test_pd_figures_known_gain_and_zero():
     wave["v(cmp)"] = np.zeros_like(t)
     with pytest.raises(c.CharacterisationError):
         c.pd_figures(wave, starts, VDD)
+
+
+def test_paired_delays_counts_a_lost_last_edge(time):
+    period = 2 * UI
+    v_in = square(time, 1e-9, UI, period, c.BURST_PERIODS)
+    v_out = square(time, 1e-9, UI, period, c.BURST_PERIODS - 1, delay=200e-12)
+    lost = []
+    rise, _ = c.paired_delays(time, v_in, VDD / 2, v_out, VDD / 2, [(0.0, time[-1])], lost)
+    assert rise[0] == pytest.approx(200e-12, abs=0.5e-12)
+    assert lost == [2]
