@@ -180,13 +180,11 @@ def paired_delays(t, v_in, level_in, v_out, level_out, windows, lost_edges=None)
         if inverting:
             edges_out = edges_out[::-1]
         # a burst's last edges may be lost in a long line, which the settled edges must not be
-        if len(edges_in[0]) != BURST_PERIODS or len(edges_in[1]) != BURST_PERIODS:
-            raise CharacterisationError(f"window {start * 1e9:.2f} ns: not {BURST_PERIODS} periods in")
         for side in range(2):
-            if len(edges_out[side]) < SETTLED.stop or len(edges_out[side]) > BURST_PERIODS:
+            if not SETTLED.stop <= len(edges_out[side]) <= len(edges_in[side]) <= BURST_PERIODS:
                 raise CharacterisationError(
                     f"window {start * 1e9:.2f} ns: {len(edges_in[side])} input edges, {len(edges_out[side])} output edges")
-            lost.append(BURST_PERIODS - len(edges_out[side]))
+            lost.append(len(edges_in[side]) - len(edges_out[side]))
         delay_rise = edges_out[0][SETTLED] - edges_in[0][SETTLED]
         delay_fall = edges_out[1][SETTLED] - edges_in[1][SETTLED]
         if np.any(delay_rise <= 0) or np.any(delay_fall <= 0):
