@@ -32,6 +32,7 @@ lane: all
 
 plots:
 	$(PYTHON) -m model.plot_channel
+	$(PYTHON) -m model.plot_bathtub
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -29,6 +29,26 @@ The logic is not built yet. These rules come from the circuits and the design re
 - The word former drops the samples of the preamble edges that come before bit 0, a number fixed by the codes, and takes every group that the deserialiser delivers. It makes no separate fetch after the gate shuts.
 - The gate opens in the idle gap and shuts after the postamble, at least 13 UI after the last strobe edge at the far end, so that the last data group has been captured.
 
+Model
+-----
+
+Block characterisation
+   model/characterise.py runs five short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient, with five code pairs set in idle gaps and five strobe periods a step. The first period and the last two of each burst are left out, because the first edge after idle and the edges at the end of a burst are slower (up to 60 ps at code 255). The same run gives the detector amplifier's delay on PRBS7 data, the duty error at the sampler clock at each code, and the mean supply currents while toggling. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, and fits the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+
+   The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
+
+Sampler noise
+   .noise cannot run on a clocked comparator, so the density is read at the integration nodes with the clock held at 0.4 VDD, where the input pair conducts and the precharge devices still hold those nodes up, as at the start of an evaluation. The input-referred density at 100 MHz is integrated over the noise bandwidth of an integrator as wide as the aperture, 1/(2 aperture). At typical (run ``signoff sim signoff/rdphy.toml model --corner typ``, schematic) this gives 0.86 mV rms, close to the 1 mV that the plan assumed.
+
+Statistical eye
+   model/eye.py builds the victim and crosstalk pulse responses from the vector fit of the exact S-parameters (line delay taken out and put back), with 40 ohm drivers at the far end and the characterised DQ input capacitance besides the pads at each near end. At each phase the ISI and crosstalk cursors give exact discrete distributions, convolved with the sampler's Gaussian input noise. Random jitter of 2 ps rms is added as 7.03 sigma each side at 1e-12. The even and odd samplers sit the duty error apart, so the height is the best over the strobe phase of the worse of the two. The aggressors' phase is swept over one UI in 16 steps and the worst is kept for both height and width. The width is read at VREF (VDD/2 against the driver's fixed 0.6 V centre).
+
+Centring settle
+   model/settle.py steps the loop word by word from a 0.4 UI start at transition density 0.1. THRESH_RESET, MIN_TRANS_RESET and the admit window are read from rtl/rdphy_pkg.sv. Each word draws its admitted transitions from the data, and the comparator decides on n·G·Δ plus the residual and the sampler's input noise. A code step takes the local step of the ctr_delay table, and the loop has settled when the phase is within one step of the point where a one-transition word balances. The figure is the worst of 20 fixed seeds. The code is applied at once, not in the next gap between bursts.
+
+Model against the lane
+   model/agreement.py folds both waveforms on the same data UIs, centred one channel delay after each far-end slot centre, and reads the eye height (largest gap between the lowest one and the highest zero) and width (longest run of phases at which every bit is on its side of VREF) in the same way. The model waveform is the noiseless response of the fitted channel to the lane's own driver patterns, with VREF at VDD/2.
+
 Design failures
 ---------------
 
@@ -163,3 +183,8 @@ Lane run time, solver settings
 
    The timepoints follow the strobe. Each strobe edge takes about 2 ns, three UI, through the receiver, gate, centring sections, deskew cell and sampler (the block runs' delays added up), so several edges are in flight at once, some node switches through most of every UI, and the steps average 16 ps over a burst's window. Four BL32 bursts (190 ns) in 8 CPU minutes would need at most 2.5 CPU seconds a nanosecond, against 7.9 in the transient of a whole lane run at typical (1,497 s), so three times fewer device evaluations. Flops of about 24 transistors in place of the 29 kit flops of 34 in the deserialiser and pd_timer would remove about 300 devices, about 10%. The plan's 8 CPU minutes is therefore out of reach for this lane, and the item stays on the pending list with its measured cost.
 
+Centring delay loses the last strobe edge at slow
+   At the slow corner with centring code 255 (6.9 ns through ctr_delay), the last rising edge of a five-period strobe burst never leaves ctr_delay (run ``signoff sim signoff/rdphy.toml model --corner slow``, char_strobe, schematic). The edges at the end of a burst also come out up to 60 ps late at high codes at typical. The characterisation reads the settled edges and reports the lost edges in the parameter file (lost_edges). The trained codes lie far below 255, but a postamble edge lost in this way would cost the deserialiser its last group.
+
+Sampler trim step
+   The nominal sampler's offset runs from -85 mV at trim code 0 through +1.1 mV at code 16 to +53 mV at code 31 at typical, a mean step of 4.45 mV against the plan's 2.5 mV, and the steps below code 16 are larger than those above it. The untrimmed offset spreads 9.2 mV (one sigma, ten mismatch copies). The characterisation reports the mean step, so a model trim search moves in steps of that size.
