@@ -154,7 +154,7 @@ echo "aperture_ps = $&aperture_ps"
 let instant_ps = (instants[0] + instants[1]) / 2 * 1e12
 
 * clock edge and clock to q at 10 mV
-tran 10p 3300p
+tran 10p 4000p
 meas tran clk2 when v(clk)=vmid rise=2
 meas tran clk3 when v(clk)=vmid rise=3
 meas tran qrise when v(qcq)=vmid rise=1 from=1000p
