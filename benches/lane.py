@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Transistor lane of rdphy: PRBS7 over the channel, read in bursts, bits compared."""
 
+import json
+import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -13,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, prbs  # noqa: E402
+from model import agreement, measure, prbs  # noqa: E402
 
 UI = 625e-12
 EDGE = 60e-12
@@ -41,19 +44,12 @@ READ_AFTER_SHUT = 1
 
 DQ_STATE = 0x7F
 AGGRESSOR_STATES = (0x1B, 0x65)
+DQ0_SKEW = 20e-12
+MATCH_CODE = 16
 
-CENTRE_GUARD = 16
 LOGIC_CONSTANTS = ("WORD_UI", "ADMIT_FIRST", "ADMIT_LAST", "MIN_TRANS_RESET")
 DECISION_DELAY = 4 * UI
 
-# a coarse sweep is enough to choose codes, and keeps the lane's own delays run short
-LANE_SWEEP = {
-    "compose dsk_codes values": "compose dsk_codes values 0 8 16 20 24 28 31 31 31",
-    "compose ctr_codes values": "compose ctr_codes values 0 32 64 96 128 160 192 224 255",
-}
-DESKEW_CODE = 16
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 NGSPICE_FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|doAnalyses|timestep too small)", re.IGNORECASE)
 
 
@@ -88,101 +84,103 @@ def run_ngspice(folder, deck_text, env):
     return log
 
 
-def figures_of(log):
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+def cpu_of_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def run_block_deck(name, env, replace=None):
-    body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    for start, line in (replace or {}).items():
-        matches = [index for index, text in enumerate(body) if text.startswith(start)]
-        if len(matches) != 1:
-            raise BenchError(f"{name}.sp: expected one line starting {start!r}")
-        body[matches[0]] = line
-    text = "\n".join([body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + body[1:])
-    folder = Path(env["SIGNOFF_DIR"]) / name
-    log = run_ngspice(folder, text + "\n", env)
-    return folder, figures_of(log)
+def run_step(command, what):
+    """One Python step of the bench in its own process; returns (stdout, CPU seconds)."""
+    before = cpu_of_children()
+    result = subprocess.run([sys.executable, "-m", *command], cwd=ROOT, capture_output=True, text=True)
+    cpu = cpu_of_children() - before
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
+        raise BenchError(f"{what} failed: " + " | ".join(tail))
+    return result.stdout, cpu
 
 
-def require(found, names, where):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{where} printed no {' '.join(missing)}")
-    return [found[name] for name in names]
+# codes trained on the model
+
+def characterise(run_dir):
+    path = run_dir / "blocks.json"
+    _, cpu = run_step(["model.characterise", "--out", str(path)], "characterisation")
+    if not path.is_file():
+        raise BenchError(f"characterisation wrote no {path}")
+    return path, cpu
 
 
-# codes from block runs
-
-def delay_tables(path):
-    """Deskew and centring delay against code from the delays bench, mean of both edges, in ps."""
-    rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    if rows.shape[1] != 7 or rows.shape[0] < 2:
-        raise BenchError(f"{path}: expected step and six columns")
-    if np.any(rows[:, 1:] < -1e5):
-        raise BenchError(f"{path}: a delay was not measured")
-    tables = []
-    for code_column in (1, 4):
-        codes, first = np.unique(rows[:, code_column].astype(int), return_index=True)
-        delays = 0.5 * (rows[first, code_column + 1] + rows[first, code_column + 2])
-        tables.append((codes, delays))
-    return tables
+def train(params_path, run_dir):
+    path = run_dir / "codes.json"
+    _, cpu = run_step(["tb.train", "--params", str(params_path), "--out", str(path),
+                       "--build", str(run_dir / "tb_train")], "training")
+    if not path.is_file():
+        raise BenchError(f"training wrote no {path}")
+    return json.loads(path.read_text()), cpu
 
 
-def code_for_delay(codes, delays, target):
-    """Nearest whole code to a target delay, interpolating between measured codes."""
-    every = np.arange(codes[0], codes[-1] + 1)
-    return int(every[np.argmin(np.abs(np.interp(every, codes, delays) - target))])
+def lane_codes(trained):
+    """DQ0's codes and the shared ones from a training result."""
+    if trained.get("status_name") != "DONE":
+        raise BenchError(f"training ended in {trained.get('status_name')!r}, not DONE")
+    limits = {"centre": 255, "phase": 31, "trim_pd": 31, "deskew": 31, "trim_even": 31, "trim_odd": 31}
+    codes = {}
+    for name, last in limits.items():
+        value = trained.get(name)
+        if isinstance(value, list):
+            if len(value) != 8:
+                raise BenchError(f"training gave {len(value)} {name} codes, not 8")
+            value = value[0]
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= last:
+            raise BenchError(f"training gave no usable {name} code ({value!r})")
+        codes[name] = value
+    return codes
 
 
-def delay_at(table, code):
-    codes, delays = table
-    return float(np.interp(code, codes, delays))
+def table_delay(table, code):
+    return float(np.interp(code, table["codes"], table["delay_ps"]))
 
 
-def block_codes(env):
-    delays_folder, _ = run_block_deck("delays", env, LANE_SWEEP)
-    deskew, centre = delay_tables(delays_folder / "delays_table.txt")
+def model_phases(params, codes):
+    """The model's phase errors at the codes, in ps, even edges first.
 
-    _, found = run_block_deck("sampler_offset", env)
-    trim, = require(found, ["trim_code"], "sampler_offset")
-
-    _, found = run_block_deck("rx_amp", env)
-    rise, fall = require(found, ["delay_rise_ps", "delay_fall_ps"], "rx_amp")
-    amp_delay = 0.5 * (rise + fall)
-
-    _, found = run_block_deck("dqs_gate", env)
-    gate_delay, = require(found, ["delay_ps"], "dqs_gate")
-
-    deskew_delay = delay_at(deskew, DESKEW_CODE)
-    centre_code, latency = centring(centre, amp_delay + gate_delay + deskew_delay)
-    trim = int(round(trim))
-    return {
-        "centre": centre_code,
-        "deskew": DESKEW_CODE,
-        "phase": code_for_delay(*deskew, deskew_delay + amp_delay),
-        "trim_even": trim,
-        "trim_odd": trim,
-        "trim_pd": trim,
-        "latency": latency,
-    }
-
-
-def centring(centre, fixed_ps):
-    """Least latency whose mid-bit target lies inside the centring range with guard codes both sides."""
-    codes, delays = centre
+    Both the samplers' error from DQ0's eye centre and the detector clock's error from the
+    centre of its own data eye, through its amplifier and matching cell, as the model counts
+    them. Also the latency in whole UI of each.
+    """
     ui_ps = UI * 1e12
-    for latency in range(PREAMBLE + 1):
-        target = (latency + 0.5) * ui_ps - fixed_ps
-        code = code_for_delay(codes, delays, target)
-        if CENTRE_GUARD <= code <= codes[-1] - CENTRE_GUARD:
-            return code, latency
-    raise BenchError(f"no centring code puts the strobe mid-bit within {PREAMBLE} UI ({fixed_ps:.0f} ps fixed delay)")
+    sampler = (params["rx_amp_delay_ps"] + params["dqs_gate_delay_ps"] + table_delay(params["ctr_delay"], codes["centre"])
+               + table_delay(params["dsk_delay"], codes["deskew"]) - DQ0_SKEW * 1e12)
+    detector = (sampler + table_delay(params["dsk_delay"], codes["phase"])
+                - params["pd_amp_delay_ps"] - table_delay(params["dsk_delay"], MATCH_CODE))
+    result = {}
+    for name, delay in (("sampler", sampler), ("detector", detector)):
+        latency = math.floor(delay / ui_ps)
+        even = delay - (latency + 0.5) * ui_ps
+        result[name] = (even, even + params["duty_error_ps"], latency)
+    return result
+
+
+def predicted_decisions(records, levels, phases, params, logic):
+    """The model's decision for each word: sign of G * sum(phase error - zero) + residual, 1 for late.
+
+    levels are the data bits that the detector's own edges sample; each admitted transition adds
+    the phase error of its edge's parity.
+    """
+    gain, zero, residual = params["pd_gain_mv_per_ps"], params["pd_zero_ps"], params["pd_residual_mv"]
+    even, odd, _ = phases
+    predicted = []
+    for window, word, _ in records:
+        first = word * logic["WORD_UI"]
+        value = residual
+        for boundary in range(logic["ADMIT_FIRST"], logic["ADMIT_LAST"] + 1):
+            edge = first + boundary
+            if edge < 1 or edge >= len(levels[window]):
+                raise BenchError(f"word {word} reaches outside the edges of window {window}")
+            if levels[window][edge] != levels[window][edge - 1]:
+                value += gain * ((odd if edge % 2 else even) - zero)
+        predicted.append(int(value > 0))
+    return predicted
 
 
 # stimulus
@@ -252,8 +250,8 @@ def lane_deck(env, channel, codes, probes_file):
     dq, sent = pattern(plan["length"], plan["data_slots"], DQ_STATE)
     aggressors = [pattern(plan["length"], plan["data_slots"], state)[0] for state in AGGRESSOR_STATES]
 
-    def waveform(levels):
-        return prbs.pwl(levels, UI, 0.0, SWING_LOW, SWING_HIGH, EDGE)
+    def waveform(levels, start=0.0):
+        return prbs.pwl(levels, UI, start, SWING_LOW, SWING_HIGH, EDGE)
 
     strobe = plan["strobe"]
     lines = [
@@ -266,10 +264,10 @@ def lane_deck(env, channel, codes, probes_file):
         "* supplies by share",
         *[f"v{name} {name.upper()} 0 {vdd}" for name in ("vdd_bit", "vdd_stb", "vdd_ctr", "vdd_ref", "vdd_load")],
         "",
-        "* far-end drivers, 40 ohm with 60 ps edges",
-        pwl_text("vsrc_dq", "src_dq", waveform(dq)),
-        pwl_text("vsrc_a1", "src_a1", waveform(aggressors[0])),
-        pwl_text("vsrc_a2", "src_a2", waveform(aggressors[1])),
+        "* far-end drivers, 40 ohm with 60 ps edges, DQ0 and its aggressors 20 ps after the strobe",
+        pwl_text("vsrc_dq", "src_dq", waveform(dq, DQ0_SKEW)),
+        pwl_text("vsrc_a1", "src_a1", waveform(aggressors[0], DQ0_SKEW)),
+        pwl_text("vsrc_a2", "src_a2", waveform(aggressors[1], DQ0_SKEW)),
         pwl_text("vsrc_st", "src_st", waveform(strobe)),
         pwl_text("vsrc_sc", "src_sc", waveform(1 - strobe)),
         *[f"rdrv_{name} src_{name} {name}f {DRIVER_OHMS}" for name in ("dq", "a1", "a2")],
@@ -380,6 +378,22 @@ def margin(wave, vdd):
     ]))
     left, right, least = measure.eye_margin(data_cross, edges, UI)
     return left * 1e12, right * 1e12, least * 1e12
+
+
+def sampling_instants(wave, vdd, windows, edges, first, bits):
+    """Times of the sampling edges that take data bits, edge first to first + bits - 1 of each window."""
+    time = wave["time"]
+    both = np.sort(np.concatenate([
+        measure.crossings(time, wave["v(xlane.clk0)"], vdd / 2, "rise"),
+        measure.crossings(time, wave["v(xlane.xbit.clkb)"], vdd / 2, "rise"),
+    ]))
+    instants = []
+    for t_open, t_shut in windows:
+        inside = both[(both > t_open) & (both < t_shut)]
+        if inside.size != edges:
+            raise BenchError(f"gate window at {t_open * 1e9:.2f} ns: {inside.size} sampling edges, expected {edges}")
+        instants.append(inside[first:first + bits])
+    return np.concatenate(instants)
 
 
 def data_spans(starts, bits, latency):
@@ -509,13 +523,17 @@ def main():
     run_dir = Path(env["SIGNOFF_DIR"])
     logic = package_constants(ROOT / "rtl" / "rdphy_pkg.sv", LOGIC_CONSTANTS)
 
+    params_path, cpu_characterise = characterise(run_dir)
+    params = json.loads(params_path.read_text())
+    trained, cpu_train = train(params_path, run_dir)
+    codes = lane_codes(trained)
+    phases = model_phases(params, codes)
+
     channel_dir = run_dir / "channel"
     subprocess.run([sys.executable, "-m", "model.channel", "--out", str(channel_dir)], cwd=ROOT, check=True)
-    channel = channel_dir / "channel.spice"
+    wave, stimulus, cpu = lane_run(env, channel_dir / "channel.spice", codes, "lane")
 
-    codes = block_codes(env)
-
-    wave, stimulus, cpu = lane_run(env, channel, codes, "lane")
+    # bits and eye
     starts, edges = stimulus["starts"], stimulus["edges"]
     bits = SEAMLESS_BURSTS * BURST_BITS
     per_window = samples_of(wave, vdd, stimulus["windows"], edges, bits)
@@ -523,26 +541,52 @@ def main():
     left, right, least = margin(wave, vdd)
     duty_mean, duty_least, duty_most = duty_error(wave["time"], wave["v(xlane.clk0)"], vdd,
                                                   data_spans(starts, bits, latency))
-    records = pd_words(wave, vdd, stimulus["windows"], edges // logic["WORD_UI"])
-    early, late = pd_counts(records, window_levels(stimulus["dq"], starts, edges, latency), logic)
     energy_pj = energy(wave, vdd, starts, bits, (latency + 0.5) * UI)
+    instants = sampling_instants(wave, vdd, stimulus["windows"], edges, PREAMBLE - latency, bits)
+    agreed = agreement.compare(wave["time"], wave["v(dqn)"], wave["v(xlane.vref)"], stimulus["dq"],
+                               stimulus["aggressors"], UI, DQ0_SKEW, params, ROOT / "model", instants)
+
+    # detector words, on the lane and in the model
+    records = pd_words(wave, vdd, stimulus["windows"], edges // logic["WORD_UI"])
+    sampled = window_levels(stimulus["dq"], starts, edges, latency)
+    counted = [admitted_transitions(sampled[window], word, logic) >= logic["MIN_TRANS_RESET"]
+               for window, word, _ in records]
+    detector_shift = phases["detector"][2] - phases["sampler"][2]
+    predicted = predicted_decisions(records, window_levels(stimulus["dq"], starts, edges, latency + detector_shift),
+                                    phases["detector"], params, logic)
+    early, late = pd_counts(records, sampled, logic)
+    model_late = sum(guess for guess, keep in zip(predicted, counted) if keep)
+    matched = sum(guess == record[2] for guess, record, keep in zip(predicted, records, counted) if keep)
 
     print(f"errors = {errors}")
     print(f"bits = {compared}")
     print(f"margin_ps = {least:.1f}")
     print(f"margin_left_ps = {left:.1f}")
     print(f"margin_right_ps = {right:.1f}")
+    print(f"model_error_pct = {agreed['error_pct']:.1f}")
+    print(f"model_height_mv = {agreed['model_height_mv']:.1f}")
+    print(f"lane_height_mv = {agreed['lane_height_mv']:.1f}")
+    print(f"model_width_ps = {agreed['model_width_ps']:.1f}")
+    print(f"lane_width_ps = {agreed['lane_width_ps']:.1f}")
     print(f"duty_error_ps = {duty_mean:.1f}")
     print(f"duty_error_least_ps = {duty_least:.1f}")
     print(f"duty_error_most_ps = {duty_most:.1f}")
+    print(f"model_duty_error_ps = {params['duty_error_ps']:.1f}")
     print(f"energy_pj = {energy_pj:.3f}")
     print(f"pd_early = {early}")
     print(f"pd_late = {late}")
+    print(f"pd_model_early = {sum(counted) - model_late}")
+    print(f"pd_model_late = {model_late}")
+    print(f"pd_words_matched = {matched}")
+    print(f"model_sample_phase_ps = {0.5 * (phases['sampler'][0] + phases['sampler'][1]):.1f}")
+    print(f"model_pd_phase_ps = {0.5 * (phases['detector'][0] + phases['detector'][1]) - params['pd_zero_ps']:.1f}")
     print(f"framing_changes = {framing_changes}")
     print(f"latency_ui = {latency}")
-    print(f"planned_latency_ui = {codes['latency']}")
+    print(f"model_latency_ui = {phases['sampler'][2]}")
     for name in ("centre", "deskew", "phase", "trim_even", "trim_odd", "trim_pd"):
         print(f"{name}_code = {codes[name]}")
+    print(f"characterise_cpu_s = {cpu_characterise:.0f}")
+    print(f"train_cpu_s = {cpu_train:.0f}")
     print(f"analysis_cpu_s = {cpu[0]:.0f}")
     print(f"transient_cpu_s = {cpu[1]:.0f}")
 
@@ -550,6 +594,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError, subprocess.CalledProcessError) as problem:
+    except (BenchError, OSError, ValueError, KeyError, subprocess.CalledProcessError) as problem:
         print(f"lane bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

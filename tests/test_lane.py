@@ -140,65 +140,58 @@ def test_data_spans_follow_the_latency():
     assert spans[0][1] == pytest.approx((10 + lane.PREAMBLE + 64 + 3 + 1) * lane.UI)
 
 
-def table(codes, first, step):
-    codes = np.arange(codes)
-    return codes, first + step * codes
+def params(**changes):
+    base = {
+        "rx_amp_delay_ps": 100.0, "dqs_gate_delay_ps": 150.0, "pd_amp_delay_ps": 80.0,
+        "ctr_delay": {"codes": [0, 255], "delay_ps": [2000.0, 4550.0]},
+        "dsk_delay": {"codes": [0, 31], "delay_ps": [500.0, 810.0]},
+        "duty_error_ps": -20.0, "pd_gain_mv_per_ps": 0.5, "pd_zero_ps": 5.0, "pd_residual_mv": 0.5,
+    }
+    base.update(changes)
+    return base
 
 
-def test_centring_puts_the_strobe_mid_bit():
-    centre = table(256, 500.0, 6.0)
-    code, latency = lane.centring(centre, fixed_ps=300.0)
-    target = (latency + 0.5) * 625.0 - 300.0
-    assert abs(centre[1][code] - target) <= 3.0
-    assert latency == 1
-    assert code == 23
+CODES = {"centre": 50, "deskew": 16, "phase": 24, "trim_even": 15, "trim_odd": 15, "trim_pd": 15}
 
 
-def test_centring_takes_the_least_latency_clear_of_the_guards():
-    centre = table(256, 100.0, 6.0)
-    code, latency = lane.centring(centre, fixed_ps=100.0)
-    assert latency == 0
-    assert code == 19
+def test_model_phases_known_answer():
+    # sampler: 100 + 150 + 2500 + 660 - 20 = 3390 ps, 5 UI and 265 ps, so -47.5 ps from centre
+    # detector: 3390 + 740 - 80 - 660 = 3390 ps as well
+    phases = lane.model_phases(params(), CODES)
+    even, odd, latency = phases["sampler"]
+    assert latency == 5
+    assert even == pytest.approx(-47.5)
+    assert odd == pytest.approx(-67.5)
+    assert phases["detector"][0] == pytest.approx(-47.5)
 
 
-def test_centring_fails_when_no_code_fits():
-    centre = table(256, 100.0, 0.1)
+def test_model_phases_follow_the_phase_trim_and_skew_signs():
+    later = lane.model_phases(params(), dict(CODES, phase=26))
+    assert later["detector"][0] == pytest.approx(-47.5 + 20.0)
+    assert later["sampler"][0] == pytest.approx(-47.5)
+    slower = lane.model_phases(params(rx_amp_delay_ps=120.0), CODES)
+    assert slower["sampler"][0] == pytest.approx(-27.5)
+
+
+def test_lane_codes_take_dq0_and_refuse_a_bad_result():
+    trained = {"centre": 48, "deskew": [16, 11, 19, 12, 21, 9, 15, 12], "phase": 24,
+               "trim_even": [14, 16, 18, 14, 19, 16, 16, 17], "trim_odd": [16, 14, 16, 12, 16, 16, 14, 14],
+               "trim_pd": 12, "status": 2, "status_name": "DONE", "words": 7024}
+    assert lane.lane_codes(trained) == {"centre": 48, "phase": 24, "trim_pd": 12, "deskew": 16,
+                                        "trim_even": 14, "trim_odd": 16}
+    for broken in ({"status_name": "TIMEOUT"}, {"centre": 300}, {"deskew": [16] * 7}, {"phase": "24"},
+                   {"trim_pd": None}):
+        with pytest.raises(lane.BenchError):
+            lane.lane_codes(dict(trained, **broken))
+    missing = dict(trained)
+    del missing["trim_odd"]
     with pytest.raises(lane.BenchError):
-        lane.centring(centre, fixed_ps=100.0)
+        lane.lane_codes(missing)
 
 
-TABLE_HEADER = "step dsk_code dsk_rise_ps dsk_fall_ps ctr_code ctr_rise_ps ctr_fall_ps\n"
-
-
-def test_delay_tables_average_both_edges_and_drop_repeats(tmp_path):
-    path = tmp_path / "delays_table.txt"
-    path.write_text(TABLE_HEADER + "0 0 100 120 0 2000 2010\n1 31 400 420 32 2200 2210\n2 31 999 999 255 4000 4010\n")
-    (dsk_codes, dsk_delays), (ctr_codes, ctr_delays) = lane.delay_tables(path)
-    assert list(dsk_codes) == [0, 31]
-    assert list(dsk_delays) == [110.0, 410.0]
-    assert list(ctr_codes) == [0, 32, 255]
-    assert list(ctr_delays) == [2005.0, 2205.0, 4005.0]
-
-
-def test_delay_tables_refuse_a_failed_measure(tmp_path):
-    path = tmp_path / "delays_table.txt"
-    path.write_text(TABLE_HEADER + "0 0 100 120 0 2000 2010\n1 31 -1e6 -1e6 32 2200 2210\n")
+def test_run_step_fails_on_a_failing_step():
     with pytest.raises(lane.BenchError):
-        lane.delay_tables(path)
-
-
-def test_delay_tables_refuse_a_short_file(tmp_path):
-    path = tmp_path / "delays_table.txt"
-    path.write_text(TABLE_HEADER + "0 0 100 120\n")
-    with pytest.raises(lane.BenchError):
-        lane.delay_tables(path)
-
-
-def test_code_for_delay_interpolates_between_measured_codes():
-    codes = np.array([0, 32, 64])
-    delays = np.array([1000.0, 1224.0, 1448.0])
-    assert lane.code_for_delay(codes, delays, 1112.0) == 16
-    assert lane.code_for_delay(codes, delays, 1300.0) == 43
+        lane.run_step(["model.no_such_module"], "a step")
 
 
 LOGIC = {"WORD_UI": 16, "ADMIT_FIRST": 0, "ADMIT_LAST": 10, "MIN_TRANS_RESET": 1}
@@ -322,3 +315,54 @@ def test_the_other_bits_load_matches_the_deskew_cell_input_stage():
     driver = [line for line in first if line[2] == inverter[1]]
     assert stage[0][-1] == inverter[-1]
     assert [line[5:] for line in stage[1:]] == [line[5:] for line in driver]
+
+
+def test_predicted_decisions_sign_and_parity():
+    levels = np.zeros(48, np.uint8)
+    levels[16 + 2] = 1
+    records = [(0, 1, 0)]
+    logic = LOGIC
+    late = params(pd_zero_ps=0.0, pd_residual_mv=0.0)
+    assert lane.predicted_decisions(records, [levels], (10.0, 10.0, 0), late, logic) == [1]
+    assert lane.predicted_decisions(records, [levels], (-10.0, -10.0, 0), late, logic) == [0]
+    # the two transitions sit on an even and an odd edge
+    assert lane.predicted_decisions(records, [levels], (12.0, -10.0, 0), late, logic) == [1]
+    assert lane.predicted_decisions(records, [levels], (-12.0, 10.0, 0), late, logic) == [0]
+
+
+def test_predicted_decisions_use_the_zero_and_residual():
+    levels = np.zeros(48, np.uint8)
+    levels[16 + 3] = 1
+    records = [(0, 1, 0)]
+    assert lane.predicted_decisions(records, [levels], (4.0, 4.0, 0), params(pd_zero_ps=5.0, pd_residual_mv=0.0), LOGIC) == [0]
+    assert lane.predicted_decisions(records, [levels], (6.0, 6.0, 0), params(pd_zero_ps=5.0, pd_residual_mv=0.0), LOGIC) == [1]
+    quiet = np.zeros(48, np.uint8)
+    assert lane.predicted_decisions(records, [quiet], (50.0, 50.0, 0), params(pd_residual_mv=-1.0), LOGIC) == [0]
+    assert lane.predicted_decisions(records, [quiet], (-50.0, -50.0, 0), params(pd_residual_mv=1.0), LOGIC) == [1]
+
+
+def test_predicted_decisions_refuse_a_word_outside_the_window():
+    with pytest.raises(lane.BenchError):
+        lane.predicted_decisions([(0, 2, 0)], [np.zeros(40, np.uint8)], (0.0, 0.0, 0), params(), LOGIC)
+
+
+def sampler_clocks(times, stop):
+    time = np.arange(0.0, stop, 2e-12)
+    clk = np.zeros_like(time)
+    for index, rise in enumerate(times):
+        if index % 2 == 0:
+            clk[(time >= rise) & (time < rise + lane.UI)] = 1.2
+    clkb = np.where(time >= times[0], 1.2 - clk, 0.0)
+    clkb[time >= times[-1] + lane.UI] = 0.0
+    return {"time": time, "v(xlane.clk0)": clk, "v(xlane.xbit.clkb)": clkb}
+
+
+def test_sampling_instants_pick_the_data_edges_of_each_window():
+    rises = 5e-9 + lane.UI * np.arange(12)
+    wave = sampler_clocks(rises, 20e-9)
+    instants = lane.sampling_instants(wave, 1.2, [(4e-9, 15e-9)], 12, 3, 6)
+    assert instants.size == 6
+    assert instants[0] == pytest.approx(rises[3], abs=3e-12)
+    assert instants[-1] == pytest.approx(rises[8], abs=3e-12)
+    with pytest.raises(lane.BenchError):
+        lane.sampling_instants(wave, 1.2, [(4e-9, 15e-9)], 14, 3, 6)
