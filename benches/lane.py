@@ -223,6 +223,14 @@ def pwl_text(name, node, points):
     return f"{name} {node} 0 " + prbs.pwl_text(np.asarray(points, dtype=float))
 
 
+def driver_text(name, node, points):
+    """A far-end driver's waveform as a behavioural source, which sets no breakpoints."""
+    pairs = [f"{t:.12g}, {v:.12g}" for t, v in np.asarray(points, dtype=float)]
+    if not pairs:
+        raise BenchError(f"{name}: no waveform points")
+    return f"{name} {node} 0 v = pwl(time,\n+ " + ",\n+ ".join(pairs) + ")"
+
+
 def gate_points(windows, vdd):
     points = [(0.0, 0.0)]
     ramp = 100e-12
@@ -265,11 +273,13 @@ def lane_deck(env, channel, codes, probes_file):
         *[f"v{name} {name.upper()} 0 {vdd}" for name in ("vdd_bit", "vdd_stb", "vdd_ctr", "vdd_ref", "vdd_load")],
         "",
         "* far-end drivers, 40 ohm with 60 ps edges, DQ0 and its aggressors 20 ps after the strobe",
-        pwl_text("vsrc_dq", "src_dq", waveform(dq, DQ0_SKEW)),
-        pwl_text("vsrc_a1", "src_a1", waveform(aggressors[0], DQ0_SKEW)),
-        pwl_text("vsrc_a2", "src_a2", waveform(aggressors[1], DQ0_SKEW)),
-        pwl_text("vsrc_st", "src_st", waveform(strobe)),
-        pwl_text("vsrc_sc", "src_sc", waveform(1 - strobe)),
+        "* a pwl voltage source would set a breakpoint at every ramp corner, and each costs several",
+        "* short steps, so the drivers are behavioural sources of the same waveform",
+        driver_text("bsrc_dq", "src_dq", waveform(dq, DQ0_SKEW)),
+        driver_text("bsrc_a1", "src_a1", waveform(aggressors[0], DQ0_SKEW)),
+        driver_text("bsrc_a2", "src_a2", waveform(aggressors[1], DQ0_SKEW)),
+        driver_text("bsrc_st", "src_st", waveform(strobe)),
+        driver_text("bsrc_sc", "src_sc", waveform(1 - strobe)),
         *[f"rdrv_{name} src_{name} {name}f {DRIVER_OHMS}" for name in ("dq", "a1", "a2")],
         "* the strobe driver lets go between bursts, so dqs_park holds the idle strobe",
         *[f"rdrv_{name} src_{name} drv_{name} {DRIVER_OHMS}" for name in ("st", "sc")],
@@ -297,8 +307,8 @@ def lane_deck(env, channel, codes, probes_file):
         ".control",
         "set num_threads=1",
         "option klu",
-        "* a 1 nA current tolerance, against the default 1 pA, takes the operating point from about",
-        "* 1,700 iterations of gmin stepping to about 650 and moves no clock edge by more than 2 ps",
+        "* with the default 1 pA current tolerance, gmin and source stepping both fail at the fast",
+        "* corner with the trained codes, and 1 nA moves no clock edge by more than 2 ps at typical",
         "option abstol=1e-9",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -317,6 +327,7 @@ def lane_deck(env, channel, codes, probes_file):
 PROBES = [
     "v(dqn)", "v(xlane.vref)", "v(xlane.clk0)", "v(xlane.xbit.clkb)",
     *[f"v(q{bit})" for bit in range(8)], "v(rclk)", "v(gate_en)", "v(dec)", "v(xlane.xcentre.pd_cmp)",
+    "v(xlane.xcentre.pd_data)", "v(xlane.xcentre.pd_clk)", "v(xlane.xcentre.pd_clkb)",
     "i(vvdd_bit)", "i(vvdd_stb)", "i(vvdd_ctr)", "i(vvdd_ref)",
 ]
 
@@ -394,6 +405,30 @@ def sampling_instants(wave, vdd, windows, edges, first, bits):
             raise BenchError(f"gate window at {t_open * 1e9:.2f} ns: {inside.size} sampling edges, expected {edges}")
         instants.append(inside[first:first + bits])
     return np.concatenate(instants)
+
+
+def detector_phase(time, data, clock, clock_b, vdd, spans):
+    """Phase error of the detector's clock at pd_core's pins, in ps, for even and odd edges.
+
+    Each transition of the detector's data inside the spans is paired with the next clock edge
+    (a CLK rise for an even edge, a CLKB rise for an odd one), and the error is that edge's
+    distance after the transition less half a UI.
+    """
+    transitions = measure.crossings(time, data, vdd / 2, "both")
+    edges = [(t, 0) for t in measure.crossings(time, clock, vdd / 2, "rise")]
+    edges += [(t, 1) for t in measure.crossings(time, clock_b, vdd / 2, "rise")]
+    edges.sort()
+    edge_times = np.array([t for t, _ in edges])
+    errors = ([], [])
+    for begin, end in spans:
+        for transition in transitions[(transitions >= begin) & (transitions < end)]:
+            index = np.searchsorted(edge_times, transition)
+            if index == len(edges) or edge_times[index] - transition >= UI:
+                raise BenchError(f"no detector clock edge within a UI of the data edge at {transition * 1e9:.3f} ns")
+            errors[edges[index][1]].append((edge_times[index] - transition - UI / 2) * 1e12)
+    if not errors[0] or not errors[1]:
+        raise BenchError("the detector's data has no transition before an even and an odd edge")
+    return float(np.mean(errors[0])), float(np.mean(errors[1]))
 
 
 def data_spans(starts, bits, latency):
@@ -555,6 +590,8 @@ def main():
     predicted = predicted_decisions(records, window_levels(stimulus["dq"], starts, edges, latency + detector_shift),
                                     phases["detector"], params, logic)
     early, late = pd_counts(records, sampled, logic)
+    pd_even, pd_odd = detector_phase(wave["time"], wave["v(xlane.xcentre.pd_data)"], wave["v(xlane.xcentre.pd_clk)"],
+                                     wave["v(xlane.xcentre.pd_clkb)"], vdd, data_spans(starts, bits, 1))
     model_late = sum(guess for guess, keep in zip(predicted, counted) if keep)
     matched = sum(guess == record[2] for guess, record, keep in zip(predicted, records, counted) if keep)
 
@@ -580,6 +617,12 @@ def main():
     print(f"pd_words_matched = {matched}")
     print(f"model_sample_phase_ps = {0.5 * (phases['sampler'][0] + phases['sampler'][1]):.1f}")
     print(f"model_pd_phase_ps = {0.5 * (phases['detector'][0] + phases['detector'][1]) - params['pd_zero_ps']:.1f}")
+    print(f"pd_phase_ps = {0.5 * (pd_even + pd_odd) - params['pd_zero_ps']:.1f}")
+    print(f"pd_phase_even_ps = {pd_even:.1f}")
+    print(f"pd_phase_odd_ps = {pd_odd:.1f}")
+    print(f"model_pd_phase_even_ps = {phases['detector'][0]:.1f}")
+    print(f"model_pd_phase_odd_ps = {phases['detector'][1]:.1f}")
+    print(f"lane_sample_phase_ps = {0.5 * (left - right):.1f}")
     print(f"framing_changes = {framing_changes}")
     print(f"latency_ui = {latency}")
     print(f"model_latency_ui = {phases['sampler'][2]}")

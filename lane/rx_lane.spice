@@ -27,8 +27,10 @@ xw_vref VREF VSS cparasitic C=80f
 .ends rx_lane
 
 * input stage of dsk_delay, sizes as in the cell
+* the first driver's drains sit on their own rails: left on a node of their own, with nothing
+* else there, they stopped the operating point at the fast corner
 .subckt dsk_input VDD VSS IN
 x1 drive IN VDD VSS sg13g2_inv_1
-XM1 pull drive VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-XM2 pull drive VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XM1 VDD drive VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XM2 VSS drive VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 .ends dsk_input

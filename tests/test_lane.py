@@ -366,3 +366,45 @@ def test_sampling_instants_pick_the_data_edges_of_each_window():
     assert instants[-1] == pytest.approx(rises[8], abs=3e-12)
     with pytest.raises(lane.BenchError):
         lane.sampling_instants(wave, 1.2, [(4e-9, 15e-9)], 14, 3, 6)
+
+
+def detector_wave(offset_even, offset_odd, step=1e-12):
+    """Detector data toggling at every UI boundary, its clocks offset_* after each UI centre."""
+    time = np.arange(0.0, 12e-9, step)
+    data = np.where((np.floor(time / lane.UI) % 2) == 1, 1.2, 0.0)
+    clock = np.zeros_like(time)
+    clock_b = np.zeros_like(time)
+    for index in range(18):
+        edge = (index + 0.5) * lane.UI + (offset_odd if index % 2 else offset_even)
+        target = clock_b if index % 2 else clock
+        target[(time >= edge) & (time < edge + lane.UI / 2)] = 1.2
+    return time, data, clock, clock_b
+
+
+def test_detector_phase_known_answer_sign_and_parity():
+    time, data, clock, clock_b = detector_wave(30e-12, -10e-12)
+    even, odd = lane.detector_phase(time, data, clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
+    assert even == pytest.approx(30.0, abs=1.5)
+    assert odd == pytest.approx(-10.0, abs=1.5)
+    time, data, clock, clock_b = detector_wave(-10e-12, 30e-12)
+    even, odd = lane.detector_phase(time, data, clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
+    assert even == pytest.approx(-10.0, abs=1.5)
+    assert odd == pytest.approx(30.0, abs=1.5)
+
+
+def test_detector_phase_refuses_a_stopped_clock_or_quiet_data():
+    time, data, clock, clock_b = detector_wave(0.0, 0.0)
+    stopped = np.where(time > 5e-9, 0.0, clock)
+    stopped_b = np.where(time > 5e-9, 0.0, clock_b)
+    with pytest.raises(lane.BenchError):
+        lane.detector_phase(time, data, stopped, stopped_b, 1.2, [(0.5e-9, 10e-9)])
+    with pytest.raises(lane.BenchError):
+        lane.detector_phase(time, np.zeros_like(time), clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
+
+
+def test_driver_text_is_a_behavioural_pwl():
+    text = lane.driver_text("bsrc_dq", "src_dq", [(0.0, 0.4), (1e-10, 0.4), (1.75e-10, 0.8)])
+    assert text.startswith("bsrc_dq src_dq 0 v = pwl(time,")
+    assert text.rstrip().endswith("1.75e-10, 0.8)")
+    with pytest.raises(lane.BenchError):
+        lane.driver_text("bsrc_dq", "src_dq", np.zeros((0, 2)))
