@@ -223,11 +223,16 @@ def pwl_text(name, node, points):
     return f"{name} {node} 0 " + prbs.pwl_text(np.asarray(points, dtype=float))
 
 
-def driver_text(name, node, points):
-    """A far-end driver's waveform as a behavioural source, which sets no breakpoints."""
-    pairs = [f"{t:.12g}, {v:.12g}" for t, v in np.asarray(points, dtype=float)]
-    if not pairs:
-        raise BenchError(f"{name}: no waveform points")
+def driver_text(name, node, points, stop):
+    """A far-end driver's waveform as a behavioural source, which sets no breakpoints.
+
+    The last two points must hold one level beyond the stop time, because pwl() extrapolates
+    its last segment.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or len(points) < 2 or points[-1, 0] <= stop or points[-1, 1] != points[-2, 1]:
+        raise BenchError(f"{name}: the waveform does not end on a hold past {stop:g} s")
+    pairs = [f"{t:.12g}, {v:.12g}" for t, v in points]
     return f"{name} {node} 0 v = pwl(time,\n+ " + ",\n+ ".join(pairs) + ")"
 
 
@@ -258,8 +263,9 @@ def lane_deck(env, channel, codes, probes_file):
     dq, sent = pattern(plan["length"], plan["data_slots"], DQ_STATE)
     aggressors = [pattern(plan["length"], plan["data_slots"], state)[0] for state in AGGRESSOR_STATES]
 
+    # pwl() in a behavioural source extrapolates its last segment, so every waveform ends on a hold
     def waveform(levels, start=0.0):
-        return prbs.pwl(levels, UI, start, SWING_LOW, SWING_HIGH, EDGE)
+        return prbs.pwl(levels, UI, start, SWING_LOW, SWING_HIGH, EDGE, t_end=plan["stop"] + UI)
 
     strobe = plan["strobe"]
     lines = [
@@ -275,11 +281,11 @@ def lane_deck(env, channel, codes, probes_file):
         "* far-end drivers, 40 ohm with 60 ps edges, DQ0 and its aggressors 20 ps after the strobe",
         "* a pwl voltage source would set a breakpoint at every ramp corner, and each costs several",
         "* short steps, so the drivers are behavioural sources of the same waveform",
-        driver_text("bsrc_dq", "src_dq", waveform(dq, DQ0_SKEW)),
-        driver_text("bsrc_a1", "src_a1", waveform(aggressors[0], DQ0_SKEW)),
-        driver_text("bsrc_a2", "src_a2", waveform(aggressors[1], DQ0_SKEW)),
-        driver_text("bsrc_st", "src_st", waveform(strobe)),
-        driver_text("bsrc_sc", "src_sc", waveform(1 - strobe)),
+        driver_text("bsrc_dq", "src_dq", waveform(dq, DQ0_SKEW), plan["stop"]),
+        driver_text("bsrc_a1", "src_a1", waveform(aggressors[0], DQ0_SKEW), plan["stop"]),
+        driver_text("bsrc_a2", "src_a2", waveform(aggressors[1], DQ0_SKEW), plan["stop"]),
+        driver_text("bsrc_st", "src_st", waveform(strobe), plan["stop"]),
+        driver_text("bsrc_sc", "src_sc", waveform(1 - strobe), plan["stop"]),
         *[f"rdrv_{name} src_{name} {name}f {DRIVER_OHMS}" for name in ("dq", "a1", "a2")],
         "* the strobe driver lets go between bursts, so dqs_park holds the idle strobe",
         *[f"rdrv_{name} src_{name} drv_{name} {DRIVER_OHMS}" for name in ("st", "sc")],

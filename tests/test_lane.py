@@ -402,9 +402,25 @@ def test_detector_phase_refuses_a_stopped_clock_or_quiet_data():
         lane.detector_phase(time, np.zeros_like(time), clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
 
 
-def test_driver_text_is_a_behavioural_pwl():
-    text = lane.driver_text("bsrc_dq", "src_dq", [(0.0, 0.4), (1e-10, 0.4), (1.75e-10, 0.8)])
+def test_driver_text_is_a_behavioural_pwl_ending_on_a_hold():
+    points = [(0.0, 0.4), (1e-10, 0.4), (1.75e-10, 0.8), (2e-9, 0.8)]
+    text = lane.driver_text("bsrc_dq", "src_dq", points, 1e-9)
     assert text.startswith("bsrc_dq src_dq 0 v = pwl(time,")
-    assert text.rstrip().endswith("1.75e-10, 0.8)")
+    assert text.rstrip().endswith("2e-09, 0.8)")
     with pytest.raises(lane.BenchError):
-        lane.driver_text("bsrc_dq", "src_dq", np.zeros((0, 2)))
+        lane.driver_text("bsrc_dq", "src_dq", points[:3], 1e-9)
+    with pytest.raises(lane.BenchError):
+        lane.driver_text("bsrc_dq", "src_dq", points, 3e-9)
+    with pytest.raises(lane.BenchError):
+        lane.driver_text("bsrc_dq", "src_dq", np.zeros((0, 2)), 1e-9)
+
+
+def test_lane_deck_drivers_hold_past_the_stop():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
+    codes = {"centre": 48, "deskew": 16, "phase": 24, "trim_even": 14, "trim_odd": 16, "trim_pd": 12}
+    deck, stimulus = lane.lane_deck(env, "channel.spice", codes, "probes.txt")
+    for name in ("bsrc_dq", "bsrc_a1", "bsrc_a2", "bsrc_st", "bsrc_sc"):
+        body = deck.split(f"{name} ")[1].split(")")[0]
+        values = [float(item) for item in body.split("pwl(time,")[1].replace("+", " ").replace(",", " ").split()]
+        times, levels = values[0::2], values[1::2]
+        assert times[-1] > stimulus["stop"] and levels[-1] == levels[-2]
