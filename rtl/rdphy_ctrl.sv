@@ -368,17 +368,20 @@ module rdphy_ctrl
                                             : newer[8*(n % 8) + 2*(k - 4) + n / 8];
   end
 
+  wire sampler_write = write_trim_even || write_trim_odd;
+  wire pd_decision = pd_valid && !pd_drop && collect_pd;
+
   rdphy_offset #(.N(16), .K(8), .DECISIONS(OFFSET_DECISIONS)) samplers (
     .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
     .decision_valid(sampler_valid), .decision(sampler_decision),
-    .write(write_trim_even || write_trim_odd), .write_index({1'b0, write_trim_odd, write_lane}),
+    .write(sampler_write), .write_index({1'b0, write_trim_odd, write_lane}),
     .write_code(write_value[4:0]), .codes(sampler_shadow),
     .step(sampler_step), .done(sampler_done), .range_fail(sampler_fail)
   );
 
   rdphy_offset #(.N(1), .K(1), .DECISIONS(OFFSET_DECISIONS)) detector (
     .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
-    .decision_valid(pd_valid && !pd_drop && collect_pd), .decision(pd_late),
+    .decision_valid(pd_decision), .decision(pd_late),
     .write(write_trim_pd), .write_index(1'b0), .write_code(write_value[4:0]), .codes(pd_shadow),
     .step(pd_step), .done(pd_done), .range_fail(pd_fail)
   );
@@ -389,10 +392,12 @@ module rdphy_ctrl
   logic [3:0] compute_status;
   logic phase_start, collect_phase, phase_step, phase_done, phase_fail;
 
+  wire phase_decision = pd_valid && collect_phase;
+
   rdphy_deskew deskew (
     .clk, .rst_n, .abort, .sweep_clear, .sweep_valid, .sweep_code, .sweep_pass, .sweep_complete,
     .compute, .ratio, .top, .compute_done, .compute_status, .centre(centre_found), .ui_codes,
-    .phase_start, .pd_valid(pd_valid && collect_phase), .pd_late, .pd_drop, .pd_transitions,
+    .phase_start, .pd_valid(phase_decision), .pd_late, .pd_drop, .pd_transitions,
     .min_transitions, .phase_done, .phase_step, .phase_fail,
     .write_deskew, .write_lane, .write_phase, .write_code(write_value[4:0]),
     .deskew_codes(deskew_shadow), .phase_code(phase_shadow)
@@ -403,8 +408,10 @@ module rdphy_ctrl
   logic [7:0] load_code, steps, moves;
   logic [3:0] load_offset;
 
+  wire tracking = track && !busy && status == ST_DONE;
+
   rdphy_centre centre (
-    .clk, .rst_n, .track(track && !busy && status == ST_DONE), .pd_valid, .pd_late, .pd_drop,
+    .clk, .rst_n, .track(tracking), .pd_valid, .pd_late, .pd_drop,
     .pd_transitions, .thresh, .min_transitions, .session_start, .copied(copy),
     .top, .ui_codes, .ui_valid, .load, .load_code, .load_offset,
     .write_code(write_centre), .write_offset, .write_value,

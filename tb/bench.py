@@ -49,6 +49,7 @@ class Byte:
         self.session_log = []
         self.stopped = False
         self.ctr_drift_ps_per_clk = 0.0
+        self.idle_decision = None
 
     # far-end slots, t_ref + slot * UI
     def slot_time(self, slot):
@@ -145,10 +146,12 @@ class Byte:
         codes = session["codes"]
         offset = self.a.offset_mv(16, codes["trim_pd"]) + float(self.a.noise_mv())
         if word == 0:
+            if self.idle_decision is not None:
+                return self.idle_decision
             return int(offset - INJECTION_MV > 0)
         times = session["t_far"][16 * word - 1:16 * word + 16]
         if max(np.diff(times)) > 1.5 * UI:
-            return int(self.a.rng.integers(0, 2))
+            return self.idle_decision if self.idle_decision is not None else int(self.a.rng.integers(0, 2))
         if codes["pd_hold"]:
             return int(offset > 0)
 
@@ -218,6 +221,11 @@ class Byte:
             if self.session is not None:
                 self.decide(first)
             if not gate:
+                if self.session is not None:
+                    self.events = [event for event in self.events if event[2] == "dec"]
+                    heapq.heapify(self.events)
+                    if int(dut.rclk.value):
+                        self.push(now + 1, "fall")
                 self.session = None
 
             # deserialiser and comparator outputs due before the next clk edge
@@ -237,6 +245,15 @@ class Harness:
         self.dut = dut
         self.analog = Analog(params, seed=seed, offsets_mv=offsets_mv)
         self.byte = Byte(dut, self.analog, phase_ps, gate_delay=gate_delay, strobe=strobe)
+
+    def rebase(self, phase_ps):
+        """A new memory and receiver model at another clk-to-strobe phase, same logic and clock."""
+        self.byte.stopped = True
+        old = self.byte
+        self.byte = Byte(self.dut, self.analog, phase_ps, gate_delay=old.gate_delay, strobe=old.strobe)
+        self.byte.idle_decision = old.idle_decision
+        import cocotb
+        cocotb.start_soon(self.byte.run())
 
     async def start(self):
         dut = self.dut

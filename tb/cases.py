@@ -1,21 +1,314 @@
 import json
 import os
+from pathlib import Path
 
 import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge
 
 from tb.bench import Harness
-from tb.model import load_params
+from tb.model import CLK_PS, SKEWS_PS, UI, load_params
+
+PARAMS_DIR = Path(os.environ.get("RDPHY_PARAMS_DIR", "tests/cases"))
+PHASES_PS = (700, 1900, 3100, 4300)
+
+# register addresses
+CTRL, STATUS, FILTER, TIMEOUT_OFFSET, STEPS, ERRORS = 0x00, 0x01, 0x03, 0x06, 0x0A, 0x0B
+CENTRE, OFFSET, PHASE, TRIM_PD, DESKEW, TRIM_EVEN, TRIM_ODD = 0x10, 0x11, 0x12, 0x13, 0x18, 0x20, 0x28
+START, TRACK, MANUAL = 0x1, 0x2, 0x4
+
+
+def params_for(corner):
+    return load_params(PARAMS_DIR / f"blocks_{corner}.json")
+
+
+class Checks:
+    """Named checks of one case, written to the results file the bench reads."""
+
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.total = 0
+        self.failed = []
+
+    def check(self, condition, what):
+        self.total += 1
+        if not condition:
+            self.failed.append(what)
+            self.dut._log.error("%s: %s", self.name, what)
+
+    def close(self, harness=None):
+        if harness is not None:
+            moves = harness.byte.code_moves_open
+            self.check(moves == 0, f"codes moved {moves} times while gate_en was high")
+        path = os.environ.get("RDPHY_RESULTS")
+        if path:
+            with open(path, "a") as stream:
+                stream.write(json.dumps({"case": self.name, "checks": self.total,
+                                         "failures": len(self.failed), "failed": self.failed}) + "\n")
+        assert not self.failed, f"{self.name}: " + "; ".join(self.failed)
+
+
+async def setup(dut, params, phase_ps=1900, **options):
+    harness = Harness(dut, params, phase_ps=phase_ps, **options)
+    await harness.start()
+    cocotb.start_soon(harness.byte.run())
+    await harness.reset()
+    return harness
+
+
+def mission_plan():
+    """Controller reads: long gaps, seamless runs, both burst lengths and both command phases."""
+    plan = [(1, 0, 8), (0, 0, 8), (1, 1, 8), (0, 1, 8)]
+    plan += [(1, 0, 2)] * 3 + [(1, 0, 8)]
+    plan += [(0, 0, 1)] * 3 + [(0, 0, 8)]
+    plan += [(1, 0, 2), (0, 0, 1), (1, 0, 8)]
+    return plan
+
+
+def eye_error_ps(harness, centre, deskew0):
+    """DQ0's mean sampling phase against the centre of its bit, from the model's delays."""
+    analog = harness.analog
+    latency = analog.strobe_ps(centre) + analog.dsk(deskew0) + analog.duty / 2 - SKEWS_PS[0]
+    return latency % UI - UI / 2
+
+
+async def trained(harness, checks, corner):
+    status = await harness.train()
+    codes = await harness.codes()
+    harness.dut._log.info("%s codes %s", corner, codes)
+    checks.check(codes["status_name"] == "DONE", f"training ended in {codes['status_name']}")
+    return codes
+
+
+async def read_and_compare(harness, checks, plan, label):
+    harness.byte.sent.clear()
+    harness.byte.received.clear()
+    await harness.reads(plan)
+    await harness.drain()
+    errors, sent, received = harness.word_errors()
+    harness.dut._log.info("%s: %d words sent, %d delivered, %d bit errors", label, sent, received, errors)
+    checks.check(sent == received, f"{label}: {received} words delivered of {sent}")
+    checks.check(errors == 0, f"{label}: {errors} bit errors")
+    return errors
+
+
+async def case_training(dut, corner):
+    checks = Checks(dut, f"a_training_{corner}")
+    harness = await setup(dut, params_for(corner))
+    codes = await trained(harness, checks, corner)
+    error = eye_error_ps(harness, codes["centre"], codes["deskew"][0])
+    dut._log.info("DQ0 samples %.1f ps from its bit centre", error)
+    checks.check(abs(error) < 0.1 * UI, f"DQ0 samples {error:.0f} ps from its bit centre")
+    await harness.write(ERRORS, 0)
+    await read_and_compare(harness, checks, mission_plan(), "BL16 and BL32 reads")
+    checks.check(await harness.read(ERRORS) == 0, "the logic's checkers count errors")
+    checks.close(harness)
 
 
 @cocotb.test()
 async def train(dut):
-    params = load_params(os.environ["RDPHY_PARAMS"])
-    harness = Harness(dut, params)
-    await harness.start()
-    cocotb.start_soon(harness.byte.run())
-    await harness.reset()
-    status = await harness.train()
+    """Training alone, for the lane: writes the codes file named by RDPHY_CODES."""
+    harness = await setup(dut, load_params(os.environ["RDPHY_PARAMS"]))
+    await harness.train()
     codes = await harness.codes()
     dut._log.info("codes %s", codes)
     with open(os.environ["RDPHY_CODES"], "w") as stream:
         json.dump(codes, stream, indent=1)
+
+
+@cocotb.test()
+async def a_training_typ(dut):
+    await case_training(dut, "typ")
+
+
+@cocotb.test()
+async def a_training_slow(dut):
+    await case_training(dut, "slow")
+
+
+@cocotb.test()
+async def a_training_fast(dut):
+    await case_training(dut, "fast")
+
+
+async def write_codes(harness, codes):
+    await harness.write(CTRL, MANUAL)
+    await harness.write(CENTRE, codes["centre"])
+    await harness.write(OFFSET, codes["offset"])
+    await harness.write(PHASE, codes["phase"])
+    await harness.write(TRIM_PD, codes["trim_pd"])
+    for lane in range(8):
+        await harness.write(DESKEW + lane, codes["deskew"][lane])
+        await harness.write(TRIM_EVEN + lane, codes["trim_even"][lane])
+        await harness.write(TRIM_ODD + lane, codes["trim_odd"][lane])
+
+
+@cocotb.test()
+async def b_seamless(dut):
+    """256 seamless words at four clk-to-strobe phases, codes written with the loops off."""
+    checks = Checks(dut, "b_seamless")
+    params = params_for("typ")
+    harness = await setup(dut, params)
+    codes = await trained(harness, checks, "typ")
+    codes["offset"] = await harness.read(OFFSET)
+    for phase_ps in PHASES_PS:
+        harness.rebase(phase_ps)
+        await harness.cycles(2)
+        await write_codes(harness, codes)
+        readback = await harness.read(CENTRE)
+        checks.check(readback == codes["centre"], f"centre reads back {readback}")
+        await harness.cycles(4)
+        await read_and_compare(harness, checks, [(1, 0, 2)] * 128 + [(1, 0, 8)], f"phase {phase_ps} ps")
+        checks.check(harness.byte.code_moves_open == 0, f"phase {phase_ps} ps: codes moved with the gate open")
+    checks.close(harness)
+
+
+@cocotb.test()
+async def c_range_end(dut):
+    """The strobe drifts late until the code reaches the lower guard: one move, one slip."""
+    checks = Checks(dut, "c_range_end")
+    harness = await setup(dut, params_for("typ"))
+    codes = await trained(harness, checks, "typ")
+    offset = await harness.read(OFFSET)
+    gap_read = [(1, 0, 7)]
+
+    harness.byte.ctr_drift_ps_per_clk = 0.12
+    moves = 0
+    for _ in range(300):
+        await harness.reads(gap_read * 10)
+        moves = (await harness.read(STEPS)) >> 8
+        if moves:
+            break
+    harness.byte.ctr_drift_ps_per_clk = 0.0
+    await harness.reads(gap_read * 60)
+    centre = await harness.read(CENTRE)
+    checks.check(moves == 1, f"{moves} one-UI moves before the drift stopped")
+    checks.check(await harness.read(OFFSET) == offset - 1, "word offset not slipped by one bit")
+    checks.check(centre > 8 and centre > codes["centre"], f"centre code {centre} after the move")
+    await read_and_compare(harness, checks, gap_read * 20 + [(1, 0, 2)] * 8 + [(1, 0, 8)], "after relock")
+    checks.check((await harness.read(STEPS)) >> 8 == 1, "more than one move")
+    checks.close(harness)
+
+
+@cocotb.test()
+async def d_pending_step(dut):
+    """A step decided early in a seamless read is applied once, in the gap after it."""
+    checks = Checks(dut, "d_pending_step")
+    harness = await setup(dut, params_for("typ"))
+    await trained(harness, checks, "typ")
+    await harness.reads([(1, 0, 7)] * 20)
+    before = await harness.read(CENTRE)
+    steps = await harness.read(STEPS) & 0xFF
+
+    harness.analog.ctr_shift_ps = 40.0
+    await harness.reads([(1, 0, 2)] * 64 + [(1, 0, 8)])
+    await harness.cycles(20)
+    after = int(dut.centre_code.value)
+    taken = (await harness.read(STEPS) & 0xFF) - steps
+    checks.check(taken == 1, f"{taken} steps from one seamless read")
+    checks.check(after == before - 1, f"centre moved from {before} to {after}")
+    checks.close(harness)
+
+
+@cocotb.test()
+async def e_codes_static(dut):
+    """Code writes during an open gate reach the outputs only once it shuts."""
+    checks = Checks(dut, "e_codes_static")
+    harness = await setup(dut, params_for("typ"))
+    await harness.write(CTRL, MANUAL)
+    await harness.write(CENTRE, 40)
+    await harness.cycles(4)
+    dut.rd_cmd.value = 1
+    dut.rd_bl32.value = 1
+    dut.rd_phase.value = 0
+    seen_open = False
+    for cycle in range(40):
+        await RisingEdge(dut.clk)
+        dut.rd_cmd.value = 1 if cycle < 16 and cycle % 2 else 0
+        if cycle == 10:
+            dut.addr.value = CENTRE
+            dut.wdata.value = 90
+            dut.write.value = 1
+        elif cycle == 11:
+            dut.write.value = 0
+        await ReadOnly()
+        if int(dut.gate_en.value):
+            seen_open = True
+            checks.check(int(dut.centre_code.value) == 40, f"centre output moved at cycle {cycle} with the gate open")
+    await RisingEdge(dut.clk)
+    await harness.cycles(20)
+    checks.check(seen_open, "the gate never opened")
+    checks.check(int(dut.centre_code.value) == 90, "the written code never reached the output")
+    checks.close(harness)
+
+
+@cocotb.test()
+async def f_offset_range(dut):
+    """One sampler beyond the trim range: OFFSET_RANGE within the offset time-out."""
+    checks = Checks(dut, "f_offset_range")
+    params = params_for("typ")
+    reach = abs(params["trim_step_mv"]) * 16
+    harness = await setup(dut, params, offsets_mv={3: reach + 30.0})
+    status = await harness.train()
+    words = await harness.read(0x0D)
+    timeout = await harness.read(TIMEOUT_OFFSET)
+    checks.check(status == 3, f"status {status}, OFFSET_RANGE expected")
+    checks.check(words < timeout, f"{words} words against a time-out of {timeout}")
+    checks.close(harness)
+
+
+@cocotb.test()
+async def g_reset_retrain(dut):
+    """Reset in the middle of the sweep, every state cleared, then a clean retrain."""
+    checks = Checks(dut, "g_reset_retrain")
+    params = params_for("typ")
+    harness = await setup(dut, params)
+    await harness.write(CTRL, START | TRACK)
+    await harness.cycles(2500)
+    checks.check(int(dut.status.value) == 1, "training not running when reset")
+    await harness.reset()
+    status = await harness.read(STATUS)
+    checks.check(status & 0xF == 0, f"status {status & 0xF} after reset")
+    checks.check(not status & 0x20, "UI distance still valid after reset")
+    checks.check(int(dut.gate_en.value) == 0 and int(dut.cal.value) == 0, "gate or CAL on after reset")
+    checks.check(await harness.read(CENTRE) == 0, "centre code kept through reset")
+    await harness.cycles(40)
+    await trained(harness, checks, "typ")
+    await read_and_compare(harness, checks, mission_plan(), "after retraining")
+    checks.close(harness)
+
+
+@cocotb.test()
+async def h_no_strobe(dut):
+    """No strobe edge after the gate opens: a time-out status, and the logic idles."""
+    checks = Checks(dut, "h_no_strobe")
+    harness = await setup(dut, params_for("typ"), strobe=False)
+    await harness.write(TIMEOUT_OFFSET, 600)
+    status = await harness.train(limit_cycles=2000)
+    checks.check(status == 4, f"status {status}, OFFSET_TIMEOUT expected")
+    checks.check(int(dut.busy.value) == 0, "still busy")
+    await harness.cycles(50)
+    checks.check(int(dut.gate_en.value) == 0, "gate left open")
+    checks.close(harness)
+
+
+@cocotb.test()
+async def i_gaps(dut):
+    """Gaps of 24 and 48 UI at four phases: framing kept, codes moved only in long gaps."""
+    checks = Checks(dut, "i_gaps")
+    params = params_for("typ")
+    harness = await setup(dut, params)
+    codes = await trained(harness, checks, "typ")
+    # 24 UI: BL32 four clk and a half later; 48 UI: six clk later
+    plan = [(1, 0, 4), (1, 1, 5), (1, 0, 6), (1, 0, 6), (0, 0, 3), (0, 1, 4), (0, 0, 5)] * 6 + [(1, 0, 8)]
+    harness.byte.idle_decision = 1
+    for phase_ps in PHASES_PS:
+        harness.rebase(phase_ps)
+        await harness.cycles(2)
+        before = await harness.read(CENTRE)
+        await read_and_compare(harness, checks, plan, f"phase {phase_ps} ps")
+        after = await harness.read(CENTRE)
+        checks.check(abs(after - before) <= 2, f"phase {phase_ps} ps: centre moved {before} to {after}")
+        checks.check(harness.byte.code_moves_open == 0, f"phase {phase_ps} ps: codes moved with the gate open")
+    checks.check(codes["status_name"] == "DONE", "training")
+    checks.close(harness)

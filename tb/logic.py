@@ -1,0 +1,74 @@
+import argparse
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+CASES = ["a_training_typ", "a_training_slow", "a_training_fast", "b_seamless", "c_range_end",
+         "d_pending_step", "e_codes_static", "f_offset_range", "g_reset_retrain", "h_no_strobe", "i_gaps"]
+
+
+def tally(results_xml, checks_file, cases):
+    """Failed checks and cases run, from cocotb's results and the cases' own check records."""
+    if not Path(results_xml).exists():
+        raise RuntimeError(f"no cocotb results in {results_xml}")
+    outcome = {}
+    for testcase in ElementTree.parse(results_xml).getroot().iter("testcase"):
+        failed = testcase.find("failure") is not None or testcase.find("error") is not None
+        outcome[testcase.get("name")] = failed
+    records = {}
+    if Path(checks_file).exists():
+        for line in Path(checks_file).read_text().splitlines():
+            record = json.loads(line)
+            records[record["case"]] = record
+
+    failures = 0
+    rows = []
+    for case in cases:
+        if case not in outcome:
+            raise RuntimeError(f"case {case} did not run")
+        record = next((r for name, r in records.items() if name.startswith(case.split("_")[0] + "_")
+                       and (name == case or case.startswith(name))), None)
+        if record is None:
+            # a case that stopped before recording its checks counts as one failure
+            count = 1 if outcome[case] else 0
+            rows.append((case, "crashed" if outcome[case] else "no record", count))
+            failures += count if outcome[case] else 1
+            continue
+        count = record["failures"] or (1 if outcome[case] else 0)
+        rows.append((case, "; ".join(record["failed"]) or "pass", count))
+        failures += count
+    return failures, rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tb.logic", description="logic bench, cases a to i")
+    parser.add_argument("--build", default="build/tb_logic")
+    parser.add_argument("--params-dir", default="tests/cases")
+    parser.add_argument("cases", nargs="*", default=CASES)
+    args = parser.parse_args(argv)
+
+    for corner in ("typ", "slow", "fast"):
+        path = Path(args.params_dir) / f"blocks_{corner}.json"
+        if not path.exists():
+            sys.exit(f"missing parameter file {path}")
+
+    from tb.runner import run
+    build = Path(args.build).resolve()
+    build.mkdir(parents=True, exist_ok=True)
+    checks_file = build / "checks.jsonl"
+    if checks_file.exists():
+        checks_file.unlink()
+    results = run("tb.cases", args.cases, build,
+                  {"RDPHY_PARAMS_DIR": str(Path(args.params_dir).resolve()), "RDPHY_RESULTS": str(checks_file)})
+    failures, rows = tally(results, checks_file, args.cases)
+    for case, result, count in rows:
+        print(f"{case}: {result}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(rows)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
