@@ -5,7 +5,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/rdphy.toml
 CORNER ?= typ
 
-.PHONY: all netlist channel lane bench test plots clean
+.PHONY: all netlist channel lane bench test plots clean lint reset logic
 
 all: netlist channel
 
@@ -33,8 +33,19 @@ lane: all
 plots:
 	$(PYTHON) -m model.plot_channel
 
-test: all
+test: all lint
 	$(PYTHON) -m pytest -q tests
 
+# every RTL file parsed by slang and linted by Verilator, waivers in rtl/lint_waivers.vlt only
+lint:
+	yosys -q -p 'read_slang -f rtl/rdphy.f --top rdphy_ctrl -Werror'
+	verilator --lint-only -Wall rtl/lint_waivers.vlt -f rtl/rdphy.f --top-module rdphy_ctrl
+
+reset:
+	$(PYTHON) -m tb.reset
+
+logic:
+	$(PYTHON) -m tb.logic
+
 clean:
-	rm -rf build/netlist build/channel build/signoff
+	rm -rf build/netlist build/channel build/signoff build/tb_logic build/tb_train build/reset

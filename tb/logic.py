@@ -28,16 +28,14 @@ def tally(results_xml, checks_file, cases):
     for case in cases:
         if case not in outcome:
             raise RuntimeError(f"case {case} did not run")
-        record = next((r for name, r in records.items() if name.startswith(case.split("_")[0] + "_")
-                       and (name == case or case.startswith(name))), None)
+        record = records.get(case)
         if record is None:
             # a case that stopped before recording its checks counts as one failure
-            count = 1 if outcome[case] else 0
-            rows.append((case, "crashed" if outcome[case] else "no record", count))
-            failures += count if outcome[case] else 1
+            rows.append((case, "stopped before its checks", 1))
+            failures += 1
             continue
         count = record["failures"] or (1 if outcome[case] else 0)
-        rows.append((case, "; ".join(record["failed"]) or "pass", count))
+        rows.append((case, "; ".join(record["failed"]) or ("failed" if count else "pass"), count))
         failures += count
     return failures, rows
 

@@ -3,9 +3,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in (
-    "rdphy_pkg", "rdphy_prbs", "rdphy_offset", "rdphy_deskew", "rdphy_centre",
-    "rdphy_word", "rdphy_regs", "rdphy_seq", "rdphy_ctrl")]
+SOURCES = [ROOT / line.strip() for line in (ROOT / "rtl" / "rdphy.f").read_text().splitlines() if line.strip()]
 
 
 def run(test_module, testcases, build_dir, env):

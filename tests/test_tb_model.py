@@ -1,0 +1,155 @@
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from model.prbs import prbs7 as reference_prbs7
+from tb.model import (EDGE_FRACTION, LEVEL_MV, UI, Analog, Lines, check_params, load_params,
+                      package_value, prbs7)
+
+
+def params():
+    return {
+        "generator": "tests", "corner": "typ", "process": "tt", "vdd": 1.2, "temp": 25.0, "ui_ps": 625.0,
+        "dq_input_cap_ff": 40.0, "dqs_input_cap_ff": 60.0, "rx_amp_delay_ps": 100.0,
+        "pd_amp_delay_ps": 95.0, "dqs_gate_delay_ps": 170.0,
+        "ctr_delay": {"codes": [0, 128, 255], "delay_ps": [2000.0, 2900.0, 3800.0]},
+        "dsk_delay": {"codes": [0, 31], "delay_ps": [475.0, 775.0]},
+        "duty_error_ps": -20.0, "sampler_offset_mv": -1.0, "trim_step_mv": 2.0, "sampler_sigma_mv": 3.0,
+        "input_noise_mv_rms": 1.0, "sampler_aperture_ps": 10.0, "sampler_clk_to_q_ps": 400.0,
+        "pd_gain_mv_per_ps": 0.5, "pd_zero_ps": -5.0, "pd_residual_mv": 1.5, "pd_dec_delay_ps": 400.0,
+        "supply_ua": {"bit": 1.0, "stb": 1.0, "ctr": 1.0, "ref": 1.0},
+    }
+
+
+def test_params_load(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(params()))
+    assert load_params(path)["corner"] == "typ"
+
+
+@pytest.mark.parametrize("key", ["pd_gain_mv_per_ps", "ctr_delay", "supply_ua"])
+def test_params_missing_key(key):
+    broken = params()
+    del broken[key]
+    with pytest.raises(ValueError, match=key):
+        check_params(broken)
+
+
+def test_params_garbled_tables():
+    broken = params()
+    broken["dsk_delay"]["codes"] = [0, 20]
+    with pytest.raises(ValueError):
+        check_params(broken)
+    broken = params()
+    broken["ctr_delay"]["delay_ps"] = [1.0]
+    with pytest.raises(ValueError):
+        check_params(broken)
+    broken = params()
+    broken["ui_ps"] = 500.0
+    with pytest.raises(ValueError):
+        check_params(broken)
+
+
+def test_params_not_json(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text("{corner: typ")
+    with pytest.raises(json.JSONDecodeError):
+        load_params(path)
+
+
+def test_package_values(tmp_path):
+    assert package_value("ADMIT_FIRST") == 0
+    assert package_value("ADMIT_LAST") == 10
+    assert package_value("THRESH_RESET") == 4
+    with pytest.raises(ValueError):
+        package_value("NO_SUCH_NAME")
+    twice = tmp_path / "pkg.sv"
+    twice.write_text("  localparam int WORD_UI = 16;\n  localparam int WORD_UI = 8;\n")
+    with pytest.raises(ValueError):
+        package_value("WORD_UI", twice)
+
+
+def test_prbs_matches_the_channel_model():
+    bits, state = prbs7(200, 0x7F)
+    assert np.array_equal(bits, reference_prbs7(200, 0x7F))
+    assert 0 < state < 128
+    # period 127
+    assert np.array_equal(prbs7(254, 0x3A)[0][:127], prbs7(254, 0x3A)[0][127:])
+
+
+def test_delay_tables_interpolate():
+    analog = Analog(params())
+    assert analog.ctr(64) == pytest.approx(2450.0)
+    assert analog.dsk(16) == pytest.approx(475.0 + 300.0 * 16 / 31)
+    assert analog.strobe_ps(0) == pytest.approx(2270.0)
+
+
+def test_offsets_follow_the_trim_step_sign():
+    analog = Analog(params(), offsets_mv={3: 10.0})
+    assert analog.offset_mv(3, 16) == pytest.approx(10.0)
+    assert analog.offset_mv(3, 11) == pytest.approx(0.0)
+    negative = params()
+    negative["trim_step_mv"] = -2.0
+    analog = Analog(negative, offsets_mv={3: 10.0})
+    assert analog.offset_mv(3, 21) == pytest.approx(0.0)
+    assert analog.offset_mv(16, analog.pd_best) == pytest.approx(1.5)
+
+
+def test_neighbour_edge_couples_with_its_sign():
+    lines = Lines(t_ref=0.0)
+    pattern = np.zeros((8, 4), dtype=np.int8)
+    pattern[2] = [0, 1, 1, 1]
+    lines.drive(0, pattern)
+    # DQ2's rising edge at 625 + 50 ps lands in DQ1's low level and DQ3's
+    assert lines.voltage(1, UI + 50.0) == pytest.approx(-LEVEL_MV + 15.0)
+    assert lines.voltage(3, UI + 50.0) == pytest.approx(-LEVEL_MV + 15.0)
+    assert lines.voltage(5, UI + 50.0) == pytest.approx(-LEVEL_MV)
+
+
+def test_levels_mid_bit_and_edges():
+    lines = Lines(t_ref=100.0)
+    pattern = np.zeros((8, 4), dtype=np.int8)
+    pattern[3] = [0, 1, 1, 0]
+    lines.drive(0, pattern)
+    lane = 3
+    middle = 100.0 + 1.5 * UI - 15.0
+    assert lines.voltage(lane, middle) == pytest.approx(LEVEL_MV)
+    assert lines.voltage(lane, middle + UI) == pytest.approx(LEVEL_MV)
+    assert lines.voltage(lane, middle + 2 * UI) == pytest.approx(-LEVEL_MV)
+
+    # a rising edge crosses VREF on its boundary and reaches the level after half its width
+    boundary = 100.0 + UI - 15.0
+    assert abs(lines.voltage(lane, boundary)) < 16.0
+    quarter = EDGE_FRACTION * UI / 4
+    rising = lines.voltage(lane, boundary + quarter)
+    falling = lines.voltage(lane, boundary + 2 * UI + quarter)
+    assert rising == pytest.approx(LEVEL_MV / 2)
+    assert falling == pytest.approx(-LEVEL_MV / 2)
+
+
+def test_levels_hold_between_bursts():
+    lines = Lines(t_ref=0.0)
+    lines.drive(0, np.ones((8, 4), dtype=np.int8))
+    lines.drive(10, np.zeros((8, 4), dtype=np.int8))
+    assert lines.level(0, 7) == 1
+    assert lines.level(0, 12) == 0
+    assert lines.level(0, 40) == 0
+
+
+def test_vector_and_scalar_levels_agree():
+    lines = Lines(t_ref=3.0)
+    rng = np.random.default_rng(0)
+    lines.drive(5, rng.integers(0, 2, (8, 300)).astype(np.int8))
+    times = rng.uniform(0, 200000, 2000)
+    lanes = rng.integers(0, 8, 2000)
+    scalar = np.array([lines.voltage(int(lane), t) for lane, t in zip(lanes, times)])
+    assert np.allclose(lines.voltages(lanes, times), scalar)
+
+
+def test_analog_copies_nothing_it_is_given():
+    given = params()
+    kept = copy.deepcopy(given)
+    Analog(given)
+    assert given == kept
