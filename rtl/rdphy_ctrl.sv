@@ -322,15 +322,14 @@ module rdphy_ctrl
   );
 
   logic [7:0] lane_errors;
-  logic [4:0] lane_bits [LANES];
   for (genvar i = 0; i < LANES; i++) begin : g_check
     rdphy_prbs prbs_check (
       .clk, .rst_n, .valid(word_valid), .first(word_first), .word(word_data[16*i +: 16]),
-      .error(lane_errors[i]), .error_bits(lane_bits[i])
+      .error(lane_errors[i])
     );
   end
 
-  // bit errors and words checked, since the last clear
+  // lane words with errors and words checked, since the last clear
   logic [15:0] errors, checked_words;
   logic checked;
   always_ff @(posedge clk or negedge rst_n) begin
@@ -339,10 +338,9 @@ module rdphy_ctrl
       checked_words <= '0;
       checked <= 1'b0;
     end else begin
-      logic [7:0] total;
+      logic [3:0] total;
       checked <= word_valid;
-      total = '0;
-      for (int i = 0; i < LANES; i++) total = total + 8'(lane_bits[i]);
+      total = 4'($countones(lane_errors));
       if (clear_counts) begin
         errors <= '0;
         checked_words <= '0;
@@ -355,35 +353,36 @@ module rdphy_ctrl
 
   // offset trims
   logic offset_start, collect_samplers, collect_pd, abort;
-  logic sampler_step, sampler_done, sampler_fail;
-  logic pd_step, pd_done, pd_fail;
-  logic [7:0] sampler_valid;
-  logic [127:0] sampler_decision;
+  logic sampler_step, sampler_done, sampler_fail, sampler_evaluating;
+  logic pd_step, pd_done, pd_fail, pd_evaluating;
+  wire engines_evaluating = sampler_evaluating || pd_evaluating;
+  logic [3:0] sampler_valid;
+  logic [63:0] sampler_decision;
 
+  // the newer group of each pop, four decisions a sampler, is enough for 64 a session
   always_comb begin
-    sampler_valid = {{4{(group_pair || group_zero) && collect_samplers}}, {4{group_pair && collect_samplers}}};
+    sampler_valid = {4{(group_pair || group_zero) && collect_samplers}};
     for (int n = 0; n < 16; n++)
-      for (int k = 0; k < 8; k++)
-        sampler_decision[n*8 + k] = (k < 4) ? older[8*(n % 8) + 2*k + n / 8]
-                                            : newer[8*(n % 8) + 2*(k - 4) + n / 8];
+      for (int k = 0; k < 4; k++)
+        sampler_decision[n*4 + k] = newer[8*(n % 8) + 2*k + n / 8];
   end
 
   wire sampler_write = write_trim_even || write_trim_odd;
   wire pd_decision = pd_valid && !pd_drop && collect_pd;
 
-  rdphy_offset #(.N(16), .K(8), .DECISIONS(OFFSET_DECISIONS)) samplers (
+  rdphy_offset #(.N(16), .K(4), .DECISIONS(OFFSET_DECISIONS)) samplers (
     .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
     .decision_valid(sampler_valid), .decision(sampler_decision),
     .write(sampler_write), .write_index({1'b0, write_trim_odd, write_lane}),
     .write_code(write_value[4:0]), .codes(sampler_shadow),
-    .step(sampler_step), .done(sampler_done), .range_fail(sampler_fail)
+    .step(sampler_step), .evaluating(sampler_evaluating), .done(sampler_done), .range_fail(sampler_fail)
   );
 
   rdphy_offset #(.N(1), .K(1), .DECISIONS(OFFSET_DECISIONS)) detector (
     .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
     .decision_valid(pd_decision), .decision(pd_late),
     .write(write_trim_pd), .write_index(1'b0), .write_code(write_value[4:0]), .codes(pd_shadow),
-    .step(pd_step), .done(pd_done), .range_fail(pd_fail)
+    .step(pd_step), .evaluating(pd_evaluating), .done(pd_done), .range_fail(pd_fail)
   );
 
   // deskew and phase trim
@@ -425,6 +424,7 @@ module rdphy_ctrl
     .session_start, .session_end(close_now), .word_valid, .word_first,
     .dq0_word(word_data[15:0]), .lane_errors,
     .sampler_step, .sampler_done, .sampler_fail, .pd_step, .pd_done, .pd_fail,
+    .evaluating(engines_evaluating),
     .offset_start, .collect_samplers, .collect_pd,
     .sweep_clear, .sweep_valid, .sweep_code, .sweep_pass, .sweep_complete, .compute, .compute_done,
     .compute_status, .centre(centre_found), .ui_codes,
@@ -436,7 +436,7 @@ module rdphy_ctrl
   assign pd_hold_shadow = seq_pd_hold;
 
   // codes move only while the gate is shut and the last session is closed
-  assign copy = !gate_en && !delayed && !closing;
+  assign copy = !gate_en && !delayed && !closing && !sampler_evaluating && !pd_evaluating;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

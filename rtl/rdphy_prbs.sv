@@ -4,8 +4,7 @@ module rdphy_prbs (
   input  logic        valid,
   input  logic        first,
   input  logic [15:0] word,
-  output logic        error,
-  output logic [4:0]  error_bits
+  output logic        error
 );
 
   logic [6:0] history;
@@ -31,14 +30,11 @@ module rdphy_prbs (
     if (!rst_n) begin
       history <= '0;
       error <= 1'b0;
-      error_bits <= '0;
     end else begin
       error <= 1'b0;
-      error_bits <= '0;
       if (valid) begin
         history <= next_history;
         error <= |mismatch;
-        error_bits <= 5'($countones(mismatch));
       end
     end
   end

@@ -24,6 +24,7 @@ module rdphy_seq
   input  logic        pd_step,
   input  logic        pd_done,
   input  logic        pd_fail,
+  input  logic        evaluating,
   output logic        offset_start,
   output logic        collect_samplers,
   output logic        collect_pd,
@@ -118,7 +119,7 @@ module rdphy_seq
       session_done <= 1'b0;
       if (abort) begin
         running <= 1'b0;
-      end else if ((state == OFFSET || state == SWEEP || state == ALIGN || state == PHASE) && !running && !session_done) begin
+      end else if ((state == OFFSET || state == SWEEP || state == ALIGN || state == PHASE) && !running && !session_done && !evaluating) begin
         running <= 1'b1;
         issued <= '0;
         issue_phase <= 1'b0;

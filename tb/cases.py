@@ -98,6 +98,18 @@ async def case_training(dut, corner):
     codes = await trained(harness, checks, corner)
     error = eye_error_ps(harness, codes["centre"], codes["deskew"][0])
     dut._log.info("DQ0 samples %.1f ps from its bit centre", error)
+
+    # every comparator left within one trim step of zero offset
+    analog = harness.analog
+    step = abs(analog.step)
+    trims = codes["trim_even"] + codes["trim_odd"]
+    residuals = [analog.offset_mv(index, trims[index]) for index in range(16)]
+    worst = max(residuals, key=abs)
+    dut._log.info("worst sampler offset after trim %.2f mV", worst)
+    checks.check(abs(worst) <= step, f"a sampler keeps {worst:.1f} mV after trim")
+    detector = analog.offset_mv(16, codes["trim_pd"])
+    limit = abs(analog.p["pd_residual_mv"]) + step
+    checks.check(abs(detector) <= limit, f"the detector's comparator keeps {detector:.1f} mV after trim")
     checks.check(abs(error) < 0.1 * UI, f"DQ0 samples {error:.0f} ps from its bit centre")
     await harness.write(ERRORS, 0)
     await read_and_compare(harness, checks, mission_plan(), "BL16 and BL32 reads")
