@@ -159,3 +159,148 @@ Known limits of the first lane
 ------------------------------
 
 The first lane takes its codes from block runs at the same corner, not from training, because the logic and the model are not built yet. The centring code puts the sampling edge at the middle of the bit from the measured delays of rx_amp, dqs_gate, ctr_delay and dsk_delay, the sampler trims come from the offset search, and the phase trim matches the detector's data amplifier. The centring detector runs in the lane and its word decisions are counted, but they steer nothing yet. The far-end drivers are ideal sources behind 40 Ω, and the strobe drivers are disconnected between bursts by a bench switch.
+
+Register map
+------------
+
+The logic (rdphy_ctrl) is programmed over a synchronous bus on clk: a write takes addr and wdata in the cycle that write is asserted, and rdata holds the addressed register from the cycle after read is asserted. Codes are held in shadow registers and reach the analog side only while GATE_EN is low and the last read has been processed. The code registers are writable only with MANUAL set and training idle, which keeps both loops off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x00
+     - CTRL
+     - rw
+     - 0x0002
+     - 0 START (write 1 to train, reads 0), 1 TRACK (centring loop after training), 2 MANUAL (loops off, codes writable), 3 TRIM_INVERT (higher trim code lowers the offset)
+   * - 0x01
+     - STATUS
+     - ro
+     - 0x0000
+     - 3:0 training status, 4 BUSY, 5 UI_VALID (the UI distance has been measured since reset), 6 PENDING (a centring step waits for a gap)
+   * - 0x02
+     - GATE
+     - rw
+     - 0x0034
+     - 3:0 GATE_DELAY, clk cycles from cmd_read to GATE_EN rising; 7:4 GATE_LEN, clk cycles the gate stays open after the last burst's data
+   * - 0x03
+     - FILTER
+     - rw
+     - 0x0C14
+     - 3:0 THRESH (net decisions for one step), 7:4 MIN_TRANS (admitted DQ0 transitions for a word to count), 12:8 RATIO (centring step over deskew step, in sixteenths)
+   * - 0x04
+     - LIMIT
+     - rw
+     - 0x00FF
+     - 7:0 highest centring code allowed
+   * - 0x05
+     - TOP
+     - ro
+     - 0x00FF
+     - 7:0 upper end of the centring range in use, the lower of LIMIT and the code at which bit 0 would leave sample 0
+   * - 0x06, 0x07, 0x08
+     - TIMEOUT_OFFSET, TIMEOUT_SWEEP, TIMEOUT_PHASE
+     - rw
+     - 4096, 16384, 4096
+     - time-out of each training step in words (16 UI, one clk cycle)
+   * - 0x09
+     - UI_CODES
+     - ro
+     - 0x0000
+     - 7:0 one UI in centring codes, from the sweep
+   * - 0x0A
+     - STEPS
+     - ro
+     - 0x0000
+     - 7:0 centring steps, 15:8 one-UI moves, since reset
+   * - 0x0B
+     - ERRORS
+     - rw
+     - 0x0000
+     - lane words in which a PRBS7 checker found an error, saturating; a write clears it and WORDS
+   * - 0x0C
+     - WORDS
+     - rw
+     - 0x0000
+     - words checked, saturating; a write clears it and ERRORS
+   * - 0x0D
+     - TRAIN_WORDS
+     - ro
+     - 0x0000
+     - length of the last training in words
+   * - 0x10
+     - CENTRE
+     - rw
+     - 0x0000
+     - 7:0 centring code
+   * - 0x11
+     - OFFSET
+     - rw
+     - 0x0008
+     - 3:0 word former bit offset, the sample that holds bit 0 (0 to 8)
+   * - 0x12
+     - PHASE
+     - rw
+     - 0x0010
+     - 4:0 phase-trim code
+   * - 0x13
+     - TRIM_PD
+     - rw
+     - 0x0010
+     - 4:0 trim of the detector's comparator
+   * - 0x18 to 0x1F
+     - DESKEW0 to DESKEW7
+     - rw
+     - 0x0010
+     - 4:0 deskew code of DQ0 to DQ7
+   * - 0x20 to 0x27
+     - TRIM_EVEN0 to TRIM_EVEN7
+     - rw
+     - 0x0010
+     - 4:0 trim of the even sampler of DQ0 to DQ7
+   * - 0x28 to 0x2F
+     - TRIM_ODD0 to TRIM_ODD7
+     - rw
+     - 0x0010
+     - 4:0 trim of the odd sampler of DQ0 to DQ7
+
+Training ends in one of the status codes below and keeps it until the next START or reset. Every step stops at its time-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Status
+     - Meaning
+   * - 0
+     - IDLE
+     - not trained since reset
+   * - 1
+     - BUSY
+     - training runs
+   * - 2
+     - DONE
+     - trained, the centring loop tracks if TRACK is set
+   * - 3
+     - OFFSET_RANGE
+     - a comparator stays one-sided at trim code 0 or 31
+   * - 4, 5, 9
+     - OFFSET_TIMEOUT, SWEEP_TIMEOUT, PHASE_TIMEOUT
+     - the step ran past its time-out
+   * - 6
+     - NO_WINDOW
+     - the sweep found no whole window on a lane, no second DQ0 window, or no DQ0 centre clear of the guards
+   * - 7
+     - DESKEW_RANGE
+     - a lane's window lies beyond the deskew range
+   * - 8
+     - ALIGN
+     - DQ0's first word matches the pattern at no bit offset from 0 to 8
+   * - 10
+     - PHASE_RANGE
+     - the phase-trim search ended at code 0 or 31
