@@ -59,6 +59,7 @@ module rdphy_ctrl
   logic [39:0] deskew_shadow;
   logic [4:0] phase_shadow;
   logic [79:0] sampler_shadow;
+  logic [79:0] sampler_codes;
   logic [4:0] pd_shadow;
   logic cal_shadow, pd_hold_shadow;
   logic [3:0] offset_active;
@@ -79,13 +80,13 @@ module rdphy_ctrl
   assign long_gap = (gap >= 7'sd8);
 
   logic [1:0] tag;
-  logic [15:0] pipe_valid, pipe_bl32, pipe_long;
-  logic [1:0] pipe_tag [16];
+  logic [7:0] pipe_valid, pipe_bl32, pipe_long;
+  logic [1:0] pipe_tag [8];
   logic [3:0] hold;
   logic [3:0] shut_count;
   logic [1:0] session_tag;
   logic [1:0] opened_tag;
-  wire [3:0] tap = (gate_delay == 4'd0) ? 4'd0 : gate_delay - 4'd1;
+  wire [2:0] tap = (gate_delay == 4'd0) ? 3'd0 : (gate_delay > 4'd8) ? 3'd7 : 3'(gate_delay - 4'd1);
   wire delayed = pipe_valid[tap];
 
   // burst descriptors for the word slots
@@ -105,7 +106,7 @@ module rdphy_ctrl
       pipe_valid <= '0;
       pipe_bl32 <= '0;
       pipe_long <= '0;
-      for (int j = 0; j < 16; j++) pipe_tag[j] <= '0;
+      for (int j = 0; j < 8; j++) pipe_tag[j] <= '0;
       hold <= '0;
       shut_count <= '0;
       gate_en <= 1'b0;
@@ -130,11 +131,11 @@ module rdphy_ctrl
         desc_wr <= desc_wr + 5'd1;
       end
 
-      pipe_valid <= {pipe_valid[14:0], push};
-      pipe_bl32 <= {pipe_bl32[14:0], issue_bl32};
-      pipe_long <= {pipe_long[14:0], long_gap};
+      pipe_valid <= {pipe_valid[6:0], push};
+      pipe_bl32 <= {pipe_bl32[6:0], issue_bl32};
+      pipe_long <= {pipe_long[6:0], long_gap};
       pipe_tag[0] <= long_gap ? tag + 2'd1 : tag;
-      for (int j = 1; j < 16; j++) pipe_tag[j] <= pipe_tag[j - 1];
+      for (int j = 1; j < 8; j++) pipe_tag[j] <= pipe_tag[j - 1];
 
       // the gate stays open through gaps shorter than 48 UI
       if (push && !long_gap) hold <= gate_delay;
@@ -157,7 +158,10 @@ module rdphy_ctrl
   logic first_group;
 
   // each group is captured on RCLK falling, with the detector's decision beside it
-  always_ff @(negedge rclk or negedge rst_n) begin
+  // one inverter for the whole capture side rather than one a flop
+  wire rclk_n = ~rclk;
+
+  always_ff @(posedge rclk_n or negedge rst_n) begin
     if (!rst_n) begin
       wbin <= '0;
       wgray <= '0;
@@ -169,7 +173,7 @@ module rdphy_ctrl
   end
 
   // RCLK is stopped and low whenever the gate is shut
-  always_ff @(negedge rclk or negedge gate_en) begin
+  always_ff @(posedge rclk_n or negedge gate_en) begin
     if (!gate_en) first_group <= 1'b1;
     else first_group <= 1'b0;
   end
@@ -357,32 +361,41 @@ module rdphy_ctrl
   logic pd_step, pd_done, pd_fail, pd_evaluating;
   wire engines_evaluating = sampler_evaluating || pd_evaluating;
   logic [3:0] sampler_valid;
-  logic [63:0] sampler_decision;
+  logic [7:0] sampler_decision;
+  logic [2:0] sampler_lane;
+  logic [0:0] pd_pass;
 
-  // the newer group of each pop, four decisions a sampler, is enough for 64 a session
+  // one lane's two samplers at a time, from the newer group of each pop
   always_comb begin
     sampler_valid = {4{(group_pair || group_zero) && collect_samplers}};
-    for (int n = 0; n < 16; n++)
-      for (int k = 0; k < 4; k++)
-        sampler_decision[n*4 + k] = newer[8*(n % 8) + 2*k + n / 8];
+    for (int k = 0; k < 4; k++) begin
+      sampler_decision[k] = newer[8*sampler_lane + 2*k];
+      sampler_decision[4 + k] = newer[8*sampler_lane + 2*k + 1];
+    end
   end
 
   wire sampler_write = write_trim_even || write_trim_odd;
   wire pd_decision = pd_valid && !pd_drop && collect_pd;
 
-  rdphy_offset #(.N(16), .K(4), .DECISIONS(OFFSET_DECISIONS)) samplers (
+  rdphy_offset #(.N(2), .PASSES(8), .K(4), .DECISIONS(OFFSET_DECISIONS)) samplers (
     .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
     .decision_valid(sampler_valid), .decision(sampler_decision),
-    .write(sampler_write), .write_index({1'b0, write_trim_odd, write_lane}),
-    .write_code(write_value[4:0]), .codes(sampler_shadow),
+    .write(sampler_write), .write_index({1'b0, write_lane, write_trim_odd}),
+    .write_code(write_value[4:0]), .codes(sampler_codes), .pass(sampler_lane),
     .step(sampler_step), .evaluating(sampler_evaluating), .done(sampler_done), .range_fail(sampler_fail)
   );
 
-  rdphy_offset #(.N(1), .K(1), .DECISIONS(OFFSET_DECISIONS)) detector (
+  // codes of the engine alternate even and odd sampler by lane
+  for (genvar i = 0; i < LANES; i++) begin : g_trims
+    assign sampler_shadow[5*i +: 5] = sampler_codes[10*i +: 5];
+    assign sampler_shadow[40 + 5*i +: 5] = sampler_codes[10*i + 5 +: 5];
+  end
+
+  rdphy_offset #(.N(1), .PASSES(1), .K(1), .DECISIONS(OFFSET_DECISIONS)) detector (
     .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
     .decision_valid(pd_decision), .decision(pd_late),
     .write(write_trim_pd), .write_index(1'b0), .write_code(write_value[4:0]), .codes(pd_shadow),
-    .step(pd_step), .evaluating(pd_evaluating), .done(pd_done), .range_fail(pd_fail)
+    .pass(pd_pass), .step(pd_step), .evaluating(pd_evaluating), .done(pd_done), .range_fail(pd_fail)
   );
 
   // deskew and phase trim

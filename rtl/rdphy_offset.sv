@@ -1,5 +1,6 @@
 module rdphy_offset #(
-  parameter int N = 16,
+  parameter int N = 2,
+  parameter int PASSES = 8,
   parameter int K = 4,
   parameter int DECISIONS = 64
 ) (
@@ -11,9 +12,10 @@ module rdphy_offset #(
   input  logic [K-1:0]   decision_valid,
   input  logic [N*K-1:0] decision,
   input  logic           write,
-  input  logic [$clog2(N+1)-1:0] write_index,
+  input  logic [$clog2(N*PASSES+1)-1:0] write_index,
   input  logic [4:0]     write_code,
-  output logic [5*N-1:0] codes,
+  output logic [5*N*PASSES-1:0] codes,
+  output logic [((PASSES > 1) ? $clog2(PASSES) : 1)-1:0] pass,
   output logic           step,
   output logic           evaluating,
   output logic           done,
@@ -21,25 +23,27 @@ module rdphy_offset #(
 );
 
   localparam int CW = $clog2(DECISIONS + K + 1);
-  localparam int IW = $clog2(N + 1);
-  localparam int XW = (N > 1) ? $clog2(N) : 1;
+  localparam int TOTAL = N * PASSES;
+  localparam int WI = $clog2(TOTAL + 1);
+  localparam int PW = (PASSES > 1) ? $clog2(PASSES) : 1;
 
   typedef enum logic [1:0] {SEARCH, CENTRE, NEIGHBOUR} phase_t;
 
   logic busy;
   phase_t phase;
   logic [2:0] bit_index;
-  logic [XW-1:0] index;
   logic [CW-1:0] count;
   logic [CW-1:0] ones [N];
   logic [CW-1:0] spread [N];
-  logic [4:0] code [N];
   logic [N-1:0] downward;
   logic [N-1:0] one_sided;
   logic [N-1:0] moved;
+  logic [4:0] code [TOTAL];
+  logic [4:0] next_code [N];
+  logic [N-1:0] next_fail;
   logic fail;
 
-  for (genvar n = 0; n < N; n++) begin : g_out
+  for (genvar n = 0; n < TOTAL; n++) begin : g_out
     assign codes[5*n +: 5] = code[n];
   end
 
@@ -51,6 +55,7 @@ module rdphy_offset #(
   end
 
   wire measured = (count >= CW'(DECISIONS));
+  assign evaluating = busy && measured;
 
   function automatic logic [CW-1:0] distance(input logic [CW-1:0] high, input logic [CW-1:0] total);
     logic [CW:0] twice;
@@ -58,46 +63,46 @@ module rdphy_offset #(
     return (twice > {1'b0, total}) ? CW'(twice - {1'b0, total}) : CW'({1'b0, total} - twice);
   endfunction
 
-  // one comparator a cycle once a measurement is complete
-  wire [CW-1:0] high_count = ones[index];
-  wire [4:0] current = code[index];
-  wire high = {high_count, 1'b0} > {1'b0, count};
-  wire [CW-1:0] spread_now = distance(high_count, count);
-  wire sided_now = (high_count == '0) || (high_count == count);
+  function automatic int slot(input logic [PW-1:0] active, input int n);
+    return int'(active) * N + n;
+  endfunction
 
-  logic [4:0] next_code;
-  logic next_fail;
+  // successive approximation, then one neighbour on the side the decisions point to
   always_comb begin
-    next_code = current;
-    next_fail = 1'b0;
-    case (phase)
-      SEARCH: begin
-        if (high) next_code[bit_index] = 1'b0;
-        if (bit_index != 3'd0) next_code[bit_index - 3'd1] = 1'b1;
-      end
-      CENTRE: begin
-        if (high && current != 5'd0) next_code = current - 5'd1;
-        else if (!high && current != 5'd31) next_code = current + 5'd1;
-      end
-      default: begin
-        // keep the neighbour only if it balances better, then check the ends of the range
-        logic keep_centre;
-        logic sided;
-        keep_centre = moved[index] && spread_now >= spread[index];
-        if (keep_centre) next_code = downward[index] ? current + 5'd1 : current - 5'd1;
-        sided = (keep_centre || !moved[index]) ? one_sided[index] : sided_now;
-        next_fail = sided && (next_code == 5'd0 || next_code == 5'd31);
-      end
-    endcase
+    for (int n = 0; n < N; n++) begin
+      logic [4:0] current;
+      logic high;
+      logic keep_centre;
+      logic sided;
+      current = code[slot(pass, n)];
+      high = {ones[n], 1'b0} > {1'b0, count};
+      next_code[n] = current;
+      next_fail[n] = 1'b0;
+      case (phase)
+        SEARCH: begin
+          if (high) next_code[n][bit_index] = 1'b0;
+          if (bit_index != 3'd0) next_code[n][bit_index - 3'd1] = 1'b1;
+        end
+        CENTRE: begin
+          if (high && current != 5'd0) next_code[n] = current - 5'd1;
+          else if (!high && current != 5'd31) next_code[n] = current + 5'd1;
+        end
+        default: begin
+          keep_centre = moved[n] && distance(ones[n], count) >= spread[n];
+          if (keep_centre) next_code[n] = downward[n] ? current + 5'd1 : current - 5'd1;
+          sided = (keep_centre || !moved[n]) ? one_sided[n] : (ones[n] == '0 || ones[n] == count);
+          next_fail[n] = sided && (next_code[n] == 5'd0 || next_code[n] == 5'd31);
+        end
+      endcase
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy <= 1'b0;
-      evaluating <= 1'b0;
       phase <= SEARCH;
+      pass <= '0;
       bit_index <= '0;
-      index <= '0;
       count <= '0;
       done <= 1'b0;
       step <= 1'b0;
@@ -109,11 +114,10 @@ module rdphy_offset #(
       for (int n = 0; n < N; n++) begin
         ones[n] <= '0;
         spread[n] <= '0;
-        code[n] <= 5'd16;
       end
+      for (int n = 0; n < TOTAL; n++) code[n] <= 5'd16;
     end else if (abort) begin
       busy <= 1'b0;
-      evaluating <= 1'b0;
       step <= 1'b0;
     end else begin
       step <= 1'b0;
@@ -121,62 +125,58 @@ module rdphy_offset #(
         if (start) begin
           busy <= 1'b1;
           phase <= SEARCH;
+          pass <= '0;
           bit_index <= 3'd4;
           count <= '0;
           done <= 1'b0;
           fail <= 1'b0;
           range_fail <= 1'b0;
-          for (int n = 0; n < N; n++) begin
-            ones[n] <= '0;
-            code[n] <= 5'd16;
-          end
+          for (int n = 0; n < N; n++) ones[n] <= '0;
+          for (int n = 0; n < TOTAL; n++) code[n] <= 5'd16;
         end else if (write) begin
-          for (int n = 0; n < N; n++)
-            if (write_index == IW'(n)) code[n] <= write_code;
+          for (int n = 0; n < TOTAL; n++)
+            if (write_index == WI'(n)) code[n] <= write_code;
         end
-      end else if (!evaluating) begin
-        if (measured) begin
-          evaluating <= 1'b1;
-          index <= '0;
-          step <= 1'b1;
-        end else begin
-          count <= count + slots;
-          for (int n = 0; n < N; n++) begin
-            logic [CW-1:0] add;
-            add = '0;
-            for (int k = 0; k < K; k++) add = add + CW'(decision_valid[k] && (decision[n*K + k] != invert));
-            ones[n] <= ones[n] + add;
-          end
+      end else if (!measured) begin
+        count <= count + slots;
+        for (int n = 0; n < N; n++) begin
+          logic [CW-1:0] add;
+          add = '0;
+          for (int k = 0; k < K; k++) add = add + CW'(decision_valid[k] && (decision[n*K + k] != invert));
+          ones[n] <= ones[n] + add;
         end
       end else begin
-        code[index] <= next_code;
-        if (phase == CENTRE) begin
-          spread[index] <= spread_now;
-          downward[index] <= high;
-          one_sided[index] <= sided_now;
-          moved[index] <= next_code != current;
+        step <= 1'b1;
+        count <= '0;
+        for (int n = 0; n < N; n++) begin
+          ones[n] <= '0;
+          code[slot(pass, n)] <= next_code[n];
+          if (phase == CENTRE) begin
+            spread[n] <= distance(ones[n], count);
+            downward[n] <= {ones[n], 1'b0} > {1'b0, count};
+            one_sided[n] <= ones[n] == '0 || ones[n] == count;
+            moved[n] <= next_code[n] != code[slot(pass, n)];
+          end
         end
-        if (phase == NEIGHBOUR && next_fail) fail <= 1'b1;
-
-        if (index != XW'(N - 1)) begin
-          index <= index + XW'(1);
-        end else begin
-          evaluating <= 1'b0;
-          count <= '0;
-          for (int n = 0; n < N; n++) ones[n] <= '0;
-          case (phase)
-            SEARCH: begin
-              if (bit_index == 3'd0) phase <= CENTRE;
-              else bit_index <= bit_index - 3'd1;
-            end
-            CENTRE: phase <= NEIGHBOUR;
-            default: begin
+        case (phase)
+          SEARCH: begin
+            if (bit_index == 3'd0) phase <= CENTRE;
+            else bit_index <= bit_index - 3'd1;
+          end
+          CENTRE: phase <= NEIGHBOUR;
+          default: begin
+            if (|next_fail) fail <= 1'b1;
+            if (pass == PW'(PASSES - 1)) begin
               busy <= 1'b0;
               done <= 1'b1;
-              range_fail <= fail || next_fail;
+              range_fail <= fail || |next_fail;
+            end else begin
+              pass <= pass + PW'(1);
+              phase <= SEARCH;
+              bit_index <= 3'd4;
             end
-          endcase
-        end
+          end
+        endcase
       end
     end
   end
