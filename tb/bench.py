@@ -7,7 +7,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from tb.model import (
-    ADMIT, CLK_PS, DESER_PS, INJECTION_MV, LANES, SEEDS, SKEWS_PS, UI, Analog, Lines, prbs7,
+    ADMIT, CLK_PS, DESER_PS, LANES, SEEDS, SKEWS_PS, UI, Analog, Lines, prbs7,
 )
 
 STATUS_NAMES = {
@@ -148,7 +148,7 @@ class Byte:
         if word == 0:
             if self.idle_decision is not None:
                 return self.idle_decision
-            return int(offset - INJECTION_MV > 0)
+            return int(offset > 0)
         times = session["t_far"][16 * word - 1:16 * word + 16]
         if max(np.diff(times)) > 1.5 * UI:
             return self.idle_decision if self.idle_decision is not None else int(self.a.rng.integers(0, 2))

@@ -42,8 +42,8 @@ LEVEL_MV = 200.0
 EDGE_FRACTION = 0.28
 CROSSTALK_MV = 15.0
 
-# the reset switch's charge, seen by the detector's comparator only when RST is released
-INJECTION_MV = 4.0
+# comparators drawn without mismatch: DQ0's two samplers and the detector's, as in the transistor lane
+NOMINAL = (0, 8, 16)
 
 # deserialiser output delay after its loading edge
 DESER_PS = 150.0
@@ -104,11 +104,13 @@ class Analog:
         sigma = float(params["sampler_sigma_mv"])
         mean = float(params["sampler_offset_mv"])
         raw = mean + sigma * np.random.default_rng(seed + 1000).standard_normal(17)
+        raw[list(NOMINAL)] = mean
         if offsets_mv is not None:
             for index, value in offsets_mv.items():
                 raw[index] = value
         self.raw_mv = raw
-        best = 16 - round((raw[16] + INJECTION_MV) / self.step)
+        # in place, the detector's comparator is left with the characterised residual at its best code
+        best = 16 - round(raw[16] / self.step)
         self.pd_best = int(min(31, max(0, best)))
 
     def ctr(self, code):

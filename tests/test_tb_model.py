@@ -153,3 +153,11 @@ def test_analog_copies_nothing_it_is_given():
     kept = copy.deepcopy(given)
     Analog(given)
     assert given == kept
+
+
+def test_lane_comparators_are_nominal():
+    analog = Analog(params(), seed=7)
+    for index in (0, 8):
+        assert analog.offset_mv(index, 16) == pytest.approx(-1.0)
+    assert analog.offset_mv(3, 16) != pytest.approx(-1.0)
+    assert analog.pd_best == 16
