@@ -12,15 +12,19 @@ def run(test_module, testcases, build_dir, env):
 
     build_dir = Path(build_dir).resolve()
     runner = get_runner("icarus")
+    build_dir.mkdir(parents=True, exist_ok=True)
     runner.build(sources=SOURCES, hdl_toplevel="rdphy_ctrl", build_args=["-g2012"],
-                 build_dir=build_dir, timescale=("1ps", "1ps"), always=True)
+                 build_dir=build_dir, timescale=("1ps", "1ps"), always=True,
+                 log_file=build_dir / "build.log")
     extra = dict(env)
     extra["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH", "")]))
     results = build_dir / f"{test_module.rsplit('.', 1)[-1]}_results.xml"
     if results.exists():
         results.unlink()
+    # the simulation's own log goes to a file, so the bench's figures are the only lines it prints
     runner.test(hdl_toplevel="rdphy_ctrl", test_module=test_module, testcase=testcases,
-                build_dir=build_dir, extra_env=extra, results_xml=results, test_dir=build_dir)
+                build_dir=build_dir, extra_env=extra, results_xml=results, test_dir=build_dir,
+                log_file=build_dir / "sim.log")
     if not results.exists():
         sys.exit(f"cocotb wrote no results to {results}")
     return results
