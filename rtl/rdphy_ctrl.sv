@@ -152,23 +152,48 @@ module rdphy_ctrl
     end
   end
 
-  logic [65:0] fifo [FIFO_DEPTH];
-  logic [3:0] wbin, wgray, rbin;
-  logic [3:0] wgray_meta, wgray_sync;
+  // each entry holds a pair of groups, 2m+1 and 2m+2, or group 0 alone
+  localparam int ENTRIES = FIFO_DEPTH / 2;
+
+  logic [129:0] fifo [ENTRIES];
+  logic [2:0] wbin, wgray, rbin;
+  logic [2:0] wgray_meta, wgray_sync;
   logic first_group;
+  logic half;
+  logic [63:0] odd_group;
+  logic odd_late;
 
-  // each group is captured on RCLK falling, with the detector's decision beside it
-  // one inverter for the whole capture side rather than one a flop
   wire rclk_n = ~rclk;
+  wire write_entry = first_group || half;
+  wire [1:0] write_slot = wbin[1:0];
 
+  // latches open while RCLK is high close on its falling edge, the capture edge, and need
+  // neither a clock inverter nor an enable multiplexer a bit
+  for (genvar e = 0; e < ENTRIES; e++) begin : g_entry
+    always_latch begin
+      if (rclk && write_entry && write_slot == 2'(e)) fifo[e] = {first_group, odd_late, odd_group, group_q};
+    end
+  end
+
+  always_latch begin
+    if (rclk && !write_entry) begin
+      odd_group = group_q;
+      odd_late = dec;
+    end
+  end
+
+  // pointers move on the same falling edge, after the latches have shut
   always_ff @(posedge rclk_n or negedge rst_n) begin
     if (!rst_n) begin
       wbin <= '0;
       wgray <= '0;
+      half <= 1'b0;
+    end else if (write_entry) begin
+      wbin <= wbin + 3'd1;
+      wgray <= (wbin + 3'd1) ^ ((wbin + 3'd1) >> 1);
+      half <= 1'b0;
     end else begin
-      fifo[wbin[2:0]] <= {first_group, dec, group_q};
-      wbin <= wbin + 4'd1;
-      wgray <= (wbin + 4'd1) ^ ((wbin + 4'd1) >> 1);
+      half <= 1'b1;
     end
   end
 
@@ -188,37 +213,31 @@ module rdphy_ctrl
     end
   end
 
-  function automatic logic [3:0] gray_to_binary(input logic [3:0] gray);
-    logic [3:0] value;
-    value[3] = gray[3];
-    for (int b = 2; b >= 0; b--) value[b] = value[b + 1] ^ gray[b];
-    return value;
-  endfunction
-
-  wire [3:0] wbin_sync = gray_to_binary(wgray_sync);
-
-  wire [3:0] available = wbin_sync - rbin;
-  wire [65:0] head = fifo[rbin[2:0]];
-  wire [2:0] next_index = rbin[2:0] + 3'd1;
-  wire second_first = fifo[next_index][65];
-  wire [63:0] second_group = fifo[next_index][63:0];
+  wire [2:0] wbin_sync = {wgray_sync[2], wgray_sync[2] ^ wgray_sync[1], ^wgray_sync};
+  wire [2:0] available = wbin_sync - rbin;
+  wire [129:0] head = fifo[rbin[1:0]];
+  wire head_first = head[129];
 
   // session close: the last decision is read on clk after the gate shuts
   logic gate_prev, dec_meta, dec_sync, dec_last;
   logic [1:0] close_age;
   logic closing, groups_seen, close_now, flushing;
-  wire pop_zero = available != 4'd0 && head[65] && !closing && !flushing;
-  wire pop_pair = available >= 4'd2 && !head[65] && !second_first;
-  wire pop_lone = available != 4'd0 && !head[65] && !pop_pair
-                  && (available >= 4'd2 || (closing && close_age == 2'd3));
-  wire desc_stale = desc_rd != desc_wr && desc_tag[desc_rd[3:0]] == session_tag;
-  assign close_now = closing && close_age == 2'd3 && !pop_pair && !pop_lone
-                     && (available == 4'd0 || head[65]);
-
-  logic group_zero, group_pair, older_late, session_start;
-  logic [63:0] older, newer;
-  logic slot_valid, slot_data, slot_first;
   logic [1:0] slot_pos;
+  wire group_zero = available != 3'd0 && head_first && !closing && !flushing;
+  wire group_pair = available != 3'd0 && !head_first;
+  wire session_start = group_zero;
+  wire older_late = head[128];
+  wire [63:0] older = head[127:64];
+  wire [63:0] newer = head[63:0];
+  wire desc_stale = desc_rd != desc_wr && desc_tag[desc_rd[3:0]] == session_tag;
+  wire [2:0] info = desc_info[desc_rd[3:0]];
+  wire [1:0] slots = {1'b0, info[2]} + (info[1] ? 2'd2 : 2'd1);
+  assign close_now = closing && close_age == 2'd3 && !group_pair && (available == 3'd0 || head_first);
+
+  // one word slot for each pair
+  wire slot_valid = group_pair && desc_stale;
+  wire slot_data = !(info[2] && slot_pos == 2'd0);
+  wire slot_first = info[0] && slot_pos == {1'b0, info[2]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -232,25 +251,12 @@ module rdphy_ctrl
       flushing <= 1'b0;
       session_tag <= '0;
       groups_seen <= 1'b0;
-      group_zero <= 1'b0;
-      group_pair <= 1'b0;
-      older_late <= 1'b0;
-      session_start <= 1'b0;
-      older <= '0;
-      newer <= '0;
-      slot_valid <= 1'b0;
-      slot_data <= 1'b0;
-      slot_first <= 1'b0;
       slot_pos <= '0;
       desc_rd <= '0;
     end else begin
       gate_prev <= gate_en;
       dec_meta <= dec;
       dec_sync <= dec_meta;
-      group_zero <= 1'b0;
-      group_pair <= 1'b0;
-      session_start <= 1'b0;
-      slot_valid <= 1'b0;
 
       if (gate_prev && !gate_en) begin
         closing <= 1'b1;
@@ -275,29 +281,13 @@ module rdphy_ctrl
         end
       end
 
-      if (pop_zero) begin
-        rbin <= rbin + 4'd1;
-        group_zero <= 1'b1;
-        newer <= head[63:0];
-        session_start <= 1'b1;
+      if (group_zero) begin
+        rbin <= rbin + 3'd1;
         groups_seen <= 1'b1;
         session_tag <= opened_tag;
-      end else if (pop_pair) begin
-        rbin <= rbin + 4'd2;
-        group_pair <= 1'b1;
-        older <= head[63:0];
-        older_late <= head[64];
-        newer <= second_group;
-
-        // one word slot for each pair
-        if (desc_rd != desc_wr && desc_tag[desc_rd[3:0]] == session_tag) begin
-          logic [2:0] info;
-          logic [1:0] slots;
-          info = desc_info[desc_rd[3:0]];
-          slots = {1'b0, info[2]} + (info[1] ? 2'd2 : 2'd1);
-          slot_valid <= 1'b1;
-          slot_data <= !(info[2] && slot_pos == 2'd0);
-          slot_first <= info[0] && slot_pos == {1'b0, info[2]};
+      end else if (group_pair) begin
+        rbin <= rbin + 3'd1;
+        if (slot_valid) begin
           if (slot_pos + 2'd1 == slots) begin
             slot_pos <= '0;
             desc_rd <= desc_rd + 5'd1;
@@ -305,8 +295,6 @@ module rdphy_ctrl
             slot_pos <= slot_pos + 2'd1;
           end
         end
-      end else if (pop_lone) begin
-        rbin <= rbin + 4'd1;
       end
     end
   end
