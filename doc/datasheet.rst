@@ -187,12 +187,12 @@ The logic (rdphy_ctrl) is programmed over a synchronous bus on clk: a write take
      - GATE
      - rw
      - 0x0034
-     - 3:0 GATE_DELAY, clk cycles from cmd_read to GATE_EN rising; 7:4 GATE_LEN, clk cycles the gate stays open after the last burst's data
+     - 3:0 GATE_DELAY, clk cycles from cmd_read to GATE_EN rising (1 to 8); 7:4 GATE_LEN, clk cycles the gate stays open after the last burst's data
    * - 0x03
      - FILTER
      - rw
      - 0x0C14
-     - 3:0 THRESH (net decisions for one step), 7:4 MIN_TRANS (admitted DQ0 transitions for a word to count), 12:8 RATIO (centring step over deskew step, in sixteenths)
+     - 3:0 THRESH (net decisions for one step), 7:4 MIN_TRANS (admitted DQ0 transitions for a word to count), 12:8 RATIO (centring step over deskew step, in sixteenths, written before training from the delay tables)
    * - 0x04
      - LIMIT
      - rw

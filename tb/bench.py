@@ -297,9 +297,17 @@ class Harness:
         for _ in range(count):
             await RisingEdge(self.dut.clk)
 
+    def ratio(self):
+        """Mean centring step over mean deskew step, in sixteenths, as the FILTER register takes it."""
+        analog = self.analog
+        ctr = (analog.ctr_ps[-1] - analog.ctr_ps[0]) / 255
+        dsk = (analog.dsk_ps[-1] - analog.dsk_ps[0]) / 31
+        return int(min(31, max(1, round(16 * ctr / dsk))))
+
     async def train(self, limit_cycles=60000):
         dut = self.dut
         invert = 1 if self.analog.step < 0 else 0
+        await self.write(0x03, (self.ratio() << 8) | (1 << 4) | 4)
         await self.write(0x00, 0x1 | 0x2 | (invert << 3))
         await self.cycles(2)
         for cycle in range(limit_cycles):

@@ -65,10 +65,10 @@ def mission_plan():
     return plan
 
 
-def eye_error_ps(harness, centre, deskew0):
-    """DQ0's mean sampling phase against the centre of its bit, from the model's delays."""
+def eye_error_ps(harness, centre, deskew, lane=0):
+    """A lane's mean sampling phase against the centre of its bit, from the model's delays."""
     analog = harness.analog
-    latency = analog.strobe_ps(centre) + analog.dsk(deskew0) + analog.duty / 2 - SKEWS_PS[0]
+    latency = analog.strobe_ps(centre) + analog.dsk(deskew) + analog.duty / 2 - SKEWS_PS[lane]
     return latency % UI - UI / 2
 
 
@@ -96,8 +96,9 @@ async def case_training(dut, corner):
     checks = Checks(dut, f"a_training_{corner}")
     harness = await setup(dut, params_for(corner))
     codes = await trained(harness, checks, corner)
-    error = eye_error_ps(harness, codes["centre"], codes["deskew"][0])
-    dut._log.info("DQ0 samples %.1f ps from its bit centre", error)
+    errors = [eye_error_ps(harness, codes["centre"], codes["deskew"][lane], lane) for lane in range(8)]
+    dut._log.info("lanes sample %s ps from their bit centres", [round(value, 1) for value in errors])
+    error = max(errors, key=abs)
 
     # every comparator left within one trim step of zero offset
     analog = harness.analog
@@ -110,7 +111,7 @@ async def case_training(dut, corner):
     detector = analog.offset_mv(16, codes["trim_pd"])
     limit = abs(analog.p["pd_residual_mv"]) + step
     checks.check(abs(detector) <= limit, f"the detector's comparator keeps {detector:.1f} mV after trim")
-    checks.check(abs(error) < 0.1 * UI, f"DQ0 samples {error:.0f} ps from its bit centre")
+    checks.check(abs(error) < 0.06 * UI, f"a lane samples {error:.0f} ps from its bit centre")
     await harness.write(ERRORS, 0)
     await read_and_compare(harness, checks, mission_plan(), "BL16 and BL32 reads")
     checks.check(await harness.read(ERRORS) == 0, "the logic's checkers count errors")
