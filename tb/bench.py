@@ -45,8 +45,6 @@ class Byte:
         self.session = None
         self.gate = 0
         self.code_moves_open = 0
-        self.sessions = 0
-        self.session_log = []
         self.stopped = False
         self.ctr_drift_ps_per_clk = 0.0
         self.idle_decision = None
@@ -131,7 +129,7 @@ class Byte:
     def open_session(self):
         codes = self.codes()
         session = {"codes": codes, "t_s0": [], "t_pd": [], "t_far": [], "odd": [], "packed": [],
-                   "first_slot": None, "decisions": [], "passing": False}
+                   "first_slot": None, "passing": False}
         session["strobe"] = self.a.strobe_ps(codes["centre_code"])
         session["deskew"] = np.array([self.a.dsk(field(codes["deskew_code"], lane)) for lane in range(LANES)])
         session["phase"] = self.a.dsk(codes["phase_code"])
@@ -158,7 +156,6 @@ class Byte:
         # each admitted transition adds G times its phase error from the balance point
         origin = self.phase_ps + SKEWS_PS[0] + self.a.p["pd_amp_delay_ps"] + self.a.dsk(16)
         value = offset
-        transitions = 0
         for boundary in ADMIT:
             k = 16 * word + boundary
             t_now, t_before = session["t_pd"][k], session["t_pd"][k - 1]
@@ -167,8 +164,6 @@ class Byte:
             if self.lines.level(0, slot) != self.lines.level(0, slot_before):
                 error = t_now - (origin + (slot + 0.5) * UI)
                 value += self.a.gain * (error - self.a.zero)
-                transitions += 1
-        session["decisions"].append((word, transitions, int(value > 0)))
         return int(value > 0)
 
     async def run(self):
@@ -194,8 +189,6 @@ class Byte:
             gate = int(dut.gate_en.value)
             if gate and not self.gate:
                 self.session = self.open_session()
-                self.sessions += 1
-                self.session_log.append(self.session)
             elif gate and self.session is not None:
                 if self.codes() != self.session["codes"]:
                     self.code_moves_open += 1

@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge
 
 from tb.bench import Harness
-from tb.model import CLK_PS, SKEWS_PS, UI, load_params
+from tb.model import SKEWS_PS, UI, load_params
 
 PARAMS_DIR = Path(os.environ.get("RDPHY_PARAMS_DIR", "tests/cases"))
 PHASES_PS = (700, 1900, 3100, 4300)
@@ -73,7 +73,7 @@ def eye_error_ps(harness, centre, deskew, lane=0):
 
 
 async def trained(harness, checks, corner):
-    status = await harness.train()
+    await harness.train()
     codes = await harness.codes()
     harness.dut._log.info("%s codes %s", corner, codes)
     checks.check(codes["status_name"] == "DONE", f"training ended in {codes['status_name']}")

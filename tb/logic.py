@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path

@@ -1,6 +1,5 @@
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +11,8 @@ def main(argv=None):
                                      description="train the logic in Icarus on the model of one corner")
     parser.add_argument("--params", required=True, help="block parameter file (JSON)")
     parser.add_argument("--out", required=True, help="codes file to write (JSON)")
-    parser.add_argument("--build", default="build/tb_train", help="build folder")
+    parser.add_argument("--build", help="build folder, by default beside the codes file, so runs at "
+                                          "several corners at once keep apart")
     args = parser.parse_args(argv)
 
     load_params(args.params)
@@ -20,8 +20,10 @@ def main(argv=None):
     if out.exists():
         out.unlink()
 
+    build = Path(args.build) if args.build else out.parent / f"{out.stem}_build"
+
     from tb.runner import run
-    run("tb.cases", ["train"], args.build,
+    run("tb.cases", ["train"], build,
         {"RDPHY_PARAMS": str(Path(args.params).resolve()), "RDPHY_CODES": str(out)})
 
     if not out.exists():
