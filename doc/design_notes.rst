@@ -169,3 +169,6 @@ Centring loop enable in a port connection
 
 Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.
+
+Logic size
+   The first logic mapped to 16,278 cells of the kit's typical library (Yosys synth, flattened, abc on sg13g2_stdcell_typ_1p20V_25C), against the plan's 5,000. The offset search counted and evaluated all 16 samplers in parallel, the read FIFO was read two groups a cycle through two eight-way multiplexers, and every FIFO bit was a flop with an enable multiplexer and its own clock inverter. The search now runs one lane's two samplers at a time, the FIFO holds four pairs of groups in latches that shut on the RCLK capture edge, and the same synthesis gives 9,769 cells. That is still nearly twice the plan, so the flow's run time and the 5,000-cell target stay open.
