@@ -29,6 +29,61 @@ The logic is not built yet. These rules come from the circuits and the design re
 - The word former drops the samples of the preamble edges that come before bit 0, a number fixed by the codes, and takes every group that the deserialiser delivers. It makes no separate fetch after the gate shuts.
 - The gate opens in the idle gap and shuts after the postamble, at least 13 UI after the last strobe edge at the far end, so that the last data group has been captured.
 
+Crossed corners
+---------------
+
+Each block's shortest bench was run at four crossings of the specification's ranges, on the schematic netlists with estimated wire loads. Slow and cold is ss, 1.14 V, 0 °C with wcs passives. Fast and hot at low supply is ff, 1.14 V, 105 °C with bcs passives. The passive crossings keep the locked slow and fast corners and swap only the resistor and capacitor models: ss at 1.14 V and 105 °C with bcs, and ff at 1.26 V and 0 °C with wcs. Slow and cold was run through ``signoff sim`` with ``--at temp=0``, and the other crossings by hand with an edited header and the netlist of a signoff run. The sampler figures are for the nominal sampler, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Result
+     - Figure
+   * - rx_vref
+     - all four
+     - pass
+     - VREF 570 mV (630 mV at 1.26 V), 66 to 79 µA
+   * - rx_amp
+     - slow and cold
+     - miss (plan)
+     - strobe delay 220 ps rise, 213 ps fall, against 160 ps planned at slow; one-input-static duty error 49.9 ps
+   * - rx_amp
+     - fast and hot
+     - pass
+     - 71 ps, 74 ps; duty error 3.2 ps and 13.6 ps
+   * - rx_amp
+     - ss with bcs
+     - pass
+     - 138 ps, 141 ps; duty error 3.5 ps and 31.3 ps
+   * - rx_amp
+     - ff with wcs
+     - pass
+     - 71 ps, 60 ps; duty error 11.4 ps and 13.8 ps
+   * - sampler_offset
+     - slow and cold
+     - fail
+     - 7 of 18 decisions undecided, search ends at code 19, offset after trim not measured
+   * - sampler_offset
+     - fast and hot, ss with bcs, ff with wcs
+     - pass
+     - code 15, residual −0.9, +0.1 and −0.9 mV
+   * - dqs_gate
+     - slow and cold
+     - pass
+     - 0 runts, first edge passed, delay 259 ps
+   * - pd_timer
+     - slow and cold
+     - pass
+     - 0 edges off place, CMP to RST 298 ps
+   * - lane
+     - slow and cold
+     - fail
+     - operating point not found (see the design failure above)
+
+The delays bench (about 16 CPU minutes a corner) and pd_core were not run at any crossing.
+
 Design failures
 ---------------
 
@@ -163,3 +218,9 @@ Lane run time, solver settings
 
    The timepoints follow the strobe. Each strobe edge takes about 2 ns, three UI, through the receiver, gate, centring sections, deskew cell and sampler (the block runs' delays added up), so several edges are in flight at once, some node switches through most of every UI, and the steps average 16 ps over a burst's window. Four BL32 bursts (190 ns) in 8 CPU minutes would need at most 2.5 CPU seconds a nanosecond, against 7.9 in the transient of a whole lane run at typical (1,497 s), so three times fewer device evaluations. Flops of about 24 transistors in place of the 29 kit flops of 34 in the deserialiser and pd_timer would remove about 300 devices, about 10%. The plan's 8 CPU minutes is therefore out of reach for this lane, and the item stays on the pending list with its measured cost.
 
+Lane operating point at slow and cold (open)
+   At ss, 1.14 V and 0 °C with wcs passives, the lane's operating point fails with the codes that the lane bench derives there (centring 33, deskew 16, phase trim 31, sampler trim 19). Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all fail under KLU, and the lane never starts. With sampler trim 15 and the other codes unchanged, the same deck converges by dynamic gmin stepping in 2,024 iterations, and it also converges once either rx_centre or the deserialiser is taken out. rx_strobe, rx_bit, rx_centre, pd_core, the deserialiser and the sampler each converge alone at that corner.
+
+   Each of these was tried in a scratch copy of the lane and left the failure in place: a shunt of 1 GΩ or 1 TΩ on every node, 1 GΩ from every switched-capacitor plate to its rail, 1 MΩ from each sampler's tail and trim-leg sources, 1 MΩ on each sampler's Q to break its output latch's symmetry, and pd_core's bias without its start-up. No node is therefore floating. The constant-gm bias in pd_core has one DC solution: cut at the gate of its degenerated device, its loop crosses once at every shunt from 1 mS to 1 pS, with or without the start-up. The storage elements remain: every DC solution found holds latches with no defined state, namely the detector comparator's output latch at its metastable point (DEC and DECB both at 575 mV, because its set and reset inputs are idle and its halves are matched), pd_core's latches on the static detector clock with its six dummy latches whose gates are tied low, and the deserialiser's data flops, which have no reset. No cell is changed yet and no solver option is used.
+
+   The trim code that breaks the operating point is itself a fault of the sampler at slow and cold. The nominal sampler's offset search there reads 7 undecided decisions out of 18 and ends at code 19 with no offset measured, against code 15 at every other corner. With 5 mV at the input and code 16, the StrongARM's outputs reach only 767 mV and 221 mV within the evaluation half period, and two successive decisions on the same input differ.
