@@ -81,6 +81,10 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - ss with bcs
      - pass
      - 0 runts, first edge passed, delay 241 ps
+   * - dqs_gate
+     - ff with wcs
+     - pass
+     - 0 runts, first edge passed, delay 124 ps
    * - pd_timer
      - slow and cold
      - pass
@@ -90,7 +94,7 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - fail
      - operating point not found (see the design failure above)
 
-The delays bench (about 16 CPU minutes a corner) and pd_core were not run at any crossing, dqs_gate was not run with ff and wcs passives, deser was not run, and pd_timer ran at slow and cold alone. The lane at fast and hot with low supply was started but did not finish.
+The delays bench (about 16 CPU minutes a corner) and pd_core were not run at any crossing, deser was not run, and pd_timer ran at slow and cold alone. The lane at fast and hot with low supply was started but did not finish.
 
 Design failures
 ---------------
