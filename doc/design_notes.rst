@@ -48,6 +48,72 @@ Centring settle
 
 Model against the lane
    model/agreement.py folds both waveforms on the same data UIs, centred one channel delay after each far-end slot centre, and reads the eye height (largest gap between the lowest one and the highest zero) and width (longest run of phases at which every bit is on its side of VREF) in the same way. The model waveform is the noiseless response of the fitted channel to the lane's own driver patterns, with VREF at VDD/2.
+Crossed corners
+---------------
+
+Each block's shortest bench was run at four crossings of the specification's ranges, on the schematic netlists with estimated wire loads. Slow and cold is ss, 1.14 V, 0 °C with wcs passives. Fast and hot at low supply is ff, 1.14 V, 105 °C with bcs passives. The passive crossings keep the locked slow and fast corners and swap only the resistor and capacitor models: ss at 1.14 V and 105 °C with bcs, and ff at 1.26 V and 0 °C with wcs. Slow and cold was run through ``signoff sim`` with ``--at temp=0``, and the other crossings by hand with an edited header and the netlist of a signoff run. The sampler figures are for the nominal sampler, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Result
+     - Figure
+   * - rx_vref
+     - all four
+     - pass
+     - VREF 570 mV (630 mV at 1.26 V), 66 to 79 µA
+   * - rx_amp
+     - slow and cold
+     - miss (plan)
+     - strobe delay 220 ps rise, 213 ps fall, against 160 ps planned at slow; one-input-static duty error 49.9 ps
+   * - rx_amp
+     - fast and hot
+     - pass
+     - 71 ps, 74 ps; duty error 3.2 ps and 13.6 ps
+   * - rx_amp
+     - ss with bcs
+     - pass
+     - 138 ps, 141 ps; duty error 3.5 ps and 31.3 ps
+   * - rx_amp
+     - ff with wcs
+     - pass
+     - 71 ps, 60 ps; duty error 11.4 ps and 13.8 ps
+   * - sampler_offset
+     - slow and cold
+     - fail
+     - 7 of 18 decisions undecided, search ends at code 19, offset after trim not measured
+   * - sampler_offset
+     - fast and hot, ss with bcs, ff with wcs
+     - pass
+     - code 15, residual −0.9, +0.1 and −0.9 mV
+   * - dqs_gate
+     - slow and cold
+     - pass
+     - 0 runts, first edge passed, delay 259 ps
+   * - dqs_gate
+     - fast and hot
+     - pass
+     - 0 runts, first edge passed, delay 151 ps
+   * - dqs_gate
+     - ss with bcs
+     - pass
+     - 0 runts, first edge passed, delay 241 ps
+   * - dqs_gate
+     - ff with wcs
+     - pass
+     - 0 runts, first edge passed, delay 124 ps
+   * - pd_timer
+     - slow and cold
+     - pass
+     - 0 edges off place, CMP to RST 298 ps
+   * - lane
+     - slow and cold
+     - fail
+     - operating point not found (see the design failure above)
+
+The delays bench (about 16 CPU minutes a corner) and pd_core were not run at any crossing, deser was not run, and pd_timer ran at slow and cold alone. The lane at fast and hot with low supply was started but did not finish.
 
 Design failures
 ---------------
@@ -188,3 +254,9 @@ Centring delay loses the last strobe edge at slow
 
 Sampler trim step
    The nominal sampler's offset runs from -85 mV at trim code 0 through +1.1 mV at code 16 to +53 mV at code 31 at typical, a mean step of 4.45 mV against the plan's 2.5 mV, and the steps below code 16 are larger than those above it. The untrimmed offset spreads 9.2 mV (one sigma, ten mismatch copies). The characterisation reports the mean step, so a model trim search moves in steps of that size.
+Lane operating point at slow and cold (open)
+   At ss, 1.14 V and 0 °C with wcs passives, the lane's operating point fails with the codes that the lane bench derives there (centring 33, deskew 16, phase trim 31, sampler trim 19). Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all fail under KLU, and the lane never starts. With sampler trim 15 and the other codes unchanged, the same deck converges by dynamic gmin stepping in 2,024 iterations, and it also converges once either rx_centre or the deserialiser is taken out. rx_strobe, rx_bit, rx_centre, pd_core, the deserialiser and the sampler each converge alone at that corner.
+
+   Each of these was tried in a scratch copy of the lane and left the failure in place: a shunt of 1 TΩ on every node (with 1 GΩ, gmin and source stepping still failed, and that run was stopped in its transient operating point), 1 GΩ from every switched-capacitor plate to its rail, 1 MΩ from each sampler's tail and trim-leg sources, 1 MΩ on each sampler's Q to break its output latch's symmetry, and pd_core's bias without its start-up. No node is therefore floating. The constant-gm bias in pd_core has one DC solution: cut at the gate of its degenerated device, its loop crosses once at every shunt from 1 mS to 1 pS, with or without the start-up. The storage elements remain: every DC solution found holds latches with no defined state, namely the detector comparator's output latch at its metastable point (DEC and DECB both at 575 mV, because its set and reset inputs are idle and its halves are matched), pd_core's latches on the static detector clock with its six dummy latches whose gates are tied low, and the deserialiser's data flops, which have no reset. No cell is changed yet and no solver option is used.
+
+   The trim code that breaks the operating point is itself a fault of the sampler at slow and cold. The nominal sampler's offset search there reads 7 undecided decisions out of 18 and ends at code 19 with no offset measured, against code 15 at every other corner. With 5 mV at the input and code 16, the StrongARM's outputs reach only 767 mV and 221 mV within the evaluation half period, and two successive decisions on the same input differ.
