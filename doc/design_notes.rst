@@ -29,6 +29,92 @@ The logic is not built yet. These rules come from the circuits and the design re
 - The word former drops the samples of the preamble edges that come before bit 0, a number fixed by the codes, and takes every group that the deserialiser delivers. It makes no separate fetch after the gate shuts.
 - The gate opens in the idle gap and shuts after the postamble, at least 13 UI after the last strobe edge at the far end, so that the last data group has been captured.
 
+Model
+-----
+
+Block characterisation
+   model/characterise.py runs five short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient, with five code pairs set in idle gaps and five strobe periods a step. The first period and the last two of each burst are left out, because the first edge after idle and the edges at the end of a burst are slower (up to 60 ps at code 255). The same run gives the detector amplifier's delay on PRBS7 data, the duty error at the sampler clock at each code, and the mean supply currents while toggling. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, and fits the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+
+   The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
+
+Sampler noise
+   .noise cannot run on a clocked comparator, so the density is read at the integration nodes with the clock held at 0.4 VDD, where the input pair conducts and the precharge devices still hold those nodes up, as at the start of an evaluation. The input-referred density at 100 MHz is integrated over the noise bandwidth of an integrator as wide as the aperture, 1/(2 aperture). At typical (run ``signoff sim signoff/rdphy.toml model --corner typ``, schematic) this gives 0.86 mV rms, close to the 1 mV that the plan assumed.
+
+Statistical eye
+   model/eye.py builds the victim and crosstalk pulse responses from the vector fit of the exact S-parameters (line delay taken out and put back), with 40 ohm drivers at the far end and the characterised DQ input capacitance besides the pads at each near end. At each phase the ISI and crosstalk cursors give exact discrete distributions, convolved with the sampler's Gaussian input noise. Random jitter of 2 ps rms is added as 7.03 sigma each side at 1e-12. The even and odd samplers sit the duty error apart, so the height is the best over the strobe phase of the worse of the two. The aggressors' phase is swept over one UI in 16 steps and the worst is kept for both height and width. The width is read at VREF (VDD/2 against the driver's fixed 0.6 V centre).
+
+Centring settle
+   model/settle.py steps the loop word by word from a 0.4 UI start at transition density 0.1. THRESH_RESET, MIN_TRANS_RESET and the admit window are read from rtl/rdphy_pkg.sv. Each word draws its admitted transitions from the data, and the comparator decides on n·G·Δ plus the residual and the sampler's input noise. A code step takes the local step of the ctr_delay table, and the loop has settled when the phase is within one step of the point where a one-transition word balances. The figure is the worst of 20 fixed seeds. The code is applied at once, not in the next gap between bursts.
+
+Model against the lane
+   model/agreement.py folds both waveforms on the same data UIs, centred one channel delay after each far-end slot centre, and reads the eye height (largest gap between the lowest one and the highest zero) and width (longest run of phases at which every bit is on its side of VREF) in the same way. The model waveform is the noiseless response of the fitted channel to the lane's own driver patterns, with VREF at VDD/2.
+Crossed corners
+---------------
+
+Each block's shortest bench was run at four crossings of the specification's ranges, on the schematic netlists with estimated wire loads. Slow and cold is ss, 1.14 V, 0 °C with wcs passives. Fast and hot at low supply is ff, 1.14 V, 105 °C with bcs passives. The passive crossings keep the locked slow and fast corners and swap only the resistor and capacitor models: ss at 1.14 V and 105 °C with bcs, and ff at 1.26 V and 0 °C with wcs. Slow and cold was run through ``signoff sim`` with ``--at temp=0``, and the other crossings by hand with an edited header and the netlist of a signoff run. The sampler figures are for the nominal sampler, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Result
+     - Figure
+   * - rx_vref
+     - all four
+     - pass
+     - VREF 570 mV (630 mV at 1.26 V), 66 to 79 µA
+   * - rx_amp
+     - slow and cold
+     - miss (plan)
+     - strobe delay 220 ps rise, 213 ps fall, against 160 ps planned at slow; one-input-static duty error 49.9 ps
+   * - rx_amp
+     - fast and hot
+     - pass
+     - 71 ps, 74 ps; duty error 3.2 ps and 13.6 ps
+   * - rx_amp
+     - ss with bcs
+     - pass
+     - 138 ps, 141 ps; duty error 3.5 ps and 31.3 ps
+   * - rx_amp
+     - ff with wcs
+     - pass
+     - 71 ps, 60 ps; duty error 11.4 ps and 13.8 ps
+   * - sampler_offset
+     - slow and cold
+     - fail
+     - 7 of 18 decisions undecided, search ends at code 19, offset after trim not measured
+   * - sampler_offset
+     - fast and hot, ss with bcs, ff with wcs
+     - pass
+     - code 15, residual −0.9, +0.1 and −0.9 mV
+   * - dqs_gate
+     - slow and cold
+     - pass
+     - 0 runts, first edge passed, delay 259 ps
+   * - dqs_gate
+     - fast and hot
+     - pass
+     - 0 runts, first edge passed, delay 151 ps
+   * - dqs_gate
+     - ss with bcs
+     - pass
+     - 0 runts, first edge passed, delay 241 ps
+   * - dqs_gate
+     - ff with wcs
+     - pass
+     - 0 runts, first edge passed, delay 124 ps
+   * - pd_timer
+     - slow and cold
+     - pass
+     - 0 edges off place, CMP to RST 298 ps
+   * - lane
+     - slow and cold
+     - fail
+     - operating point not found (see the design failure above)
+
+The delays bench (about 16 CPU minutes a corner) and pd_core were not run at any crossing, deser was not run, and pd_timer ran at slow and cold alone. The lane at fast and hot with low supply was started but did not finish.
+
 Design failures
 ---------------
 
@@ -162,6 +248,18 @@ Lane run time, solver settings
    Over a whole burst (55 ns) a 50 ps or 100 ps maximum step saved 8% and 11% of the CPU time, but moved the margin from 273.6 ps to 246.4 ps and 249.8 ps, because the output points on the slow data edges at the sampler input then lie too far apart for the crossing to be interpolated. The bench keeps KLU and a 20 ps step.
 
    The timepoints follow the strobe. Each strobe edge takes about 2 ns, three UI, through the receiver, gate, centring sections, deskew cell and sampler (the block runs' delays added up), so several edges are in flight at once, some node switches through most of every UI, and the steps average 16 ps over a burst's window. Four BL32 bursts (190 ns) in 8 CPU minutes would need at most 2.5 CPU seconds a nanosecond, against 7.9 in the transient of a whole lane run at typical (1,497 s), so three times fewer device evaluations. Flops of about 24 transistors in place of the 29 kit flops of 34 in the deserialiser and pd_timer would remove about 300 devices, about 10%. The plan's 8 CPU minutes is therefore out of reach for this lane, and the item stays on the pending list with its measured cost.
+
+Centring delay loses the last strobe edge at slow
+   At the slow corner with centring code 255 (6.9 ns through ctr_delay), the last rising edge of a five-period strobe burst never leaves ctr_delay (run ``signoff sim signoff/rdphy.toml model --corner slow``, char_strobe, schematic). The edges at the end of a burst also come out up to 60 ps late at high codes at typical. The characterisation reads the settled edges and reports the lost edges in the parameter file (lost_edges). The trained codes lie far below 255, but a postamble edge lost in this way would cost the deserialiser its last group.
+
+Sampler trim step
+   The nominal sampler's offset runs from -85 mV at trim code 0 through +1.1 mV at code 16 to +53 mV at code 31 at typical, a mean step of 4.45 mV against the plan's 2.5 mV, and the steps below code 16 are larger than those above it. The untrimmed offset spreads 9.2 mV (one sigma, ten mismatch copies). The characterisation reports the mean step, so a model trim search moves in steps of that size.
+Lane operating point at slow and cold (open)
+   At ss, 1.14 V and 0 °C with wcs passives, the lane's operating point fails with the codes that the lane bench derives there (centring 33, deskew 16, phase trim 31, sampler trim 19). Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all fail under KLU, and the lane never starts. With sampler trim 15 and the other codes unchanged, the same deck converges by dynamic gmin stepping in 2,024 iterations, and it also converges once either rx_centre or the deserialiser is taken out. rx_strobe, rx_bit, rx_centre, pd_core, the deserialiser and the sampler each converge alone at that corner.
+
+   Each of these was tried in a scratch copy of the lane and left the failure in place: a shunt of 1 TΩ on every node (with 1 GΩ, gmin and source stepping still failed, and that run was stopped in its transient operating point), 1 GΩ from every switched-capacitor plate to its rail, 1 MΩ from each sampler's tail and trim-leg sources, 1 MΩ on each sampler's Q to break its output latch's symmetry, and pd_core's bias without its start-up. No node is therefore floating. The constant-gm bias in pd_core has one DC solution: cut at the gate of its degenerated device, its loop crosses once at every shunt from 1 mS to 1 pS, with or without the start-up. The storage elements remain: every DC solution found holds latches with no defined state, namely the detector comparator's output latch at its metastable point (DEC and DECB both at 575 mV, because its set and reset inputs are idle and its halves are matched), pd_core's latches on the static detector clock with its six dummy latches whose gates are tied low, and the deserialiser's data flops, which have no reset. No cell is changed yet and no solver option is used.
+
+   The trim code that breaks the operating point is itself a fault of the sampler at slow and cold. The nominal sampler's offset search there reads 7 undecided decisions out of 18 and ends at code 19 with no offset measured, against code 15 at every other corner. With 5 mV at the input and code 16, the StrongARM's outputs reach only 767 mV and 221 mV within the evaluation half period, and two successive decisions on the same input differ.
 
 
 Centring loop enable in a port connection
