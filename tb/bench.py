@@ -291,10 +291,15 @@ class Harness:
             await RisingEdge(self.dut.clk)
 
     def ratio(self):
-        """Mean centring step over mean deskew step, in sixteenths, as the FILTER register takes it."""
+        """Centring step over deskew step, in sixteenths, as the FILTER register takes it.
+
+        Each step is the median slope of its table's segments, so one bad point moves it little.
+        """
         analog = self.analog
-        ctr = (analog.ctr_ps[-1] - analog.ctr_ps[0]) / 255
-        dsk = (analog.dsk_ps[-1] - analog.dsk_ps[0]) / 31
+        ctr = np.median(np.diff(analog.ctr_ps) / np.diff(analog.ctr_codes))
+        dsk = np.median(np.diff(analog.dsk_ps) / np.diff(analog.dsk_codes))
+        if ctr <= 0 or dsk <= 0:
+            raise ValueError("delay tables do not rise with code")
         return int(min(31, max(1, round(16 * ctr / dsk))))
 
     async def train(self, limit_cycles=60000):
