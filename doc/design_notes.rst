@@ -44,7 +44,13 @@ Statistical eye
    model/eye.py builds the victim and crosstalk pulse responses from the vector fit of the exact S-parameters (line delay taken out and put back), with 40 ohm drivers at the far end and the characterised DQ input capacitance besides the pads at each near end. At each phase the ISI and crosstalk cursors give exact discrete distributions, convolved with the sampler's Gaussian input noise. Random jitter of 2 ps rms is added as 7.03 sigma each side at 1e-12. The even and odd samplers sit the duty error apart, so the height is the best over the strobe phase of the worse of the two. The aggressors' phase is swept over one UI in 16 steps and the worst is kept for both height and width. The width is read at VREF (VDD/2 against the driver's fixed 0.6 V centre).
 
 Centring settle
-   model/settle.py steps the loop word by word from a 0.4 UI start at transition density 0.1. THRESH_RESET, MIN_TRANS_RESET and the admit window are read from rtl/rdphy_pkg.sv. Each word draws its admitted transitions from the data, and the comparator decides on n·G·Δ plus the residual and the sampler's input noise. A code step takes the local step of the ctr_delay table, and the loop has settled when the phase is within one step of the point where a one-transition word balances. The figure is the worst of 20 fixed seeds. The code is applied at once, not in the next gap between bursts.
+   model/settle.py runs the loop over one read traffic, repeated sessions of two seamless BL32 reads, each session followed by a gap in which the gate shuts. The next pair's first command comes 9 clk after the previous pair's first, which leaves 80 UI from the last data bit to the next first bit and 64 UI of idle strobe. A session makes five detector words. Word 0 holds the preamble and is dropped, words 1 to 3 admit 11 data boundaries each with the package's window, and the last word, whose decision is read after the gate shuts, admits 8 because the postamble holds the last level. Each data boundary carries a transition with probability 0.1, and only words with at least MIN_TRANS_RESET admitted transitions are counted. The comparator decides on n·G·Δ plus the residual and the sampler's input noise, and the filter steps the code by one at ±THRESH_RESET, then clears. A session's decisions reach the filter after its own gap has begun, so a new code is copied in the gap after the next session. The filter ignores that session's words and counts again from the first session at the new code. A code step takes the local step of the ctr_delay table.
+
+   The loop has settled when the applied code puts the phase within one step of the point where a one-transition word balances. settle_words counts the 16 UI data words read before that session, four a session, and is the worst of 20 fixed seeds from a 0.4 UI late start. THRESH_RESET, MIN_TRANS_RESET, WORD_UI and the admit window are read from rtl/rdphy_pkg.sv.
+
+   The one-session delay was read from rdphy_ctrl in Icarus with the logic testbench's analog model, at typ, slow and fast, over this traffic from a 0.4 UI start on PRBS7 data. For that run the centring block's tracking enable was driven from a net of its own, because Icarus 13 reads the package constant ST_DONE inside a port connection as unknown and the loop never tracked. With the next pair 8 clk after the previous one (48 UI of idle strobe, as in the lane), the gate stayed open at the reset gate_len of 3 and no code moved.
+
+   doc/training_trace.png (``python3 -m model.plot_training``) shows the applied code against words read at typ, slow and fast, from the settle model with the committed parameter files and seed 1. The band is one code either side of the lock point.
 
 Model against the lane
    model/agreement.py folds both waveforms on the same data UIs, centred one channel delay after each far-end slot centre, and reads the eye height (largest gap between the lowest one and the highest zero) and width (longest run of phases at which every bit is on its side of VREF) in the same way. The model waveform is the noiseless response of the fitted channel to the lane's own driver patterns, with VREF at VDD/2.

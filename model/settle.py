@@ -10,6 +10,15 @@ DENSITY = 0.1
 WORD_LIMIT = 20000
 SEEDS = 20
 
+# read traffic: two seamless BL32 reads a session, then a gap in which the gate shuts
+READS = 2
+BURST_UI = 32
+PREAMBLE_UI = 8
+
+# A session's decisions reach the filter after its own gap has begun, so a step is
+# copied only in the gap after the next session, whose words the filter ignores.
+LAG_SESSIONS = 1
+
 
 def logic_parameters(path=PACKAGE):
     """The filter and word settings from the logic package, one `localparam int NAME = VALUE;` each."""
@@ -38,15 +47,43 @@ def step_at(table, code):
     return step
 
 
-def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=None, start_code=128,
-           word_limit=WORD_LIMIT):
-    """Words until the centring phase first lies within one step of the lock point.
+def lock_code(table, start_code, start_ps):
+    """Fractional code whose delay is start_ps below that of start_code."""
+    codes, delays = np.asarray(table["codes"], float), np.asarray(table["delay_ps"], float)
+    target = float(np.interp(start_code, codes, delays)) - start_ps
+    if not delays[0] <= target <= delays[-1]:
+        raise ValueError("the lock point lies outside the centring range")
+    return float(np.interp(target, delays, codes))
 
-    Each word draws its admitted transitions from the data, the comparator decides
-    sign(n*G*phase + residual + noise), the filter counts decisions of words with at
-    least MIN_TRANS transitions and steps the code by one at +-THRESH, then clears.
-    A positive phase is a late strobe, and a late decision lowers the code.
-    Returns the word count, or None when the loop has not settled within word_limit.
+
+def session_transitions(flips, logic):
+    """Admitted transitions of detector words 1 to the last of one session.
+
+    flips[b - 1] is true where data bit b differs from bit b - 1. Word m admits the
+    boundaries that end at bits WORD_UI*m + k - PREAMBLE_UI, k in the admit window,
+    because the detector's words start with the preamble. Word 0 is dropped and the
+    postamble holds the last level, so boundaries outside the data carry nothing.
+    """
+    data_ui = flips.size + 1
+    word_ui = logic["WORD_UI"]
+    counts = []
+    for word in range(1, (data_ui + PREAMBLE_UI) // word_ui + 1):
+        bits = word * word_ui - PREAMBLE_UI + np.arange(logic["ADMIT_FIRST"], logic["ADMIT_LAST"] + 1)
+        bits = bits[(bits >= 1) & (bits < data_ui)]
+        counts.append(int(np.count_nonzero(flips[bits - 1])))
+    return counts
+
+
+def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=None, start_code=128,
+           word_limit=WORD_LIMIT, trace=None):
+    """Words read until the applied centring code first lies within one step of the lock point.
+
+    The detector decides sign(n*G*phase + residual + noise) on each word with at least
+    MIN_TRANS admitted transitions, and the filter steps the code by one at +-THRESH,
+    then clears. A positive phase is a late strobe, and a late decision lowers the code.
+    A changed code waits for its gap, and the filter ignores decisions until the first
+    session at the new code. trace, if given, receives (words read, applied code) for
+    every session. Returns None when the loop has not settled within word_limit.
     """
     rng = np.random.default_rng(seed)
     gain = float(params["pd_gain_mv_per_ps"])
@@ -54,33 +91,52 @@ def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=N
     sigma = float(params["input_noise_mv_rms"]) if noise_mv is None else noise_mv
     if gain <= 0:
         raise ValueError("detector gain must be positive")
-    admitted = logic["ADMIT_LAST"] - logic["ADMIT_FIRST"] + 1
     threshold, min_trans = logic["THRESH_RESET"], logic["MIN_TRANS_RESET"]
     ui_ps = float(params["ui_ps"])
     table = params["ctr_delay"]
+    data_ui = READS * BURST_UI
+    words_per_session = data_ui // logic["WORD_UI"]
 
     # the loop balances where a one-transition word's decision is even
     lock = -residual / gain
-    code = start_code
+    code = shadow = start_code
     phase = start_ui * ui_ps + lock
     count = 0
-    for word in range(1, word_limit + 1):
-        n = rng.binomial(admitted, density)
-        if n >= max(min_trans, 1):
+    pending = 0
+    for session in range(word_limit // words_per_session + 1):
+        words = session * words_per_session
+
+        # the new code is copied in the gap before this session
+        if pending:
+            pending -= 1
+            if not pending:
+                if shadow < code:
+                    phase -= step_at(table, shadow)
+                else:
+                    phase += step_at(table, code)
+                code = shadow
+        if trace is not None:
+            trace.append((words, code))
+        if abs(phase - lock) <= step_at(table, min(code, 254)):
+            return words
+        if words >= word_limit:
+            break
+
+        flips = rng.random(data_ui - 1) < density
+        if pending:
+            continue
+        for n in session_transitions(flips, logic):
+            if n < min_trans:
+                continue
             late = n * gain * phase + residual + rng.normal(0.0, sigma) > 0
             count += 1 if late else -1
             if abs(count) >= threshold:
-                if count > 0:
-                    code -= 1
-                    phase -= step_at(table, code)
-                else:
-                    phase += step_at(table, code)
-                    code += 1
-                count = 0
-                if not 0 <= code <= 255:
+                shadow = code - 1 if count > 0 else code + 1
+                if not 0 <= shadow <= 255:
                     raise ValueError("the centring code ran off its range")
-        if abs(phase - lock) <= step_at(table, min(code, 254)):
-            return word
+                count = 0
+                pending = LAG_SESSIONS + 1
+                break
     return None
 
 

@@ -1,6 +1,7 @@
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import settle
@@ -13,23 +14,67 @@ def params(step_ps=5.0, gain=0.5, residual=0.0):
             "ctr_delay": {"codes": [0, 255], "delay_ps": [2000.0, 2000.0 + 255 * step_ps]}}
 
 
-def test_noiseless_loop_takes_threshold_decisions_a_step():
-    # 250 ps at 5 ps a step is 49 steps to within one step, 4 informative words each
+def test_noiseless_loop_steps_once_in_two_sessions():
+    # 250 ps at 5 ps a step is 49 steps to within one step; a step is decided in one
+    # session, the next session is ignored, and each session reads 4 words
     words = settle.settle(params(), LOGIC, density=1.0)
-    assert words == 49 * 4
+    assert words == 49 * 8
+
+
+def test_trace_follows_the_applied_code():
+    trace = []
+    words = settle.settle(params(), LOGIC, density=1.0, trace=trace)
+    assert trace[0] == (0, 128)
+    assert trace[-1] == (words, 128 - 49)
+    codes = [code for _, code in trace]
+    assert codes[1:5] == [128, 127, 127, 126]
+    assert all(b - a == 4 for (a, _), (b, _) in zip(trace, trace[1:]))
+
+
+def test_words_of_a_session_admit_their_window():
+    every = np.ones(63, dtype=bool)
+    assert settle.session_transitions(every, LOGIC) == [11, 11, 11, 8]
+    # the transition into bit 8 is word 1's first admitted boundary, into bit 19 no word's
+    flips = np.zeros(63, dtype=bool)
+    flips[8 - 1] = True
+    flips[19 - 1] = True
+    assert settle.session_transitions(flips, LOGIC) == [1, 0, 0, 0]
+    narrow = dict(LOGIC, ADMIT_FIRST=5, ADMIT_LAST=5)
+    assert settle.session_transitions(every, narrow) == [1, 1, 1, 1]
 
 
 def test_sparse_data_needs_more_words():
     dense = settle.worst_settle(params(), LOGIC, density=0.5)
     sparse = settle.worst_settle(params(), LOGIC, density=0.1)
-    assert sparse > dense
-    # density 0.1 over 11 admitted boundaries leaves 0.31 of words empty
-    assert sparse == pytest.approx(196 / 0.69, rel=0.2)
+    assert dense == pytest.approx(49 * 8, rel=0.05)
+    assert sparse > 1.3 * dense
 
 
-def test_coarser_steps_settle_sooner_and_threshold_counts():
-    assert settle.settle(params(step_ps=10.0), LOGIC, density=1.0) == 24 * 4
-    assert settle.settle(params(), dict(LOGIC, THRESH_RESET=2), density=1.0) == 49 * 2
+def test_threshold_beyond_a_session_slows_the_loop_and_coarse_steps_speed_it():
+    assert settle.settle(params(step_ps=10.0), LOGIC, density=1.0) == 24 * 8
+    # four informative words a session, so a threshold of 2 is no faster and 8 takes two sessions
+    assert settle.settle(params(), dict(LOGIC, THRESH_RESET=2), density=1.0) == 49 * 8
+    assert settle.settle(params(), dict(LOGIC, THRESH_RESET=8), density=1.0) == 49 * 12
+
+
+def test_min_trans_leaves_out_sparse_words():
+    loose = settle.worst_settle(params(), dict(LOGIC, MIN_TRANS_RESET=1), density=0.1)
+    strict = settle.worst_settle(params(), dict(LOGIC, MIN_TRANS_RESET=3), density=0.1)
+    assert strict > 2 * loose
+
+
+def test_early_start_raises_the_code():
+    trace = []
+    words = settle.settle(params(), LOGIC, density=1.0, start_ui=-0.4, trace=trace)
+    assert words == 49 * 8
+    assert trace[-1][1] == 128 + 49
+
+
+def test_lock_code_inverts_the_table():
+    table = params()["ctr_delay"]
+    assert settle.lock_code(table, 128, 250.0) == pytest.approx(78.0)
+    with pytest.raises(ValueError):
+        settle.lock_code(table, 10, 250.0)
 
 
 def test_package_values_are_read(tmp_path):
