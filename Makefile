@@ -33,6 +33,7 @@ lane: all
 plots:
 	$(PYTHON) -m model.plot_channel
 	$(PYTHON) -m model.plot_bathtub
+	$(PYTHON) -m model.plot_training
 
 test: all
 	$(PYTHON) -m pytest -q tests

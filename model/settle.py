@@ -75,7 +75,7 @@ def session_transitions(flips, logic):
 
 
 def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=None, start_code=128,
-           word_limit=WORD_LIMIT, trace=None):
+           word_limit=WORD_LIMIT, trace=None, run_on=0):
     """Words read until the applied centring code first lies within one step of the lock point.
 
     The detector decides sign(n*G*phase + residual + noise) on each word with at least
@@ -83,7 +83,8 @@ def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=N
     then clears. A positive phase is a late strobe, and a late decision lowers the code.
     A changed code waits for its gap, and the filter ignores decisions until the first
     session at the new code. trace, if given, receives (words read, applied code) for
-    every session. Returns None when the loop has not settled within word_limit.
+    every session, for run_on words past the settling point. Returns None when the
+    loop has not settled within word_limit.
     """
     rng = np.random.default_rng(seed)
     gain = float(params["pd_gain_mv_per_ps"])
@@ -103,6 +104,7 @@ def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=N
     phase = start_ui * ui_ps + lock
     count = 0
     pending = 0
+    settled = None
     for session in range(word_limit // words_per_session + 1):
         words = session * words_per_session
 
@@ -117,8 +119,10 @@ def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=N
                 code = shadow
         if trace is not None:
             trace.append((words, code))
-        if abs(phase - lock) <= step_at(table, min(code, 254)):
-            return words
+        if settled is None and abs(phase - lock) <= step_at(table, min(code, 254)):
+            settled = words
+        if settled is not None and words >= settled + run_on:
+            return settled
         if words >= word_limit:
             break
 

@@ -30,6 +30,12 @@ def test_trace_follows_the_applied_code():
     assert codes[1:5] == [128, 127, 127, 126]
     assert all(b - a == 4 for (a, _), (b, _) in zip(trace, trace[1:]))
 
+    # past the lock the code dithers within a step
+    longer = []
+    assert settle.settle(params(), LOGIC, density=1.0, trace=longer, run_on=200) == words
+    assert longer[-1][0] == words + 200
+    assert {code for w, code in longer if w >= words} <= {78, 79, 80}
+
 
 def test_words_of_a_session_admit_their_window():
     every = np.ones(63, dtype=bool)
