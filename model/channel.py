@@ -221,6 +221,72 @@ def fitted_s(fit, line_delay, f):
     return np.where(_crossing(ports), s * np.exp(-2j * np.pi * f * line_delay)[:, None, None], s)
 
 
+def fit_subcircuit(fit, line_delay, name="channel_fit", port_names=None):
+    """ngspice subcircuit of a vector fit, the delay put back by T lines on the crossing terms.
+
+    Each port's incident wave is a node voltage, and a matched T line (rel=10) delays
+    a copy of it for the terms from the other side. Every term is a pole-residue
+    state network of 1 F nodes, so a state's voltage is its part of the response.
+    """
+    ports = fit.network.nports
+    if np.any(fit.proportional_coeff):
+        raise ValueError("the fit has proportional terms, which the subcircuit leaves out")
+    z0 = np.real(fit.network.z0[0])
+    names = port_names or [f"p{i + 1}" for i in range(ports)]
+    if len(names) != ports:
+        raise ValueError(f"{len(names)} port names for {ports} ports")
+    crossing = _crossing(ports)
+    text = [f".subckt {name} {' '.join(names)}"]
+
+    # incident waves and their delayed copies
+    for j in range(ports):
+        text.append(f"Vsense{j} {names[j]} s{j} 0")
+        text.append(f"Rport{j} s{j} 0 {z0[j]:.6g}")
+        text.append(f"Bwave{j} a{j} 0 V = {0.5 / np.sqrt(z0[j]):.9g} * V({names[j]}) "
+                    f"+ {0.5 * np.sqrt(z0[j]):.9g} * I(Vsense{j})")
+        text.append(f"Tdelay{j} a{j} 0 d{j} 0 Z0=50 TD={line_delay:.6g} rel=10")
+        text.append(f"Rdelay{j} d{j} 0 50")
+
+    # state networks, one set per input, each state scaled by its pole's magnitude
+    # so that node voltages stay near the wave's own size for the solver's tolerances
+    cap = 1e-12
+    for source in [f"a{j}" for j in range(ports)] + [f"d{j}" for j in range(ports)]:
+        for k, pole in enumerate(fit.poles):
+            state = f"x{k}{source}"
+            scale = abs(pole)
+            drive = f"{cap * scale:.9g}"
+            leak = f"{-1 / (pole.real * cap):.9g}"
+            if pole.imag == 0:
+                text += [f"C{state} {state} 0 {cap}", f"G{state} 0 {state} {source} 0 {drive}",
+                         f"R{state} {state} 0 {leak}"]
+            else:
+                # z' = p z + u with z = re + j im
+                text += [f"C{state}r {state}r 0 {cap}", f"C{state}i {state}i 0 {cap}",
+                         f"G{state}r 0 {state}r {source} 0 {drive}",
+                         f"R{state}r {state}r 0 {leak}", f"R{state}i {state}i 0 {leak}",
+                         f"G{state}ri 0 {state}r {state}i 0 {-pole.imag * cap:.9g}",
+                         f"G{state}ir 0 {state}i {state}r 0 {pole.imag * cap:.9g}"]
+
+    # reflected waves as Norton currents into each port resistor
+    for i in range(ports):
+        gain = 2 / np.sqrt(z0[i])
+        for j in range(ports):
+            source = f"d{j}" if crossing[i, j] else f"a{j}"
+            index = i * ports + j
+            terms = [(source, fit.constant_coeff[index])]
+            for k, pole in enumerate(fit.poles):
+                residue = fit.residues[index, k] / abs(pole)
+                if pole.imag == 0:
+                    terms.append((f"x{k}{source}", residue.real))
+                else:
+                    terms += [(f"x{k}{source}r", 2 * residue.real), (f"x{k}{source}i", -2 * residue.imag)]
+            for t, (node, value) in enumerate(terms):
+                if value != 0:
+                    text.append(f"Gb{i}_{j}_{t} 0 s{i} {node} 0 {gain * value:.9g}")
+    text.append(f".ends {name}")
+    return "\n".join(text) + "\n"
+
+
 def _crossing(ports):
     far = np.arange(ports) < ports // 2
     return far[:, None] != far[None, :]

@@ -3,11 +3,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+# the model package limits BLAS threads, which works only before numpy loads
+from model import channel
+
 import numpy as np
 import pytest
 import skrf
-
-from model import channel
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = 625e-12
@@ -189,3 +190,94 @@ def test_garbled_rlgc_file_fails(tmp_path, text, message):
 def test_missing_rlgc_file_fails(tmp_path):
     with pytest.raises(channel.ChannelFileError, match="not found"):
         channel.load(tmp_path / "none.toml")
+
+
+# fit against ladder, as shares of the victim's pulse peak. The fit holds S within
+# 2e-3 of exact, so the victim may move by 0.5 percent and the crosstalk by 5e-4,
+# while leaving out the 13.6 ps line delay moves the victim by about 15 percent.
+FIT_VICTIM_TOLERANCE = 5e-3
+FIT_CROSSTALK_TOLERANCE = 5e-4
+FIT_PORTS = ["A1F", "DQF", "A2F", "A1N", "DQN", "A2N"]
+RECEIVER_CAP = 90e-15
+
+
+@pytest.fixture(scope="module")
+def fit_run(rlgc, tmp_path_factory):
+    from model import response
+
+    ladder_file = ROOT / "build/channel/channel.spice"
+    assert ladder_file.read_text() == channel.ladder(rlgc), "build/channel is stale, run make channel"
+    net = channel.network(rlgc, "dq", response.FIT_POINTS, z0=50.0)
+    delay = channel.delay(rlgc, "dq")
+    fit = channel.vector_fit(net, delay)
+    folder = tmp_path_factory.mktemp("fit")
+    (folder / "fit.spice").write_text(channel.fit_subcircuit(fit, delay, port_names=FIT_PORTS)
+                                      + channel.fit_subcircuit(fit, 0.0, "undelayed", FIT_PORTS))
+
+    ramp = EDGE / 0.8
+    deck = ["vector fit against the ladder", f".include {ladder_file}", ".include fit.spice"]
+    instances = {"ladder": (PORTS, " 0 channel"), "fit": (FIT_PORTS, " channel_fit"),
+                 "undelayed": (FIT_PORTS, " undelayed")}
+    for drive in ("DQF", "A1F"):
+        for kind, (ports, tail) in instances.items():
+            tag = f"{kind}{drive}"
+            deck.append(f"X{tag} {' '.join(tag + '_' + port for port in ports)}{tail}")
+            for port in ports:
+                if port == drive:
+                    deck.append(f"V{tag}{port} {tag}_{port}s 0 PULSE(0 1 0 {ramp} {ramp} {UI - ramp} 1)")
+                    deck.append(f"R{tag}{port} {tag}_{port}s {tag}_{port} 40")
+                elif port.endswith("F"):
+                    deck.append(f"R{tag}{port} {tag}_{port} 0 40")
+                else:
+                    deck.append(f"C{tag}{port} {tag}_{port} 0 {RECEIVER_CAP}")
+    keys = [(kind, drive) for drive in ("DQF", "A1F") for kind in instances]
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "tran 1p 4n 0 1p",
+             "wrdata pulses.txt " + " ".join(f"v({kind}{drive}_DQN)" for kind, drive in keys),
+             ".endc", ".end"]
+    (folder / "pulses.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "pulses.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+
+    data = np.loadtxt(folder / "pulses.txt")
+    assert data.shape[1] == 1 + len(keys)
+    return {key: (data[:, 0], data[:, 1 + k]) for k, key in enumerate(keys)}
+
+
+def test_fit_with_t_lines_matches_ladder(fit_run):
+    t, ladder = fit_run[("ladder", "DQF")]
+    peak = ladder.max()
+    assert 0.9 < peak < 1.2
+    assert np.abs(fit_run[("fit", "DQF")][1] - ladder).max() < FIT_VICTIM_TOLERANCE * peak
+
+    _, crosstalk = fit_run[("ladder", "A1F")]
+    assert np.abs(crosstalk).max() > 10 * FIT_CROSSTALK_TOLERANCE * peak
+    assert np.abs(fit_run[("fit", "A1F")][1] - crosstalk).max() < FIT_CROSSTALK_TOLERANCE * peak
+
+
+def test_fit_without_delay_misses_ladder(fit_run):
+    _, ladder = fit_run[("ladder", "DQF")]
+    error = np.abs(fit_run[("undelayed", "DQF")][1] - ladder).max()
+    assert error > 10 * FIT_VICTIM_TOLERANCE * ladder.max()
+
+
+def test_model_pulse_matches_ladder(fit_run):
+    from model import response
+
+    t, ladder = fit_run[("ladder", "DQF")]
+    _, crosstalk = fit_run[("ladder", "A1F")]
+    t_pulse, pulses = response.pulse_responses(response.edge_responses(RECEIVER_CAP), UI)
+    peak = ladder.max()
+    assert np.abs(np.interp(t, t_pulse, pulses[:, 1]) - ladder).max() < FIT_VICTIM_TOLERANCE * peak
+    assert np.abs(np.interp(t, t_pulse, pulses[:, 0]) - crosstalk).max() < FIT_CROSSTALK_TOLERANCE * peak
+
+
+def test_fit_subcircuit_needs_matching_ports(rlgc):
+    from model import response
+
+    net = channel.network(rlgc, "dq", response.FIT_POINTS, z0=50.0)
+    fit = channel.vector_fit(net, channel.delay(rlgc, "dq"))
+    text = channel.fit_subcircuit(fit, 13e-12)
+    assert text.splitlines()[0] == ".subckt channel_fit p1 p2 p3 p4 p5 p6"
+    assert len(re.findall(r"^Tdelay\d .* TD=1\.3e-11 rel=10$", text, re.MULTILINE)) == 6
+    with pytest.raises(ValueError):
+        channel.fit_subcircuit(fit, 13e-12, port_names=["A", "B"])
