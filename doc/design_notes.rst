@@ -43,6 +43,8 @@ Sampler noise
 Statistical eye
    model/eye.py builds the victim and crosstalk pulse responses from the vector fit of the exact S-parameters (line delay taken out and put back), with 40 ohm drivers at the far end and the characterised DQ input capacitance besides the pads at each near end. At each phase the ISI and crosstalk cursors give exact discrete distributions, convolved with the sampler's Gaussian input noise. Random jitter of 2 ps rms is added as 7.03 sigma each side at 1e-12. The even and odd samplers sit the duty error apart, so the height is the best over the strobe phase of the worse of the two. The aggressors' phase is swept over one UI in 16 steps and the worst is kept for both height and width. The width is read at VREF (VDD/2 against the driver's fixed 0.6 V centre).
 
+   The fit was also written as an ngspice subcircuit, with the 13.6 ps line delay put back by matched T lines (rel=10) on the far-to-near terms only. With a 40 ohm driver and 90 fF at the near ends, its transient pulse and the eye's own FFT pulse both follow the 20-section ladder's within 0.3% of the victim's peak, and the crosstalk within 2.5e-4 of that peak (tests/test_channel.py, which fails at 0.5% and 5e-4). Without the delay the victim misses by 16%.
+
 Centring settle
    model/settle.py runs the loop over one read traffic, repeated sessions of two seamless BL32 reads, each session followed by a gap in which the gate shuts. The next pair's first command comes 9 clk after the previous pair's first, which leaves 80 UI from the last data bit to the next first bit and 64 UI of idle strobe. A session makes five detector words. Word 0 holds the preamble and is dropped, words 1 to 3 admit 11 data boundaries each with the package's window, and the last word, whose decision is read after the gate shuts, admits 8 because the postamble holds the last level. Each data boundary carries a transition with probability 0.1, and only words with at least MIN_TRANS_RESET admitted transitions are counted. The comparator decides on n·G·Δ plus the residual and the sampler's input noise, and the filter steps the code by one at ±THRESH_RESET, then clears. A session's decisions reach the filter after its own gap has begun, so a new code is copied in the gap after the next session. The filter ignores that session's words and counts again from the first session at the new code. A code step takes the local step of the ctr_delay table.
 
