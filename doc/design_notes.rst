@@ -50,7 +50,7 @@ Centring settle
 
    The loop has settled when the applied code puts the phase within one step of the point where a one-transition word balances. settle_words counts the 16 UI data words read before that session, four a session, and is the worst of 20 fixed seeds from a 0.4 UI late start. THRESH_RESET, MIN_TRANS_RESET, WORD_UI and the admit window are read from rtl/rdphy_pkg.sv.
 
-   The one-session delay was read from rdphy_ctrl in Icarus with the logic testbench's analog model, at typ, slow and fast, over this traffic from a 0.4 UI start on PRBS7 data. For that run the centring block's tracking enable was driven from a net of its own, because Icarus 13 reads the package constant ST_DONE inside a port connection as unknown and the loop never tracked. With the next pair 8 clk after the previous one (48 UI of idle strobe, as in the lane), the gate stayed open at the reset gate_len of 3 and no code moved.
+   The one-session delay was read from rdphy_ctrl in Icarus with the logic testbench's analog model, at typ, slow and fast, over this traffic from a 0.4 UI start on PRBS7 data. For that run the centring block's tracking enable was driven from a net of its own, because Icarus 13 reads the package constant ST_DONE inside a port connection as unknown and the loop never tracked. With the next pair 8 clk after the previous one (48 UI of idle strobe, as in the lane), the gate stayed open at the reset gate_len of 3 and no code moved. With gate_len set to 2 the gate shut in that gap, and the codes moved on the same schedule, so the figure holds for both gaps.
 
    doc/training_trace.png (``python3 -m model.plot_training``, or ``make plots``) shows the applied code against words read at typ, slow and fast, from the settle model with the committed parameter files and seed 1, carried on 200 words past the settling point. The band is one code either side of the lock point.
 
