@@ -15,8 +15,8 @@ READS = 2
 BURST_UI = 32
 PREAMBLE_UI = 8
 
-# A session's decisions reach the filter after its own gap has begun, so a step is
-# copied only in the gap after the next session, whose words the filter ignores.
+# a session's decisions reach the filter after its own gap has begun, so a step is
+# copied only in the gap after the next session, whose words the filter ignores
 LAG_SESSIONS = 1
 
 
