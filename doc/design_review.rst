@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design by reviewers who had no part in it, with the requirements and the plan alone. Each finding below is a case that they worked by hand and showed to fail. The plan was fixed for each, and no limit was eased. A second reading of the plan added cases S1 to S6. The last column names the test or run that covers each case, and says plainly where that part is not built yet.
+The plan was read before design by reviewers who had no part in it, with the requirements and the plan alone. Each finding below is a case that they worked by hand and showed to fail. The plan was fixed for each, and no limit was eased. A second reading of the plan added cases S1 to S6, and a review of the first lane added L1 to L10. The last column names the test or run that covers each case, and says plainly where that part is not built yet.
 
 Serious findings
 ----------------
@@ -19,22 +19,22 @@ Serious findings
      - Fast corner, 7-bit centring delay of 700 ps. One UI is 113 codes, so a move from the lower guard lands inside the upper one and the code ping-pongs, slipping a bit each time. Two DQ0 windows fit in the sweep for few phase alignments.
      - serious
      - ctr_delay has 8 bits (range at least 1.45 ns at fast). One UI is measured between like edges of adjacent windows, and a move goes only to a code at least 8 steps clear of the other end.
-     - Rows centre_range and centre_step in the delays bench (built). The logic bench case that drifts through a range end is not built yet.
+     - Rows centre_range and centre_step in the delays bench. Logic bench case c drifts the strobe delay through a range end while tracking and checks one move, one slip and error-free words after relock.
    * - R2
      - Slow corner, tracking dithers between centring codes 63 and 64 while an edge is inside the line. Two pulses merge and the divider loses two bits for the rest of the burst.
      - serious
      - Reads are bursts, and every code changes only while the gate is shut. The logic copies shadow registers out between bursts.
-     - The lane bench runs five bursts with a gate close and reopen between each, with codes static. The logic assertion that no code output moves while the gate is open is not built yet.
+     - Logic bench case e asserts through every case that no code output moves while gate_en is high. The lane bench closes and reopens the gate between its two seamless pairs, with codes static.
    * - R3
      - The gate opened in 10 ns clk steps against a preamble of a few UI, and the idle strobe floated, so the gate could open on noise or after the first bits.
      - serious
      - dqs_park pulls the idle strobe to a static low, dqs_gate is a latch clock gate that is transparent while the strobe is low, and the divider is held in reset while the gate is shut.
-     - The dqs_gate bench moves EN across a whole strobe period and counts runt pulses. The lane bench opens the gate in the idle gap. The logic bench with random clk-to-strobe phases is not built yet.
+     - The dqs_gate bench moves EN across a whole strobe period and counts runt pulses. The lane bench opens the gate in the idle gap. Logic bench cases b and i run four clk-to-strobe phases and check that the framing stays constant.
    * - R4
      - A BL16 read with a 1.5 tCK postamble. The last group needs strobe edges that never come, and the last CMP and RST never fire.
      - serious
      - The deserialiser's outputs hold after the strobe stops, and a burst's strobe carries a whole number of groups of edges (see S1 and S5). pd_timer completes each word within its own edges and holds RST while the gate is shut.
-     - The deser bench checks the hold and the last group. The pd_timer bench checks EN, CMP and RST against their UI positions. Logic bench cases with BL16 and BL32 are not built yet.
+     - The deser bench checks the hold and the last group. The pd_timer bench checks EN, CMP and RST against their UI positions. Logic bench case a trains over BL16 and BL32 bursts and checks every word of every burst, and case b reads 256 words seamlessly.
    * - R5
      - Slow corner at transition density 0.05. The comparator's offset and the reset charge move the lock about 75 ps when the gain is low.
      - serious
@@ -70,7 +70,7 @@ Minor findings
    * - m1
      - Only 11 of 16 boundaries are admitted, so 0.69 of words carry a transition at density 0.1.
      - Settling is estimated at about 260 words.
-     - Row centring_settle in the model, not built yet.
+     - Row centring_settle in the model bench, whose loop follows the logic's rules.
    * - m2
      - Centring dither of one step and phase-trim quantisation were missing from the timing budget.
      - Added to the budget.
@@ -78,7 +78,7 @@ Minor findings
    * - m3
      - After a reset in training the UI distance read 0, so the range guard would slip on every word.
      - The distance is invalid until measured again.
-     - Logic bench, not built yet.
+     - Logic bench case g resets in the middle of training and retrains cleanly.
    * - m4
      - RST dumped up to 0.15 pC a word into the shared VREF.
      - VINT resets to the separate tap VREFPD.
@@ -103,14 +103,14 @@ Second reading
      - The lane bench finds the latency on the first burst, holds it for every burst, and compares every data bit of every burst.
    * - S2
      - A 4-entry read FIFO is overwritten in a seamless read of more than four groups, at every clk phase.
-     - not built yet
-     - The FIFO gets at least eight entries. The logic bench gets a long seamless read at several clk phases.
-     - Listed in the pending list until the logic is built.
+     - fixed
+     - The FIFO holds eight groups, as four pairs with Gray pointers.
+     - Logic bench case b reads 256 words seamlessly at four clk phases and checks that every word arrives once and in order.
    * - S3
      - In a seamless read of 256 words, the filter steps every four words and the next gap applies 64 steps at once.
-     - not built yet
+     - fixed
      - While a changed code waits to be applied, the filter is held clear and ignores decisions.
-     - Listed in the pending list until the logic is built.
+     - Logic bench case d holds a step pending through a seamless read and checks that exactly one step is applied at the next gap.
    * - S4
      - The PD integrates the idle gap before a burst's first strobe edge, because EN is high and Q1 holds the previous burst's last bit.
      - fixed
@@ -118,11 +118,11 @@ Second reading
      - The pd_timer bench checks that EN stays low and RST high until edge 15 of the first word.
    * - S5
      - After a one-UI range move the last bit of a burst never leaves the deserialiser, because the postamble has too few edges.
-     - fixed in the circuit, logic not built yet
+     - fixed
      - Every burst's strobe carries an 8 UI postamble, and the deserialiser loads a group two edges after its last sample, so the group that holds the last bit loads at edge 41 or earlier for any latency up to 8 UI.
-     - The lane bench and the deser bench check the last group of every burst.
+     - The lane bench and the deser bench check the last group of every burst, and logic bench cases a and b check every word of BL16 and BL32 bursts.
    * - S6
      - Resetting the divider can capture the last group twice, once on the reset's falling RCLK and once by a fetch on clk.
-     - fixed in the circuit, logic not built yet
+     - fixed
      - Every group that holds data is captured on an RCLK fall inside the burst, and RCLK is already low when the gate shuts, so the reset makes no extra edge. The logic has no separate fetch.
-     - The deser bench checks that RCLK stays low from the gate shutting to the next burst's first load, with Q held. The logic bench is not built yet.
+     - The deser bench checks that RCLK stays low from the gate shutting to the next burst's first load, with Q held. Logic bench case b checks that every word is delivered exactly once.
