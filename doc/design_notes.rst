@@ -273,7 +273,7 @@ Lane operating point at slow and cold (open)
 
 
 Centring loop enable in a port connection
-   The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 held the expression ``track && !busy && status == ST_DONE``, written straight into the port connection of rdphy_centre, at 0. Every such expression in rdphy_ctrl is now a named net, and the logic bench's drift case found the loop stepping afterwards.
+   The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 evaluates a package constant inside a port connection as unknown (a bare ``ST_DONE`` on a port reads x, and ``track && !busy && status == ST_DONE`` reads 0), while the same expression in a continuous assignment is right. Every expression in rdphy_ctrl's port connections is now a named net, and no port connection in rtl/ names a package constant. The drift case (c) now also checks that the loop steps while the strobe drifts. Run on a copy of the logic with the old port connection, it fails 6 of its checks, and it passes on the fixed logic.
 
 Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.

@@ -363,12 +363,13 @@ module rdphy_ctrl
   end
 
   wire sampler_write = write_trim_even || write_trim_odd;
+  wire [4:0] sampler_index = {1'b0, write_lane, write_trim_odd};
   wire pd_decision = pd_valid && !pd_drop && collect_pd;
 
   rdphy_offset #(.N(2), .PASSES(8), .K(4), .DECISIONS(OFFSET_DECISIONS)) samplers (
     .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
     .decision_valid(sampler_valid), .decision(sampler_decision),
-    .write(sampler_write), .write_index({1'b0, write_lane, write_trim_odd}),
+    .write(sampler_write), .write_index(sampler_index),
     .write_code(write_value[4:0]), .codes(sampler_codes), .pass(sampler_lane),
     .step(sampler_step), .evaluating(sampler_evaluating), .done(sampler_done), .range_fail(sampler_fail)
   );

@@ -184,6 +184,7 @@ async def c_range_end(dut):
     codes = await trained(harness, checks, "typ")
     offset = await harness.read(OFFSET)
     gap_read = [(1, 0, 7)]
+    steps = await harness.read(STEPS) & 0xFF
 
     harness.byte.ctr_drift_ps_per_clk = 0.12
     moves = 0
@@ -193,6 +194,8 @@ async def c_range_end(dut):
         if moves:
             break
     harness.byte.ctr_drift_ps_per_clk = 0.0
+    tracked = ((await harness.read(STEPS)) & 0xFF) - steps
+    checks.check(tracked > moves, f"the centring loop took {tracked} steps while the strobe drifted")
     await harness.reads(gap_read * 60)
     centre = await harness.read(CENTRE)
     checks.check(moves == 1, f"{moves} one-UI moves before the drift stopped")
