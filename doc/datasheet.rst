@@ -163,7 +163,9 @@ The first lane takes its codes from block runs at the same corner, not from trai
 Register map
 ------------
 
-The logic (rdphy_ctrl) is programmed over a synchronous bus on clk: a write takes addr and wdata in the cycle that write is asserted, and rdata holds the addressed register from the cycle after read is asserted. Codes are held in shadow registers and reach the analog side only while GATE_EN is low and the last read has been processed. The code registers are writable only with MANUAL set and training idle, which keeps both loops off.
+The logic (rdphy_ctrl) is programmed over a synchronous bus on clk: a write takes addr and wdata in the cycle that write is asserted, and rdata holds the addressed register from the cycle after read is asserted. Codes are held in shadow registers and reach the analog side on the clk edge that takes GATE_EN low or while it is low, never while it is high. The word former's bit offset changes with the first group of the next read. The code registers are writable only with MANUAL set and training idle, which keeps both loops off.
+
+GATE_DELAY and GATE_HALF are set from the memory's read latency so that GATE_EN rises 4 to 12 UI before the first far-end preamble edge of a read with cmd_phase low. A read with cmd_phase high then finds the gate open 4 to 20 UI before its first edge as well. With GATE_LEN at its reset value, GATE_EN falls 13 to 29 UI after the last far-end strobe edge of a burst. A gap of 49 UI or more from the last postamble edge to the next first preamble edge (64 UI or more between data bursts) shuts the gate for at least one clk cycle, and GATE_EN then rises 29 to 45 UI after the last edge when the gap is 49 UI. Through every shorter gap the gate stays open and the codes hold.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +189,7 @@ The logic (rdphy_ctrl) is programmed over a synchronous bus on clk: a write take
      - GATE
      - rw
      - 0x0034
-     - 3:0 GATE_DELAY, clk cycles from cmd_read to GATE_EN rising (1 to 8); 7:4 GATE_LEN, clk cycles the gate stays open after the last burst's data
+     - 3:0 GATE_DELAY, clk cycles from cmd_read to GATE_EN rising (1 to 8); 7:4 GATE_LEN, clk cycles the gate stays open after the last burst's data; 8 GATE_HALF, GATE_EN rises one cycle later for a read in the second half of clk (cmd_phase high)
    * - 0x03
      - FILTER
      - rw

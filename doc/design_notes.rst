@@ -275,6 +275,9 @@ Lane operating point at slow and cold (open)
 Centring loop enable in a port connection
    The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 evaluates a package constant inside a port connection as unknown (a bare ``ST_DONE`` on a port reads x, and ``track && !busy && status == ST_DONE`` reads 0), while the same expression in a continuous assignment is right. Every expression in rdphy_ctrl's port connections is now a named net, and no port connection in rtl/ names a package constant. The drift case (c) now also checks that the loop steps while the strobe drifts. Run on a copy of the logic with the old port connection, it fails 6 of its checks, and it passes on the fixed logic.
 
+Gate held open through a 48 UI gap
+   With seamless BL32 pairs 8 clk apart (49 UI from the last postamble edge to the next first preamble edge), GATE_EN never fell. The second read of the next pair is seamless to the first, and it restarted the counter that keeps the gate open for a following read, although it belongs to the next opening. Only a read that no long-gap read precedes in the gate pipe now holds the gate. Even where the gate did shut, codes were copied only while it was low and no opening was due, which never happens in a one-clk gap, so the codes are now copied on the edge that shuts the gate and the word offset waits for the next read's first group. GATE_HALF was added, because a gate that rises on clk with a read in either half of clk could not keep its fall within 13 to 29 UI of the last strobe edge at every phase. Case i now checks every gap's gate edges and that a centring step reaches the output in 49 UI gaps, and it fails 27 of its checks on the old logic.
+
 Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.
 

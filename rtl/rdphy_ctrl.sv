@@ -43,7 +43,7 @@ module rdphy_ctrl
 );
 
   // configuration
-  logic start, track, trim_invert, clear_counts;
+  logic start, track, trim_invert, clear_counts, gate_half;
   logic [3:0] gate_delay, gate_len, thresh, min_transitions;
   logic [4:0] ratio;
   logic [7:0] limit;
@@ -62,7 +62,7 @@ module rdphy_ctrl
   logic [79:0] sampler_codes;
   logic [4:0] pd_shadow;
   logic cal_shadow, pd_hold_shadow;
-  logic [3:0] offset_active;
+  logic [3:0] offset_active, offset_next;
 
   logic seq_read;
   logic issue, issue_bl32, issue_phase;
@@ -80,14 +80,29 @@ module rdphy_ctrl
   assign long_gap = (gap >= 7'sd8);
 
   logic [1:0] tag;
-  logic [7:0] pipe_valid, pipe_bl32, pipe_long;
+  logic [7:0] pipe_valid, pipe_bl32, pipe_long, pipe_phase;
   logic [1:0] pipe_tag [8];
   logic [3:0] hold;
   logic [3:0] shut_count;
   logic [1:0] session_tag;
   logic [1:0] opened_tag;
   wire [2:0] tap = (gate_delay == 4'd0) ? 3'd0 : (gate_delay > 4'd8) ? 3'd7 : 3'(gate_delay - 4'd1);
-  wire delayed = pipe_valid[tap];
+
+  // with GATE_HALF set, a read in the second half of clk opens the gate one cycle later
+  wire late = gate_half && pipe_phase[tap];
+  wire on_time = pipe_valid[tap] && !late;
+  wire one_late = gate_half && tap != 3'd7 && pipe_valid[tap + 3'd1] && pipe_phase[tap + 3'd1];
+  wire delayed = on_time || one_late;
+  wire [2:0] opened = one_late ? tap + 3'd1 : tap;
+  wire gate_falls = !delayed && shut_count == 4'd1 && hold == 4'd0;
+
+  // reads after a long gap belong to the next gate opening and must not hold this one
+  logic long_in_flight;
+  always_comb begin
+    long_in_flight = 1'b0;
+    for (int j = 0; j < 8; j++)
+      if (3'(j) < tap || (3'(j) == tap && late)) long_in_flight |= pipe_valid[j] && pipe_long[j];
+  end
 
   // burst descriptors for the word slots
   logic [1:0] desc_tag [16];
@@ -106,6 +121,7 @@ module rdphy_ctrl
       pipe_valid <= '0;
       pipe_bl32 <= '0;
       pipe_long <= '0;
+      pipe_phase <= '0;
       for (int j = 0; j < 8; j++) pipe_tag[j] <= '0;
       hold <= '0;
       shut_count <= '0;
@@ -134,20 +150,21 @@ module rdphy_ctrl
       pipe_valid <= {pipe_valid[6:0], push};
       pipe_bl32 <= {pipe_bl32[6:0], issue_bl32};
       pipe_long <= {pipe_long[6:0], long_gap};
+      pipe_phase <= {pipe_phase[6:0], issue_phase};
       pipe_tag[0] <= long_gap ? tag + 2'd1 : tag;
       for (int j = 1; j < 8; j++) pipe_tag[j] <= pipe_tag[j - 1];
 
       // the gate stays open through gaps shorter than 48 UI
-      if (push && !long_gap) hold <= gate_delay;
+      if (push && !long_gap && !long_in_flight) hold <= {1'b0, tap} + 4'd1 + {3'd0, gate_half && issue_phase};
       else if (hold != 4'd0) hold <= hold - 4'd1;
 
       if (delayed) begin
         gate_en <= 1'b1;
-        shut_count <= (pipe_bl32[tap] ? 4'd2 : 4'd1) + gate_len;
-        if (pipe_long[tap]) opened_tag <= pipe_tag[tap];
+        shut_count <= (pipe_bl32[opened] ? 4'd2 : 4'd1) + gate_len;
+        if (pipe_long[opened]) opened_tag <= pipe_tag[opened];
       end else if (shut_count != 4'd0) begin
         if (shut_count != 4'd1 || hold == 4'd0) shut_count <= shut_count - 4'd1;
-        if (shut_count == 4'd1 && hold == 4'd0) gate_en <= 1'b0;
+        if (gate_falls) gate_en <= 1'b0;
       end
     end
   end
@@ -301,6 +318,11 @@ module rdphy_ctrl
 
   wire close_event = close_now && groups_seen;
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) offset_active <= 4'd8;
+    else if (group_zero) offset_active <= offset_next;
+  end
+
   logic word_first;
   logic pd_valid, pd_late, pd_drop;
   logic [3:0] pd_transitions;
@@ -437,13 +459,14 @@ module rdphy_ctrl
   assign cal_shadow = seq_cal;
   assign pd_hold_shadow = seq_pd_hold;
 
-  // codes move only while the gate is shut and the last session is closed
-  assign copy = !gate_en && !delayed && !closing && !sampler_evaluating && !pd_evaluating;
+  // codes move on the edge that shuts the gate or while it is shut, because a 48 UI gap leaves it
+  // shut for one clk only; the word offset waits for the next session's first group
+  assign copy = !delayed && (!gate_en || gate_falls) && !engines_evaluating;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       centre_code <= '0;
-      offset_active <= 4'd8;
+      offset_next <= 4'd8;
       deskew_code <= {LANES{5'd16}};
       phase_code <= 5'd16;
       trim_even <= {LANES{5'd16}};
@@ -453,7 +476,7 @@ module rdphy_ctrl
       pd_hold <= 1'b0;
     end else if (copy) begin
       centre_code <= centre_shadow;
-      offset_active <= offset_shadow;
+      offset_next <= offset_shadow;
       deskew_code <= deskew_shadow;
       phase_code <= phase_shadow;
       trim_even <= sampler_shadow[39:0];
@@ -466,7 +489,7 @@ module rdphy_ctrl
 
   rdphy_regs regs (
     .clk, .rst_n, .addr, .wdata, .write, .read, .rdata,
-    .start, .track, .trim_invert, .gate_delay, .gate_len, .thresh, .min_transitions,
+    .start, .track, .trim_invert, .gate_delay, .gate_len, .gate_half, .thresh, .min_transitions,
     .ratio, .limit, .timeout_offset, .timeout_sweep, .timeout_phase, .clear_counts,
     .write_centre, .write_offset, .write_phase, .write_trim_pd, .write_deskew,
     .write_trim_even, .write_trim_odd, .write_lane, .write_value,

@@ -16,6 +16,7 @@ module rdphy_regs
   output logic        trim_invert,
   output logic [3:0]  gate_delay,
   output logic [3:0]  gate_len,
+  output logic        gate_half,
   output logic [3:0]  thresh,
   output logic [3:0]  min_transitions,
   output logic [4:0]  ratio,
@@ -80,6 +81,7 @@ module rdphy_regs
       trim_invert <= 1'b0;
       gate_delay <= 4'd4;
       gate_len <= 4'd3;
+      gate_half <= 1'b0;
       thresh <= 4'(THRESH_RESET);
       min_transitions <= 4'(MIN_TRANS_RESET);
       ratio <= 5'd12;
@@ -100,6 +102,7 @@ module rdphy_regs
           8'h02: begin
             gate_delay <= wdata[3:0];
             gate_len <= wdata[7:4];
+            gate_half <= wdata[8];
           end
           8'h03: begin
             thresh <= wdata[3:0];
@@ -123,7 +126,7 @@ module rdphy_regs
       case (addr)
         8'h00: rdata <= {12'd0, trim_invert, manual, track, 1'b0};
         8'h01: rdata <= {9'd0, pending, ui_valid, busy, status};
-        8'h02: rdata <= {8'd0, gate_len, gate_delay};
+        8'h02: rdata <= {7'd0, gate_half, gate_len, gate_delay};
         8'h03: rdata <= {3'd0, ratio, min_transitions, thresh};
         8'h04: rdata <= {8'd0, limit};
         8'h05: rdata <= {8'd0, top};

@@ -48,6 +48,9 @@ class Byte:
         self.stopped = False
         self.ctr_drift_ps_per_clk = 0.0
         self.idle_decision = None
+        self.gate_edges = []
+        self.centre_changes = []
+        self.centre = None
 
     # far-end slots, t_ref + slot * UI
     def slot_time(self, slot):
@@ -76,6 +79,26 @@ class Byte:
         if self.strobe:
             self.toggling[first:end] = True
         self.last_slot = max(self.last_slot, end - 1)
+
+    def bursts(self):
+        """First and last far-end strobe edge of every burst, as slots."""
+        toggling = np.flatnonzero(self.toggling)
+        if toggling.size == 0:
+            return []
+        breaks = np.flatnonzero(np.diff(toggling) > 1)
+        firsts = [int(toggling[0])] + [int(toggling[k + 1]) for k in breaks]
+        lasts = [int(toggling[k]) for k in breaks] + [int(toggling[-1])]
+        return list(zip(firsts, lasts))
+
+    def gaps(self):
+        """Each idle interval: UI from the last edge to the next first edge, gate edges in it (UI after the last edge)."""
+        bursts = self.bursts()
+        result = []
+        for (_, last), (first, _) in zip(bursts, bursts[1:]):
+            t_last, t_next = self.slot_time(last), self.slot_time(first)
+            edges = [(value, (t - t_last) / UI) for t, value in self.gate_edges if t_last < t < t_next]
+            result.append((first - last, edges))
+        return result
 
     def codes(self):
         return {name: int(getattr(self.dut, name).value) for name in CODE_PORTS}
@@ -187,6 +210,12 @@ class Byte:
                 self.command(now, int(dut.cmd_bl32.value), int(dut.cmd_phase.value))
 
             gate = int(dut.gate_en.value)
+            if gate != self.gate:
+                self.gate_edges.append((now, gate))
+            centre = int(dut.centre_code.value)
+            if self.centre is not None and centre != self.centre:
+                self.centre_changes.append((now, gate))
+            self.centre = centre
             if gate and not self.gate:
                 self.session = self.open_session()
             elif gate and self.session is not None:
@@ -235,6 +264,7 @@ class Byte:
 
 class Harness:
     def __init__(self, dut, params, phase_ps=1900, seed=1, offsets_mv=None, strobe=True, gate_delay=4):
+        self.gate_len = 3
         self.dut = dut
         self.analog = Analog(params, seed=seed, offsets_mv=offsets_mv)
         self.byte = Byte(dut, self.analog, phase_ps, gate_delay=gate_delay, strobe=strobe)
@@ -265,6 +295,18 @@ class Harness:
             await RisingEdge(dut.clk)
         dut.rst_n.value = 1
         await RisingEdge(dut.clk)
+
+    def gate_setting(self):
+        """GATE_DELAY and GATE_HALF for the memory's read latency, so the gate rises 4 to 12 UI
+        before the first preamble edge of a read in the first half of clk."""
+        byte = self.byte
+        latency_ui = (byte.gate_delay * CLK_PS + byte.phase_ps) / UI
+        halves = math.floor((latency_ui - 4) / 8)
+        return halves // 2, halves % 2
+
+    async def set_gate(self):
+        delay, half = self.gate_setting()
+        await self.write(0x02, (half << 8) | (self.gate_len << 4) | delay)
 
     async def write(self, addr, data):
         dut = self.dut

@@ -53,6 +53,7 @@ async def setup(dut, params, phase_ps=1900, **options):
     await harness.start()
     cocotb.start_soon(harness.byte.run())
     await harness.reset()
+    await harness.set_gate()
     return harness
 
 
@@ -167,6 +168,7 @@ async def b_seamless(dut):
     for phase_ps in PHASES_PS:
         harness.rebase(phase_ps)
         await harness.cycles(2)
+        await harness.set_gate()
         await write_codes(harness, codes)
         readback = await harness.read(CENTRE)
         checks.check(readback == codes["centre"], f"centre reads back {readback}")
@@ -308,6 +310,26 @@ async def h_no_strobe(dut):
     checks.close(harness)
 
 
+def check_gaps(checks, harness, label):
+    """Every gap of 49 UI or more edge to edge shuts the gate for a clk or more, 13 UI or more after
+    the last edge and before the next first edge; every shorter gap keeps it open."""
+    long_gaps = 0
+    for distance, edges in harness.byte.gaps():
+        values = [value for value, _ in edges]
+        if distance < 49:
+            checks.check(0 not in values, f"{label}: the gate shut in a gap of {distance} UI")
+            continue
+        long_gaps += 1
+        fall = next((ui for value, ui in edges if value == 0), None)
+        rise = next((ui for value, ui in edges if value == 1 and fall is not None and ui > fall), None)
+        if fall is None or rise is None:
+            checks.check(False, f"{label}: the gate stayed open through a gap of {distance} UI")
+            continue
+        checks.check(fall >= 13, f"{label}: the gate fell {fall:.1f} UI after the last strobe edge")
+        checks.check(rise - fall >= 15.9, f"{label}: the gate was shut for {rise - fall:.1f} UI")
+    checks.check(long_gaps > 0, f"{label}: no gap of 49 UI or more")
+
+
 @cocotb.test()
 async def i_gaps(dut):
     """Gaps of 24 and 48 UI at four phases: framing kept, codes moved only in long gaps."""
@@ -315,16 +337,32 @@ async def i_gaps(dut):
     params = params_for("typ")
     harness = await setup(dut, params)
     codes = await trained(harness, checks, "typ")
-    # 24 UI: BL32 four clk and a half later; 48 UI: six clk later
-    plan = [(1, 0, 4), (1, 1, 5), (1, 0, 6), (1, 0, 6), (0, 0, 3), (0, 1, 4), (0, 0, 5)] * 6 + [(1, 0, 8)]
+    # edge to edge, 25 UI: a BL32 four clk and a half after a BL32 or three and a half after a BL16;
+    # 49 UI: six clk after a BL32 or five after a BL16
+    mixed = [(1, 0, 4), (1, 1, 5), (1, 0, 6), (1, 0, 6), (0, 0, 3), (0, 1, 4), (0, 0, 5)] * 6 + [(1, 0, 8)]
+    # seamless BL32 pairs eight clk apart, 49 UI edge to edge
+    pairs = [(1, 0, 2), (1, 0, 6)] * 12 + [(1, 0, 8)]
     harness.byte.idle_decision = 1
-    for phase_ps in PHASES_PS:
+    for index, phase_ps in enumerate(PHASES_PS):
         harness.rebase(phase_ps)
         await harness.cycles(2)
+        await harness.set_gate()
+        label = f"phase {phase_ps} ps"
+
+        # decisions of word 0 and across idle time read late, so taking any of them would walk the code
         before = await harness.read(CENTRE)
-        await read_and_compare(harness, checks, plan, f"phase {phase_ps} ps")
+        await read_and_compare(harness, checks, mixed, label)
         after = await harness.read(CENTRE)
-        checks.check(abs(after - before) <= 2, f"phase {phase_ps} ps: centre moved {before} to {after}")
-        checks.check(harness.byte.code_moves_open == 0, f"phase {phase_ps} ps: codes moved with the gate open")
+        checks.check(abs(after - before) <= 2, f"{label}: centre moved {before} to {after}")
+
+        # a step pending through the pairs' traffic is applied in a 48 UI gap
+        harness.analog.ctr_shift_ps = 0.0 if index % 2 else 60.0
+        applied = len(harness.byte.centre_changes)
+        await read_and_compare(harness, checks, pairs, f"{label}, pairs")
+        moved = len(harness.byte.centre_changes) - applied
+        checks.check(moved > 0, f"{label}: no centring code reached the output in 48 UI gaps")
+        check_gaps(checks, harness, label)
+        checks.check(all(not gate for _, gate in harness.byte.centre_changes),
+                     f"{label}: the centring code moved with the gate open")
     checks.check(codes["status_name"] == "DONE", "training")
     checks.close(harness)
