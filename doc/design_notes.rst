@@ -278,6 +278,9 @@ Centring loop enable in a port connection
 Gate held open through a 48 UI gap
    With seamless BL32 pairs 8 clk apart (49 UI from the last postamble edge to the next first preamble edge), GATE_EN never fell. The second read of the next pair is seamless to the first, and it restarted the counter that keeps the gate open for a following read, although it belongs to the next opening. Only a read that no long-gap read precedes in the gate pipe now holds the gate. Even where the gate did shut, codes were copied only while it was low and no opening was due, which never happens in a one-clk gap, so the codes are now copied on the edge that shuts the gate and the word offset waits for the next read's first group. GATE_HALF was added, because a gate that rises on clk with a read in either half of clk could not keep its fall within 13 to 29 UI of the last strobe edge at every phase. Case i now checks every gap's gate edges and that a centring step reaches the output in 49 UI gaps, and it fails 27 of its checks on the old logic.
 
+Close word decided early at slow
+   In the logic bench at slow, from 0.4 UI late, the last detector word of every session read early while words 1 to 3 read late. The committed slow parameter file gives dsk_delay 2,293 ps at code 24 (a strobe edge lost in the characterisation), so the trained phase-trim code 26 put the detector's clock about 1.4 ns later than the line would. Its words then sat one UI later than the samplers' numbering, the close word's one transition fell outside the boundaries that the detector admitted, and the model decided that word on the comparator's residual alone. The logic read that decision correctly and counted one transition on the samplers' samples. With the two bad points of the table replaced by the line's own slope (a copy outside the repository), the model and the logic count 5, 6, 5 and 1 transitions in words 1 to 4 alike and the close word reads late. Neither the model's decision nor the logic is changed. The bench now refuses a parameter file whose delay tables do not rise with code or have a segment more than twice or less than half the table's median slope, which turns down this file (dsk_delay from code 16 to 24, and ctr_delay from code 192 to 255).
+
 Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.
 

@@ -4,6 +4,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from tb.model import load_params
+
 CASES = ["a_training_typ", "a_training_slow", "a_training_fast", "b_seamless", "c_range_end",
          "d_pending_step", "e_codes_static", "f_offset_range", "g_reset_retrain", "h_no_strobe", "i_gaps"]
 
@@ -50,6 +52,11 @@ def main(argv=None):
         path = Path(args.params_dir) / f"blocks_{corner}.json"
         if not path.exists():
             sys.exit(f"missing parameter file {path}")
+        # a refused file fails its cases, and the reason goes to stderr
+        try:
+            load_params(path)
+        except ValueError as error:
+            print(f"{path}: {error}", file=sys.stderr)
 
     from tb.runner import run
     build = Path(args.build).resolve()

@@ -48,6 +48,9 @@ NOMINAL = (0, 8, 16)
 # deserialiser output delay after its loading edge
 DESER_PS = 150.0
 
+# largest ratio of one delay table segment's slope to the table's median slope, either way
+SLOPE_SPREAD = 2.0
+
 
 def load_params(path):
     with open(path) as stream:
@@ -69,6 +72,16 @@ def check_params(params):
             raise ValueError(f"{name} needs codes and delay_ps of equal length")
         if codes[0] != 0 or codes[-1] != last or any(b <= a for a, b in zip(codes, codes[1:])):
             raise ValueError(f"{name} codes must ascend from 0 to {last}")
+        if any(b <= a for a, b in zip(delays, delays[1:])):
+            raise ValueError(f"{name} delays do not rise with code: {delays}")
+
+        # a segment far off the table's own slope holds an edge lost or doubled in the characterisation
+        slopes = np.diff(np.asarray(delays, float)) / np.diff(np.asarray(codes, float))
+        median = float(np.median(slopes))
+        for index, slope in enumerate(slopes):
+            if not median / SLOPE_SPREAD <= slope <= median * SLOPE_SPREAD:
+                raise ValueError(f"{name} rises {slope:.1f} ps a code from code {codes[index]} to "
+                                 f"{codes[index + 1]}, against {median:.1f} ps a code over the table")
     if params["trim_step_mv"] == 0:
         raise ValueError("trim_step_mv is zero")
     return params

@@ -52,6 +52,30 @@ def test_params_garbled_tables():
         check_params(broken)
 
 
+@pytest.mark.parametrize("name", ["ctr_delay", "dsk_delay"])
+@pytest.mark.parametrize("delays", [[500.0, 700.0, 650.0, 900.0], [500.0, 450.0, 700.0, 900.0], [500.0, 600.0, 600.0, 800.0]])
+def test_params_delays_not_rising(name, delays):
+    broken = params()
+    last = broken[name]["codes"][-1]
+    broken[name] = {"codes": [0, 8, 16, last], "delay_ps": delays}
+    with pytest.raises(ValueError, match="do not rise"):
+        check_params(broken)
+
+
+@pytest.mark.parametrize("delays", [[676.0, 797.0, 908.0, 2293.0, 2379.0], [676.0, 797.0, 1400.0, 1500.0, 1580.0]])
+def test_params_delay_jump(delays):
+    broken = params()
+    broken["dsk_delay"] = {"codes": [0, 8, 16, 24, 31], "delay_ps": delays}
+    with pytest.raises(ValueError, match="dsk_delay rises"):
+        check_params(broken)
+
+
+def test_params_delay_bend_allowed():
+    good = params()
+    good["dsk_delay"] = {"codes": [0, 8, 16, 24, 31], "delay_ps": [358.66, 426.51, 479.38, 536.59, 580.84]}
+    assert check_params(good) is good
+
+
 def test_params_not_json(tmp_path):
     path = tmp_path / "blocks.json"
     path.write_text("{corner: typ")
