@@ -285,4 +285,42 @@ Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.
 
 Logic size
-   The first logic mapped to 16,278 cells of the kit's typical library (Yosys synth, flattened, abc on sg13g2_stdcell_typ_1p20V_25C), against the plan's 5,000. The offset search counted and evaluated all 16 samplers in parallel, the read FIFO was read two groups a cycle through two eight-way multiplexers, and every FIFO bit was a flop with an enable multiplexer and its own clock inverter. The search now runs one lane's two samplers at a time, the FIFO holds four pairs of groups in latches that shut on the RCLK capture edge, and the same synthesis gives 9,769 cells. That is still nearly twice the plan, so the flow's run time and the 5,000-cell target stay open.
+   The first logic mapped to 16,278 cells of the kit's typical library (Yosys synth, flattened, abc on sg13g2_stdcell_typ_1p20V_25C), against the plan's 5,000. The offset search counted and evaluated all 16 samplers in parallel, the read FIFO was read two groups a cycle through two eight-way multiplexers, and every FIFO bit was a flop with an enable multiplexer and its own clock inverter. The search now runs one lane's two samplers at a time, and the FIFO holds four pairs of groups in latches that shut on the RCLK capture edge, which gave 9,769 cells. The gate rules for 48 UI gaps added 53 cells, and a one-bit flag in place of the word former's pair counter took 63 off, for 9,759 cells now. Loading the word register on every cycle would save about 200 more, but it leaves the word output unknown after reset, so it was not kept.
+
+   The same synthesis with the hierarchy kept (read_slang --keep-hierarchy) gives each block's own cells as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Cells
+        - Main consumers
+      * - rdphy_ctrl
+        - 2,008
+        - read FIFO, 585 latches (four entries of two 64-bit groups, a flag and a decision, and the odd group), code outputs copied from the shadows, burst descriptors
+      * - rdphy_deskew
+        - 1,864
+        - window edges of the eight lanes (128 flops), the deskew arithmetic with its multiplier by RATIO
+      * - rdphy_word
+        - 1,506
+        - 128-bit word register, the bit-slip shifter of each lane, 64-bit held group
+      * - rdphy_offset (samplers)
+        - 1,086
+        - 80 trim code bits, decision counters
+      * - rdphy_seq
+        - 986
+        - step time-out, word counter, sweep bookkeeping
+      * - rdphy_prbs (eight)
+        - 560
+        - one checker a lane, each with its own history
+      * - rdphy_regs
+        - 556
+        - configuration and time-out registers, read multiplexer
+      * - rdphy_centre
+        - 468
+        - filter count, code and range guard
+      * - rdphy_offset (detector)
+        - 324
+        - one trim code and its counters
+
+   Most of the size is storage that the rules ask for: the eight-group FIFO, the shadow and output codes, the word register and the eight checkers that the sweep reads together on every word. Reaching 5,000 cells would take sharing the checkers across lanes (a sweep eight times longer), a FIFO of fewer than eight groups or no shadow registers, so the plan's figure stays open.

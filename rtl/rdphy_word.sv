@@ -32,7 +32,7 @@ module rdphy_word
 
   logic [63:0] held;
   logic        held_last;
-  logic [7:0]  pairs;
+  logic        paired;
 
   // admitted boundaries between samples 16m+k-1 and 16m+k of DQ0
   function automatic logic [3:0] admitted(input logic [16:0] samples);
@@ -46,7 +46,7 @@ module rdphy_word
     if (!rst_n) begin
       held <= '0;
       held_last <= 1'b0;
-      pairs <= '0;
+      paired <= 1'b0;
       word_valid <= 1'b0;
       word_first <= 1'b0;
       word <= '0;
@@ -61,7 +61,7 @@ module rdphy_word
       if (group_zero) begin
         held <= newer;
         held_last <= 1'b0;
-        pairs <= '0;
+        paired <= 1'b0;
       end else if (group_pair) begin
         for (int i = 0; i < LANES; i++) begin
           logic [WORD_UI + 7:0] window;
@@ -73,19 +73,19 @@ module rdphy_word
 
         pd_valid <= 1'b1;
         pd_late <= older_late;
-        pd_drop <= (pairs == 8'd0) || (slot_valid && slot_first);
+        pd_drop <= !paired || (slot_valid && slot_first);
         pd_transitions <= admitted({older[7:0], held[7:0], held_last});
 
         held <= newer;
         held_last <= older[7];
-        if (pairs != 8'hff) pairs <= pairs + 8'd1;
+        paired <= 1'b1;
       end else if (close) begin
         // the undelivered postamble group holds the line's last level
         pd_valid <= 1'b1;
         pd_late <= close_late;
-        pd_drop <= (pairs == 8'd0);
+        pd_drop <= !paired;
         pd_transitions <= admitted({{8{held[7]}}, held[7:0], held_last});
-        pairs <= '0;
+        paired <= 1'b0;
       end
     end
   end
