@@ -273,10 +273,54 @@ Lane operating point at slow and cold (open)
 
 
 Centring loop enable in a port connection
-   The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 held the expression ``track && !busy && status == ST_DONE``, written straight into the port connection of rdphy_centre, at 0. Every such expression in rdphy_ctrl is now a named net, and the logic bench's drift case found the loop stepping afterwards.
+   The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 evaluates a package constant inside a port connection as unknown (a bare ``ST_DONE`` on a port reads x, and ``track && !busy && status == ST_DONE`` reads 0), while the same expression in a continuous assignment is right. Every expression in rdphy_ctrl's port connections is now a named net, and no port connection in rtl/ names a package constant. The drift case (c) now also checks that the loop steps while the strobe drifts. Run on a copy of the logic with the old port connection, it fails 6 of its checks, and it passes on the fixed logic.
+
+Gate held open through a 48 UI gap
+   With seamless BL32 pairs 8 clk apart (49 UI from the last postamble edge to the next first preamble edge), GATE_EN never fell. The second read of the next pair is seamless to the first, and it restarted the counter that keeps the gate open for a following read, although it belongs to the next opening. Only a read that no long-gap read precedes in the gate pipe now holds the gate. Even where the gate did shut, codes were copied only while it was low and no opening was due, which never happens in a one-clk gap, so the codes are now copied on the edge that shuts the gate and the word offset waits for the next read's first group. GATE_HALF was added, because a gate that rises on clk with a read in either half of clk could not keep its fall within 13 to 29 UI of the last strobe edge at every phase. Case i now checks every gap's gate edges and that a centring step reaches the output in 49 UI gaps, and it fails 27 of its checks on the old logic.
+
+Close word decided early at slow
+   In the logic bench at slow, from 0.4 UI late, the last detector word of every session read early while words 1 to 3 read late. The committed slow parameter file gives dsk_delay 2,293 ps at code 24 (a strobe edge lost in the characterisation), so the trained phase-trim code 26 put the detector's clock about 1.4 ns later than the line would. Its words then sat one UI later than the samplers' numbering, the close word's one transition fell outside the boundaries that the detector admitted, and the model decided that word on the comparator's residual alone. The logic read that decision correctly and counted one transition on the samplers' samples. With the two bad points of the table replaced by the line's own slope (a copy outside the repository), the model and the logic count 5, 6, 5 and 1 transitions in words 1 to 4 alike and the close word reads late. Neither the model's decision nor the logic is changed. The bench now refuses a parameter file whose delay tables do not rise with code or have a segment more than twice or less than half the table's median slope, which turns down this file (dsk_delay from code 16 to 24, and ctr_delay from code 192 to 255).
 
 Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.
 
 Logic size
-   The first logic mapped to 16,278 cells of the kit's typical library (Yosys synth, flattened, abc on sg13g2_stdcell_typ_1p20V_25C), against the plan's 5,000. The offset search counted and evaluated all 16 samplers in parallel, the read FIFO was read two groups a cycle through two eight-way multiplexers, and every FIFO bit was a flop with an enable multiplexer and its own clock inverter. The search now runs one lane's two samplers at a time, the FIFO holds four pairs of groups in latches that shut on the RCLK capture edge, and the same synthesis gives 9,769 cells. That is still nearly twice the plan, so the flow's run time and the 5,000-cell target stay open.
+   The first logic mapped to 16,278 cells of the kit's typical library (Yosys synth, flattened, abc on sg13g2_stdcell_typ_1p20V_25C), against the plan's 5,000. The offset search counted and evaluated all 16 samplers in parallel, the read FIFO was read two groups a cycle through two eight-way multiplexers, and every FIFO bit was a flop with an enable multiplexer and its own clock inverter. The search now runs one lane's two samplers at a time, and the FIFO holds four pairs of groups in latches that shut on the RCLK capture edge, which gave 9,769 cells. The gate rules for 48 UI gaps added 53 cells, and a one-bit flag in place of the word former's pair counter took 63 off, for 9,759 cells now. Loading the word register on every cycle would save about 200 more, but it leaves the word output unknown after reset, so it was not kept.
+
+   The same synthesis with the hierarchy kept (read_slang --keep-hierarchy) gives each block's own cells as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Cells
+        - Main consumers
+      * - rdphy_ctrl
+        - 2,008
+        - read FIFO, 585 latches (four entries of two 64-bit groups, a flag and a decision, and the odd group), code outputs copied from the shadows, burst descriptors
+      * - rdphy_deskew
+        - 1,864
+        - window edges of the eight lanes (128 flops), the deskew arithmetic with its multiplier by RATIO
+      * - rdphy_word
+        - 1,506
+        - 128-bit word register, the bit-slip shifter of each lane, 64-bit held group
+      * - rdphy_offset (samplers)
+        - 1,086
+        - 80 trim code bits, decision counters
+      * - rdphy_seq
+        - 986
+        - step time-out, word counter, sweep bookkeeping
+      * - rdphy_prbs (eight)
+        - 560
+        - one checker a lane, each with its own history
+      * - rdphy_regs
+        - 556
+        - configuration and time-out registers, read multiplexer
+      * - rdphy_centre
+        - 468
+        - filter count, code and range guard
+      * - rdphy_offset (detector)
+        - 324
+        - one trim code and its counters
+
+   Most of the size is storage that the rules ask for: the eight-group FIFO, the shadow and output codes, the word register and the eight checkers that the sweep reads together on every word. Reaching 5,000 cells would take sharing the checkers across lanes (a sweep eight times longer), a FIFO of fewer than eight groups or no shadow registers, so the plan's figure stays open.
