@@ -1,4 +1,4 @@
-* char_sampler: offset against trim code, aperture, clock to q and input noise of the nominal sampler
+* char_sampler: offset against trim code, aperture and clock to q of the nominal sampler
 
 .param vref={vdd/2} tper=1250p
 
@@ -64,12 +64,6 @@ cqal qal 0 8f
 cqbal qbal 0 8f
 cqcq qcq 0 8f
 cqbcq qbcq 0 8f
-
-* noise: a copy with its clock at 0.4 vdd, where the input pair conducts while the precharge
-* devices still hold the integration nodes up, as at the start of an evaluation
-vnclk nclk 0 {0.4*vdd}
-vnin nin 0 dc {vref} ac 1
-xn vdd 0 nin inn nclk cal low low low low high qn qbn sampler
 
 .control
 set num_threads=1
@@ -166,16 +160,6 @@ echo "clk_to_q_rise_ps = $&rise_ps"
 echo "clk_to_q_fall_ps = $&fall_ps"
 echo "sample_delay_ps = $&sample_delay_ps"
 
-* input-referred noise density at 100 MHz, at the integration nodes
-op
-let noise_node_v = min(v(xn.dplus), v(xn.dminus))
-let noise_split_mv = abs(v(xn.dplus) - v(xn.dminus)) * 1000
-echo "noise_node_v = $&noise_node_v"
-echo "noise_split_mv = $&noise_split_mv"
-noise v(xn.dplus, xn.dminus) vnin lin 1 100meg 100meg
-setplot noise1
-let noise_nv = inoise_spectrum * 1e9
-echo "noise_density_nv = $&noise_nv"
 rusage time
 .endc
 .end

@@ -33,7 +33,34 @@ Model
 -----
 
 Block characterisation
-   model/characterise.py runs five short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient, with five code pairs set in idle gaps and five strobe periods a step. The first period and the last two of each burst are left out, because the first edge after idle and the edges at the end of a burst are slower (up to 60 ps at code 255). The same run gives the detector amplifier's delay on PRBS7 data, the duty error at the sampler clock at each code, and the mean supply currents while toggling. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, and fits the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+   model/characterise.py runs six short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient of five steps. Each step sets a centring and a deskew code in an idle gap and then toggles the strobe. The codes are paired as (0, 24), (64, 16), (128, 8), (192, 31) and (255, 0), so the path is longest at centring code 255 with deskew code 0, and the centring codes near the lock points see deskew codes near mid-range. Each burst opens with a high pulse of one strobe period, followed by four periods, because the loaded centring line narrows the first pulse after idle at its top codes (see Design failures). Edges are paired by count from the first edge of the burst, and a step whose output carries more or fewer edges than its input fails the run. The delays and the duty error are the means over the second and third periods. The same run gives the detector amplifier's delay on PRBS7 data and the mean supply currents while toggling, with the burst's charge spread over one UI an edge. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_noise holds the noise copy, which has no clock to follow, so it does not load every transient of char_sampler. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, at nominal phases of +50 ps and -50 ps with each data polarity, and fits a line to the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+
+   Both delay tables must rise with code, and no step (ps a code between neighbouring table codes) may differ from the step next to it by more than a factor of 2. The characterisation refuses a run that breaks this rule, and ``python3 -m model.characterise --check FILE`` applies it to a parameter file.
+
+Strobe latency limit
+   The strobe's latency from the pad to the sampler clock is the sum of rx_amp, dqs_gate, ctr_delay and dsk_delay at code 16. ctr_code_limit in the parameter file is the largest centring code at which it stays below 7.5 UI (4,687.5 ps), so that a strobe edge centred on bit 0 still falls inside the 8 UI preamble. The figures below come from the committed parameter files (``python3 -m model.make_blocks``, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Latency at code 0
+        - ctr_code_limit
+        - Latency passes 8 UI at code
+      * - typ
+        - 3,116 ps
+        - 213
+        - never (4,982 ps at code 255)
+      * - slow
+        - 4,315 ps
+        - 37
+        - 69
+      * - fast
+        - 2,328 ps
+        - 255
+        - never (3,662 ps at code 255)
+
+   The centring line loses no edge at any code that the logic can use. Only the first pulse after idle is at risk, and only at high codes. In the first char_strobe (one-UI pulses, see Design failures) at slow it left ctr_delay 623 ps wide at code 0 and 576 ps at code 64, above the limit of 37, and the deskew cell at code 8 passed the latter at 549 ps. The first loss at slow was at centring code 255, or at deskew code 24 behind centring code 192. At typical and fast no pulse was lost at any pair of codes.
 
    The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
 
@@ -56,6 +83,9 @@ Centring settle
 
 Model against the lane
    model/agreement.py folds both waveforms on the same data UIs, centred one channel delay after each far-end slot centre, and reads the eye height (largest gap between the lowest one and the highest zero) and width (longest run of phases at which every bit is on its side of VREF) in the same way. The model waveform is the noiseless response of the fitted channel to the lane's own driver patterns, with VREF at VDD/2.
+
+   On the 128 data bits of the lane bench at typical (``signoff sim signoff/rdphy.toml lane --corner typ``, schematic, DQ and aggressors 20 ps late at the far end), the model's eye is 399.1 mV and 622 ps and the lane's 401.0 mV and 621 ps, an error of 0.5%. Both eyes are nearly a whole UI wide, because the 2 mm channel leaves almost no ISI, so the width compares only the crossing spread.
+
 Crossed corners
 ---------------
 
@@ -122,8 +152,6 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - operating point not found (see the design failure above)
 
 The delays bench (about 16 CPU minutes a corner) and pd_core were not run at any crossing, deser was not run, and pd_timer ran at slow and cold alone. The lane at fast and hot with low supply was started but did not finish.
-
-   On the 128 data bits of the lane bench at typical (``signoff sim signoff/rdphy.toml lane --corner typ``, schematic, DQ and aggressors 20 ps late at the far end), the model's eye is 399.1 mV and 622 ps and the lane's 401.0 mV and 621 ps, an error of 0.5%. Both eyes are nearly a whole UI wide, because the 2 mm channel leaves almost no ISI, so the width compares only the crossing spread.
 
 Design failures
 ---------------
@@ -259,8 +287,8 @@ Lane run time, solver settings
 
    The timepoints follow the strobe. Each strobe edge takes about 2 ns, three UI, through the receiver, gate, centring sections, deskew cell and sampler (the block runs' delays added up), so several edges are in flight at once, some node switches through most of every UI, and the steps average 16 ps over a burst's window. Four BL32 bursts (190 ns) in 8 CPU minutes would need at most 2.5 CPU seconds a nanosecond, against 7.9 in the transient of a whole lane run at typical (1,497 s), so three times fewer device evaluations. Flops of about 24 transistors in place of the 29 kit flops of 34 in the deserialiser and pd_timer would remove about 300 devices, about 10%. The plan's 8 CPU minutes is therefore out of reach for this lane, and the item stays on the pending list with its measured cost.
 
-Centring delay loses the last strobe edge at slow
-   At the slow corner with centring code 255 (6.9 ns through ctr_delay), the last rising edge of a five-period strobe burst never leaves ctr_delay (run ``signoff sim signoff/rdphy.toml model --corner slow``, char_strobe, schematic). The edges at the end of a burst also come out up to 60 ps late at high codes at typical. The characterisation reads the settled edges and reports the lost edges in the parameter file (lost_edges). The trained codes lie far below 255, but a postamble edge lost in this way would cost the deserialiser its last group.
+Delay tables slipped by one period at slow
+   The first char_strobe stepped the centring and deskew codes together, as (0, 0), (64, 8), (128, 16), (192, 24) and (255, 31), with a burst of five one-UI pulses after idle. The loaded centring line narrows the first pulse after idle at high codes, because its sections do not settle within a UI and the first edge starts from a fully settled level. At slow (that char_strobe deck with the slow header, schematic) the pulse left ctr_delay 623, 576, 534 and 418 ps wide at codes 0, 64, 128 and 192 and was lost at 255, and dsk_delay at code 24 lost the 418 ps pulse. The edges were paired by count from the start, but a missing edge was taken to be the burst's last, so each lost first pulse shifted the pairing by one period, and the file read 1,250 ps too much at centring code 255 and at deskew codes 24 and 31. The logic's training mistrained on that table. The codes are now paired so the path is longest at (255, 0), each burst opens with a pulse of one whole period, edges are paired from the first edge with a lost edge taken as an error, and a table whose step jumps by more than a factor of 2 is refused. At typical and fast no pulse was lost at any code.
 
 Sampler trim step
    The nominal sampler's offset runs from -85 mV at trim code 0 through +1.1 mV at code 16 to +53 mV at code 31 at typical, a mean step of 4.45 mV against the plan's 2.5 mV, and the steps below code 16 are larger than those above it. The untrimmed offset spreads 9.2 mV (one sigma, ten mismatch copies). The characterisation reports the mean step, so a model trim search moves in steps of that size.

@@ -34,6 +34,7 @@ def main():
     print(f"eye_width_ps = {found['width'] * 1e12:.1f}")
     print(f"eye_aggressor_shift_ps = {found['aggressor_shift'] * 1e12:.1f}")
     print(f"settle_words = {words}")
+    print(f"ctr_code_limit = {values['ctr_code_limit']}")
     for name in FIGURES:
         print(f"{name} = {values[name]:.4g}")
     for name, seconds in cpu.items():

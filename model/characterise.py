@@ -17,22 +17,27 @@ LANE = ROOT / "lane"
 
 UI_PS = 625.0
 UI = UI_PS * 1e-12
-PERIOD = 2 * UI
 EDGE = 60e-12
 SWING_LOW = 0.4
 SWING_HIGH = 0.8
 
-# strobe deck: each step sets one centring and one deskew code in an idle gap, then
-# toggles the strobe for a burst. The first period and the last two are left out,
-# because the first edge after idle and the edges at a burst's end are slower.
-CTR_CODES = (0, 64, 128, 192, 255)
-DSK_CODES = (0, 8, 16, 24, 31)
+# strobe deck: each step sets a centring and a deskew code in an idle gap, then toggles
+# the strobe. The path is longest at (255, 0), and the codes near the lock points see
+# deskew codes near 16. Each burst opens with a high pulse of one period, because at
+# slow the loaded centring line swallows a first pulse of one UI at code 255. The first
+# period and the last two are not measured, being slower than the rest.
+STROBE_STEPS = ((0, 24), (64, 16), (128, 8), (192, 31), (255, 0))
 BURST_PERIODS = 5
+BURST_LEVELS = (1, 1, 0) + (1, 0) * (BURST_PERIODS - 1)
 SETTLED = slice(1, BURST_PERIODS - 2)
-STEP_LEAD = 1.0e-9
-STEP_GAP = 11e-9
+STEP_LEAD = UI
+STEP_GAP = 7e-9
 CODE_RAMP = 50e-12
 DQ_STATE = 0x7F
+
+# a table whose step changes by more than this factor from a neighbouring step is refused
+STEP_FACTOR = 2.0
+PREAMBLE_UI = 8
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 NGSPICE_FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|doAnalyses|timestep too small)", re.IGNORECASE)
@@ -111,17 +116,14 @@ def require(found, names, where):
 
 # strobe deck
 
-def strobe_schedule(ctr_codes=CTR_CODES, dsk_codes=DSK_CODES):
-    """UI slots of each step: (code change time, first strobe slot, slot count of the run)."""
-    if len(ctr_codes) != len(dsk_codes):
-        raise ValueError("one deskew code a centring code")
-    step_slots = int(round((STEP_LEAD + BURST_PERIODS * PERIOD + STEP_GAP) / UI))
+def strobe_schedule(steps=STROBE_STEPS):
+    """UI slots of each step: (code change time, first strobe slot), and the slot count of the run."""
+    if not steps or any(len(step) != 2 for step in steps):
+        raise ValueError("each step needs one centring and one deskew code")
+    step_slots = int(round((STEP_LEAD + len(BURST_LEVELS) * UI + STEP_GAP) / UI))
     lead_slots = int(round(STEP_LEAD / UI))
-    steps = []
-    for index in range(len(ctr_codes)):
-        first = index * step_slots + lead_slots
-        steps.append((index * step_slots * UI, first))
-    return steps, len(ctr_codes) * step_slots
+    schedule = [(index * step_slots * UI, index * step_slots + lead_slots) for index in range(len(steps))]
+    return schedule, len(steps) * step_slots
 
 
 def code_source(name, node, bit, codes, change_times, vdd):
@@ -135,43 +137,48 @@ def code_source(name, node, bit, codes, change_times, vdd):
     return f"{name} {node} 0 " + prbs.pwl_text(np.array(points))
 
 
-def strobe_stimulus(vdd, ctr_codes=CTR_CODES, dsk_codes=DSK_CODES):
-    steps, slots = strobe_schedule(ctr_codes, dsk_codes)
+def strobe_stimulus(vdd, steps=STROBE_STEPS):
+    schedule, slots = strobe_schedule(steps)
     strobe = np.zeros(slots, dtype=np.uint8)
     data = np.zeros(slots, dtype=np.uint8)
-    bits = prbs.prbs7(2 * BURST_PERIODS * len(steps), DQ_STATE)
-    for index, (_, first) in enumerate(steps):
-        span = slice(first, first + 2 * BURST_PERIODS)
-        strobe[span] = np.tile([1, 0], BURST_PERIODS)
-        data[span] = bits[index * 2 * BURST_PERIODS:(index + 1) * 2 * BURST_PERIODS]
+    length = len(BURST_LEVELS)
+    bits = prbs.prbs7(length * len(schedule), DQ_STATE)
+    for index, (_, first) in enumerate(schedule):
+        strobe[first:first + length] = BURST_LEVELS
+        data[first:first + length] = bits[index * length:(index + 1) * length]
 
     def source(name, node, levels):
         return f"{name} {node} 0 " + prbs.pwl_text(prbs.pwl(levels, UI, 0.0, SWING_LOW, SWING_HIGH, EDGE))
 
     lines = [source("vsrc_st", "src_st", strobe), source("vsrc_sc", "src_sc", 1 - strobe),
              source("vsrc_dq", "src_dq", data)]
-    changes = [t for t, _ in steps]
+    changes = [t for t, _ in schedule]
+    ctr_codes = [ctr for ctr, _ in steps]
+    dsk_codes = [dsk for _, dsk in steps]
     lines += [code_source(f"vc{bit}", f"c{bit}", bit, ctr_codes, changes, vdd) for bit in range(8)]
     lines += [code_source(f"vd{bit}", f"d{bit}", bit, dsk_codes, changes, vdd) for bit in range(5)]
-    return "\n".join(lines) + "\n", steps, slots * UI
+    return "\n".join(lines) + "\n", schedule, slots * UI
 
 
 def idle_level(t, v, level, at):
     return bool(np.interp(at, t, v) > level)
 
 
-def paired_delays(t, v_in, level_in, v_out, level_out, windows, lost_edges=None):
+def paired_delays(t, v_in, level_in, v_out, level_out, windows, first_width=None):
     """Mean delay of the settled rising and falling input edges in each window, in s.
 
-    Each window starts with both lines idle and holds whole bursts, so the k-th edge
-    in and the k-th edge out belong together. An output that idles at the other level
-    is inverting, and its edges are paired with the opposite input edges.
-    Returns arrays (rise, fall) with one entry a window, keyed by the input's edge;
-    the count of edges that never came out is appended to lost_edges.
+    Each window starts and ends with both lines idle and holds one burst of
+    BURST_PERIODS periods. Edges are paired by count from the first, so every input
+    edge must come out exactly once. A lost or extra edge is an error, never a slip by
+    one period. An output that idles at the other level is inverting, and its edges
+    are paired with the opposite input edges. The width of the first output pulse
+    (s) of each window is appended to first_width.
     """
-    rises, falls, lost = [], [], []
+    rises, falls = [], []
     for start, end in windows:
         inverting = idle_level(t, v_in, level_in, start) != idle_level(t, v_out, level_out, start)
+        if idle_level(t, v_out, level_out, end) != idle_level(t, v_out, level_out, start):
+            raise CharacterisationError(f"window {start * 1e9:.2f} ns: the output is not idle at the window's end")
         inside = (t >= start) & (t <= end)
         if np.count_nonzero(inside) < 2:
             raise CharacterisationError(f"no samples in window {start:.3e} to {end:.3e}")
@@ -179,20 +186,20 @@ def paired_delays(t, v_in, level_in, v_out, level_out, windows, lost_edges=None)
         edges_out = [measure.crossings(t[inside], v_out[inside], level_out, d) for d in ("rise", "fall")]
         if inverting:
             edges_out = edges_out[::-1]
-        # a burst's last edges may be lost in a long line, which the settled edges must not be
         for side in range(2):
-            if not SETTLED.stop <= len(edges_out[side]) <= len(edges_in[side]) <= BURST_PERIODS:
+            if not len(edges_in[side]) == len(edges_out[side]) == BURST_PERIODS:
                 raise CharacterisationError(
-                    f"window {start * 1e9:.2f} ns: {len(edges_in[side])} input edges, {len(edges_out[side])} output edges")
-            lost.append(len(edges_in[side]) - len(edges_out[side]))
-        delay_rise = edges_out[0][SETTLED] - edges_in[0][SETTLED]
-        delay_fall = edges_out[1][SETTLED] - edges_in[1][SETTLED]
+                    f"window {start * 1e9:.2f} ns: {len(edges_in[side])} input edges and "
+                    f"{len(edges_out[side])} output edges of one kind, {BURST_PERIODS} expected")
+        delay_rise = edges_out[0] - edges_in[0]
+        delay_fall = edges_out[1] - edges_in[1]
         if np.any(delay_rise <= 0) or np.any(delay_fall <= 0):
             raise CharacterisationError(f"window {start * 1e9:.2f} ns: an output edge before its input edge")
-        rises.append(delay_rise.mean())
-        falls.append(delay_fall.mean())
-    if lost_edges is not None:
-        lost_edges.append(int(sum(lost)))
+        rises.append(delay_rise[SETTLED].mean())
+        falls.append(delay_fall[SETTLED].mean())
+        if first_width is not None:
+            opening, closing = edges_out[::-1] if idle_level(t, v_in, level_in, start) else edges_out
+            first_width.append(float(closing[0] - opening[0]))
     return np.array(rises), np.array(falls)
 
 
@@ -258,53 +265,66 @@ STROBE_PROBES = ["v(stn)", "v(scn)", "v(xstrobe.amp_out)", "v(xstrobe.gate_out)"
                  "v(clkb)", "v(dqn)", "v(vref)", "v(pd_amp)", "i(vstb)", "i(vbit)", "i(vctr)", "i(vref)"]
 
 
-def strobe_figures(wave, steps, stop, vdd, ctr_codes=CTR_CODES, dsk_codes=DSK_CODES):
+def table(codes, delays):
+    order = np.argsort(codes)
+    return {"codes": [int(codes[k]) for k in order], "delay_ps": [round(float(delays[k]) * 1e12, 2) for k in order]}
+
+
+def strobe_figures(wave, schedule, stop, vdd, steps=STROBE_STEPS):
     t = wave["time"]
     half = vdd / 2
-    starts = [start for start, _ in steps] + [min(stop, t[-1])]
+    starts = [start for start, _ in schedule] + [min(stop, t[-1])]
     windows = list(zip(starts[:-1], starts[1:]))
     pad = wave["v(stn)"] - wave["v(scn)"]
+    ctr_codes = [ctr for ctr, _ in steps]
+    dsk_codes = [dsk for _, dsk in steps]
 
-    lost = []
-    amp_rise, amp_fall = paired_delays(t, pad, 0.0, wave["v(xstrobe.amp_out)"], half, windows, lost)
+    first_stb, first_clk = [], []
+    amp_rise, amp_fall = paired_delays(t, pad, 0.0, wave["v(xstrobe.amp_out)"], half, windows)
     gate_rise, gate_fall = paired_delays(t, wave["v(xstrobe.amp_out)"], half, wave["v(xstrobe.gate_out)"], half,
-                                         windows, lost)
-    ctr_rise, ctr_fall = paired_delays(t, wave["v(xstrobe.gate_out)"], half, wave["v(stb)"], half, windows, lost)
-    dsk_rise, dsk_fall = paired_delays(t, wave["v(stb)"], half, wave["v(clk0)"], half, windows, lost)
+                                         windows)
+    ctr_rise, ctr_fall = paired_delays(t, wave["v(xstrobe.gate_out)"], half, wave["v(stb)"], half, windows,
+                                       first_stb)
+    dsk_rise, dsk_fall = paired_delays(t, wave["v(stb)"], half, wave["v(clk0)"], half, windows, first_clk)
     clk_high = between(t, wave["v(clk0)"], wave["v(clk0)"], half, windows, "fall")
     clk_to_clkb = between(t, wave["v(clk0)"], wave["v(clkb)"], half, windows, "rise")
 
     data = wave["v(dqn)"] - wave["v(vref)"]
     pd_rise, pd_fall = every_edge_delay(t, data, 0.0, wave["v(pd_amp)"], half, windows)
 
-    toggle_time = len(windows) * BURST_PERIODS * PERIOD
+    # one edge a UI while toggling, as in a burst
+    toggle_time = len(windows) * 2 * BURST_PERIODS * UI
     supply = {name: burst_current(t, -wave[f"i({source})"], windows, toggle_time) * 1e6
               for name, source in (("stb", "vstb"), ("bit", "vbit"), ("ctr", "vctr"), ("ref", "vref"))}
 
     ps = 1e12
+    order = np.argsort(ctr_codes)
     return {
         "rx_amp_delay_ps": float(np.mean((amp_rise + amp_fall) / 2) * ps),
         "rx_amp_delay_rise_ps": float(np.mean(amp_rise) * ps),
         "rx_amp_delay_fall_ps": float(np.mean(amp_fall) * ps),
         "dqs_gate_delay_ps": float(np.mean((gate_rise + gate_fall) / 2) * ps),
-        "ctr_delay": {"codes": [int(c) for c in ctr_codes],
-                      "delay_ps": [round(float(d) * ps, 2) for d in (ctr_rise + ctr_fall) / 2]},
-        "dsk_delay": {"codes": [int(c) for c in dsk_codes],
-                      "delay_ps": [round(float(d) * ps, 2) for d in (dsk_rise + dsk_fall) / 2]},
-        "duty_error_by_code": {"codes": [int(c) for c in ctr_codes],
-                               "clk_ps": [round(float(d) * ps - UI_PS, 2) for d in clk_high],
-                               "clkb_ps": [round(float(d) * ps - UI_PS, 2) for d in clk_to_clkb]},
+        "ctr_delay": table(ctr_codes, (ctr_rise + ctr_fall) / 2),
+        "dsk_delay": table(dsk_codes, (dsk_rise + dsk_fall) / 2),
+        "duty_error_by_code": {"codes": [int(ctr_codes[k]) for k in order],
+                               "dsk_codes": [int(dsk_codes[k]) for k in order],
+                               "clk_ps": [round(float(clk_high[k]) * ps - UI_PS, 2) for k in order],
+                               "clkb_ps": [round(float(clk_to_clkb[k]) * ps - UI_PS, 2) for k in order]},
+        "first_pulse": {"codes": [int(ctr_codes[k]) for k in order],
+                        "dsk_codes": [int(dsk_codes[k]) for k in order],
+                        "input_ps": round(2 * UI_PS, 2),
+                        "stb_ps": [round(first_stb[k] * ps, 2) for k in order],
+                        "clk_ps": [round(first_clk[k] * ps, 2) for k in order]},
         "pd_amp_delay_ps": (pd_rise + pd_fall) / 2 * ps,
         "pd_amp_delay_rise_ps": pd_rise * ps,
         "pd_amp_delay_fall_ps": pd_fall * ps,
         "strobe_supply_ua": supply,
-        "lost_edges": {"rx_amp": lost[0], "dqs_gate": lost[1], "ctr_delay": lost[2], "dsk_delay": lost[3]},
     }
 
 
 def characterise_strobe(env, folder, channel):
     vdd = float(env["SIGNOFF_VDD"])
-    stimulus, steps, stop = strobe_stimulus(vdd)
+    stimulus, schedule, stop = strobe_stimulus(vdd)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stimulus.spice").write_text(stimulus)
@@ -312,14 +332,14 @@ def characterise_strobe(env, folder, channel):
     text = deck_text("char_strobe", env, includes, {"tstop": f"{stop:.6e}", "tmax": "200p"})
     _, cpu = run_ngspice(folder, text)
     wave = measure.read_wrdata(folder / "strobe.txt", STROBE_PROBES)
-    return strobe_figures(wave, steps, stop, vdd), cpu
+    return strobe_figures(wave, schedule, stop, vdd), cpu
 
 
 # detector deck: words of PD_WORD_UI with one admitted transition at boundary 1, the
 # clock phase stepped word by word; blank words give the reset pedestal
 PD_WORD_UI = 8
 PD_LEAD_UI = 4
-PD_PHASES_PS = (None, 50.0, 50.0, 0.0, 0.0, -50.0, -50.0, None)
+PD_PHASES_PS = (None, 50.0, 50.0, -50.0, -50.0, None)
 PD_EDGE = 50e-12
 
 
@@ -474,16 +494,21 @@ def mismatch_header(env, folder):
 
 
 def characterise_sampler(env, folder):
+    """Offsets, aperture and clock to Q in one deck; the noise copy in a deck of its own, with no clock to follow."""
+    folder = Path(folder)
     log, cpu = run_ngspice(folder, deck_text("char_sampler", env))
     found = figures_of(log)
     names = ["offset_code0_mv", "offset_code16_mv", "offset_code31_mv", "aperture_ps", "sample_delay_ps",
-             "clk_to_q_rise_ps", "clk_to_q_fall_ps", "noise_density_nv"]
+             "clk_to_q_rise_ps", "clk_to_q_fall_ps"]
     values = dict(zip(names, require(found, names, "char_sampler")))
-    node, split = require(found, ["noise_node_v", "noise_split_mv"], "char_sampler")
+    log, cpu_noise = run_ngspice(folder / "noise", deck_text("char_noise", env))
+    found = figures_of(log)
+    values["noise_density_nv"], = require(found, ["noise_density_nv"], "char_noise")
+    node, split = require(found, ["noise_node_v", "noise_split_mv"], "char_noise")
     vdd = float(env["SIGNOFF_VDD"])
     if node < vdd / 2 or split > 20:
-        raise CharacterisationError(f"char_sampler: noise bias off balance ({node:.3f} V, {split:.1f} mV apart)")
-    return values, cpu
+        raise CharacterisationError(f"char_noise: noise bias off balance ({node:.3f} V, {split:.1f} mV apart)")
+    return values, cpu + cpu_noise
 
 
 def characterise_mismatch(env, folder):
@@ -523,6 +548,52 @@ def trimmed_residual(offset_mv, step_mv):
     return offset_mv - step_mv * round(offset_mv / step_mv)
 
 
+def check_table(name, values, last_code):
+    """Refuse a delay table that does not rise steadily from code 0 to last_code.
+
+    A step more than STEP_FACTOR times larger or smaller than a neighbouring step is
+    taken as a lost edge or a period slip in the run that made the table.
+    """
+    codes = np.asarray(values.get("codes", []), float)
+    delays = np.asarray(values.get("delay_ps", []), float)
+    if codes.size < 3 or codes.size != delays.size:
+        raise CharacterisationError(f"{name}: needs at least three codes with one delay each")
+    if codes[0] != 0 or codes[-1] != last_code or np.any(np.diff(codes) <= 0):
+        raise CharacterisationError(f"{name}: codes must ascend from 0 to {last_code}")
+    if not np.all(np.isfinite(delays)) or np.any(np.diff(delays) <= 0):
+        raise CharacterisationError(f"{name}: delay does not rise with code ({', '.join(f'{d:.0f}' for d in delays)} ps)")
+    slopes = np.diff(delays) / np.diff(codes)
+    for k in range(1, slopes.size):
+        ratio = slopes[k] / slopes[k - 1]
+        if not 1 / STEP_FACTOR <= ratio <= STEP_FACTOR:
+            raise CharacterisationError(
+                f"{name}: step of {slopes[k]:.2f} ps a code from code {codes[k]:.0f} against {slopes[k - 1]:.2f} "
+                f"below it, more than a factor {STEP_FACTOR:g} apart")
+    return values
+
+
+def check_parameters(values):
+    check_table("ctr_delay", values["ctr_delay"], 255)
+    check_table("dsk_delay", values["dsk_delay"], 31)
+    return values
+
+
+def strobe_latency_ps(values, code, dsk_code=16):
+    """Pad to sampler clock at a centring code, with the deskew at dsk_code."""
+    fixed = values["rx_amp_delay_ps"] + values["dqs_gate_delay_ps"]
+    fixed += np.interp(dsk_code, values["dsk_delay"]["codes"], values["dsk_delay"]["delay_ps"])
+    return fixed + np.interp(code, values["ctr_delay"]["codes"], values["ctr_delay"]["delay_ps"])
+
+
+def ctr_code_limit(values, preamble=PREAMBLE_UI):
+    """Largest centring code whose strobe latency stays below the preamble less half a UI."""
+    codes = np.arange(256)
+    below = codes[strobe_latency_ps(values, codes) < (preamble - 0.5) * UI_PS]
+    if below.size == 0:
+        raise CharacterisationError(f"the strobe latency passes {preamble - 0.5} UI at centring code 0")
+    return int(below[-1])
+
+
 def centre_code(ctr_table, fixed_ps, guard=16, preamble=8):
     """Least latency whose mid-bit code lies inside the range with guard codes both sides."""
     codes = np.arange(ctr_table["codes"][0], ctr_table["codes"][-1] + 1)
@@ -542,7 +613,7 @@ def parameters(env, strobe, sampler, samples, inputs, pd):
     code = centre_code(strobe["ctr_delay"], fixed)
     duty = strobe["duty_error_by_code"]
     comparator_threshold = sampler["offset_code16_mv"] - pd["pd_pedestal_mv"]
-    return {
+    values = {
         "generator": "model/make_blocks.py (signoff sim signoff/rdphy.toml model, which runs model/characterise.py)",
         "corner": env["SIGNOFF_CORNER"],
         "process": env["SIGNOFF_PROCESS"],
@@ -578,7 +649,7 @@ def parameters(env, strobe, sampler, samples, inputs, pd):
         "pd_residual_mv": round(trimmed_residual(comparator_threshold, step), 3),
         "pd_dec_delay_ps": round(pd["pd_dec_delay_ps"], 2),
         "pd_points": pd["pd_points"],
-        "lost_edges": strobe["lost_edges"],
+        "first_pulse": strobe["first_pulse"],
         "supply_ua": {
             "bit": round(strobe["strobe_supply_ua"]["bit"], 1),
             "stb": round(strobe["strobe_supply_ua"]["stb"], 1),
@@ -592,6 +663,13 @@ def parameters(env, strobe, sampler, samples, inputs, pd):
             "ref": "rx_vref",
         },
     }
+    check_parameters(values)
+    placed = {}
+    for key, value in values.items():
+        placed[key] = value
+        if key == "dsk_delay":
+            placed["ctr_code_limit"] = ctr_code_limit(values)
+    return placed
 
 
 def characterise(env, folder, channel):
@@ -613,7 +691,12 @@ def write_parameters(path, values):
 def main():
     parser = argparse.ArgumentParser(description="characterise the blocks at the signoff corner")
     parser.add_argument("--out", type=Path, help="parameter file, default blocks.json in SIGNOFF_DIR")
+    parser.add_argument("--check", type=Path, metavar="FILE", help="check the delay tables of a parameter file and run nothing")
     args = parser.parse_args()
+    if args.check:
+        check_parameters(json.loads(args.check.read_text()))
+        print(f"{args.check}: delay tables rise steadily")
+        return
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     channel_dir = folder / "channel"
@@ -627,6 +710,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (CharacterisationError, OSError, ValueError, subprocess.CalledProcessError) as problem:
+    except (CharacterisationError, OSError, ValueError, KeyError, subprocess.CalledProcessError) as problem:
         print(f"characterisation failed: {problem}", file=sys.stderr)
         sys.exit(1)

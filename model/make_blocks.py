@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model import characterise
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/rdphy.toml"
 CORNERS = ("typ", "slow", "fast")
@@ -12,7 +14,7 @@ REQUIRED = ("generator", "corner", "process", "vdd", "temp", "ui_ps", "dq_input_
             "rx_amp_delay_ps", "pd_amp_delay_ps", "dqs_gate_delay_ps", "ctr_delay", "dsk_delay", "duty_error_ps",
             "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms", "sampler_aperture_ps",
             "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps", "pd_residual_mv", "pd_dec_delay_ps",
-            "supply_ua")
+            "supply_ua", "ctr_code_limit")
 
 
 def run_corner(corner):
@@ -24,7 +26,7 @@ def run_corner(corner):
     if not path.is_file():
         sys.stderr.write(result.stderr)
         raise RuntimeError(f"{corner}: the model bench wrote no parameter file")
-    values = json.loads(path.read_text())
+    values = characterise.check_parameters(json.loads(path.read_text()))
     missing = [key for key in REQUIRED if key not in values]
     if missing or values["corner"] != corner:
         raise RuntimeError(f"{corner}: parameter file lacks {missing} or names corner {values.get('corner')}")

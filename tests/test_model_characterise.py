@@ -1,3 +1,7 @@
+import json
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -132,12 +136,21 @@ def test_figures_and_require():
 
 
 def test_strobe_schedule_gaps_hold_every_code():
-    steps, slots = c.strobe_schedule()
-    assert len(steps) == len(c.CTR_CODES)
-    firsts = [first for _, first in steps]
+    schedule, slots = c.strobe_schedule()
+    assert len(schedule) == len(c.STROBE_STEPS)
+    firsts = [first for _, first in schedule]
     assert all(b - a == firsts[1] - firsts[0] for a, b in zip(firsts, firsts[1:]))
+    assert slots * UI == pytest.approx(len(schedule) * (firsts[1] - firsts[0]) * UI)
     with pytest.raises(ValueError):
-        c.strobe_schedule((0, 255), (0,))
+        c.strobe_schedule(((0, 31), (255,)))
+
+
+def test_strobe_steps_cover_both_tables_in_opposite_directions():
+    ctr = [ctr for ctr, _ in c.STROBE_STEPS]
+    dsk = [dsk for _, dsk in c.STROBE_STEPS]
+    assert sorted(ctr)[0] == 0 and sorted(ctr)[-1] == 255
+    assert sorted(dsk)[0] == 0 and sorted(dsk)[-1] == 31
+    assert dict(c.STROBE_STEPS)[255] == 0
 
 
 def test_pd_figures_known_gain_and_zero():
@@ -182,11 +195,124 @@ def test_pd_figures_known_gain_and_zero():
         c.pd_figures(wave, starts, VDD)
 
 
-def test_paired_delays_counts_a_lost_last_edge(time):
+def test_paired_delays_lost_first_edge_fails_not_slips(time):
+    # the first pulse swallowed: pairing by count would read one period too much
+    period = 2 * UI
+    v_in = square(time, 1e-9, UI, period, c.BURST_PERIODS)
+    v_out = square(time, 1e-9 + period, UI, period, c.BURST_PERIODS - 1, delay=200e-12)
+    with pytest.raises(c.CharacterisationError):
+        c.paired_delays(time, v_in, VDD / 2, v_out, VDD / 2, [(0.0, time[-1])])
+
+
+def test_paired_delays_lost_last_edge_fails(time):
     period = 2 * UI
     v_in = square(time, 1e-9, UI, period, c.BURST_PERIODS)
     v_out = square(time, 1e-9, UI, period, c.BURST_PERIODS - 1, delay=200e-12)
-    lost = []
-    rise, _ = c.paired_delays(time, v_in, VDD / 2, v_out, VDD / 2, [(0.0, time[-1])], lost)
-    assert rise[0] == pytest.approx(200e-12, abs=0.5e-12)
-    assert lost == [2]
+    with pytest.raises(c.CharacterisationError):
+        c.paired_delays(time, v_in, VDD / 2, v_out, VDD / 2, [(0.0, time[-1])])
+
+
+def test_paired_delays_extra_edge_fails(time):
+    period = 2 * UI
+    v_in = square(time, 1e-9, UI, period, c.BURST_PERIODS)
+    v_out = square(time, 1e-9, UI, period, c.BURST_PERIODS, delay=200e-12)
+    v_out = v_out + square(time, 15e-9, 100e-12, period, 1)
+    with pytest.raises(c.CharacterisationError):
+        c.paired_delays(time, v_in, VDD / 2, v_out, VDD / 2, [(0.0, time[-1])])
+
+
+def test_paired_delays_output_still_busy_at_window_end(time):
+    period = 2 * UI
+    v_in = square(time, 1e-9, UI, period, c.BURST_PERIODS)
+    v_out = square(time, 1e-9, UI, period, c.BURST_PERIODS, delay=300e-12)
+    with pytest.raises(c.CharacterisationError):
+        c.paired_delays(time, v_in, VDD / 2, v_out, VDD / 2, [(0.0, 1e-9 + 4.6 * period)])
+
+
+def test_paired_delays_first_pulse_width(time):
+    period = 2 * UI
+    v_in = square(time, 1e-9, UI, period, c.BURST_PERIODS)
+    v_out = square(time, 1e-9, UI - 30e-12, period, c.BURST_PERIODS, delay=200e-12, invert=True)
+    widths = []
+    c.paired_delays(time, v_in, VDD / 2, v_out, VDD / 2, [(0.0, time[-1])], widths)
+    assert widths == [pytest.approx(UI - 30e-12, abs=0.5e-12)]
+
+
+# the slow file made with the code pairs stepped together: one period slipped at the top
+SLOW_CTR = {"codes": [0, 64, 128, 192, 255], "delay_ps": [3054.92, 3697.67, 4341.16, 5010.67, 6931.11]}
+SLOW_DSK = {"codes": [0, 8, 16, 24, 31], "delay_ps": [676.24, 797.09, 908.25, 2292.89, 2378.91]}
+TYP_CTR = {"codes": [0, 64, 128, 192, 255], "delay_ps": [2223.27, 2694.34, 3164.94, 3645.12, 4088.81]}
+TYP_DSK = {"codes": [0, 8, 16, 24, 31], "delay_ps": [485.04, 571.39, 652.73, 730.71, 787.45]}
+
+
+def test_check_table_passes_steady_tables():
+    assert c.check_table("ctr_delay", TYP_CTR, 255) is TYP_CTR
+    assert c.check_table("dsk_delay", TYP_DSK, 31) is TYP_DSK
+
+
+def test_check_table_refuses_the_slipped_slow_tables():
+    with pytest.raises(c.CharacterisationError, match="ctr_delay"):
+        c.check_table("ctr_delay", SLOW_CTR, 255)
+    with pytest.raises(c.CharacterisationError, match="dsk_delay"):
+        c.check_table("dsk_delay", SLOW_DSK, 31)
+
+
+@pytest.mark.parametrize("index", range(5))
+def test_check_table_refuses_one_period_slip_anywhere(index):
+    delays = list(TYP_CTR["delay_ps"])
+    delays[index] += 1250.0
+    with pytest.raises(c.CharacterisationError):
+        c.check_table("ctr_delay", {"codes": TYP_CTR["codes"], "delay_ps": delays}, 255)
+
+
+def test_check_table_refuses_falling_and_garbled_tables():
+    with pytest.raises(c.CharacterisationError):
+        c.check_table("dsk_delay", {"codes": [0, 8, 16, 24, 31], "delay_ps": [485, 571, 560, 730, 787]}, 31)
+    with pytest.raises(c.CharacterisationError):
+        c.check_table("dsk_delay", {"codes": [0, 8, 16, 24], "delay_ps": [485, 571, 652, 730]}, 31)
+    with pytest.raises(c.CharacterisationError):
+        c.check_table("dsk_delay", {"codes": [0, 8, 16], "delay_ps": [485, 571]}, 16)
+    with pytest.raises(c.CharacterisationError):
+        c.check_table("dsk_delay", {"codes": [0, 8, 31], "delay_ps": [485, 571, float("nan")]}, 31)
+
+
+def run_check(path):
+    return subprocess.run([sys.executable, "-m", "model.characterise", "--check", str(path)], cwd=c.ROOT,
+                          capture_output=True, text=True)
+
+
+def test_check_option_exits_non_zero_on_the_slow_table(tmp_path):
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps({"ctr_delay": TYP_CTR, "dsk_delay": TYP_DSK}))
+    assert run_check(good).returncode == 0
+    bad = tmp_path / "bad.json"
+    bad.write_text(json.dumps({"ctr_delay": SLOW_CTR, "dsk_delay": SLOW_DSK}))
+    result = run_check(bad)
+    assert result.returncode != 0
+    assert "ctr_delay" in result.stderr
+    slipped = tmp_path / "slipped.json"
+    slipped.write_text(json.dumps({"ctr_delay": TYP_CTR, "dsk_delay": {"codes": TYP_DSK["codes"],
+                                   "delay_ps": [485.04, 571.39, 652.73, 730.71, 2037.45]}}))
+    assert run_check(slipped).returncode != 0
+    assert run_check(tmp_path / "missing.json").returncode != 0
+
+
+def test_committed_files_pass_the_table_check():
+    for corner in ("typ", "slow", "fast"):
+        values = json.loads((c.ROOT / "tests/cases" / f"blocks_{corner}.json").read_text())
+        c.check_parameters(values)
+        assert values["ctr_code_limit"] == c.ctr_code_limit(values)
+
+
+def test_ctr_code_limit_known_answer():
+    # fixed 1000 ps with deskew 16 at 400 ps, centring 2000 ps plus 10 ps a code:
+    # 4687.5 ps is passed above code 168.75, so 168 is the last below
+    values = {"rx_amp_delay_ps": 100.0, "dqs_gate_delay_ps": 500.0,
+              "dsk_delay": {"codes": [0, 16, 31], "delay_ps": [300.0, 400.0, 500.0]},
+              "ctr_delay": {"codes": [0, 255], "delay_ps": [2000.0, 4550.0]}}
+    assert c.ctr_code_limit(values) == 168
+    values["dsk_delay"]["delay_ps"] = [300.0, 410.0, 500.0]
+    assert c.ctr_code_limit(values) == 167
+    values["ctr_delay"]["delay_ps"] = [4000.0, 4100.0]
+    with pytest.raises(c.CharacterisationError):
+        c.ctr_code_limit(values)
