@@ -33,7 +33,34 @@ Model
 -----
 
 Block characterisation
-   model/characterise.py runs five short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient, with five code pairs set in idle gaps and five strobe periods a step. The first period and the last two of each burst are left out, because the first edge after idle and the edges at the end of a burst are slower (up to 60 ps at code 255). The same run gives the detector amplifier's delay on PRBS7 data, the duty error at the sampler clock at each code, and the mean supply currents while toggling. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, and fits the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+   model/characterise.py runs six short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient of five steps. Each step sets a centring and a deskew code in an idle gap and then toggles the strobe. The codes are paired as (0, 24), (64, 16), (128, 8), (192, 31) and (255, 0), so the path is longest at centring code 255 with deskew code 0, and the centring codes near the lock points see deskew codes near mid-range. Each burst opens with a high pulse of one strobe period, followed by four periods, because the loaded centring line narrows the first pulse after idle at its top codes (see Design failures). Edges are paired by count from the first edge of the burst, and a step whose output carries more or fewer edges than its input fails the run. The delays and the duty error are the means over the second and third periods. The same run gives the detector amplifier's delay on PRBS7 data and the mean supply currents while toggling, with the burst's charge spread over one UI an edge. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_noise holds the noise copy, which has no clock to follow, so it does not load every transient of char_sampler. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, at nominal phases of +50 ps and -50 ps with each data polarity, and fits a line to the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+
+   Both delay tables must rise with code, and no step (ps a code between neighbouring table codes) may differ from the step next to it by more than a factor of 2. The characterisation refuses a run that breaks this rule, and ``python3 -m model.characterise --check FILE`` applies it to a parameter file.
+
+Strobe latency limit
+   The strobe's latency from the pad to the sampler clock is the sum of rx_amp, dqs_gate, ctr_delay and dsk_delay at code 16. ctr_code_limit in the parameter file is the largest centring code at which it stays below 7.5 UI (4,687.5 ps), so that a strobe edge centred on bit 0 still falls inside the 8 UI preamble. The figures below come from the committed parameter files (``python3 -m model.make_blocks``, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Latency at code 0
+        - ctr_code_limit
+        - Latency passes 8 UI at code
+      * - typ
+        - 3,116 ps
+        - 213
+        - never (4,982 ps at code 255)
+      * - slow
+        - 4,315 ps
+        - 37
+        - 69
+      * - fast
+        - 2,328 ps
+        - 255
+        - never (3,662 ps at code 255)
+
+   The centring line loses no edge at any code that the logic can use. Only the first pulse after idle is at risk, and only at high codes. In the first char_strobe (one-UI pulses, see Design failures) at slow it left ctr_delay 623 ps wide at code 0 and 576 ps at code 64, above the limit of 37, and the deskew cell at code 8 passed the latter at 549 ps. The first loss at slow was at centring code 255, or at deskew code 24 behind centring code 192. At typical and fast no pulse was lost at any pair of codes.
 
    The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
 
@@ -43,11 +70,88 @@ Sampler noise
 Statistical eye
    model/eye.py builds the victim and crosstalk pulse responses from the vector fit of the exact S-parameters (line delay taken out and put back), with 40 ohm drivers at the far end and the characterised DQ input capacitance besides the pads at each near end. At each phase the ISI and crosstalk cursors give exact discrete distributions, convolved with the sampler's Gaussian input noise. Random jitter of 2 ps rms is added as 7.03 sigma each side at 1e-12. The even and odd samplers sit the duty error apart, so the height is the best over the strobe phase of the worse of the two. The aggressors' phase is swept over one UI in 16 steps and the worst is kept for both height and width. The width is read at VREF (VDD/2 against the driver's fixed 0.6 V centre).
 
+   The fit was also written as an ngspice subcircuit, with the 13.6 ps line delay put back by matched T lines (rel=10) on the far-to-near terms only. With a 40 ohm driver and 90 fF at the near ends, its transient pulse and the eye's own FFT pulse both follow the 20-section ladder's within 0.3% of the victim's peak, and the crosstalk within 2.5e-4 of that peak (tests/test_channel.py, which fails at 0.5% and 5e-4). Without the delay the victim misses by 16%.
+
 Centring settle
-   model/settle.py steps the loop word by word from a 0.4 UI start at transition density 0.1. THRESH_RESET, MIN_TRANS_RESET and the admit window are read from rtl/rdphy_pkg.sv. Each word draws its admitted transitions from the data, and the comparator decides on n·G·Δ plus the residual and the sampler's input noise. A code step takes the local step of the ctr_delay table, and the loop has settled when the phase is within one step of the point where a one-transition word balances. The figure is the worst of 20 fixed seeds. The code is applied at once, not in the next gap between bursts.
+   model/settle.py runs the loop over one read traffic, repeated sessions of two seamless BL32 reads, each session followed by a gap in which the gate shuts. The next pair's first command comes 9 clk after the previous pair's first, which leaves 80 UI from the last data bit to the next first bit and 64 UI of idle strobe. A session makes five detector words. Word 0 holds the preamble and is dropped, words 1 to 3 admit 11 data boundaries each with the package's window, and the last word, whose decision is read after the gate shuts, admits 8 because the postamble holds the last level. Each data boundary carries a transition with probability 0.1, and only words with at least MIN_TRANS_RESET admitted transitions are counted. The comparator decides on n·G·Δ plus the residual and the sampler's input noise, and the filter steps the code by one at ±THRESH_RESET, then clears. A session's decisions reach the filter after its own gap has begun, so a new code is copied in the gap after the next session. The filter ignores that session's words and counts again from the first session at the new code. A code step takes the local step of the ctr_delay table.
+
+   The loop has settled when the applied code puts the phase within one step of the point where a one-transition word balances. settle_words counts the 16 UI data words read before that session, four a session, and is the worst of 20 fixed seeds from a 0.4 UI late start. THRESH_RESET, MIN_TRANS_RESET, WORD_UI and the admit window are read from rtl/rdphy_pkg.sv.
+
+   The one-session delay was read from rdphy_ctrl in Icarus with the logic testbench's analog model, at typ, slow and fast, over this traffic from a 0.4 UI start on PRBS7 data. For that run the centring block's tracking enable was driven from a net of its own, because Icarus 13 reads the package constant ST_DONE inside a port connection as unknown and the loop never tracked. With the next pair 8 clk after the previous one (48 UI of idle strobe, as in the lane), the gate stayed open at the reset gate_len of 3 and no code moved. With gate_len set to 2 the gate shut in that gap, and the codes moved on the same schedule, so the figure holds for both gaps.
+
+   doc/training_trace.png (``python3 -m model.plot_training``, or ``make plots``) shows the applied code against words read at typ, slow and fast, from the settle model with the committed parameter files and seed 1, carried on 200 words past the settling point. The band is one code either side of the lock point.
 
 Model against the lane
    model/agreement.py folds both waveforms on the same data UIs, centred one channel delay after each far-end slot centre, and reads the eye height (largest gap between the lowest one and the highest zero) and width (longest run of phases at which every bit is on its side of VREF) in the same way. The model waveform is the noiseless response of the fitted channel to the lane's own driver patterns, with VREF at VDD/2.
+
+   On the 128 data bits of the lane bench at typical (``signoff sim signoff/rdphy.toml lane --corner typ``, schematic, DQ and aggressors 20 ps late at the far end), the model's eye is 399.1 mV and 622 ps and the lane's 401.0 mV and 621 ps, an error of 0.5%. Both eyes are nearly a whole UI wide, because the 2 mm channel leaves almost no ISI, so the width compares only the crossing spread.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run at four crossings of the specification's ranges, on the schematic netlists with estimated wire loads. Slow and cold is ss, 1.14 V, 0 °C with wcs passives. Fast and hot at low supply is ff, 1.14 V, 105 °C with bcs passives. The passive crossings keep the locked slow and fast corners and swap only the resistor and capacitor models: ss at 1.14 V and 105 °C with bcs, and ff at 1.26 V and 0 °C with wcs. Slow and cold was run through ``signoff sim`` with ``--at temp=0``, and the other crossings by hand with an edited header and the netlist of a signoff run. The sampler figures are for the nominal sampler, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Result
+     - Figure
+   * - rx_vref
+     - all four
+     - pass
+     - VREF 570 mV (630 mV at 1.26 V), 66 to 79 µA
+   * - rx_amp
+     - slow and cold
+     - miss (plan)
+     - strobe delay 220 ps rise, 213 ps fall, against 160 ps planned at slow; one-input-static duty error 49.9 ps
+   * - rx_amp
+     - fast and hot
+     - pass
+     - 71 ps, 74 ps; duty error 3.2 ps and 13.6 ps
+   * - rx_amp
+     - ss with bcs
+     - pass
+     - 138 ps, 141 ps; duty error 3.5 ps and 31.3 ps
+   * - rx_amp
+     - ff with wcs
+     - pass
+     - 71 ps, 60 ps; duty error 11.4 ps and 13.8 ps
+   * - sampler_offset
+     - slow and cold
+     - fail
+     - 7 of 18 decisions undecided, search ends at code 19, offset after trim not measured
+   * - sampler_offset
+     - fast and hot, ss with bcs, ff with wcs
+     - pass
+     - code 15, residual −0.9, +0.1 and −0.9 mV
+   * - dqs_gate
+     - slow and cold
+     - pass
+     - 0 runts, first edge passed, delay 259 ps
+   * - dqs_gate
+     - fast and hot
+     - pass
+     - 0 runts, first edge passed, delay 151 ps
+   * - dqs_gate
+     - ss with bcs
+     - pass
+     - 0 runts, first edge passed, delay 241 ps
+   * - dqs_gate
+     - ff with wcs
+     - pass
+     - 0 runts, first edge passed, delay 124 ps
+   * - pd_timer
+     - slow and cold
+     - pass
+     - 0 edges off place, CMP to RST 298 ps
+   * - lane
+     - slow and cold
+     - fail
+     - operating point not found (see the design failure above)
+
+The delays bench (about 16 CPU minutes a corner) and pd_core were not run at any crossing, deser was not run, and pd_timer ran at slow and cold alone. The lane at fast and hot with low supply was started but did not finish.
 
 Design failures
 ---------------
@@ -183,8 +287,68 @@ Lane run time, solver settings
 
    The timepoints follow the strobe. Each strobe edge takes about 2 ns, three UI, through the receiver, gate, centring sections, deskew cell and sampler (the block runs' delays added up), so several edges are in flight at once, some node switches through most of every UI, and the steps average 16 ps over a burst's window. Four BL32 bursts (190 ns) in 8 CPU minutes would need at most 2.5 CPU seconds a nanosecond, against 7.9 in the transient of a whole lane run at typical (1,497 s), so three times fewer device evaluations. Flops of about 24 transistors in place of the 29 kit flops of 34 in the deserialiser and pd_timer would remove about 300 devices, about 10%. The plan's 8 CPU minutes is therefore out of reach for this lane, and the item stays on the pending list with its measured cost.
 
-Centring delay loses the last strobe edge at slow
-   At the slow corner with centring code 255 (6.9 ns through ctr_delay), the last rising edge of a five-period strobe burst never leaves ctr_delay (run ``signoff sim signoff/rdphy.toml model --corner slow``, char_strobe, schematic). The edges at the end of a burst also come out up to 60 ps late at high codes at typical. The characterisation reads the settled edges and reports the lost edges in the parameter file (lost_edges). The trained codes lie far below 255, but a postamble edge lost in this way would cost the deserialiser its last group.
+Delay tables slipped by one period at slow
+   The first char_strobe stepped the centring and deskew codes together, as (0, 0), (64, 8), (128, 16), (192, 24) and (255, 31), with a burst of five one-UI pulses after idle. The loaded centring line narrows the first pulse after idle at high codes, because its sections do not settle within a UI and the first edge starts from a fully settled level. At slow (that char_strobe deck with the slow header, schematic) the pulse left ctr_delay 623, 576, 534 and 418 ps wide at codes 0, 64, 128 and 192 and was lost at 255, and dsk_delay at code 24 lost the 418 ps pulse. The edges were paired by count from the start, but a missing edge was taken to be the burst's last, so each lost first pulse shifted the pairing by one period, and the file read 1,250 ps too much at centring code 255 and at deskew codes 24 and 31. The logic's training mistrained on that table. The codes are now paired so the path is longest at (255, 0), each burst opens with a pulse of one whole period, edges are paired from the first edge with a lost edge taken as an error, and a table whose step jumps by more than a factor of 2 is refused. At typical and fast no pulse was lost at any code.
 
 Sampler trim step
    The nominal sampler's offset runs from -85 mV at trim code 0 through +1.1 mV at code 16 to +53 mV at code 31 at typical, a mean step of 4.45 mV against the plan's 2.5 mV, and the steps below code 16 are larger than those above it. The untrimmed offset spreads 9.2 mV (one sigma, ten mismatch copies). The characterisation reports the mean step, so a model trim search moves in steps of that size.
+Lane operating point at slow and cold (open)
+   At ss, 1.14 V and 0 °C with wcs passives, the lane's operating point fails with the codes that the lane bench derives there (centring 33, deskew 16, phase trim 31, sampler trim 19). Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all fail under KLU, and the lane never starts. With sampler trim 15 and the other codes unchanged, the same deck converges by dynamic gmin stepping in 2,024 iterations, and it also converges once either rx_centre or the deserialiser is taken out. rx_strobe, rx_bit, rx_centre, pd_core, the deserialiser and the sampler each converge alone at that corner.
+
+   Each of these was tried in a scratch copy of the lane and left the failure in place: a shunt of 1 TΩ on every node (with 1 GΩ, gmin and source stepping still failed, and that run was stopped in its transient operating point), 1 GΩ from every switched-capacitor plate to its rail, 1 MΩ from each sampler's tail and trim-leg sources, 1 MΩ on each sampler's Q to break its output latch's symmetry, and pd_core's bias without its start-up. No node is therefore floating. The constant-gm bias in pd_core has one DC solution: cut at the gate of its degenerated device, its loop crosses once at every shunt from 1 mS to 1 pS, with or without the start-up. The storage elements remain: every DC solution found holds latches with no defined state, namely the detector comparator's output latch at its metastable point (DEC and DECB both at 575 mV, because its set and reset inputs are idle and its halves are matched), pd_core's latches on the static detector clock with its six dummy latches whose gates are tied low, and the deserialiser's data flops, which have no reset. No cell is changed yet and no solver option is used.
+
+   The trim code that breaks the operating point is itself a fault of the sampler at slow and cold. The nominal sampler's offset search there reads 7 undecided decisions out of 18 and ends at code 19 with no offset measured, against code 15 at every other corner. With 5 mV at the input and code 16, the StrongARM's outputs reach only 767 mV and 221 mV within the evaluation half period, and two successive decisions on the same input differ.
+
+
+Centring loop enable in a port connection
+   The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 evaluates a package constant inside a port connection as unknown (a bare ``ST_DONE`` on a port reads x, and ``track && !busy && status == ST_DONE`` reads 0), while the same expression in a continuous assignment is right. Every expression in rdphy_ctrl's port connections is now a named net, and no port connection in rtl/ names a package constant. The drift case (c) now also checks that the loop steps while the strobe drifts. Run on a copy of the logic with the old port connection, it fails 6 of its checks, and it passes on the fixed logic.
+
+Gate held open through a 48 UI gap
+   With seamless BL32 pairs 8 clk apart (49 UI from the last postamble edge to the next first preamble edge), GATE_EN never fell. The second read of the next pair is seamless to the first, and it restarted the counter that keeps the gate open for a following read, although it belongs to the next opening. Only a read that no long-gap read precedes in the gate pipe now holds the gate. Even where the gate did shut, codes were copied only while it was low and no opening was due, which never happens in a one-clk gap, so the codes are now copied on the edge that shuts the gate and the word offset waits for the next read's first group. GATE_HALF was added, because a gate that rises on clk with a read in either half of clk could not keep its fall within 13 to 29 UI of the last strobe edge at every phase. Case i now checks every gap's gate edges and that a centring step reaches the output in 49 UI gaps, and it fails 27 of its checks on the old logic.
+
+Close word decided early at slow
+   In the logic bench at slow, from 0.4 UI late, the last detector word of every session read early while words 1 to 3 read late. The committed slow parameter file gives dsk_delay 2,293 ps at code 24 (a strobe edge lost in the characterisation), so the trained phase-trim code 26 put the detector's clock about 1.4 ns later than the line would. Its words then sat one UI later than the samplers' numbering, the close word's one transition fell outside the boundaries that the detector admitted, and the model decided that word on the comparator's residual alone. The logic read that decision correctly and counted one transition on the samplers' samples. With the two bad points of the table replaced by the line's own slope (a copy outside the repository), the model and the logic count 5, 6, 5 and 1 transitions in words 1 to 4 alike and the close word reads late. Neither the model's decision nor the logic is changed. The bench now refuses a parameter file whose delay tables do not rise with code or have a segment more than twice or less than half the table's median slope, which turns down this file (dsk_delay from code 16 to 24, and ctr_delay from code 192 to 255).
+
+Offset search and the code copy
+   With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.
+
+Logic size
+   The first logic mapped to 16,278 cells of the kit's typical library (Yosys synth, flattened, abc on sg13g2_stdcell_typ_1p20V_25C), against the plan's 5,000. The offset search counted and evaluated all 16 samplers in parallel, the read FIFO was read two groups a cycle through two eight-way multiplexers, and every FIFO bit was a flop with an enable multiplexer and its own clock inverter. The search now runs one lane's two samplers at a time, and the FIFO holds four pairs of groups in latches that shut on the RCLK capture edge, which gave 9,769 cells. The gate rules for 48 UI gaps added 53 cells, and a one-bit flag in place of the word former's pair counter took 63 off, for 9,759 cells now. Loading the word register on every cycle would save about 200 more, but it leaves the word output unknown after reset, so it was not kept.
+
+   The same synthesis with the hierarchy kept (read_slang --keep-hierarchy) gives each block's own cells as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Cells
+        - Main consumers
+      * - rdphy_ctrl
+        - 2,008
+        - read FIFO, 585 latches (four entries of two 64-bit groups, a flag and a decision, and the odd group), code outputs copied from the shadows, burst descriptors
+      * - rdphy_deskew
+        - 1,864
+        - window edges of the eight lanes (128 flops), the deskew arithmetic with its multiplier by RATIO
+      * - rdphy_word
+        - 1,506
+        - 128-bit word register, the bit-slip shifter of each lane, 64-bit held group
+      * - rdphy_offset (samplers)
+        - 1,086
+        - 80 trim code bits, decision counters
+      * - rdphy_seq
+        - 986
+        - step time-out, word counter, sweep bookkeeping
+      * - rdphy_prbs (eight)
+        - 560
+        - one checker a lane, each with its own history
+      * - rdphy_regs
+        - 556
+        - configuration and time-out registers, read multiplexer
+      * - rdphy_centre
+        - 468
+        - filter count, code and range guard
+      * - rdphy_offset (detector)
+        - 324
+        - one trim code and its counters
+
+   Most of the size is storage that the rules ask for: the eight-group FIFO, the shadow and output codes, the word register and the eight checkers that the sweep reads together on every word. Reaching 5,000 cells would take sharing the checkers across lanes (a sweep eight times longer), a FIFO of fewer than eight groups or no shadow registers, so the plan's figure stays open.

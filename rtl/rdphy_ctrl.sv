@@ -43,7 +43,7 @@ module rdphy_ctrl
 );
 
   // configuration
-  logic start, track, trim_invert, clear_counts;
+  logic start, track, trim_invert, clear_counts, gate_half;
   logic [3:0] gate_delay, gate_len, thresh, min_transitions;
   logic [4:0] ratio;
   logic [7:0] limit;
@@ -59,9 +59,10 @@ module rdphy_ctrl
   logic [39:0] deskew_shadow;
   logic [4:0] phase_shadow;
   logic [79:0] sampler_shadow;
+  logic [79:0] sampler_codes;
   logic [4:0] pd_shadow;
   logic cal_shadow, pd_hold_shadow;
-  logic [3:0] offset_active;
+  logic [3:0] offset_active, offset_next;
 
   logic seq_read;
   logic issue, issue_bl32, issue_phase;
@@ -79,14 +80,29 @@ module rdphy_ctrl
   assign long_gap = (gap >= 7'sd8);
 
   logic [1:0] tag;
-  logic [15:0] pipe_valid, pipe_bl32, pipe_long;
-  logic [1:0] pipe_tag [16];
+  logic [7:0] pipe_valid, pipe_bl32, pipe_long, pipe_phase;
+  logic [1:0] pipe_tag [8];
   logic [3:0] hold;
   logic [3:0] shut_count;
   logic [1:0] session_tag;
   logic [1:0] opened_tag;
-  wire [3:0] tap = (gate_delay == 4'd0) ? 4'd0 : gate_delay - 4'd1;
-  wire delayed = pipe_valid[tap];
+  wire [2:0] tap = (gate_delay == 4'd0) ? 3'd0 : (gate_delay > 4'd8) ? 3'd7 : 3'(gate_delay - 4'd1);
+
+  // with GATE_HALF set, a read in the second half of clk opens the gate one cycle later
+  wire late = gate_half && pipe_phase[tap];
+  wire on_time = pipe_valid[tap] && !late;
+  wire one_late = gate_half && tap != 3'd7 && pipe_valid[tap + 3'd1] && pipe_phase[tap + 3'd1];
+  wire delayed = on_time || one_late;
+  wire [2:0] opened = one_late ? tap + 3'd1 : tap;
+  wire gate_falls = !delayed && shut_count == 4'd1 && hold == 4'd0;
+
+  // reads after a long gap belong to the next gate opening and must not hold this one
+  logic long_in_flight;
+  always_comb begin
+    long_in_flight = 1'b0;
+    for (int j = 0; j < 8; j++)
+      if (3'(j) < tap || (3'(j) == tap && late)) long_in_flight |= pipe_valid[j] && pipe_long[j];
+  end
 
   // burst descriptors for the word slots
   logic [1:0] desc_tag [16];
@@ -105,7 +121,8 @@ module rdphy_ctrl
       pipe_valid <= '0;
       pipe_bl32 <= '0;
       pipe_long <= '0;
-      for (int j = 0; j < 16; j++) pipe_tag[j] <= '0;
+      pipe_phase <= '0;
+      for (int j = 0; j < 8; j++) pipe_tag[j] <= '0;
       hold <= '0;
       shut_count <= '0;
       gate_en <= 1'b0;
@@ -130,46 +147,75 @@ module rdphy_ctrl
         desc_wr <= desc_wr + 5'd1;
       end
 
-      pipe_valid <= {pipe_valid[14:0], push};
-      pipe_bl32 <= {pipe_bl32[14:0], issue_bl32};
-      pipe_long <= {pipe_long[14:0], long_gap};
+      pipe_valid <= {pipe_valid[6:0], push};
+      pipe_bl32 <= {pipe_bl32[6:0], issue_bl32};
+      pipe_long <= {pipe_long[6:0], long_gap};
+      pipe_phase <= {pipe_phase[6:0], issue_phase};
       pipe_tag[0] <= long_gap ? tag + 2'd1 : tag;
-      for (int j = 1; j < 16; j++) pipe_tag[j] <= pipe_tag[j - 1];
+      for (int j = 1; j < 8; j++) pipe_tag[j] <= pipe_tag[j - 1];
 
       // the gate stays open through gaps shorter than 48 UI
-      if (push && !long_gap) hold <= gate_delay;
+      if (push && !long_gap && !long_in_flight) hold <= {1'b0, tap} + 4'd1 + {3'd0, gate_half && issue_phase};
       else if (hold != 4'd0) hold <= hold - 4'd1;
 
       if (delayed) begin
         gate_en <= 1'b1;
-        shut_count <= (pipe_bl32[tap] ? 4'd2 : 4'd1) + gate_len;
-        if (pipe_long[tap]) opened_tag <= pipe_tag[tap];
+        shut_count <= (pipe_bl32[opened] ? 4'd2 : 4'd1) + gate_len;
+        if (pipe_long[opened]) opened_tag <= pipe_tag[opened];
       end else if (shut_count != 4'd0) begin
         if (shut_count != 4'd1 || hold == 4'd0) shut_count <= shut_count - 4'd1;
-        if (shut_count == 4'd1 && hold == 4'd0) gate_en <= 1'b0;
+        if (gate_falls) gate_en <= 1'b0;
       end
     end
   end
 
-  logic [65:0] fifo [FIFO_DEPTH];
-  logic [3:0] wbin, wgray, rbin;
-  logic [3:0] wgray_meta, wgray_sync;
-  logic first_group;
+  // each entry holds a pair of groups, 2m+1 and 2m+2, or group 0 alone
+  localparam int ENTRIES = FIFO_DEPTH / 2;
 
-  // each group is captured on RCLK falling, with the detector's decision beside it
-  always_ff @(negedge rclk or negedge rst_n) begin
+  logic [129:0] fifo [ENTRIES];
+  logic [2:0] wbin, wgray, rbin;
+  logic [2:0] wgray_meta, wgray_sync;
+  logic first_group;
+  logic half;
+  logic [63:0] odd_group;
+  logic odd_late;
+
+  wire rclk_n = ~rclk;
+  wire write_entry = first_group || half;
+  wire [1:0] write_slot = wbin[1:0];
+
+  // latches open while RCLK is high close on its falling edge, the capture edge, and need
+  // neither a clock inverter nor an enable multiplexer a bit
+  for (genvar e = 0; e < ENTRIES; e++) begin : g_entry
+    always_latch begin
+      if (rclk && write_entry && write_slot == 2'(e)) fifo[e] = {first_group, odd_late, odd_group, group_q};
+    end
+  end
+
+  always_latch begin
+    if (rclk && !write_entry) begin
+      odd_group = group_q;
+      odd_late = dec;
+    end
+  end
+
+  // pointers move on the same falling edge, after the latches have shut
+  always_ff @(posedge rclk_n or negedge rst_n) begin
     if (!rst_n) begin
       wbin <= '0;
       wgray <= '0;
+      half <= 1'b0;
+    end else if (write_entry) begin
+      wbin <= wbin + 3'd1;
+      wgray <= (wbin + 3'd1) ^ ((wbin + 3'd1) >> 1);
+      half <= 1'b0;
     end else begin
-      fifo[wbin[2:0]] <= {first_group, dec, group_q};
-      wbin <= wbin + 4'd1;
-      wgray <= (wbin + 4'd1) ^ ((wbin + 4'd1) >> 1);
+      half <= 1'b1;
     end
   end
 
   // RCLK is stopped and low whenever the gate is shut
-  always_ff @(negedge rclk or negedge gate_en) begin
+  always_ff @(posedge rclk_n or negedge gate_en) begin
     if (!gate_en) first_group <= 1'b1;
     else first_group <= 1'b0;
   end
@@ -184,37 +230,31 @@ module rdphy_ctrl
     end
   end
 
-  function automatic logic [3:0] gray_to_binary(input logic [3:0] gray);
-    logic [3:0] value;
-    value[3] = gray[3];
-    for (int b = 2; b >= 0; b--) value[b] = value[b + 1] ^ gray[b];
-    return value;
-  endfunction
-
-  wire [3:0] wbin_sync = gray_to_binary(wgray_sync);
-
-  wire [3:0] available = wbin_sync - rbin;
-  wire [65:0] head = fifo[rbin[2:0]];
-  wire [2:0] next_index = rbin[2:0] + 3'd1;
-  wire second_first = fifo[next_index][65];
-  wire [63:0] second_group = fifo[next_index][63:0];
+  wire [2:0] wbin_sync = {wgray_sync[2], wgray_sync[2] ^ wgray_sync[1], ^wgray_sync};
+  wire [2:0] available = wbin_sync - rbin;
+  wire [129:0] head = fifo[rbin[1:0]];
+  wire head_first = head[129];
 
   // session close: the last decision is read on clk after the gate shuts
   logic gate_prev, dec_meta, dec_sync, dec_last;
   logic [1:0] close_age;
   logic closing, groups_seen, close_now, flushing;
-  wire pop_zero = available != 4'd0 && head[65] && !closing && !flushing;
-  wire pop_pair = available >= 4'd2 && !head[65] && !second_first;
-  wire pop_lone = available != 4'd0 && !head[65] && !pop_pair
-                  && (available >= 4'd2 || (closing && close_age == 2'd3));
-  wire desc_stale = desc_rd != desc_wr && desc_tag[desc_rd[3:0]] == session_tag;
-  assign close_now = closing && close_age == 2'd3 && !pop_pair && !pop_lone
-                     && (available == 4'd0 || head[65]);
-
-  logic group_zero, group_pair, older_late, session_start;
-  logic [63:0] older, newer;
-  logic slot_valid, slot_data, slot_first;
   logic [1:0] slot_pos;
+  wire group_zero = available != 3'd0 && head_first && !closing && !flushing;
+  wire group_pair = available != 3'd0 && !head_first;
+  wire session_start = group_zero;
+  wire older_late = head[128];
+  wire [63:0] older = head[127:64];
+  wire [63:0] newer = head[63:0];
+  wire desc_stale = desc_rd != desc_wr && desc_tag[desc_rd[3:0]] == session_tag;
+  wire [2:0] info = desc_info[desc_rd[3:0]];
+  wire [1:0] slots = {1'b0, info[2]} + (info[1] ? 2'd2 : 2'd1);
+  assign close_now = closing && close_age == 2'd3 && !group_pair && (available == 3'd0 || head_first);
+
+  // one word slot for each pair
+  wire slot_valid = group_pair && desc_stale;
+  wire slot_data = !(info[2] && slot_pos == 2'd0);
+  wire slot_first = info[0] && slot_pos == {1'b0, info[2]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -228,25 +268,12 @@ module rdphy_ctrl
       flushing <= 1'b0;
       session_tag <= '0;
       groups_seen <= 1'b0;
-      group_zero <= 1'b0;
-      group_pair <= 1'b0;
-      older_late <= 1'b0;
-      session_start <= 1'b0;
-      older <= '0;
-      newer <= '0;
-      slot_valid <= 1'b0;
-      slot_data <= 1'b0;
-      slot_first <= 1'b0;
       slot_pos <= '0;
       desc_rd <= '0;
     end else begin
       gate_prev <= gate_en;
       dec_meta <= dec;
       dec_sync <= dec_meta;
-      group_zero <= 1'b0;
-      group_pair <= 1'b0;
-      session_start <= 1'b0;
-      slot_valid <= 1'b0;
 
       if (gate_prev && !gate_en) begin
         closing <= 1'b1;
@@ -271,29 +298,13 @@ module rdphy_ctrl
         end
       end
 
-      if (pop_zero) begin
-        rbin <= rbin + 4'd1;
-        group_zero <= 1'b1;
-        newer <= head[63:0];
-        session_start <= 1'b1;
+      if (group_zero) begin
+        rbin <= rbin + 3'd1;
         groups_seen <= 1'b1;
         session_tag <= opened_tag;
-      end else if (pop_pair) begin
-        rbin <= rbin + 4'd2;
-        group_pair <= 1'b1;
-        older <= head[63:0];
-        older_late <= head[64];
-        newer <= second_group;
-
-        // one word slot for each pair
-        if (desc_rd != desc_wr && desc_tag[desc_rd[3:0]] == session_tag) begin
-          logic [2:0] info;
-          logic [1:0] slots;
-          info = desc_info[desc_rd[3:0]];
-          slots = {1'b0, info[2]} + (info[1] ? 2'd2 : 2'd1);
-          slot_valid <= 1'b1;
-          slot_data <= !(info[2] && slot_pos == 2'd0);
-          slot_first <= info[0] && slot_pos == {1'b0, info[2]};
+      end else if (group_pair) begin
+        rbin <= rbin + 3'd1;
+        if (slot_valid) begin
           if (slot_pos + 2'd1 == slots) begin
             slot_pos <= '0;
             desc_rd <= desc_rd + 5'd1;
@@ -301,13 +312,16 @@ module rdphy_ctrl
             slot_pos <= slot_pos + 2'd1;
           end
         end
-      end else if (pop_lone) begin
-        rbin <= rbin + 4'd1;
       end
     end
   end
 
   wire close_event = close_now && groups_seen;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) offset_active <= 4'd8;
+    else if (group_zero) offset_active <= offset_next;
+  end
 
   logic word_first;
   logic pd_valid, pd_late, pd_drop;
@@ -322,15 +336,14 @@ module rdphy_ctrl
   );
 
   logic [7:0] lane_errors;
-  logic [4:0] lane_bits [LANES];
   for (genvar i = 0; i < LANES; i++) begin : g_check
     rdphy_prbs prbs_check (
       .clk, .rst_n, .valid(word_valid), .first(word_first), .word(word_data[16*i +: 16]),
-      .error(lane_errors[i]), .error_bits(lane_bits[i])
+      .error(lane_errors[i])
     );
   end
 
-  // bit errors and words checked, since the last clear
+  // lane words with errors and words checked, since the last clear
   logic [15:0] errors, checked_words;
   logic checked;
   always_ff @(posedge clk or negedge rst_n) begin
@@ -339,10 +352,9 @@ module rdphy_ctrl
       checked_words <= '0;
       checked <= 1'b0;
     end else begin
-      logic [7:0] total;
+      logic [3:0] total;
       checked <= word_valid;
-      total = '0;
-      for (int i = 0; i < LANES; i++) total = total + 8'(lane_bits[i]);
+      total = 4'($countones(lane_errors));
       if (clear_counts) begin
         errors <= '0;
         checked_words <= '0;
@@ -355,32 +367,46 @@ module rdphy_ctrl
 
   // offset trims
   logic offset_start, collect_samplers, collect_pd, abort;
-  logic sampler_step, sampler_done, sampler_fail;
-  logic pd_step, pd_done, pd_fail;
-  logic [7:0] sampler_valid;
-  logic [127:0] sampler_decision;
+  logic sampler_step, sampler_done, sampler_fail, sampler_evaluating;
+  logic pd_step, pd_done, pd_fail, pd_evaluating;
+  wire engines_evaluating = sampler_evaluating || pd_evaluating;
+  logic [3:0] sampler_valid;
+  logic [7:0] sampler_decision;
+  logic [2:0] sampler_lane;
+  logic [0:0] pd_pass;
 
+  // one lane's two samplers at a time, from the newer group of each pop
   always_comb begin
-    sampler_valid = {{4{(group_pair || group_zero) && collect_samplers}}, {4{group_pair && collect_samplers}}};
-    for (int n = 0; n < 16; n++)
-      for (int k = 0; k < 8; k++)
-        sampler_decision[n*8 + k] = (k < 4) ? older[8*(n % 8) + 2*k + n / 8]
-                                            : newer[8*(n % 8) + 2*(k - 4) + n / 8];
+    sampler_valid = {4{(group_pair || group_zero) && collect_samplers}};
+    for (int k = 0; k < 4; k++) begin
+      sampler_decision[k] = newer[8*sampler_lane + 2*k];
+      sampler_decision[4 + k] = newer[8*sampler_lane + 2*k + 1];
+    end
   end
 
-  rdphy_offset #(.N(16), .K(8), .DECISIONS(OFFSET_DECISIONS)) samplers (
+  wire sampler_write = write_trim_even || write_trim_odd;
+  wire [4:0] sampler_index = {1'b0, write_lane, write_trim_odd};
+  wire pd_decision = pd_valid && !pd_drop && collect_pd;
+
+  rdphy_offset #(.N(2), .PASSES(8), .K(4), .DECISIONS(OFFSET_DECISIONS)) samplers (
     .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
     .decision_valid(sampler_valid), .decision(sampler_decision),
-    .write(write_trim_even || write_trim_odd), .write_index({1'b0, write_trim_odd, write_lane}),
-    .write_code(write_value[4:0]), .codes(sampler_shadow),
-    .step(sampler_step), .done(sampler_done), .range_fail(sampler_fail)
+    .write(sampler_write), .write_index(sampler_index),
+    .write_code(write_value[4:0]), .codes(sampler_codes), .pass(sampler_lane),
+    .step(sampler_step), .evaluating(sampler_evaluating), .done(sampler_done), .range_fail(sampler_fail)
   );
 
-  rdphy_offset #(.N(1), .K(1), .DECISIONS(OFFSET_DECISIONS)) detector (
+  // codes of the engine alternate even and odd sampler by lane
+  for (genvar i = 0; i < LANES; i++) begin : g_trims
+    assign sampler_shadow[5*i +: 5] = sampler_codes[10*i +: 5];
+    assign sampler_shadow[40 + 5*i +: 5] = sampler_codes[10*i + 5 +: 5];
+  end
+
+  rdphy_offset #(.N(1), .PASSES(1), .K(1), .DECISIONS(OFFSET_DECISIONS)) detector (
     .clk, .rst_n, .start(offset_start), .abort, .invert(trim_invert),
-    .decision_valid(pd_valid && !pd_drop && collect_pd), .decision(pd_late),
+    .decision_valid(pd_decision), .decision(pd_late),
     .write(write_trim_pd), .write_index(1'b0), .write_code(write_value[4:0]), .codes(pd_shadow),
-    .step(pd_step), .done(pd_done), .range_fail(pd_fail)
+    .pass(pd_pass), .step(pd_step), .evaluating(pd_evaluating), .done(pd_done), .range_fail(pd_fail)
   );
 
   // deskew and phase trim
@@ -389,10 +415,12 @@ module rdphy_ctrl
   logic [3:0] compute_status;
   logic phase_start, collect_phase, phase_step, phase_done, phase_fail;
 
+  wire phase_decision = pd_valid && collect_phase;
+
   rdphy_deskew deskew (
     .clk, .rst_n, .abort, .sweep_clear, .sweep_valid, .sweep_code, .sweep_pass, .sweep_complete,
     .compute, .ratio, .top, .compute_done, .compute_status, .centre(centre_found), .ui_codes,
-    .phase_start, .pd_valid(pd_valid && collect_phase), .pd_late, .pd_drop, .pd_transitions,
+    .phase_start, .pd_valid(phase_decision), .pd_late, .pd_drop, .pd_transitions,
     .min_transitions, .phase_done, .phase_step, .phase_fail,
     .write_deskew, .write_lane, .write_phase, .write_code(write_value[4:0]),
     .deskew_codes(deskew_shadow), .phase_code(phase_shadow)
@@ -403,8 +431,10 @@ module rdphy_ctrl
   logic [7:0] load_code, steps, moves;
   logic [3:0] load_offset;
 
+  wire tracking = track && !busy && status == ST_DONE;
+
   rdphy_centre centre (
-    .clk, .rst_n, .track(track && !busy && status == ST_DONE), .pd_valid, .pd_late, .pd_drop,
+    .clk, .rst_n, .track(tracking), .pd_valid, .pd_late, .pd_drop,
     .pd_transitions, .thresh, .min_transitions, .session_start, .copied(copy),
     .top, .ui_codes, .ui_valid, .load, .load_code, .load_offset,
     .write_code(write_centre), .write_offset, .write_value,
@@ -418,6 +448,7 @@ module rdphy_ctrl
     .session_start, .session_end(close_now), .word_valid, .word_first,
     .dq0_word(word_data[15:0]), .lane_errors,
     .sampler_step, .sampler_done, .sampler_fail, .pd_step, .pd_done, .pd_fail,
+    .evaluating(engines_evaluating),
     .offset_start, .collect_samplers, .collect_pd,
     .sweep_clear, .sweep_valid, .sweep_code, .sweep_pass, .sweep_complete, .compute, .compute_done,
     .compute_status, .centre(centre_found), .ui_codes,
@@ -428,13 +459,14 @@ module rdphy_ctrl
   assign cal_shadow = seq_cal;
   assign pd_hold_shadow = seq_pd_hold;
 
-  // codes move only while the gate is shut and the last session is closed
-  assign copy = !gate_en && !delayed && !closing;
+  // codes move on the edge that shuts the gate or while it is shut, because a 48 UI gap leaves it
+  // shut for one clk only; the word offset waits for the next session's first group
+  assign copy = !delayed && (!gate_en || gate_falls) && !engines_evaluating;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       centre_code <= '0;
-      offset_active <= 4'd8;
+      offset_next <= 4'd8;
       deskew_code <= {LANES{5'd16}};
       phase_code <= 5'd16;
       trim_even <= {LANES{5'd16}};
@@ -444,7 +476,7 @@ module rdphy_ctrl
       pd_hold <= 1'b0;
     end else if (copy) begin
       centre_code <= centre_shadow;
-      offset_active <= offset_shadow;
+      offset_next <= offset_shadow;
       deskew_code <= deskew_shadow;
       phase_code <= phase_shadow;
       trim_even <= sampler_shadow[39:0];
@@ -457,7 +489,7 @@ module rdphy_ctrl
 
   rdphy_regs regs (
     .clk, .rst_n, .addr, .wdata, .write, .read, .rdata,
-    .start, .track, .trim_invert, .gate_delay, .gate_len, .thresh, .min_transitions,
+    .start, .track, .trim_invert, .gate_delay, .gate_len, .gate_half, .thresh, .min_transitions,
     .ratio, .limit, .timeout_offset, .timeout_sweep, .timeout_phase, .clear_counts,
     .write_centre, .write_offset, .write_phase, .write_trim_pd, .write_deskew,
     .write_trim_even, .write_trim_odd, .write_lane, .write_value,

@@ -7,7 +7,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from tb.model import (
-    ADMIT, CLK_PS, DESER_PS, INJECTION_MV, LANES, SEEDS, SKEWS_PS, UI, Analog, Lines, prbs7,
+    ADMIT, CLK_PS, DESER_PS, LANES, SEEDS, SKEWS_PS, UI, Analog, Lines, prbs7,
 )
 
 STATUS_NAMES = {
@@ -45,10 +45,12 @@ class Byte:
         self.session = None
         self.gate = 0
         self.code_moves_open = 0
-        self.sessions = 0
-        self.session_log = []
         self.stopped = False
         self.ctr_drift_ps_per_clk = 0.0
+        self.idle_decision = None
+        self.gate_edges = []
+        self.centre_changes = []
+        self.centre = None
 
     # far-end slots, t_ref + slot * UI
     def slot_time(self, slot):
@@ -77,6 +79,26 @@ class Byte:
         if self.strobe:
             self.toggling[first:end] = True
         self.last_slot = max(self.last_slot, end - 1)
+
+    def bursts(self):
+        """First and last far-end strobe edge of every burst, as slots."""
+        toggling = np.flatnonzero(self.toggling)
+        if toggling.size == 0:
+            return []
+        breaks = np.flatnonzero(np.diff(toggling) > 1)
+        firsts = [int(toggling[0])] + [int(toggling[k + 1]) for k in breaks]
+        lasts = [int(toggling[k]) for k in breaks] + [int(toggling[-1])]
+        return list(zip(firsts, lasts))
+
+    def gaps(self):
+        """Each idle interval: UI from the last edge to the next first edge, gate edges in it (UI after the last edge)."""
+        bursts = self.bursts()
+        result = []
+        for (_, last), (first, _) in zip(bursts, bursts[1:]):
+            t_last, t_next = self.slot_time(last), self.slot_time(first)
+            edges = [(value, (t - t_last) / UI) for t, value in self.gate_edges if t_last < t < t_next]
+            result.append((first - last, edges))
+        return result
 
     def codes(self):
         return {name: int(getattr(self.dut, name).value) for name in CODE_PORTS}
@@ -130,7 +152,7 @@ class Byte:
     def open_session(self):
         codes = self.codes()
         session = {"codes": codes, "t_s0": [], "t_pd": [], "t_far": [], "odd": [], "packed": [],
-                   "first_slot": None, "decisions": [], "passing": False}
+                   "first_slot": None, "passing": False}
         session["strobe"] = self.a.strobe_ps(codes["centre_code"])
         session["deskew"] = np.array([self.a.dsk(field(codes["deskew_code"], lane)) for lane in range(LANES)])
         session["phase"] = self.a.dsk(codes["phase_code"])
@@ -145,17 +167,18 @@ class Byte:
         codes = session["codes"]
         offset = self.a.offset_mv(16, codes["trim_pd"]) + float(self.a.noise_mv())
         if word == 0:
-            return int(offset - INJECTION_MV > 0)
+            if self.idle_decision is not None:
+                return self.idle_decision
+            return int(offset > 0)
         times = session["t_far"][16 * word - 1:16 * word + 16]
         if max(np.diff(times)) > 1.5 * UI:
-            return int(self.a.rng.integers(0, 2))
+            return self.idle_decision if self.idle_decision is not None else int(self.a.rng.integers(0, 2))
         if codes["pd_hold"]:
             return int(offset > 0)
 
         # each admitted transition adds G times its phase error from the balance point
         origin = self.phase_ps + SKEWS_PS[0] + self.a.p["pd_amp_delay_ps"] + self.a.dsk(16)
         value = offset
-        transitions = 0
         for boundary in ADMIT:
             k = 16 * word + boundary
             t_now, t_before = session["t_pd"][k], session["t_pd"][k - 1]
@@ -164,8 +187,6 @@ class Byte:
             if self.lines.level(0, slot) != self.lines.level(0, slot_before):
                 error = t_now - (origin + (slot + 0.5) * UI)
                 value += self.a.gain * (error - self.a.zero)
-                transitions += 1
-        session["decisions"].append((word, transitions, int(value > 0)))
         return int(value > 0)
 
     async def run(self):
@@ -189,10 +210,14 @@ class Byte:
                 self.command(now, int(dut.cmd_bl32.value), int(dut.cmd_phase.value))
 
             gate = int(dut.gate_en.value)
+            if gate != self.gate:
+                self.gate_edges.append((now, gate))
+            centre = int(dut.centre_code.value)
+            if self.centre is not None and centre != self.centre:
+                self.centre_changes.append((now, gate))
+            self.centre = centre
             if gate and not self.gate:
                 self.session = self.open_session()
-                self.sessions += 1
-                self.session_log.append(self.session)
             elif gate and self.session is not None:
                 if self.codes() != self.session["codes"]:
                     self.code_moves_open += 1
@@ -218,6 +243,11 @@ class Byte:
             if self.session is not None:
                 self.decide(first)
             if not gate:
+                if self.session is not None:
+                    self.events = [event for event in self.events if event[2] == "dec"]
+                    heapq.heapify(self.events)
+                    if int(dut.rclk.value):
+                        self.push(now + 1, "fall")
                 self.session = None
 
             # deserialiser and comparator outputs due before the next clk edge
@@ -234,9 +264,19 @@ class Byte:
 
 class Harness:
     def __init__(self, dut, params, phase_ps=1900, seed=1, offsets_mv=None, strobe=True, gate_delay=4):
+        self.gate_len = 3
         self.dut = dut
         self.analog = Analog(params, seed=seed, offsets_mv=offsets_mv)
         self.byte = Byte(dut, self.analog, phase_ps, gate_delay=gate_delay, strobe=strobe)
+
+    def rebase(self, phase_ps):
+        """A new memory and receiver model at another clk-to-strobe phase, same logic and clock."""
+        self.byte.stopped = True
+        old = self.byte
+        self.byte = Byte(self.dut, self.analog, phase_ps, gate_delay=old.gate_delay, strobe=old.strobe)
+        self.byte.idle_decision = old.idle_decision
+        import cocotb
+        cocotb.start_soon(self.byte.run())
 
     async def start(self):
         dut = self.dut
@@ -255,6 +295,18 @@ class Harness:
             await RisingEdge(dut.clk)
         dut.rst_n.value = 1
         await RisingEdge(dut.clk)
+
+    def gate_setting(self):
+        """GATE_DELAY and GATE_HALF for the memory's read latency, so the gate rises 4 to 12 UI
+        before the first preamble edge of a read in the first half of clk."""
+        byte = self.byte
+        latency_ui = (byte.gate_delay * CLK_PS + byte.phase_ps) / UI
+        halves = math.floor((latency_ui - 4) / 8)
+        return halves // 2, halves % 2
+
+    async def set_gate(self):
+        delay, half = self.gate_setting()
+        await self.write(0x02, (half << 8) | (self.gate_len << 4) | delay)
 
     async def write(self, addr, data):
         dut = self.dut
@@ -280,9 +332,22 @@ class Harness:
         for _ in range(count):
             await RisingEdge(self.dut.clk)
 
+    def ratio(self):
+        """Centring step over deskew step, in sixteenths, as the FILTER register takes it.
+
+        Each step is the median slope of its table's segments, so one bad point moves it little.
+        """
+        analog = self.analog
+        ctr = np.median(np.diff(analog.ctr_ps) / np.diff(analog.ctr_codes))
+        dsk = np.median(np.diff(analog.dsk_ps) / np.diff(analog.dsk_codes))
+        if ctr <= 0 or dsk <= 0:
+            raise ValueError("delay tables do not rise with code")
+        return int(min(31, max(1, round(16 * ctr / dsk))))
+
     async def train(self, limit_cycles=60000):
         dut = self.dut
         invert = 1 if self.analog.step < 0 else 0
+        await self.write(0x03, (self.ratio() << 8) | (1 << 4) | 4)
         await self.write(0x00, 0x1 | 0x2 | (invert << 3))
         await self.cycles(2)
         for cycle in range(limit_cycles):

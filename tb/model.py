@@ -42,11 +42,14 @@ LEVEL_MV = 200.0
 EDGE_FRACTION = 0.28
 CROSSTALK_MV = 15.0
 
-# the reset switch's charge, seen by the detector's comparator only when RST is released
-INJECTION_MV = 4.0
+# comparators drawn without mismatch: DQ0's two samplers and the detector's, as in the transistor lane
+NOMINAL = (0, 8, 16)
 
 # deserialiser output delay after its loading edge
 DESER_PS = 150.0
+
+# largest ratio of one delay table segment's slope to the table's median slope, either way
+SLOPE_SPREAD = 2.0
 
 
 def load_params(path):
@@ -69,6 +72,16 @@ def check_params(params):
             raise ValueError(f"{name} needs codes and delay_ps of equal length")
         if codes[0] != 0 or codes[-1] != last or any(b <= a for a, b in zip(codes, codes[1:])):
             raise ValueError(f"{name} codes must ascend from 0 to {last}")
+        if any(b <= a for a, b in zip(delays, delays[1:])):
+            raise ValueError(f"{name} delays do not rise with code: {delays}")
+
+        # a segment far off the table's own slope holds an edge lost or doubled in the characterisation
+        slopes = np.diff(np.asarray(delays, float)) / np.diff(np.asarray(codes, float))
+        median = float(np.median(slopes))
+        for index, slope in enumerate(slopes):
+            if not median / SLOPE_SPREAD <= slope <= median * SLOPE_SPREAD:
+                raise ValueError(f"{name} rises {slope:.1f} ps a code from code {codes[index]} to "
+                                 f"{codes[index + 1]}, against {median:.1f} ps a code over the table")
     if params["trim_step_mv"] == 0:
         raise ValueError("trim_step_mv is zero")
     return params
@@ -104,11 +117,13 @@ class Analog:
         sigma = float(params["sampler_sigma_mv"])
         mean = float(params["sampler_offset_mv"])
         raw = mean + sigma * np.random.default_rng(seed + 1000).standard_normal(17)
+        raw[list(NOMINAL)] = mean
         if offsets_mv is not None:
             for index, value in offsets_mv.items():
                 raw[index] = value
         self.raw_mv = raw
-        best = 16 - round((raw[16] + INJECTION_MV) / self.step)
+        # in place, the detector's comparator is left with the characterised residual at its best code
+        best = 16 - round(raw[16] / self.step)
         self.pd_best = int(min(31, max(0, best)))
 
     def ctr(self, code):
