@@ -29,15 +29,16 @@ POSTAMBLE = 8
 BURST_BITS = 32
 SEAMLESS_BURSTS = 2
 SEGMENTS = 2
-LEAD = 4
-GAP = 47
-FIRST_GATE_BEFORE = 2
+LEAD = 5
+GAP = 48
+FIRST_GATE_BEFORE = 4
 DRIVE_BEFORE = 3
 DRIVE_AFTER = 4
 
-# GATE_EN moves on the 100 MHz clk, 16 UI steps at an unknown phase to the strobe. The lane takes the
-# earliest phase, falling 13 UI and rising 29 UI after the last far-end strobe edge, which is the
-# tightest case for the last group's capture and the last decision.
+# GATE_EN moves on the 100 MHz clk, 16 UI steps at an unknown phase to the strobe, and shuts only in
+# gaps of 49 UI or more edge to edge. The lane takes the earliest phase, falling 13 UI and rising
+# 29 UI after the last far-end strobe edge, which is the tightest case for the last group's capture
+# and the last decision.
 GATE_FALL_AFTER = 13
 GATE_RISE_AFTER = 29
 READ_AFTER_SHUT = 1
@@ -191,8 +192,8 @@ def timeline():
     starts = [LEAD + segment * (edges + GAP) for segment in range(SEGMENTS)]
     last_edges = [start + edges - 1 for start in starts]
     length = last_edges[-1] + GATE_FALL_AFTER + READ_AFTER_SHUT + 1
-    if starts[-1] - last_edges[0] < 48:
-        raise BenchError("the gate can shut and reopen only in gaps of at least 48 UI")
+    if starts[-1] - last_edges[0] < 49:
+        raise BenchError("the gate can shut and reopen only in gaps of at least 49 UI")
 
     strobe = np.zeros(length, dtype=np.uint8)
     data_slots = []

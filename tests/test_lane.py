@@ -70,12 +70,12 @@ def test_timeline_holds_two_seamless_pairs_and_a_gap_the_logic_can_make():
     assert len(plan["starts"]) == 2
     assert sum(len(slots) for slots in plan["data_slots"]) >= 127
     first_end = plan["starts"][0] + plan["edges"]
-    assert plan["starts"][1] - (first_end - 1) >= 48
+    assert plan["starts"][1] - (first_end - 1) >= 49
     last_edge = first_end - 1
     (open0, shut0), (open1, shut1) = plan["windows"]
     assert shut0 / lane.UI == pytest.approx(last_edge + 13)
     assert open1 / lane.UI == pytest.approx(last_edge + 29)
-    assert open0 / lane.UI < plan["starts"][0]
+    assert 4 <= plan["starts"][0] - open0 / lane.UI <= 12
     strobe = plan["strobe"]
     assert strobe[plan["starts"][1] - 1] == 0 and strobe[plan["starts"][1]] == 1
     assert np.count_nonzero(np.diff(strobe[plan["starts"][0] - 1:first_end + 1].astype(int))) == plan["edges"]
