@@ -51,6 +51,7 @@ MATCH_CODE = 16
 LOGIC_CONSTANTS = ("WORD_UI", "ADMIT_FIRST", "ADMIT_LAST", "MIN_TRANS_RESET")
 DECISION_DELAY = 4 * UI
 
+OPERATING_POINT_FAILURE = "The operating point could not be simulated"
 NGSPICE_FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|doAnalyses|timestep too small)", re.IGNORECASE)
 
 
@@ -68,21 +69,66 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run_ngspice(folder, deck_text, env):
+class OperatingPointError(BenchError):
+    pass
+
+
+def run_ngspice(folder, deck_text, name="run"):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    deck = folder / "run.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     run_env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=run_env,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     failures = [line for line in log.splitlines()
                 if NGSPICE_FAILURE.search(line) and "warning" not in line.lower()]
+    if OPERATING_POINT_FAILURE in log:
+        raise OperatingPointError(f"no operating point in {deck}")
     if result.returncode != 0 or failures:
         raise BenchError(f"ngspice failed in {folder}: " + "; ".join(failures[:5]))
     return log
+
+
+def operating_point_deck(deck):
+    """The lane deck cut to its operating point under Sparse, written to op.raw in ASCII."""
+    lines = deck.splitlines()
+    changes = {"option klu": [], "save ": [], "wrdata ": [], "tran ": ["op", "set filetype=ascii", "write op.raw all"]}
+    result = []
+    for line in lines:
+        starts = [start for start in changes if line.startswith(start)]
+        if starts:
+            result += changes.pop(starts[0])
+        else:
+            result.append(line)
+    if changes:
+        raise BenchError("the lane deck has no line starting " + ", ".join(repr(start) for start in changes))
+    return "\n".join(result) + "\n"
+
+
+def nodesets(raw_text):
+    """.nodeset lines from an ASCII operating point raw file, for the nodes inside subcircuits.
+
+    KLU refuses a nodeset on a top-level node that only sources drive, and internal device
+    nodes cannot be named, so both are left out.
+    """
+    lines = raw_text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + index].split()[1] for index in range(count)]
+        first = lines.index("Values:") + 1
+        values = [float(line.split()[-1]) for line in lines[first:first + count]]
+    except (StopIteration, ValueError, IndexError) as problem:
+        raise BenchError(f"unreadable operating point file ({problem})") from None
+    if len(values) != count:
+        raise BenchError(f"operating point file holds {len(values)} values for {count} names")
+    chosen = [f".nodeset {name}={value:.9g}" for name, value in zip(names, values)
+              if name.startswith("v(") and "." in name and "#" not in name]
+    if not chosen:
+        raise BenchError("operating point file holds no node inside a subcircuit")
+    return "\n".join(chosen) + "\n"
 
 
 def cpu_of_children():
@@ -540,12 +586,26 @@ def energy(wave, vdd, starts, bits, latency_s):
 
 
 def lane_run(env, channel, codes, name):
+    """The lane transient; returns (wave, stimulus, CPU seconds of the analyses and the transient, fallback).
+
+    Where KLU finds no operating point, which latches without a defined DC state can cause,
+    the operating point is solved under Sparse first and handed to the KLU run as nodesets.
+    """
     folder = Path(env["SIGNOFF_DIR"]) / name
     probes = "probes.txt"
     deck, stimulus = lane_deck(env, channel, codes, probes)
-    log = run_ngspice(folder, deck, env)
+    try:
+        log = run_ngspice(folder, deck)
+        extra = 0.0
+        fallback = 0
+    except OperatingPointError:
+        extra = cpu_seconds(run_ngspice(folder, operating_point_deck(deck), "op"))[0]
+        (folder / "nodeset.spice").write_text(nodesets((folder / "op.raw").read_text()))
+        log = run_ngspice(folder, deck.replace("\n.control\n", "\n.include nodeset.spice\n.control\n", 1))
+        fallback = 1
     wave = measure.read_wrdata(folder / probes, PROBES)
-    return wave, stimulus, cpu_seconds(log)
+    total, transient = cpu_seconds(log)
+    return wave, stimulus, (total + extra, transient), fallback
 
 
 def cpu_seconds(log):
@@ -573,7 +633,7 @@ def main():
 
     channel_dir = run_dir / "channel"
     subprocess.run([sys.executable, "-m", "model.channel", "--out", str(channel_dir)], cwd=ROOT, check=True)
-    wave, stimulus, cpu = lane_run(env, channel_dir / "channel.spice", codes, "lane")
+    wave, stimulus, cpu, fallback = lane_run(env, channel_dir / "channel.spice", codes, "lane")
 
     # bits and eye
     starts, edges = stimulus["starts"], stimulus["edges"]
@@ -637,6 +697,7 @@ def main():
         print(f"{name}_code = {codes[name]}")
     print(f"characterise_cpu_s = {cpu_characterise:.0f}")
     print(f"train_cpu_s = {cpu_train:.0f}")
+    print(f"op_fallback = {fallback}")
     print(f"analysis_cpu_s = {cpu[0]:.0f}")
     print(f"transient_cpu_s = {cpu[1]:.0f}")
 

@@ -86,6 +86,26 @@ Model against the lane
 
    On the 128 data bits of the lane bench at typical (``signoff sim signoff/rdphy.toml lane --corner typ``, schematic, DQ and aggressors 20 ps late at the far end), the model's eye is 399.1 mV and 622 ps and the lane's 401.0 mV and 621 ps, an error of 0.5%. Both eyes are nearly a whole UI wide, because the 2 mm channel leaves almost no ISI, so the width compares only the crossing spread.
 
+Lane bench
+----------
+
+Stimulus
+   The lane carries two seamless pairs of BL32 bursts, 64 bits each, so a gate window holds 80 strobe edges (8 UI of preamble, 64 data bits and 8 UI of postamble). The first strobe edge of the second pair comes 49 UI after the last edge of the first, the least gap in which the logic shuts and reopens the gate. GATE_EN falls 13 UI and rises 29 UI after the last far-end strobe edge, which is the earliest phase of the 100 MHz clk and the tightest case for the last group's capture. Before the first pair, GATE_EN rises 4 UI and the strobe driver connects 3 UI ahead of the first preamble edge. DQ0 and both aggressors carry PRBS7 from their own start states (0x7F, 0x1B and 0x65), edge-aligned with each other and 20 ps after the strobe, as DQ0's skew in the byte. All 128 data bits are compared at one framing for both windows.
+
+   The far-end drivers are behavioural sources with a pwl() of the same 60 ps ramps behind 40 Ω. A pwl voltage source sets a breakpoint at each ramp corner, after which ngspice restarts with a short first-order step, and with DQ 20 ps off the strobe those restarts added about 18% to the timepoints of a data UI. pwl() extrapolates its last segment, so each waveform ends on a hold point past the stop time.
+
+Load of the other bits
+   The seven other bits' deskew cells load the strobe spine only through their input inverters. Each is modelled as the cell's own input inverter driving the gates of its first driver pair, whose drains sit on their rails. The first lane hung seven whole deskew cells on the spine with 40 fF on each clock output.
+
+Codes
+   The bench characterises the blocks at the corner (model/characterise.py), trains the logic in Icarus on that parameter file (``python3 -m tb.train``) and runs the lane with the codes found for DQ0: centring, deskew, phase trim, both sampler trims and the detector comparator's trim. No code comes from elsewhere, and a training that does not end in DONE fails the bench.
+
+Detector words
+   The detector's decisions are read as the logic reads them. Words are counted from the first strobe edge after the gate opens, word 0 (held in reset) is dropped, each other word's DEC is read 4 UI after its CMP, and the window's last decision is read 1 UI after GATE_EN falls, from the comparator's latch. A window holds five words, so the lane gives eight decisions. A word counts only when DQ0 has at least MIN_TRANS transitions at the admitted boundaries. The model's prediction for the same words is the sign of the residual plus G·(Δ − zero) summed over the admitted transitions, with Δ the detector clock's phase error from the centre of its own data eye at the trained codes. Δ comes from the parameter file's delay tables, with the duty error added for odd edges.
+
+Duty error and detector phase
+   The duty error is the sampler clock's high time less 625 ps, over the pulses that sample data bits. The detector's phase is measured at pd_core's pins, where each transition of its data is paired with the next CLK or CLKB rise and the error is that distance less half a UI. It is printed less pd_zero_ps (pd_phase_ps), beside the model's figure for the same codes (model_pd_phase_ps), and for even and odd edges without the zero.
+
 Crossed corners
 ---------------
 

@@ -424,3 +424,46 @@ def test_lane_deck_drivers_hold_past_the_stop():
         values = [float(item) for item in body.split("pwl(time,")[1].replace("+", " ").replace(",", " ").split()]
         times, levels = values[0::2], values[1::2]
         assert times[-1] > stimulus["stop"] and levels[-1] == levels[-2]
+
+
+RAW = """Title: lane
+Plotname: Operating Point
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd_bit)\tvoltage
+\t1\tv(xlane.vref)\tvoltage
+\t2\tv(xlane.xcentre.xcore.x10.xn1.nsg13_lv_nmos#noi)\tvoltage
+\t3\ti(vvdd_bit)\tcurrent
+\t4\tv(xlane.xcentre.dec)\tvoltage
+Values:
+ 0\t1.2
+\t0.6
+\t0.1
+\t-1e-3
+\t1.15
+"""
+
+
+def test_nodesets_take_subcircuit_nodes_only():
+    text = lane.nodesets(RAW)
+    assert text.splitlines() == [".nodeset v(xlane.vref)=0.6", ".nodeset v(xlane.xcentre.dec)=1.15"]
+
+
+def test_nodesets_refuse_a_garbled_file():
+    with pytest.raises(lane.BenchError):
+        lane.nodesets(RAW.replace("\t1.15\n", ""))
+    with pytest.raises(lane.BenchError):
+        lane.nodesets(RAW.replace("0.6", "six tenths"))
+    with pytest.raises(lane.BenchError):
+        lane.nodesets(RAW.replace("Values:", "Points:"))
+    with pytest.raises(lane.BenchError):
+        lane.nodesets("")
+
+
+def test_operating_point_deck_drops_klu_and_the_transient():
+    deck = "title\n.control\noption klu\nsave v(a)\ntran 20p 1n\nwrdata p.txt v(a)\nrusage all\n.endc\n.end\n"
+    lines = lane.operating_point_deck(deck).splitlines()
+    assert lines == ["title", ".control", "op", "set filetype=ascii", "write op.raw all", "rusage all", ".endc", ".end"]
+    with pytest.raises(lane.BenchError):
+        lane.operating_point_deck(deck.replace("option klu\n", ""))
