@@ -222,7 +222,7 @@ Bench that passed on a failed run
    ``tran 1p {tstop}`` is not expanded inside ``.control``, so the deserialiser bench's simulation failed and it still printed ``errors = 0``. Every check now counts a failure unless it positively passes.
 
 Lane run time
-   The lane holds about 2,400 transistors, and with PSP models each Newton iteration costs about 25 ms, so a 5 ps maximum step cost 20 CPU seconds a nanosecond. The lane runs with a 20 ps maximum step (the truncation-error control still shortens it at edges) and KLU, which brings a run of four BL32 bursts to about 20 CPU minutes.
+   The lane holds about 2,400 transistors, and with PSP models each Newton iteration costs about 25 ms, so a 5 ps maximum step cost 20 CPU seconds a nanosecond. The lane runs with a 20 ps maximum step (the truncation-error control still shortens it at edges) and KLU. The figures of the present lane are in the note on solver settings below.
 
 Lane framing
    Aligning each burst on its own was ambiguous, because a PRBS7 segment that opens with a run of zeros also fits one UI earlier against the idle zeros. The bench now takes one framing for all bursts together and refuses a run whose next best framing is not clearly worse.
@@ -273,39 +273,44 @@ Lane time-out
    A clean CI run failed because the lane at the slow corner had not finished within the bench's 30-minute time-out, while a second lane simulation shared the machine. A lane run alone takes about 29 minutes of wall time with every corner in parallel (block runs 5 minutes, the transient 23 minutes), so the lane bench now has a 60-minute time-out. Its cost against the plan's 8 CPU minutes stays open (see the next note).
 
 Lane run time, solver settings
-   The lane holds 2,821 transistors, counted through every cell of the flattened netlist, of which the deserialiser has 782, pd_core 692 and pd_timer 444. A 25 ns window of the lane at typical (the idle start, preamble and first 16 bits, codes 50, 16, 26 and 15) was run once with each solver setting below. Device evaluation took 182 of its 210 CPU seconds with KLU, 26.5 ms an iteration, or about 9.4 µs for each PSP transistor.
+   The lane holds 2,541 transistors, counted through every cell of the flattened netlist, of which the deserialiser has 782, pd_core 692, pd_timer 444 and the seven other bits' input stages 28. It carries two seamless pairs of BL32 bursts and one gate close and reopen in 142.5 ns. In the run ``signoff sim signoff/rdphy.toml lane --corner typ`` (schematic, trained codes 48, 16, 25, 16, 16 and 16), ngspice took 949 CPU seconds, 908 of them in the transient and 41 in the operating point, over 8,307 accepted and 847 rejected timepoints and 38,397 iterations (24.7 ms an iteration). Characterisation took 228 CPU seconds and training 12. About five other simulations shared the 8-core machine during the run.
+
+   Three windows of the lane at typical were run once with each setting below, all with KLU and a 20 ps maximum step. The first 20 ns (lead, preamble and 18 bits) ran with the block codes of the first lane (centring 50, deskew 16, phase trim 26, trims 15), pwl voltage sources and no DQ skew.
 
    .. list-table::
       :header-rows: 1
 
-      * - Setting
+      * - Setting (20 ns)
         - CPU s
         - Iterations
         - Timepoints
-      * - KLU, 20 ps maximum step (the bench)
-        - 210
-        - 6,875
-        - 1,804
-      * - Sparse 1.3 instead of KLU
-        - 335
-        - 8,729
-        - not read
-      * - Gear integration
-        - 239
-        - 7,552
-        - 1,965
-      * - reltol 2e-3
-        - 240
-        - 7,735
-        - 1,602
-      * - bypass
-        - 216
-        - 6,875
-        - 1,804
+        - Largest clock edge shift
+      * - defaults
+        - 157
+        - 7,782
+        - 1,459
+        - (reference)
+      * - vntol 1e-4
+        - 163
+        - 7,632
+        - 1,465
+        - 1.4 ps
+      * - abstol 1e-9
+        - 132
+        - 6,671
+        - 1,457
+        - 2.0 ps
+      * - trtol 10
+        - 147
+        - 7,376
+        - 1,381
+        - 5.7 ps
 
-   Over a whole burst (55 ns) a 50 ps or 100 ps maximum step saved 8% and 11% of the CPU time, but moved the margin from 273.6 ps to 246.4 ps and 249.8 ps, because the output points on the slow data edges at the sampler input then lie too far apart for the crossing to be interpolated. The bench keeps KLU and a 20 ps step.
+   abstol cut the operating point from 1,735 iterations to 654 in that window, but with the trained codes the whole lane's operating point still took about 1,700 to 1,900 iterations. The bench keeps abstol at 1 nA because the default fails the operating point at the fast corner (see Design failures).
 
-   The timepoints follow the strobe. Each strobe edge takes about 2 ns, three UI, through the receiver, gate, centring sections, deskew cell and sampler (the block runs' delays added up), so several edges are in flight at once, some node switches through most of every UI, and the steps average 16 ps over a burst's window. Four BL32 bursts (190 ns) in 8 CPU minutes would need at most 2.5 CPU seconds a nanosecond, against 7.9 in the transient of a whole lane run at typical (1,497 s), so three times fewer device evaluations. Flops of about 24 transistors in place of the 29 kit flops of 34 in the deserialiser and pd_timer would remove about 300 devices, about 10%. The plan's 8 CPU minutes is therefore out of reach for this lane, and the item stays on the pending list with its measured cost.
+   The first 30 ns with the trained codes and DQ0's 20 ps skew took 2,507 timepoints with pwl voltage sources and 1,841 with behavioural drivers (185 CPU seconds of transient). A pwl source's breakpoints restart the integration with a short first-order step at every ramp corner, and the skew doubles their number in a data UI. The same window with pwl sources and a 5 ps maximum step (6,503 timepoints, 543 CPU seconds of transient) puts the sampler clock's edges 20 ps earlier than the bench's 20 ps step does, and 25 ps earlier than the bench with behavioural drivers. The high time of the clock agrees within 3 ps. The 20 ps step so delays the strobe path by about 20 ps. The characterisation's strobe deck runs with a 200 ps maximum step, and the lag in its delay tables was not measured.
+
+   Over a whole burst (55 ns) of the first lane, a 50 ps or 100 ps maximum step saved 8% and 11% of the CPU time but moved the margin from 273.6 ps to 246.4 ps and 249.8 ps, because the output points on the slow data edges at the sampler input then lie too far apart for the crossing to be interpolated. The bench keeps KLU and a 20 ps step.
 
 Delay tables slipped by one period at slow
    The first char_strobe stepped the centring and deskew codes together, as (0, 0), (64, 8), (128, 16), (192, 24) and (255, 31), with a burst of five one-UI pulses after idle. The loaded centring line narrows the first pulse after idle at high codes, because its sections do not settle within a UI and the first edge starts from a fully settled level. At slow (that char_strobe deck with the slow header, schematic) the pulse left ctr_delay 623, 576, 534 and 418 ps wide at codes 0, 64, 128 and 192 and was lost at 255, and dsk_delay at code 24 lost the 418 ps pulse. The edges were paired by count from the start, but a missing edge was taken to be the burst's last, so each lost first pulse shifted the pairing by one period, and the file read 1,250 ps too much at centring code 255 and at deskew codes 24 and 31. The logic's training mistrained on that table. The codes are now paired so the path is longest at (255, 0), each burst opens with a pulse of one whole period, edges are paired from the first edge with a lost edge taken as an error, and a table whose step jumps by more than a factor of 2 is refused. At typical and fast no pulse was lost at any code.
