@@ -108,11 +108,11 @@ def operating_point_deck(deck):
     return "\n".join(result) + "\n"
 
 
-def nodesets(raw_text):
-    """.nodeset lines from an ASCII operating point raw file, for the nodes inside subcircuits.
+def initial_conditions(raw_text):
+    """.ic lines from an ASCII operating point raw file, for the nodes inside subcircuits.
 
-    KLU refuses a nodeset on a top-level node that only sources drive, and internal device
-    nodes cannot be named, so both are left out.
+    KLU refuses an initial condition on a top-level node that only sources drive, and internal
+    device nodes cannot be named, so both are left out and settle in the lead.
     """
     lines = raw_text.splitlines()
     try:
@@ -124,7 +124,7 @@ def nodesets(raw_text):
         raise BenchError(f"unreadable operating point file ({problem})") from None
     if len(values) != count:
         raise BenchError(f"operating point file holds {len(values)} values for {count} names")
-    chosen = [f".nodeset {name}={value:.9g}" for name, value in zip(names, values)
+    chosen = [f".ic {name}={value:.9g}" for name, value in zip(names, values)
               if name.startswith("v(") and "." in name and "#" not in name]
     if not chosen:
         raise BenchError("operating point file holds no node inside a subcircuit")
@@ -589,7 +589,7 @@ def lane_run(env, channel, codes, name):
     """The lane transient; returns (wave, stimulus, CPU seconds of the analyses and the transient, fallback).
 
     Where KLU finds no operating point, which latches without a defined DC state can cause,
-    the operating point is solved under Sparse first and handed to the KLU run as nodesets.
+    the operating point is solved under Sparse and the KLU transient starts from it (uic).
     """
     folder = Path(env["SIGNOFF_DIR"]) / name
     probes = "probes.txt"
@@ -600,8 +600,12 @@ def lane_run(env, channel, codes, name):
         fallback = 0
     except OperatingPointError:
         extra = cpu_seconds(run_ngspice(folder, operating_point_deck(deck), "op"))[0]
-        (folder / "nodeset.spice").write_text(nodesets((folder / "op.raw").read_text()))
-        log = run_ngspice(folder, deck.replace("\n.control\n", "\n.include nodeset.spice\n.control\n", 1))
+        (folder / "initial.spice").write_text(initial_conditions((folder / "op.raw").read_text()))
+        started = deck.replace("\n.control\n", "\n.include initial.spice\n.control\n", 1)
+        started, count = re.subn(r"^tran 20p (\S+)$", r"tran 20p \1 0 20p uic", started, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError("the lane deck has no single tran line")
+        log = run_ngspice(folder, started)
         fallback = 1
     wave = measure.read_wrdata(folder / probes, PROBES)
     total, transient = cpu_seconds(log)

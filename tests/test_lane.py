@@ -445,20 +445,20 @@ Values:
 """
 
 
-def test_nodesets_take_subcircuit_nodes_only():
-    text = lane.nodesets(RAW)
-    assert text.splitlines() == [".nodeset v(xlane.vref)=0.6", ".nodeset v(xlane.xcentre.dec)=1.15"]
+def test_initial_conditions_take_subcircuit_nodes_only():
+    text = lane.initial_conditions(RAW)
+    assert text.splitlines() == [".ic v(xlane.vref)=0.6", ".ic v(xlane.xcentre.dec)=1.15"]
 
 
-def test_nodesets_refuse_a_garbled_file():
+def test_initial_conditions_refuse_a_garbled_file():
     with pytest.raises(lane.BenchError):
-        lane.nodesets(RAW.replace("\t1.15\n", ""))
+        lane.initial_conditions(RAW.replace("\t1.15\n", ""))
     with pytest.raises(lane.BenchError):
-        lane.nodesets(RAW.replace("0.6", "six tenths"))
+        lane.initial_conditions(RAW.replace("0.6", "six tenths"))
     with pytest.raises(lane.BenchError):
-        lane.nodesets(RAW.replace("Values:", "Points:"))
+        lane.initial_conditions(RAW.replace("Values:", "Points:"))
     with pytest.raises(lane.BenchError):
-        lane.nodesets("")
+        lane.initial_conditions("")
 
 
 def test_operating_point_deck_drops_klu_and_the_transient():
