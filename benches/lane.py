@@ -70,7 +70,9 @@ def environment():
 
 
 class OperatingPointError(BenchError):
-    pass
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def run_ngspice(folder, deck_text, name="run"):
@@ -79,14 +81,16 @@ def run_ngspice(folder, deck_text, name="run"):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     run_env = dict(os.environ, PDK="ihp-sg13g2")
+    before = cpu_of_children()
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=run_env,
                             capture_output=True, text=True)
+    spent = cpu_of_children() - before
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     failures = [line for line in log.splitlines()
                 if NGSPICE_FAILURE.search(line) and "warning" not in line.lower()]
     if OPERATING_POINT_FAILURE in log:
-        raise OperatingPointError(f"no operating point in {deck}")
+        raise OperatingPointError(f"no operating point in {deck}", spent)
     if result.returncode != 0 or failures:
         raise BenchError(f"ngspice failed in {folder}: " + "; ".join(failures[:5]))
     return log
@@ -598,8 +602,8 @@ def lane_run(env, channel, codes, name):
         log = run_ngspice(folder, deck)
         extra = 0.0
         fallback = 0
-    except OperatingPointError:
-        extra = cpu_seconds(run_ngspice(folder, operating_point_deck(deck), "op"))[0]
+    except OperatingPointError as failure:
+        extra = failure.cpu + cpu_seconds(run_ngspice(folder, operating_point_deck(deck), "op"))[0]
         (folder / "initial.spice").write_text(initial_conditions((folder / "op.raw").read_text()))
         started = deck.replace("\n.control\n", "\n.include initial.spice\n.control\n", 1)
         started, count = re.subn(r"^tran 20p (\S+)$", r"tran 20p \1 0 20p uic", started, flags=re.MULTILINE)

@@ -273,7 +273,7 @@ Lane time-out
    A clean CI run failed because the lane at the slow corner had not finished within the bench's 30-minute time-out, while a second lane simulation shared the machine. A lane run alone takes about 29 minutes of wall time with every corner in parallel (block runs 5 minutes, the transient 23 minutes), so the lane bench now has a 60-minute time-out. Its cost against the plan's 8 CPU minutes stays open (see the next note).
 
 Lane run time, solver settings
-   The lane holds 2,541 transistors, counted through every cell of the flattened netlist, of which the deserialiser has 782, pd_core 692, pd_timer 444 and the seven other bits' input stages 28. It carries two seamless pairs of BL32 bursts and one gate close and reopen in 142.5 ns. In the run ``signoff sim signoff/rdphy.toml lane --corner typ`` (schematic, trained codes 48, 16, 25, 16, 16 and 16), ngspice took 949 CPU seconds, 908 of them in the transient and 41 in the operating point, over 8,307 accepted and 847 rejected timepoints and 38,397 iterations (24.7 ms an iteration). Characterisation took 228 CPU seconds and training 12. About five other simulations shared the 8-core machine during the run.
+   The lane holds 2,541 transistors, counted through every cell of the flattened netlist, of which the deserialiser has 782, pd_core 692, pd_timer 444 and the seven other bits' input stages 28. It carries two seamless pairs of BL32 bursts and one gate close and reopen in 142.5 ns. In the run ``signoff sim signoff/rdphy.toml lane --corner typ`` (schematic, trained codes 48, 16, 25, 16, 16 and 16), ngspice took 949 CPU seconds, 908 of them in the transient and 41 in the operating point, over 8,307 accepted and 847 rejected timepoints and 38,397 iterations (24.7 ms an iteration). Characterisation took 228 CPU seconds and training 12. About five other simulations shared the 8-core machine during the run. At fast the same run took 912 CPU seconds (879 in the transient, characterisation 176, training 11). At slow KLU found no operating point, and the run took 752 CPU seconds in the transient started from the Sparse operating point (113 seconds), after a failed KLU attempt that cost about 86 seconds in an earlier run at the same codes, about 950 in all (characterisation 167, training 7).
 
    Three windows of the lane at typical were run once with each setting below, all with KLU and a 20 ps maximum step. The first 20 ns (lead, preamble and 18 bits) ran with the block codes of the first lane (centring 50, deskew 16, phase trim 26, trims 15), pwl voltage sources and no DQ skew.
 
@@ -385,5 +385,5 @@ Behavioural drivers extrapolated past their last point
    The first lane run with behavioural drivers ended with DQ at −8.8 V at the receiver from 126 ns on, through the last bits and the postamble of the second pair, because pwl() continues its last segment beyond its last point. It still read 0 errors, because that segment fell toward a zero. Each driver waveform now ends on a hold point past the stop time, and a test reads it back from the deck.
 
 Detector balance against the model (open)
-   With the trained codes, the lane's detector judged every counted word late at typical (8 of 8), where the model predicts 4 early and 4 late for the same words (run ``signoff sim signoff/rdphy.toml lane --corner typ``, schematic). At pd_core's pins the detector clock sits 58.5 ps after the centre of its data eye on even edges and 9.1 ps after it on odd edges, 24.3 ps late of the characterised zero (9.5 ps) on average. The model puts the same edges at +17.9 ps and −7.1 ps, 4.1 ps early of the zero. The detector clock in the lane is so about 28 ps later than the model's, and its even and odd edges lie 49 ps apart against the 25 ps duty error that the model carries from the sampler clock. The phase-trim deskew cell adds its own duty error, which the parameter file does not hold, and the 20 ps time step delays the lane's strobe path by about 20 ps (note on solver settings). The samplers took every bit at typical with 291.5 ps of margin, but a centring loop closed on this detector would move them about 28 ps (four centring codes) early of the point that the model trained.
+   With the trained codes, the lane's detector judged every counted word late at typical (8 of 8), where the model predicts 4 early and 4 late for the same words (run ``signoff sim signoff/rdphy.toml lane --corner typ``, schematic). At pd_core's pins the detector clock sits 58.5 ps after the centre of its data eye on even edges and 9.1 ps after it on odd edges, 24.3 ps late of the characterised zero (9.5 ps) on average. The model puts the same edges at +17.9 ps and −7.1 ps, 4.1 ps early of the zero. The detector clock in the lane is so about 28 ps later than the model's, and its even and odd edges lie 49 ps apart against the 25 ps duty error that the model carries from the sampler clock. At fast the lane again judged 8 of 8 words late where the model predicts 8 early, with the lane's detector clock at +11.2 ps and −9.8 ps (16.3 ps late of a zero of −15.6 ps) against the model's −10.5 ps and −32.9 ps, about 22 ps later than the model's. At slow the lane judged 5 words late and 3 early, the model 2 late and 6 early, and 5 of 8 agree. There the lane's detector clock sits at +106.2 ps and +69.1 ps (33.0 ps late of a zero of 54.7 ps) against the model's +52.6 ps and +38.2 ps, about 42 ps later. The phase-trim deskew cell adds its own duty error, which the parameter file does not hold, and the 20 ps time step delays the lane's strobe path by about 20 ps (note on solver settings). The samplers took every bit at typical with 291.5 ps of margin, but a centring loop closed on this detector would move them about 28 ps (four centring codes) early of the point that the model trained.
 
