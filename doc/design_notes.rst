@@ -33,9 +33,11 @@ Model
 -----
 
 Block characterisation
-   model/characterise.py runs six short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient of five steps. Each step sets a centring and a deskew code in an idle gap and then toggles the strobe. The codes are paired as (0, 24), (64, 16), (128, 8), (192, 31) and (255, 0), so the path is longest at centring code 255 with deskew code 0, and the centring codes near the lock points see deskew codes near mid-range. Each burst opens with a high pulse of one strobe period, followed by four periods, because the loaded centring line narrows the first pulse after idle at its top codes (see Design failures). Edges are paired by count from the first edge of the burst, and a step whose output carries more or fewer edges than its input fails the run. The delays and the duty error are the means over the second and third periods. The same run gives the detector amplifier's delay on PRBS7 data and the mean supply currents while toggling, with the burst's charge spread over one UI an edge. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_noise holds the noise copy, which has no clock to follow, so it does not load every transient of char_sampler. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, at nominal phases of +50 ps and -50 ps with each data polarity, and fits a line to the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+   model/characterise.py runs six short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient of five steps. Each step sets a centring and a deskew code in an idle gap and then toggles the strobe. The codes are paired as (0, 24), (64, 16), (128, 8), (192, 31) and (255, 0), so the path is longest at centring code 255 with deskew code 0, and the centring codes near the lock points see deskew codes near mid-range. Each burst opens with a high pulse of one strobe period, followed by four periods, because the loaded centring line narrows the first pulse after idle at its top codes (see Design failures). Edges are paired by count from the first edge of the burst, and a step whose output carries more or fewer edges than its input fails the run. The delays and the duty error are the means over the second and third periods. Note that deskew code 0 is measured behind centring code 255, whose slower output edges add 7 to 18 ps to it against a pairing with centring code 0. The same run gives the detector amplifier's delay on PRBS7 data and the mean supply currents while toggling, with the burst's charge spread over one UI an edge. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_noise holds the noise copy, which has no clock to follow, so it does not load every transient of char_sampler. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, at nominal phases of +50 ps and -50 ps with each data polarity, and fits a line to the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
 
    Both delay tables must rise with code, and no step (ps a code between neighbouring table codes) may differ from the step next to it by more than a factor of 2. The characterisation refuses a run that breaks this rule, and ``python3 -m model.characterise --check FILE`` applies it to a parameter file.
+
+   The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
 
 Strobe latency limit
    The strobe's latency from the pad to the sampler clock is the sum of rx_amp, dqs_gate, ctr_delay and dsk_delay at code 16. ctr_code_limit in the parameter file is the largest centring code at which it stays below 7.5 UI (4,687.5 ps), so that a strobe edge centred on bit 0 still falls inside the 8 UI preamble. The figures below come from the committed parameter files (``python3 -m model.make_blocks``, schematic).
@@ -60,9 +62,7 @@ Strobe latency limit
         - 255
         - never (3,662 ps at code 255)
 
-   The centring line loses no edge at any code that the logic can use. Only the first pulse after idle is at risk, and only at high codes. In the first char_strobe (one-UI pulses, see Design failures) at slow it left ctr_delay 623 ps wide at code 0 and 576 ps at code 64, above the limit of 37, and the deskew cell at code 8 passed the latter at 549 ps. The first loss at slow was at centring code 255, or at deskew code 24 behind centring code 192. At typical and fast no pulse was lost at any pair of codes.
-
-   The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
+   The centring line loses no edge at any code that the logic can use. Only the first pulse after idle is at risk, and only at high codes. In the first char_strobe (one-UI pulses, see Design failures) at slow it left ctr_delay 623 ps wide at code 0 and 576 ps at code 64, which lies above the limit of 37, and the deskew cell at code 8 passed the latter at 549 ps. The first loss at slow was at centring code 255, or at deskew code 24 behind centring code 192. At typical and fast no pulse was lost at any pair of codes.
 
 Sampler noise
    .noise cannot run on a clocked comparator, so the density is read at the integration nodes with the clock held at 0.4 VDD, where the input pair conducts and the precharge devices still hold those nodes up, as at the start of an evaluation. The input-referred density at 100 MHz is integrated over the noise bandwidth of an integrator as wide as the aperture, 1/(2 aperture). At typical (run ``signoff sim signoff/rdphy.toml model --corner typ``, schematic) this gives 0.86 mV rms, close to the 1 mV that the plan assumed.
