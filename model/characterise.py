@@ -586,11 +586,11 @@ def strobe_latency_ps(values, code, dsk_code=16):
 
 
 def ctr_code_limit(values, preamble=PREAMBLE_UI):
-    """Largest centring code whose strobe latency stays below the preamble less half a UI."""
+    """Largest centring code whose strobe latency stays below the preamble."""
     codes = np.arange(256)
-    below = codes[strobe_latency_ps(values, codes) < (preamble - 0.5) * UI_PS]
+    below = codes[strobe_latency_ps(values, codes) < preamble * UI_PS]
     if below.size == 0:
-        raise CharacterisationError(f"the strobe latency passes {preamble - 0.5} UI at centring code 0")
+        raise CharacterisationError(f"the strobe latency passes {preamble} UI at centring code 0")
     return int(below[-1])
 
 

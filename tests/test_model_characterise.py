@@ -305,14 +305,14 @@ def test_committed_files_pass_the_table_check():
 
 
 def test_ctr_code_limit_known_answer():
-    # fixed 1000 ps with deskew 16 at 400 ps, centring 2000 ps plus 10 ps a code:
-    # 4687.5 ps is passed above code 168.75, so 168 is the last below
+    # fixed 600 ps with deskew 16 at 400 ps, centring 2000 ps plus 10 ps a code:
+    # 5000 ps is reached at code 200, so 199 is the last below
     values = {"rx_amp_delay_ps": 100.0, "dqs_gate_delay_ps": 500.0,
               "dsk_delay": {"codes": [0, 16, 31], "delay_ps": [300.0, 400.0, 500.0]},
               "ctr_delay": {"codes": [0, 255], "delay_ps": [2000.0, 4550.0]}}
-    assert c.ctr_code_limit(values) == 168
+    assert c.ctr_code_limit(values) == 199
     values["dsk_delay"]["delay_ps"] = [300.0, 410.0, 500.0]
-    assert c.ctr_code_limit(values) == 167
+    assert c.ctr_code_limit(values) == 198
     values["ctr_delay"]["delay_ps"] = [4000.0, 4100.0]
     with pytest.raises(c.CharacterisationError):
         c.ctr_code_limit(values)
