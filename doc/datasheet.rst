@@ -199,7 +199,7 @@ GATE_DELAY and GATE_HALF are set from the memory's read latency so that GATE_EN 
      - LIMIT
      - rw
      - 0x00FF
-     - 7:0 highest centring code allowed
+     - 7:0 highest centring code allowed. It is written before training with ctr_code_limit from the block parameter file of the corner, the largest code at which the strobe's latency from the pad to the sampler clock stays inside the preamble. Training places the centre more than 8 codes below it, and tracking moves the code by one UI when it comes within 8 codes of it.
    * - 0x05
      - TOP
      - ro

@@ -214,7 +214,7 @@ class Byte:
                 self.gate_edges.append((now, gate))
             centre = int(dut.centre_code.value)
             if self.centre is not None and centre != self.centre:
-                self.centre_changes.append((now, gate))
+                self.centre_changes.append((now, gate, centre))
             self.centre = centre
             if gate and not self.gate:
                 self.session = self.open_session()
@@ -267,6 +267,8 @@ class Harness:
         self.gate_len = 3
         self.dut = dut
         self.analog = Analog(params, seed=seed, offsets_mv=offsets_mv)
+        self.limit = int(params["ctr_code_limit"])
+        self.trained_at = 0
         self.byte = Byte(dut, self.analog, phase_ps, gate_delay=gate_delay, strobe=strobe)
 
     def rebase(self, phase_ps):
@@ -344,9 +346,13 @@ class Harness:
             raise ValueError("delay tables do not rise with code")
         return int(min(31, max(1, round(16 * ctr / dsk))))
 
+    async def set_limit(self):
+        await self.write(0x04, self.limit)
+
     async def train(self, limit_cycles=60000):
         dut = self.dut
         invert = 1 if self.analog.step < 0 else 0
+        await self.set_limit()
         await self.write(0x03, (self.ratio() << 8) | (1 << 4) | 4)
         await self.write(0x00, 0x1 | 0x2 | (invert << 3))
         await self.cycles(2)

@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge
 
 from tb.bench import Harness
-from tb.model import SKEWS_PS, UI, load_params
+from tb.model import SKEWS_PS, UI, load_params, package_value
 
 PARAMS_DIR = Path(os.environ.get("RDPHY_PARAMS_DIR", "tests/cases"))
 PHASES_PS = (700, 1900, 3100, 4300)
@@ -15,6 +15,7 @@ PHASES_PS = (700, 1900, 3100, 4300)
 CTRL, STATUS, FILTER, TIMEOUT_OFFSET, STEPS, ERRORS = 0x00, 0x01, 0x03, 0x06, 0x0A, 0x0B
 CENTRE, OFFSET, PHASE, TRIM_PD, DESKEW, TRIM_EVEN, TRIM_ODD = 0x10, 0x11, 0x12, 0x13, 0x18, 0x20, 0x28
 START, TRACK, MANUAL = 0x1, 0x2, 0x4
+GUARD = package_value("GUARD")
 
 
 def params_for(corner):
@@ -73,12 +74,39 @@ def eye_error_ps(harness, centre, deskew, lane=0):
     return latency % UI - UI / 2
 
 
+async def sweep_record(harness):
+    """DQ0's window edges from the last sweep, the UI in codes and the top code, for the log."""
+    sweep = harness.dut.deskew
+    return {"dq0_rise": int(sweep.rise[0].value), "dq0_fall": int(sweep.fall[0].value),
+            "next_rise": int(sweep.second_rise.value), "ui_codes": await harness.read(0x09),
+            "top": await harness.read(0x05), "limit": await harness.read(0x04)}
+
+
 async def trained(harness, checks, corner):
     await harness.train()
     codes = await harness.codes()
+    harness.dut._log.info("%s sweep %s", corner, await sweep_record(harness))
+    harness.trained_at = len(harness.byte.centre_changes)
     harness.dut._log.info("%s codes %s", corner, codes)
     checks.check(codes["status_name"] == "DONE", f"training ended in {codes['status_name']}")
     return codes
+
+
+def check_limit(checks, harness, codes, label):
+    """The code left by training and every code that tracking reached since, against LIMIT from the
+    parameter file: at or below it less the range guard, and no one-UI move above it."""
+    limit = harness.limit
+    highest = limit - GUARD
+    checks.check(codes["centre"] <= highest,
+                 f"{label}: centre code {codes['centre']} after training, above {highest} (limit {limit} less the guard)")
+    reached = [codes["centre"]] + [value for _, _, value in harness.byte.centre_changes[harness.trained_at:]]
+    top = max(reached)
+    checks.check(top <= highest, f"{label}: tracking reached centre code {top}, above {highest}")
+    moves = [after for before, after in zip(reached, reached[1:]) if abs(after - before) > 1]
+    above = [code for code in moves if code > limit]
+    checks.check(not above, f"{label}: one-UI moves to {above}, above the limit {limit}")
+    harness.dut._log.info("%s: limit %d, trained %d, tracked %d to %d, moves to %s", label, limit,
+                          codes["centre"], min(reached), top, moves)
 
 
 async def read_and_compare(harness, checks, plan, label):
@@ -116,6 +144,7 @@ async def case_training(dut, corner):
     await harness.write(ERRORS, 0)
     await read_and_compare(harness, checks, mission_plan(), "BL16 and BL32 reads")
     checks.check(await harness.read(ERRORS) == 0, "the logic's checkers count errors")
+    check_limit(checks, harness, codes, corner)
     checks.close(harness)
 
 
@@ -126,6 +155,7 @@ async def train(dut):
     await harness.train()
     codes = await harness.codes()
     dut._log.info("codes %s", codes)
+    dut._log.info("sweep: %s", await sweep_record(harness))
     with open(os.environ["RDPHY_CODES"], "w") as stream:
         json.dump(codes, stream, indent=1)
 
@@ -205,6 +235,7 @@ async def c_range_end(dut):
     checks.check(centre > 8 and centre > codes["centre"], f"centre code {centre} after the move")
     await read_and_compare(harness, checks, gap_read * 20 + [(1, 0, 2)] * 8 + [(1, 0, 8)], "after relock")
     checks.check((await harness.read(STEPS)) >> 8 == 1, "more than one move")
+    check_limit(checks, harness, codes, "typ")
     checks.close(harness)
 
 
@@ -215,6 +246,9 @@ async def d_pending_step(dut):
     harness = await setup(dut, params_for("typ"))
     await trained(harness, checks, "typ")
     await harness.reads([(1, 0, 7)] * 20)
+
+    # the last read's close word decides after its gate shuts, so wait for it before the baseline
+    await harness.drain()
     before = await harness.read(CENTRE)
     steps = await harness.read(STEPS) & 0xFF
 
@@ -281,6 +315,7 @@ async def g_reset_retrain(dut):
     checks = Checks(dut, "g_reset_retrain")
     params = params_for("typ")
     harness = await setup(dut, params)
+    await harness.set_limit()
     await harness.write(CTRL, START | TRACK)
     await harness.cycles(2500)
     checks.check(int(dut.status.value) == 1, "training not running when reset")
@@ -362,7 +397,7 @@ async def i_gaps(dut):
         moved = len(harness.byte.centre_changes) - applied
         checks.check(moved > 0, f"{label}: no centring code reached the output in 48 UI gaps")
         check_gaps(checks, harness, label)
-        checks.check(all(not gate for _, gate in harness.byte.centre_changes),
+        checks.check(all(not gate for _, gate, _ in harness.byte.centre_changes),
                      f"{label}: the centring code moved with the gate open")
     checks.check(codes["status_name"] == "DONE", "training")
     checks.close(harness)

@@ -34,7 +34,7 @@ REQUIRED = (
     "dqs_gate_delay_ps", "ctr_delay", "dsk_delay", "duty_error_ps",
     "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
     "sampler_aperture_ps", "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps",
-    "pd_residual_mv", "pd_dec_delay_ps", "supply_ua",
+    "pd_residual_mv", "pd_dec_delay_ps", "supply_ua", "ctr_code_limit",
 )
 
 # received data: levels about VREF, edge width as a fraction of UI, neighbour coupling
@@ -82,6 +82,9 @@ def check_params(params):
             if not median / SLOPE_SPREAD <= slope <= median * SLOPE_SPREAD:
                 raise ValueError(f"{name} rises {slope:.1f} ps a code from code {codes[index]} to "
                                  f"{codes[index + 1]}, against {median:.1f} ps a code over the table")
+    limit = params["ctr_code_limit"]
+    if isinstance(limit, bool) or not isinstance(limit, int) or not 0 <= limit <= 255:
+        raise ValueError(f"ctr_code_limit is {limit!r}, a centring code from 0 to 255 is needed")
     if params["trim_step_mv"] == 0:
         raise ValueError("trim_step_mv is zero")
     return params

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,8 +22,12 @@ def run(test_module, testcases, build_dir, env):
     results = build_dir / f"{test_module.rsplit('.', 1)[-1]}_results.xml"
     if results.exists():
         results.unlink()
+
+    # whole names only, because cocotb's own testcase filter takes "train" to mean any name ending in it
+    exact = r"\.(" + "|".join(re.escape(name) for name in testcases) + ")$"
+
     # the simulation's own log goes to a file, so the bench's figures are the only lines it prints
-    runner.test(hdl_toplevel="rdphy_ctrl", test_module=test_module, testcase=testcases,
+    runner.test(hdl_toplevel="rdphy_ctrl", test_module=test_module, test_filter=exact,
                 build_dir=build_dir, extra_env=extra, results_xml=results, test_dir=build_dir,
                 log_file=build_dir / "sim.log")
     if not results.exists():

@@ -19,7 +19,7 @@ def params():
         "duty_error_ps": -20.0, "sampler_offset_mv": -1.0, "trim_step_mv": 2.0, "sampler_sigma_mv": 3.0,
         "input_noise_mv_rms": 1.0, "sampler_aperture_ps": 10.0, "sampler_clk_to_q_ps": 400.0,
         "pd_gain_mv_per_ps": 0.5, "pd_zero_ps": -5.0, "pd_residual_mv": 1.5, "pd_dec_delay_ps": 400.0,
-        "supply_ua": {"bit": 1.0, "stb": 1.0, "ctr": 1.0, "ref": 1.0},
+        "supply_ua": {"bit": 1.0, "stb": 1.0, "ctr": 1.0, "ref": 1.0}, "ctr_code_limit": 200,
     }
 
 
@@ -29,12 +29,27 @@ def test_params_load(tmp_path):
     assert load_params(path)["corner"] == "typ"
 
 
-@pytest.mark.parametrize("key", ["pd_gain_mv_per_ps", "ctr_delay", "supply_ua"])
+@pytest.mark.parametrize("key", ["pd_gain_mv_per_ps", "ctr_delay", "supply_ua", "ctr_code_limit"])
 def test_params_missing_key(key):
     broken = params()
     del broken[key]
     with pytest.raises(ValueError, match=key):
         check_params(broken)
+
+
+@pytest.mark.parametrize("limit", [-1, 256, 37.5, "37", None, True])
+def test_params_garbled_limit(limit):
+    broken = params()
+    broken["ctr_code_limit"] = limit
+    with pytest.raises(ValueError, match="ctr_code_limit"):
+        check_params(broken)
+
+
+def test_params_limit_ends_of_range():
+    for limit in (0, 255):
+        good = params()
+        good["ctr_code_limit"] = limit
+        assert check_params(good)["ctr_code_limit"] == limit
 
 
 def test_params_garbled_tables():
