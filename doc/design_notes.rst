@@ -313,7 +313,7 @@ Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.
 
 Training at slow finds no centre below the latency limit
-   With LIMIT written from ctr_code_limit (37 at slow), training on the slow parameter file ends in NO_WINDOW (``python3 -m tb.train --params tests/cases/blocks_slow.json``, model). The sweep finds DQ0's window from code 11 to 71 and the next window from code 74, so one UI is 63 codes and DQ0's centre is at 41. The window below it would be centred at -22. Training accepts a centre from MIN_CENTRE (24) up to the limit less the range guard (29, exclusive), so the only centre in range lies 12 codes too high. The whole range below the limit is 368 ps, about 0.6 UI, because the strobe's latency is already 4,315 ps (6.9 UI) at code 0. At code 41 the latency is 4,723 ps (7.56 UI), just past the 7.5 UI that the limit is drawn at, and bit 0 is still taken by sample 1 there. On a copy of the logic that ignores LIMIT, training at slow ends at code 41 with error-free words. The logic is not changed. Case a at slow stays in the logic bench as a counted failure until the limit or the strobe path's latency at slow changes.
+   With LIMIT written from ctr_code_limit (37 at slow), training on the slow parameter file ends in NO_WINDOW (``python3 -m tb.train --params tests/cases/blocks_slow.json``, model). The sweep finds DQ0's window from code 11 to 71 and the next window from code 74, so one UI is 63 codes and DQ0's centre is at 41. The window below it would be centred at -22. Training accepts a centre from MIN_CENTRE (24) up to the limit less the range guard (29, exclusive), so the only centre lies 13 codes above the highest code that training accepts (28). The whole range below the limit is 368 ps, about 0.6 UI, because the strobe's latency is already 4,315 ps (6.9 UI) at code 0. At code 41 the latency is 4,723 ps (7.56 UI), just past the 7.5 UI that the limit is drawn at, and bit 0 is still taken by sample 1 there. On a copy of the logic that ignores LIMIT, training at slow ends at code 41 with error-free words. The logic is not changed. Case a at slow stays in the logic bench as a counted failure until the limit or the strobe path's latency at slow changes.
 
    After a failed training the centring code is left at the sweep's last code (78 at slow), above the limit, and the sweep itself runs through codes above the limit. Reads with such a code can lose bit 0.
 
