@@ -40,7 +40,7 @@ Block characterisation
    The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
 
 Strobe latency limit
-   The strobe's latency from the pad to the sampler clock is the sum of rx_amp, dqs_gate, ctr_delay and dsk_delay at code 16. ctr_code_limit in the parameter file is the largest centring code at which it stays below 7.5 UI (4,687.5 ps), so that a strobe edge centred on bit 0 still falls inside the 8 UI preamble. The figures below come from the committed parameter files (``python3 -m model.make_blocks``, schematic).
+   The strobe's latency from the pad to the sampler clock is the sum of rx_amp, dqs_gate, ctr_delay and dsk_delay at code 16. ctr_code_limit in the parameter file is the largest centring code at which it stays below 8 UI (5,000 ps). Centring puts the latency half a UI past a whole number of UI, so the two centre solutions nearest the limit lie at 7.5 UI, where the second strobe edge of the burst samples bit 0, and at 8.5 UI, where the first edge after idle would have to, and that edge leaves the loaded centring line narrowed. The limit lies midway between them. A first version set it at 7.5 UI, which cut through the 7.5 UI solution itself, so at the slow corner no centre was left below it (the logic bench's training ended with NO_WINDOW, DQ0's centre at code 41 against a limit of 37). The figures below come from the committed parameter files (``python3 -m model.make_blocks``, schematic).
 
    .. list-table::
       :header-rows: 1
