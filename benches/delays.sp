@@ -2,6 +2,7 @@ delays: deskew and centring delay against code, each loaded by its next stage
 
 .param line=1
 .csparam vdd={vdd}
+.option klu
 
 vdd vdd 0 {vdd}
 

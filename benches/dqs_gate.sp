@@ -2,6 +2,13 @@
 
 .param period=1.25n edge=60p
 .param window={6*period} step={period/32}
+.param part=1
+.option klu
+
+vamp vamp 0 {vdd}
+vgate vgate 0 {vdd}
+
+.if (part == 1)
 
 * strobe through pads and rx_amp
 vt st 0 pulse(0.4 0.8 0.3n {edge} {edge} {period/2-edge} {period})
@@ -10,19 +17,19 @@ rt st dqst 40
 rc sc dqsc 40
 ct dqst 0 150f
 cc dqsc 0 150f
-vamp vamp 0 {vdd}
 xamp vamp 0 dqst dqsc in rx_amp
 
 * enable edges slide one step a window, each fall half a step off its rise
 ven enraw 0 pulse(0 {vdd} 2n 50p 50p {3*period+step/2} {window+step})
 ren enraw en 100
 
-vgate vgate 0 {vdd}
 xgate vgate 0 in en out dqs_gate
 
 * ctr_delay input and its wire
 cload out 0 15f
 xwire out 0 cparasitic C=20f
+
+.else
 
 * bursts of four strobe periods from a static low, gate opened and shut in the gaps
 vtoggle toggle 0 pulse(0 1 0.3n {edge} {edge} {period/2-edge} {period})
@@ -39,6 +46,8 @@ ren2 enraw2 en2 100
 xgate2 vgate 0 in2 en2 out2 dqs_gate
 cload2 out2 0 15f
 xwire2 out2 0 cparasitic C=20f
+
+.endif
 
 .control
 set num_threads=1
@@ -84,6 +93,19 @@ meas tran delay_rise trig v(in) val=$&half rise=1 td=4n targ v(out) val=$&half r
 meas tran delay_fall trig v(in) val=$&half fall=1 td=4n targ v(out) val=$&half fall=1 td=4n
 let delay_ps = max(delay_rise, delay_fall) * 1e12
 let dcd_ps = abs(delay_fall - delay_rise) * 1e12
+echo "pulses = $&up50"
+echo "runts = $&runts"
+echo "delay_ps = $&delay_ps"
+echo "dcd_ps = $&dcd_ps"
+
+* bursts in a run of their own, so the sweep's devices are not carried through it
+alterparam part = 2
+reset
+tran 5p 32n
+let supply = v(vgate)[0]
+let half = supply / 2
+let high = 0.9 * supply
+let limit = 0.7 * 625e-12
 
 * first edge of each opened burst, nothing while shut
 let npts2 = length(v(out2))
@@ -115,10 +137,6 @@ foreach burst_rise 1 9
   end
 end
 
-echo "pulses = $&up50"
-echo "runts = $&runts"
-echo "delay_ps = $&delay_ps"
-echo "dcd_ps = $&dcd_ps"
 echo "first_edge_passed = $&first_edge_passed"
 echo "burst_edges = $&burst_edges"
 echo "shut_edges = $&shut_edges"

@@ -3,6 +3,7 @@
 .param ui=625p tper=1250p
 .param tb1=2n tb2=37n trs1=1n trf1=33n trs2=35n trf2=58n tstop=61n
 .csparam vdd={vdd} ui={ui} tb1={tb1} tb2={tb2} trs1={trs1} trs2={trs2} trf1={trf1} trf2={trf2} tstop={tstop}
+.option klu
 
 vdd vdd 0 {vdd}
 
