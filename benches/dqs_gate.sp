@@ -1,7 +1,7 @@
 * dqs_gate: runt pulses for enable edges across the strobe period, and bursts after idle gaps
 
 .param period=1.25n edge=60p
-.param window={6*period} step={period/32}
+.param window={4*period} step={period/32}
 .param part=1
 .option klu
 
@@ -20,7 +20,7 @@ cc dqsc 0 150f
 xamp vamp 0 dqst dqsc in rx_amp
 
 * enable edges slide one step a window, each fall half a step off its rise
-ven enraw 0 pulse(0 {vdd} 2n 50p 50p {3*period+step/2} {window+step})
+ven enraw 0 pulse(0 {vdd} 2n 50p 50p {2*period+step/2} {window+step})
 ren enraw en 100
 
 xgate vgate 0 in en out dqs_gate
@@ -51,7 +51,7 @@ xwire2 out2 0 cparasitic C=20f
 
 .control
 set num_threads=1
-tran 5p 242n
+tran 5p 164n
 let supply = v(vgate)[0]
 let half = supply / 2
 let low = 0.1 * supply
@@ -88,15 +88,8 @@ while k <= up50
   let k = k + 1
 end
 
-* delay in a settled part of the first window
-meas tran delay_rise trig v(in) val=$&half rise=1 td=4n targ v(out) val=$&half rise=1 td=4n
-meas tran delay_fall trig v(in) val=$&half fall=1 td=4n targ v(out) val=$&half fall=1 td=4n
-let delay_ps = max(delay_rise, delay_fall) * 1e12
-let dcd_ps = abs(delay_fall - delay_rise) * 1e12
 echo "pulses = $&up50"
 echo "runts = $&runts"
-echo "delay_ps = $&delay_ps"
-echo "dcd_ps = $&dcd_ps"
 
 * bursts in a run of their own, so the sweep's devices are not carried through it
 alterparam part = 2
@@ -106,6 +99,14 @@ let supply = v(vgate)[0]
 let half = supply / 2
 let high = 0.9 * supply
 let limit = 0.7 * 625e-12
+
+* delay at the fourth strobe period of the first burst, the gate open throughout
+meas tran delay_rise trig v(in2) val=$&half rise=1 td=8.5n targ v(out2) val=$&half rise=1 td=8.5n
+meas tran delay_fall trig v(in2) val=$&half fall=1 td=8.5n targ v(out2) val=$&half fall=1 td=8.5n
+let delay_ps = max(delay_rise, delay_fall) * 1e12
+let dcd_ps = abs(delay_fall - delay_rise) * 1e12
+echo "delay_ps = $&delay_ps"
+echo "dcd_ps = $&dcd_ps"
 
 * first edge of each opened burst, nothing while shut
 let npts2 = length(v(out2))
