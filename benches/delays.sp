@@ -2,7 +2,6 @@ delays: deskew and centring delay against code, each loaded by its next stage
 
 .param line=1
 .csparam vdd={vdd}
-.option klu
 
 vdd vdd 0 {vdd}
 
@@ -10,7 +9,7 @@ vdd vdd 0 {vdd}
 .model schedule filesource (file="schedule.txt" amploffset=[0 0 0 0 0 0 0 0 0]
 + amplscale=[1 1 1 1 1 1 1 1 1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
 
-* strobe from a real gate edge, both lines' input gates on the source
+* strobe from a real gate edge, two gate inputs on the source
 rsource source source_r 50
 xsource1 source_mid source_r vdd 0 sg13g2_inv_1
 xsource_load source_load source_r vdd 0 sg13g2_inv_1
