@@ -96,14 +96,14 @@ Centring carries
    A carry cost about 1.2 units because section 1's input edge differed from the other sections'. The same inverter pair now drives every section.
 
 Delays bench run time
-   A code of the delays bench was a transient of its own from the operating point, with its real next stages at a 5 ps maximum step, which cost about 11 to 12 CPU minutes a corner for 47 code pairs (690 s at typical, 709 s at slow and 575 s at fast, each run alone through ``signoff sim`` on the shared 8-core machine). The bench now runs each line in one transient of its own. A parameter and ``.if`` in the deck select the line, and ``alterparam`` with ``reset`` builds the other one, so neither line carries the other's devices. The control section writes a schedule file that a filesource plays: two strobe periods at a code, then the code change once the second falling edge has left the line, then 300 ps for the switched loads to settle before the next burst. A delay read 3 ns after a code change differed by less than 0.01 ps from one read 250 ps after it. Each slot's length comes from a coarse run (20 ps maximum step) at the lowest and highest code of the list, interpolated with 3% added, so a slot at a high centring code is long and one at a low code short. A slot whose last edge leaves the line after its code change keeps no delay, its row in the table reads -1e6, and the figures script refuses the table.
+   A code of the delays bench was a transient of its own from the operating point, with its real next stages at a 5 ps maximum step, which cost about 11 to 12 CPU minutes a corner for 47 code pairs (690 s at typical, 709 s at slow and 575 s at fast, each run through ``signoff sim`` on the shared 8-core machine). The bench now runs each line in one transient of its own. A parameter and ``.if`` in the deck select the line, and ``alterparam`` with ``reset`` builds the other one, so neither line carries the other's devices. The control section writes a schedule file that a filesource plays: two strobe periods at a code, then the code change once the second falling edge has left the line, then 300 ps for the switched loads to settle before the next burst. A delay read 3 ns after a code change differed by less than 0.01 ps from one read 250 ps after it. Each slot's length comes from a coarse run (20 ps maximum step) at the lowest and highest code of the list, interpolated with 3% added, so a slot at a high centring code is long and one at a low code short. A slot whose last edge leaves the line after its code change keeps no delay, its row in the table reads -1e6, and the figures script refuses the table.
 
    The second strobe period is still the one measured. The first falling edge after idle comes up to 4.4 ps early at centring code 255 at typical, even after a code change at idle. The maximum step stays at 5 ps, because 10 ps and 20 ps move every centring delay by 5 ps and 11 ps and the steps by up to 0.3 ps. ngspice's ``stop`` and ``resume`` would fit each slot to its own delay without the coarse run, but every pause prints ``doAnalyses: pause requested`` on stderr, which the lane's log check reads as a failure.
 
-   The bench costs 294 s at typical, 347 s at slow and 284 s at fast. All 256 centring codes would need about 5.5 times the centring line's simulated time (about 25 CPU minutes at slow), so the bench keeps every step of section 1 and every carry.
+   The bench costs 264 to 330 CPU seconds at typical over four runs, 313 to 347 s at slow and 284 to 320 s at fast, the spread coming from the other work on the machine. KLU made no difference to it in a back-to-back pair. All 256 centring codes would need about 6 times the centring line's simulated time (about 25 CPU minutes at slow), so the bench keeps every step of section 1 and every carry.
 
 Delay after a code change
-   The delay at a code depends on the code before it. Stepped up from code 31, centring code 32 takes 2413.90 ps at typical, and three more slots at code 32 leave it within 0.003 ps. From the operating point the same code takes 2413.08 ps, and it also stays there for six periods. Both lines show the same pattern. A code is slower than from the operating point by up to 0.65 ps (deskew) and 0.9 ps (centring) when units that were on earlier in the run are off, most where a higher bit turns on and every lower bit turns off (8, 16, 32 and each carry), and not at all where every lower bit is on (15, 31, 63 and so on). Such a lasting state can only be held on a floating node, and the bottom plates of the switched-off units are the only floating nodes in the lines. The stepped bench measures the delays as the logic reaches them, so the largest centring step, at the 159 to 160 carry, grows by 0.6 to 0.75 ps, and the centring step ratio rises from 0.81 to 0.87 at typical, 0.78 to 0.83 at slow and 0.90 to 0.97 at fast, against its limit of 1.0.
+   The delay at a code depends on the code before it. Stepped up from code 31, centring code 32 takes 2413.90 ps at typical, and three more slots at code 32 leave it within 0.003 ps. From the operating point the same code takes 2413.08 ps, and it also stays there for six periods. Both lines show the same pattern. At typical a code is slower than from the operating point by up to 0.65 ps (deskew) and 0.9 ps (centring), and at slow by up to 0.8 ps and 1.2 ps, when units that were on earlier in the run are off, most where a higher bit turns on and every lower bit turns off (8, 16, 32 and each carry), and not at all where every lower bit is on (15, 31, 63 and so on). Such a lasting state can only be held on a floating node, and the bottom plates of the switched-off units are the only floating nodes in the lines. The stepped bench measures the delays as the logic reaches them, so the largest centring step, at the 159 to 160 carry, grows by 0.65 to 0.95 ps, and the centring step ratio rises from 0.81 to 0.87 at typical, 0.78 to 0.83 at slow and 0.90 to 0.97 at fast, against its limit of 1.0.
 
 Review benches run time
    The dqs_gate, deser and pd_timer benches cost 399 CPU seconds together at typical (95, 137 and 167 s), 362 s at slow and 436 s at fast, against 300 s. Three changes leave every check as it was. The decks select ngspice's KLU solver, which in back-to-back runs took pd_timer from 185 to 126 CPU seconds and deser from 151 to 129 with the same figures. dqs_gate builds its enable sweep and its bursts as two circuits selected by a parameter, so the sweep no longer carries the burst circuit's devices, and its windows are four strobe periods long instead of six. Enable still rises at the same 32 positions across the strobe period and falls half a step after them, and two full pulses pass in each window instead of three (so ``pulses`` reads 68 instead of 100). The gate's delay is read in the first burst of the second circuit, at its fourth strobe period with the gate open throughout, and it equals the sweep's reading within 0.001 ps.
