@@ -33,12 +33,14 @@ Model
 -----
 
 Block characterisation
-   model/characterise.py runs six short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient of five steps. Each step sets a centring and a deskew code in an idle gap and then toggles the strobe. The codes are paired as (0, 24), (64, 16), (128, 8), (192, 31) and (255, 0), so the path is longest at centring code 255 with deskew code 0, and the centring codes near the lock points see deskew codes near mid-range. Each burst opens with a high pulse of one strobe period, followed by four periods, because the loaded centring line narrows the first pulse after idle at its top codes (see Design failures). Edges are paired by count from the first edge of the burst, and a step whose output carries more or fewer edges than its input fails the run. The delays and the duty error are the means over the second and third periods. The same run gives the detector amplifier's delay on PRBS7 data and the mean supply currents while toggling, with the burst's charge spread over one UI an edge. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_noise holds the noise copy, which has no clock to follow, so it does not load every transient of char_sampler. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, at nominal phases of +50 ps and -50 ps with each data polarity, and fits a line to the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+   model/characterise.py runs six short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient of five steps. Each step sets a centring and a deskew code in an idle gap and then toggles the strobe. The codes are paired as (0, 24), (64, 16), (128, 8), (192, 31) and (255, 0), so the path is longest at centring code 255 with deskew code 0, and the centring codes near the lock points see deskew codes near mid-range. Each burst opens with a high pulse of one strobe period, followed by four periods, because the loaded centring line narrows the first pulse after idle at its top codes (see Design failures). Edges are paired by count from the first edge of the burst, and a step whose output carries more or fewer edges than its input fails the run. The delays and the duty error are the means over the second and third periods. Note that deskew code 0 is measured behind centring code 255, whose slower output edges add 7 to 18 ps to it against a pairing with centring code 0. The same run gives the detector amplifier's delay on PRBS7 data and the mean supply currents while toggling, with the burst's charge spread over one UI an edge. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_noise holds the noise copy, which has no clock to follow, so it does not load every transient of char_sampler. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, at nominal phases of +50 ps and -50 ps with each data polarity, and fits a line to the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
 
    Both delay tables must rise with code, and no step (ps a code between neighbouring table codes) may differ from the step next to it by more than a factor of 2. The characterisation refuses a run that breaks this rule, and ``python3 -m model.characterise --check FILE`` applies it to a parameter file.
 
+   The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
+
 Strobe latency limit
-   The strobe's latency from the pad to the sampler clock is the sum of rx_amp, dqs_gate, ctr_delay and dsk_delay at code 16. ctr_code_limit in the parameter file is the largest centring code at which it stays below 7.5 UI (4,687.5 ps), so that a strobe edge centred on bit 0 still falls inside the 8 UI preamble. The figures below come from the committed parameter files (``python3 -m model.make_blocks``, schematic).
+   The strobe's latency from the pad to the sampler clock is the sum of rx_amp, dqs_gate, ctr_delay and dsk_delay at code 16. ctr_code_limit in the parameter file is the largest centring code at which it stays below 8 UI (5,000 ps). Centring puts the latency half a UI past a whole number of UI, so the two centre solutions nearest the limit lie at 7.5 UI, where the second strobe edge of the burst samples bit 0, and at 8.5 UI, where the first edge after idle would have to, and that edge leaves the loaded centring line narrowed. The limit lies midway between them. A first version set it at 7.5 UI, which cut through the 7.5 UI solution itself, so at the slow corner no centre was left below it (the logic bench's training ended with NO_WINDOW, DQ0's centre at code 41 against a limit of 37). The figures below come from the committed parameter files (``python3 -m model.make_blocks``, schematic).
 
    .. list-table::
       :header-rows: 1
@@ -60,9 +62,7 @@ Strobe latency limit
         - 255
         - never (3,662 ps at code 255)
 
-   The centring line loses no edge at any code that the logic can use. Only the first pulse after idle is at risk, and only at high codes. In the first char_strobe (one-UI pulses, see Design failures) at slow it left ctr_delay 623 ps wide at code 0 and 576 ps at code 64, above the limit of 37, and the deskew cell at code 8 passed the latter at 549 ps. The first loss at slow was at centring code 255, or at deskew code 24 behind centring code 192. At typical and fast no pulse was lost at any pair of codes.
-
-   The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
+   The centring line loses no edge at any code that the logic can use. Only the first pulse after idle is at risk, and only at high codes. In the first char_strobe (one-UI pulses, see Design failures) at slow it left ctr_delay 623 ps wide at code 0 and 576 ps at code 64, which lies above the limit of 37, and the deskew cell at code 8 passed the latter at 549 ps. The first loss at slow was at centring code 255, or at deskew code 24 behind centring code 192. At typical and fast no pulse was lost at any pair of codes.
 
 Sampler noise
    .noise cannot run on a clocked comparator, so the density is read at the integration nodes with the clock held at 0.4 VDD, where the input pair conducts and the precharge devices still hold those nodes up, as at the start of an evaluation. The input-referred density at 100 MHz is integrated over the noise bandwidth of an integrator as wide as the aperture, 1/(2 aperture). At typical (run ``signoff sim signoff/rdphy.toml model --corner typ``, schematic) this gives 0.86 mV rms, close to the 1 mV that the plan assumed.
@@ -240,7 +240,19 @@ Centring carries
    A carry cost about 1.2 units because section 1's input edge differed from the other sections'. The same inverter pair now drives every section.
 
 Delays bench run time
-   With its real next stages, one code of the delays bench costs about 15 CPU seconds at a 5 ps maximum step, and a coarser step adds 0.5 to 2 ps of noise to the steps. The bench measures every deskew code, every step of centring section 1 and every carry, 47 code pairs, because the eight sections are identical and their delays add. The centring delay drives the deskew cells' input inverters, which are its whole load, and the deskew cell drives two real samplers and the deserialiser's clock buffers. The bench so costs about 16 CPU minutes a corner (972 s at typical), against the plan's 1 minute, and stays on the pending list. It runs beside the lane, whose 29 minutes set CI's wall time.
+   A code of the delays bench was a transient of its own from the operating point, with its real next stages at a 5 ps maximum step, which cost about 11 to 12 CPU minutes a corner for 47 code pairs (690 s at typical, 709 s at slow and 575 s at fast, each run through ``signoff sim`` on the shared 8-core machine). The bench now runs each line in one transient of its own. A parameter and ``.if`` in the deck select the line, and ``alterparam`` with ``reset`` builds the other one, so neither line carries the other's devices. The control section writes a schedule file that a filesource plays: two strobe periods at a code, then the code change once the second falling edge has left the line, then 300 ps for the switched loads to settle before the next burst. A delay read 3 ns after a code change differed by less than 0.01 ps from one read 250 ps after it. Each slot's length comes from a coarse run (20 ps maximum step) at the lowest and highest code of the list, interpolated with 3% added, so a slot at a high centring code is long and one at a low code short. A slot whose last edge leaves the line after its code change keeps no delay, its row in the table reads -1e6, and the figures script refuses the table.
+
+   The second strobe period is still the one measured. The first falling edge after idle comes up to 4.4 ps early at centring code 255 at typical, even after a code change at idle. The maximum step stays at 5 ps, because 10 ps and 20 ps move every centring delay by 5 ps and 11 ps and the steps by up to 0.3 ps. ngspice's ``stop`` and ``resume`` would fit each slot to its own delay without the coarse run, but every pause prints ``doAnalyses: pause requested`` on stderr, which the lane's log check reads as a failure.
+
+   The bench costs 264 to 330 CPU seconds at typical over five runs, 313 to 347 s at slow and 284 to 320 s at fast, the spread coming from the other work on the machine. KLU made no difference to it in a back-to-back pair. All 256 centring codes would need about 6 times the centring line's simulated time (about 25 CPU minutes at slow), so the bench keeps every step of section 1 and every carry.
+
+Delay after a code change
+   The delay at a code depends on the code before it. Stepped up from code 31, centring code 32 takes 2413.90 ps at typical, and three more slots at code 32 leave it within 0.003 ps. From the operating point the same code takes 2413.08 ps, and it also stays there for six periods. Both lines show the same pattern. At typical a code is slower than from the operating point by up to 0.65 ps (deskew) and 0.9 ps (centring), and at slow by up to 0.8 ps and 1.2 ps, when units that were on earlier in the run are off, most where a higher bit turns on and every lower bit turns off (8, 16, 32 and each carry), and not at all where every lower bit is on (15, 31, 63 and so on). Such a lasting state can only be held on a floating node, and the bottom plates of the switched-off units are the only floating nodes in the lines. The stepped bench measures the delays as the logic reaches them, so the largest centring step, at the 159 to 160 carry, grows by 0.65 to 0.95 ps, and the centring step ratio rises from 0.81 to 0.87 at typical, 0.78 to 0.83 at slow and 0.90 to 0.97 at fast, against its limit of 1.0.
+
+Review benches run time
+   The dqs_gate, deser and pd_timer benches cost 399 CPU seconds together at typical (95, 137 and 167 s), 362 s at slow and 436 s at fast, against 300 s. Three changes leave every check as it was. The decks select ngspice's KLU solver, which in back-to-back runs took pd_timer from 185 to 126 CPU seconds and deser from 151 to 129 with the same figures. dqs_gate builds its enable sweep and its bursts as two circuits selected by a parameter, so the sweep no longer carries the burst circuit's devices, and its windows are four strobe periods long instead of six. Enable still rises at the same 32 positions across the strobe period and falls half a step after them, and two full pulses pass in each window instead of three (so ``pulses`` reads 68 instead of 100). The gate's delay is read in the first burst of the second circuit, at its fourth strobe period with the gate open throughout, and it equals the sweep's reading within 0.001 ps. Run side by side at typical, the old benches took 459 CPU seconds together and the new ones 284 s. Runs at other times gave 305 to 335 s at typical, 270 s at slow and 272 s at fast, so at typical the three benches sit near the 300 s budget and above it when the machine is busy.
+
+   deser and pd_timer keep their stimulus, because each burst and gap covers a part of their rows, and a 40 ps maximum step moved pd_timer's CMP-to-RST delay from 217.3 ps to 234.4 ps. pd_core makes up 692 of pd_timer's 1,209 transistors. Only its clock inverters, its enable NAND and its reset inverter load the timer, but a copy of them would also need what they drive (seven latches on each clock phase, the 64 µm reset switch) to load the timer the same way, so the bench keeps pd_core.
 
 Strobe gate, clocked latch
    A transmission-gate latch with weak enable buffers let the keeper fight the input, and a gate whose halves were switched at different times left the enable at about 0.7 V, the inverter's switching point. The latch is a clocked inverter, data devices next to the storage node, with its keeper clocked by the strobe and its fast complement, and the enable driver on the far side of a small storage loop. The strobe reaches the NAND through three inverters, so the latch has settled before the strobe does. The gate so takes 169 ps at typical and 243 ps at slow, against 120 ps planned, which the 8 UI preamble absorbs.
@@ -336,6 +348,17 @@ Close word decided early at slow
 
 Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.
+
+Training at slow finds no centre below the latency limit
+   With LIMIT written from ctr_code_limit (37 at slow), training on the slow parameter file ends in NO_WINDOW (``python3 -m tb.train --params tests/cases/blocks_slow.json``, model). The sweep finds DQ0's window from code 11 to 71 and the next window from code 74, so one UI is 63 codes and DQ0's centre is at 41. The window below it would be centred at -22. Training accepts a centre from MIN_CENTRE (24) up to the limit less the range guard (29, exclusive), so the only centre lies 13 codes above the highest code that training accepts (28). The whole range below the limit is 368 ps, about 0.6 UI, because the strobe's latency is already 4,315 ps (6.9 UI) at code 0. At code 41 the latency is 4,723 ps (7.56 UI), just past the 7.5 UI that the limit is drawn at, and bit 0 is still taken by sample 1 there. On a copy of the logic that ignores LIMIT, training at slow ends at code 41 with error-free words. The logic is not changed. Case a at slow stays in the logic bench as a counted failure until the limit or the strobe path's latency at slow changes.
+
+   After a failed training the centring code is left at the sweep's last code (78 at slow), above the limit, and the sweep itself runs through codes above the limit. Reads with such a code can lose bit 0.
+
+Baseline of the pending-step case
+   With the regenerated typical parameter file, case d counted two steps and no net move. The trained code dithers by one step in every long gap, and the close word of the last read decides only after its gate shuts, so the case read its baseline code before that read's step was taken. The case now waits for the last close word before it reads the baseline.
+
+Training entry point ran a second case
+   cocotb's testcase filter matches any test whose name ends in the given name, so ``python3 -m tb.train`` also ran g_reset_retrain, which failed at once without the bench's parameter folder. The runner now passes an exact filter of whole names.
 
 Logic size
    The first logic mapped to 16,278 cells of the kit's typical library (Yosys synth, flattened, abc on sg13g2_stdcell_typ_1p20V_25C), against the plan's 5,000. The offset search counted and evaluated all 16 samplers in parallel, the read FIFO was read two groups a cycle through two eight-way multiplexers, and every FIFO bit was a flop with an enable multiplexer and its own clock inverter. The search now runs one lane's two samplers at a time, and the FIFO holds four pairs of groups in latches that shut on the RCLK capture edge, which gave 9,769 cells. The gate rules for 48 UI gaps added 53 cells, and a one-bit flag in place of the word former's pair counter took 63 off, for 9,759 cells now. Loading the word register on every cycle would save about 200 more, but it leaves the word output unknown after reset, so it was not kept.
