@@ -126,3 +126,68 @@ Second reading
      - fixed
      - Every group that holds data is captured on an RCLK fall inside the burst, and RCLK is already low when the gate shuts, so the reset makes no extra edge. The logic has no separate fetch.
      - The deser bench checks that RCLK stays low from the gate shutting to the next burst's first load, with Q held. Logic bench case b checks that every word is delivered exactly once.
+
+Review of the first lane
+------------------------
+
+The first lane was read as a design review reads it (every leaf's netlist, the lane's levels and benches, the probes of a clean run at typ, slow and fast), and three lane runs were made at conditions that CI does not reach. A second reading of the plan for the remaining work added L8 to L10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - L1
+     - pd_core's up and down currents differ by about 13% and the kit XOR's pins differ by 100 to 200 ps at slow, so the core's zero is +39 ps at slow and −28 ps at fast, and rising and falling data lock 52 ps apart.
+     - open
+     - Up and down currents matched within 2% over VINT's swing at every corner, and paired XOR pin orders.
+     - Not built yet. Row pd_lock and a project row for the up/down mismatch will cover it, and stay on the pending list until then.
+   * - L2
+     - At ss, 1.14 V and 0 °C the lane's operating point fails under KLU and Sparse alike.
+     - see design notes
+     - Traced to the solver's search near the balance point of the odd sampler, which is held in evaluation while the strobe is parked. The circuit has a valid operating point there (a transient from another trim code settles to it, and it converges directly from that state). The lane bench solves the operating point under Sparse where KLU finds none and starts its transient from it.
+     - The crossed-corner runs in the design notes (section Crossed corners), made outside CI. The lane bench prints op_fallback.
+   * - L3
+     - CI's cost left no room for the rest of the specification.
+     - partly fixed
+     - Seamless pairs of BL32 bursts with one gate close and reopen, a shorter lead, the other bits' loads as their input stages, the delay lines in one transient a line, KLU in the review benches.
+     - The run-time table in the README, from the clean CI run. Budgets still missed stand on the pending list with their best figures.
+   * - L4
+     - The sampling clock's duty cycle is off by about twice its 10 ps budget.
+     - carried
+     - The error is measured and carried: the lane prints it, the characterisation gives it, and the model reads each sampler phase with it. The budget carries the measured figure.
+     - The lane bench (duty_error_ps) and the model bench. The plan target stays on the pending list.
+   * - L5
+     - The detector and the samplers had never been shown to agree on the centre.
+     - open
+     - The lane runs with trained codes and prints its detector decisions, read per word as the logic reads them, beside the model's prediction for the same words.
+     - The lane bench (pd_early, pd_late, model_pd_early, model_pd_late). They disagree at every corner, and the item stays on the pending list.
+   * - L6
+     - Crosstalk entered the model only at DQ's edges.
+     - fixed
+     - The model sweeps the aggressors' phase over one UI and keeps the worst.
+     - Row eye_height in the model bench.
+   * - L7
+     - benches/pd_core.sp carries a hand-placed stepped-phase stimulus with no generator.
+     - open
+     - The characterisation's detector deck is generated. The lock bench that replaces the hand-placed stimulus is not built yet.
+     - Bench pd_lock, not built yet.
+   * - L8
+     - The detector's decisions were not paired with the words they judge.
+     - fixed
+     - The logic numbers decisions by the detector's own words, drops word 0 and the first word after idle time, counts admitted transitions on the admitted samples, and reads a burst's last decision on clk after the gate shuts.
+     - Logic bench case i, and the lane bench, which reads its decisions the same way.
+   * - L9
+     - Codes could move only in gaps that the gate can open and shut in, and high centring codes put the strobe latency past the preamble at slow.
+     - fixed
+     - The gate shuts and codes move only in gaps of at least 49 UI edge to edge. The centring code stays at or below ctr_code_limit, which the characterisation gives at each corner and training writes to LIMIT.
+     - Logic bench cases a, c and i. The lane's gap and gate timing are those that the logic produces.
+   * - L10
+     - The detector's comparator could be trimmed only through CAL.
+     - open
+     - The logic has an output (pd_hold) that holds the detector's EN low for an in-place trim. The circuit side is not built yet.
+     - Bench pd_lock, not built yet.
