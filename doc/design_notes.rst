@@ -22,7 +22,7 @@ Energy accounting
 Rules for the logic
 -------------------
 
-The logic is not built yet. These rules come from the circuits and the design review, and its benches must cover them.
+These rules come from the circuits and the design review. The logic follows them, and its bench covers each one.
 
 - The read FIFO from RCLK to clk holds at least eight groups, because in a seamless read the fifth group is written before the first word has crossed two synchroniser flops at 100 MHz. The logic bench runs a long seamless read at several clk phases.
 - While a changed centring code waits for a gap to be applied, the filter is held clear and ignores decisions, and it counts again only with words sampled at the new code. Otherwise a seamless read of 256 words piles up 64 steps.
