@@ -265,12 +265,17 @@ Centring delay loses the last strobe edge at slow
 Sampler trim step
    The nominal sampler's offset runs from -85 mV at trim code 0 through +1.1 mV at code 16 to +53 mV at code 31 at typical, a mean step of 4.45 mV against the plan's 2.5 mV, and the steps below code 16 are larger than those above it. The untrimmed offset spreads 9.2 mV (one sigma, ten mismatch copies). The characterisation reports the mean step, so a model trim search moves in steps of that size.
 Lane operating point at slow and cold (open)
-   At ss, 1.14 V and 0 °C with wcs passives, the lane's operating point fails with the codes that the lane bench derives there (centring 33, deskew 16, phase trim 31, sampler trim 19). Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all fail under KLU, and the lane never starts. With sampler trim 15 and the other codes unchanged, the same deck converges by dynamic gmin stepping in 2,024 iterations, and it also converges once either rx_centre or the deserialiser is taken out. rx_strobe, rx_bit, rx_centre, pd_core, the deserialiser and the sampler each converge alone at that corner.
+   At ss, 1.14 V and 0 °C with wcs passives, the lane's operating point fails with the codes that the lane bench derives there (centring 33, deskew 16, phase trim 31, sampler trim 19). Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all fail under KLU, and the lane never starts. With sampler trim 15 and the other codes unchanged, the same deck converges by dynamic gmin stepping in 2,024 iterations (51 CPU s, against 42 CPU s for the failing run), and it also converges once either rx_centre or the deserialiser is taken out. rx_strobe, rx_bit, rx_centre, pd_core, the deserialiser and the sampler each converge alone at that corner.
 
-   Each of these was tried in a scratch copy of the lane and left the failure in place: a shunt of 1 TΩ on every node (with 1 GΩ, gmin and source stepping still failed, and that run was stopped in its transient operating point), 1 GΩ from every switched-capacitor plate to its rail, 1 MΩ from each sampler's tail and trim-leg sources, 1 MΩ on each sampler's Q to break its output latch's symmetry, and pd_core's bias without its start-up. No node is therefore floating. The constant-gm bias in pd_core has one DC solution: cut at the gate of its degenerated device, its loop crosses once at every shunt from 1 mS to 1 pS, with or without the start-up. The storage elements remain: every DC solution found holds latches with no defined state, namely the detector comparator's output latch at its metastable point (DEC and DECB both at 575 mV, because its set and reset inputs are idle and its halves are matched), pd_core's latches on the static detector clock with its six dummy latches whose gates are tied low, and the deserialiser's data flops, which have no reset. No cell is changed yet and no solver option is used.
+   Each of these was tried in a scratch copy of the lane and left the failure in place: a shunt of 1 TΩ on every node (with 1 GΩ, gmin and source stepping still failed, and that run was stopped in its transient operating point), 1 GΩ from every switched-capacitor plate to its rail, 1 MΩ from each sampler's tail and trim-leg sources, 1 MΩ on each sampler's Q to break its output latch's symmetry, and pd_core's bias without its start-up. No node is therefore floating. The constant-gm bias in pd_core has one DC solution: cut at the gate of its degenerated device, its loop crosses once at every shunt from 1 mS to 1 pS, with or without the start-up. In the solution at trim 15 the detector comparator's output latch sits at its metastable point (DEC and DECB both at 575 mV, because its set and reset inputs are idle and its halves are matched). pd_core's latches on the static detector clock, its six dummy latches with their gates tied low and the deserialiser's data flops, which have no reset, settle at a rail in a state that the solver picks.
 
-   The trim code that breaks the operating point is itself a fault of the sampler at slow and cold. The nominal sampler's offset search there reads 7 undecided decisions out of 18 and ends at code 19 with no offset measured, against code 15 at every other corner. With 5 mV at the input and code 16, the StrongARM's outputs reach only 767 mV and 221 mV within the evaluation half period, and two successive decisions on the same input differ.
+   The odd sampler's trim decides the outcome. The deck converges with the even sampler and the detector comparator at code 19 and the odd sampler at code 15 (1,870 iterations), and fails with the odd sampler alone at code 19. While the gate is shut the strobe is parked with CLK low, so the odd sampler, clocked on CLKB, is held in evaluation with its input pair nearly off (DQ idles at 0.4 V and VREF is 0.57 V). Its StrongARM is then a static latch, and the solver starts near its balance point: the sampler alone with its clock held high converges to outputs of 556 mV and 596 mV for every input from 0.3 V to 0.8 V. The trim legs steer the little current left in the tail, so the code moves this balance point and with it the path of gmin stepping.
 
+   Giving the storage elements a state does not mend the deck. Nodesets on their storage nodes (132 nodes in the samplers, pd_core's latches and the deserialiser's flops, taken from a valid solution) leave the failure in place, whereas a nodeset on a single latch, or on one logic node that holds no state (pd_core's data_n), lets gmin stepping converge along another path to the same solution with DEC still metastable. The outcome follows the solver's path and not the state. A scratch netlist with three circuit changes together also fails: a 0.15/4 µm NMOS from each sampler's Q to VSS, the deserialiser's shift flops reset from RSTB, and pd_core's dummy latches made transparent.
+
+   The circuit has a valid operating point at code 19. A transient that starts from the code-15 operating point and moves the odd sampler's code to 19 at 0.5 ns, before the gate opens, settles by 4.5 ns with every latch at a rail and DEC low (83 CPU s). With that state as a nodeset on every node of the lane, the operating point at code 19 converges directly in 23 Newton iterations (14 CPU s). The failure lies in the solver's search, not in the circuit, so no cell is changed. The lane bench can avoid the search as the chip does after reset: hold the sampler trims at code 15 for the operating point and step them to the derived codes in the idle time before the gate opens (the first 5 ns). That change belongs to the lane bench and has not been run over a whole lane. Until then the lane has no result at slow and cold.
+
+   The trim code that breaks the operating point comes from a fault of the sampler at slow and cold, described in the next note.
 
 Centring loop enable in a port connection
    The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 held the expression ``track && !busy && status == ST_DONE``, written straight into the port connection of rdphy_centre, at 0. Every such expression in rdphy_ctrl is now a named net, and the logic bench's drift case found the loop stepping afterwards.
