@@ -56,6 +56,9 @@ Centring settle
 
 Model against the lane
    model/agreement.py folds both waveforms on the same data UIs, centred one channel delay after each far-end slot centre, and reads the eye height (largest gap between the lowest one and the highest zero) and width (longest run of phases at which every bit is on its side of VREF) in the same way. The model waveform is the noiseless response of the fitted channel to the lane's own driver patterns, with VREF at VDD/2.
+
+   On the 128 data bits of the lane bench at typical (``signoff sim signoff/rdphy.toml lane --corner typ``, schematic, DQ and aggressors 20 ps late at the far end), the model's eye is 399.1 mV and 622 ps and the lane's 401.0 mV and 621 ps, an error of 0.5%. Both eyes are nearly a whole UI wide, because the 2 mm channel leaves almost no ISI, so the width compares only the crossing spread.
+
 Crossed corners
 ---------------
 
@@ -122,8 +125,6 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - operating point not found (see the design failure above)
 
 The delays bench (about 16 CPU minutes a corner) and pd_core were not run at any crossing, deser was not run, and pd_timer ran at slow and cold alone. The lane at fast and hot with low supply was started but did not finish.
-
-   On the 128 data bits of the lane bench at typical (``signoff sim signoff/rdphy.toml lane --corner typ``, schematic, DQ and aggressors 20 ps late at the far end), the model's eye is 399.1 mV and 622 ps and the lane's 401.0 mV and 621 ps, an error of 0.5%. Both eyes are nearly a whole UI wide, because the 2 mm channel leaves almost no ISI, so the width compares only the crossing spread.
 
 Design failures
 ---------------
@@ -276,6 +277,71 @@ Lane operating point at slow and cold (open)
    The circuit has a valid operating point at code 19. A transient that starts from the code-15 operating point and moves the odd sampler's code to 19 at 0.5 ns, before the gate opens, settles by 4.5 ns with every latch at a rail and DEC low (83 CPU s). With that state as a nodeset on every node of the lane, the operating point at code 19 converges directly in 23 Newton iterations (14 CPU s). The failure lies in the solver's search, not in the circuit, so no cell is changed. The lane bench can avoid the search as the chip does after reset: hold the sampler trims at code 15 for the operating point and step them to the derived codes in the idle time before the gate opens (the first 5 ns). That change belongs to the lane bench and has not been run over a whole lane. Until then the lane has no result at slow and cold.
 
    The trim code that breaks the operating point comes from a fault of the sampler at slow and cold, described in the next note.
+
+Sampler decisions at slow and cold (open)
+   The nominal sampler (no mismatch, trim code 16) was run alone in a scratch deck with the circuit of the sampler bench: the clock from an inv_4 behind 100 Ω, DQ from 40 Ω into 150 fF, INN from 1 kΩ with 20 pF, and a deserialiser flop on Q. Each input was held for two clock periods and the second decision read, as the offset bench does, from −30 to +30 mV about VREF in 3 mV steps (from −40 mV at slow and cold). The decision time runs from CLK crossing half the supply to the StrongARM outputs differing by half the supply, and τ is read from the growth of that difference from 50 to 300 mV. The trip point and the decision times at 1, 2, 5 and 10 mV from it come from a fit of t = t0 − τ ln|v − v_trip| to the decided reads. The evaluation half period is 620 to 624 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - τ (ps)
+        - Trip point (mV)
+        - Decision at 1, 2, 5, 10 mV (ps)
+        - Undecided reads
+      * - typ
+        - 37 to 45
+        - +3.0
+        - 313, 287, 253, 228
+        - 0 of 21
+      * - slow, and ss with bcs
+        - 56 to 70
+        - +2.5
+        - 459, 420, 368, 329
+        - 0 of 21
+      * - fast, and ff with wcs
+        - 23 to 27
+        - +3.9
+        - 202, 186, 165, 149
+        - 0 of 21
+      * - fast and hot at low supply
+        - 28 to 32
+        - +3.9
+        - 244, 225, 199, 179
+        - 0 of 21
+      * - slow and cold
+        - 78 to 113
+        - −2.5
+        - 638, 587, 520, 469
+        - 3 of 21
+
+   The passive crossings give the same figures as the locked corners beside them, because this deck holds no kit resistor or capacitor. At slow and cold τ is twice that at typical, the fit leaves 23 ps rms against 2 to 9 ps elsewhere, and the reads at −4, −1 and +8 mV end the half period with the outputs at 745 and 363 mV, 602 and 481 mV, and 695 and 397 mV. Q then takes either value, not the sign of the output difference. Decisions also depend on the input of the period before: after a 50 mV input of the other sign, the input needed to flip the decision moves by about 9 mV at typical and by more than 12 mV at slow and at slow and cold. In this deck the input changes 100 ps before the clock edge, as in the sampler bench, which is earlier than in the lane.
+
+   The data path is not at risk. Data inputs lie at least 170 mV from VREF at every sampling edge, and at slow and cold a decision on −170 mV after +170 mV completes in 391 ps, and one on an input 40 mV below VREF in 351 ps, against 621 ps. The offset search is at risk. Within about 10 mV of the trip point at slow and cold a read can end unresolved, and the SR latch then holds a value that the input did not set. A bisection that reads one decision per step, as the offset bench does, follows such a read and ends off the trip point, which is how the nominal search ended at code 19. A search that takes the majority of many decisions tolerates reads that fail at random, but these reads also follow the previous decision and the previous input, so a majority can settle anywhere in a band of about ±10 mV. The offset after trim at slow and cold is therefore not known to within the specification's 15 mV at 3 sigma.
+
+   Two sizing changes were tried at slow and cold in the same deck, and neither is kept:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - τ (ps)
+        - Decision at 1, 2, 5, 10 mV (ps)
+        - Undecided reads
+      * - none
+        - 78 to 113
+        - 638, 587, 520, 469
+        - 3 of 21
+      * - integration-node precharge 1 µm to 2 µm
+        - 83 to 119
+        - 664, 613, 545, 493
+        - 2 of 21
+      * - latch NMOS and PMOS 2 µm to 3 µm
+        - 83 to 123
+        - 653, 611, 557, 515
+        - 3 of 21
+
+   Both add capacitance on nodes that regenerate, so τ grows. The undecided reads near the trip point and their dependence on the preceding input point to charge left in the tail and on the trim-leg sources from the previous period, not to the latch strength. A precharge of the tail and of the leg sources during the low phase is the next step. The offset search at slow and cold stays open until it ends at a measured offset.
 
 Centring loop enable in a port connection
    The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 held the expression ``track && !busy && status == ST_DONE``, written straight into the port connection of rdphy_centre, at 0. Every such expression in rdphy_ctrl is now a named net, and the logic bench's drift case found the loop stepping afterwards.
