@@ -310,7 +310,7 @@ Lane operating point at slow and cold (open)
 
    Each of these was tried in a scratch copy of the lane and left the failure in place: a shunt of 1 TΩ on every node (with 1 GΩ, gmin and source stepping still failed, and that run was stopped in its transient operating point), 1 GΩ from every switched-capacitor plate to its rail, 1 MΩ from each sampler's tail and trim-leg sources, 1 MΩ on each sampler's Q to break its output latch's symmetry, and pd_core's bias without its start-up. No node is therefore floating. The constant-gm bias in pd_core has one DC solution: cut at the gate of its degenerated device, its loop crosses once at every shunt from 1 mS to 1 pS, with or without the start-up. In the solution at trim 15 the detector comparator's output latch sits at its metastable point (DEC and DECB both at 575 mV, because its set and reset inputs are idle and its halves are matched). pd_core's latches on the static detector clock, its six dummy latches with their gates tied low and the deserialiser's data flops, which have no reset, settle at a rail in a state that the solver picks.
 
-   The odd sampler's trim decides the outcome. The deck converges with the even sampler and the detector comparator at code 19 and the odd sampler at code 15 (1,870 iterations), and fails with the odd sampler alone at code 19. While the gate is shut the strobe is parked with CLK low, so the odd sampler, clocked on CLKB, is held in evaluation with its input pair nearly off (DQ idles at 0.4 V and VREF is 0.57 V). Its StrongARM is then a static latch, and the solver starts near its balance point: the sampler alone with its clock held high converges to outputs of 556 mV and 596 mV for every input from 0.3 V to 0.8 V. The trim legs steer the little current left in the tail, so the code moves this balance point and with it the path of gmin stepping.
+   The odd sampler's trim decides the outcome. The deck converges with the odd sampler at code 15 and the even sampler and the detector comparator at code 19 (1,870 iterations), and it fails in each of the three runs with the odd sampler at code 19 and the other two at 15 or 19. While the gate is shut the strobe is parked with CLK low, so the odd sampler, clocked on CLKB, is held in evaluation with its input pair nearly off (DQ idles at 0.4 V and VREF is 0.57 V). Its StrongARM is then a static latch, and the solver starts near its balance point: the sampler alone with its clock held high converges to outputs of 556 mV and 596 mV for every input from 0.3 V to 0.8 V. The trim legs steer the little current left in the tail, so the code moves this balance point and with it the path of gmin stepping.
 
    Giving the storage elements a state does not mend the deck. Nodesets on their storage nodes (132 nodes in the samplers, pd_core's latches and the deserialiser's flops, taken from a valid solution) leave the failure in place, whereas a nodeset on a single latch, or on one logic node that holds no state (pd_core's data_n), lets gmin stepping converge along another path to the same solution with DEC still metastable. The outcome follows the solver's path and not the state. A scratch netlist with three circuit changes together also fails: a 0.15/4 µm NMOS from each sampler's Q to VSS, the deserialiser's shift flops reset from RSTB, and pd_core's dummy latches made transparent.
 
