@@ -357,7 +357,7 @@ Sampler decisions at slow and cold (open)
 
    The passive crossings give the same figures as the locked corners beside them, because this deck holds no kit resistor or capacitor. At slow and cold τ is twice that at typical, the fit leaves 23 ps rms against 2 to 9 ps elsewhere, and the reads at −4, −1 and +8 mV end the half period with the outputs at 745 and 363 mV, 602 and 481 mV, and 695 and 397 mV. Q then takes either value, not the sign of the output difference. Decisions also depend on the input of the period before: after a 50 mV input of the other sign, the input needed to flip the decision moves by about 9 mV at typical, by more than 11 mV at slow, and by 19 mV at slow and cold after a positive input. In this deck, as in the sampler bench, the input settles about 90 ps before the clock edge, while in the lane the data settles about half a UI before it.
 
-   The data path is not at risk. Data inputs lie at least 170 mV from VREF at every sampling edge, and at slow and cold a decision on −170 mV after +170 mV completes in 391 ps, and one on an input 40 mV below VREF in 351 ps, against 621 ps. The offset search is at risk. Within about 10 mV of the trip point at slow and cold a read can end unresolved, and the SR latch then holds a value that the input did not set. A bisection that reads one decision per step, as the offset bench does, follows such a read and ends off the trip point, which is how the nominal search ended at code 19. A search that takes the majority of many decisions tolerates reads that fail at random, but these reads also follow the previous decision and the previous input, so a majority can settle anywhere in a band of about ±10 mV. The offset after trim at slow and cold is therefore not known to within the specification's 15 mV at 3 sigma.
+   The data path is not at risk. Data inputs lie at least 170 mV from VREF at every sampling edge, and at slow and cold a decision on −170 mV after +170 mV completes in 391 ps, and one on an input 40 mV below VREF in 351 ps, against 621 ps. The offset search is at risk. Within about 10 mV of the trip point at slow and cold a read can end unresolved, and the SR latch then holds a value that the input did not set. A bisection that reads one decision per step, as the offset bench does, follows such a read and ends off the trip point. The nominal search at slow and cold ended at code 19, which at the slow corner's step of 3.6 mV a code leaves about 8 mV from a trip point of −2.5 mV at code 16. A search that takes the majority of many decisions tolerates reads that fail at random, but these reads also follow the previous decision and the previous input, so a majority can settle anywhere in a band of about ±10 mV. The offset after trim at slow and cold is therefore not known to within the specification's 15 mV at 3 sigma.
 
    Two sizing changes were tried at slow and cold in the same deck, and neither is kept:
 
