@@ -155,6 +155,14 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - slow and cold
      - no row
      - gain 0.42 mV/ps, zero +35.7 ps (+14.8 ps dense), ripple 164 mV, reset residual 21.7 mV
+   * - pd_core
+     - fast and hot
+     - no row
+     - gain 0.58 mV/ps, zero −10.7 ps (−29.2 ps dense), ripple 316 mV, reset residual 1.8 mV
+   * - delays
+     - slow and cold
+     - pass
+     - deskew step 16.8 ps, range 414 ps, code-0 delay 653 ps; centring range 2,657 ps, step ratio 0.79
    * - lane
      - slow and cold
      - fail
