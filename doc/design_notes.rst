@@ -163,10 +163,18 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - slow and cold
      - pass
      - deskew step 16.8 ps, range 414 ps, code-0 delay 653 ps; centring range 2,657 ps, step ratio 0.79
+   * - delays
+     - fast and hot
+     - pass
+     - deskew step 9.1 ps, range 233 ps, code-0 delay 419 ps; centring range 1,483 ps, step ratio 0.93
+   * - delays
+     - ss with bcs
+     - pass
+     - deskew step 12.3 ps, range 309 ps, code-0 delay 636 ps; centring range 2,053 ps, step ratio 0.87
    * - lane
      - slow and cold
      - fail
-     - operating point not found (see the design failure below)
+     - operating point not found through the bench; with the trims loaded after it, 0 errors in 128 bits, margin 278.5 ps (see the design failure below)
    * - lane
      - fast and hot
      - pass
@@ -322,7 +330,7 @@ Lane operating point at slow and cold (open)
 
    Giving the storage elements a state does not mend the deck. Nodesets on their storage nodes (132 nodes in the samplers, pd_core's latches and the deserialiser's flops, taken from a valid solution) leave the failure in place, whereas a nodeset on a single latch, or on one logic node that holds no state (pd_core's data_n), lets gmin stepping converge along another path to the same solution with DEC still metastable. The outcome follows the solver's path and not the state. A scratch netlist with three circuit changes together also fails: a 0.15/4 µm NMOS from each sampler's Q to VSS, the deserialiser's shift flops reset from RSTB, and pd_core's dummy latches made transparent.
 
-   The circuit has a valid operating point at code 19. A transient that starts from the code-15 operating point and moves the odd sampler's code to 19 at 0.5 ns, before the gate opens, settles by 4.5 ns with every latch at a rail and DEC low (83 CPU s). With that state as a nodeset on every node of the lane, the operating point at code 19 converges directly in 23 Newton iterations (14 CPU s). The failure lies in the solver's search, not in the circuit, so no cell is changed. The lane bench can avoid the search as the chip does after reset: hold the sampler trims at code 15 for the operating point and step them to the derived codes in the idle time before the gate opens (the first 5 ns). That change belongs to the lane bench and has not been run over a whole lane. Until then the lane has no result at slow and cold.
+   The circuit has a valid operating point at code 19. A transient that starts from the code-15 operating point and moves the odd sampler's code to 19 at 0.5 ns, before the gate opens, settles by 4.5 ns with every latch at a rail and DEC low (83 CPU s). With that state as a nodeset on every node of the lane, the operating point at code 19 converges directly in 23 Newton iterations (14 CPU s). The failure lies in the solver's search, not in the circuit, so no cell is changed. The lane bench can avoid the search as the chip does after reset: hold the sampler trims at code 15 for the operating point and step them to the derived codes in the idle time before the gate opens (the first 5 ns). With that change in a scratch copy of the lane bench (trims stepped from 15 to 19 at 1 ns), the lane at slow and cold carries 128 bits with no error, with a margin of 278.5 ps, 0.853 pJ/bit and a latency of 7 UI (1,592 CPU s). The change belongs to the lane bench, so through ``signoff sim`` the lane still has no result at slow and cold.
 
    The trim code that breaks the operating point comes from a fault of the sampler at slow and cold, described in the next note.
 
