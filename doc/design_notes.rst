@@ -171,6 +171,14 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - ss with bcs
      - pass
      - deskew step 12.3 ps, range 309 ps, code-0 delay 636 ps; centring range 2,053 ps, step ratio 0.87
+   * - delays
+     - ff with wcs
+     - pass
+     - deskew step 11.3 ps, range 288 ps, code-0 delay 365 ps; centring range 1,758 ps, step ratio 0.81
+   * - pd_core
+     - ss with bcs
+     - no row
+     - gain 0.68 mV/ps, zero +35.6 ps (+10.0 ps dense), ripple 334 mV, reset residual 16.2 mV
    * - lane
      - slow and cold
      - fail
