@@ -99,6 +99,10 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - fast and hot, ss with bcs, ff with wcs
      - pass
      - code 15, residual −0.9, +0.1 and −0.9 mV
+   * - sampler decisions
+     - all four
+     - fail at slow and cold
+     - 3 of 21 reads undecided near the trip point at slow and cold, none elsewhere (see the design failure below)
    * - dqs_gate
      - slow and cold
      - pass
@@ -115,10 +119,22 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - ff with wcs
      - pass
      - 0 runts, first edge passed, delay 124 ps
-   * - sampler decisions
-     - all four
-     - fail at slow and cold
-     - 3 of 21 reads undecided near the trip point at slow and cold, none elsewhere (see the design failure below)
+   * - delays
+     - slow and cold
+     - pass
+     - deskew step 16.8 ps, range 414 ps, code-0 delay 653 ps; centring range 2,657 ps, step ratio 0.79
+   * - delays
+     - fast and hot
+     - pass
+     - deskew step 9.1 ps, range 233 ps, code-0 delay 419 ps; centring range 1,483 ps, step ratio 0.93
+   * - delays
+     - ss with bcs
+     - pass
+     - deskew step 12.3 ps, range 309 ps, code-0 delay 636 ps; centring range 2,053 ps, step ratio 0.87
+   * - delays
+     - ff with wcs
+     - pass
+     - deskew step 11.3 ps, range 288 ps, code-0 delay 365 ps; centring range 1,758 ps, step ratio 0.81
    * - deser
      - slow and cold
      - pass
@@ -159,26 +175,14 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - fast and hot
      - no row
      - gain 0.58 mV/ps, zero −10.7 ps (−29.2 ps dense), ripple 316 mV, reset residual 1.8 mV
-   * - delays
-     - slow and cold
-     - pass
-     - deskew step 16.8 ps, range 414 ps, code-0 delay 653 ps; centring range 2,657 ps, step ratio 0.79
-   * - delays
-     - fast and hot
-     - pass
-     - deskew step 9.1 ps, range 233 ps, code-0 delay 419 ps; centring range 1,483 ps, step ratio 0.93
-   * - delays
-     - ss with bcs
-     - pass
-     - deskew step 12.3 ps, range 309 ps, code-0 delay 636 ps; centring range 2,053 ps, step ratio 0.87
-   * - delays
-     - ff with wcs
-     - pass
-     - deskew step 11.3 ps, range 288 ps, code-0 delay 365 ps; centring range 1,758 ps, step ratio 0.81
    * - pd_core
      - ss with bcs
      - no row
      - gain 0.68 mV/ps, zero +35.6 ps (+10.0 ps dense), ripple 334 mV, reset residual 16.2 mV
+   * - pd_core
+     - ff with wcs
+     - no row
+     - gain 0.32 mV/ps, zero −19.1 ps (−3.9 ps dense), ripple 159 mV, reset residual 1.5 mV
    * - lane
      - slow and cold
      - fail
