@@ -192,7 +192,7 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - pass
      - 0 errors in 128 bits, margin 277.0 ps (left 331.0 ps), 1.018 pJ/bit, codes centring 16, phase 26, trim 15
 
-pd_core has no row of its own, so its figures are set beside those at the locked corners (gain 0.49, 0.53 and 0.43 mV/ps, zero −4.9, +39 and −28 ps). The lane at fast and hot took its codes from block runs at that corner, as the lane bench does, and ran for 1,538 CPU s.
+pd_core has no row of its own, so its figures are set beside those at the locked corners (gain 0.49, 0.53 and 0.43 mV/ps, zero −4.9, +39 and −28 ps, ripple 200, 230 and 237 mV). With ss transistors its zero stays near +36 ps whatever the passives, and its ripple reaches 316 and 334 mV at fast and hot and with bcs passives. The lane at fast and hot took its codes from block runs at that corner, as the lane bench does, and ran for 1,538 CPU s. Each run of delays took 10 to 12 CPU minutes, pd_core about 12, and deser and pd_timer 2 to 4.
 
 Design failures
 ---------------
