@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Transistor lane of rdphy: PRBS7 over the channel, read in bursts, bits compared."""
 
+import json
+import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -13,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, prbs  # noqa: E402
+from model import agreement, measure, prbs  # noqa: E402
 
 UI = 625e-12
 EDGE = 60e-12
@@ -24,28 +27,31 @@ SWING_HIGH = 0.8
 PREAMBLE = 8
 POSTAMBLE = 8
 BURST_BITS = 32
-LEAD = 16
-GAP = 24
-GATE_OPEN_BEFORE = 8
-GATE_SHUT_AFTER = 13
-DRIVE_BEFORE = 4
+SEAMLESS_BURSTS = 2
+SEGMENTS = 2
+LEAD = 5
+GAP = 48
+FIRST_GATE_BEFORE = 4
+DRIVE_BEFORE = 3
 DRIVE_AFTER = 4
+
+# GATE_EN moves on the 100 MHz clk, 16 UI steps at an unknown phase to the strobe, and shuts only in
+# gaps of 49 UI or more edge to edge. The lane takes the earliest phase, falling 13 UI and rising
+# 29 UI after the last far-end strobe edge, which is the tightest case for the last group's capture
+# and the last decision.
+GATE_FALL_AFTER = 13
+GATE_RISE_AFTER = 29
+READ_AFTER_SHUT = 1
 
 DQ_STATE = 0x7F
 AGGRESSOR_STATES = (0x1B, 0x65)
+DQ0_SKEW = 20e-12
+MATCH_CODE = 16
 
-MAIN_BURSTS = 4
-CENTRE_GUARD = 16
+LOGIC_CONSTANTS = ("WORD_UI", "ADMIT_FIRST", "ADMIT_LAST", "MIN_TRANS_RESET")
 DECISION_DELAY = 4 * UI
 
-# a coarse sweep is enough to choose codes, and keeps the lane's own delays run short
-LANE_SWEEP = {
-    "compose dsk_codes values": "compose dsk_codes values 0 8 16 20 24 28 31 31 31",
-    "compose ctr_codes values": "compose ctr_codes values 0 32 64 96 128 160 192 224 255",
-}
-DESKEW_CODE = 16
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+OPERATING_POINT_FAILURE = "The operating point could not be simulated"
 NGSPICE_FAILURE = re.compile(r"(^|\s)(error|fatal|aborted|doAnalyses|timestep too small)", re.IGNORECASE)
 
 
@@ -63,136 +69,204 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run_ngspice(folder, deck_text, env):
+class OperatingPointError(BenchError):
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
+def run_ngspice(folder, deck_text, name="run"):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    deck = folder / "run.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     run_env = dict(os.environ, PDK="ihp-sg13g2")
+    before = cpu_of_children()
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=run_env,
                             capture_output=True, text=True)
+    spent = cpu_of_children() - before
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     failures = [line for line in log.splitlines()
                 if NGSPICE_FAILURE.search(line) and "warning" not in line.lower()]
+    if OPERATING_POINT_FAILURE in log:
+        raise OperatingPointError(f"no operating point in {deck}", spent)
     if result.returncode != 0 or failures:
         raise BenchError(f"ngspice failed in {folder}: " + "; ".join(failures[:5]))
     return log
 
 
-def figures_of(log):
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+def operating_point_deck(deck):
+    """The lane deck cut to its operating point under Sparse, written to op.raw in ASCII."""
+    lines = deck.splitlines()
+    changes = {"option klu": [], "save ": [], "wrdata ": [], "tran ": ["op", "set filetype=ascii", "write op.raw all"]}
+    result = []
+    for line in lines:
+        starts = [start for start in changes if line.startswith(start)]
+        if starts:
+            result += changes.pop(starts[0])
+        else:
+            result.append(line)
+    if changes:
+        raise BenchError("the lane deck has no line starting " + ", ".join(repr(start) for start in changes))
+    return "\n".join(result) + "\n"
 
 
-def run_block_deck(name, env, replace=None):
-    body = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    for start, line in (replace or {}).items():
-        matches = [index for index, text in enumerate(body) if text.startswith(start)]
-        if len(matches) != 1:
-            raise BenchError(f"{name}.sp: expected one line starting {start!r}")
-        body[matches[0]] = line
-    text = "\n".join([body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"] + body[1:])
-    folder = Path(env["SIGNOFF_DIR"]) / name
-    log = run_ngspice(folder, text + "\n", env)
-    return folder, figures_of(log)
+def initial_conditions(raw_text):
+    """.ic lines from an ASCII operating point raw file, for the nodes inside subcircuits.
+
+    KLU refuses an initial condition on a top-level node that only sources drive, and internal
+    device nodes cannot be named, so both are left out and settle in the lead.
+    """
+    lines = raw_text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + index].split()[1] for index in range(count)]
+        first = lines.index("Values:") + 1
+        values = [float(line.split()[-1]) for line in lines[first:first + count]]
+    except (StopIteration, ValueError, IndexError) as problem:
+        raise BenchError(f"unreadable operating point file ({problem})") from None
+    if len(values) != count:
+        raise BenchError(f"operating point file holds {len(values)} values for {count} names")
+    chosen = [f".ic {name}={value:.9g}" for name, value in zip(names, values)
+              if name.startswith("v(") and "." in name and "#" not in name]
+    if not chosen:
+        raise BenchError("operating point file holds no node inside a subcircuit")
+    return "\n".join(chosen) + "\n"
 
 
-def require(found, names, where):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{where} printed no {' '.join(missing)}")
-    return [found[name] for name in names]
+def cpu_of_children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-# codes from block runs
-
-def delay_tables(path):
-    """Deskew and centring delay against code from the delays bench, mean of both edges, in ps."""
-    rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    if rows.shape[1] != 7 or rows.shape[0] < 2:
-        raise BenchError(f"{path}: expected step and six columns")
-    if np.any(rows[:, 1:] < -1e5):
-        raise BenchError(f"{path}: a delay was not measured")
-    tables = []
-    for code_column in (1, 4):
-        codes, first = np.unique(rows[:, code_column].astype(int), return_index=True)
-        delays = 0.5 * (rows[first, code_column + 1] + rows[first, code_column + 2])
-        tables.append((codes, delays))
-    return tables
+def run_step(command, what):
+    """One Python step of the bench in its own process; returns (stdout, CPU seconds)."""
+    before = cpu_of_children()
+    result = subprocess.run([sys.executable, "-m", *command], cwd=ROOT, capture_output=True, text=True)
+    cpu = cpu_of_children() - before
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
+        raise BenchError(f"{what} failed: " + " | ".join(tail))
+    return result.stdout, cpu
 
 
-def code_for_delay(codes, delays, target):
-    """Nearest whole code to a target delay, interpolating between measured codes."""
-    every = np.arange(codes[0], codes[-1] + 1)
-    return int(every[np.argmin(np.abs(np.interp(every, codes, delays) - target))])
+# codes trained on the model
+
+def characterise(run_dir):
+    path = run_dir / "blocks.json"
+    _, cpu = run_step(["model.characterise", "--out", str(path)], "characterisation")
+    if not path.is_file():
+        raise BenchError(f"characterisation wrote no {path}")
+    return path, cpu
 
 
-def delay_at(table, code):
-    codes, delays = table
-    return float(np.interp(code, codes, delays))
+def train(params_path, run_dir):
+    path = run_dir / "codes.json"
+    _, cpu = run_step(["tb.train", "--params", str(params_path), "--out", str(path),
+                       "--build", str(run_dir / "tb_train")], "training")
+    if not path.is_file():
+        raise BenchError(f"training wrote no {path}")
+    return json.loads(path.read_text()), cpu
 
 
-def block_codes(env):
-    delays_folder, _ = run_block_deck("delays", env, LANE_SWEEP)
-    deskew, centre = delay_tables(delays_folder / "delays_table.txt")
-
-    _, found = run_block_deck("sampler_offset", env)
-    trim, = require(found, ["trim_code"], "sampler_offset")
-
-    _, found = run_block_deck("rx_amp", env)
-    rise, fall = require(found, ["delay_rise_ps", "delay_fall_ps"], "rx_amp")
-    amp_delay = 0.5 * (rise + fall)
-
-    _, found = run_block_deck("dqs_gate", env)
-    gate_delay, = require(found, ["delay_ps"], "dqs_gate")
-
-    deskew_delay = delay_at(deskew, DESKEW_CODE)
-    centre_code, latency = centring(centre, amp_delay + gate_delay + deskew_delay)
-    return {
-        "centre_code": centre_code,
-        "latency": latency,
-        "trim": int(round(trim)),
-        "phase": code_for_delay(*deskew, deskew_delay + amp_delay),
-    }
+def lane_codes(trained):
+    """DQ0's codes and the shared ones from a training result."""
+    if trained.get("status_name") != "DONE":
+        raise BenchError(f"training ended in {trained.get('status_name')!r}, not DONE")
+    limits = {"centre": 255, "phase": 31, "trim_pd": 31, "deskew": 31, "trim_even": 31, "trim_odd": 31}
+    codes = {}
+    for name, last in limits.items():
+        value = trained.get(name)
+        if isinstance(value, list):
+            if len(value) != 8:
+                raise BenchError(f"training gave {len(value)} {name} codes, not 8")
+            value = value[0]
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= last:
+            raise BenchError(f"training gave no usable {name} code ({value!r})")
+        codes[name] = value
+    return codes
 
 
-def centring(centre, fixed_ps):
-    """Least latency whose mid-bit target lies inside the centring range with guard codes both sides."""
-    codes, delays = centre
+def table_delay(table, code):
+    return float(np.interp(code, table["codes"], table["delay_ps"]))
+
+
+def model_phases(params, codes):
+    """The model's phase errors at the codes, in ps, even edges first.
+
+    Both the samplers' error from DQ0's eye centre and the detector clock's error from the
+    centre of its own data eye, through its amplifier and matching cell, as the model counts
+    them. Also the latency in whole UI of each.
+    """
     ui_ps = UI * 1e12
-    for latency in range(PREAMBLE + 1):
-        target = (latency + 0.5) * ui_ps - fixed_ps
-        code = code_for_delay(codes, delays, target)
-        if CENTRE_GUARD <= code <= codes[-1] - CENTRE_GUARD:
-            return code, latency
-    raise BenchError(f"no centring code puts the strobe mid-bit within {PREAMBLE} UI ({fixed_ps:.0f} ps fixed delay)")
+    sampler = (params["rx_amp_delay_ps"] + params["dqs_gate_delay_ps"] + table_delay(params["ctr_delay"], codes["centre"])
+               + table_delay(params["dsk_delay"], codes["deskew"]) - DQ0_SKEW * 1e12)
+    detector = (sampler + table_delay(params["dsk_delay"], codes["phase"])
+                - params["pd_amp_delay_ps"] - table_delay(params["dsk_delay"], MATCH_CODE))
+    result = {}
+    for name, delay in (("sampler", sampler), ("detector", detector)):
+        latency = math.floor(delay / ui_ps)
+        even = delay - (latency + 0.5) * ui_ps
+        result[name] = (even, even + params["duty_error_ps"], latency)
+    return result
+
+
+def predicted_decisions(records, levels, phases, params, logic):
+    """The model's decision for each word: sign of G * sum(phase error - zero) + residual, 1 for late.
+
+    levels are the data bits that the detector's own edges sample; each admitted transition adds
+    the phase error of its edge's parity.
+    """
+    gain, zero, residual = params["pd_gain_mv_per_ps"], params["pd_zero_ps"], params["pd_residual_mv"]
+    even, odd, _ = phases
+    predicted = []
+    for window, word, _ in records:
+        first = word * logic["WORD_UI"]
+        value = residual
+        for boundary in range(logic["ADMIT_FIRST"], logic["ADMIT_LAST"] + 1):
+            edge = first + boundary
+            if edge < 1 or edge >= len(levels[window]):
+                raise BenchError(f"word {word} reaches outside the edges of window {window}")
+            if levels[window][edge] != levels[window][edge - 1]:
+                value += gain * ((odd if edge % 2 else even) - zero)
+        predicted.append(int(value > 0))
+    return predicted
 
 
 # stimulus
 
-def timeline(bursts):
-    """UI slots of the run: burst starts, strobe, DQ and gate windows."""
-    starts = [LEAD + b * (PREAMBLE + BURST_BITS + POSTAMBLE + GAP) for b in range(bursts)]
-    length = starts[-1] + PREAMBLE + BURST_BITS + POSTAMBLE + GAP
+def timeline():
+    """UI slots of the run: segments of seamless bursts, strobe levels, data slots and gate windows."""
+    edges = PREAMBLE + SEAMLESS_BURSTS * BURST_BITS + POSTAMBLE
+    starts = [LEAD + segment * (edges + GAP) for segment in range(SEGMENTS)]
+    last_edges = [start + edges - 1 for start in starts]
+    length = last_edges[-1] + GATE_FALL_AFTER + READ_AFTER_SHUT + 1
+    if starts[-1] - last_edges[0] < 49:
+        raise BenchError("the gate can shut and reopen only in gaps of at least 49 UI")
+
     strobe = np.zeros(length, dtype=np.uint8)
     data_slots = []
     for start in starts:
-        for edge in range(PREAMBLE + BURST_BITS + POSTAMBLE):
-            strobe[start + edge] = 1 if edge % 2 == 0 else 0
-        data_slots.append(np.arange(start + PREAMBLE, start + PREAMBLE + BURST_BITS))
-    return starts, length, strobe, data_slots
+        strobe[start:start + edges:2] = 1
+        data_slots.append(np.arange(start + PREAMBLE, start + edges - POSTAMBLE))
+
+    opens = [starts[0] - FIRST_GATE_BEFORE] + [last + GATE_RISE_AFTER for last in last_edges[:-1]]
+    shuts = [last + GATE_FALL_AFTER for last in last_edges]
+    for start, slot in zip(starts, opens):
+        if not 0 < slot < start:
+            raise BenchError(f"the gate opens at slot {slot}, not in the idle time before slot {start}")
+    return {
+        "starts": starts, "edges": edges, "length": length, "strobe": strobe, "data_slots": data_slots,
+        "windows": [(slot_open * UI, slot_shut * UI) for slot_open, slot_shut in zip(opens, shuts)],
+        "stop": (length - 0.5) * UI,
+    }
 
 
 def pattern(length, data_slots, state):
     levels = np.zeros(length, dtype=np.uint8)
-    bits = prbs.prbs7(len(data_slots) * BURST_BITS, state=state)
-    for index, slots in enumerate(data_slots):
-        levels[slots] = bits[index * BURST_BITS:(index + 1) * BURST_BITS]
+    bits = prbs.prbs7(sum(len(slots) for slots in data_slots), state=state)
+    levels[np.concatenate(data_slots)] = bits
     return levels, bits
 
 
@@ -200,21 +274,32 @@ def pwl_text(name, node, points):
     return f"{name} {node} 0 " + prbs.pwl_text(np.asarray(points, dtype=float))
 
 
-def gate_points(starts, vdd):
+def driver_text(name, node, points, stop):
+    """A far-end driver's waveform as a behavioural source, which sets no breakpoints.
+
+    The last two points must hold one level beyond the stop time, because pwl() extrapolates
+    its last segment.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or len(points) < 2 or points[-1, 0] <= stop or points[-1, 1] != points[-2, 1]:
+        raise BenchError(f"{name}: the waveform does not end on a hold past {stop:g} s")
+    pairs = [f"{t:.12g}, {v:.12g}" for t, v in points]
+    return f"{name} {node} 0 v = pwl(time,\n+ " + ",\n+ ".join(pairs) + ")"
+
+
+def gate_points(windows, vdd):
     points = [(0.0, 0.0)]
     ramp = 100e-12
-    for start in starts:
-        t_open = (start - GATE_OPEN_BEFORE) * UI
-        t_shut = (start + PREAMBLE + BURST_BITS + POSTAMBLE + GATE_SHUT_AFTER) * UI
+    for t_open, t_shut in windows:
         points += [(t_open, 0.0), (t_open + ramp, vdd), (t_shut, vdd), (t_shut + ramp, 0.0)]
     return points
 
 
-def drive_points(starts):
+def drive_points(starts, edges):
     points = [(0.0, 0.0)]
     for start in starts:
         t_on = (start - DRIVE_BEFORE) * UI
-        t_off = (start + PREAMBLE + BURST_BITS + POSTAMBLE + DRIVE_AFTER) * UI
+        t_off = (start + edges + DRIVE_AFTER) * UI
         points += [(t_on, 0.0), (t_on + 10e-12, 1.0), (t_off, 1.0), (t_off + 10e-12, 0.0)]
     return points
 
@@ -223,17 +308,17 @@ def code_sources(pins, code, vdd):
     return [f"v{pin.lower()} {pin} 0 {vdd if (code >> bit) & 1 else 0.0}" for bit, pin in enumerate(pins)]
 
 
-def lane_deck(env, channel, codes, centre_code, bursts, probes_file):
+def lane_deck(env, channel, codes, probes_file):
     vdd = float(env["SIGNOFF_VDD"])
-    starts, length, strobe, data_slots = timeline(bursts)
-    dq, sent = pattern(length, data_slots, DQ_STATE)
-    aggressors = [pattern(length, data_slots, state)[0] for state in AGGRESSOR_STATES]
-    stop = length * UI
+    plan = timeline()
+    dq, sent = pattern(plan["length"], plan["data_slots"], DQ_STATE)
+    aggressors = [pattern(plan["length"], plan["data_slots"], state)[0] for state in AGGRESSOR_STATES]
 
-    def waveform(levels):
-        return prbs.pwl(levels, UI, 0.0, SWING_LOW, SWING_HIGH, EDGE)
+    # pwl() in a behavioural source extrapolates its last segment, so every waveform ends on a hold
+    def waveform(levels, start=0.0):
+        return prbs.pwl(levels, UI, start, SWING_LOW, SWING_HIGH, EDGE, t_end=plan["stop"] + UI)
 
-    strobe_c = 1 - strobe
+    strobe = plan["strobe"]
     lines = [
         "rdphy transistor lane",
         f".include {env['SIGNOFF_HEADER']}",
@@ -244,29 +329,31 @@ def lane_deck(env, channel, codes, centre_code, bursts, probes_file):
         "* supplies by share",
         *[f"v{name} {name.upper()} 0 {vdd}" for name in ("vdd_bit", "vdd_stb", "vdd_ctr", "vdd_ref", "vdd_load")],
         "",
-        "* far-end drivers, 40 ohm with 60 ps edges",
-        pwl_text("vsrc_dq", "src_dq", waveform(dq)),
-        pwl_text("vsrc_a1", "src_a1", waveform(aggressors[0])),
-        pwl_text("vsrc_a2", "src_a2", waveform(aggressors[1])),
-        pwl_text("vsrc_st", "src_st", waveform(strobe)),
-        pwl_text("vsrc_sc", "src_sc", waveform(strobe_c)),
+        "* far-end drivers, 40 ohm with 60 ps edges, DQ0 and its aggressors 20 ps after the strobe",
+        "* a pwl voltage source would set a breakpoint at every ramp corner, and each costs several",
+        "* short steps, so the drivers are behavioural sources of the same waveform",
+        driver_text("bsrc_dq", "src_dq", waveform(dq, DQ0_SKEW), plan["stop"]),
+        driver_text("bsrc_a1", "src_a1", waveform(aggressors[0], DQ0_SKEW), plan["stop"]),
+        driver_text("bsrc_a2", "src_a2", waveform(aggressors[1], DQ0_SKEW), plan["stop"]),
+        driver_text("bsrc_st", "src_st", waveform(strobe), plan["stop"]),
+        driver_text("bsrc_sc", "src_sc", waveform(1 - strobe), plan["stop"]),
         *[f"rdrv_{name} src_{name} {name}f {DRIVER_OHMS}" for name in ("dq", "a1", "a2")],
         "* the strobe driver lets go between bursts, so dqs_park holds the idle strobe",
         *[f"rdrv_{name} src_{name} drv_{name} {DRIVER_OHMS}" for name in ("st", "sc")],
         *[f"sdrv_{name} drv_{name} {name}f drive_on 0 driver_switch" for name in ("st", "sc")],
-        pwl_text("vsrc_drive", "drive_on", drive_points(starts)),
+        pwl_text("vsrc_drive", "drive_on", drive_points(plan["starts"], plan["edges"])),
         ".model driver_switch sw(vt=0.5 vh=0.1 ron=0.01 roff=1e12)",
         "xchannel a1f dqf a2f stf scf a1n dqn a2n stn scn 0 channel",
         "",
         "* gate enable and codes, static during each burst",
-        pwl_text("vsrc_gate", "src_gate", gate_points(starts, vdd)),
+        pwl_text("vsrc_gate", "src_gate", gate_points(plan["windows"], vdd)),
         "rgate src_gate gate_en 200",
-        *code_sources([f"C{bit}" for bit in range(8)], centre_code, vdd),
-        *code_sources([f"D{bit}" for bit in range(5)], DESKEW_CODE, vdd),
+        *code_sources([f"C{bit}" for bit in range(8)], codes["centre"], vdd),
+        *code_sources([f"D{bit}" for bit in range(5)], codes["deskew"], vdd),
         *code_sources([f"P{bit}" for bit in range(5)], codes["phase"], vdd),
-        *code_sources([f"TE{bit}" for bit in range(5)], codes["trim"], vdd),
-        *code_sources([f"TO{bit}" for bit in range(5)], codes["trim"], vdd),
-        *code_sources([f"TP{bit}" for bit in range(5)], codes["trim"], vdd),
+        *code_sources([f"TE{bit}" for bit in range(5)], codes["trim_even"], vdd),
+        *code_sources([f"TO{bit}" for bit in range(5)], codes["trim_odd"], vdd),
+        *code_sources([f"TP{bit}" for bit in range(5)], codes["trim_pd"], vdd),
         "vcal CAL 0 0",
         "",
         "xlane VDD_BIT VDD_STB VDD_CTR VDD_REF VDD_LOAD 0 dqn stn scn gate_en",
@@ -277,74 +364,76 @@ def lane_deck(env, channel, codes, centre_code, bursts, probes_file):
         ".control",
         "set num_threads=1",
         "option klu",
+        "* with the default 1 pA current tolerance, gmin and source stepping both fail at the fast",
+        "* corner with the trained codes, and 1 nA moves no clock edge by more than 2 ps at typical",
+        "option abstol=1e-9",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         "save " + " ".join(PROBES),
-        f"tran 20p {stop:.6e}",
+        f"tran 20p {plan['stop']:.6e}",
         "wrdata " + probes_file + " " + " ".join(PROBES),
-        "rusage time totiter accept",
+        "rusage all",
         ".endc",
         ".end",
     ]
-    stimulus = {"starts": starts, "sent": sent, "stop": stop}
+    stimulus = dict(plan, sent=sent, dq=dq, aggressors=aggressors)
     return "\n".join(lines) + "\n", stimulus
 
 
 PROBES = [
     "v(dqn)", "v(xlane.vref)", "v(xlane.clk0)", "v(xlane.xbit.clkb)",
     *[f"v(q{bit})" for bit in range(8)], "v(rclk)", "v(gate_en)", "v(dec)", "v(xlane.xcentre.pd_cmp)",
+    "v(xlane.xcentre.pd_data)", "v(xlane.xcentre.pd_clk)", "v(xlane.xcentre.pd_clkb)",
     "i(vvdd_bit)", "i(vvdd_stb)", "i(vvdd_ctr)", "i(vvdd_ref)",
 ]
 
 
 # reading the run
 
-def samples_of(wave, vdd, starts):
-    """Deserialiser groups at each RCLK fall, one list of samples a burst."""
+def samples_of(wave, vdd, windows, edges, bits):
+    """Deserialiser groups at each RCLK fall while the gate is open, one array of samples a window."""
     time = wave["time"]
     falls = measure.crossings(time, wave["v(rclk)"], vdd / 2, "fall")
-    per_burst = []
-    edges_per_burst = PREAMBLE + BURST_BITS + POSTAMBLE
-    bounds = list(starts[1:]) + [None]
-    for start, following in zip(starts, bounds):
-        t_begin = start * UI
-        t_end = following * UI if following is not None else time[-1]
-        burst = [t for t in falls if t_begin < t <= t_end]
-        bits = []
-        for t_fall in burst:
+    per_window = []
+    for t_open, t_shut in windows:
+        samples = []
+        for t_fall in falls[(falls > t_open) & (falls <= t_shut)]:
             for bit in range(8):
-                bits += list(measure.levels_at(time, wave[f"v(q{bit})"], [t_fall - 20e-12], vdd / 2))
-        if len(bits) < PREAMBLE + BURST_BITS or len(bits) > edges_per_burst:
-            raise BenchError(f"burst at slot {start}: {len(bits)} samples, expected {PREAMBLE + BURST_BITS} to {edges_per_burst}")
-        per_burst.append(np.array(bits, dtype=np.uint8))
-    return per_burst
+                samples += list(measure.levels_at(time, wave[f"v(q{bit})"], [t_fall - 20e-12], vdd / 2))
+        if not PREAMBLE + bits <= len(samples) <= edges:
+            raise BenchError(f"gate window at {t_open * 1e9:.2f} ns: {len(samples)} samples, "
+                             f"expected {PREAMBLE + bits} to {edges}")
+        per_window.append(np.array(samples, dtype=np.uint8))
+    return per_window
 
 
-def compare(per_burst, sent):
-    """Errors over every data bit at the one framing that fits all bursts best.
+def compare(per_window, sent, bits):
+    """Errors over every data bit at the one framing that fits all windows best.
 
     A framing is the sample index of bit 0. It must be clear: the next best framing has to
     miss at least an eighth more of the bits, else the run is refused as garbage.
     """
+    if len(sent) != bits * len(per_window):
+        raise ValueError(f"{len(sent)} bits sent, {bits} expected in each of {len(per_window)} windows")
     framings = range(PREAMBLE + 1)
-    misses = np.zeros((len(per_burst), len(framings)), dtype=int)
-    for index, samples in enumerate(per_burst):
-        expected = sent[index * BURST_BITS:(index + 1) * BURST_BITS]
+    misses = np.zeros((len(per_window), len(framings)), dtype=int)
+    for index, samples in enumerate(per_window):
+        expected = sent[index * bits:(index + 1) * bits]
         for framing in framings:
-            received = samples[framing:framing + BURST_BITS]
-            if received.size < BURST_BITS:
-                misses[index, framing] = BURST_BITS
+            received = samples[framing:framing + bits]
+            if received.size < bits:
+                misses[index, framing] = bits
             else:
                 misses[index, framing] = np.count_nonzero(received != expected)
     totals = misses.sum(axis=0)
     order = np.argsort(totals, kind="stable")
     best, second = int(order[0]), int(order[1])
-    bits = BURST_BITS * len(per_burst)
-    if totals[second] - totals[best] < bits / 8:
-        raise ValueError(f"no clear framing: {totals[best]} errors at {best}, {totals[second]} at {second} of {bits} bits")
+    compared = bits * len(per_window)
+    if totals[second] - totals[best] < compared / 8:
+        raise ValueError(f"no clear framing: {totals[best]} errors at {best}, {totals[second]} at {second} of {compared} bits")
     framing_changes = int(np.count_nonzero(misses.min(axis=1) < misses[:, best]))
-    return int(totals[best]), bits, PREAMBLE - best, framing_changes
+    return int(totals[best]), compared, PREAMBLE - best, framing_changes
 
 
 def margin(wave, vdd):
@@ -359,82 +448,271 @@ def margin(wave, vdd):
     return left * 1e12, right * 1e12, least * 1e12
 
 
-def pd_decisions(wave, vdd, starts):
-    """Early and late word decisions, leaving out each burst's first word, which admits nothing."""
+def sampling_instants(wave, vdd, windows, edges, first, bits):
+    """Times of the sampling edges that take data bits, edge first to first + bits - 1 of each window."""
     time = wave["time"]
-    compares = np.asarray(measure.crossings(time, wave["v(xlane.xcentre.pd_cmp)"], vdd / 2, "rise"))
-    bounds = [start * UI for start in starts] + [time[-1]]
-    counted = []
-    for begin, end in zip(bounds[:-1], bounds[1:]):
-        counted += list(compares[(compares > begin) & (compares <= end)][1:])
-    if not counted:
-        raise BenchError("the phase detector made no word decision")
-    # the comparator's latch holds its decision for a whole word, and it needs up to 640 ps at slow
-    late = measure.levels_at(time, wave["v(dec)"], np.asarray(counted) + DECISION_DELAY, vdd / 2)
-    return int(np.count_nonzero(late == 0)), int(np.count_nonzero(late == 1))
+    both = np.sort(np.concatenate([
+        measure.crossings(time, wave["v(xlane.clk0)"], vdd / 2, "rise"),
+        measure.crossings(time, wave["v(xlane.xbit.clkb)"], vdd / 2, "rise"),
+    ]))
+    instants = []
+    for t_open, t_shut in windows:
+        inside = both[(both > t_open) & (both < t_shut)]
+        if inside.size != edges:
+            raise BenchError(f"gate window at {t_open * 1e9:.2f} ns: {inside.size} sampling edges, expected {edges}")
+        instants.append(inside[first:first + bits])
+    return np.concatenate(instants)
 
 
-def energy(wave, vdd, starts, latency_s):
+def detector_phase(time, data, clock, clock_b, vdd, spans):
+    """Phase error of the detector's clock at pd_core's pins, in ps, for even and odd edges.
+
+    Each transition of the detector's data inside the spans is paired with the next clock edge
+    (a CLK rise for an even edge, a CLKB rise for an odd one), and the error is that edge's
+    distance after the transition less half a UI.
+    """
+    transitions = measure.crossings(time, data, vdd / 2, "both")
+    edges = [(t, 0) for t in measure.crossings(time, clock, vdd / 2, "rise")]
+    edges += [(t, 1) for t in measure.crossings(time, clock_b, vdd / 2, "rise")]
+    edges.sort()
+    edge_times = np.array([t for t, _ in edges])
+    errors = ([], [])
+    for begin, end in spans:
+        for transition in transitions[(transitions >= begin) & (transitions < end)]:
+            index = np.searchsorted(edge_times, transition)
+            if index == len(edges) or edge_times[index] - transition >= UI:
+                raise BenchError(f"no detector clock edge within a UI of the data edge at {transition * 1e9:.3f} ns")
+            errors[edges[index][1]].append((edge_times[index] - transition - UI / 2) * 1e12)
+    if not errors[0] or not errors[1]:
+        raise BenchError("the detector's data has no transition before an even and an odd edge")
+    return float(np.mean(errors[0])), float(np.mean(errors[1]))
+
+
+def data_spans(starts, bits, latency):
+    """Times in which the sampling edges of each window's data bits fall."""
+    return [((start + PREAMBLE + latency) * UI, (start + PREAMBLE + bits + latency + 1) * UI) for start in starts]
+
+
+def duty_error(time, clock, vdd, spans):
+    """CLK high time minus half a strobe period, over the pulses that rise inside the spans.
+
+    Returns (mean, least, most) in ps. A pulse that does not fall within one strobe period is
+    refused.
+    """
+    rises = measure.crossings(time, clock, vdd / 2, "rise")
+    falls = measure.crossings(time, clock, vdd / 2, "fall")
+    highs = []
+    for begin, end in spans:
+        for rise in rises[(rises >= begin) & (rises < end)]:
+            later = falls[falls > rise]
+            if later.size == 0 or later[0] - rise >= 2 * UI:
+                raise BenchError(f"the sampling clock rising at {rise * 1e9:.3f} ns does not fall within a period")
+            highs.append(later[0] - rise)
+    if not highs:
+        raise BenchError("no sampling clock pulse inside the data spans")
+    errors = (np.array(highs) - UI) * 1e12
+    return float(errors.mean()), float(errors.min()), float(errors.max())
+
+
+def package_constants(path, names):
+    """Integer localparams of the logic package."""
+    text = Path(path).read_text()
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*(-?\d+)\s*;", text, re.MULTILINE)
+        if len(matches) != 1:
+            raise BenchError(f"{path}: expected one localparam int {name}")
+        found[name] = int(matches[0])
+    return found
+
+
+def admitted_transitions(levels, word, logic):
+    """DQ0 transitions at the boundaries that pd_timer admits in one detector word.
+
+    levels[i] is the data bit that the detector's edge i samples, edge 0 being the first after
+    the gate opens. Boundary k of word w is the transition into the bit of edge w * WORD_UI + k.
+    """
+    first = word * logic["WORD_UI"]
+    boundaries = np.arange(logic["ADMIT_FIRST"], logic["ADMIT_LAST"] + 1) + first
+    if boundaries[0] < 1 or boundaries[-1] >= len(levels):
+        raise BenchError(f"word {word} reaches outside the {len(levels)} edges of its window")
+    return int(np.count_nonzero(levels[boundaries] != levels[boundaries - 1]))
+
+
+def pd_words(wave, vdd, windows, words_per_window):
+    """Each detector word's decision, read once as the logic reads it: (window, word, late).
+
+    Words are counted from the first strobe edge after the gate opens and word 0, held in reset,
+    is dropped. The windows hold no idle time with the gate open, so no other word is dropped.
+    A word's decision is read a latch time after its CMP, and the window's last decision after
+    the gate shuts, from the comparator's latch.
+    """
+    if words_per_window < 2:
+        raise BenchError("a gate window must hold at least two detector words")
+    time = wave["time"]
+    compares = measure.crossings(time, wave["v(xlane.xcentre.pd_cmp)"], vdd / 2, "rise")
+    records = []
+    for index, (t_open, t_shut) in enumerate(windows):
+        inside = compares[(compares > t_open) & (compares < t_shut)]
+        if inside.size != words_per_window:
+            raise BenchError(f"gate window {index}: {inside.size} detector compares, expected {words_per_window}")
+        reads = list(inside[1:-1] + DECISION_DELAY) + [t_shut + READ_AFTER_SHUT * UI]
+        late = measure.levels_at(time, wave["v(dec)"], reads, vdd / 2)
+        records += [(index, word, int(level)) for word, level in enumerate(late, start=1)]
+    return records
+
+
+def window_levels(dq, starts, edges, latency):
+    """The data bit that each detector edge samples, one array a window."""
+    return [dq[start + latency:start + latency + edges] for start in starts]
+
+
+def pd_counts(records, levels, logic):
+    """Early and late decisions over the words that the logic counts (MIN_TRANS admitted transitions)."""
+    early = late = 0
+    for window, word, decision in records:
+        if admitted_transitions(levels[window], word, logic) >= logic["MIN_TRANS_RESET"]:
+            late += decision
+            early += 1 - decision
+    return early, late
+
+
+def energy(wave, vdd, starts, bits, latency_s):
     time = wave["time"]
     supplies = {name: (vdd, -wave[f"i(vvdd_{name})"]) for name in ("bit", "stb", "ctr", "ref")}
     shares = {"bit": 1.0, "stb": 1 / 8, "ctr": 1 / 8, "ref": 1 / 8}
     total = 0.0
     for start in starts:
         t0 = (start + PREAMBLE) * UI + latency_s
-        t1 = t0 + BURST_BITS * UI
-        total += measure.energy_pj(time, supplies, t0, t1, BURST_BITS, shares) * BURST_BITS
-    return total / (BURST_BITS * len(starts))
+        t1 = t0 + bits * UI
+        total += measure.energy_pj(time, supplies, t0, t1, bits, shares) * bits
+    return total / (bits * len(starts))
 
 
-def lane_run(env, channel, codes, centre_code, bursts, name):
+def lane_run(env, channel, codes, name):
+    """The lane transient; returns (wave, stimulus, CPU seconds of the analyses and the transient, fallback).
+
+    Where KLU finds no operating point, which latches without a defined DC state can cause,
+    the operating point is solved under Sparse and the KLU transient starts from it (uic).
+    """
     folder = Path(env["SIGNOFF_DIR"]) / name
     probes = "probes.txt"
-    deck, stimulus = lane_deck(env, channel, codes, centre_code, bursts, probes)
-    run_ngspice(folder, deck, env)
+    deck, stimulus = lane_deck(env, channel, codes, probes)
+    try:
+        log = run_ngspice(folder, deck)
+        extra = 0.0
+        fallback = 0
+    except OperatingPointError as failure:
+        extra = failure.cpu + cpu_seconds(run_ngspice(folder, operating_point_deck(deck), "op"))[0]
+        (folder / "initial.spice").write_text(initial_conditions((folder / "op.raw").read_text()))
+        started = deck.replace("\n.control\n", "\n.include initial.spice\n.control\n", 1)
+        started, count = re.subn(r"^tran 20p (\S+)$", r"tran 20p \1 0 20p uic", started, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError("the lane deck has no single tran line")
+        log = run_ngspice(folder, started)
+        fallback = 1
     wave = measure.read_wrdata(folder / probes, PROBES)
-    return wave, stimulus
+    total, transient = cpu_seconds(log)
+    return wave, stimulus, (total + extra, transient), fallback
+
+
+def cpu_seconds(log):
+    """Whole analysis and transient CPU time from ngspice's rusage report, in s."""
+    found = []
+    for label in ("Total analysis time", "Transient analysis time"):
+        matches = re.findall(rf"^\s*{label}(?: \(seconds\))?\s*=\s*([0-9.eE+-]+)\s*$", log, re.MULTILINE)
+        if len(matches) != 1:
+            raise BenchError(f"ngspice printed no single {label.lower()}")
+        found.append(float(matches[0]))
+    return tuple(found)
 
 
 def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     run_dir = Path(env["SIGNOFF_DIR"])
+    logic = package_constants(ROOT / "rtl" / "rdphy_pkg.sv", LOGIC_CONSTANTS)
+
+    params_path, cpu_characterise = characterise(run_dir)
+    params = json.loads(params_path.read_text())
+    trained, cpu_train = train(params_path, run_dir)
+    codes = lane_codes(trained)
+    phases = model_phases(params, codes)
 
     channel_dir = run_dir / "channel"
     subprocess.run([sys.executable, "-m", "model.channel", "--out", str(channel_dir)], cwd=ROOT, check=True)
-    channel = channel_dir / "channel.spice"
+    wave, stimulus, cpu, fallback = lane_run(env, channel_dir / "channel.spice", codes, "lane")
 
-    codes = block_codes(env)
-    centre_code = codes["centre_code"]
-
-    wave, stimulus = lane_run(env, channel, codes, centre_code, MAIN_BURSTS, "lane")
-    per_burst = samples_of(wave, vdd, stimulus["starts"])
-    errors, bits, latency, framing_changes = compare(per_burst, stimulus["sent"])
+    # bits and eye
+    starts, edges = stimulus["starts"], stimulus["edges"]
+    bits = SEAMLESS_BURSTS * BURST_BITS
+    per_window = samples_of(wave, vdd, stimulus["windows"], edges, bits)
+    errors, compared, latency, framing_changes = compare(per_window, stimulus["sent"], bits)
     left, right, least = margin(wave, vdd)
-    early, late = pd_decisions(wave, vdd, stimulus["starts"])
-    latency_s = (latency + 0.5) * UI
-    energy_pj = energy(wave, vdd, stimulus["starts"], latency_s)
+    duty_mean, duty_least, duty_most = duty_error(wave["time"], wave["v(xlane.clk0)"], vdd,
+                                                  data_spans(starts, bits, latency))
+    energy_pj = energy(wave, vdd, starts, bits, (latency + 0.5) * UI)
+    instants = sampling_instants(wave, vdd, stimulus["windows"], edges, PREAMBLE - latency, bits)
+    agreed = agreement.compare(wave["time"], wave["v(dqn)"], wave["v(xlane.vref)"], stimulus["dq"],
+                               stimulus["aggressors"], UI, DQ0_SKEW, params, ROOT / "model", instants)
+
+    # detector words, on the lane and in the model
+    records = pd_words(wave, vdd, stimulus["windows"], edges // logic["WORD_UI"])
+    sampled = window_levels(stimulus["dq"], starts, edges, latency)
+    counted = [admitted_transitions(sampled[window], word, logic) >= logic["MIN_TRANS_RESET"]
+               for window, word, _ in records]
+    detector_shift = phases["detector"][2] - phases["sampler"][2]
+    predicted = predicted_decisions(records, window_levels(stimulus["dq"], starts, edges, latency + detector_shift),
+                                    phases["detector"], params, logic)
+    early, late = pd_counts(records, sampled, logic)
+    pd_even, pd_odd = detector_phase(wave["time"], wave["v(xlane.xcentre.pd_data)"], wave["v(xlane.xcentre.pd_clk)"],
+                                     wave["v(xlane.xcentre.pd_clkb)"], vdd, data_spans(starts, bits, 1))
+    model_late = sum(guess for guess, keep in zip(predicted, counted) if keep)
+    matched = sum(guess == record[2] for guess, record, keep in zip(predicted, records, counted) if keep)
 
     print(f"errors = {errors}")
-    print(f"bits = {bits}")
+    print(f"bits = {compared}")
     print(f"margin_ps = {least:.1f}")
     print(f"margin_left_ps = {left:.1f}")
     print(f"margin_right_ps = {right:.1f}")
+    print(f"model_error_pct = {agreed['error_pct']:.1f}")
+    print(f"model_height_mv = {agreed['model_height_mv']:.1f}")
+    print(f"lane_height_mv = {agreed['lane_height_mv']:.1f}")
+    print(f"model_width_ps = {agreed['model_width_ps']:.1f}")
+    print(f"lane_width_ps = {agreed['lane_width_ps']:.1f}")
+    print(f"duty_error_ps = {duty_mean:.1f}")
+    print(f"duty_error_least_ps = {duty_least:.1f}")
+    print(f"duty_error_most_ps = {duty_most:.1f}")
+    print(f"model_duty_error_ps = {params['duty_error_ps']:.1f}")
     print(f"energy_pj = {energy_pj:.3f}")
     print(f"pd_early = {early}")
     print(f"pd_late = {late}")
+    print(f"pd_model_early = {sum(counted) - model_late}")
+    print(f"pd_model_late = {model_late}")
+    print(f"pd_words_matched = {matched}")
+    print(f"model_sample_phase_ps = {0.5 * (phases['sampler'][0] + phases['sampler'][1]):.1f}")
+    print(f"model_pd_phase_ps = {0.5 * (phases['detector'][0] + phases['detector'][1]) - params['pd_zero_ps']:.1f}")
+    print(f"pd_phase_ps = {0.5 * (pd_even + pd_odd) - params['pd_zero_ps']:.1f}")
+    print(f"pd_phase_even_ps = {pd_even:.1f}")
+    print(f"pd_phase_odd_ps = {pd_odd:.1f}")
+    print(f"model_pd_phase_even_ps = {phases['detector'][0]:.1f}")
+    print(f"model_pd_phase_odd_ps = {phases['detector'][1]:.1f}")
+    print(f"lane_sample_phase_ps = {0.5 * (left - right):.1f}")
     print(f"framing_changes = {framing_changes}")
     print(f"latency_ui = {latency}")
-    print(f"planned_latency_ui = {codes['latency']}")
-    print(f"centre_code = {centre_code}")
-    print(f"deskew_code = {DESKEW_CODE}")
-    print(f"phase_code = {codes['phase']}")
-    print(f"trim_code = {codes['trim']}")
+    print(f"model_latency_ui = {phases['sampler'][2]}")
+    for name in ("centre", "deskew", "phase", "trim_even", "trim_odd", "trim_pd"):
+        print(f"{name}_code = {codes[name]}")
+    print(f"characterise_cpu_s = {cpu_characterise:.0f}")
+    print(f"train_cpu_s = {cpu_train:.0f}")
+    print(f"op_fallback = {fallback}")
+    print(f"analysis_cpu_s = {cpu[0]:.0f}")
+    print(f"transient_cpu_s = {cpu[1]:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError, subprocess.CalledProcessError) as problem:
+    except (BenchError, OSError, ValueError, KeyError, subprocess.CalledProcessError) as problem:
         print(f"lane bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -33,9 +33,36 @@ Model
 -----
 
 Block characterisation
-   model/characterise.py runs five short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient, with five code pairs set in idle gaps and five strobe periods a step. The first period and the last two of each burst are left out, because the first edge after idle and the edges at the end of a burst are slower (up to 60 ps at code 255). The same run gives the detector amplifier's delay on PRBS7 data, the duty error at the sampler clock at each code, and the mean supply currents while toggling. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, and fits the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+   model/characterise.py runs six short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient of five steps. Each step sets a centring and a deskew code in an idle gap and then toggles the strobe. The codes are paired as (0, 24), (64, 16), (128, 8), (192, 31) and (255, 0), so the path is longest at centring code 255 with deskew code 0, and the centring codes near the lock points see deskew codes near mid-range. Each burst opens with a high pulse of one strobe period, followed by four periods, because the loaded centring line narrows the first pulse after idle at its top codes (see Design failures). Edges are paired by count from the first edge of the burst, and a step whose output carries more or fewer edges than its input fails the run. The delays and the duty error are the means over the second and third periods. Note that deskew code 0 is measured behind centring code 255, whose slower output edges add 7 to 18 ps to it against a pairing with centring code 0. The same run gives the detector amplifier's delay on PRBS7 data and the mean supply currents while toggling, with the burst's charge spread over one UI an edge. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_noise holds the noise copy, which has no clock to follow, so it does not load every transient of char_sampler. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, at nominal phases of +50 ps and -50 ps with each data polarity, and fits a line to the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+
+   Both delay tables must rise with code, and no step (ps a code between neighbouring table codes) may differ from the step next to it by more than a factor of 2. The characterisation refuses a run that breaks this rule, and ``python3 -m model.characterise --check FILE`` applies it to a parameter file.
 
    The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
+
+Strobe latency limit
+   The strobe's latency from the pad to the sampler clock is the sum of rx_amp, dqs_gate, ctr_delay and dsk_delay at code 16. ctr_code_limit in the parameter file is the largest centring code at which it stays below 8 UI (5,000 ps). Centring puts the latency half a UI past a whole number of UI, so the two centre solutions nearest the limit lie at 7.5 UI, where the second strobe edge of the burst samples bit 0, and at 8.5 UI, where the first edge after idle would have to, and that edge leaves the loaded centring line narrowed. The limit lies midway between them. A first version set it at 7.5 UI, which cut through the 7.5 UI solution itself, so at the slow corner no centre was left below it (the logic bench's training ended with NO_WINDOW, DQ0's centre at code 41 against a limit of 37). The figures below come from the committed parameter files (``python3 -m model.make_blocks``, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Latency at code 0
+        - ctr_code_limit
+        - Latency passes 8 UI at code
+      * - typ
+        - 3,116 ps
+        - 213
+        - never (4,982 ps at code 255)
+      * - slow
+        - 4,315 ps
+        - 37
+        - 69
+      * - fast
+        - 2,328 ps
+        - 255
+        - never (3,662 ps at code 255)
+
+   The centring line loses no edge at any code that the logic can use. Only the first pulse after idle is at risk, and only at high codes. In the first char_strobe (one-UI pulses, see Design failures) at slow it left ctr_delay 623 ps wide at code 0 and 576 ps at code 64, which lies above the limit of 37, and the deskew cell at code 8 passed the latter at 549 ps. The first loss at slow was at centring code 255, or at deskew code 24 behind centring code 192. At typical and fast no pulse was lost at any pair of codes.
 
 Sampler noise
    .noise cannot run on a clocked comparator, so the density is read at the integration nodes with the clock held at 0.4 VDD, where the input pair conducts and the precharge devices still hold those nodes up, as at the start of an evaluation. The input-referred density at 100 MHz is integrated over the noise bandwidth of an integrator as wide as the aperture, 1/(2 aperture). At typical (run ``signoff sim signoff/rdphy.toml model --corner typ``, schematic) this gives 0.86 mV rms, close to the 1 mV that the plan assumed.
@@ -58,6 +85,26 @@ Model against the lane
    model/agreement.py folds both waveforms on the same data UIs, centred one channel delay after each far-end slot centre, and reads the eye height (largest gap between the lowest one and the highest zero) and width (longest run of phases at which every bit is on its side of VREF) in the same way. The model waveform is the noiseless response of the fitted channel to the lane's own driver patterns, with VREF at VDD/2.
 
    On the 128 data bits of the lane bench at typical (``signoff sim signoff/rdphy.toml lane --corner typ``, schematic, DQ and aggressors 20 ps late at the far end), the model's eye is 399.1 mV and 622 ps and the lane's 401.0 mV and 621 ps, an error of 0.5%. Both eyes are nearly a whole UI wide, because the 2 mm channel leaves almost no ISI, so the width compares only the crossing spread.
+
+Lane bench
+----------
+
+Stimulus
+   The lane carries two seamless pairs of BL32 bursts, 64 bits each, so a gate window holds 80 strobe edges (8 UI of preamble, 64 data bits and 8 UI of postamble). The first strobe edge of the second pair comes 49 UI after the last edge of the first, the least gap in which the logic shuts and reopens the gate. GATE_EN falls 13 UI and rises 29 UI after the last far-end strobe edge, which is the earliest phase of the 100 MHz clk and the tightest case for the last group's capture. Before the first pair, GATE_EN rises 4 UI and the strobe driver connects 3 UI ahead of the first preamble edge. DQ0 and both aggressors carry PRBS7 from their own start states (0x7F, 0x1B and 0x65), edge-aligned with each other and 20 ps after the strobe, as DQ0's skew in the byte. All 128 data bits are compared at one framing for both windows.
+
+   The far-end drivers are behavioural sources with a pwl() of the same 60 ps ramps behind 40 Ω. A pwl voltage source sets a breakpoint at each ramp corner, after which ngspice restarts with a short first-order step, and with DQ 20 ps off the strobe those restarts added about 18% to the timepoints of a data UI. pwl() extrapolates its last segment, so each waveform ends on a hold point past the stop time.
+
+Load of the other bits
+   The seven other bits' deskew cells load the strobe spine only through their input inverters. Each is modelled as the cell's own input inverter driving the gates of its first driver pair, whose drains sit on their rails. The first lane hung seven whole deskew cells on the spine with 40 fF on each clock output.
+
+Codes
+   The bench characterises the blocks at the corner (model/characterise.py), trains the logic in Icarus on that parameter file (``python3 -m tb.train``) and runs the lane with the codes found for DQ0: centring, deskew, phase trim, both sampler trims and the detector comparator's trim. No code comes from elsewhere, and a training that does not end in DONE fails the bench.
+
+Detector words
+   The detector's decisions are read as the logic reads them. Words are counted from the first strobe edge after the gate opens, word 0 (held in reset) is dropped, each other word's DEC is read 4 UI after its CMP, and the window's last decision is read 1 UI after GATE_EN falls, from the comparator's latch. A window holds five words, so the lane gives eight decisions. A word counts only when DQ0 has at least MIN_TRANS transitions at the admitted boundaries. The model's prediction for the same words is the sign of the residual plus G·(Δ − zero) summed over the admitted transitions, with Δ the detector clock's phase error from the centre of its own data eye at the trained codes. Δ comes from the parameter file's delay tables, with the duty error added for odd edges.
+
+Duty error and detector phase
+   The duty error is the sampler clock's high time less 625 ps, over the pulses that sample data bits. The detector's phase is measured at pd_core's pins, where each transition of its data is paired with the next CLK or CLKB rise and the error is that distance less half a UI. It is printed less pd_zero_ps (pd_phase_ps), beside the model's figure for the same codes (model_pd_phase_ps), and for even and odd edges without the zero.
 
 Crossed corners
 ---------------
@@ -192,7 +239,7 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - pass
      - 0 errors in 128 bits, margin 277.0 ps (left 331.0 ps), 1.018 pJ/bit, codes centring 16, phase 26, trim 15
 
-pd_core has no row of its own, so its figures are set beside those at the locked corners (gain 0.49, 0.53 and 0.43 mV/ps, zero −4.9, +39 and −28 ps, ripple 200, 230 and 237 mV). With ss transistors its zero stays near +36 ps whatever the passives, and its ripple reaches 316 and 334 mV at fast and hot and with bcs passives. The lane at fast and hot took its codes from block runs at that corner, as the lane bench does, and ran for 1,538 CPU s. Each run of delays took 10 to 12 CPU minutes, pd_core about 12, and deser and pd_timer 2 to 4.
+pd_core has no row of its own, so its figures are set beside those at the locked corners (gain 0.49, 0.53 and 0.43 mV/ps, zero −4.9, +39 and −28 ps, ripple 200, 230 and 237 mV). With ss transistors its zero stays near +36 ps whatever the passives, and its ripple reaches 316 and 334 mV at fast and hot and with bcs passives. The lane runs at the crossings used the lane bench as it stood before its codes came from training, with codes from block runs at the corner, and the one at fast and hot took 1,538 CPU s. The delays figures come from the delays bench before its faster version. Each run of delays took 10 to 12 CPU minutes, pd_core about 12, and deser and pd_timer 2 to 4.
 
 Design failures
 ---------------
@@ -243,7 +290,7 @@ Bench that passed on a failed run
    ``tran 1p {tstop}`` is not expanded inside ``.control``, so the deserialiser bench's simulation failed and it still printed ``errors = 0``. Every check now counts a failure unless it positively passes.
 
 Lane run time
-   The lane holds about 2,400 transistors, and with PSP models each Newton iteration costs about 25 ms, so a 5 ps maximum step cost 20 CPU seconds a nanosecond. The lane runs with a 20 ps maximum step (the truncation-error control still shortens it at edges) and KLU, which brings a run of four BL32 bursts to about 20 CPU minutes.
+   The lane holds about 2,400 transistors, and with PSP models each Newton iteration costs about 25 ms, so a 5 ps maximum step cost 20 CPU seconds a nanosecond. The lane runs with a 20 ps maximum step (the truncation-error control still shortens it at edges) and KLU. The figures of the present lane are in the note on solver settings below.
 
 Lane framing
    Aligning each burst on its own was ambiguous, because a PRBS7 segment that opens with a run of zeros also fits one UI earlier against the idle zeros. The bench now takes one framing for all bursts together and refuses a run whose next best framing is not clearly worse.
@@ -261,7 +308,19 @@ Centring carries
    A carry cost about 1.2 units because section 1's input edge differed from the other sections'. The same inverter pair now drives every section.
 
 Delays bench run time
-   With its real next stages, one code of the delays bench costs about 15 CPU seconds at a 5 ps maximum step, and a coarser step adds 0.5 to 2 ps of noise to the steps. The bench measures every deskew code, every step of centring section 1 and every carry, 47 code pairs, because the eight sections are identical and their delays add. The centring delay drives the deskew cells' input inverters, which are its whole load, and the deskew cell drives two real samplers and the deserialiser's clock buffers. The bench so costs about 16 CPU minutes a corner (972 s at typical), against the plan's 1 minute, and stays on the pending list. It runs beside the lane, whose 29 minutes set CI's wall time.
+   A code of the delays bench was a transient of its own from the operating point, with its real next stages at a 5 ps maximum step, which cost about 11 to 12 CPU minutes a corner for 47 code pairs (690 s at typical, 709 s at slow and 575 s at fast, each run through ``signoff sim`` on the shared 8-core machine). The bench now runs each line in one transient of its own. A parameter and ``.if`` in the deck select the line, and ``alterparam`` with ``reset`` builds the other one, so neither line carries the other's devices. The control section writes a schedule file that a filesource plays: two strobe periods at a code, then the code change once the second falling edge has left the line, then 300 ps for the switched loads to settle before the next burst. A delay read 3 ns after a code change differed by less than 0.01 ps from one read 250 ps after it. Each slot's length comes from a coarse run (20 ps maximum step) at the lowest and highest code of the list, interpolated with 3% added, so a slot at a high centring code is long and one at a low code short. A slot whose last edge leaves the line after its code change keeps no delay, its row in the table reads -1e6, and the figures script refuses the table.
+
+   The second strobe period is still the one measured. The first falling edge after idle comes up to 4.4 ps early at centring code 255 at typical, even after a code change at idle. The maximum step stays at 5 ps, because 10 ps and 20 ps move every centring delay by 5 ps and 11 ps and the steps by up to 0.3 ps. ngspice's ``stop`` and ``resume`` would fit each slot to its own delay without the coarse run, but every pause prints ``doAnalyses: pause requested`` on stderr, which the lane's log check reads as a failure.
+
+   The bench costs 264 to 330 CPU seconds at typical over five runs, 313 to 347 s at slow and 284 to 320 s at fast, the spread coming from the other work on the machine. KLU made no difference to it in a back-to-back pair. All 256 centring codes would need about 6 times the centring line's simulated time (about 25 CPU minutes at slow), so the bench keeps every step of section 1 and every carry.
+
+Delay after a code change
+   The delay at a code depends on the code before it. Stepped up from code 31, centring code 32 takes 2413.90 ps at typical, and three more slots at code 32 leave it within 0.003 ps. From the operating point the same code takes 2413.08 ps, and it also stays there for six periods. Both lines show the same pattern. At typical a code is slower than from the operating point by up to 0.65 ps (deskew) and 0.9 ps (centring), and at slow by up to 0.8 ps and 1.2 ps, when units that were on earlier in the run are off, most where a higher bit turns on and every lower bit turns off (8, 16, 32 and each carry), and not at all where every lower bit is on (15, 31, 63 and so on). Such a lasting state can only be held on a floating node, and the bottom plates of the switched-off units are the only floating nodes in the lines. The stepped bench measures the delays as the logic reaches them, so the largest centring step, at the 159 to 160 carry, grows by 0.65 to 0.95 ps, and the centring step ratio rises from 0.81 to 0.87 at typical, 0.78 to 0.83 at slow and 0.90 to 0.97 at fast, against its limit of 1.0.
+
+Review benches run time
+   The dqs_gate, deser and pd_timer benches cost 399 CPU seconds together at typical (95, 137 and 167 s), 362 s at slow and 436 s at fast, against 300 s. Three changes leave every check as it was. The decks select ngspice's KLU solver, which in back-to-back runs took pd_timer from 185 to 126 CPU seconds and deser from 151 to 129 with the same figures. dqs_gate builds its enable sweep and its bursts as two circuits selected by a parameter, so the sweep no longer carries the burst circuit's devices, and its windows are four strobe periods long instead of six. Enable still rises at the same 32 positions across the strobe period and falls half a step after them, and two full pulses pass in each window instead of three (so ``pulses`` reads 68 instead of 100). The gate's delay is read in the first burst of the second circuit, at its fourth strobe period with the gate open throughout, and it equals the sweep's reading within 0.001 ps. Run side by side at typical, the old benches took 459 CPU seconds together and the new ones 284 s. Runs at other times gave 305 to 335 s at typical, 270 s at slow and 272 s at fast, so at typical the three benches sit near the 300 s budget and above it when the machine is busy.
+
+   deser and pd_timer keep their stimulus, because each burst and gap covers a part of their rows, and a 40 ps maximum step moved pd_timer's CMP-to-RST delay from 217.3 ps to 234.4 ps. pd_core makes up 692 of pd_timer's 1,209 transistors. Only its clock inverters, its enable NAND and its reset inverter load the timer, but a copy of them would also need what they drive (seven latches on each clock phase, the 64 µm reset switch) to load the timer the same way, so the bench keeps pd_core.
 
 Strobe gate, clocked latch
    A transmission-gate latch with weak enable buffers let the keeper fight the input, and a gate whose halves were switched at different times left the enable at about 0.7 V, the inverter's switching point. The latch is a clocked inverter, data devices next to the storage node, with its keeper clocked by the strobe and its fast complement, and the enable driver on the far side of a small storage loop. The strobe reaches the NAND through three inverters, so the latch has settled before the strobe does. The gate so takes 169 ps at typical and 243 ps at slow, against 120 ps planned, which the 8 UI preamble absorbs.
@@ -294,47 +353,52 @@ Lane time-out
    A clean CI run failed because the lane at the slow corner had not finished within the bench's 30-minute time-out, while a second lane simulation shared the machine. A lane run alone takes about 29 minutes of wall time with every corner in parallel (block runs 5 minutes, the transient 23 minutes), so the lane bench now has a 60-minute time-out. Its cost against the plan's 8 CPU minutes stays open (see the next note).
 
 Lane run time, solver settings
-   The lane holds 2,821 transistors, counted through every cell of the flattened netlist, of which the deserialiser has 782, pd_core 692 and pd_timer 444. A 25 ns window of the lane at typical (the idle start, preamble and first 16 bits, codes 50, 16, 26 and 15) was run once with each solver setting below. Device evaluation took 182 of its 210 CPU seconds with KLU, 26.5 ms an iteration, or about 9.4 µs for each PSP transistor.
+   The lane holds 2,541 transistors, counted through every cell of the flattened netlist, of which the deserialiser has 782, pd_core 692, pd_timer 444 and the seven other bits' input stages 28. It carries two seamless pairs of BL32 bursts and one gate close and reopen in 142.5 ns. In the run ``signoff sim signoff/rdphy.toml lane --corner typ`` (schematic, trained codes 48, 16, 25, 16, 16 and 16), ngspice took 949 CPU seconds, 908 of them in the transient and 41 in the operating point, over 8,307 accepted and 847 rejected timepoints and 38,397 iterations (24.7 ms an iteration). Characterisation took 228 CPU seconds and training 12. About five other simulations shared the 8-core machine during the run. At fast the same run took 912 CPU seconds (879 in the transient, characterisation 176, training 11). At slow KLU found no operating point, and the run took 752 CPU seconds in the transient started from the Sparse operating point (113 seconds), after a failed KLU attempt that cost about 86 seconds in an earlier run at the same codes, about 950 in all (characterisation 167, training 7).
+
+   Three windows of the lane at typical were run once with each setting below, all with KLU and a 20 ps maximum step. The first 20 ns (lead, preamble and 18 bits) ran with the block codes of the first lane (centring 50, deskew 16, phase trim 26, trims 15), pwl voltage sources and no DQ skew.
 
    .. list-table::
       :header-rows: 1
 
-      * - Setting
+      * - Setting (20 ns)
         - CPU s
         - Iterations
         - Timepoints
-      * - KLU, 20 ps maximum step (the bench)
-        - 210
-        - 6,875
-        - 1,804
-      * - Sparse 1.3 instead of KLU
-        - 335
-        - 8,729
-        - not read
-      * - Gear integration
-        - 239
-        - 7,552
-        - 1,965
-      * - reltol 2e-3
-        - 240
-        - 7,735
-        - 1,602
-      * - bypass
-        - 216
-        - 6,875
-        - 1,804
+        - Largest clock edge shift
+      * - defaults
+        - 157
+        - 7,782
+        - 1,459
+        - (reference)
+      * - vntol 1e-4
+        - 163
+        - 7,632
+        - 1,465
+        - 1.4 ps
+      * - abstol 1e-9
+        - 132
+        - 6,671
+        - 1,457
+        - 2.0 ps
+      * - trtol 10
+        - 147
+        - 7,376
+        - 1,381
+        - 5.7 ps
 
-   Over a whole burst (55 ns) a 50 ps or 100 ps maximum step saved 8% and 11% of the CPU time, but moved the margin from 273.6 ps to 246.4 ps and 249.8 ps, because the output points on the slow data edges at the sampler input then lie too far apart for the crossing to be interpolated. The bench keeps KLU and a 20 ps step.
+   abstol cut the operating point from 1,735 iterations to 654 in that window, but with the trained codes the whole lane's operating point still took about 1,700 to 1,900 iterations. The bench keeps abstol at 1 nA because the default fails the operating point at the fast corner (see Design failures).
 
-   The timepoints follow the strobe. Each strobe edge takes about 2 ns, three UI, through the receiver, gate, centring sections, deskew cell and sampler (the block runs' delays added up), so several edges are in flight at once, some node switches through most of every UI, and the steps average 16 ps over a burst's window. Four BL32 bursts (190 ns) in 8 CPU minutes would need at most 2.5 CPU seconds a nanosecond, against 7.9 in the transient of a whole lane run at typical (1,497 s), so three times fewer device evaluations. Flops of about 24 transistors in place of the 29 kit flops of 34 in the deserialiser and pd_timer would remove about 300 devices, about 10%. The plan's 8 CPU minutes is therefore out of reach for this lane, and the item stays on the pending list with its measured cost.
+   The first 30 ns with the trained codes and DQ0's 20 ps skew took 2,507 timepoints with pwl voltage sources and 1,841 with behavioural drivers (185 CPU seconds of transient). A pwl source's breakpoints restart the integration with a short first-order step at every ramp corner, and the skew doubles their number in a data UI. The same window with pwl sources and a 5 ps maximum step (6,503 timepoints, 543 CPU seconds of transient) puts the sampler clock's edges 20 ps earlier than the bench's 20 ps step does, and 25 ps earlier than the bench with behavioural drivers. The high time of the clock agrees within 3 ps. The 20 ps step so delays the strobe path by about 20 ps. The characterisation's strobe deck runs with a 200 ps maximum step, and the lag in its delay tables was not measured.
 
-Centring delay loses the last strobe edge at slow
-   At the slow corner with centring code 255 (6.9 ns through ctr_delay), the last rising edge of a five-period strobe burst never leaves ctr_delay (run ``signoff sim signoff/rdphy.toml model --corner slow``, char_strobe, schematic). The edges at the end of a burst also come out up to 60 ps late at high codes at typical. The characterisation reads the settled edges and reports the lost edges in the parameter file (lost_edges). The trained codes lie far below 255, but a postamble edge lost in this way would cost the deserialiser its last group.
+   Over a whole burst (55 ns) of the first lane, a 50 ps or 100 ps maximum step saved 8% and 11% of the CPU time but moved the margin from 273.6 ps to 246.4 ps and 249.8 ps, because the output points on the slow data edges at the sampler input then lie too far apart for the crossing to be interpolated. The bench keeps KLU and a 20 ps step.
+
+Delay tables slipped by one period at slow
+   The first char_strobe stepped the centring and deskew codes together, as (0, 0), (64, 8), (128, 16), (192, 24) and (255, 31), with a burst of five one-UI pulses after idle. The loaded centring line narrows the first pulse after idle at high codes, because its sections do not settle within a UI and the first edge starts from a fully settled level. At slow (that char_strobe deck with the slow header, schematic) the pulse left ctr_delay 623, 576, 534 and 418 ps wide at codes 0, 64, 128 and 192 and was lost at 255, and dsk_delay at code 24 lost the 418 ps pulse. The edges were paired by count from the start, but a missing edge was taken to be the burst's last, so each lost first pulse shifted the pairing by one period, and the file read 1,250 ps too much at centring code 255 and at deskew codes 24 and 31. The logic's training mistrained on that table. The codes are now paired so the path is longest at (255, 0), each burst opens with a pulse of one whole period, edges are paired from the first edge with a lost edge taken as an error, and a table whose step jumps by more than a factor of 2 is refused. At typical and fast no pulse was lost at any code.
 
 Sampler trim step
    The nominal sampler's offset runs from -85 mV at trim code 0 through +1.1 mV at code 16 to +53 mV at code 31 at typical, a mean step of 4.45 mV against the plan's 2.5 mV, and the steps below code 16 are larger than those above it. The untrimmed offset spreads 9.2 mV (one sigma, ten mismatch copies). The characterisation reports the mean step, so a model trim search moves in steps of that size.
 Lane operating point at slow and cold (open)
-   At ss, 1.14 V and 0 °C with wcs passives, the lane's operating point fails with the codes that the lane bench derives there (centring 33, deskew 16, phase trim 31, sampler trim 19). Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all fail under KLU, and the lane never starts. With sampler trim 15 and the other codes unchanged, the same deck converges by dynamic gmin stepping in 2,024 iterations (51 CPU s, against 42 CPU s for the failing run), and it also converges once either rx_centre or the deserialiser is taken out. rx_strobe, rx_bit, rx_centre, pd_core, the deserialiser and the sampler each converge alone at that corner.
+   At ss, 1.14 V and 0 °C with wcs passives, the lane's operating point fails with the codes that the lane bench then derived there from block runs (centring 33, deskew 16, phase trim 31, sampler trim 19). Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all fail under KLU, and the lane never starts. With sampler trim 15 and the other codes unchanged, the same deck converges by dynamic gmin stepping in 2,024 iterations (51 CPU s, against 42 CPU s for the failing run), and it also converges once either rx_centre or the deserialiser is taken out. rx_strobe, rx_bit, rx_centre, pd_core, the deserialiser and the sampler each converge alone at that corner.
 
    Each of these was tried in a scratch copy of the lane and left the failure in place: a shunt of 1 TΩ on every node (with 1 GΩ, gmin and source stepping still failed, and that run was stopped in its transient operating point), 1 GΩ from every switched-capacitor plate to its rail, 1 MΩ from each sampler's tail and trim-leg sources, 1 MΩ on each sampler's Q to break its output latch's symmetry, and pd_core's bias without its start-up. No node is therefore floating. The constant-gm bias in pd_core has one DC solution: cut at the gate of its degenerated device, its loop crosses once at every shunt from 1 mS to 1 pS, with or without the start-up. In the solution at trim 15 the detector comparator's output latch sits at its metastable point (DEC and DECB both at 575 mV, because its set and reset inputs are idle and its halves are matched). pd_core's latches on the static detector clock, its six dummy latches with their gates tied low and the deserialiser's data flops, which have no reset, settle at a rail in a state that the solver picks.
 
@@ -412,10 +476,75 @@ Sampler decisions at slow and cold (open)
    Both add capacitance on nodes that regenerate, so τ grows. The undecided reads near the trip point and their dependence on the preceding input point to charge left in the tail and on the trim-leg sources from the previous period, not to the latch strength. A precharge of the tail and of the leg sources during the low phase is the next step. The offset search at slow and cold stays open until it ends at a measured offset.
 
 Centring loop enable in a port connection
-   The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 held the expression ``track && !busy && status == ST_DONE``, written straight into the port connection of rdphy_centre, at 0. Every such expression in rdphy_ctrl is now a named net, and the logic bench's drift case found the loop stepping afterwards.
+   The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 evaluates a package constant inside a port connection as unknown (a bare ``ST_DONE`` on a port reads x, and ``track && !busy && status == ST_DONE`` reads 0), while the same expression in a continuous assignment is right. Every expression in rdphy_ctrl's port connections is now a named net, and no port connection in rtl/ names a package constant. The drift case (c) now also checks that the loop steps while the strobe drifts. Run on a copy of the logic with the old port connection, it fails 6 of its checks, and it passes on the fixed logic.
+
+Gate held open through a 48 UI gap
+   With seamless BL32 pairs 8 clk apart (49 UI from the last postamble edge to the next first preamble edge), GATE_EN never fell. The second read of the next pair is seamless to the first, and it restarted the counter that keeps the gate open for a following read, although it belongs to the next opening. Only a read that no long-gap read precedes in the gate pipe now holds the gate. Even where the gate did shut, codes were copied only while it was low and no opening was due, which never happens in a one-clk gap, so the codes are now copied on the edge that shuts the gate and the word offset waits for the next read's first group. GATE_HALF was added, because a gate that rises on clk with a read in either half of clk could not keep its fall within 13 to 29 UI of the last strobe edge at every phase. Case i now checks every gap's gate edges and that a centring step reaches the output in 49 UI gaps, and it fails 27 of its checks on the old logic.
+
+Close word decided early at slow
+   In the logic bench at slow, from 0.4 UI late, the last detector word of every session read early while words 1 to 3 read late. The committed slow parameter file gives dsk_delay 2,293 ps at code 24 (a strobe edge lost in the characterisation), so the trained phase-trim code 26 put the detector's clock about 1.4 ns later than the line would. Its words then sat one UI later than the samplers' numbering, the close word's one transition fell outside the boundaries that the detector admitted, and the model decided that word on the comparator's residual alone. The logic read that decision correctly and counted one transition on the samplers' samples. With the two bad points of the table replaced by the line's own slope (a copy outside the repository), the model and the logic count 5, 6, 5 and 1 transitions in words 1 to 4 alike and the close word reads late. Neither the model's decision nor the logic is changed. The bench now refuses a parameter file whose delay tables do not rise with code or have a segment more than twice or less than half the table's median slope, which turns down this file (dsk_delay from code 16 to 24, and ctr_delay from code 192 to 255).
 
 Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.
 
+Training at slow finds no centre below the latency limit
+   With LIMIT written from ctr_code_limit (37 at slow), training on the slow parameter file ends in NO_WINDOW (``python3 -m tb.train --params tests/cases/blocks_slow.json``, model). The sweep finds DQ0's window from code 11 to 71 and the next window from code 74, so one UI is 63 codes and DQ0's centre is at 41. The window below it would be centred at -22. Training accepts a centre from MIN_CENTRE (24) up to the limit less the range guard (29, exclusive), so the only centre lies 13 codes above the highest code that training accepts (28). The whole range below the limit is 368 ps, about 0.6 UI, because the strobe's latency is already 4,315 ps (6.9 UI) at code 0. At code 41 the latency is 4,723 ps (7.56 UI), just past the 7.5 UI that the limit is drawn at, and bit 0 is still taken by sample 1 there. On a copy of the logic that ignores LIMIT, training at slow ends at code 41 with error-free words. The logic is not changed. Case a at slow stays in the logic bench as a counted failure until the limit or the strobe path's latency at slow changes.
+
+   After a failed training the centring code is left at the sweep's last code (78 at slow), above the limit, and the sweep itself runs through codes above the limit. Reads with such a code can lose bit 0.
+
+Baseline of the pending-step case
+   With the regenerated typical parameter file, case d counted two steps and no net move. The trained code dithers by one step in every long gap, and the close word of the last read decides only after its gate shuts, so the case read its baseline code before that read's step was taken. The case now waits for the last close word before it reads the baseline.
+
+Training entry point ran a second case
+   cocotb's testcase filter matches any test whose name ends in the given name, so ``python3 -m tb.train`` also ran g_reset_retrain, which failed at once without the bench's parameter folder. The runner now passes an exact filter of whole names.
+
 Logic size
-   The first logic mapped to 16,278 cells of the kit's typical library (Yosys synth, flattened, abc on sg13g2_stdcell_typ_1p20V_25C), against the plan's 5,000. The offset search counted and evaluated all 16 samplers in parallel, the read FIFO was read two groups a cycle through two eight-way multiplexers, and every FIFO bit was a flop with an enable multiplexer and its own clock inverter. The search now runs one lane's two samplers at a time, the FIFO holds four pairs of groups in latches that shut on the RCLK capture edge, and the same synthesis gives 9,769 cells. That is still nearly twice the plan, so the flow's run time and the 5,000-cell target stay open.
+   The first logic mapped to 16,278 cells of the kit's typical library (Yosys synth, flattened, abc on sg13g2_stdcell_typ_1p20V_25C), against the plan's 5,000. The offset search counted and evaluated all 16 samplers in parallel, the read FIFO was read two groups a cycle through two eight-way multiplexers, and every FIFO bit was a flop with an enable multiplexer and its own clock inverter. The search now runs one lane's two samplers at a time, and the FIFO holds four pairs of groups in latches that shut on the RCLK capture edge, which gave 9,769 cells. The gate rules for 48 UI gaps added 53 cells, and a one-bit flag in place of the word former's pair counter took 63 off, for 9,759 cells now. Loading the word register on every cycle would save about 200 more, but it leaves the word output unknown after reset, so it was not kept.
+
+   The same synthesis with the hierarchy kept (read_slang --keep-hierarchy) gives each block's own cells as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Cells
+        - Main consumers
+      * - rdphy_ctrl
+        - 2,008
+        - read FIFO, 585 latches (four entries of two 64-bit groups, a flag and a decision, and the odd group), code outputs copied from the shadows, burst descriptors
+      * - rdphy_deskew
+        - 1,864
+        - window edges of the eight lanes (128 flops), the deskew arithmetic with its multiplier by RATIO
+      * - rdphy_word
+        - 1,506
+        - 128-bit word register, the bit-slip shifter of each lane, 64-bit held group
+      * - rdphy_offset (samplers)
+        - 1,086
+        - 80 trim code bits, decision counters
+      * - rdphy_seq
+        - 986
+        - step time-out, word counter, sweep bookkeeping
+      * - rdphy_prbs (eight)
+        - 560
+        - one checker a lane, each with its own history
+      * - rdphy_regs
+        - 556
+        - configuration and time-out registers, read multiplexer
+      * - rdphy_centre
+        - 468
+        - filter count, code and range guard
+      * - rdphy_offset (detector)
+        - 324
+        - one trim code and its counters
+
+   Most of the size is storage that the rules ask for: the eight-group FIFO, the shadow and output codes, the word register and the eight checkers that the sweep reads together on every word. Reaching 5,000 cells would take sharing the checkers across lanes (a sweep eight times longer), a FIFO of fewer than eight groups or no shadow registers, so the plan's figure stays open.
+
+Lane operating point with trained codes
+   With the trained codes, KLU found no operating point for the lane at the fast corner (centring 101, phase trim 21) and later at the slow corner (centring 41, phase trim 29, trims 15): dynamic and true gmin stepping, source stepping and the transient operating point all failed, and the singular nodes reported first lie in pd_core's latches on the static detector clock. Small changes moved the failure between corners. At fast, the seven whole deskew cells of the first lane converged in 1,404 iterations where the input stages with their drivers' drains on a node of their own did not, the drains on their rails converged only with a 1 nA current tolerance (3,285 iterations), and at the default 1 pA they failed. Under Sparse 1.3 the same decks converged by source stepping (96 CPU seconds at fast, 110 at slow). Handed to KLU as nodesets, the Sparse solution still failed at slow. Where KLU fails, the bench now solves the operating point under Sparse and starts the KLU transient from it (uic, with an initial condition on every node inside a subcircuit), and counts the CPU time of all three runs (op_fallback = 1). Top-level nodes (pads, channel, sources) cannot take an initial condition under KLU and settle in the first 1.5 ns, while the gate is still shut or just opened on a parked strobe. This works around the failure and does not mend it. As in the note on slow and cold above, latches without a defined DC state are the likely cause.
+
+Behavioural drivers extrapolated past their last point
+   The first lane run with behavioural drivers ended with DQ at −8.8 V at the receiver from 126 ns on, through the last bits and the postamble of the second pair, because pwl() continues its last segment beyond its last point. It still read 0 errors, because that segment fell toward a zero. Each driver waveform now ends on a hold point past the stop time, and a test reads it back from the deck.
+
+Detector balance against the model (open)
+   With the trained codes, the lane's detector judged every counted word late at typical (8 of 8), where the model predicts 4 early and 4 late for the same words (run ``signoff sim signoff/rdphy.toml lane --corner typ``, schematic). At pd_core's pins the detector clock sits 58.5 ps after the centre of its data eye on even edges and 9.1 ps after it on odd edges, 24.3 ps late of the characterised zero (9.5 ps) on average. The model puts the same edges at +17.9 ps and −7.1 ps, 4.1 ps early of the zero. The detector clock in the lane is so about 28 ps later than the model's, and its even and odd edges lie 49 ps apart against the 25 ps duty error that the model carries from the sampler clock. At fast the lane again judged 8 of 8 words late where the model predicts 8 early, with the lane's detector clock at +11.2 ps and −9.8 ps (16.3 ps late of a zero of −15.6 ps) against the model's −10.5 ps and −32.9 ps, about 22 ps later than the model's. At slow the lane judged 5 words late and 3 early, the model 2 late and 6 early, and 5 of 8 agree. There the lane's detector clock sits at +106.2 ps and +69.1 ps (33.0 ps late of a zero of 54.7 ps) against the model's +52.6 ps and +38.2 ps, about 42 ps later. The phase-trim deskew cell adds its own duty error, which the parameter file does not hold, and the 20 ps time step delays the lane's strobe path by about 20 ps (note on solver settings). The samplers took every bit at typical with 291.5 ps of margin, but a centring loop closed on this detector would move them about 28 ps (four centring codes) early of the point that the model trained.
+

@@ -9,11 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import lane  # noqa: E402
 from model import prbs  # noqa: E402
 
-EDGES = lane.PREAMBLE + lane.BURST_BITS + lane.POSTAMBLE
+BITS = lane.SEAMLESS_BURSTS * lane.BURST_BITS
+EDGES = lane.PREAMBLE + BITS + lane.POSTAMBLE
 
 
-def burst_samples(sent, latency, flips=()):
-    """Samples of a burst whose strobe is latency UI late, with chosen bits inverted."""
+def window_samples(sent, latency, flips=()):
+    """Samples of a gate window whose strobe is latency UI late, with chosen bits inverted."""
     slots = np.concatenate([np.zeros(lane.PREAMBLE, np.uint8), sent,
                             np.zeros(lane.POSTAMBLE + lane.PREAMBLE, np.uint8)])
     samples = slots[latency:latency + EDGES].copy()
@@ -23,126 +24,446 @@ def burst_samples(sent, latency, flips=()):
 
 
 def test_compare_finds_latency_and_counts_every_error():
-    sent = prbs.prbs7(3 * lane.BURST_BITS)
-    bursts = [burst_samples(sent[b * 32:(b + 1) * 32], 3, flips=[0, 31] if b == 1 else [])
-              for b in range(3)]
-    errors, bits, latency, framing = lane.compare(bursts, sent)
-    assert (errors, bits, latency, framing) == (2, 96, 3, 0)
+    sent = prbs.prbs7(3 * BITS)
+    windows = [window_samples(sent[w * BITS:(w + 1) * BITS], 3, flips=[0, BITS - 1] if w == 1 else [])
+               for w in range(3)]
+    errors, bits, latency, framing = lane.compare(windows, sent, BITS)
+    assert (errors, bits, latency, framing) == (2, 3 * BITS, 3, 0)
 
 
 def test_compare_reports_a_framing_change():
-    sent = prbs.prbs7(4 * lane.BURST_BITS)
+    sent = prbs.prbs7(4 * BITS)
     latencies = [2, 2, 4, 2]
-    bursts = [burst_samples(sent[b * 32:(b + 1) * 32], latencies[b]) for b in range(4)]
-    errors, bits, latency, framing = lane.compare(bursts, sent)
+    windows = [window_samples(sent[w * BITS:(w + 1) * BITS], latencies[w]) for w in range(4)]
+    errors, bits, latency, framing = lane.compare(windows, sent, BITS)
     assert latency == 2
     assert framing == 1
     assert errors > 8
 
 
 def test_compare_refuses_garbage():
-    sent = prbs.prbs7(lane.BURST_BITS)
+    sent = prbs.prbs7(BITS)
     noise = np.random.default_rng(5).integers(0, 2, EDGES).astype(np.uint8)
     with pytest.raises(ValueError):
-        lane.compare([noise], sent)
+        lane.compare([noise], sent, BITS)
+
+
+def test_compare_refuses_a_short_reference():
+    sent = prbs.prbs7(2 * BITS)
+    with pytest.raises(ValueError):
+        lane.compare([window_samples(sent[:BITS], 2)], sent[:BITS - 1], BITS)
 
 
 def test_compare_counts_a_lost_first_bit():
-    sent = prbs.prbs7(lane.BURST_BITS, state=0x55)
-    good = burst_samples(sent, 2)
-    errors, _, _, _ = lane.compare([good], sent)
+    sent = prbs.prbs7(BITS, state=0x55)
+    good = window_samples(sent, 2)
+    errors, _, _, _ = lane.compare([good], sent, BITS)
     assert errors == 0
     lost = good.copy()
     lost[lane.PREAMBLE - 2] = 1 - sent[0]
-    errors, _, _, _ = lane.compare([lost], sent)
+    errors, _, _, _ = lane.compare([lost], sent, BITS)
     assert errors == 1
 
 
-def table(codes, first, step):
-    codes = np.arange(codes)
-    return codes, first + step * codes
+def test_timeline_holds_two_seamless_pairs_and_a_gap_the_logic_can_make():
+    plan = lane.timeline()
+    assert len(plan["starts"]) == 2
+    assert sum(len(slots) for slots in plan["data_slots"]) >= 127
+    first_end = plan["starts"][0] + plan["edges"]
+    assert plan["starts"][1] - (first_end - 1) >= 49
+    last_edge = first_end - 1
+    (open0, shut0), (open1, shut1) = plan["windows"]
+    assert shut0 / lane.UI == pytest.approx(last_edge + 13)
+    assert open1 / lane.UI == pytest.approx(last_edge + 29)
+    assert 4 <= plan["starts"][0] - open0 / lane.UI <= 12
+    strobe = plan["strobe"]
+    assert strobe[plan["starts"][1] - 1] == 0 and strobe[plan["starts"][1]] == 1
+    assert np.count_nonzero(np.diff(strobe[plan["starts"][0] - 1:first_end + 1].astype(int))) == plan["edges"]
+    assert plan["stop"] > shut1 + lane.READ_AFTER_SHUT * lane.UI
 
 
-def test_centring_puts_the_strobe_mid_bit():
-    centre = table(256, 500.0, 6.0)
-    code, latency = lane.centring(centre, fixed_ps=300.0)
-    target = (latency + 0.5) * 625.0 - 300.0
-    assert abs(centre[1][code] - target) <= 3.0
-    assert latency == 1
-    assert code == 23
+def test_pattern_fills_only_the_data_slots():
+    slots = [np.arange(10, 20), np.arange(30, 40)]
+    levels, bits = lane.pattern(50, slots, 0x7F)
+    assert np.array_equal(levels[10:20], bits[:10])
+    assert np.array_equal(levels[30:40], bits[10:])
+    assert not levels[:10].any() and not levels[20:30].any() and not levels[40:].any()
 
 
-def test_centring_takes_the_least_latency_clear_of_the_guards():
-    centre = table(256, 100.0, 6.0)
-    code, latency = lane.centring(centre, fixed_ps=100.0)
-    assert latency == 0
-    assert code == 19
+def clock(highs, period=2 * lane.UI, step=1e-12):
+    """Rail-to-rail clock with the given high times, one pulse a period, starting low."""
+    time = np.arange(0.0, (len(highs) + 1) * period, step)
+    level = np.zeros_like(time)
+    for index, high in enumerate(highs):
+        rise = (index + 0.5) * period
+        level[(time >= rise) & (time < rise + high)] = 1.2
+    return time, level
 
 
-def test_centring_fails_when_no_code_fits():
-    centre = table(256, 100.0, 0.1)
+def test_duty_error_known_answer_and_sign():
+    time, level = clock([600e-12] * 6)
+    mean, least, most = lane.duty_error(time, level, 1.2, [(0.0, time[-1])])
+    assert mean == pytest.approx(-25.0, abs=1.5)
+    time, level = clock([650e-12] * 6)
+    mean, _, _ = lane.duty_error(time, level, 1.2, [(0.0, time[-1])])
+    assert mean == pytest.approx(25.0, abs=1.5)
+
+
+@pytest.mark.parametrize("highs", [[600e-12, 640e-12, 620e-12], [640e-12, 620e-12, 600e-12]])
+def test_duty_error_finds_both_extremes_in_either_order(highs):
+    time, level = clock(highs)
+    mean, least, most = lane.duty_error(time, level, 1.2, [(0.0, time[-1])])
+    assert least == pytest.approx(-25.0, abs=1.5)
+    assert most == pytest.approx(15.0, abs=1.5)
+    assert mean == pytest.approx(-5.0, abs=1.5)
+
+
+def test_duty_error_counts_only_pulses_inside_the_spans():
+    time, level = clock([500e-12, 600e-12, 600e-12, 500e-12])
+    period = 2 * lane.UI
+    mean, least, most = lane.duty_error(time, level, 1.2, [(1.2 * period, 2.9 * period)])
+    assert least == pytest.approx(-25.0, abs=1.5) and most == pytest.approx(-25.0, abs=1.5)
+
+
+def test_duty_error_refuses_a_clock_without_pulses_or_stuck_high():
+    time = np.arange(0.0, 10e-9, 1e-12)
     with pytest.raises(lane.BenchError):
-        lane.centring(centre, fixed_ps=100.0)
-
-
-TABLE_HEADER = "step dsk_code dsk_rise_ps dsk_fall_ps ctr_code ctr_rise_ps ctr_fall_ps\n"
-
-
-def test_delay_tables_average_both_edges_and_drop_repeats(tmp_path):
-    path = tmp_path / "delays_table.txt"
-    path.write_text(TABLE_HEADER + "0 0 100 120 0 2000 2010\n1 31 400 420 32 2200 2210\n2 31 999 999 255 4000 4010\n")
-    (dsk_codes, dsk_delays), (ctr_codes, ctr_delays) = lane.delay_tables(path)
-    assert list(dsk_codes) == [0, 31]
-    assert list(dsk_delays) == [110.0, 410.0]
-    assert list(ctr_codes) == [0, 32, 255]
-    assert list(ctr_delays) == [2005.0, 2205.0, 4005.0]
-
-
-def test_delay_tables_refuse_a_failed_measure(tmp_path):
-    path = tmp_path / "delays_table.txt"
-    path.write_text(TABLE_HEADER + "0 0 100 120 0 2000 2010\n1 31 -1e6 -1e6 32 2200 2210\n")
+        lane.duty_error(time, np.zeros_like(time), 1.2, [(0.0, time[-1])])
+    stuck = np.where(time > 1e-9, 1.2, 0.0)
     with pytest.raises(lane.BenchError):
-        lane.delay_tables(path)
+        lane.duty_error(time, stuck, 1.2, [(0.0, time[-1])])
 
 
-def test_delay_tables_refuse_a_short_file(tmp_path):
-    path = tmp_path / "delays_table.txt"
-    path.write_text(TABLE_HEADER + "0 0 100 120\n")
+def test_data_spans_follow_the_latency():
+    spans = lane.data_spans([10], 64, 3)
+    assert spans[0][0] == pytest.approx((10 + lane.PREAMBLE + 3) * lane.UI)
+    assert spans[0][1] == pytest.approx((10 + lane.PREAMBLE + 64 + 3 + 1) * lane.UI)
+
+
+def params(**changes):
+    base = {
+        "rx_amp_delay_ps": 100.0, "dqs_gate_delay_ps": 150.0, "pd_amp_delay_ps": 80.0,
+        "ctr_delay": {"codes": [0, 255], "delay_ps": [2000.0, 4550.0]},
+        "dsk_delay": {"codes": [0, 31], "delay_ps": [500.0, 810.0]},
+        "duty_error_ps": -20.0, "pd_gain_mv_per_ps": 0.5, "pd_zero_ps": 5.0, "pd_residual_mv": 0.5,
+    }
+    base.update(changes)
+    return base
+
+
+CODES = {"centre": 50, "deskew": 16, "phase": 24, "trim_even": 15, "trim_odd": 15, "trim_pd": 15}
+
+
+def test_model_phases_known_answer():
+    # sampler: 100 + 150 + 2500 + 660 - 20 = 3390 ps, 5 UI and 265 ps, so -47.5 ps from centre
+    # detector: 3390 + 740 - 80 - 660 = 3390 ps as well
+    phases = lane.model_phases(params(), CODES)
+    even, odd, latency = phases["sampler"]
+    assert latency == 5
+    assert even == pytest.approx(-47.5)
+    assert odd == pytest.approx(-67.5)
+    assert phases["detector"][0] == pytest.approx(-47.5)
+
+
+def test_model_phases_follow_the_phase_trim_and_skew_signs():
+    later = lane.model_phases(params(), dict(CODES, phase=26))
+    assert later["detector"][0] == pytest.approx(-47.5 + 20.0)
+    assert later["sampler"][0] == pytest.approx(-47.5)
+    slower = lane.model_phases(params(rx_amp_delay_ps=120.0), CODES)
+    assert slower["sampler"][0] == pytest.approx(-27.5)
+
+
+def test_lane_codes_take_dq0_and_refuse_a_bad_result():
+    trained = {"centre": 48, "deskew": [16, 11, 19, 12, 21, 9, 15, 12], "phase": 24,
+               "trim_even": [14, 16, 18, 14, 19, 16, 16, 17], "trim_odd": [16, 14, 16, 12, 16, 16, 14, 14],
+               "trim_pd": 12, "status": 2, "status_name": "DONE", "words": 7024}
+    assert lane.lane_codes(trained) == {"centre": 48, "phase": 24, "trim_pd": 12, "deskew": 16,
+                                        "trim_even": 14, "trim_odd": 16}
+    for broken in ({"status_name": "TIMEOUT"}, {"centre": 300}, {"deskew": [16] * 7}, {"phase": "24"},
+                   {"trim_pd": None}):
+        with pytest.raises(lane.BenchError):
+            lane.lane_codes(dict(trained, **broken))
+    missing = dict(trained)
+    del missing["trim_odd"]
     with pytest.raises(lane.BenchError):
-        lane.delay_tables(path)
+        lane.lane_codes(missing)
 
 
-def test_code_for_delay_interpolates_between_measured_codes():
-    codes = np.array([0, 32, 64])
-    delays = np.array([1000.0, 1224.0, 1448.0])
-    assert lane.code_for_delay(codes, delays, 1112.0) == 16
-    assert lane.code_for_delay(codes, delays, 1300.0) == 43
+def test_run_step_fails_on_a_failing_step():
+    with pytest.raises(lane.BenchError):
+        lane.run_step(["model.no_such_module"], "a step")
 
 
-def decision_wave(decisions, starts):
-    """CMP pulses at edge 14 of each word, with DEC settling 1 ns after each."""
-    time = np.arange(0.0, 200e-9, 5e-12)
+LOGIC = {"WORD_UI": 16, "ADMIT_FIRST": 0, "ADMIT_LAST": 10, "MIN_TRANS_RESET": 1}
+
+
+def decision_wave(decisions, windows, words):
+    """CMP pulses at edge 14 of each word of each gate window, DEC settling 600 ps after each."""
+    time = np.arange(0.0, windows[-1][1] + 4e-9, 5e-12)
     compare = np.zeros_like(time)
     decision = np.zeros_like(time)
-    words = []
-    for start in starts:
-        for word in range(3):
-            words.append((start + 16 * word + 14.5) * lane.UI)
-    for t_word, late in zip(words, decisions):
-        compare[(time >= t_word) & (time < t_word + lane.UI)] = 1.2
-        decision[time >= t_word + 1e-9] = 1.2 * late
+    moments = []
+    for t_open, _ in windows:
+        moments += [t_open + (16 * word + 14.5) * lane.UI for word in range(words)]
+    for moment, late in zip(moments, decisions):
+        compare[(time >= moment) & (time < moment + lane.UI)] = 1.2
+        decision[time >= moment + 600e-12] = 1.2 * late
     return {"time": time, "v(xlane.xcentre.pd_cmp)": compare, "v(dec)": decision}
 
 
-def test_pd_decisions_skip_each_burst_first_word_and_count_both_ways():
-    starts = [16, 120]
-    wave = decision_wave([1, 1, 0, 0, 0, 1], starts)
-    early, late = lane.pd_decisions(wave, 1.2, starts)
-    assert (early, late) == (2, 2)
+WINDOWS = [(2e-9, 2e-9 + 70 * lane.UI), (60e-9, 60e-9 + 70 * lane.UI)]
 
 
-def test_pd_decisions_refuse_a_run_without_decisions():
-    time = np.arange(0.0, 50e-9, 5e-12)
-    wave = {"time": time, "v(xlane.xcentre.pd_cmp)": np.zeros_like(time), "v(dec)": np.zeros_like(time)}
+def test_pd_words_drop_word_0_and_read_each_word_once():
+    wave = decision_wave([1, 0, 1, 1, 0, 0, 1, 0], WINDOWS, 4)
+    records = lane.pd_words(wave, 1.2, WINDOWS, 4)
+    assert records == [(0, 1, 0), (0, 2, 1), (0, 3, 1), (1, 1, 0), (1, 2, 1), (1, 3, 0)]
+
+
+def test_pd_words_read_the_last_decision_after_the_gate_shuts():
+    wave = decision_wave([0, 0, 0, 0, 0, 0, 0, 0], WINDOWS, 4)
+    t_shut = WINDOWS[1][1]
+    wave["v(dec)"][wave["time"] > t_shut] = 1.2
+    records = lane.pd_words(wave, 1.2, WINDOWS, 4)
+    assert [record[2] for record in records] == [0, 0, 0, 0, 0, 1]
+
+
+def test_pd_words_refuse_a_missing_or_extra_compare():
+    wave = decision_wave([0] * 8, WINDOWS, 4)
     with pytest.raises(lane.BenchError):
-        lane.pd_decisions(wave, 1.2, [16])
+        lane.pd_words(wave, 1.2, WINDOWS, 5)
+    with pytest.raises(lane.BenchError):
+        lane.pd_words(wave, 1.2, WINDOWS, 3)
+    time = wave["time"]
+    flat = {"time": time, "v(xlane.xcentre.pd_cmp)": np.zeros_like(time), "v(dec)": np.zeros_like(time)}
+    with pytest.raises(lane.BenchError):
+        lane.pd_words(flat, 1.2, WINDOWS, 4)
+
+
+def test_admitted_transitions_counts_boundaries_0_to_10_only():
+    levels = np.zeros(48, np.uint8)
+    levels[16] = 1
+    assert lane.admitted_transitions(levels, 1, LOGIC) == 2
+    levels = np.zeros(48, np.uint8)
+    levels[16 + 11:16 + 16] = 1
+    assert lane.admitted_transitions(levels, 1, LOGIC) == 0
+    levels[16 + 10] = 1
+    assert lane.admitted_transitions(levels, 1, LOGIC) == 1
+
+
+def test_admitted_transitions_refuse_a_word_outside_the_window():
+    with pytest.raises(lane.BenchError):
+        lane.admitted_transitions(np.zeros(40, np.uint8), 2, LOGIC)
+    with pytest.raises(lane.BenchError):
+        lane.admitted_transitions(np.zeros(40, np.uint8), 0, LOGIC)
+
+
+def test_pd_counts_skip_words_without_admitted_transitions():
+    quiet = np.zeros(48, np.uint8)
+    busy = np.zeros(48, np.uint8)
+    busy[16 + 3] = 1
+    records = [(0, 1, 1), (1, 1, 1), (1, 2, 0)]
+    busy[32 + 5] = 1
+    assert lane.pd_counts(records, [quiet, busy], LOGIC) == (1, 1)
+    assert lane.pd_counts(records, [busy, busy], LOGIC) == (1, 2)
+
+
+def test_window_levels_shift_by_the_latency():
+    dq = np.arange(100) % 2
+    levels = lane.window_levels(dq, [10, 50], 8, 3)
+    assert list(levels[0]) == list(dq[13:21])
+    assert list(levels[1]) == list(dq[53:61])
+
+
+def test_package_constants_read_and_refuse(tmp_path):
+    package = tmp_path / "pkg.sv"
+    package.write_text("package p;\n  localparam int WORD_UI = 16;\n  localparam int ADMIT_LAST = 10;\nendpackage\n")
+    assert lane.package_constants(package, ["WORD_UI", "ADMIT_LAST"]) == {"WORD_UI": 16, "ADMIT_LAST": 10}
+    with pytest.raises(lane.BenchError):
+        lane.package_constants(package, ["ADMIT_FIRST"])
+    package.write_text("localparam int WORD_UI = 16;\nlocalparam int WORD_UI = 8;\n")
+    with pytest.raises(lane.BenchError):
+        lane.package_constants(package, ["WORD_UI"])
+
+
+def test_package_constants_of_the_project():
+    found = lane.package_constants(lane.ROOT / "rtl" / "rdphy_pkg.sv", lane.LOGIC_CONSTANTS)
+    assert found["WORD_UI"] == 16
+
+
+def test_cpu_seconds_reads_rusage_and_refuses_its_absence():
+    log = ("Total analysis time (seconds) = 812.25\nTotal elapsed time (seconds) = 830.1\n"
+           "Transient analysis time = 790.5\nTransient iterations = 40000\n")
+    assert lane.cpu_seconds(log) == (pytest.approx(812.25), pytest.approx(790.5))
+    with pytest.raises(lane.BenchError):
+        lane.cpu_seconds("Total elapsed time (seconds) = 830.1\nTransient analysis time = 790.5\n")
+    with pytest.raises(lane.BenchError):
+        lane.cpu_seconds("Total analysis time (seconds) = 812.25\n")
+
+
+def devices(text, subcircuit):
+    """Instance lines of one subcircuit, names and nets aside: (model, sizes) in order."""
+    body = text.split(f".subckt {subcircuit} ")[1].split(".ends")[0].splitlines()[1:]
+    return [line.split() for line in body if line[:1] in ("x", "X")]
+
+
+def test_the_other_bits_load_matches_the_deskew_cell_input_stage():
+    cell = (lane.ROOT / "build" / "netlist" / "dsk_delay.spice").read_text()
+    stage = devices((lane.ROOT / "lane" / "rx_lane.spice").read_text(), "dsk_input")
+    first = devices(cell, "dsk_delay")
+    inverter = next(line for line in first if line[2] == "IN")
+    driver = [line for line in first if line[2] == inverter[1]]
+    assert stage[0][-1] == inverter[-1]
+    assert [line[5:] for line in stage[1:]] == [line[5:] for line in driver]
+
+
+def test_predicted_decisions_sign_and_parity():
+    levels = np.zeros(48, np.uint8)
+    levels[16 + 2] = 1
+    records = [(0, 1, 0)]
+    logic = LOGIC
+    late = params(pd_zero_ps=0.0, pd_residual_mv=0.0)
+    assert lane.predicted_decisions(records, [levels], (10.0, 10.0, 0), late, logic) == [1]
+    assert lane.predicted_decisions(records, [levels], (-10.0, -10.0, 0), late, logic) == [0]
+    # the two transitions sit on an even and an odd edge
+    assert lane.predicted_decisions(records, [levels], (12.0, -10.0, 0), late, logic) == [1]
+    assert lane.predicted_decisions(records, [levels], (-12.0, 10.0, 0), late, logic) == [0]
+
+
+def test_predicted_decisions_use_the_zero_and_residual():
+    levels = np.zeros(48, np.uint8)
+    levels[16 + 3] = 1
+    records = [(0, 1, 0)]
+    assert lane.predicted_decisions(records, [levels], (4.0, 4.0, 0), params(pd_zero_ps=5.0, pd_residual_mv=0.0), LOGIC) == [0]
+    assert lane.predicted_decisions(records, [levels], (6.0, 6.0, 0), params(pd_zero_ps=5.0, pd_residual_mv=0.0), LOGIC) == [1]
+    quiet = np.zeros(48, np.uint8)
+    assert lane.predicted_decisions(records, [quiet], (50.0, 50.0, 0), params(pd_residual_mv=-1.0), LOGIC) == [0]
+    assert lane.predicted_decisions(records, [quiet], (-50.0, -50.0, 0), params(pd_residual_mv=1.0), LOGIC) == [1]
+
+
+def test_predicted_decisions_refuse_a_word_outside_the_window():
+    with pytest.raises(lane.BenchError):
+        lane.predicted_decisions([(0, 2, 0)], [np.zeros(40, np.uint8)], (0.0, 0.0, 0), params(), LOGIC)
+
+
+def sampler_clocks(times, stop):
+    time = np.arange(0.0, stop, 2e-12)
+    clk = np.zeros_like(time)
+    for index, rise in enumerate(times):
+        if index % 2 == 0:
+            clk[(time >= rise) & (time < rise + lane.UI)] = 1.2
+    clkb = np.where(time >= times[0], 1.2 - clk, 0.0)
+    clkb[time >= times[-1] + lane.UI] = 0.0
+    return {"time": time, "v(xlane.clk0)": clk, "v(xlane.xbit.clkb)": clkb}
+
+
+def test_sampling_instants_pick_the_data_edges_of_each_window():
+    rises = 5e-9 + lane.UI * np.arange(12)
+    wave = sampler_clocks(rises, 20e-9)
+    instants = lane.sampling_instants(wave, 1.2, [(4e-9, 15e-9)], 12, 3, 6)
+    assert instants.size == 6
+    assert instants[0] == pytest.approx(rises[3], abs=3e-12)
+    assert instants[-1] == pytest.approx(rises[8], abs=3e-12)
+    with pytest.raises(lane.BenchError):
+        lane.sampling_instants(wave, 1.2, [(4e-9, 15e-9)], 14, 3, 6)
+
+
+def detector_wave(offset_even, offset_odd, step=1e-12):
+    """Detector data toggling at every UI boundary, its clocks offset_* after each UI centre."""
+    time = np.arange(0.0, 12e-9, step)
+    data = np.where((np.floor(time / lane.UI) % 2) == 1, 1.2, 0.0)
+    clock = np.zeros_like(time)
+    clock_b = np.zeros_like(time)
+    for index in range(18):
+        edge = (index + 0.5) * lane.UI + (offset_odd if index % 2 else offset_even)
+        target = clock_b if index % 2 else clock
+        target[(time >= edge) & (time < edge + lane.UI / 2)] = 1.2
+    return time, data, clock, clock_b
+
+
+def test_detector_phase_known_answer_sign_and_parity():
+    time, data, clock, clock_b = detector_wave(30e-12, -10e-12)
+    even, odd = lane.detector_phase(time, data, clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
+    assert even == pytest.approx(30.0, abs=1.5)
+    assert odd == pytest.approx(-10.0, abs=1.5)
+    time, data, clock, clock_b = detector_wave(-10e-12, 30e-12)
+    even, odd = lane.detector_phase(time, data, clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
+    assert even == pytest.approx(-10.0, abs=1.5)
+    assert odd == pytest.approx(30.0, abs=1.5)
+
+
+def test_detector_phase_refuses_a_stopped_clock_or_quiet_data():
+    time, data, clock, clock_b = detector_wave(0.0, 0.0)
+    stopped = np.where(time > 5e-9, 0.0, clock)
+    stopped_b = np.where(time > 5e-9, 0.0, clock_b)
+    with pytest.raises(lane.BenchError):
+        lane.detector_phase(time, data, stopped, stopped_b, 1.2, [(0.5e-9, 10e-9)])
+    with pytest.raises(lane.BenchError):
+        lane.detector_phase(time, np.zeros_like(time), clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
+
+
+def test_driver_text_is_a_behavioural_pwl_ending_on_a_hold():
+    points = [(0.0, 0.4), (1e-10, 0.4), (1.75e-10, 0.8), (2e-9, 0.8)]
+    text = lane.driver_text("bsrc_dq", "src_dq", points, 1e-9)
+    assert text.startswith("bsrc_dq src_dq 0 v = pwl(time,")
+    assert text.rstrip().endswith("2e-09, 0.8)")
+    with pytest.raises(lane.BenchError):
+        lane.driver_text("bsrc_dq", "src_dq", points[:3], 1e-9)
+    with pytest.raises(lane.BenchError):
+        lane.driver_text("bsrc_dq", "src_dq", points, 3e-9)
+    with pytest.raises(lane.BenchError):
+        lane.driver_text("bsrc_dq", "src_dq", np.zeros((0, 2)), 1e-9)
+
+
+def test_lane_deck_drivers_hold_past_the_stop():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
+    codes = {"centre": 48, "deskew": 16, "phase": 24, "trim_even": 14, "trim_odd": 16, "trim_pd": 12}
+    deck, stimulus = lane.lane_deck(env, "channel.spice", codes, "probes.txt")
+    for name in ("bsrc_dq", "bsrc_a1", "bsrc_a2", "bsrc_st", "bsrc_sc"):
+        body = deck.split(f"{name} ")[1].split(")")[0]
+        values = [float(item) for item in body.split("pwl(time,")[1].replace("+", " ").replace(",", " ").split()]
+        times, levels = values[0::2], values[1::2]
+        assert times[-1] > stimulus["stop"] and levels[-1] == levels[-2]
+
+
+RAW = """Title: lane
+Plotname: Operating Point
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd_bit)\tvoltage
+\t1\tv(xlane.vref)\tvoltage
+\t2\tv(xlane.xcentre.xcore.x10.xn1.nsg13_lv_nmos#noi)\tvoltage
+\t3\ti(vvdd_bit)\tcurrent
+\t4\tv(xlane.xcentre.dec)\tvoltage
+Values:
+ 0\t1.2
+\t0.6
+\t0.1
+\t-1e-3
+\t1.15
+"""
+
+
+def test_initial_conditions_take_subcircuit_nodes_only():
+    text = lane.initial_conditions(RAW)
+    assert text.splitlines() == [".ic v(xlane.vref)=0.6", ".ic v(xlane.xcentre.dec)=1.15"]
+
+
+def test_initial_conditions_refuse_a_garbled_file():
+    with pytest.raises(lane.BenchError):
+        lane.initial_conditions(RAW.replace("\t1.15\n", ""))
+    with pytest.raises(lane.BenchError):
+        lane.initial_conditions(RAW.replace("0.6", "six tenths"))
+    with pytest.raises(lane.BenchError):
+        lane.initial_conditions(RAW.replace("Values:", "Points:"))
+    with pytest.raises(lane.BenchError):
+        lane.initial_conditions("")
+
+
+def test_operating_point_deck_drops_klu_and_the_transient():
+    deck = "title\n.control\noption klu\nsave v(a)\ntran 20p 1n\nwrdata p.txt v(a)\nrusage all\n.endc\n.end\n"
+    lines = lane.operating_point_deck(deck).splitlines()
+    assert lines == ["title", ".control", "op", "set filetype=ascii", "write op.raw all", "rusage all", ".endc", ".end"]
+    with pytest.raises(lane.BenchError):
+        lane.operating_point_deck(deck.replace("option klu\n", ""))
