@@ -109,7 +109,7 @@ Duty error and detector phase
 Crossed corners
 ---------------
 
-Each block's shortest bench was run at four crossings of the specification's ranges, on the schematic netlists with estimated wire loads. Slow and cold is ss, 1.14 V, 0 °C with wcs passives. Fast and hot at low supply is ff, 1.14 V, 105 °C with bcs passives. The passive crossings keep the locked slow and fast corners and swap only the resistor and capacitor models: ss at 1.14 V and 105 °C with bcs, and ff at 1.26 V and 0 °C with wcs. Slow and cold was run through ``signoff sim`` with ``--at temp=0``, and the other crossings by hand with an edited header and the netlist of a signoff run. The sampler figures are for the nominal sampler, without mismatch.
+Each block's shortest bench was run at four crossings of the specification's ranges, on the schematic netlists with estimated wire loads. Slow and cold is ss, 1.14 V, 0 °C with wcs passives. Fast and hot at low supply is ff, 1.14 V, 105 °C with bcs passives. The passive crossings keep the locked slow and fast corners and swap only the resistor and capacitor models: ss at 1.14 V and 105 °C with bcs, and ff at 1.26 V and 0 °C with wcs. rx_vref, rx_amp, sampler_offset, dqs_gate and the lane were run at slow and cold through ``signoff sim`` with ``--at temp=0``. Every other run was made by hand with the netlist of a signoff run and a header edited from its own, which for deser, pd_timer and pd_core also includes the kit's standard-cell library because those benches instantiate cells of their own. The sampler figures are for the nominal sampler, without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +146,10 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - fast and hot, ss with bcs, ff with wcs
      - pass
      - code 15, residual −0.9, +0.1 and −0.9 mV
+   * - sampler decisions
+     - all four
+     - fail at slow and cold
+     - 3 of 21 reads undecided near the trip point at slow and cold, none elsewhere (see the design failure below)
    * - dqs_gate
      - slow and cold
      - pass
@@ -162,16 +166,80 @@ Each block's shortest bench was run at four crossings of the specification's ran
      - ff with wcs
      - pass
      - 0 runts, first edge passed, delay 124 ps
+   * - delays
+     - slow and cold
+     - pass
+     - deskew step 16.8 ps, range 414 ps, code-0 delay 653 ps; centring range 2,657 ps, step ratio 0.79
+   * - delays
+     - fast and hot
+     - pass
+     - deskew step 9.1 ps, range 233 ps, code-0 delay 419 ps; centring range 1,483 ps, step ratio 0.93
+   * - delays
+     - ss with bcs
+     - pass
+     - deskew step 12.3 ps, range 309 ps, code-0 delay 636 ps; centring range 2,053 ps, step ratio 0.87
+   * - delays
+     - ff with wcs
+     - pass
+     - deskew step 11.3 ps, range 288 ps, code-0 delay 365 ps; centring range 1,758 ps, step ratio 0.81
+   * - deser
+     - slow and cold
+     - pass
+     - 0 group errors, RCLK low after reset, samples 275 to 575 ps after their edge
+   * - deser
+     - fast and hot
+     - pass
+     - 0 group errors, RCLK low after reset, 170 to 290 ps
+   * - deser
+     - ss with bcs
+     - pass
+     - 0 group errors, RCLK low after reset, 260 to 485 ps
+   * - deser
+     - ff with wcs
+     - pass
+     - 0 group errors, RCLK low after reset, 150 to 265 ps
    * - pd_timer
      - slow and cold
      - pass
      - 0 edges off place, CMP to RST 298 ps
+   * - pd_timer
+     - fast and hot
+     - pass
+     - 0 edges off place, CMP to RST 201 ps
+   * - pd_timer
+     - ss with bcs
+     - pass
+     - 0 edges off place, CMP to RST 303 ps
+   * - pd_timer
+     - ff with wcs
+     - pass
+     - 0 edges off place, CMP to RST 163 ps
+   * - pd_core
+     - slow and cold
+     - no row
+     - gain 0.42 mV/ps, zero +35.7 ps (+14.8 ps dense), ripple 164 mV, reset residual 21.7 mV
+   * - pd_core
+     - fast and hot
+     - no row
+     - gain 0.58 mV/ps, zero −10.7 ps (−29.2 ps dense), ripple 316 mV, reset residual 1.8 mV
+   * - pd_core
+     - ss with bcs
+     - no row
+     - gain 0.68 mV/ps, zero +35.6 ps (+10.0 ps dense), ripple 334 mV, reset residual 16.2 mV
+   * - pd_core
+     - ff with wcs
+     - no row
+     - gain 0.32 mV/ps, zero −19.1 ps (−3.9 ps dense), ripple 159 mV, reset residual 1.5 mV
    * - lane
      - slow and cold
      - fail
-     - operating point not found (see the design failure above)
+     - operating point not found through the bench; with the trims loaded after it, 0 errors in 128 bits, margin 278.5 ps (see the design failure below)
+   * - lane
+     - fast and hot
+     - pass
+     - 0 errors in 128 bits, margin 277.0 ps (left 331.0 ps), 1.018 pJ/bit, codes centring 16, phase 26, trim 15
 
-The delays bench (about 16 CPU minutes a corner) and pd_core were not run at any crossing, deser was not run, and pd_timer ran at slow and cold alone. The lane at fast and hot with low supply was started but did not finish.
+pd_core has no row of its own, so its figures are set beside those at the locked corners (gain 0.49, 0.53 and 0.43 mV/ps, zero −4.9, +39 and −28 ps, ripple 200, 230 and 237 mV). With ss transistors its zero stays near +36 ps whatever the passives, and its ripple reaches 316 and 334 mV at fast and hot and with bcs passives. The lane runs at the crossings used the lane bench as it stood before its codes came from training, with codes from block runs at the corner, and the one at fast and hot took 1,538 CPU s. The delays figures come from the delays bench before its faster version. Each run of delays took 10 to 12 CPU minutes, pd_core about 12, and deser and pd_timer 2 to 4.
 
 Design failures
 ---------------
@@ -330,12 +398,82 @@ Delay tables slipped by one period at slow
 Sampler trim step
    The nominal sampler's offset runs from -85 mV at trim code 0 through +1.1 mV at code 16 to +53 mV at code 31 at typical, a mean step of 4.45 mV against the plan's 2.5 mV, and the steps below code 16 are larger than those above it. The untrimmed offset spreads 9.2 mV (one sigma, ten mismatch copies). The characterisation reports the mean step, so a model trim search moves in steps of that size.
 Lane operating point at slow and cold (open)
-   At ss, 1.14 V and 0 °C with wcs passives, the lane's operating point fails with the codes that the lane bench derives there (centring 33, deskew 16, phase trim 31, sampler trim 19). Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all fail under KLU, and the lane never starts. With sampler trim 15 and the other codes unchanged, the same deck converges by dynamic gmin stepping in 2,024 iterations, and it also converges once either rx_centre or the deserialiser is taken out. rx_strobe, rx_bit, rx_centre, pd_core, the deserialiser and the sampler each converge alone at that corner.
+   At ss, 1.14 V and 0 °C with wcs passives, the lane's operating point fails with the codes that the lane bench then derived there from block runs (centring 33, deskew 16, phase trim 31, sampler trim 19). Dynamic gmin stepping, true gmin stepping, source stepping and ngspice's transient operating point all fail under KLU, and the lane never starts. With sampler trim 15 and the other codes unchanged, the same deck converges by dynamic gmin stepping in 2,024 iterations (51 CPU s, against 42 CPU s for the failing run), and it also converges once either rx_centre or the deserialiser is taken out. rx_strobe, rx_bit, rx_centre, pd_core, the deserialiser and the sampler each converge alone at that corner.
 
-   Each of these was tried in a scratch copy of the lane and left the failure in place: a shunt of 1 TΩ on every node (with 1 GΩ, gmin and source stepping still failed, and that run was stopped in its transient operating point), 1 GΩ from every switched-capacitor plate to its rail, 1 MΩ from each sampler's tail and trim-leg sources, 1 MΩ on each sampler's Q to break its output latch's symmetry, and pd_core's bias without its start-up. No node is therefore floating. The constant-gm bias in pd_core has one DC solution: cut at the gate of its degenerated device, its loop crosses once at every shunt from 1 mS to 1 pS, with or without the start-up. The storage elements remain: every DC solution found holds latches with no defined state, namely the detector comparator's output latch at its metastable point (DEC and DECB both at 575 mV, because its set and reset inputs are idle and its halves are matched), pd_core's latches on the static detector clock with its six dummy latches whose gates are tied low, and the deserialiser's data flops, which have no reset. No cell is changed yet and no solver option is used.
+   Each of these was tried in a scratch copy of the lane and left the failure in place: a shunt of 1 TΩ on every node (with 1 GΩ, gmin and source stepping still failed, and that run was stopped in its transient operating point), 1 GΩ from every switched-capacitor plate to its rail, 1 MΩ from each sampler's tail and trim-leg sources, 1 MΩ on each sampler's Q to break its output latch's symmetry, and pd_core's bias without its start-up. No node is therefore floating. The constant-gm bias in pd_core has one DC solution: cut at the gate of its degenerated device, its loop crosses once at every shunt from 1 mS to 1 pS, with or without the start-up. In the solution at trim 15 the detector comparator's output latch sits at its metastable point (DEC and DECB both at 575 mV, because its set and reset inputs are idle and its halves are matched). pd_core's latches on the static detector clock, its six dummy latches with their gates tied low and the deserialiser's data flops, which have no reset, settle at a rail in a state that the solver picks.
 
-   The trim code that breaks the operating point is itself a fault of the sampler at slow and cold. The nominal sampler's offset search there reads 7 undecided decisions out of 18 and ends at code 19 with no offset measured, against code 15 at every other corner. With 5 mV at the input and code 16, the StrongARM's outputs reach only 767 mV and 221 mV within the evaluation half period, and two successive decisions on the same input differ.
+   The odd sampler's trim decides the outcome. The deck converges with the odd sampler at code 15 and the even sampler and the detector comparator at code 19 (1,870 iterations), and it fails in each of the three runs with the odd sampler at code 19 and the other two at 15 or 19. While the gate is shut the strobe is parked with CLK low, so the odd sampler, clocked on CLKB, is held in evaluation with its input pair nearly off (DQ idles at 0.4 V and VREF is 0.57 V). Its StrongARM is then a static latch, and the solver starts near its balance point: the sampler alone with its clock held high converges to outputs of 556 mV and 596 mV for every input from 0.3 V to 0.8 V. The trim legs steer the little current left in the tail, so the code moves this balance point and with it the path of gmin stepping.
 
+   Giving the storage elements a state does not mend the deck. Nodesets on their storage nodes (132 nodes in the samplers, pd_core's latches and the deserialiser's flops, taken from a valid solution) leave the failure in place, whereas a nodeset on a single latch, or on one logic node that holds no state (pd_core's data_n), lets gmin stepping converge along another path to the same solution with DEC still metastable. The outcome follows the solver's path and not the state. A scratch netlist with three circuit changes together also fails: a 0.15/4 µm NMOS from each sampler's Q to VSS, the deserialiser's shift flops reset from RSTB, and pd_core's dummy latches made transparent.
+
+   The circuit has a valid operating point at code 19. A transient that starts from the code-15 operating point and moves the odd sampler's code to 19 at 0.5 ns, before the gate opens, settles by 4.5 ns with every latch at a rail and DEC low (83 CPU s). With that state as a nodeset on every node of the lane, the operating point at code 19 converges directly in 23 Newton iterations (14 CPU s). The failure lies in the solver's search, not in the circuit, so no cell is changed. The lane bench can avoid the search as the chip does after reset: hold the sampler trims at code 15 for the operating point and step them to the derived codes in the idle time before the gate opens (the first 5 ns). With that change in a scratch copy of the lane bench (trims stepped from 15 to 19 at 1 ns), the lane at slow and cold carries 128 bits with no error, with a margin of 278.5 ps, 0.853 pJ/bit and a latency of 7 UI (1,592 CPU s). The change belongs to the lane bench, so through ``signoff sim`` the lane still has no result at slow and cold.
+
+   The trim code that breaks the operating point comes from a fault of the sampler at slow and cold, described in the next note.
+
+Sampler decisions at slow and cold (open)
+   The nominal sampler (no mismatch, trim code 16) was run alone in a scratch deck with the circuit of the sampler bench: the clock from an inv_4 behind 100 Ω, DQ from 40 Ω into 150 fF, INN from 1 kΩ with 20 pF, and a deserialiser flop on Q. Each input was held for two clock periods and the second decision read, as the offset bench does, from −30 to +30 mV about VREF in 3 mV steps (from −40 mV at slow and cold). The decision time runs from CLK crossing half the supply to the StrongARM outputs differing by half the supply, and τ is read from the growth of that difference from 50 to 300 mV. The trip point and the decision times at 1, 2, 5 and 10 mV from it come from a fit of t = t0 − τ ln|v − v_trip| to the decided reads. The evaluation half period is 620 to 624 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - τ (ps)
+        - Trip point (mV)
+        - Decision at 1, 2, 5, 10 mV (ps)
+        - Undecided reads
+      * - typ
+        - 37 to 45
+        - +3.0
+        - 313, 287, 253, 228
+        - 0 of 21
+      * - slow, and ss with bcs
+        - 56 to 70
+        - +2.5
+        - 459, 420, 368, 329
+        - 0 of 21
+      * - fast, and ff with wcs
+        - 23 to 27
+        - +3.9
+        - 202, 186, 165, 149
+        - 0 of 21
+      * - fast and hot at low supply
+        - 28 to 32
+        - +3.9
+        - 244, 225, 199, 179
+        - 0 of 21
+      * - slow and cold
+        - 78 to 113
+        - −2.5
+        - 638, 587, 520, 469
+        - 3 of 21
+
+   The passive crossings give the same figures as the locked corners beside them, because this deck holds no kit resistor or capacitor. At slow and cold τ is twice that at typical, the fit leaves 23 ps rms against 2 to 9 ps elsewhere, and the reads at −4, −1 and +8 mV end the half period with the outputs at 745 and 363 mV, 602 and 481 mV, and 695 and 397 mV. Q then takes either value, not the sign of the output difference. Decisions also depend on the input of the period before: after a 50 mV input of the other sign, the input needed to flip the decision moves by about 9 mV at typical, by more than 11 mV at slow, and by 19 mV at slow and cold after a positive input. In this deck, as in the sampler bench, the input settles about 90 ps before the clock edge, while in the lane the data settles about half a UI before it.
+
+   The data path is not at risk. Data inputs lie at least 170 mV from VREF at every sampling edge, and at slow and cold a decision on −170 mV after +170 mV completes in 391 ps, and one on an input 40 mV below VREF in 351 ps, against 621 ps. The offset search is at risk. Within about 10 mV of the trip point at slow and cold a read can end unresolved, and the SR latch then holds a value that the input did not set. A bisection that reads one decision per step, as the offset bench does, follows such a read and ends off the trip point. The nominal search at slow and cold ended at code 19, which at the slow corner's step of 3.6 mV a code leaves about 8 mV from a trip point of −2.5 mV at code 16. A search that takes the majority of many decisions tolerates reads that fail at random, but these reads also follow the previous decision and the previous input, so a majority can settle anywhere in a band of about ±10 mV. The offset after trim at slow and cold is therefore not known to within the specification's 15 mV at 3 sigma.
+
+   Two sizing changes were tried at slow and cold in the same deck, and neither is kept:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - τ (ps)
+        - Decision at 1, 2, 5, 10 mV (ps)
+        - Undecided reads
+      * - none
+        - 78 to 113
+        - 638, 587, 520, 469
+        - 3 of 21
+      * - integration-node precharge 1 µm to 2 µm
+        - 83 to 119
+        - 664, 613, 545, 493
+        - 2 of 21
+      * - latch NMOS and PMOS 2 µm to 3 µm
+        - 83 to 123
+        - 653, 611, 557, 515
+        - 3 of 21
+
+   Both add capacitance on nodes that regenerate, so τ grows. The undecided reads near the trip point and their dependence on the preceding input point to charge left in the tail and on the trim-leg sources from the previous period, not to the latch strength. A precharge of the tail and of the leg sources during the low phase is the next step. The offset search at slow and cold stays open until it ends at a measured offset.
 
 Centring loop enable in a port connection
    The centring loop never stepped in Icarus, while Verilator linted the same source clean. Icarus 13 evaluates a package constant inside a port connection as unknown (a bare ``ST_DONE`` on a port reads x, and ``track && !busy && status == ST_DONE`` reads 0), while the same expression in a continuous assignment is right. Every expression in rdphy_ctrl's port connections is now a named net, and no port connection in rtl/ names a package constant. The drift case (c) now also checks that the loop steps while the strobe drifts. Run on a copy of the logic with the old port connection, it fails 6 of its checks, and it passes on the fixed logic.
