@@ -60,7 +60,7 @@ Codes are static CMOS levels, bit 0 is the LSB, and code 0 is the shortest delay
 Lane results
 ------------
 
-From the lane bench in the run ``signoff run signoff/rdphy.toml``, schematic netlists, 128 PRBS7 bits a corner in four BL32 bursts with both aggressors toggling.
+From the lane bench in the clean CI run ``signoff run signoff/rdphy.toml`` (schematic netlists with estimated wire loads). At each corner the bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes found for DQ0. The lane carries 128 PRBS7 bits in two seamless pairs of BL32 bursts, with both aggressors toggling, DQ0 20 ps late against the strobe at the far end, and one gate close and reopen in a 49 UI gap (GATE_EN falling 13 UI and rising 29 UI after the last far-end strobe edge). A run of 128 bits proves no low error rate, and ngspice's devices are noiseless in transient.
 
 .. list-table::
    :header-rows: 1
@@ -74,32 +74,85 @@ From the lane bench in the run ``signoff run signoff/rdphy.toml``, schematic net
      - 0 (128)
      - 0 (128)
    * - sampling margin, left and right (ps)
-     - 323, 271
-     - 319, 259
-     - 323, 262
+     - 291.5, 302.3
+     - 296.7, 297.5
+     - 285.1, 300.8
+   * - eye at the sampler input, lane and model, height (mV) and width (ps)
+     - 400.8, 621 and 399.1, 622
+     - 400.1, 610 and 399.1, 611
+     - 401.3, 610 and 399.1, 611
+   * - model error (%)
+     - 0.4
+     - 0.2
+     - 0.5
+   * - sampling clock duty error, mean (least to most) (ps)
+     - −28.3 (−32.7 to −22.9)
+     - −21.4 (−24.9 to −18.7)
+     - −24.1 (−29.1 to −17.4)
    * - energy per DQ bit, shares included (pJ)
      - 1.02
-     - 0.91
+     - 0.89
      - 1.20
    * - strobe latency, pad to sampling edge (UI)
      - 5
      - 7
      - 4
-   * - centring, deskew, phase-trim and sampler trim codes
-     - 50, 16, 26, 15
-     - 42, 16, 28, 15
-     - 103, 16, 26, 15
-   * - detector word decisions, early and late
-     - 0, 8
-     - 1, 7
-     - 0, 8
+   * - trained codes: centring, deskew, phase trim, even, odd and detector trims
+     - 48, 16, 25, 16, 16, 16
+     - 41, 16, 29, 15, 15, 15
+     - 99, 16, 22, 16, 16, 16
+   * - detector words, early and late, lane (model)
+     - 0, 8 (4, 4)
+     - 3, 5 (6, 2)
+     - 0, 8 (8, 0)
 
-The margin is the least distance of a sampling edge at the sampler's clock pin from a crossing of DQ0 with VREF at the sampler input. The sampler's own aperture is not included. Energy is counted over the data part of each burst.
+The margin is the least distance of a sampling edge at the sampler's clock pin from a crossing of DQ0 with VREF at the sampler input. The sampler's own aperture is not included. Energy is counted over the data part of each burst. The eye is read over exactly the lane's data bits, on the lane's waveform and on the model's noiseless response to the same driver patterns. The duty error is the sampler clock's high time less 625 ps.
+
+The detector's decisions are read per detector word as the logic reads them. They disagree with the model's prediction at every corner, because the detector's clock at pd_core's pins sits 22 to 42 ps later than the model places it (the phase-trim cell's own duty error is not in the parameter file). The detector is to be reworked with its current match and its lock bench.
+
+Model results
+-------------
+
+From the model bench in the same run (model/bench.py). Block figures come from the characterisation at the corner, schematic netlists. The eye estimate assumes 2 ps rms random jitter and 0.86 mV rms input noise (from the sampler's .noise at typ), sweeps the aggressors' phase over one UI and keeps the worst, and reads each sampler phase with the measured duty error. The settle figure is the worst of 20 fixed seeds from a 0.4 UI late start at transition density 0.1, over seamless BL32 pairs with the logic's own schedule (a new code is applied in the gap after the next pair).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - eye height at 1e-12 (mV), estimate
+     - 387.3
+     - 387.5
+     - 387.6
+   * - eye width at 1e-12 (ps), estimate
+     - 588
+     - 577
+     - 577
+   * - centring settle (words)
+     - 420
+     - 296
+     - 572
+   * - centring code limit (latency below 8 UI)
+     - 255
+     - 68
+     - 255
+   * - detector gain (mV/ps), zero (ps)
+     - 0.41, +9.5
+     - 0.58, +54.7
+     - 0.48, −15.6
+   * - sampler trim step (mV), untrimmed sigma (mV)
+     - 4.45, 9.2
+     - 3.58, 9.1
+     - 5.57, 10.1
+
+The bathtub (doc/bathtub.png, ``python3 -m model.plot_bathtub``) and the training trace (doc/training_trace.png, ``python3 -m model.plot_training``) are drawn from the model with the committed parameter files.
 
 Block results
 -------------
 
-Rows from the run ``signoff run signoff/rdphy.toml``, and the rest from each block's own bench (``make bench BENCH=name CORNER=corner`` or the deck in benches/ at each corner), all on schematic netlists.
+Rows from the clean CI run ``signoff run signoff/rdphy.toml``, and the rest from each block's own bench (``make bench BENCH=name CORNER=corner`` or the deck in benches/ at each corner), all on schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +182,9 @@ Rows from the run ``signoff run signoff/rdphy.toml``, and the rest from each blo
      - 657, 16.4, 394
      - 350, 8.3, 216
    * - ctr_delay, code-0 delay (ps), range (ps), step ratio
-     - 2180, 1860, 0.81
-     - 3013, 2511, 0.78
-     - 1619, 1339, 0.90
+     - 2180, 1860, 0.87
+     - 3013, 2511, 0.83
+     - 1619, 1339, 0.97
    * - sampler, clock to Q at ±10 mV (ps)
      - 415
      - 636
@@ -153,12 +206,12 @@ Rows from the run ``signoff run signoff/rdphy.toml``, and the rest from each blo
      - 0.53, +39, 230
      - 0.43, −28, 237
 
-The sampler's clock-to-Q at slow is longer than one UI, so the deserialiser captures each sample a whole strobe period after its sampling edge. pd_core's first cut misses its current match, so its zero moves over corners and row pd_lock stays open.
+The sampler's clock-to-Q at slow is longer than one UI, so the deserialiser captures each sample a whole strobe period after its sampling edge. The delays bench reaches each code from the one before it, as the logic does, and a code's delay keeps about 1 ps of its history, which sets the centring step ratio. pd_core's first cut misses its current match, so its zero moves over corners and row pd_lock stays open.
 
-Known limits of the first lane
-------------------------------
+Known limits
+------------
 
-The first lane takes its codes from block runs at the same corner, not from training, because the logic and the model are not built yet. The centring code puts the sampling edge at the middle of the bit from the measured delays of rx_amp, dqs_gate, ctr_delay and dsk_delay, the sampler trims come from the offset search, and the phase trim matches the detector's data amplifier. The centring detector runs in the lane and its word decisions are counted, but they steer nothing yet. The far-end drivers are ideal sources behind 40 Ω, and the strobe drivers are disconnected between bursts by a bench switch.
+The lane and the logic are trained on the model and run on schematic netlists with estimated wire loads. No block is drawn yet, so the sampling margin is read with pd_core on its schematic, where the specification asks for it extracted. The far-end drivers are behavioural sources behind 40 Ω, and the strobe drivers are disconnected between bursts by a bench switch. At the slow corner KLU finds no operating point for the lane, so the bench starts its transient from the operating point that the Sparse solver finds.
 
 Register map
 ------------
