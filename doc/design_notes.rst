@@ -76,11 +76,11 @@ Statistical eye
    The fit was also written as an ngspice subcircuit, with the 13.6 ps line delay put back by matched T lines (rel=10) on the far-to-near terms only. With a 40 ohm driver and 90 fF at the near ends, its transient pulse and the eye's own FFT pulse both follow the 20-section ladder's within 0.3% of the victim's peak, and the crosstalk within 2.5e-4 of that peak (tests/test_channel.py, which fails at 0.5% and 5e-4). Without the delay the victim misses by 16%.
 
 Centring settle
-   model/settle.py runs the loop over one read traffic, repeated sessions of two seamless BL32 reads, each session followed by a gap in which the gate shuts. The next pair's first command comes 9 clk after the previous pair's first, which leaves 80 UI from the last data bit to the next first bit and 64 UI of idle strobe. A session makes five detector words. Word 0 holds the preamble and is dropped, words 1 to 3 admit 11 data boundaries each with the package's window, and the last word, whose decision is read after the gate shuts, admits 8 because the postamble holds the last level. Each data boundary carries a transition with probability 0.1, and only words with at least MIN_TRANS_RESET admitted transitions are counted. The comparator decides on n·G·Δ plus the residual and the sampler's input noise, and the filter steps the code by one at ±THRESH_RESET, then clears. A session's decisions reach the filter after its own gap has begun, so a new code is copied in the gap after the next session. The filter ignores that session's words and counts again from the first session at the new code. A code step takes the local step of the ctr_delay table.
+   model/settle.py runs the loop over one read traffic, repeated gate openings, each of two seamless BL32 reads followed by a gap in which the gate shuts. The next pair's first command comes 9 clk after the previous pair's first, which leaves 80 UI from the last data bit to the next first bit and 64 UI of idle strobe. An opening makes five detector words. Word 0 holds the preamble and is dropped, words 1 to 3 admit 11 data boundaries each with the package's window, and the last word, whose decision is read after the gate shuts, admits 8 because the postamble holds the last level. Each data boundary carries a transition with probability 0.1, and only words with at least MIN_TRANS_RESET admitted transitions are counted. The comparator decides on n·G·Δ plus the residual and the sampler's input noise, and the filter steps the code by one at ±THRESH_RESET, then clears. An opening's decisions reach the filter after its own gap has begun, so a new code is copied in the gap after the next opening. The filter ignores that opening's words and counts again from the first opening at the new code. A code step takes the local step of the ctr_delay table.
 
-   The loop has settled when the applied code puts the phase within one step of the point where a one-transition word balances. settle_words counts the 16 UI data words read before that session, four a session, and is the worst of 20 fixed seeds from a 0.4 UI late start. THRESH_RESET, MIN_TRANS_RESET, WORD_UI and the admit window are read from rtl/rdphy_pkg.sv.
+   The loop has settled when the applied code puts the phase within one step of the point where a one-transition word balances. settle_words counts the 16 UI data words read before that opening, four a gate opening, and is the worst of 20 fixed seeds from a 0.4 UI late start. THRESH_RESET, MIN_TRANS_RESET, WORD_UI and the admit window are read from rtl/rdphy_pkg.sv.
 
-   The one-session delay was read from rdphy_ctrl in Icarus with the logic testbench's analog model, at typ, slow and fast, over this traffic from a 0.4 UI start on PRBS7 data. For that run the centring block's tracking enable was driven from a net of its own, because Icarus 13 reads the package constant ST_DONE inside a port connection as unknown and the loop never tracked. With the next pair 8 clk after the previous one (48 UI of idle strobe, as in the lane), that logic held the gate open at the reset GATE_LEN of 3 and no code moved. The logic has since been mended (see Gate held open through a 48 UI gap), and it shuts the gate in that gap too.
+   The delay of one opening was read from rdphy_ctrl in Icarus with the logic testbench's analog model, at typ, slow and fast, over this traffic from a 0.4 UI start on PRBS7 data. For that run the centring block's tracking enable was driven from a net of its own, because Icarus 13 reads the package constant ST_DONE inside a port connection as unknown and the loop never tracked. With the next pair 8 clk after the previous one (48 UI of idle strobe, as in the lane), that logic held the gate open at the reset GATE_LEN of 3 and no code moved. The logic has since been mended (see Gate held open through a 48 UI gap), and it shuts the gate in that gap too.
 
    doc/training_trace.png (``python3 -m model.plot_training``, or ``make plots``) shows the applied code against words read at typ, slow and fast, from the settle model with the committed parameter files and seed 1, carried on 200 words past the settling point. The band is one code either side of the lock point.
 
@@ -485,7 +485,7 @@ Gate held open through a 48 UI gap
    With seamless BL32 pairs 8 clk apart (49 UI from the last postamble edge to the next first preamble edge), GATE_EN never fell. The second read of the next pair is seamless to the first, and it restarted the counter that keeps the gate open for a following read, although it belongs to the next opening. Only a read that no long-gap read precedes in the gate pipe now holds the gate. Even where the gate did shut, codes were copied only while it was low and no opening was due, which never happens in a one-clk gap, so the codes are now copied on the edge that shuts the gate and the word offset waits for the next read's first group. GATE_HALF was added, because a gate that rises on clk with a read in either half of clk could not keep its fall within 13 to 29 UI of the last strobe edge at every phase. Case i now checks every gap's gate edges and that a centring step reaches the output in 49 UI gaps, and it fails 27 of its checks on the old logic.
 
 Close word decided early at slow
-   In the logic bench at slow, from 0.4 UI late, the last detector word of every session read early while words 1 to 3 read late. The committed slow parameter file gives dsk_delay 2,293 ps at code 24 (a strobe edge lost in the characterisation), so the trained phase-trim code 26 put the detector's clock about 1.4 ns later than the line would. Its words then sat one UI later than the samplers' numbering, the close word's one transition fell outside the boundaries that the detector admitted, and the model decided that word on the comparator's residual alone. The logic read that decision correctly and counted one transition on the samplers' samples. With the two bad points of the table replaced by the line's own slope (a copy outside the repository), the model and the logic count 5, 6, 5 and 1 transitions in words 1 to 4 alike and the close word reads late. Neither the model's decision nor the logic is changed. The bench now refuses a parameter file whose delay tables do not rise with code or have a segment more than twice or less than half the table's median slope, which turns down this file (dsk_delay from code 16 to 24, and ctr_delay from code 192 to 255).
+   In the logic bench at slow, from 0.4 UI late, the last detector word of every opening read early while words 1 to 3 read late. The committed slow parameter file gives dsk_delay 2,293 ps at code 24 (a strobe edge lost in the characterisation), so the trained phase-trim code 26 put the detector's clock about 1.4 ns later than the line would. Its words then sat one UI later than the samplers' numbering, the close word's one transition fell outside the boundaries that the detector admitted, and the model decided that word on the comparator's residual alone. The logic read that decision correctly and counted one transition on the samplers' samples. With the two bad points of the table replaced by the line's own slope (a copy outside the repository), the model and the logic count 5, 6, 5 and 1 transitions in words 1 to 4 alike and the close word reads late. Neither the model's decision nor the logic is changed. The bench now refuses a parameter file whose delay tables do not rise with code or have a segment more than twice or less than half the table's median slope, which turns down this file (dsk_delay from code 16 to 24, and ctr_delay from code 192 to 255).
 
 Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.

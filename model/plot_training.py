@@ -40,7 +40,7 @@ def main():
         axes.set_title(f"{corner}: settled after {words} words", fontsize=9)
         axes.grid(True, linewidth=0.3)
 
-    panels[-1].set_xlabel("16 UI words read (two BL32 reads a session)")
+    panels[-1].set_xlabel("16 UI words read (two BL32 reads a gate opening)")
     figure.suptitle("Model, centring code from a 0.4 UI late start, density 0.1, seed 1", fontsize=10)
     figure.tight_layout()
     args.out.parent.mkdir(parents=True, exist_ok=True)

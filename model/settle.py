@@ -10,14 +10,14 @@ DENSITY = 0.1
 WORD_LIMIT = 20000
 SEEDS = 20
 
-# read traffic: two seamless BL32 reads a session, then a gap in which the gate shuts
+# read traffic: two seamless BL32 reads an opening, then a gap in which the gate shuts
 READS = 2
 BURST_UI = 32
 PREAMBLE_UI = 8
 
-# a session's decisions reach the filter after its own gap has begun, so a step is
-# copied only in the gap after the next session, whose words the filter ignores
-LAG_SESSIONS = 1
+# an opening's decisions reach the filter after its own gap has begun, so a step is
+# copied only in the gap after the next opening, whose words the filter ignores
+LAG_OPENINGS = 1
 
 
 def logic_parameters(path=PACKAGE):
@@ -56,8 +56,8 @@ def lock_code(table, start_code, start_ps):
     return float(np.interp(target, delays, codes))
 
 
-def session_transitions(flips, logic):
-    """Admitted transitions of detector words 1 to the last of one session.
+def opening_transitions(flips, logic):
+    """Admitted transitions of detector words 1 to the last of one opening.
 
     flips[b - 1] is true where data bit b differs from bit b - 1. Word m admits the
     boundaries that end at bits WORD_UI*m + k - PREAMBLE_UI, k in the admit window,
@@ -82,8 +82,8 @@ def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=N
     MIN_TRANS admitted transitions, and the filter steps the code by one at +-THRESH,
     then clears. A positive phase is a late strobe, and a late decision lowers the code.
     A changed code waits for its gap, and the filter ignores decisions until the first
-    session at the new code. trace, if given, receives (words read, applied code) for
-    every session, for run_on words past the settling point. Returns None when the
+    opening at the new code. trace, if given, receives (words read, applied code) for
+    every opening, for run_on words past the settling point. Returns None when the
     loop has not settled within word_limit.
     """
     rng = np.random.default_rng(seed)
@@ -96,7 +96,7 @@ def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=N
     ui_ps = float(params["ui_ps"])
     table = params["ctr_delay"]
     data_ui = READS * BURST_UI
-    words_per_session = data_ui // logic["WORD_UI"]
+    words_per_opening = data_ui // logic["WORD_UI"]
 
     # the loop balances where a one-transition word's decision is even
     lock = -residual / gain
@@ -105,10 +105,10 @@ def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=N
     count = 0
     pending = 0
     settled = None
-    for session in range(word_limit // words_per_session + 1):
-        words = session * words_per_session
+    for opening in range(word_limit // words_per_opening + 1):
+        words = opening * words_per_opening
 
-        # the new code is copied in the gap before this session
+        # the new code is copied in the gap before this opening
         if pending:
             pending -= 1
             if not pending:
@@ -129,7 +129,7 @@ def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=N
         flips = rng.random(data_ui - 1) < density
         if pending:
             continue
-        for n in session_transitions(flips, logic):
+        for n in opening_transitions(flips, logic):
             if n < min_trans:
                 continue
             late = n * gain * phase + residual + rng.normal(0.0, sigma) > 0
@@ -139,7 +139,7 @@ def settle(params, logic, density=DENSITY, start_ui=START_UI, seed=1, noise_mv=N
                 if not 0 <= shadow <= 255:
                     raise ValueError("the centring code ran off its range")
                 count = 0
-                pending = LAG_SESSIONS + 1
+                pending = LAG_OPENINGS + 1
                 break
     return None
 

@@ -13,8 +13,8 @@ module rdphy_centre
   input  logic [3:0] thresh,
   input  logic [3:0] min_transitions,
 
-  // a session opened after the last code copy
-  input  logic       session_start,
+  // a gate opening since the last code copy
+  input  logic       opening_start,
   input  logic       copied,
 
   // range guard
@@ -93,7 +93,7 @@ module rdphy_centre
       // held clear until words sampled at the new code arrive
       if (pending) begin
         if (copied) applied <= 1'b1;
-        if (session_start && applied) begin
+        if (opening_start && applied) begin
           pending <= 1'b0;
           applied <= 1'b0;
         end

@@ -84,7 +84,7 @@ module rdphy_ctrl
   logic [1:0] pipe_tag [8];
   logic [3:0] hold;
   logic [3:0] shut_count;
-  logic [1:0] session_tag;
+  logic [1:0] opening_tag;
   logic [1:0] opened_tag;
   wire [2:0] tap = (gate_delay == 4'd0) ? 3'd0 : (gate_delay > 4'd8) ? 3'd7 : 3'(gate_delay - 4'd1);
 
@@ -235,18 +235,18 @@ module rdphy_ctrl
   wire [129:0] head = fifo[rbin[1:0]];
   wire head_first = head[129];
 
-  // session close: the last decision is read on clk after the gate shuts
+  // end of an opening: the last decision is read on clk after the gate shuts
   logic gate_prev, dec_meta, dec_sync, dec_last;
   logic [1:0] close_age;
   logic closing, groups_seen, close_now, flushing;
   logic [1:0] slot_pos;
   wire group_zero = available != 3'd0 && head_first && !closing && !flushing;
   wire group_pair = available != 3'd0 && !head_first;
-  wire session_start = group_zero;
+  wire opening_start = group_zero;
   wire older_late = head[128];
   wire [63:0] older = head[127:64];
   wire [63:0] newer = head[63:0];
-  wire desc_stale = desc_rd != desc_wr && desc_tag[desc_rd[3:0]] == session_tag;
+  wire desc_stale = desc_rd != desc_wr && desc_tag[desc_rd[3:0]] == opening_tag;
   wire [2:0] info = desc_info[desc_rd[3:0]];
   wire [1:0] slots = {1'b0, info[2]} + (info[1] ? 2'd2 : 2'd1);
   assign close_now = closing && close_age == 2'd3 && !group_pair && (available == 3'd0 || head_first);
@@ -266,7 +266,7 @@ module rdphy_ctrl
       close_age <= '0;
       closing <= 1'b0;
       flushing <= 1'b0;
-      session_tag <= '0;
+      opening_tag <= '0;
       groups_seen <= 1'b0;
       slot_pos <= '0;
       desc_rd <= '0;
@@ -288,7 +288,7 @@ module rdphy_ctrl
         flushing <= 1'b1;
       end
 
-      // slots left by a session that delivered fewer words than it was sent
+      // slots left by an opening that delivered fewer words than it was sent
       if (flushing) begin
         if (desc_stale) begin
           desc_rd <= desc_rd + 5'd1;
@@ -301,7 +301,7 @@ module rdphy_ctrl
       if (group_zero) begin
         rbin <= rbin + 3'd1;
         groups_seen <= 1'b1;
-        session_tag <= opened_tag;
+        opening_tag <= opened_tag;
       end else if (group_pair) begin
         rbin <= rbin + 3'd1;
         if (slot_valid) begin
@@ -435,7 +435,7 @@ module rdphy_ctrl
 
   rdphy_centre centre (
     .clk, .rst_n, .track(tracking), .pd_valid, .pd_late, .pd_drop,
-    .pd_transitions, .thresh, .min_transitions, .session_start, .copied(copy),
+    .pd_transitions, .thresh, .min_transitions, .opening_start, .copied(copy),
     .top, .ui_codes, .ui_valid, .load, .load_code, .load_offset,
     .write_code(write_centre), .write_offset, .write_value,
     .code(centre_shadow), .offset(offset_shadow), .pending, .steps, .moves
@@ -445,7 +445,7 @@ module rdphy_ctrl
   logic seq_cal, seq_pd_hold;
   rdphy_seq seq (
     .clk, .rst_n, .start, .timeout_offset, .timeout_sweep, .timeout_phase, .limit,
-    .session_start, .session_end(close_now), .word_valid, .word_first,
+    .opening_start, .opening_end(close_now), .word_valid, .word_first,
     .dq0_word(word_data[15:0]), .lane_errors,
     .sampler_step, .sampler_done, .sampler_fail, .pd_step, .pd_done, .pd_fail,
     .evaluating(engines_evaluating),
@@ -460,7 +460,7 @@ module rdphy_ctrl
   assign pd_hold_shadow = seq_pd_hold;
 
   // codes move on the edge that shuts the gate or while it is shut, because a 48 UI gap leaves it
-  // shut for one clk only; the word offset waits for the next session's first group
+  // shut for one clk only; the word offset waits for the next opening's first group
   assign copy = !delayed && (!gate_en || gate_falls) && !engines_evaluating;
 
   always_ff @(posedge clk or negedge rst_n) begin

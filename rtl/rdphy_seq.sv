@@ -10,8 +10,8 @@ module rdphy_seq
   input  logic [7:0]  limit,
 
   // datapath events
-  input  logic        session_start,
-  input  logic        session_end,
+  input  logic        opening_start,
+  input  logic        opening_end,
   input  logic        word_valid,
   input  logic        word_first,
   input  logic [15:0] dq0_word,
@@ -76,11 +76,11 @@ module rdphy_seq
   logic [15:0] limit_words;
   logic [3:0] fail_status;
 
-  // session runner, seamless BL32 reads then wait for the gate to shut
+  // opening runner, seamless BL32 reads then wait for the gate to shut
   logic running;
   logic [4:0] issued;
   logic issue_phase;
-  logic session_done;
+  logic opening_done;
 
   // sweep bookkeeping
   logic [8:0] code;
@@ -113,26 +113,26 @@ module rdphy_seq
       issued <= '0;
       issue_phase <= 1'b0;
       cmd_read <= 1'b0;
-      session_done <= 1'b0;
+      opening_done <= 1'b0;
     end else begin
       cmd_read <= 1'b0;
-      session_done <= 1'b0;
+      opening_done <= 1'b0;
       if (abort) begin
         running <= 1'b0;
-      end else if ((state == OFFSET || state == SWEEP || state == ALIGN || state == PHASE) && !running && !session_done && !evaluating) begin
+      end else if ((state == OFFSET || state == SWEEP || state == ALIGN || state == PHASE) && !running && !opening_done && !evaluating) begin
         running <= 1'b1;
         issued <= '0;
         issue_phase <= 1'b0;
       end else if (running) begin
-        if (issued != 5'(SESSION_READS)) begin
+        if (issued != 5'(OPENING_READS)) begin
           issue_phase <= ~issue_phase;
           if (!issue_phase) begin
             cmd_read <= 1'b1;
             issued <= issued + 5'd1;
           end
-        end else if (session_end) begin
+        end else if (opening_end) begin
           running <= 1'b0;
-          session_done <= 1'b1;
+          opening_done <= 1'b1;
         end
       end
     end
@@ -210,7 +210,7 @@ module rdphy_seq
 
           // trims of the 16 samplers with CAL, the detector's comparator in place
           OFFSET: begin
-            if (session_start) begin
+            if (opening_start) begin
               collect_samplers <= 1'b1;
               collect_pd <= 1'b1;
             end
@@ -222,7 +222,7 @@ module rdphy_seq
               abort <= 1'b1;
               cal <= 1'b0;
               pd_hold <= 1'b0;
-            end else if (session_done && !cal && !pd_hold) begin
+            end else if (opening_done && !cal && !pd_hold) begin
               state <= SWEEP_NEXT;
               fail_status <= ST_SWEEP_TIMEOUT;
               limit_words <= timeout_sweep;
@@ -259,7 +259,7 @@ module rdphy_seq
               checking <= 1'b0;
             end
             if (checking) failed <= failed | lane_errors;
-            if (session_done) begin
+            if (opening_done) begin
               if (counted == 5'(SWEEP_WORDS)) begin
                 sweep_valid <= 1'b1;
                 sweep_pass <= ~failed;
@@ -300,7 +300,7 @@ module rdphy_seq
                 load_offset <= 4'd15;
               end
             end
-            if (session_done) begin
+            if (opening_done) begin
               if (counted == '0) begin
                 counted <= '0;
               end else if (load_offset == 4'd15) begin
@@ -321,7 +321,7 @@ module rdphy_seq
 
           // phase trim until the detector's decisions balance at the centre
           PHASE: begin
-            if (session_start) collect_phase <= 1'b1;
+            if (opening_start) collect_phase <= 1'b1;
             if (phase_step) collect_phase <= 1'b0;
             if (phase_done) begin
               collect_phase <= 1'b0;

@@ -17,7 +17,7 @@ module rdphy_word
   input  logic         slot_data,
   input  logic         slot_first,
 
-  // last detector word of a session, its decision read after the gate shut
+  // last detector word of an opening, its decision read after the gate shut
   input  logic         close,
   input  logic         close_late,
 

@@ -42,7 +42,7 @@ class Byte:
         self.states = list(SEEDS)
         self.sent = []
         self.received = []
-        self.session = None
+        self.opening = None
         self.gate = 0
         self.code_moves_open = 0
         self.stopped = False
@@ -109,68 +109,68 @@ class Byte:
 
     # one strobe edge through the gate, the samplers and the detector's clock
     def sample(self, slot, t_far):
-        session = self.session
+        opening = self.opening
         late = 0.0 if slot % 2 == 0 else self.a.duty
-        session["t_far"].append(t_far)
-        session["odd"].append(slot % 2)
-        session["t_s0"].append(t_far + session["strobe"] + late + session["deskew"][0])
-        session["t_pd"].append(session["t_s0"][-1] + session["phase"])
+        opening["t_far"].append(t_far)
+        opening["odd"].append(slot % 2)
+        opening["t_s0"].append(t_far + opening["strobe"] + late + opening["deskew"][0])
+        opening["t_pd"].append(opening["t_s0"][-1] + opening["phase"])
 
     def decide(self, first):
         """Sampler decisions of samples first.. on every lane, then the events they make due."""
-        session = self.session
-        count = len(session["t_far"]) - first
+        opening = self.opening
+        count = len(opening["t_far"]) - first
         if count <= 0:
             return
-        t_far = np.repeat(np.asarray(session["t_far"][first:]), LANES)
-        odd = np.repeat(np.asarray(session["odd"][first:], dtype=bool), LANES)
+        t_far = np.repeat(np.asarray(opening["t_far"][first:]), LANES)
+        odd = np.repeat(np.asarray(opening["odd"][first:], dtype=bool), LANES)
         lanes = np.tile(np.arange(LANES), count)
-        t_sample = t_far + session["strobe"] + np.where(odd, self.a.duty, 0.0) + session["deskew"][lanes]
-        value = np.zeros(t_sample.shape) if session["codes"]["cal"] else self.lines.voltages(lanes, t_sample)
-        value += np.where(odd, session["offset_odd"][lanes], session["offset_even"][lanes])
+        t_sample = t_far + opening["strobe"] + np.where(odd, self.a.duty, 0.0) + opening["deskew"][lanes]
+        value = np.zeros(t_sample.shape) if opening["codes"]["cal"] else self.lines.voltages(lanes, t_sample)
+        value += np.where(odd, opening["offset_odd"][lanes], opening["offset_even"][lanes])
         value += self.a.noise_mv(value.size)
         bits = (value > 0).reshape(count, LANES)
         packed = (bits.astype(np.int64) << (np.arange(LANES) * 8)).sum(axis=1)
-        session["packed"].extend(int(v) for v in packed)
+        opening["packed"].extend(int(v) for v in packed)
 
         for k in range(first, first + count):
             # group g loads on edge 8g+9, RCLK falls on edge 8g+13
             if k >= 9 and (k - 9) % 8 == 0:
                 group = (k - 9) // 8
                 word = 0
-                for j, value in enumerate(session["packed"][8 * group:8 * group + 8]):
+                for j, value in enumerate(opening["packed"][8 * group:8 * group + 8]):
                     word |= value << j
-                self.push(session["t_s0"][k] + DESER_PS, "load", word)
+                self.push(opening["t_s0"][k] + DESER_PS, "load", word)
             if k >= 13 and (k - 13) % 8 == 0:
-                self.push(session["t_s0"][k] + DESER_PS, "fall")
+                self.push(opening["t_s0"][k] + DESER_PS, "fall")
 
             # CMP at 14.5 UI of each detector word, DEC a comparator delay later
             if k % 16 == 14:
                 decision = self.decision(k // 16)
-                self.push(session["t_pd"][k] + UI / 2 + self.a.p["pd_dec_delay_ps"], "dec", decision)
+                self.push(opening["t_pd"][k] + UI / 2 + self.a.p["pd_dec_delay_ps"], "dec", decision)
 
-    def open_session(self):
+    def open_opening(self):
         codes = self.codes()
-        session = {"codes": codes, "t_s0": [], "t_pd": [], "t_far": [], "odd": [], "packed": [],
+        opening = {"codes": codes, "t_s0": [], "t_pd": [], "t_far": [], "odd": [], "packed": [],
                    "first_slot": None, "passing": False}
-        session["strobe"] = self.a.strobe_ps(codes["centre_code"])
-        session["deskew"] = np.array([self.a.dsk(field(codes["deskew_code"], lane)) for lane in range(LANES)])
-        session["phase"] = self.a.dsk(codes["phase_code"])
-        session["offset_even"] = np.array([self.a.offset_mv(lane, field(codes["trim_even"], lane))
+        opening["strobe"] = self.a.strobe_ps(codes["centre_code"])
+        opening["deskew"] = np.array([self.a.dsk(field(codes["deskew_code"], lane)) for lane in range(LANES)])
+        opening["phase"] = self.a.dsk(codes["phase_code"])
+        opening["offset_even"] = np.array([self.a.offset_mv(lane, field(codes["trim_even"], lane))
                                            for lane in range(LANES)])
-        session["offset_odd"] = np.array([self.a.offset_mv(LANES + lane, field(codes["trim_odd"], lane))
+        opening["offset_odd"] = np.array([self.a.offset_mv(LANES + lane, field(codes["trim_odd"], lane))
                                           for lane in range(LANES)])
-        return session
+        return opening
 
     def decision(self, word):
-        session = self.session
-        codes = session["codes"]
+        opening = self.opening
+        codes = opening["codes"]
         offset = self.a.offset_mv(16, codes["trim_pd"]) + float(self.a.noise_mv())
         if word == 0:
             if self.idle_decision is not None:
                 return self.idle_decision
             return int(offset > 0)
-        times = session["t_far"][16 * word - 1:16 * word + 16]
+        times = opening["t_far"][16 * word - 1:16 * word + 16]
         if max(np.diff(times)) > 1.5 * UI:
             return self.idle_decision if self.idle_decision is not None else int(self.a.rng.integers(0, 2))
         if codes["pd_hold"]:
@@ -181,7 +181,7 @@ class Byte:
         value = offset
         for boundary in ADMIT:
             k = 16 * word + boundary
-            t_now, t_before = session["t_pd"][k], session["t_pd"][k - 1]
+            t_now, t_before = opening["t_pd"][k], opening["t_pd"][k - 1]
             slot = math.floor((t_now - origin) / UI)
             slot_before = math.floor((t_before - origin) / UI)
             if self.lines.level(0, slot) != self.lines.level(0, slot_before):
@@ -217,38 +217,38 @@ class Byte:
                 self.centre_changes.append((now, gate, centre))
             self.centre = centre
             if gate and not self.gate:
-                self.session = self.open_session()
-            elif gate and self.session is not None:
-                if self.codes() != self.session["codes"]:
+                self.opening = self.open_opening()
+            elif gate and self.opening is not None:
+                if self.codes() != self.opening["codes"]:
                     self.code_moves_open += 1
             self.gate = gate
             if self.ctr_drift_ps_per_clk:
                 self.a.ctr_shift_ps += self.ctr_drift_ps_per_clk
 
             # strobe edges reaching the gate in this clk cycle, rising edges pass only while it is open
-            first = len(self.session["t_far"]) if self.session is not None else 0
+            first = len(self.opening["t_far"]) if self.opening is not None else 0
             while self.next_slot <= self.last_slot and self.slot_time(self.next_slot) + rx < now + CLK_PS:
                 slot = self.next_slot
                 self.next_slot += 1
-                session = self.session
-                if not self.toggling[slot] or session is None:
+                opening = self.opening
+                if not self.toggling[slot] or opening is None:
                     continue
                 if slot % 2 == 0:
-                    session["passing"] = bool(gate)
-                if not session.get("passing"):
+                    opening["passing"] = bool(gate)
+                if not opening.get("passing"):
                     continue
-                if session["first_slot"] is None:
-                    session["first_slot"] = slot
+                if opening["first_slot"] is None:
+                    opening["first_slot"] = slot
                 self.sample(slot, self.slot_time(slot))
-            if self.session is not None:
+            if self.opening is not None:
                 self.decide(first)
             if not gate:
-                if self.session is not None:
+                if self.opening is not None:
                     self.events = [event for event in self.events if event[2] == "dec"]
                     heapq.heapify(self.events)
                     if int(dut.rclk.value):
                         self.push(now + 1, "fall")
-                self.session = None
+                self.opening = None
 
             # deserialiser and comparator outputs due before the next clk edge
             while self.events and self.events[0][0] < now + CLK_PS:

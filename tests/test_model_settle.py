@@ -14,9 +14,9 @@ def params(step_ps=5.0, gain=0.5, residual=0.0):
             "ctr_delay": {"codes": [0, 255], "delay_ps": [2000.0, 2000.0 + 255 * step_ps]}}
 
 
-def test_noiseless_loop_steps_once_in_two_sessions():
+def test_noiseless_loop_steps_once_in_two_openings():
     # 250 ps at 5 ps a step is 49 steps to within one step; a step is decided in one
-    # session, the next session is ignored, and each session reads 4 words
+    # opening, the next opening is ignored, and each opening reads 4 words
     words = settle.settle(params(), LOGIC, density=1.0)
     assert words == 49 * 8
 
@@ -37,16 +37,16 @@ def test_trace_follows_the_applied_code():
     assert {code for w, code in longer if w >= words} <= {78, 79, 80}
 
 
-def test_words_of_a_session_admit_their_window():
+def test_words_of_a_opening_admit_their_window():
     every = np.ones(63, dtype=bool)
-    assert settle.session_transitions(every, LOGIC) == [11, 11, 11, 8]
+    assert settle.opening_transitions(every, LOGIC) == [11, 11, 11, 8]
     # the transition into bit 8 is word 1's first admitted boundary, into bit 19 no word's
     flips = np.zeros(63, dtype=bool)
     flips[8 - 1] = True
     flips[19 - 1] = True
-    assert settle.session_transitions(flips, LOGIC) == [1, 0, 0, 0]
+    assert settle.opening_transitions(flips, LOGIC) == [1, 0, 0, 0]
     narrow = dict(LOGIC, ADMIT_FIRST=5, ADMIT_LAST=5)
-    assert settle.session_transitions(every, narrow) == [1, 1, 1, 1]
+    assert settle.opening_transitions(every, narrow) == [1, 1, 1, 1]
 
 
 def test_sparse_data_needs_more_words():
@@ -56,9 +56,9 @@ def test_sparse_data_needs_more_words():
     assert sparse > 1.3 * dense
 
 
-def test_threshold_beyond_a_session_slows_the_loop_and_coarse_steps_speed_it():
+def test_threshold_beyond_a_opening_slows_the_loop_and_coarse_steps_speed_it():
     assert settle.settle(params(step_ps=10.0), LOGIC, density=1.0) == 24 * 8
-    # four informative words a session, so a threshold of 2 is no faster and 8 takes two sessions
+    # four informative words an opening, so a threshold of 2 is no faster and 8 takes two openings
     assert settle.settle(params(), dict(LOGIC, THRESH_RESET=2), density=1.0) == 49 * 8
     assert settle.settle(params(), dict(LOGIC, THRESH_RESET=8), density=1.0) == 49 * 12
 
