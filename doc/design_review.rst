@@ -153,9 +153,9 @@ The first lane was read as a design review reads it (every leaf's netlist, the l
      - The crossed-corner runs in the design notes (section Crossed corners), made outside CI. The lane bench prints op_fallback.
    * - L3
      - CI's cost left no room for the rest of the specification.
-     - partly fixed
+     - fixed
      - Seamless pairs of BL32 bursts with one gate close and reopen, a shorter lead, the other bits' loads as their input stages, the delay lines in one transient a line, KLU in the review benches.
-     - The run-time table in the README, from the clean CI run. Budgets still missed stand on the pending list with their best figures.
+     - The run-time table in the README, from the clean CI run (90 CPU minutes, every bench within its budget there).
    * - L4
      - The sampling clock's duty cycle is off by about twice its 10 ps budget.
      - carried

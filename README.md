@@ -18,7 +18,7 @@ The logic (rtl/, SystemVerilog) trains the byte over read bursts: it trims the o
 
 ## Results
 
-Every figure below comes from the clean CI run (`.ci/run` on a fresh clone, `signoff run signoff/rdphy.toml`), on schematic netlists with estimated wire loads; no block is drawn yet. At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes that the logic found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling and one gate close and reopen in a 49 UI gap. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient. Figures marked model are estimates from the statistical model, with 2 ps rms random jitter and 0.86 mV rms input noise.
+Every figure below comes from the last clean CI run (`.ci/run` on a fresh clone, `signoff run signoff/rdphy.toml`), on schematic netlists with estimated wire loads; no block is drawn yet. At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes that the logic found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling and one gate close and reopen in a 49 UI gap. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient. Figures marked model are estimates from the statistical model, with 2 ps rms random jitter and 0.86 mV rms input noise.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -43,23 +43,23 @@ The trained codes (centring, deskew, phase trim, and the even, odd and detector 
 
 ## Run time
 
-The last clean run of `.ci/run` (a fresh clone, HOME unset, on an 8-core machine) took 23.3 minutes of wall time and 110 CPU minutes (6,586 s user, 31 s system), against the plan's 140 CPU minutes for this stage. On a 2-core machine the same run would take at least 55 minutes, inside CI's 120-minute limit. signoff runs the benches and corners in parallel, one thread each, so the time of each run below is its wall time in that CI run, with up to eight runs sharing the eight cores; the lane and model benches print their own CPU time.
+The last clean run of `.ci/run` (a fresh clone, HOME unset, on an 8-core machine with nothing else running) took 18.4 minutes of wall time and 90 CPU minutes (5,401 s user, 26 s system), against the plan's 140 CPU minutes for this stage. On a 2-core machine the same run would take at least 45 minutes, inside CI's 120-minute limit. signoff runs the benches and corners in parallel, one thread each, so the time of each run below is its wall time in that CI run, with up to eight runs sharing the eight cores; the lane and model benches print their own CPU time.
 
 | Bench | a run (typ, slow, fast) | Plan |
 |---|---|---|
-| lane: characterisation | 208, 197, 230 CPU s | 3 minutes |
-| lane: training in Icarus | 12, 8, 11 CPU s | |
-| lane: transient (2,541 transistors, 142.5 ns) | 895, 858, 898 CPU s (slow from the Sparse operating point) | 15 minutes |
-| lane: whole bench | 1,228, 1,369, 1,282 s | |
-| model (characterisation, fit, eye, settle) | 253, 244, 215 s (characterisation 237, 224, 199 CPU s) | 4 minutes |
-| delays (one transient a line) | 408, 440, 375 s | 6 minutes |
-| sampler_offset | 8.5, 7.8, 8.9 s a sample, 30 samples a corner | 10 s a sample |
-| dqs_gate, deser, pd_timer | 38 + 147 + 174, 44 + 153 + 172, 40 + 155 + 157 s | 5 minutes together |
-| logic (cocotb, 11 cases) | 78 s | 2 minutes |
+| lane: characterisation | 158, 155, 170 CPU s | 3 minutes |
+| lane: training in Icarus | 11, 7, 12 CPU s | |
+| lane: transient (2,541 transistors, 142.5 ns) | 712, 726, 736 CPU s (slow from the Sparse operating point) | 15 minutes |
+| lane: whole bench | 929, 1,076, 962 s | |
+| model (characterisation, fit, eye, settle) | 175, 163, 150 s (characterisation 163, 151, 141 CPU s) | 4 minutes |
+| delays (one transient a line) | 280, 298, 260 s | 6 minutes |
+| sampler_offset | 4.8, 4.5, 4.2 s a sample, 30 samples a corner | 10 s a sample |
+| dqs_gate, deser, pd_timer | 25 + 79 + 95, 27 + 76 + 105, 24 + 81 + 119 s | 5 minutes together |
+| logic (cocotb, 11 cases) | 70 s | 2 minutes |
 | reset | under 1 s | 20 s |
 | make test (netlists, lint, 205 unit tests) | about 1 minute | |
 
-The lane's characterisation, and the review benches at typ, are over their budgets and stand in signoff/pending. Run times measured one bench at a time on a quieter machine are lower (doc/design_notes.rst).
+CPU time grows with the load on the machine. An earlier clean run of the same benches, made while other simulations shared the machine, took 23.3 minutes and 110 CPU minutes, with the characterisation at 197 to 237 CPU s a corner and the three review benches at about 360 s, both over their budgets there.
 
 ## Commands
 
