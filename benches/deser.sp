@@ -105,7 +105,7 @@ let sampler_delay_min_ps = vecmin(ch * ph + (1 - ch) * 1) * 1e12
 
 * group g loads on the clkb edge of sample 8g+9, two edges after its last sample
 * a bit must settle within settle_margin of the rclk rise and hold until the next load
-* q_lead_ps is the earliest change of a bit ahead of its rclk rise
+* q_early_ps is the earliest change of a bit ahead of its rclk rise
 let settle_margin = 250e-12
 let errors = 0
 let groups = 0
@@ -113,7 +113,7 @@ let groups_required = 0
 let rclk_errors = 0
 let shut_ok = 0
 let q_settle = -1
-let q_lead = -1
+let q_early = -1
 
 let b = 0
 let base = 0
@@ -192,9 +192,9 @@ while b < 2
         let q_settle = settle
       end
       if wrong[0] gt 0
-        let lead = (krise - kload - vecmin(wrong * 1e9 + span)) * dt
-        if lead gt q_lead
-          let q_lead = lead
+        let early = (krise - kload - vecmin(wrong * 1e9 + span)) * dt
+        if early gt q_early
+          let q_early = early
         end
       end
       let bit = bit + 1
@@ -206,7 +206,7 @@ while b < 2
 end
 
 let q_settle_ps = q_settle * 1e12
-let q_lead_ps = q_lead * 1e12
+let q_early_ps = q_early * 1e12
 let rclk_low_after_reset = shut_ok = 2
 echo "errors = $&errors"
 echo "groups = $&groups"
@@ -214,7 +214,7 @@ echo "groups_required = $&groups_required"
 echo "rclk_low_after_reset = $&rclk_low_after_reset"
 echo "rclk_errors = $&rclk_errors"
 echo "q_settle_ps = $&q_settle_ps"
-echo "q_lead_ps = $&q_lead_ps"
+echo "q_early_ps = $&q_early_ps"
 echo "sampler_delay_min_ps = $&sampler_delay_min_ps"
 echo "sampler_delay_max_ps = $&sampler_delay_max_ps"
 .endc

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import agreement, measure, prbs  # noqa: E402
+from model import agreement, measure, prbs, settle  # noqa: E402
 
 UI = 625e-12
 EDGE = 60e-12
@@ -29,7 +29,7 @@ POSTAMBLE = 8
 BURST_BITS = 32
 SEAMLESS_BURSTS = 2
 SEGMENTS = 2
-LEAD = 5
+RUN_IN = 5
 GAP = 48
 FIRST_GATE_BEFORE = 4
 DRIVE_BEFORE = 3
@@ -48,7 +48,6 @@ AGGRESSOR_STATES = (0x1B, 0x65)
 DQ0_SKEW = 20e-12
 MATCH_CODE = 16
 
-LOGIC_CONSTANTS = ("WORD_UI", "ADMIT_FIRST", "ADMIT_LAST", "MIN_TRANS_RESET")
 DECISION_DELAY = 4 * UI
 
 OPERATING_POINT_FAILURE = "The operating point could not be simulated"
@@ -116,7 +115,7 @@ def initial_conditions(raw_text):
     """.ic lines from an ASCII operating point raw file, for the nodes inside subcircuits.
 
     KLU refuses an initial condition on a top-level node that only sources drive, and internal
-    device nodes cannot be named, so both are left out and settle in the lead.
+    device nodes cannot be named, so both are left out and settle in the run-in before the first burst.
     """
     lines = raw_text.splitlines()
     try:
@@ -239,7 +238,7 @@ def predicted_decisions(records, levels, phases, params, logic):
 def timeline():
     """UI slots of the run: segments of seamless bursts, strobe levels, data slots and gate windows."""
     edges = PREAMBLE + SEAMLESS_BURSTS * BURST_BITS + POSTAMBLE
-    starts = [LEAD + segment * (edges + GAP) for segment in range(SEGMENTS)]
+    starts = [RUN_IN + segment * (edges + GAP) for segment in range(SEGMENTS)]
     last_edges = [start + edges - 1 for start in starts]
     length = last_edges[-1] + GATE_FALL_AFTER + READ_AFTER_SHUT + 1
     if starts[-1] - last_edges[0] < 49:
@@ -514,18 +513,6 @@ def duty_error(time, clock, vdd, spans):
     return float(errors.mean()), float(errors.min()), float(errors.max())
 
 
-def package_constants(path, names):
-    """Integer localparams of the logic package."""
-    text = Path(path).read_text()
-    found = {}
-    for name in names:
-        matches = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*(-?\d+)\s*;", text, re.MULTILINE)
-        if len(matches) != 1:
-            raise BenchError(f"{path}: expected one localparam int {name}")
-        found[name] = int(matches[0])
-    return found
-
-
 def admitted_transitions(levels, word, logic):
     """DQ0 transitions at the boundaries that pd_timer admits in one detector word.
 
@@ -631,7 +618,7 @@ def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     run_dir = Path(env["SIGNOFF_DIR"])
-    logic = package_constants(ROOT / "rtl" / "rdphy_pkg.sv", LOGIC_CONSTANTS)
+    logic = settle.logic_parameters()
 
     params_path, cpu_characterise = characterise(run_dir)
     params = json.loads(params_path.read_text())

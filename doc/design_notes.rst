@@ -65,7 +65,7 @@ Strobe latency limit
    The centring line loses no edge at any code that the logic can use. Only the first pulse after idle is at risk, and only at high codes. In the first char_strobe (one-UI pulses, see Design failures) at slow it left ctr_delay 623 ps wide at code 0 and 576 ps at code 64, which lies below the limit of 68, and the deskew cell at code 8 passed the latter at 549 ps. The first loss at slow was at centring code 255, or at deskew code 24 behind centring code 192. At typical and fast no pulse was lost at any pair of codes.
 
 Characterisation run time
-   The characterisation must stay within 3 CPU minutes a corner. Its decks first cost about 211 CPU s at slow, run one at a time (char_strobe 74 s, char_sampler with the noise copy 53 s, char_mismatch 26 s, char_pd 58 s). Three cuts were kept: char_strobe's idle gap went from 11 to 7 ns and its lead from 1.25 to 0.625 ns, the noise copy moved to a deck of its own (char_noise), because its held clock made it half of char_sampler's cost, and char_pd steps six words instead of eight. The regeneration runs then cost 144, 155 and 206 to 223 CPU s at slow, typ and fast, one deck at a time on a loaded machine. Three further attempts were not kept. A 100 ps maximum step in char_sampler and char_mismatch moved the offset at code 31 by 5 mV and ran slower. A 100 ps maximum step in char_pd moved the detector's figures by 2 to 3% for 7% of its time. Splitting char_sampler into an offset deck and an aperture deck saved about 35 s but halved the load on the clock driver, which moved the trim step at slow by 28%. In a clean CI run made while other simulations shared the machine it took 197 to 237 CPU s a corner, and in the last clean CI run, with eight runs of its own on eight cores, 141 to 170 CPU s.
+   The characterisation must stay within 3 CPU minutes a corner. Its decks first cost about 211 CPU s at slow, run one at a time (char_strobe 74 s, char_sampler with the noise copy 53 s, char_mismatch 26 s, char_pd 58 s). Three cuts were kept: char_strobe's idle gap went from 11 to 7 ns and its run-in from 1.25 to 0.625 ns, the noise copy moved to a deck of its own (char_noise), because its held clock made it half of char_sampler's cost, and char_pd steps six words instead of eight. The regeneration runs then cost 144, 155 and 206 to 223 CPU s at slow, typ and fast, one deck at a time on a loaded machine. Three further attempts were not kept. A 100 ps maximum step in char_sampler and char_mismatch moved the offset at code 31 by 5 mV and ran slower. A 100 ps maximum step in char_pd moved the detector's figures by 2 to 3% for 7% of its time. Splitting char_sampler into an offset deck and an aperture deck saved about 35 s but halved the load on the clock driver, which moved the trim step at slow by 28%. In a clean CI run made while other simulations shared the machine it took 197 to 237 CPU s a corner, and in the last clean CI run, with eight runs of its own on eight cores, 141 to 170 CPU s.
 
 Sampler noise
    .noise cannot run on a clocked comparator, so the density is read at the integration nodes with the clock held at 0.4 VDD, where the input pair conducts and the precharge devices still hold those nodes up, as at the start of an evaluation. The input-referred density at 100 MHz is integrated over the noise bandwidth of an integrator as wide as the aperture, 1/(2 aperture). At typical (run ``signoff sim signoff/rdphy.toml model --corner typ``, schematic) this gives 0.86 mV rms, close to the 1 mV that the plan assumed.
@@ -358,7 +358,7 @@ Lane time-out
 Lane run time, solver settings
    The lane holds 2,541 transistors, counted through every cell of the flattened netlist, of which the deserialiser has 782, pd_core 692, pd_timer 444 and the seven other bits' input stages 28. It carries two seamless pairs of BL32 bursts and one gate close and reopen in 142.5 ns. In the run ``signoff sim signoff/rdphy.toml lane --corner typ`` (schematic, trained codes 48, 16, 25, 16, 16 and 16), ngspice took 949 CPU seconds, 908 of them in the transient and 41 in the operating point, over 8,307 accepted and 847 rejected timepoints and 38,397 iterations (24.7 ms an iteration). Characterisation took 228 CPU seconds and training 12. About five other simulations shared the 8-core machine during the run. At fast the same run took 912 CPU seconds (879 in the transient, characterisation 176, training 11). At slow KLU found no operating point, and the run took 752 CPU seconds in the transient started from the Sparse operating point (113 seconds), after a failed KLU attempt that cost about 86 seconds in an earlier run at the same codes, about 950 in all (characterisation 167, training 7).
 
-   Three windows of the lane at typical were run once with each setting below, all with KLU and a 20 ps maximum step. The first 20 ns (lead, preamble and 18 bits) ran with the block codes of the first lane (centring 50, deskew 16, phase trim 26, trims 15), pwl voltage sources and no DQ skew.
+   Three windows of the lane at typical were run once with each setting below, all with KLU and a 20 ps maximum step. The first 20 ns (run-in, preamble and 18 bits) ran with the block codes of the first lane (centring 50, deskew 16, phase trim 26, trims 15), pwl voltage sources and no DQ skew.
 
    .. list-table::
       :header-rows: 1

@@ -154,7 +154,7 @@ The first lane was read as a design review reads it (every leaf's netlist, the l
    * - L3
      - CI's cost left no room for the rest of the specification.
      - fixed
-     - Seamless pairs of BL32 bursts with one gate close and reopen, a shorter lead, the other bits' loads as their input stages, the delay lines in one transient a line, KLU in the review benches.
+     - Seamless pairs of BL32 bursts with one gate close and reopen, a shorter run-in before the first burst, the other bits' loads as their input stages, the delay lines in one transient a line, KLU in the review benches.
      - The run-time table in the README, from the clean CI run (90 CPU minutes, every bench within its budget there).
    * - L4
      - The sampling clock's duty cycle is off by about twice its 10 ps budget.

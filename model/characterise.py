@@ -30,7 +30,7 @@ STROBE_STEPS = ((0, 24), (64, 16), (128, 8), (192, 31), (255, 0))
 BURST_PERIODS = 5
 BURST_LEVELS = (1, 1, 0) + (1, 0) * (BURST_PERIODS - 1)
 SETTLED = slice(1, BURST_PERIODS - 2)
-STEP_LEAD = UI
+STEP_RUN_IN = UI
 STEP_GAP = 7e-9
 CODE_RAMP = 50e-12
 DQ_STATE = 0x7F
@@ -120,9 +120,9 @@ def strobe_schedule(steps=STROBE_STEPS):
     """UI slots of each step: (code change time, first strobe slot), and the slot count of the run."""
     if not steps or any(len(step) != 2 for step in steps):
         raise ValueError("each step needs one centring and one deskew code")
-    step_slots = int(round((STEP_LEAD + len(BURST_LEVELS) * UI + STEP_GAP) / UI))
-    lead_slots = int(round(STEP_LEAD / UI))
-    schedule = [(index * step_slots * UI, index * step_slots + lead_slots) for index in range(len(steps))]
+    step_slots = int(round((STEP_RUN_IN + len(BURST_LEVELS) * UI + STEP_GAP) / UI))
+    run_in_slots = int(round(STEP_RUN_IN / UI))
+    schedule = [(index * step_slots * UI, index * step_slots + run_in_slots) for index in range(len(steps))]
     return schedule, len(steps) * step_slots
 
 
@@ -338,15 +338,15 @@ def characterise_strobe(env, folder, channel):
 # detector deck: words of PD_WORD_UI with one admitted transition at boundary 1, the
 # clock phase stepped word by word; blank words give the reset pedestal
 PD_WORD_UI = 8
-PD_LEAD_UI = 4
+PD_RUN_IN_UI = 4
 PD_PHASES_PS = (None, 50.0, 50.0, -50.0, -50.0, None)
 PD_EDGE = 50e-12
 
 
 def pd_schedule(phases=PD_PHASES_PS):
     """Word starts (s) and the nominal phase of each word's transition (None: no transition)."""
-    starts = [(PD_LEAD_UI + k * PD_WORD_UI) * UI for k in range(len(phases))]
-    return starts, (PD_LEAD_UI + len(phases) * PD_WORD_UI + 2) * UI
+    starts = [(PD_RUN_IN_UI + k * PD_WORD_UI) * UI for k in range(len(phases))]
+    return starts, (PD_RUN_IN_UI + len(phases) * PD_WORD_UI + 2) * UI
 
 
 def pd_stimulus(vdd, phases=PD_PHASES_PS):

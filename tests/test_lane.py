@@ -275,22 +275,6 @@ def test_window_levels_shift_by_the_latency():
     assert list(levels[1]) == list(dq[53:61])
 
 
-def test_package_constants_read_and_refuse(tmp_path):
-    package = tmp_path / "pkg.sv"
-    package.write_text("package p;\n  localparam int WORD_UI = 16;\n  localparam int ADMIT_LAST = 10;\nendpackage\n")
-    assert lane.package_constants(package, ["WORD_UI", "ADMIT_LAST"]) == {"WORD_UI": 16, "ADMIT_LAST": 10}
-    with pytest.raises(lane.BenchError):
-        lane.package_constants(package, ["ADMIT_FIRST"])
-    package.write_text("localparam int WORD_UI = 16;\nlocalparam int WORD_UI = 8;\n")
-    with pytest.raises(lane.BenchError):
-        lane.package_constants(package, ["WORD_UI"])
-
-
-def test_package_constants_of_the_project():
-    found = lane.package_constants(lane.ROOT / "rtl" / "rdphy_pkg.sv", lane.LOGIC_CONSTANTS)
-    assert found["WORD_UI"] == 16
-
-
 def test_cpu_seconds_reads_rusage_and_refuses_its_absence():
     log = ("Total analysis time (seconds) = 812.25\nTotal elapsed time (seconds) = 830.1\n"
            "Transient analysis time = 790.5\nTransient iterations = 40000\n")
