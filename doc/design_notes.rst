@@ -65,7 +65,7 @@ Strobe latency limit
    The centring line loses no edge at any code that the logic can use. Only the first pulse after idle is at risk, and only at high codes. In the first char_strobe (one-UI pulses, see Design failures) at slow it left ctr_delay 623 ps wide at code 0 and 576 ps at code 64, which lies below the limit of 68, and the deskew cell at code 8 passed the latter at 549 ps. The first loss at slow was at centring code 255, or at deskew code 24 behind centring code 192. At typical and fast no pulse was lost at any pair of codes.
 
 Characterisation run time
-   The characterisation must stay within 3 CPU minutes a corner. Its decks first cost about 211 CPU s at slow, run one at a time (char_strobe 74 s, char_sampler with the noise copy 53 s, char_mismatch 26 s, char_pd 58 s). Three cuts were kept: char_strobe's idle gap went from 11 to 7 ns and its run-in from 1.25 to 0.625 ns, the noise copy moved to a deck of its own (char_noise), because its held clock made it half of char_sampler's cost, and char_pd steps six words instead of eight. The regeneration runs then cost 144, 155 and 206 to 223 CPU s at slow, typ and fast, one deck at a time on a loaded machine. Three further attempts were not kept. A 100 ps maximum step in char_sampler and char_mismatch moved the offset at code 31 by 5 mV and ran slower. A 100 ps maximum step in char_pd moved the detector's figures by 2 to 3% for 7% of its time. Splitting char_sampler into an offset deck and an aperture deck saved about 35 s but halved the load on the clock driver, which moved the trim step at slow by 28%. In a clean CI run made while other simulations shared the machine it took 197 to 237 CPU s a corner, and in the last clean CI run, with eight runs of its own on eight cores, 141 to 170 CPU s.
+   The characterisation must stay within 3 CPU minutes a corner. Its decks first cost about 211 CPU s at slow, run one at a time (char_strobe 74 s, char_sampler with the noise copy 53 s, char_mismatch 26 s, char_pd 58 s). Three cuts were kept: char_strobe's idle gap went from 11 to 7 ns and its run-in from 1.25 to 0.625 ns, the noise copy moved to a deck of its own (char_noise), because its held clock made it half of char_sampler's cost, and char_pd steps six words instead of eight. The regeneration runs then cost 144, 155 and 206 to 223 CPU s at slow, typ and fast, one deck at a time on a loaded machine. Three further attempts were not kept. A 100 ps maximum step in char_sampler and char_mismatch moved the offset at code 31 by 5 mV and ran slower. A 100 ps maximum step in char_pd moved the detector's figures by 2 to 3% for 7% of its time. Splitting char_sampler into an offset deck and an aperture deck saved about 35 s but halved the load on the clock driver, which moved the trim step at slow by 28%. In a clean CI run made while other simulations shared the machine it took 197 to 237 CPU s a corner, and in two later clean CI runs, with eight runs of their own on eight cores, 141 to 170 and 152 to 191 CPU s, so it stays on the pending list.
 
 Sampler noise
    .noise cannot run on a clocked comparator, so the density is read at the integration nodes with the clock held at 0.4 VDD, where the input pair conducts and the precharge devices still hold those nodes up, as at the start of an evaluation. The input-referred density at 100 MHz is integrated over the noise bandwidth of an integrator as wide as the aperture, 1/(2 aperture). At typical (run ``signoff sim signoff/rdphy.toml model --corner typ``, schematic) this gives 0.86 mV rms, close to the 1 mV that the plan assumed.

@@ -153,9 +153,9 @@ The first lane was read as a design review reads it (every leaf's netlist, the l
      - The crossed-corner runs in the design notes (section Crossed corners), made outside CI. The lane bench prints op_fallback.
    * - L3
      - CI's cost left no room for the rest of the specification.
-     - fixed
+     - partly fixed
      - Seamless pairs of BL32 bursts with one gate close and reopen, a shorter run-in before the first burst, the other bits' loads as their input stages, the delay lines in one transient a line, KLU in the review benches.
-     - The run-time table in the README, from the clean CI run (90 CPU minutes, every bench within its budget there).
+     - The run-time table in the README, from the clean CI run (99 CPU minutes against 140). The characterisation at fast and the review benches at typ are a few percent over their budgets and stand on the pending list.
    * - L4
      - The sampling clock's duty cycle is off by about twice its 10 ps budget.
      - carried

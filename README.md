@@ -43,23 +43,23 @@ The trained codes (centring, deskew, phase trim, and the even, odd and detector 
 
 ## Run time
 
-The last clean run of `.ci/run` (a fresh clone, HOME unset, on an 8-core machine with nothing else running) took 18.4 minutes of wall time and 90 CPU minutes (5,401 s user, 26 s system), against the plan's 140 CPU minutes for this stage. On a 2-core machine the same run would take at least 45 minutes, inside CI's 120-minute limit. signoff runs the benches and corners in parallel, one thread each, so the time of each run below is its wall time in that CI run, with up to eight runs sharing the eight cores; the lane and model benches print their own CPU time.
+The last clean run of `.ci/run` (a fresh clone with shared/ beside it, HOME unset, on an 8-core machine with nothing else running) took 18.6 minutes of wall time and 99 CPU minutes (5,927 s user, 27 s system), against the plan's 140 CPU minutes for this stage. On a 2-core machine the same run would take at least 50 minutes, inside CI's 120-minute limit. signoff runs the benches and corners in parallel, one thread each, so the time of each run below is its wall time in that CI run, with up to eight runs sharing the eight cores; the lane and model benches print their own CPU time.
 
 | Bench | a run (typ, slow, fast) | Plan |
 |---|---|---|
-| lane: characterisation | 158, 155, 170 CPU s | 3 minutes |
-| lane: training in Icarus | 11, 7, 12 CPU s | |
-| lane: transient (2,541 transistors, 142.5 ns) | 712, 726, 736 CPU s (slow from the Sparse operating point) | 15 minutes |
-| lane: whole bench | 929, 1,076, 962 s | |
-| model (characterisation, fit, eye, settle) | 175, 163, 150 s (characterisation 163, 151, 141 CPU s) | 4 minutes |
-| delays (one transient a line) | 280, 298, 260 s | 6 minutes |
-| sampler_offset | 4.8, 4.5, 4.2 s a sample, 30 samples a corner | 10 s a sample |
-| dqs_gate, deser, pd_timer | 25 + 79 + 95, 27 + 76 + 105, 24 + 81 + 119 s | 5 minutes together |
-| logic (cocotb, 11 cases) | 70 s | 2 minutes |
+| lane: characterisation | 164, 156, 180 CPU s | 3 minutes |
+| lane: training in Icarus | 9, 7, 9 CPU s | |
+| lane: transient (2,541 transistors, 142.5 ns) | 767, 742, 777 CPU s (slow from the Sparse operating point) | 15 minutes |
+| lane: whole bench | 986, 1,097, 1,008 s | |
+| model (characterisation, fit, eye, settle) | 184, 163, 203 s (characterisation 174, 152, 191 CPU s) | 4 minutes |
+| delays (one transient a line) | 301, 356, 271 s | 6 minutes |
+| sampler_offset | 3.7, 4.4, 5.5 s a sample, 30 samples a corner | 10 s a sample |
+| dqs_gate, deser, pd_timer | 40 + 131 + 133, 43 + 127 + 121, 45 + 117 + 115 s | 5 minutes together |
+| logic (cocotb, 11 cases) | 83 s | 2 minutes |
 | reset | under 1 s | 20 s |
-| make test (netlists, lint, 205 unit tests) | about 1 minute | |
+| make test (netlists, lint, 203 unit tests) | about 1 minute | |
 
-CPU time grows with the load on the machine. An earlier clean run of the same benches, made while other simulations shared the machine, took 23.3 minutes and 110 CPU minutes, with the characterisation at 197 to 237 CPU s a corner and the three review benches at about 360 s, both over their budgets there.
+CPU time moves with the load on the machine by up to a quarter between runs of the same benches. The characterisation at fast (191 s) and the three review benches at typ (304 s) are just over their budgets in this run and stand in signoff/pending. An earlier clean run, made while other simulations shared the machine, took 23.3 minutes and 110 CPU minutes, with the characterisation at 197 to 237 CPU s a corner and the review benches at about 360 s.
 
 ## Commands
 
