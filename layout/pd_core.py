@@ -256,7 +256,10 @@ def stdcell(name):
         # the rectangle that holds a via with the most room
         best = max(rects, key=lambda r: min(max(r[2] - r[0], r[3] - r[1]) - 0.29, min(r[2] - r[0], r[3] - r[1]) - 0.21))
         pins[pin] = PIN_POINT.get((name, pin), ((best[0] + best[2]) / 2, (best[1] + best[3]) / 2))
-    pins["VDD"], pins["VSS"] = (width / 2, height), (width / 2, 0.0)
+    # supply taps where they keep clear of the signal pins' wires
+    xs = [px for px, _ in pins.values()]
+    rail = max((0.15 + 0.05 * i for i in range(int((width - 0.3) / 0.05) + 1)), key=lambda x: min(abs(x - p) for p in xs))
+    pins["VDD"], pins["VSS"] = (rail, height), (rail, 0.0)
     cell = layout.cell("sg13g2_" + name)
     if cell is None:
         cell = layout.create_cell("sg13g2_" + name)
