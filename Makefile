@@ -4,10 +4,11 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 CONFIG := signoff/rdphy.toml
 CORNER ?= typ
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist channel lane bench test plots clean lint reset logic
+.PHONY: all netlist channel layout layout-plot lane bench test plots clean lint reset logic
 
-all: netlist channel
+all: netlist channel layout
 
 netlist: $(NETLISTS)
 
@@ -22,6 +23,14 @@ channel: build/channel/channel.spice
 
 build/channel/channel.spice: model/channel.py model/channel_rlgc.toml
 	$(PYTHON) -m model.channel --out build/channel
+
+# pd_core drawn from scratch every time, it takes seconds
+layout:
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/pd_core.py -rd output=build/layout/pd_core.gds
+
+layout-plot: layout
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=build/layout/pd_core.gds -rd png=doc/pd_core_layout.png
 
 # one bench at one corner through signoff, e.g. make bench BENCH=delays CORNER=slow
 bench: all
@@ -50,4 +59,4 @@ logic:
 	$(PYTHON) -m tb.logic
 
 clean:
-	rm -rf build/netlist build/channel build/signoff build/tb_logic build/tb_train build/reset
+	rm -rf build/netlist build/channel build/layout build/signoff build/tb_logic build/tb_train build/reset

@@ -1,7 +1,10 @@
 import os
-import re
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lef  # noqa: E402
 
 output = globals().get("output", "build/layout/pd_core.gds")
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
@@ -174,8 +177,8 @@ ROWS = [("digital_top", DIGITAL_TOP, True), ("digital_bottom", DIGITAL_BOTTOM, F
 PORTS_LEFT = ["D", "CLK", "CLKB", "EN", "RST", "VREFPD"]
 MATCHED = [("CLK", "CLKB"), ("latch_gate_a", "latch_gate_b", "select")]
 
-# via points that the best-fitting pin rectangle would put under another pin's wire
-PIN_POINT = {("nand2_1", "Y"): (0.96, 2.11), ("nand2_2", "Y"): (1.44, 2.055)}
+# the roomiest rectangle of this pin would put its via under the A pin's wire
+PIN_POINT = {("sg13g2_nand2_2", "Y"): (1.44, 2.055)}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -247,19 +250,7 @@ class Part:
 
 
 def stdcell(name):
-    text = lef[lef.index("MACRO sg13g2_%s\n" % name):]
-    text = text[:text.index("END sg13g2_%s\n" % name)]
-    width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", text).groups())
-    pins = {}
-    for pin, body in re.findall(r"PIN (\w+)\n(.*?)END \1\n", text, re.S):
-        rects = [tuple(map(float, r.split())) for r in re.findall(r"RECT ([-\d. ]+) ;", body)]
-        # the rectangle that holds a via with the most room
-        best = max(rects, key=lambda r: min(max(r[2] - r[0], r[3] - r[1]) - 0.29, min(r[2] - r[0], r[3] - r[1]) - 0.21))
-        pins[pin] = PIN_POINT.get((name, pin), ((best[0] + best[2]) / 2, (best[1] + best[3]) / 2))
-    # supply taps where they keep clear of the signal pins' wires
-    xs = [px for px, _ in pins.values()]
-    rail = max((0.15 + 0.05 * i for i in range(int((width - 0.3) / 0.05) + 1)), key=lambda x: min(abs(x - p) for p in xs))
-    pins["VDD"], pins["VSS"] = (rail, height), (rail, 0.0)
+    width, height, pins = lef.macro(lef_text, "sg13g2_" + name, PIN_POINT)
     cell = layout.cell("sg13g2_" + name)
     if cell is None:
         cell = layout.create_cell("sg13g2_" + name)
@@ -412,7 +403,7 @@ def make(part):
 # placement along each row, at its own baseline
 stdcells = pya.Layout()
 stdcells.read(os.path.join(kit, "gds", "sg13g2_stdcell.gds"))
-lef = open(os.path.join(kit, "lef", "sg13g2_stdcell.lef")).read()
+lef_text = open(os.path.join(kit, "lef", "sg13g2_stdcell.lef")).read()
 
 rows = []
 for row_name, items, flip in ROWS:
