@@ -21,19 +21,20 @@ POWER = ("VDD", "VSS")
 # rows, top to bottom
 # std cells: (name, cell, "PIN=net ..."); devices: (name, part, "pin=net ...")
 DIGITAL_TOP = [
-    ("x17", "dlhq_1", "Q=admit1_a D=enable_late GATE=latch_gate_a"),
-    ("x18", "dlhq_1", "Q=admit1_b D=enable_late GATE=latch_gate_b"),
-    ("x19", "mux2_1", "X=admit1 A0=admit1_b A1=admit1_a S=select"),
-    ("x20", "dlhq_1", "Q=admit2_a D=admit1 GATE=latch_gate_a"),
-    ("x21", "dlhq_1", "Q=admit2_b D=admit1 GATE=latch_gate_b"),
-    ("x22", "mux2_1", "X=admit2 A0=admit2_b A1=admit2_a S=select"),
+    ("gap", 12.0, ""),
     ("x23", "dlhq_1", "Q=admit3_a D=admit2 GATE=latch_gate_a"),
     ("x24", "dlhq_1", "Q=admit3_b D=admit2 GATE=latch_gate_b"),
     ("x25", "mux2_1", "X=admit3 A0=admit3_b A1=admit3_a S=select"),
+    ("x20", "dlhq_1", "Q=admit2_a D=admit1 GATE=latch_gate_a"),
+    ("x21", "dlhq_1", "Q=admit2_b D=admit1 GATE=latch_gate_b"),
+    ("x22", "mux2_1", "X=admit2 A0=admit2_b A1=admit2_a S=select"),
+    ("x17", "dlhq_1", "Q=admit1_a D=enable_late GATE=latch_gate_a"),
+    ("x18", "dlhq_1", "Q=admit1_b D=enable_late GATE=latch_gate_b"),
+    ("x19", "mux2_1", "X=admit1 A0=admit1_b A1=admit1_a S=select"),
     ("x1", "inv_2", "Y=latch_gate_a A=CLK"),
     ("x2", "inv_2", "Y=latch_gate_b A=CLKB"),
-    ("x3", "inv_2", "Y=select A=CLKB"),
     ("x4", "inv_2", "Y=clk_balance A=CLK"),
+    ("x3", "inv_2", "Y=select A=CLKB"),
     ("x5", "dlhq_1", "Q=q1_a D=D GATE=latch_gate_a"),
     ("x6", "dlhq_1", "Q=q1_b D=D GATE=latch_gate_b"),
     ("x7", "mux2_1", "X=q1 A0=q1_b A1=q1_a S=select"),
@@ -49,25 +50,28 @@ DIGITAL_TOP = [
 ]
 
 DIGITAL_BOTTOM = [
-    ("x40", "nand2_1", "Y=enable_n A=EN B=reset_n"),
-    ("x41", "mux2_1", "X=enable_mux A0=VDD A1=VSS S=enable_n"),
-    ("x42", "xor2_1", "X=enable_late A=VSS B=enable_mux"),
-    ("x45", "xor2_1", "X=admit1_late A=admit1 B=VSS"),
-    ("x46", "xor2_1", "X=admit2_late A=admit2 B=VSS"),
-    ("x47", "xor2_1", "X=admit3_late A=admit3 B=VSS"),
+    ("x32", "dlhq_1", "Q=dummy3 D=replica_a GATE=VSS"),
+    ("x33", "dlhq_1", "Q=dummy4 D=replica_a GATE=VSS"),
+    ("x34", "dlhq_1", "Q=dummy5 D=replica_b GATE=VSS"),
+    ("x35", "dlhq_1", "Q=dummy6 D=replica_b GATE=VSS"),
     ("x26", "inv_2", "Y=data_n A=D"),
     ("x27", "inv_2", "Y=data_p A=data_n"),
     ("x28", "mux2_1", "X=replica_a A0=VSS A1=VDD S=data_p"),
     ("x29", "mux2_1", "X=replica_b A0=VDD A1=VSS S=data_n"),
-    ("x32", "dlhq_1", "Q=dummy3 D=replica_a GATE=VSS"),
-    ("x33", "dlhq_1", "Q=dummy4 D=replica_a GATE=VSS"),
     ("x36", "xor2_1", "X=dummy7 A=replica_a B=replica_b"),
     ("x37", "xor2_1", "X=dummy8 A=replica_b B=replica_a"),
-    ("x34", "dlhq_1", "Q=dummy5 D=replica_b GATE=VSS"),
-    ("x35", "dlhq_1", "Q=dummy6 D=replica_b GATE=VSS"),
+    ("x40", "nand2_1", "Y=enable_n A=EN B=reset_n"),
+    ("x41", "mux2_1", "X=enable_mux A0=VDD A1=VSS S=enable_n"),
+    ("x42", "xor2_1", "X=enable_late A=VSS B=enable_mux"),
     ("x48", "xor2_1", "X=pulse1a A=replica_a B=q1"),
     ("x49", "nand2_2", "Y=steer1a_n A=pulse1a B=enable_late"),
     ("x50", "inv_2", "Y=steer1a A=steer1a_n"),
+    ("x51", "xor2_1", "X=pulse1b A=replica_b B=q1"),
+    ("x52", "nand2_2", "Y=steer1b_n A=pulse1b B=enable_late"),
+    ("x53", "inv_2", "Y=steer1b A=steer1b_n"),
+    ("x45", "xor2_1", "X=admit1_late A=admit1 B=VSS"),
+    ("x46", "xor2_1", "X=admit2_late A=admit2 B=VSS"),
+    ("x47", "xor2_1", "X=admit3_late A=admit3 B=VSS"),
     ("x54", "xor2_1", "X=pulse2 A=q1 B=q2"),
     ("x55", "nand2_1", "Y=steer2_n A=pulse2 B=admit1_late"),
     ("x56", "inv_2", "Y=steer2 A=steer2_n"),
@@ -79,9 +83,6 @@ DIGITAL_BOTTOM = [
     ("x59", "nand2_1", "Y=steer3_n A=pulse3 B=admit2_late"),
     ("x60", "inv_2", "Y=steer3 A=steer3_n"),
     ("x61", "inv_2", "Y=steer3_b A=steer3"),
-    ("x51", "xor2_1", "X=pulse1b A=replica_b B=q1"),
-    ("x52", "nand2_2", "Y=steer1b_n A=pulse1b B=enable_late"),
-    ("x53", "inv_2", "Y=steer1b A=steer1b_n"),
     ("x30", "dlhq_1", "Q=dummy1 D=q4 GATE=VSS"),
     ("x31", "dlhq_1", "Q=dummy2 D=q4 GATE=VSS"),
     ("x38", "xor2_1", "X=dummy9 A=q2 B=q3"),
@@ -120,29 +121,31 @@ SOURCES = [
     ("dummy_p1", ("mos", "pmos", 15.0, 1.0, 1), "g=VDD d=VDD s=VDD"),
     ("xm12", ("mos", "pmos", 120.0, 1.0, 8), "g=bias_p d=tail1a s=VDD"),
     ("xm24a", ("mos", "pmos", 60.0, 1.0, 4), "g=bias_p d=tail4 s=VDD"),
-    ("xm28a", ("mos", "pmos", 32.0, 0.13, 4), "g=reset_n d=VINT s=VREFPD"),
     ("tap_t4", ("ntap", 1.0), "t=VDD"),
+    ("xm28", ("mos", "pmos", 64.0, 0.13, 8), "g=reset_n d=VINT s=VREFPD"),
+    ("tap_t5", ("ntap", 1.0), "t=VDD"),
     ("endwell", 2.0, ""),
-    ("xm27a", ("mos", "nmos", 16.0, 0.13, 2), "g=reset_p d=VINT s=VREFPD"),
-    ("tap_t5", ("ptap", 1.0), "t=VSS"),
+    ("xm27", ("mos", "nmos", 32.0, 0.13, 4), "g=reset_p d=VINT s=VREFPD"),
+    ("tap_t6", ("ptap", 1.0), "t=VSS"),
     ("gap", 1.2, ""),
     ("cint", ("cap", 18.0, 18.0, False), "top=VINT bottom=VSS"),
     ("axis", 0, ""),
     ("gap", 1.2, ""),
-    ("tap_t6", ("ptap", 1.0), "t=VSS"),
-    ("xm27b", ("mos", "nmos", 16.0, 0.13, 2), "g=reset_p d=VINT s=VREFPD"),
+    ("tap_t7", ("ptap", 1.0), "t=VSS"),
+    ("blank", ("mos", "nmos", 32.0, 0.13, 4), ""),
     ("well", 2.0, "VDD"),
-    ("tap_t7", ("ntap", 1.0), "t=VDD"),
-    ("xm28b", ("mos", "pmos", 32.0, 0.13, 4), "g=reset_n d=VINT s=VREFPD"),
+    ("tap_t8", ("ntap", 1.0), "t=VDD"),
+    ("blank", ("mos", "pmos", 64.0, 0.13, 8), ""),
+    ("tap_t9", ("ntap", 1.0), "t=VDD"),
     ("xm24b", ("mos", "pmos", 60.0, 1.0, 4), "g=bias_p d=tail4 s=VDD"),
     ("xm15", ("mos", "pmos", 120.0, 1.0, 8), "g=bias_p d=tail1b s=VDD"),
     ("dummy_p2", ("mos", "pmos", 15.0, 1.0, 1), "g=VDD d=VDD s=VDD"),
-    ("tap_t8", ("ntap", 1.0), "t=VDD"),
+    ("tap_t10", ("ntap", 1.0), "t=VDD"),
     ("endwell", 2.5, ""),
-    ("tap_t9", ("ptap", 1.0), "t=VSS"),
+    ("tap_t11", ("ptap", 1.0), "t=VSS"),
     ("xm21", ("mos", "nmos", 80.0, 2.0, 5), "g=bias_n d=tail3 s=VSS"),
     ("dummy_n2", ("mos", "nmos", 16.0, 2.0, 1), "g=VSS d=VSS s=VSS"),
-    ("tap_t10", ("ptap", 1.0), "t=VSS"),
+    ("tap_t12", ("ptap", 1.0), "t=VSS"),
 ]
 
 BIAS = [
@@ -174,8 +177,11 @@ BIAS = [
 
 ROWS = [("digital_top", DIGITAL_TOP, True), ("digital_bottom", DIGITAL_BOTTOM, False),
         ("steering", STEERING, False), ("sources", SOURCES, False), ("bias", BIAS, False)]
-PORTS_LEFT = ["D", "CLK", "CLKB", "EN", "RST", "VREFPD"]
-MATCHED = [("CLK", "CLKB"), ("latch_gate_a", "latch_gate_b", "select")]
+PORTS_LEFT = ["RST", "VREFPD"]
+PORTS_TOP = ["D", "CLK", "CLKB", "EN"]
+MATCHED = [("CLK", "CLKB"), ("latch_gate_a", "latch_gate_b", "select"), ("replica_a", "replica_b"),
+           ("pulse1a", "pulse1b"), ("steer1a", "steer1b"), ("steer1a_n", "steer1b_n")]
+SPINE = ("latch_gate_a", "latch_gate_b", "select")
 
 # the roomiest rectangle of this pin would put its via under the A pin's wire
 PIN_POINT = {("sg13g2_nand2_2", "Y"): (1.44, 2.055)}
@@ -420,15 +426,15 @@ for row_name, items, flip in ROWS:
             mirror = True
             continue
         made = make(part)
-        placed[name] = (made, dict(item.split("=") for item in nets.split()), x, mirror or flip)
+        if name != "blank":
+            placed[name] = (made, dict(item.split("=") for item in nets.split()), x, mirror or flip)
         x += made.width
     rows.append({"name": row_name, "placed": placed, "wells": wells, "width": x,
                  "height": max(made.height for made, *_ in placed.values()), "rails": row_name.startswith("digital")})
 
 # rows share the capacitor's axis, which sits under the steering drivers
 digital = rows[1]["placed"]
-drivers = [digital[name][2] for name in ("x48", "x53")]
-axis = (drivers[0] + drivers[1] + digital["x53"][0].width) / 2
+axis = (digital["x48"][2] + digital["x61"][2] + digital["x61"][0].width) / 2
 steering, sources = rows[2]["placed"], rows[3]["placed"]
 centres = {"steering": (steering["pair2"][2] + steering["pair3"][2] + steering["pair3"][0].width) / 2,
            "sources": sources["cint"][2] + sources["cint"][0].width / 2}
@@ -456,6 +462,16 @@ for index, row in enumerate(rows):
         box("nwell", row["x"] + x1, -0.4, row["x"] + x2, row["height"] + 0.4)
     if row["rails"]:
         row["canvas"] = canvas
+
+# top ports drop on Metal4 through the top row, clear of its pins
+PORT_Y = 4.8
+for net in PORTS_TOP:
+    loads = [pin["x"] for pin in pins if pin["net"] == net]
+    taken = [pin["x"] for pin in pins if pin["row"] == 0]
+    target = sum(loads) / len(loads)
+    x = min((grid(target + 0.05 * k) for k in range(-200, 201)),
+            key=lambda x: (min(abs(x - t) for t in taken) < 0.55, abs(x - target)))
+    pins.append({"net": net, "x": x, "y": PORT_Y, "metal": "m4", "row": 0, "low": False, "name": net, "rail": False})
 
 # channels: the net's rows decide them, a pin in a middle row feeds both
 channels = [dict() for _ in rows[:-1]]
@@ -501,7 +517,16 @@ for spans in channels:
 tracks = []
 for spans in channels:
     ends, assigned = [], {}
+    # the clock spine gets free tracks on both sides, its coupling is most of its load
+    for net in SPINE:
+        if net in spans:
+            ends += [float("inf"), spans[net][1]]
+            assigned[net] = len(ends) - 1
+    if len(ends):
+        ends.append(float("inf"))
     for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1][0]):
+        if net in assigned:
+            continue
         free = next((t for t, end in enumerate(ends) if end + 0.8 < x1), None)
         if free is None:
             ends.append(x2)
@@ -519,7 +544,7 @@ for index in range(len(rows) - 1, -1, -1):
         assigned, count = tracks[index - 1]
         rows[index]["channel"] = y + 0.8
         y += 1.6 + max(count - 1, 0) * TRACK_PITCH
-height = y
+height = y + PORT_Y + 0.4 - rows[0]["height"]
 
 for row in rows:
     emit(row["canvas"], row["y"])
@@ -552,6 +577,9 @@ for channel, spans in enumerate(channels):
             via("v3", x2, y)
         elif net in PORTS_LEFT and x1 == left:
             label("m3", left + 0.2, y, net)
+for pin in pins:
+    if pin["net"] in PORTS_TOP and pin["name"] == pin["net"]:
+        label("m4", pin["x"], pin["y"] + rows[0]["y"], pin["net"])
 
 # VINT on TopMetal1: one straight finger to each steering drain, side tabs to the reset switch
 plate_x1, plate_y1, plate_x2, plate_y2 = rows[3]["plate"]
@@ -589,7 +617,10 @@ label("m4", left + 1.25, height / 2, "VSS")
 label("m2", left + 3.55, height / 2, "VDD")
 emit(canvas, 0.0)
 
-# outline
+# outline, and no stray top cells from the blanks
+for cell in layout.top_cells():
+    if cell.cell_index() != top.cell_index():
+        cell.delete()
 top.shapes(layout.layer(189, 4)).insert(pya.Box(nm(left), 0, nm(right), nm(height)))
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
 layout.write(output)
