@@ -23,46 +23,41 @@ POWER = ("VDD", "VSS")
 DIGITAL_TOP = [
     ("gap", 12.0, ""),
     ("x23", "dlhq_1", "Q=admit3_a D=admit2 GATE=latch_gate_a"),
-    ("x24", "dlhq_1", "Q=admit3_b D=admit2 GATE=latch_gate_b"),
     ("x25", "mux2_1", "X=admit3 A0=admit3_b A1=admit3_a S=select"),
+    ("x24", "dlhq_1", "Q=admit3_b D=admit2 GATE=latch_gate_b"),
     ("x20", "dlhq_1", "Q=admit2_a D=admit1 GATE=latch_gate_a"),
-    ("x21", "dlhq_1", "Q=admit2_b D=admit1 GATE=latch_gate_b"),
     ("x22", "mux2_1", "X=admit2 A0=admit2_b A1=admit2_a S=select"),
+    ("x21", "dlhq_1", "Q=admit2_b D=admit1 GATE=latch_gate_b"),
     ("x17", "dlhq_1", "Q=admit1_a D=enable_late GATE=latch_gate_a"),
-    ("x18", "dlhq_1", "Q=admit1_b D=enable_late GATE=latch_gate_b"),
     ("x19", "mux2_1", "X=admit1 A0=admit1_b A1=admit1_a S=select"),
+    ("x18", "dlhq_1", "Q=admit1_b D=enable_late GATE=latch_gate_b"),
     ("x1", "inv_2", "Y=latch_gate_a A=CLK"),
     ("x2", "inv_2", "Y=latch_gate_b A=CLKB"),
     ("x4", "inv_2", "Y=clk_balance A=CLK"),
     ("x3", "inv_2", "Y=select A=CLKB"),
     ("x5", "dlhq_1", "Q=q1_a D=D GATE=latch_gate_a"),
-    ("x6", "dlhq_1", "Q=q1_b D=D GATE=latch_gate_b"),
     ("x7", "mux2_1", "X=q1 A0=q1_b A1=q1_a S=select"),
+    ("x6", "dlhq_1", "Q=q1_b D=D GATE=latch_gate_b"),
     ("x8", "dlhq_1", "Q=q2_a D=q1 GATE=latch_gate_a"),
-    ("x9", "dlhq_1", "Q=q2_b D=q1 GATE=latch_gate_b"),
     ("x10", "mux2_1", "X=q2 A0=q2_b A1=q2_a S=select"),
+    ("x9", "dlhq_1", "Q=q2_b D=q1 GATE=latch_gate_b"),
     ("x11", "dlhq_1", "Q=q3_a D=q2 GATE=latch_gate_a"),
-    ("x12", "dlhq_1", "Q=q3_b D=q2 GATE=latch_gate_b"),
     ("x13", "mux2_1", "X=q3 A0=q3_b A1=q3_a S=select"),
+    ("x12", "dlhq_1", "Q=q3_b D=q2 GATE=latch_gate_b"),
     ("x14", "dlhq_1", "Q=q4_a D=q3 GATE=latch_gate_a"),
-    ("x15", "dlhq_1", "Q=q4_b D=q3 GATE=latch_gate_b"),
     ("x16", "mux2_1", "X=q4 A0=q4_b A1=q4_a S=select"),
+    ("x15", "dlhq_1", "Q=q4_b D=q3 GATE=latch_gate_b"),
 ]
 
 DIGITAL_BOTTOM = [
-    ("x32", "dlhq_1", "Q=dummy3 D=replica_a GATE=VSS"),
-    ("x33", "dlhq_1", "Q=dummy4 D=replica_a GATE=VSS"),
-    ("x34", "dlhq_1", "Q=dummy5 D=replica_b GATE=VSS"),
-    ("x35", "dlhq_1", "Q=dummy6 D=replica_b GATE=VSS"),
+    ("gap", 44.4, ""),
+    ("x40", "nand2_1", "Y=enable_n A=EN B=reset_n"),
+    ("x41", "mux2_1", "X=enable_mux A0=VDD A1=VSS S=enable_n"),
+    ("x42", "xor2_1", "X=enable_late A=VSS B=enable_mux"),
     ("x26", "inv_2", "Y=data_n A=D"),
     ("x27", "inv_2", "Y=data_p A=data_n"),
     ("x28", "mux2_1", "X=replica_a A0=VSS A1=VDD S=data_p"),
     ("x29", "mux2_1", "X=replica_b A0=VDD A1=VSS S=data_n"),
-    ("x36", "xor2_1", "X=dummy7 A=replica_a B=replica_b"),
-    ("x37", "xor2_1", "X=dummy8 A=replica_b B=replica_a"),
-    ("x40", "nand2_1", "Y=enable_n A=EN B=reset_n"),
-    ("x41", "mux2_1", "X=enable_mux A0=VDD A1=VSS S=enable_n"),
-    ("x42", "xor2_1", "X=enable_late A=VSS B=enable_mux"),
     ("x48", "xor2_1", "X=pulse1a A=replica_a B=q1"),
     ("x49", "nand2_2", "Y=steer1a_n A=pulse1a B=enable_late"),
     ("x50", "inv_2", "Y=steer1a A=steer1a_n"),
@@ -93,7 +88,13 @@ DIGITAL_BOTTOM = [
 STEERING = [
     ("x43", "inv_2", "Y=reset_n A=RST"),
     ("x44", "inv_2", "Y=reset_p A=reset_n"),
-    ("gap", 6.0, ""),
+    ("x32", "dlhq_1", "Q=dummy3 D=replica_a GATE=VSS"),
+    ("x33", "dlhq_1", "Q=dummy4 D=replica_a GATE=VSS"),
+    ("x36", "xor2_1", "X=dummy7 A=replica_a B=replica_b"),
+    ("x37", "xor2_1", "X=dummy8 A=replica_b B=replica_a"),
+    ("x34", "dlhq_1", "Q=dummy5 D=replica_b GATE=VSS"),
+    ("x35", "dlhq_1", "Q=dummy6 D=replica_b GATE=VSS"),
+    ("gap", 2.0, ""),
     ("tap_s1", ("ptap", 1.0), "t=VSS"),
     ("gap", 1.0, ""),
     ("pair2", ("pair", "nmos", 10.0, 0.13), "gv=steer2 gd=steer2_b v=VINT t=tail2 d=VDD"),
@@ -180,7 +181,8 @@ ROWS = [("digital_top", DIGITAL_TOP, True), ("digital_bottom", DIGITAL_BOTTOM, F
 PORTS_LEFT = ["RST", "VREFPD"]
 PORTS_TOP = ["D", "CLK", "CLKB", "EN"]
 MATCHED = [("CLK", "CLKB"), ("latch_gate_a", "latch_gate_b", "select"), ("replica_a", "replica_b"),
-           ("pulse1a", "pulse1b"), ("steer1a", "steer1b"), ("steer1a_n", "steer1b_n")]
+           ("pulse1a", "pulse1b"), ("steer1a", "steer1b"), ("steer1a_n", "steer1b_n"), ("data_n", "data_p")]
+MATCHED += [("%s_a" % net, "%s_b" % net) for net in ("q1", "q2", "q3", "q4", "admit1", "admit2", "admit3")]
 SPINE = ("latch_gate_a", "latch_gate_b", "select")
 
 # the roomiest rectangle of this pin would put its via under the A pin's wire
