@@ -114,14 +114,15 @@ STEERING = [
 # current sources, reset switch halves and the integrator, mirrored about the capacitor
 SOURCES = [
     ("tap_t1", ("ptap", 1.0), "t=VSS"),
-    ("dummy_n1", ("mos", "nmos", 16.0, 2.0, 1), "g=VSS d=VSS s=VSS"),
-    ("xm18", ("mos", "nmos", 80.0, 2.0, 5), "g=bias_n d=tail2 s=VSS"),
+    ("dummy_n1", ("mos", "nmos", 8.0, 2.0, 1), "g=VSS d=VSS s=VSS"),
+    ("xm18", ("mos", "nmos", 80.0, 2.0, 10), "g=bias_n d=tail2 s=VSS"),
     ("tap_t2", ("ptap", 1.0), "t=VSS"),
     ("well", 2.5, "VDD"),
     ("tap_t3", ("ntap", 1.0), "t=VDD"),
-    ("dummy_p1", ("mos", "pmos", 15.0, 1.0, 1), "g=VDD d=VDD s=VDD"),
-    ("xm12", ("mos", "pmos", 120.0, 1.0, 8), "g=bias_p d=tail1a s=VDD"),
-    ("xm24a", ("mos", "pmos", 60.0, 1.0, 4), "g=bias_p d=tail4 s=VDD"),
+    ("dummy_p1", ("mos", "pmos", 6.0, 1.0, 1), "g=VDD d=VDD s=VDD"),
+    ("xm12", ("mos", "pmos", 120.0, 1.0, 20), "g=bias_p d=tail1a s=VDD"),
+    ("tap_t13", ("ntap", 1.0), "t=VDD"),
+    ("xm24a", ("mos", "pmos", 60.0, 1.0, 10), "g=bias_p d=tail4 s=VDD"),
     ("tap_t4", ("ntap", 1.0), "t=VDD"),
     ("xm28", ("mos", "pmos", 64.0, 0.13, 8), "g=reset_n d=VINT s=VREFPD"),
     ("tap_t5", ("ntap", 1.0), "t=VDD"),
@@ -138,14 +139,15 @@ SOURCES = [
     ("tap_t8", ("ntap", 1.0), "t=VDD"),
     ("blank", ("mos", "pmos", 64.0, 0.13, 8), ""),
     ("tap_t9", ("ntap", 1.0), "t=VDD"),
-    ("xm24b", ("mos", "pmos", 60.0, 1.0, 4), "g=bias_p d=tail4 s=VDD"),
-    ("xm15", ("mos", "pmos", 120.0, 1.0, 8), "g=bias_p d=tail1b s=VDD"),
-    ("dummy_p2", ("mos", "pmos", 15.0, 1.0, 1), "g=VDD d=VDD s=VDD"),
+    ("xm24b", ("mos", "pmos", 60.0, 1.0, 10), "g=bias_p d=tail4 s=VDD"),
+    ("tap_t14", ("ntap", 1.0), "t=VDD"),
+    ("xm15", ("mos", "pmos", 120.0, 1.0, 20), "g=bias_p d=tail1b s=VDD"),
+    ("dummy_p2", ("mos", "pmos", 6.0, 1.0, 1), "g=VDD d=VDD s=VDD"),
     ("tap_t10", ("ntap", 1.0), "t=VDD"),
     ("endwell", 2.5, ""),
     ("tap_t11", ("ptap", 1.0), "t=VSS"),
-    ("xm21", ("mos", "nmos", 80.0, 2.0, 5), "g=bias_n d=tail3 s=VSS"),
-    ("dummy_n2", ("mos", "nmos", 16.0, 2.0, 1), "g=VSS d=VSS s=VSS"),
+    ("xm21", ("mos", "nmos", 80.0, 2.0, 10), "g=bias_n d=tail3 s=VSS"),
+    ("dummy_n2", ("mos", "nmos", 8.0, 2.0, 1), "g=VSS d=VSS s=VSS"),
     ("tap_t12", ("ptap", 1.0), "t=VSS"),
 ]
 
@@ -154,10 +156,10 @@ BIAS = [
     ("gap", 2.0, ""),
     ("well", 1.5, "VDD"),
     ("tap_b1", ("ntap", 1.0), "t=VDD"),
-    ("xm1", ("mos", "pmos", 16.0, 1.0, 2), "g=bias_core_p d=bias_core_p s=VDD"),
-    ("xm2", ("mos", "pmos", 16.0, 1.0, 2), "g=bias_core_p d=bias_core_n s=VDD"),
-    ("xm8", ("mos", "pmos", 16.0, 1.0, 2), "g=bias_core_p d=bias_n s=VDD"),
-    ("xm11", ("mos", "pmos", 12.0, 1.0, 2), "g=bias_p d=bias_p s=VDD"),
+    ("xm1", ("mos", "pmos", 16.0, 1.0, 1), "g=bias_core_p d=bias_core_p s=VDD"),
+    ("xm2", ("mos", "pmos", 16.0, 1.0, 1), "g=bias_core_p d=bias_core_n s=VDD"),
+    ("xm8", ("mos", "pmos", 16.0, 1.0, 1), "g=bias_core_p d=bias_n s=VDD"),
+    ("xm11", ("mos", "pmos", 12.0, 1.0, 1), "g=bias_p d=bias_p s=VDD"),
     ("tap_b5", ("ntap", 1.0), "t=VDD"),
     ("xm5", ("mos", "pmos", 0.5, 20.0, 1), "g=VSS d=bias_start s=VDD"),
     ("tap_b2", ("ntap", 1.0), "t=VDD"),
@@ -183,7 +185,7 @@ PORTS_TOP = ["D", "CLK", "CLKB", "EN"]
 MATCHED = [("CLK", "CLKB"), ("latch_gate_a", "latch_gate_b", "select"), ("replica_a", "replica_b"),
            ("pulse1a", "pulse1b"), ("steer1a", "steer1b"), ("steer1a_n", "steer1b_n"), ("data_n", "data_p")]
 MATCHED += [("%s_a" % net, "%s_b" % net) for net in ("q1", "q2", "q3", "q4", "admit1", "admit2", "admit3")]
-SPINE = ("latch_gate_a", "latch_gate_b", "select")
+SPACED = ("latch_gate_a", "latch_gate_b", "select", "tail1a", "tail1b", "tail2", "tail3", "tail4")
 
 # the roomiest rectangle of this pin would put its via under the A pin's wire
 PIN_POINT = {("sg13g2_nand2_2", "Y"): (1.44, 2.055)}
@@ -519,8 +521,8 @@ for spans in channels:
 tracks = []
 for spans in channels:
     ends, assigned = [], {}
-    # the clock spine gets free tracks on both sides, its coupling is most of its load
-    for net in SPINE:
+    # the clock spine and the tails get free tracks on both sides, coupling is most of their load
+    for net in SPACED:
         if net in spans:
             ends += [float("inf"), spans[net][1]]
             assigned[net] = len(ends) - 1
