@@ -454,13 +454,18 @@ pins = []
 for index, row in enumerate(rows):
     canvas = row["canvas"] = []
     for name, (part, nets, x, flip) in row["placed"].items():
-        for pin, place in part.draw(row["x"] + x, flip).items():
+        # analog parts hang from the top of their row, next to the channel that most of their pins use
+        start, lift = len(canvas), 0.0 if row["rails"] else grid(row["height"] - part.height)
+        places = part.draw(row["x"] + x, flip)
+        canvas[start:] = [(item[0], item[1], item[2] + lift, *item[3:]) if not isinstance(item[0], str)
+                          else (item[0], item[1], item[2] + lift, item[3], item[4] + lift) for item in canvas[start:]]
+        for pin, place in places.items():
             if pin == "plate":
-                row["plate"] = place
+                row["plate"] = (place[0], place[1] + lift, place[2], place[3] + lift)
             elif pin in nets or pin in POWER:
                 px, py, metal = place
-                pins.append({"net": nets.get(pin, pin), "x": grid(px), "y": grid(py), "metal": metal, "row": index,
-                             "low": py < part.height / 2, "name": name + "." + pin,
+                pins.append({"net": nets.get(pin, pin), "x": grid(px), "y": grid(py + lift), "metal": metal,
+                             "row": index, "low": py < part.height / 2, "name": name + "." + pin,
                              "rail": pin in POWER and row["rails"]})
     for net, x1, x2 in row["wells"]:
         box("nwell", row["x"] + x1, -0.4, row["x"] + x2, row["height"] + 0.4)
