@@ -244,6 +244,39 @@ Each block's shortest bench was run at four crossings of the specification's ran
 
 pd_core has no row of its own, so its figures are set beside those at the locked corners (gain 0.49, 0.53 and 0.43 mV/ps, zero −4.9, +39 and −28 ps, ripple 200, 230 and 237 mV). With ss transistors its zero stays near +36 ps whatever the passives, and its ripple reaches 316 and 334 mV at fast and hot and with bcs passives. The lane runs at the crossings used the lane bench as it stood before its codes came from training, with codes from block runs at the corner, and the one at fast and hot took 1,538 CPU s. The delays figures come from the delays bench before its faster version. Each run of delays took 10 to 12 CPU minutes, pd_core about 12, and deser and pd_timer 2 to 4.
 
+Detector current match
+----------------------
+
+The up currents of pd_core (p1 halves and p4) must equal its down currents (p2 and p3) within 2% wherever VINT swings, because an up to down ratio error of ε moves the lock by about ε·UI (6 ps for 1%). The pd_match bench measures this on pd_core alone. Data and clocks reach the core through the same stand-in drivers as in char_pd, EN is held high and RST low, and a bench source holds VINT at VREFPD − 150 mV, VREFPD and VREFPD + 150 mV for one rising and one falling data edge each. benches/pd_match_figures.py finds the start of p2 where the source current first turns negative after the p1 peak, and averages the current over a quarter UI at the middle of p2, p3 and p4. The mismatch is p4 less each sink, in percent of that sink, and the row takes the value of largest magnitude over the six edges. The bench costs 33 to 37 CPU s a corner.
+
+The present core misses the row at every corner. In ``signoff run signoff/pd_core.toml`` (schematic) the figures were as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - mismatch, worst
+     - +13.3%
+     - +12.0%
+     - +15.5%
+   * - at VREFPD − 150 mV, VREFPD, VREFPD + 150 mV
+     - +13.3, +5.0, +0.7%
+     - +12.0, +6.2, +0.8%
+     - +15.5, +6.8, +1.4%
+   * - up and down current at VREFPD
+     - 203.0, 193.5 µA
+     - 223.1, 210.8 µA
+     - 230.3, 216.0 µA
+   * - core supply current
+     - 1,515 µA
+     - 1,555 µA
+     - 1,694 µA
+
+The error is not only a ratio of DC currents. The NMOS sinks lose about 5% from VREFPD to 150 mV below it, and at mid-pulse a steered current still carries the charge of its tail settling from the level that the dump switch held. The dump levels are fixed (about 0.63 V on either side at typical), whereas the level of a tail steered to VINT follows VINT, so the plateau error grows with VINT's distance from VREFPD. The steered pulses also reach VINT 0.9 UI (typical) to 1.5 UI (slow) after their clock edge, with 100 to 250 ps edges at the switch gates. The attempts so far are listed under Design failures, and row updown_match stays open.
+
 Design failures
 ---------------
 
@@ -551,3 +584,14 @@ Behavioural drivers extrapolated past their last point
 Detector balance against the model (open)
    With the trained codes, the lane's detector judged every counted word late at typical (8 of 8), where the model predicts 4 early and 4 late for the same words (run ``signoff sim signoff/rdphy.toml lane --corner typ``, schematic). At pd_core's pins the detector clock sits 58.5 ps after the centre of its data eye on even edges and 9.1 ps after it on odd edges, 24.3 ps late of the characterised zero (9.5 ps) on average. The model puts the same edges at +17.9 ps and −7.1 ps, 4.1 ps early of the zero. The detector clock in the lane is so about 28 ps later than the model's, and its even and odd edges lie 49 ps apart against the 25 ps duty error that the model carries from the sampler clock. At fast the lane again judged 8 of 8 words late where the model predicts 8 early, with the lane's detector clock at +11.2 ps and −9.8 ps (16.3 ps late of a zero of −15.6 ps) against the model's −10.5 ps and −32.9 ps, about 22 ps later than the model's. At slow the lane judged 5 words late and 3 early, the model 2 late and 6 early, and 5 of 8 agree. There the lane's detector clock sits at +106.2 ps and +69.1 ps (33.0 ps late of a zero of 54.7 ps) against the model's +52.6 ps and +38.2 ps, about 42 ps later. The phase-trim deskew cell adds its own duty error, which the parameter file does not hold, and the 20 ps time step delays the lane's strobe path by about 20 ps (note on solver settings). The samplers took every bit at typical with 291.5 ps of margin, but a centring loop closed on this detector would move them about 28 ps (four centring codes) early of the point that the model trained.
 
+Detector sources cascoded under their switches (open)
+   Cascoded unit sources with wide-swing cascode gates (an rppd drop of about 0.2 V above a cascode-sized diode) held the up and down currents within 0.85% over VINT ± 160 mV at typical, slow, fast, ss at 0 °C and ff at 105 °C in a DC sweep of a scratch deck with the switches held on. In the transient of pd_match the same core missed by 15% at typical. Each tail jumps between the dump level and VINT, and the cascodes' gate-drain capacitance kicked their shared gate by 30 mV, which took the unit sources near their linear region for most of a pulse. A 20 µm by 20 µm decoupling capacitor on each cascode gate left the tails' own settling, and the p4 plateau still read 6 to 8% high at typical. Neither netlist was kept.
+
+Detector switches under the cascodes (open)
+   With the steering switches between the unit source and two cascodes, one to VINT and one to the dump rail, the tail stays put and the switches see a full gate drive. The cascode that is switched off has no current, so its source drifts to VINT and has to be recharged through about 1 pF of its own gate capacitance at the next pulse. In pd_match the pulses then rose over more than 1 ns. Not kept.
+
+Detector switch overlap (open)
+   The PMOS switches steer from a tail near VINT, so with complementary full-swing gates both switches of a pair are off through most of each transition, and the tail overshoots by up to 0.14 V. Driving the VINT switch on the early edge and off on a copy two gates later, and the dump switch the other way round, brought the plateaus within about 2.5% at typical in pd_match, but while both switches conduct the current divides between VINT and the dump rail according to VINT, so char_pd read a gain of 0.24 mV/ps and a zero of −222 ps at typical. Not kept.
+
+Detector XOR pin order (open)
+   With the inputs of the p1b and p3 XORs swapped, so that paired pulses take opposite pins, char_pd read rising and falling zeros of +38.5 and −23.1 ps at typical, +77.2 and +17.4 ps at slow and −1.2 and −44.1 ps at fast, against +35.2 and −27.0, +82.4 and +12.1, and −8.5 and −24.7 ps unchanged. The spread does not follow the pin order, so it comes mainly from elsewhere, most likely the slow edges of the steering chain on pulses of about 312 ps. Not kept.
