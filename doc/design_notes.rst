@@ -595,3 +595,6 @@ Detector switch overlap (open)
 
 Detector XOR pin order (open)
    With the inputs of the p1b and p3 XORs swapped, so that paired pulses take opposite pins, char_pd read rising and falling zeros of +38.5 and −23.1 ps at typical, +77.2 and +17.4 ps at slow and −1.2 and −44.1 ps at fast, against +35.2 and −27.0, +82.4 and +12.1, and −8.5 and −24.7 ps unchanged. The spread does not follow the pin order, so it comes mainly from elsewhere, most likely the slow edges of the steering chain on pulses of about 312 ps. Not kept.
+
+Detector bias set by a replica and an error amplifier (open)
+   A replica branch (one unit source and one unit sink in series through replicas of their switches, held on) was tied to VREFPD through a 20 µm rppd, and a five-transistor amplifier compared it with VREFPD and drove bias_p, so the unit sources equal the unit sinks at VREFPD. In scratch decks at typical (pd_match and the detector deck of the characterisation, schematic), with today's unit sizes the mismatch at VREFPD fell from +5.0% to −1.3%, but the worst over the swing stayed at +6.9% (−5.5% at VREFPD + 150 mV), and the zero moved from +9.5 ps to +80.6 ps (rising +99.8 ps, falling +42.2 ps, gain 0.36 mV/ps). Longer units in strong inversion (sinks 8 µm by 8 µm, sources 24 µm by 2 µm) read −4.0% at VREFPD and +4.8 to −9.5% over the swing, and a dump node held at VREFPD by a follower with an extra sink unit read −1.5% at VREFPD and +5.9 to −6.2% over the swing. In each of these the comparator of the detector deck decided one way for every phase, so the zero was more than 50 ps off. A DC sweep of the same units (diode reference, ten-unit mirror, switch held on) moves by only 1.2 to 3.9% over VINT ± 160 mV at the three corners, so the error is in the steered transients, not in the DC match. The static match alone does not set the zero, and none of these netlists was kept.
