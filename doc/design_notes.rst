@@ -277,6 +277,38 @@ The present core misses the row at every corner. In ``signoff run signoff/pd_cor
 
 The error is not only a ratio of DC currents. The NMOS sinks lose about 5% from VREFPD to 150 mV below it, and at mid-pulse a steered current still carries the charge of its tail settling from the level that the dump switch held. The dump levels are fixed (about 0.63 V on either side at typical), whereas the level of a tail steered to VINT follows VINT, so the plateau error grows with VINT's distance from VREFPD. The steered pulses also reach VINT 0.9 UI (typical) to 1.5 UI (slow) after their clock edge, with 100 to 250 ps edges at the switch gates. The attempts so far are listed under Design failures, and row updown_match stays open.
 
+Layout
+------
+
+pd_core is drawn by ``layout/pd_core.py`` in five rows: two rows of kit standard cells at the top, the steering pairs, the current sources with the reset switch and the integrator, and the bias block. Every analog part hangs from the top of its row. Between two rows runs a channel of Metal3 tracks, one net a track, with a net's pins reaching it on Metal2 from the row below and on Metal4 from the row above, so wires of two rows never cross on one layer. A net whose rows are not adjacent must have a pin in every row between, which then reaches both channels. Supplies run on every channel to straps on both sides, VSS on Metal4 outside and VDD on Metal2 inside. Tracks are given out by left edge, except that the clock spine (latch_gate_a, latch_gate_b, select) and the five tails get an empty track on either side, and paired nets (CLK and CLKB, the spine, replica_a and replica_b, the halves of each latch pair and of the p1 path) are drawn to equal spans. VINT never enters a channel: each steering drain takes a via stack to TopMetal1 at the same height, and one straight finger of equal length runs from the capacitor's top plate to each of them.
+
+Every transistor is drawn with the finger width of its schematic (w/ng), because the kit's model gives a wide finger more current than LVS, which compares summed widths, would suggest (see Design failures). The loads that the schematic estimates with cap_cpara are listed below against the extraction (``signoff extract``, Magic, capacitance only, total to every other net).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate (fF)
+     - Extracted (fF)
+   * - latch_gate_a, latch_gate_b, select
+     - 15
+     - 29, 33, 32
+   * - CLK, CLKB
+     - 5
+     - 7.6, 5.9
+   * - data_n, data_p
+     - 15
+     - 7.6, 6.0
+   * - tail1a, tail1b, tail2, tail3, tail4
+     - 5
+     - 19, 19, 15, 16, 22
+   * - VINT (besides the integrator)
+     - 10
+     - 34
+   * - q1, replica_a, replica_b, enable_late, reset_n
+     - none
+     - 23, 15, 13, 15, 25
+
 Design failures
 ---------------
 
@@ -598,3 +630,16 @@ Detector XOR pin order (open)
 
 Detector bias set by a replica and an error amplifier (open)
    A replica branch (one unit source and one unit sink in series through replicas of their switches, held on) was tied to VREFPD through a 20 µm rppd, and a five-transistor amplifier compared it with VREFPD and drove bias_p, so the unit sources equal the unit sinks at VREFPD. In scratch decks at typical (pd_match and the detector deck of the characterisation, schematic), with today's unit sizes the mismatch at VREFPD fell from +5.0% to −1.3%, but the worst over the swing stayed at +6.9% (−5.5% at VREFPD + 150 mV), and the zero moved from +9.5 ps to +80.6 ps (rising +99.8 ps, falling +42.2 ps, gain 0.36 mV/ps). Longer units in strong inversion (sinks 8 µm by 8 µm, sources 24 µm by 2 µm) read −4.0% at VREFPD and +4.8 to −9.5% over the swing, and a dump node held at VREFPD by a follower with an extra sink unit read −1.5% at VREFPD and +5.9 to −6.2% over the swing. In each of these the comparator of the detector deck decided one way for every phase, so the zero was more than 50 ps off. A DC sweep of the same units (diode reference, ten-unit mirror, switch held on) moves by only 1.2 to 3.9% over VINT ± 160 mV at the three corners, so the error is in the steered transients, not in the DC match. The static match alone does not set the zero, and none of these netlists was kept.
+
+Detector sources drawn with wide fingers
+   The first layout drew pd_core's tail sources with 16 µm fingers (NMOS) and 15 µm fingers (PMOS) where the schematic has 8 µm and 6 µm. LVS matched, because it compares the summed width, but the kit's model gives a wide finger more current: at ss and 105 °C, from the same gate bias and drain voltage, ten 8 µm by 2 µm fingers carry 211.8 µA and five 16 µm fingers 246.8 µA. pd_match on the extracted netlist read the p2 and p3 plateaus 17% above the schematic's. Every transistor is now drawn with its schematic finger width, and the plateaus agree within 2% at slow.
+
+Clock spine coupling
+   With the latch gate nets on adjacent tracks, each carried 57 to 61 fF in the first extraction, 23 fF of it between latch_gate_a and latch_gate_b, which switch in opposite directions, and 18 fF between latch_gate_a and enable_late. Each spine net now has an empty track on either side, which brings it to 29 to 33 fF.
+
+Detector timing with its wiring (open)
+   In the model bench at slow with pd_core extracted (``signoff sim`` on a scratch copy of the lane configuration that also supplies sg13g2_inv_2, see the next note), the detector's comparator decided the same way in every word and the bench stopped (``the comparator never changed its decision``). In the schematic, enable_late reaches the admit latches 28 ps before latch_gate_a closes, when EN rises on a clock edge as the deck drives it. The extracted wiring (reset_n 25 fF, which gates EN at x40, and enable_late 15 fF) makes it about 210 ps late, so the admit chain moves by half a period and p2 to p4 start about 200 ps later. Placing x40 to x42 under the admit latches and moving the reset switch to one side of the integrator cut enable_late from 35 to 15 fF and reset_n from 36 to 25 fF, which was not enough. Grounded capacitors equal to the extracted loads, added to the schematic one group at a time, moved the word readings by up to 180 mV between rising and falling data for the data chain and by about 50 mV for the admit chain and the clock spine, so the core needs timing margin in its schematic rather than shorter wires.
+
+Detector decks that borrow a kit cell (open)
+   The model's detector deck (benches/char_pd.sp) instantiates sg13g2_inv_2, which the lane configuration defines only through pd_core's schematic. With pd_core extracted the deck stops with ``unknown subckt ... sg13g2_inv_2``. A deck of a command bench must bring the kit cells that it uses.
+

@@ -514,7 +514,7 @@ for spans in channels:
         if net in POWER:
             spans[net] = [left + 1.25, right - 1.25] if net == "VSS" else [left + 3.55, right - 3.55]
         elif net in PORTS_LEFT:
-            spans[net][0] = left
+            spans[net][0] = left + 0.15
     for group in MATCHED:
         present = [net for net in group if net in spans]
         if present:
@@ -545,7 +545,7 @@ for spans in channels:
     tracks.append((assigned, len(ends)))
 
 # rows and channels stacked from the bottom up
-y = 0.0
+y = 0.6
 for index in range(len(rows) - 1, -1, -1):
     rows[index]["y"] = y
     y += rows[index]["height"]
@@ -584,8 +584,8 @@ for channel, spans in enumerate(channels):
         elif net == "VSS":
             via("v3", x1, y)
             via("v3", x2, y)
-        elif net in PORTS_LEFT and x1 == left:
-            label("m3", left + 0.2, y, net)
+        elif net in PORTS_LEFT and x1 == left + 0.15:
+            label("m3", left + 0.1, y, net)
 for pin in pins:
     if pin["net"] in PORTS_TOP and pin["name"] == pin["net"]:
         label("m4", pin["x"], pin["y"] + rows[0]["y"], pin["net"])
