@@ -185,7 +185,7 @@ PORTS_TOP = ["D", "CLK", "CLKB", "EN"]
 MATCHED = [("CLK", "CLKB"), ("latch_gate_a", "latch_gate_b", "select"), ("replica_a", "replica_b"),
            ("pulse1a", "pulse1b"), ("steer1a", "steer1b"), ("steer1a_n", "steer1b_n"), ("data_n", "data_p")]
 MATCHED += [("%s_a" % net, "%s_b" % net) for net in ("q1", "q2", "q3", "q4", "admit1", "admit2", "admit3")]
-SPACED = ("latch_gate_a", "latch_gate_b", "select", "tail1a", "tail1b", "tail2", "tail3", "tail4")
+SPACED = ("CLK", "CLKB", "latch_gate_a", "latch_gate_b", "select", "tail1a", "tail1b", "tail2", "tail3", "tail4")
 
 # the roomiest rectangle of this pin would put its via under the A pin's wire
 PIN_POINT = {("sg13g2_nand2_2", "Y"): (1.44, 2.055)}
@@ -524,17 +524,10 @@ for spans in channels:
 
 # tracks by left edge, one channel at a time
 tracks = []
-for spans in channels:
+for channel, spans in enumerate(channels):
     ends, assigned = [], {}
-    # the clock spine and the tails get free tracks on both sides, coupling is most of their load
-    for net in SPACED:
-        if net in spans:
-            ends += [float("inf"), spans[net][1]]
-            assigned[net] = len(ends) - 1
-    if len(ends):
-        ends.append(float("inf"))
     for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1][0]):
-        if net in assigned:
+        if net in SPACED:
             continue
         free = next((t for t, end in enumerate(ends) if end + 0.8 < x1), None)
         if free is None:
@@ -542,7 +535,21 @@ for spans in channels:
             free = len(ends) - 1
         ends[free] = x2
         assigned[net] = free
-    tracks.append((assigned, len(ends)))
+
+    # the clock nets and the tails get an empty track on either side, coupling is most of their load,
+    # and they go to the side of the channel where their pins are
+    above = {pin["net"] for pin, used in stubs if used == channel and pin["row"] == channel}
+    below = {pin["net"] for pin, used in stubs if used == channel and pin["row"] == channel + 1}
+    spaced = [net for net in SPACED if net in spans]
+    low = [net for net in spaced if net in below]
+    high = [net for net in spaced if net not in below]
+    shift = 2 * len(low) + 1 if low else 0
+    assigned = {net: track + shift for net, track in assigned.items()}
+    for k, net in enumerate(low):
+        assigned[net] = 2 * k + 1
+    for k, net in enumerate(high):
+        assigned[net] = shift + len(ends) + 2 * k + 1
+    tracks.append((assigned, shift + len(ends) + (2 * len(high) + 1 if high else 0)))
 
 # rows and channels stacked from the bottom up
 y = 0.6
@@ -562,6 +569,17 @@ canvas = []
 
 def track_y(channel, net):
     return rows[channel + 1]["channel"] + tracks[channel][0][net] * TRACK_PITCH
+
+
+# the clock pair and the spine own their tracks, so the shorter nets are drawn on to equal length
+for channel, spans in enumerate(channels):
+    for group in MATCHED[:2]:
+        present = [net for net in group if net in spans]
+        length = {net: spans[net][1] - spans[net][0] + sum(abs(track_y(channel, net) - pin["y"] - rows[pin["row"]]["y"])
+                                                           for pin, used in stubs if used == channel and pin["net"] == net)
+                  for net in present}
+        for net in present:
+            spans[net][1] += max(length.values()) - length[net]
 
 
 # stubs from pins to their tracks: Metal2 upwards, Metal4 downwards
