@@ -342,7 +342,7 @@ def pair(kind, w, l):
         gate_right = gate_bar(b, b + l, y + w, right + 0.45)
         if flip:
             left, right, gate_left, gate_right = right, left, gate_right, gate_left
-        pad("m1", left, y + VINT_TAP)
+        pad("m1", left, y + w - VINT_TAP)
         pad("m1", mid, y + 0.3)
         pad("m1", right, y + w - 0.3)
         if kind == "pmos":
@@ -353,7 +353,7 @@ def pair(kind, w, l):
             box("m1", mid - 0.45, y - 1.05, mid + 0.45, y - 0.75)
             box("m1", mid - 0.08, y - 0.8, mid + 0.08, y)
             box("nwell", min(left, right) - 0.46, y - 1.54, max(left, right) + 0.46, y + w + 0.31)
-        return {"gv": gate_left, "gd": gate_right, "v": (left, y + VINT_TAP, "m1"),
+        return {"gv": gate_left, "gd": gate_right, "v": (left, y + w - VINT_TAP, "m1"),
                 "t": (mid, y + 0.3, "m1"), "d": (right, y + w - 0.3, "m1")}
     return Part(2 * step + 0.3 + 1.5, y + w + 0.6, draw)
 
