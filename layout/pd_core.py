@@ -115,14 +115,14 @@ STEERING = [
 SOURCES = [
     ("tap_t1", ("ptap", 1.0), "t=VSS"),
     ("dummy_n1", ("mos", "nmos", 8.0, 2.0, 1), "g=VSS d=VSS s=VSS"),
-    ("xm18", ("mos", "nmos", 80.0, 2.0, 10), "g=bias_n d=tail2 s=VSS"),
+    ("xm18", ("mos", "nmos", 80.0, 2.0, 10, 2), "g=bias_n d=tail2 s=VSS"),
     ("tap_t2", ("ptap", 1.0), "t=VSS"),
     ("well", 2.5, "VDD"),
     ("tap_t3", ("ntap", 1.0), "t=VDD"),
     ("dummy_p1", ("mos", "pmos", 6.0, 1.0, 1), "g=VDD d=VDD s=VDD"),
-    ("xm12", ("mos", "pmos", 120.0, 1.0, 20), "g=bias_p d=tail1a s=VDD"),
+    ("xm12", ("mos", "pmos", 120.0, 1.0, 20, 2), "g=bias_p d=tail1a s=VDD"),
     ("tap_t13", ("ntap", 1.0), "t=VDD"),
-    ("xm24a", ("mos", "pmos", 60.0, 1.0, 10), "g=bias_p d=tail4 s=VDD"),
+    ("xm24a", ("mos", "pmos", 60.0, 1.0, 10, 2), "g=bias_p d=tail4 s=VDD"),
     ("tap_t4", ("ntap", 1.0), "t=VDD"),
     ("xm28", ("mos", "pmos", 64.0, 0.13, 8), "g=reset_n d=VINT s=VREFPD"),
     ("tap_t5", ("ntap", 1.0), "t=VDD"),
@@ -139,14 +139,14 @@ SOURCES = [
     ("tap_t8", ("ntap", 1.0), "t=VDD"),
     ("blank", ("mos", "pmos", 64.0, 0.13, 8), ""),
     ("tap_t9", ("ntap", 1.0), "t=VDD"),
-    ("xm24b", ("mos", "pmos", 60.0, 1.0, 10), "g=bias_p d=tail4 s=VDD"),
+    ("xm24b", ("mos", "pmos", 60.0, 1.0, 10, 2), "g=bias_p d=tail4 s=VDD"),
     ("tap_t14", ("ntap", 1.0), "t=VDD"),
-    ("xm15", ("mos", "pmos", 120.0, 1.0, 20), "g=bias_p d=tail1b s=VDD"),
+    ("xm15", ("mos", "pmos", 120.0, 1.0, 20, 2), "g=bias_p d=tail1b s=VDD"),
     ("dummy_p2", ("mos", "pmos", 6.0, 1.0, 1), "g=VDD d=VDD s=VDD"),
     ("tap_t10", ("ntap", 1.0), "t=VDD"),
     ("endwell", 2.5, ""),
     ("tap_t11", ("ptap", 1.0), "t=VSS"),
-    ("xm21", ("mos", "nmos", 80.0, 2.0, 10), "g=bias_n d=tail3 s=VSS"),
+    ("xm21", ("mos", "nmos", 80.0, 2.0, 10, 2), "g=bias_n d=tail3 s=VSS"),
     ("dummy_n2", ("mos", "nmos", 8.0, 2.0, 1), "g=VSS d=VSS s=VSS"),
     ("tap_t12", ("ptap", 1.0), "t=VSS"),
 ]
@@ -292,33 +292,47 @@ def gate_bar(x1, x2, top_y, pad_x):
     return (pad_x, top_y + 0.34, "m1")
 
 
-def mos(kind, w, l, ng):
-    """Gate contact beside the first strip, sources strapped at the bottom and drains at the top on Metal2."""
-    cell = pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
+def mos(kind, w, l, ng, levels=1):
+    """Gate contact beside the first strip, sources strapped at the bottom and drains at the top on Metal2.
+    A long device is folded into levels, joined on Metal3 at its far side and by its gate contacts."""
+    cell = pcell(kind, w="%gu" % (w / levels), l="%gu" % l, ng=ng // levels)
     xs, fingers = strips(cell)
     h = w / ng
-    span = xs[0] + xs[-1]
+    pitch = h + 1.4
+    width = xs[-1] + 1.65 + (1.0 if levels > 1 else 0.0)
+    joins = (0.75 + xs[-1] + 0.45, 0.75 + xs[-1] + 0.95)
 
     def draw(x, flip):
-        ox = x + 0.75
-        sx = sorted(ox + (span - s if flip else s) for s in xs)
-        fx = sorted(ox + (span - b if flip else a) for a, b in fingers)
-        insert(cell, ox + span if flip else ox, 0.0, mirror=flip)
-        gate = gate_bar(fx[0], fx[-1] + l, h, sx[-1] + 0.45 if flip else sx[0] - 0.45)
-        sources, drains = sx[0::2], sx[1::2]
-        for s in sources:
-            pad("m1", s, 0.3)
-            via("v1", s, 0.3)
-        for d in drains:
-            pad("m1", d, h - 0.3)
-            via("v1", d, h - 0.3)
-        if len(sources) > 1:
-            box("m2", sources[0] - 0.1, 0.15, sources[-1] + 0.1, 0.45)
-        if len(drains) > 1:
-            box("m2", drains[0] - 0.1, h - 0.45, drains[-1] + 0.1, h - 0.15)
-        near = -1 if flip else 0
-        return {"g": gate, "s": (sources[near], 0.3, "m2"), "d": (drains[near], h - 0.3, "m2")}
-    return Part(xs[-1] + 0.15 + 1.5, h + 0.6, draw)
+        def at(local):
+            return x + (width - local if flip else local)
+
+        strip = [at(0.75 + s) for s in xs]
+        sources, drains = strip[0::2], strip[1::2]
+        for level in range(levels):
+            y = level * pitch
+            insert(cell, at(0.75), y, mirror=flip)
+            ends = sorted(at(0.75 + edge) for a, b in fingers for edge in (a, b))
+            gate = gate_bar(ends[0], ends[-1], y + h, at(0.75 + xs[0] - 0.45))
+            for s in sources:
+                pad("m1", s, y + 0.3)
+                via("v1", s, y + 0.3)
+            for d in drains:
+                pad("m1", d, y + h - 0.3)
+                via("v1", d, y + h - 0.3)
+            far_s, far_d = (at(joins[0]), at(joins[1])) if levels > 1 else (sources[-1], drains[-1])
+            box("m2", min(sources[0], far_s) - 0.1, y + 0.15, max(sources[0], far_s) + 0.1, y + 0.45)
+            box("m2", min(drains[0], far_d) - 0.1, y + h - 0.45, max(drains[0], far_d) + 0.1, y + h - 0.15)
+            if levels > 1:
+                stack(far_s, y + 0.3, "m2", "m3")
+                stack(far_d, y + h - 0.3, "m2", "m3")
+        if levels > 1:
+            top = (levels - 1) * pitch
+            box("m3", at(joins[0]) - 0.1, 0.3, at(joins[0]) + 0.1, top + 0.3)
+            box("m3", at(joins[1]) - 0.1, h - 0.3, at(joins[1]) + 0.1, top + h - 0.3)
+            box("m1", gate[0] - 0.08, h + 0.34, gate[0] + 0.08, top + h + 0.34)
+        return {"g": (gate[0], h + 0.34, "m1"), "s": (sources[0], 0.3, "m2"),
+                "d": (drains[0], (levels - 1) * pitch + h - 0.3, "m2")}
+    return Part(width, (levels - 1) * pitch + h + 0.6, draw)
 
 
 TAP_UNDER = 1.6
