@@ -552,7 +552,6 @@ for channel, spans in enumerate(channels):
 
     # the clock nets and the tails get an empty track on either side, coupling is most of their load,
     # and they go to the side of the channel where their pins are
-    above = {pin["net"] for pin, used in stubs if used == channel and pin["row"] == channel}
     below = {pin["net"] for pin, used in stubs if used == channel and pin["row"] == channel + 1}
     spaced = [net for net in SPACED if net in spans]
     low = [net for net in spaced if net in below]
@@ -622,7 +621,7 @@ for pin in pins:
     if pin["net"] in PORTS_TOP and pin["name"] == pin["net"]:
         label("m4", pin["x"], pin["y"] + rows[0]["y"], pin["net"])
 
-# VINT on TopMetal1: one straight finger to each steering drain, side tabs to the reset switch
+# VINT on TopMetal1: one straight finger to each steering drain, a side tab to the reset switch
 plate_x1, plate_y1, plate_x2, plate_y2 = rows[3]["plate"]
 offset = rows[3]["y"]
 plate_y1, plate_y2 = plate_y1 + offset, plate_y2 + offset
