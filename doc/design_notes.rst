@@ -309,6 +309,36 @@ Every transistor is drawn with the finger width of its schematic (w/ng), because
      - none
      - 23, 15, 13, 15, 25
 
+The detector figures of the model bench with pd_core extracted are set below against the committed parameter files (schematic). They come from ``signoff sim`` on a scratch copy of the lane configuration that also supplies sg13g2_inv_2 (see Design failures), with today's schematic and layout. At slow the bench stops, because the comparator decides the same way in every word.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ, extracted
+     - typ, schematic
+     - slow, schematic
+     - fast, extracted
+     - fast, schematic
+   * - pd_gain_mv_per_ps
+     - 0.693
+     - 0.408
+     - 0.577
+     - 0.433
+     - 0.479
+   * - pd_zero_ps
+     - +15.9
+     - +9.5
+     - +54.7
+     - −10.2
+     - −15.6
+   * - rising and falling zeros (ps)
+     - +29.5, −12.0
+     - +35.2, −27.0
+     - +82.4, +12.1
+     - +7.1, −30.4
+     - −8.5, −24.7
+
 Design failures
 ---------------
 
