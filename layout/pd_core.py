@@ -185,7 +185,7 @@ PORTS_TOP = ["D", "CLK", "CLKB", "EN"]
 MATCHED = [("CLK", "CLKB"), ("latch_gate_a", "latch_gate_b", "select"), ("replica_a", "replica_b"),
            ("pulse1a", "pulse1b"), ("steer1a", "steer1b"), ("steer1a_n", "steer1b_n"), ("data_n", "data_p")]
 MATCHED += [("%s_a" % net, "%s_b" % net) for net in ("q1", "q2", "q3", "q4", "admit1", "admit2", "admit3")]
-SPACED = ("CLK", "CLKB", "latch_gate_a", "latch_gate_b", "select", "tail1a", "tail1b", "tail2", "tail3", "tail4")
+SPACED = ("CLK", "CLKB", "latch_gate_a", "latch_gate_b", "select", "enable_late", "reset_n", "tail1a", "tail1b", "tail2", "tail3", "tail4")
 
 # the roomiest rectangle of this pin would put its via under the A pin's wire
 PIN_POINT = {("sg13g2_nand2_2", "Y"): (1.44, 2.055)}
