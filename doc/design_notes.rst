@@ -280,7 +280,7 @@ The error is not only a ratio of DC currents. The NMOS sinks lose about 5% from 
 Layout
 ------
 
-pd_core is drawn by ``layout/pd_core.py`` in five rows: two rows of kit standard cells at the top, the steering pairs, the current sources with the reset switch and the integrator, and the bias block. Every analog part hangs from the top of its row. Between two rows runs a channel of Metal3 tracks, one net a track, with a net's pins reaching it on Metal2 from the row below and on Metal4 from the row above, so wires of two rows never cross on one layer. A net whose rows are not adjacent must have a pin in every row between, which then reaches both channels. Supplies run on every channel to straps on both sides, VSS on Metal4 outside and VDD on Metal2 inside. Tracks are given out by left edge, except that the clock spine (latch_gate_a, latch_gate_b, select) and the five tails get an empty track on either side, and paired nets (CLK and CLKB, the spine, replica_a and replica_b, the halves of each latch pair and of the p1 path) are drawn to equal spans. VINT never enters a channel: each steering drain takes a via stack to TopMetal1 at the same height, and one straight finger of equal length runs from the capacitor's top plate to each of them.
+pd_core is drawn by ``layout/pd_core.py`` in five rows: two rows of kit standard cells at the top, the steering pairs, the current sources with the reset switch and the integrator, and the bias block. Every analog part hangs from the top of its row. Between two rows runs a channel of Metal3 tracks, one net a track, with a net's pins reaching it on Metal2 from the row below and on Metal4 from the row above, so wires of two rows never cross on one layer. A net whose rows are not adjacent must have a pin in every row between, which then reaches both channels. Supplies run on every channel to straps on both sides, VSS on Metal4 outside and VDD on Metal2 inside. Tracks are given out by left edge, except that the clock nets (CLK, CLKB and the spine of latch_gate_a, latch_gate_b and select), enable_late, reset_n and the five tails get an empty track on either side, on the side of the channel where their pins are, and paired nets (CLK and CLKB, the spine, replica_a and replica_b, the halves of each latch pair and of the p1 path) are drawn to equal spans. VINT never enters a channel: each steering drain takes a via stack to TopMetal1 at the same height, and one straight finger of equal length runs from the capacitor's top plate to each of them.
 
 Every transistor is drawn with the finger width of its schematic (w/ng), because the kit's model gives a wide finger more current than LVS, which compares summed widths, would suggest (see Design failures). The loads that the schematic estimates with cap_cpara are listed below against the extraction (``signoff extract``, Magic, capacitance only, total to every other net).
 
@@ -292,22 +292,22 @@ Every transistor is drawn with the finger width of its schematic (w/ng), because
      - Extracted (fF)
    * - latch_gate_a, latch_gate_b, select
      - 15
-     - 29, 33, 32
+     - 25, 29, 26
    * - CLK, CLKB
      - 5
-     - 7.6, 5.9
+     - 7.0, 6.5
    * - data_n, data_p
      - 15
-     - 7.6, 6.0
+     - 6.9, 4.8
    * - tail1a, tail1b, tail2, tail3, tail4
      - 5
-     - 19, 19, 15, 16, 22
+     - 20, 19, 15, 16, 24
    * - VINT (besides the integrator)
      - 10
      - 34
    * - q1, replica_a, replica_b, enable_late, reset_n
      - none
-     - 23, 15, 13, 15, 25
+     - 23, 15, 17, 10, 16
 
 The detector figures of the model bench with pd_core extracted are set below against the committed parameter files (schematic). They come from ``signoff sim`` on a scratch copy of the lane configuration that also supplies sg13g2_inv_2 (see Design failures), with today's schematic and layout. At slow the bench stops, because the comparator decides the same way in every word.
 
@@ -665,10 +665,10 @@ Detector sources drawn with wide fingers
    The first layout drew pd_core's tail sources with 16 µm fingers (NMOS) and 15 µm fingers (PMOS) where the schematic has 8 µm and 6 µm. LVS matched, because it compares the summed width, but the kit's model gives a wide finger more current: at ss and 105 °C, from the same gate bias and drain voltage, ten 8 µm by 2 µm fingers carry 211.8 µA and five 16 µm fingers 246.8 µA. pd_match on the extracted netlist read the p2 and p3 plateaus 17% above the schematic's. Every transistor is now drawn with its schematic finger width, and the plateaus agree within 2% at slow.
 
 Clock spine coupling
-   With the latch gate nets on adjacent tracks, each carried 57 to 61 fF in the first extraction, 23 fF of it between latch_gate_a and latch_gate_b, which switch in opposite directions, and 18 fF between latch_gate_a and enable_late. Each spine net now has an empty track on either side, which brings it to 29 to 33 fF.
+   With the latch gate nets on adjacent tracks, each carried 57 to 61 fF in the first extraction, 23 fF of it between latch_gate_a and latch_gate_b, which switch in opposite directions, and 18 fF between latch_gate_a and enable_late. Each spine net now has an empty track on either side, on the side of the channel next to its latches, which brings it to 25 to 29 fF.
 
 Detector timing with its wiring (open)
-   In the model bench at slow with pd_core extracted (``signoff sim`` on a scratch copy of the lane configuration that also supplies sg13g2_inv_2, see the next note), the detector's comparator decided the same way in every word and the bench stopped (``the comparator never changed its decision``). In the schematic, enable_late reaches the admit latches 28 ps before latch_gate_a closes, when EN rises on a clock edge as the deck drives it. The extracted wiring (reset_n 25 fF, which gates EN at x40, and enable_late 15 fF) makes it about 210 ps late, so the admit chain moves by half a period and p2 to p4 start about 200 ps later. Placing x40 to x42 under the admit latches and moving the reset switch to one side of the integrator cut enable_late from 35 to 15 fF and reset_n from 36 to 25 fF, which was not enough. Grounded capacitors equal to the extracted loads, added to the schematic one group at a time, moved the word readings by up to 180 mV between rising and falling data for the data chain and by about 50 mV for the admit chain and the clock spine, so the core needs timing margin in its schematic rather than shorter wires.
+   In the model bench at slow with pd_core extracted (``signoff sim`` on a scratch copy of the lane configuration that also supplies sg13g2_inv_2, see the next note), the detector's comparator decided the same way in every word and the bench stopped (``the comparator never changed its decision``). In the schematic, enable_late reaches the admit latches 28 ps before latch_gate_a closes, when EN rises on a clock edge as the deck drives it. The extracted wiring (reset_n 16 fF, which gates EN at x40, enable_late 10 fF, and the kit cells' own wiring, which their schematic models leave out) makes it 114 ps late, so the admit chain moves by half a period and p2 to p4 start about 200 ps later. Placing x40 to x42 under the admit latches, moving the reset switch to one side of the integrator and giving both nets an empty track on either side cut enable_late from 35 to 10 fF and reset_n from 36 to 16 fF, which was not enough. Grounded capacitors equal to the extracted loads, added to the schematic one group at a time, moved the word readings by up to 180 mV between rising and falling data for the data chain and by about 50 mV for the admit chain and the clock spine, so the core needs timing margin in its schematic rather than shorter wires.
 
 Detector decks that borrow a kit cell (open)
    The model's detector deck (benches/char_pd.sp) instantiates sg13g2_inv_2, which the lane configuration defines only through pd_core's schematic. With pd_core extracted the deck stops with ``unknown subckt ... sg13g2_inv_2``. A deck of a command bench must bring the kit cells that it uses.
