@@ -665,6 +665,3 @@ top.shapes(layout.layer(189, 4)).insert(pya.Box(nm(left), 0, nm(right), nm(heigh
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
 layout.write(output)
 print("pd_core %.2f x %.2f um" % (right - left, height))
-if globals().get("debug"):
-    for pin in pins:
-        print(pin["name"], pin["net"], round(pin["x"], 3), round(pin["y"] + rows[pin["row"]]["y"], 3), pin["metal"])
