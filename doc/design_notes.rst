@@ -598,3 +598,6 @@ Detector XOR pin order (open)
 
 Detector bias set by a replica and an error amplifier (open)
    A replica branch (one unit source and one unit sink in series through replicas of their switches, held on) was tied to VREFPD through a 20 µm rppd, and a five-transistor amplifier compared it with VREFPD and drove bias_p, so the unit sources equal the unit sinks at VREFPD. In scratch decks at typical (pd_match and the detector deck of the characterisation, schematic), with today's unit sizes the mismatch at VREFPD fell from +5.0% to −1.3%, but the worst over the swing stayed at +6.9% (−5.5% at VREFPD + 150 mV), and the zero moved from +9.5 ps to +80.6 ps (rising +99.8 ps, falling +42.2 ps, gain 0.36 mV/ps). Longer units in strong inversion (sinks 8 µm by 8 µm, sources 24 µm by 2 µm) read −4.0% at VREFPD and +4.8 to −9.5% over the swing, and a dump node held at VREFPD by a follower with an extra sink unit read −1.5% at VREFPD and +5.9 to −6.2% over the swing. In each of these the comparator of the detector deck decided one way for every phase, so the zero was more than 50 ps off. A DC sweep of the same units (diode reference, ten-unit mirror, switch held on) moves by only 1.2 to 3.9% over VINT ± 160 mV at the three corners, so the error is in the steered transients, not in the DC match. The static match alone does not set the zero, and none of these netlists was kept.
+
+Detector pulse widths from the kit's cells (open)
+   The zero is set less by the current ratio than by the widths of the steering pulses. In pd_match at typical (schematic, VINT held at VREFPD − 150 mV, VREFPD and VREFPD + 150 mV, one rising and one falling data edge at each), the data-to-clock interval at pd_core's pins was 296 ps for the rising edges and 288 ps for the falling ones. The p1 XOR outputs were 243 to 246 ps (p1a) and 279 to 282 ps (p1b) wide after a rising edge, and 334 ps and 362 ps after a falling one. p2, p3 and p4, each ideally 625 ps, were 590, 572 and 588 ps after a rising edge and 587, 699 and 579 ps after a falling one. The pulses at the switch gates were 20 to 40 ps narrower again. p1a takes D through two inverters and a multiplexer select, while q1 takes CLKB through one inverter and a select, and every latch and multiplexer of the chain has a delay that depends on the data's direction and on which clock phase moves it. Summed with their weights, up pulses lose about 129 ps of width and down pulses about 124 ps after a rising edge, so the ratio error of +5% and the width errors nearly cancel at typical (zero +9.5 ps) but not at slow, where the gates are slower (zero +54.7 ps). With the bias trimmed by a replica loop (an amplifier on a trim transistor beside the diode that sets bias_p, so bias_p keeps its low impedance), the steered mismatch at VREFPD fell to +0.8% at typical, and the zero moved to +42.7 ps at typical (rising +63.1, falling +7.0 ps) and +16.1 ps at fast, and beyond ±50 ps at slow, where the detector deck's comparator decided one way at every phase. A current match alone therefore makes the slow zero worse. The next design has to make each pulse's width independent of the data's direction and the clock phase (steering logic with equal rise and fall paths, p1 started and ended through identical gates), before the current ratio is trimmed.
