@@ -97,11 +97,11 @@ C {lab_pin.sym} 760 880 0 0 {name=l56 lab=q4_b}
 C {lab_pin.sym} 760 960 0 0 {name=l57 lab=select}
 C {lab_pin.sym} 840 900 0 0 {name=l58 lab=q4}
 C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 0 1100 0 0 {name=x17 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} -90 1120 0 0 {name=l59 lab=enable_late}
+C {lab_pin.sym} -90 1120 0 0 {name=l59 lab=enable_fast}
 C {lab_pin.sym} -90 1080 0 0 {name=l60 lab=latch_gate_a}
 C {lab_pin.sym} 90 1080 0 0 {name=l61 lab=admit1_a}
 C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 400 1100 0 0 {name=x18 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 310 1120 0 0 {name=l62 lab=enable_late}
+C {lab_pin.sym} 310 1120 0 0 {name=l62 lab=enable_fast}
 C {lab_pin.sym} 310 1080 0 0 {name=l63 lab=latch_gate_b}
 C {lab_pin.sym} 490 1080 0 0 {name=l64 lab=admit1_b}
 C {sg13g2_stdcells/sg13g2_mux2_1.sym} 800 1100 0 0 {name=x19 VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -203,9 +203,13 @@ C {lab_pin.sym} 3540 1920 0 0 {name=l133 lab=q4}
 C {lab_pin.sym} 3660 1900 0 0 {name=l134 lab=dummy10}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 2100 0 0 {name=x40 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -60 2080 0 0 {name=l135 lab=EN}
-C {lab_pin.sym} -60 2120 0 0 {name=l136 lab=reset_n}
+C {lab_pin.sym} -60 2120 0 0 {name=l136 lab=VDD}
 C {lab_pin.sym} 60 2100 0 0 {name=l137 lab=enable_n}
-T {rst also holds steering off; replica of the p1 end path follows} -60 2010 0 0 0.2 0.2 {}
+T {replica of the p1 path; pd_timer keeps en low while rst is high} -60 2010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2400 0 0 {name=x65 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 2400 0 0 {name=l334 lab=enable_n}
+C {lab_pin.sym} 40 2400 0 0 {name=l335 lab=enable_fast}
+T {admit chain takes en as x1 takes d, so boundary 0 is admitted on the edge that samples it} -60 2310 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_mux2_1.sym} 400 2100 0 0 {name=x41 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 360 2120 0 0 {name=l138 lab=VSS}
 C {lab_pin.sym} 360 2080 0 0 {name=l139 lab=VDD}

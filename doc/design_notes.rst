@@ -601,3 +601,9 @@ Detector bias set by a replica and an error amplifier (open)
 
 Detector pulse widths from the kit's cells (open)
    The zero is set less by the current ratio than by the widths of the steering pulses. In pd_match at typical (schematic, VINT held at VREFPD − 150 mV, VREFPD and VREFPD + 150 mV, one rising and one falling data edge at each), the data-to-clock interval at pd_core's pins was 296 ps for the rising edges and 288 ps for the falling ones. The p1 XOR outputs were 243 to 246 ps (p1a) and 279 to 282 ps (p1b) wide after a rising edge, and 334 ps and 362 ps after a falling one. p2, p3 and p4, each ideally 625 ps, were 590, 572 and 588 ps after a rising edge and 587, 699 and 579 ps after a falling one. The pulses at the switch gates were 20 to 40 ps narrower again. p1a takes D through two inverters and a multiplexer select, while q1 takes CLKB through one inverter and a select, and every latch and multiplexer of the chain has a delay that depends on the data's direction and on which clock phase moves it. Summed with their weights, up pulses lose about 129 ps of width and down pulses about 124 ps after a rising edge, so the ratio error of +5% and the width errors nearly cancel at typical (zero +9.5 ps) but not at slow, where the gates are slower (zero +54.7 ps). With the bias trimmed by a replica loop (an amplifier on a trim transistor beside the diode that sets bias_p, so bias_p keeps its low impedance), the steered mismatch at VREFPD fell to +0.8% at typical, and the zero moved to +42.7 ps at typical (rising +63.1, falling +7.0 ps) and +16.1 ps at fast, and beyond ±50 ps at slow, where the detector deck's comparator decided one way at every phase. A current match alone therefore makes the slow zero worse. The next design has to make each pulse's width independent of the data's direction and the clock phase (steering logic with equal rise and fall paths, p1 started and ended through identical gates), before the current ratio is trimmed.
+
+Detector admit chain a word slot late at slow
+   The admit latches took their input from enable_late, which follows EN through the same NAND, multiplexer and XOR as the data through the p1 replica, so that p1's steering is gated in step with its pulse. At slow (schematic, scratch copies of the detector deck) enable_late rose 1.14 UI after RST fell at the pin, 43 ps before the latch that samples boundary 0 closed, and with the real timer's edges it comes after that latch has closed. The admit flags then ran a UI late, so a transition at boundary 0 got its p1 but not p2 to p4, and one at boundary 11 got p2 to p4 without p1. With the transition at boundary 0 the four test words held +60.9, +167.1, +22.2 and +107.0 mV at the compare, against −31, +5, −94 and −56 mV with the transition at boundary 1. The admit latches now take EN after a NAND and an inverter (enable_fast), as the data latches take D, and p1 keeps enable_late. With pd_timer's EN edges about 0.3 UI after their clock edges at slow and 0.16 UI at fast, both ends of the admitted window then lie at least 0.2 UI from the latch edges. The RST input of the enable NAND is tied off, because pd_timer keeps EN low whenever RST is high, and it only delayed enable_late. With the fix the same boundary-0 words held −37.9, −2.5, −84.8 and −49.2 mV, and words at boundary 1 and 3 are unchanged.
+
+Detector deck phases that missed the zero
+   The detector deck of the characterisation read its words at ±50 ps. With the zero at +54.7 ps at slow every word decided early, so the comparator's decision delay could be read only from the first decision after power-up, and a change of the initial state (or the extracted netlist) stopped the bench with "the comparator never changed its decision". The words are now read at ±100 ps, which straddles the zero at every corner and keeps p1 between 212 and 412 ps.

@@ -339,7 +339,7 @@ def characterise_strobe(env, folder, channel):
 # clock phase stepped word by word; blank words give the reset pedestal
 PD_WORD_UI = 8
 PD_RUN_IN_UI = 4
-PD_PHASES_PS = (None, 50.0, 50.0, -50.0, -50.0, None)
+PD_PHASES_PS = (None, 100.0, 100.0, -100.0, -100.0, None)
 PD_EDGE = 50e-12
 
 
