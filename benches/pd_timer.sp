@@ -1,7 +1,7 @@
-* pd_timer: enable, compare and reset edges against the strobe edges, two read bursts
+* pd_timer: enable, compare and reset edges against the strobe edges, two read bursts, the second held
 
 .param ui=625p tper=1250p
-.param tb1=2n tb2=37n trs1=1n trf1=33n trs2=35n trf2=58n tstop=61n
+.param tb1=2n tb2=37n trs1=1n trf1=33n trs2=35n trf2=58n thold=34n tstop=61n
 .csparam vdd={vdd} ui={ui} tb1={tb1} tb2={tb2} trs1={trs1} trs2={trs2} trf1={trf1} trf2={trf2} tstop={tstop}
 .option klu
 
@@ -23,7 +23,11 @@ vrstb rstbsrc 0 pwl(0 0 {trs1} 0 {trs1+40p} {vdd} {trf1} {vdd} {trf1+40p} 0
 + {trs2} 0 {trs2+40p} {vdd} {trf2} {vdd} {trf2+40p} 0)
 xbrstb rstb rstbsrc vdd 0 sg13g2_buf_1
 
-xdut vdd 0 clk clkb rstb en cmp rst pd_timer
+* hold for the comparator trim, set while the gate is shut between the bursts
+vholdsrc holdsrc 0 pwl(0 0 {thold} 0 {thold+40p} {vdd})
+xbhold hold holdsrc vdd 0 sg13g2_buf_1
+
+xdut vdd 0 clk clkb rstb hold en cmp rst pd_timer
 
 * loads: the detector, its comparator and 10 fF of route on each output
 vvrefpd vrefpd 0 {vdd/2}
@@ -43,6 +47,7 @@ compose burst_start values $&tb1 $&tb2
 compose burst_words values 3 2
 compose gate_open values $&trs1 $&trs2
 compose gate_shut values $&trf1 $&trf2
+compose held values 0 1
 
 let dt = time[1] - time[0]
 let vh = vdd / 2
@@ -50,6 +55,7 @@ let last = length(time) - 1
 let position_errors = 0
 let reset_errors = 0
 let words = 0
+let held_words = 0
 let rst_delay = 1
 let edge_delay = 0
 
@@ -97,7 +103,7 @@ while b < 2
       end
     end
 
-    * cmp and rst fall and en rises at edge 15
+    * cmp and rst fall at edge 15, and en rises there unless held
     let k = k15
     while (v(cmp)[k] gt vh) and (k < k15 + look)
       let k = k + 1
@@ -120,20 +126,33 @@ while b < 2
         let edge_delay = (k - k15) * dt
       end
     end
-    let k = k15
-    while (v(en)[k] lt vh) and (k < k15 + look)
-      let k = k + 1
+    if held[b] eq 0
+      let k = k15
+      while (v(en)[k] lt vh) and (k < k15 + look)
+        let k = k + 1
+      end
+      let position_errors = position_errors + 1
+      if (k gt k15) and (k < k15 + look)
+        let position_errors = position_errors - 1
+        if (k - k15) * dt gt edge_delay
+          let edge_delay = (k - k15) * dt
+        end
+      end
     end
-    let position_errors = position_errors + 1
-    if (k gt k15) and (k < k15 + look)
-      let position_errors = position_errors - 1
-      if (k - k15) * dt gt edge_delay
-        let edge_delay = (k - k15) * dt
+
+    * with hold, en stays low from the word's first boundary to the next word's
+    if held[b] eq 1
+      let kw0 = floor((burst_start[b] + (16 * w - 0.5) * ui) / dt)
+      let kw1 = floor((t15 + 1.5 * ui) / dt)
+      let position_errors = position_errors + 1
+      if vecmax(v(en)[kw0, kw1]) lt vh
+        let position_errors = position_errors - 1
+        let held_words = held_words + 1
       end
     end
 
     * en falls at edge 10 of the next word
-    if w < burst_words[b] - 1
+    if (w < burst_words[b] - 1) and (held[b] eq 0)
       let k10 = floor((t15 + 11 * ui) / dt)
       let k = k10
       while (v(en)[k] gt vh) and (k < k10 + look)
@@ -176,7 +195,8 @@ let rst_high = v(rst) gt vh
 let en_edges = mean(abs(en_high[1, n - 1] - en_high[0, n - 2])) * (n - 1)
 let cmp_edges = mean(abs(cmp_high[1, n - 1] - cmp_high[0, n - 2])) * (n - 1)
 let rst_edges = mean(abs(rst_high[1, n - 1] - rst_high[0, n - 2])) * (n - 1)
-let extra_edges = abs(en_edges - 10) + abs(cmp_edges - 10) + abs(rst_edges - 10)
+* en makes no edge in the held burst
+let extra_edges = abs(en_edges - 6) + abs(cmp_edges - 10) + abs(rst_edges - 10)
 let position_errors = position_errors + extra_edges
 
 let rst_delay_ps = rst_delay * 1e12
@@ -186,5 +206,6 @@ echo "reset_errors = $&reset_errors"
 echo "rst_delay_ps = $&rst_delay_ps"
 echo "edge_delay_ps = $&edge_delay_ps"
 echo "words = $&words"
+echo "held_words = $&held_words"
 .endc
 .end

@@ -9,9 +9,10 @@ C {iopin.sym} -600 -760 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -720 0 0 {name=p3 lab=CLK}
 C {ipin.sym} -600 -680 0 0 {name=p4 lab=CLKB}
 C {ipin.sym} -600 -640 0 0 {name=p5 lab=RSTB}
-C {opin.sym} -600 -600 0 0 {name=p6 lab=EN}
-C {opin.sym} -600 -560 0 0 {name=p7 lab=CMP}
-C {opin.sym} -600 -520 0 0 {name=p8 lab=RST}
+C {ipin.sym} -600 -600 0 0 {name=p6 lab=HOLD}
+C {opin.sym} -600 -560 0 0 {name=p7 lab=EN}
+C {opin.sym} -600 -520 0 0 {name=p8 lab=CMP}
+C {opin.sym} -600 -480 0 0 {name=p9 lab=RST}
 T {even edges, johnson count on clk} 0 -860 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 -800 0 0 {name=xj0 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -90 -820 0 0 {name=l9 lab=CLK}
@@ -152,12 +153,14 @@ C {lab_pin.sym} 880 580 0 0 {name=l106 lab=en_n}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 680 0 0 {name=xwin VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 760 680 0 0 {name=l107 lab=en_n}
 C {lab_pin.sym} 840 680 0 0 {name=l108 lab=window}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1100 460 0 0 {name=xhold VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1100 460 0 0 {name=xadmit VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1040 440 0 0 {name=l109 lab=window}
 C {lab_pin.sym} 1040 480 0 0 {name=l110 lab=en10_n}
-C {lab_pin.sym} 1160 460 0 0 {name=l111 lab=hold_n}
-C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1100 160 0 0 {name=xoen VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1040 140 0 0 {name=l112 lab=en15_n}
-C {lab_pin.sym} 1040 180 0 0 {name=l113 lab=hold_n}
-C {lab_pin.sym} 1160 160 0 0 {name=l114 lab=EN}
-T {nand2_2 drives the detector gating, 20 to 40 fF} 1040 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1160 460 0 0 {name=l111 lab=admit_n}
+C {sg13g2_stdcells/sg13g2_a21oi_2.sym} 1100 160 0 0 {name=xoen VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1020 120 0 0 {name=l112 lab=en15_n}
+C {lab_pin.sym} 1020 160 0 0 {name=l113 lab=admit_n}
+C {lab_pin.sym} 1020 200 0 0 {name=l115 lab=HOLD}
+C {lab_pin.sym} 1180 160 0 0 {name=l114 lab=EN}
+T {a21oi_2 drives the detector gating, 20 to 40 fF} 1040 220 0 0 0.2 0.2 {}
+T {HOLD pulls EN low in the output gate alone, so CMP, RST and the counters run as in use} 1040 250 0 0 0.2 0.2 {}
