@@ -448,12 +448,15 @@ def deck(env, lock=None):
     if lock is not None:
         levels, phases_s, lock_stop = lock
         points = edge_points(levels, slot_start, phases_s, word_ui, vdd, DATA_EDGE, lock_stop)
-        lock_data = "vdlock dlock 0 " + prbs.pwl_text(points)
+        # the lock data wait past the trim run, so their breakpoints leave its steps alone and
+        # the trim is the same at every density
+        lock_data = "vdlock dlock 0 " + prbs.pwl_text(points) + f" td={trim_stop + 10e-9:.6e}"
         lock_lines = [
             "* lock run: hold low and no offset, set with the gate shut at the operating point",
             "alter vhold dc = 0",
             "alter voffset dc = 0",
             "alter vselect dc = 1",
+            "alter @vdlock[td] = 0",
             f"tran {TSTEP} {lock_stop:.6e} 0 {TMAX}",
             "wrdata lock.txt v(d) v(clk) v(clkb) v(cmp) v(dec) v(en) v(rst) v(vint) v(vrefpd)",
             "rusage all",
@@ -542,7 +545,8 @@ def main(argv=None):
     if abs(residual - (lo + hi) / 2) > 1e-6:
         raise BenchError("the deck's residual interval differs from the bisection's")
     check_trim_run(folder, vdd, trim_run_words(), logic)
-    analysis = sum(float(value) for value in ANALYSIS_TIME.findall(log))
+    # ngspice's total analysis time runs on from one analysis to the next, so the last one is the run's
+    analysis = max(float(value) for value in ANALYSIS_TIME.findall(log))
 
     if lock is not None:
         levels, phases_s, _ = lock
