@@ -109,6 +109,119 @@ Detector words
 Duty error and detector phase
    The duty error is the sampler clock's high time less 625 ps, over the pulses that sample data bits. The detector's phase is measured at pd_core's pins, where each transition of its data is paired with the next CLK or CLKB rise and the error is that distance less half a UI. It is printed less pd_zero_ps (pd_phase_ps), beside the model's figure for the same codes (model_pd_phase_ps), and for even and odd edges without the zero.
 
+Detector lock bench
+-------------------
+
+In-place trim control
+   pd_timer has an input HOLD, a static level from the logic's pd_hold output that changes only while the gate is shut. EN leaves the timer through an a21oi_2 whose third input is HOLD, so with HOLD high EN stays low through whole words while the counters, CMP and RST run as in use. RST is still released at edge 15 and CMP still fires at edge 14 of every word, so the comparator is trimmed over real word cycles, and one code cancels its own offset, the reset switch's charge injection and its kick-back onto VINT. The pd_timer bench runs its second burst with HOLD high, set in the gap before it. timer_positions counts an error for every word of that burst in which EN rises, besides every CMP, RST or EN edge off its place. At typical (``signoff sim signoff/rdphy.toml pd_timer --corner typ``, schematic) the bench gives the figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+      * - position_errors
+        - 0
+      * - reset_errors
+        - 0
+      * - rst_delay_ps
+        - 217.3
+      * - edge_delay_ps
+        - 210
+      * - words, held_words
+        - 5, 2
+
+Lock bench circuit
+   benches/pd_lock.py fills the deck benches/pd_lock.sp and runs it in one ngspice process. The deck holds rx_vref, pd_core, pd_timer and a sampler as the detector's comparator, connected as in rx_centre (INP on VINT, INN on VREFPD, CAL low, DEC loaded by 5 fF). D, CLK and CLKB are driven through kit inverters (inv_2, then inv_4) that stand in for the deskew cells' output drivers, from pwl and pulse sources behind 40 Ω and 50 Ω with 50 ps and 40 ps edges, and each carries its wire load from rx_centre. RSTB and HOLD come from the bench through two inv_1 each. The run has two transients: the trim run and the lock run.
+
+Trim run
+   The gate opens with HOLD high and PRBS7 data on D. Word 0 is held in reset, and every later word gives one decision, which the control section reads from the comparator's latch 4 UI into the next word. The search is the logic's: successive approximation from code 16 over five bits, then the resulting code is evaluated again, then its neighbour on the side that the decisions point to, which is kept only if its decisions balance strictly better. Each code is evaluated on two words, and a late majority keeps a bit, because the comparator's offset rises with code. The script replays the echoed decisions through its own copy of the search and refuses a run whose codes differ from it, or one that ends at code 0 or 31 with one-sided decisions.
+
+   Note that the next code is applied 4 UI into a word, where CMP is low and VINT floats, and not in a gate gap as in the logic. That saves a reset word per code, and the trim inputs switch only while the comparator is in reset.
+
+   The residual after trim is the bench offset at which the trimmed comparator's decisions balance with EN held low. The offset is a voltage source in series with the comparator's INP, so a positive residual means that VINT must sit above VREFPD for a late decision, as pd_residual_mv. It is found by bisection over ±6 mV, one word a step for four steps, and the residual is the middle of the last 0.75 mV interval. An interval that touches either end fails the run. bench pd_trim runs the trim run alone at every corner (``python3 benches/pd_lock.py --trim-only``) for row pd_trim_residual.
+
+Lock run
+   The lock run is a second transient from the operating point, with HOLD low, the offset at 0 V and the trimmed code. The script generates its data. Over the run's 30 words at density 0.05, 20 at 0.1 and 15 above, exactly density × 16 transitions a word are placed at boundaries drawn without replacement (seed 5), so rising and falling transitions alternate. A word counts when it holds at least MIN_TRANS_RESET transitions at boundaries ADMIT_FIRST to ADMIT_LAST, read from the logic package, and word 0 never counts. The clock phase moves only between counted words, over levels from −72 ps to +72 ps that lie closer together near zero, every other level going up and the rest coming down. A word that does not count takes the phase of the next one. The data are shifted against a fixed clock.
+
+   Every figure is read from the lock run's waveforms. Each transition placed must cross exactly once at the D pin, and each word's CMP must rise within one UI of edge 14. A transition's phase is the next CLK or CLKB rise at pd_core's pins less its crossing at D and half a UI, so it is positive when the clock is late of the eye centre, with the sign of pd_zero_ps. A word's phase is the mean over its admitted transitions, and its decision is the latch 6 UI after its CMP.
+
+   The lock (error_ps) is the phase at which the decisions balance, taken as the threshold that leaves the fewest counted words on the wrong side (late below it or early above it). Where several thresholds tie, the lock lies midway between the word phases just outside the lowest and the highest of them, and their distance is printed as lock_window_ps, with the number of words left on the wrong side as lock_wrong_words. A run in which every word decides alike, or whose decisions fit better with the sign swapped, fails. The same estimator on the words whose admitted transitions are all rising, or all falling, gives error_rise_ps and error_fall_ps where at least four such words exist and their decisions place a lock.
+
+Lock figures
+   The figures below come from ``signoff sim signoff/rdphy.toml pd_lock --corner slow`` and ``signoff sim signoff/rdphy.toml pd_trim --corner typ`` on the schematic with today's pd_core, whose up and down currents still differ by about 13%. The pd_lock runs were made before the lock data were moved past the trim run (see Design failures), which changes the trim run's time steps and nothing in the lock run. CPU is ngspice's own, from the operating system, for the whole bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Density
+        - error_ps
+        - lock_window_ps
+        - Words counted, wrong
+        - Rising, falling alone
+        - Trim code, residual
+        - CPU
+      * - 0.05
+        - +13.4
+        - 47.9
+        - 11, 2
+        - +43.4 ps, not read (3 words)
+        - 17, −2.62 mV
+        - 804 s
+      * - 0.1
+        - +65.8
+        - 17.3
+        - 13, 2
+        - not read (fits a swapped sign), +10.9 ps
+        - 17, −2.62 mV
+        - 649 s
+      * - 0.2
+        - +41.5
+        - 100.9
+        - 13, 4
+        - not read (3 and 2 words)
+        - 18, −0.38 mV
+        - 674 s
+      * - 0.35
+        - +33.7
+        - 7.7
+        - 14, 1
+        - not read (1 and 0 words)
+        - 17, −2.62 mV
+        - 709 s
+      * - 0.5
+        - failed
+        -
+        - 14
+        - not read
+        - 18, −0.38 mV
+        - 849 s
+
+   At density 0.5 the integrator held −288 mV before CMP in a word of five transitions at +29 ps and +106 mV in a word of three at +74 ps, so the decisions follow the pattern more than the phase and fit a swapped sign as well as the true one, and the run fails. This is the core's current mismatch, which moves the lock by about 13% of a UI for every transition. Row pd_lock stays unmet until the matched core lands, and the windows of up to 101 ps show that today's decisions do not place the lock closely at any density.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Trim code
+        - residual_mv
+        - CPU
+      * - typ
+        - 17
+        - −1.13
+        - 546 s
+      * - slow
+        - TRIMSLOW
+        - RESSLOW
+        - CPUSLOW
+      * - fast
+        - TRIMFAST
+        - RESFAST
+        - CPUFAST
+
+Lock bench run time
+   The bench costs 650 to 850 CPU s a density at slow against the plan's 4 minutes, and the trim run alone 287 to 449 s at slow against the plan's 60 s (the most where the lock data's breakpoints still fell in it). pd_core, pd_timer and the comparator hold about 1,200 PSP transistors, and each Newton iteration costs about 8 ms, with 5 to 7 iterations a time point and 13 to 21 time points a UI, so a word costs 12 to 17 CPU s at slow. The trim needs 19 words and a reset word, and the lock run needs a reset word and one word for each phase level. A 200 ps maximum step, a looser reltol, Gear integration and a shunt on every node cut the cost by less than 20% between them, and behavioural sources, which set no breakpoints, cut it by a third but moved the sampling edges at the pins by up to 13 ps (see Design failures).
+
 Crossed corners
 ---------------
 
@@ -551,3 +664,15 @@ Behavioural drivers extrapolated past their last point
 Detector balance against the model (open)
    With the trained codes, the lane's detector judged every counted word late at typical (8 of 8), where the model predicts 4 early and 4 late for the same words (run ``signoff sim signoff/rdphy.toml lane --corner typ``, schematic). At pd_core's pins the detector clock sits 58.5 ps after the centre of its data eye on even edges and 9.1 ps after it on odd edges, 24.3 ps late of the characterised zero (9.5 ps) on average. The model puts the same edges at +17.9 ps and −7.1 ps, 4.1 ps early of the zero. The detector clock in the lane is so about 28 ps later than the model's, and its even and odd edges lie 49 ps apart against the 25 ps duty error that the model carries from the sampler clock. At fast the lane again judged 8 of 8 words late where the model predicts 8 early, with the lane's detector clock at +11.2 ps and −9.8 ps (16.3 ps late of a zero of −15.6 ps) against the model's −10.5 ps and −32.9 ps, about 22 ps later than the model's. At slow the lane judged 5 words late and 3 early, the model 2 late and 6 early, and 5 of 8 agree. There the lane's detector clock sits at +106.2 ps and +69.1 ps (33.0 ps late of a zero of 54.7 ps) against the model's +52.6 ps and +38.2 ps, about 42 ps later. The phase-trim deskew cell adds its own duty error, which the parameter file does not hold, and the 20 ps time step delays the lane's strobe path by about 20 ps (note on solver settings). The samplers took every bit at typical with 291.5 ps of margin, but a centring loop closed on this detector would move them about 28 ps (four centring codes) early of the point that the model trained.
 
+
+Lock bench with behavioural sources
+   The first lock bench drove its data and clocks from behavioural pwl() sources, which set no breakpoints. With a 50 ps maximum step the sampling edges at pd_core's pins scattered by up to ±13 ps about their mean, where pulse sources leave a standard deviation of 2 ps. The clocks are now pulse sources and the data pwl voltage sources, one for each run, selected by a behavioural sum.
+
+Trim that moved with the density
+   The lock run's data source set its breakpoints in the trim run too, so the trim run's time steps differed with density. At slow the search ended at code 17 (residual −2.62 mV) at densities 0.05, 0.1 and 0.35 and at code 18 (−0.38 mV) at 0.2 and 0.5, and the trim run cost 287 to 449 CPU s. The lock data now start after a delay past the trim run's end, which the lock run sets to zero.
+
+Trim residual at slow (open)
+   At slow, code 18 gave one late decision in two during the successive approximation and none in two as the neighbour, while code 17 gave two in two, so the search kept code 17 by its tie rule. That leaves −2.62 mV against the row's 2 mV, where code 18 leaves −0.38 mV (the pd_lock runs above). Decisions within about 0.5 mV of balance follow the comparator's earlier decisions, and two words a code cannot tell the better of two neighbours, where the logic counts 64 decisions a step. A longer count at the centre and its neighbour is the next step, at about 15 CPU s a word at slow.
+
+Late phases and boundary 0 (open)
+   In a five-word run at slow and density 0.5, made while the bench was built, a word whose admitted transitions lay 106 to 116 ps late decided early. At slow EN rises about 200 ps and RST falls about 250 ps after the CLKB rise of edge 15 at pd_core's pins, while boundary 0's transition comes 312 ps less the phase after that rise. With the clock more than about 60 ps late, boundary 0's p1 therefore starts before pd_core is enabled, which points to that early decision. The bench's phase levels stay within ±72 ps, and pd_timer's release of EN and RST stays as it is until the lock on the matched core shows whether it matters near the lock.
