@@ -28,8 +28,11 @@ BURST_START = 2e-9
 
 # the trim reads PRBS7 bursts, as training does
 TRIM_STATE = 0x7F
-TRIM_WORDS = 2
-TRIM_STEPS = 7
+# the centre and its neighbour are counted over more words, because two cannot tell which of
+# two codes near balance balances better when decisions follow the comparator's earlier ones
+SEARCH_WORDS = 2
+REFINE_WORDS = 6
+SEARCH_STEPS = 5
 OFFSET_STEPS = 4
 OFFSET_SPAN = 6e-3
 
@@ -202,7 +205,7 @@ def parse_log(log):
     return records, trim, residual
 
 
-def trim_search(decide, words=None):
+def trim_search(decide, search_words=None, refine_words=None):
     """The logic's in-place trim: successive approximation from 16, then one neighbour.
 
     decide(code) gives one decision (1 late) a word. A late majority means the comparator's
@@ -210,10 +213,11 @@ def trim_search(decide, words=None):
     the code, the (code, decisions) evaluated in order, and whether the search ran out of range
     with one-sided decisions.
     """
-    words = words or TRIM_WORDS
+    search_words = search_words or SEARCH_WORDS
+    refine_words = refine_words or REFINE_WORDS
     history = []
 
-    def evaluate(code):
+    def evaluate(code, words):
         decisions = [decide(code) for _ in range(words)]
         history.append((code, decisions))
         ones = sum(decisions)
@@ -221,14 +225,14 @@ def trim_search(decide, words=None):
 
     code, bit = 16, 16
     while bit >= 1:
-        high, _, _ = evaluate(code)
+        high, _, _ = evaluate(code, search_words)
         if not high:
             code -= bit
         bit //= 2
         if bit:
             code += bit
 
-    high, spread, one_sided = evaluate(code)
+    high, spread, one_sided = evaluate(code, refine_words)
     centre = code
     moved = False
     if high and code < 31:
@@ -236,7 +240,7 @@ def trim_search(decide, words=None):
     elif not high and code > 0:
         code, moved = code - 1, True
 
-    _, distance, neighbour_sided = evaluate(code)
+    _, distance, neighbour_sided = evaluate(code, refine_words)
     keep_centre = moved and distance >= spread
     if keep_centre:
         code = centre
@@ -244,12 +248,15 @@ def trim_search(decide, words=None):
     return code, history, sided and code in (0, 31)
 
 
-def replay_trim(records, words=None):
+def trim_words():
+    return SEARCH_STEPS * SEARCH_WORDS + 2 * REFINE_WORDS
+
+
+def replay_trim(records):
     """Checks the deck's trim records against trim_search and returns its code."""
-    words = words or TRIM_WORDS
     trim = [record for record in records if record["stage"] < 3]
-    if len(trim) != TRIM_STEPS * words:
-        raise BenchError(f"{len(trim)} trim records, expected {TRIM_STEPS * words}")
+    if len(trim) != trim_words():
+        raise BenchError(f"{len(trim)} trim records, expected {trim_words()}")
     queue = list(trim)
 
     def decide(code):
@@ -258,7 +265,7 @@ def replay_trim(records, words=None):
             raise BenchError(f"word {record['word']} ran at code {record['code']} where the search asks {code}")
         return record["late"]
 
-    code, _, out_of_range = trim_search(decide, words)
+    code, _, out_of_range = trim_search(decide)
     if out_of_range:
         raise BenchError(f"trim ends at code {code} with one-sided decisions, out of range")
     return code
@@ -427,7 +434,7 @@ def environment():
 
 
 def trim_run_words():
-    return TRIM_STEPS * TRIM_WORDS + OFFSET_STEPS
+    return trim_words() + OFFSET_STEPS
 
 
 def deck(env, lock=None):
@@ -438,10 +445,10 @@ def deck(env, lock=None):
     slot_start = BURST_START - UI / 2
 
     # the trim run ends at the read of its last word's decision
-    trim_words = trim_run_words()
-    trim_stop = BURST_START + (word_ui * (trim_words + 1) + 4.2) * UI
-    trim_levels = prbs.prbs7(word_ui * (trim_words + 1) + 4, TRIM_STATE)
-    trim_data = edge_points(trim_levels, slot_start, np.zeros(trim_words + 2), word_ui, vdd, DATA_EDGE, trim_stop)
+    run_words = trim_run_words()
+    trim_stop = BURST_START + (word_ui * (run_words + 1) + 4.2) * UI
+    trim_levels = prbs.prbs7(word_ui * (run_words + 1) + 4, TRIM_STATE)
+    trim_data = edge_points(trim_levels, slot_start, np.zeros(run_words + 2), word_ui, vdd, DATA_EDGE, trim_stop)
 
     lock_data = "vdlock dlock 0 0"
     lock_lines = []
@@ -468,7 +475,8 @@ def deck(env, lock=None):
         "trim_stop": f"{trim_stop:.6e}",
         "tstep": TSTEP,
         "tmax": TMAX,
-        "trim_words": str(TRIM_WORDS),
+        "search_words": str(SEARCH_WORDS),
+        "refine_words": str(REFINE_WORDS),
         "offset_low": f"{-OFFSET_SPAN:.6e}",
         "offset_high": f"{OFFSET_SPAN:.6e}",
         "offset_steps": str(OFFSET_STEPS),

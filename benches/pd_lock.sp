@@ -84,11 +84,17 @@ while stage lt 4
   let counted = counted + 1
   let ones = ones + late
   let decided = 0
-  if stage lt 3
-    if counted ge {trim_words}
+  if stage eq 0
+    if counted ge {search_words}
       let decided = 1
     end
-  else
+  end
+  if (stage eq 1) or (stage eq 2)
+    if counted ge {refine_words}
+      let decided = 1
+    end
+  end
+  if stage eq 3
     let decided = 1
   end
 

@@ -135,7 +135,7 @@ Lock bench circuit
    benches/pd_lock.py fills the deck benches/pd_lock.sp and runs it in one ngspice process. The deck holds rx_vref, pd_core, pd_timer and a sampler as the detector's comparator, connected as in rx_centre (INP on VINT, INN on VREFPD, CAL low, DEC loaded by 5 fF). D, CLK and CLKB are driven through kit inverters (inv_2, then inv_4) that stand in for the deskew cells' output drivers, from pwl and pulse sources behind 40 Ω and 50 Ω with 50 ps and 40 ps edges, and each carries its wire load from rx_centre. RSTB and HOLD come from the bench through two inv_1 each. The run has two transients: the trim run and the lock run.
 
 Trim run
-   The gate opens with HOLD high and PRBS7 data on D. Word 0 is held in reset, and every later word gives one decision, which the control section reads from the comparator's latch 4 UI into the next word. The search is the logic's: successive approximation from code 16 over five bits, then the resulting code is evaluated again, then its neighbour on the side that the decisions point to, which is kept only if its decisions balance strictly better. Each code is evaluated on two words, and a late majority keeps a bit, because the comparator's offset rises with code. The script replays the echoed decisions through its own copy of the search and refuses a run whose codes differ from it, or one that ends at code 0 or 31 with one-sided decisions.
+   The gate opens with HOLD high and PRBS7 data on D. Word 0 is held in reset, and every later word gives one decision, which the control section reads from the comparator's latch 4 UI into the next word. The search is the logic's: successive approximation from code 16 over five bits, then the resulting code is evaluated again, then its neighbour on the side that the decisions point to, which is kept only if its decisions balance strictly better. Each code is evaluated on two words in the successive approximation and on six as the centre and as its neighbour, and a late majority keeps a bit, because the comparator's offset rises with code. The script replays the echoed decisions through its own copy of the search and refuses a run whose codes differ from it, or one that ends at code 0 or 31 with one-sided decisions.
 
    Note that the next code is applied 4 UI into a word, where CMP is low and VINT floats, and not in a gate gap as in the logic. That saves a reset word per code, and the trim inputs switch only while the comparator is in reset.
 
@@ -149,7 +149,7 @@ Lock run
    The lock (error_ps) is the phase at which the decisions balance, taken as the threshold that leaves the fewest counted words on the wrong side (late below it or early above it). Where several thresholds tie, the lock lies midway between the word phases just outside the lowest and the highest of them, and their distance is printed as lock_window_ps, with the number of words left on the wrong side as lock_wrong_words. A run in which every word decides alike, or whose decisions fit better with the sign swapped, fails. The same estimator on the words whose admitted transitions are all rising, or all falling, gives error_rise_ps and error_fall_ps where at least four such words exist and their decisions place a lock.
 
 Lock figures
-   The figures below come from ``signoff sim signoff/rdphy.toml pd_lock --corner slow`` and ``signoff sim signoff/rdphy.toml pd_trim --corner typ`` on the schematic with today's pd_core, whose up and down currents still differ by about 13%. The pd_lock runs were made before the lock data were moved past the trim run (see Design failures), which changes the trim run's time steps and nothing in the lock run. CPU is ngspice's own, from the operating system, for the whole bench.
+   The figures below come from ``signoff sim signoff/rdphy.toml pd_lock --corner slow`` and ``signoff sim signoff/rdphy.toml pd_trim --corner typ`` on the schematic with today's pd_core, whose up and down currents still differ by about 13%. The pd_lock runs were made before two changes to the trim run (see Design failures): the lock data now start past it, and the centre and its neighbour are counted over six words instead of two. Both change the trim run alone, so the trim code and residual in the first table are those of the earlier search. CPU is ngspice's own, from the operating system, for the whole bench.
 
    .. list-table::
       :header-rows: 1
@@ -220,7 +220,7 @@ Lock figures
         - CPUFAST
 
 Lock bench run time
-   The bench costs 650 to 850 CPU s a density at slow against the plan's 4 minutes, and the trim run alone 287 to 449 s at slow against the plan's 60 s (the most where the lock data's breakpoints still fell in it). pd_core, pd_timer and the comparator hold about 1,200 PSP transistors, and each Newton iteration costs about 8 ms, with 5 to 7 iterations a time point and 13 to 21 time points a UI, so a word costs 12 to 17 CPU s at slow. The trim needs 19 words and a reset word, and the lock run needs a reset word and one word for each phase level. A 200 ps maximum step, a looser reltol, Gear integration and a shunt on every node cut the cost by less than 20% between them, and behavioural sources, which set no breakpoints, cut it by a third but moved the sampling edges at the pins by up to 13 ps (see Design failures).
+   The bench costs 650 to 850 CPU s a density at slow against the plan's 4 minutes, and the trim run alone 287 to 449 s at slow against the plan's 60 s (the most where the lock data's breakpoints still fell in it). pd_core, pd_timer and the comparator hold about 1,200 PSP transistors, and each Newton iteration costs about 8 ms, with 5 to 7 iterations a time point and 13 to 21 time points a UI, so a word costs 12 to 17 CPU s at slow. The trim run needs a reset word, 22 words of search and 4 of bisection, and the lock run needs a reset word and one word for each phase level. A 200 ps maximum step, a looser reltol, Gear integration and a shunt on every node cut the cost by less than 20% between them, and behavioural sources, which set no breakpoints, cut it by a third but moved the sampling edges at the pins by up to 13 ps (see Design failures).
 
 Crossed corners
 ---------------
@@ -671,8 +671,8 @@ Lock bench with behavioural sources
 Trim that moved with the density
    The lock run's data source set its breakpoints in the trim run too, so the trim run's time steps differed with density. At slow the search ended at code 17 (residual −2.62 mV) at densities 0.05, 0.1 and 0.35 and at code 18 (−0.38 mV) at 0.2 and 0.5, and the trim run cost 287 to 449 CPU s. The lock data now start after a delay past the trim run's end, which the lock run sets to zero.
 
-Trim residual at slow (open)
-   At slow, code 18 gave one late decision in two during the successive approximation and none in two as the neighbour, while code 17 gave two in two, so the search kept code 17 by its tie rule. That leaves −2.62 mV against the row's 2 mV, where code 18 leaves −0.38 mV (the pd_lock runs above). Decisions within about 0.5 mV of balance follow the comparator's earlier decisions, and two words a code cannot tell the better of two neighbours, where the logic counts 64 decisions a step. A longer count at the centre and its neighbour is the next step, at about 15 CPU s a word at slow.
+Trim on two words a code
+   With every code evaluated on two words, the search at slow kept code 17, because code 18 gave one late decision in two during the successive approximation and none in two as the neighbour, while code 17 gave two in two. That left −2.62 mV against the row's 2 mV, where code 18 leaves −0.38 mV (the pd_lock runs above). At fast, code 16 split its first two decisions, the tie dropped bit 4, and the search ended at code 15 with every decision late down to an offset of −5.25 mV, so the residual lay outside the bisection's ±6 mV span and pd_trim failed. Decisions near balance follow the comparator's earlier decisions, and two words cannot tell which of two codes balances better, where the logic counts 64 decisions a step. The centre and its neighbour are now counted over six words each, which adds 8 words (about 120 CPU s at slow) to the trim run.
 
 Late phases and boundary 0 (open)
    In a five-word run at slow and density 0.5, made while the bench was built, a word whose admitted transitions lay 106 to 116 ps late decided early. At slow EN rises about 200 ps and RST falls about 250 ps after the CLKB rise of edge 15 at pd_core's pins, while boundary 0's transition comes 312 ps less the phase after that rise. With the clock more than about 60 ps late, boundary 0's p1 therefore starts before pd_core is enabled, which points to that early decision. The bench's phase levels stay within ±72 ps, and pd_timer's release of EN and RST stays as it is until the lock on the matched core shows whether it matters near the lock.

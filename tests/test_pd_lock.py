@@ -141,31 +141,40 @@ def comparator(balance_code):
 
 @pytest.mark.parametrize("balance, expected", [(19.4, 19), (20.6, 20), (3.5, 3), (28.2, 28)])
 def test_trim_search_lands_below_the_balance(balance, expected):
-    code, history, out_of_range = pd_lock.trim_search(comparator(balance), words=2)
+    code, history, out_of_range = pd_lock.trim_search(comparator(balance), 2, 6)
     assert code == expected
     assert not out_of_range
-    assert len(history) == pd_lock.TRIM_STEPS
+    assert [len(decisions) for _, decisions in history] == [2] * 5 + [6, 6]
     assert history[0][0] == 16
 
 
 def test_trim_search_reports_a_one_sided_end():
-    code, _, out_of_range = pd_lock.trim_search(lambda code: 1, words=2)
+    code, _, out_of_range = pd_lock.trim_search(lambda code: 1, 2, 6)
     assert code == 31 and out_of_range
-    code, _, out_of_range = pd_lock.trim_search(lambda code: 0, words=2)
+    code, _, out_of_range = pd_lock.trim_search(lambda code: 0, 2, 6)
     assert code == 0 and out_of_range
 
 
 def test_trim_search_keeps_a_balanced_neighbour():
-    # code 22 gives one late decision in two, code 21 two: the search ends at 22
-    pattern = {22: iter([1, 0] * 4)}
+    # code 16 splits its first two decisions, so the search drops bit 4 and ends at 15, all late;
+    # its neighbour 16 then balances better over six words and is kept
+    pattern = {16: iter([0, 1, 1, 0, 1, 0, 0, 1])}
 
     def decide(code):
         if code in pattern:
             return next(pattern[code])
-        return int(code < 22)
+        return int(code < 16)
 
-    code, _, _ = pd_lock.trim_search(decide, words=2)
-    assert code == 22
+    code, history, _ = pd_lock.trim_search(decide, 2, 6)
+    assert [code for code, _ in history] == [16, 8, 12, 14, 15, 15, 16]
+    assert code == 16
+
+
+def test_trim_search_goes_back_to_an_equally_balanced_centre():
+    # both codes one-sided over six words: the centre stays
+    code, history, _ = pd_lock.trim_search(comparator(19.4), 2, 6)
+    assert [code for code, _ in history][-2:] == [19, 20]
+    assert code == 19
 
 
 def trim_records(balance, offsets_late):
@@ -365,7 +374,7 @@ def test_deck_fills_every_field_and_holds_the_lane_blocks():
     phases_s = np.zeros(15)
     text, _ = pd_lock.deck(env, (levels, phases_s, 160e-9))
     assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
-    for field in ("{ui}", "{tb}", "{trim_stop}", "{tmax}", "{trim_words}", "{offset_steps}", "{lock_run}"):
+    for field in ("{ui}", "{tb}", "{trim_stop}", "{tmax}", "{search_words}", "{refine_words}", "{offset_steps}", "{lock_run}"):
         assert field not in text
     for instance in ("pd_core", "pd_timer", "sampler", "rx_vref", "alter vhold dc = 0", "alter vselect dc = 1"):
         assert instance in text
