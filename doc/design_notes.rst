@@ -149,7 +149,7 @@ Lock run
    The lock (error_ps) is the phase at which the decisions balance, taken as the threshold that leaves the fewest counted words on the wrong side (late below it or early above it). Where several thresholds tie, the lock lies midway between the word phases just outside the lowest and the highest of them, and their distance is printed as lock_window_ps, with the number of words left on the wrong side as lock_wrong_words. A run in which every word decides alike, or whose decisions fit better with the sign swapped, fails. The same estimator on the words whose admitted transitions are all rising, or all falling, gives error_rise_ps and error_fall_ps where at least four such words exist and their decisions place a lock.
 
 Lock figures
-   The figures below come from ``signoff sim signoff/rdphy.toml pd_lock --corner slow`` and ``signoff sim signoff/rdphy.toml pd_trim --corner typ`` on the schematic with today's pd_core, whose up and down currents still differ by about 13%. The pd_lock runs were made before two changes to the trim run (see Design failures): the lock data now start past it, and the centre and its neighbour are counted over six words instead of two. Both change the trim run alone, so the trim code and residual in the first table are those of the earlier search. CPU is ngspice's own, from the operating system, for the whole bench.
+   The figures below come from ``signoff sim signoff/rdphy.toml pd_lock --corner slow`` and ``signoff sim signoff/rdphy.toml pd_trim --corner typ,slow,fast`` on the schematic with today's pd_core, whose up and down currents still differ by about 13%. The pd_lock runs were made before two changes to the trim run (see Design failures): the lock data now start past it, and the centre and its neighbour are counted over six words instead of two. Both change the trim run alone, so the trim code and residual in the first table are those of the earlier search. CPU is ngspice's own, from the operating system, for the whole bench.
 
    .. list-table::
       :header-rows: 1
@@ -208,19 +208,19 @@ Lock figures
         - CPU
       * - typ
         - 17
-        - −1.13
-        - 546 s
+        - −0.38
+        - 635 s
       * - slow
-        - TRIMSLOW
-        - RESSLOW
-        - CPUSLOW
+        - 18
+        - +0.38
+        - 462 s
       * - fast
-        - TRIMFAST
-        - RESFAST
-        - CPUFAST
+        - 15
+        - failed, below −5.25
+        - 655 s
 
 Lock bench run time
-   The bench costs 650 to 850 CPU s a density at slow against the plan's 4 minutes, and the trim run alone 287 to 449 s at slow against the plan's 60 s (the most where the lock data's breakpoints still fell in it). pd_core, pd_timer and the comparator hold about 1,200 PSP transistors, and each Newton iteration costs about 8 ms, with 5 to 7 iterations a time point and 13 to 21 time points a UI, so a word costs 12 to 17 CPU s at slow. The trim run needs a reset word, 22 words of search and 4 of bisection, and the lock run needs a reset word and one word for each phase level. A 200 ps maximum step, a looser reltol, Gear integration and a shunt on every node cut the cost by less than 20% between them, and behavioural sources, which set no breakpoints, cut it by a third but moved the sampling edges at the pins by up to 13 ps (see Design failures).
+   The bench cost 650 to 850 CPU s a density at slow against the plan's 4 minutes, with the trim run at 287 to 449 s (the most where the lock data's breakpoints still fell in it), and pd_trim now costs 462 to 655 CPU s a corner against the plan's 60 s. pd_core, pd_timer and the comparator hold about 1,200 PSP transistors, and each Newton iteration costs about 8 ms, with 5 to 7 iterations a time point and 13 to 21 time points a UI, so a word costs 12 to 17 CPU s at slow. The trim run needs a reset word, 22 words of search and 4 of bisection, and the lock run needs a reset word and one word for each phase level. A 200 ps maximum step, a looser reltol, Gear integration and a shunt on every node cut the cost by less than 20% between them, and behavioural sources, which set no breakpoints, cut it by a third but moved the sampling edges at the pins by up to 13 ps (see Design failures).
 
 Crossed corners
 ---------------
@@ -676,3 +676,6 @@ Trim on two words a code
 
 Late phases and boundary 0 (open)
    In a five-word run at slow and density 0.5, made while the bench was built, a word whose admitted transitions lay 106 to 116 ps late decided early. At slow EN rises about 200 ps and RST falls about 250 ps after the CLKB rise of edge 15 at pd_core's pins, while boundary 0's transition comes 312 ps less the phase after that rise. With the clock more than about 60 ps late, boundary 0's p1 therefore starts before pd_core is enabled, which points to that early decision. The bench's phase levels stay within ±72 ps, and pd_timer's release of EN and RST stays as it is until the lock on the matched core shows whether it matters near the lock.
+
+Trim at fast (open)
+   At fast the first word after the gate opened decided early at code 16 and the second late, so the tie dropped bit 4, and every later word decided late at codes 8 to 16, six of six at code 16 as the neighbour. The search ended at code 15 with the comparator still deciding late at a bench offset of −5.25 mV, and pd_trim fails (``signoff sim signoff/rdphy.toml pd_trim --corner fast``, schematic). At typical and slow the first word agreed with the second. Why the first word after the gate opens decides early at fast is not known yet. It matters to the logic too, which opens the gate for every code.
