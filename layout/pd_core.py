@@ -28,9 +28,9 @@ DIGITAL_TOP = [
     ("x20", "dlhq_1", "Q=admit2_a D=admit1 GATE=latch_gate_a"),
     ("x22", "mux2_1", "X=admit2 A0=admit2_b A1=admit2_a S=select"),
     ("x21", "dlhq_1", "Q=admit2_b D=admit1 GATE=latch_gate_b"),
-    ("x17", "dlhq_1", "Q=admit1_a D=enable_late GATE=latch_gate_a"),
+    ("x17", "dlhq_1", "Q=admit1_a D=enable_fast GATE=latch_gate_a"),
     ("x19", "mux2_1", "X=admit1 A0=admit1_b A1=admit1_a S=select"),
-    ("x18", "dlhq_1", "Q=admit1_b D=enable_late GATE=latch_gate_b"),
+    ("x18", "dlhq_1", "Q=admit1_b D=enable_fast GATE=latch_gate_b"),
     ("x1", "inv_2", "Y=latch_gate_a A=CLK"),
     ("x2", "inv_2", "Y=latch_gate_b A=CLKB"),
     ("x4", "inv_2", "Y=clk_balance A=CLK"),
@@ -51,7 +51,8 @@ DIGITAL_TOP = [
 
 DIGITAL_BOTTOM = [
     ("gap", 44.4, ""),
-    ("x40", "nand2_1", "Y=enable_n A=EN B=reset_n"),
+    ("x40", "nand2_1", "Y=enable_n A=EN B=VDD"),
+    ("x65", "inv_1", "Y=enable_fast A=enable_n"),
     ("x41", "mux2_1", "X=enable_mux A0=VDD A1=VSS S=enable_n"),
     ("x42", "xor2_1", "X=enable_late A=VSS B=enable_mux"),
     ("x26", "inv_2", "Y=data_n A=D"),
