@@ -211,7 +211,7 @@ The sampler's clock-to-Q at slow is longer than one UI, so the deserialiser capt
 Layout
 ------
 
-pd_core is drawn by the script ``layout/pd_core.py`` from the kit's transistor, rppd and cap_cmim cells and its standard cells, and every wire is drawn by the script itself. ``make layout`` writes build/layout/pd_core.gds in about 3 s, and ``make layout-plot`` draws the plot below from it. The block measures 189.1 µm by 99.4 µm (18,789 µm²).
+pd_core is drawn by the script ``layout/pd_core.py`` from the kit's transistor, rppd and cap_cmim cells and its standard cells, and every wire is drawn by the script itself. ``make layout`` writes build/layout/pd_core.gds in about 3 s, and ``make layout-plot`` draws the plot below from it. The block measures 190.5 µm by 97.9 µm (18,658 µm²).
 
 Two rows of standard cells at the top hold the decision latches, their multiplexers and the pulse gates. The four clock inverters sit between the admit chain and the data chain, and their outputs (latch_gate_a, latch_gate_b and select) run as one spine along the channel between the two rows, each with an empty track on either side. CLK and CLKB enter above the clock inverters and run equal lengths to their loads. The steering pairs sit in the third row, side by side over the integrator (pairs 2, 1a, 4, 1b and 3 from left to right, the right half mirrored), and each VINT drain reaches the capacitor's top plate through its own straight TopMetal1 finger of equal length. The fourth row holds the current sources, mirrored about the capacitor's axis: the up sources next to it and the down sources at the row ends, with a dummy at the end of each group. Source 4 is split into halves on either side of the capacitor, and the longer sources are folded into two levels. The reset switch sits beside the capacitor, and a TopMetal1 tab joins its drain to the top plate. The bias block and its two decoupling capacitors form the bottom row. Substrate taps flank every NMOS group, every PMOS group has well taps at both ends, and each steering PMOS pair has a well of its own, tapped to its tail as the schematic asks.
 
@@ -247,9 +247,9 @@ The checks below come from ``signoff run signoff/pd_core.toml`` (kind analog). O
    * - DRC, the kit's KLayout decks (antenna and density rules not run)
      - 0 errors
    * - LVS, Magic and netgen
-     - 696 devices and 9 ports match
+     - 698 devices and 9 ports match
    * - Extraction
-     - 1,171 fF of wiring
+     - 1,167 fF of wiring
    * - Fault reset_drain_via (the reset switch's drain stack stops at Metal5)
      - caught by LVS
 

@@ -408,49 +408,47 @@ Every transistor is drawn with the finger width of its schematic (w/ng), because
      - 25, 29, 26
    * - CLK, CLKB
      - 5
-     - 7.0, 6.5
+     - 6.4, 6.7
    * - data_n, data_p
      - 15
-     - 6.9, 4.8
+     - 6.9, 5.1
    * - tail1a, tail1b, tail2, tail3, tail4
      - 5
      - 20, 19, 15, 16, 24
    * - VINT (besides the integrator)
      - 10
      - 34
-   * - q1, replica_a, replica_b, enable_late, reset_n
+   * - q1, replica_a, replica_b, enable_late, enable_fast, reset_n
      - none
-     - 23, 15, 17, 10, 16
+     - 23, 15, 16, 6.4, 8.5, 13
 
-The detector figures of the model bench with pd_core extracted are set below against the committed parameter files (schematic). They come from ``signoff sim`` on a scratch copy of the lane configuration that also supplies sg13g2_inv_2 (see Design failures), with today's schematic and layout. At slow the bench stops, because the comparator decides the same way in every word.
+The detector figures of the model bench with pd_core extracted are set below against the same bench on the schematic. Both come from ``signoff sim`` with the present schematic (admit chain on enable_fast, words at ±100 ps) on scratch copies of the lane configuration, the extracted one also supplying sg13g2_inv_2 (see Design failures). At slow the bench stops on the extracted core, and its figures there are computed from the deck's word readings by the characterisation's own formula.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - typ, extracted
-     - typ, schematic
-     - slow, schematic
-     - fast, extracted
-     - fast, schematic
-   * - pd_gain_mv_per_ps
-     - 0.693
-     - 0.408
-     - 0.577
-     - 0.433
-     - 0.479
-   * - pd_zero_ps
-     - +15.9
-     - +9.5
-     - +54.7
-     - −10.2
-     - −15.6
-   * - rising and falling zeros (ps)
-     - +29.5, −12.0
-     - +35.2, −27.0
-     - +82.4, +12.1
-     - +7.1, −30.4
-     - −8.5, −24.7
+   * - Corner
+     - Gain (mV/ps), extracted and schematic
+     - Zero (ps), extracted and schematic
+     - Rising and falling zeros (ps), extracted
+     - Rising and falling zeros (ps), schematic
+   * - typ
+     - 0.577, 0.473
+     - +6.4, +21.2
+     - +32.7, −25.6
+     - +51.0, −12.9
+   * - slow
+     - 0.532, 0.509
+     - +54.9, +45.9
+     - +56.7, +52.9
+     - +72.9, +19.1
+   * - fast
+     - 0.454, 0.465
+     - −17.2, −17.0
+     - +2.3, −43.4
+     - −6.6, −28.7
+
+pd_match on the extracted core (``signoff run signoff/pd_core.toml``) reads −23.8, −49.5 and +16.1% at typ, slow and fast, against +13.3, +12.0 and +15.5% on the schematic. The bench reads p4 0.25 UI wide at 2.5 UI after p2 starts. On the extracted core at slow p4 lasts 385 to 425 ps against 445 to 485 ps on the schematic, so the window takes in its falling edge. The middles of the pulses read p2 and p3 at −203 to −216 µA (schematic −200 to −212 µA) and p4 at 241 to 252 µA (schematic 224 to 229 µA), and part of that excess is each tail's charge (15 to 24 fF of wiring against the schematic's 5 fF) settling within the shorter pulse.
 
 Design failures
 ---------------
@@ -804,8 +802,11 @@ Detector sources drawn with wide fingers
 Clock spine coupling
    With the latch gate nets on adjacent tracks, each carried 57 to 61 fF in the first extraction, 23 fF of it between latch_gate_a and latch_gate_b, which switch in opposite directions, and 18 fF between latch_gate_a and enable_late. Each spine net now has an empty track on either side, on the side of the channel next to its latches, which brings it to 25 to 29 fF.
 
-Detector timing with its wiring (open)
-   In the model bench at slow with pd_core extracted (``signoff sim`` on a scratch copy of the lane configuration that also supplies sg13g2_inv_2, see the next note), the detector's comparator decided the same way in every word and the bench stopped (``the comparator never changed its decision``). In the schematic, enable_late reaches the admit latches 28 ps before latch_gate_a closes, when EN rises on a clock edge as the deck drives it. The extracted wiring (reset_n 16 fF, which gates EN at x40, enable_late 10 fF, and the kit cells' own wiring, which their schematic models leave out) makes it 114 ps late, so the admit chain moves by half a period and p2 to p4 start about 200 ps later. Placing x40 to x42 under the admit latches, moving the reset switch to one side of the integrator and giving both nets an empty track on either side cut enable_late from 35 to 10 fF and reset_n from 36 to 16 fF, which was not enough. Grounded capacitors equal to the extracted loads, added to the schematic one group at a time, moved the word readings by up to 180 mV between rising and falling data for the data chain and by about 50 mV for the admit chain and the clock spine, so the core needs timing margin in its schematic rather than shorter wires.
+Detector admit timing with its wiring
+   With the admit latches on enable_late, the extracted wiring (reset_n 16 fF, which then gated EN at x40, enable_late 10 fF, and the kit cells' own wiring, which their schematic models leave out) made enable_late reach the admit latches 114 ps after latch_gate_a closed at slow, where the schematic met it by 28 ps (model bench, scratch copy of the lane configuration that also supplies sg13g2_inv_2). The admit chain then ran half a period late and p2 to p4 started about 200 ps later. Placing x40 to x42 under the admit latches, moving the reset switch to one side of the integrator and giving both nets an empty track on either side cut enable_late from 35 to 10 fF and reset_n from 36 to 16 fF, which was not enough. The admit chain now takes enable_fast (see Detector admit chain a word slot late at slow), and the extracted core admits the same words as the schematic.
+
+Detector deck at slow with pd_core extracted (open)
+   The model bench at slow still stops with ``the comparator never changed its decision`` on the extracted core. Its words nominally at +100 ps sit at +59.3 and +43.6 ps at pd_core's pins, because the extracted input wiring (D 20 fF) slows the deck's data edge, and with the zero at +54.9 ps both read within 7 mV of the pedestal, so the trimmed comparator takes every word the same way. The gain and zero in the table above are computed from the deck's own word readings by the characterisation's formula. The deck needs phases measured at the pins or a wider step before the decision delay can be read.
 
 Detector decks that borrow a kit cell (open)
    The model's detector deck (benches/char_pd.sp) instantiates sg13g2_inv_2, which the lane configuration defines only through pd_core's schematic. With pd_core extracted the deck stops with ``unknown subckt ... sg13g2_inv_2``. A deck of a command bench must bring the kit cells that it uses.
