@@ -448,7 +448,7 @@ The detector figures of the model bench with pd_core extracted are set below aga
      - +2.3, −43.4
      - −6.6, −28.7
 
-pd_match on the extracted core (``signoff run signoff/pd_core.toml``) reads −23.8, −49.5 and +16.1% at typ, slow and fast, against +13.3, +12.0 and +15.5% on the schematic. The bench reads p4 0.25 UI wide at 2.5 UI after p2 starts. On the extracted core at slow p4 lasts 385 to 425 ps against 445 to 485 ps on the schematic, so the window takes in its falling edge. The middles of the pulses read p2 and p3 at −203 to −216 µA (schematic −200 to −212 µA) and p4 at 241 to 252 µA (schematic 224 to 229 µA), and part of that excess is each tail's charge (15 to 24 fF of wiring against the schematic's 5 fF) settling within the shorter pulse.
+pd_match on the extracted core (``signoff run signoff/pd_core.toml``) reads −23.8, −49.5 and +16.1% at typ, slow and fast, where the same bench on the schematic (``signoff sim signoff/pd_core.toml pd_match --schematic``) reads +11.4% at slow. The bench reads p4 0.25 UI wide at 2.5 UI after p2 starts. On the extracted core at slow p4 lasts 385 to 425 ps against 445 to 485 ps on the schematic, so the window takes in its falling edge. The middles of the pulses read p2 and p3 at −203 to −216 µA (schematic −200 to −212 µA) and p4 at 241 to 252 µA (schematic 224 to 229 µA), and part of that excess is each tail's charge (15 to 24 fF of wiring against the schematic's 5 fF) settling within the shorter pulse.
 
 Design failures
 ---------------
