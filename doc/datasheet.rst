@@ -237,7 +237,7 @@ Two rows of standard cells at the top hold the decision latches, their multiplex
      - TopMetal1
      - bottom
 
-The checks below come from ``signoff run signoff/pd_core.toml`` (kind analog). Only wiring capacitance is extracted.
+DRC and extraction below come from ``signoff run signoff/pd_core.toml`` (kind analog), and only wiring capacitance is extracted. The schematic still carries its estimated wire loads (cap_cpara), which LVS refuses as ideal elements, so LVS and the fault were run by the same command on a copy of that configuration whose schematic netlist leaves them out. The extracted core's figures against the schematic's are in the design notes (Layout).
 
 .. list-table::
    :header-rows: 1
