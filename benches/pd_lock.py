@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure, prbs, settle  # noqa: E402
+from model import characterise, measure, prbs, settle  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "pd_lock.sp"
 
@@ -502,7 +502,8 @@ def deck(env, lock=None):
         clock_source("vclkb", "clkbsrc", BURST_START, vdd, CLOCK_EDGE, invert=True),
         f"vrstb rstbsrc 0 pwl(0 0 {GATE_OPEN:.6e} 0 {GATE_OPEN + 40e-12:.6e} {vdd})",
     ]
-    head = [body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", ""]
+    head = [body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+            f".include {characterise.kit_cells()}", ""]
     return "\n".join(head + stimulus) + "\n" + text + "\n", trim_stop
 
 

@@ -31,11 +31,32 @@ def plateau(t, current, centre):
     return measure.charge(t, current, centre - half, centre + half) / (2 * half)
 
 
+def lobe_centre(t, current, t_from, level, t_edge):
+    """Middle of the first lobe above level after t_from.
+
+    p4 is read at its own middle, because its width and place move with the steering
+    chain's delays (a drawn core's p4 is 60 ps narrower than the schematic's).
+    """
+    if level <= 0:
+        raise MatchError(f"no p4 level after the data edge at {t_edge:g} s")
+    after = t >= t_from
+    rises = measure.crossings(t[after], current[after] - level, 0.0, "rise")
+    if rises.size == 0:
+        raise MatchError(f"no p4 after the data edge at {t_edge:g} s")
+    falls = measure.crossings(t[after], current[after] - level, 0.0, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0 or falls[0] - rises[0] < 0.3 * UI:
+        raise MatchError(f"p4 after the data edge at {t_edge:g} s is shorter than 0.3 UI")
+    if rises[0] > t_from + 1.5 * UI:
+        raise MatchError(f"p4 starts more than 1.5 UI after p3 at the data edge at {t_edge:g} s")
+    return (rises[0] + falls[0]) / 2
+
+
 def sequence(t, current, t_edge):
     """Currents of p2, p3 and p4 after one data edge, in A, signed as delivered into VINT.
 
-    p2 starts where the current first turns negative after the p1 peak, and each
-    pulse is read one half and then whole UIs after that.
+    p2 starts where the current first turns negative after the p1 peak, p2 and p3 are
+    read one half and one and a half UI after that, and p4 at the middle of its lobe.
     """
     window = (t >= t_edge) & (t <= t_edge + 2.5 * UI)
     if not window.any():
@@ -50,7 +71,8 @@ def sequence(t, current, t_edge):
     t_start = t[k - 1] + (t[k] - t[k - 1]) * current[k - 1] / (current[k - 1] - current[k])
     if t_start > t_edge + 3 * UI:
         raise MatchError(f"p2 starts more than 3 UI after the data edge at {t_edge:g} s")
-    p2, p3, p4 = (plateau(t, current, t_start + (k + 0.5) * UI) for k in range(3))
+    p2, p3 = (plateau(t, current, t_start + (k + 0.5) * UI) for k in range(2))
+    p4 = plateau(t, current, lobe_centre(t, current, t_start + 1.5 * UI, -0.5 * p3, t_edge))
     if not (p2 < 0 and p3 < 0 and p4 > 0):
         raise MatchError(f"pulse signs {p2:g}, {p3:g}, {p4:g} A after the data edge at {t_edge:g} s")
     if not 0.25 < p4 / -p2 < 4 or not 0.25 < p3 / p2 < 4:

@@ -28,22 +28,6 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 1200 0 0 0 {name=x4 VDD=VDD VSS=VSS prefix=
 C {lab_pin.sym} 1160 0 0 0 {name=l7 lab=CLK}
 C {lab_pin.sym} 1240 0 0 0 {name=l8 lab=clk_balance}
 T {dummy, equal load on clk and clkb} 1140 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l9 lab=latch_gate_a}
-C {lab_pin.sym} 1600 30 0 0 {name=l10 lab=VSS}
-T {wire to 9 latches} 1540 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l11 lab=latch_gate_b}
-C {lab_pin.sym} 1800 30 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l13 lab=select}
-C {lab_pin.sym} 2000 30 0 0 {name=l14 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 0 {name=l15 lab=CLK}
-C {lab_pin.sym} 2200 30 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 0 {name=l17 lab=CLKB}
-C {lab_pin.sym} 2400 30 0 0 {name=l18 lab=VSS}
 C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 0 300 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -90 320 0 0 {name=l19 lab=D}
 C {lab_pin.sym} -90 280 0 0 {name=l20 lab=latch_gate_a}
@@ -153,13 +137,6 @@ C {lab_pin.sym} 1160 1720 0 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 1160 1680 0 0 {name=l98 lab=VDD}
 C {lab_pin.sym} 1160 1760 0 0 {name=l99 lab=data_n}
 C {lab_pin.sym} 1240 1700 0 0 {name=l100 lab=replica_b}
-C {sg13g2_pr/cap_cpara.sym} 1600 1700 0 0 {name=C6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1600 1670 0 0 {name=l101 lab=data_n}
-C {lab_pin.sym} 1600 1730 0 0 {name=l102 lab=VSS}
-T {same wire as select} 1540 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1700 0 0 {name=C7 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1800 1670 0 0 {name=l103 lab=data_p}
-C {lab_pin.sym} 1800 1730 0 0 {name=l104 lab=VSS}
 C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 0 1900 0 0 {name=x30 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -90 1920 0 0 {name=l105 lab=q4}
 C {lab_pin.sym} -90 1880 0 0 {name=l106 lab=VSS}
@@ -454,24 +431,6 @@ C {lab_pin.sym} 2820 4230 0 0 {name=l308 lab=VSS}
 C {lab_pin.sym} 2780 4200 0 0 {name=l309 lab=steer4}
 C {lab_pin.sym} 2820 4170 0 0 {name=l310 lab=tail4}
 C {lab_pin.sym} 2820 4200 0 0 {name=l311 lab=tail4}
-C {sg13g2_pr/cap_cpara.sym} 0 4500 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 4470 0 0 {name=l312 lab=tail1a}
-C {lab_pin.sym} 0 4530 0 0 {name=l313 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 4500 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 4470 0 0 {name=l314 lab=tail1b}
-C {lab_pin.sym} 200 4530 0 0 {name=l315 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 4500 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 4470 0 0 {name=l316 lab=tail2}
-C {lab_pin.sym} 400 4530 0 0 {name=l317 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 4500 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 4470 0 0 {name=l318 lab=tail3}
-C {lab_pin.sym} 600 4530 0 0 {name=l319 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 4500 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 4470 0 0 {name=l320 lab=tail4}
-C {lab_pin.sym} 800 4530 0 0 {name=l321 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 4500 0 0 {name=C15 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 4470 0 0 {name=l322 lab=VINT}
-C {lab_pin.sym} 1000 4530 0 0 {name=l323 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=C16 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4770 0 0 {name=l324 lab=VINT}
 C {lab_pin.sym} 0 4830 0 0 {name=l325 lab=VSS}

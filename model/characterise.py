@@ -59,6 +59,19 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def kit_cells():
+    """The kit's standard-cell netlist, for the stand-in drivers of the decks.
+
+    A drawn block reaches the decks as its extracted netlist, which carries no kit cell,
+    so a kit cell that only its schematic used would otherwise go missing. Cells that the
+    signoff netlist already defines are defined again here, and ngspice keeps the first.
+    """
+    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise CharacterisationError(f"no kit standard-cell netlist at {path}")
+    return path
+
+
 def deck_text(name, env, includes=(), values=None):
     """A bench deck with the corner's header, the cells and the given files included.
 
@@ -72,7 +85,8 @@ def deck_text(name, env, includes=(), values=None):
     text = "\n".join(body[1:])
     for key, value in (values or {}).items():
         text = text.replace("{" + key + "}", value)
-    head = [body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    head = [body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+            f".include {kit_cells()}"]
     head += [f".include {item}" for item in includes]
     return "\n".join(head) + "\n" + text + "\n"
 
@@ -336,10 +350,13 @@ def characterise_strobe(env, folder, channel):
 
 
 # detector deck: words of PD_WORD_UI with one admitted transition at boundary 1, the
-# clock phase stepped word by word; blank words give the reset pedestal
+# clock phase stepped word by word; blank words give the reset pedestal. The words at
+# +-250 ps only make sure that the comparator changes its decision, for its delay, and
+# stay out of the fit, where short p1 pulses would bend the line.
 PD_WORD_UI = 8
 PD_RUN_IN_UI = 4
-PD_PHASES_PS = (None, 100.0, 100.0, -100.0, -100.0, None)
+PD_PHASES_PS = (None, 250.0, 100.0, 100.0, -100.0, -100.0, -250.0, None)
+PD_FIT_LIMIT_PS = 150.0
 PD_EDGE = 50e-12
 
 
@@ -427,7 +444,8 @@ def pd_figures(wave, starts, vdd, phases=PD_PHASES_PS):
         if edge.size == 0:
             raise CharacterisationError("no sampling edge after a data edge")
         rising = bool(np.interp(inside[0] + 100e-12, t, wave["v(d)"]) > half)
-        points.append((edge[0] - inside[0] - UI / 2, value, rising))
+        if abs(phase) <= PD_FIT_LIMIT_PS:
+            points.append((edge[0] - inside[0] - UI / 2, value, rising))
     if not pedestal or len(points) < 4:
         raise CharacterisationError("too few detector words")
 

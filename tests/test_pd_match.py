@@ -18,7 +18,7 @@ EDGES_UI = (4, 10, 16, 22, 28, 34)
 LEVELS = (-0.15, -0.15, 0.0, 0.0, 0.15, 0.15)
 
 
-def waveform(up, down, delay=550e-12, levels=LEVELS, drop=None):
+def waveform(up, down, delay=550e-12, levels=LEVELS, drop=None, p4_late=0.0, p4_width=UI):
     """Bench waveforms with known pulse currents; up and down are per edge (A)."""
     t = np.arange(0, 41 * UI, STEP)
     d = np.zeros_like(t)
@@ -35,7 +35,8 @@ def waveform(up, down, delay=550e-12, levels=LEVELS, drop=None):
         start = edge + UI / 2 + delay
         current[(t >= start - UI / 2) & (t < start)] = 2 * up[k]
         current[(t >= start) & (t < start + 2 * UI)] = -down[k]
-        current[(t >= start + 2 * UI) & (t < start + 3 * UI)] = up[k]
+        p4_start = start + 2 * UI + p4_late
+        current[(t >= p4_start) & (t < p4_start + p4_width)] = up[k]
     clock = np.where(np.floor(t / UI - 0.5) % 2 == 0, VDD, 0.0)
     return {"time": t, "v(d)": d, "v(clk)": clock, "v(vint)": 0.6 + offset,
             "v(vrefpd)": np.full_like(t, 0.6), "i(vhold)": current, "i(vddpd)": np.full_like(t, -1.5e-3)}
@@ -123,3 +124,16 @@ def test_script_fails_without_waveform(tmp_path):
 def test_script_fails_on_garbled_file(tmp_path):
     (tmp_path / "pd_match.txt").write_text("time v(d)\n0 0\nx 1\n")
     assert run_script(tmp_path).returncode != 0
+
+
+def test_narrow_early_p4_read_at_its_middle():
+    # p4 50 ps early and 385 ps wide, as drawn: a window fixed 2.5 UI after p2 would sit on its falling edge
+    up = [210e-6] * 6
+    down = [200e-6] * 6
+    found = figures.figures(waveform(up, down, p4_late=-50e-12, p4_width=385e-12))
+    assert found["mismatch_pct"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_p4_too_short_fails():
+    with pytest.raises(figures.MatchError):
+        figures.figures(waveform([200e-6] * 6, [200e-6] * 6, p4_width=0.2 * UI))
