@@ -1,7 +1,7 @@
 rdphy read path datasheet
 =========================
 
-rdphy receives one byte of an LPDDR-style interface at 1.6 Gb/s per pin in IHP SG13G2 1.2 V CMOS. The strobe is forwarded at 800 MHz, edge-aligned with the data, and each of its edges samples one bit. The transistor lane holds DQ0 with the whole strobe path. All figures here come from schematic netlists with estimated wire loads (no block is drawn yet), and each names the run that made it.
+rdphy receives one byte of an LPDDR-style interface at 1.6 Gb/s per pin in IHP SG13G2 1.2 V CMOS. The strobe is forwarded at 800 MHz, edge-aligned with the data, and each of its edges samples one bit. The transistor lane holds DQ0 with the whole strobe path. The figures here come from schematic netlists with estimated wire loads, except where pd_core takes part: pd_core is drawn, and every bench that holds it simulates its extracted netlist (wiring capacitance only). Each figure names the run that made it.
 
 Operation
 ---------
@@ -48,6 +48,9 @@ Ports of the lane
    * - Q0 to Q7, RCLK
      - out
      - deserialised group and its clock (strobe/4)
+   * - HOLD
+     - in
+     - keeps the detector's EN low through whole words, for the in-place trim of its comparator (the logic's pd_hold)
    * - DEC, DECB
      - out
      - the centring detector's word decision (DEC high: the strobe is late)
@@ -237,7 +240,7 @@ Two rows of standard cells at the top hold the decision latches, their multiplex
      - TopMetal1
      - bottom
 
-DRC and extraction below come from ``signoff run signoff/pd_core.toml`` (kind analog), and only wiring capacitance is extracted. The schematic still carries its estimated wire loads (cap_cpara), which LVS refuses as ideal elements, so LVS and the fault were run by the same command on a copy of that configuration whose schematic netlist leaves them out. The extracted core's figures against the schematic's are in the design notes (Layout).
+The checks below come from ``signoff run signoff/pd_core.toml`` (kind analog), and only wiring capacitance is extracted. pd_core's schematic carries no estimated wire loads, since the extraction holds the drawn ones. The extracted core's figures against the schematic's are in the design notes (Layout).
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +262,7 @@ DRC and extraction below come from ``signoff run signoff/pd_core.toml`` (kind an
 Known limits
 ------------
 
-The lane and the logic are trained on the model and run on schematic netlists with estimated wire loads. No block is drawn yet, so the sampling margin is read with pd_core on its schematic, where the specification asks for it extracted. The far-end drivers are behavioural sources behind 40 Ω, and the strobe drivers are disconnected between bursts by a bench switch. At the slow corner KLU finds no operating point for the lane, so the bench starts its transient from the operating point that the Sparse solver finds.
+The lane and the logic are trained on the model. The lane runs on schematic netlists with estimated wire loads, with pd_core extracted. pd_core's zero moves with the corner, because the widths of its steering pulses depend on the data's direction and the clock phase, so its lock point misses the specification's 30 ps at slow (design notes, Detector pulse widths from the kit's cells). The trained phase trim takes the static part out in the lane. The far-end drivers are behavioural sources behind 40 Ω, and the strobe drivers are disconnected between bursts by a bench switch. At the slow corner KLU finds no operating point for the lane, so the bench starts its transient from the operating point that the Sparse solver finds.
 
 Register map
 ------------

@@ -395,7 +395,7 @@ Layout
 
 pd_core is drawn by ``layout/pd_core.py`` in five rows: two rows of kit standard cells at the top, the steering pairs, the current sources with the reset switch and the integrator, and the bias block. Every analog part hangs from the top of its row. Between two rows runs a channel of Metal3 tracks, one net a track, with a net's pins reaching it on Metal2 from the row below and on Metal4 from the row above, so wires of two rows never cross on one layer. A net whose rows are not adjacent must have a pin in every row between, which then reaches both channels. Supplies run on every channel to straps on both sides, VSS on Metal4 outside and VDD on Metal2 inside. Tracks are given out by left edge, except that the clock nets (CLK, CLKB and the spine of latch_gate_a, latch_gate_b and select), enable_late, reset_n and the five tails get an empty track on either side, on the side of the channel where their pins are, and paired nets (CLK and CLKB, the spine, replica_a and replica_b, the halves of each latch pair and of the p1 path) are drawn to equal spans. VINT never enters a channel: each steering drain takes a via stack to TopMetal1 at the same height, and one straight finger of equal length runs from the capacitor's top plate to each of them.
 
-Every transistor is drawn with the finger width of its schematic (w/ng), because the kit's model gives a wide finger more current than LVS, which compares summed widths, would suggest (see Design failures). The loads that the schematic estimates with cap_cpara are listed below against the extraction (``signoff extract``, Magic, capacitance only, total to every other net).
+Every transistor is drawn with the finger width of its schematic (w/ng), because the kit's model gives a wide finger more current than LVS, which compares summed widths, would suggest (see Design failures). The wire loads that the schematic estimated with cap_cpara before the layout existed are listed below against the extraction (``signoff extract``, Magic, capacitance only, total to every other net). The schematic no longer carries them.
 
 .. list-table::
    :header-rows: 1

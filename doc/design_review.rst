@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before design by reviewers who had no part in it, with the requirements and the plan alone. Each finding below is a case that they worked by hand and showed to fail. The plan was fixed for each, and no limit was eased. A second reading of the plan added cases S1 to S6, and a review of the first lane added L1 to L10. The last column names the test or run that covers each case, and says plainly where that part is not built yet.
+The plan was read before design by reviewers who had no part in it, with the requirements and the plan alone. Each finding below is a case that they worked by hand and showed to fail. The plan was fixed for each, and no limit was eased. A second reading of the plan added cases S1 to S6, and a review of the first lane added L1 to L10. L11 to L13 were found when pd_core was drawn and extracted. The last column names the test or run that covers each case, and says plainly where that part is not built yet.
 
 Serious findings
 ----------------
@@ -144,8 +144,8 @@ The first lane was read as a design review reads it (every leaf's netlist, the l
    * - L1
      - pd_core's up and down currents differ by about 13% and the kit XOR's pins differ by 100 to 200 ps at slow, so the core's zero is +39 ps at slow and −28 ps at fast, and rising and falling data lock 52 ps apart.
      - open
-     - Up and down currents matched within 2% over VINT's swing at every corner, and paired XOR pin orders.
-     - Not built yet. Row pd_lock and a project row for the up/down mismatch will cover it, and stay on the pending list until then.
+     - Not fixed. Five circuit attempts (cascoded sources, switches under cascodes, overlapped switch drive, swapped XOR pins, a replica loop that trims bias_p) are recorded in the design notes. They show that the zero is set mostly by the widths of the steering pulses, which the kit's latches, multiplexers and XORs make depend on the data's direction and the clock phase, and that matching the currents alone makes the slow zero worse.
+     - Row updown_match in signoff/pd_core.toml at every corner on the extracted core, and row pd_lock at slow. Both stay on the pending list.
    * - L2
      - At ss, 1.14 V and 0 °C the lane's operating point fails under KLU and Sparse alike.
      - see design notes
@@ -172,10 +172,10 @@ The first lane was read as a design review reads it (every leaf's netlist, the l
      - The model sweeps the aggressors' phase over one UI and keeps the worst.
      - Row eye_height in the model bench.
    * - L7
-     - benches/pd_core.sp carries a hand-placed stepped-phase stimulus with no generator.
-     - open
-     - The characterisation's detector deck is generated. The lock bench that replaces the hand-placed stimulus is not built yet.
-     - Bench pd_lock, not built yet.
+     - benches/pd_core.sp carried a hand-placed stepped-phase stimulus with no generator.
+     - fixed
+     - benches/pd_core.sp is gone. The lock bench generates its patterns (exact density, fixed seed, both transition senses) and steps the phase word by word in one transient.
+     - Bench pd_lock (row pd_lock at slow, five densities).
    * - L8
      - The detector's decisions were not paired with the words they judge.
      - fixed
@@ -188,6 +188,21 @@ The first lane was read as a design review reads it (every leaf's netlist, the l
      - Logic bench cases a, c and i. The lane's gap and gate timing are those that the logic produces.
    * - L10
      - The detector's comparator could be trimmed only through CAL.
-     - open
-     - The logic has an output (pd_hold) that holds the detector's EN low for an in-place trim. The circuit side is not built yet.
-     - Bench pd_lock, not built yet.
+     - partly fixed
+     - pd_timer has an input HOLD (from the logic's pd_hold) that keeps EN low through whole words while CMP and RST keep their places, so the comparator is trimmed over real word cycles and one code cancels its offset, the reset switch's injection and its kick-back. The search at fast does not yet end at a balanced code.
+     - The pd_timer bench (a held burst in row timer_positions), bench pd_trim (row pd_trim_residual at every corner) and the trim run inside bench pd_lock.
+   * - L11
+     - The detector's admit latches took EN through the replica of the p1 path, so at slow they sampled it after the latch for boundary 0 had closed, and the admit flags ran a UI late (boundary 0 got p1 alone and boundary 11 got p2 to p4 alone). With the drawn wiring the margin at the schematic's own deck fell from 28 ps to −114 ps.
+     - fixed
+     - The admit latches take EN through a NAND and an inverter, as the data latches take D, and p1 keeps the delayed enable. The RST input of the enable NAND is tied off, because pd_timer keeps EN low while RST is high.
+     - Bench pd_lock at density 0.5, and the model bench at slow on the extracted core.
+   * - L12
+     - The decks of the command benches borrowed kit cells (sg13g2_inv_2) that the lane configuration defined only through pd_core's schematic, so every deck stopped once pd_core was extracted.
+     - fixed
+     - The characterisation decks and the lock bench include the kit's standard-cell netlist themselves.
+     - The model and lane benches with pd_core extracted.
+   * - L13
+     - LVS compares the summed width of a transistor, but the kit's model gives a wide finger more current (ten 8 µm fingers carry 211.8 µA where five 16 µm fingers carry 246.8 µA at ss and 105 °C), so a layout with other fingers than the schematic's would pass LVS and miss the detector's match.
+     - fixed
+     - The layout draws every transistor with its schematic's finger width.
+     - pd_match on the extracted core at every corner.
