@@ -63,7 +63,7 @@ Codes are static CMOS levels, bit 0 is the LSB, and code 0 is the shortest delay
 Lane results
 ------------
 
-From the lane bench in the clean CI run ``signoff run signoff/rdphy.toml`` (schematic netlists with estimated wire loads). At each corner the bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes found for DQ0. The lane carries 128 PRBS7 bits in two seamless pairs of BL32 bursts, with both aggressors toggling, DQ0 20 ps late against the strobe at the far end, and one gate close and reopen in a 49 UI gap (GATE_EN falling 13 UI and rising 29 UI after the last far-end strobe edge). A run of 128 bits proves no low error rate, and ngspice's devices are noiseless in transient.
+From the lane bench in the clean CI run ``signoff run signoff/rdphy.toml`` (schematic netlists with estimated wire loads, pd_core extracted). At each corner the bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes found for DQ0. The lane carries 128 PRBS7 bits in two seamless pairs of BL32 bursts, with both aggressors toggling, DQ0 20 ps late against the strobe at the far end, and one gate close and reopen in a 49 UI gap (GATE_EN falling 13 UI and rising 29 UI after the last far-end strobe edge). A run of 128 bits proves no low error rate, and ngspice's devices are noiseless in transient.
 
 .. list-table::
    :header-rows: 1
@@ -77,25 +77,25 @@ From the lane bench in the clean CI run ``signoff run signoff/rdphy.toml`` (sche
      - 0 (128)
      - 0 (128)
    * - sampling margin, left and right (ps)
-     - 291.5, 302.3
-     - 296.7, 297.5
-     - 285.1, 300.8
+     - 291.4, 302.5
+     - 291.4, 303.8
+     - 286.7, 298.9
    * - eye at the sampler input, lane and model, height (mV) and width (ps)
      - 400.8, 621 and 399.1, 622
-     - 400.1, 610 and 399.1, 611
-     - 401.3, 610 and 399.1, 611
+     - 400.5, 610 and 399.1, 611
+     - 400.4, 611 and 399.1, 611
    * - model error (%)
      - 0.4
-     - 0.2
-     - 0.5
+     - 0.3
+     - 0.3
    * - sampling clock duty error, mean (least to most) (ps)
-     - −28.3 (−32.7 to −22.9)
-     - −21.4 (−24.9 to −18.7)
-     - −24.1 (−29.1 to −17.4)
+     - −28.4 (−32.4 to −24.2)
+     - −22.2 (−25.0 to −19.0)
+     - −23.6 (−27.9 to −16.5)
    * - energy per DQ bit, shares included (pJ)
-     - 1.02
-     - 0.89
-     - 1.20
+     - 1.04
+     - 0.92
+     - 1.21
    * - strobe latency, pad to sampling edge (UI)
      - 5
      - 7
@@ -106,12 +106,12 @@ From the lane bench in the clean CI run ``signoff run signoff/rdphy.toml`` (sche
      - 99, 16, 22, 16, 16, 16
    * - detector words, early and late, lane (model)
      - 0, 8 (4, 4)
-     - 3, 5 (6, 2)
-     - 0, 8 (8, 0)
+     - 1, 7 (6, 2)
+     - 3, 5 (8, 0)
 
 The margin is the least distance of a sampling edge at the sampler's clock pin from a crossing of DQ0 with VREF at the sampler input. The sampler's own aperture is not included. Energy is counted over the data part of each burst. The eye is read over exactly the lane's data bits, on the lane's waveform and on the model's noiseless response to the same driver patterns. The duty error is the sampler clock's high time less 625 ps.
 
-The detector's decisions are read per detector word as the logic reads them. They disagree with the model's prediction at every corner, because the detector's clock at pd_core's pins sits 22 to 42 ps later than the model places it (the phase-trim cell's own duty error is not in the parameter file). The detector is to be reworked with its current match and its lock bench.
+The detector's decisions are read per detector word as the logic reads them. They disagree with the model's prediction at every corner. In the run before pd_core was drawn, the detector's clock at pd_core's pins sat 22 to 42 ps later than the model placed it (the phase-trim cell's own duty error is not in the parameter file), and the extracted core's zero also depends on the data's direction by 18 to 59 ps.
 
 Model results
 -------------
@@ -155,7 +155,7 @@ The bathtub (doc/bathtub.png, ``python3 -m model.plot_bathtub``) and the trainin
 Block results
 -------------
 
-Rows from the clean CI run ``signoff run signoff/rdphy.toml``, and the rest from each block's own bench (``make bench BENCH=name CORNER=corner`` or the deck in benches/ at each corner), all on schematic netlists.
+Rows from the clean CI run ``signoff run signoff/rdphy.toml`` and ``signoff run signoff/pd_core.toml``, and the rest from each block's own bench (``make bench BENCH=name CORNER=corner`` or the deck in benches/ at each corner), on schematic netlists except pd_core, which is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -204,12 +204,24 @@ Rows from the clean CI run ``signoff run signoff/rdphy.toml``, and the rest from
      - 0, 217
      - 0, 305
      - 0, 163
-   * - pd_core, gain (mV/ps), zero (ps), ripple (mV)
-     - 0.49, −4.9, 200
-     - 0.53, +39, 230
-     - 0.43, −28, 237
+   * - pd_core extracted, gain (mV/ps), zero (ps), rising and falling zeros (ps)
+     - 0.577, +8.1, +34.9 and −24.6
+     - 0.553, +47.3, +55.2 and +37.2
+     - 0.444, −14.5, +3.6 and −36.9
+   * - pd_core extracted, up/down mismatch at VREFPD and worst (%)
+     - +7.2, +16.5
+     - +14.4, +26.1
+     - +8.7, +17.7
+   * - detector comparator, in-place trim code, residual (mV)
+     - 16, +0.38
+     - 17, −1.88
+     - 14, −4.88
+   * - pd_lock at slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 (ps)
+     -
+     - +32.7, +14.1, +18.2, −46.5, −1.9
+     - 
 
-The sampler's clock-to-Q at slow is longer than one UI, so the deserialiser captures each sample a whole strobe period after its sampling edge. The delays bench reaches each code from the one before it, as the logic does, and a code's delay keeps about 1 ps of its history, which sets the centring step ratio. pd_core's first cut misses its current match, so its zero moves over corners and row pd_lock stays open.
+The sampler's clock-to-Q at slow is longer than one UI, so the deserialiser captures each sample a whole strobe period after its sampling edge. The delays bench reaches each code from the one before it, as the logic does, and a code's delay keeps about 1 ps of its history, which sets the centring step ratio. pd_core's figures come from its extracted netlist in the model bench, pd_match, pd_trim and pd_lock of the clean CI run. Its zero moves over corners and its up and down currents differ by more than 2%, so rows pd_lock, updown_match and (at fast) pd_trim_residual stay open.
 
 Layout
 ------
@@ -262,7 +274,7 @@ The checks below come from ``signoff run signoff/pd_core.toml`` (kind analog), a
 Known limits
 ------------
 
-The lane and the logic are trained on the model. The lane runs on schematic netlists with estimated wire loads, with pd_core extracted. pd_core's zero moves with the corner, because the widths of its steering pulses depend on the data's direction and the clock phase, so its lock point misses the specification's 30 ps at slow (design notes, Detector pulse widths from the kit's cells). The trained phase trim takes the static part out in the lane. The far-end drivers are behavioural sources behind 40 Ω, and the strobe drivers are disconnected between bursts by a bench switch. At the slow corner KLU finds no operating point for the lane, so the bench starts its transient from the operating point that the Sparse solver finds.
+The lane and the logic are trained on the model. The lane runs on schematic netlists with estimated wire loads, with pd_core extracted. pd_core's zero moves with the corner, because the widths of its steering pulses depend on the data's direction and the clock phase, so its lock point misses the specification's 30 ps at slow (design notes, Detector pulse widths from the kit's cells). The trained phase trim takes the static part out in the lane. The far-end drivers are behavioural sources behind 40 Ω, and the strobe drivers are disconnected between bursts by a bench switch. Where KLU finds no operating point for the lane (at fast in the last clean CI run, at slow before pd_core was drawn), the bench starts its transient from the operating point that the Sparse solver finds.
 
 Register map
 ------------

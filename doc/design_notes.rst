@@ -422,33 +422,60 @@ Every transistor is drawn with the finger width of its schematic (w/ng), because
      - none
      - 23, 15, 16, 6.4, 8.5, 13
 
-The detector figures of the model bench with pd_core extracted are set below against the same bench on the schematic. Both come from ``signoff sim`` with the present schematic (admit chain on enable_fast, words at ±100 ps) on scratch copies of the lane configuration, the extracted one also supplying sg13g2_inv_2 (see Design failures). At slow the bench stops on the extracted core, and its figures there are computed from the deck's word readings by the characterisation's own formula.
+Schematic and extracted detector
+   The figures below set the extracted core from the clean CI run against the schematic, both with the admit chain on enable_fast and the detector deck's words at ±100 ps. The schematic figures come from ``signoff sim`` runs of the model bench and of pd_lock at slow, made while the schematic still held its estimated wire loads. pd_match's schematic figures predate the admit change and the reading of p4 at its own middle, and were not run again.
 
-.. list-table::
-   :header-rows: 1
+   .. list-table::
+      :header-rows: 1
 
-   * - Corner
-     - Gain (mV/ps), extracted and schematic
-     - Zero (ps), extracted and schematic
-     - Rising and falling zeros (ps), extracted
-     - Rising and falling zeros (ps), schematic
-   * - typ
-     - 0.577, 0.473
-     - +6.4, +21.2
-     - +32.7, −25.6
-     - +51.0, −12.9
-   * - slow
-     - 0.532, 0.509
-     - +54.9, +45.9
-     - +56.7, +52.9
-     - +72.9, +19.1
-   * - fast
-     - 0.454, 0.465
-     - −17.2, −17.0
-     - +2.3, −43.4
-     - −6.6, −28.7
+      * - Figure
+        - typ, schematic and extracted
+        - slow, schematic and extracted
+        - fast, schematic and extracted
+      * - gain (mV/ps per transition)
+        - 0.473, 0.577
+        - 0.509, 0.553
+        - 0.465, 0.444
+      * - zero (ps)
+        - +21.2, +8.1
+        - +45.9, +47.3
+        - −17.0, −14.5
+      * - rising and falling zeros (ps)
+        - +51.0 and −12.9, +34.9 and −24.6
+        - +72.9 and +19.1, +55.2 and +37.2
+        - −6.6 and −28.7, +3.6 and −36.9
+      * - up/down mismatch at VREFPD, worst over the swing (%)
+        - +5.0 and +13.3, +7.2 and +16.5
+        - +6.2 and +12.0, +14.4 and +26.1
+        - +6.8 and +15.5, +8.7 and +17.7
 
-pd_match on the extracted core (``signoff run signoff/pd_core.toml``) reads −23.8, −49.5 and +16.1% at typ, slow and fast, where the same bench on the schematic (``signoff sim signoff/pd_core.toml pd_match --schematic``) reads +11.4% at slow. The bench reads p4 0.25 UI wide at 2.5 UI after p2 starts. On the extracted core at slow p4 lasts 385 to 425 ps against 445 to 485 ps on the schematic, so the window takes in its falling edge. The middles of the pulses read p2 and p3 at −203 to −216 µA (schematic −200 to −212 µA) and p4 at 241 to 252 µA (schematic 224 to 229 µA), and part of that excess is each tail's charge (15 to 24 fF of wiring against the schematic's 5 fF) settling within the shorter pulse.
+   At slow the lock (pd_lock, error_ps) read as follows, with the comparator trimmed in place to code 18 (residual −0.38 mV) on the schematic and to code 17 (−1.88 mV) on the extracted core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Density
+        - Schematic (ps, window, wrong words)
+        - Extracted (ps, window, wrong words)
+      * - 0.05
+        - +31.8, 10.9, 1 of 11
+        - +32.7, 43.8, 1 of 11
+      * - 0.1
+        - +51.2, 11.9, 2 of 13
+        - +14.1, 9.3, 1 of 13
+      * - 0.2
+        - −1.7, 14.4, 2 of 13
+        - +18.2, 22.5, 2 of 13
+      * - 0.35
+        - +44.7, 29.7, 1 of 14
+        - −46.5, 44.7, 5 of 14
+      * - 0.5
+        - +41.6, 10.4, 0 of 14
+        - −1.9, 9.1, 1 of 14
+
+   The gain at typical rose by 22%, and the typical zero moved 13 ps early, rising data 16 ps and falling data 12 ps. The extraction puts 29 to 33 fF on the clock spine (15 fF estimated) and 6 to 8 fF on data_n and data_p (15 fF estimated), so q1 changes later and the replica earlier, and both lengthen p1, which adds up charge and moves the zero early. At slow the zero moved only 1.4 ps, but its rising and falling parts moved 18 ps toward each other. There p4 is 60 ps narrower on the extracted core (385 to 425 ps against 445 to 485 ps), and each tail carries 15 to 24 fF of wiring against the 5 fF estimated, so more of each short pulse goes into the tail's own charge. These are readings of the loads and pulse widths, and no run separates the two effects. The extracted mismatch is larger because p4's plateau reads 241 to 252 µA against 224 to 229 µA on the schematic at slow, while the sinks moved by less than 2%.
+
+   The lock moved by up to 91 ps between the two netlists at one density, while the zero at slow moved 1.4 ps. A word's decision follows its pattern as much as its phase, because rising and falling data lock 18 to 54 ps apart and each word holds only a few admitted transitions. With 11 to 14 counted words a density, the estimator's window reaches 45 ps and up to 5 of 14 words lie on the wrong side (extracted, density 0.35). The lock figures are so good to about ±40 ps at slow, and more words a density would cost 12 to 17 CPU s each.
 
 Design failures
 ---------------
