@@ -153,6 +153,12 @@ def test_strobe_steps_cover_both_tables_in_opposite_directions():
     assert dict(c.STROBE_STEPS)[255] == 0
 
 
+def test_kit_cells_missing_library_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(c.CharacterisationError):
+        c.kit_cells()
+
+
 def test_pd_figures_known_gain_and_zero():
     starts, stop = c.pd_schedule()
     t = np.arange(0, stop, 1e-12)
@@ -175,7 +181,9 @@ def test_pd_figures_known_gain_and_zero():
             new = VDD - data_level
             data = np.where(t >= t_edge, new, data)
             data_level = new
-            vint = np.where(t >= start + 4 * UI, gain * (phase * 1e-12 - zero), vint)
+            # the +-250 ps words saturate, as short and long p1 pulses do, and must stay out of the fit
+            charge = gain * (float(np.clip(phase, -150.0, 150.0)) * 1e-12 - zero)
+            vint = np.where(t >= start + 4 * UI, charge, vint)
         else:
             vint = np.where(t >= start + 4 * UI, 0.0, vint)
         compare += square(t, start + 6.5 * UI, 0.5 * UI, 1.0, 1)
