@@ -155,7 +155,7 @@ The first lane was read as a design review reads it (every leaf's netlist, the l
      - CI's cost left no room for the rest of the specification.
      - partly fixed
      - Seamless pairs of BL32 bursts with one gate close and reopen, a shorter run-in before the first burst, the other bits' loads as their input stages, the delay lines in one transient a line, KLU in the review benches.
-     - The run-time table in the README, from the clean CI run: 202 CPU minutes against the 200 planned for the whole specification, before the flow and the faults, because pd_lock and pd_trim cost three to ten times their plan. That, the characterisation and the review benches stand on the pending list.
+     - The run-time table in the README, from the last two clean CI runs: 199 and 202 CPU minutes against the 200 planned for the whole specification, before the flow and the faults, because pd_lock and pd_trim cost three to ten times their plan. That, the characterisation and the review benches stand on the pending list.
    * - L4
      - The sampling clock's duty cycle is off by about twice its 10 ps budget.
      - carried

@@ -46,25 +46,25 @@ The trained codes (centring, deskew, phase trim, and the even, odd and detector 
 
 ## Run time
 
-The last clean run of `.ci/run` (a fresh clone with shared/ beside it, HOME unset, on an 8-core machine with nothing else running) took 33.1 minutes of wall time and 202 CPU minutes (12,083 s user, 45 s system). That is over the plan's 200 CPU minutes for the whole specification before the flow and the faults are in, and stands in signoff/pending (ci-cpu). On a 2-core machine the same run would take at least 101 minutes, inside CI's 120-minute limit but with little room. signoff runs the benches and corners in parallel, one thread each. The lane, model, pd_lock and pd_trim benches print their own CPU time; the time of every other run below is its wall time in that CI run, with up to eight runs sharing the eight cores.
+The last clean run of `.ci/run` (a fresh clone with shared/ beside it, HOME unset, on an 8-core machine with nothing else running) took 33.0 minutes of wall time and 199 CPU minutes (11,900 s user, 44 s system); the run before it, on the same design, took 33.1 minutes and 202 CPU minutes. That leaves no room under the plan's 200 CPU minutes for the flow and the faults that are still to come, and stands in signoff/pending (ci-cpu). On a 2-core machine the same run would take at least 100 minutes, inside CI's 120-minute limit but with little room. signoff runs the benches and corners in parallel, one thread each. The lane, model, pd_lock and pd_trim benches print their own CPU time; the time of every other run below is its wall time in the last CI run, with up to eight runs sharing the eight cores.
 
 | Bench | a run (typ, slow, fast) | Plan |
 |---|---|---|
-| lane: characterisation | 187, 182, 196 CPU s | 3 minutes |
-| lane: training in Icarus | 10, 6, 9 CPU s | |
-| lane: transient (pd_core extracted, 142.5 ns) | 783, 771, 863 CPU s (fast from the Sparse operating point) | 15 minutes |
-| lane: whole bench | 1,029, 1,011, 1,277 s | |
-| model (characterisation, fit, eye, settle) | 153, 150, 175 s (characterisation 142, 139, 163 CPU s) | 4 minutes |
-| pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 | 1,006, 859, 773, 795, 812 CPU s | 4 minutes a density |
-| pd_trim (in-place trim and residual) | 564, 473, 623 CPU s | |
-| delays (one transient a line) | 266, 317, 250 s | 6 minutes |
+| lane: characterisation | 181, 169, 193 CPU s | 3 minutes |
+| lane: training in Icarus | 11, 6, 11 CPU s | |
+| lane: transient (pd_core extracted, 142.5 ns) | 745, 702, 816 CPU s (fast from the Sparse operating point) | 15 minutes |
+| lane: whole bench | 992, 926, 1,213 s | |
+| model (characterisation, fit, eye, settle) | 181, 200, 228 s (characterisation 169, 186, 213 CPU s) | 4 minutes |
+| pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 | 919, 786, 722, 735, 720 CPU s | 4 minutes a density |
+| pd_trim (in-place trim and residual) | 621, 502, 682 CPU s | |
+| delays (one transient a line) | 298, 337, 277 s | 6 minutes |
 | sampler_offset | 90 samples (30 a corner) within 141 s of wall time; the deck prints no CPU time | 10 s a sample |
-| dqs_gate, deser, pd_timer | 33 + 129 + 154, 35 + 132 + 155, 37 + 127 + 142 s | 5 minutes together |
-| logic (cocotb, 11 cases) | 62 s | 2 minutes |
+| dqs_gate, deser, pd_timer | 39 + 117 + 157, 38 + 125 + 157, 29 + 130 + 157 s | 5 minutes together |
+| logic (cocotb, 11 cases) | 92 s | 2 minutes |
 | reset | under 1 s | 20 s |
 | signoff/pd_core.toml: DRC, LVS, extraction, fault | 8, 2, 2, 5 s | |
 | signoff/pd_core.toml: pd_match | 36 to 40 CPU s a corner | |
-| make test (netlists, layout, lint, 278 unit tests) | about 1 minute (`make layout` about 3 s) | |
+| make test (netlists, layout, lint, 279 unit tests) | about 1 minute (`make layout` about 3 s) | |
 
 CPU time moves with the load on the machine by up to a quarter between runs of the same benches. pd_lock and pd_trim cost three to ten times their plan, because a word of pd_core, pd_timer and the comparator costs 12 to 17 CPU s at slow, and they stand in signoff/pending (pd-lock-cpu), as do the characterisation (char-cpu) and the three review benches (review-cpu), which are over their budgets in this run.
 
