@@ -7,7 +7,7 @@ CORNER ?= typ
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist channel layout layout-plot lane bench test plots clean lint reset logic cells flow
+.PHONY: all netlist channel layout layout-plot lane bench test plots clean lint reset logic cells flow ci-time
 
 all: netlist channel layout
 
@@ -65,10 +65,14 @@ flow:
 	tclsh flow/run.tcl
 
 clean:
-	rm -rf build/netlist build/channel build/layout build/signoff build/tb_logic build/tb_train build/reset build/flow
+	rm -rf build/netlist build/channel build/layout build/signoff build/tb_logic build/tb_train build/reset build/flow build/ci
 
 # cells of the kit's typical library after a flattened synthesis, BY_BLOCK=1 keeps the hierarchy
 cells:
 	@mkdir -p build
 	yosys -q -l build/cells.log -c rtl/count_cells.tcl >/dev/null 2>&1
 	@grep -E '^=== |cells$$' build/cells.txt
+
+# run-time table of the last signoff runs under build/, from their run folders and .ci/run's step times
+ci-time:
+	$(PYTHON) benches/ci_time.py --build build rdphy pd_core

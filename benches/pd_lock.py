@@ -547,7 +547,9 @@ def main(argv=None):
     levels, phases_s, stop = run_layout(logic, density)
     lock = density is not None
 
-    log, cpu = run_ngspice(folder, deck(env, levels, phases_s, stop, lock))
+    log, _ = run_ngspice(folder, deck(env, levels, phases_s, stop, lock))
+    # printed before the figures, so that a run whose lock is not read still shows its cost
+    print(f"cpu_s = {spice.process_cpu():.0f}")
     records, deck_code, deck_interval = parse_log(log)
     code, interval = replay_trim(records, not lock)
     if code != deck_code:
@@ -586,7 +588,6 @@ def main(argv=None):
     if interval is not None:
         print(f"residual_mv = {sum(interval) / 2 * 1e3:.2f}")
     print(f"analysis_cpu_s = {analysis:.0f}")
-    print(f"cpu_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,12 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def process_cpu():
+    """CPU seconds of this process and every child it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + children_cpu()
+
+
 def run(folder, text, name="run"):
     """One deck in batch mode in its own folder with the kit's .spiceinit.
 

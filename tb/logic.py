@@ -4,6 +4,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from model.spice import process_cpu
 from tb.model import load_params
 
 CASES = ["a_training_typ", "a_training_slow", "a_training_fast", "b_seamless", "c_range_end",
@@ -71,6 +72,7 @@ def main(argv=None):
         print(f"{case}: {result}")
     print(f"failures = {failures}")
     print(f"cases = {len(rows)}")
+    print(f"cpu_s = {process_cpu():.1f}")
     return 0
 
 

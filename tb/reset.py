@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from model.spice import process_cpu
 from tb.runner import SOURCES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +25,7 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", *sources], check=True)
     run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
     print(f"unknown_bits = {unknown_bits(run.stdout)}")
+    print(f"cpu_s = {process_cpu():.1f}")
     return 0
 
 
