@@ -547,6 +547,17 @@ The figures below come from a run of ``tclsh flow/run.tcl`` on the smaller logic
 
 A setup slack of exactly zero marks a latch that borrows within its limit, and the fast hold slack is the HOLD_SLACK_MARGIN that the repair keeps. The detailed router costs most of the CPU time. Its first three passes cost 10 to 14 CPU minutes each whatever the cell count (a scratch copy of a logic of 9,586 cells took as long as the present one), and a fixed number of iterations would not shorten them. The CPU time is well over the plan's 25 minutes.
 
+Sign-off run time
+-----------------
+
+``signoff run`` judges the rows of the specification in one check, and that check starts every bench run that the rows need before it judges any. The runs are listed in the order of the rows, the locked limits file's rows first and the project's own after them, and a run that two rows share is listed once, where it first appears. One worker for each core that the process may use (``os.sched_getaffinity``, or ``-j``) takes the runs from that list in order, so a run starts only when every run above it has started. The locked file lists the lane's rows first, then pd_lock's five densities, the 90 sampler_offset samples, the delays, the model, the logic, the reset test and, last, the flow. On eight cores the lane at three corners and pd_lock at five densities fill the workers at once, and the flow starts only once the runs above it have all started, 12 to 26 minutes into the check. The project's own rows (dqs_gate, deser, pd_timer, pd_trim) follow the flow.
+
+signoff counts every run as one core, whatever the run does. It sets OMP_NUM_THREADS to 1 in a command's environment, and a command that starts threads of its own (the flow's OpenROAD runs) oversubscribes the machine while it runs. The flow script takes its thread count from the cores that the process may use, not from the machine's online cores, so a run pinned to two cores (``taskset -c 0,1``) runs the flow on two threads.
+
+The configuration cannot reorder the locked rows, so the flow is placed early only by making the runs above it short. What the configuration and the benches can do is to keep each run within its budget, so that the flow starts soon and the lane, whose three steps (characterisation, training, transient) run in series, is the longest path. ``.ci/run`` runs the small configuration (signoff/pd_core.toml) beside signoff/rdphy.toml, because the latter's faults check leaves most cores idle at its end. The planted faults run after every other check, each in its own copy of the project, side by side.
+
+Every bench prints its run's CPU time as ``cpu_s`` (a command bench its own process and children, a deck ngspice's own process), and ``make ci-time`` reads each run's start and end from its run folder (the command file that signoff writes as the run starts, and the log's last write), with the CI steps' wall and CPU time that ``.ci/run`` writes to build/ci/times.txt. It prints the CPU time of each bench by corner, the runs that ended last, and the faults' runs.
+
 Design failures
 ---------------
 
