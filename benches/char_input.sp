@@ -31,6 +31,6 @@ let dq_input_cap_ff = -imag(i(vdq)) / (2 * pi * 800e6) * 1e15
 let dqs_input_cap_ff = -imag(i(vst)) / (2 * pi * 800e6) * 1e15
 echo "dq_input_cap_ff = $&dq_input_cap_ff"
 echo "dqs_input_cap_ff = $&dqs_input_cap_ff"
-rusage time
+rusage all
 .endc
 .end

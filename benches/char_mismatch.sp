@@ -84,6 +84,8 @@ cqb9 qb9 0 8f
 
 .control
 set num_threads=1
+* every operating point here ends in gmin stepping, so the plain Newton attempt before it is skipped
+option noopiter
 let supply = @vdd[dc]
 let vmid = supply / 2
 
@@ -160,6 +162,6 @@ while index lt 10
   echo "offset_sample_mv = $&value"
   let index = index + 1
 end
-rusage time
+rusage all
 .endc
 .end

@@ -33,6 +33,6 @@ noise v(xn.dplus, xn.dminus) vnin lin 1 100meg 100meg
 setplot noise1
 let noise_nv = inoise_spectrum * 1e9
 echo "noise_density_nv = $&noise_nv"
-rusage time
+rusage all
 .endc
 .end

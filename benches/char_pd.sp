@@ -49,6 +49,6 @@ set numdgt=12
 save v(d) v(clk) v(clkb) v(cmp) v(vint) v(vrefpd) v(dec) i(vddpd) i(vddcmp)
 tran 20p {tstop} 0 {tmax}
 wrdata pd.txt v(d) v(clk) v(clkb) v(cmp) v(vint) v(vrefpd) v(dec) i(vddpd) i(vddcmp)
-rusage time
+rusage all
 .endc
 .end

@@ -67,6 +67,8 @@ cqbcq qbcq 0 8f
 
 .control
 set num_threads=1
+* every operating point here ends in gmin stepping, so the plain Newton attempt before it is skipped
+option noopiter
 let supply = @vdd[dc]
 let vmid = supply / 2
 
@@ -147,19 +149,21 @@ let aperture_ps = (instants[1] - instants[0]) * 1e12
 echo "aperture_ps = $&aperture_ps"
 let instant_ps = (instants[0] + instants[1]) / 2 * 1e12
 
-* clock edge and clock to q at 10 mV
-tran 10p 4000p
-meas tran clk2 when v(clk)=vmid rise=2
-meas tran clk3 when v(clk)=vmid rise=3
-meas tran qrise when v(qcq)=vmid rise=1 from=1000p
-meas tran qfall when v(qcq)=vmid fall=1 from=2400p
-let rise_ps = (qrise - clk2) * 1e12
-let fall_ps = (qfall - clk3) * 1e12
-let sample_delay_ps = const.instant_ps - clk2 * 1e12
-echo "clk_to_q_rise_ps = $&rise_ps"
-echo "clk_to_q_fall_ps = $&fall_ps"
-echo "sample_delay_ps = $&sample_delay_ps"
+* clock edge and clock to q at 10 mV, which only training reads
+if {clock_to_q}
+  tran 10p 4000p
+  meas tran clk2 when v(clk)=vmid rise=2
+  meas tran clk3 when v(clk)=vmid rise=3
+  meas tran qrise when v(qcq)=vmid rise=1 from=1000p
+  meas tran qfall when v(qcq)=vmid fall=1 from=2400p
+  let rise_ps = (qrise - clk2) * 1e12
+  let fall_ps = (qfall - clk3) * 1e12
+  let sample_delay_ps = const.instant_ps - clk2 * 1e12
+  echo "clk_to_q_rise_ps = $&rise_ps"
+  echo "clk_to_q_fall_ps = $&fall_ps"
+  echo "sample_delay_ps = $&sample_delay_ps"
+end
 
-rusage time
+rusage all
 .endc
 .end

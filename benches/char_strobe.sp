@@ -65,6 +65,6 @@ set numdgt=12
 save v(stn) v(scn) v(xstrobe.amp_out) v(xstrobe.gate_out) v(stb) v(clk0) v(clkb) v(dqn) v(vref) v(pd_amp) i(vstb) i(vbit) i(vctr) i(vref)
 tran 20p {tstop} 0 {tmax}
 wrdata strobe.txt v(stn) v(scn) v(xstrobe.amp_out) v(xstrobe.gate_out) v(stb) v(clk0) v(clkb) v(dqn) v(vref) v(pd_amp) i(vstb) i(vbit) i(vctr) i(vref)
-rusage time
+rusage all
 .endc
 .end

@@ -1,4 +1,5 @@
 import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,19 @@ FIGURES = ("dq_input_cap_ff", "dqs_input_cap_ff", "rx_amp_delay_ps", "pd_amp_del
            "duty_error_ps", "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
            "sampler_aperture_ps", "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps", "pd_residual_mv",
            "pd_dec_delay_ps")
+
+
+def decks_for(environ):
+    """The decks to run: the model's own, or the lane's when RDPHY_DECKS asks for them.
+
+    python3 -m model.make_blocks sets RDPHY_DECKS=lane, because the committed parameter
+    files feed training, which reads every deck.
+    """
+    bench = environ.get("RDPHY_DECKS", "model")
+    if bench not in characterise.BENCH_DECKS:
+        raise characterise.CharacterisationError(f"RDPHY_DECKS is {bench!r}, not one of "
+                                                 f"{', '.join(characterise.BENCH_DECKS)}")
+    return bench
 
 
 def settle_lines(loop, gain, stuck=None):
@@ -27,8 +41,9 @@ def main():
     channel_dir = folder / "channel"
     subprocess.run([sys.executable, "-m", "model.channel", "--out", str(channel_dir)],
                    cwd=characterise.ROOT, check=True)
-    values, cpu = characterise.characterise(env, folder, channel_dir / "channel.spice")
+    values, cpu = characterise.characterise(env, folder, channel_dir / "channel.spice", decks_for(os.environ))
     characterise.write_parameters(folder / "blocks.json", values)
+    characterise.require_keys(values, "model")
 
     logic = settle.logic_parameters()
     loop = settle.worst_run(values, logic)
@@ -45,10 +60,14 @@ def main():
         print(line)
     print(f"ctr_code_limit = {values['ctr_code_limit']}")
     for name in FIGURES:
+        if name not in values:
+            continue
         if values[name] is None:
             print(f"{name} not measured")
             continue
         print(f"{name} = {values[name]:.4g}")
+    for line in characterise.count_lines(folder, cpu):
+        print(line)
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_characterisation_s = {sum(cpu.values()):.1f}")

@@ -38,6 +38,24 @@ DQ_STATE = 0x7F
 STEP_FACTOR = 2.0
 PREAMBLE_UI = 8
 
+# decks each bench runs. Training draws the other samplers' offsets from the mismatch deck's
+# sigma, while the model bench's eye and settle read no mismatch figure and no clock to Q, so
+# char_sampler also skips its last transient there.
+DECKS = ("char_input", "char_strobe", "char_sampler", "char_mismatch", "char_pd")
+BENCH_DECKS = {"lane": DECKS, "model": ("char_input", "char_strobe", "char_sampler", "char_pd")}
+
+# parameter keys that each bench reads: training's check, the lane's phases and model agreement,
+# and the model bench's eye and settle
+BENCH_KEYS = {
+    "lane": ("generator", "corner", "process", "vdd", "temp", "ui_ps", "dq_input_cap_ff", "dqs_input_cap_ff",
+             "rx_amp_delay_ps", "pd_amp_delay_ps", "dqs_gate_delay_ps", "ctr_delay", "dsk_delay", "duty_error_ps",
+             "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms", "sampler_aperture_ps",
+             "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps", "pd_residual_mv", "pd_dec_delay_ps",
+             "supply_ua", "ctr_code_limit"),
+    "model": ("vdd", "ui_ps", "dq_input_cap_ff", "duty_error_ps", "input_noise_mv_rms", "ctr_delay", "ctr_code_limit",
+              "pd_gain_mv_per_ps", "pd_residual_mv"),
+}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 
 
@@ -93,6 +111,30 @@ def run_ngspice(folder, text):
     log, code, _ = spice.run(folder, text)
     spice.check(log, code, folder, CharacterisationError)
     return log, spice.analysis_seconds(log)
+
+
+COUNTS = {"timepoints": re.compile(r"^Transient timepoints\s*=\s*(\d+)", re.MULTILINE),
+          "iterations": re.compile(r"^Total iterations\s*=\s*(\d+)", re.MULTILINE)}
+
+
+def deck_counts(folder):
+    """Timepoints and Newton iterations of every ngspice log under a deck's folder.
+
+    They do not grow with the machine's load, unlike CPU seconds. Every deck ends with
+    rusage all, so a log without them fails.
+    """
+    logs = sorted(Path(folder).rglob("run.log"))
+    if not logs:
+        raise CharacterisationError(f"no ngspice log under {folder}")
+    totals = dict.fromkeys(COUNTS, 0)
+    for path in logs:
+        text = path.read_text()
+        for name, pattern in COUNTS.items():
+            found = pattern.findall(text)
+            if len(found) != 1:
+                raise CharacterisationError(f"{path}: {len(found)} lines of {name}, one expected")
+            totals[name] += int(found[0])
+    return totals
 
 
 def figures_of(log):
@@ -347,9 +389,12 @@ PD_EDGE = 50e-12
 
 
 def pd_schedule(phases=PD_PHASES_PS):
-    """Word starts (s) and the nominal phase of each word's transition (None: no transition)."""
+    """Word starts (s) and the nominal phase of each word's transition (None: no transition).
+
+    The run ends with the last word, 1.5 UI after its compare strobe.
+    """
     starts = [(PD_RUN_IN_UI + k * PD_WORD_UI) * UI for k in range(len(phases))]
-    return starts, (PD_RUN_IN_UI + len(phases) * PD_WORD_UI + 2) * UI
+    return starts, (PD_RUN_IN_UI + len(phases) * PD_WORD_UI) * UI
 
 
 def pd_stimulus(vdd, phases=PD_PHASES_PS):
@@ -443,9 +488,12 @@ def pd_figures(wave, starts, vdd, phases=PD_PHASES_PS):
     _, zero_rise = line_fit(phase_ps[rising], charge_mv[rising])
     _, zero_fall = line_fit(phase_ps[~rising], charge_mv[~rising])
 
-    # decision delay wherever the decision changed
+    # decision delay wherever the decision changed; a decision still on its way at the end of
+    # the run would hide the last word's delay
     delays = []
     dec = wave["v(dec)"]
+    if 0.1 * vdd < dec[-1] < 0.9 * vdd:
+        raise CharacterisationError(f"the comparator's decision is at {dec[-1]:.2f} V at the end of the run")
     changes = measure.crossings(t, dec, half, "both")
     for t_compare in compares:
         after = changes[(changes > t_compare) & (changes < t_compare + PD_WORD_UI * UI)]
@@ -505,13 +553,20 @@ def mismatch_header(env, folder):
     return path
 
 
-def characterise_sampler(env, folder):
-    """Offsets, aperture and clock to Q in one deck; the noise copy in a deck of its own, with no clock to follow."""
+def characterise_sampler(env, folder, clock_to_q=True):
+    """Offsets, aperture and clock to Q in one deck; the noise copy in a deck of its own, with no clock to follow.
+
+    Without clock_to_q the deck stops after the aperture, and the clock to Q and the
+    sampling instant after the clock edge are left out.
+    """
     folder = Path(folder)
-    log, cpu = run_ngspice(folder, deck_text("char_sampler", env))
+    log, cpu = run_ngspice(folder, deck_text("char_sampler", env, values={"clock_to_q": str(int(clock_to_q))}))
     found = figures_of(log)
-    names = ["offset_code0_mv", "offset_code16_mv", "offset_code31_mv", "aperture_ps", "sample_delay_ps",
-             "clk_to_q_rise_ps", "clk_to_q_fall_ps"]
+    names = ["offset_code0_mv", "offset_code16_mv", "offset_code31_mv", "aperture_ps"]
+    if clock_to_q:
+        names += ["sample_delay_ps", "clk_to_q_rise_ps", "clk_to_q_fall_ps"]
+    elif "clk_to_q_rise_ps" in found:
+        raise CharacterisationError("char_sampler ran its clock to Q transient though it was not asked to")
     values = dict(zip(names, require(found, names, "char_sampler")))
     log, cpu_noise = run_ngspice(folder / "noise", deck_text("char_noise", env))
     found = figures_of(log)
@@ -646,13 +701,14 @@ def parameters(env, strobe, sampler, samples, inputs, pd):
         "trim_step_mv": round(step, 3),
         "sampler_offset_code0_mv": round(sampler["offset_code0_mv"], 3),
         "sampler_offset_code31_mv": round(sampler["offset_code31_mv"], 3),
-        "sampler_sigma_mv": round(float(np.std(samples, ddof=1)), 3),
-        "sampler_sigma_samples": len(samples),
+        **({} if samples is None else {"sampler_sigma_mv": round(float(np.std(samples, ddof=1)), 3),
+                                       "sampler_sigma_samples": len(samples)}),
         "input_noise_mv_rms": round(noise_rms_mv(sampler["noise_density_nv"], sampler["aperture_ps"]), 3),
         "input_noise_density_nv": round(sampler["noise_density_nv"], 3),
         "sampler_aperture_ps": round(sampler["aperture_ps"], 2),
-        "sampler_sample_delay_ps": round(sampler["sample_delay_ps"], 2),
-        "sampler_clk_to_q_ps": round(max(sampler["clk_to_q_rise_ps"], sampler["clk_to_q_fall_ps"]), 2),
+        **({"sampler_sample_delay_ps": round(sampler["sample_delay_ps"], 2),
+            "sampler_clk_to_q_ps": round(max(sampler["clk_to_q_rise_ps"], sampler["clk_to_q_fall_ps"]), 2)}
+           if "clk_to_q_rise_ps" in sampler else {}),
         "pd_gain_mv_per_ps": round(pd["pd_gain_mv_per_ps"], 4),
         "pd_zero_ps": round(pd["pd_zero_ps"], 2),
         "pd_zero_rise_ps": round(pd["pd_zero_rise_ps"], 2),
@@ -685,16 +741,42 @@ def parameters(env, strobe, sampler, samples, inputs, pd):
     return placed
 
 
-def characterise(env, folder, channel):
-    """Every block run at the corner; returns (parameters, cpu seconds by deck)."""
+def require_keys(values, bench):
+    """The parameter file, if it holds every key that the bench reads."""
+    if bench not in BENCH_KEYS:
+        raise CharacterisationError(f"no bench {bench!r}, only {', '.join(BENCH_KEYS)}")
+    missing = [key for key in BENCH_KEYS[bench] if key not in values]
+    if missing:
+        raise CharacterisationError(f"the {bench} bench reads {', '.join(missing)}, which the parameter file lacks")
+    return values
+
+
+def characterise(env, folder, channel, bench="lane"):
+    """The decks that the bench needs, run at the corner; returns (parameters, cpu seconds by deck)."""
+    if bench not in BENCH_DECKS:
+        raise CharacterisationError(f"no bench {bench!r}, only {', '.join(BENCH_DECKS)}")
+    decks = BENCH_DECKS[bench]
     folder = Path(folder)
     cpu = {}
     inputs, cpu["char_input"] = characterise_input(env, folder / "char_input")
     strobe, cpu["char_strobe"] = characterise_strobe(env, folder / "char_strobe", channel)
-    sampler, cpu["char_sampler"] = characterise_sampler(env, folder / "char_sampler")
-    samples, cpu["char_mismatch"] = characterise_mismatch(env, folder / "char_mismatch")
+    sampler, cpu["char_sampler"] = characterise_sampler(env, folder / "char_sampler",
+                                                        "sampler_clk_to_q_ps" in BENCH_KEYS[bench])
+    samples = None
+    if "char_mismatch" in decks:
+        samples, cpu["char_mismatch"] = characterise_mismatch(env, folder / "char_mismatch")
     pd, cpu["char_pd"] = characterise_pd(env, folder / "char_pd")
-    return parameters(env, strobe, sampler, samples, inputs, pd), cpu
+    return require_keys(parameters(env, strobe, sampler, samples, inputs, pd), bench), cpu
+
+
+def count_lines(folder, cpu):
+    """One note a deck run: its timepoints, iterations and analysis CPU seconds."""
+    lines = []
+    for name, seconds in cpu.items():
+        counts = deck_counts(Path(folder) / name)
+        lines.append(f"{name}: {counts['timepoints']} timepoints, {counts['iterations']} iterations, "
+                     f"{seconds:.1f} CPU s")
+    return lines
 
 
 def write_parameters(path, values):
@@ -705,6 +787,8 @@ def main():
     parser = argparse.ArgumentParser(description="characterise the blocks at the signoff corner")
     parser.add_argument("--out", type=Path, help="parameter file, default blocks.json in SIGNOFF_DIR")
     parser.add_argument("--check", type=Path, metavar="FILE", help="check the delay tables of a parameter file and run nothing")
+    parser.add_argument("--bench", choices=sorted(BENCH_DECKS), default="lane",
+                        help="run the decks that this bench reads, by default the lane's, which are all of them")
     args = parser.parse_args()
     if args.check:
         check_parameters(json.loads(args.check.read_text()))
@@ -714,8 +798,10 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     channel_dir = folder / "channel"
     subprocess.run([sys.executable, "-m", "model.channel", "--out", str(channel_dir)], cwd=ROOT, check=True)
-    values, cpu = characterise(env, folder, channel_dir / "channel.spice")
+    values, cpu = characterise(env, folder, channel_dir / "channel.spice", args.bench)
     write_parameters(args.out or folder / "blocks.json", values)
+    for line in count_lines(folder, cpu):
+        print(line)
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
 

@@ -205,6 +205,11 @@ def test_pd_figures_known_gain_and_zero():
         found = c.pd_figures(stuck, starts, VDD)
         assert found["pd_dec_delay_ps"] is None and found["pd_stuck_decision"] == held
 
+    # a decision still moving when the run ends fails
+    late = dict(wave, **{"v(dec)": np.where(t > stop - 100e-12, VDD / 2, decision)})
+    with pytest.raises(c.CharacterisationError, match="end of the run"):
+        c.pd_figures(late, starts, VDD)
+
     # a missing compare strobe fails
     wave["v(cmp)"] = np.zeros_like(t)
     with pytest.raises(c.CharacterisationError):
