@@ -69,7 +69,79 @@ Strobe latency limit
    The centring line loses no edge at any code that the logic can use. Only the first pulse after idle is at risk, and only at high codes. In the first char_strobe (one-UI pulses, see Design failures) at slow it left ctr_delay 623 ps wide at code 0 and 576 ps at code 64, which lies below the limit of 68, and the deskew cell at code 8 passed the latter at 549 ps. The first loss at slow was at centring code 255, or at deskew code 24 behind centring code 192. At typical and fast no pulse was lost at any pair of codes.
 
 Characterisation run time
-   The characterisation must stay within 3 CPU minutes a corner. Its decks first cost about 211 CPU s at slow, run one at a time (char_strobe 74 s, char_sampler with the noise copy 53 s, char_mismatch 26 s, char_pd 58 s). Three cuts were kept: char_strobe's idle gap went from 11 to 7 ns and its run-in from 1.25 to 0.625 ns, the noise copy moved to a deck of its own (char_noise), because its held clock made it half of char_sampler's cost, and char_pd steps six words instead of eight. The regeneration runs then cost 144, 155 and 206 to 223 CPU s at slow, typ and fast, one deck at a time on a loaded machine. Three further attempts were not kept. A 100 ps maximum step in char_sampler and char_mismatch moved the offset at code 31 by 5 mV and ran slower. A 100 ps maximum step in char_pd moved the detector's figures by 2 to 3% for 7% of its time. Splitting char_sampler into an offset deck and an aperture deck saved about 35 s but halved the load on the clock driver, which moved the trim step at slow by 28%. In a clean CI run made while other simulations shared the machine it took 197 to 237 CPU s a corner, and in two later clean CI runs, with eight runs of their own on eight cores, 141 to 170 and 152 to 191 CPU s, so it stays on the pending list.
+   The characterisation must stay within 3 CPU minutes a corner in each bench that runs it, and the model bench within 4. Its decks first cost about 211 CPU s at slow, run one at a time (char_strobe 74 s, char_sampler with the noise copy 53 s, char_mismatch 26 s, char_pd 58 s). Three cuts were kept then: char_strobe's idle gap went from 11 to 7 ns and its run-in from 1.25 to 0.625 ns, the noise copy moved to a deck of its own (char_noise), because its held clock made it half of char_sampler's cost, and char_pd steps six words instead of eight. Three attempts were not kept. A 100 ps maximum step in char_sampler and char_mismatch moved the offset at code 31 by 5 mV and ran slower. A 100 ps maximum step in char_pd moved the detector's figures by 2 to 3% for 7% of its time. Splitting char_sampler into an offset deck and an aperture deck saved about 35 s but halved the load on the clock driver, which moved the trim step at slow by 28%.
+
+   Each bench now runs only the decks whose figures it reads. Training reads every deck: the other samplers' offsets are drawn from the mismatch deck's sigma, the comparators decide with the noise deck's input noise, and its parameter check asks for the clock to Q. The lane therefore runs them all, and ``python3 -m model.characterise --out PATH`` does so by default (``--bench lane``). The model bench's eye and settle loop read the input capacitance, the duty error, the input noise, the centring table and code limit, and the detector's gain and residual. It runs neither char_mismatch nor char_sampler's last transient (clock to Q at 10 mV, 477 of its 2,461 timepoints at typical). ``--bench model`` makes the same choice. Both refuse a parameter file that lacks a key which their bench reads, and the lane's keys cover every key of training's check. python3 -m model.make_blocks sets RDPHY_DECKS=lane for the model bench, because the committed parameter files feed training.
+
+   Every deck ends with ``rusage all``, and the characterisation prints each deck's timepoints, Newton iterations and analysis CPU seconds. Device evaluation takes 86 to 90% of every deck's analysis time, so CPU time follows the iterations. Two cuts leave the parameter files as they were. Each of char_sampler's 18 operating points and char_mismatch's 7 spends the plain Newton attempt's 100 iterations without converging and then converges by gmin stepping, so both decks skip the attempt (``option noopiter``), and every figure stays the same. char_pd ends with its last word instead of 2 UI later, which leaves its last decision 1.5 UI (937 ps) after the compare strobe to settle, and the run fails if the decision is still between rails at the end. The detector's supply current, averaged up to the last point of the run, moved by 0.002%, below the file's rounding, and no other figure moved.
+
+   The counts below come from runs of each deck alone on the header and cells of a model bench's run folder, old and new deck, and from the model bench itself (``signoff sim signoff/rdphy.toml model``, schematic with pd_core extracted) with the new decks, with RDPHY_DECKS=lane (the lane's set) and without (the model bench's set). char_strobe and char_input did not change. Every parameter file of the lane's set at typ, slow and fast was equal, key for key, to the committed one, and the model bench's set printed the same eye height (387.3, 387.5 and 387.6 mV) and settle words (420, 308 and 572), so the trained codes cannot move.
+
+   .. list-table:: Newton iterations, old deck and new (timepoints in parentheses where they changed)
+      :header-rows: 1
+
+      * - Deck
+        - typ
+        - slow
+        - fast
+      * - char_strobe
+        - 15,272
+        - 14,415
+        - 15,841
+      * - char_sampler with char_noise, lane
+        - 11,806 and 9,988
+        - 11,327 and 9,509
+        - 12,041 and 10,223
+      * - char_sampler with char_noise, model bench
+        - 11,806 and 8,417 (2,461 and 1,984)
+        - 11,327 and 7,994 (2,440 and 1,967)
+        - 12,041 and 8,648 (2,468 and 1,990)
+      * - char_mismatch, lane only
+        - 3,768 and 3,061
+        - 3,554 and 2,847
+        - 5,411 and 3,272
+      * - char_pd
+        - 8,403 and 8,234 (1,818 and 1,774)
+        - 7,715 and 7,542 (1,785 and 1,740)
+        - 9,462 and 9,269 (1,976 and 1,925)
+      * - char_input
+        - 283
+        - 206
+        - 33
+      * - lane's characterisation
+        - 39,532 and 36,838 (−6.8%)
+        - 37,217 and 34,519 (−7.2%)
+        - 42,788 and 38,638 (−9.7%)
+      * - model bench's characterisation
+        - 39,532 and 32,206 (−18.5%)
+        - 37,217 and 30,157 (−19.0%)
+        - 42,788 and 33,791 (−21.0%)
+
+   No quiet machine was available. Every run shared the eight cores with three other engineers' simulations at a load average of 7 to 9, which roughly doubles CPU time against the uncontended figures in the README. Run in pairs at the same time at typ, the old and new char_sampler took 80.3 and 67.5 CPU s, and char_mismatch 42.1 and 35.7 s. The model bench's analysis CPU seconds were as below.
+
+   .. list-table:: Characterisation in the model bench, analysis CPU s on the loaded machine
+      :header-rows: 1
+
+      * - Decks
+        - typ
+        - slow
+        - fast
+      * - old, every deck (typ and slow side by side)
+        - 391.5
+        - 356.9
+        - not run
+      * - new, the lane's set (typ and slow side by side)
+        - 352.0
+        - 332.5
+        - 351.5
+      * - new, the model bench's set
+        - 289.0
+        - 264.5
+        - 318.3
+
+   Scaled by the iterations, the uncontended figures of the README (lane 181, 169 and 193 CPU s, model 181, 200 and 228 s) become about 169, 157 and 174 CPU s for the lane's characterisation and 147, 162 and 180 s for the model bench's. The model bench adds about 12 CPU s to its characterisation (channel fit 1.9 s, responses 0.9 s, eye 3.5 s, settle 0.3 s, and 1 to 2 s of start-up for each ngspice run), so it comes to about 159 to 192 CPU s a corner. The second clean run in the README, with lane characterisations of 238 and 214 CPU s, would scale to 222 and 198 s, so the lane's 3 minutes are not shown to hold until a clean CI run measures them, and the row stays on the pending list.
+
+   Further attempts on the two largest decks were not kept. A relative tolerance of 2e-3 instead of 1e-3 cut char_strobe from 3,214 to 2,195 timepoints (149 to 117 CPU s side by side at typ), but it moved the centring table by +59 to +85 ps, the deskew table by +6 to +23 ps and the duty error by up to 38 ps. So the strobe path's figures are good to a few tens of ps against the solver tolerance, which is worth knowing when the model and the lane disagree. Gear integration took 4,543 timepoints and 184 CPU s against 3,214 and 149. Bursts of four strobe periods instead of five, the last period not being measured, cut char_strobe to 2,774 timepoints and 105 CPU s, but the centring table moved by +4 to +22 ps and the duty error by up to 28 ps, because the measured edges leave the centring line while the later ones are still entering it. char_strobe's operating point takes 1,584 iterations of gmin stepping. Skipping the plain Newton attempt there saved 3 iterations (and 3 of 8,403 in char_pd), and neither source stepping alone (``option gminsteps=0``) nor ten fixed gmin steps (``option gminsteps=10``) found an operating point.
 
 Sampler noise
    .noise cannot run on a clocked comparator, so the density is read at the integration nodes with the clock held at 0.4 VDD, where the input pair conducts and the precharge devices still hold those nodes up, as at the start of an evaluation. The input-referred density at 100 MHz is integrated over the noise bandwidth of an integrator as wide as the aperture, 1/(2 aperture). At typical (run ``signoff sim signoff/rdphy.toml model --corner typ``, schematic) this gives 0.86 mV rms, close to the 1 mV that the plan assumed.
