@@ -141,6 +141,8 @@ Characterisation run time
 
    Scaled by the iterations, the uncontended figures of the README (lane 181, 169 and 193 CPU s, model 181, 200 and 228 s) become about 169, 157 and 174 CPU s for the lane's characterisation and 147, 162 and 180 s for the model bench's. The model bench adds about 12 CPU s to its characterisation (channel fit 1.9 s, responses 0.9 s, eye 3.5 s, settle 0.3 s, and 1 to 2 s of start-up for each ngspice run), so it comes to about 159 to 192 CPU s a corner. The second clean run in the README, with lane characterisations of 238 and 214 CPU s, would scale to 222 and 198 s, so the lane's 3 minutes are not shown to hold until a clean CI run measures them, and the row stays on the pending list.
 
+   The planted fault pd_merge_order, applied to a copy of the project, still failed centring_settle with 20,000 words in the model bench's set at typ (detector gain −0.926 mV/ps) and at slow (the comparator held one decision), at 305.6 and 269.2 analysis CPU s on the loaded machine. Its three model runs now cost what the model bench costs.
+
    Further attempts on the two largest decks were not kept. A relative tolerance of 2e-3 instead of 1e-3 cut char_strobe from 3,214 to 2,195 timepoints (149 to 117 CPU s side by side at typ), but it moved the centring table by +59 to +85 ps, the deskew table by +6 to +23 ps and the duty error by up to 38 ps. So the strobe path's figures are good to a few tens of ps against the solver tolerance, which is worth knowing when the model and the lane disagree. Gear integration took 4,543 timepoints and 184 CPU s against 3,214 and 149. Bursts of four strobe periods instead of five, the last period not being measured, cut char_strobe to 2,774 timepoints and 105 CPU s, but the centring table moved by +4 to +22 ps and the duty error by up to 28 ps, because the measured edges leave the centring line while the later ones are still entering it. char_strobe's operating point takes 1,584 iterations of gmin stepping. Skipping the plain Newton attempt there saved 3 iterations (and 3 of 8,403 in char_pd), and neither source stepping alone (``option gminsteps=0``) nor ten fixed gmin steps (``option gminsteps=10``) found an operating point.
 
 Sampler noise
