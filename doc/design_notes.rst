@@ -75,7 +75,7 @@ Characterisation run time
 
    Every deck ends with ``rusage all``, and the characterisation prints each deck's timepoints, Newton iterations and analysis CPU seconds. Device evaluation takes 86 to 90% of every deck's analysis time, so CPU time follows the iterations. Two cuts leave the parameter files as they were. Each of char_sampler's 18 operating points and char_mismatch's 7 spends the plain Newton attempt's 100 iterations without converging and then converges by gmin stepping, so both decks skip the attempt (``option noopiter``), and every figure stays the same. char_pd ends with its last word instead of 2 UI later, which leaves its last decision 1.5 UI (937 ps) after the compare strobe to settle, and the run fails if the decision is still between rails at the end. The detector's supply current, averaged up to the last point of the run, moved by 0.002%, below the file's rounding, and no other figure moved.
 
-   The counts below come from runs of each deck alone on the header and cells of a model bench's run folder, old and new deck, and from the model bench itself (``signoff sim signoff/rdphy.toml model``, schematic with pd_core extracted) with the new decks, with RDPHY_DECKS=lane (the lane's set) and without (the model bench's set). char_strobe and char_input did not change. Every parameter file of the lane's set at typ, slow and fast was equal, key for key, to the committed one, and the model bench's set printed the same eye height (387.3, 387.5 and 387.6 mV) and settle words (420, 308 and 572), so the trained codes cannot move.
+   The counts below come from runs of each deck alone on the header and cells of a model bench's run folder, old and new deck, and from the model bench itself (``signoff sim signoff/rdphy.toml model``, schematic with pd_core extracted) with the new decks, with RDPHY_DECKS=lane (the lane's set) and without (the model bench's set). char_strobe and char_input did not change. Every parameter file of the lane's set at typ, slow and fast was equal, key for key, to the committed one, and the model bench's set printed the same eye height (387.3, 387.5 and 387.6 mV) and settle words (420, 308 and 572). ``python3 -m tb.train`` on the three files gave the codes as before (centring, deskew, phase trim and the even, odd and detector trims 48, 16, 25, 16, 16, 16 at typ, 41, 16, 29, 16, 16, 15 at slow and 99, 16, 22, 16, 16, 16 at fast).
 
    .. list-table:: Newton iterations, old deck and new (timepoints in parentheses where they changed)
       :header-rows: 1
