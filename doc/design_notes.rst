@@ -143,7 +143,7 @@ Characterisation run time
 
    The planted fault pd_merge_order, applied to a copy of the project, still failed centring_settle with 20,000 words in the model bench's set at typ (detector gain −0.926 mV/ps) and at slow (the comparator held one decision), at 305.6 and 269.2 analysis CPU s on the loaded machine. Its three model runs now cost what the model bench costs.
 
-   Further attempts on the two largest decks were not kept. A relative tolerance of 2e-3 instead of 1e-3 cut char_strobe from 3,214 to 2,195 timepoints (149 to 117 CPU s side by side at typ), but it moved the centring table by +59 to +85 ps, the deskew table by +6 to +23 ps and the duty error by up to 38 ps. So the strobe path's figures are good to a few tens of ps against the solver tolerance, which is worth knowing when the model and the lane disagree. Gear integration took 4,543 timepoints and 184 CPU s against 3,214 and 149. Bursts of four strobe periods instead of five, the last period not being measured, cut char_strobe to 2,774 timepoints and 105 CPU s, but the centring table moved by +4 to +22 ps and the duty error by up to 28 ps, because the measured edges leave the centring line while the later ones are still entering it. char_strobe's operating point takes 1,584 iterations of gmin stepping. Skipping the plain Newton attempt there saved 3 iterations (and 3 of 8,403 in char_pd), and neither source stepping alone (``option gminsteps=0``) nor ten fixed gmin steps (``option gminsteps=10``) found an operating point.
+   Further attempts on the two largest decks were not kept. A relative tolerance of 2e-3 instead of 1e-3 cut char_strobe from 3,214 to 2,195 timepoints (149 to 117 CPU s side by side at typ), but it moved the centring table by +59 to +85 ps, the deskew table by +6 to +23 ps and the duty error by up to 38 ps. So the strobe path's figures are good to a few tens of ps against the solver tolerance, which is worth knowing when the model and the lane disagree. Gear integration took 4,543 timepoints and 184 CPU s against 3,214 and 149. Bursts of four strobe periods instead of five, the last period not being measured, cut char_strobe to 2,774 timepoints and 105 CPU s, but the centring table moved by +4 to +22 ps and the duty error by up to 28 ps, which suggests that the measured edges still feel the later ones in the centring line. char_strobe's operating point takes 1,584 iterations of gmin stepping. Skipping the plain Newton attempt there saved 3 iterations (and 3 of 8,403 in char_pd), and neither source stepping alone (``option gminsteps=0``) nor ten fixed gmin steps (``option gminsteps=10``) found an operating point. A shunt of 1 TΩ on every node (``option rshunt=1e12``), which no physical figure should notice, left that gmin stepping as long as before and moved the centring table by −4 to +9 ps, the deskew table by up to 6 ps and the duty error by up to 10 ps. char_strobe's figures therefore carry numerical scatter of that size. The looser tolerance and the shorter bursts moved the centring table further than that, and in one direction.
 
 Sampler noise
    .noise cannot run on a clocked comparator, so the density is read at the integration nodes with the clock held at 0.4 VDD, where the input pair conducts and the precharge devices still hold those nodes up, as at the start of an evaluation. The input-referred density at 100 MHz is integrated over the noise bandwidth of an integrator as wide as the aperture, 1/(2 aperture). At typical (run ``signoff sim signoff/rdphy.toml model --corner typ``, schematic) this gives 0.86 mV rms, close to the 1 mV that the plan assumed.
