@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from model import characterise, eye, response, settle
+from model import characterise, eye, response, settle, spice
 
 FIGURES = ("dq_input_cap_ff", "dqs_input_cap_ff", "rx_amp_delay_ps", "pd_amp_delay_ps", "dqs_gate_delay_ps",
            "duty_error_ps", "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
@@ -71,6 +71,7 @@ def main():
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_characterisation_s = {sum(cpu.values()):.1f}")
+    print(f"cpu_s = {spice.process_cpu():.1f}")
 
 
 if __name__ == "__main__":
