@@ -69,7 +69,6 @@ compose ctr_codes values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21
 
 * slot timing in seconds
 let edge = 50e-12
-let settle = 300e-12
 let guard = 100e-12
 compose offsets values 0 50e-12 625e-12 675e-12 1250e-12 1300e-12 1875e-12 1925e-12
 compose levels values 0 1 1 0 0 1 1 0
@@ -84,14 +83,17 @@ let late = 0
 * each line in a run of its own, its code changed only while no edge is in it
 foreach line 1 2
   setplot const
+  * after a code change the centring line's switched units need 300 ps at slow, the deskew line's 100 ps
   if $line = 1
     let list = ctr_codes
     let bits = 8
     let reach = 9e-9
+    let settle = 300e-12
   else
     let list = dsk_codes
     let bits = 5
     let reach = 3e-9
+    let settle = 100e-12
   end
   let lowest = vecmin(list)
   let highest = vecmax(list)
@@ -189,6 +191,7 @@ foreach line 1 2
 
     save v(line_in) v(line_out) v(clkb)
     tran 10p $&stop_time 0 $&limit
+    rusage tranpoints traniter
 
     * the probe's bound is the later edge of each code, from the input's last fall
     if $pass = 1
@@ -279,5 +282,8 @@ setscale step
 set wr_singlescale
 set wr_vecnames
 wrdata delays_table.txt dsk_code dsk_rise_ps dsk_fall_ps ctr_code ctr_rise_ps ctr_fall_ps
+
+* rusage reports wall time, so the process's own CPU time is read from /proc
+echo cpu_s = `python3 -c "import os;r=lambda p:open('/proc/%d/stat'%p).read().rsplit(')')[-1].split();s=r(int(r(os.getppid())[1]));print('%.1f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"`
 .endc
 .end

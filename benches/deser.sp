@@ -79,6 +79,7 @@ crclk rclk 0 20f
 set num_threads=1
 save v(rclk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(da) v(db)
 tran 5p $&tstop 0 20p
+rusage tranpoints traniter
 linearize v(rclk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(da) v(db)
 
 compose pattern values 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0
@@ -217,5 +218,8 @@ echo "q_settle_ps = $&q_settle_ps"
 echo "q_early_ps = $&q_early_ps"
 echo "sampler_delay_min_ps = $&sampler_delay_min_ps"
 echo "sampler_delay_max_ps = $&sampler_delay_max_ps"
+
+* rusage reports wall time, so the process's own CPU time is read from /proc
+echo cpu_s = `python3 -c "import os;r=lambda p:open('/proc/%d/stat'%p).read().rsplit(')')[-1].split();s=r(int(r(os.getppid())[1]));print('%.1f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"`
 .endc
 .end

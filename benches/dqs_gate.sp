@@ -51,7 +51,10 @@ xwire2 out2 0 cparasitic C=20f
 
 .control
 set num_threads=1
-tran 5p 164n
+
+* the sweep is judged on counts and widths, which a 10 ps step reads within 1 ps, so only the bursts keep 5 ps
+tran 5p 164n 0 10p
+rusage tranpoints traniter
 let supply = v(vgate)[0]
 let half = supply / 2
 let low = 0.1 * supply
@@ -72,14 +75,18 @@ let down10 = mean((now lt low) * (before ge low)) * (npts - 1)
 let runts = abs(up10 - up90) + abs(down90 - down10)
 
 * pulse and gap widths at mid rail
+let least_width = 1
+let least_gap = 1
 let k = 1
 while k <= up50
   meas tran rise_at when v(out)=$&half rise=$&k
   meas tran fall_at when v(out)=$&half fall=$&k
+  let least_width = min(least_width, fall_at - rise_at)
   if fall_at - rise_at lt limit
     let runts = runts + 1
   end
   if k > 1
+    let least_gap = min(least_gap, rise_at - last_fall)
     if rise_at - last_fall lt limit
       let runts = runts + 1
     end
@@ -88,13 +95,18 @@ while k <= up50
   let k = k + 1
 end
 
+let least_width_ps = least_width * 1e12
+let least_gap_ps = least_gap * 1e12
 echo "pulses = $&up50"
 echo "runts = $&runts"
+echo "least_width_ps = $&least_width_ps"
+echo "least_gap_ps = $&least_gap_ps"
 
 * bursts in a run of their own, so the sweep's devices are not carried through it
 alterparam part = 2
 reset
 tran 5p 32n
+rusage tranpoints traniter
 let supply = v(vgate)[0]
 let half = supply / 2
 let high = 0.9 * supply
@@ -141,5 +153,8 @@ end
 echo "first_edge_passed = $&first_edge_passed"
 echo "burst_edges = $&burst_edges"
 echo "shut_edges = $&shut_edges"
+
+* rusage reports wall time, so the process's own CPU time is read from /proc
+echo cpu_s = `python3 -c "import os;r=lambda p:open('/proc/%d/stat'%p).read().rsplit(')')[-1].split();s=r(int(r(os.getppid())[1]));print('%.1f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"`
 .endc
 .end

@@ -41,6 +41,7 @@ xw_rst rst 0 cparasitic C=10f
 set num_threads=1
 save v(en) v(cmp) v(rst)
 tran 5p $&tstop 0 20p
+rusage tranpoints traniter
 linearize v(en) v(cmp) v(rst)
 
 compose burst_start values $&tb1 $&tb2
@@ -207,5 +208,8 @@ echo "rst_delay_ps = $&rst_delay_ps"
 echo "edge_delay_ps = $&edge_delay_ps"
 echo "words = $&words"
 echo "held_words = $&held_words"
+
+* rusage reports wall time, so the process's own CPU time is read from /proc
+echo cpu_s = `python3 -c "import os;r=lambda p:open('/proc/%d/stat'%p).read().rsplit(')')[-1].split();s=r(int(r(os.getppid())[1]));print('%.1f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"`
 .endc
 .end

@@ -2,6 +2,10 @@
 
 .param vref={vdd/2} tper=1250p
 
+* every operating point of the search failed its direct Newton solve and fell back to gmin stepping,
+* which reaches the same point, so the direct attempt is skipped
+.option noopiter
+
 vdd vdd 0 {vdd}
 
 * clock stand-in for the dsk_delay driver
@@ -190,5 +194,8 @@ else
   echo "offset after trim not measured: undecided $&undecided, outside range $&widened"
 end
 echo "runs = $&runs"
+
+* rusage reports wall time, so the process's own CPU time is read from /proc
+echo cpu_s = `python3 -c "import os;r=lambda p:open('/proc/%d/stat'%p).read().rsplit(')')[-1].split();s=r(int(r(os.getppid())[1]));print('%.1f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"`
 .endc
 .end

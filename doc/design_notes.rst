@@ -620,6 +620,71 @@ Delays bench run time
 
    The bench costs 264 to 330 CPU seconds at typical over five runs, 313 to 347 s at slow and 284 to 320 s at fast, the spread coming from the other work on the machine. KLU made no difference to it in a back-to-back pair. All 256 centring codes would need about 6 times the centring line's simulated time (about 25 CPU minutes at slow), so the bench keeps every step of section 1 and every carry.
 
+   Each deck of the delays, sampler_offset, dqs_gate, deser and pd_timer benches now prints its own CPU time as ``cpu_s``, the user and system time of the ngspice process, read from /proc by a one-line Python call at the end of the control section. ngspice's ``rusage`` cannot give it, because in ngspice 45 its analysis time is wall time: three runs of one deck pinned to one core each reported 33 s for about 11 s of CPU. The figure is written with ``echo`` and a backquoted command, because ``let`` lowercases the command's text, which broke the Python call. The decks also print each transient's timepoints and Newton iterations, which do not depend on the load. The runs below were made while other work kept the 8-core machine fully loaded (load average 8 to 10), which roughly doubles every CPU time against a quiet machine, so CPU times are compared only between runs made side by side and the counts carry the comparison.
+
+   The coarse run costs 2,109 of 69,985 timepoints and 6,617 of 217,570 iterations at typical (3%). Without it every slot would need the reach of the highest code, which would more than double the centring line's simulated time, so it stays. The settling time after a code change was measured on each line at slow, where it is longest. On the deskew line 100 ps gave the same delays as 300 ps within 0.04 ps and the same steps within 0.07 ps, so its slots now settle for 100 ps. On the centring line 100 ps and 200 ps left the delay at code 254 early by 0.55 ps and 0.18 ps against 300 ps and moved the carry steps by up to 0.51 ps and 0.17 ps, so that line keeps 300 ps. The centring line's settling decays with about 90 ps at slow, and at typical 100 ps moved no delay by more than 0.08 ps, which is why the earlier check at typical did not show it.
+
+   .. list-table:: Delays bench before and after, schematic, ``signoff sim signoff/rdphy.toml delays --corner C --out DIR`` (typical after run side by side with the before deck run by hand)
+      :header-rows: 1
+
+      * - Figure
+        - typ before
+        - typ after
+        - slow before
+        - slow after
+      * - dsk_step_ps
+        - 11.677
+        - 11.677
+        - 16.374
+        - 16.374
+      * - dsk_range_ps
+        - 296.025
+        - 296.016
+        - 394.48
+        - 394.50
+      * - dsk_min_step_ps
+        - 8.213
+        - 8.190
+        - 10.208
+        - 10.209
+      * - ctr_range_ps
+        - 1859.758
+        - 1859.758
+        - 2511.5
+        - 2511.5
+      * - ctr_step_ratio
+        - 0.8721
+        - 0.8721
+        - 0.8334
+        - 0.8334
+      * - ctr_min_step_ps
+        - 6.176
+        - 6.176
+        - 6.492
+        - 6.492
+      * - dsk_delay0_ps, ctr_delay0_ps
+        - 475.33, 2180.1
+        - 475.33, 2180.1
+        - 659.39, 3012.8
+        - 659.39, 3012.8
+      * - dsk_skew_ps
+        - 5.108
+        - 5.101
+        - 8.548
+        - 8.527
+      * - timepoints, iterations
+        - 69,985, 217,570
+        - 68,736, 214,768
+        - not counted
+        - 79,995, 242,493
+      * - CPU time (loaded machine)
+        - 708 s
+        - 703 s
+        - 785 s
+        - 762 s, not side by side
+
+   The cut is 1.8% of the timepoints, because the bench's cost is the 5 ps step over the lines' own delay and two strobe periods a code, and the idle time left in a slot is about a tenth of it. Three other changes were tried on the centring line alone with codes 0, 1, 15, 16, 127, 128, 254 and 255 at typical, from the signoff deck run by hand, and none was kept. A 10 ps maximum step with trtol 1 took 4,349 timepoints against 8,638 (the step limit still binds everywhere, so the truncation-error control does not see this error), but moved every delay by +3.5 to +5.3 ps and the steps by up to 0.42 ps. Gear integration at 10 ps moved the delays by +15 to +23 ps. reltol 2e-3 kept every delay within 0.04 ps but saved only 2% of the iterations (26,462 against 26,978). The bench so stays above its 4 CPU-minute budget, at about 260 to 340 CPU s a corner on a quiet machine.
+
 Delay after a code change
    The delay at a code depends on the code before it. Stepped up from code 31, centring code 32 takes 2413.90 ps at typical, and three more slots at code 32 leave it within 0.003 ps. From the operating point the same code takes 2413.08 ps, and it also stays there for six periods. Both lines show the same pattern. At typical a code is slower than from the operating point by up to 0.65 ps (deskew) and 0.9 ps (centring), and at slow by up to 0.8 ps and 1.2 ps, when units that were on earlier in the run are off, most where a higher bit turns on and every lower bit turns off (8, 16, 32 and each carry), and not at all where every lower bit is on (15, 31, 63 and so on). Such a lasting state can only be held on a floating node, and the bottom plates of the switched-off units are the only floating nodes in the lines. The stepped bench measures the delays as the logic reaches them, so the largest centring step, at the 159 to 160 carry, grows by 0.65 to 0.95 ps, and the centring step ratio rises from 0.81 to 0.87 at typical, 0.78 to 0.83 at slow and 0.90 to 0.97 at fast, against its limit of 1.0.
 
@@ -627,6 +692,54 @@ Review benches run time
    The dqs_gate, deser and pd_timer benches cost 399 CPU seconds together at typical (95, 137 and 167 s), 362 s at slow and 436 s at fast, against 300 s. Three changes leave every check as it was. The decks select ngspice's KLU solver, which in back-to-back runs took pd_timer from 185 to 126 CPU seconds and deser from 151 to 129 with the same figures. dqs_gate builds its enable sweep and its bursts as two circuits selected by a parameter, so the sweep no longer carries the burst circuit's devices, and its windows are four strobe periods long instead of six. Enable still rises at the same 32 positions across the strobe period and falls half a step after them, and two full pulses pass in each window instead of three (so ``pulses`` reads 68 instead of 100). The gate's delay is read in the first burst of the second circuit, at its fourth strobe period with the gate open throughout, and it equals the sweep's reading within 0.001 ps. Run side by side at typical, the old benches took 459 CPU seconds together and the new ones 284 s. Runs at other times gave 305 to 335 s at typical, 270 s at slow and 272 s at fast, so at typical the three benches sit near the 300 s budget and above it when the machine is busy.
 
    deser and pd_timer keep their stimulus, because each burst and gap covers a part of their rows, and a 40 ps maximum step moved pd_timer's CMP-to-RST delay from 217.3 ps to 234.4 ps. pd_core makes up 692 of pd_timer's 1,209 transistors. Only its clock inverters, its enable NAND and its reset inverter load the timer, but a copy of them would also need what they drive (seven latches on each clock phase, the 64 µm reset switch) to load the timer the same way, so the bench keeps pd_core.
+
+   dqs_gate's enable sweep now runs with a 10 ps maximum step, while its bursts keep 5 ps for the gate's delay and first edges. The sweep is judged on counts: band crossings counted from the samples, and pulses and gaps at mid rail narrower than 0.7 UI. The deck now also prints the narrowest pulse and gap (``least_width_ps``, ``least_gap_ps``) so that the step's effect on what the runt check reads can be seen. A 20 ps step moved the narrowest pulse at typical from 531.3 ps to 524.3 ps and was not taken. deser with a 40 ps step (2,791 timepoints against 4,009) moved ``q_settle_ps`` from 155 to 160 ps and ``sampler_delay_min_ps`` from 195 to 200 ps, one step of its 5 ps grid, so it keeps 20 ps. pd_timer with abstol 1e-9 took the same 3,745 timepoints and 12,478 iterations against 12,539, with the same figures, so no tolerance was changed there. Each of the three decks' operating points also falls back to gmin stepping, but it is one solve among thousands of timepoints.
+
+   .. list-table:: Review benches before and after, schematic, ``signoff sim signoff/rdphy.toml BENCH --corner C --out DIR`` (dqs_gate at slow before and after back to back)
+      :header-rows: 1
+
+      * - Figure
+        - typ before
+        - typ after
+        - slow before
+        - slow after
+      * - dqs_gate runts, pulses
+        - 0, 68
+        - 0, 68
+        - 0, 68
+        - 0, 68
+      * - dqs_gate least_width_ps, least_gap_ps
+        - 531.3, 634.21
+        - 530.6, 634.12
+        - 600.7, 627.1
+        - 600.8, 627.0
+      * - dqs_gate delay_ps, dcd_ps, first_edge_passed, burst_edges, shut_edges
+        - 169.18, 4.284, 1, 8, 0
+        - 169.18, 4.284, 1, 8, 0
+        - 243.16, 7.168, 1, 8, 0
+        - 243.16, 7.168, 1, 8, 0
+      * - dqs_gate sweep timepoints
+        - 34,786
+        - 18,310
+        - 34,786
+        - 18,310
+      * - dqs_gate CPU time (loaded machine)
+        - 71.3 s
+        - 49.7 s
+        - 81.7 s
+        - 52.2 s
+      * - deser, pd_timer CPU time (loaded machine, decks unchanged)
+        - 201.1 s, 259.9 s
+        - 209.6 s, 265.3 s
+        - not run
+        - not run
+
+   The three benches took 532 CPU s together at typical on the loaded machine before and 525 s after. deser and pd_timer ran the same simulation both times with the same figures, so their 8 s and 5 s more are the load's noise. From the quiet figures above (270 to 335 s) the cut of about 35% of dqs_gate's time brings them to about 250 to 315 s, so at typical they are at or just above the 300 s budget, and deser and pd_timer, nearly 90% of the time, were not cut.
+
+Sampler offset bench run time
+   A sample runs 18 transients of 2.3 ns: five bisections of the raw offset at code 16, five successive-approximation decisions, one or two refinement decisions and six bisections of the offset after trim (ten more when that search has to widen). Each transient's operating point failed its direct Newton solve and fell back to dynamic gmin stepping, and 18 operating points alone took 2.3 CPU s against 1.2 s when the direct attempt was skipped, with node voltages equal within 1e-9 relative. The deck so sets ``.option noopiter``. Over 30 mismatch samples at typical every trim code, raw offset and offset after trim came out the same (−9.943 to +7.076 mV mean ± 3σ in both runs, ``signoff sim signoff/rdphy.toml sampler_offset --corner typ --out DIR``, schematic). Run side by side on the loaded machine, samples 1 to 10 took 9.73 CPU s a sample before and 8.52 s after (−12%). The earlier fault runs took 6.0 to 6.7 s a sample on a quieter machine, so a sample now costs about 5.3 to 5.9 s, inside its 8 s budget, and the trim-leg fault's 90 samples about 8 to 9 CPU minutes.
+
+   Reading each decision at 1.8 to 1.9 ns, before the precharge, instead of at 2.2 to 2.3 ns saved no measurable time and moved the third sample's offset by one bisection step (−3.375 to −3.625 mV), because a decision near the threshold resolves late, so the read stays late in the hold. KLU gave the same figures with no clear gain.
 
 Strobe gate, clocked latch
    A transmission-gate latch with weak enable buffers let the keeper fight the input, and a gate whose halves were switched at different times left the enable at about 0.7 V, the inverter's switching point. The latch is a clocked inverter, data devices next to the storage node, with its keeper clocked by the strobe and its fast complement, and the enable driver on the far side of a small storage loop. The strobe reaches the NAND through three inverters, so the latch has settled before the strobe does. The gate so takes 169 ps at typical and 243 ps at slow, against 120 ps planned, which the 8 UI preamble absorbs.
