@@ -283,7 +283,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata delays_table.txt dsk_code dsk_rise_ps dsk_fall_ps ctr_code ctr_rise_ps ctr_fall_ps
 
-* rusage reports wall time, so the process's own CPU time is read from /proc
-echo cpu_s = `python3 -c "import os;r=lambda p:open('/proc/%d/stat'%p).read().rsplit(')')[-1].split();s=r(int(r(os.getppid())[1]));print('%.1f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"`
+* ngspice's rusage reports wall time, so the process's own CPU time is read from /proc
+echo cpu_s = `python3 $ROOT/benches/deck_cpu.py`
 .endc
 .end

@@ -54,6 +54,7 @@ set numdgt=12
 save v(d) v(clk) v(vint) v(vrefpd) i(vhold) i(vddpd)
 tran 5p $&tstop 0 20p
 wrdata pd_match.txt v(d) v(clk) v(vint) v(vrefpd) i(vhold) i(vddpd)
-rusage time
+* ngspice's rusage reports wall time, so the process's own CPU time is read from /proc
+echo cpu_s = `python3 $ROOT/benches/deck_cpu.py`
 .endc
 .end
