@@ -415,6 +415,77 @@ def compare(per_window, sent, bits):
     return int(totals[best]), compared, PREAMBLE - best, framing_changes
 
 
+def cubic_crossings(time, value, level, direction):
+    """Crossing times of value through level, each refined on the cubic through four samples.
+
+    The brackets are those of measure.crossings. A bracket at either end of the record takes
+    the three samples that exist. The root is found by bisection inside its bracket.
+    """
+    linear = measure.crossings(time, value, level, direction)
+    time = np.asarray(time, dtype=float)
+    shifted = np.asarray(value, dtype=float) - level
+    index = np.searchsorted(time, linear, side="right") - 1
+    if linear.size == 0:
+        return linear
+    first = np.clip(index - 1, 0, time.size - 4 if time.size >= 4 else 0)
+    count = min(4, time.size)
+    nodes = first[:, None] + np.arange(count)
+    knots, samples = time[nodes], shifted[nodes]
+
+    def cubic(at):
+        total = np.zeros_like(at)
+        for j in range(count):
+            term = samples[:, j].copy()
+            for k in range(count):
+                if k != j:
+                    term *= (at - knots[:, k]) / (knots[:, j] - knots[:, k])
+            total += term
+        return total
+
+    low, high = time[index], time[index + 1]
+    low_value = shifted[index]
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        middle_value = cubic(middle)
+        same = np.sign(middle_value) == np.sign(low_value)
+        low = np.where(same, middle, low)
+        low_value = np.where(same, middle_value, low_value)
+        high = np.where(same, high, middle)
+    return 0.5 * (low + high)
+
+
+def interpolation_spread(time, value, level, direction):
+    """Largest distance between the linear and the cubic reading of any crossing, in s.
+
+    Fails on a waveform without a crossing, which could otherwise pass for a perfect reading.
+    """
+    linear = measure.crossings(time, value, level, direction)
+    if linear.size == 0:
+        raise BenchError(f"no {direction} crossing of {level:g} to measure a resolution on")
+    return float(np.max(np.abs(cubic_crossings(time, value, level, direction) - linear)))
+
+
+def resolutions(wave, vdd):
+    """Resolution of the timing figures from the interpolation between output points, in ps.
+
+    A figure built from two crossings can be off by the spread of each.
+    """
+    time = wave["time"]
+    half = vdd / 2
+
+    def spread(name, direction, level=half):
+        return interpolation_spread(time, wave[name], level, direction)
+
+    data = interpolation_spread(time, wave["v(dqn)"] - wave["v(xlane.vref)"], 0.0, "both")
+    sampling = max(spread("v(xlane.clk0)", "rise"), spread("v(xlane.xbit.clkb)", "rise"))
+    detector = max(spread("v(xlane.xcentre.pd_clk)", "rise"), spread("v(xlane.xcentre.pd_clkb)", "rise"))
+    return {
+        "margin": (data + sampling) * 1e12,
+        "duty": (spread("v(xlane.clk0)", "rise") + spread("v(xlane.clk0)", "fall")) * 1e12,
+        "pd_phase": (spread("v(xlane.xcentre.pd_data)", "both") + detector) * 1e12,
+    }
+
+
 def margin(wave, vdd):
     time = wave["time"]
     difference = wave["v(dqn)"] - wave["v(xlane.vref)"]
@@ -580,7 +651,7 @@ def lane_run(env, channel, codes, name):
         fallback = 1
     wave = measure.read_wrdata(folder / probes, PROBES)
     total, transient = cpu_seconds(log)
-    return wave, stimulus, (total + extra, transient), fallback
+    return wave, stimulus, (total + extra, transient, *transient_counts(log)), fallback
 
 
 def cpu_seconds(log):
@@ -591,6 +662,17 @@ def cpu_seconds(log):
         if len(matches) != 1:
             raise BenchError(f"ngspice printed no single {label.lower()}")
         found.append(float(matches[0]))
+    return tuple(found)
+
+
+def transient_counts(log):
+    """Timepoints (accepted and rejected), rejected timepoints and Newton iterations of the transient."""
+    found = []
+    for label in ("Transient timepoints", "Rejected timepoints", "Transient iterations"):
+        matches = re.findall(rf"^\s*{label}\s*=\s*(\d+)\s*$", log, re.MULTILINE)
+        if len(matches) != 1:
+            raise BenchError(f"ngspice printed no single {label.lower()}")
+        found.append(int(matches[0]))
     return tuple(found)
 
 
@@ -619,6 +701,7 @@ def main():
     duty_mean, duty_least, duty_most = duty_error(wave["time"], wave["v(xlane.clk0)"], vdd,
                                                   data_spans(starts, bits, latency))
     energy_pj = energy(wave, vdd, starts, bits, (latency + 0.5) * UI)
+    resolution = resolutions(wave, vdd)
     instants = sampling_instants(wave, vdd, stimulus["windows"], edges, PREAMBLE - latency, bits)
     agreed = agreement.compare(wave["time"], wave["v(dqn)"], wave["v(xlane.vref)"], stimulus["dq"],
                                stimulus["aggressors"], UI, DQ0_SKEW, params, ROOT / "model", instants)
@@ -642,6 +725,7 @@ def main():
     print(f"margin_ps = {least:.1f}")
     print(f"margin_left_ps = {left:.1f}")
     print(f"margin_right_ps = {right:.1f}")
+    print(f"margin_resolution_ps = {resolution['margin']:.2f}")
     print(f"model_error_pct = {agreed['error_pct']:.1f}")
     print(f"model_height_mv = {agreed['model_height_mv']:.1f}")
     print(f"lane_height_mv = {agreed['lane_height_mv']:.1f}")
@@ -650,6 +734,7 @@ def main():
     print(f"duty_error_ps = {duty_mean:.1f}")
     print(f"duty_error_least_ps = {duty_least:.1f}")
     print(f"duty_error_most_ps = {duty_most:.1f}")
+    print(f"duty_error_resolution_ps = {resolution['duty']:.2f}")
     print(f"model_duty_error_ps = {params['duty_error_ps']:.1f}")
     print(f"energy_pj = {energy_pj:.3f}")
     print(f"pd_early = {early}")
@@ -662,6 +747,7 @@ def main():
     print(f"pd_phase_ps = {0.5 * (pd_even + pd_odd) - params['pd_zero_ps']:.1f}")
     print(f"pd_phase_even_ps = {pd_even:.1f}")
     print(f"pd_phase_odd_ps = {pd_odd:.1f}")
+    print(f"pd_phase_resolution_ps = {resolution['pd_phase']:.2f}")
     print(f"model_pd_phase_even_ps = {phases['detector'][0]:.1f}")
     print(f"model_pd_phase_odd_ps = {phases['detector'][1]:.1f}")
     print(f"lane_sample_phase_ps = {0.5 * (left - right):.1f}")
@@ -675,6 +761,9 @@ def main():
     print(f"op_fallback = {fallback}")
     print(f"analysis_cpu_s = {cpu[0]:.0f}")
     print(f"transient_cpu_s = {cpu[1]:.0f}")
+    print(f"transient_timepoints = {cpu[2]}")
+    print(f"transient_rejected = {cpu[3]}")
+    print(f"transient_iterations = {cpu[4]}")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import lane  # noqa: E402
-from model import prbs  # noqa: E402
+from model import measure, prbs  # noqa: E402
 
 BITS = lane.SEAMLESS_BURSTS * lane.BURST_BITS
 EDGES = lane.PREAMBLE + BITS + lane.POSTAMBLE
@@ -285,6 +286,18 @@ def test_cpu_seconds_reads_rusage_and_refuses_its_absence():
         lane.cpu_seconds("Total analysis time (seconds) = 812.25\n")
 
 
+def test_transient_counts_read_rusage_and_refuse_a_missing_or_doubled_count():
+    log = ("Total iterations = 41000\nTransient iterations = 36012\nTransient timepoints = 9154\n"
+           "Accepted timepoints = 8307\nRejected timepoints = 847\nTransient iterations for the last time point = 0\n")
+    assert lane.transient_counts(log) == (9154, 847, 36012)
+    with pytest.raises(lane.BenchError):
+        lane.transient_counts(log.replace("Transient timepoints = 9154\n", ""))
+    with pytest.raises(lane.BenchError):
+        lane.transient_counts(log + "Rejected timepoints = 12\n")
+    with pytest.raises(lane.BenchError):
+        lane.transient_counts(log.replace("= 36012", "= many"))
+
+
 def devices(text, subcircuit):
     """Instance lines of one subcircuit, names and nets aside: (model, sizes) in order."""
     body = text.split(f".subckt {subcircuit} ")[1].split(".ends")[0].splitlines()[1:]
@@ -293,12 +306,27 @@ def devices(text, subcircuit):
 
 def test_the_other_bits_load_matches_the_deskew_cell_input_stage():
     cell = (lane.ROOT / "build" / "netlist" / "dsk_delay.spice").read_text()
-    stage = devices((lane.ROOT / "lane" / "rx_lane.spice").read_text(), "dsk_input")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    stage = devices((lane.ROOT / "lane" / "rx_lane.spice").read_text(), "dsk_inputs")
     first = devices(cell, "dsk_delay")
     inverter = next(line for line in first if line[2] == "IN")
     driver = [line for line in first if line[2] == inverter[1]]
-    assert stage[0][-1] == inverter[-1]
-    assert [line[5:] for line in stage[1:]] == [line[5:] for line in driver]
+    cell_inverter = devices(kit.read_text(), inverter[-1])
+
+    def sizes(line):
+        return [word for word in line[6:] if not word.startswith("m=")]
+
+    assert [line[5] for line in stage] == [line[5] for line in cell_inverter + driver]
+    assert [sizes(line) for line in stage] == [sizes(line) for line in cell_inverter + driver]
+    assert all("m=7" in line for line in stage)
+    assert all("m=1" in line for line in cell_inverter + driver)
+
+
+def test_the_other_bits_load_is_one_instance_on_the_strobe():
+    text = (lane.ROOT / "lane" / "rx_lane.spice").read_text()
+    body = text.split(".subckt rx_lane ")[1].split(".ends")[0]
+    loads = [line.split() for line in body.splitlines() if line.split()[-1:] == ["dsk_inputs"]]
+    assert loads == [["xload", "VDD_LOAD", "VSS", "STB", "dsk_inputs"]]
 
 
 def test_detector_comparator_is_trimmed_in_place_not_through_cal():
@@ -463,3 +491,96 @@ def test_operating_point_deck_drops_klu_and_the_transient():
     assert lines == ["title", ".control", "op", "set filetype=ascii", "write op.raw all", "rusage all", ".endc", ".end"]
     with pytest.raises(lane.BenchError):
         lane.operating_point_deck(deck.replace("option klu\n", ""))
+
+
+def edge(time, centre, width):
+    """A smooth edge from -0.3 to +0.5 through zero, curved on both sides."""
+    return 0.4 * np.tanh((time - centre) / width) + 0.1 - 0.1 * np.exp(-((time - centre) / width) ** 2)
+
+
+def test_cubic_crossings_beat_linear_on_sparse_points():
+    time = np.arange(0.0, 2e-9, 60e-12) + 7e-12
+    value = np.sin(2 * np.pi * time / 1.25e-9 + 0.3) + 0.6 * np.sin(2 * np.pi * time / 0.4e-9)
+    fine = np.linspace(0.0, 2e-9, 400001)
+    exact = measure.crossings(fine, np.sin(2 * np.pi * fine / 1.25e-9 + 0.3) + 0.6 * np.sin(2 * np.pi * fine / 0.4e-9),
+                              0.0, "both")
+    exact = exact[(exact > time[0]) & (exact < time[-1])]
+    cubic = lane.cubic_crossings(time, value, 0.0, "both")
+    linear = measure.crossings(time, value, 0.0, "both")
+    assert cubic.size == exact.size
+    assert np.max(np.abs(cubic - exact)) < 0.25 * np.max(np.abs(linear - exact))
+    assert np.max(np.abs(cubic - exact)) < 0.5e-12
+
+
+def test_cubic_crossings_keep_the_direction_and_the_level():
+    time = np.arange(0.0, 3e-9, 20e-12)
+    value = 0.6 + 0.5 * np.sin(2 * np.pi * time / 2e-9)
+    rises = lane.cubic_crossings(time, value, 0.6, "rise")
+    falls = lane.cubic_crossings(time, value, 0.6, "fall")
+    assert rises == pytest.approx([2e-9], abs=0.05e-12)
+    assert falls == pytest.approx([1e-9], abs=0.05e-12)
+    assert lane.cubic_crossings(time, value, 2.0, "both").size == 0
+
+
+def test_cubic_crossings_refuse_a_garbled_waveform():
+    time = np.arange(0.0, 1e-9, 20e-12)
+    value = np.sin(2 * np.pi * time / 0.5e-9)
+    with pytest.raises(ValueError):
+        lane.cubic_crossings(time[::-1], value, 0.0, "both")
+    broken = value.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        lane.cubic_crossings(time, broken, 0.0, "both")
+    with pytest.raises(ValueError):
+        lane.cubic_crossings(time, value[:-1], 0.0, "both")
+
+
+def test_interpolation_spread_grows_with_the_output_step():
+    fine = np.arange(0.0, 3e-9, 5e-12)
+    coarse = np.arange(0.0, 3e-9, 80e-12)
+    narrow = lane.interpolation_spread(fine, edge(fine, 1.5e-9, 150e-12), 0.0, "rise")
+    wide = lane.interpolation_spread(coarse, edge(coarse, 1.5e-9, 150e-12), 0.0, "rise")
+    assert narrow < 0.05e-12
+    assert wide > 4 * narrow
+    assert wide < 5e-12
+
+
+def test_interpolation_spread_fails_without_a_crossing():
+    time = np.arange(0.0, 1e-9, 20e-12)
+    with pytest.raises(lane.BenchError):
+        lane.interpolation_spread(time, np.full_like(time, 0.2), 0.6, "both")
+
+
+def test_resolutions_add_both_crossings_of_each_figure():
+    time = np.arange(0.0, 10e-9, 40e-12) + 3e-12
+    smooth = 0.6 + 0.6 * np.sin(2 * np.pi * time / 1.25e-9)
+    wave = {"time": time, "v(dqn)": 0.57 + 0.2 * np.sin(2 * np.pi * time / 2.5e-9), "v(xlane.vref)": np.full_like(time, 0.57)}
+    for name in ("v(xlane.clk0)", "v(xlane.xbit.clkb)", "v(xlane.xcentre.pd_clk)", "v(xlane.xcentre.pd_clkb)",
+                 "v(xlane.xcentre.pd_data)"):
+        wave[name] = smooth
+    found = lane.resolutions(wave, 1.2)
+    clock_rise = lane.interpolation_spread(time, smooth, 0.6, "rise") * 1e12
+    clock_fall = lane.interpolation_spread(time, smooth, 0.6, "fall") * 1e12
+    data = lane.interpolation_spread(time, wave["v(dqn)"] - wave["v(xlane.vref)"], 0.0, "both") * 1e12
+    assert found["margin"] == pytest.approx(data + clock_rise)
+    assert found["duty"] == pytest.approx(clock_rise + clock_fall)
+    assert found["pd_phase"] == pytest.approx(lane.interpolation_spread(time, smooth, 0.6, "both") * 1e12 + clock_rise)
+    del wave["v(xlane.xcentre.pd_clkb)"]
+    with pytest.raises(KeyError):
+        lane.resolutions(wave, 1.2)
+
+
+@pytest.mark.parametrize("sharp", ["v(xlane.clk0)", "v(xlane.xbit.clkb)"])
+def test_resolutions_take_the_worse_sampling_clock_in_either_order(sharp):
+    time = np.arange(0.0, 10e-9, 40e-12) + 3e-12
+    smooth = 0.6 + 0.6 * np.sin(2 * np.pi * time / 2.5e-9)
+    steep = 0.6 + 0.6 * np.tanh(4 * np.sin(2 * np.pi * time / 2.5e-9))
+    wave = {"time": time, "v(dqn)": smooth - 0.03, "v(xlane.vref)": np.full_like(time, 0.57)}
+    for name in ("v(xlane.clk0)", "v(xlane.xbit.clkb)", "v(xlane.xcentre.pd_clk)", "v(xlane.xcentre.pd_clkb)",
+                 "v(xlane.xcentre.pd_data)"):
+        wave[name] = steep if name == sharp else smooth
+    found = lane.resolutions(wave, 1.2)
+    data = lane.interpolation_spread(time, smooth, 0.6, "both") * 1e12
+    worse = lane.interpolation_spread(time, steep, 0.6, "rise") * 1e12
+    assert worse > 3 * lane.interpolation_spread(time, smooth, 0.6, "rise") * 1e12
+    assert found["margin"] == pytest.approx(data + worse)
