@@ -14,21 +14,23 @@ xcentre VDD_CTR VSS DQ VREF VREFPD CLK0 P0 P1 P2 P3 P4 GATE_EN HOLD TP0 TP1 TP2 
 
 * other bits on the strobe: each deskew cell loads it only through its input inverter, whose own
 * next node is its first driver's gates
-* one instance with seven times the devices loads the strobe exactly as seven copies do, and
-* costs one set of device evaluations instead of seven
-xload VDD_LOAD VSS STB dsk_inputs
+xload1 VDD_LOAD VSS STB dsk_input
+xload2 VDD_LOAD VSS STB dsk_input
+xload3 VDD_LOAD VSS STB dsk_input
+xload4 VDD_LOAD VSS STB dsk_input
+xload5 VDD_LOAD VSS STB dsk_input
+xload6 VDD_LOAD VSS STB dsk_input
+xload7 VDD_LOAD VSS STB dsk_input
 
 * vref runs to all sixteen data samplers and the detector's receiver, about 600 um
 xw_vref VREF VSS cparasitic C=80f
 .ends rx_lane
 
-* input stages of the seven other bits' dsk_delay, sizes as in the cell, the inverter being the
-* kit's inv_1 written out so that every device can carry m=7
+* input stage of dsk_delay, sizes as in the cell
 * the first driver's drains sit on their own rails: left on a node of their own, with nothing
 * else there, they stopped the operating point at the fast corner
-.subckt dsk_inputs VDD VSS IN
-XN0 drive IN VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=7
-XP0 drive IN VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=7
-XM1 VDD drive VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=7
-XM2 VSS drive VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=7
-.ends dsk_inputs
+.subckt dsk_input VDD VSS IN
+x1 drive IN VDD VSS sg13g2_inv_1
+XM1 VDD drive VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XM2 VSS drive VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+.ends dsk_input
