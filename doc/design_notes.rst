@@ -102,7 +102,7 @@ Stimulus
    The far-end drivers are behavioural sources with a pwl() of the same 60 ps ramps behind 40 Ω. A pwl voltage source sets a breakpoint at each ramp corner, after which ngspice restarts with a short first-order step, and with DQ 20 ps off the strobe those restarts added about 18% to the timepoints of a data UI. pwl() extrapolates its last segment, so each waveform ends on a hold point past the stop time.
 
 Load of the other bits
-   The seven other bits' deskew cells load the strobe spine only through their input inverters. Each is modelled as the cell's own input inverter driving the gates of its first driver pair, whose drains sit on their rails. The first lane hung seven whole deskew cells on the spine with 40 fF on each clock output.
+   The seven other bits' deskew cells load the strobe spine only through their input inverters. Each is modelled as the cell's own input inverter driving the gates of its first driver pair, whose drains sit on their rails. The first lane hung seven whole deskew cells on the spine with 40 fF on each clock output. One instance with seven times the devices was tried and not kept (Lane run time, solver settings).
 
 Codes
    The bench characterises the blocks at the corner (model/characterise.py), trains the logic in Icarus on that parameter file (``python3 -m tb.train``) and runs the lane with the codes found for DQ0: centring, deskew, phase trim, both sampler trims and the detector comparator's trim. No code comes from elsewhere, and a training that does not end in DONE fails the bench.
@@ -697,6 +697,282 @@ Lane run time, solver settings
    The first 30 ns with the trained codes and DQ0's 20 ps skew took 2,507 timepoints with pwl voltage sources and 1,841 with behavioural drivers (185 CPU seconds of transient). A pwl source's breakpoints restart the integration with a short first-order step at every ramp corner, and the skew doubles their number in a data UI. The same window with pwl sources and a 5 ps maximum step (6,503 timepoints, 543 CPU seconds of transient) puts the sampler clock's edges 20 ps earlier than the bench's 20 ps step does, and 25 ps earlier than the bench with behavioural drivers. The high time of the clock agrees within 3 ps. The 20 ps step so delays the strobe path by about 20 ps. The characterisation's strobe deck runs with a 200 ps maximum step, and the lag in its delay tables was not measured.
 
    Over a whole burst (55 ns) of the first lane, a 50 ps or 100 ps maximum step saved 8% and 11% of the CPU time but moved the margin from 273.6 ps to 246.4 ps and 249.8 ps, because the output points on the slow data edges at the sampler input then lie too far apart for the crossing to be interpolated. The bench keeps KLU and a 20 ps step.
+
+   Where the time goes. In the run ``signoff sim signoff/rdphy.toml lane --corner typ --out build/base_typ`` (schematic, pd_core extracted, codes 48, 16, 25, 16, 16 and 16, with the load average at 8 to 9.5 on the 8 cores from the other benches), the transient took 1,483 CPU seconds (1,568 for the analysis with its operating point) over 9,119 timepoints, 832 of them rejected, and 36,262 Newton iterations, 3.98 a timepoint and 40.9 ms an iteration against 24.7 ms on a quieter machine. 90% of the transient's time was device loading (1,328 s). The accepted timepoints fall as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part of the run
+        - UI
+        - Accepted timepoints
+        - A UI
+      * - run-in (operating point to the first preamble)
+        - 5
+        - 247
+        - 49.4
+      * - preambles
+        - 16
+        - 598
+        - 37.4
+      * - data bits
+        - 128
+        - 4,825
+        - 37.7
+      * - postambles
+        - 16
+        - 573
+        - 35.8
+      * - gap between the pairs
+        - 48
+        - 1,603
+        - 33.4
+      * - tail (gate shut and last decision read)
+        - 15
+        - 441
+        - 29.4
+
+   In the gap the step sits at the 20 ps maximum (31 timepoints a UI) except where GATE_EN falls or rises (37 to 43) and where the strobe driver reconnects (108 in that UI). Inside the gate windows 58% of the steps are at the maximum and the rest are shortened by the truncation error, and the median step there is exactly 20 ps. The idle parts (run-in, gap and tail, 68 UI) hold 2,291 of the 8,287 accepted timepoints. ngspice sets the maximum step once, when the transient starts, and stop and resume keep it, so the idle time cannot run on a longer step than the bursts.
+
+   Every MOS instance is evaluated in every Newton iteration, so the blocks share the device evaluations as they share the 2,679 instances of the lane with pd_core extracted: pd_core 828 (31%), the deserialiser 782 (29%), pd_timer 446 (17%), the three samplers 207 (8%), ctr_delay 192 (7%), the three deskew cells 132 (5%), dqs_gate 32, the two rx_amp 32, and the other bits' input stages 28 (1%). The count of 2,541 above was made on pd_core's schematic (692 devices). Instances with m or ng above 1 count once.
+
+   Three changes were tried. The first two ran on the first 25 ns of the same deck (operating point, run-in, preamble and 27 bits), each against the first 25 ns of the run above, which steps exactly as a run stopped at 25 ns would. The clock edges are the sampling clock's rising crossings inside the window.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting (first 25 ns)
+        - Accepted timepoints
+        - All timepoints
+        - Iterations
+        - Transient CPU s
+        - Sampling clock edges
+        - Data crossings at the sampler
+      * - bench (trapezoidal, 20 ps maximum step)
+        - 1,543
+        - not counted
+        - not counted
+        - not counted
+        - (reference)
+        - (reference)
+      * - 40 ps maximum step
+        - 1,221
+        - 1,580
+        - 6,686
+        - 293
+        - +16.0 to +35.7 ps, mean +26.8 ps
+        - +0.3 to +1.6 ps
+      * - Gear, 20 ps maximum step
+        - 1,716
+        - 2,134
+        - 8,672
+        - 382
+        - +35.4 to +48.0 ps, mean +41.4 ps
+        - 0.0 to +0.3 ps
+
+   The 40 ps step saved 21% of the accepted timepoints but rejected 23% of all timepoints (9% in the bench), because the step doubles to the maximum and the truncation error then refuses it. Gear cost 11% more timepoints. Both moved the sampling clock by tens of picoseconds, so neither was kept. The data at the sampler moved by less than 1.6 ps with the 40 ps step, so the margin shift that the 50 ps and 100 ps steps caused (note above) came from the simulated strobe path, whose delay grows with the step, and not from the interpolation of the data crossings. A finer output where the margin is read would not have saved it. Both windows ran beside other simulations on the loaded machine, so their CPU seconds compare with each other and not with the full runs.
+
+   Resolution of the figures. The bench now prints the resolution of its timing figures, measured on each run as the largest distance between the linear and the cubic reading (four output points, root by bisection) of any crossing that the figure uses, summed over the figure's two kinds of crossing: margin_resolution_ps (the data at the sampler against VREF, and the worse of CLK and CLKB), duty_error_resolution_ps (CLK rising and falling) and pd_phase_resolution_ps (the detector's data and the worse of its two clocks). Counts (errors, bits, detector words, framing and latency) must match exactly. Energy, the model error and the eye heights and widths are compared at their printed resolution (0.001 pJ, 0.1%, 0.1 mV and 1 ps). The bench also prints the transient's timepoints, rejected timepoints and Newton iterations, which do not depend on the machine's load.
+
+   The other bits' loads as one instance. The seven input stages on the strobe were made one instance whose four devices carry m=7, with the kit's inv_1 written out as its two transistors, because a subcircuit call in ngspice takes no multiplier. In a scratch deck at typical (an inv_1 and an inv_4 driving the strobe node, 1 ps maximum step) the strobe node crossed half the supply 83.90 ps after a rising input and 94.74 ps after a falling one and drew 0.1422 pC a period, with seven instances and with one, to the last printed digit, so the load was the same. The lane with it (run ``signoff sim signoff/rdphy.toml lane --corner typ --out build/new_typ``, beside the runs above on the same loaded machine) took 36,327 iterations over 9,117 timepoints against 36,262 over 9,119, and 1,410 transient CPU seconds against 1,483, a difference within what the machine's load does between runs. Removing 24 of 2,679 device evaluations did not show in the iteration count, and the changed matrix changed the step sequence, which moved the duty error's extremes by −0.6 and +1.7 ps and the right-hand margin by +1.2 ps, past their resolutions of 0.66 to 0.71 ps, while the margin, the duty error's mean and the detector's phases moved by 0.1 to 0.4 ps. A change that alters the step sequence, even one that leaves the circuit's equations as they were, can so move an extreme by up to about 2 ps. The lane keeps its seven instances.
+
+   Side by side. The runs are ``signoff sim signoff/rdphy.toml lane --corner CORNER --out DIR``, schematic with pd_core extracted. The bench as it stands writes exactly the deck of the run before at typical (compared byte for byte), so that run serves as the final typical run, and its resolutions and counts were computed from its probes and log with the bench's own functions. Slow and fast ran side by side on the final bench with the machine loaded as above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ, before and final
+        - typ, loads as one m=7 instance (not kept)
+        - slow, final
+        - fast, final
+      * - errors
+        - 0
+        - 0
+        - 0
+        - 0
+      * - bits compared
+        - 128
+        - 128
+        - 128
+        - 128
+      * - margin, ps
+        - 291.4
+        - 291.8
+        - 291.2
+        - 286.7
+      * - margin left, ps
+        - 291.4
+        - 291.8
+        - 291.2
+        - 286.7
+      * - margin right, ps
+        - 302.5
+        - 303.7
+        - 304.1
+        - 298.9
+      * - margin resolution, ps
+        - 0.68
+        - 0.66
+        - 0.70
+        - 0.79
+      * - model error, %
+        - 0.4
+        - 0.4
+        - 0.4
+        - 0.3
+      * - model eye height, mV
+        - 399.1
+        - 399.1
+        - 399.1
+        - 399.1
+      * - lane eye height, mV
+        - 400.8
+        - 400.8
+        - 400.5
+        - 400.4
+      * - model eye width, ps
+        - 622.0
+        - 622.0
+        - 611.0
+        - 611.0
+      * - lane eye width, ps
+        - 621.0
+        - 621.0
+        - 610.0
+        - 611.0
+      * - duty error, ps
+        - -28.4
+        - -28.0
+        - -22.3
+        - -23.6
+      * - duty error least, ps
+        - -32.4
+        - -33.0
+        - -26.0
+        - -27.9
+      * - duty error most, ps
+        - -24.2
+        - -22.5
+        - -19.4
+        - -16.5
+      * - duty error resolution, ps
+        - 0.71
+        - 0.68
+        - 0.51
+        - 0.77
+      * - energy, pJ/bit
+        - 1.037
+        - 1.037
+        - 0.923
+        - 1.209
+      * - detector early words
+        - 0
+        - 0
+        - 0
+        - 3
+      * - detector late words
+        - 8
+        - 8
+        - 8
+        - 5
+      * - words matching the model
+        - 4
+        - 4
+        - 2
+        - 3
+      * - detector phase less zero, ps
+        - 11.8
+        - 11.9
+        - 14.2
+        - 6.3
+      * - detector phase even, ps
+        - 44.1
+        - 44.2
+        - 80.8
+        - 2.2
+      * - detector phase odd, ps
+        - -4.3
+        - -4.1
+        - 42.3
+        - -18.5
+      * - detector phase resolution, ps
+        - 0.57
+        - 0.65
+        - 0.60
+        - 0.96
+      * - sample phase, ps
+        - -5.6
+        - -5.9
+        - -6.5
+        - -6.1
+      * - framing changes
+        - 0
+        - 0
+        - 0
+        - 0
+      * - latency, UI
+        - 5
+        - 5
+        - 7
+        - 4
+      * - centring code
+        - 48
+        - 48
+        - 41
+        - 99
+      * - phase trim code
+        - 25
+        - 25
+        - 29
+        - 22
+      * - operating point from Sparse
+        - 0
+        - 0
+        - 0
+        - 1
+      * - characterisation CPU s
+        - 392
+        - 357
+        - 387
+        - 447
+      * - analysis CPU s
+        - 1,568
+        - 1,559
+        - 1,586
+        - 2,017
+      * - transient CPU s
+        - 1,483
+        - 1,410
+        - 1,518
+        - 1,623
+      * - transient CPU s a compared bit
+        - 11.6
+        - 11.0
+        - 11.9
+        - 12.7
+      * - timepoints
+        - 9,119
+        - 9,117
+        - 9,106
+        - 9,636
+      * - rejected timepoints
+        - 832
+        - 842
+        - 805
+        - 1,045
+      * - Newton iterations
+        - 36,262
+        - 36,327
+        - 34,568
+        - 39,105
+      * - ms an iteration
+        - 40.9
+        - 38.8
+        - 43.9
+        - 41.5
+
+   The bench runs the lane it ran before, and at slow and fast its figures equal those of the last clean CI run to the printed digit (margin 291.2 and 286.7 ps, energy 0.923 and 1.209 pJ/bit, the same codes). Every corner has 0 errors in 128 bits, the margin at slow is 291.2 ps against at least 125 ps, and the model error is at most 0.4%. At fast KLU again found no operating point and the transient started from the Sparse one. The transient takes 34,568 to 39,105 Newton iterations a corner, 1,483 to 1,623 CPU seconds (11.6 to 12.7 a compared bit) on the loaded machine, and about 850 to 970 s (6.7 to 7.5 a bit) at the 24.7 ms an iteration of a quieter run. The budget of 4 CPU seconds a compared bit (512 s) allows about 20,700 iterations at that rate, 40 to 47% fewer than the lane takes. The 20 ps step sets the strobe path's simulated delay, the idle part of the run cannot take a longer step inside one transient, and the one exact cut of device evaluations saved no iterations, so the budget is not met.
 
 Delay tables slipped by one period at slow
    The first char_strobe stepped the centring and deskew codes together, as (0, 0), (64, 8), (128, 16), (192, 24) and (255, 31), with a burst of five one-UI pulses after idle. The loaded centring line narrows the first pulse after idle at high codes, because its sections do not settle within a UI and the first edge starts from a fully settled level. At slow (that char_strobe deck with the slow header, schematic) the pulse left ctr_delay 623, 576, 534 and 418 ps wide at codes 0, 64, 128 and 192 and was lost at 255, and dsk_delay at code 24 lost the 418 ps pulse. The edges were paired by count from the start, but a missing edge was taken to be the burst's last, so each lost first pulse shifted the pairing by one period, and the file read 1,250 ps too much at centring code 255 and at deskew codes 24 and 31. The logic's training mistrained on that table. The codes are now paired so the path is longest at (255, 0), each burst opens with a pulse of one whole period, edges are paired from the first edge with a lost edge taken as an error, and a table whose step jumps by more than a factor of 2 is refused. At typical and fast no pulse was lost at any code.
