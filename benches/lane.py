@@ -691,6 +691,8 @@ def main():
     channel_dir = run_dir / "channel"
     subprocess.run([sys.executable, "-m", "model.channel", "--out", str(channel_dir)], cwd=ROOT, check=True)
     wave, stimulus, cpu, fallback = lane_run(env, channel_dir / "channel.spice", codes, "lane")
+    # the run's whole CPU time, printed before the figures so that a run that fails them still shows it
+    print(f"cpu_s = {spice.process_cpu():.0f}")
 
     # bits and eye
     starts, edges = stimulus["starts"], stimulus["edges"]
