@@ -519,7 +519,7 @@ flow/run.tcl takes rdphy_ctrl (file list rtl/rdphy.f) through the stock ihp-sg13
      - set_timing_derate −5% early, +5% late
      - the kit's corners carry no on-chip variation
 
-The clock tree is built with clusters of 8 and 100 µm between buffers, because the kit's Liberty limits fanout to 8. Its latency balancing is off (see Design failures). Timing is repaired after the tree in POST_CTS_TCL, which sets ``::clock_tree_built``, sources the SDC again so that clocks are propagated, and runs the stock repair and detailed placement. Routing tracks follow the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5), global routing takes a 0.3 layer adjustment, fill uses fill cells only, and antenna diodes are inserted with a 30% ratio margin after global routing. The detailed router's seed is fixed (OR_SEED = 1). NUM_CORES defaults to the smaller of 3 and the machine's core count.
+The clock tree is built with clusters of 8 and 100 µm between buffers, because the kit's Liberty limits fanout to 8. Its latency balancing is off (see Design failures). Timing is repaired after the tree in POST_CTS_TCL, which sets ``::clock_tree_built``, sources the SDC again so that clocks are propagated, and runs the stock repair and detailed placement. Routing tracks follow the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5), global routing takes a 0.3 layer adjustment, fill uses fill cells only, and antenna diodes are inserted with a 30% ratio margin after global routing. Placement leaves one empty site on either side of every cell. The detailed router runs with the stock arguments and a fixed seed (1), and with ``-no_pin_access`` it takes the access points that global routing stored in the database. The stock metrics reports are skipped (SKIP_REPORT_METRICS = 1). NUM_CORES defaults to the smaller of 3 and the machine's core count.
 
 The group inputs are the critical paths. A FIFO latch shuts 2.5 ns after RCLK rising at the port, plus the logic's own RCLK tree behind the FIFO's clock gates (about 1.4 ns at slow and 0.6 ns at fast), so every group input needs a delay that tracks that latency at both corners, and every latch that one input feeds must shut within a few hundred ps of the others. With the groups allowed ±2 ns at the ports, the routed logic missed by −0.197 ns (setup) and −0.145 ns (hold) at slow (3,202 CPU s, 9,189 cells). With the ±1.0 ns of Group capture window it meets both.
 
@@ -545,7 +545,171 @@ The figures below come from a run of ``tclsh flow/run.tcl`` on the smaller logic
    * - wall time
      - 1,007 s (16.8 minutes)
 
-A setup slack of exactly zero marks a latch that borrows within its limit, and the fast hold slack is the HOLD_SLACK_MARGIN that the repair keeps. The detailed router costs most of the CPU time. Its first three passes cost 10 to 14 CPU minutes each whatever the cell count (a scratch copy of a logic of 9,586 cells took as long as the present one), and a fixed number of iterations would not shorten them. The CPU time is well over the plan's 25 minutes.
+A setup slack of exactly zero marks a latch that borrows within its limit, and the fast hold slack is the HOLD_SLACK_MARGIN that the repair keeps. These figures predate the run-time changes below, which leave the netlist, the constraints and the repair targets as they were.
+
+Flow run time
+   The flow must cost at most 25 CPU minutes (1,500 s), counted as the user and system time of every process that flow/run.tcl waits for. flow/run.tcl also writes build/flow/stages.rpt, the wall and CPU time of each stage from the ``/usr/bin/time`` line that closes its log, with the mean number of busy threads (CPU over wall).
+
+   Every run in this note was made on the shared 8-core machine while other simulations held it at a load of 5 to 10, so the CPU times are well above those of the quiet run in the table above, and runs are compared stage by stage only against runs made at about the same time. Each run is a full ``tclsh flow/run.tcl`` from synthesis in a scratch copy of the project. The first run of the committed settings (NUM_CORES = 3) was stopped in the router's pass 1, once its profile was complete.
+
+   .. list-table:: CPU seconds by stage (stages.rpt and the router's own counts)
+      :header-rows: 1
+
+      * - Stage
+        - committed, NUM_CORES 3
+        - kept (run B), NUM_CORES 2
+        - kept (run F1), NUM_CORES 1
+      * - synthesis
+        - 17.9
+        - 21.1
+        - 19.7
+      * - floorplan and power grid
+        - 23.0
+        - 7.9
+        - 5.3
+      * - global placement
+        - 97.5
+        - 96.8
+        - 53.0
+      * - resizing and detailed placement
+        - 81.5
+        - 21.1
+        - 18.6
+      * - clock tree and its repair
+        - 140.4
+        - 60.3
+        - 45.8
+      * - global routing (pin access)
+        - 692.3 (439)
+        - 204.0 (47)
+        - 188.5 (48)
+      * - router's pin access
+        - 433
+        - 0
+        - 0
+      * - router's pass 0 (violations left)
+        - 1,330 (3,947)
+        - 829 (2,903)
+        - 922 (2,903)
+      * - router's later passes
+        - stopped
+        - 1,812 (748, 570, 26, 0)
+        - 804 for pass 1 (748), the rest not recorded
+      * - router's reading, guides and track assignment
+        - 
+        - 60
+        - 
+      * - fill cells and final report
+        - 
+        - 39.4
+        - 
+      * - timing, figures and make
+        - 
+        - 141.4
+        - 
+      * - all processes (wall)
+        - 
+        - 3,295.7 (2,474 s)
+        - 
+
+   .. list-table:: The flow's rows before and after (routed logic, OpenRCX, kit slow and fast libraries with the 5% derate)
+      :header-rows: 1
+
+      * - Figure
+        - committed settings (quiet run above, NUM_CORES 3)
+        - kept settings (run B, NUM_CORES 2)
+      * - worst setup slack, slow and fast
+        - 0.000 and 0.000 ns
+        - 0.000 and 0.000 ns
+      * - worst hold slack, slow and fast
+        - +0.162 and +0.050 ns
+        - +0.179 and +0.058 ns
+      * - route violations
+        - 0
+        - 0
+      * - cells (class CORE) and their area
+        - 9,048, 178,918 µm²
+        - 9,061, 178,653 µm²
+
+   Pin access ran twice and was the one step that cost more than its work explains. The global routing stage computes it for the global router and stores it in the database, and the detailed router then computed it again from scratch (DRT-0165 to DRT-0166). Sampled with ``perf``, its time went into setting up the design-rule checks of each row of abutting cells, 4,216 rows in all. With one empty site between cells every cell stands alone (9,057 groups), and pin access took 47 s. The router now reuses the stored access points (``-no_pin_access``), so the step runs once. Run A, with the metrics reports off but no padding, took 8.3, 22.1 and 61.0 CPU s for the floorplan, resizing with detailed placement, and the clock tree, against 23.0, 81.5 and 140.4 s in the committed run at three threads, and 138 s against 253 s in global routing apart from pin access. Part of that difference is the thread count.
+
+   The detailed router is what is left. Its passes end at 0 violations after pass 4, and ``perf`` places about 60% of their time in the maze search (FlexGridGraph search, expand and isExpandable). Pass 0 ends with 2,903 violations spread over the whole die, nearly all Metal2 spacing and shorts at the cells' Via1 landings, so passes 1 to 3 open almost every worker again. Cell padding cut them from 3,947. The die is not congested, since global routing fills Metal2 and Metal3 to 34% and 29% and Metal4 and Metal5 to 3% and 2%. The padded flow gives the same routed design at every thread count (2,903 violations after pass 0 at NUM_CORES 1 and 2), and the router's CPU time does not fall with fewer threads, whereas placement, the clock tree and global routing cost less at one thread.
+
+   The fill steps (2.6 and 1.6 CPU s), the antenna repair after global routing and the final report with its extraction (35 CPU s) are small. flow/timing.tcl reads 6_final.odb and its SPEF again and costs about 21 CPU s, so folding it into the final report would save little.
+
+   .. list-table:: Wall time and threads by NUM_CORES
+      :header-rows: 1
+
+      * - NUM_CORES
+        - Settings
+        - Wall time
+        - Busy threads, router's passes
+      * - 3
+        - committed
+        - pass 0 alone 533 s, stopped in pass 1
+        - 2.5
+      * - 2
+        - kept (run B)
+        - 2,474 s
+        - 1.45 (machine at a load of 8 to 10)
+      * - 2
+        - kept, OpenMP waits passive (run F2)
+        - 2,004 s
+        - 1.82 (machine at a load of 6 to 8)
+      * - 1
+        - kept (run F1)
+        - pass 0 alone 999 s, pass 1 862 s
+        - 1.0
+
+   Every OpenROAD stage runs with NUM_CORES threads and Yosys with one. Only pin access, global placement and the router's passes keep more than one thread busy for long. signoff counts the flow as one core and sets OMP_NUM_THREADS = 1, which flow/run.tcl overrides.
+
+   .. list-table:: Settings tried (each a full flow from synthesis)
+      :header-rows: 1
+
+      * - Run
+        - Settings against the committed ones
+        - NUM_CORES
+        - CPU, wall
+        - Setup and hold slack (slow, fast)
+        - Route violations
+      * - committed
+        - none
+        - 3
+        - stopped in pass 1 after about 2,830 CPU s
+        - 
+        - 3,947 after pass 0
+      * - A
+        - router reuses the access points, metrics reports off
+        - 2
+        - stopped in pass 0 (global routing's pin access 418 CPU s)
+        - 
+        - 
+      * - B (kept)
+        - A with one empty site either side of every cell
+        - 2
+        - 3,295.7 CPU s, 2,474 s
+        - 0.000, 0.000 ns and +0.179, +0.058 ns
+        - 0
+      * - C
+        - B at 50% utilisation and 0.68 placement density
+        - 2
+        - stopped in pass 0 (see Design failures)
+        - 
+        - 
+      * - F1
+        - B
+        - 1
+        - passes 0 and 1 cost 922 and 804 CPU s, its totals are not recorded
+        - 
+        - 748 after pass 1, as in run B
+      * - F2
+        - B with OMP_WAIT_POLICY = PASSIVE
+        - 2
+        - 3,357.4 CPU s, 2,004 s
+        - 0.000, 0.000 ns and +0.179, +0.058 ns
+        - 0
+
+   The flow still misses its budget. The best complete run, B, cost 3,295.7 CPU s at NUM_CORES 2 on the loaded machine, 2,641 s of it in the router's passes, which alone exceed the 1,500 s. Pin access fell from 872 to 47 CPU s, and the stages that printed the metrics reports cost about 270 s less, part of it from the thread count. The router's passes were attacked three ways in these runs: cell padding (3,947 violations after pass 0 down to 2,903, the passes still 829, 752, 691 and 360 CPU s), a smaller core (run C, more wire) and fewer threads or passive waits (runs F1 and F2, pass 0 922 s and 905 s against 829 s), and the earlier attempts at 30% utilisation and a stronger Metal2 and Metal3 adjustment did not shorten them either. No quiet machine was free for a run of the kept settings, so the figure to set against the quiet 2,491 s above is still to be measured.
 
 Design failures
 ---------------
@@ -1019,6 +1183,9 @@ Hold repair stopped at latches that borrow
 
 Group inputs at latches behind unequal clock gates (open)
    In the earlier logic each group bit fed the odd latch, which is gated once, and four FIFO entry latches, which are gated twice and shut about 0.7 ns later at slow. A group input's delay must meet both the hold of the late latches and the setup of the early one, and the routed design meets the hold but misses the odd latch's setup at slow by 72 ps (see Logic implementation). A FIFO whose latches all sit behind clock gates of one depth removes the spread.
+
+Smaller core for the flow
+   To shorten the detailed router's passes, the padded flow was run at 50% utilisation and a placement density of 0.68 (run C in Flow run time) against 40% and 0.60. The die shrank from 633 to 571 µm on a side, but global routing found 604 mm of wire against 564 mm, and the first 10% of the router's pass 0 took 58 s of wall time against 47 s in run B, both at NUM_CORES 2. The run was stopped there, and the utilisation stays at 40%.
 
 Floorplan repair on unbuffered nets
    The floorplan's setup repair ran for many minutes on a scratch copy of a smaller logic, whose reset and group nets were still unbuffered and failed by 5 ns before placement. The flow now only removes the synthesis buffers there (REMOVE_ABC_BUFFERS = 1), and placement buffers those nets.

@@ -30,6 +30,11 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
+# one empty site either side of every cell, because pin access over rows of abutting cells took
+# seven CPU minutes and the padded rows take under one
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # clock tree, limited by the kit's fanout of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
@@ -46,10 +51,15 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # routing and finishing
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
-export OR_SEED = 1
+
+# the stock arguments with a fixed seed, and the access points that global routing stored in the
+# database instead of a second pin access
+export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 \
+  -no_pin_access
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 0
 
-# no IR drop analysis in the final report
+# no IR drop analysis and no metrics reports, because flow/timing.tcl times the routed design
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
+export SKIP_REPORT_METRICS = 1

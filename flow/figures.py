@@ -12,9 +12,11 @@ CHECKS = ("setup", "hold")
 # a worst slack this large means that no path was timed
 UNTIMED_NS = 1.0e6
 
-ROUTE_LOG = "logs/ihp-sg13g2/rdphy/base/5_2_route.log"
+LOG_DIR = "logs/ihp-sg13g2/rdphy/base"
+ROUTE_LOG = f"{LOG_DIR}/5_2_route.log"
 VIOLATIONS = re.compile(r"Number of violations\s*=\s*(\d+)")
 COMPLETE = re.compile(r"Complete detail routing")
+STAGE_TIME = re.compile(r"Elapsed time: ([0-9:.]+)\[h:\]min:sec\. CPU time: user ([0-9.]+) sys ([0-9.]+)")
 
 
 class ReportError(RuntimeError):
@@ -103,6 +105,41 @@ def read_run_time(path):
     return values
 
 
+def _clock_s(text, source):
+    seconds = 0.0
+    for part in text.split(":"):
+        seconds = seconds * 60.0 + _number(part, source)
+    return seconds
+
+
+def read_stages(log_dir):
+    """Wall and CPU seconds of every stage log, in flow order."""
+    log_dir = Path(log_dir)
+    logs = sorted(log_dir.glob("[0-9]_*.log"))
+    if not logs:
+        raise ReportError(f"{log_dir}: no stage logs")
+    stages = []
+    for log in logs:
+        if log.name.endswith(".tmp.log"):
+            raise ReportError(f"{log}: stage did not finish")
+        times = STAGE_TIME.findall(log.read_text())
+        if not times:
+            raise ReportError(f"{log}: no stage time")
+        wall = sum(_clock_s(elapsed, str(log)) for elapsed, _, _ in times)
+        cpu = sum(_number(user, str(log)) + _number(system, str(log)) for _, user, system in times)
+        stages.append((log.stem, wall, cpu))
+    return stages
+
+
+def stage_lines(stages):
+    lines = [f"{'stage':<28}{'wall_s':>10}{'cpu_s':>10}{'threads':>9}"]
+    for name, wall, cpu in stages:
+        threads = cpu / wall if wall > 0 else 0.0
+        lines.append(f"{name:<28}{wall:>10.1f}{cpu:>10.1f}{threads:>9.2f}")
+    lines.append(f"{'total':<28}{sum(s[1] for s in stages):>10.1f}{sum(s[2] for s in stages):>10.1f}")
+    return lines
+
+
 def figures(work):
     work = Path(work)
     slack, cells, area = read_timing(work / "timing.rpt")
@@ -128,9 +165,13 @@ def figures(work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("work", nargs="?", default="build/flow")
+    parser.add_argument("--stages", action="store_true", help="print wall and CPU time by stage instead")
     args = parser.parse_args(argv)
     try:
-        lines = figures(args.work)
+        if args.stages:
+            lines = stage_lines(read_stages(Path(args.work) / LOG_DIR))
+        else:
+            lines = figures(args.work)
     except ReportError as error:
         print(f"flow figures: {error}", file=sys.stderr)
         return 1

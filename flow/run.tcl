@@ -67,6 +67,13 @@ puts $handle [format "wall_s %.1f" $wall]
 puts $handle "num_cores $::env(NUM_CORES)"
 close $handle
 
+# wall and CPU time by stage, from each step's own log
+if {[catch {
+  exec python3 -m flow.figures --stages $work > [file join $work stages.rpt] 2>@ stderr
+}]} {
+  exit 1
+}
+
 # figures for the bench
 if {[catch {
   exec python3 -m flow.figures $work >@ stdout 2>@ stderr

@@ -142,3 +142,63 @@ def test_garbled_run_time(tmp_path):
 def test_main_fails_on_missing_report(tmp_path, capsys):
     assert figures.main([str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+STAGE_LINE = "Elapsed time: {elapsed}[h:]min:sec. CPU time: user {user} sys {system} (156%). Peak memory: 269640KB.\n"
+
+
+def write_stage(log_dir, name, *times):
+    log_dir.mkdir(parents=True, exist_ok=True)
+    text = "[INFO ORD-0030] Using 3 thread(s).\n"
+    for elapsed, user, system in times:
+        text += STAGE_LINE.format(elapsed=elapsed, user=user, system=system)
+    (log_dir / name).write_text(text)
+
+
+def test_stage_times(tmp_path):
+    write_stage(tmp_path, "4_1_cts.log", ("1:29.61", "121.31", "19.14"))
+    write_stage(tmp_path, "1_2_yosys.log", ("0:15.04", "15.11", "0.61"))
+    write_stage(tmp_path, "5_2_route.log", ("1:02:03.50", "7000.00", "20.00"))
+    stages = figures.read_stages(tmp_path)
+    assert [name for name, _, _ in stages] == ["1_2_yosys", "4_1_cts", "5_2_route"]
+    assert stages[1][1] == pytest.approx(89.61)
+    assert stages[1][2] == pytest.approx(140.45)
+    assert stages[2][1] == pytest.approx(3723.5)
+    assert stages[2][2] == pytest.approx(7020.0)
+
+
+def test_stage_with_two_steps_summed(tmp_path):
+    write_stage(tmp_path, "1_2_yosys.log", ("0:10.00", "8.00", "1.00"), ("0:05.00", "4.00", "0.50"))
+    (_, wall, cpu), = figures.read_stages(tmp_path)
+    assert wall == pytest.approx(15.0)
+    assert cpu == pytest.approx(13.5)
+
+
+def test_stage_table(tmp_path):
+    write_stage(tmp_path, "3_3_place_gp.log", ("0:40.00", "70.00", "10.00"))
+    write_stage(tmp_path, "5_1_grt.log", ("2:00.00", "100.00", "20.00"))
+    lines = figures.stage_lines(figures.read_stages(tmp_path))
+    assert lines[1].split() == ["3_3_place_gp", "40.0", "80.0", "2.00"]
+    assert lines[2].split() == ["5_1_grt", "120.0", "120.0", "1.00"]
+    assert lines[-1].split() == ["total", "160.0", "200.0"]
+
+
+def test_stage_unfinished(tmp_path):
+    write_stage(tmp_path, "1_2_yosys.log", ("0:15.04", "15.11", "0.61"))
+    write_stage(tmp_path, "5_2_route.tmp.log")
+    with pytest.raises(figures.ReportError):
+        figures.read_stages(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "Elapsed time: 0:15.04 CPU time: user 15.11\n",
+                                  "Elapsed time: 0:1x.04[h:]min:sec. CPU time: user 15.11 sys 0.61 (99%).\n"])
+def test_stage_without_time(tmp_path, text):
+    (tmp_path / "2_1_floorplan.log").write_text(text)
+    with pytest.raises(figures.ReportError):
+        figures.read_stages(tmp_path)
+
+
+def test_no_stage_logs(tmp_path):
+    with pytest.raises(figures.ReportError):
+        figures.read_stages(tmp_path / "missing")
+    assert figures.main([str(tmp_path), "--stages"]) == 1
