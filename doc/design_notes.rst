@@ -594,23 +594,23 @@ Flow run time
       * - router's later passes
         - stopped
         - 1,812 (748, 570, 26, 0)
-        - 804 for pass 1 (748), the rest not recorded
+        - 1,842 (748, 570, 26, 0)
       * - router's reading, guides and track assignment
         - 
         - 60
-        - 
+        - 57
       * - fill cells and final report
         - 
         - 39.4
-        - 
+        - 34.4
       * - timing, figures and make
         - 
         - 141.4
-        - 
+        - 125.9
       * - all processes (wall)
         - 
         - 3,295.7 (2,474 s)
-        - 
+        - 3,312.7 (3,514 s)
 
    .. list-table:: The flow's rows before and after (routed logic, OpenRCX, kit slow and fast libraries with the 5% derate)
       :header-rows: 1
@@ -658,7 +658,7 @@ Flow run time
         - 1.82 (machine at a load of 6 to 8)
       * - 1
         - kept (run F1)
-        - pass 0 alone 999 s, pass 1 862 s
+        - 3,514 s
         - 1.0
 
    Every OpenROAD stage runs with NUM_CORES threads and Yosys with one. Only pin access, global placement and the router's passes keep more than one thread busy for long. signoff counts the flow as one core and sets OMP_NUM_THREADS = 1, which flow/run.tcl overrides.
@@ -699,9 +699,9 @@ Flow run time
       * - F1
         - B
         - 1
-        - passes 0 and 1 cost 922 and 804 CPU s, its totals are not recorded
-        - 
-        - 748 after pass 1, as in run B
+        - 3,312.7 CPU s, 3,514 s
+        - 0.000, 0.000 ns and +0.179, +0.058 ns
+        - 0
       * - F2
         - B with OMP_WAIT_POLICY = PASSIVE
         - 2
@@ -709,7 +709,7 @@ Flow run time
         - 0.000, 0.000 ns and +0.179, +0.058 ns
         - 0
 
-   The flow still misses its budget. The best complete run, B, cost 3,295.7 CPU s at NUM_CORES 2 on the loaded machine, 2,641 s of it in the router's passes, which alone exceed the 1,500 s. Pin access fell from 872 to 47 CPU s, and the stages that printed the metrics reports cost about 270 s less, part of it from the thread count. The router's passes were attacked three ways in these runs: cell padding (3,947 violations after pass 0 down to 2,903, the passes still 829, 752, 691 and 360 CPU s), a smaller core (run C, more wire) and fewer threads or passive waits (runs F1 and F2, pass 0 922 s and 905 s against 829 s), and the earlier attempts at 30% utilisation and a stronger Metal2 and Metal3 adjustment did not shorten them either. No quiet machine was free for a run of the kept settings, so the figure to set against the quiet 2,491 s above is still to be measured.
+   The flow still misses its budget. The best complete run, B, cost 3,295.7 CPU s at NUM_CORES 2 on the loaded machine (3,312.7 s at NUM_CORES 1 and 3,357.4 s with passive waits, both with the same routed design), 2,641 s of it in the router's passes, which alone exceed the 1,500 s. Pin access fell from 872 to 47 CPU s, and the stages that printed the metrics reports cost about 270 s less, part of it from the thread count. The router's passes were attacked three ways in these runs: cell padding (3,947 violations after pass 0 down to 2,903, the passes still 829, 752, 691 and 360 CPU s), a smaller core (run C, more wire) and fewer threads or passive waits (runs F1 and F2, pass 0 922 s and 905 s against 829 s), and the earlier attempts at 30% utilisation and a stronger Metal2 and Metal3 adjustment did not shorten them either. No quiet machine was free for a run of the kept settings, so the figure to set against the quiet 2,491 s above is still to be measured.
 
 Design failures
 ---------------
