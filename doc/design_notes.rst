@@ -593,7 +593,7 @@ flow/run.tcl takes rdphy_ctrl (file list rtl/rdphy.f) through the stock ihp-sg13
      - set_timing_derate −5% early, +5% late
      - the kit's corners carry no on-chip variation
 
-The clock tree is built with clusters of 8 and 100 µm between buffers, because the kit's Liberty limits fanout to 8. Its latency balancing is off (see Design failures). Timing is repaired after the tree in POST_CTS_TCL, which sets ``::clock_tree_built``, sources the SDC again so that clocks are propagated, and runs the stock repair and detailed placement. Routing tracks follow the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5), global routing takes a 0.3 layer adjustment, fill uses fill cells only, and antenna diodes are inserted with a 30% ratio margin after global routing. Placement leaves one empty site on either side of every cell. The detailed router runs with the stock arguments and a fixed seed (1), and with ``-no_pin_access`` it takes the access points that global routing stored in the database. The stock metrics reports are skipped (SKIP_REPORT_METRICS = 1). NUM_CORES defaults to the smaller of 3 and the machine's core count.
+The clock tree is built with clusters of 8 and 100 µm between buffers, because the kit's Liberty limits fanout to 8. Its latency balancing is off (see Design failures). Timing is repaired after the tree in POST_CTS_TCL, which sets ``::clock_tree_built``, sources the SDC again so that clocks are propagated, and runs the stock repair and detailed placement. Routing tracks follow the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5), global routing takes a 0.3 layer adjustment, fill uses fill cells only, and antenna diodes are inserted with a 30% ratio margin after global routing. Placement leaves one empty site on either side of every cell. The detailed router runs with the stock arguments and a fixed seed (1), and with ``-no_pin_access`` it takes the access points that global routing stored in the database. The stock metrics reports are skipped (SKIP_REPORT_METRICS = 1). NUM_CORES defaults to every core that the process may run on (nproc with OMP_NUM_THREADS taken out of its environment), so a run pinned to two cores routes on two threads and a run that starts late on an idle machine takes all of it. The routed result does not depend on the thread count (runs B and F1 below).
 
 The group inputs are the critical paths. A FIFO latch shuts 2.5 ns after RCLK rising at the port, plus the logic's own RCLK tree behind the FIFO's clock gates (about 1.4 ns at slow and 0.6 ns at fast), so every group input needs a delay that tracks that latency at both corners, and every latch that one input feeds must shut within a few hundred ps of the others. With the groups allowed ±2 ns at the ports, the routed logic missed by −0.197 ns (setup) and −0.145 ns (hold) at slow (3,202 CPU s, 9,189 cells). With the ±1.0 ns of Group capture window it meets both.
 

@@ -9,9 +9,10 @@ if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME
   puts stderr "FLOW_HOME does not hold OpenROAD-flow-scripts"
   exit 1
 }
-# nproc would follow OMP_NUM_THREADS, which bench runners set to 1
+# every core that this process may run on: nproc follows the affinity mask of a pinned run, and
+# OMP_NUM_THREADS, which bench runners set to 1, is taken out of its sight
 if {![info exists ::env(NUM_CORES)]} {
-  set ::env(NUM_CORES) [expr {min(3, [exec getconf _NPROCESSORS_ONLN])}]
+  set ::env(NUM_CORES) [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
 }
 
 # abc hangs on a long TMPDIR
