@@ -171,9 +171,11 @@ def report(build, config_names):
             lines += [f"  {bench} {point}: {start:.1f} to {end:.1f}" for bench, point, start, end in longest_path(runs)]
             lines.append("")
         fault_runs = []
-        for spec in sorted((out / "faults").glob("*/spec")):
+        # each fault reruns its row in a copy, under faults/NAME/run
+        for spec in sorted((out / "faults").glob("*/run/spec")):
             found, missed = read_runs(spec)
-            fault_runs += [Run(f"{spec.parent.name}: {run.bench}", run.point, run.start, run.end, run.cpu) for run in found]
+            fault = spec.parent.parent.name
+            fault_runs += [Run(f"{fault}: {run.bench}", run.point, run.start, run.end, run.cpu) for run in found]
             problems += missed
         if fault_runs:
             lines += table(fault_runs, f"{name}: fault runs") + [""]

@@ -117,7 +117,7 @@ def test_report_and_main(tmp_path, capsys):
     (out / "report.json").write_text(json.dumps({"checks": {"spec": {"status": "pass", "seconds": 600}}}))
     make_run(out / "spec", "delays", "typ", 0.0, 200.0, "190")
     make_run(out / "spec", "delays", "fast", 0.0, 100.0, "95")
-    make_run(out / "faults" / "sampler_trim_leg" / "spec", "sampler_offset", "typ_sample_1", 0.0, 8.0, "7.5")
+    make_run(out / "faults" / "sampler_trim_leg" / "run" / "spec", "sampler_offset", "typ_sample_1", 0.0, 8.0, "7.5")
     assert ci_time.main(["--build", str(build), "rdphy"]) == 0
     text = capsys.readouterr().out
     assert "| delays | typ 190, fast 95 | 285 |" in text
