@@ -796,6 +796,8 @@ The configuration cannot reorder the locked rows, so the flow is placed early on
 
 Every bench prints its run's CPU time as ``cpu_s`` (a command bench its own process and children, a deck ngspice's own process), and ``make ci-time`` reads each run's start and end from its run folder (the command file that signoff writes as the run starts, and the log's last write), with the CI steps' wall and CPU time that ``.ci/run`` writes to build/ci/times.txt. It prints the CPU time of each bench by corner, the runs that ended last, and the faults' runs.
 
+A clean clone of the commit that added the thread count from the affinity mask (``.ci/run`` with HOME unset and shared/ beside the clone, alone on the 8-core machine) took 56.4 minutes of wall time and 361 CPU minutes (21,476 s user, 204 s system), exit 0. make test took 1.3 minutes, signoff/rdphy.toml's spec check 45.0 minutes and its faults check 10.0 minutes, and signoff/pd_core.toml ran beside it in 4 minutes. The spec runs add up to 19,236 CPU s and the fault runs to 1,883 s (``make ci-time`` on that run). The lane at fast ran from the start of the check to 43.3 minutes (characterisation 373 s, training 24 s, and the transient from the Sparse operating point), the flow from 22.8 to 42.7 minutes with eight threads (3,617 CPU s, 1,196 s of wall time), and pd_trim at fast, the last run to start, from 32.8 to 44.9 minutes. The runs' CPU time in this run is 1.5 to 2.2 times the figures of earlier runs made alone on the machine: the lane transient took 36,262 Newton iterations at typ in both, but 1,493 s of ngspice's analysis time here (41 ms an iteration) against 24.7 ms an iteration alone. ngspice 45 reports its analysis time as elapsed time, which equals CPU time only while the simulation has a core to itself, so the benches' own ``cpu_s`` lines read the kernel's count instead. With 320 CPU minutes of spec runs at these rates, eight cores cannot finish the check in less than 40 minutes, so the 30-minute aim is missed by the work itself and not by the order of the runs. The same clone pinned to two cores (``taskset -c 0,1``) gave the lane 1,808, 1,707 and 2,015 CPU s and pd_lock 497 to 738 CPU s a density, as much as the eight-core run, so the higher rate is the machine's at the time of these runs and not the packing. That run was stopped after 88 minutes, with 9,644 CPU s of runs finished (the lane at three corners, pd_lock, the sampler offset samples and the delays at typ and slow); the rest would take about 90 more minutes on two cores, about 180 in all.
+
 Design failures
 ---------------
 

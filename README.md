@@ -18,7 +18,7 @@ The logic (rtl/, SystemVerilog) trains the byte over read bursts: it trims the o
 
 ## Results
 
-Every figure below comes from the clean CI run of the commit that added the flow constraints (`.ci/run` on a fresh clone, `signoff run` on signoff/rdphy.toml and signoff/pd_core.toml) unless its row says otherwise; `signoff run signoff/rdphy.toml --release` on the same commit, in a second clone at the same time, gave the same figures. pd_core is drawn by a KLayout script and every bench that holds it simulates its extracted netlist (wiring capacitance only); the other blocks are schematic netlists with estimated wire loads. At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes that the logic found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling and one gate close and reopen in a 49 UI gap. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient. Figures marked model are estimates from the statistical model, with 2 ps rms random jitter and the sampler's input noise from its .noise run (0.86, 0.86 and 0.84 mV rms at typ, slow and fast).
+Every figure below comes from the clean CI run of the commit that takes the flow's thread count from the cores that the process may run on (`.ci/run` on a fresh clone alone on an 8-core machine, `signoff run` on signoff/rdphy.toml and signoff/pd_core.toml) unless its row says otherwise. The figures equal those of the earlier clean runs except the flow's hold slack and cell count, which follow the flow's new placement padding. pd_core is drawn by a KLayout script and every bench that holds it simulates its extracted netlist (wiring capacitance only); the other blocks are schematic netlists with estimated wire loads. At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes that the logic found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling and one gate close and reopen in a 49 UI gap. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient. Figures marked model are estimates from the statistical model, with 2 ps rms random jitter and the sampler's input noise from its .noise run (0.86, 0.86 and 0.84 mV rms at typ, slow and fast).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -40,11 +40,11 @@ Every figure below comes from the clean CI run of the commit that added the flow
 | pd_core DRC (kit deck), LVS, layout fault | 0, match, caught | 0, match, caught | | | layout |
 | logic bench failures (cases) | 0 (≥ 3) | 0 (11) | | | Icarus, model in the loop |
 | unknown output bits after reset | 0 | 0 | | | Icarus |
-| flow: worst setup and hold slack, slow and fast, 5% derate | ≥ 0 ns | setup 0.000 ns (0.000 slow, 0.000 fast); hold +0.050 ns (+0.162 slow, +0.050 fast) | | | routed logic, OpenRCX |
+| flow: worst setup and hold slack, slow and fast, 5% derate | ≥ 0 ns | setup 0.000 ns (0.000 slow, 0.000 fast); hold +0.058 ns (+0.179 slow, +0.058 fast) | | | routed logic, OpenRCX |
 | flow: route violations | 0 | 0 | | | detailed router |
 | faults planted and caught | 4 | 4 of 4 | | | signoff faults check |
 
-At density 0.1 the lock bench's seven counted words fit a swapped sign as well as the right one, so it places no lock, and the row stays open (signoff/pending). The lock estimate rests on 6 to 10 counted words a density, and the earlier bench with 11 to 14 words gave +32.7, +14.1, +18.2, −46.5 and −1.9 ps. The trained codes (centring, deskew, phase trim, and the even, odd and detector trims) were 48, 16, 25, 16, 16, 16 at typ, 41, 16, 29, 16, 16, 15 at slow and 99, 16, 22, 16, 16, 16 at fast. The sampling clock's duty error in the lane is −28.4, −22.3 and −23.6 ps, against the plan's 10 ps; the model carries it. pd_core's zero, from the model's characterisation of the extracted core, is +8.1, +47.3 and −14.5 ps with gains of 0.577, 0.553 and 0.444 mV/ps per transition, and rising and falling data lock 59, 18 and 40 ps apart. At slow about 45% of a word's charge is still on VINT at the next compare, because the reset switch has little gate drive there. The logic maps to 5,778 cells of the kit's typical library (`make cells`) against the plan's 5,000, and the routed block holds 9,048 cells in 178,918 µm². Rows not yet met, and plan targets still missed, stand in signoff/pending with their reasons. The datasheet has the operation, ports, register map, codes, the block figures, the model's figures, energy by share, the layout and the plots.
+At density 0.1 the lock bench's seven counted words fit a swapped sign as well as the right one, so it places no lock, and the row stays open (signoff/pending). The lock estimate rests on 6 to 10 counted words a density, and the earlier bench with 11 to 14 words gave +32.7, +14.1, +18.2, −46.5 and −1.9 ps. The trained codes (centring, deskew, phase trim, and the even, odd and detector trims) were 48, 16, 25, 16, 16, 16 at typ, 41, 16, 29, 16, 16, 15 at slow and 99, 16, 22, 16, 16, 16 at fast. The sampling clock's duty error in the lane is −28.4, −22.3 and −23.6 ps, against the plan's 10 ps; the model carries it. pd_core's zero, from the model's characterisation of the extracted core, is +8.1, +47.3 and −14.5 ps with gains of 0.577, 0.553 and 0.444 mV/ps per transition, and rising and falling data lock 59, 18 and 40 ps apart. At slow about 45% of a word's charge is still on VINT at the next compare, because the reset switch has little gate drive there. The logic maps to 5,778 cells of the kit's typical library (`make cells`) against the plan's 5,000, and the routed block holds 9,061 cells in 178,653 µm². Rows not yet met, and plan targets still missed, stand in signoff/pending with their reasons. The datasheet has the operation, ports, register map, codes, the block figures, the model's figures, energy by share, the layout and the plots.
 
 ### Faults
 
@@ -52,37 +52,38 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | Fault | Slip | Caught by | Figure under the fault | Cost |
 |---|---|---|---|---|
-| reset_drain_via (pd_core.toml) | pd_core's reset switch drain stack stops at Metal5 | lvs | mismatch | 9 s of wall time |
-| sampler_trim_leg | trim bit 3's switches take their gates from the wrong side of its inverter | sampler_offset | −76.9 mV at fast (3σ of 30 samples) | about 10 CPU minutes (90 samples) |
-| pd_merge_order | pd_core's first merge mux takes its latches in the wrong order, in schematic and layout alike | centring_settle (model bench) | 20,000 words, not settled, at every corner | about 12 CPU minutes (3 model runs) |
+| reset_drain_via (pd_core.toml) | pd_core's reset switch drain stack stops at Metal5 | lvs | mismatch | 18 s of wall time |
+| sampler_trim_leg | trim bit 3's switches take their gates from the wrong side of its inverter | sampler_offset | −76.9 mV at fast (3σ of 30 samples) | 989 CPU s (90 samples) |
+| pd_merge_order | pd_core's first merge mux takes its latches in the wrong order, in schematic and layout alike | centring_settle (model bench) | 20,000 words, not settled, at every corner | 894 CPU s (3 model runs) |
 | fifo_latch_reset | the read FIFO's latches lose their reset term | reset_unknowns | 256 unknown bits | under 1 CPU s |
 
-The faults check of signoff/rdphy.toml took 435 s of wall time in the release run.
+The faults check of signoff/rdphy.toml took 601 s of wall time after the spec check in the clean CI run, with 1,883 CPU s in its runs.
 
 ### Release
 
-`signoff run signoff/rdphy.toml --release` on the same commit ended in SIGNOFF FAIL, as it must while rows stand open: the spec check passed 28 of 29 rows and failed on pd_lock (no lock placed at density 0.1, the rest within 30 ps), the faults check caught 3 of 3, and the lock check passed. It took 63.7 minutes of wall time and 236 CPU minutes with the CI run beside it on the same eight cores.
+`signoff run signoff/rdphy.toml --release` on the commit that added the flow constraints ended in SIGNOFF FAIL, as it must while rows stand open: the spec check passed 28 of 29 rows and failed on pd_lock (no lock placed at density 0.1, the rest within 30 ps), the faults check caught 3 of 3, and the lock check passed. It took 63.7 minutes of wall time and 236 CPU minutes with the CI run beside it on the same eight cores.
 
 ## Run time
 
-The last clean run of `.ci/run` (a fresh clone with shared/ beside it, HOME unset, exit 0) took 65.6 minutes of wall time and 240 CPU minutes (14,251 s user, 120 s system) on an 8-core machine, with the release run of the same commit beside it on the same cores. That load inflated the CPU time of the runs that overlapped it most: the lane transients took 1,768 to 1,892 CPU s against 702 to 816 s in the clean run before, and the model bench's characterisation 438 to 505 s against 169 to 213 s, while the detector benches, which ran first, matched their earlier figures. A second clean run of the next commit, alone on the machine, gave lane transients of 900 and 870 CPU s at typ and slow, lane characterisation of 238 and 214 s, model characterisation of 177 to 195 s and pd_lock 380 to 466 s a density, with the same figures as above; its totals were not recorded. From the per-bench figures of uncontended runs (below) the whole run costs about 216 CPU minutes, over the plan's 200, mostly because the flow costs 42 to 45 CPU minutes against 25; this stands in signoff/pending (ci-cpu, flow-cpu). On a 2-core machine the run would take about 110 minutes, inside CI's 120 but with little room. signoff runs the benches and corners in parallel, one thread each, and the flow with three threads.
+A clean clone's `.ci/run` (shared/ beside it, HOME unset) alone on the 8-core machine took 56.4 minutes of wall time and 361 CPU minutes (21,476 s user, 204 s system), exit 0: make test 1.3 minutes, signoff/rdphy.toml 55.0 minutes (spec check 45.0, faults 10.0) with signoff/pd_core.toml beside it (4 minutes). The same clone's `.ci/run` pinned to two cores (`taskset -c 0,1`) was stopped after 88 minutes of wall time (make test 1.5 minutes, then 86.4 minutes of the spec check), once it had finished the lane at three corners, pd_lock at five densities, the 90 sampler_offset samples and the delays at typ and slow, 9,644 CPU s in all. The rest costs about 10,500 CPU s at the 8-core run's rates, so the whole run would take about 180 minutes on two cores, past CI's 120. Both miss the aims of 30 and 100 minutes, and ci-time stands in signoff/pending. The lane took as much CPU time pinned to two cores as in the eight-core run (1,808 against 1,801 CPU s at typ, the same 36,262 Newton iterations), and both are about 1.5 times the 24.7 ms an iteration of an earlier run alone on the machine, so the benches' own cost, about 320 CPU minutes of spec runs, bounds the eight-core run at 40 minutes whatever the order of the runs. signoff starts runs in the order of the locked rows, one for each core, and counts every run as one core; the flow, the last locked row, started 22.8 minutes into the spec check and ran on every core that the process may use (eight here, two when pinned). The longest path was the lane at fast (43.3 minutes from the start of the check), then the flow (22.8 to 42.7 minutes) and pd_trim at fast (32.8 to 44.9). `make ci-time` prints these tables from a run's build/ folder.
 
-| Bench | a run (typ, slow, fast) in the last CI run | uncontended | Plan |
+| Bench | CPU s a run in the 8-core CI run (typ, slow, fast) | CPU s a run pinned to two cores (stopped at 88 minutes) | Plan |
 |---|---|---|---|
-| lane: characterisation | 200, 202, 237 CPU s | 181, 169, 193 CPU s | 3 minutes |
-| lane: training in Icarus | 11, 7, 10 CPU s | | |
-| lane: transient (pd_core extracted) | 1,892, 1,824, 1,768 CPU s (fast from the Sparse operating point) | 745, 702, 816 CPU s | 15 minutes |
-| model (characterisation, fit, eye, settle) | characterisation 460, 438, 505 CPU s | 181, 200, 228 s | 4 minutes |
-| pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 | 459, failed, 402, 414, 384 CPU s | 430, 340, 388, 388, 382 CPU s | 4 minutes a density |
-| pd_trim (in-place trim and residual) | 202, 231, 313 CPU s | 219, 218, 300 CPU s | 1 minute |
-| flow (OpenROAD, three threads) | 2,729 CPU s, 1,605 s wall | 2,491 CPU s, 1,007 s wall | 25 minutes |
-| faults of rdphy.toml (three) | 460 s of wall time | about 22 CPU minutes | with the four faults, 25 minutes |
-| delays, sampler_offset, dqs_gate, deser, pd_timer | decks that print no CPU time | 15, 10 and 16 CPU minutes in the run before | 18, 12 and 15 minutes |
-| logic (cocotb, 11 cases), reset | 65 to 85 CPU s, under 1 s | | 2 minutes, 20 s |
-| signoff/pd_core.toml: DRC, LVS, extraction, fault, pd_match | 15, 5, 5, 9, 76 s of wall time | | |
-| make test (netlists, layout, lint, 364 unit tests) | about 1 minute | | |
+| lane (characterisation, training, transient and figures) | 1,801, 1,703, 2,240 (fast from the Sparse operating point) | 1,808, 1,707, 2,015 | 11 minutes |
+| lane: characterisation, training, transient (ngspice's analysis time) | 351, 22, 1,493; 335, 16, 1,384; 373, 24, 1,778 | 382, 24, 1,311; 362, 17, 1,251; 326, 20, 1,305 | 3 minutes, transient 8 minutes |
+| model (characterisation, channel fit, eye, settle) | 282, 270, 323 | not reached | 4 minutes |
+| pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 | 744, 635 (failed), 643, 665, 617 | 738, 606 (failed), 546, 546, 497 | 8 minutes a density |
+| pd_trim (in-place trim and residual) | 427, 477, 603 | not reached | 4 minutes |
+| delays | 594, 699, 546 | 344, 389, not reached | 4 minutes |
+| sampler_offset, 30 samples a corner | 214, 201, 238 | 147, 140, 161 | 4 minutes |
+| dqs_gate, deser, pd_timer | 52, 214, 248; 55, 199, 238; 50, 198, 245 | not reached | 5 minutes together |
+| logic (cocotb, 11 cases), reset | 199, under 1 | not reached | 3 minutes together |
+| flow (OpenROAD, one thread a core) | 3,617 (eight threads, 1,196 s wall) | not reached | 25 minutes |
+| faults of rdphy.toml (three) | 1,883 in all, 601 s of wall time | not reached | 12 minutes |
+| signoff/pd_core.toml (DRC, LVS, extraction, fault, pd_match) | pd_match 89, 86, 92; DRC 43 s, fault 18 s of wall time | not finished | 3 minutes |
+| make test (netlists, layout, lint, 417 unit tests) | 78 s wall, 79 CPU s | 90 s wall, 88 CPU s | |
 
-pd_lock at density 0.1 exits with an error because its counted words fit a swapped sign as well as the right one, which is a failed measurement, not a pass; the row stays open.
+Every bench prints its run's CPU time as `cpu_s`: the kernel's count for a command bench's process and its children, and for a deck, the ngspice process's own, read from /proc by benches/deck_cpu.py, because ngspice 45 reports its analysis time as elapsed time. pd_lock at density 0.1 exits with an error because its counted words fit a swapped sign as well as the right one, which is a failed measurement, not a pass; the row stays open. The per-bench misses are listed in signoff/pending (lane-cpu, char-cpu, delays-cpu, review-cpu, pd-lock-cpu, faults-cpu, logic-cpu, flow-cpu).
 
 ## Commands
 
@@ -103,6 +104,7 @@ pd_lock at density 0.1 exits with an error because its counted words fit a swapp
 | `python3 -m model.energy_shares` | prints the energy per DQ bit by supply share from the committed parameter files |
 | `python3 -m tb.train --params FILE --out CODES` | trains the logic in Icarus on a block parameter file and writes the codes found |
 | `python3 -m model.make_blocks [typ slow fast]` | characterises each corner through signoff and writes tests/cases/blocks_CORNER.json |
+| `make ci-time` | prints the run-time tables of the last CI run from build/ci/times.txt and the run folders under build/signoff (benches/ci_time.py) |
 
 `signoff` is a tool that the project needs: it is installed on the machine, and `signoff run signoff/rdphy.toml` judges every row of the specification at its corners. Its last line decides. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list, signoff/pending, which CI prints at the end. `.ci/run` installs the Python packages, runs `make test`, runs `signoff run` on every configuration in signoff/ (rdphy.toml and pd_core.toml) and prints the pending list.
 
