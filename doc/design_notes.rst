@@ -117,7 +117,7 @@ Characterisation run time
         - 37,217 and 30,157 (−19.0%)
         - 42,788 and 33,791 (−21.0%)
 
-   No quiet machine was available. Every run shared the eight cores with three other engineers' simulations at a load average of 7 to 9, which roughly doubles CPU time against the uncontended figures in the README. Run in pairs at the same time at typ, the old and new char_sampler took 80.3 and 67.5 CPU s, and char_mismatch 42.1 and 35.7 s. The model bench's analysis CPU seconds were as below.
+   No quiet machine was available. Every run shared the eight cores with other simulations at a load average of 7 to 9, which roughly doubles CPU time against the uncontended figures in the README. Run in pairs at the same time at typ, the old and new char_sampler took 80.3 and 67.5 CPU s, and char_mismatch 42.1 and 35.7 s. The model bench's analysis CPU seconds were as below.
 
    .. list-table:: Characterisation in the model bench, analysis CPU s on the loaded machine
       :header-rows: 1
