@@ -66,17 +66,19 @@ def environment():
 
 
 class OperatingPointError(BenchError):
-    def __init__(self, message, cpu):
+    def __init__(self, message, cpu, log=""):
         super().__init__(message)
         self.cpu = cpu
+        self.log = log
 
 
 def run_ngspice(folder, deck_text, name="run"):
+    """Returns the log and the ngspice process's CPU seconds."""
     log, code, spent = spice.run(folder, deck_text, name)
     if OPERATING_POINT_FAILURE in log:
-        raise OperatingPointError(f"no operating point in {folder / name}.sp", spent)
+        raise OperatingPointError(f"no operating point in {folder / name}.sp", spent, log)
     spice.check(log, code, folder, BenchError)
-    return log
+    return log, spent
 
 
 def operating_point_deck(deck):
@@ -628,7 +630,10 @@ def energy(wave, vdd, starts, bits, latency_s):
 
 
 def lane_run(env, channel, codes, name):
-    """The lane transient; returns (wave, stimulus, CPU seconds of the analyses and the transient, fallback).
+    """The lane transient; returns (wave, stimulus, times and counts, fallback).
+
+    The times are the ngspice processes' CPU seconds and ngspice's own analysis and transient
+    times, which ngspice 45 counts as elapsed time.
 
     Where KLU finds no operating point, which latches without a defined DC state can cause,
     the operating point is solved under Sparse and the KLU transient starts from it (uic).
@@ -637,25 +642,28 @@ def lane_run(env, channel, codes, name):
     probes = "probes.txt"
     deck, stimulus = lane_deck(env, channel, codes, probes)
     try:
-        log = run_ngspice(folder, deck)
+        log, spent = run_ngspice(folder, deck)
         extra = 0.0
+        extra_cpu = 0.0
         fallback = 0
     except OperatingPointError as failure:
-        extra = failure.cpu + cpu_seconds(run_ngspice(folder, operating_point_deck(deck), "op"))[0]
+        op_log, op_cpu = run_ngspice(folder, operating_point_deck(deck), "op")
+        extra = spice.analysis_seconds(failure.log) + elapsed_seconds(op_log)[0]
+        extra_cpu = failure.cpu + op_cpu
         (folder / "initial.spice").write_text(initial_conditions((folder / "op.raw").read_text()))
         started = deck.replace("\n.control\n", "\n.include initial.spice\n.control\n", 1)
         started, count = re.subn(r"^tran 20p (\S+)$", r"tran 20p \1 0 20p uic", started, flags=re.MULTILINE)
         if count != 1:
             raise BenchError("the lane deck has no single tran line")
-        log = run_ngspice(folder, started)
+        log, spent = run_ngspice(folder, started)
         fallback = 1
     wave = measure.read_wrdata(folder / probes, PROBES)
-    total, transient = cpu_seconds(log)
-    return wave, stimulus, (total + extra, transient, *transient_counts(log)), fallback
+    total, transient = elapsed_seconds(log)
+    return wave, stimulus, (spent + extra_cpu, total + extra, transient, *transient_counts(log)), fallback
 
 
-def cpu_seconds(log):
-    """Whole analysis and transient CPU time from ngspice's rusage report, in s."""
+def elapsed_seconds(log):
+    """Whole analysis and transient time from ngspice's rusage report, in s (elapsed, not CPU, in ngspice 45)."""
     found = []
     for label in ("Total analysis time", "Transient analysis time"):
         matches = re.findall(rf"^\s*{label}(?: \(seconds\))?\s*=\s*([0-9.eE+-]+)\s*$", log, re.MULTILINE)
@@ -761,11 +769,12 @@ def main():
     print(f"characterise_cpu_s = {cpu_characterise:.0f}")
     print(f"train_cpu_s = {cpu_train:.0f}")
     print(f"op_fallback = {fallback}")
-    print(f"analysis_cpu_s = {cpu[0]:.0f}")
-    print(f"transient_cpu_s = {cpu[1]:.0f}")
-    print(f"transient_timepoints = {cpu[2]}")
-    print(f"transient_rejected = {cpu[3]}")
-    print(f"transient_iterations = {cpu[4]}")
+    print(f"spice_cpu_s = {cpu[0]:.0f}")
+    print(f"analysis_elapsed_s = {cpu[1]:.0f}")
+    print(f"transient_elapsed_s = {cpu[2]:.0f}")
+    print(f"transient_timepoints = {cpu[3]}")
+    print(f"transient_rejected = {cpu[4]}")
+    print(f"transient_iterations = {cpu[5]}")
 
 
 if __name__ == "__main__":

@@ -563,7 +563,7 @@ def main(argv=None):
     names = ["v(d)", "v(clk)", "v(clkb)", "v(cmp)", "v(dec)", "v(en)"]
     wave = measure.read_wrdata(folder / "run.txt", names)
     check_trim(wave, vdd, logic, lock, len(records))
-    # ngspice's total analysis time runs on from one analysis to the next, so the last one is the run's
+    # ngspice's total analysis time (elapsed in ngspice 45) runs on from one analysis to the next, so the last one is the run's
     analysis = max(float(value) for value in spice.ANALYSIS_TIME.findall(log))
 
     if lock:
@@ -587,7 +587,7 @@ def main(argv=None):
     print(f"trim_code = {code}")
     if interval is not None:
         print(f"residual_mv = {sum(interval) / 2 * 1e3:.2f}")
-    print(f"analysis_cpu_s = {analysis:.0f}")
+    print(f"analysis_elapsed_s = {analysis:.0f}")
 
 
 if __name__ == "__main__":

@@ -107,10 +107,10 @@ def deck_text(name, env, includes=(), values=None):
 
 
 def run_ngspice(folder, text):
-    """Run one deck in its own folder; returns (log, ngspice's analysis CPU seconds)."""
-    log, code, _ = spice.run(folder, text)
+    """Run one deck in its own folder; returns (log, the ngspice process's CPU seconds)."""
+    log, code, spent = spice.run(folder, text)
     spice.check(log, code, folder, CharacterisationError)
-    return log, spice.analysis_seconds(log)
+    return log, spent
 
 
 COUNTS = {"timepoints": re.compile(r"^Transient timepoints\s*=\s*(\d+)", re.MULTILINE),
@@ -770,7 +770,7 @@ def characterise(env, folder, channel, bench="lane"):
 
 
 def count_lines(folder, cpu):
-    """One note a deck run: its timepoints, iterations and analysis CPU seconds."""
+    """One note a deck run: its timepoints, iterations and the ngspice process's CPU seconds."""
     lines = []
     for name, seconds in cpu.items():
         counts = deck_counts(Path(folder) / name)

@@ -275,14 +275,14 @@ def test_window_levels_shift_by_the_latency():
     assert list(levels[1]) == list(dq[53:61])
 
 
-def test_cpu_seconds_reads_rusage_and_refuses_its_absence():
+def test_elapsed_seconds_reads_rusage_and_refuses_its_absence():
     log = ("Total analysis time (seconds) = 812.25\nTotal elapsed time (seconds) = 830.1\n"
            "Transient analysis time = 790.5\nTransient iterations = 40000\n")
-    assert lane.cpu_seconds(log) == (pytest.approx(812.25), pytest.approx(790.5))
+    assert lane.elapsed_seconds(log) == (pytest.approx(812.25), pytest.approx(790.5))
     with pytest.raises(lane.BenchError):
-        lane.cpu_seconds("Total elapsed time (seconds) = 830.1\nTransient analysis time = 790.5\n")
+        lane.elapsed_seconds("Total elapsed time (seconds) = 830.1\nTransient analysis time = 790.5\n")
     with pytest.raises(lane.BenchError):
-        lane.cpu_seconds("Total analysis time (seconds) = 812.25\n")
+        lane.elapsed_seconds("Total analysis time (seconds) = 812.25\n")
 
 
 def test_transient_counts_read_rusage_and_refuse_a_missing_or_doubled_count():
@@ -568,3 +568,18 @@ def test_resolutions_take_the_worse_sampling_clock_in_either_order(sharp):
     worse = lane.interpolation_spread(time, steep, 0.6, "rise") * 1e12
     assert worse > 3 * lane.interpolation_spread(time, smooth, 0.6, "rise") * 1e12
     assert found["margin"] == pytest.approx(data + worse)
+
+
+def test_lane_run_ngspice_gives_process_cpu(monkeypatch, tmp_path):
+    log = "Total analysis time (seconds) = 812.25\nTransient analysis time = 790.5\n"
+    monkeypatch.setattr(lane.spice, "run", lambda folder, text, name: (log, 0, 601.0))
+    assert lane.run_ngspice(tmp_path, "deck") == (log, 601.0)
+
+
+def test_lane_operating_point_failure_carries_its_cpu_and_log(monkeypatch, tmp_path):
+    log = lane.OPERATING_POINT_FAILURE + "\nTotal analysis time (seconds) = 40.0\n"
+    monkeypatch.setattr(lane.spice, "run", lambda folder, text, name: (log, 1, 12.0))
+    with pytest.raises(lane.OperatingPointError) as raised:
+        lane.run_ngspice(tmp_path, "deck")
+    assert raised.value.cpu == 12.0
+    assert lane.spice.analysis_seconds(raised.value.log) == 40.0

@@ -337,3 +337,15 @@ def test_ctr_code_limit_known_answer():
     values["ctr_delay"]["delay_ps"] = [4000.0, 4100.0]
     with pytest.raises(c.CharacterisationError):
         c.ctr_code_limit(values)
+
+
+def test_deck_cpu_is_the_process_time_not_ngspice_elapsed(monkeypatch, tmp_path):
+    log = "Total analysis time (seconds) = 99.0\nTransient analysis time = 90.0\n"
+    monkeypatch.setattr(c.spice, "run", lambda folder, text: (log, 0, 3.5))
+    assert c.run_ngspice(tmp_path, "deck") == (log, 3.5)
+
+
+def test_failed_deck_raises(monkeypatch, tmp_path):
+    monkeypatch.setattr(c.spice, "run", lambda folder, text: ("Error: no such model\n", 1, 0.2))
+    with pytest.raises(c.CharacterisationError):
+        c.run_ngspice(tmp_path, "deck")
