@@ -73,7 +73,7 @@ Characterisation run time
 
    Each bench now runs only the decks whose figures it reads. Training reads every deck: the other samplers' offsets are drawn from the mismatch deck's sigma, the comparators decide with the noise deck's input noise, and its parameter check asks for the clock to Q. The lane therefore runs them all, and ``python3 -m model.characterise --out PATH`` does so by default (``--bench lane``). The model bench's eye and settle loop read the input capacitance, the duty error, the input noise, the centring table and code limit, and the detector's gain and residual. It runs neither char_mismatch nor char_sampler's last transient (clock to Q at 10 mV, 477 of its 2,461 timepoints at typical). ``--bench model`` makes the same choice. Both refuse a parameter file that lacks a key which their bench reads, and the lane's keys cover every key of training's check. python3 -m model.make_blocks sets RDPHY_DECKS=lane for the model bench, because the committed parameter files feed training.
 
-   Every deck ends with ``rusage all``, and the characterisation prints each deck's timepoints, Newton iterations and analysis CPU seconds. Device evaluation takes 86 to 90% of every deck's analysis time, so CPU time follows the iterations. Two cuts leave the parameter files as they were. Each of char_sampler's 18 operating points and char_mismatch's 7 spends the plain Newton attempt's 100 iterations without converging and then converges by gmin stepping, so both decks skip the attempt (``option noopiter``), and every figure stays the same. char_pd ends with its last word instead of 2 UI later, which leaves its last decision 1.5 UI (937 ps) after the compare strobe to settle, and the run fails if the decision is still between rails at the end. The detector's supply current, averaged up to the last point of the run, moved by 0.002%, below the file's rounding, and no other figure moved.
+   Every deck ends with ``rusage all``, and the characterisation prints each deck's timepoints and Newton iterations, and the CPU seconds of its ngspice process from the kernel's count (in the runs of this note, ngspice's own analysis time, which ngspice 45 counts as elapsed time). Device evaluation takes 86 to 90% of every deck's analysis time, so CPU time follows the iterations. Two cuts leave the parameter files as they were. Each of char_sampler's 18 operating points and char_mismatch's 7 spends the plain Newton attempt's 100 iterations without converging and then converges by gmin stepping, so both decks skip the attempt (``option noopiter``), and every figure stays the same. char_pd ends with its last word instead of 2 UI later, which leaves its last decision 1.5 UI (937 ps) after the compare strobe to settle, and the run fails if the decision is still between rails at the end. The detector's supply current, averaged up to the last point of the run, moved by 0.002%, below the file's rounding, and no other figure moved.
 
    The counts below come from runs of each deck alone on the header and cells of a model bench's run folder, old and new deck, and from the model bench itself (``signoff sim signoff/rdphy.toml model``, schematic with pd_core extracted) with the new decks, with RDPHY_DECKS=lane (the lane's set) and without (the model bench's set). char_strobe and char_input did not change. Every parameter file of the lane's set at typ, slow and fast was equal, key for key, to the committed one, and the model bench's set printed the same eye height (387.3, 387.5 and 387.6 mV) and settle words (420, 308 and 572). ``python3 -m tb.train`` on the three files gave the codes as before (centring, deskew, phase trim and the even, odd and detector trims 48, 16, 25, 16, 16, 16 at typ, 41, 16, 29, 16, 16, 15 at slow and 99, 16, 22, 16, 16, 16 at fast).
 
@@ -117,9 +117,9 @@ Characterisation run time
         - 37,217 and 30,157 (−19.0%)
         - 42,788 and 33,791 (−21.0%)
 
-   No quiet machine was available. Every run shared the eight cores with other simulations at a load average of 7 to 9, which roughly doubles CPU time against the uncontended figures in the README. Run in pairs at the same time at typ, the old and new char_sampler took 80.3 and 67.5 CPU s, and char_mismatch 42.1 and 35.7 s. The model bench's analysis CPU seconds were as below.
+   No quiet machine was available. Every run shared the eight cores with other simulations at a load average of 7 to 9, which roughly doubles CPU time against the uncontended figures in the README. Run in pairs at the same time at typ, the old and new char_sampler took 80.3 and 67.5 CPU s, and char_mismatch 42.1 and 35.7 s. The model bench's analysis seconds (ngspice's own figure, elapsed time) were as below.
 
-   .. list-table:: Characterisation in the model bench, analysis CPU s on the loaded machine
+   .. list-table:: Characterisation in the model bench, ngspice's analysis seconds on the loaded machine
       :header-rows: 1
 
       * - Decks
@@ -1300,17 +1300,17 @@ Lane run time, solver settings
         - 357
         - 387
         - 447
-      * - analysis CPU s
+      * - analysis s (ngspice's figure, elapsed time)
         - 1,568
         - 1,559
         - 1,586
         - 2,017
-      * - transient CPU s
+      * - transient s (ngspice's figure, elapsed time)
         - 1,483
         - 1,410
         - 1,518
         - 1,623
-      * - transient CPU s a compared bit
+      * - transient s a compared bit (elapsed)
         - 11.6
         - 11.0
         - 11.9
