@@ -785,6 +785,104 @@ Flow run time
 
    The flow still misses its budget. The best complete run, B, cost 3,295.7 CPU s at NUM_CORES 2 on the loaded machine (3,312.7 s at NUM_CORES 1 and 3,357.4 s with passive waits, both with the same routed design), 2,641 s of it in the router's passes, which alone exceed the 1,500 s. Pin access fell from 872 to 47 CPU s, and the stages that printed the metrics reports cost about 270 s less, part of it from the thread count. The router's passes were attacked three ways in these runs: cell padding (3,947 violations after pass 0 down to 2,903, the passes still 829, 752, 691 and 360 CPU s), a smaller core (run C, more wire) and fewer threads or passive waits (runs F1 and F2, pass 0 922 s and 905 s against 829 s), and the earlier attempts at 30% utilisation and a stronger Metal2 and Metal3 adjustment did not shorten them either. No quiet machine was free for a run of the kept settings, so the figure to set against the quiet 2,491 s above is still to be measured.
 
+Logic bench run time
+--------------------
+
+The logic bench (``python3 -m tb.logic``) simulates 88,198 clk cycles (882 µs) in its 11 cases. On every clk cycle the model of the analog side runs in Python, and every receiver output (a group load, an RCLK fall or a DEC change) reaches rdphy_ctrl at its own picosecond. The bench and the reset test share a budget of 3 CPU minutes, and the reset test costs under 1 s.
+
+Most of the time went to Python. Under perf, before the change, case a_training_typ spent 46% of its samples in the Python interpreter, 12% in numpy, 21% in vvp and 13% in the C and C++ libraries that both call (VPI look-ups and allocation). cProfile counted 83,277 task resumptions and 127,902 trigger registrations in its 9,702 clk cycles. Per clk cycle these came from the clock, a Python task with two timers and two writes, from the receiver task's clk edge and read-only phase, from a timer and a write phase for each of the 2.6 receiver outputs of an average cycle in training, and from the training wait's own edge and read-only phase. The model (sampling, detector decisions, PRBS and line levels) took about a third of the Python time. Icarus alone, in a scratch test that held the logic idle after reset with the clock running and no Python task awake, cost 90 to 185 µs a clk cycle on the shared machine, which would be 8 to 16 CPU s of a run.
+
+The bench now works as follows, with the logic unchanged.
+
+- clk comes from cocotb's clock in the simulator interface (``impl="gpi"``), not from a Python task.
+- The receiver task hands a clk cycle's outputs to the bench's top level, tb/rdphy_bench.sv, in one write after the read-only phase. The wrapper holds rdphy_ctrl and plays them at the same picoseconds, each at least 1 ps after the one before, as the bench's own timers did. Its updates are nonblocking, so logic on clk at the same time step sees the old values, as with cocotb's writes.
+- Training waits for a change of status (a register on clk) instead of reading it on every cycle, with the same cycle limit.
+- With the gate open, the code outputs are compared with the opening's codes only after a value-change trigger has seen one of them move.
+- PRBS bits are read from the stored 127-bit cycle, a line level is one clipped index into the driven bits, and the samples of a clk cycle are one array of samples by lanes.
+
+No random draw moved, so every logged line of every case, codes, counts and words, is the same and comes at the same simulated time. For a_training_typ the bench now takes 29,601 task resumptions and 32,503 trigger registrations (3.1 and 3.4 a clk cycle, against 8.6 and 13.2).
+
+The table gives each case's figures, which are equal before and after, and its CPU time (``time.process_time`` from the case's start to its checks, recorded in build/tb_logic/checks.jsonl). Both trees ran at the same time on one core (``taskset -c 6`` for both), with other engineers' runs keeping the machine at a load of 3.4 to 4.2.
+
+.. list-table:: Logic bench cases before and after (Icarus, model in the loop)
+   :header-rows: 1
+
+   * - Case
+     - clk cycles
+     - Figures (before and after)
+     - CPU s before
+     - CPU s after
+   * - a_training_typ
+     - 9,702
+     - DONE after 9,579 words, centre 48, phase 25, trims within 3.30 mV, 23 of 23 words, 0 bit errors
+     - 17.1
+     - 14.0
+   * - a_training_slow
+     - 6,797
+     - DONE after 6,674 words, centre 41, phase 29, trims within 2.40 mV, 23 of 23 words, 0 bit errors
+     - 9.7
+     - 7.2
+   * - a_training_fast
+     - 9,726
+     - DONE after 9,603 words, centre 99, phase 22, trims within 3.66 mV, 23 of 23 words, 0 bit errors
+     - 15.4
+     - 11.8
+   * - b_seamless
+     - 11,223
+     - 258 of 258 words at each of four clk phases, 0 bit errors
+     - 22.5
+     - 15.6
+   * - c_range_end
+     - 12,787
+     - one move (to code 93), tracked from 9 to 93, 58 of 58 words, 0 bit errors
+     - 23.9
+     - 18.6
+   * - d_pending_step
+     - 9,935
+     - one step from one seamless read, pass
+     - 21.6
+     - 15.1
+   * - e_codes_static
+     - 71
+     - pass
+     - 0.8
+     - 0.8
+   * - f_offset_range
+     - 3,608
+     - OFFSET_RANGE within the time-out, pass
+     - 6.9
+     - 4.9
+   * - g_reset_retrain
+     - 12,566
+     - DONE after 9,895 words at centre 48, 23 of 23 words, 0 bit errors
+     - 24.6
+     - 19.6
+   * - h_no_strobe
+     - 661
+     - OFFSET_TIMEOUT, pass
+     - 1.3
+     - 1.2
+   * - i_gaps
+     - 11,116
+     - 68 of 68 and 50 of 50 words at each of four clk phases, 0 bit errors
+     - 24.0
+     - 24.3
+   * - all 11 (cpu_s, with the build)
+     - 88,198
+     - 0 failures
+     - 171.0
+     - 136.5
+
+The cases' CPU times scatter, because the two runs did not reach a case at the same time, but the whole bench cost 20% less. Runs of one tree at a time on the same core, alternated, gave 163.9, 178.4, 121.2 and 160.5 CPU s before, 140.3 and 155.4 CPU s with the changes to the clock, the waits and the model but without the wrapper, and 141.5 and 118.4 CPU s with all of them, at loads of 3.5 to 12.5. The clean CI run's 199 CPU s, scaled by the side-by-side ratio, comes to about 159 CPU s, and with the reset test the bench is within its 180 s.
+
+Attempts that did not work:
+
+- A level look-up that kept the levels past the last driven slot filled in on every burst. Each burst then rewrote the whole 4,096-slot tail, 140 µs a call under the profiler, and the look-up now clips its index at the last driven slot instead.
+- The first wrapper kept its handshake toggle in each model instance. Case b_seamless builds a new model at each clk phase, and where the new model's first toggle matched the last one written, the wrapper never started, so at 3,100 and 4,300 ps b_seamless delivered 257 of 258 words with 16,573 bit errors (a run of 92.3 CPU s, not counted above). The toggle now counts over every model, and the bench stops with an error if a plan arrives while the wrapper still plays the previous one.
+- Icarus 13 has no optimisation switch for vvp, and rdphy_ctrl itself was made cheaper to simulate earlier (Design failures, Logic bench run time), so no compile option was tried.
+
+After the change, perf on a_training_typ gives 45% of the samples to the interpreter, 11% to numpy, 24% to vvp and 14% to the libraries, so Icarus and the model remain the larger costs. Each new case adds its clk cycles at about 1.3 to 1.6 ms a cycle on this machine.
+
 Sign-off run time
 -----------------
 

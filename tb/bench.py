@@ -1,13 +1,14 @@
 import heapq
 import math
 
+import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import First, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
 from tb.model import (
-    ADMIT, CLK_PS, DESER_PS, LANES, SEEDS, SKEWS_PS, UI, Analog, Lines, prbs7,
+    ADMIT, BYTE, CLK_PS, DESER_PS, LANES, SEEDS, SKEWS_PS, UI, Analog, Lines, prbs7,
 )
 
 STATUS_NAMES = {
@@ -15,6 +16,12 @@ STATUS_NAMES = {
     5: "SWEEP_TIMEOUT", 6: "NO_WINDOW", 7: "DESKEW_RANGE", 8: "ALIGN",
     9: "PHASE_TIMEOUT", 10: "PHASE_RANGE",
 }
+
+BYTE_SHIFTS = 8 * np.arange(LANES)
+
+# receiver events that tb/rdphy_bench.sv plays in one clk cycle, and their codes there
+PLAN_EVENTS = 16
+PLAN_KINDS = {"load": 1, "fall": 2, "dec": 3}
 
 CODE_PORTS = ("centre_code", "deskew_code", "phase_code", "trim_even", "trim_odd", "trim_pd", "cal", "pd_hold")
 
@@ -25,6 +32,8 @@ def field(value, index, width=5):
 
 class Byte:
     """The memory, the channel's timing and the analog receiver around rdphy_ctrl."""
+
+    plays = 0
 
     def __init__(self, dut, analog, phase_ps, gate_delay=4, strobe=True):
         self.dut = dut
@@ -51,6 +60,8 @@ class Byte:
         self.gate_edges = []
         self.centre_changes = []
         self.centre = None
+        self.codes_changed = False
+        self.code_ports = [getattr(dut, name) for name in CODE_PORTS]
 
     # far-end slots, t_ref + slot * UI
     def slot_time(self, slot):
@@ -101,7 +112,14 @@ class Byte:
         return result
 
     def codes(self):
-        return {name: int(getattr(self.dut, name).value) for name in CODE_PORTS}
+        return {name: int(port.value) for name, port in zip(CODE_PORTS, self.code_ports)}
+
+    async def watch_codes(self):
+        """Flags any change of a code output, so an open gate compares the codes only after one."""
+        changes = [ValueChange(port) for port in self.code_ports]
+        while not self.stopped:
+            await First(*changes)
+            self.codes_changed = True
 
     def push(self, t, kind, value=None):
         self.sequence += 1
@@ -122,16 +140,16 @@ class Byte:
         count = len(opening["t_far"]) - first
         if count <= 0:
             return
-        t_far = np.repeat(np.asarray(opening["t_far"][first:]), LANES)
-        odd = np.repeat(np.asarray(opening["odd"][first:], dtype=bool), LANES)
-        lanes = np.tile(np.arange(LANES), count)
-        t_sample = t_far + opening["strobe"] + np.where(odd, self.a.duty, 0.0) + opening["deskew"][lanes]
-        value = np.zeros(t_sample.shape) if opening["codes"]["cal"] else self.lines.voltages(lanes, t_sample)
-        value += np.where(odd, opening["offset_odd"][lanes], opening["offset_even"][lanes])
-        value += self.a.noise_mv(value.size)
-        bits = (value > 0).reshape(count, LANES)
-        packed = (bits.astype(np.int64) << (np.arange(LANES) * 8)).sum(axis=1)
-        opening["packed"].extend(int(v) for v in packed)
+
+        # samples down, lanes across
+        t_far = np.asarray(opening["t_far"][first:])[:, None]
+        odd = np.asarray(opening["odd"][first:], dtype=bool)[:, None]
+        t_sample = t_far + opening["strobe"] + np.where(odd, self.a.duty, 0.0) + opening["deskew"]
+        value = np.zeros(t_sample.shape) if opening["codes"]["cal"] else self.lines.voltages(BYTE, t_sample)
+        value += np.where(odd, opening["offset_odd"], opening["offset_even"])
+        value += self.a.noise_mv(value.size).reshape(count, LANES)
+        packed = ((value > 0).astype(np.int64) << BYTE_SHIFTS).sum(axis=1)
+        opening["packed"].extend(packed.tolist())
 
         for k in range(first, first + count):
             # group g loads on edge 8g+9, RCLK falls on edge 8g+13
@@ -151,6 +169,7 @@ class Byte:
 
     def open_opening(self):
         codes = self.codes()
+        self.codes_changed = False
         opening = {"codes": codes, "t_s0": [], "t_pd": [], "t_far": [], "odd": [], "packed": [],
                    "first_slot": None, "passing": False}
         opening["strobe"] = self.a.strobe_ps(codes["centre_code"])
@@ -191,35 +210,42 @@ class Byte:
 
     async def run(self):
         dut = self.dut
-        dut.rclk.value = 0
-        dut.group_q.value = 0
-        dut.dec.value = 0
+        rclk, group_q, dec = dut.rclk, dut.group_q, dut.dec
+        word_valid, word_data = dut.word_valid, dut.word_data
+        cmd_read, cmd_bl32, cmd_phase = dut.cmd_read, dut.cmd_bl32, dut.cmd_phase
+        gate_en, centre_code = dut.gate_en, dut.centre_code
+        rclk.value = 0
+        group_q.value = 0
+        dec.value = 0
         rx = self.a.p["rx_amp_delay_ps"]
+        clk_edge = RisingEdge(dut.clk)
+        settled = ReadOnly()
+        cocotb.start_soon(self.watch_codes())
         while not self.stopped:
-            await RisingEdge(dut.clk)
-            await ReadOnly()
+            await clk_edge
+            await settled
             now = get_sim_time("ps")
 
-            if int(dut.word_valid.value):
-                value = int(dut.word_data.value)
+            if int(word_valid.value):
+                value = int(word_data.value)
                 self.received.append(np.array([[(value >> (16 * lane + j)) & 1 for j in range(16)]
                                                for lane in range(LANES)], dtype=np.int8))
 
             # the memory takes the command on the next clk edge
-            if int(dut.cmd_read.value):
-                self.command(now, int(dut.cmd_bl32.value), int(dut.cmd_phase.value))
+            if int(cmd_read.value):
+                self.command(now, int(cmd_bl32.value), int(cmd_phase.value))
 
-            gate = int(dut.gate_en.value)
+            gate = int(gate_en.value)
             if gate != self.gate:
                 self.gate_edges.append((now, gate))
-            centre = int(dut.centre_code.value)
+            centre = int(centre_code.value)
             if self.centre is not None and centre != self.centre:
                 self.centre_changes.append((now, gate, centre))
             self.centre = centre
             if gate and not self.gate:
                 self.opening = self.open_opening()
             elif gate and self.opening is not None:
-                if self.codes() != self.opening["codes"]:
+                if self.codes_changed and self.codes() != self.opening["codes"]:
                     self.code_moves_open += 1
             self.gate = gate
             if self.ctr_drift_ps_per_clk:
@@ -246,21 +272,49 @@ class Byte:
                 if self.opening is not None:
                     self.events = [event for event in self.events if event[2] == "dec"]
                     heapq.heapify(self.events)
-                    if int(dut.rclk.value):
+                    if int(rclk.value):
                         self.push(now + 1, "fall")
                 self.opening = None
 
-            # deserialiser and comparator outputs due before the next clk edge
+            # deserialiser and comparator outputs due before the next clk edge, each at least a step
+            # after the one before, handed to the wrapper to play once the read-only phase is over
+            plan = []
+            at = int(now)
             while self.events and self.events[0][0] < now + CLK_PS:
                 t, _, kind, value = heapq.heappop(self.events)
-                await Timer(max(1, t - get_sim_time("ps")), unit="ps")
-                if kind == "load":
-                    dut.group_q.value = value
-                    dut.rclk.value = 1
-                elif kind == "fall":
-                    dut.rclk.value = 0
-                else:
-                    dut.dec.value = value
+                at = max(at + 1, t)
+                plan.append((at, kind, value))
+            if plan:
+                await Timer(1, unit="step")
+                self.play(plan, int(now) + 1)
+
+    def play(self, plan, start):
+        dut = self.dut
+        if int(dut.plan_busy.value):
+            raise RuntimeError(f"the wrapper still plays the last clk cycle's events at {start} ps")
+        dut.plan.value = pack_plan(plan, start)
+        dut.plan_events.value = len(plan)
+        # the count is the bench's own, because a rebased model's first plan must still flip the toggle
+        Byte.plays += 1
+        dut.plan_toggle.value = Byte.plays & 1
+
+
+def pack_plan(plan, start):
+    """One clk cycle's receiver events (time in ps, kind, value) as tb/rdphy_bench.sv reads them, each
+    delay counted from the event before and the first from start."""
+    if len(plan) > PLAN_EVENTS:
+        raise RuntimeError(f"{len(plan)} receiver events in one clk cycle, the wrapper plays {PLAN_EVENTS}")
+    packed = 0
+    before = start
+    for index, (at, kind, value) in enumerate(plan):
+        delay = at - before
+        value = value or 0
+        if not 0 <= delay < 1 << 30 or not 0 <= value < 1 << 64:
+            raise ValueError(f"event {kind} at {at} ps after {before} ps with value {value} does not fit")
+        packed |= ((PLAN_KINDS[kind] << 94) | (delay << 64) | value) << (96 * index)
+        before = at
+    return packed
+
 
 class Harness:
     def __init__(self, dut, params, phase_ps=1900, seed=1, offsets_mv=None, strobe=True, gate_delay=4):
@@ -277,12 +331,12 @@ class Harness:
         old = self.byte
         self.byte = Byte(self.dut, self.analog, phase_ps, gate_delay=old.gate_delay, strobe=old.strobe)
         self.byte.idle_decision = old.idle_decision
-        import cocotb
         cocotb.start_soon(self.byte.run())
 
     async def start(self):
         dut = self.dut
-        Clock(dut.clk, 10, unit="ns").start(start_high=False)
+        # the clock runs in the simulator interface, not as a Python task
+        Clock(dut.clk, 10, unit="ns", impl="gpi").start(start_high=False)
         for name in ("addr", "wdata", "write", "read", "rd_cmd", "rd_bl32", "rd_phase"):
             getattr(dut, name).value = 0
         dut.rst_n.value = 0
@@ -356,13 +410,21 @@ class Harness:
         await self.write(0x03, (self.ratio() << 8) | (1 << 4) | 4)
         await self.write(0x00, 0x1 | 0x2 | (invert << 3))
         await self.cycles(2)
-        for cycle in range(limit_cycles):
-            await RisingEdge(dut.clk)
-            await ReadOnly()
-            if int(dut.status.value) != 1:
-                break
+
+        # status is a register on clk, so waking on its changes sees every clk edge at which it leaves
+        # BUSY; the limit is the time of the last edge that the count allows
+        status = dut.status
         await RisingEdge(dut.clk)
-        return int(dut.status.value)
+        await ReadOnly()
+        last = get_sim_time("ps") + (limit_cycles - 1) * CLK_PS
+        while int(status.value) == 1:
+            now = get_sim_time("ps")
+            if now >= last:
+                break
+            await First(ValueChange(status), Timer(last - now, unit="ps"))
+            await ReadOnly()
+        await RisingEdge(dut.clk)
+        return int(status.value)
 
     async def codes(self):
         dut = self.dut

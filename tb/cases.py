@@ -1,5 +1,6 @@
 import json
 import os
+import time
 from pathlib import Path
 
 import cocotb
@@ -30,6 +31,7 @@ class Checks:
         self.name = name
         self.total = 0
         self.failed = []
+        self.cpu_start = time.process_time()
 
     def check(self, condition, what):
         self.total += 1
@@ -45,7 +47,8 @@ class Checks:
         if path:
             with open(path, "a") as stream:
                 stream.write(json.dumps({"case": self.name, "checks": self.total,
-                                         "failures": len(self.failed), "failed": self.failed}) + "\n")
+                                         "failures": len(self.failed), "failed": self.failed,
+                                         "cpu_s": round(time.process_time() - self.cpu_start, 2)}) + "\n")
         assert not self.failed, f"{self.name}: " + "; ".join(self.failed)
 
 
@@ -76,7 +79,7 @@ def eye_error_ps(harness, centre, deskew, lane=0):
 
 async def sweep_record(harness):
     """DQ0's window edges from the last sweep, the UI in codes and the top code, for the log."""
-    sweep = harness.dut.deskew
+    sweep = harness.dut.ctrl.deskew
     return {"dq0_rise": int(sweep.rise[0].value), "dq0_fall": int(sweep.fall[0].value),
             "next_rise": int(sweep.second_rise.value), "ui_codes": await harness.read(0x09),
             "top": await harness.read(0x05), "limit": await harness.read(0x04)}

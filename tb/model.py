@@ -24,6 +24,7 @@ ADMIT = range(package_value("ADMIT_FIRST"), package_value("ADMIT_LAST") + 1)
 
 # far-end DQ-to-DQS skews, DQ0 first
 SKEWS_PS = (20.0, -35.0, 50.0, -15.0, 65.0, -50.0, 5.0, -25.0)
+SKEWS = np.asarray(SKEWS_PS)
 
 # training pattern seeds, DQ0 first
 SEEDS = (0x7F, 0x3A, 0x55, 0x1C, 0x66, 0x2B, 0x71, 0x0E)
@@ -92,13 +93,31 @@ def check_params(params):
     return params
 
 
-def prbs7(count, state):
+def prbs7_steps(count, state):
     bits = np.zeros(count, dtype=np.int8)
     for k in range(count):
         bit = ((state >> 6) ^ (state >> 5)) & 1
         state = ((state << 1) | bit) & 0x7F
         bits[k] = bit
     return bits, state
+
+
+# the sequence's 127 states from state 1 on, the bit that each one makes, and where each stands
+STATES = [1]
+for _ in range(126):
+    STATES.append(prbs7_steps(1, STATES[-1])[1])
+CYCLE = np.array([prbs7_steps(1, state)[0][0] for state in STATES], dtype=np.int8)
+PLACE = {state: index for index, state in enumerate(STATES)}
+
+
+def prbs7(count, state):
+    """count bits from state and the state after them, read from the stored cycle; a state outside
+    the cycle (0 or above 127) goes bit by bit."""
+    if state not in PLACE:
+        return prbs7_steps(count, state)
+    start = PLACE[state]
+    bits = CYCLE[(start + np.arange(count)) % 127]
+    return bits, STATES[(start + count) % 127]
 
 
 class Analog:
@@ -149,43 +168,48 @@ class Analog:
         return self.rng.normal(0.0, self.noise, count)
 
 
+def neighbours(lanes, step):
+    """Each lane's neighbour on one side, clipped into the byte, and whether it is there."""
+    other = lanes + step
+    valid = (other >= 0) & (other < LANES)
+    return np.minimum(np.maximum(other, 0), LANES - 1), valid
+
+
+# the whole byte's neighbours, for the common call
+BYTE = np.arange(LANES)
+BYTE_NEIGHBOURS = {step: neighbours(BYTE, step) for step in (-1, 1)}
+
+
 class Lines:
     """Far-end levels of the eight DQ lines on one UI grid, held between bursts."""
 
     def __init__(self, t_ref):
         self.t_ref = t_ref
-        self.bits = np.zeros((LANES, 1 << 12), dtype=np.int8)
+        # column 0 stands for every slot before the first, so a look-up is one clipped index
+        self.held = np.zeros((LANES, 1 + (1 << 12)), dtype=np.int8)
         self.driven = -1
 
     def drive(self, slot, bits):
         end = slot + bits.shape[1]
-        while end >= self.bits.shape[1]:
-            self.bits = np.concatenate([self.bits, np.zeros_like(self.bits)], axis=1)
+        while end >= self.held.shape[1]:
+            self.held = np.concatenate([self.held, np.zeros_like(self.held)], axis=1)
         if self.driven >= 0 and slot > self.driven + 1:
-            self.bits[:, self.driven + 1:slot] = self.bits[:, self.driven:self.driven + 1]
-        self.bits[:, slot:end] = bits
+            self.held[:, 2 + self.driven:1 + slot] = self.held[:, 1 + self.driven:2 + self.driven]
+        self.held[:, 1 + slot:1 + end] = bits
         self.driven = max(self.driven, end - 1)
 
     def level(self, lane, slot):
-        if slot < 0:
-            return 0
-        if slot > self.driven:
-            return int(self.bits[lane, self.driven]) if self.driven >= 0 else 0
-        return int(self.bits[lane, slot])
+        return int(self.held[lane, min(max(slot, -1), self.driven) + 1])
 
     def levels(self, lanes, slots):
-        slots = np.asarray(slots)
-        clipped = np.clip(slots, 0, max(self.driven, 0))
-        values = self.bits[lanes, clipped].astype(np.int8)
-        if self.driven < 0:
-            return np.zeros_like(values)
-        values = np.where(slots > self.driven, self.bits[lanes, self.driven], values)
-        return np.where(slots < 0, 0, values)
+        # slots past the last driven one hold its level
+        return self.held[lanes, np.minimum(np.maximum(slots, -1), self.driven) + 1]
 
     def voltages(self, lanes, t):
         """voltage() for arrays of lanes and far-end times."""
         lanes = np.asarray(lanes)
-        x = (np.asarray(t, float) - np.asarray(SKEWS_PS)[lanes] - self.t_ref) / UI
+        t = np.asarray(t, float)
+        x = (t - SKEWS[lanes] - self.t_ref) / UI
         slot = np.floor(x).astype(int)
         frac = x - slot
         here = self.levels(lanes, slot)
@@ -201,10 +225,8 @@ class Lines:
         value = value * scale
 
         for step in (-1, 1):
-            other = lanes + step
-            valid = (other >= 0) & (other < LANES)
-            other = np.clip(other, 0, LANES - 1)
-            y = (np.asarray(t, float) - np.asarray(SKEWS_PS)[other] - self.t_ref) / UI
+            other, valid = BYTE_NEIGHBOURS[step] if lanes is BYTE else neighbours(lanes, step)
+            y = (t - SKEWS[other] - self.t_ref) / UI
             edge = np.round(y).astype(int)
             distance = np.abs(y - edge)
             change = self.levels(other, edge).astype(int) - self.levels(other, edge - 1).astype(int)

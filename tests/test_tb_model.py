@@ -6,7 +6,7 @@ import pytest
 
 from model.prbs import prbs7 as reference_prbs7
 from tb.model import (EDGE_FRACTION, LEVEL_MV, UI, Analog, Lines, check_params, load_params,
-                      package_value, prbs7)
+                      package_value, prbs7, prbs7_steps)
 
 
 def params():
@@ -200,3 +200,11 @@ def test_lane_comparators_are_nominal():
         assert analog.offset_mv(index, 16) == pytest.approx(-1.0)
     assert analog.offset_mv(3, 16) != pytest.approx(-1.0)
     assert analog.pd_best == 16
+
+
+def test_prbs_table_matches_the_register_for_every_state():
+    for state in range(200):
+        for count in (0, 1, 16, 127, 300):
+            bits, after = prbs7(count, state)
+            steps, steps_after = prbs7_steps(count, state)
+            assert np.array_equal(bits, steps) and after == steps_after
