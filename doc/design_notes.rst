@@ -873,7 +873,7 @@ The table gives each case's figures, which are equal before and after, and its C
      - 171.0
      - 136.5
 
-The cases' CPU times scatter, because the two runs did not reach a case at the same time, but the whole bench cost 20% less. Runs of one tree at a time on the same core, alternated, gave 163.9, 178.4, 121.2 and 160.5 CPU s before, 140.3 and 155.4 CPU s with the changes to the clock, the waits and the model but without the wrapper, and 141.5 and 118.4 CPU s with all of them, at loads of 3.5 to 12.5. The clean CI run's 199 CPU s, scaled by the side-by-side ratio, comes to about 159 CPU s, and with the reset test the bench is within its 180 s.
+The cases' CPU times scatter, because the two runs did not reach a case at the same time, but the whole bench cost 20% less. Runs of one tree at a time on the same core, alternated, gave 163.9, 178.4, 121.2 and 160.5 CPU s before, 140.3 and 155.4 CPU s with the changes to the clock, the waits and the model but without the wrapper, and 141.5 and 118.4 CPU s with all of them, at loads of 3.5 to 12.5. The clean CI run's 199 CPU s, scaled by the side-by-side ratio, comes to about 159 CPU s, and with the reset test the bench is within its 180 s. Through ``signoff sim signoff/rdphy.toml logic`` and ``reset``, one after the other on core 6 at a load of about 4, the bench gave 0 failures in 11 cases at 122.5 CPU s and the reset test 0 unknown bits at 0.4 CPU s, 122.9 CPU s together.
 
 Attempts that did not work:
 
