@@ -785,8 +785,8 @@ Flow run time
 
    The flow still misses its budget. The best complete run, B, cost 3,295.7 CPU s at NUM_CORES 2 on the loaded machine (3,312.7 s at NUM_CORES 1 and 3,357.4 s with passive waits, both with the same routed design), 2,641 s of it in the router's passes, which alone exceed the 1,500 s. Pin access fell from 872 to 47 CPU s, and the stages that printed the metrics reports cost about 270 s less, part of it from the thread count. The router's passes were attacked three ways in these runs: cell padding (3,947 violations after pass 0 down to 2,903, the passes still 829, 752, 691 and 360 CPU s), a smaller core (run C, more wire) and fewer threads or passive waits (runs F1 and F2, pass 0 922 s and 905 s against 829 s), and the earlier attempts at 30% utilisation and a stronger Metal2 and Metal3 adjustment did not shorten them either. No quiet machine was free for a run of the kept settings, so the figure to set against the quiet 2,491 s above is still to be measured.
 
-Logic bench run time
---------------------
+Cost of the cocotb logic bench
+------------------------------
 
 The logic bench (``python3 -m tb.logic``) simulates 88,198 clk cycles (882 µs) in its 11 cases. On every clk cycle the model of the analog side runs in Python, and every receiver output (a group load, an RCLK fall or a DEC change) reaches rdphy_ctrl at its own picosecond. The bench and the reset test share a budget of 3 CPU minutes, and the reset test costs under 1 s.
 

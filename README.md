@@ -83,7 +83,7 @@ A clean clone's `.ci/run` (shared/ beside it, HOME unset) alone on the 8-core ma
 | signoff/pd_core.toml (DRC, LVS, extraction, fault, pd_match) | pd_match 89, 86, 92; DRC 43 s, fault 18 s of wall time | not finished | 3 minutes |
 | make test (netlists, layout, lint, 417 unit tests) | 78 s wall, 79 CPU s | 90 s wall, 88 CPU s | |
 
-Every bench prints its run's CPU time as `cpu_s`: the kernel's count for a command bench's process and its children, and for a deck, the ngspice process's own, read from /proc by benches/deck_cpu.py, because ngspice 45 reports its analysis time as elapsed time. pd_lock at density 0.1 exits with an error because its counted words fit a swapped sign as well as the right one, which is a failed measurement, not a pass; the row stays open. The per-bench misses are listed in signoff/pending (lane-cpu, char-cpu, delays-cpu, review-cpu, pd-lock-cpu, faults-cpu, flow-cpu). The logic bench has since been made about 20% cheaper, which brings the 199 CPU s of that run to about 159 s (design notes, Logic bench run time).
+Every bench prints its run's CPU time as `cpu_s`: the kernel's count for a command bench's process and its children, and for a deck, the ngspice process's own, read from /proc by benches/deck_cpu.py, because ngspice 45 reports its analysis time as elapsed time. pd_lock at density 0.1 exits with an error because its counted words fit a swapped sign as well as the right one, which is a failed measurement, not a pass; the row stays open. The per-bench misses are listed in signoff/pending (lane-cpu, char-cpu, delays-cpu, review-cpu, pd-lock-cpu, faults-cpu, flow-cpu). The logic bench has since been made about 20% cheaper, which brings the 199 CPU s of that run to about 159 s (design notes, Cost of the cocotb logic bench).
 
 ## Commands
 
