@@ -593,7 +593,7 @@ flow/run.tcl takes rdphy_ctrl (file list rtl/rdphy.f) through the stock ihp-sg13
      - set_timing_derate −5% early, +5% late
      - the kit's corners carry no on-chip variation
 
-The clock tree is built with clusters of 8 and 100 µm between buffers, because the kit's Liberty limits fanout to 8. Its latency balancing is off (see Design failures). Timing is repaired after the tree in POST_CTS_TCL, which sets ``::clock_tree_built``, sources the SDC again so that clocks are propagated, and runs the stock repair and detailed placement. Routing tracks follow the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5), global routing takes a 0.3 layer adjustment, fill uses fill cells only, and antenna diodes are inserted with a 30% ratio margin after global routing. Placement leaves one empty site on either side of every cell. The detailed router runs with the stock arguments and a fixed seed (1), and with ``-no_pin_access`` it takes the access points that global routing stored in the database. The stock metrics reports are skipped (SKIP_REPORT_METRICS = 1). NUM_CORES defaults to every core that the process may run on (nproc with OMP_NUM_THREADS taken out of its environment), so a run pinned to two cores routes on two threads and a run that starts late on an idle machine takes all of it. The routed result does not depend on the thread count (runs B and F1 below).
+The clock tree is built with clusters of 8 and 100 µm between buffers, because the kit's Liberty limits fanout to 8. Its latency balancing is off (see Design failures). Timing is repaired after the tree in POST_CTS_TCL, which sets ``::clock_tree_built``, sources the SDC again so that clocks are propagated, and runs the stock repair and detailed placement. Routing tracks follow the cells' grid (0.48 µm in x, 0.42 µm in y on Metal1 to Metal5), global routing takes layer adjustments of 0.85 on Metal2 and 0.7 on Metal3 (0.3 on Metal4 and Metal5), which keep Metal2 for pin escapes, fill uses fill cells only, and antenna diodes are inserted with a 30% ratio margin after global routing. Placement leaves one empty site on either side of every cell. The detailed router runs with the stock arguments and a fixed seed (1), and with ``-no_pin_access`` it takes the access points that global routing stored in the database. The stock metrics reports are skipped (SKIP_REPORT_METRICS = 1). NUM_CORES defaults to every core that the process may run on (nproc with OMP_NUM_THREADS taken out of its environment), so a run pinned to two cores routes on two threads and a run that starts late on an idle machine takes all of it. The routed result does not depend on the thread count (runs B and F1 below).
 
 The group inputs are the critical paths. A FIFO latch shuts 2.5 ns after RCLK rising at the port, plus the logic's own RCLK tree behind the FIFO's clock gates (about 1.4 ns at slow and 0.6 ns at fast), so every group input needs a delay that tracks that latency at both corners, and every latch that one input feeds must shut within a few hundred ps of the others. With the groups allowed ±2 ns at the ports, the routed logic missed by −0.197 ns (setup) and −0.145 ns (hold) at slow (3,202 CPU s, 9,189 cells). With the ±1.0 ns of Group capture window it meets both.
 
@@ -783,7 +783,142 @@ Flow run time
         - 0.000, 0.000 ns and +0.179, +0.058 ns
         - 0
 
-   The flow still misses its budget. The best complete run, B, cost 3,295.7 CPU s at NUM_CORES 2 on the loaded machine (3,312.7 s at NUM_CORES 1 and 3,357.4 s with passive waits, both with the same routed design), 2,641 s of it in the router's passes, which alone exceed the 1,500 s. Pin access fell from 872 to 47 CPU s, and the stages that printed the metrics reports cost about 270 s less, part of it from the thread count. The router's passes were attacked three ways in these runs: cell padding (3,947 violations after pass 0 down to 2,903, the passes still 829, 752, 691 and 360 CPU s), a smaller core (run C, more wire) and fewer threads or passive waits (runs F1 and F2, pass 0 922 s and 905 s against 829 s), and the earlier attempts at 30% utilisation and a stronger Metal2 and Metal3 adjustment did not shorten them either. No quiet machine was free for a run of the kept settings, so the figure to set against the quiet 2,491 s above is still to be measured.
+   Before the routing layers were adjusted, the flow missed its budget by far. The best complete run, B, cost 3,295.7 CPU s at NUM_CORES 2 on the loaded machine (3,312.7 s at NUM_CORES 1 and 3,357.4 s with passive waits, both with the same routed design), 2,641 s of it in the router's passes, which alone exceed the 1,500 s. Pin access fell from 872 to 47 CPU s, and the stages that printed the metrics reports cost about 270 s less, part of it from the thread count. The router's passes were attacked three ways in these runs: cell padding (3,947 violations after pass 0 down to 2,903, the passes still 829, 752, 691 and 360 CPU s), a smaller core (run C, more wire) and fewer threads or passive waits (runs F1 and F2, pass 0 922 s and 905 s against 829 s), and the earlier attempts at 30% utilisation and a stronger Metal2 and Metal3 adjustment did not shorten them either. No quiet machine was free for a run of the kept settings, so the figure to set against the quiet 2,491 s above is still to be measured.
+
+   The router's report after its first two passes (run P below, the settings of run B) shows where pass 0 goes wrong. Of the 748 violations left after pass 1, 369 are Metal2 shorts, most of them squares of 0.2 by 0.2 µm on a Metal2 track at the height of a cell pin (1.26, 1.68 or 2.10 µm above the row), where a vertical Metal2 wire of one net crosses the Via1 landing of another net's pin. Another 212 are Metal2 spacing errors within one net, 0.205 by 0.175 µm, between a pin's Via1 landing and a Metal2 shape of the same net on the next Metal3 track. Pass 0 itself ended with 858 Metal2 spacing errors, 818 Metal2 shorts and 703 Metal2 rechecks among its 2,903. Global routing had put 189 mm of the 398 mm of wire on Metal2 and 182 mm on Metal3, and only 27 mm on Metal4 and Metal5, so the router ran long vertical wires on the layer where every pin lands.
+
+   The tracks are not the cause. The technology LEF gives Metal1, Metal3 and Metal5 a pitch of 0.42 µm and Metal2 and Metal4 0.48 µm, the cells' pins lie on that grid, and the core's corner (20.16, 22.68 µm) is a multiple of both pitches, so flow/tracks.tcl matches the cells. The kit's own track script puts Metal1 on a 0.48 µm pitch in y and Metal2 on 0.42 µm in x, off the pins. With its tracks set into the placed design (run T), pin access found 1,420 unique instances against 86 and had used about 1,200 CPU s when it was stopped, against 36 s.
+
+   Global routing now holds Metal2 and Metal3 back with layer adjustments of 0.85 and 0.7, and Metal4 and Metal5 keep 0.3. Long vertical wires then go to Metal4, and Metal2 is left mostly to the pins' escapes. Global routing fills Metal2, Metal3, Metal4 and Metal5 to 67%, 53%, 27% and 9% of their reduced capacity without overflow, and the routed wire is 85, 137, 117 and 53 mm on the four layers (392 mm in all, against 398 mm after pass 0 of run P). Pass 0 ends with 1,595 violations, its Metal2 shorts down from 818 to 47, and the passes after it leave 131, 84 and 0, so pass 2 already opens few workers and pass 3 is a guide-tile pass of 12 CPU s. The layer adjustments were set into the placed design of the committed settings for runs L1 and L2 (global and detailed routing only) and run from synthesis in run K.
+
+   .. list-table:: Routing layer attempts (NUM_CORES 4, ``taskset -c 2-5``; P's pass 0 alone at a load of 2 to 3 and its pass 1 partly beside other runs' global routing, T, L1 and L2 side by side at a load of 8 to 12, K and L3 at a load of 3 to 6 with K's synthesis and placement beside the last passes of L1 and L2)
+      :header-rows: 1
+
+      * - Run
+        - Settings against run B
+        - Violations after each pass
+        - CPU s of each pass
+        - Result
+      * - P
+        - none (global and detailed routing from run B's placed design)
+        - 2,903, 748
+        - 592, 598
+        - stopped after pass 1
+      * - T
+        - the kit's track script
+        - 
+        - 
+        - stopped in global routing's pin access after about 1,200 CPU s
+      * - L1
+        - Metal2 0.7, Metal3 0.5, Metal4 and Metal5 0.3
+        - 1,733, 190, 105, 0
+        - 520, 499, 183, 62
+        - 1,265 CPU s in the router
+      * - L2
+        - Metal2 0.85, Metal3 0.7, Metal4 and Metal5 0.3
+        - 1,595, 131, 84, 0
+        - 474, 480, 170, 7
+        - 1,133 CPU s in the router
+      * - K (kept)
+        - as L2, full flow from synthesis (``make flow``)
+        - 1,595, 131, 84, 0
+        - 463, 420, 197, 12
+        - 1,631.4 CPU s, 602 s wall
+      * - L3
+        - Metal2 0.85, Metal3 0.8, Metal4 and Metal5 0.2, full flow from synthesis
+        - 1,597, 140, 87, 1, 1, 0
+        - 497, 465, 256, 10, 0, 51
+        - 1,848.2 CPU s, 701 s wall
+
+   .. list-table:: CPU seconds by stage (stages.rpt)
+      :header-rows: 1
+
+      * - Stage
+        - K (kept)
+        - L3
+      * - synthesis, canonical form
+        - 0.6
+        - 0.9
+      * - synthesis
+        - 11.4
+        - 10.6
+      * - synthesis, netlist
+        - 1.2
+        - 0.8
+      * - floorplan
+        - 2.6
+        - 2.5
+      * - macro placement
+        - 1.1
+        - 0.9
+      * - tap cells
+        - 1.1
+        - 0.9
+      * - power grid
+        - 1.1
+        - 1.4
+      * - global placement without pins
+        - 9.1
+        - 13.8
+      * - pin placement
+        - 0.9
+        - 1.2
+      * - global placement
+        - 56.3
+        - 63.6
+      * - resizing
+        - 8.7
+        - 9.0
+      * - detailed placement
+        - 9.6
+        - 8.0
+      * - clock tree and its repair
+        - 51.5
+        - 58.0
+      * - global routing (pin access, repair, antennas)
+        - 206.6
+        - 200.4
+      * - detailed routing
+        - 1,138.1
+        - 1,334.6
+      * - fill cells
+        - 1.8
+        - 2.6
+      * - metal fill step
+        - 1.7
+        - 1.2
+      * - final report and extraction
+        - 22.2
+        - 28.6
+      * - all stages
+        - 1,525.7
+        - 1,739.2
+      * - all processes (wall)
+        - 1,631.4 (602 s)
+        - 1,848.2 (701 s)
+
+   .. list-table:: The flow's rows in run K against run B (routed logic, OpenRCX, kit slow and fast libraries with the 5% derate)
+      :header-rows: 1
+
+      * - Figure
+        - run B (NUM_CORES 2)
+        - run K (NUM_CORES 4)
+      * - worst setup slack, slow and fast
+        - 0.000 and 0.000 ns
+        - 0.000 and 0.000 ns
+      * - worst hold slack, slow and fast
+        - +0.179 and +0.058 ns
+        - +0.138 and +0.042 ns
+      * - route violations
+        - 0
+        - 0
+      * - cells (class CORE) and their area
+        - 9,061, 178,653 µm²
+        - 9,061, 178,653 µm²
+
+   Hold slack at fast fell by 16 ps with the wire on the upper layers and stays positive. Global routing's timing repair still targets the 0.05 ns hold margin on its estimated wires.
+
+   The flow still misses its budget, by 131 s in run K (1,631.4 CPU s pinned to four cores), against 3,296 s for run B at NUM_CORES 2 on a busier machine and 2,491 s on a quiet one. The router costs 1,138 s of it, its first two passes 883 s, and the stages before it 362 s. A stronger hold on Metal3 with more room on Metal4 and Metal5 (run L3) left as many violations after pass 0 (1,597) but made every pass dearer and needed two more, and it cost 1,848.2 CPU s with hold slack at fast down to +0.031 ns, so the kept adjustments are those of run K. What pass 0 leaves is now mostly Metal2 spacing at the pins' landings (360 to 400) and rechecks on Metal2 to Metal4, spread over the die, so pass 1 still opens nearly every worker.
 
 Sign-off run time
 -----------------

@@ -78,7 +78,7 @@ A clean clone's `.ci/run` (shared/ beside it, HOME unset) alone on the 8-core ma
 | sampler_offset, 30 samples a corner | 214, 201, 238 | 147, 140, 161 | 4 minutes |
 | dqs_gate, deser, pd_timer | 52, 214, 248; 55, 199, 238; 50, 198, 245 | not reached | 5 minutes together |
 | logic (cocotb, 11 cases), reset | 199, under 1 | not reached | 3 minutes together |
-| flow (OpenROAD, one thread a core) | 3,617 (eight threads, 1,196 s wall) | not reached | 25 minutes |
+| flow (OpenROAD, one thread a core) | 3,617 (eight threads, 1,196 s wall); 1,631 after the routing layer adjustments (`make flow` pinned to four cores with `taskset -c 2-5`, 602 s wall, shared machine at a load of 3 to 6) | not reached | 25 minutes |
 | faults of rdphy.toml (three) | 1,883 in all, 601 s of wall time | not reached | 12 minutes |
 | signoff/pd_core.toml (DRC, LVS, extraction, fault, pd_match) | pd_match 89, 86, 92; DRC 43 s, fault 18 s of wall time | not finished | 3 minutes |
 | make test (netlists, layout, lint, 417 unit tests) | 78 s wall, 79 CPU s | 90 s wall, 88 CPU s | |
