@@ -18,7 +18,7 @@ The logic (rtl/, SystemVerilog) trains the byte over read bursts: it trims the o
 
 ## Results
 
-Every figure below comes from the clean CI run of the commit that takes the flow's thread count from the cores that the process may run on (`.ci/run` on a fresh clone alone on an 8-core machine, `signoff run` on signoff/rdphy.toml and signoff/pd_core.toml) unless its row says otherwise. The figures equal those of the earlier clean runs except the flow's hold slack and cell count, which follow the flow's new placement padding. pd_core is drawn by a KLayout script and every bench that holds it simulates its extracted netlist (wiring capacitance only); the other blocks are schematic netlists with estimated wire loads. At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes that the logic found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling and one gate close and reopen in a 49 UI gap. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient. Figures marked model are estimates from the statistical model, with 2 ps rms random jitter and the sampler's input noise from its .noise run (0.86, 0.86 and 0.84 mV rms at typ, slow and fast).
+Every figure below comes from the clean CI run of the commit that takes the flow's thread count from the cores that the process may run on (`.ci/run` on a fresh clone alone on an 8-core machine, `signoff run` on signoff/rdphy.toml and signoff/pd_core.toml) unless its row says otherwise. The figures equal those of the earlier clean runs except the flow's hold slack and cell count, which follow the flow's new placement padding. The flow's row comes from the two-core clean run of the commit that holds Metal2 and Metal3 back in global routing (Run time, below). pd_core is drawn by a KLayout script and every bench that holds it simulates its extracted netlist (wiring capacitance only); the other blocks are schematic netlists with estimated wire loads. At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes that the logic found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling and one gate close and reopen in a 49 UI gap. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient. Figures marked model are estimates from the statistical model, with 2 ps rms random jitter and the sampler's input noise from its .noise run (0.86, 0.86 and 0.84 mV rms at typ, slow and fast).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Every figure below comes from the clean CI run of the commit that takes the flow
 | pd_core DRC (kit deck), LVS, layout fault | 0, match, caught | 0, match, caught | | | layout |
 | logic bench failures (cases) | 0 (≥ 3) | 0 (11) | | | Icarus, model in the loop |
 | unknown output bits after reset | 0 | 0 | | | Icarus |
-| flow: worst setup and hold slack, slow and fast, 5% derate | ≥ 0 ns | setup 0.000 ns (0.000 slow, 0.000 fast); hold +0.058 ns (+0.179 slow, +0.058 fast) | | | routed logic, OpenRCX |
+| flow: worst setup and hold slack, slow and fast, 5% derate | ≥ 0 ns | setup 0.000 ns (0.000 slow, 0.000 fast); hold +0.042 ns (+0.138 slow, +0.042 fast) | | | routed logic, OpenRCX, two-core clean run of the commit with the routing layer adjustments |
 | flow: route violations | 0 | 0 | | | detailed router |
 | faults planted and caught | 4 | 4 of 4 | | | signoff faults check |
 
@@ -65,25 +65,25 @@ The faults check of signoff/rdphy.toml took 601 s of wall time after the spec ch
 
 ## Run time
 
-A clean clone's `.ci/run` (shared/ beside it, HOME unset) alone on the 8-core machine took 56.4 minutes of wall time and 361 CPU minutes (21,476 s user, 204 s system), exit 0: make test 1.3 minutes, signoff/rdphy.toml 55.0 minutes (spec check 45.0, faults 10.0) with signoff/pd_core.toml beside it (4 minutes). The same clone's `.ci/run` pinned to two cores (`taskset -c 0,1`) was stopped after 88 minutes of wall time (make test 1.5 minutes, then 86.4 minutes of the spec check), once it had finished the lane at three corners, pd_lock at five densities, the 90 sampler_offset samples and the delays at typ and slow, 9,644 CPU s in all. The rest costs about 10,500 CPU s at the 8-core run's rates, so the whole run would take about 180 minutes on two cores, past CI's 120. Both miss the aims of 30 and 100 minutes, and ci-time stands in signoff/pending. The lane took as much CPU time pinned to two cores as in the eight-core run (1,808 against 1,801 CPU s at typ, the same 36,262 Newton iterations), and both are about 1.5 times the 24.7 ms an iteration of an earlier run alone on the machine, so the benches' own cost, about 320 CPU minutes of spec runs, bounds the eight-core run at 40 minutes whatever the order of the runs. signoff starts runs in the order of the locked rows, one for each core, and counts every run as one core; the flow, the last locked row, started 22.8 minutes into the spec check and ran on every core that the process may use (eight here, two when pinned). The longest path was the lane at fast (43.3 minutes from the start of the check), then the flow (22.8 to 42.7 minutes) and pd_trim at fast (32.8 to 44.9). `make ci-time` prints these tables from a run's build/ folder.
+A clean clone of the commit that cut the flow's routing and the logic bench's cost, run with `.ci/run` (shared/ beside it, HOME unset) pinned to two cores (`taskset -c 0,1`) on the otherwise idle 8-core machine, took 159.8 minutes of wall time and 308.6 CPU minutes (18,375 s user, 147 s system), exit 0: make test 1.0 minute, signoff/rdphy.toml 158.8 minutes (spec check 142.2 minutes, faults 16.5) with signoff/pd_core.toml beside it. That is past CI's 120 minutes and the aim of 100, and ci-time stands in signoff/pending. The run is bound by CPU time: two cores give 317.6 CPU minutes in 158.8 minutes, and the spec runs used 16,182 CPU s, the fault runs 1,862 s. The lane alone costs 5,217 CPU s (28%), pd_lock 3,267 s and the faults 1,862 s. To finish in 100 minutes on two cores the whole run must cost about 12,000 CPU s, about 6,500 s less than now. The last eight-core run, of the commit before these cuts, alone on the machine, took 56.4 minutes of wall time and 361 CPU minutes, exit 0, against the aim of 30; its longest path was the lane at fast (43.3 minutes from the start of the check), and no eight-core run of the present commit has been made. signoff starts runs in the order of the locked rows, one for each core, and counts every run as one core, and the flow, the last locked row, takes as many threads as the process may use. `make ci-time` prints the tables below from a run's build/ folder.
 
-| Bench | CPU s a run in the 8-core CI run (typ, slow, fast) | CPU s a run pinned to two cores (stopped at 88 minutes) | Plan |
+| Bench | CPU s a run pinned to two cores (typ, slow, fast) | CPU s a run in the 8-core run before the cuts | Plan |
 |---|---|---|---|
-| lane (characterisation, training, transient and figures) | 1,801, 1,703, 2,240 (fast from the Sparse operating point) | 1,808, 1,707, 2,015 | 11 minutes |
-| lane: characterisation, training, transient (ngspice's analysis time) | 351, 22, 1,493; 335, 16, 1,384; 373, 24, 1,778 | 382, 24, 1,311; 362, 17, 1,251; 326, 20, 1,305 | 3 minutes, transient 8 minutes |
-| model (characterisation, channel fit, eye, settle) | 282, 270, 323 | not reached | 4 minutes |
-| pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 | 744, 635 (failed), 643, 665, 617 | 738, 606 (failed), 546, 546, 497 | 8 minutes a density |
-| pd_trim (in-place trim and residual) | 427, 477, 603 | not reached | 4 minutes |
-| delays | 594, 699, 546 | 344, 389, not reached | 4 minutes |
-| sampler_offset, 30 samples a corner | 214, 201, 238 | 147, 140, 161 | 4 minutes |
-| dqs_gate, deser, pd_timer | 52, 214, 248; 55, 199, 238; 50, 198, 245 | not reached | 5 minutes together |
-| logic (cocotb, 11 cases), reset | 199, under 1 | not reached | 3 minutes together |
-| flow (OpenROAD, one thread a core) | 3,617 (eight threads, 1,196 s wall); 1,631 after the routing layer adjustments (`make flow` pinned to four cores with `taskset -c 2-5`, 602 s wall, shared machine at a load of 3 to 6) | not reached | 25 minutes |
-| faults of rdphy.toml (three) | 1,883 in all, 601 s of wall time | not reached | 12 minutes |
-| signoff/pd_core.toml (DRC, LVS, extraction, fault, pd_match) | pd_match 89, 86, 92; DRC 43 s, fault 18 s of wall time | not finished | 3 minutes |
-| make test (netlists, layout, lint, 417 unit tests) | 78 s wall, 79 CPU s | 90 s wall, 88 CPU s | |
+| lane (characterisation, training, transient and figures) | 1,593, 1,524, 2,100 (fast from the Sparse operating point) | 1,801, 1,703, 2,240 | 11 minutes |
+| lane: characterisation, training, ngspice process | 352, 17, 1,266; 275, 12, 1,233; 309, 14, 1,727 | 351, 22, 1,493; 335, 16, 1,384; 373, 24, 1,778 (ngspice's analysis time) | 3 minutes, transient 8 minutes |
+| model (characterisation, channel fit, eye, settle) | 266, 254, 306 | 282, 270, 323 | 4 minutes |
+| pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 | 748, 644 (failed), 594, 675, 606 | 744, 635 (failed), 643, 665, 617 | 8 minutes a density |
+| pd_trim (in-place trim and residual) | 448, 492, 545 | 427, 477, 603 | 4 minutes |
+| delays | 534, 531, 458 | 594, 699, 546 | 4 minutes |
+| sampler_offset, 30 samples a corner | 220, 175, 191 | 214, 201, 238 | 4 minutes |
+| dqs_gate, deser, pd_timer | 44, 186, 235; 38, 184, 220; 37, 188, 246 | 52, 214, 248; 55, 199, 238; 50, 198, 245 | 5 minutes together |
+| logic (cocotb, 11 cases), reset | 149, under 1 | 199, under 1 | 3 minutes together |
+| flow (OpenROAD, one thread a core) | 1,750 (two threads, 1,607 s wall) | 3,617 (eight threads, 1,196 s wall) | 25 minutes |
+| faults of rdphy.toml (three) | 1,862 in all (sampler_trim_leg 952, pd_merge_order 910), 992 s of wall time | 1,883 in all, 601 s of wall time | 12 minutes |
+| signoff/pd_core.toml (DRC, LVS, extraction, fault, pd_match) | pd_match 81, 78, 74; DRC 54 s, LVS 51 s, extraction 51 s, fault 21 s of wall time | pd_match 89, 86, 92; DRC 43 s, fault 18 s of wall time | 3 minutes |
+| make test (netlists, layout, lint, 424 unit tests) | 60 s wall | 78 s wall, 79 CPU s | |
 
-Every bench prints its run's CPU time as `cpu_s`: the kernel's count for a command bench's process and its children, and for a deck, the ngspice process's own, read from /proc by benches/deck_cpu.py, because ngspice 45 reports its analysis time as elapsed time. pd_lock at density 0.1 exits with an error because its counted words fit a swapped sign as well as the right one, which is a failed measurement, not a pass; the row stays open. The per-bench misses are listed in signoff/pending (lane-cpu, char-cpu, delays-cpu, review-cpu, pd-lock-cpu, faults-cpu, flow-cpu). The logic bench has since been made about 20% cheaper, which brings the 199 CPU s of that run to about 159 s (design notes, Cost of the cocotb logic bench).
+The lane transient took the same Newton iterations (36,262, 34,568 and 39,105) and timepoints as in the run before, and gave the same margins (291.4, 291.2 and 286.7 ps), energy, model error and detector phases. pd_lock gave the same figures as before (+4.3, failed, +9.8, −9.4 and +3.7 ps), and the flow's hold slack fell to +0.138 and +0.042 ns at slow and fast with the new routing layers, still met. Other figures of this run were not compared one by one with the run before. The lane's ngspice process costs 9.6 to 13.5 CPU s a compared bit against 4. Every bench prints its run's CPU time as `cpu_s`: the kernel's count for a command bench's process and its children, and for a deck, the ngspice process's own, read from /proc by benches/deck_cpu.py, because ngspice 45 reports its analysis time as elapsed time (the lane and pd_lock print that time as `analysis_elapsed_s`). pd_lock at density 0.1 exits with an error because its counted words fit a swapped sign as well as the right one, which is a failed measurement, not a pass; the row stays open. The per-bench misses are listed in signoff/pending (lane-cpu, char-cpu, delays-cpu, review-cpu, pd-lock-cpu, faults-cpu, flow-cpu, pd-core-cpu).
 
 ## Commands
 
