@@ -1031,7 +1031,7 @@ Every bench prints its run's CPU time as ``cpu_s`` (a command bench its own proc
 
 A clean clone of the commit that added the thread count from the affinity mask (``.ci/run`` with HOME unset and shared/ beside the clone, alone on the 8-core machine) took 56.4 minutes of wall time and 361 CPU minutes (21,476 s user, 204 s system), exit 0. make test took 1.3 minutes, signoff/rdphy.toml's spec check 45.0 minutes and its faults check 10.0 minutes, and signoff/pd_core.toml ran beside it in 4 minutes. The spec runs add up to 19,236 CPU s and the fault runs to 1,883 s (``make ci-time`` on that run). The lane at fast ran from the start of the check to 43.3 minutes (characterisation 373 s, training 24 s, and the transient from the Sparse operating point), the flow from 22.8 to 42.7 minutes with eight threads (3,617 CPU s, 1,196 s of wall time), and pd_trim at fast, the last run to start, from 32.8 to 44.9 minutes. The runs' CPU time in this run is 1.5 to 2.2 times the figures of earlier runs made alone on the machine: the lane transient took 36,262 Newton iterations at typ in both, but 1,493 s of ngspice's analysis time here (41 ms an iteration) against 24.7 ms an iteration alone. ngspice 45 reports its analysis time as elapsed time, which equals CPU time only while the simulation has a core to itself, so the benches' own ``cpu_s`` lines read the kernel's count instead. With 320 CPU minutes of spec runs at these rates, eight cores cannot finish the check in less than 40 minutes, so the 30-minute aim is missed by the work itself and not by the order of the runs. The same clone pinned to two cores (``taskset -c 0,1``) gave the lane 1,808, 1,707 and 2,015 CPU s and pd_lock 497 to 738 CPU s a density, as much as the eight-core run, so the higher rate is the machine's at the time of these runs and not the packing. That run was stopped after 88 minutes, with 9,644 CPU s of runs finished (the lane at three corners, pd_lock, the sampler offset samples and the delays at typ and slow); the rest would take about 90 more minutes on two cores, about 180 in all.
 
-A clean clone of the commit that holds Metal2 and Metal3 back in global routing and hands the logic bench's receiver outputs over once a clk cycle, run with ``.ci/run`` pinned to two cores (``taskset -c 0,1``, HOME unset, shared/ beside the clone, the other six cores idle), took 159.8 minutes of wall time and 308.6 CPU minutes (18,375 s user, 147 s system), exit 0. make test took 1.0 minute, the spec check 142.2 minutes and the faults check 16.5 minutes. The two workers were busy throughout: the spec runs add up to 16,182 CPU s and the fault runs to 1,862 s, 298 CPU minutes in 158.8 minutes of sign-off, so on two cores the wall time is the CPU time halved, whatever the order of the runs. The lane took 5,217 CPU s at its three corners, pd_lock 3,267 s at its five densities, the flow 1,750 s on two threads (1,607 s of wall time, beside one single-thread run), the delays 1,524 s and pd_trim 1,485 s, which ran last, from 125.5 to 142.1 minutes. The lane transient took exactly the iterations and timepoints of the eight-core run before, so its figures are the same, and its ngspice process took 1,266, 1,233 and 1,727 CPU s (typ, slow, fast), 16 to 23% below the analysis times of that run, which were elapsed time on a loaded machine. On two cores the run can finish in 100 minutes only at about 12,000 CPU s, about 6,500 s below this run, which is more than the flow, the delays and the faults cost together.
+A clean clone of the commit that holds Metal2 and Metal3 back in global routing and hands the logic bench's receiver outputs over once a clk cycle, run with ``.ci/run`` pinned to two cores (``taskset -c 0,1``, HOME unset, shared/ beside the clone, the other six cores idle), took 159.8 minutes of wall time and 308.6 CPU minutes (18,375 s user, 147 s system), exit 0. make test took 1.0 minute, the spec check 142.2 minutes and the faults check 16.5 minutes. The two workers were busy throughout: the spec runs add up to 16,182 CPU s and the fault runs to 1,862 s, 298 CPU minutes in 158.8 minutes of sign-off, so on two cores the wall time is the CPU time halved, whatever the order of the runs. The lane took 5,217 CPU s at its three corners, pd_lock 3,267 s at its five densities, the flow 1,750 s on two threads (1,607 s of wall time, beside one single-thread run), the delays 1,524 s and pd_trim 1,485 s, which ran last, from 125.5 to 142.1 minutes. The lane transient took exactly the iterations and timepoints of the eight-core run before, so its figures are the same, and its ngspice process took 1,266, 1,233 and 1,727 CPU s (typ, slow, fast), 15, 11 and 3% below the analysis times of that run (1,493, 1,384 and 1,778 s), which were elapsed time on a loaded machine. On two cores the run can finish in 100 minutes only at about 12,000 CPU s, about 6,500 s below this run, which is more than the flow, the delays and the faults cost together.
 
 Design failures
 ---------------
