@@ -65,7 +65,7 @@ The faults check of signoff/rdphy.toml took 601 s of wall time after the spec ch
 
 ## Run time
 
-A clean clone of the commit that cut the flow's routing and the logic bench's cost, run with `.ci/run` (shared/ beside it, HOME unset) pinned to two cores (`taskset -c 0,1`) on the otherwise idle 8-core machine, took 159.8 minutes of wall time and 308.6 CPU minutes (18,375 s user, 147 s system), exit 0: make test 1.0 minute, signoff/rdphy.toml 158.8 minutes (spec check 142.2 minutes, faults 16.5) with signoff/pd_core.toml beside it. That is past CI's 120 minutes and the aim of 100, and ci-time stands in signoff/pending. The run is bound by CPU time: two cores give 317.6 CPU minutes in 158.8 minutes, and the spec runs used 16,182 CPU s, the fault runs 1,862 s. The lane alone costs 5,217 CPU s (28%), pd_lock 3,267 s and the faults 1,862 s. To finish in 100 minutes on two cores the whole run must cost about 12,000 CPU s, about 6,500 s less than now. The last eight-core run, of the commit before these cuts, alone on the machine, took 56.4 minutes of wall time and 361 CPU minutes, exit 0, against the aim of 30; its longest path was the lane at fast (43.3 minutes from the start of the check), and no eight-core run of the present commit has been made. signoff starts runs in the order of the locked rows, one for each core, and counts every run as one core, and the flow, the last locked row, takes as many threads as the process may use. `make ci-time` prints the tables below from a run's build/ folder.
+A clean clone of the commit that cut the flow's routing and the logic bench's cost, run with `.ci/run` (shared/ beside it, HOME unset) pinned to two cores (`taskset -c 0,1`) on the otherwise idle 8-core machine, took 159.8 minutes of wall time and 308.6 CPU minutes (18,375 s user, 147 s system), exit 0: make test 1.0 minute, signoff/rdphy.toml 158.8 minutes (spec check 142.2 minutes, faults 16.5) with signoff/pd_core.toml beside it. That is past CI's 120 minutes and the aim of 100, and ci-time stands in signoff/pending. The run is bound by CPU time: two cores give 317.6 CPU minutes in 158.8 minutes, and the spec runs used 16,182 CPU s, the fault runs 1,862 s. The lane alone costs 5,217 CPU s (28%), pd_lock 3,267 s and the faults 1,862 s. To finish in 100 minutes on two cores the whole run must cost about 12,000 CPU s, about 6,500 s less than now. A clean clone of the present commit alone on the 8-core machine, not pinned, took 54.6 minutes of wall time and 334.3 CPU minutes (19,871 s user, 193 s system), exit 0, against the aim of 30: make test 1.4 minutes, spec check 42.7 minutes, faults 10.4 minutes. There the spec runs cost 17,618 CPU s and the fault runs 1,925 s, the flow took 2,347 CPU s on eight threads (882 s of wall time), and the longest path was pd_trim at fast (31.3 to 42.6 minutes) and the lane at fast (0 to 40.2 minutes). The run before the cuts took 56.4 minutes and 361 CPU minutes. signoff starts runs in the order of the locked rows, one for each core, and counts every run as one core, and the flow, the last locked row, takes as many threads as the process may use. `make ci-time` prints the tables below from a run's build/ folder.
 
 | Bench | CPU s a run pinned to two cores (typ, slow, fast) | CPU s a run in the 8-core run before the cuts | Plan |
 |---|---|---|---|
