@@ -101,6 +101,36 @@ def clock_edges(t, v, vdd):
     return crossings(t, v, vdd / 2, "rise")
 
 
+def detector_phases(t, data, clock, clock_b, vdd, ui, begin=None, end=None):
+    """Phase of every data transition at pd_core's pins, the one definition that every bench uses.
+
+    A transition's phase is the next CLK or CLKB rise less its crossing at D less half a UI, so
+    it is positive when the clock is late of the eye centre. Returns one row a transition inside
+    [begin, end): crossing time (s), phase (s), rising (1 or 0) and parity (0 for a CLK rise,
+    1 for a CLKB rise). A transition without a clock rise within one UI is refused.
+    """
+    t, data = _checked_pair(t, data)
+    half = vdd / 2
+    found = crossings(t, data, half, "both")
+    begin = t[0] if begin is None else begin
+    end = t[-1] if end is None else end
+    found = found[(found >= begin) & (found < end)]
+    even, odd = crossings(t, clock, half, "rise"), crossings(t, clock_b, half, "rise")
+    edges = np.concatenate([even, odd])
+    parity = np.concatenate([np.zeros(even.size), np.ones(odd.size)])
+    order = np.argsort(edges, kind="stable")
+    edges, parity = edges[order], parity[order]
+    rows = []
+    for crossing in found:
+        index = np.searchsorted(edges, crossing, side="right")
+        if index == len(edges) or edges[index] - crossing >= ui:
+            raise ValueError(f"no detector clock rise within a UI of the data crossing at {crossing * 1e9:.3f} ns")
+        after = crossing + min(ui / 4, (t[-1] - crossing) / 2)
+        rising = 1.0 if np.interp(after, t, data) > half else 0.0
+        rows.append((crossing, edges[index] - crossing - ui / 2, rising, parity[index]))
+    return np.array(rows, dtype=float).reshape(-1, 4)
+
+
 def align_and_compare(received, reference, min_bits, clear_fraction=0.25):
     """Best alignment of received within reference: (offset, errors, bits_compared).
 

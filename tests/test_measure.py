@@ -6,6 +6,7 @@ from model.measure import (
     charge,
     clock_edges,
     crossings,
+    detector_phases,
     energy_pj,
     eye_margin,
     levels_at,
@@ -256,3 +257,53 @@ def test_energy_rejects_bad_input():
         energy_pj(t, supplies, 2e-9, 7e-9, 0, {"vdd": 1.0})
     with pytest.raises(ValueError):
         energy_pj(t, {"vdd": (1.2, np.full(50, 1e-3))}, 2e-9, 7e-9, 4, {"vdd": 1.0})
+
+
+
+def detector_waves(phases_ps, senses, ui=625e-12, vdd=1.2, clock_skew_ps=0.0):
+    """CLK rising at odd UI, CLKB at even UI (later by the skew), one data crossing before every third UI."""
+    t = np.linspace(0, 24 * ui, 24001)
+    clock = vdd * ((t / ui - 1.0) % 2.0 < 1.0)
+    clock_b = vdd * ((t / ui - 2.0 - clock_skew_ps * 1e-12 / ui) % 2.0 < 1.0)
+    data = np.zeros_like(t)
+    level = 0
+    crossings_at = []
+    for k, (phase, rising) in enumerate(zip(phases_ps, senses)):
+        crossing = (3 + 3 * k) * ui - ui / 2 - phase * 1e-12
+        assert rising != level
+        level = rising
+        data[t >= crossing] = vdd * level
+        crossings_at.append(crossing)
+    return t, data, clock, clock_b, crossings_at
+
+
+def test_detector_phases_known_phases_senses_and_parities():
+    ui = 625e-12
+    t, data, clock, clock_b, _ = detector_waves([20.0, -35.0, 5.0, 60.0], [1, 0, 1, 0], clock_skew_ps=12.0)
+    rows = detector_phases(t, data, clock, clock_b, 1.2, ui)
+    assert rows.shape == (4, 4)
+    assert np.allclose(rows[:, 1] * 1e12, [20.0, -23.0, 5.0, 72.0], atol=1.5)
+    assert list(rows[:, 2]) == [1, 0, 1, 0]
+    assert list(rows[:, 3]) == [0, 1, 0, 1]
+
+
+def test_detector_phases_parity_follows_clock_names():
+    ui = 625e-12
+    t, data, clock, clock_b, _ = detector_waves([0.0, 0.0], [1, 0])
+    rows = detector_phases(t, data, clock, clock_b, 1.2, ui)
+    swapped = detector_phases(t, data, clock_b, clock, 1.2, ui)
+    assert list(rows[:, 3]) == [0, 1]
+    assert list(swapped[:, 3]) == [1, 0]
+
+
+def test_detector_phases_window_and_refusals():
+    ui = 625e-12
+    t, data, clock, clock_b, at = detector_waves([10.0, 10.0, 10.0], [1, 0, 1])
+    rows = detector_phases(t, data, clock, clock_b, 1.2, ui, begin=at[1] - 1e-12)
+    assert rows.shape == (2, 4)
+    assert np.allclose(rows[:, 0], at[1:], atol=2e-12)
+    with pytest.raises(ValueError):
+        detector_phases(t, data, np.zeros_like(t), np.zeros_like(t), 1.2, ui)
+    with pytest.raises(ValueError):
+        detector_phases(t, data[:-5], clock, clock_b, 1.2, ui)
+    assert detector_phases(t, np.zeros_like(t), clock, clock_b, 1.2, ui).shape == (0, 4)
