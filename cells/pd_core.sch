@@ -199,10 +199,16 @@ C {lab_pin.sym} 860 2100 0 0 {name=l144 lab=enable_late}
 T {en edges land after the p1 of the same edge ends} 740 2010 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1200 2100 0 0 {name=x43 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1160 2100 0 0 {name=l145 lab=RST}
-C {lab_pin.sym} 1240 2100 0 0 {name=l146 lab=reset_n}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 1600 2100 0 0 {name=x44 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1560 2100 0 0 {name=l147 lab=reset_n}
+C {lab_pin.sym} 1240 2100 0 0 {name=l146 lab=reset_a}
+T {small, so pd_timer's rst edges keep their load} 1140 2010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 1600 2100 0 0 {name=x44 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1560 2100 0 0 {name=l147 lab=reset_a}
 C {lab_pin.sym} 1640 2100 0 0 {name=l148 lab=reset_p}
+T {fanout near 4 into the nmos gate and x66} 1540 2010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_16.sym} 2000 2100 0 0 {name=x66 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1960 2100 0 0 {name=l336 lab=reset_p}
+C {lab_pin.sym} 2040 2100 0 0 {name=l337 lab=reset_n}
+T {fanout near 3 into the pmos gate} 1940 2010 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_xor2_1.sym} 0 2300 0 0 {name=x45 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -60 2280 0 0 {name=l149 lab=admit1}
 C {lab_pin.sym} -60 2320 0 0 {name=l150 lab=VSS}
@@ -435,14 +441,15 @@ C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=C16 model=cap_cmim w=18e-6 l=18e-6 m
 C {lab_pin.sym} 0 4770 0 0 {name=l324 lab=VINT}
 C {lab_pin.sym} 0 4830 0 0 {name=l325 lab=VSS}
 T {with switch junctions, gain 2I/C near 0.53 mV/ps} -60 4710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 4800 0 0 {name=M27 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4800 0 0 {name=M27 l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 4770 0 0 {name=l326 lab=VINT}
 C {lab_pin.sym} 180 4800 0 0 {name=l327 lab=reset_p}
 C {lab_pin.sym} 220 4830 0 0 {name=l328 lab=VREFPD}
 C {lab_pin.sym} 220 4800 0 0 {name=l329 lab=VSS}
-T {about 150 ohm at mid-rail, tau near 80 ps} 140 4710 0 0 0.2 0.2 {}
+T {about 140 ohm with the pmos at slow, tau near 65 ps} 140 4710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 4800 0 0 {name=M28 l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 4830 0 0 {name=l330 lab=VINT}
 C {lab_pin.sym} 380 4800 0 0 {name=l331 lab=reset_n}
 C {lab_pin.sym} 420 4770 0 0 {name=l332 lab=VREFPD}
-C {lab_pin.sym} 420 4800 0 0 {name=l333 lab=VDD}
+C {lab_pin.sym} 420 4800 0 0 {name=l333 lab=VREFPD}
+T {body on vrefpd in its own well, no body effect} 340 4890 0 0 0.2 0.2 {}

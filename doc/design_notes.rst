@@ -269,7 +269,7 @@ Lock figures
         - 17, 18
         - 720 s, 382 s
 
-   The lock moved by 28 ps at density 0.05 and 37 ps at 0.35, and the run at 0.1 no longer places a lock, so with the present core the shorter lock run is not a like-for-like saving. The estimate rests on 6 to 10 counted words where it had 11 to 14, and the decisions at slow follow the words before them (see Integrator reset at slow), so a different set of words gives a different lock. The trim code at slow is now 18, whose balance lies between 0 and +1 mV, where the earlier search kept 17 at −1.88 mV. The run at 0.5 took 294 CPU s in an earlier run with the same 32,158 iterations, so the CPU times above carry about a quarter of variation from the load on the machine.
+   The lock moved by 28 ps at density 0.05 and 37 ps at 0.35, and the run at 0.1 no longer places a lock, so with the present core the shorter lock run is not a like-for-like saving. The estimate rests on 6 to 10 counted words where it had 11 to 14, and the decisions at slow follow the words before them (see Integrator reset), so a different set of words gives a different lock. The trim code at slow is now 18, whose balance lies between 0 and +1 mV, where the earlier search kept 17 at −1.88 mV. The run at 0.5 took 294 CPU s in an earlier run with the same 32,158 iterations, so the CPU times above carry about a quarter of variation from the load on the machine.
 
    .. list-table::
       :header-rows: 1
@@ -460,10 +460,168 @@ The present core misses the row at every corner. In ``signoff run signoff/pd_cor
 
 The error is not only a ratio of DC currents. The NMOS sinks lose about 5% from VREFPD to 150 mV below it, and at mid-pulse a steered current still carries the charge of its tail settling from the level that the dump switch held. The dump levels are fixed (about 0.63 V on either side at typical), whereas the level of a tail steered to VINT follows VINT, so the plateau error grows with VINT's distance from VREFPD. The steered pulses also reach VINT 0.9 UI (typical) to 1.5 UI (slow) after their clock edge, with 100 to 250 ps edges at the switch gates. The attempts so far are listed under Design failures, and row updown_match stays open.
 
+Integrator reset
+----------------
+
+The reset switch returns VINT to VREFPD after each compare, and at the next compare at most 5% of a word's charge may be left on VINT at every corner. The switch is a 64 µm NMOS and a 64 µm PMOS at 0.13 µm, both in 8 µm fingers. The PMOS sits in an n-well of its own that is tied to VREFPD, so it works at mid-rail without body effect. RST reaches the switch through an inv_2 (x43), which keeps pd_timer's load on RST as it was, and two inv_16: x44 drives reset_p (the NMOS gate and x66), and x66 drives reset_n (the PMOS gate).
+
+With 0.57 V of gate drive and 10 mV across it, one 1 µm device conducts as follows at slow (operating point, ss, 1.14 V, 105 °C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Body
+     - Resistance of 1 µm
+     - Resistance in the switch
+   * - NMOS
+     - VSS
+     - 22.8 kΩ
+     - 356 Ω (64 µm), 712 Ω before (32 µm)
+   * - PMOS
+     - VDD (before)
+     - 31.9 kΩ
+     - 500 Ω (64 µm)
+   * - PMOS
+     - VREFPD
+     - 14.2 kΩ
+     - 221 Ω (64 µm)
+
+The switch is so about 136 Ω at slow against 294 Ω before. The PMOS well's junction with the VINT strips is forward-biased when VINT rises above VREFPD. With VINT 150 mV below VDD, about as high as the up sources can lift it, the device takes 94 nA at slow and 2.7 nA at fast, against 0.2 nA with its well on VDD and about 200 µA of steered current.
+
+pd_timer and its RST are unchanged. The edges below were read on the extracted core at slow, at the reset of a word that held +106 mV (before, +30 mV), in ps after CMP rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Before
+     - After
+   * - RST at the pin, rise and fall (50%)
+     - 328, 721
+     - 329, 723
+   * - PMOS gate below 10% of VDD
+     - 631 to 773
+     - 631 to 983
+   * - NMOS gate above 90% of VDD
+     - 823 to 968
+     - 631 to 873
+   * - both gates off (10% and 90%)
+     - from 1,213
+     - from 1,076
+
+Before, the switch was a 32 µm NMOS and a 64 µm PMOS with its well on VDD, driven by two inv_2 in series (reset_n, then reset_p). Its two halves were never fully on together, and the NMOS was still on 1.2 ns after CMP. About 45% of a word's charge was left at slow: in the lock runs at density 0.05, words without an admitted transition read −46.3, −23.0 and −10.9 mV before their compare after a word at −100.8 mV, and +41.9 mV after one at +72.3 mV, so each decision followed the words before it. Now both are on for 242 ps and the PMOS for 110 ps more, VINT − VREFPD then decays with a time constant of about 65 ps, and the switch leaves the next word 137 ps earlier than before.
+
+Carry
+   The carry was measured on a scratch deck built like the lock bench (rx_vref, pd_core, pd_timer, and a sampler as the comparator held at the corner's trimmed code, 16, 18 and 15 at typ, slow and fast, with the same stand-in drivers and sources), with HOLD low so that EN runs as in use. One transient holds 11 words: word 0 (held in reset), two empty words, a word with four transitions (boundaries 2, 4, 6 and 8) at a phase P above a chosen centre, three empty words, a word with four transitions at P below it, and three empty words. VINT − VREFPD is read 20 ps before each CMP rises. The carry is the reading of the empty word after a large word less the pedestal, over the large word's reading less the pedestal. The pedestal is word 2, the empty word after an empty word that no large word precedes, and the figures in brackets take the third empty word after the large one instead. Centre and P were chosen so that each large word reads 40 to 110 mV, and the table gives the two large words' readings.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, netlist
+        - Before: carry after the positive and the negative word (large words)
+        - After
+      * - typ, schematic
+        - +4.56, +3.75% (+3.39, +2.72%), +74.6 and −90.9 mV
+        - +3.09, +0.82% (+0.47, +0.34%), +75.5 and −89.8 mV
+      * - typ, extracted
+        - +5.82, +5.25% (+4.53, +4.60%), +84.0 and −80.6 mV
+        - +1.59, +0.32% (+0.57, +0.23%), +82.0 and −82.4 mV
+      * - slow, schematic
+        - +34.5, +25.4% (+31.5, +22.6%), +87.8 and −103.0 mV
+        - +2.54, +1.74% (+1.67, +1.29%), +87.4 and −102.7 mV
+      * - slow, extracted
+        - +53.5, +49.8% (+41.8, +41.1%), +109.7 and −95.3 mV
+        - +2.99, +1.42% (+2.02, +1.32%), +106.4 and −101.5 mV
+      * - fast, schematic
+        - +1.86, +0.77% (+0.61, −0.03%), +89.3 and −42.2 mV
+        - +1.53, +0.34% (+0.27, +0.27%), +91.8 and −40.3 mV
+      * - fast, extracted
+        - +1.75, +0.68% (+0.50, 0.00%), +86.4 and −63.0 mV
+        - +3.13, −1.42% (+1.42, −0.92%), +86.5 and −64.9 mV
+
+   Before the change the third empty word at slow still held 4 to 20% of the large word, so the bracketed figures there understate the carry. After it, the pedestal itself wanders by up to 2 mV over a run, partly with VREFPD (below), which is most of the difference between the two figures. At fast on the extracted core the carry after the positive word rose from 1.75 to 3.13%, although VINT − VREFPD of the large word and of an empty word agree within 0.1 mV from 450 to 600 ps after CMP. The difference arises while the switch turns off (745 to 867 ps at fast), where VINT dipped 5 mV less after the large word than after an empty one, and it was not traced further. The large words' readings show that the integrator's gain is unchanged: at slow on the schematic the positive and the negative word read +87.8 and −103.0 mV before and +87.4 and −102.7 mV after. Every run took 218 to 423 CPU s for its 11 words on the loaded machine, two ngspice processes at a time.
+
+VREFPD
+   VREFPD moves when the integrator is dumped into it, because the integrator's charge is shared with the tap's decoupling. On the extracted core at slow a word at +106 mV raised VREFPD by 6.8 mV and one at −101 mV lowered it by 6.8 mV, and the tap then recovered by 0.2 to 0.3 mV a word. VINT is reset to the moved VREFPD, so only that recovery reaches the next compare, about 0.3% of the word. Before the change, with less of the charge dumped in time, words of +110 and −95 mV moved VREFPD by 3.1 and 3.6 mV. The tap is not the cause of the carry, and rx_vref is unchanged.
+
+Pedestal and trim
+   The reading of an empty word (the pedestal) is the switch's charge injection and the comparator's kick-back, which the in-place trim cancels together with the comparator's offset. The NMOS now turns off before the PMOS, and with equal widths their injections nearly cancel. On the extracted core the pedestal (word 2) moved from +2.96, +4.92 and −1.86 mV to −4.97, −1.16 and −0.87 mV at typ, slow and fast, and the trim at slow moved three codes down and ends in range.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - pd_trim at slow, code and residual (``signoff sim signoff/rdphy.toml pd_trim --corner slow``, pd_core extracted)
+        - 18, +0.5 mV, 432 CPU s
+        - 15, +0.5 mV, 454 CPU s
+      * - pd_match, worst mismatch at typ, slow and fast (``signoff run signoff/pd_core.toml``, extracted)
+        - +17.70, +26.08, +16.51%
+        - +17.88, +26.27, +16.57%
+      * - pd_match at VREFPD, typ, slow and fast
+        - +8.68, +14.42, +7.22%
+        - +8.76, +14.53, +7.23%
+      * - pd_match CPU at typ, slow and fast
+        - 86, 84, 91 s
+        - 87, 84, 94 s
+
+   The current match moved by 0.06 to 0.19 points, with the switch and its drivers static in that bench. The wider sources row moved the channel tracks, and the five tails now carry 0.3 to 1.1 fF more wiring (Layout), which changes the charge of each short pulse. Row updown_match stays open. In the same run the new layout passed the kit's DRC deck, LVS and extraction, and LVS caught the layout fault reset_drain_via, whose patch now points at the script's new line numbers.
+
+Attempts
+   Each variant was run on the carry deck at slow on the schematic, with the centre at 0 ps or +45 ps and P at 60 ps, and B1 also on its extracted layout. The carry is given as in the table above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - Carry after the positive and the negative word
+        - Pedestal
+        - Not kept because
+      * - A1: the 32 and 64 µm switch, driven by inv_2 and inv_8 (reset_p) and by inv_2, inv_4 and inv_16 (reset_n)
+        - +11.8, +7.1% (+10.9, +6.5%)
+        - +23 mV
+        - the switch, not its gates, is too slow at slow
+      * - A2: A1 with a 64 and 128 µm switch, PMOS well on VDD
+        - +4.5, +2.7% (+3.4, +1.7%)
+        - +42 mV
+        - the PMOS was still on 1.0 ns after CMP, and the pedestal would move the trim about ten codes (3.6 mV a code at slow)
+      * - A3: A1 with the PMOS well on VREFPD
+        - +4.6, +3.2% (+3.7, +2.6%)
+        - +28 mV
+        - B1 did better with one inverter less
+      * - B1: the 32 and 64 µm switch, PMOS well on VREFPD, inv_2, inv_8 and inv_16
+        - +3.5, +2.9% (+3.2, +2.5%), extracted +4.9, +4.4% (+4.3, +4.0%)
+        - +25 mV, extracted +18 mV
+        - too close to 5% on the extracted core
+      * - B2: B1 with a 96 µm PMOS
+        - +3.5, +3.4% (+2.7, +2.6%)
+        - +45 mV
+        - the heavier gate slowed reset_n as much as the PMOS gained
+      * - C2: B1 with the PMOS gate driven from RST by one inv_8, and reset_p by an inv_8 or an inv_4 after it
+        - +4.4, +1.6% and +5.0, +2.4%
+        - +15 mV
+        - no gain, and RST took four times the load
+      * - D2: inv_4, inv_16 and two inv_16 in parallel, 32 µm NMOS, 96 µm PMOS
+        - +2.5, +1.4% (+1.9, +0.6%)
+        - +43 mV
+        - the pedestal
+      * - D1: the present design with an inv_4 for x43
+        - +2.4, −1.4% (+1.3, −1.9%)
+        - +5 mV
+        - no gain over an inv_2, which keeps RST's load as it was
+      * - the present design
+        - +2.5, +1.7% (+1.7, +1.3%), extracted +3.0, +1.4% (+2.0, +1.3%)
+        - +7 mV, extracted −1 mV
+        -
+
 Layout
 ------
 
 pd_core is drawn by ``layout/pd_core.py`` in five rows: two rows of kit standard cells at the top, the steering pairs, the current sources with the reset switch and the integrator, and the bias block. Every analog part hangs from the top of its row. Between two rows runs a channel of Metal3 tracks, one net a track, with a net's pins reaching it on Metal2 from the row below and on Metal4 from the row above, so wires of two rows never cross on one layer. A net whose rows are not adjacent must have a pin in every row between, which then reaches both channels. Supplies run on every channel to straps on both sides, VSS on Metal4 outside and VDD on Metal2 inside. Tracks are given out by left edge, except that the clock nets (CLK, CLKB and the spine of latch_gate_a, latch_gate_b and select), enable_late, reset_n and the five tails get an empty track on either side, on the side of the channel where their pins are, and paired nets (CLK and CLKB, the spine, replica_a and replica_b, the halves of each latch pair and of the p1 path) are drawn to equal spans. VINT never enters a channel: each steering drain takes a via stack to TopMetal1 at the same height, and one straight finger of equal length runs from the capacitor's top plate to each of them.
+
+The reset switch's PMOS has an n-well of its own, tied to VREFPD by a tap at each end and kept 2.0 µm from the VDD well beside it (NW.b1 asks 1.8 µm). The mirror half of the sources row leaves the same space, so the current sources stay symmetric about the capacitor.
 
 Every transistor is drawn with the finger width of its schematic (w/ng), because the kit's model gives a wide finger more current than LVS, which compares summed widths, would suggest (see Design failures). The wire loads that the schematic estimated with cap_cpara before the layout existed are listed below against the extraction (``signoff extract``, Magic, capacitance only, total to every other net). The schematic no longer carries them.
 
@@ -484,13 +642,16 @@ Every transistor is drawn with the finger width of its schematic (w/ng), because
      - 6.9, 5.1
    * - tail1a, tail1b, tail2, tail3, tail4
      - 5
-     - 20, 19, 15, 16, 24
+     - 20, 19, 16, 17, 25
    * - VINT (besides the integrator)
      - 10
-     - 34
-   * - q1, replica_a, replica_b, enable_late, enable_fast, reset_n
+     - 38
+   * - q1, replica_a, replica_b, enable_late, enable_fast
      - none
-     - 23, 15, 16, 6.4, 8.5, 13
+     - 23, 15, 16, 6.4, 8.5
+   * - reset_a, reset_p, reset_n
+     - none
+     - 7.8, 25, 13
 
 Schematic and extracted detector
    The figures below set the extracted core from the clean CI run against the schematic, both with the admit chain on enable_fast and the detector deck's words at ±100 ps. The schematic figures come from ``signoff sim`` runs of the model bench and of pd_lock at slow, made while the schematic still held its estimated wire loads. pd_match's schematic figures predate the admit change and the reading of p4 at its own middle, and were not run again.
@@ -1246,7 +1407,7 @@ Phase detector p1 replica
    The decision cell's real clock-to-output path is its merge multiplexer's select, not the latch, so a latch replica for p1 left rising and falling data 75 ps apart. The replicas now go through the select path, one for each select direction, and dummy loads give every replica and decision output the same load.
 
 Phase detector reset
-   A reset switch of 8 µm (NMOS) and 16 µm (PMOS) had a time constant of 340 ps and carried 19% of a word's charge into the next. It is now 32 µm and 64 µm.
+   A reset switch of 8 µm (NMOS) and 16 µm (PMOS) had a time constant of 340 ps and carried 19% of a word's charge into the next. It was then widened to 32 µm and 64 µm (see Integrator reset).
 
 Phase detector gating
    Gating the pulses with three-input NANDs shrank every pulse by 40 to 50 ps. Two-input NANDs now gate them, with RST folded into the EN path.
@@ -1861,9 +2022,6 @@ Lock bench with smooth clocks
 
 Lock bench solver settings
    On the same scratch deck a 100 ps maximum step took 1,485 timepoints and 7,805 iterations against 1,617 and 7,560, moved VINT − VREFPD at the compare by up to 0.42 mV and scattered the clock edges over 1.5 ps. abstol of 1 nA took 7,502 iterations with the same waveforms. CPU time moves by about 10% between runs with the load on the machine, so the iteration counts are the measure, and neither setting was kept. A word costs about 1,750 iterations at slow, nearly all of them in the device models.
-
-Integrator reset at slow (open)
-   At slow about half of a word's charge on VINT is still there at the next word's compare. In the lock runs at density 0.05, words without an admitted transition read −46.3, −23.0 and −10.9 mV before their compare after a word that read −100.8 mV, and +41.9 mV after one at +72.3 mV. A scratch deck at slow with EN free and reset_n and reset_p probed shows why. The comparator kicks VINT down by about 27 mV 300 to 600 ps after CMP rises. RST reaches 1 V at the pin 370 ps after CMP, and reset_n, which drives the 64 µm PMOS of the reset switch through an inv_2, falls below 0.1 V only at 590 ps. reset_p, through a second inv_2, passes 1 V at 780 ps, when RST is already falling at the pin, and the PMOS is off again by 900 ps. With VREFPD at 0.57 V both devices of the switch see only 0.57 V of gate drive at 1.14 V and 105 °C, so the switch is slow to equalise in the 200 to 300 ps in which it is fully on. Between 590 and 1,000 ps VINT − VREFPD moves from v to about 0.45 v + 27 mV, and the NMOS turn-off then takes about 13 mV off, which leaves about 45% of the word's charge plus 2 mV. From the level at release after the kick in the pd_trim runs, the same carry is about 4% at typical and 1% at fast. The carry makes each word's decision depend on the words before it, which the lock estimate reads as pattern dependence. A longer RST from pd_timer, a reset switch driven harder, or VREFPD and VINT reset through a switch with more gate drive would cut it. pd_core and pd_timer are unchanged, so this stays open.
 
 Bit slip in three explicit stages
    Writing the word former's shift as three two-way stages (by four, by two and by one, then by eight) gave 9,078 cells against 8,735 for the indexed part-select. abc mapped the stages into more cells than the part-select, so it was not kept. The four-way cells took its place later.
