@@ -546,7 +546,9 @@ VREFPD
    VREFPD moves when the integrator is dumped into it, because the integrator's charge is shared with the tap's decoupling. On the extracted core at slow a word at +106 mV raised VREFPD by 6.8 mV and one at −101 mV lowered it by 6.8 mV, and the tap then recovered by 0.2 to 0.3 mV a word. VINT is reset to the moved VREFPD, so only that recovery reaches the next compare, about 0.3% of the word. Before the change, with less of the charge dumped in time, words of +110 and −95 mV moved VREFPD by 3.1 and 3.6 mV. The tap is not the cause of the carry, and rx_vref is unchanged.
 
 Pedestal and trim
-   The reading of an empty word (the pedestal) is the switch's charge injection and the comparator's kick-back, which the in-place trim cancels together with the comparator's offset. The NMOS now turns off before the PMOS, and with equal widths their injections nearly cancel. On the extracted core the pedestal (word 2) moved from +2.96, +4.92 and −1.86 mV to −4.97, −1.16 and −0.87 mV at typ, slow and fast, and the trim at slow moved three codes down and ends in range.
+   The reading of an empty word (the pedestal) is the switch's charge injection and the comparator's kick-back, which the in-place trim cancels together with the comparator's offset. The NMOS now turns off before the PMOS, and with equal widths their injections nearly cancel. On the extracted core the pedestal (word 2) moved from +2.96, +4.92 and −1.86 mV to −4.97, −1.16 and −0.87 mV at typ, slow and fast, and the trim codes moved two and three codes down at typ and slow, far from either end.
+
+   At fast the trim now ends at code 15 with its balance between −3 and −2 mV, so pd_trim_residual (±2 mV) is missed there, where the same code balanced between 0 and +1 mV before. The comparator's trim step at fast is 5.6 mV a code in the fast parameter file, so the nearer of two codes lies within ±2 mV only when the balance falls in 4 of every 5.6 mV, and the neighbour, code 16, balances near +3.1 mV. The empty-word reading of the carry deck moved by only +1.0 mV at fast, while the trim's balance moved by −3 mV, so the carry deck does not predict the trim's balance, and no resizing to move it was tried. A trim step within the plan's 2.5 mV would make the residual independent of where the injection lands.
 
    .. list-table::
       :header-rows: 1
@@ -554,9 +556,15 @@ Pedestal and trim
       * - Figure
         - Before
         - After
-      * - pd_trim at slow, code and residual (``signoff sim signoff/rdphy.toml pd_trim --corner slow``, pd_core extracted)
+      * - pd_trim at typ, code and residual (``signoff sim signoff/rdphy.toml pd_trim --corner typ``, pd_core extracted)
+        - 16, +0.5 mV (last clean CI run)
+        - 14, +0.5 mV, 489 CPU s
+      * - pd_trim at slow
         - 18, +0.5 mV, 432 CPU s
         - 15, +0.5 mV, 454 CPU s
+      * - pd_trim at fast
+        - 15, +0.5 mV (last clean CI run)
+        - 15, −2.5 mV (missed), 453 CPU s
       * - pd_match, worst mismatch at typ, slow and fast (``signoff run signoff/pd_core.toml``, extracted)
         - +17.70, +26.08, +16.51%
         - +17.88, +26.27, +16.57%
