@@ -548,7 +548,7 @@ VREFPD
 Pedestal and trim
    The reading of an empty word (the pedestal) is the switch's charge injection and the comparator's kick-back, which the in-place trim cancels together with the comparator's offset. The NMOS now turns off before the PMOS, and with equal widths their injections nearly cancel. On the extracted core the pedestal (word 2) moved from +2.96, +4.92 and −1.86 mV to −4.97, −1.16 and −0.87 mV at typ, slow and fast, and the trim codes moved two and three codes down at typ and slow, far from either end.
 
-   At fast the trim now ends at code 15 with its balance between −3 and −2 mV, so pd_trim_residual (±2 mV) is missed there, where the same code balanced between 0 and +1 mV before. The comparator's trim step at fast is 5.6 mV a code in the fast parameter file, so the nearer of two codes lies within ±2 mV only when the balance falls in 4 of every 5.6 mV, and the neighbour, code 16, balances near +3.1 mV. The empty-word reading of the carry deck moved by only +1.0 mV at fast, while the trim's balance moved by −3 mV, so the carry deck does not predict the trim's balance, and no resizing to move it was tried. A trim step within the plan's 2.5 mV would make the residual independent of where the injection lands.
+   At fast the trim now ends at code 15 with its balance between −3 and −2 mV, so pd_trim_residual (±2 mV) is missed there, where the same code balanced between 0 and +1 mV before. The comparator's trim step at fast is 5.6 mV a code in the fast parameter file, so the nearer of two codes lies within ±2 mV only when the balance falls in 4 of every 5.6 mV, and the neighbour, code 16, balances near +3.1 mV. The empty-word reading of the carry deck moved by only +1.0 mV at fast, while the trim's balance moved by −3 mV, so the carry deck does not predict the trim's balance. Two NMOS widths were tried to move the fast balance back into range, each run with ``signoff sim signoff/rdphy.toml pd_trim`` on its extracted layout. With 80 µm the trim ended at code 11 and −2.5 mV at typ (412 CPU s) and at code 13 and −2.5 mV at fast (477 CPU s). With 68 µm it ended at code 13 and −2.5 mV at typ (399 CPU s), and at fast the search stopped at code 14 with its balance beyond ±4 mV, so the run failed. Both moved the typ balance out of range as well, and the NMOS stays at 64 µm. A trim step within the plan's 2.5 mV would make the residual independent of where the injection lands.
 
    .. list-table::
       :header-rows: 1
