@@ -1,4 +1,4 @@
-* char_input: pad-side input capacitance of a DQ input and of the strobe receiver at 800 MHz
+* char_input: pad-side input capacitance of a DQ input and of the strobe receiver, and the detector's pin loads, at 800 MHz
 
 .param vref={vdd/2}
 
@@ -24,6 +24,17 @@ xrx vdd 0 st sc rx_out rx_amp
 xrx_load rx_load rx_out vdd 0 sg13g2_inv_1
 xw_st st 0 cparasitic C=8f
 
+* detector: pd_core and pd_timer on the phase trim's and the matching cell's outputs as in
+* rx_centre, timer held in reset, clocks parked. CLKB is driven in antiphase, as it moves, so
+* that the coupling between the clocks counts twice, and every net in the one ac run, because
+* each further operating point of the detector costs as much as the rest of the deck.
+vdet_data det_data 0 dc 0 ac 1
+vdet_clk det_clk 0 dc 0 ac 1
+vdet_clkb det_clkb 0 dc {vdd} ac 1 180
+vdet_ref det_ref 0 {vref}
+xdet_core vdd 0 det_data det_clk det_clkb det_en det_rst det_ref det_vint pd_core
+xdet_timer vdd 0 det_clk det_clkb low low det_en det_cmp det_rst pd_timer
+
 .control
 set num_threads=1
 ac lin 1 800meg 800meg
@@ -31,6 +42,12 @@ let dq_input_cap_ff = -imag(i(vdq)) / (2 * pi * 800e6) * 1e15
 let dqs_input_cap_ff = -imag(i(vst)) / (2 * pi * 800e6) * 1e15
 echo "dq_input_cap_ff = $&dq_input_cap_ff"
 echo "dqs_input_cap_ff = $&dqs_input_cap_ff"
+let pd_data_load_ff = -imag(i(vdet_data)) / (2 * pi * 800e6) * 1e15
+let pd_clk_load_ff = -imag(i(vdet_clk)) / (2 * pi * 800e6) * 1e15
+let pd_clkb_load_ff = imag(i(vdet_clkb)) / (2 * pi * 800e6) * 1e15
+echo "pd_data_load_ff = $&pd_data_load_ff"
+echo "pd_clk_load_ff = $&pd_clk_load_ff"
+echo "pd_clkb_load_ff = $&pd_clkb_load_ff"
 rusage all
 .endc
 .end

@@ -47,7 +47,7 @@ xw_dq dqn 0 cparasitic C=6f
 xw_clk clk0 0 cparasitic C=10f
 xw_clkb clkb 0 cparasitic C=10f
 
-* detector data amplifier, matching delay and phase trim at mid-code
+* detector data amplifier, matching delay and phase trim at mid-code, loaded as in rx_centre
 xamp vdd_ctr 0 dqn vref pd_amp rx_amp
 xmatch vdd_ctr 0 pd_amp 0 0 0 0 vdd_ctr pd_data pd_datab dsk_delay
 xtrim vdd_ctr 0 clk0 0 0 0 0 vdd_ctr pd_clk pd_clkb dsk_delay
@@ -55,6 +55,10 @@ xw_pd_data pd_data 0 cparasitic C=10f
 xw_pd_datab pd_datab 0 cparasitic C=10f
 xw_pd_clk pd_clk 0 cparasitic C=8f
 xw_pd_clkb pd_clkb 0 cparasitic C=8f
+* pd_core's and pd_timer's pins, from char_input
+cpd_data pd_data 0 {pd_data_load_ff}
+cpd_clk pd_clk 0 {pd_clk_load_ff}
+cpd_clkb pd_clkb 0 {pd_clkb_load_ff}
 
 .control
 set num_threads=1
@@ -62,9 +66,9 @@ option klu
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(stn) v(scn) v(xstrobe.amp_out) v(xstrobe.gate_out) v(stb) v(clk0) v(clkb) v(dqn) v(vref) v(pd_amp) i(vstb) i(vbit) i(vctr) i(vref)
+save v(stn) v(scn) v(xstrobe.amp_out) v(xstrobe.gate_out) v(stb) v(clk0) v(clkb) v(dqn) v(vref) v(pd_amp) v(pd_data) v(pd_clk) v(pd_clkb) i(vstb) i(vbit) i(vctr) i(vref)
 tran 20p {tstop} 0 {tmax}
-wrdata strobe.txt v(stn) v(scn) v(xstrobe.amp_out) v(xstrobe.gate_out) v(stb) v(clk0) v(clkb) v(dqn) v(vref) v(pd_amp) i(vstb) i(vbit) i(vctr) i(vref)
+wrdata strobe.txt v(stn) v(scn) v(xstrobe.amp_out) v(xstrobe.gate_out) v(stb) v(clk0) v(clkb) v(dqn) v(vref) v(pd_amp) v(pd_data) v(pd_clk) v(pd_clkb) i(vstb) i(vbit) i(vctr) i(vref)
 rusage all
 .endc
 .end

@@ -173,22 +173,32 @@ def table_delay(table, code):
 
 
 def model_phases(params, codes):
-    """The model's phase errors at the codes, in ps, even edges first.
+    """The model's phase errors at the codes, in ps.
 
-    Both the samplers' error from DQ0's eye centre and the detector clock's error from the
-    centre of its own data eye, through its amplifier and matching cell, as the model counts
-    them. Also the latency in whole UI of each.
+    The samplers' error from DQ0's eye centre (even edges, odd edges, latency in whole UI), the
+    detector clock's error from the centre of its own data eye at pd_core's pins, through its
+    amplifier and matching cell (even and odd edges over both data senses, and latency), and
+    the detector's phase for each data sense and clock edge.
     """
     ui_ps = UI * 1e12
     sampler = (params["rx_amp_delay_ps"] + params["dqs_gate_delay_ps"] + table_delay(params["ctr_delay"], codes["centre"])
                + table_delay(params["dsk_delay"], codes["deskew"]) - DQ0_SKEW * 1e12)
-    detector = (sampler + table_delay(params["dsk_delay"], codes["phase"])
-                - params["pd_amp_delay_ps"] - table_delay(params["dsk_delay"], MATCH_CODE))
+    data_rise, data_fall = params["pd_data_delay_rise_ps"], params["pd_data_delay_fall_ps"]
+    detector = sampler + table_delay(params["dsk_delay"], codes["phase"]) - 0.5 * (data_rise + data_fall)
     result = {}
     for name, delay in (("sampler", sampler), ("detector", detector)):
         latency = math.floor(delay / ui_ps)
         even = delay - (latency + 0.5) * ui_ps
         result[name] = (even, even + params["duty_error_ps"], latency)
+
+    # the phase trim's own delay to each edge, and the data's own delay for each sense
+    mid = table_delay(params["dsk_delay"], MATCH_CODE)
+    even, odd, latency = result["detector"]
+    clock = {"even": even + params["pd_trim_even_ps"] - mid, "odd": odd + params["pd_trim_odd_ps"] - mid}
+    data = {"rise": data_rise - 0.5 * (data_rise + data_fall), "fall": data_fall - 0.5 * (data_rise + data_fall)}
+    by_edge = {f"{sense}_{edge}": clock[edge] - data[sense] for sense in data for edge in clock}
+    result["detector"] = (clock["even"], clock["odd"], latency)
+    result["detector_by_edge"] = by_edge
     return result
 
 
@@ -196,10 +206,10 @@ def predicted_decisions(records, levels, phases, params, logic):
     """The model's decision for each word: sign of G * sum(phase error - zero) + residual, 1 for late.
 
     levels are the data bits that the detector's own edges sample; each admitted transition adds
-    the phase error of its edge's parity.
+    the phase error of its data sense and clock edge less the zero of that kind.
     """
-    gain, zero, residual = params["pd_gain_mv_per_ps"], params["pd_zero_ps"], params["pd_residual_mv"]
-    even, odd, _ = phases
+    gain, residual = params["pd_gain_mv_per_ps"], params["pd_residual_mv"]
+    zeros = params["pd_zero_by_edge"]
     predicted = []
     for window, word, _ in records:
         first = word * logic["WORD_UI"]
@@ -209,7 +219,8 @@ def predicted_decisions(records, levels, phases, params, logic):
             if edge < 1 or edge >= len(levels[window]):
                 raise BenchError(f"word {word} reaches outside the edges of window {window}")
             if levels[window][edge] != levels[window][edge - 1]:
-                value += gain * ((odd if edge % 2 else even) - zero)
+                kind = f"{'rise' if levels[window][edge] else 'fall'}_{'odd' if edge % 2 else 'even'}"
+                value += gain * (phases[kind] - zeros[kind])
         predicted.append(int(value > 0))
     return predicted
 
@@ -365,7 +376,7 @@ def lane_deck(env, channel, codes, probes_file):
 PROBES = [
     "v(dqn)", "v(xlane.vref)", "v(xlane.clk0)", "v(xlane.xbit.clkb)",
     *[f"v(q{bit})" for bit in range(8)], "v(rclk)", "v(gate_en)", "v(dec)", "v(xlane.xcentre.pd_cmp)",
-    "v(xlane.xcentre.pd_data)", "v(xlane.xcentre.pd_clk)", "v(xlane.xcentre.pd_clkb)",
+    "v(xlane.xcentre.pd_data)", "v(xlane.xcentre.pd_clk)", "v(xlane.xcentre.pd_clkb)", "v(xlane.xcentre.pd_amp)",
     "i(vvdd_bit)", "i(vvdd_stb)", "i(vvdd_ctr)", "i(vvdd_ref)",
 ]
 
@@ -517,27 +528,48 @@ def sampling_instants(wave, vdd, windows, edges, first, bits):
 
 
 def detector_phase(time, data, clock, clock_b, vdd, spans):
-    """Phase error of the detector's clock at pd_core's pins, in ps, for even and odd edges.
+    """Detector phases at pd_core's pins over the transitions inside the spans, in ps.
 
-    Each transition of the detector's data inside the spans is paired with the next clock edge
-    (a CLK rise for an even edge, a CLKB rise for an odd one), and the error is that edge's
-    distance after the transition less half a UI.
+    Phases follow model.measure.detector_phases. Returns the means over even and odd clock
+    edges, over rising and falling data and over each of the four kinds of transition, and
+    the mean of those four, which weighs the kinds equally as the characterised zero does.
+    Each kind must hold a transition.
     """
-    transitions = measure.crossings(time, data, vdd / 2, "both")
-    edges = [(t, 0) for t in measure.crossings(time, clock, vdd / 2, "rise")]
-    edges += [(t, 1) for t in measure.crossings(time, clock_b, vdd / 2, "rise")]
-    edges.sort()
-    edge_times = np.array([t for t, _ in edges])
-    errors = ([], [])
+    rows = []
     for begin, end in spans:
-        for transition in transitions[(transitions >= begin) & (transitions < end)]:
-            index = np.searchsorted(edge_times, transition)
-            if index == len(edges) or edge_times[index] - transition >= UI:
-                raise BenchError(f"no detector clock edge within a UI of the data edge at {transition * 1e9:.3f} ns")
-            errors[edges[index][1]].append((edge_times[index] - transition - UI / 2) * 1e12)
-    if not errors[0] or not errors[1]:
-        raise BenchError("the detector's data has no transition before an even and an odd edge")
-    return float(np.mean(errors[0])), float(np.mean(errors[1]))
+        try:
+            found = measure.detector_phases(time, data, clock, clock_b, vdd, UI, begin, end)
+        except ValueError as problem:
+            raise BenchError(f"detector phase: {problem}") from None
+        rows.append(found)
+    rows = np.concatenate(rows) if rows else np.zeros((0, 4))
+    phase, rising, odd = rows[:, 1] * 1e12, rows[:, 2] == 1, rows[:, 3] == 1
+    groups = {"even": ~odd, "odd": odd, "rise": rising, "fall": ~rising,
+              "rise_even": rising & ~odd, "rise_odd": rising & odd, "fall_even": ~rising & ~odd,
+              "fall_odd": ~rising & odd}
+    empty = [name for name, select in groups.items() if not np.any(select)]
+    if empty:
+        raise BenchError(f"the detector's data has no transition of kind {', '.join(empty)}")
+    result = {name: float(phase[select].mean()) for name, select in groups.items()}
+    result["mean"] = float(np.mean([result[kind] for kind in ("rise_even", "rise_odd", "fall_even", "fall_odd")]))
+    result["count"] = int(phase.size)
+    return result
+
+
+def phase_spread(phases, resolution):
+    """Parity and sense spreads of the detector's phases, and the larger one with the resolution added.
+
+    A spread is the difference of two phases, each good to the resolution, so the larger
+    spread's far end lies twice the resolution out.
+    """
+    parity = phases["even"] - phases["odd"]
+    sense = phases["rise"] - phases["fall"]
+    return parity, sense, max(abs(parity), abs(sense)) + 2 * resolution
+
+
+def far_end(value, resolution):
+    """The end of value +- resolution that lies farther from zero."""
+    return value + math.copysign(resolution, value)
 
 
 def data_spans(starts, bits, latency):
@@ -723,10 +755,11 @@ def main():
                for window, word, _ in records]
     detector_shift = phases["detector"][2] - phases["sampler"][2]
     predicted = predicted_decisions(records, window_levels(stimulus["dq"], starts, edges, latency + detector_shift),
-                                    phases["detector"], params, logic)
+                                    phases["detector_by_edge"], params, logic)
     early, late = pd_counts(records, sampled, logic)
-    pd_even, pd_odd = detector_phase(wave["time"], wave["v(xlane.xcentre.pd_data)"], wave["v(xlane.xcentre.pd_clk)"],
-                                     wave["v(xlane.xcentre.pd_clkb)"], vdd, data_spans(starts, bits, 1))
+    pd = detector_phase(wave["time"], wave["v(xlane.xcentre.pd_data)"], wave["v(xlane.xcentre.pd_clk)"],
+                        wave["v(xlane.xcentre.pd_clkb)"], vdd, data_spans(starts, bits, 1))
+    pd_parity, pd_sense, pd_spread = phase_spread(pd, resolution["pd_phase"])
     model_late = sum(guess for guess, keep in zip(predicted, counted) if keep)
     matched = sum(guess == record[2] for guess, record, keep in zip(predicted, records, counted) if keep)
 
@@ -753,13 +786,24 @@ def main():
     print(f"pd_model_late = {model_late}")
     print(f"pd_words_matched = {matched}")
     print(f"model_sample_phase_ps = {0.5 * (phases['sampler'][0] + phases['sampler'][1]):.1f}")
-    print(f"model_pd_phase_ps = {0.5 * (phases['detector'][0] + phases['detector'][1]) - params['pd_zero_ps']:.1f}")
-    print(f"pd_phase_ps = {0.5 * (pd_even + pd_odd) - params['pd_zero_ps']:.1f}")
-    print(f"pd_phase_even_ps = {pd_even:.1f}")
-    print(f"pd_phase_odd_ps = {pd_odd:.1f}")
+    model_pd = phases["detector_by_edge"]
+    print(f"model_pd_phase_ps = {np.mean(list(model_pd.values())) - params['pd_zero_ps']:.1f}")
+    # the row figures are the ends of their resolution intervals farther from the limits
+    print(f"pd_phase_ps = {far_end(pd['mean'] - params['pd_zero_ps'], resolution['pd_phase']):.1f}")
+    print(f"pd_phase_mean_ps = {pd['mean'] - params['pd_zero_ps']:.1f}")
     print(f"pd_phase_resolution_ps = {resolution['pd_phase']:.2f}")
+    print(f"pd_phase_spread_ps = {pd_spread:.1f}")
+    print(f"pd_phase_parity_ps = {pd_parity:.1f}")
+    print(f"pd_phase_sense_ps = {pd_sense:.1f}")
+    for name in ("even", "odd", "rise", "fall", "rise_even", "rise_odd", "fall_even", "fall_odd"):
+        print(f"pd_phase_{name}_ps = {pd[name]:.1f}")
+    print(f"pd_transitions = {pd['count']}")
     print(f"model_pd_phase_even_ps = {phases['detector'][0]:.1f}")
     print(f"model_pd_phase_odd_ps = {phases['detector'][1]:.1f}")
+    print(f"model_pd_phase_parity_ps = {phases['detector'][0] - phases['detector'][1]:.1f}")
+    print(f"model_pd_phase_sense_ps = {model_pd['rise_even'] - model_pd['fall_even']:.1f}")
+    for name in ("pd_zero_ps", "pd_zero_rise_ps", "pd_zero_fall_ps", "pd_zero_even_ps", "pd_zero_odd_ps"):
+        print(f"{name} = {params[name]:.1f}")
     print(f"lane_sample_phase_ps = {0.5 * (left - right):.1f}")
     print(f"framing_changes = {framing_changes}")
     print(f"latency_ui = {latency}")

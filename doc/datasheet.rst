@@ -795,15 +795,19 @@ These come from the model bench (``python3 -m model.bench``) in the same run, wi
      - 308
      - 572
    * - detector gain (mV/ps per transition), zero (ps), pd_core extracted
-     - 0.577, +8.1
-     - 0.553, +47.3
-     - 0.444, −14.5
+     - 0.670, +20.6
+     - 0.606, +48.9
+     - 0.452, −11.0
    * - detector zero for rising and falling data (ps)
-     - +34.9, −24.6
-     - +55.2, +37.2
-     - +3.6, −36.9
+     - +61.7, −20.6
+     - +89.5, +8.2
+     - −4.0, −17.9
+   * - detector zero for even (CLK) and odd (CLKB) edges (ps)
+     - +30.8, +10.3
+     - +26.4, +71.3
+     - −11.1, −10.8
 
-The gain and zeros are those of the committed parameter files. A positive zero means that the detector balances with its clock late of its data eye's centre.
+The gain and zeros are those of the committed parameter files. A positive zero means that the detector balances with its clock late of its data eye's centre at pd_core's pins. The mixed zero weighs rising and falling data on both edges equally.
 
 Block figures
 ~~~~~~~~~~~~~
@@ -1002,7 +1006,7 @@ PROBES is the probes file of a lane run (build/signoff/rdphy/spec/lane/typ/lane/
 Known limits
 ------------
 
-The detector does not yet meet its rows. Its lock at slow lies within 10 ps of the eye centre at densities 0.05, 0.2, 0.35 and 0.5, but at 0.1 the lock bench's seven counted words fit a swapped sign as well, so no lock is placed there, and the row stays open. Its up and down currents differ by up to +26.1% over VINT's swing against 2%, and rising and falling data lock 59, 18 and 40 ps apart at typ, slow and fast. The zero moves with the corner (+8.1, +47.3 and −14.5 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. The trained phase trim takes the static part out in the lane. With 6 to 10 counted words a density, the lock figures are good to a few ps near zero and to 12 to 20 ps near ±30 ps.
+The detector does not yet meet its rows. Its lock at slow lies within 10 ps of the eye centre at densities 0.05, 0.2, 0.35 and 0.5, but at 0.1 the lock bench's seven counted words fit a swapped sign as well, so no lock is placed there, and the row stays open. Its up and down currents differ by up to +26.1% over VINT's swing against 2%, and rising and falling data lock 82, 81 and 14 ps apart at typ, slow and fast, and even and odd edges 20, 45 and 0.3 ps. The zero moves with the corner (+20.6, +48.9 and −11.0 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. In the lane runs of the design notes (Detector zero), the trained phase trim leaves the detector 19.2, 29.9 and 5.8 ps early of its zero at typ, slow and fast (row pd_phase_zero, within ±10 ps), and its phases spread by 50.1, 37.7 and 23.3 ps between clock edges and data senses (row pd_phase_spread, at most 10 ps). With 6 to 10 counted words a density, the lock figures are good to a few ps near zero and to 12 to 20 ps near ±30 ps.
 
 At slow about 45% of a word's charge is still on VINT at the next compare, because the reset switch at VREFPD has only about 0.57 V of gate drive there, so each word's decision follows the words before it.
 

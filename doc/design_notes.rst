@@ -37,7 +37,7 @@ Model
 -----
 
 Block characterisation
-   model/characterise.py runs six short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient of five steps. Each step sets a centring and a deskew code in an idle gap and then toggles the strobe. The codes are paired as (0, 24), (64, 16), (128, 8), (192, 31) and (255, 0), so the path is longest at centring code 255 with deskew code 0, and the centring codes near the lock points see deskew codes near mid-range. Each burst opens with a high pulse of one strobe period, followed by four periods, because the loaded centring line narrows the first pulse after idle at its top codes (see Design failures). Edges are paired by count from the first edge of the burst, and a step whose output carries more or fewer edges than its input fails the run. The delays and the duty error are the means over the second and third periods. Note that deskew code 0 is measured behind centring code 255, whose slower output edges add 7 to 18 ps to it against a pairing with centring code 0. The same run gives the detector amplifier's delay on PRBS7 data and the mean supply currents while toggling, with the burst's charge spread over one UI an edge. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_noise holds the noise copy, which has no clock to follow, so it does not load every transient of char_sampler. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word at pd_core's pins, with a stand-in word timer of 8 UI and one admitted transition a word, at nominal phases of +50 ps and -50 ps with each data polarity, and fits a line to the integrator voltage before CMP against the phase. char_input reads the pad-side capacitances by ac at 800 MHz.
+   model/characterise.py runs six short decks at the corner through the signoff header and netlist, and writes the block parameter file. char_strobe carries the strobe through the channel, rx_amp, dqs_gate, ctr_delay and DQ0's dsk_delay (loaded by both samplers, the deserialiser's clock buffers and the phase-trim input) in one transient of five steps. Each step sets a centring and a deskew code in an idle gap and then toggles the strobe. The codes are paired as (0, 24), (64, 16), (128, 8), (192, 31) and (255, 0), so the path is longest at centring code 255 with deskew code 0, and the centring codes near the lock points see deskew codes near mid-range. Each burst opens with a high pulse of one strobe period, followed by four periods, because the loaded centring line narrows the first pulse after idle at its top codes (see Design failures). Edges are paired by count from the first edge of the burst, and a step whose output carries more or fewer edges than its input fails the run. The delays and the duty error are the means over the second and third periods. Note that deskew code 0 is measured behind centring code 255, whose slower output edges add 7 to 18 ps to it against a pairing with centring code 0. The same run gives the detector amplifier's delay on PRBS7 data, the data's delay from the pad to pd_core's D pin through the amplifier and the matching cell for rising and falling data, the phase trim's delay at code 16 from its input's rise to CLK's rise and from its input's fall to CLKB's rise, and the mean supply currents while toggling, with the burst's charge spread over one UI an edge. The matching cell and the phase trim carry pd_core's and pd_timer's pin loads from char_input besides their wire loads. char_sampler finds the nominal sampler's offset at trim codes 0, 16 and 31 by bisection, its 10% to 90% aperture from two input steps moved in time, and its clock to Q at 10 mV. char_noise holds the noise copy, which has no clock to follow, so it does not load every transient of char_sampler. char_mismatch finds the untrimmed offset of ten sampler copies under the kit's mismatch models (seed 1). char_pd steps the clock phase word by word, with a stand-in word timer of 8 UI and one admitted transition a word, and reads the detector's zero for each data sense and clock edge from the integrator voltage before CMP (see Detector zero). char_input reads the pad-side capacitances, and the loads of pd_core and pd_timer on the detector's data and clocks, by ac at 800 MHz.
 
    Both delay tables must rise with code, and no step (ps a code between neighbouring table codes) may differ from the step next to it by more than a factor of 2. The characterisation refuses a run that breaks this rule, and ``python3 -m model.characterise --check FILE`` applies it to a parameter file.
 
@@ -182,10 +182,12 @@ Codes
    The bench characterises the blocks at the corner (model/characterise.py), trains the logic in Icarus on that parameter file (``python3 -m tb.train``) and runs the lane with the codes found for DQ0: centring, deskew, phase trim, both sampler trims and the detector comparator's trim. No code comes from elsewhere, and a training that does not end in DONE fails the bench.
 
 Detector words
-   The detector's decisions are read as the logic reads them. Words are counted from the first strobe edge after the gate opens, word 0 (held in reset) is dropped, each other word's DEC is read 4 UI after its CMP, and the window's last decision is read 1 UI after GATE_EN falls, from the comparator's latch. A window holds five words, so the lane gives eight decisions. A word counts only when DQ0 has at least MIN_TRANS transitions at the admitted boundaries. The model's prediction for the same words is the sign of the residual plus G·(Δ − zero) summed over the admitted transitions, with Δ the detector clock's phase error from the centre of its own data eye at the trained codes. Δ comes from the parameter file's delay tables, with the duty error added for odd edges.
+   The detector's decisions are read as the logic reads them. Words are counted from the first strobe edge after the gate opens, word 0 (held in reset) is dropped, each other word's DEC is read 4 UI after its CMP, and the window's last decision is read 1 UI after GATE_EN falls, from the comparator's latch. A window holds five words, so the lane gives eight decisions. A word counts only when DQ0 has at least MIN_TRANS transitions at the admitted boundaries. The model's prediction for the same words is the sign of the residual plus G·(Δ − zero) summed over the admitted transitions, with Δ the detector clock's phase error at pd_core's pins at the trained codes and the zero of the transition's data sense and clock edge. Δ comes from the parameter file's delay tables, the sampling clock's duty error, the phase trim's own delays to CLK and CLKB, and the data path's delays for rising and falling data.
 
 Duty error and detector phase
-   The duty error is the sampler clock's high time less 625 ps, over the pulses that sample data bits. The detector's phase is measured at pd_core's pins, where each transition of its data is paired with the next CLK or CLKB rise and the error is that distance less half a UI. It is printed less pd_zero_ps (pd_phase_ps), beside the model's figure for the same codes (model_pd_phase_ps), and for even and odd edges without the zero.
+   The duty error is the sampler clock's high time less 625 ps, over the pulses that sample data bits. The detector's phase is measured at pd_core's pins by model.measure.detector_phases, the one definition that the characterisation, the lock bench and the lane share: each transition of its data is paired with the next CLK or CLKB rise, and the phase is that distance less half a UI, positive when the clock is late. The transitions fall into four kinds, rising or falling data before an even (CLK) or an odd (CLKB) edge. The mean of the four kinds' mean phases less pd_zero_ps is printed as pd_phase_mean_ps, beside the model's figure for the same codes (model_pd_phase_ps). The kinds are weighed equally, as in the characterised zero, so the figure does not move with the pattern's mix of kinds. The means over even and odd edges, over rising and falling data and over each kind are printed without the zero, with the differences pd_phase_parity_ps (even less odd) and pd_phase_sense_ps (rising less falling).
+
+   The rows read the end of each figure's resolution interval that lies farther from its limits, so a row is met only where the whole interval lies inside it. pd_phase_ps is pd_phase_mean_ps moved away from zero by pd_phase_resolution_ps, and pd_phase_spread_ps is the larger magnitude of the two differences plus twice that resolution, because each difference takes two phases.
 
 Detector lock bench
 -------------------
@@ -291,6 +293,222 @@ Lock figures
 
 Lock bench run time
    pd_core, pd_timer and the comparator hold about 1,300 PSP transistors, and nearly all of the CPU time goes into their model evaluations, about 1,750 iterations (15 to 22 CPU s) a word at 21 to 27 timepoints a UI. The cost therefore follows the number of words. pd_trim runs word 0 and 9 or 12 trim words (27 before), and pd_lock runs word 0, 9 trim words and 8 to 15 lock words in one transient (27 trim words, a second operating point, a reset word and 14 to 29 lock words before). In the runs above the eight runs took 2,665 CPU s (44 minutes) against 5,687 s (95 minutes) in the last clean CI run, against the plan's 4 minutes a density and 1 minute a corner. The attempts to make a word cheaper are under Design failures (Lock bench with smooth clocks, Lock bench solver settings).
+
+Detector zero
+-------------
+
+Phase definition
+   A transition's phase is the next CLK or CLKB rise at pd_core's pins less the data's crossing at the D pin less half a UI, so it is positive when the clock is late of the data eye's centre. model.measure.detector_phases gives it for every transition with its data sense and its clock edge (even for CLK, odd for CLKB), and the characterisation, the lock bench and the lane read their phases through it. A transition without a clock rise within one UI fails the reading.
+
+Characterisation deck
+   char_pd drives pd_core through stand-ins of its drivers and of pd_timer's output gates and steps the phase word by word. Every word is 8 UI long and holds at most one transition, at boundary 1. A word that starts on an even UI puts that transition before a CLKB rise, and one that starts on an odd UI puts it before a CLK rise, so the word before the first even-edge word is 9 UI long and its compare and reset come one UI later. A transition at boundary 2 would meet a CLK rise within 8 UI words, but at slow its sequence was still moving VINT at the compare 4.5 UI later (−126 mV half a UI before CMP and −86 mV at CMP, where a boundary-1 word had settled a UI before its compare). pd_timer compares 4.5 UI after boundary 10 in the lane, so the same may hold there for a transition at boundary 10. The lane was not checked for it.
+
+   The run-in ends with a compare and a reset, as a blank word does, and the first word is blank, so its reading is the reset pedestal after a compare with no charge before it. Eight counted words follow, rising and falling data before even and odd edges, each kind at two nominal phases (+150 ps and −50 ps, about +110 ps and −90 ps at pd_core's pins, because the deck's data driver is slower than its clock drivers). Their order mixes the reading of the word before. Two words at +250 ps and −250 ps come last, so that no counted word follows them, and only make sure that the comparator changes its decision for its delay.
+
+   Each counted word's reading less the pedestal is fitted as G · (phase − zero of its kind) + carry · (the previous word's reading less the pedestal), with one gain, four zeros and one carry from eight words. The parameter file holds the four zeros (pd_zero_by_edge) and their means with equal weights: pd_zero_ps over all four, pd_zero_rise_ps and pd_zero_fall_ps over the senses, pd_zero_even_ps and pd_zero_odd_ps over the edges. The fitted carry (0.38, 0.14 and 0.09 at typ, slow and fast) is not the reset's carry that pd_trim reads (about 4%, 45% and 1%), so the term also takes up other effects of the word before, such as the comparator's kick-back, which follows the previous decision. pd_fit_rms_mv is the fit's residual, 4.0, 7.1 and 0.8 mV. At slow the two words of each even-edge kind rise 0.54 mV/ps and those of each odd-edge kind 0.67 to 0.68 mV/ps, against the fit's one gain of 0.61 mV/ps, which moves each kind's zero by up to about 6 ps.
+
+Placing the detector clock
+   The model places the detector's clock as the sampling clock (DQ0's deskew output) through the phase trim, and its data as DQ at the pad through rx_amp and the matching cell. char_strobe measures the phase trim's delay at code 16 from its input's rise to CLK's rise (pd_trim_even_ps) and from its input's fall to CLKB's rise (pd_trim_odd_ps), and the data's delay to D for rising and falling data (pd_data_delay_rise_ps, pd_data_delay_fall_ps). Other trim codes add the deskew table's difference from code 16. Both cells carry pd_core's and pd_timer's pin loads (pd_data_load_ff, pd_clk_load_ff, pd_clkb_load_ff), which char_input reads by ac with the timer in reset and CLKB driven in antiphase: 26.3, 36.5 and 32.7 fF at slow. The model's detector in training (tb/bench.py) and the lane's prediction take each admitted transition's phase for its own sense and edge, less the zero of that kind. Before, the model placed the data at the amplifier's mean delay plus the deskew table at code 16, and both detector edges at the table's trim delay, with only the sampling clock's duty error between them.
+
+   At slow, against the lane at the trained codes (probes of the run below), the phase trim's delays in the model are within 1 ps on CLK and 5 ps on CLKB. Without the pin loads they were 53 ps short. The data's delays are 11 and 9 ps longer than the lane's for rising and falling data, where they were 27 ps short without the load on D, so the ac capacitance of the D pin overstates its load in the transient by about 30%.
+
+Zeros
+   The zeros below come from the characterisation inside each lane run (pd_core extracted). Before, every transition of the deck met a CLKB rise, so the earlier figures are odd-edge zeros only, and the pedestal was the mean of the first word (after the run-in's reset) and a blank word after the −250 ps word.
+
+   .. list-table:: Detector zeros in ps, before and after (mixed, rising, falling, even, odd)
+      :header-rows: 1
+
+      * - Corner
+        - Before
+        - After
+        - After, by kind (rising even, rising odd, falling even, falling odd)
+      * - typ
+        - +8.1, +34.9, −24.6, none, all
+        - +20.6, +61.7, −20.6, +30.8, +10.3
+        - +69.5, +54.0, −7.8, −33.3
+      * - slow
+        - +47.3, +55.2, +37.2, none, all
+        - +48.9, +89.5, +8.2, +26.4, +71.3
+        - +109.4, +69.7, −56.6, +72.9
+      * - fast
+        - −14.5, +3.6, −36.9, none, all
+        - −11.0, −4.0, −17.9, −11.1, −10.8
+        - −15.4, +7.3, −6.9, −28.9
+
+   The rising and falling zeros now lie 82, 81 and 14 ps apart at typ, slow and fast, and the even and odd zeros 20, 45 and 0.3 ps. At slow a falling transition before a CLK rise reads 65 mV more than one before a CLKB rise at the same phase (+96 ps), with a longer first pulse. These are pd_core's own pulse widths (design review L18 and L26), which the deck now sees on both edges. The mixed zero moved by 12.5 ps at typ, because the earlier deck weighed only the odd edge and took its pedestal after a large word.
+
+Attempts not kept
+   The first deck put the even-edge transitions at boundary 2 of words that start on even UI. At slow (scratch run of char_pd on a lane run's header and cells) its rising even-edge zero came out at +151 ps and its falling one at −13 ps, because those sequences had not finished at the compare. A second deck with two blank words before the pedestal word cost 11,322 iterations at slow, against 10,507 with the run-in's compare, and gave the same zeros within 1.1 ps (pedestal 2.36 mV against 3.11 mV). In char_strobe the phase trim's delays were first read over all five steps, and at slow the run failed with "the output is not idle at the window's end", because behind centring code 255 the phase trim's last edge comes after the run ends. They are now read over the first four steps.
+
+Parameter files
+   tests/cases/blocks_typ.json, blocks_slow.json and blocks_fast.json were written again by their generator (``python3 -m model.make_blocks``) with the new keys, and each equals, key for key, the parameter file of the lane run at its corner below. The model bench printed the same eye heights (387.3, 387.5 and 387.6 mV) and widths (588, 577 and 577 ps), and settle words of 420, 296 and 584 against 420, 308 and 572, which tests/test_model_settle.py now holds for the committed files. The sampling clock's duty error in the files moved from −25.0, −14.5 and −22.3 ps to −18.8, −12.1 and −31.0 ps, because the loads on the phase trim changed char_strobe's step sequence, and the strobe figures carry scatter of that size (Characterisation run time). ``python3 -m tb.train`` on the new files gives the codes (centring, deskew, phase trim and the even, odd and detector trims) 48, 16, 23, 16, 16, 16 at typ, 40, 16, 26, 16, 16, 15 at slow and 100, 16, 20, 16, 16, 16 at fast.
+
+Lane figures
+   The runs are ``signoff sim signoff/rdphy.toml lane --corner CORNER --out DIR``, schematic with pd_core extracted, the bench before the change (with the new phase figures added) and after it, pinned to two cores beside one other run. Phases are at pd_core's pins, means over the four kinds with equal weights less the zero of the same run. The bench of the slow run before printed the mean over every transition (+11.8 ps), so its figures by kind, its mean and its row figure were read from that run's probes with the bench's present functions.
+
+   .. list-table:: Lane at the trained codes, before and after (schematic, pd_core extracted)
+      :header-rows: 1
+
+      * - Figure
+        - typ, before
+        - typ, after
+        - slow, before
+        - slow, after
+        - fast, before
+        - fast, after
+      * - centring and phase-trim codes
+        - 48, 25
+        - 48, 23
+        - 41, 29
+        - 40, 26
+        - 99, 22
+        - 100, 20
+      * - zero of the run (ps)
+        - +8.1
+        - +20.6
+        - +47.3
+        - +48.9
+        - −14.5
+        - −11.0
+      * - mean phase less zero, pd_phase_mean_ps
+        - +11.3
+        - −19.2
+        - +14.2
+        - −29.9
+        - +5.7
+        - −5.8
+      * - row figure pd_phase_ps (resolution)
+        - +11.9 (0.57)
+        - −19.8 (0.60)
+        - +14.8 (0.60)
+        - −30.5 (0.61)
+        - +6.6 (0.96)
+        - −6.9 (1.04)
+      * - model's placement, model_pd_phase_ps
+        - −2.7
+        - −7.5
+        - −1.9
+        - −12.7
+        - −7.2
+        - −5.5
+      * - even less odd, pd_phase_parity_ps (model)
+        - +48.4
+        - +48.9 (+35.2)
+        - +38.5
+        - +36.5 (+26.1)
+        - +20.8
+        - +21.2 (+35.4)
+      * - rising less falling, pd_phase_sense_ps (model)
+        - −26.0
+        - −26.5 (−15.1)
+        - +9.9
+        - +10.6 (+8.9)
+        - −13.1
+        - −12.9 (−11.7)
+      * - row figure pd_phase_spread_ps
+        - 49.6
+        - 50.1
+        - 39.7
+        - 37.7
+        - 22.7
+        - 23.3
+      * - phases by kind: rising even, rising odd, falling even, falling odd
+        - +34.8, −8.3, +48.5, +2.7
+        - +16.4, −26.3, +31.2, −15.6
+        - +95.1, +52.0, +74.0, +25.2
+        - +50.9, +10.8, +30.9, −16.9
+        - −5.2, −34.5, +15.4, −11.0
+        - −13.2, −42.2, +7.7, −19.5
+      * - early and late words, lane (model)
+        - 0 and 8 (4 and 4)
+        - 0 and 8 (6 and 2)
+        - 0 and 8 (6 and 2)
+        - 1 and 7 (2 and 6)
+        - 3 and 5 (8 and 0)
+        - 0 and 8 (3 and 5)
+      * - errors in 128 bits
+        - 0
+        - 0
+        - 0
+        - 0
+        - 0
+        - 0
+      * - sampling margin (ps)
+        - 291.4
+        - 292.0
+        - 291.2
+        - 280.2
+        - 286.7
+        - 292.5
+      * - model error (%)
+        - 0.4
+        - 0.4
+        - 0.4
+        - 0.4
+        - 0.3
+        - 0.3
+      * - energy (pJ/bit)
+        - 1.037
+        - 1.038
+        - 0.923
+        - 0.922
+        - 1.209
+        - 1.209
+      * - CPU s: bench, characterisation, ngspice
+        - 1721, 318, 1380
+        - 1719, 365, 1337
+        - 1635, 277, 1344
+        - 1660, 338, 1305
+        - 2088, 316, 1757
+        - 2096, 397, 1676
+      * - transient iterations
+        - 36,262
+        - 36,362
+        - 34,568
+        - 34,465
+        - 39,105
+        - 38,843
+
+   Every other lane row stays met: no errors in 128 bits, the sampling margin, the model's agreement and the energy.
+
+Causes of the misses
+   Before the change the lane's detector sat 11.3, 14.2 and 5.7 ps late of the zero of its own run, and after it 19.2, 29.9 and 5.8 ps early, so pd_phase_zero is met at fast only, before and after. At fast the detector sits 5.8 ps early of its zero, as the model expects (−5.5 ps). At typical and slow it sits 19.2 and 29.9 ps early, where the model expects 7.5 and 12.7 ps. Two things set these figures. The phase-trim search keeps the highest code whose words are not late in majority, so it stops 0 to 1 code (8 to 12 ps) early of the balance, and with the kinds' zeros this far apart a word's decision follows the kinds that it holds more than their mean. The model places the detector 12 ps (typical) and 17 ps (slow) later than the lane does, mostly through the sampling clock. At slow the lane's sampling edges lie 21 ps earlier than the model's (sampling phase −17.5 ps against +3.8 ps), its duty error is −22.4 ps against the model's −12.1 ps, and the detector's data reaches D 9 to 11 ps sooner than in the model. Together these put the lane's odd edges 26 ps and its even edges 8 ps earlier than the model's. At typical the sampling edges lie 11 ps earlier than the model's and the duty error is 10 ps larger (−28.8 against −18.8 ps). Before the change the model's errors happened to leave the detector 14 ps late at slow: it placed the data at D 51 to 62 ps later than the lane, and both detector edges at the deskew table's delay, 7 ps later than the lane's CLK rise and 29 ps later than its CLKB rise.
+
+   The strobe path's figures in char_strobe are good to a few tens of ps against the solver's step. With a 20 ps maximum step instead of 200 ps, char_strobe at slow put the centring line 27 to 34 ps shorter, the deskew line 9 ps shorter and the duty error at code 40 at −21.2 ps (the lane's −22.4 ps), for 26% more iterations (18,216 against 14,488). That would move the model's sampling clock about 20 ps past the lane's the other way, so the setting was not kept. The samplers' own rows stay met with this error, because their margin is 280 to 292 ps.
+
+   The spread of the phases at pd_core's pins between clock edges and data senses comes from the phase trim and the data path. The phase trim's CLKB rises 14 to 20 ps earlier than its CLK within the cell, on top of the sampling clock's duty error (−28.8, −22.4 and −23.7 ps at typ, slow and fast), and the data amplifier with one input on VREF delays falling data 16 ps more than rising data at slow. pd_phase_spread stays unmet until the phase trim's duty error and the amplifier's skew are mended in the circuit.
+
+Logic bench
+   With the new parameter files and the detector placed by sense and edge, the logic bench (``signoff sim signoff/rdphy.toml logic``) fails one check of case i_gaps: at phase 3100 ps the centring code moved from 45 to 48 through the mixed traffic, where the case allows 2 codes. Every other case passes. With the same files and the detector's four zeros set equal, the code moved from 47 to 50. With the phase trim's two edges and the data's two senses also given one delay each, as the model had them before, the case passed. The loop therefore moves with the spread between the detector's clock edges and data senses, which now reaches the model (design review L26), and not with the decisions of word 0 or of idle time, which read late and would lower the code. The check is unchanged, and row logic_failures fails until the spread is mended in the circuit.
+
+Cost
+   char_pd grew from 8 words and the run-in (68 UI) to 11 words, the run-in and one spare UI (93 UI). The words added are the four counted words of the even edge and the one-UI shift, less one blank word, whose compare the run-in now makes, and each word costs about 900 Newton iterations. char_input's detector loads add one operating point of pd_core and pd_timer, which cost 11.2 CPU s at fast in the model bench against about 1.5 s for the deck before. A further operating point a net (one ac run each) took char_input at slow to 1,376 iterations and 33.7 CPU s, so the three nets share one ac run. char_strobe gained three capacitors and three probes. The counts below come from the lane runs above, and they do not depend on the machine's load.
+
+   .. list-table:: Newton iterations of the changed decks, before and after (timepoints in parentheses)
+      :header-rows: 1
+
+      * - Deck
+        - typ
+        - slow
+        - fast
+      * - char_pd
+        - 8,234 (1,774) and 11,463 (2,448)
+        - 7,542 (1,740) and 10,507 (2,441)
+        - 9,269 (1,925) and 12,902 (2,679)
+      * - char_input
+        - 283 and 375
+        - 206 and 344
+        - 33 and 321
+      * - char_strobe
+        - 15,272 and 15,541
+        - 14,415 and 14,488
+        - 15,841 and 15,941
+      * - lane's characterisation, every deck
+        - 36,838 and 40,428 (+9.7%)
+        - 34,519 and 37,695 (+9.2%)
+        - 38,638 and 42,659 (+10.4%)
+
+   In the lane runs the characterisation took 318 and 365, 277 and 338, and 316 and 397 CPU s at typ, slow and fast before and after, on the machine shared with one other run. In the model bench at fast (``python3 -m model.make_blocks``, the lane's decks) the decks took 11.2 (char_input), 125.2 (char_strobe), 57.2 (char_sampler), 30.8 (char_mismatch) and 165.7 CPU s (char_pd), 390 CPU s in all on the loaded machine. The characterisation was already over its 3 CPU minutes (row char-cpu), and this adds about a tenth.
 
 Crossed corners
 ---------------
@@ -1844,8 +2062,11 @@ Clock spine coupling
 Detector admit timing with its wiring
    With the admit latches on enable_late, the extracted wiring (reset_n 16 fF, which then gated EN at x40, enable_late 10 fF, and the kit cells' own wiring, which their schematic models leave out) made enable_late reach the admit latches 114 ps after latch_gate_a closed at slow, where the schematic met it by 28 ps (model bench, scratch copy of the lane configuration that also supplies sg13g2_inv_2). The admit chain then ran half a period late and p2 to p4 started about 200 ps later. Placing x40 to x42 under the admit latches, moving the reset switch to one side of the integrator and giving both nets an empty track on either side cut enable_late from 35 to 10 fF and reset_n from 36 to 16 fF, which was not enough. The admit chain now takes enable_fast (see Detector admit chain a word slot late at slow), and the extracted core admits the same words as the schematic.
 
-Detector deck at slow with pd_core extracted (open)
-   The model bench at slow still stops with ``the comparator never changed its decision`` on the extracted core. Its words nominally at +100 ps sit at +59.3 and +43.6 ps at pd_core's pins, because the extracted input wiring (D 20 fF) slows the deck's data edge, and with the zero at +54.9 ps both read within 7 mV of the pedestal, so the trimmed comparator takes every word the same way. The gain and zero in the table above are computed from the deck's own word readings by the characterisation's formula. The deck needs phases measured at the pins or a wider step before the decision delay can be read.
+Detector deck at slow with pd_core extracted
+   The model bench at slow still stopped with ``the comparator never changed its decision`` on the extracted core. Its words nominally at +100 ps sit at +59.3 and +43.6 ps at pd_core's pins, because the extracted input wiring (D 20 fF) slows the deck's data edge, and with the zero at +54.9 ps both read within 7 mV of the pedestal, so the trimmed comparator takes every word the same way. The gain and zero in the table above are computed from the deck's own word readings by the characterisation's formula. The deck now reads its phases at the pins and places its counted words about the zero there, and its last two words at ±250 ps change the decision at every corner (Detector zero).
+
+Centring loop wandering with the detector's spread (open)
+   Once the model placed the detector's clock edges and data senses apart, as the lane shows them, logic case i_gaps moved the centring code by 3 where it allows 2 (Detector zero, Logic bench). The cause is the detector's spread between clock edges and data senses (design review L26), and the fix is in the phase trim's duty error and the data amplifier's skew.
 
 Detector decks that borrow a kit cell (open)
    The model's detector deck (benches/char_pd.sp) instantiates sg13g2_inv_2, which the lane configuration defines only through pd_core's schematic. With pd_core extracted the deck stops with ``unknown subckt ... sg13g2_inv_2``. A deck of a command bench must bring the kit cells that it uses.

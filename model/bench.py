@@ -8,8 +8,9 @@ from model import characterise, eye, response, settle, spice
 
 FIGURES = ("dq_input_cap_ff", "dqs_input_cap_ff", "rx_amp_delay_ps", "pd_amp_delay_ps", "dqs_gate_delay_ps",
            "duty_error_ps", "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
-           "sampler_aperture_ps", "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps", "pd_residual_mv",
-           "pd_dec_delay_ps")
+           "sampler_aperture_ps", "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps", "pd_zero_rise_ps",
+           "pd_zero_fall_ps", "pd_zero_even_ps", "pd_zero_odd_ps", "pd_carry", "pd_fit_rms_mv", "pd_pedestal_mv", "pd_residual_mv",
+           "pd_dec_delay_ps", "pd_data_delay_rise_ps", "pd_data_delay_fall_ps", "pd_trim_even_ps", "pd_trim_odd_ps")
 
 
 def decks_for(environ):

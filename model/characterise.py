@@ -51,10 +51,20 @@ BENCH_KEYS = {
              "rx_amp_delay_ps", "pd_amp_delay_ps", "dqs_gate_delay_ps", "ctr_delay", "dsk_delay", "duty_error_ps",
              "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms", "sampler_aperture_ps",
              "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps", "pd_residual_mv", "pd_dec_delay_ps",
-             "supply_ua", "ctr_code_limit"),
+             "supply_ua", "ctr_code_limit", "pd_zero_by_edge", "pd_data_delay_rise_ps", "pd_data_delay_fall_ps",
+             "pd_trim_even_ps", "pd_trim_odd_ps"),
     "model": ("vdd", "ui_ps", "dq_input_cap_ff", "duty_error_ps", "input_noise_mv_rms", "ctr_delay", "ctr_code_limit",
               "pd_gain_mv_per_ps", "pd_residual_mv"),
 }
+
+# pd_core's and pd_timer's loads on the detector's data and clocks, which char_strobe puts on
+# the matching cell and the phase trim
+PD_LOADS = ("pd_data_load_ff", "pd_clk_load_ff", "pd_clkb_load_ff")
+
+# the detector's zeros, and the delays that place its data and clocks at pd_core's pins
+PD_ZERO_KEYS = ("pd_zero_ps", "pd_zero_rise_ps", "pd_zero_fall_ps", "pd_zero_even_ps", "pd_zero_odd_ps")
+PD_PATH_KEYS = ("pd_amp_delay_rise_ps", "pd_amp_delay_fall_ps", "pd_data_delay_rise_ps", "pd_data_delay_fall_ps",
+                "pd_trim_even_ps", "pd_trim_odd_ps")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 
@@ -290,6 +300,17 @@ def every_edge_delay(t, v_in, level_in, v_out, level_out, windows):
     return float(rises.mean()), float(falls.mean())
 
 
+def trim_delays(t, clock_in, clock, clock_b, level, windows):
+    """Mean delays of the phase trim from its input's rise to CLK's rise and from its fall to CLKB's rise, in s.
+
+    The cell makes CLK and CLKB from one input, so its two output rises are not half a period
+    apart when the input's high time or the cell's rising and falling delays differ.
+    """
+    even, _ = paired_delays(t, clock_in, level, clock, level, windows)
+    _, odd = paired_delays(t, clock_in, level, clock_b, level, windows)
+    return float(np.mean(even)), float(np.mean(odd))
+
+
 def burst_current(t, drawn, windows, toggle_time):
     """Mean current while toggling: idle current plus the extra charge of every window over toggle_time."""
     idle = []
@@ -304,7 +325,8 @@ def burst_current(t, drawn, windows, toggle_time):
 
 
 STROBE_PROBES = ["v(stn)", "v(scn)", "v(xstrobe.amp_out)", "v(xstrobe.gate_out)", "v(stb)", "v(clk0)",
-                 "v(clkb)", "v(dqn)", "v(vref)", "v(pd_amp)", "i(vstb)", "i(vbit)", "i(vctr)", "i(vref)"]
+                 "v(clkb)", "v(dqn)", "v(vref)", "v(pd_amp)", "v(pd_data)", "v(pd_clk)", "v(pd_clkb)",
+                 "i(vstb)", "i(vbit)", "i(vctr)", "i(vref)"]
 
 
 def table(codes, delays):
@@ -333,6 +355,10 @@ def strobe_figures(wave, schedule, stop, vdd, steps=STROBE_STEPS):
 
     data = wave["v(dqn)"] - wave["v(vref)"]
     pd_rise, pd_fall = every_edge_delay(t, data, 0.0, wave["v(pd_amp)"], half, windows)
+    pd_data_rise, pd_data_fall = every_edge_delay(t, data, 0.0, wave["v(pd_data)"], half, windows)
+
+    # at slow the last step's clock leaves the phase trim after the run ends
+    trim_even, trim_odd = trim_delays(t, wave["v(clk0)"], wave["v(pd_clk)"], wave["v(pd_clkb)"], half, windows[:-1])
 
     # one edge a UI while toggling, as in a burst
     toggle_time = len(windows) * 2 * BURST_PERIODS * UI
@@ -360,45 +386,70 @@ def strobe_figures(wave, schedule, stop, vdd, steps=STROBE_STEPS):
         "pd_amp_delay_ps": (pd_rise + pd_fall) / 2 * ps,
         "pd_amp_delay_rise_ps": pd_rise * ps,
         "pd_amp_delay_fall_ps": pd_fall * ps,
+        "pd_data_delay_rise_ps": pd_data_rise * ps,
+        "pd_data_delay_fall_ps": pd_data_fall * ps,
+        "pd_trim_even_ps": trim_even * ps,
+        "pd_trim_odd_ps": trim_odd * ps,
         "strobe_supply_ua": supply,
     }
 
 
-def characterise_strobe(env, folder, channel):
+def characterise_strobe(env, folder, channel, loads):
     vdd = float(env["SIGNOFF_VDD"])
     stimulus, schedule, stop = strobe_stimulus(vdd)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "stimulus.spice").write_text(stimulus)
     includes = [channel, *(LANE / name for name in ("rx_strobe.spice", "rx_bit.spice")), folder / "stimulus.spice"]
-    text = deck_text("char_strobe", env, includes, {"tstop": f"{stop:.6e}", "tmax": "200p"})
+    values = {"tstop": f"{stop:.6e}", "tmax": "200p", **{name: f"{loads[name]:.3f}f" for name in PD_LOADS}}
+    text = deck_text("char_strobe", env, includes, values)
     _, cpu = run_ngspice(folder, text)
     wave = measure.read_wrdata(folder / "strobe.txt", STROBE_PROBES)
     return strobe_figures(wave, schedule, stop, vdd), cpu
 
 
-# detector deck: words of PD_WORD_UI with one admitted transition at boundary 1, the
-# clock phase stepped word by word; blank words give the reset pedestal. The words at
-# +-250 ps only make sure that the comparator changes its decision, for its delay, and
-# stay out of the fit, where short p1 pulses would bend the line.
+# detector deck: words of PD_WORD_UI, each with one admitted transition at boundary 1 or none,
+# the clock phase stepped word by word. A transition meets a CLKB rise (odd edge) in a word that
+# starts on an even UI and a CLK rise (even edge) in one that starts on an odd UI, so the word
+# before the first even-edge word is one UI longer, its compare and reset one UI later. A
+# transition at boundary 2 would meet a CLK rise too, but at slow its sequence is still running
+# at the compare 4.5 UI later. The run-in ends with a compare and a reset, as a blank word does,
+# so the first word, blank, gives the reset pedestal. The counted words give each data sense on
+# each clock edge two phases about the zero, and their order mixes the phase of the word before,
+# from which the integrator carries charge. The words at +-250 ps come last, so that no counted
+# word follows them, and only make sure that the comparator changes its decision, for its delay.
 PD_WORD_UI = 8
 PD_RUN_IN_UI = 4
-PD_PHASES_PS = (None, 250.0, 100.0, 100.0, -100.0, -100.0, -250.0, None)
-PD_FIT_LIMIT_PS = 150.0
+PD_WORDS = ((None, None),
+            (150.0, 1), (-50.0, 1), (-50.0, 1), (150.0, 1),
+            (-50.0, 0), (150.0, 0), (150.0, 0), (-50.0, 0),
+            (250.0, 0), (-250.0, 0))
+PD_PEDESTAL_WORD = 0
+PD_FIT_LIMIT_PS = 200.0
 PD_EDGE = 50e-12
+PD_EDGE_NAMES = ("rise_even", "rise_odd", "fall_even", "fall_odd")
 
 
-def pd_schedule(phases=PD_PHASES_PS):
-    """Word starts (s) and the nominal phase of each word's transition (None: no transition).
+def pd_schedule(words=PD_WORDS):
+    """Word starts (s) and the run's end, 1.5 UI after the last compare strobe.
 
-    The run ends with the last word, 1.5 UI after its compare strobe.
+    Every word's compare comes 1.5 UI before the next word, the run-in's too.
+
+    Each word with a transition starts on the UI whose parity puts its boundary 1 before the
+    clock edge that the word names (0 for CLK, 1 for CLKB).
     """
-    starts = [(PD_RUN_IN_UI + k * PD_WORD_UI) * UI for k in range(len(phases))]
-    return starts, (PD_RUN_IN_UI + len(phases) * PD_WORD_UI) * UI
+    slots = []
+    slot = PD_RUN_IN_UI
+    for phase, edge in words:
+        if phase is not None and (slot + 1) % 2 != edge:
+            slot += 1
+        slots.append(slot)
+        slot += PD_WORD_UI
+    return [k * UI for k in slots], slot * UI
 
 
-def pd_stimulus(vdd, phases=PD_PHASES_PS):
-    starts, stop = pd_schedule(phases)
+def pd_stimulus(vdd, words=PD_WORDS):
+    starts, stop = pd_schedule(words)
 
     def ramp_points(edges, start_level):
         level = start_level
@@ -416,15 +467,17 @@ def pd_stimulus(vdd, phases=PD_PHASES_PS):
     clock = [((n + 0.5) * UI, vdd if n % 2 == 0 else 0.0) for n in range(slots)]
     clock_b = [(t, vdd - level) for t, level in clock]
 
-    data, enable, reset, compare = [], [], [], []
+    # compare 1.5 UI and reset 0.5 UI before the next word, whatever the word's length
+    data, enable, reset = [], [], []
+    compare = [(starts[0] - 1.5 * UI, vdd), (starts[0] - UI, 0.0)]
     level = 0.0
-    for start, phase in zip(starts, phases):
+    for start, end, (phase, _) in zip(starts, starts[1:] + [stop], words):
         if phase is not None:
             level = vdd - level
             data.append((start + UI - phase * 1e-12, level))
         enable += [(start - 0.5 * UI, vdd), (start + 3.5 * UI, 0.0)]
-        reset += [(start - 0.5 * UI - 20e-12, 0.0), (start + 6.5 * UI + 20e-12, vdd)]
-        compare += [(start + 6.5 * UI, vdd), (start + 7.0 * UI, 0.0)]
+        reset += [(start - 0.5 * UI - 20e-12, 0.0), (end - 1.5 * UI + 20e-12, vdd)]
+        compare += [(end - 1.5 * UI, vdd), (end - UI, 0.0)]
 
     lines = [f"vclk clksrc 0 " + prbs.pwl_text(ramp_points(clock[1:], 0.0)),
              f"vclkb clkbsrc 0 " + prbs.pwl_text(ramp_points(clock_b[1:], vdd)),
@@ -438,55 +491,88 @@ def pd_stimulus(vdd, phases=PD_PHASES_PS):
 PD_PROBES = ["v(d)", "v(clk)", "v(clkb)", "v(cmp)", "v(vint)", "v(vrefpd)", "v(dec)", "i(vddpd)", "i(vddcmp)"]
 
 
-def line_fit(x, y):
-    """Slope and x-intercept of the least-squares line through (x, y)."""
-    x, y = np.asarray(x, float), np.asarray(y, float)
-    if x.size < 2 or np.ptp(x) == 0:
-        raise CharacterisationError("a line fit needs two distinct points")
-    slope, offset = np.polyfit(x, y, 1)
-    if slope == 0:
+def carry_fit(phase_ps, charge_mv, previous_mv, edges):
+    """Gain, zero of each edge kind and carry from word readings.
+
+    Each reading is G * (phase - zero of its kind) + carry * the previous word's reading, all
+    less the pedestal. edges names each word's kind from PD_EDGE_NAMES. Returns (gain in mV/ps,
+    {kind: zero in ps}, carry as a fraction).
+    """
+    phase_ps, charge_mv, previous_mv = (np.asarray(v, float) for v in (phase_ps, charge_mv, previous_mv))
+    if not phase_ps.shape == charge_mv.shape == previous_mv.shape == (len(edges),):
+        raise CharacterisationError("readings, phases and edge kinds differ in length")
+    unknown = [name for name in edges if name not in PD_EDGE_NAMES]
+    if unknown:
+        raise CharacterisationError(f"unknown edge kinds {unknown}")
+    columns = [phase_ps] + [np.array([name == kind for name in edges], float) for kind in PD_EDGE_NAMES]
+    matrix = np.column_stack(columns + [previous_mv])
+    if len(edges) <= matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise CharacterisationError("the detector words do not fix a gain, a zero for every edge kind and a carry")
+    solution = np.linalg.lstsq(matrix, charge_mv, rcond=None)[0]
+    gain = float(solution[0])
+    if gain == 0:
         raise CharacterisationError("flat line fit")
-    return float(slope), float(-offset / slope)
+    zeros = {kind: float(-solution[1 + k] / gain) for k, kind in enumerate(PD_EDGE_NAMES)}
+    return gain, zeros, float(solution[-1])
 
 
-def pd_figures(wave, starts, vdd, phases=PD_PHASES_PS):
+def pd_zeros(zeros):
+    """Mixed, rising, falling, even and odd zeros from the zero of each edge kind, equal weights."""
+    def mean(*kinds):
+        return float(np.mean([zeros[kind] for kind in kinds]))
+    return {"pd_zero_ps": mean(*PD_EDGE_NAMES),
+            "pd_zero_rise_ps": mean("rise_even", "rise_odd"), "pd_zero_fall_ps": mean("fall_even", "fall_odd"),
+            "pd_zero_even_ps": mean("rise_even", "fall_even"), "pd_zero_odd_ps": mean("rise_odd", "fall_odd")}
+
+
+def pd_figures(wave, starts, vdd, words=PD_WORDS):
     t = wave["time"]
     half = vdd / 2
     compares = measure.crossings(t, wave["v(cmp)"], half, "rise")
-    if len(compares) != len(starts):
-        raise CharacterisationError(f"{len(compares)} compare strobes for {len(starts)} words")
-    sampling = np.sort(np.concatenate([measure.crossings(t, wave["v(clk)"], half, "rise"),
-                                       measure.crossings(t, wave["v(clkb)"], half, "rise")]))
-    data_edges = measure.crossings(t, wave["v(d)"], half, "both")
+    if len(compares) != len(starts) + 1 or len(words) != len(starts):
+        raise CharacterisationError(f"{len(compares)} compare strobes for {len(starts)} words and the run-in")
+    compares = compares[1:]
+    try:
+        transitions = measure.detector_phases(t, wave["v(d)"], wave["v(clk)"], wave["v(clkb)"], vdd, UI)
+    except ValueError as problem:
+        raise CharacterisationError(f"detector phase: {problem}") from None
     held = wave["v(vint)"] - wave["v(vrefpd)"]
+    readings = np.array([float(np.interp(t_compare - 10e-12, t, held)) for t_compare in compares])
+    if any(phase is not None for phase, _ in words[:PD_PEDESTAL_WORD + 1]):
+        raise CharacterisationError("the pedestal word and the words before it must be blank")
+    base = readings[PD_PEDESTAL_WORD]
 
-    pedestal, points = [], []
-    for start, phase, t_compare in zip(starts, phases, compares):
-        value = float(np.interp(t_compare - 10e-12, t, held))
-        inside = data_edges[(data_edges > start) & (data_edges < start + 3 * UI)]
+    level = 0
+    points = []
+    for index, (start, (phase, edge)) in enumerate(zip(starts, words)):
+        inside = transitions[(transitions[:, 0] > start) & (transitions[:, 0] < start + 3 * UI)]
         if phase is None:
             if inside.size:
                 raise CharacterisationError("a data edge in a blank word")
-            pedestal.append(value)
             continue
-        if inside.size != 1:
-            raise CharacterisationError(f"{inside.size} data edges in a word, expected 1")
-        edge = sampling[sampling > inside[0]]
-        if edge.size == 0:
-            raise CharacterisationError("no sampling edge after a data edge")
-        rising = bool(np.interp(inside[0] + 100e-12, t, wave["v(d)"]) > half)
-        if abs(phase) <= PD_FIT_LIMIT_PS:
-            points.append((edge[0] - inside[0] - UI / 2, value, rising))
-    if not pedestal or len(points) < 4:
+        if len(inside) != 1:
+            raise CharacterisationError(f"{len(inside)} data edges in a word, expected 1")
+        _, at_pins, rising, parity = inside[0]
+        level = 1 - level
+        if int(rising) != level or int(parity) != edge:
+            raise CharacterisationError(f"word {index}: its transition is not the {'rising' if level else 'falling'} "
+                                        f"one before a {'CLKB' if edge else 'CLK'} rise that the deck places")
+        if abs(phase) > PD_FIT_LIMIT_PS:
+            continue
+        if index == 0 or abs(words[index - 1][0] or 0.0) > PD_FIT_LIMIT_PS:
+            raise CharacterisationError(f"word {index} is counted but follows a large word")
+        kind = f"{'rise' if rising else 'fall'}_{'odd' if parity else 'even'}"
+        points.append((at_pins * 1e12, (readings[index] - base) * 1e3, (readings[index - 1] - base) * 1e3, kind))
+    if len(points) < 4:
         raise CharacterisationError("too few detector words")
 
-    base = float(np.mean(pedestal))
-    phase_ps = np.array([p[0] for p in points]) * 1e12
-    charge_mv = (np.array([p[1] for p in points]) - base) * 1e3
-    rising = np.array([p[2] for p in points])
-    gain, zero = line_fit(phase_ps, charge_mv)
-    _, zero_rise = line_fit(phase_ps[rising], charge_mv[rising])
-    _, zero_fall = line_fit(phase_ps[~rising], charge_mv[~rising])
+    phase_ps = np.array([p[0] for p in points])
+    charge_mv = np.array([p[1] for p in points])
+    previous_mv = np.array([p[2] for p in points])
+    kinds = [p[3] for p in points]
+    gain, zeros, carry = carry_fit(phase_ps, charge_mv, previous_mv, kinds)
+    fitted = np.array([gain * (phase - zeros[kind]) + carry * before
+                       for phase, before, kind in zip(phase_ps, previous_mv, kinds)])
 
     # decision delay wherever the decision changed; a decision still on its way at the end of
     # the run would hide the last word's delay
@@ -514,14 +600,16 @@ def pd_figures(wave, starts, vdd, phases=PD_PHASES_PS):
     comparator = measure.charge(t, -wave["i(vddcmp)"], *window) / (window[1] - window[0])
     return {
         "pd_gain_mv_per_ps": gain,
-        "pd_zero_ps": zero,
-        "pd_zero_rise_ps": zero_rise,
-        "pd_zero_fall_ps": zero_fall,
+        **pd_zeros(zeros),
+        "pd_zero_by_edge": zeros,
+        "pd_carry": carry,
+        "pd_fit_rms_mv": float(np.sqrt(np.mean((charge_mv - fitted) ** 2))),
         "pd_pedestal_mv": base * 1e3,
         "pd_dec_delay_ps": float(np.max(delays) * 1e12) if delays else None,
         "pd_stuck_decision": stuck,
-        "pd_points": [{"phase_ps": round(float(p), 2), "charge_mv": round(float(c), 2), "rising": bool(r)}
-                      for p, c, r in zip(phase_ps, charge_mv, rising)],
+        "pd_points": [{"phase_ps": round(float(p), 2), "charge_mv": round(float(c), 2),
+                       "previous_mv": round(float(b), 2), "edge": k}
+                      for p, c, b, k in points],
         "pd_core_ua": core * 1e6,
         "pd_comparator_ua": comparator * 1e6,
     }
@@ -594,8 +682,12 @@ def characterise_mismatch(env, folder):
 
 def characterise_input(env, folder):
     log, cpu = run_ngspice(folder, deck_text("char_input", env))
-    dq, dqs = require(figures_of(log), ["dq_input_cap_ff", "dqs_input_cap_ff"], "char_input")
-    return {"dq_input_cap_ff": dq, "dqs_input_cap_ff": dqs}, cpu
+    names = ["dq_input_cap_ff", "dqs_input_cap_ff", *PD_LOADS]
+    found = dict(zip(names, require(figures_of(log), names, "char_input")))
+    for name in PD_LOADS:
+        if not 0 < found[name] < 1000:
+            raise CharacterisationError(f"char_input: {name} is {found[name]:.4g} fF")
+    return found, cpu
 
 
 # the parameter file
@@ -689,8 +781,10 @@ def parameters(env, strobe, sampler, samples, inputs, pd):
         "ui_ps": UI_PS,
         "dq_input_cap_ff": round(inputs["dq_input_cap_ff"], 2),
         "dqs_input_cap_ff": round(inputs["dqs_input_cap_ff"], 2),
+        **{name: round(inputs[name], 2) for name in PD_LOADS},
         "rx_amp_delay_ps": round(strobe["rx_amp_delay_ps"], 2),
         "pd_amp_delay_ps": round(strobe["pd_amp_delay_ps"], 2),
+        **{name: round(strobe[name], 2) for name in PD_PATH_KEYS},
         "dqs_gate_delay_ps": round(strobe["dqs_gate_delay_ps"], 2),
         "ctr_delay": strobe["ctr_delay"],
         "dsk_delay": strobe["dsk_delay"],
@@ -710,9 +804,10 @@ def parameters(env, strobe, sampler, samples, inputs, pd):
             "sampler_clk_to_q_ps": round(max(sampler["clk_to_q_rise_ps"], sampler["clk_to_q_fall_ps"]), 2)}
            if "clk_to_q_rise_ps" in sampler else {}),
         "pd_gain_mv_per_ps": round(pd["pd_gain_mv_per_ps"], 4),
-        "pd_zero_ps": round(pd["pd_zero_ps"], 2),
-        "pd_zero_rise_ps": round(pd["pd_zero_rise_ps"], 2),
-        "pd_zero_fall_ps": round(pd["pd_zero_fall_ps"], 2),
+        **{name: round(pd[name], 2) for name in PD_ZERO_KEYS},
+        "pd_zero_by_edge": {kind: round(pd["pd_zero_by_edge"][kind], 2) for kind in PD_EDGE_NAMES},
+        "pd_carry": round(pd["pd_carry"], 4),
+        "pd_fit_rms_mv": round(pd["pd_fit_rms_mv"], 2),
         "pd_pedestal_mv": round(pd["pd_pedestal_mv"], 3),
         "pd_residual_mv": round(trimmed_residual(comparator_threshold, step), 3),
         "pd_dec_delay_ps": None if pd["pd_dec_delay_ps"] is None else round(pd["pd_dec_delay_ps"], 2),
@@ -759,7 +854,7 @@ def characterise(env, folder, channel, bench="lane"):
     folder = Path(folder)
     cpu = {}
     inputs, cpu["char_input"] = characterise_input(env, folder / "char_input")
-    strobe, cpu["char_strobe"] = characterise_strobe(env, folder / "char_strobe", channel)
+    strobe, cpu["char_strobe"] = characterise_strobe(env, folder / "char_strobe", channel, inputs)
     sampler, cpu["char_sampler"] = characterise_sampler(env, folder / "char_sampler",
                                                         "sampler_clk_to_q_ps" in BENCH_KEYS[bench])
     samples = None

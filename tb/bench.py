@@ -132,7 +132,7 @@ class Byte:
         opening["t_far"].append(t_far)
         opening["odd"].append(slot % 2)
         opening["t_s0"].append(t_far + opening["strobe"] + late + opening["deskew"][0])
-        opening["t_pd"].append(opening["t_s0"][-1] + opening["phase"])
+        opening["t_pd"].append(opening["t_s0"][-1] + opening["phase"] + self.a.pd_clock_offset(slot % 2))
 
     def decide(self, first):
         """Sampler decisions of samples first.. on every lane, then the events they make due."""
@@ -195,17 +195,20 @@ class Byte:
         if codes["pd_hold"]:
             return int(offset > 0)
 
-        # each admitted transition adds G times its phase error from the balance point
-        origin = self.phase_ps + SKEWS_PS[0] + self.a.p["pd_amp_delay_ps"] + self.a.dsk(16)
+        # each admitted transition adds G times its phase error at pd_core's pins from the zero of
+        # its data sense and clock edge
+        origin = self.phase_ps + SKEWS_PS[0] + self.a.pd_data_delay()
         value = offset
         for boundary in ADMIT:
             k = 16 * word + boundary
             t_now, t_before = opening["t_pd"][k], opening["t_pd"][k - 1]
             slot = math.floor((t_now - origin) / UI)
             slot_before = math.floor((t_before - origin) / UI)
-            if self.lines.level(0, slot) != self.lines.level(0, slot_before):
-                error = t_now - (origin + (slot + 0.5) * UI)
-                value += self.a.gain * (error - self.a.zero)
+            level = self.lines.level(0, slot)
+            if level != self.lines.level(0, slot_before):
+                crossing = self.phase_ps + SKEWS_PS[0] + self.a.pd_data_delay(bool(level)) + slot * UI
+                error = t_now - crossing - UI / 2
+                value += self.a.gain * (error - self.a.pd_zero(bool(level), opening["odd"][k]))
         return int(value > 0)
 
     async def run(self):

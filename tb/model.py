@@ -36,7 +36,11 @@ REQUIRED = (
     "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
     "sampler_aperture_ps", "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps",
     "pd_residual_mv", "pd_dec_delay_ps", "supply_ua", "ctr_code_limit",
+    "pd_zero_by_edge", "pd_data_delay_rise_ps", "pd_data_delay_fall_ps", "pd_trim_even_ps", "pd_trim_odd_ps",
 )
+
+# the detector's zero for each data sense and clock edge
+EDGE_KINDS = ("rise_even", "rise_odd", "fall_even", "fall_odd")
 
 # received data: levels about VREF, edge width as a fraction of UI, neighbour coupling
 LEVEL_MV = 200.0
@@ -85,6 +89,11 @@ def check_params(params):
             if not median / SLOPE_SPREAD <= slope <= median * SLOPE_SPREAD:
                 raise ValueError(f"{name} rises {slope:.1f} ps a code from code {codes[index]} to "
                                  f"{codes[index + 1]}, against {median:.1f} ps a code over the table")
+    zeros = params["pd_zero_by_edge"]
+    if not isinstance(zeros, dict) or sorted(zeros) != sorted(EDGE_KINDS):
+        raise ValueError(f"pd_zero_by_edge must name exactly {', '.join(EDGE_KINDS)}")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in zeros.values()):
+        raise ValueError(f"pd_zero_by_edge holds a value that is not a finite number: {zeros}")
     limit = params["ctr_code_limit"]
     if isinstance(limit, bool) or not isinstance(limit, int) or not 0 <= limit <= 255:
         raise ValueError(f"ctr_code_limit is {limit!r}, a centring code from 0 to 255 is needed")
@@ -134,6 +143,7 @@ class Analog:
         self.noise = float(params["input_noise_mv_rms"])
         self.gain = float(params["pd_gain_mv_per_ps"])
         self.zero = float(params["pd_zero_ps"])
+        self.zero_by_edge = {kind: float(value) for kind, value in params["pd_zero_by_edge"].items()}
         self.duty = float(params["duty_error_ps"])
         self.ctr_shift_ps = ctr_shift_ps
 
@@ -149,6 +159,21 @@ class Analog:
         # in place, the detector's comparator is left with the characterised residual at its best code
         best = 16 - round(raw[16] / self.step)
         self.pd_best = int(min(31, max(0, best)))
+
+    def pd_clock_offset(self, odd):
+        """The phase trim's own delay to its CLK (even) or CLKB (odd) rise, less the table's at code 16."""
+        measured = self.p["pd_trim_odd_ps"] if odd else self.p["pd_trim_even_ps"]
+        return float(measured) - self.dsk(16)
+
+    def pd_data_delay(self, rising=None):
+        """DQ0 at the pad to D at pd_core's pins, for rising or falling data, or their mean."""
+        rise, fall = float(self.p["pd_data_delay_rise_ps"]), float(self.p["pd_data_delay_fall_ps"])
+        if rising is None:
+            return 0.5 * (rise + fall)
+        return rise if rising else fall
+
+    def pd_zero(self, rising, odd):
+        return self.zero_by_edge[f"{'rise' if rising else 'fall'}_{'odd' if odd else 'even'}"]
 
     def ctr(self, code):
         return float(np.interp(code, self.ctr_codes, self.ctr_ps)) + self.ctr_shift_ps

@@ -146,9 +146,17 @@ def params(**changes):
         "ctr_delay": {"codes": [0, 255], "delay_ps": [2000.0, 4550.0]},
         "dsk_delay": {"codes": [0, 31], "delay_ps": [500.0, 810.0]},
         "duty_error_ps": -20.0, "pd_gain_mv_per_ps": 0.5, "pd_zero_ps": 5.0, "pd_residual_mv": 0.5,
+        "pd_data_delay_rise_ps": 740.0, "pd_data_delay_fall_ps": 740.0, "pd_trim_even_ps": 660.0,
+        "pd_trim_odd_ps": 660.0,
     }
     base.update(changes)
+    zero = base["pd_zero_ps"]
+    base.setdefault("pd_zero_by_edge", {kind: zero for kind in ("rise_even", "rise_odd", "fall_even", "fall_odd")})
     return base
+
+
+def by_edge(even, odd):
+    return {"rise_even": even, "fall_even": even, "rise_odd": odd, "fall_odd": odd}
 
 
 CODES = {"centre": 50, "deskew": 16, "phase": 24, "trim_even": 15, "trim_odd": 15, "trim_pd": 15}
@@ -171,6 +179,23 @@ def test_model_phases_follow_the_phase_trim_and_skew_signs():
     assert later["sampler"][0] == pytest.approx(-47.5)
     slower = lane.model_phases(params(rx_amp_delay_ps=120.0), CODES)
     assert slower["sampler"][0] == pytest.approx(-27.5)
+
+
+def test_model_phases_carry_the_trim_edges_and_the_data_senses():
+    # the trim's CLK 10 ps later than the table at code 16 and its CLKB 15 ps earlier; rising data 12 ps
+    # later than falling data at the pins, so rising transitions see the clock 6 ps earlier than the mean
+    phases = lane.model_phases(params(pd_trim_even_ps=670.0, pd_trim_odd_ps=645.0, pd_data_delay_rise_ps=746.0,
+                                      pd_data_delay_fall_ps=734.0), CODES)
+    even, odd, latency = phases["detector"]
+    assert latency == 5
+    assert even == pytest.approx(-47.5 + 10.0)
+    assert odd == pytest.approx(-67.5 - 15.0)
+    assert phases["detector_by_edge"] == pytest.approx({"rise_even": -43.5, "fall_even": -31.5,
+                                                        "rise_odd": -88.5, "fall_odd": -76.5})
+    swapped = lane.model_phases(params(pd_trim_even_ps=645.0, pd_trim_odd_ps=670.0, pd_data_delay_rise_ps=734.0,
+                                       pd_data_delay_fall_ps=746.0), CODES)
+    assert swapped["detector_by_edge"] == pytest.approx({"rise_even": -56.5, "fall_even": -68.5,
+                                                         "rise_odd": -51.5, "fall_odd": -63.5})
 
 
 def test_lane_codes_take_dq0_and_refuse_a_bad_result():
@@ -331,27 +356,41 @@ def test_predicted_decisions_sign_and_parity():
     records = [(0, 1, 0)]
     logic = LOGIC
     late = params(pd_zero_ps=0.0, pd_residual_mv=0.0)
-    assert lane.predicted_decisions(records, [levels], (10.0, 10.0, 0), late, logic) == [1]
-    assert lane.predicted_decisions(records, [levels], (-10.0, -10.0, 0), late, logic) == [0]
+    assert lane.predicted_decisions(records, [levels], by_edge(10.0, 10.0), late, logic) == [1]
+    assert lane.predicted_decisions(records, [levels], by_edge(-10.0, -10.0), late, logic) == [0]
     # the two transitions sit on an even and an odd edge
-    assert lane.predicted_decisions(records, [levels], (12.0, -10.0, 0), late, logic) == [1]
-    assert lane.predicted_decisions(records, [levels], (-12.0, 10.0, 0), late, logic) == [0]
+    assert lane.predicted_decisions(records, [levels], by_edge(12.0, -10.0), late, logic) == [1]
+    assert lane.predicted_decisions(records, [levels], by_edge(-12.0, 10.0), late, logic) == [0]
+
+
+def test_predicted_decisions_take_the_phase_and_zero_of_each_sense():
+    # a rising transition on edge 18 (even) and a falling one on edge 19 (odd)
+    levels = np.zeros(48, np.uint8)
+    levels[16 + 2] = 1
+    records = [(0, 1, 0)]
+    phases = {"rise_even": 30.0, "fall_even": -100.0, "rise_odd": -100.0, "fall_odd": -20.0}
+    zeros = {"rise_even": 0.0, "fall_even": 0.0, "rise_odd": 0.0, "fall_odd": -15.0}
+    assert lane.predicted_decisions(records, [levels], phases, params(pd_zero_by_edge=zeros, pd_residual_mv=0.0),
+                                    LOGIC) == [1]
+    zeros = dict(zeros, fall_odd=45.0)
+    assert lane.predicted_decisions(records, [levels], phases, params(pd_zero_by_edge=zeros, pd_residual_mv=0.0),
+                                    LOGIC) == [0]
 
 
 def test_predicted_decisions_use_the_zero_and_residual():
     levels = np.zeros(48, np.uint8)
     levels[16 + 3] = 1
     records = [(0, 1, 0)]
-    assert lane.predicted_decisions(records, [levels], (4.0, 4.0, 0), params(pd_zero_ps=5.0, pd_residual_mv=0.0), LOGIC) == [0]
-    assert lane.predicted_decisions(records, [levels], (6.0, 6.0, 0), params(pd_zero_ps=5.0, pd_residual_mv=0.0), LOGIC) == [1]
+    assert lane.predicted_decisions(records, [levels], by_edge(4.0, 4.0), params(pd_zero_ps=5.0, pd_residual_mv=0.0), LOGIC) == [0]
+    assert lane.predicted_decisions(records, [levels], by_edge(6.0, 6.0), params(pd_zero_ps=5.0, pd_residual_mv=0.0), LOGIC) == [1]
     quiet = np.zeros(48, np.uint8)
-    assert lane.predicted_decisions(records, [quiet], (50.0, 50.0, 0), params(pd_residual_mv=-1.0), LOGIC) == [0]
-    assert lane.predicted_decisions(records, [quiet], (-50.0, -50.0, 0), params(pd_residual_mv=1.0), LOGIC) == [1]
+    assert lane.predicted_decisions(records, [quiet], by_edge(50.0, 50.0), params(pd_residual_mv=-1.0), LOGIC) == [0]
+    assert lane.predicted_decisions(records, [quiet], by_edge(-50.0, -50.0), params(pd_residual_mv=1.0), LOGIC) == [1]
 
 
 def test_predicted_decisions_refuse_a_word_outside_the_window():
     with pytest.raises(lane.BenchError):
-        lane.predicted_decisions([(0, 2, 0)], [np.zeros(40, np.uint8)], (0.0, 0.0, 0), params(), LOGIC)
+        lane.predicted_decisions([(0, 2, 0)], [np.zeros(40, np.uint8)], by_edge(0.0, 0.0), params(), LOGIC)
 
 
 def sampler_clocks(times, stop):
@@ -376,10 +415,14 @@ def test_sampling_instants_pick_the_data_edges_of_each_window():
         lane.sampling_instants(wave, 1.2, [(4e-9, 15e-9)], 14, 3, 6)
 
 
+PATTERN = np.array([0, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 0])
+
+
 def detector_wave(offset_even, offset_odd, step=1e-12):
-    """Detector data toggling at every UI boundary, its clocks offset_* after each UI centre."""
+    """Detector data with rising and falling transitions before even and odd edges, one bit a UI, its
+    clocks offset_* after each UI centre."""
     time = np.arange(0.0, 12e-9, step)
-    data = np.where((np.floor(time / lane.UI) % 2) == 1, 1.2, 0.0)
+    data = 1.2 * PATTERN[np.minimum((time / lane.UI).astype(int), PATTERN.size - 1)].astype(float)
     clock = np.zeros_like(time)
     clock_b = np.zeros_like(time)
     for index in range(18):
@@ -391,13 +434,28 @@ def detector_wave(offset_even, offset_odd, step=1e-12):
 
 def test_detector_phase_known_answer_sign_and_parity():
     time, data, clock, clock_b = detector_wave(30e-12, -10e-12)
-    even, odd = lane.detector_phase(time, data, clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
-    assert even == pytest.approx(30.0, abs=1.5)
-    assert odd == pytest.approx(-10.0, abs=1.5)
+    found = lane.detector_phase(time, data, clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
+    assert found["even"] == pytest.approx(30.0, abs=1.5)
+    assert found["odd"] == pytest.approx(-10.0, abs=1.5)
+    assert found["mean"] == pytest.approx(10.0, abs=1.5)
+    assert found["rise_even"] == pytest.approx(30.0, abs=1.5) and found["fall_odd"] == pytest.approx(-10.0, abs=1.5)
     time, data, clock, clock_b = detector_wave(-10e-12, 30e-12)
-    even, odd = lane.detector_phase(time, data, clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
-    assert even == pytest.approx(-10.0, abs=1.5)
-    assert odd == pytest.approx(30.0, abs=1.5)
+    found = lane.detector_phase(time, data, clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
+    assert found["even"] == pytest.approx(-10.0, abs=1.5)
+    assert found["odd"] == pytest.approx(30.0, abs=1.5)
+    assert found["count"] == int(np.count_nonzero(np.diff(PATTERN[:17])))
+
+
+def test_detector_phase_separates_rising_and_falling_data():
+    time, data, clock, clock_b = detector_wave(0.0, 0.0)
+    # rising data 20 ps later at the pins: the clock is 20 ps earlier for rising transitions
+    rises = measure.crossings(time, data, 0.6, "rise")
+    later = data.copy()
+    for rise in rises:
+        later[(time >= rise) & (time < rise + 20e-12)] = 0.0
+    found = lane.detector_phase(time, later, clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
+    assert found["rise"] == pytest.approx(-20.0, abs=1.5)
+    assert found["fall"] == pytest.approx(0.0, abs=1.5)
 
 
 def test_detector_phase_refuses_a_stopped_clock_or_quiet_data():
@@ -408,6 +466,27 @@ def test_detector_phase_refuses_a_stopped_clock_or_quiet_data():
         lane.detector_phase(time, data, stopped, stopped_b, 1.2, [(0.5e-9, 10e-9)])
     with pytest.raises(lane.BenchError):
         lane.detector_phase(time, np.zeros_like(time), clock, clock_b, 1.2, [(0.5e-9, 10e-9)])
+    # CLKB never rising leaves no odd edge
+    with pytest.raises(lane.BenchError):
+        lane.detector_phase(time, data, clock, np.zeros_like(time), 1.2, [(0.5e-9, 10e-9)])
+
+
+@pytest.mark.parametrize("phases, parity, sense", [
+    ({"even": 30.0, "odd": -10.0, "rise": 12.0, "fall": 8.0}, 40.0, 4.0),
+    ({"even": -10.0, "odd": 30.0, "rise": 8.0, "fall": 12.0}, -40.0, -4.0),
+    ({"even": 2.0, "odd": 1.0, "rise": -20.0, "fall": 5.0}, 1.0, -25.0),
+    ({"even": 1.0, "odd": 2.0, "rise": 5.0, "fall": -20.0}, -1.0, 25.0),
+])
+def test_phase_spread_takes_the_larger_magnitude_in_either_order(phases, parity, sense):
+    found = lane.phase_spread(phases, 0.5)
+    assert found[0] == pytest.approx(parity)
+    assert found[1] == pytest.approx(sense)
+    assert found[2] == pytest.approx(max(abs(parity), abs(sense)) + 1.0)
+
+
+def test_far_end_moves_away_from_zero():
+    assert lane.far_end(4.0, 0.7) == pytest.approx(4.7)
+    assert lane.far_end(-4.0, 0.7) == pytest.approx(-4.7)
 
 
 def test_driver_text_is_a_behavioural_pwl_ending_on_a_hold():

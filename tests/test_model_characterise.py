@@ -83,14 +83,6 @@ def test_burst_current_adds_dynamic_charge():
     assert value == pytest.approx(100e-6 + 2e-12 / 4e-9, rel=1e-3)
 
 
-def test_line_fit_slope_and_zero():
-    slope, zero = c.line_fit([-50, 0, 50], [-30, -5, 20])
-    assert slope == pytest.approx(0.5)
-    assert zero == pytest.approx(10.0)
-    with pytest.raises(c.CharacterisationError):
-        c.line_fit([1, 1], [2, 3])
-
-
 def test_noise_over_aperture_bandwidth():
     # 20 nV/rtHz over 1/(2 * 250 ps) = 2 GHz is 0.894 mV
     assert c.noise_rms_mv(20.0, 250.0) == pytest.approx(0.8944, rel=1e-3)
@@ -159,45 +151,149 @@ def test_kit_cells_missing_library_fails(monkeypatch, tmp_path):
         c.kit_cells()
 
 
-def test_pd_figures_known_gain_and_zero():
-    starts, stop = c.pd_schedule()
-    t = np.arange(0, stop, 1e-12)
-    half = VDD / 2
-    gain, zero = 0.5e-3 / 1e-12, 8e-12
+def test_trim_delays_pair_clk_with_rises_and_clkb_with_falls(time):
+    period = 2 * UI
+    clock_in = square(time, 1e-9, UI - 20e-12, period, c.BURST_PERIODS)
+    clock = square(time, 1e-9, UI - 20e-12 - 15e-12, period, c.BURST_PERIODS, delay=300e-12)
+    # CLKB rises 330 ps after the input falls, so it rises 330 - 20 ps less than half a period after CLK's input
+    clock_b = VDD - square(time, 1e-9, UI - 20e-12 + 30e-12, period, c.BURST_PERIODS, delay=300e-12)
+    even, odd = c.trim_delays(time, clock_in, clock, clock_b, VDD / 2, [(0.0, time[-1])])
+    assert even == pytest.approx(300e-12, abs=0.5e-12)
+    assert odd == pytest.approx(330e-12, abs=0.5e-12)
+    early_b = VDD - square(time, 1e-9, UI - 20e-12 - 40e-12, period, c.BURST_PERIODS, delay=300e-12)
+    even, odd = c.trim_delays(time, clock_in, clock, early_b, VDD / 2, [(0.0, time[-1])])
+    assert (even, odd) == (pytest.approx(300e-12, abs=0.5e-12), pytest.approx(260e-12, abs=0.5e-12))
+    with pytest.raises(c.CharacterisationError):
+        c.trim_delays(time, clock_in, np.zeros_like(time), clock_b, VDD / 2, [(0.0, time[-1])])
 
-    # clocks mid-UI, data edges placed for the nominal phases
+
+ZEROS = {"rise_even": 30.0, "rise_odd": 10.0, "fall_even": -20.0, "fall_odd": 0.0}
+
+
+def synthetic_readings(gain=0.5, carry=0.3, zeros=ZEROS):
+    """Word readings of a detector whose reading is G (phase - zero of its kind) + carry * the last reading."""
+    phases = [100.0, -90.0, -110.0, 95.0, -80.0, 105.0, 90.0, -100.0]
+    kinds = ["rise_odd", "fall_odd", "rise_odd", "fall_odd", "rise_even", "fall_even", "rise_even", "fall_even"]
+    readings, previous = [], []
+    last = 0.0
+    for phase, kind in zip(phases, kinds):
+        previous.append(last)
+        last = gain * (phase - zeros[kind]) + carry * last
+        readings.append(last)
+    return phases, readings, previous, kinds
+
+
+def test_carry_fit_known_gain_zeros_and_carry():
+    phases, readings, previous, kinds = synthetic_readings()
+    gain, zeros, carry = c.carry_fit(phases, readings, previous, kinds)
+    assert gain == pytest.approx(0.5, rel=1e-6)
+    assert carry == pytest.approx(0.3, abs=1e-6)
+    assert zeros == pytest.approx(ZEROS, abs=1e-6)
+    found = c.pd_zeros(zeros)
+    assert found["pd_zero_ps"] == pytest.approx(5.0)
+    assert found["pd_zero_rise_ps"] == pytest.approx(20.0)
+    assert found["pd_zero_fall_ps"] == pytest.approx(-10.0)
+    assert found["pd_zero_even_ps"] == pytest.approx(5.0)
+    assert found["pd_zero_odd_ps"] == pytest.approx(5.0)
+
+    # a falling detector gain and no carry are found as they are
+    phases, readings, previous, kinds = synthetic_readings(gain=-0.9, carry=0.0)
+    gain, zeros, carry = c.carry_fit(phases, readings, previous, kinds)
+    assert gain == pytest.approx(-0.9, rel=1e-6) and carry == pytest.approx(0.0, abs=1e-6)
+    assert zeros == pytest.approx(ZEROS, abs=1e-6)
+
+
+def test_carry_fit_refuses_words_that_fix_no_zero():
+    phases, readings, previous, kinds = synthetic_readings()
+    with pytest.raises(c.CharacterisationError, match="do not fix"):
+        c.carry_fit(phases, readings, previous, ["rise_odd"] * 4 + ["fall_odd"] * 4)
+    with pytest.raises(c.CharacterisationError, match="do not fix"):
+        c.carry_fit(phases[:6], readings[:6], previous[:6], kinds[:6])
+    with pytest.raises(c.CharacterisationError, match="length"):
+        c.carry_fit(phases, readings[:-1], previous, kinds)
+    with pytest.raises(c.CharacterisationError, match="unknown"):
+        c.carry_fit(phases, readings, previous, kinds[:-1] + ["fall_late"])
+
+
+def test_pd_schedule_puts_both_senses_on_both_edges_and_no_counted_word_after_a_large_one():
+    starts, stop = c.pd_schedule()
+    slots = [round(start / UI) for start in starts]
+    assert round(stop / UI) == slots[-1] + c.PD_WORD_UI
+    level = 0
+    seen = {}
+    for index, (slot, (phase, edge)) in enumerate(zip(slots, c.PD_WORDS)):
+        if phase is None:
+            continue
+        level = 1 - level
+        # boundary 1 meets a CLK rise after an odd slot
+        assert (slot + 1) % 2 == edge
+        if abs(phase) <= c.PD_FIT_LIMIT_PS:
+            assert abs(c.PD_WORDS[index - 1][0] or 0.0) <= c.PD_FIT_LIMIT_PS
+            seen.setdefault((level, edge), set()).add(phase)
+    assert set(seen) == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert all(len(phases) == 2 for phases in seen.values())
+    # the pedestal word is blank and follows the run-in's compare and reset
+    assert all(phase is None for phase, _ in c.PD_WORDS[:c.PD_PEDESTAL_WORD + 1])
+    text, _, _ = c.pd_stimulus(VDD)
+    compare = [line for line in text.splitlines() if line.startswith("vcmp")]
+    assert len(compare) == 1
+
+
+def detector_deck_wave(gain=0.5e-3 / 1e-12, carry=0.3, zeros=ZEROS, pin_shift=-30e-12, pedestal=2e-3):
+    """A detector deck's waves: clocks as the deck drives them, data for its words, VINT from the readings."""
+    starts, stop = c.pd_schedule()
+    t = np.arange(0, stop + 0.5e-12, 1e-12)
     clock = np.zeros_like(t)
     for n in range(int(stop / UI)):
         if n % 2 == 0:
             clock += square(t, (n + 0.5) * UI, UI, 1.0, 1)
     clock_b = np.where(t > 0.5 * UI, VDD - clock, 0.0)
-    data_level = 0.0
+    ends = starts[1:] + [stop]
     data = np.zeros_like(t)
-    vint = np.zeros_like(t)
-    compare = np.zeros_like(t)
-    for start, phase in zip(starts, c.PD_PHASES_PS):
+    vint = np.full_like(t, pedestal)
+    compare = square(t, starts[0] - 1.5 * UI, 0.5 * UI, 1.0, 1)
+    level, last = 0, 0.0
+    for start, end, (phase, edge) in zip(starts, ends, c.PD_WORDS):
+        reading = carry * last
         if phase is not None:
-            t_edge = start + UI - phase * 1e-12
-            new = VDD - data_level
-            data = np.where(t >= t_edge, new, data)
-            data_level = new
-            # the +-250 ps words saturate, as short and long p1 pulses do, and must stay out of the fit
-            charge = gain * (float(np.clip(phase, -150.0, 150.0)) * 1e-12 - zero)
-            vint = np.where(t >= start + 4 * UI, charge, vint)
-        else:
-            vint = np.where(t >= start + 4 * UI, 0.0, vint)
-        compare += square(t, start + 6.5 * UI, 0.5 * UI, 1.0, 1)
-    decision = np.where(vint > 0, VDD, 0.0)
+            at_pins = phase * 1e-12 + pin_shift
+            level = 1 - level
+            data = np.where(t >= start + UI - at_pins, VDD * level, data)
+            kind = f"{'rise' if level else 'fall'}_{'odd' if edge else 'even'}"
+            # the +-250 ps words saturate and must stay out of the fit
+            reading += gain * (float(np.clip(at_pins, -150e-12, 150e-12)) - zeros[kind] * 1e-12)
+        vint = np.where(t >= start + 4 * UI, reading + pedestal, vint)
+        last = reading
+        compare += square(t, end - 1.5 * UI, 0.5 * UI, 1.0, 1)
+    decision = np.where(vint > pedestal, VDD, 0.0)
     decision = np.concatenate((np.zeros(300), decision[:-300]))
     wave = {"time": t, "v(d)": data, "v(clk)": clock, "v(clkb)": clock_b, "v(cmp)": compare,
             "v(vint)": vint + 0.6, "v(vrefpd)": np.full_like(t, 0.6), "v(dec)": decision,
             "i(vddpd)": np.full_like(t, -1e-3), "i(vddcmp)": np.full_like(t, -2e-5)}
+    return wave, starts, stop, t, decision
+
+
+def test_pd_figures_known_gain_zeros_carry_and_pedestal():
+    wave, starts, stop, t, decision = detector_deck_wave()
     found = c.pd_figures(wave, starts, VDD)
     assert found["pd_gain_mv_per_ps"] == pytest.approx(0.5, rel=0.02)
-    assert found["pd_zero_ps"] == pytest.approx(8.0, abs=0.5)
+    assert found["pd_zero_by_edge"] == pytest.approx(ZEROS, abs=1.0)
+    assert found["pd_zero_ps"] == pytest.approx(5.0, abs=0.5)
+    assert found["pd_zero_rise_ps"] == pytest.approx(20.0, abs=0.5)
+    assert found["pd_zero_fall_ps"] == pytest.approx(-10.0, abs=0.5)
+    assert found["pd_carry"] == pytest.approx(0.3, abs=0.01)
+    assert found["pd_fit_rms_mv"] < 0.5
+    assert found["pd_pedestal_mv"] == pytest.approx(2.0, abs=0.01)
     assert found["pd_core_ua"] == pytest.approx(1000.0, rel=1e-3)
-
     assert found["pd_stuck_decision"] is None and found["pd_dec_delay_ps"] > 0
+    assert [point["edge"] for point in found["pd_points"]] == ["rise_odd", "fall_odd", "rise_odd", "fall_odd",
+                                                                "rise_even", "fall_even", "rise_even", "fall_even"]
+
+    # the zeros of even and odd edges swap with the edges' zeros
+    swapped = {"rise_even": 10.0, "rise_odd": 30.0, "fall_even": 0.0, "fall_odd": -20.0}
+    found = c.pd_figures(detector_deck_wave(zeros=swapped)[0], starts, VDD)
+    assert found["pd_zero_even_ps"] == pytest.approx(5.0, abs=0.5)
+    assert found["pd_zero_by_edge"] == pytest.approx(swapped, abs=1.0)
 
     # a comparator that holds one decision has no delay, and the decision it holds is named
     for level, held in ((VDD, "late"), (0.0, "early")):
@@ -210,10 +306,18 @@ def test_pd_figures_known_gain_and_zero():
     with pytest.raises(c.CharacterisationError, match="end of the run"):
         c.pd_figures(late, starts, VDD)
 
+    # clocks swapped put every transition on the other edge, which the deck did not place
+    swapped_clocks = dict(wave, **{"v(clk)": wave["v(clkb)"], "v(clkb)": wave["v(clk)"]})
+    with pytest.raises(c.CharacterisationError, match="deck places"):
+        c.pd_figures(swapped_clocks, starts, VDD)
+
+    # inverted data makes every sense the wrong one
+    with pytest.raises(c.CharacterisationError, match="deck places"):
+        c.pd_figures(dict(wave, **{"v(d)": VDD - wave["v(d)"]}), starts, VDD)
+
     # a missing compare strobe fails
-    wave["v(cmp)"] = np.zeros_like(t)
     with pytest.raises(c.CharacterisationError):
-        c.pd_figures(wave, starts, VDD)
+        c.pd_figures(dict(wave, **{"v(cmp)": np.zeros_like(t)}), starts, VDD)
 
 
 def test_paired_delays_lost_first_edge_fails_not_slips(time):

@@ -28,6 +28,8 @@ def deck_results(lane_bench=True):
         "first_pulse": {"codes": codes, "dsk_codes": [24, 16, 8, 31, 0], "input_ps": 1250.0,
                         "stb_ps": [1240.0] * 5, "clk_ps": [1230.0] * 5},
         "strobe_supply_ua": {"bit": 100.0, "stb": 900.0, "ctr": 500.0, "ref": 80.0},
+        "pd_amp_delay_rise_ps": 70.0, "pd_amp_delay_fall_ps": 92.6, "pd_data_delay_rise_ps": 505.0,
+        "pd_data_delay_fall_ps": 540.0, "pd_trim_even_ps": 455.0, "pd_trim_odd_ps": 430.0,
     }
     sampler = {"offset_code0_mv": -85.1, "offset_code16_mv": 1.1, "offset_code31_mv": 52.9,
                "aperture_ps": 253.1, "noise_density_nv": 19.4}
@@ -35,8 +37,11 @@ def deck_results(lane_bench=True):
     if lane_bench:
         sampler.update({"sample_delay_ps": -36.4, "clk_to_q_rise_ps": 366.1, "clk_to_q_fall_ps": 471.5})
         samples = [-9.0, 4.0, 12.0, -3.0, 7.5, -15.0, 1.0, 9.0, -6.0, 2.0]
-    inputs = {"dq_input_cap_ff": 87.5, "dqs_input_cap_ff": 32.0}
+    inputs = {"dq_input_cap_ff": 87.5, "dqs_input_cap_ff": 32.0, "pd_data_load_ff": 12.0, "pd_clk_load_ff": 30.0,
+              "pd_clkb_load_ff": 20.0}
     pd = {"pd_gain_mv_per_ps": 0.577, "pd_zero_ps": 8.1, "pd_zero_rise_ps": -21.0, "pd_zero_fall_ps": 38.0,
+          "pd_zero_even_ps": 10.0, "pd_zero_odd_ps": 6.2, "pd_carry": 0.12, "pd_fit_rms_mv": 3.0,
+          "pd_zero_by_edge": {"rise_even": -19.0, "rise_odd": -23.0, "fall_even": 39.0, "fall_odd": 37.0},
           "pd_pedestal_mv": -0.2, "pd_dec_delay_ps": 361.6, "pd_stuck_decision": None, "pd_points": [],
           "pd_core_ua": 300.0, "pd_comparator_ua": 40.0}
     return strobe, sampler, samples, inputs, pd

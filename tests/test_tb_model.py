@@ -20,6 +20,9 @@ def params():
         "input_noise_mv_rms": 1.0, "sampler_aperture_ps": 10.0, "sampler_clk_to_q_ps": 400.0,
         "pd_gain_mv_per_ps": 0.5, "pd_zero_ps": -5.0, "pd_residual_mv": 1.5, "pd_dec_delay_ps": 400.0,
         "supply_ua": {"bit": 1.0, "stb": 1.0, "ctr": 1.0, "ref": 1.0}, "ctr_code_limit": 200,
+        "pd_zero_by_edge": {"rise_even": 20.0, "rise_odd": -5.0, "fall_even": -30.0, "fall_odd": 0.0},
+        "pd_data_delay_rise_ps": 740.0, "pd_data_delay_fall_ps": 700.0, "pd_trim_even_ps": 640.0,
+        "pd_trim_odd_ps": 610.0,
     }
 
 
@@ -208,3 +211,30 @@ def test_prbs_table_matches_the_register_for_every_state():
             bits, after = prbs7(count, state)
             steps, steps_after = prbs7_steps(count, state)
             assert np.array_equal(bits, steps) and after == steps_after
+
+
+def test_detector_edges_and_senses_known_answers():
+    analog = Analog(params())
+    # dsk_delay at code 16 is 475 + 300 * 16 / 31 ps
+    mid = 475.0 + 300.0 * 16 / 31
+    assert analog.pd_clock_offset(0) == pytest.approx(640.0 - mid)
+    assert analog.pd_clock_offset(1) == pytest.approx(610.0 - mid)
+    assert analog.pd_data_delay(True) == pytest.approx(740.0)
+    assert analog.pd_data_delay(False) == pytest.approx(700.0)
+    assert analog.pd_data_delay() == pytest.approx(720.0)
+    assert analog.pd_zero(True, False) == 20.0 and analog.pd_zero(True, True) == -5.0
+    assert analog.pd_zero(False, False) == -30.0 and analog.pd_zero(False, True) == 0.0
+
+
+@pytest.mark.parametrize("zeros", [
+    {"rise_even": 1.0, "rise_odd": 1.0, "fall_even": 1.0},
+    {"rise_even": 1.0, "rise_odd": 1.0, "fall_even": 1.0, "fall_odd": float("nan")},
+    {"rise_even": 1.0, "rise_odd": 1.0, "fall_even": 1.0, "fall_odd": "2"},
+    {"rise_even": 1.0, "rise_odd": 1.0, "fall_even": 1.0, "fall_odd": 1.0, "fall_late": 1.0},
+    [1.0, 1.0, 1.0, 1.0],
+])
+def test_params_garbled_zeros_by_edge(zeros):
+    broken = params()
+    broken["pd_zero_by_edge"] = zeros
+    with pytest.raises(ValueError, match="pd_zero_by_edge"):
+        check_params(broken)
