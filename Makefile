@@ -7,7 +7,7 @@ CORNER ?= typ
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist channel layout layout-plot lane bench test plots clean lint reset logic cells flow ci-time
+.PHONY: all netlist channel layout layout-plot lane bench test plots clean lint reset logic cells flow ci-time lock-corners
 
 all: netlist channel layout
 
@@ -39,6 +39,16 @@ bench: all
 
 lane: all
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the lock bench at every density at typ and fast, where its row is not judged, into build/lock-corners
+LOCK_JOBS ?= 3
+lock-corners: all
+	signoff sim $(CONFIG) pd_lock --corner typ -j $(LOCK_JOBS) --out build/lock-corners/typ
+	signoff sim $(CONFIG) pd_lock --corner fast -j $(LOCK_JOBS) --out build/lock-corners/fast
+	@for log in build/lock-corners/*/spec/pd_lock/*/command.log; do \
+	  echo "$$log"; \
+	  grep -E '^(error|error_rise|error_fall|lock|lock_uncertainty|carry|residual_rms|words_counted|decision_lock|cpu)[a-z_]* = |failed|placed no lock' "$$log"; \
+	done
 
 plots: layout-plot
 	$(PYTHON) -m model.plot_channel

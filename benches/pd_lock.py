@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Phase-detector lock with its comparator trimmed in place, or the trim and its residual alone."""
+"""Phase-detector lock read from the integrator, with its comparator trimmed in place, or the trim,
+its residual and the integrator's carry alone."""
 
 import argparse
 import math
@@ -14,28 +15,61 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import characterise, measure, prbs, settle, spice  # noqa: E402
+from model import characterise, lock_fit, measure, prbs, settle, spice  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "pd_lock.sp"
 
 UI = 625e-12
-DATA_EDGE = 50e-12
-CLOCK_EDGE = 40e-12
+WORD_UI = 16
 GATE_OPEN = 1e-9
 BURST_START = 2e-9
+CLOCK_EDGE = 40e-12
 
-# the trim reads PRBS7 bursts, as training does
+# DQ0 as the far-end driver leaves it: 400 mV about 0.6 V with 60 ps edges
+DATA_LOW = 0.4
+DATA_HIGH = 0.8
+DATA_EDGE = 60e-12
+
+# the data source leads the clock source by the amplifier's delay, so that phase 0 at the source
+# lands near phase 0 at pd_core's pins; the coarse words measure what is left
+DATA_LEAD = 120e-12
+
+# trim: the logic's successive approximation, then the centre and its neighbour bisected
 TRIM_STATE = 0x7F
 SEARCH_STEPS = 5
-OFFSET_STEPS = 3
+OFFSET_STEPS = 4
 OFFSET_SPAN = 4e-3
+TRIM_WORDS = SEARCH_STEPS + 2 * OFFSET_STEPS
 
-# lock words after the trim, phases spread over +-PHASE_SPAN_PS, denser near zero
-LOCK_WORDS = {0.05: 15, 0.1: 10, 0.2: 10, 0.35: 10, 0.5: 8}
-PHASE_SPAN_PS = 72.0
-PHASE_LINEAR = 0.4
-LOCK_SEED = 5
-READ_AFTER_COMPARE = 6 * UI
+# the coarse words: two at phases COARSE_PHASES about the source's zero, then one empty
+COARSE_PHASES = (-30e-12, 30e-12)
+COARSE_BOUNDARIES = (2, 5, 7, 10)
+SHIFT_LIMIT = 0.35 * UI
+
+# lock words: transitions a word, and the phases (ps) that each sense steps through about the
+# coarse lock
+LOCK_COUNTS = {
+    0.05: (1, 1, 0, 1, 1, 1, 0, 1, 1, 1),
+    0.1: (2, 1, 2, 0, 2, 2, 1, 2, 2, 2),
+    0.2: (4, 3, 4, 0, 4, 4, 3, 4, 3, 3),
+    0.35: (6, 5, 6, 0, 7, 6, 7, 6, 7, 6),
+    0.5: (9, 8, 9, 0, 10, 9, 8, 9, 9, 9),
+}
+RISE_PHASES_PS = (-24, 8, -8, 24, 16, -16, 0, 24, -24, 8)
+FALL_PHASES_PS = (16, -24, 24, -8, -16, 8, 24, -24, 0, -8)
+LOGIC = settle.logic_parameters()
+ADMITTED = range(LOGIC["ADMIT_FIRST"], LOGIC["ADMIT_LAST"] + 1)
+
+# carry words of the trim run: empty, empty, one with a large phase charge, empty
+CARRY_PHASE = -40e-12
+CARRY_BOUNDARIES = (2, 4, 6, 8)
+MIN_CARRY_CHARGE = 20e-3
+
+READ_BEFORE_COMPARE = 60e-12
+READ_AFTER_COMPARE = 1.5 * UI
+
+# 2 mV of fit residual is worth 4 ps of lock with one transition, the comparator's own allowance
+RESIDUAL_LIMIT = 2e-3
 MIN_LOCK_WORDS = 4
 
 TSTEP = "20p"
@@ -43,14 +77,14 @@ TMAX = "50p"
 
 RECORD = re.compile(r"^pd_lock record (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 TRIM_RESULT = re.compile(r"^pd_lock trim (\S+)\s*$")
-RESIDUAL_RESULT = re.compile(r"^pd_lock residual (\S+) (\S+)\s*$")
+BALANCE_RESULT = re.compile(r"^pd_lock balance (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+ITERATIONS = re.compile(r"Transient iterations\s*=\s*(\d+)")
+TIMEPOINTS = re.compile(r"Transient timepoints\s*=\s*(\d+)")
 
 
 class BenchError(RuntimeError):
     pass
 
-
-# stimulus
 
 def density_of(text):
     """Transitions per bit from the environment's text; refuses anything but a number in (0, 1]."""
@@ -65,23 +99,7 @@ def density_of(text):
     return value
 
 
-def pattern(words, density, seed, word_ui=16):
-    """Data levels, one a UI from boundary 0 of word 0, with exactly density transitions a bit.
-
-    The line idles low before the first boundary. Transitions sit at boundaries drawn without
-    replacement by a seeded generator, so rising and falling ones alternate.
-    """
-    bits = words * word_ui
-    count = density * bits
-    if abs(count - round(count)) > 1e-9:
-        raise BenchError(f"density {density} gives {count:g} transitions over {bits} bits, not a whole number")
-    count = int(round(count))
-    if count < 2:
-        raise BenchError(f"density {density} over {bits} bits gives fewer than two transitions")
-    chosen = np.zeros(bits, dtype=bool)
-    chosen[np.random.default_rng(seed).choice(bits, size=count, replace=False)] = True
-    return (np.cumsum(chosen) % 2).astype(np.uint8)
-
+# stimulus
 
 def transitions(levels, lead=0):
     """(boundary, rising) of every change of level, boundary k being the start of slot k."""
@@ -91,58 +109,69 @@ def transitions(levels, lead=0):
     return [(int(k), bool(levels[k])) for k in where]
 
 
-def admitted(levels, logic, lead=0):
-    """Per word, the (boundary in the word, rising) transitions that the detector admits."""
-    word_ui = logic["WORD_UI"]
-    if len(levels) % word_ui:
-        raise BenchError(f"{len(levels)} slots are not whole words of {word_ui}")
-    words = [[] for _ in range(len(levels) // word_ui)]
-    for boundary, rising in transitions(levels, lead):
-        word, k = divmod(boundary, word_ui)
-        if logic["ADMIT_FIRST"] <= k <= logic["ADMIT_LAST"]:
-            words[word].append((k, rising))
-    return words
+def spread_boundaries(count, word):
+    """count boundaries spread evenly over a word, as data of that density would hold them.
 
-
-def phase_schedule(counts, min_trans, span_ps=PHASE_SPAN_PS, linear=PHASE_LINEAR):
-    """Clock phase of each lock word (ps, positive late), stepped over the informative words.
-
-    The informative words (at least min_trans admitted transitions) take levels from -span to
-    +span, closer together near zero, in a triangle: every other level going up, the rest coming
-    down. A word that does not count takes the phase of the next one that does, so the phase moves
-    only between informative words.
+    A lone transition sits in the middle of the admit window. The first boundary moves by one from
+    word to word, so that each sense meets both clock phases over the run.
     """
-    informative = [w for w, count in enumerate(counts) if count >= min_trans]
-    if len(informative) < 2:
-        raise BenchError(f"{len(informative)} informative words, too few to step the phase")
-    u = np.linspace(-1.0, 1.0, len(informative))
-    levels = span_ps * (linear * u + (1 - linear) * u * np.abs(u))
-    order = list(range(0, len(levels), 2)) + list(range(len(levels) - 1 - (len(levels) % 2 == 1), 0, -2))
-    if sorted(order) != list(range(len(levels))):
-        raise BenchError("phase order does not visit every level once")
-    phases = np.empty(len(counts))
-    for word, level in zip(informative, order):
-        phases[word] = levels[level]
-    following = None
-    for word in range(len(counts) - 1, -1, -1):
-        if word in informative:
-            following = phases[word]
-        elif following is not None:
-            phases[word] = following
-    last = phases[informative[-1]]
-    phases[informative[-1] + 1:] = last
-    return phases
+    if not 0 <= count <= WORD_UI:
+        raise BenchError(f"{count} transitions do not fit a word of {WORD_UI} UI")
+    if count == 0:
+        return []
+    if count == 1:
+        return [5 + word % 2]
+    first = (word % 2 if count < WORD_UI else 0) + (0 if count >= WORD_UI // 2 else 1)
+    chosen = [int(first + index * WORD_UI / count) for index in range(count)]
+    if len(set(chosen)) < count or chosen[-1] >= WORD_UI:
+        raise BenchError(f"{count} transitions do not spread over a word")
+    return chosen
 
 
-def edge_points(levels, slot_start, phases_s, word_ui, v_high, edge, t_end, lead=0):
-    """Ramps of the data source. Slot k starts at slot_start + k UI less its word's phase."""
+def lock_plan(density, lead_level=0):
+    """Per lock word, its transitions as (boundary, rising, phase offset in s), the data running
+    on from lead_level. Exactly density transitions a bit over the lock words."""
+    if density not in LOCK_COUNTS:
+        raise BenchError(f"no lock words are laid out for density {density}")
+    counts = LOCK_COUNTS[density]
+    if abs(sum(counts) - density * WORD_UI * len(counts)) > 1e-9:
+        raise BenchError(f"the lock words hold {sum(counts)} transitions, not {density} a bit")
+    level = lead_level
+    taken = {True: 0, False: 0}
+    plan = []
+    for word, count in enumerate(counts):
+        events = []
+        offsets = {}
+        for boundary in spread_boundaries(count, word):
+            level ^= 1
+            rising = bool(level)
+            # each sense steps through its own phases, a word at a time
+            if rising not in offsets:
+                levels = RISE_PHASES_PS if rising else FALL_PHASES_PS
+                offsets[rising] = levels[taken[rising] % len(levels)] * 1e-12
+                taken[rising] += 1
+            events.append((boundary, rising, offsets[rising]))
+        plan.append(events)
+    return plan
+
+
+def boundary_time(word, boundary):
+    """Source time of boundary k of a pd_timer word at phase 0 at pd_core's pins."""
+    return BURST_START + (WORD_UI * word + boundary - 0.5) * UI - DATA_LEAD
+
+
+def data_points(events, t_end, edge=DATA_EDGE, low=DATA_LOW, high=DATA_HIGH):
+    """pwl points of the data source from (time, rising) events, low before the first."""
     ramp = edge / 0.8
-    level = lead * v_high
+    level = low
     points = [(0.0, level)]
-    for boundary, rising in transitions(levels, lead):
-        centre = slot_start + boundary * UI - phases_s[boundary // word_ui]
-        new = v_high if rising else 0.0
-        points += [(centre - ramp / 2, level), (centre + ramp / 2, new)]
+    expected = True
+    for time, rising in events:
+        if bool(rising) != expected:
+            raise BenchError("data events do not alternate from a rising one")
+        expected = not expected
+        new = high if rising else low
+        points += [(time - ramp / 2, level), (time + ramp / 2, new)]
         level = new
     points += [(t_end, level), (t_end + UI, level)]
     points = np.array(points)
@@ -151,20 +180,121 @@ def edge_points(levels, slot_start, phases_s, word_ui, v_high, edge, t_end, lead
     return points
 
 
-def clock_source(name, node, start, v_high, edge, invert=False):
-    """A half-rate clock from start, rising on even edges, static before start."""
+def layout(mode, density=None, shift=0.0):
+    """Source events, planned lock transitions and stop time of one ngspice run.
+
+    mode coarse: word 0, two words of four transitions at COARSE_PHASES, an empty word.
+    mode lock: word 0, the trim words on PRBS7, the lock words at shift plus their own offsets.
+    mode trim: word 0, the trim words, then empty, empty, charge and empty words.
+    Returns (events, planned, stop) where planned lists (word, boundary, rising, phase) of the
+    transitions that the figures read.
+    """
+    events, planned = [], []
+    level = 0
+
+    def add(word, boundary, rising, phase):
+        nonlocal level
+        if int(rising) == level:
+            raise BenchError(f"word {word} boundary {boundary}: a transition that does not change the level")
+        level = int(rising)
+        events.append((boundary_time(word, boundary) - phase, rising))
+
+    if mode == "coarse":
+        for word, phase in ((1, COARSE_PHASES[0]), (2, COARSE_PHASES[1])):
+            for boundary in COARSE_BOUNDARIES:
+                add(word, boundary, not level, phase)
+                planned.append((word, boundary, bool(level), phase))
+        last = 3
+        stop = BURST_START + (WORD_UI * last + 16.5) * UI
+        return events, planned, stop
+
+    trim_levels = prbs.prbs7(WORD_UI * (TRIM_WORDS + 1), TRIM_STATE)
+    # boundaries 0 to 15 of the trim words, the last trim word static after its admit window
+    trim_levels[WORD_UI * TRIM_WORDS + ADMITTED[-1] + 1:] = trim_levels[WORD_UI * TRIM_WORDS + ADMITTED[-1]]
+    trim_levels[:WORD_UI] = 0
+    for boundary, rising in transitions(trim_levels):
+        word, k = divmod(boundary, WORD_UI)
+        add(word, k, rising, 0.0)
+
+    first = TRIM_WORDS + 1
+    if mode == "lock":
+        plan = lock_plan(density, level)
+        for index, word_plan in enumerate(plan):
+            for boundary, rising, offset in word_plan:
+                add(first + index, boundary, rising, shift + offset)
+                planned.append((first + index, boundary, rising, shift + offset))
+        last = first + len(plan) - 1
+        stop = BURST_START + (WORD_UI * last + 16.5) * UI + READ_AFTER_COMPARE
+        return events, planned, stop
+
+    if mode == "trim":
+        charge = first + 2
+        for boundary in CARRY_BOUNDARIES:
+            add(charge, boundary, not level, CARRY_PHASE)
+            planned.append((charge, boundary, bool(level), CARRY_PHASE))
+        last = first + 3
+        stop = BURST_START + (WORD_UI * last + 16.5) * UI
+        return events, planned, stop
+    raise BenchError(f"unknown run {mode!r}")
+
+
+def clock_source(name, node, start, v_high, edge):
+    """A half-rate clock from start, rising on even edges, static low before start."""
     ramp = edge / 0.8
-    low, high = (v_high, 0.0) if invert else (0.0, v_high)
-    return (f"{name} {node} 0 pulse({low:.6g} {high:.6g} {start - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} "
+    return (f"{name} {node} 0 pulse(0 {v_high:.6g} {start - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} "
             f"{UI - ramp:.6e} {2 * UI:.6e})")
 
 
-# search records
+def hold_release_time():
+    """HOLD falls 12 UI into the last trim word, between its admit window and edge 15."""
+    return BURST_START + (WORD_UI * TRIM_WORDS + 12) * UI
+
+
+def deck(env, mode, events, stop):
+    vdd = float(env["SIGNOFF_VDD"])
+    values = {
+        "ui": f"{UI:.6e}",
+        "tb": f"{BURST_START:.6e}",
+        "stop": f"{stop:.6e}",
+        "tstep": TSTEP,
+        "tmax": TMAX,
+        "offset_low": f"{-OFFSET_SPAN:.6e}",
+        "offset_high": f"{OFFSET_SPAN:.6e}",
+        "offset_steps": str(OFFSET_STEPS),
+        "first_stage": "3" if mode == "coarse" else "0",
+    }
+    body = TEMPLATE.read_text().splitlines()
+    text = "\n".join(body[1:])
+    for key, value in values.items():
+        if "{" + key + "}" not in text:
+            raise BenchError(f"the deck template has no field {key}")
+        text = text.replace("{" + key + "}", value)
+
+    if mode == "coarse":
+        hold = "vhold holdsrc 0 0"
+    else:
+        release = hold_release_time()
+        hold = f"vhold holdsrc 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 40e-12:.6e} 0)"
+
+    # pwl and pulse sources rather than behavioural ones, because their breakpoints keep the
+    # edges at pd_core's pins within about 2 ps, where a 50 ps step without them moved them 13 ps
+    stimulus = [
+        "vdata datasrc 0 " + prbs.pwl_text(data_points(events, stop)),
+        clock_source("vclk", "clksrc", BURST_START, vdd, CLOCK_EDGE),
+        f"vrstb rstbsrc 0 pwl(0 0 {GATE_OPEN:.6e} 0 {GATE_OPEN + 40e-12:.6e} {vdd})",
+        hold,
+    ]
+    head = [body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+            f".include {characterise.kit_cells()}", ""]
+    return "\n".join(head + stimulus) + "\n" + text + "\n"
+
+
+# trim records
 
 def parse_log(log):
-    """Word records, the trim code and the residual interval (None where none was found) that the deck echoed."""
+    """Word records, the trim code and the two bisected balances that the deck echoed."""
     records = []
-    trim = residual = None
+    trim = balances = None
     for line in log.splitlines():
         line = line.strip().strip('"')
         match = RECORD.match(line)
@@ -175,7 +305,7 @@ def parse_log(log):
                 raise BenchError(f"garbled record: {line!r}") from None
             if not all(math.isfinite(value) for value in (word, now, stage, code, offset, late)):
                 raise BenchError(f"garbled record: {line!r}")
-            if late not in (0, 1) or code != int(code) or not 0 <= code <= 31 or stage not in (0, 1, 2, 3):
+            if late not in (0, 1) or code != int(code) or not 0 <= code <= 31 or stage not in (0, 1, 2):
                 raise BenchError(f"garbled record: {line!r}")
             records.append({"word": int(word), "time": now, "stage": int(stage), "code": int(code),
                             "offset": offset, "late": int(late)})
@@ -185,28 +315,28 @@ def parse_log(log):
             if match:
                 trim = int(float(match.group(1)))
                 continue
-            match = RESIDUAL_RESULT.match(line)
+            match = BALANCE_RESULT.match(line)
             if match:
-                residual = (float(match.group(1)), float(match.group(2)))
+                values = [float(value) for value in match.groups()]
+                balances = {int(values[0]): (values[1], values[2]), int(values[3]): (values[4], values[5])}
         except ValueError:
             raise BenchError(f"garbled result: {line!r}") from None
     if not records:
         raise BenchError("the deck echoed no word records")
-    if trim is None:
-        raise BenchError("the deck echoed no trim code")
+    if trim is None or balances is None:
+        raise BenchError("the deck echoed no trim code or balance")
     words = [record["word"] for record in records]
     if words != list(range(1, len(records) + 1)):
         raise BenchError("word records are not numbered 1, 2, 3 and so on")
-    return records, trim, residual
+    return records, trim, balances
 
 
-def balance(decide, code, steps=None, low=-OFFSET_SPAN, high=OFFSET_SPAN):
+def balance(decide, code, steps=OFFSET_STEPS, low=-OFFSET_SPAN, high=OFFSET_SPAN):
     """Interval (V) that holds the code's balance, by bisection of the bench offset from 0 V.
 
     decide(code, offset) gives one word's decision (1 late), and a late decision puts the balance
     below the offset.
     """
-    steps = steps or OFFSET_STEPS
     lo, hi = low, high
     for _ in range(steps):
         offset = (lo + hi) / 2
@@ -225,20 +355,16 @@ def distance(interval, low=-OFFSET_SPAN, high=OFFSET_SPAN):
     return abs(lo + hi) / 2 + (1.0 if outside else 0.0)
 
 
-def trim_search(decide, confirm=True, steps=None):
-    """The logic's in-place trim: successive approximation from 16, then one neighbour.
+def trim_search(decide):
+    """The in-place trim: successive approximation from 16, then the centre and its neighbour
+    bisected, and the one whose balance lies nearer 0 V kept (the centre on a tie).
 
-    Every word runs at a code and a bench offset, and decide(code, offset) gives its decision (1
-    late). The successive approximation takes one word a bit at 0 V, and a late decision keeps the
-    bit, because the comparator's offset rises with code. The resulting code is bisected for its
-    balance, and one word of its neighbour, on the side that the balance points to, runs at the
-    centre's distance from 0 V on the far side. The neighbour is kept only if that word shows its
-    balance strictly nearer 0 V, and with confirm it is then bisected too. Returns the code, its
-    balance interval (None for a kept neighbour without confirm), the (code, offset, decision) of
-    every word in order, and whether the search ended at code 0 or 31 with its balance beyond the
-    span.
+    decide(code, offset) gives one word's decision (1 late). A late decision keeps the bit,
+    because the comparator's offset rises with code. The neighbour lies on the side that the
+    centre's balance points to. Returns the code, the balance interval of each code bisected,
+    the (code, offset, decision) of every word in order, and whether the search ended at code 0
+    or 31 with its balance beyond the span.
     """
-    steps = steps or OFFSET_STEPS
     history = []
 
     def word(code, offset):
@@ -255,28 +381,21 @@ def trim_search(decide, confirm=True, steps=None):
             code += bit
 
     centre = code
-    centre_balance = balance(word, centre, steps)
-    upward = centre_balance[1] <= 0
-    neighbour = min(centre + 1, 31) if upward else max(centre - 1, 0)
-    test = -sum(centre_balance) / 2
-    if distance(centre_balance) >= 1.0:
-        test = OFFSET_SPAN if upward else -OFFSET_SPAN
-    late = word(neighbour, test)
-    if neighbour != centre and late == int(upward):
-        interval = balance(word, neighbour, steps) if confirm else None
-        return neighbour, interval, history, False
-    out_of_range = distance(centre_balance) >= 1.0 and centre in (0, 31)
-    return centre, centre_balance, history, out_of_range
+    centre_balance = balance(word, centre)
+    neighbour = min(centre + 1, 31) if centre_balance[1] <= 0 else max(centre - 1, 0)
+    neighbour_balance = balance(word, neighbour)
+    balances = {neighbour: neighbour_balance, centre: centre_balance}
+    if neighbour != centre and distance(neighbour_balance) < distance(centre_balance):
+        chosen = neighbour
+    else:
+        chosen = centre
+    out_of_range = distance(balances[chosen]) >= 1.0 and chosen in (0, 31)
+    return chosen, balances, history, out_of_range
 
 
-def trim_words(confirm=False):
-    """Words of the trim, with the neighbour's bisection where confirm asks for it."""
-    return SEARCH_STEPS + OFFSET_STEPS + 1 + (OFFSET_STEPS if confirm else 0)
-
-
-def replay_trim(records, confirm):
-    """Checks the deck's trim records against trim_search and returns its code and balance."""
-    queue = list(records)
+def replay_trim(records):
+    """Checks the deck's trim records against trim_search and returns its code and balances."""
+    queue = [record for record in records]
 
     def decide(code, offset):
         if not queue:
@@ -288,69 +407,114 @@ def replay_trim(records, confirm):
             raise BenchError(f"word {record['word']} at offset {record['offset']:g} where the search asks {offset:g}")
         return record["late"]
 
-    code, interval, _, out_of_range = trim_search(decide, confirm)
+    code, balances, _, out_of_range = trim_search(decide)
     if queue:
         raise BenchError(f"{len(queue)} trim records after the search's last word")
     if out_of_range:
         raise BenchError(f"trim ends at code {code} with its balance beyond +-{OFFSET_SPAN * 1e3:g} mV")
-    if interval is not None and distance(interval) >= 1.0:
+    if distance(balances[code]) >= 1.0:
         raise BenchError(f"residual at code {code} outside +-{OFFSET_SPAN * 1e3:g} mV")
-    return code, interval
+    return code, balances
 
 
-# reading the lock run
+def check_records(records, deck_code, deck_balances):
+    code, balances = replay_trim(records)
+    if code != deck_code:
+        raise BenchError(f"the deck's trim code {deck_code} differs from the search's {code}")
+    if set(balances) != set(deck_balances):
+        raise BenchError("the deck and the search bisected different codes")
+    for key, interval in balances.items():
+        if max(abs(a - b) for a, b in zip(interval, deck_balances[key])) > 1e-6 * OFFSET_SPAN:
+            raise BenchError(f"the deck's balance interval at code {key} differs from the bisection's")
+    return code, balances
 
-def word_records(wave, vdd, slot_start, levels, phases_s, logic, lead=0):
-    """Per word: its decision and the measured phase (s) and sense of each admitted transition.
 
-    A transition's phase is its next CLK or CLKB rise at pd_core's pins less its crossing at the D
-    pin and half a UI, so it is positive when the clock is late of the eye centre.
+# waveforms
+
+def compares(wave, vdd, words):
+    """CMP rise of every word, one a word 16 UI apart, the first one after the first edge 14."""
+    found = measure.crossings(wave["time"], wave["v(cmp)"], vdd / 2, "rise")
+    if len(found) != words:
+        raise BenchError(f"{len(found)} compare strobes for {words} words")
+    nominal = BURST_START + 14.5 * UI
+    if not nominal < found[0] < nominal + 2 * UI:
+        raise BenchError(f"first compare at {found[0] * 1e9:.3f} ns, expected after {nominal * 1e9:.3f} ns within 2 UI")
+    spacing = np.diff(found)
+    if spacing.size and np.max(np.abs(spacing - WORD_UI * UI)) > 0.2 * UI:
+        raise BenchError("compare strobes are not 16 UI apart")
+    return found
+
+
+def readings(wave, times):
+    """VINT - VREFPD (V) READ_BEFORE_COMPARE before each compare."""
+    t = wave["time"]
+    at = np.asarray(times) - READ_BEFORE_COMPARE
+    if np.any(at < t[0]) or np.any(at > t[-1]):
+        raise BenchError("a reading lies outside the run")
+    return np.interp(at, t, wave["v(vint)"]) - np.interp(at, t, wave["v(vrefpd)"])
+
+
+def decisions(wave, vdd, times):
+    """The latch after each compare (1 late), read READ_AFTER_COMPARE later."""
+    t = wave["time"]
+    at = np.asarray(times) + READ_AFTER_COMPARE
+    if np.any(at > t[-1]):
+        raise BenchError("the run ends before a decision is read")
+    return measure.levels_at(t, wave["v(dec)"], at, vdd / 2).astype(int)
+
+
+def measured_words(wave, vdd, compare_times, planned, first_word, last_word):
+    """Per word from first_word to last_word, the phases (s), senses, clock parities and whether
+    admitted of its transitions at pd_core's pins, each matched to a planned one in order.
+
+    Every crossing must follow its source edge by the same delay within a quarter UI, so none is
+    lost, added or taken for its neighbour.
     """
     t = wave["time"]
-    half = vdd / 2
-    word_ui = logic["WORD_UI"]
-    words = len(levels) // word_ui
-
-    # every transition placed must cross once at the D pin, and nothing else may
-    expected = transitions(levels, lead)
-    crossings = measure.crossings(t, wave["v(d)"], half, "both")
-    crossings = crossings[crossings > slot_start - UI]
-    if len(crossings) != len(expected):
-        raise BenchError(f"{len(crossings)} data crossings at the D pin for {len(expected)} transitions")
-    sampling = np.sort(np.concatenate([measure.crossings(t, wave["v(clk)"], half, "rise"),
-                                       measure.crossings(t, wave["v(clkb)"], half, "rise")]))
-    compares = measure.crossings(t, wave["v(cmp)"], half, "rise")
-    if len(compares) != words:
-        raise BenchError(f"{len(compares)} compare strobes for {words} words")
-
-    result = []
-    for word in range(words):
-        t_compare = compares[word]
-        nominal = slot_start + (word * word_ui + 14.5) * UI
-        if not nominal < t_compare < nominal + UI:
-            raise BenchError(f"word {word}: compare at {t_compare * 1e9:.3f} ns, expected just after {nominal * 1e9:.3f} ns")
-        t_read = t_compare + READ_AFTER_COMPARE
-        if t_read > t[-1]:
-            raise BenchError(f"word {word}: the run ends before its decision is read")
-        late = int(measure.levels_at(t, wave["v(dec)"], [t_read], half)[0])
-        result.append({"word": word, "late": late, "phases": [], "rising": []})
-
-    for (boundary, rising), crossing in zip(expected, crossings):
-        word, k = divmod(boundary, word_ui)
-        placed = slot_start + boundary * UI - phases_s[word]
-        if not placed < crossing < placed + UI / 2:
-            raise BenchError(f"boundary {boundary}: crossing at {crossing * 1e9:.3f} ns, placed at {placed * 1e9:.3f} ns")
-        if bool(np.interp(crossing + UI / 4, t, wave["v(d)"]) > half) != rising:
-            raise BenchError(f"boundary {boundary}: crossing of the wrong sense")
-        if not logic["ADMIT_FIRST"] <= k <= logic["ADMIT_LAST"]:
-            continue
-        edge = sampling[sampling > crossing]
-        if edge.size == 0:
-            raise BenchError(f"boundary {boundary}: no sampling edge after it")
-        result[word]["phases"].append(edge[0] - crossing - UI / 2)
-        result[word]["rising"].append(rising)
+    begin = compare_times[first_word - 1] + UI
+    end = compare_times[last_word] + UI
+    try:
+        rows = measure.detector_phases(t, wave["v(d)"], wave["v(clk)"], wave["v(clkb)"], vdd, UI, begin, end)
+    except ValueError as problem:
+        raise BenchError(str(problem)) from None
+    expected = [entry for entry in planned if first_word <= entry[0] <= last_word]
+    if len(rows) != len(expected):
+        raise BenchError(f"{len(rows)} data crossings at the D pin for {len(expected)} transitions placed")
+    delays = np.array([row[0] - (boundary_time(word, boundary) - phase)
+                       for row, (word, boundary, _, phase) in zip(rows, expected)])
+    if delays.size and np.max(np.abs(delays - np.median(delays))) > UI / 4:
+        raise BenchError("data crossings at the D pin do not follow their source edges")
+    result = {word: {"phases": [], "rising": [], "parity": [], "placed": [], "admitted": []}
+              for word in range(first_word, last_word + 1)}
+    for (crossing, phase, rising, parity), (word, boundary, placed_rising, placed) in zip(rows, expected):
+        if bool(rising) != bool(placed_rising):
+            raise BenchError(f"word {word} boundary {boundary}: crossing of the wrong sense")
+        record = result[word]
+        record["phases"].append(float(phase))
+        record["rising"].append(bool(rising))
+        record["parity"].append(int(parity))
+        record["placed"].append(placed)
+        record["admitted"].append(boundary in ADMITTED)
     return result
 
+
+def admitted_only(record):
+    """The phases, senses and parities of a word's admitted transitions."""
+    keep = record["admitted"]
+    return {name: [value for value, flag in zip(record[name], keep) if flag]
+            for name in ("phases", "rising", "parity")}
+
+
+def source_offset(words):
+    """Mean phase at the pins less the phase placed at the source (s)."""
+    differences = [phase - placed for record in words.values()
+                   for phase, placed in zip(record["phases"], record["placed"])]
+    if not differences:
+        raise BenchError("no transitions to relate the pins to the source")
+    return float(np.mean(differences))
+
+
+# the old estimator, kept for comparison
 
 def lock_point(phases, decisions):
     """Phase at which the decisions balance, with the two word phases that enclose it.
@@ -388,23 +552,11 @@ def lock_point(phases, decisions):
     return (below + above) / 2, (below, above), int(wrong.min())
 
 
-def lock_of(records, min_trans, sense=None):
-    """Lock (s) over the words that count, or those whose admitted transitions all have one sense."""
-    phases, decisions = [], []
-    for record in records:
-        if len(record["phases"]) < min_trans or not record["phases"]:
-            continue
-        if sense is not None and any(rising != sense for rising in record["rising"]):
-            continue
-        phases.append(float(np.mean(record["phases"])))
-        decisions.append(record["late"])
-    return lock_point(phases, decisions)
-
 
 # ngspice
 
-def run_ngspice(folder, text):
-    log, code, spent = spice.run(folder, text, "pd_lock")
+def run_ngspice(folder, text, name):
+    log, code, spent = spice.run(folder, text, name)
 
     # every pause of the trim prints 'doAnalyses: pause requested', and a pause that lands on a
     # step still iterating prints 'too many iterations' as well; resume retries that step, and the
@@ -412,6 +564,13 @@ def run_ngspice(folder, text):
     spice.check(log, code, folder, BenchError,
                 allowed=("pause requested", "Too many iterations without convergence"))
     return log, spent
+
+
+def counts_of(log):
+    """Newton iterations and timepoints of the run's transient."""
+    iterations = [int(value) for value in ITERATIONS.findall(log)]
+    timepoints = [int(value) for value in TIMEPOINTS.findall(log)]
+    return (max(iterations) if iterations else 0), (max(timepoints) if timepoints else 0)
 
 
 def environment():
@@ -422,172 +581,214 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def trim_read_time(word_ui, confirm=False):
-    """The read of the last trim word's decision, 4 UI into the word after it."""
-    return BURST_START + (word_ui * (trim_words(confirm) + 1) + 4) * UI
+WAVE_NAMES = ["v(d)", "v(clk)", "v(clkb)", "v(cmp)", "v(dec)", "v(en)", "v(vint)", "v(vrefpd)"]
 
 
-def hold_release_time(word_ui):
-    """HOLD falls 12 UI into the last trim word, between its admit window and edge 15."""
-    return BURST_START + (word_ui * trim_words() + 12) * UI
+def read_wave(path):
+    try:
+        return measure.read_wrdata(path, WAVE_NAMES)
+    except (KeyError, ValueError, OSError) as problem:
+        raise BenchError(f"waveforms unreadable: {problem}") from None
 
 
-def first_lock_word():
-    return trim_words() + 1
+def simulate(env, folder, mode, density=None, shift=0.0):
+    events, planned, stop = layout(mode, density, shift)
+    log, spent = run_ngspice(folder, deck(env, mode, events, stop), mode)
+    wave = read_wave(folder / "run.txt")
+    analysis = max((float(value) for value in spice.ANALYSIS_TIME.findall(log)), default=0.0)
+    return log, wave, planned, spent, analysis
 
 
-def lock_layout(density, logic, trim_last_level):
-    """Levels and phases (s) of the lock words, continuing from the trim data's last level."""
-    word_ui = logic["WORD_UI"]
-    if density not in LOCK_WORDS:
-        raise BenchError(f"no lock run is laid out for density {density}")
-    levels = pattern(LOCK_WORDS[density], density, LOCK_SEED, word_ui) ^ np.uint8(trim_last_level)
-    counts = [len(found) for found in admitted(levels, logic, lead=trim_last_level)]
-    return levels, phase_schedule(counts, logic["MIN_TRANS_RESET"]) * 1e-12
+def coarse_pass(env, folder, vdd):
+    """Mixed zero at pd_core's pins from the coarse words, and the pins' phase less the source's."""
+    _, wave, planned, spent, analysis = simulate(env, folder / "coarse", "coarse")
+    times = compares(wave, vdd, 4)
+    words = measured_words(wave, vdd, times, planned, 1, 3)
+    values = readings(wave, times)
+    coarse = [{"reading": values[word], "phases": words[word]["phases"]} for word in (1, 2, 3)]
+    try:
+        zero = lock_fit.coarse_zero(coarse)
+    except lock_fit.LockFitError as problem:
+        raise BenchError(f"coarse pass: {problem}") from None
+    offset = source_offset(words)
+    return zero, offset, spent, analysis
 
 
-def run_layout(logic, density=None):
-    """Data levels and per-word phases (s) of the whole run, and its stop time.
-
-    The trim takes words 1 to trim_words() on PRBS7 data at zero phase. With a density, the lock
-    words follow, the first of them taking the trimmed code 4 UI in, long before its compare.
-    """
-    word_ui = logic["WORD_UI"]
-    if density is None:
-        levels = prbs.prbs7(word_ui * (trim_words(True) + 1) + 4, TRIM_STATE)
-        phases_s = np.zeros(trim_words(True) + 2)
-        stop = trim_read_time(word_ui, True) + 0.2 * UI
-        return levels, phases_s, stop
-    trim_levels = prbs.prbs7(word_ui * first_lock_word(), TRIM_STATE)
-    lock_levels, lock_phases = lock_layout(density, logic, int(trim_levels[-1]))
-    levels = np.concatenate([trim_levels, lock_levels])
-    phases_s = np.concatenate([np.zeros(first_lock_word()), lock_phases])
-    words = len(levels) // word_ui
-    stop = BURST_START + (word_ui * (words - 1) + 14) * UI + READ_AFTER_COMPARE + UI
-    return levels, phases_s, stop
-
-
-def deck(env, levels, phases_s, stop, lock):
-    """The deck of one run: the trim, and the lock words where lock is true."""
-    vdd = float(env["SIGNOFF_VDD"])
-    logic = settle.logic_parameters()
-    word_ui = logic["WORD_UI"]
-    slot_start = BURST_START - UI / 2
-    data = edge_points(levels, slot_start, phases_s, word_ui, vdd, DATA_EDGE, stop)
-
-    values = {
-        "ui": f"{UI:.6e}",
-        "tb": f"{BURST_START:.6e}",
-        "stop": f"{stop:.6e}",
-        "tstep": TSTEP,
-        "tmax": TMAX,
-        "offset_low": f"{-OFFSET_SPAN:.6e}",
-        "offset_high": f"{OFFSET_SPAN:.6e}",
-        "offset_steps": str(OFFSET_STEPS),
-        "confirm": "0" if lock else "1",
-        "lock": "1" if lock else "0",
-    }
-    body = TEMPLATE.read_text().splitlines()
-    text = "\n".join(body[1:])
-    for key, value in values.items():
-        if "{" + key + "}" not in text:
-            raise BenchError(f"the deck template has no field {key}")
-        text = text.replace("{" + key + "}", value)
-
-    hold = f"vhold holdsrc 0 {vdd}"
-    if lock:
-        release = hold_release_time(word_ui)
-        hold = f"vhold holdsrc 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 40e-12:.6e} 0)"
-
-    # pwl and pulse sources rather than behavioural ones, because their breakpoints keep the
-    # edges at pd_core's pins within about 2 ps, where a 50 ps step without them moved them 13 ps
-    stimulus = [
-        "* data of the trim and the lock words in one source",
-        "vdata datasrc 0 " + prbs.pwl_text(data),
-        "* clocks from the burst start, the gate opening before it",
-        clock_source("vclk", "clksrc", BURST_START, vdd, CLOCK_EDGE),
-        clock_source("vclkb", "clkbsrc", BURST_START, vdd, CLOCK_EDGE, invert=True),
-        f"vrstb rstbsrc 0 pwl(0 0 {GATE_OPEN:.6e} 0 {GATE_OPEN + 40e-12:.6e} {vdd})",
-        hold,
-    ]
-    head = [body[0], f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-            f".include {characterise.kit_cells()}", ""]
-    return "\n".join(head + stimulus) + "\n" + text + "\n"
-
-
-def check_trim(wave, vdd, logic, lock, words):
-    """EN stays low through every trim word, and CMP fires once a word up to the last read."""
+def check_hold(wave, vdd, times):
+    """EN stays low from the gate opening to the hold release, CMP fires through the trim."""
     t = wave["time"]
-    word_ui = logic["WORD_UI"]
-    held_until = hold_release_time(word_ui) + 0.1e-9 if lock else t[-1]
-    held = (t > GATE_OPEN + 0.5e-9) & (t < held_until)
+    held = (t > GATE_OPEN + 0.5e-9) & (t < hold_release_time() + 0.1e-9)
     if np.max(wave["v(en)"][held]) > vdd / 2:
         raise BenchError("EN rose in a trim word, with HOLD high")
-    read = BURST_START + (word_ui * (words + 1) + 4) * UI
-    if t[-1] < read:
-        raise BenchError(f"the run ends at {t[-1] * 1e9:.3f} ns, before the trim's last read")
-    compares = measure.crossings(t, wave["v(cmp)"], vdd / 2, "rise")
-    compares = compares[compares < read]
-    if len(compares) != words + 1:
-        raise BenchError(f"{len(compares)} compare strobes up to the trim's last read, expected {words + 1}")
+    free = (t > times[TRIM_WORDS + 1] - 14 * UI) & (t < times[TRIM_WORDS + 1])
+    if np.max(wave["v(en)"][free]) < vdd / 2:
+        raise BenchError("EN stayed low after the hold release")
+
+
+def balance_reading(records, values, code, balances):
+    """The trimmed code's balance in VINT's terms: its bisection words' readings plus the bench
+    offset at which its decisions change. Returns the balance (V) and the readings' spread (V)."""
+    own = [values[record["word"]] for record in records if record["stage"] in (1, 2) and record["code"] == code]
+    if len(own) < OFFSET_STEPS:
+        raise BenchError(f"{len(own)} bisection words at code {code}, {OFFSET_STEPS} expected")
+    lo, hi = balances[code]
+    return float(np.mean(own)) + (lo + hi) / 2, float(np.max(own) - np.min(own))
+
+
+def lock_run(env, folder, vdd, density):
+    zero, offset, coarse_cpu, coarse_analysis = coarse_pass(env, folder, vdd)
+    shift = zero - offset
+    print(f"coarse_lock_ps = {zero * 1e12:.1f}")
+    print(f"coarse_source_offset_ps = {offset * 1e12:.1f}")
+    if abs(shift) > SHIFT_LIMIT:
+        raise BenchError(f"the coarse lock needs a source shift of {shift * 1e12:.0f} ps, beyond {SHIFT_LIMIT * 1e12:.0f} ps")
+
+    log, wave, planned, main_cpu, main_analysis = simulate(env, folder / "lock", "lock", density, shift)
+    print(f"cpu_s = {spice.process_cpu():.0f}")
+    print(f"cpu_coarse_s = {coarse_cpu:.0f}")
+    print(f"cpu_main_s = {main_cpu:.0f}")
+    iterations, timepoints = counts_of(log)
+    print(f"iterations = {iterations}")
+    print(f"timepoints = {timepoints}")
+    print(f"analysis_elapsed_s = {coarse_analysis + main_analysis:.0f}")
+    analyse_lock(log, wave, planned, vdd, density)
+
+
+def analyse_lock(log, wave, planned, vdd, density):
+    records, deck_code, deck_balances = parse_log(log)
+    if len(records) != TRIM_WORDS:
+        raise BenchError(f"{len(records)} trim words, {TRIM_WORDS} expected")
+    code, balances = check_records(records, deck_code, deck_balances)
+    lock_words = len(LOCK_COUNTS[density])
+    words = 1 + TRIM_WORDS + lock_words
+    times = compares(wave, vdd, words)
+    check_hold(wave, vdd, times)
+    values = readings(wave, times)
+    level, spread = balance_reading(records, values, code, balances)
+    first = TRIM_WORDS + 1
+    measured = measured_words(wave, vdd, times, planned, first, words - 1)
+    latch = decisions(wave, vdd, times[first:])
+
+    counted = {word: admitted_only(measured[word]) for word in range(first, words)}
+    table = [{"reading": values[word] - level, "previous": values[word - 1] - level,
+              "phases": record["phases"], "rising": record["rising"]} for word, record in counted.items()]
+    rising = [r for record in counted.values() for r in record["rising"]]
+    parity = [p for record in counted.values() for p in record["parity"]]
+    print(f"trim_code = {code}")
+    print(f"balance_mv = {level * 1e3:.2f}")
+    print(f"balance_reading_spread_mv = {spread * 1e3:.2f}")
+    print(f"words_counted = {len(table)}")
+    print(f"rising_transitions = {sum(rising)}")
+    print(f"falling_transitions = {len(rising) - sum(rising)}")
+    print(f"even_edge_transitions = {parity.count(0)}")
+    print(f"odd_edge_transitions = {parity.count(1)}")
+    if len(set(zip(rising, parity))) < 4:
+        raise BenchError("the lock words do not hold both senses on both clock parities")
+
+    # the decision estimator of the earlier bench, printed for comparison and never judged
+    informative = [(np.mean(record["phases"]), late) for record, late in zip(counted.values(), latch)
+                   if len(record["phases"]) >= max(LOGIC["MIN_TRANS_RESET"], 1)]
+    try:
+        old, (below, above), wrong_words = lock_point([phase for phase, _ in informative],
+                                                      [late for _, late in informative])
+        print(f"decision_lock_ps = {old * 1e12:.1f}")
+        print(f"decision_lock_window_ps = {(above - below) * 1e12:.1f}")
+        print(f"decision_lock_wrong_words = {wrong_words}")
+    except BenchError as problem:
+        print(f"decision estimator placed no lock: {problem}")
+
+    lo, hi = balances[code]
+    figures, problems = lock_figures(table, latch, (hi - lo) / 2)
+    for name, value in figures.items():
+        print(f"{name} = {value:.{2 if name.endswith('_mv') else 1}f}")
+    if problems:
+        raise BenchError("; ".join(problems))
+
+
+def lock_figures(table, latch, balance_step):
+    """Figures of the lock words from the fit, and the reasons to fail the run, if any.
+
+    A fit that cannot be made or a slope that is not positive places no lock and raises. A fit
+    residual above RESIDUAL_LIMIT, a decision against its word's reading by more than the
+    residual, or a lock outside the phases measured is listed.
+    """
+    try:
+        coefficients, covariance, rms, _ = lock_fit.fit(table)
+        locks = lock_fit.zeros(coefficients, covariance, balance_step)
+        readings_ = [word["reading"] for word in table]
+        wrong = lock_fit.decisions_agree(readings_, latch, rms)
+        error = lock_fit.far_end([(zero, uncertainty) for zero, uncertainty, _ in locks.values()])
+    except lock_fit.LockFitError as problem:
+        raise BenchError(f"no lock placed: {problem}") from None
+
+    figures = {"residual_rms_mv": rms * 1e3,
+               "carry_pct": coefficients[lock_fit.TERMS.index("carry")] * 100,
+               "pedestal_mv": coefficients[lock_fit.TERMS.index("pedestal")] * 1e3}
+    for sense, name in (("rise", "error_rise"), ("fall", "error_fall"), ("mixed", "lock")):
+        zero, uncertainty, gain = locks[sense]
+        figures[f"{name}_ps"] = zero * 1e12
+        figures[f"{name}_uncertainty_ps"] = uncertainty * 1e12
+        figures[f"gain_{sense}_uv_per_ps"] = gain * 1e-6
+    figures["lock_uncertainty_ps"] = max(uncertainty for _, uncertainty, _ in locks.values()) * 1e12
+    figures["error_ps"] = error * 1e12
+
+    problems = []
+    if rms > RESIDUAL_LIMIT:
+        problems.append(f"fit residual {rms * 1e3:.2f} mV rms above the bound of {RESIDUAL_LIMIT * 1e3:.1f} mV")
+    if wrong:
+        problems.append(f"lock words {wrong} (from 0) decided against their readings")
+    phases = [phase for word in table for phase in word["phases"]]
+    for sense in ("rise", "fall", "mixed"):
+        if not min(phases) <= locks[sense][0] <= max(phases):
+            problems.append(f"the {sense} lock {locks[sense][0] * 1e12:.1f} ps lies outside the phases measured")
+    return figures, problems
+
+
+def trim_run(env, folder, vdd):
+    log, wave, planned, spent, analysis = simulate(env, folder / "trim", "trim")
+    print(f"cpu_s = {spice.process_cpu():.0f}")
+    iterations, timepoints = counts_of(log)
+    print(f"iterations = {iterations}")
+    print(f"timepoints = {timepoints}")
+    print(f"analysis_elapsed_s = {analysis:.0f}")
+
+    records, deck_code, deck_balances = parse_log(log)
+    if len(records) != TRIM_WORDS:
+        raise BenchError(f"{len(records)} trim words, {TRIM_WORDS} expected")
+    code, balances = check_records(records, deck_code, deck_balances)
+    lo, hi = balances[code]
+    print(f"trim_code = {code}")
+    print(f"residual_mv = {(lo + hi) / 2 * 1e3:.2f}")
+
+    words = 1 + TRIM_WORDS + 4
+    times = compares(wave, vdd, words)
+    check_hold(wave, vdd, times)
+    first = TRIM_WORDS + 1
+    measured = measured_words(wave, vdd, times, planned, first, words - 1)
+    if [len(measured[word]["phases"]) for word in range(first, words)] != [0, 0, len(CARRY_BOUNDARIES), 0]:
+        raise BenchError("the carry words do not hold the transitions placed")
+    values = readings(wave, times)
+    pedestal, charged, after = values[first + 1], values[first + 2], values[first + 3]
+    charge = charged - pedestal
+    if abs(charge) < MIN_CARRY_CHARGE:
+        raise BenchError(f"the charge word reads {charge * 1e3:.1f} mV over the pedestal, under {MIN_CARRY_CHARGE * 1e3:.0f} mV")
+    print(f"carry_pedestal_mv = {pedestal * 1e3:.2f}")
+    print(f"carry_charge_mv = {charge * 1e3:.2f}")
+    print(f"carry_pct = {(after - pedestal) / charge * 100:.1f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--trim-only", action="store_true", help="run the in-place trim and residual alone")
+    parser.add_argument("--trim-only", action="store_true", help="run the in-place trim, its residual and the carry alone")
     options = parser.parse_args(argv)
 
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
-    logic = settle.logic_parameters()
-    min_trans = logic["MIN_TRANS_RESET"]
     folder = Path(env["SIGNOFF_DIR"]) / "pd_lock"
-
-    density = None if options.trim_only else density_of(os.environ.get("SIGNOFF_DENSITY"))
-    levels, phases_s, stop = run_layout(logic, density)
-    lock = density is not None
-
-    log, _ = run_ngspice(folder, deck(env, levels, phases_s, stop, lock))
-    # printed before the figures, so that a run whose lock is not read still shows its cost
-    print(f"cpu_s = {spice.process_cpu():.0f}")
-    records, deck_code, deck_interval = parse_log(log)
-    code, interval = replay_trim(records, not lock)
-    if code != deck_code:
-        raise BenchError(f"the deck's trim code {deck_code} differs from the search's {code}")
-    if (interval is None) != (deck_interval is None):
-        raise BenchError("the deck and the search disagree on whether the residual was found")
-    if interval is not None and max(abs(a - b) for a, b in zip(interval, deck_interval)) > 1e-6 * OFFSET_SPAN:
-        raise BenchError("the deck's residual interval differs from the bisection's")
-    if not lock and interval is None:
-        raise BenchError("the trim ended without a residual")
-    names = ["v(d)", "v(clk)", "v(clkb)", "v(cmp)", "v(dec)", "v(en)"]
-    wave = measure.read_wrdata(folder / "run.txt", names)
-    check_trim(wave, vdd, logic, lock, len(records))
-    # ngspice's total analysis time (elapsed in ngspice 45) runs on from one analysis to the next, so the last one is the run's
-    analysis = max(float(value) for value in spice.ANALYSIS_TIME.findall(log))
-
-    if lock:
-        records_run = word_records(wave, vdd, BURST_START - UI / 2, levels, phases_s, logic)
-        records_lock = records_run[first_lock_word():]
-        error, (below, above), wrong = lock_of(records_lock, min_trans)
-        counted = sum(1 for record in records_lock if len(record["phases"]) >= max(min_trans, 1))
-        print(f"error_ps = {error * 1e12:.1f}")
-        print(f"lock_window_ps = {(above - below) * 1e12:.1f}")
-        print(f"lock_wrong_words = {wrong}")
-        print(f"words_counted = {counted}")
-        for name, sense in (("rise", True), ("fall", False)):
-            try:
-                value, window, _ = lock_of(records_lock, min_trans, sense)
-            except BenchError as problem:
-                print(f"lock for {name} transitions alone not read: {problem}")
-                continue
-            print(f"error_{name}_ps = {value * 1e12:.1f}")
-            print(f"lock_window_{name}_ps = {(window[1] - window[0]) * 1e12:.1f}")
-
-    print(f"trim_code = {code}")
-    if interval is not None:
-        print(f"residual_mv = {sum(interval) / 2 * 1e3:.2f}")
-    print(f"analysis_elapsed_s = {analysis:.0f}")
+    if options.trim_only:
+        trim_run(env, folder, vdd)
+    else:
+        lock_run(env, folder, vdd, density_of(os.environ.get("SIGNOFF_DENSITY")))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* pd_lock: comparator trimmed in place with its residual, then lock against the stepped phase
+* pd_lock: detector lock read from the integrator, comparator trimmed in place in the same transient
 
 vdd vdd 0 {vdd}
 
@@ -6,17 +6,24 @@ vdd vdd 0 {vdd}
 xref vdd 0 vref vrefpd rx_vref
 xw_vref vref 0 cparasitic C=80f
 
-* data and clocks through stand-ins of the deskew cells' output drivers
-rdata datasrc datain 40
-xdata1 datan datain vdd 0 sg13g2_inv_2
-xdata2 d datan vdd 0 sg13g2_inv_4
+* DQ0 at the pad: far-end driver levels behind 40 ohm, pad and ESD capacitance
+rdata datasrc dq 40
+cpad dq 0 150f
+
+* data through the detector's own amplifier and the matching deskew cell at mid-code
+xamp vdd 0 dq vref pd_amp rx_amp
+xmatch vdd 0 pd_amp 0 0 0 0 vdd d datab dsk_delay
 xw_data d 0 cparasitic C=10f
+xw_datab datab 0 cparasitic C=10f
+
+* strobe from DQ0's deskew output through the phase-trim cell
 rclk clksrc clkin 50
-xclk1 clkn clkin vdd 0 sg13g2_inv_2
-xclk2 clk clkn vdd 0 sg13g2_inv_4
-rclkb clkbsrc clkbin 50
-xclkb1 clkbn clkbin vdd 0 sg13g2_inv_2
-xclkb2 clkb clkbn vdd 0 sg13g2_inv_4
+vp0 p0 0 0
+vp1 p1 0 0
+vp2 p2 0 0
+vp3 p3 0 0
+vp4 p4 0 {vdd}
+xtrim vdd 0 clkin p0 p1 p2 p3 p4 clk clkb dsk_delay
 xw_clk clk 0 cparasitic C=8f
 xw_clkb clkb 0 cparasitic C=8f
 
@@ -29,7 +36,7 @@ xhold2 hold holdn vdd 0 sg13g2_inv_1
 xtimer vdd 0 clk clkb rstb hold en cmp rst pd_timer
 xcore vdd 0 d clk clkb en rst vrefpd vint pd_core
 
-* comparator as in the lane, with a bench offset in series with INP that is 0 V in the lock words
+* comparator as in the lane, with a bench offset in series with INP, 0 V outside the trim
 voffset cmpinp vint 0
 vt0 t0 0 0
 vt1 t1 0 0
@@ -48,17 +55,17 @@ option klu
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(d) v(clk) v(clkb) v(cmp) v(dec) v(en) v(rst) v(rstb) v(vint) v(vrefpd)
+save v(dq) v(vref) v(d) v(clk) v(clkb) v(cmp) v(dec) v(en) v(rst) v(hold) v(vint) v(vrefpd)
 let supply = @vdd[dc]
 let half = supply / 2
 let ui = {ui}
 let tb = {tb}
 let span_low = {offset_low}
 let span_high = {offset_high}
-let edge_guard = 1e-6 * (span_high - span_low)
+let steps = {offset_steps}
 
-* stage 0 successive approximation, 1 centre, 2 neighbour, 3 balance of a kept neighbour, 4 trimmed
-let stage = 0
+* stage 0 successive approximation, 1 centre's balance, 2 neighbour's balance, 3 trimmed
+let stage = {first_stage}
 let code = 16
 let bit = 16
 let tries = 0
@@ -66,18 +73,18 @@ let lo = span_low
 let hi = span_high
 let offset = 0
 let centre = 16
-let upward = 1
-let moved = 0
-let confirm = {confirm}
+let neighbour = 16
 let word = 1
 
 * each word's decision is read 4 UI into the next word, where the comparator is idle and the
 * latch still holds it, and the next setting is applied there for the next compare
 let pause = tb + (16 * (word + 1) + 4) * ui
-stop when time > $&pause
+if stage lt 3
+  stop when time > $&pause
+end
 tran {tstep} {stop} 0 {tmax}
 
-while stage lt 4
+while stage lt 3
   let last = length(time) - 1
   let now = time[last]
   let late = v(dec)[last] gt half
@@ -96,71 +103,63 @@ while stage lt 4
       let tries = 0
     end
   else
-    if stage eq 2
-      * the neighbour is kept where its balance lies strictly nearer 0 V than the centre's
-      let keep = moved and ((upward and late) or ((not upward) and (not late)))
-      if keep
-        if confirm
-          let stage = 3
-          let tries = 0
-          let lo = span_low
-          let hi = span_high
-        else
-          echo "pd_lock trim $&code"
-          let stage = 4
-        end
-      else
-        let code = centre
-        let lo = centre_lo
-        let hi = centre_hi
-        echo "pd_lock trim $&code"
-        echo "pd_lock residual $&lo $&hi"
-        let stage = 4
-      end
+    * balance by bisection of the bench offset, a late decision puts it below
+    if late
+      let hi = offset
     else
-      * balance by bisection of the bench offset, a late decision puts it below
-      if late
-        let hi = offset
-      else
-        let lo = offset
-      end
-      let tries = tries + 1
-      if tries ge {offset_steps}
-        if stage eq 1
-          let centre = code
-          let centre_lo = lo
-          let centre_hi = hi
-          let upward = hi le 0
-          let moved = 0
-          if upward and (code lt 31)
-            let code = code + 1
-            let moved = 1
-          end
-          if (not upward) and (code gt 0)
-            let code = code - 1
-            let moved = 1
-          end
-          * the centre's distance from 0 V, taken to the span's end where its balance lies at one
-          let test = 0 - (lo + hi) / 2
-          if (lo le span_low + edge_guard) or (hi ge span_high - edge_guard)
-            let test = span_high * (2 * upward - 1)
-          end
-          let stage = 2
-        else
-          echo "pd_lock trim $&code"
-          echo "pd_lock residual $&lo $&hi"
-          let stage = 4
+      let lo = offset
+    end
+    let tries = tries + 1
+    if tries ge steps
+      if stage eq 1
+        let centre = code
+        let centre_lo = lo
+        let centre_hi = hi
+        * the neighbour lies on the side that the centre's balance points to
+        let neighbour = code - 1
+        if hi le 0
+          let neighbour = code + 1
         end
+        if neighbour gt 31
+          let neighbour = 31
+        end
+        if neighbour lt 0
+          let neighbour = 0
+        end
+        let code = neighbour
+        let stage = 2
+        let tries = 0
+        let lo = span_low
+        let hi = span_high
+      else
+        echo "pd_lock balance $&centre $&centre_lo $&centre_hi $&neighbour $&lo $&hi"
+        * the neighbour is kept only where its balance lies strictly nearer 0 V, one at an end
+        * of the span counting as beyond it
+        let guard = 1e-6 * (span_high - span_low)
+        let centre_distance = abs(centre_lo + centre_hi) / 2
+        if (centre_lo le span_low + guard) or (centre_hi ge span_high - guard)
+          let centre_distance = centre_distance + 1
+        end
+        let neighbour_distance = abs(lo + hi) / 2
+        if (lo le span_low + guard) or (hi ge span_high - guard)
+          let neighbour_distance = neighbour_distance + 1
+        end
+        let trimmed = centre
+        if (neighbour ne centre) and (neighbour_distance lt centre_distance)
+          let trimmed = neighbour
+        end
+        echo "pd_lock trim $&trimmed"
+        let stage = 3
       end
     end
   end
 
   let offset = 0
-  if (stage eq 1) or (stage eq 3)
+  if (stage eq 1) or (stage eq 2)
     let offset = (lo + hi) / 2
   end
-  if stage eq 2
-    let offset = test
+  if stage eq 3
+    let code = trimmed
   end
   let level = supply * (floor(code / 16) % 2)
   alter vt4 dc = level
@@ -176,18 +175,14 @@ while stage lt 4
 
   let word = word + 1
   delete all
-  if stage lt 4
+  if stage lt 3
     let pause = tb + (16 * (word + 1) + 4) * ui
     stop when time > $&pause
-    resume
   end
-end
-
-* the lock words run on from the last read with the trimmed code and no offset
-if {lock}
   resume
 end
-wrdata run.txt v(d) v(clk) v(clkb) v(cmp) v(dec) v(en) v(rst) v(rstb) v(vint) v(vrefpd)
+
+wrdata run.txt v(dq) v(vref) v(d) v(clk) v(clkb) v(cmp) v(dec) v(en) v(rst) v(hold) v(vint) v(vrefpd)
 rusage all
 .endc
 .end

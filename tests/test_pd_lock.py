@@ -8,68 +8,295 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import pd_lock  # noqa: E402
-from model import settle  # noqa: E402
 
-LOGIC = settle.logic_parameters()
 UI = pd_lock.UI
 VDD = 1.2
+PS = 1e-12
 
 
-# pattern generator
+# lock words
 
-@pytest.mark.parametrize("density, words", sorted(pd_lock.LOCK_WORDS.items()))
-def test_pattern_density_is_exact_over_the_run(density, words):
-    levels = pd_lock.pattern(words, density, pd_lock.LOCK_SEED)
-    changes = pd_lock.transitions(levels)
-    assert len(levels) == 16 * words
-    assert len(changes) == round(density * 16 * words)
-    senses = {rising for _, rising in changes}
-    assert senses == {True, False}
+@pytest.mark.parametrize("density", sorted(pd_lock.LOCK_COUNTS))
+def test_lock_plan_holds_the_density_both_senses_and_both_parities(density):
+    plan = pd_lock.lock_plan(density)
+    events = [event for word in plan for event in word]
+    assert len(events) == round(density * 16 * len(plan))
+    assert {rising for _, rising, _ in events} == {True, False}
+    admitted = [event for event in events if event[0] in pd_lock.ADMITTED]
+    for sense in (True, False):
+        assert {boundary % 2 for boundary, rising, _ in admitted if rising == sense} == {0, 1}
+        offsets = {offset for _, rising, offset in admitted if rising == sense}
+        assert min(offsets) <= -16 * PS and max(offsets) >= 16 * PS
+    for word in plan:
+        assert all(0 <= boundary < 16 for boundary, _, _ in word)
+        assert len({boundary for boundary, _, _ in word}) == len(word)
+        assert all(abs(offset) <= 25 * PS for _, _, offset in word)
+    # senses alternate along the run, from the level before it
+    senses = [rising for _, rising, _ in events]
+    assert senses[0] and all(a != b for a, b in zip(senses, senses[1:]))
+    assert pd_lock.lock_plan(density, lead_level=1)[0][0][1] is False
 
 
-def test_pattern_is_seeded():
-    first = pd_lock.pattern(20, 0.1, 3)
-    assert np.array_equal(first, pd_lock.pattern(20, 0.1, 3))
-    assert not np.array_equal(first, pd_lock.pattern(20, 0.1, 4))
+@pytest.mark.parametrize("count", range(2, 17))
+def test_spread_boundaries_keep_the_density_across_the_word(count):
+    for word in (0, 1):
+        chosen = pd_lock.spread_boundaries(count, word)
+        assert len(set(chosen)) == count and 0 <= min(chosen) and max(chosen) < 16
+        assert max(np.diff(chosen)) <= int(np.ceil(16 / count)) + 1
+    assert pd_lock.spread_boundaries(1, 0) != pd_lock.spread_boundaries(1, 1)
 
 
-def test_pattern_refuses_a_density_that_does_not_divide_the_run():
+def test_lock_plan_refuses_a_density_without_words():
     with pytest.raises(pd_lock.BenchError):
-        pd_lock.pattern(15, 0.33, 1)
+        pd_lock.lock_plan(0.3)
+
+
+@pytest.mark.parametrize("density", sorted(pd_lock.LOCK_COUNTS))
+def test_layout_places_the_lock_words_after_the_trim_at_the_shift(density):
+    shift = -37 * PS
+    events, planned, stop = pd_lock.layout("lock", density, shift)
+    first = pd_lock.TRIM_WORDS + 1
+    words = {word for word, _, _, _ in planned}
+    assert min(words) >= first and max(words) <= first + len(pd_lock.LOCK_COUNTS[density]) - 1
+    plan = [event for word in pd_lock.lock_plan(density, 0) for event in word]
+    assert len(planned) == len(plan)
+    times = dict(events)
+    for word, boundary, rising, phase in planned:
+        assert phase == pytest.approx(shift + [o for b, r, o in pd_lock.lock_plan(density)[word - first]
+                                               if b == boundary][0])
+        assert pd_lock.boundary_time(word, boundary) - phase in times
+    # events alternate in sense and run in time order, the last trim transition before the admit window ends
+    assert [rising for _, rising in events] == [k % 2 == 0 for k in range(len(events))]
+    assert all(a[0] < b[0] for a, b in zip(events, events[1:]))
+    trim_end = pd_lock.boundary_time(pd_lock.TRIM_WORDS, pd_lock.ADMITTED[-1] + 1)
+    assert all(time < trim_end or any(time == pd_lock.boundary_time(w, b) - p for w, b, _, p in planned)
+               for time, _ in events)
+    last = max(words)
+    assert stop > pd_lock.BURST_START + (16 * last + 14.5) * UI + pd_lock.READ_AFTER_COMPARE
+
+
+def test_layout_of_the_coarse_and_trim_runs():
+    events, planned, stop = pd_lock.layout("coarse")
+    assert [(word, phase) for word, _, _, phase in planned] == (
+        [(1, pd_lock.COARSE_PHASES[0])] * 4 + [(2, pd_lock.COARSE_PHASES[1])] * 4)
+    assert len(events) == 8
+    assert stop > pd_lock.BURST_START + (16 * 3 + 14.5) * UI
+    events, planned, stop = pd_lock.layout("trim")
+    charge = pd_lock.TRIM_WORDS + 3
+    assert {word for word, _, _, _ in planned} == {charge}
+    assert [phase for _, _, _, phase in planned] == [pd_lock.CARRY_PHASE] * len(pd_lock.CARRY_BOUNDARIES)
+    assert stop > pd_lock.BURST_START + (16 * (pd_lock.TRIM_WORDS + 4) + 14.5) * UI
     with pytest.raises(pd_lock.BenchError):
-        pd_lock.pattern(1, 0.05, 1)
+        pd_lock.layout("other")
 
 
-def test_admitted_counts_boundaries_0_to_10_with_their_sense():
-    levels = np.zeros(48, dtype=np.uint8)
-    # word 1: rises at 0, falls at 5, rises at 10, falls at 11, rises at 15
-    levels[16:21] = 1
-    levels[26:27] = 1
-    levels[31:] = 1
-    # word 2: falls at 3
-    levels[35:] = 0
-    words = pd_lock.admitted(levels, LOGIC)
-    assert words[0] == []
-    assert words[1] == [(0, True), (5, False), (10, True)]
-    assert words[2] == [(3, False)]
-
-
-def test_admitted_refuses_a_part_word():
+def test_data_points_swing_about_the_reference_with_the_driver_edges():
+    points = pd_lock.data_points([(5e-9, True), (6e-9, False)], 10e-9)
+    assert points[0, 1] == pytest.approx(0.4)
+    assert points[:, 1].max() == pytest.approx(0.8)
+    rise = points[2, 0] - points[1, 0]
+    assert rise * 0.8 == pytest.approx(60 * PS)
     with pytest.raises(pd_lock.BenchError):
-        pd_lock.admitted(np.zeros(20, dtype=np.uint8), LOGIC)
+        pd_lock.data_points([(5e-9, False)], 10e-9)
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.data_points([(5e-9, True), (5.01e-9, False)], 10e-9)
 
 
-def test_phase_schedule_steps_only_on_informative_words():
-    counts = [0, 1, 0, 2, 0, 0, 1, 1, 0]
-    phases = pd_lock.phase_schedule(counts, 1, span_ps=60.0, linear=1.0)
-    informative = [1, 3, 6, 7]
-    assert sorted(np.round(phases[informative], 6)) == [-60.0, -20.0, 20.0, 60.0]
-    assert phases[0] == phases[1]
-    assert phases[2] == phases[3]
-    assert phases[4] == phases[5] == phases[6]
-    assert phases[8] == phases[7]
-    # up on every other level, then down
-    assert list(np.round(phases[informative], 6)) == [-60.0, 20.0, 60.0, -20.0]
+# trim search and residual
+
+def comparator(balance_code, step=5.6e-3):
+    """Decisions of a comparator whose balance rises by step a code through 0 V at balance_code."""
+    return lambda code, offset: int(offset > step * (code - balance_code))
+
+
+@pytest.mark.parametrize("balance, expected", [(19.4, 19), (20.6, 21), (3.3, 3), (28.2, 28), (14.87, 15)])
+def test_trim_search_ends_at_the_code_nearest_balance(balance, expected):
+    code, balances, history, out_of_range = pd_lock.trim_search(comparator(balance))
+    assert code == expected
+    assert not out_of_range
+    lo, hi = balances[code]
+    assert lo < 5.6e-3 * (code - balance) < hi
+    assert hi - lo == pytest.approx(0.5e-3)
+    assert history[0][:2] == (16, 0.0)
+    assert all(offset == 0.0 for _, offset, _ in history[:pd_lock.SEARCH_STEPS])
+    assert len(history) == pd_lock.TRIM_WORDS
+
+
+def test_trim_search_keeps_the_centre_or_takes_the_neighbour_whichever_is_nearer():
+    # the successive approximation ends at 14 in both cases, whose neighbour is 15
+    near_centre = pd_lock.trim_search(comparator(14.2))
+    near_neighbour = pd_lock.trim_search(comparator(14.8))
+    first = pd_lock.SEARCH_STEPS
+    for result in (near_centre, near_neighbour):
+        history = result[2]
+        assert history[first - 1][0] == 15
+        assert {code for code, _, _ in history[first:first + pd_lock.OFFSET_STEPS]} == {14}
+        assert {code for code, _, _ in history[first + pd_lock.OFFSET_STEPS:]} == {15}
+        assert set(result[1]) == {14, 15}
+    assert near_centre[0] == 14
+    assert near_neighbour[0] == 15
+
+
+def drifting(first, then, words=pd_lock.SEARCH_STEPS, step=3.5e-3):
+    """A comparator whose balance code moves from first to then after the given number of words."""
+    calls = []
+
+    def decide(code, offset):
+        calls.append(code)
+        balance_code = first if len(calls) <= words else then
+        return int(offset > step * (code - balance_code))
+    return decide
+
+
+def test_trim_search_moves_down_where_the_centre_decides_early_in_both_orders():
+    # the search ends at 15, whose balance then lies above 0 V, so its neighbour is 14
+    for then, expected in ((14.2, 14), (14.8, 15)):
+        code, balances, history, _ = pd_lock.trim_search(drifting(15.1, then))
+        assert history[pd_lock.SEARCH_STEPS + pd_lock.OFFSET_STEPS][0] == 14
+        assert set(balances) == {14, 15}
+        assert code == expected
+
+
+def test_trim_search_stays_on_a_tie():
+    # balances at -2.8 and +2.8 mV lie equally far from 0 V, and the centre stays
+    code, balances, _, _ = pd_lock.trim_search(comparator(14.5))
+    assert code == 14
+    assert balances[14][1] <= 0
+
+
+def test_trim_search_reports_a_one_sided_end():
+    code, _, _, out_of_range = pd_lock.trim_search(lambda code, offset: 1)
+    assert code == 31 and out_of_range
+    code, _, _, out_of_range = pd_lock.trim_search(lambda code, offset: 0)
+    assert code == 0 and out_of_range
+
+
+@pytest.mark.parametrize("threshold", [1.3e-3, -0.4e-3, -2.9e-3, 3.1e-3])
+def test_balance_is_found_by_bisection(threshold):
+    lo, hi = pd_lock.balance(lambda code, offset: int(offset > threshold), 16)
+    assert lo < threshold < hi
+    assert hi - lo == pytest.approx(0.5e-3)
+
+
+def test_balance_intervals_end_on_half_millivolts_and_the_row_limits():
+    for threshold in (-2.05e-3, -1.95e-3, 1.95e-3, 2.05e-3, 0.3e-3):
+        lo, hi = pd_lock.balance(lambda code, offset: int(offset > threshold), 16)
+        assert lo / 0.5e-3 == pytest.approx(round(lo / 0.5e-3))
+        assert (abs((lo + hi) / 2) < 2e-3) == (abs(threshold) < 2e-3)
+
+
+def test_distance_ranks_a_balance_beyond_the_span_last():
+    assert pd_lock.distance((-0.5e-3, 0.0)) == pytest.approx(0.25e-3)
+    assert pd_lock.distance((0.0, 0.5e-3)) == pytest.approx(0.25e-3)
+    assert pd_lock.distance((-4e-3, -3.5e-3)) > 1.0
+    assert pd_lock.distance((3.5e-3, 4e-3)) > 1.0
+
+
+def trim_records(balance_code):
+    records = []
+
+    def decide(code, offset):
+        late = comparator(balance_code)(code, offset)
+        records.append({"word": len(records) + 1, "time": 0.0, "stage": 0, "code": code, "offset": offset,
+                        "late": late})
+        return late
+
+    pd_lock.trim_search(decide)
+    for index, record in enumerate(records):
+        index -= pd_lock.SEARCH_STEPS
+        if index >= 0:
+            record["stage"] = 1 if index < pd_lock.OFFSET_STEPS else 2
+    return records
+
+
+def test_replay_trim_follows_the_records():
+    code, balances = pd_lock.replay_trim(trim_records(14.87))
+    assert code == 15
+    assert balances[15][0] < 5.6e-3 * 0.13 < balances[15][1]
+
+
+@pytest.mark.parametrize("field, change", [("code", 1), ("offset", 1e-3), ("late", 1)])
+def test_replay_trim_refuses_a_record_off_the_search(field, change):
+    records = trim_records(14.87)
+    records[6][field] = (records[6][field] + change) if field != "late" else 1 - records[6]["late"]
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.replay_trim(records)
+
+
+def test_replay_trim_refuses_a_short_or_long_run_and_a_residual_beyond_the_span():
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.replay_trim(trim_records(14.87)[:-1])
+    records = trim_records(14.2)
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.replay_trim(records + [dict(records[-1], word=len(records) + 1)])
+    with pytest.raises(pd_lock.BenchError, match="beyond"):
+        pd_lock.replay_trim(trim_records(40.0))
+
+
+def test_check_records_refuses_a_deck_that_differs_from_the_search():
+    records = trim_records(14.87)
+    code, balances = pd_lock.replay_trim(records)
+    assert pd_lock.check_records(records, code, dict(balances))[0] == 15
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.check_records(records, 14, dict(balances))
+    shifted = {key: (lo + 0.5e-3, hi + 0.5e-3) for key, (lo, hi) in balances.items()}
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.check_records(records, code, shifted)
+
+
+# deck log
+
+GOOD_LOG = """Circuit: pd_lock
+"pd_lock record 1 2.4505E-08 0 16 0 1"
+"pd_lock record 2 3.4505E-08 0 24 0 0"
+"pd_lock record 3 4.4505E-08 1 17 0.001 1"
+"pd_lock balance 17 -0.003 -0.0025 18 0.0005 0.001"
+"pd_lock trim 18"
+"""
+
+
+def test_parse_log_reads_records_and_results():
+    records, trim, balances = pd_lock.parse_log(GOOD_LOG)
+    assert [record["code"] for record in records] == [16, 24, 17]
+    assert records[2]["offset"] == pytest.approx(1e-3)
+    assert [record["late"] for record in records] == [1, 0, 1]
+    assert trim == 18
+    assert balances == {17: (-0.003, -0.0025), 18: (0.0005, 0.001)}
+
+
+@pytest.mark.parametrize("change", [
+    ("0 24 0 0", "0 24 0 x"),
+    ("0 24 0 0", "0 24 0 2"),
+    ("0 24 0 0", "0 40 0 0"),
+    ("1 17 0.001 1", "4 17 0.001 1"),
+    ("record 2", "record 4"),
+    ('"pd_lock trim 18"\n', ""),
+    ('"pd_lock balance 17 -0.003 -0.0025 18 0.0005 0.001"\n', ""),
+    ("18 0.0005 0.001", "18 0.0005 x"),
+    ('"pd_lock trim 18"', '"pd_lock trim x"'),
+])
+def test_parse_log_refuses_a_garbled_or_short_log(change):
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.parse_log(GOOD_LOG.replace(*change))
+
+
+def test_parse_log_refuses_an_empty_log():
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.parse_log("Circuit: pd_lock\n")
+
+
+def test_counts_of_reads_the_transient_counts():
+    assert pd_lock.counts_of("Transient iterations = 6149\nTransient timepoints = 1339\n") == (6149, 1339)
+
+
+@pytest.mark.parametrize("text", [None, "", "x", "nan", "0", "-0.1", "1.5"])
+def test_density_refuses_a_missing_or_garbled_value(text):
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.density_of(text)
+
+
+def test_density_reads_a_number():
+    assert pd_lock.density_of("0.35") == pytest.approx(0.35)
 
 
 # lock estimator
@@ -120,213 +347,7 @@ def test_lock_point_refuses_garbage():
         pd_lock.lock_point([1.0, 2.0, 3.0, 4.0], [0, 1, 1])
 
 
-def test_lock_of_takes_the_counted_words_and_one_sense():
-    records = []
-    for index, phase in enumerate(np.linspace(-40e-12, 40e-12, 9)):
-        rising = index % 2 == 0
-        zero = 15e-12 if rising else -15e-12
-        records.append({"word": index + 1, "late": int(phase > zero), "phases": [phase], "rising": [rising]})
-    records.append({"word": 10, "late": 1, "phases": [], "rising": []})
-    assert pd_lock.lock_of(records, 1, sense=True)[0] == pytest.approx(10e-12)
-    assert pd_lock.lock_of(records, 1, sense=False)[0] == pytest.approx(-20e-12)
-    assert pd_lock.lock_of(records, 1)[0] == pytest.approx(-5e-12)
-
-
-# trim search and residual
-
-def comparator(balance_code, step=5.6e-3):
-    """Decisions of a comparator whose balance rises by step a code through 0 V at balance_code."""
-    return lambda code, offset: int(offset > step * (code - balance_code))
-
-
-@pytest.mark.parametrize("balance, expected", [(19.4, 19), (20.6, 21), (3.3, 3), (28.2, 28), (14.87, 15)])
-def test_trim_search_ends_at_the_code_nearest_balance(balance, expected):
-    code, interval, history, out_of_range = pd_lock.trim_search(comparator(balance))
-    assert code == expected
-    assert not out_of_range
-    assert interval[0] < 5.6e-3 * (code - balance) < interval[1]
-    assert interval[1] - interval[0] == pytest.approx(1e-3)
-    assert history[0][:2] == (16, 0.0)
-    assert all(offset == 0.0 for _, offset, _ in history[:pd_lock.SEARCH_STEPS])
-    assert len(history) in (pd_lock.trim_words(False), pd_lock.trim_words(True))
-
-
-def test_trim_search_keeps_the_centre_or_takes_the_neighbour_whichever_is_nearer():
-    # the successive approximation ends at 14 in both cases, whose neighbour is 15
-    near_centre = pd_lock.trim_search(comparator(14.2))
-    near_neighbour = pd_lock.trim_search(comparator(14.8))
-    first = pd_lock.SEARCH_STEPS
-    for result in (near_centre, near_neighbour):
-        history = result[2]
-        assert history[first - 1][0] == 15
-        assert {code for code, _, _ in history[first:first + pd_lock.OFFSET_STEPS]} == {14}
-        # the neighbour's word runs at the centre's distance from 0 V, on the other side
-        code, offset, _ = history[first + pd_lock.OFFSET_STEPS]
-        assert code == 15 and offset > 0
-    assert near_centre[0] == 14
-    assert len(near_centre[2]) == pd_lock.trim_words(False)
-    assert near_neighbour[0] == 15
-    assert len(near_neighbour[2]) == pd_lock.trim_words(True)
-    assert {code for code, _, _ in near_neighbour[2][first + pd_lock.OFFSET_STEPS + 1:]} == {15}
-
-
-def drifting(first, then, words=pd_lock.SEARCH_STEPS, step=3.5e-3):
-    """A comparator whose balance code moves from first to then after the given number of words."""
-    calls = []
-
-    def decide(code, offset):
-        calls.append(code)
-        balance_code = first if len(calls) <= words else then
-        return int(offset > step * (code - balance_code))
-    return decide
-
-
-def test_trim_search_moves_down_where_the_centre_decides_early_in_both_orders():
-    # the search ends at 15, whose balance then lies above 0 V, so its neighbour is 14
-    for then, expected in ((14.2, 14), (14.8, 15)):
-        code, _, history, _ = pd_lock.trim_search(drifting(15.1, then))
-        neighbour, offset, _ = history[pd_lock.SEARCH_STEPS + pd_lock.OFFSET_STEPS]
-        assert neighbour == 14 and offset < 0
-        assert code == expected
-
-
-def test_trim_search_stays_on_a_tie():
-    # balances at -2.8 and +2.8 mV lie equally far from 0 V, and the centre stays
-    code, interval, _, _ = pd_lock.trim_search(comparator(14.5))
-    assert code == 14
-    assert interval[1] <= 0
-
-
-def test_trim_search_without_confirm_leaves_a_kept_neighbour_unmeasured():
-    code, interval, history, _ = pd_lock.trim_search(comparator(14.8), confirm=False)
-    assert code == 15 and interval is None
-    assert len(history) == pd_lock.trim_words(False)
-    code, interval, _, _ = pd_lock.trim_search(comparator(14.2), confirm=False)
-    assert code == 14 and interval is not None
-
-
-def test_trim_search_reports_a_one_sided_end():
-    code, _, _, out_of_range = pd_lock.trim_search(lambda code, offset: 1)
-    assert code == 31 and out_of_range
-    code, _, _, out_of_range = pd_lock.trim_search(lambda code, offset: 0)
-    assert code == 0 and out_of_range
-
-
-@pytest.mark.parametrize("threshold", [1.3e-3, -0.4e-3, -2.9e-3, 3.1e-3])
-def test_balance_is_found_by_bisection(threshold):
-    lo, hi = pd_lock.balance(lambda code, offset: int(offset > threshold), 16)
-    assert lo < threshold < hi
-    assert hi - lo == pytest.approx(1e-3)
-
-
-def test_balance_intervals_end_on_the_row_limits():
-    # the row's +-2 mV fall on interval ends, so the middle passes exactly when the balance does
-    for threshold in (-2.05e-3, -1.95e-3, 1.95e-3, 2.05e-3):
-        lo, hi = pd_lock.balance(lambda code, offset: int(offset > threshold), 16)
-        assert (abs((lo + hi) / 2) < 2e-3) == (abs(threshold) < 2e-3)
-
-
-def test_distance_ranks_a_balance_beyond_the_span_last():
-    assert pd_lock.distance((-1e-3, 0.0)) == pytest.approx(0.5e-3)
-    assert pd_lock.distance((0.0, 1e-3)) == pytest.approx(0.5e-3)
-    assert pd_lock.distance((-4e-3, -3e-3)) > 1.0
-    assert pd_lock.distance((3e-3, 4e-3)) > 1.0
-
-
-def trim_records(balance_code, confirm=True):
-    records = []
-
-    def decide(code, offset):
-        late = comparator(balance_code)(code, offset)
-        records.append({"word": len(records) + 1, "time": 0.0, "stage": 0, "code": code, "offset": offset,
-                        "late": late})
-        return late
-
-    pd_lock.trim_search(decide, confirm)
-    for index, record in enumerate(records):
-        index -= pd_lock.SEARCH_STEPS
-        if index >= 0:
-            record["stage"] = 1 if index < pd_lock.OFFSET_STEPS else 2 if index == pd_lock.OFFSET_STEPS else 3
-    return records
-
-
-def test_replay_trim_follows_the_records():
-    code, interval = pd_lock.replay_trim(trim_records(14.87), True)
-    assert code == 15
-    assert interval[0] < 5.6e-3 * 0.13 < interval[1]
-    code, interval = pd_lock.replay_trim(trim_records(14.87, False), False)
-    assert code == 15 and interval is None
-
-
-@pytest.mark.parametrize("field, change", [("code", 1), ("offset", 1e-3), ("late", 1)])
-def test_replay_trim_refuses_a_record_off_the_search(field, change):
-    records = trim_records(14.87)
-    records[6][field] = (records[6][field] + change) if field != "late" else 1 - records[6]["late"]
-    with pytest.raises(pd_lock.BenchError):
-        pd_lock.replay_trim(records, True)
-
-
-def test_replay_trim_refuses_a_short_or_long_run_and_a_residual_beyond_the_span():
-    with pytest.raises(pd_lock.BenchError):
-        pd_lock.replay_trim(trim_records(14.87)[:-1], True)
-    records = trim_records(14.2)
-    with pytest.raises(pd_lock.BenchError):
-        pd_lock.replay_trim(records + [dict(records[-1], word=len(records) + 1)], True)
-    with pytest.raises(pd_lock.BenchError, match="beyond"):
-        pd_lock.replay_trim(trim_records(40.0), True)
-
-
-# deck log
-
-GOOD_LOG = """Circuit: pd_lock
-"pd_lock record 1 2.4505E-08 0 16 0 1"
-"pd_lock record 2 3.4505E-08 0 24 0 0"
-"pd_lock record 3 4.4505E-08 1 17 0.001 1"
-"pd_lock trim 17"
-"pd_lock residual -0.003 0"
-"""
-
-
-def test_parse_log_reads_records_and_results():
-    records, trim, residual = pd_lock.parse_log(GOOD_LOG)
-    assert [record["code"] for record in records] == [16, 24, 17]
-    assert records[2]["offset"] == pytest.approx(1e-3)
-    assert [record["late"] for record in records] == [1, 0, 1]
-    assert trim == 17
-    assert residual == (-0.003, 0.0)
-
-
-@pytest.mark.parametrize("change", [
-    ("0 24 0 0", "0 24 0 x"),
-    ("0 24 0 0", "0 24 0 2"),
-    ("0 24 0 0", "0 40 0 0"),
-    ("1 17 0.001 1", "4 17 0.001 1"),
-    ("record 2", "record 4"),
-    ('"pd_lock trim 17"\n', ""),
-    ('"pd_lock residual -0.003 0"', '"pd_lock residual -0.003 x"'),
-    ('"pd_lock trim 17"', '"pd_lock trim x"'),
-])
-def test_parse_log_refuses_a_garbled_or_short_log(change):
-    with pytest.raises(pd_lock.BenchError):
-        pd_lock.parse_log(GOOD_LOG.replace(*change))
-
-
-def test_parse_log_refuses_an_empty_log():
-    with pytest.raises(pd_lock.BenchError):
-        pd_lock.parse_log("Circuit: pd_lock\n")
-
-
-@pytest.mark.parametrize("text", [None, "", "x", "nan", "0", "-0.1", "1.5"])
-def test_density_refuses_a_missing_or_garbled_value(text):
-    with pytest.raises(pd_lock.BenchError):
-        pd_lock.density_of(text)
-
-
-def test_density_reads_a_number():
-    assert pd_lock.density_of("0.35") == pytest.approx(0.35)
-
-
-# measured phases at the pins
+# waveforms of a run
 
 def digital(t, edges, start_level, ramp=30e-12):
     """A 0 to VDD waveform on t with linear ramps centred on the given edge times."""
@@ -339,91 +360,137 @@ def digital(t, edges, start_level, ramp=30e-12):
     return level
 
 
-def synthetic_lock_run(levels, phases_s, clock_delay, late_words):
-    words = len(levels) // 16
-    slot_start = pd_lock.BURST_START - UI / 2
-    stop = pd_lock.BURST_START + (16 * words + 8) * UI
-    t = np.arange(0.0, stop, 1e-12)
-    edges = [pd_lock.BURST_START + k * UI + clock_delay for k in range(16 * words + 8)]
-    clk = digital(t, edges, 0)
-    clkb = digital(t, edges, 1)
-    crossings = [slot_start + boundary * UI - phases_s[boundary // 16] + 40e-12
-                 for boundary, _ in pd_lock.transitions(levels)]
-    data = digital(t, crossings, 0)
-    compares = [pd_lock.BURST_START + (16 * word + 14) * UI + clock_delay + 100e-12 for word in range(words)]
-    cmp = digital(t, [time for start in compares for time in (start, start + UI)], 0)
-    decision_edges = []
-    state = 0
+def synthetic_run(mode, density=None, shift=0.0, clock_delay=55e-12, late_words=(), values=None, en_from=None):
+    """Waveforms of a run as the deck would write them: the data 40 ps after the source's lead,
+    the clocks clock_delay after the source, one compare a word and VINT at a level a word."""
+    events, planned, stop = pd_lock.layout(mode, density, shift)
+    words = {"coarse": 4, "trim": pd_lock.TRIM_WORDS + 5}.get(mode, max(word for word, _, _, _ in planned) + 1)
+    t = np.arange(0.0, stop, 2e-12)
+    edges = [pd_lock.BURST_START + k * UI + clock_delay for k in range(int(stop / UI))]
+    edges = [edge for edge in edges if edge < stop - UI]
+    data_delay = pd_lock.DATA_LEAD + 40e-12
+    compares = [pd_lock.BURST_START + (16 * word + 14.5) * UI + clock_delay + 100e-12 for word in range(words)]
+    compares = [c for c in compares if c + UI < stop]
+    values = values if values is not None else [1e-3 * (word % 5 - 2) for word in range(len(compares))]
+    vint = np.full_like(t, 0.6)
+    for word, start in enumerate(compares):
+        begin = compares[word - 1] + UI if word else 0.0
+        vint[(t >= begin) & (t < start + UI)] = 0.6 + values[word]
+    decision_edges, state = [], 0
     for word, start in enumerate(compares):
         if int(word in late_words) != state:
             decision_edges.append(start + 300e-12)
             state = 1 - state
-    dec = digital(t, decision_edges, 0)
-    return {"time": t, "v(d)": data, "v(clk)": clk, "v(clkb)": clkb, "v(cmp)": cmp, "v(dec)": dec}
+    en_from = en_from if en_from is not None else pd_lock.hold_release_time() + 3.5 * UI
+    wave = {"time": t,
+            "v(clk)": digital(t, edges, 0), "v(clkb)": digital(t, edges, 1),
+            "v(d)": digital(t, [time + data_delay for time, _ in events], 0),
+            "v(cmp)": digital(t, [time for start in compares for time in (start, start + UI)], 0),
+            "v(dec)": digital(t, decision_edges, 0),
+            "v(en)": np.where(t > en_from, VDD, 0.0),
+            "v(vint)": vint, "v(vrefpd)": np.full_like(t, 0.6)}
+    return wave, planned, compares
 
 
-def test_word_records_measure_the_phase_with_the_clock_late_positive():
-    levels = pd_lock.pattern(5, 0.2, 1)
-    phases_s = np.array([0.0, 30e-12, -20e-12, 10e-12, 0.0])
-    wave = synthetic_lock_run(levels, phases_s, clock_delay=55e-12, late_words={1, 3})
-    records = pd_lock.word_records(wave, VDD, pd_lock.BURST_START - UI / 2, levels, phases_s, LOGIC)
-    assert [record["late"] for record in records] == [0, 1, 0, 1, 0]
-    admitted = pd_lock.admitted(levels, LOGIC)
-    for record, found, phase in zip(records, admitted, phases_s):
-        assert len(record["phases"]) == len(found)
-        assert record["rising"] == [rising for _, rising in found]
-        # the data cross 40 ps and the clock 55 ps after their sources: 15 ps more lateness
-        for measured in record["phases"]:
-            assert measured == pytest.approx(phase + 15e-12, abs=0.5e-12)
+def test_compares_readings_and_decisions_of_each_word():
+    wave, _, placed = synthetic_run("coarse", late_words={2})
+    times = pd_lock.compares(wave, VDD, 4)
+    assert times == pytest.approx(placed, abs=2e-12)
+    assert pd_lock.readings(wave, times) == pytest.approx([-2e-3, -1e-3, 0.0, 1e-3], abs=1e-9)
+    assert list(pd_lock.decisions(wave, VDD, times[:3])) == [0, 0, 1]
 
 
-def test_word_records_refuse_a_missing_data_edge():
-    levels = pd_lock.pattern(5, 0.2, 1)
-    phases_s = np.zeros(5)
-    wave = synthetic_lock_run(levels, phases_s, 55e-12, set())
-    levels = levels.copy()
-    levels[40:] ^= 1
+def test_compares_refuse_a_missing_or_misplaced_strobe():
+    wave, _, _ = synthetic_run("coarse")
     with pytest.raises(pd_lock.BenchError):
-        pd_lock.word_records(wave, VDD, pd_lock.BURST_START - UI / 2, levels, phases_s, LOGIC)
-
-
-def test_word_records_refuse_a_missing_compare():
-    levels = pd_lock.pattern(5, 0.2, 1)
-    phases_s = np.zeros(5)
-    wave = synthetic_lock_run(levels, phases_s, 55e-12, set())
-    wave["v(cmp)"] = np.zeros_like(wave["time"])
+        pd_lock.compares(wave, VDD, 5)
+    late = dict(wave, **{"v(cmp)": np.roll(wave["v(cmp)"], int(3 * UI / 2e-12))})
     with pytest.raises(pd_lock.BenchError):
-        pd_lock.word_records(wave, VDD, pd_lock.BURST_START - UI / 2, levels, phases_s, LOGIC)
-
-
-def synthetic_trim_run(words, en_rise=None, drop_compare=None, stop=None):
-    stop = stop or pd_lock.BURST_START + (16 * (words + 1) + 4.2) * UI
-    t = np.arange(0.0, stop, 2e-12)
-    compares = [pd_lock.BURST_START + (16 * word + 14.5) * UI for word in range(words + 2)]
-    compares = [c for k, c in enumerate(compares) if k != drop_compare and c + UI < stop]
-    cmp = digital(t, [time for start in compares for time in (start, start + UI)], 0)
-    en = digital(t, [en_rise, en_rise + UI] if en_rise else [], 0)
-    return {"time": t, "v(cmp)": cmp, "v(en)": en}
-
-
-def test_check_trim_passes_a_held_run_with_a_compare_every_word():
-    pd_lock.check_trim(synthetic_trim_run(9), VDD, LOGIC, False, 9)
-
-
-@pytest.mark.parametrize("change", [{"en_rise": 40e-9}, {"drop_compare": 4},
-                                    {"stop": pd_lock.BURST_START + (16 * 10 + 2) * UI}])
-def test_check_trim_refuses_en_in_a_trim_word_a_missing_compare_or_a_short_run(change):
+        pd_lock.compares(late, VDD, 4)
     with pytest.raises(pd_lock.BenchError):
-        pd_lock.check_trim(synthetic_trim_run(9, **change), VDD, LOGIC, False, 9)
+        pd_lock.decisions(wave, VDD, [wave["time"][-1]])
 
 
-def test_check_trim_allows_en_after_the_hold_release_of_a_lock_run():
-    words = pd_lock.trim_words()
-    stop = pd_lock.BURST_START + (16 * (words + 2) + 4) * UI
-    wave = synthetic_trim_run(words, en_rise=pd_lock.hold_release_time(16) + 2.5 * UI, stop=stop)
-    pd_lock.check_trim(wave, VDD, LOGIC, True, words)
+def test_measured_words_read_the_phase_with_the_clock_late_positive():
+    shift = -12 * PS
+    wave, planned, _ = synthetic_run("lock", 0.2, shift)
+    words = pd_lock.TRIM_WORDS + 1 + len(pd_lock.LOCK_COUNTS[0.2])
+    times = pd_lock.compares(wave, VDD, words)
+    first = pd_lock.TRIM_WORDS + 1
+    measured = pd_lock.measured_words(wave, VDD, times, planned, first, words - 1)
+    # the clocks cross 55 ps and the data 40 ps after their sources, so 15 ps more lateness
+    for word, boundary, rising, phase in planned:
+        record = measured[word]
+        index = record["placed"].index(phase) if record["placed"].count(phase) == 1 else None
+        if index is not None:
+            assert record["phases"][index] == pytest.approx(phase + 15 * PS, abs=0.5 * PS)
+            assert record["rising"][index] == rising
+    assert pd_lock.source_offset(measured) == pytest.approx(15 * PS, abs=0.5 * PS)
+    assert {p for record in measured.values() for p in record["parity"]} == {0, 1}
+    for word, record in measured.items():
+        kept = pd_lock.admitted_only(record)
+        boundaries = [b for w, b, _, _ in planned if w == word]
+        assert len(kept["phases"]) == sum(b in pd_lock.ADMITTED for b in boundaries)
+        assert kept["rising"] == [r for r, flag in zip(record["rising"], record["admitted"]) if flag]
+
+
+def test_measured_words_refuse_a_missing_edge_or_a_wrong_sense():
+    wave, planned, _ = synthetic_run("lock", 0.05)
+    words = pd_lock.TRIM_WORDS + 1 + len(pd_lock.LOCK_COUNTS[0.05])
+    times = pd_lock.compares(wave, VDD, words)
+    first = pd_lock.TRIM_WORDS + 1
+    with pytest.raises(pd_lock.BenchError, match="crossings"):
+        pd_lock.measured_words(wave, VDD, times, planned[:-1], first, words - 1)
+    moved = [(w, b + (k == 3), r, p) for k, (w, b, r, p) in enumerate(planned)]
+    with pytest.raises(pd_lock.BenchError, match="follow"):
+        pd_lock.measured_words(wave, VDD, times, moved, first, words - 1)
+    flipped = [(w, b, not r, p) for w, b, r, p in planned]
+    with pytest.raises(pd_lock.BenchError, match="sense"):
+        pd_lock.measured_words(wave, VDD, times, flipped, first, words - 1)
+
+
+def test_check_hold_passes_en_after_the_release_and_refuses_it_before():
+    wave, _, _ = synthetic_run("trim")
+    times = pd_lock.compares(wave, VDD, pd_lock.TRIM_WORDS + 5)
+    pd_lock.check_hold(wave, VDD, times)
+    early, _, _ = synthetic_run("trim", en_from=pd_lock.BURST_START + 40 * UI)
+    with pytest.raises(pd_lock.BenchError, match="HOLD"):
+        pd_lock.check_hold(early, VDD, times)
+    never, _, _ = synthetic_run("trim", en_from=1.0)
+    with pytest.raises(pd_lock.BenchError, match="low"):
+        pd_lock.check_hold(never, VDD, times)
+
+
+def test_balance_reading_adds_the_bisected_offset_to_the_words_own_reading():
+    records = trim_records(14.87)
+    code, balances = pd_lock.replay_trim(records)
+    values = np.zeros(pd_lock.TRIM_WORDS + 1)
+    for record in records:
+        values[record["word"]] = -5e-3 if record["code"] == code and record["stage"] else 9e-3
+    level, spread = pd_lock.balance_reading(records, values, code, balances)
+    assert level == pytest.approx(-5e-3 + sum(balances[code]) / 2)
+    assert spread == pytest.approx(0.0)
     with pytest.raises(pd_lock.BenchError):
-        pd_lock.check_trim(wave, VDD, LOGIC, False, words)
+        pd_lock.balance_reading(records[:-2], values, code, balances)
+
+
+def test_read_wave_refuses_a_missing_vint_column_or_garbled_numbers(tmp_path):
+    names = ["time"] + pd_lock.WAVE_NAMES
+    rows = [" ".join(f"{k * 1e-12 + i:.3e}" for i in range(len(names))) for k in range(3)]
+    good = tmp_path / "good.txt"
+    good.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    assert set(pd_lock.read_wave(good)) == set(names)
+    missing = tmp_path / "missing.txt"
+    missing.write_text(" ".join(n for n in names if n != "v(vint)") + "\n"
+                       + "\n".join(r.rsplit(" ", 2)[0] + " " + r.rsplit(" ", 1)[1] for r in rows) + "\n")
+    with pytest.raises(pd_lock.BenchError, match="vint"):
+        pd_lock.read_wave(missing)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" ".join(names) + "\n" + rows[0] + "\n" + rows[1].replace("e", "x", 1) + "\n")
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.read_wave(garbled)
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.read_wave(tmp_path / "absent.txt")
 
 
 # deck and instances
@@ -432,71 +499,26 @@ ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGN
 
 
 def test_deck_fills_every_field_and_holds_the_lane_blocks():
-    levels, phases_s, stop = pd_lock.run_layout(LOGIC, 0.5)
-    text = pd_lock.deck(ENV, levels, phases_s, stop, True)
+    events, _, stop = pd_lock.layout("lock", 0.5, 0.0)
+    text = pd_lock.deck(ENV, "lock", events, stop)
     assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
-    for field in ("{ui}", "{tb}", "{stop}", "{tmax}", "{offset_steps}", "{offset_low}", "{confirm}", "{lock}"):
-        assert field not in text
-    for instance in ("pd_core", "pd_timer", "sampler", "rx_vref", "vdata datasrc", "run.txt"):
+    assert set(re.findall(r"\{[a-z_]+\}", text)) == {"{vdd}"}
+    for instance in ("pd_core", "pd_timer", "sampler", "rx_vref", "rx_amp", "dsk_delay", "vdata datasrc",
+                     "run.txt", "xmatch vdd 0 pd_amp 0 0 0 0 vdd d datab dsk_delay",
+                     "xamp vdd 0 dq vref pd_amp rx_amp", "xtrim vdd 0 clkin p0 p1 p2 p3 p4 clk clkb dsk_delay"):
         assert instance in text
-    release = pd_lock.hold_release_time(16)
+    release = pd_lock.hold_release_time()
     assert f"vhold holdsrc 0 pwl(0 1.14 {release:.6e} 1.14" in text
-    assert "let confirm = 0" in text and "if 1" in text
-    levels, phases_s, stop = pd_lock.run_layout(LOGIC)
-    trim_only = pd_lock.deck(ENV, levels, phases_s, stop, False)
-    assert "vhold holdsrc 0 1.14" in trim_only
-    assert "let confirm = 1" in trim_only and "if 0" in trim_only
+    assert "let stage = 0" in text
+    events, _, stop = pd_lock.layout("coarse")
+    coarse = pd_lock.deck(ENV, "coarse", events, stop)
+    assert "vhold holdsrc 0 0" in coarse and "let stage = 3" in coarse
 
 
 def test_hold_falls_between_the_admit_window_and_edge_15():
-    release = pd_lock.hold_release_time(16)
-    word = pd_lock.first_lock_word() - 1
-    start = pd_lock.BURST_START + 16 * word * UI
-    assert start + (LOGIC["ADMIT_LAST"] + 1) * UI < release < start + 14.5 * UI
-    assert release < pd_lock.trim_read_time(16) < start + 30 * UI
-
-
-@pytest.mark.parametrize("density", sorted(pd_lock.LOCK_WORDS))
-def test_run_layout_places_the_lock_words_after_the_trim(density):
-    levels, phases_s, stop = pd_lock.run_layout(LOGIC, density)
-    first = pd_lock.first_lock_word()
-    words = len(levels) // 16
-    assert words == first + pd_lock.LOCK_WORDS[density]
-    assert len(phases_s) == words
-    assert np.all(phases_s[:first] == 0)
-    assert np.max(np.abs(phases_s[first:])) == pytest.approx(pd_lock.PHASE_SPAN_PS * 1e-12)
-    # exactly the pattern's transitions in the lock words, none added where they join the trim data
-    lock = pd_lock.transitions(levels[16 * first:], lead=int(levels[16 * first - 1]))
-    assert len(lock) == round(density * 16 * pd_lock.LOCK_WORDS[density])
-    assert stop == pytest.approx(pd_lock.BURST_START + (16 * (words - 1) + 14) * UI + pd_lock.READ_AFTER_COMPARE + UI)
-
-
-@pytest.mark.parametrize("density", sorted(pd_lock.LOCK_WORDS))
-def test_lock_schedule_places_a_known_lock_between_its_nearest_levels(density):
-    levels, phases_s, _ = pd_lock.run_layout(LOGIC, density)
-    first = pd_lock.first_lock_word()
-    found = pd_lock.admitted(levels[16 * first:], LOGIC, lead=int(levels[16 * first - 1]))
-    phases = phases_s[first:]
-    for truth in (-41e-12, -12e-12, 0.5e-12, 7e-12, 26e-12, 44e-12):
-        records = [{"late": int(phase > truth), "phases": [phase] * len(admits),
-                    "rising": [rising for _, rising in admits]} for phase, admits in zip(phases, found)]
-        estimate, (below, above), wrong = pd_lock.lock_of(records, 1)
-        assert wrong == 0
-        assert below < truth < above
-        assert abs(estimate - truth) <= (above - below) / 2
-        assert above - below <= 40e-12
-
-
-def test_run_layout_of_the_trim_alone_ends_after_its_longest_read():
-    levels, phases_s, stop = pd_lock.run_layout(LOGIC)
-    assert stop == pytest.approx(pd_lock.trim_read_time(16, True) + 0.2 * UI)
-    assert len(phases_s) == pd_lock.trim_words(True) + 2
-    assert np.all(phases_s == 0)
-
-
-def test_run_layout_refuses_a_density_without_a_layout():
-    with pytest.raises(pd_lock.BenchError):
-        pd_lock.run_layout(LOGIC, 0.3)
+    release = pd_lock.hold_release_time()
+    start = pd_lock.BURST_START + 16 * pd_lock.TRIM_WORDS * UI
+    assert start + (pd_lock.ADMITTED[-1] + 1) * UI < release < start + 14.5 * UI
 
 
 def ports_of(netlist, name):
@@ -518,3 +540,60 @@ def test_every_pd_timer_instance_has_the_hold_port():
         assert lines, f"{path.name} holds no pd_timer"
         for line in lines:
             assert len(line) - 2 == len(ports), f"{path.name}: {' '.join(line)}"
+
+
+# lock figures from the fit
+
+def detector_words(noise=0.05e-3, counts=(1, 1, 0, 1, 2, 1, 0, 3, 1, 2, 1, 1), seed=4):
+    """Words of a detector with rising zero +12 ps and falling zero -8 ps at 0.5 mV/ps each, no
+    pedestal and a carry of 0.3."""
+    rng = np.random.default_rng(seed)
+    words, previous = [], 0.0
+    for index, count in enumerate(counts):
+        rising = [bool((index + k) % 2) for k in range(count)]
+        phases = [rng.uniform(-25, 25) * PS for _ in rising]
+        reading = sum(0.5e-3 / PS * (p - (12 * PS if r else -8 * PS)) for p, r in zip(phases, rising))
+        reading += 0.3 * previous + rng.normal(0, noise)
+        words.append({"reading": reading, "previous": previous, "phases": phases, "rising": rising})
+        previous = reading
+    return words
+
+
+def test_lock_figures_from_a_known_detector():
+    words = detector_words()
+    latch = [int(word["reading"] > 0) for word in words]
+    figures, problems = pd_lock.lock_figures(words, latch, 0.25e-3)
+    assert problems == []
+    assert figures["error_rise_ps"] == pytest.approx(12, abs=1)
+    assert figures["error_fall_ps"] == pytest.approx(-8, abs=1)
+    assert figures["lock_ps"] == pytest.approx(2, abs=1)
+    assert figures["carry_pct"] == pytest.approx(30, abs=2)
+    ends = [figures[f"{name}_ps"] + sign * figures[f"{name}_uncertainty_ps"]
+            for name in ("error_rise", "error_fall", "lock") for sign in (-1, 1)]
+    assert figures["error_ps"] == pytest.approx(max(ends, key=abs))
+    assert figures["error_ps"] > 12
+    assert figures["lock_uncertainty_ps"] == max(figures[f"{name}_uncertainty_ps"]
+                                                 for name in ("error_rise", "error_fall", "lock"))
+
+
+def test_lock_figures_list_a_contradicting_decision_and_a_large_residual():
+    words = detector_words()
+    latch = [int(word["reading"] > 0) for word in words]
+    index = int(np.argmax([abs(word["reading"]) for word in words]))
+    latch[index] = 1 - latch[index]
+    _, problems = pd_lock.lock_figures(words, latch, 0.25e-3)
+    assert len(problems) == 1 and "against" in problems[0]
+    noisy = detector_words(noise=4e-3)
+    _, problems = pd_lock.lock_figures(noisy, [int(word["reading"] > 0) for word in noisy], 0.25e-3)
+    assert any("residual" in problem for problem in problems)
+
+
+def test_lock_figures_refuse_too_few_words_or_a_falling_slope():
+    words = detector_words()[:8]
+    with pytest.raises(pd_lock.BenchError, match="no lock"):
+        pd_lock.lock_figures(words, [int(word["reading"] > 0) for word in words], 0.25e-3)
+    words = detector_words()
+    for word in words:
+        word["phases"] = [-phase for phase in word["phases"]]
+    with pytest.raises(pd_lock.BenchError, match="no lock"):
+        pd_lock.lock_figures(words, [int(word["reading"] > 0) for word in words], 0.25e-3)
