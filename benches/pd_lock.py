@@ -60,8 +60,9 @@ FALL_PHASES_PS = (16, -24, 24, -8, -16, 8, 24, -24, 0, -8)
 LOGIC = settle.logic_parameters()
 ADMITTED = range(LOGIC["ADMIT_FIRST"], LOGIC["ADMIT_LAST"] + 1)
 
-# carry words of the trim run: empty, empty, one with a large phase charge, empty
-CARRY_PHASE = -40e-12
+# carry words of the trim run: empty, empty, one with a large phase charge, empty; the charge
+# word sits late of the zero at every corner (-72 to +23 ps at the source)
+CARRY_PHASE = 60e-12
 CARRY_BOUNDARIES = (2, 4, 6, 8)
 MIN_CARRY_CHARGE = 20e-3
 

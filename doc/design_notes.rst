@@ -210,87 +210,129 @@ In-place trim control
         - 5, 2
 
 Lock bench circuit
-   benches/pd_lock.py fills the deck benches/pd_lock.sp and runs it in one ngspice process. The deck holds rx_vref, pd_core, pd_timer and a sampler as the detector's comparator, connected as in rx_centre (INP on VINT, INN on VREFPD, CAL low, DEC loaded by 5 fF). D, CLK and CLKB are driven through kit inverters (inv_2, then inv_4) that stand in for the deskew cells' output drivers, from pwl and pulse sources behind 40 Ω and 50 Ω with 50 ps and 40 ps edges, and each carries its wire load from rx_centre. RSTB and HOLD come from the bench through two inv_1 each. The trim and the lock words run in one transient from a single operating point, with one pwl source carrying the data of both.
+   benches/pd_lock.py fills the deck benches/pd_lock.sp and runs it. The deck holds the detector as rx_centre connects it: rx_vref, the detector's own rx_amp with INN on VREF, the matching dsk_delay at code 16 (``xmatch``, its CLK output on pd_core's D), the phase-trim dsk_delay at code 16 (``xtrim``) between the clock source and pd_core's CLK and CLKB, pd_core, pd_timer and a sampler as the comparator (INP on VINT through the bench offset, INN on VREFPD, CAL low, DEC loaded by 5 fF), each net with its wire load from rx_centre. DQ0 comes from a pwl source behind 40 Ω with 150 fF at the pad, swinging 0.4 to 0.8 V with 60 ps edges. These are the far-end driver's levels without the channel's loss, so at slow the data sit 30 mV above VREF (0.57 V) on average, as in the lane. The clock is one pulse source behind 50 Ω with 40 ps edges, and RSTB and HOLD come through two inv_1 each. The data source leads the clock source by 120 ps, about the amplifier's delay, so that phase 0 at the source lands near phase 0 at the pins (−1.9 ps at slow).
 
-Trim run
-   The gate opens with HOLD high and PRBS7 data on D. Word 0 is held in reset, and every later word gives one decision, which the control section reads from the comparator's latch 4 UI into the next word. The next code and bench offset are applied at the same point, where CMP is low and VINT floats, so the trim inputs switch only while the comparator is in reset. This saves the gate gap that the logic spends on every code.
+   Every phase is taken at pd_core's pins by ``model.measure.detector_phases``. A word's reading is VINT − VREFPD 60 ps before its CMP rises at the pins, after every admitted sequence has ended and before the comparator's kick-back or RST act, and its decision is the latch 1.5 UI after CMP. Every transition placed must cross once at D, with the same delay from its source edge within a quarter UI and the sense placed, and every word must have one CMP, 16 UI after the one before.
 
-   The search is the logic's successive approximation from code 16, one word a bit at zero bench offset, a late decision keeping the bit because the comparator's offset rises with code. The resulting code (the centre) is then bisected for its balance, the bench offset at which its decisions change, over ±4 mV in three words, starting at 0 V. The bench offset is a voltage source in series with the comparator's INP, so a positive balance means that VINT must sit above VREFPD for a late decision, as pd_residual_mv, and a late decision puts the balance below the offset. One word of the neighbour on the side that the centre's first decision points to then runs at the centre's distance from 0 V on the far side (at +4 mV or −4 mV where the centre's balance lies beyond the span). The neighbour is kept only if that word shows its balance strictly nearer 0 V, which is the logic's rule of keeping the neighbour only where its decisions balance better.
+Trim
+   The gate opens with HOLD high and PRBS7 data on D. Word 0 is held in reset, and each later word gives one decision, which the control section reads from the latch 4 UI into the next word, where it also applies the next code and bench offset. The search is the logic's successive approximation from code 16, one word a bit at zero offset, a late decision keeping the bit. The resulting code (the centre) and then its neighbour, on the side to which the centre's balance points, are each bisected over ±4 mV in four words from 0 V. The bench offset is a voltage source in series with INP, and a late decision puts the balance below the offset. Each balance is then known within 0.5 mV, on an interval whose ends are multiples of 0.5 mV, so the row's ±2 mV fall on interval ends. The code whose interval middle lies nearer 0 V is kept, and the centre stays on a tie or where the neighbour's interval ends on the span. This is the noiseless form of the logic's rule of keeping the neighbour only where its decisions balance better. The trim therefore always takes 13 words, so the words after it can be laid out before the run. The script replays the echoed decisions through its own copy of the search and refuses a run whose codes or offsets differ from it, or whose kept balance lies beyond the span.
 
-   The transient is noiseless, so a count of decisions at one code is one-sided wherever the code sits more than a fraction of a millivolt from balance, and a count cannot tell which of two one-sided codes lies nearer balance. In the logic the comparator's input noise (0.84 to 0.86 mV rms in the parameter files) spreads the 64 decisions of a step, and the more balanced count belongs to the code nearer balance. The bench measures that distance by bisection instead.
+   The residual (pd_trim_residual) is the kept code's interval middle. The balance in VINT's terms is the mean reading of the kept code's four bisection words plus that middle: with that offset at INP its decisions change, so with none they change where VINT − VREFPD reaches the balance before the compare. HOLD falls 12 UI into the last trim word, after its admit window has shut and before edge 15, and the next word takes the kept code and a zero offset 4 UI in, before its compare.
 
-   bench pd_trim (``python3 benches/pd_lock.py --trim-only``) bisects a kept neighbour in three more words, so its run holds 9 or 12 trim words. The residual is the middle of the chosen code's last 1 mV interval. The intervals end on whole millivolts, so the row's ±2 mV limits fall on interval ends and the middle lies inside them exactly when the balance does. A residual beyond ±4 mV fails the run. The script replays the echoed decisions through its own copy of the search and refuses a run whose codes or offsets differ from it, or one that ends at code 0 or 31 with its balance beyond the span.
+Carry
+   In bench pd_trim (``python3 benches/pd_lock.py --trim-only``) four words follow the trim with EN free and the kept code: an empty word, a second empty word whose reading is the pedestal, a word with four transitions (boundaries 2, 4, 6 and 8) at −40 ps at the source, and an empty word. carry_pct is the last word's reading less the pedestal, in % of the charge word's reading less the pedestal. A charge word within 20 mV of the pedestal fails the run.
 
-Lock run
-   In bench pd_lock the trim takes 9 words and no bisection follows a kept neighbour. HOLD falls 12 UI into the last trim word, after its admit window has shut and before edge 15, so EN is free from the next word on, and that word takes the trimmed code and a zero bench offset 4 UI in, before its compare. The lock words follow at once, with no second operating point or reset word. pd_lock prints the trim code but no residual, which is bench pd_trim's.
+Placement
+   pd_lock runs two ngspice processes, because the lock words must lie within about ±25 ps of the lock, where the reading is linear, and the lock is not known before the run. The first runs word 0, then two words of four transitions (boundaries 2, 5, 7 and 10) at −30 and +30 ps at the source, then an empty word, at code 16 with HOLD low, and stops after the last reading. The empty word's reading over the second word's gives the carry, and the two readings, the second cleared of the first's carry, are interpolated for the mixed zero with the pedestal taken as 0. The second process runs word 0, the 13 trim words and 10 lock words in one transient, with the lock words centred on that zero.
 
-   The script generates the lock data. Over 15 words at density 0.05, 10 at densities 0.1 to 0.35 and 8 at 0.5, exactly density × 16 transitions a word on average are placed at boundaries drawn without replacement (seed 5), so rising and falling transitions alternate, and the first lock word continues from the trim data's last level. A word counts when it holds at least MIN_TRANS_RESET transitions at boundaries ADMIT_FIRST to ADMIT_LAST, read from the logic package. The clock phase moves only between counted words, over levels from −72 ps to +72 ps that lie closer together near zero, every other level going up and the rest coming down. A word that does not count takes the phase of the next one. The data are shifted against a fixed clock.
-
-   Every figure is read from the run's waveforms. Each transition placed must cross exactly once at the D pin, and each word's CMP must rise within one UI of edge 14. A transition's phase is the next CLK or CLKB rise at pd_core's pins less its crossing at D and half a UI, so it is positive when the clock is late of the eye centre, with the sign of pd_zero_ps. A word's phase is the mean over its admitted transitions, and its decision is the latch 6 UI after its CMP.
-
-   The lock (error_ps) is the phase at which the decisions balance, taken as the threshold that leaves the fewest counted words on the wrong side (late below it or early above it). Where several thresholds tie, the lock lies midway between the word phases just outside the lowest and the highest of them, and their distance is printed as lock_window_ps, with the number of words left on the wrong side as lock_wrong_words. A run in which every word decides alike, or whose decisions fit a swapped sign as well or better, fails. The same estimator on the words whose admitted transitions are all rising, or all falling, gives error_rise_ps and error_fall_ps where at least four such words exist and their decisions place a lock.
-
-   With 6 to 10 counted words the phase levels lie 7.4 to 39 ps apart (15 ps apart from −7.5 to +7.5 ps at density 0.05, 7.4 ps from −3.7 to +3.7 ps at 0.2 and 0.35). For a detector whose decisions follow the phase alone, the lock then lies between the two levels that enclose the true one, and the unit tests hold that bound at every density.
-
-Lock figures
-   The figures below come from ``signoff sim signoff/rdphy.toml pd_lock --corner slow -j 2`` and ``signoff sim signoff/rdphy.toml pd_trim --corner CORNER``, one corner a run, with pd_core extracted and the comparator, timer and reference as schematics. The earlier figures are those of the last clean CI run, with the earlier bench (two words a bit, six for the centre and its neighbour, 4 bisection words over ±6 mV, and a second transient for the lock with 14 to 29 words).
+   The lock words hold exactly the density's transitions a bit. Each word's transitions are spread evenly over its 16 boundaries, so the data are as dense inside the admit window as outside it. A lone transition sits at boundary 5 or 6, and the first boundary moves by one from word to word, so that both senses meet both clock parities among the admitted transitions at every density. Rising transitions step through −24, +8, −8, +24, +16, −16, 0, +24, −24 and +8 ps about the coarse lock, one level for each word that holds any, and falling ones through +16, −24, +24, −8, −16, +8, +24, −24, 0 and −8 ps, so that the two senses' phases are not tied to each other.
 
    .. list-table::
       :header-rows: 1
 
       * - Density
-        - Earlier lock (ps, window, wrong words)
-        - Lock (ps, window, wrong words)
-        - Trim code
-        - CPU earlier, now
+        - Transitions in the 10 lock words
+        - Admitted (rising, falling)
       * - 0.05
-        - +32.7, 43.8, 1 of 11
-        - +4.3, 144.3, 2 of 6
-        - 17, 18
-        - 919 s, 430 s
+        - 1, 1, 0, 1, 1, 1, 0, 1, 1, 1
+        - 8 (4, 4)
       * - 0.1
-        - +14.1, 9.3, 1 of 13
-        - failed, the 7 counted words fit a swapped sign as well
-        - 17, 18
-        - 786 s, 340 s
+        - 2, 1, 2, 0, 2, 2, 1, 2, 2, 2
+        - 16 (8, 8)
       * - 0.2
-        - +18.2, 22.5, 2 of 13
-        - +9.8, 13.9, 1 of 10
-        - 17, 18
-        - 722 s, 388 s
+        - 4, 3, 4, 0, 4, 4, 3, 4, 3, 3
+        - 23 (11, 12)
       * - 0.35
-        - −46.5, 44.7, 5 of 14
-        - −9.4, 32.2, 2 of 10
-        - 17, 18
-        - 735 s, 388 s
+        - 6, 5, 6, 0, 7, 6, 7, 6, 7, 6
+        - 38 (19, 19)
       * - 0.5
-        - −1.9, 9.1, 1 of 14
-        - +3.7, 39.6, 1 of 8
-        - 17, 18
-        - 720 s, 382 s
+        - 9, 8, 9, 0, 10, 9, 8, 9, 9, 9
+        - 57 (29, 28)
 
-   The lock moved by 28 ps at density 0.05 and 37 ps at 0.35, and the run at 0.1 no longer places a lock, so with the present core the shorter lock run is not a like-for-like saving. The estimate rests on 6 to 10 counted words where it had 11 to 14, and the decisions at slow follow the words before them (see Integrator reset at slow), so a different set of words gives a different lock. The trim code at slow is now 18, whose balance lies between 0 and +1 mV, where the earlier search kept 17 at −1.88 mV. The run at 0.5 took 294 CPU s in an earlier run with the same 32,158 iterations, so the CPU times above carry about a quarter of variation from the load on the machine.
+Lock from the integrator
+   model/lock_fit.py fits the reading less the balance of every lock word, by least squares, on a constant (the pedestal), the numbers of admitted rising and falling transitions, the sums of their phases, and the previous word's reading less the balance (the carry). The locks are defined from the fit with the previous word at balance.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Phase at which the reading equals the balance
+      * - error_rise_ps
+        - a word of one rising transition
+      * - error_fall_ps
+        - a word of one falling transition
+      * - lock_ps
+        - a word of one rising and one falling transition at the same phase
+
+   Each lock's uncertainty (``error_rise_uncertainty_ps`` and so on) is its standard error from the fit's covariance, which grows with the fit's residual and shrinks with the spread of the measured phases, with the balance's half interval (0.25 mV) over the lock's slope added in quadrature. error_ps is the end farthest from 0 of the three intervals [lock − u, lock + u], because at low density the senses alternate and the loop can rest anywhere between the rising and falling zeros, and lock_uncertainty_ps is the largest of the three uncertainties (row pd_lock_uncertainty, at most 5 ps). The bench also prints the carry and the pedestal from the fit, the rms residual, the words counted, the rising and falling transitions and those on each clock parity.
+
+   The run fails with a message where no lock is placed (fewer than 9 words, terms that the words do not separate, one sense only, or a slope that is not positive), where the fit's rms residual exceeds 2 mV (worth 4 ps of lock with one transition, the comparator's own allowance), where a word's decision disagrees with the sign of its reading less the balance by more than that residual, or where a lock lies outside the phases measured. The figures are printed before the run fails. The earlier estimator, the threshold that leaves the fewest words' decisions on the wrong side, is printed beside them as decision_lock_ps and never judged.
+
+Lock figures
+   The figures below come from ``signoff sim signoff/rdphy.toml pd_lock --corner slow -j 3``, pd_core extracted and the other blocks as schematics, three runs at a time pinned to three cores beside other engineers' runs. The earlier figures come from the earlier bench (inverter stand-ins for the data and clock paths, lock from decisions) in the two-core clean CI run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Density
+        - Rising, falling, mixed lock (ps)
+        - error_ps
+        - Carry, residual
+        - Decisions: this run, earlier bench
+        - CPU s: this run (coarse, main), earlier
+      * - 0.05
+        - +69.9 ± 57.2, −33.2 ± 23.4, +20.1 ± 57.2
+        - +127.1, failed (residual)
+        - 69%, 24.0 mV
+        - +1.9 (2 of 10 wrong), +4.3
+        - 832 (100, 731), 748
+      * - 0.1
+        - +143.3 ± 66.2, −4.2 ± 20.5, +26.3 ± 66.2
+        - +209.5, failed (residual)
+        - 13%, 13.0 mV
+        - no lock (all early), none
+        - 847 (104, 742), 644
+      * - 0.2
+        - no lock, rising slope −1.1 mV/ps
+        - failed
+        - not fitted
+        - no lock (all early), +9.8
+        - 861 (106, 754), 594
+      * - 0.35
+        - no lock, rising slope −0.07 mV/ps
+        - failed
+        - not fitted
+        - no lock (all early), −9.4
+        - 933 (120, 813), 675
+      * - 0.5
+        - −88.8 ± 183.2, −50.0 ± 122.2, −33.7 ± 183.2
+        - −272.0, failed (residual)
+        - −18%, 119.7 mV
+        - −0.5 (1 of 10 wrong), +3.7
+        - 966 (132, 833), 606
+
+   Every run counted 10 lock words and kept trim code 18, whose balance in VINT's terms was +6.6 mV, the four bisection words' readings spreading over 0.84 mV, and the coarse pass placed the mixed zero at −1.6 ps. Every run fails, so the row pd_lock and the row pd_lock_uncertainty are not met at any density. The reading of a word is not the linear function of its transitions' phases that the fit assumes (see Detector response by sense, clock parity and spacing under Design failures). Its residual is 13 to 120 mV rms against 2 mV, and the readings depend on the sense and the clock parity of each transition and on how closely the transitions follow each other, which the fit has no terms for. The decision estimator, which counts only which side of 0 each word falls on, places its lock within ±2 ps at 0.05 on the same words whose readings it cannot explain.
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
-        - Earlier code, residual, CPU
-        - Code, residual, CPU
+        - Code, residual, carry, CPU s (this bench)
+        - Code, residual, CPU s (earlier bench)
       * - typ
-        - not printed, +0.38 mV, 621 s
-        - 16, +0.5 mV, 219 s
+        - @trimtyp@
+        - 16, +0.5 mV, 448
       * - slow
-        - 17, −1.88 mV, 502 s
-        - 18, +0.5 mV, 218 s
+        - @trimslow@
+        - 18, +0.5 mV, 492
       * - fast
-        - 14, −4.88 mV, 682 s
-        - 15, +0.5 mV, 300 s
+        - @trimfast@
+        - 15, +0.5 mV, 545
 
-   Each residual now lies between 0 and +1 mV. The earlier fast figure was run again with the earlier bench and gave code 14, −4.88 mV and 571 CPU s (64,301 iterations against 31,511 now).
+   The earlier bench at slow was run again beside the new one (``signoff sim signoff/rdphy.toml pd_trim --corner slow`` before the change) and gave code 18, +0.5 mV and 428 CPU s (23,134 iterations).
 
 Lock bench run time
-   pd_core, pd_timer and the comparator hold about 1,300 PSP transistors, and nearly all of the CPU time goes into their model evaluations, about 1,750 iterations (15 to 22 CPU s) a word at 21 to 27 timepoints a UI. The cost therefore follows the number of words. pd_trim runs word 0 and 9 or 12 trim words (27 before), and pd_lock runs word 0, 9 trim words and 8 to 15 lock words in one transient (27 trim words, a second operating point, a reset word and 14 to 29 lock words before). In the runs above the eight runs took 2,665 CPU s (44 minutes) against 5,687 s (95 minutes) in the last clean CI run, against the plan's 4 minutes a density and 1 minute a corner. The attempts to make a word cheaper are under Design failures (Lock bench with smooth clocks, Lock bench solver settings).
+   A word costs about 1,600 Newton iterations at slow, and with the machine loaded as in these runs about 19 ms an iteration, 30 CPU s a word. The data amplifier and the two deskew cells add 389 equations (5,181 against 4,792) and cost about the same a word as before. pd_trim runs word 0, 13 trim words and 4 carry words (29,701 iterations at slow). pd_lock runs a coarse process of word 0 and 3 words (6,149 iterations, about 100 CPU s) and a main process of word 0, 13 trim words and 10 lock words (38,543 to 41,147 iterations). That is 832 to 966 CPU s a density against the budget of 480 s, and @trimcpu@ CPU s a corner for pd_trim against 240 s. The fit needs at least 9 lock words for its six terms, at 0.05 the density's whole transitions need 10, and the trim needs its 13, so no word can go without dropping a figure that the rows need.
 
 Crossed corners
 ---------------
@@ -1863,7 +1905,16 @@ Lock bench solver settings
    On the same scratch deck a 100 ps maximum step took 1,485 timepoints and 7,805 iterations against 1,617 and 7,560, moved VINT − VREFPD at the compare by up to 0.42 mV and scattered the clock edges over 1.5 ps. abstol of 1 nA took 7,502 iterations with the same waveforms. CPU time moves by about 10% between runs with the load on the machine, so the iteration counts are the measure, and neither setting was kept. A word costs about 1,750 iterations at slow, nearly all of them in the device models.
 
 Integrator reset at slow (open)
-   At slow about half of a word's charge on VINT is still there at the next word's compare. In the lock runs at density 0.05, words without an admitted transition read −46.3, −23.0 and −10.9 mV before their compare after a word that read −100.8 mV, and +41.9 mV after one at +72.3 mV. A scratch deck at slow with EN free and reset_n and reset_p probed shows why. The comparator kicks VINT down by about 27 mV 300 to 600 ps after CMP rises. RST reaches 1 V at the pin 370 ps after CMP, and reset_n, which drives the 64 µm PMOS of the reset switch through an inv_2, falls below 0.1 V only at 590 ps. reset_p, through a second inv_2, passes 1 V at 780 ps, when RST is already falling at the pin, and the PMOS is off again by 900 ps. With VREFPD at 0.57 V both devices of the switch see only 0.57 V of gate drive at 1.14 V and 105 °C, so the switch is slow to equalise in the 200 to 300 ps in which it is fully on. Between 590 and 1,000 ps VINT − VREFPD moves from v to about 0.45 v + 27 mV, and the NMOS turn-off then takes about 13 mV off, which leaves about 45% of the word's charge plus 2 mV. From the level at release after the kick in the pd_trim runs, the same carry is about 4% at typical and 1% at fast. The carry makes each word's decision depend on the words before it, which the lock estimate reads as pattern dependence. A longer RST from pd_timer, a reset switch driven harder, or VREFPD and VINT reset through a switch with more gate drive would cut it. pd_core and pd_timer are unchanged, so this stays open.
+   At slow about half of a word's charge on VINT is still there at the next word's compare. In the lock runs at density 0.05, words without an admitted transition read −46.3, −23.0 and −10.9 mV before their compare after a word that read −100.8 mV, and +41.9 mV after one at +72.3 mV. A scratch deck at slow with EN free and reset_n and reset_p probed shows why. The comparator kicks VINT down by about 27 mV 300 to 600 ps after CMP rises. RST reaches 1 V at the pin 370 ps after CMP, and reset_n, which drives the 64 µm PMOS of the reset switch through an inv_2, falls below 0.1 V only at 590 ps. reset_p, through a second inv_2, passes 1 V at 780 ps, when RST is already falling at the pin, and the PMOS is off again by 900 ps. With VREFPD at 0.57 V both devices of the switch see only 0.57 V of gate drive at 1.14 V and 105 °C, so the switch is slow to equalise in the 200 to 300 ps in which it is fully on. Between 590 and 1,000 ps VINT − VREFPD moves from v to about 0.45 v + 27 mV, and the NMOS turn-off then takes about 13 mV off, which leaves about 45% of the word's charge plus 2 mV. From the level at release after the kick in the pd_trim runs, the same carry is about 4% at typical and 1% at fast. The carry makes each word's decision depend on the words before it, which the lock estimate reads as pattern dependence. A longer RST from pd_timer, a reset switch driven harder, or VREFPD and VINT reset through a switch with more gate drive would cut it. pd_core and pd_timer are unchanged, so this stays open. Bench pd_trim's carry words, with the data amplifier and deskew cells in the feeds, give carry_pct = 50.7% at slow (@carrytyp@ at typ, @carryfast@ at fast), and the lock fits give −18 to 69% at slow, because the fit's carry takes up what its other terms cannot describe. Row carry_pct (at most 5%) is not met at slow.
+
+Detector response by sense, clock parity and spacing (open)
+   In the pd_lock runs at slow a word's reading is not a linear function of its transitions' phases. At density 0.05 lone rising transitions on CLK edges read −102 and −154 mV at +18.5 and −1.1 ps (the second after a word at −82 mV), and on CLKB edges −67 and +9 mV at −17.6 and +34.3 ps, while lone falling transitions on CLK edges read +5, +12 and +29 mV at +4.9, +13.6 and −22.6 ps. A scratch fit of the same ten words with one constant for each sense and clock parity, a common slope and the carry left 6.1 mV rms (three spare words) and placed the four zeros at +112.5 ps (rising, CLK), +39.5 ps (rising, CLKB), −36.7 ps (falling, CLK) and −7.3 ps (falling, CLKB). The coarse words, whose four transitions lie 2 to 3 UI apart, gave a mixed zero of −1.6 ps, yet at densities 0.1 and 0.2 every lock word within ±37 ps of it read −4 to −157 mV and decided early. A lone sequence takes VINT to about 200 mV below VREFPD in p3, where the up/down mismatch is +26% (design review L17), so the charge that a transition leaves depends on how far the integrator swings and therefore on the spacing of the transitions, and the pulse widths depend on the data's direction (pd-rise-fall) and, as these runs show, on the clock parity. The fit's terms cannot describe this, so its residual is 13 to 120 mV, at 0.2 and 0.35 the rising words' slope comes out negative, and every density fails. pd_core is unchanged. The fix is the matched core of design review L1, L17 and L18, and the lane's spread row of L26 is the place where the parity split is judged.
+
+Lock words packed into the admit window
+   The first lock words held all their transitions at boundaries 1 to 10, so at density 0.5 a word carried 8 to 10 transitions one UI apart inside the admit window, about twice the density that data of 0.5 hold there. In scratch runs at slow (the same circuit and trim) the words read up to +340 mV, the fit's residual was 121 mV at 0.5 and 18 mV at 0.2, and no lock lay inside the phases measured. The transitions are now spread evenly over all 16 boundaries, and those outside the admit window are placed but not counted. The runs above show that this did not rescue the fit at 0.2.
+
+Static data in the trim words
+   pd_trim at slow with the data held low through the trim words took 25,763 iterations and 5,680 timepoints against 29,701 and 6,343 with PRBS7 (13% fewer), with the same code 18, residual −1.25 mV and carry 50.7%. Code 18 decided late at zero offset in the successive approximation where it decided early with PRBS7, so the data on D reach the comparator near balance. The trim words keep PRBS7, because the logic trims the comparator in place during read bursts with data on D.
 
 Bit slip in three explicit stages
    Writing the word former's shift as three two-way stages (by four, by two and by one, then by eight) gave 9,078 cells against 8,735 for the indexed part-select. abc mapped the stages into more cells than the part-select, so it was not kept. The four-way cells took its place later.
