@@ -61,8 +61,8 @@ LOGIC = settle.logic_parameters()
 ADMITTED = range(LOGIC["ADMIT_FIRST"], LOGIC["ADMIT_LAST"] + 1)
 
 # carry words of the trim run: empty, empty, one with a large phase charge, empty; the charge
-# word sits late of the zero at every corner (-72 to +23 ps at the source)
-CARRY_PHASE = 60e-12
+# word sits at least 30 ps early of the zero at every corner
+CARRY_PHASE = -100e-12
 CARRY_BOUNDARIES = (2, 4, 6, 8)
 MIN_CARRY_CHARGE = 20e-3
 
@@ -210,7 +210,7 @@ def layout(mode, density=None, shift=0.0):
         return events, planned, stop
 
     trim_levels = prbs.prbs7(WORD_UI * (TRIM_WORDS + 1), TRIM_STATE)
-    # boundaries 0 to 15 of the trim words, the last trim word static after its admit window
+    # word 0 static, and the last trim word static after its admit window
     trim_levels[WORD_UI * TRIM_WORDS + ADMITTED[-1] + 1:] = trim_levels[WORD_UI * TRIM_WORDS + ADMITTED[-1]]
     trim_levels[:WORD_UI] = 0
     for boundary, rising in transitions(trim_levels):
