@@ -61,8 +61,8 @@ LOGIC = settle.logic_parameters()
 ADMITTED = range(LOGIC["ADMIT_FIRST"], LOGIC["ADMIT_LAST"] + 1)
 
 # carry words of the trim run: empty, empty, one with a large phase charge, empty; the charge
-# word sits at least 30 ps early of the zero at every corner
-CARRY_PHASE = -100e-12
+# word sits about 100 ps late of the zero at every corner (-100 to +50 ps at the source)
+CARRY_PHASE = 150e-12
 CARRY_BOUNDARIES = (2, 4, 6, 8)
 MIN_CARRY_CHARGE = 20e-3
 

@@ -220,7 +220,7 @@ Trim
    The residual (pd_trim_residual) is the kept code's interval middle. The balance in VINT's terms is the mean reading of the kept code's four bisection words plus that middle: with that offset at INP its decisions change, so with none they change where VINT − VREFPD reaches the balance before the compare. HOLD falls 12 UI into the last trim word, after its admit window has shut and before edge 15, and the next word takes the kept code and a zero offset 4 UI in, before its compare.
 
 Carry
-   In bench pd_trim (``python3 benches/pd_lock.py --trim-only``) four words follow the trim with EN free and the kept code: an empty word, a second empty word whose reading is the pedestal, a word with four transitions (boundaries 2, 4, 6 and 8) at +60 ps at the source, and an empty word. The charge word lies at least 35 ps late of the detector's zero at every corner (−72 ps at fast to +23 ps at slow at the source), so it holds a large charge of one sign. carry_pct is the last word's reading less the pedestal, in % of the charge word's reading less the pedestal. A charge word within 20 mV of the pedestal fails the run.
+   In bench pd_trim (``python3 benches/pd_lock.py --trim-only``) four words follow the trim with EN free and the kept code: an empty word, a second empty word whose reading is the pedestal, a word with four transitions (boundaries 2, 4, 6 and 8) at −100 ps at the source, and an empty word. The charge word lies early of the detector's zero at every corner, so it holds a large charge of one sign. carry_pct is the last word's reading less the pedestal, in % of the charge word's reading less the pedestal. A charge word within 20 mV of the pedestal fails the run.
 
 Placement
    pd_lock runs two ngspice processes, because the lock words must lie within about ±25 ps of the lock, where the reading is linear, and the lock is not known before the run. The first runs word 0, then two words of four transitions (boundaries 2, 5, 7 and 10) at −30 and +30 ps at the source, then an empty word, at code 16 with HOLD low, and stops after the last reading. The empty word's reading over the second word's gives the carry, and the two readings, the second cleared of the first's carry, are interpolated for the mixed zero with the pedestal taken as 0. The second process runs word 0, the 13 trim words and 10 lock words in one transient, with the lock words centred on that zero.
@@ -1916,8 +1916,8 @@ Lock words packed into the admit window
 Static data in the trim words
    pd_trim at slow with the data held low through the trim words took 25,763 iterations and 5,680 timepoints against 29,701 and 6,343 with PRBS7 (13% fewer), with the same code 18, residual −1.25 mV and carry 50.7%. Code 18 decided late at zero offset in the successive approximation where it decided early with PRBS7, so the data on D reach the comparator near balance. The trim words keep PRBS7, because the logic trims the comparator in place during read bursts with data on D.
 
-Carry word near the zero at typical
-   The first carry words put the charge word's four transitions at −40 ps at the source. At slow it read −138.5 mV over the pedestal and the carry was 50.7%, and at fast +55.7 mV and 1.8%, but at typical the detector's zero lies near −40 ps at the source, the word read −2.9 mV, and the run failed on its 20 mV minimum (``signoff sim signoff/rdphy.toml pd_trim --corner typ,slow,fast -j 3``, 659 CPU s at typ). The zeros at the source from these charges are about +23, −39 and −72 ps at slow, typical and fast, and the charge word now sits at +60 ps.
+Carry word near the detector's zero
+   The charge word must hold a large charge of one sign at every corner, and the detector's zero at the source moves with the corner. With its four transitions at −40 ps at the source it read −138.5 mV over the pedestal at slow (carry 50.7%) and +55.7 mV at fast (1.8%), but −2.9 mV at typical, and the run failed on its 20 mV minimum (``signoff sim signoff/rdphy.toml pd_trim --corner typ,slow,fast -j 3``, 659 CPU s at typ). At +60 ps it read +112.4 mV at typical (5.5%) and +144.3 mV at fast (1.6%), but +15.9 mV at slow, where the reading is far from linear in phase (see Detector response by sense, clock parity and spacing), and that run failed at slow. The charge word now sits at −100 ps, early of the zero at every corner.
 
 Bit slip in three explicit stages
    Writing the word former's shift as three two-way stages (by four, by two and by one, then by eight) gave 9,078 cells against 8,735 for the indexed part-select. abc mapped the stages into more cells than the part-select, so it was not kept. The four-way cells took its place later.
