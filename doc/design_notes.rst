@@ -220,7 +220,7 @@ Trim
    The residual (pd_trim_residual) is the kept code's interval middle. The balance in VINT's terms is the mean reading of the kept code's four bisection words plus that middle: with that offset at INP its decisions change, so with none they change where VINT − VREFPD reaches the balance before the compare. HOLD falls 12 UI into the last trim word, after its admit window has shut and before edge 15, and the next word takes the kept code and a zero offset 4 UI in, before its compare.
 
 Carry
-   In bench pd_trim (``python3 benches/pd_lock.py --trim-only``) four words follow the trim with EN free and the kept code: an empty word, a second empty word whose reading is the pedestal, a word with four transitions (boundaries 2, 4, 6 and 8) at −100 ps at the source, and an empty word. The charge word lies early of the detector's zero at every corner, so it holds a large charge of one sign. carry_pct is the last word's reading less the pedestal, in % of the charge word's reading less the pedestal. A charge word within 20 mV of the pedestal fails the run.
+   In bench pd_trim (``python3 benches/pd_lock.py --trim-only``) four words follow the trim with EN free and the kept code: an empty word, a second empty word whose reading is the pedestal, a word with four transitions (boundaries 2, 4, 6 and 8) at +150 ps at the source, and an empty word. The charge word lies about 100 ps late of the detector's zero at every corner (about +50, −38 and −103 ps at the source at slow, typical and fast), so it holds a large charge of one sign. carry_pct is the last word's reading less the pedestal, in % of the charge word's reading less the pedestal. A charge word within 20 mV of the pedestal fails the run.
 
 Placement
    pd_lock runs two ngspice processes, because the lock words must lie within about ±25 ps of the lock, where the reading is linear, and the lock is not known before the run. The first runs word 0, then two words of four transitions (boundaries 2, 5, 7 and 10) at −30 and +30 ps at the source, then an empty word, at code 16 with HOLD low, and stops after the last reading. The empty word's reading over the second word's gives the carry, and the two readings, the second cleared of the first's carry, are interpolated for the mixed zero with the pedestal taken as 0. The second process runs word 0, the 13 trim words and 10 lock words in one transient, with the lock words centred on that zero.
@@ -311,7 +311,7 @@ Lock figures
         - −0.5 (1 of 10 wrong), +3.7
         - 966 (132, 833), 606
 
-   Every run counted 10 lock words and kept trim code 18, whose balance in VINT's terms was +6.6 mV, the four bisection words' readings spreading over 0.84 mV, and the coarse pass placed the mixed zero at −1.6 ps. Every run fails, so the row pd_lock and the row pd_lock_uncertainty are not met at any density. The reading of a word is not the linear function of its transitions' phases that the fit assumes (see Detector response by sense, clock parity and spacing under Design failures). Its residual is 13 to 120 mV rms against 2 mV, and the readings depend on the sense and the clock parity of each transition and on how closely the transitions follow each other, which the fit has no terms for. The decision estimator, which counts only which side of 0 each word falls on, places its lock within ±2 ps at 0.05 on the same words whose readings it cannot explain.
+   Every run counted 10 lock words and kept trim code 18, whose balance in VINT's terms was +6.6 mV, the four bisection words' readings spreading over 0.84 mV, and the coarse pass placed the mixed zero at −1.6 ps. Every run fails, so the row pd_lock and the row pd_lock_uncertainty are not met at any density. The reading of a word is not the linear function of its transitions' phases that the fit assumes (see Detector response by sense, clock parity and spacing under Design failures). Its residual is 13 to 120 mV rms against 2 mV, and the readings depend on the sense and the clock parity of each transition and on how closely the transitions follow each other, which the fit has no terms for. The decision estimator, which counts only which side of 0 each word falls on, places its lock at +1.9 ps at 0.05 and −0.5 ps at 0.5 on the same words whose readings the fit cannot explain, and none at 0.1 to 0.35, where every word decided early.
 
    .. list-table::
       :header-rows: 1
@@ -320,19 +320,63 @@ Lock figures
         - Code, residual, carry, CPU s (this bench)
         - Code, residual, CPU s (earlier bench)
       * - typ
-        - @trimtyp@
+        - 16, +0.75 mV, 5.1% (charge +179.1 mV), 665
         - 16, +0.5 mV, 448
       * - slow
-        - @trimslow@
+        - 18, −1.25 mV, 50.9% (charge +140.2 mV), 582
         - 18, +0.5 mV, 492
       * - fast
-        - @trimfast@
+        - 15, −0.75 mV, 1.6% (charge +205.1 mV), 804
         - 15, +0.5 mV, 545
 
-   The earlier bench at slow was run again beside the new one (``signoff sim signoff/rdphy.toml pd_trim --corner slow`` before the change) and gave code 18, +0.5 mV and 428 CPU s (23,134 iterations).
+   These come from ``signoff sim signoff/rdphy.toml pd_trim --corner slow,typ,fast -j 2``, pd_core extracted, beside the typical lock runs. The trim's codes and residuals were the same in all four pd_trim runs made with this trim (see Carry word near the detector's zero). The residuals lie within the row at every corner, but at slow the balance moved from between 0 and +1 mV to between −1.5 and −1.0 mV, with the data now reaching D through the amplifier and the deskew cell. carry_pct is unmet at slow and, by 0.1%, at typical. The earlier bench at slow was run again beside the new one (``signoff sim signoff/rdphy.toml pd_trim --corner slow`` before the change) and gave code 18, +0.5 mV and 428 CPU s (23,134 iterations).
+
+   ``make lock-corners`` runs the bench at every density at typ and at fast into build/lock-corners. Only its typical half was run (``signoff sim signoff/rdphy.toml pd_lock --corner typ -j 2 --out build/lock-corners/typ``, pinned to three cores beside the pd_trim runs), and the fast half was not run for lack of time. At typ the trim kept code 16 (balance +2.56 mV, readings spread over 0.22 mV), and the coarse pass placed the mixed zero at −15.7 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Density (typ)
+        - Rising, falling, mixed lock (ps)
+        - error_ps
+        - Carry, residual
+        - Decisions
+        - CPU s (coarse, main)
+      * - 0.05
+        - +6.3 ± 12.1, −90.0 ± 112.6, −12.6 ± 112.6
+        - −202.6, failed (residual)
+        - −1%, 4.1 mV
+        - −2.5 (2 of 10 wrong)
+        - 990 (144, 845)
+      * - 0.1
+        - +8.2 ± 28.6, −51.5 ± 31.6, −20.3 ± 31.6
+        - −83.1, failed (residual)
+        - −26%, 8.3 mV
+        - −7.8 (2 of 10 wrong)
+        - 983 (145, 837)
+      * - 0.2
+        - +20.3 ± 26.4, −36.0 ± 29.9, −12.5 ± 29.9
+        - −65.9, failed (residual)
+        - 6%, 6.3 mV
+        - −9.9 (2 of 10 wrong)
+        - 1,057 (149, 906)
+      * - 0.35
+        - −53.7 ± 40.1, +6.6 ± 258.2, −38.7 ± 258.2
+        - +264.8, failed (residual)
+        - −58%, 9.4 mV
+        - −19.7 (1 of 10 wrong)
+        - 1,059 (136, 921)
+      * - 0.5
+        - +13.0 ± 65.0, −14.6 ± 96.6, −4.0 ± 96.6
+        - −111.2, failed (residual)
+        - −1%, 9.7 mV
+        - −12.7 (1 of 10 wrong)
+        - 1,136 (146, 989)
+
+   At typ the residual is 4 to 10 mV, below the 13 to 120 mV at slow but still above the bound, and the fit's carry (−58 to +6%, where pd_trim reads 5.1%) and the falling words' slope are poorly held, because the typical core's rising and falling data also lock tens of ps apart (pd-rise-fall).
 
 Lock bench run time
-   A word costs about 1,600 Newton iterations at slow, and with the machine loaded as in these runs about 19 ms an iteration, 30 CPU s a word. The data amplifier and the two deskew cells add 389 equations (5,181 against 4,792) and cost about the same a word as before. pd_trim runs word 0, 13 trim words and 4 carry words (29,701 iterations at slow). pd_lock runs a coarse process of word 0 and 3 words (6,149 iterations, about 100 CPU s) and a main process of word 0, 13 trim words and 10 lock words (38,543 to 41,147 iterations). That is 832 to 966 CPU s a density against the budget of 480 s, and @trimcpu@ CPU s a corner for pd_trim against 240 s. The fit needs at least 9 lock words for its six terms, at 0.05 the density's whole transitions need 10, and the trim needs its 13, so no word can go without dropping a figure that the rows need.
+   A word costs about 1,600 Newton iterations at slow, and with the machine loaded as in these runs about 19 ms an iteration, 30 CPU s a word. The data amplifier and the two deskew cells add 389 equations (5,181 against 4,792) and cost about the same a word as before. pd_trim runs word 0, 13 trim words and 4 carry words (29,701 iterations at slow). pd_lock runs a coarse process of word 0 and 3 words (6,149 iterations, about 100 CPU s) and a main process of word 0, 13 trim words and 10 lock words (38,543 to 41,147 iterations). That is 832 to 966 CPU s a density at slow (4,439 s over the five densities, against 40 minutes, 2,400 s) and 983 to 1,136 s at typ, against the budget of 480 s a density, and pd_trim took 582, 665 and 804 CPU s at slow, typ and fast (2,051 s against 720 s). The runs shared the machine with other engineers' runs, so these CPU times are higher than the same iterations would cost alone. The fit needs at least 9 lock words for its six terms, at 0.05 the density's whole transitions need 10, and the trim needs its 13, so no word can go without dropping a figure that the rows need.
 
 Crossed corners
 ---------------
@@ -1905,7 +1949,7 @@ Lock bench solver settings
    On the same scratch deck a 100 ps maximum step took 1,485 timepoints and 7,805 iterations against 1,617 and 7,560, moved VINT − VREFPD at the compare by up to 0.42 mV and scattered the clock edges over 1.5 ps. abstol of 1 nA took 7,502 iterations with the same waveforms. CPU time moves by about 10% between runs with the load on the machine, so the iteration counts are the measure, and neither setting was kept. A word costs about 1,750 iterations at slow, nearly all of them in the device models.
 
 Integrator reset at slow (open)
-   At slow about half of a word's charge on VINT is still there at the next word's compare. In the lock runs at density 0.05, words without an admitted transition read −46.3, −23.0 and −10.9 mV before their compare after a word that read −100.8 mV, and +41.9 mV after one at +72.3 mV. A scratch deck at slow with EN free and reset_n and reset_p probed shows why. The comparator kicks VINT down by about 27 mV 300 to 600 ps after CMP rises. RST reaches 1 V at the pin 370 ps after CMP, and reset_n, which drives the 64 µm PMOS of the reset switch through an inv_2, falls below 0.1 V only at 590 ps. reset_p, through a second inv_2, passes 1 V at 780 ps, when RST is already falling at the pin, and the PMOS is off again by 900 ps. With VREFPD at 0.57 V both devices of the switch see only 0.57 V of gate drive at 1.14 V and 105 °C, so the switch is slow to equalise in the 200 to 300 ps in which it is fully on. Between 590 and 1,000 ps VINT − VREFPD moves from v to about 0.45 v + 27 mV, and the NMOS turn-off then takes about 13 mV off, which leaves about 45% of the word's charge plus 2 mV. From the level at release after the kick in the pd_trim runs, the same carry is about 4% at typical and 1% at fast. The carry makes each word's decision depend on the words before it, which the lock estimate reads as pattern dependence. A longer RST from pd_timer, a reset switch driven harder, or VREFPD and VINT reset through a switch with more gate drive would cut it. pd_core and pd_timer are unchanged, so this stays open. Bench pd_trim's carry words, with the data amplifier and deskew cells in the feeds, give carry_pct = 50.7% at slow (@carrytyp@ at typ, @carryfast@ at fast), and the lock fits give −18 to 69% at slow, because the fit's carry takes up what its other terms cannot describe. Row carry_pct (at most 5%) is not met at slow.
+   At slow about half of a word's charge on VINT is still there at the next word's compare. In the lock runs at density 0.05, words without an admitted transition read −46.3, −23.0 and −10.9 mV before their compare after a word that read −100.8 mV, and +41.9 mV after one at +72.3 mV. A scratch deck at slow with EN free and reset_n and reset_p probed shows why. The comparator kicks VINT down by about 27 mV 300 to 600 ps after CMP rises. RST reaches 1 V at the pin 370 ps after CMP, and reset_n, which drives the 64 µm PMOS of the reset switch through an inv_2, falls below 0.1 V only at 590 ps. reset_p, through a second inv_2, passes 1 V at 780 ps, when RST is already falling at the pin, and the PMOS is off again by 900 ps. With VREFPD at 0.57 V both devices of the switch see only 0.57 V of gate drive at 1.14 V and 105 °C, so the switch is slow to equalise in the 200 to 300 ps in which it is fully on. Between 590 and 1,000 ps VINT − VREFPD moves from v to about 0.45 v + 27 mV, and the NMOS turn-off then takes about 13 mV off, which leaves about 45% of the word's charge plus 2 mV. From the level at release after the kick in the pd_trim runs, the same carry is about 4% at typical and 1% at fast. The carry makes each word's decision depend on the words before it, which the lock estimate reads as pattern dependence. A longer RST from pd_timer, a reset switch driven harder, or VREFPD and VINT reset through a switch with more gate drive would cut it. pd_core and pd_timer are unchanged, so this stays open. Bench pd_trim's carry words, with the data amplifier and deskew cells in the feeds, give carry_pct = 50.9% at slow, 5.1% at typical and 1.6% at fast, with charge words of +140 to +205 mV, and the lock fits give −18 to 69% at slow, because the fit's carry takes up what its other terms cannot describe. Row carry_pct (at most 5%) is not met at slow.
 
 Detector response by sense, clock parity and spacing (open)
    In the pd_lock runs at slow a word's reading is not a linear function of its transitions' phases. At density 0.05 lone rising transitions on CLK edges read −102 and −154 mV at +18.5 and −1.1 ps (the second after a word at −82 mV), and on CLKB edges −67 and +9 mV at −17.6 and +34.3 ps, while lone falling transitions on CLK edges read +5, +12 and +29 mV at +4.9, +13.6 and −22.6 ps. A scratch fit of the same ten words with one constant for each sense and clock parity, a common slope and the carry left 6.1 mV rms (three spare words) and placed the four zeros at +112.5 ps (rising, CLK), +39.5 ps (rising, CLKB), −36.7 ps (falling, CLK) and −7.3 ps (falling, CLKB). The coarse words, whose four transitions lie 2 to 3 UI apart, gave a mixed zero of −1.6 ps, yet at densities 0.1 and 0.2 every lock word within ±37 ps of it read −4 to −157 mV and decided early. A lone sequence takes VINT to about 200 mV below VREFPD in p3, where the up/down mismatch is +26% (design review L17), so the charge that a transition leaves depends on how far the integrator swings and therefore on the spacing of the transitions, and the pulse widths depend on the data's direction (pd-rise-fall) and, as these runs show, on the clock parity. The fit's terms cannot describe this, so its residual is 13 to 120 mV, at 0.2 and 0.35 the rising words' slope comes out negative, and every density fails. pd_core is unchanged. The fix is the matched core of design review L1, L17 and L18, and the lane's spread row of L26 is the place where the parity split is judged.
@@ -1917,7 +1961,7 @@ Static data in the trim words
    pd_trim at slow with the data held low through the trim words took 25,763 iterations and 5,680 timepoints against 29,701 and 6,343 with PRBS7 (13% fewer), with the same code 18, residual −1.25 mV and carry 50.7%. Code 18 decided late at zero offset in the successive approximation where it decided early with PRBS7, so the data on D reach the comparator near balance. The trim words keep PRBS7, because the logic trims the comparator in place during read bursts with data on D.
 
 Carry word near the detector's zero
-   The charge word must hold a large charge of one sign at every corner, and the detector's zero at the source moves with the corner. With its four transitions at −40 ps at the source it read −138.5 mV over the pedestal at slow (carry 50.7%) and +55.7 mV at fast (1.8%), but −2.9 mV at typical, and the run failed on its 20 mV minimum (``signoff sim signoff/rdphy.toml pd_trim --corner typ,slow,fast -j 3``, 659 CPU s at typ). At +60 ps it read +112.4 mV at typical (5.5%) and +144.3 mV at fast (1.6%), but +15.9 mV at slow, where the reading is far from linear in phase (see Detector response by sense, clock parity and spacing), and that run failed at slow. The charge word now sits at −100 ps, early of the zero at every corner.
+   The charge word must hold a large charge of one sign at every corner, and the detector's zero at the source moves with the corner. With its four transitions at −40 ps at the source it read −138.5 mV over the pedestal at slow (carry 50.7%) and +55.7 mV at fast (1.8%), but −2.9 mV at typical, and the run failed on its 20 mV minimum (``signoff sim signoff/rdphy.toml pd_trim --corner typ,slow,fast -j 3``, 659 CPU s at typ). At +60 ps it read +112.4 mV at typical (5.5%) and +144.3 mV at fast (1.6%), but +15.9 mV at slow, where the reading is far from linear in phase (see Detector response by sense, clock parity and spacing), and that run failed at slow. At −100 ps it read −191.4 mV at slow (42.8%) and −86.8 mV at typical (5.8%), but −0.5 mV at fast, where that run failed (``signoff sim signoff/rdphy.toml pd_trim --corner slow,typ,fast -j 1``, 808 CPU s at fast). From the three attempts the zero lies at about +50, −38 and −103 ps at the source at slow, typical and fast, and the charge word now sits at +150 ps, about 100 ps late of it at every corner. The carry at slow depends on the charge (42.8% of −191.4 mV, 50.7% of −138.5 mV), so the reset does not remove a fixed share of it.
 
 Bit slip in three explicit stages
    Writing the word former's shift as three two-way stages (by four, by two and by one, then by eight) gave 9,078 cells against 8,735 for the indexed part-select. abc mapped the stages into more cells than the part-select, so it was not kept. The four-way cells took its place later.
