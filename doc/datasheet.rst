@@ -917,7 +917,7 @@ clk is 10 ns and rclk, DQ0's RCLK, 5 ns. The eight groups and DEC are constraine
 Layout of pd_core
 -----------------
 
-pd_core is drawn by ``layout/pd_core.py`` from the kit's transistor, rppd and cap_cmim cells and its standard cells, and the script draws every wire itself. ``make layout`` writes build/layout/pd_core.gds in about 3 s. The block measures 190.5 µm by 97.9 µm (18,658 µm²).
+pd_core is drawn by ``layout/pd_core.py`` from the kit's transistor, rppd and cap_cmim cells and its standard cells, and the script draws every wire itself. ``make layout`` writes build/layout/pd_core.gds in about 3 s. The block measures 196.4 µm by 97.9 µm (19,230 µm²).
 
 Two rows of standard cells at the top hold the decision latches, their multiplexers and the pulse gates. The clock inverters sit between the admit chain and the data chain, and their outputs (latch_gate_a, latch_gate_b and select) run as one spine between the two rows, each with an empty track on either side. CLK and CLKB run equal lengths to their loads. The steering pairs sit in the third row over the integrator, and each VINT drain reaches the capacitor's top plate through its own straight TopMetal1 finger of equal length. The fourth row holds the current sources, mirrored about the capacitor's axis, with a dummy at the end of each group, and the reset switch beside the capacitor. The bias block and its two decoupling capacitors form the bottom row. Substrate taps flank every NMOS group, every PMOS group has well taps at both ends, and each steering PMOS pair has a well of its own, tied to its tail.
 

@@ -2341,6 +2341,9 @@ Lock bench solver settings
 Detector response by sense, clock parity and spacing (open)
    In the pd_lock runs at slow a word's reading is not a linear function of its transitions' phases. At density 0.05 lone rising transitions on CLK edges read −102 and −154 mV at +18.5 and −1.1 ps (the second after a word at −82 mV), and on CLKB edges −67 and +9 mV at −17.6 and +34.3 ps, while lone falling transitions on CLK edges read +5, +12 and +29 mV at +4.9, +13.6 and −22.6 ps. A scratch fit of the same ten words with one constant for each sense and clock parity, a common slope and the carry left 6.1 mV rms (three spare words) and placed the four zeros at +112.5 ps (rising, CLK), +39.5 ps (rising, CLKB), −36.7 ps (falling, CLK) and −7.3 ps (falling, CLKB). The coarse words, whose four transitions lie 2 to 3 UI apart, gave a mixed zero of −1.6 ps, yet at densities 0.1 and 0.2 every lock word within ±37 ps of it read −4 to −157 mV and decided early. A lone sequence takes VINT to about 200 mV below VREFPD in p3, where the up/down mismatch is +26% (design review L17), so the charge that a transition leaves depends on how far the integrator swings and therefore on the spacing of the transitions, and the pulse widths depend on the data's direction (pd-rise-fall) and, as these runs show, on the clock parity. The fit's terms cannot describe this, so its residual is 13 to 120 mV, at 0.2 and 0.35 the rising words' slope comes out negative, and every density fails. pd_core is unchanged. The fix is the matched core of design review L1, L17 and L18, and the lane's spread row of L26 is the place where the parity split is judged.
 
+Pedestal from word to word after the reset rebuild (open)
+   In bench pd_trim on the extracted core with the rebuilt reset switch, VINT − VREFPD 60 ps before the compare of the held trim words (EN low, PRBS7 data) read −6.5, −5.7, +0.2, −5.7, −2.0, −0.5, −2.3, −5.8, +0.6, +0.4, −1.2, +0.9 and −0.3 mV in words 1 to 13 at typical, and −4.1 to +3.3 mV at fast, against −4.5 to −3.4 mV at slow and a spread of 0.84 mV in the four bisection words of the same bench on the earlier switch at slow. The bisection of the bench offset takes the reading as fixed, so at typical it found neither code's balance: with each word's own reading, code 14's decisions place its balance between −5.7 and −3.8 mV, and code 13's below −8.8 mV, one trim step lower, so the comparator itself decided consistently. The run stopped with code 13's balance beyond −4 mV, and at fast it kept code 16 at +2.25 mV (``signoff sim signoff/rdphy.toml pd_trim --corner C``, one corner a core). The spread is largest where the new inv_16 drivers open the switch fastest, about 720 ps after CMP rises, close to where the comparator's precharge kicks VINT once CMP falls, so the reset may now end before that kick has settled. This was not traced further. Rows pd_trim_residual and carry_pct stand open at typical and fast.
+
 Lock words packed into the admit window
    The first lock words held all their transitions at boundaries 1 to 10, so at density 0.5 a word carried 8 to 10 transitions one UI apart inside the admit window, about twice the density that data of 0.5 hold there. In scratch runs at slow (the same circuit and trim) the words read up to +340 mV, the fit's residual was 121 mV at 0.5 and 18 mV at 0.2, and no lock lay inside the phases measured. The transitions are now spread evenly over all 16 boundaries, and those outside the admit window are placed but not counted. The runs above show that this did not rescue the fit at 0.2.
 

@@ -211,3 +211,49 @@ The first lane was read as a design review reads it (every leaf's netlist, the l
      - fixed
      - The comparator's CAL input is tied low in rx_centre, so the logic's trim under HOLD always reads VINT, as the pd_trim bench does.
      - A unit test reads the comparator's connections from rx_centre; the lane at every corner.
+
+Review of the trained lane
+--------------------------
+
+The trained lane was read again as a design review reads it: pd_core's schematic and extracted netlists, the lock bench and its estimator, the detector's design notes, and the logic against the datasheet's rules. The cases below concern the detector's measurement and its zero. The logic's cases of the same review (L20 to L24, L28, L29) and the detector's redesign (L17, L18) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - L15
+     - At slow and density 0.05 the six counted words of the lock bench decided early, late, early, late, early, late in phase order, which places no lock, yet the bench printed +4.3 ps. Six binary decisions could not resolve the row.
+     - measurement built, row open
+     - Every lock word's reading (VINT − VREFPD 60 ps before its compare) is fitted, less the comparator's balance, on the counts and summed phases of its rising and falling transitions, the previous word's reading and a constant. The balance is the trim words' own reading plus the bench offset at which the trimmed code's decisions change, bisected to ±0.25 mV. A short coarse process in the same bench run places ten lock words about its zero, with both senses and both clock parities at every density. Every decision is checked against its reading, and a fit whose residual exceeds 2 mV rms fails the run. With the present core the fit fails at every density, because a word's reading depends on each transition's sense, clock parity and spacing.
+     - Bench pd_lock (rows pd_lock and pd_lock_uncertainty, on the pending list), and unit tests with a synthetic detector of known zero, carry and rise/fall split in tests/test_lock_fit.py and tests/test_pd_lock.py.
+   * - L16
+     - The reset switch kept about 45% of a word's charge at slow, because its gates moved through two inv_2 and both halves had 0.57 V of gate drive with body effect.
+     - carry fixed, trim open at typ and fast
+     - The NMOS is now 64 µm, the PMOS sits in an n-well tied to VREFPD, and two inv_16 drive the switch gates within RST's present slots. Bench pd_trim reads a carry of 3.5% at slow and 1.2% at fast on the extracted core, and a scratch deck 1.6% at typ. The held words' pedestal now varies by 7 mV from word to word at typ and fast, which stops the trim's bisection at typ and leaves +2.25 mV at fast.
+     - Row carry_pct from bench pd_trim at every corner (a word at +150 ps at the source followed by empty words), with row pd_trim_residual. Both stand on the pending list at typ and fast.
+   * - L19
+     - The characterisation, the lock bench and the lane disagreed on the detector's zero by 37 ps or more at slow.
+     - partly fixed
+     - One definition of phase (model.measure.detector_phases) in the characterisation, pd_lock and the lane. The characterisation reads its zero from the integrator at two phases for each data sense and clock edge, with the pedestal from a blank word after a compare and the large words last. The model carries the phase trim's CLK and CLKB delays and the data path's rising and falling delays.
+     - Rows pd_phase_zero and pd_phase_spread from the lane at every corner. pd_phase_zero is met at fast and open at typ and slow.
+   * - L25
+     - A fit on summed phases and a constant cannot separate the rising and falling zeros, so a mixed lock can pass while the loop rests 30 ps off.
+     - measurement built
+     - The fit has separate counts and phases for each sense, and error_ps is the end, farthest from 0, of the rising, falling and mixed intervals.
+     - Bench pd_lock and the far-end tests in tests/test_lock_fit.py.
+   * - L26
+     - The lane's detector clock sits tens of ps apart on even and odd edges and for rising and falling data, and no bench judged it.
+     - open
+     - The lane prints the detector's phases by clock edge and data sense, and pd_lock feeds D through rx_amp and the matching dsk_delay and the clocks through the phase-trim dsk_delay, as rx_centre does. The spread needs circuit work on the phase trim's duty error and the data amplifier's skew.
+     - Row pd_phase_spread from the lane (on the pending list), and logic case i_gaps, in which the model's spread moves the centring code by 3.
+   * - L27
+     - The detector benches' CPU budget did not add up.
+     - open
+     - The plan now allows 8 CPU minutes a density for pd_lock and 4 a corner for pd_trim. The bench runs the fewest words that its figures allow (a coarse process of four words, word 0, 13 trim words and 10 lock words).
+     - The CPU times that the README records from the clean CI run. Both benches stay over their budgets (pd-lock-cpu on the pending list).
+
