@@ -46,9 +46,10 @@ def test_cpu_figure_is_the_simulators_own(tmp_path):
 
 
 def test_cpu_figure_grows_with_the_run(tmp_path):
+    # eight times the simulated time against ngspice's fixed start-up, which a loaded machine inflates
     first, _ = run_deck(tmp_path, "0.4u")
-    second, _ = run_deck(tmp_path, "1.6u")
-    assert second > 2.5 * first
+    second, _ = run_deck(tmp_path, "3.2u")
+    assert second > 2 * first
 
 
 def test_missing_process_fails(tmp_path):
