@@ -598,26 +598,26 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - lane
    * - sampling margin at the sampler input (sampling_margin)
      - ≥ 125 ps at slow
-     - 291.4 ps
-     - 291.2 ps
-     - 286.7 ps
+     - 292.0 ps
+     - 279.5 ps
+     - 291.1 ps
      - lane
    * - model against the lane's eye, larger error (model_agreement)
      - ≤ 20%
      - 0.4%
      - 0.4%
-     - 0.3%
+     - 0.5%
      - lane and model
    * - receive energy per DQ bit, shares included (energy_per_bit, stretch)
      - ≤ 3 pJ/bit at typ
      - 1.04 pJ/bit
-     - 0.92 pJ/bit
-     - 1.21 pJ/bit
+     - 0.93 pJ/bit
+     - 1.22 pJ/bit
      - lane
    * - phase-detector lock from eye centre at densities 0.05, 0.1, 0.2, 0.35, 0.5 (pd_lock)
      - ±30 ps at slow
      -
-     - +4.3, none, +9.8, −9.4, +3.7 ps (no lock placed at 0.1)
+     - no lock placed: the fit's residual is 23.1, 13.1, 36.0 and 101.2 mV rms at 0.05, 0.1, 0.35 and 0.5 against 2 mV, and the rising slope is negative at 0.2 (missed)
      -
      - pd_core extracted, pd_timer and comparator schematic
    * - sampler offset after trim, mean ± 3σ of 30 samples (sampler_offset)
@@ -671,12 +671,12 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
    * - centring settle from 0.4 UI at density 0.1, worst of 20 seeds (centring_settle)
      - ≤ 2,000 words
      - 420
-     - 308
-     - 572
+     - 296
+     - 584
      - model
    * - logic bench failures, cases run (logic_failures, logic_cases)
      - 0, ≥ 3
-     - 0, 11
+     - 1 (i_gaps, missed), 11
      -
      -
      - RTL in Icarus, model in the loop
@@ -694,10 +694,34 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - pd_core extracted
    * - detector comparator residual after the in-place trim (pd_trim_residual)
      - ±2 mV
-     - +0.5 mV
-     - +0.5 mV
-     - +0.5 mV
+     - trim failed (missed)
+     - +0.75 mV
+     - +2.25 mV (missed)
      - pd_core extracted, comparator schematic
+   * - charge of a word left on VINT at the next compare (carry_pct)
+     - ≤ 5%
+     - not read (missed)
+     - 3.5%
+     - 1.2%
+     - pd_core extracted
+   * - largest uncertainty of the rising, falling and mixed locks (pd_lock_uncertainty)
+     - ≤ 5 ps at slow
+     -
+     - 98.8, 38.0, none, 656.7, 171.8 ps (missed)
+     -
+     - pd_core extracted
+   * - detector clock's mean phase less the characterised zero in the lane (pd_phase_zero)
+     - ±10 ps
+     - −19.8 ps (missed)
+     - −38.7 ps (missed)
+     - −9.6 ps
+     - lane
+   * - detector phase spread between clock edges and data senses in the lane (pd_phase_spread)
+     - ≤ 10 ps
+     - 50.4 ps (missed)
+     - 37.7 ps (missed)
+     - 23.3 ps (missed)
+     - lane
    * - runt pulses at the gate output, EN across a strobe period (gate_runts)
      - 0
      - 0
@@ -748,9 +772,9 @@ Lane figures
      - slow
      - fast
    * - sampling margin, left and right (ps)
-     - 291.4, 302.5
-     - 291.4, 303.8
-     - 286.7, 298.9
+     - 292.0, 302.2
+     - 279.5, 315.1
+     - 291.1, 295.9
    * - eye at the sampler input, lane then model, height (mV) and width (ps)
      - 400.8, 621 and 399.1, 622
      - 400.5, 610 and 399.1, 611
@@ -1006,13 +1030,13 @@ PROBES is the probes file of a lane run (build/signoff/rdphy/spec/lane/typ/lane/
 Known limits
 ------------
 
-The detector does not yet meet its rows. Its lock at slow lies within 10 ps of the eye centre at densities 0.05, 0.2, 0.35 and 0.5, but at 0.1 the lock bench's seven counted words fit a swapped sign as well, so no lock is placed there, and the row stays open. Its up and down currents differ by up to +26.1% over VINT's swing against 2%, and rising and falling data lock 82, 81 and 14 ps apart at typ, slow and fast, and even and odd edges 20, 45 and 0.3 ps. The zero moves with the corner (+20.6, +48.9 and −11.0 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. In the lane runs of the design notes (Detector zero), the trained phase trim leaves the detector 19.2, 29.9 and 5.8 ps early of its zero at typ, slow and fast (row pd_phase_zero, within ±10 ps), and its phases spread by 50.1, 37.7 and 23.3 ps between clock edges and data senses (row pd_phase_spread, at most 10 ps). With 6 to 10 counted words a density, the lock figures are good to a few ps near zero and to 12 to 20 ps near ±30 ps.
+The detector does not yet meet its rows. The lock bench fits every lock word's integrator reading on its rising and falling transitions, and with the present core that fit leaves a residual of 13 to 120 mV rms at slow against its 2 mV bound, because a word's reading depends on each transition's sense and clock edge and on the transitions' spacing. The bench so places no lock that it can vouch for at any density, and rows pd_lock and pd_lock_uncertainty stay open. Its up and down currents differ by up to +26.1% over VINT's swing against 2%, and rising and falling data lock 82, 81 and 14 ps apart at typ, slow and fast, and even and odd edges 20, 45 and 0.3 ps. The zero moves with the corner (+20.6, +48.9 and −11.0 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. In the lane runs of the design notes (Detector zero), the trained phase trim leaves the detector 19.2, 29.9 and 5.8 ps early of its zero at typ, slow and fast (row pd_phase_zero, within ±10 ps), and its phases spread by 50.1, 37.7 and 23.3 ps between clock edges and data senses (row pd_phase_spread, at most 10 ps).
 
-At slow about 45% of a word's charge is still on VINT at the next compare, because the reset switch at VREFPD has only about 0.57 V of gate drive there, so each word's decision follows the words before it.
+The reset leaves 3.5% of a word's charge at slow and 1.2% at fast (bench pd_trim). The held words' pedestal varies by about 7 mV from word to word at typ and fast, so the in-place trim's bisection fails at typ and leaves +2.25 mV at fast, against ±2 mV.
 
 The lane's detector disagrees with the model's prediction for the same words at every corner (for example 0 early and 8 late at typ against 4 and 4), because its clock sits later at pd_core's pins than the model places it. A centring loop closed on this detector on transistors would move the samplers early of the point that the model trained.
 
-At slow pd_timer raises EN about 200 ps and releases RST about 250 ps after a word's edge 15 at pd_core's pins, while the next word's boundary-0 transition arrives half a UI less the phase error after that edge. With the detector clock more than about 60 ps late, that transition could start its first pulse before the detector is enabled. The margin has not been measured since p1's enable was changed, and the lock bench keeps its phases within 72 ps of the centre.
+At slow pd_timer raises EN about 200 ps and releases RST about 250 ps after a word's edge 15 at pd_core's pins, while the next word's boundary-0 transition arrives half a UI less the phase error after that edge. With the detector clock more than about 60 ps late, that transition could start its first pulse before the detector is enabled. The margin has not been measured since p1's enable was changed, and the lock bench keeps its lock words within about 25 ps of its coarse zero.
 
 The sampling clock's duty error is −22 to −28 ps in the lane against the plan's 10 ps, and the model and the timing budget carry it. rx_amp's duty error with one input static, as in the detector's data path, is 30 ps at slow and 50 ps at ss, 1.14 V, 0 °C. dqs_gate takes 243 ps at slow against the plan's 120 ps, and the sampler's clock to Q is 636 ps at slow against 300 ps, which the 8 UI preamble and the deserialiser's one-period capture absorb. The sampler's trim step is 3.6 to 5.6 mV against the plan's 2.5 mV, and the offset after trim still meets its row. The deskew range at fast is 216 ps and the centring range 1339 ps, against the plan's 230 ps and 1450 ps, while the specification's 200 ps and 625 ps are met. The delays bench measures every step of centring section 1 and every carry, not all 256 codes.
 

@@ -377,6 +377,51 @@ Lock figures
 
    At typ the residual is 4 to 10 mV, below the 13 to 120 mV at slow but still above the bound, and the fit's carry (−58 to +6%, where pd_trim reads 5.1%) and the falling words' slope are poorly held, because the typical core's rising and falling data also lock tens of ps apart (pd-rise-fall).
 
+Lock figures with the rebuilt reset switch
+   The clean CI run of the commit that merged the rebuilt reset switch (``.ci/run`` on a fresh clone, pd_core extracted) gave the figures below at slow. The decision estimator is the earlier bench's, applied to the same words and printed beside the fit. Every run kept trim code 14 and failed on the fit's residual or, at 0.2, on a negative rising slope. The carry coefficient of the fit (−45 to +30%) does not agree with pd_trim's 3.5% at slow, so it takes up the readings' dependence on sense, clock edge and spacing rather than a carry.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Density
+        - Rising, falling, mixed lock (ps, with uncertainty)
+        - error_ps
+        - Residual (mV rms)
+        - Decision estimator (ps)
+        - CPU s (coarse, main)
+      * - 0.05
+        - +96.5 ± 98.8, −24.5 ± 37.1, +29.9 ± 98.8
+        - +195.3
+        - 23.1
+        - +22.9
+        - 829 (119, 709)
+      * - 0.1
+        - +99.7 ± 38.0, −13.8 ± 19.8, +27.9 ± 38.0
+        - +137.7
+        - 13.1
+        - +32.3
+        - 826 (124, 701)
+      * - 0.2
+        - none (rising slope −1.1 mV/ps)
+        - none
+        - not printed
+        - none
+        - 844 (121, 722)
+      * - 0.35
+        - +215.6 ± 409.5, −225.3 ± 656.7, +32.5 ± 656.7
+        - −882.1
+        - 36.0
+        - +16.5
+        - 879 (116, 762)
+      * - 0.5
+        - −56.5 ± 150.8, −69.0 ± 171.8, −22.6 ± 171.8
+        - −240.7
+        - 101.2
+        - +14.1
+        - 863 (123, 739)
+
+   The characterised zero of the same commit at slow is +46.1 ps (+86.6 rising, +5.5 falling). The bench's mixed locks (+27.9 to +32.5 ps where a fit was made) lie 14 to 18 ps from it, but with uncertainties of 38 to 657 ps they cannot confirm or refute it. The difference is not explained further, because neither the fit nor the characterisation's one-gain line describes this core (fit residuals of 13 to 101 mV and 6.9 mV). pd_lock at typ and fast (``make lock-corners``) was not run on this commit. At typ it was run on the earlier reset switch and failed at every density (above).
+
 Lock bench run time
    A word costs about 1,600 Newton iterations at slow, and with the machine loaded as in these runs about 19 ms an iteration, 30 CPU s a word. The data amplifier and the two deskew cells add 389 equations (5,181 against 4,792) and cost about the same a word as before. pd_trim runs word 0, 13 trim words and 4 carry words (29,701 iterations at slow). pd_lock runs a coarse process of word 0 and 3 words (6,149 iterations, about 100 CPU s) and a main process of word 0, 13 trim words and 10 lock words (38,543 to 41,147 iterations). That is 832 to 966 CPU s a density at slow (4,439 s over the five densities, against 40 minutes, 2,400 s) and 983 to 1,136 s at typ, against the budget of 480 s a density, and pd_trim took 582, 665 and 804 CPU s at slow, typ and fast (2,051 s against 720 s). The runs shared the machine with other engineers' runs, so these CPU times are higher than the same iterations would cost alone. The fit needs at least 9 lock words for its six terms, at 0.05 the density's whole transitions need 10, and the trim needs its 13, so no word can go without dropping a figure that the rows need.
 

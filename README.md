@@ -18,14 +18,14 @@ The logic (rtl/, SystemVerilog) trains the byte over read bursts: it trims the o
 
 ## Results
 
-Every figure below comes from the clean CI run of the commit that takes the flow's thread count from the cores that the process may run on (`.ci/run` on a fresh clone alone on an 8-core machine, `signoff run` on signoff/rdphy.toml and signoff/pd_core.toml) unless its row says otherwise. The figures equal those of the earlier clean runs except the flow's hold slack and cell count, which follow the flow's new placement padding. The flow's row comes from the two-core clean run of the commit that holds Metal2 and Metal3 back in global routing (Run time, below). pd_core is drawn by a KLayout script and every bench that holds it simulates its extracted netlist (wiring capacitance only); the other blocks are schematic netlists with estimated wire loads. At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes that the logic found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling and one gate close and reopen in a 49 UI gap. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient. Figures marked model are estimates from the statistical model, with 2 ps rms random jitter and the sampler's input noise from its .noise run (0.86, 0.86 and 0.84 mV rms at typ, slow and fast).
+Every figure below comes from the clean CI run of the commit that rebuilt the detector's lock bench, its reset switch and its characterisation (`.ci/run` on a fresh clone alone on an 8-core machine, `signoff run` on signoff/rdphy.toml and signoff/pd_core.toml) unless its row says otherwise. pd_core is drawn by a KLayout script and every bench that holds it simulates its extracted netlist (wiring capacitance only); the other blocks are schematic netlists with estimated wire loads. At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes that the logic found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling and one gate close and reopen in a 49 UI gap. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient. Figures marked model are estimates from the statistical model, with 2 ps rms random jitter and the sampler's input noise from its .noise run (0.86, 0.86 and 0.84 mV rms at typ, slow and fast).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, trained codes | 0 | 0 of 128 | 0 of 128 | 0 of 128 | schematic, pd_core extracted |
-| sampling margin at the sampler input | ≥ 125 ps (slow) | 291.4 ps | 291.2 ps | 286.7 ps | schematic, pd_core extracted |
-| model against the lane's eye, larger error | ≤ 20% | 0.4% | 0.4% | 0.3% | model and schematic, pd_core extracted |
-| energy per DQ bit, shares included (stretch) | ≤ 3 pJ/bit (typ) | 1.04 pJ/bit | 0.92 pJ/bit | 1.21 pJ/bit | schematic, pd_core extracted |
+| sampling margin at the sampler input | ≥ 125 ps (slow) | 292.0 ps | 279.5 ps | 291.1 ps | schematic, pd_core extracted |
+| model against the lane's eye, larger error | ≤ 20% | 0.4% | 0.4% | 0.5% | model and schematic, pd_core extracted |
+| energy per DQ bit, shares included (stretch) | ≤ 3 pJ/bit (typ) | 1.04 pJ/bit | 0.93 pJ/bit | 1.22 pJ/bit | schematic, pd_core extracted |
 | sampler offset after trim, mean ± 3σ of 30 samples | within ±15 mV | −9.9 to +7.1 mV | −12.4 to +10.8 mV | −12.7 to +9.0 mV | schematic |
 | deskew step, largest | ≤ 20 ps | 11.7 ps | 16.4 ps | 8.3 ps | schematic |
 | deskew range | ≥ 200 ps | 296 ps | 394 ps | 216 ps | schematic |
@@ -33,18 +33,22 @@ Every figure below comes from the clean CI run of the commit that takes the flow
 | centring step over deskew step | ≤ 1.0 | 0.87 | 0.83 | 0.97 | schematic |
 | deskew and centring monotonic (least step) | ≥ 0 ps | 8.2, 6.2 ps | 10.2, 6.5 ps | 6.2, 4.7 ps | schematic |
 | eye height at 1e-12 with crosstalk | ≥ 150 mV | 387.3 mV | 387.5 mV | 387.6 mV | model |
-| centring settle from 0.4 UI, density 0.1 | ≤ 2,000 words | 420 | 308 | 572 | model |
-| phase-detector lock point, densities 0.05, 0.1, 0.2, 0.35, 0.5 | ±30 ps (slow) | | +4.3, none, +9.8, −9.4, +3.7 ps (open) | | extracted |
-| detector comparator residual after in-place trim (own row) | ±2 mV | +0.5 mV | +0.5 mV | +0.5 mV | pd_core extracted, comparator schematic |
+| centring settle from 0.4 UI, density 0.1 | ≤ 2,000 words | 420 | 296 | 584 | model |
+| phase-detector lock point, far end of the rising, falling and mixed locks, densities 0.05, 0.1, 0.2, 0.35, 0.5 | ±30 ps (slow) | | fit fails at every density: residual 23.1, 13.1, none (negative rising slope), 36.0, 101.2 mV rms against 2 mV (open) | | pd_core extracted |
+| detector comparator residual after in-place trim (own row) | ±2 mV | trim fails (open) | +0.75 mV | +2.25 mV (open) | pd_core extracted, comparator schematic |
+| charge left on VINT at the next compare (own row) | ≤ 5% | not read, trim fails (open) | 3.5% | 1.2% | pd_core extracted |
+| largest uncertainty of the detector's locks (own row) | ≤ 5 ps (slow) | | 98.8, 38.0, none, 656.7, 171.8 ps (open) | | pd_core extracted |
+| lane: detector clock's mean phase less the characterised zero (own row) | ±10 ps | −19.8 ps (open) | −38.7 ps (open) | −9.6 ps | schematic, pd_core extracted |
+| lane: detector phase spread between clock edges and data senses (own row) | ≤ 10 ps | 50.4 ps (open) | 37.7 ps (open) | 23.3 ps (open) | schematic, pd_core extracted |
 | pd_core up/down current, worst over VINT ± 150 mV (own row) | ±2% | +16.5% | +26.1% | +17.7% (missed) | extracted |
 | pd_core DRC (kit deck), LVS, layout fault | 0, match, caught | 0, match, caught | | | layout |
-| logic bench failures (cases) | 0 (≥ 3) | 0 (11) | | | Icarus, model in the loop |
+| logic bench failures (cases) | 0 (≥ 3) | 1 (11), i_gaps (open) | | | Icarus, model in the loop |
 | unknown output bits after reset | 0 | 0 | | | Icarus |
 | flow: worst setup and hold slack, slow and fast, 5% derate | ≥ 0 ns | setup 0.000 ns (0.000 slow, 0.000 fast); hold +0.042 ns (+0.138 slow, +0.042 fast) | | | routed logic, OpenRCX, two-core clean run of the commit with the routing layer adjustments |
 | flow: route violations | 0 | 0 | | | detailed router |
 | faults planted and caught | 4 | 4 of 4 | | | signoff faults check |
 
-At density 0.1 the lock bench's seven counted words fit a swapped sign as well as the right one, so it places no lock, and the row stays open (signoff/pending). The lock estimate rests on 6 to 10 counted words a density, and the earlier bench with 11 to 14 words gave +32.7, +14.1, +18.2, −46.5 and −1.9 ps. The trained codes (centring, deskew, phase trim, and the even, odd and detector trims) were 48, 16, 25, 16, 16, 16 at typ, 41, 16, 29, 16, 16, 15 at slow and 99, 16, 22, 16, 16, 16 at fast. The sampling clock's duty error in the lane is −28.4, −22.3 and −23.6 ps, against the plan's 10 ps; the model carries it. pd_core's zero, from the model's characterisation of the extracted core, is +8.1, +47.3 and −14.5 ps with gains of 0.577, 0.553 and 0.444 mV/ps per transition, and rising and falling data lock 59, 18 and 40 ps apart. At slow about 45% of a word's charge is still on VINT at the next compare, because the reset switch has little gate drive there. The logic maps to 5,778 cells of the kit's typical library (`make cells`) against the plan's 5,000, and the routed block holds 9,061 cells in 178,653 µm². Rows not yet met, and plan targets still missed, stand in signoff/pending with their reasons. The datasheet has the operation, ports, register map, codes, the block figures, the model's figures, energy by share, the layout and the plots.
+The lock bench fits every lock word's integrator reading, less the comparator's balance, on its rising and falling transitions, and at slow with the present core the fit fails at every density, because a word's reading depends on each transition's sense, clock edge and spacing (design notes, Detector response by sense, clock parity and spacing), so the row stays open. The trained codes (centring, phase trim, detector trim) were 48, 23 and 16 at typ, 40, 25 and 15 at slow and 100, 21 and 16 at fast. The sampling clock's duty error in the lane is −28.5, −22.4 and −23.6 ps, against the plan's 10 ps; the model carries it. pd_core's zero, from the model's characterisation of the extracted core with transitions on both clock edges and both senses, is +20.7, +46.1 and −3.4 ps with gains of 0.655, 0.584 and 0.447 mV/ps per transition, and rising and falling data lock 82.6, 81.1 and 12.2 ps apart. The rebuilt reset leaves 3.5% of a word's charge at slow and 1.2% at fast, but the held words' pedestal now varies by about 7 mV from word to word at typ and fast, so the in-place trim fails at typ and leaves +2.25 mV at fast. The logic maps to 5,778 cells of the kit's typical library (`make cells`) against the plan's 5,000, and the routed block holds 9,061 cells in 178,653 µm². Rows not yet met, and plan targets still missed, stand in signoff/pending with their reasons. The datasheet has the operation, ports, register map, codes, the block figures, the model's figures, energy by share, the layout and the plots.
 
 ### Faults
 
