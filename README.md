@@ -40,7 +40,7 @@ Every figure below comes from the clean CI run of the commit that rebuilt the de
 | largest uncertainty of the detector's locks (own row) | ≤ 5 ps (slow) | | 98.8, 38.0, none, 656.7, 171.8 ps (open) | | pd_core extracted |
 | lane: detector clock's mean phase less the characterised zero (own row) | ±10 ps | −19.8 ps (open) | −38.7 ps (open) | −9.6 ps | schematic, pd_core extracted |
 | lane: detector phase spread between clock edges and data senses (own row) | ≤ 10 ps | 50.4 ps (open) | 37.7 ps (open) | 23.3 ps (open) | schematic, pd_core extracted |
-| pd_core up/down current, worst over VINT ± 150 mV (own row) | ±2% | +16.5% | +26.1% | +17.7% (missed) | extracted |
+| pd_core up/down current, worst over VINT ± 150 mV (own row) | ±2% | +17.9% | +26.3% | +16.6% (missed) | extracted |
 | pd_core DRC (kit deck), LVS, layout fault | 0, match, caught | 0, match, caught | | | layout |
 | logic bench failures (cases) | 0 (≥ 3) | 1 (11), i_gaps (open) | | | Icarus, model in the loop |
 | unknown output bits after reset | 0 | 0 | | | Icarus |
@@ -69,25 +69,25 @@ The faults check of signoff/rdphy.toml took 601 s of wall time after the spec ch
 
 ## Run time
 
-A clean clone of the commit that cut the flow's routing and the logic bench's cost, run with `.ci/run` (shared/ beside it, HOME unset) pinned to two cores (`taskset -c 0,1`) on the otherwise idle 8-core machine, took 159.8 minutes of wall time and 308.6 CPU minutes (18,375 s user, 147 s system), exit 0: make test 1.0 minute, signoff/rdphy.toml 158.8 minutes (spec check 142.2 minutes, faults 16.5) with signoff/pd_core.toml beside it. That is past CI's 120 minutes and the aim of 100, and ci-time stands in signoff/pending. The run is bound by CPU time: two cores give 317.6 CPU minutes in 158.8 minutes, and the spec runs used 16,182 CPU s, the fault runs 1,862 s. The lane alone costs 5,217 CPU s (28%), pd_lock 3,267 s and the faults 1,862 s. To finish in 100 minutes on two cores the whole run must cost about 12,000 CPU s, about 6,500 s less than now. A clean clone of the present commit alone on the 8-core machine, not pinned, took 54.6 minutes of wall time and 334.3 CPU minutes (19,871 s user, 193 s system), exit 0, against the aim of 30: make test 1.4 minutes, spec check 42.7 minutes, faults 10.4 minutes. There the spec runs cost 17,618 CPU s and the fault runs 1,925 s, the flow took 2,347 CPU s on eight threads (882 s of wall time), and the longest path was pd_trim at fast (31.3 to 42.6 minutes) and the lane at fast (0 to 40.2 minutes). The run before the cuts took 56.4 minutes and 361 CPU minutes. signoff starts runs in the order of the locked rows, one for each core, and counts every run as one core, and the flow, the last locked row, takes as many threads as the process may use. `make ci-time` prints the tables below from a run's build/ folder.
+A clean clone of the commit that rebuilt the detector's lock bench, reset switch and characterisation, run with `.ci/run` (shared/ beside it, HOME unset) alone on the 8-core machine, not pinned, took 55.6 minutes of wall time and 337.4 CPU minutes, exit 0: make test 1.2 minutes (469 unit tests), signoff 54.4 minutes (rdphy spec check 43.9 minutes, faults 10.4 minutes, with signoff/pd_core.toml beside it). The spec runs cost 18,027 CPU s and the fault runs 1,735 s. The longest path was pd_trim, which started 30.5 minutes in and ended 43.8 minutes in at fast. That misses the aim of 30 minutes on eight cores. The earlier commit's run pinned to two cores took 159.8 minutes and 308.6 CPU minutes, past CI's 120 minutes, and this commit adds about 1,300 CPU s in pd_lock and pd_trim, so a two-core CI machine would take longer still (ci-time in signoff/pending). `make ci-time` prints the tables below from a run's build/ folder.
 
-| Bench | CPU s a run pinned to two cores (typ, slow, fast) | CPU s a run in the 8-core run before the cuts | Plan |
+| Bench | CPU s a run, this commit, 8 cores (typ, slow, fast) | CPU s a run, earlier commit pinned to two cores | Plan |
 |---|---|---|---|
-| lane (characterisation, training, transient and figures) | 1,593, 1,524, 2,100 (fast from the Sparse operating point) | 1,801, 1,703, 2,240 | 11 minutes |
-| lane: characterisation, training, ngspice process | 352, 17, 1,266; 275, 12, 1,233; 309, 14, 1,727 | 351, 22, 1,493; 335, 16, 1,384; 373, 24, 1,778 (ngspice's analysis time) | 3 minutes, transient 8 minutes |
-| model (characterisation, channel fit, eye, settle) | 266, 254, 306 | 282, 270, 323 | 4 minutes |
-| pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 | 748, 644 (failed), 594, 675, 606 | 744, 635 (failed), 643, 665, 617 | 8 minutes a density |
-| pd_trim (in-place trim and residual) | 448, 492, 545 | 427, 477, 603 | 4 minutes |
-| delays | 534, 531, 458 | 594, 699, 546 | 4 minutes |
-| sampler_offset, 30 samples a corner | 220, 175, 191 | 214, 201, 238 | 4 minutes |
-| dqs_gate, deser, pd_timer | 44, 186, 235; 38, 184, 220; 37, 188, 246 | 52, 214, 248; 55, 199, 238; 50, 198, 245 | 5 minutes together |
-| logic (cocotb, 11 cases), reset | 149, under 1 | 199, under 1 | 3 minutes together |
-| flow (OpenROAD, one thread a core) | 1,750 (two threads, 1,607 s wall) | 3,617 (eight threads, 1,196 s wall) | 25 minutes |
-| faults of rdphy.toml (three) | 1,862 in all (sampler_trim_leg 952, pd_merge_order 910), 992 s of wall time | 1,883 in all, 601 s of wall time | 12 minutes |
-| signoff/pd_core.toml (DRC, LVS, extraction, fault, pd_match) | pd_match 81, 78, 74; DRC 54 s, LVS 51 s, extraction 51 s, fault 21 s of wall time | pd_match 89, 86, 92; DRC 43 s, fault 18 s of wall time | 3 minutes |
-| make test (netlists, layout, lint, 424 unit tests) | 60 s wall | 78 s wall, 79 CPU s | |
+| lane (characterisation, training, transient and figures) | 1,719, 1,663, 1,700 | 1,593, 1,524, 2,100 | 11 minutes |
+| lane: ngspice process | 1,363, 1,352, 1,315 | 1,266, 1,233, 1,727 | transient 8 minutes |
+| model (characterisation, channel fit, eye, settle) | 323, 300, 365 | 266, 254, 306 | 4 minutes |
+| pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 (coarse and main process) | 829, 826, 844, 879, 863 (every run fails its fit) | 748, 644, 594, 675, 606 | 8 minutes a density |
+| pd_trim (in-place trim, residual and carry) | 601 (trim failed), 529, 700 | 448, 492, 545 | 4 minutes |
+| delays | 550, 600, 512 | 534, 531, 458 | 4 minutes |
+| sampler_offset, 30 samples a corner | 194, 173, 213 | 220, 175, 191 | 4 minutes |
+| dqs_gate, deser, pd_timer | 36, 183, 229; 44, 183, 229; 39, 180, 225 | 44, 186, 235; 38, 184, 220; 37, 188, 246 | 5 minutes together |
+| logic (cocotb, 11 cases), reset | 131, under 1 | 149, under 1 | 3 minutes together |
+| flow (OpenROAD, one thread a core) | 2,166 (eight threads, 761 s wall) | 1,750 (two threads) | 25 minutes |
+| faults of rdphy.toml (three) | 1,735 in all (sampler_trim_leg 815, pd_merge_order 920), 623 s of wall time | 1,862 in all | 12 minutes |
+| signoff/pd_core.toml (DRC, LVS, extraction, fault, pd_match) | pd_match 76, 77, 84; DRC 26 s, LVS 5 s, extraction 5 s, fault 11 s of wall time | pd_match 81, 78, 74 | 3 minutes |
+| make test (netlists, layout, lint, unit tests) | 1.2 minutes wall | 60 s wall | |
 
-The lane transient took the same Newton iterations (36,262, 34,568 and 39,105) and timepoints as in the run before, and gave the same margins (291.4, 291.2 and 286.7 ps), energy, model error and detector phases. pd_lock gave the same figures as before (+4.3, failed, +9.8, −9.4 and +3.7 ps), and the flow's hold slack fell to +0.138 and +0.042 ns at slow and fast with the new routing layers, still met. Other figures of this run were not compared one by one with the run before. The lane's ngspice process costs 9.6 to 13.5 CPU s a compared bit against 4. Every bench prints its run's CPU time as `cpu_s`: the kernel's count for a command bench's process and its children, and for a deck, the ngspice process's own, read from /proc by benches/deck_cpu.py, because ngspice 45 reports its analysis time as elapsed time (the lane and pd_lock print that time as `analysis_elapsed_s`). pd_lock at density 0.1 exits with an error because its counted words fit a swapped sign as well as the right one, which is a failed measurement, not a pass; the row stays open. The per-bench misses are listed in signoff/pending (lane-cpu, char-cpu, delays-cpu, review-cpu, pd-lock-cpu, faults-cpu, flow-cpu, pd-core-cpu).
+pd_lock now runs a coarse process of word 0 and three words, and a main process of word 0, 13 trim words and 10 lock words, with rx_amp and two deskew cells in the data and clock paths, so a density costs about 830 to 880 CPU s against 600 to 750 before. Each run exits with an error because its fit fails, which is a failed measurement and not a pass, and the row stays open. pd_trim at typ also exits with an error, because its trim's bisection fails (rdphy:spec:pd_trim_residual). The lane's ngspice process costs 10.3 to 10.6 CPU s a compared bit against 4. Every bench prints its run's CPU time as `cpu_s`. The per-bench misses are listed in signoff/pending (lane-cpu, char-cpu, delays-cpu, review-cpu, pd-lock-cpu, faults-cpu, flow-cpu, pd-core-cpu).
 
 ## Commands
 
@@ -100,6 +100,7 @@ The lane transient took the same Newton iterations (36,262, 34,568 and 39,105) a
 | `make layout` | draws pd_core with layout/pd_core.py in KLayout and writes build/layout/pd_core.gds; `make all` and `make test` run it |
 | `make layout-plot` | draws doc/pd_core_layout.png from that GDS (layout/plot_layout.py) |
 | `make bench BENCH=pd_lock CORNER=slow` | the lock bench at its five densities |
+| `make lock-corners` | the lock bench at its five densities at typ and fast, where its row is not judged, into build/lock-corners |
 | `python3 benches/plot_eye.py PROBES` | draws doc/lane_eye.png from the probes file of a lane run (build/signoff/rdphy/spec/lane/typ/lane/probes.txt) |
 | `make lint` | parses every RTL file with Yosys read_slang and lints it with Verilator -Wall (waivers with reasons in rtl/lint_waivers.vlt); `make test` runs it |
 | `make logic`, `make reset` | the cocotb logic bench and the reset test in Icarus |
