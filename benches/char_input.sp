@@ -10,8 +10,8 @@ vlow low 0 0
 * dq input: even and odd samplers, one clock high and one low, and the detector's amplifier
 vdq dq 0 dc {vref} ac 1
 vclk_high clk_high 0 {vdd}
-xeven vdd 0 dq vinn clk_high cal low low low low vdd qe qbe sampler
-xodd vdd 0 dq vinn low cal low low low low vdd qo qbo sampler
+xeven vdd 0 dq vinn clk_high cal vdd vdd low low low low vdd qe qbe sampler
+xodd vdd 0 dq vinn low cal vdd vdd low low low low vdd qo qbo sampler
 xamp vdd 0 dq vinn amp_out rx_amp
 xamp_load amp_load amp_out vdd 0 sg13g2_inv_1
 xw_dq dq 0 cparasitic C=6f

@@ -24,61 +24,61 @@ vlow low 0 0
 vp0 src0 0 {vref}
 rp0 src0 p0 40
 cp0 p0 0 150f
-xs0 vdd 0 p0 inn clk cal low low low low vdd q0 qb0 sampler
+xs0 vdd 0 p0 inn clk cal vdd vdd low low low low vdd q0 qb0 sampler
 cq0 q0 0 8f
 cqb0 qb0 0 8f
 vp1 src1 0 {vref}
 rp1 src1 p1 40
 cp1 p1 0 150f
-xs1 vdd 0 p1 inn clk cal low low low low vdd q1 qb1 sampler
+xs1 vdd 0 p1 inn clk cal vdd vdd low low low low vdd q1 qb1 sampler
 cq1 q1 0 8f
 cqb1 qb1 0 8f
 vp2 src2 0 {vref}
 rp2 src2 p2 40
 cp2 p2 0 150f
-xs2 vdd 0 p2 inn clk cal low low low low vdd q2 qb2 sampler
+xs2 vdd 0 p2 inn clk cal vdd vdd low low low low vdd q2 qb2 sampler
 cq2 q2 0 8f
 cqb2 qb2 0 8f
 vp3 src3 0 {vref}
 rp3 src3 p3 40
 cp3 p3 0 150f
-xs3 vdd 0 p3 inn clk cal low low low low vdd q3 qb3 sampler
+xs3 vdd 0 p3 inn clk cal vdd vdd low low low low vdd q3 qb3 sampler
 cq3 q3 0 8f
 cqb3 qb3 0 8f
 vp4 src4 0 {vref}
 rp4 src4 p4 40
 cp4 p4 0 150f
-xs4 vdd 0 p4 inn clk cal low low low low vdd q4 qb4 sampler
+xs4 vdd 0 p4 inn clk cal vdd vdd low low low low vdd q4 qb4 sampler
 cq4 q4 0 8f
 cqb4 qb4 0 8f
 vp5 src5 0 {vref}
 rp5 src5 p5 40
 cp5 p5 0 150f
-xs5 vdd 0 p5 inn clk cal low low low low vdd q5 qb5 sampler
+xs5 vdd 0 p5 inn clk cal vdd vdd low low low low vdd q5 qb5 sampler
 cq5 q5 0 8f
 cqb5 qb5 0 8f
 vp6 src6 0 {vref}
 rp6 src6 p6 40
 cp6 p6 0 150f
-xs6 vdd 0 p6 inn clk cal low low low low vdd q6 qb6 sampler
+xs6 vdd 0 p6 inn clk cal vdd vdd low low low low vdd q6 qb6 sampler
 cq6 q6 0 8f
 cqb6 qb6 0 8f
 vp7 src7 0 {vref}
 rp7 src7 p7 40
 cp7 p7 0 150f
-xs7 vdd 0 p7 inn clk cal low low low low vdd q7 qb7 sampler
+xs7 vdd 0 p7 inn clk cal vdd vdd low low low low vdd q7 qb7 sampler
 cq7 q7 0 8f
 cqb7 qb7 0 8f
 vp8 src8 0 {vref}
 rp8 src8 p8 40
 cp8 p8 0 150f
-xs8 vdd 0 p8 inn clk cal low low low low vdd q8 qb8 sampler
+xs8 vdd 0 p8 inn clk cal vdd vdd low low low low vdd q8 qb8 sampler
 cq8 q8 0 8f
 cqb8 qb8 0 8f
 vp9 src9 0 {vref}
 rp9 src9 p9 40
 cp9 p9 0 150f
-xs9 vdd 0 p9 inn clk cal low low low low vdd q9 qb9 sampler
+xs9 vdd 0 p9 inn clk cal vdd vdd low low low low vdd q9 qb9 sampler
 cq9 q9 0 8f
 cqb9 qb9 0 8f
 

@@ -17,7 +17,7 @@ vhigh high 0 {vdd}
 * devices still hold the integration nodes up, as at the start of an evaluation
 vnclk nclk 0 {0.4*vdd}
 vnin nin 0 dc {vref} ac 1
-xn vdd 0 nin inn nclk cal low low low low high qn qbn sampler
+xn vdd 0 nin inn nclk cal vdd vdd low low low low high qn qbn sampler
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ vddcmp vddcmp 0 {vdd}
 * VREFPD tap and the comparator at trim 16 on VINT
 xref vdd 0 vref vrefpd rx_vref
 vlow low 0 0
-xcompare vddcmp 0 vint vrefpd cmp low low low low low vddcmp dec decb sampler
+xcompare vddcmp 0 vint vrefpd cmp low low low low low low low vddcmp dec decb sampler
 cdec dec 0 5f
 cdecb decb 0 5f
 

@@ -22,34 +22,76 @@ vhigh high 0 {vdd}
 vp0 p0src 0 {vref}
 rp0 p0src p0 40
 cp0 p0 0 150f
-xs0 vdd 0 p0 inn clk cal low low low low low q0 qb0 sampler
+xs0 vdd 0 p0 inn clk cal vdd vdd low low low low low q0 qb0 sampler
 vp16 p16src 0 {vref}
 rp16 p16src p16 40
 cp16 p16 0 150f
-xs16 vdd 0 p16 inn clk cal low low low low high q16 qb16 sampler
+xs16 vdd 0 p16 inn clk cal vdd vdd low low low low high q16 qb16 sampler
 vp31 p31src 0 {vref}
 rp31 p31src p31 40
 cp31 p31 0 150f
-xs31 vdd 0 p31 inn clk cal high high high high high q31 qb31 sampler
+xs31 vdd 0 p31 inn clk cal vdd vdd high high high high high q31 qb31 sampler
+
+* detector comparator's 7-bit codes 63 to 66 (c5 15 TH TQ high, c5 16 both low, c5 16 TQ high, c5 16 TH high),
+* each clocked by an inv_4 of its own as pd_timer's CMP drives it
+* each copy gets a reference of its own, because on a shared one their kick-back moved all four
+* by 0.5 mV at fast and one step by a bracket
+vclkf clkfsrc 0 pulse({vdd} 0 10p 40p 40p {tper/2-40p} {tper})
+vinnf63 refsrcf63 0 {vref}
+rreff63 refsrcf63 innf63 1k
+creff63 innf63 0 20p
+vf63 f63src 0 {vref}
+rf63 f63src f63 40
+cf63 f63 0 150f
+rclkf63 clkfsrc clkfin63 100
+xdrvf63 clkf63 clkfin63 vdd 0 sg13g2_inv_4
+xf63 vdd 0 f63 innf63 clkf63 cal high high high high high high low qf63 qbf63 sampler
+vinnf64 refsrcf64 0 {vref}
+rreff64 refsrcf64 innf64 1k
+creff64 innf64 0 20p
+vf64 f64src 0 {vref}
+rf64 f64src f64 40
+cf64 f64 0 150f
+rclkf64 clkfsrc clkfin64 100
+xdrvf64 clkf64 clkfin64 vdd 0 sg13g2_inv_4
+xf64 vdd 0 f64 innf64 clkf64 cal low low low low low low high qf64 qbf64 sampler
+vinnf65 refsrcf65 0 {vref}
+rreff65 refsrcf65 innf65 1k
+creff65 innf65 0 20p
+vf65 f65src 0 {vref}
+rf65 f65src f65 40
+cf65 f65 0 150f
+rclkf65 clkfsrc clkfin65 100
+xdrvf65 clkf65 clkfin65 vdd 0 sg13g2_inv_4
+xf65 vdd 0 f65 innf65 clkf65 cal high low low low low low high qf65 qbf65 sampler
+vinnf66 refsrcf66 0 {vref}
+rreff66 refsrcf66 innf66 1k
+creff66 innf66 0 20p
+vf66 f66src 0 {vref}
+rf66 f66src f66 40
+cf66 f66 0 150f
+rclkf66 clkfsrc clkfin66 100
+xdrvf66 clkf66 clkfin66 vdd 0 sg13g2_inv_4
+xf66 vdd 0 f66 innf66 clkf66 cal low high low low low low high qf66 qbf66 sampler
 
 * aperture: a step from 90 mV below to 10 mV above the threshold, and the reverse
 vae_base ae_base 0 {vref}
 vae_step ae_src ae_base pulse(-90m 10m 1.2n 20p 20p 10n 20n)
 rae ae_src ae 40
 cae ae 0 150f
-xae vdd 0 ae inn clk cal low low low low high qae qbae sampler
+xae vdd 0 ae inn clk cal vdd vdd low low low low high qae qbae sampler
 val_base al_base 0 {vref}
 val_step al_src al_base pulse(-10m 90m 1.2n 20p 20p 10n 20n)
 ral al_src al 40
 cal_pad al 0 150f
-xal vdd 0 al inn clk cal low low low low high qal qbal sampler
+xal vdd 0 al inn clk cal vdd vdd low low low low high qal qbal sampler
 
 * clock to q at 10 mV: low for the first evaluation, high for the second, low for the third
 vcq_base cq_base 0 {vref}
 vcq_step cq_src cq_base pwl(0 -10m 0.9n -10m 0.95n 10m 1.9n 10m 1.95n -10m)
 rcq cq_src cq 40
 ccq cq 0 150f
-xcq vdd 0 cq inn clk cal low low low low high qcq qbcq sampler
+xcq vdd 0 cq inn clk cal vdd vdd low low low low high qcq qbcq sampler
 
 * deser flop input and wire on every output
 cq0 q0 0 8f
@@ -58,6 +100,14 @@ cq16 q16 0 8f
 cqb16 qb16 0 8f
 cq31 q31 0 8f
 cqb31 qb31 0 8f
+cqf63 qf63 0 8f
+cqbf63 qbf63 0 8f
+cqf64 qf64 0 8f
+cqbf64 qbf64 0 8f
+cqf65 qf65 0 8f
+cqbf65 qbf65 0 8f
+cqf66 qf66 0 8f
+cqbf66 qbf66 0 8f
 cqae qae 0 8f
 cqbae qbae 0 8f
 cqal qal 0 8f
@@ -72,11 +122,22 @@ option noopiter
 let supply = @vdd[dc]
 let vmid = supply / 2
 
-* offsets by bisection, all three codes at once; a high decision puts the threshold below the input
-let lo = vector(3) * 0 - 96m
-let hi = vector(3) * 0 + 96m
+* offsets by bisection, every copy at once; a high decision puts the threshold below the input
+* codes 0 and 31 get a wide window, because code 0 lies below -180 mV at fast, and the copies
+* about mid-code narrow ones, for the resolution of the trim steps there
+let window = vector(7)
+let window[0] = 288m
+let window[1] = 24m
+let window[2] = 288m
+let window[3] = 12m
+let window[4] = 12m
+let window[5] = 12m
+let window[6] = 12m
+let lo = -window
+let hi = window
 let tries = 0
-while tries lt 8
+let offset_tries = 8
+while tries lt offset_tries
   let mid = (lo + hi) / 2
   let level = vmid + mid[0]
   alter vp0 dc = $&level
@@ -84,20 +145,40 @@ while tries lt 8
   alter vp16 dc = $&level
   let level = vmid + mid[2]
   alter vp31 dc = $&level
+  let level = vmid + mid[3]
+  alter vf63 dc = $&level
+  let level = vmid + mid[4]
+  alter vf64 dc = $&level
+  let level = vmid + mid[5]
+  alter vf65 dc = $&level
+  let level = vmid + mid[6]
+  alter vf66 dc = $&level
   * the first evaluation starts from the operating point, so the second is read
   tran 50p 2100p
   meas tran r0 avg v(q0) from=2000p to=2100p
   meas tran r16 avg v(q16) from=2000p to=2100p
   meas tran r31 avg v(q31) from=2000p to=2100p
+  meas tran rf63 avg v(qf63) from=2000p to=2100p
+  meas tran rf64 avg v(qf64) from=2000p to=2100p
+  meas tran rf65 avg v(qf65) from=2000p to=2100p
+  meas tran rf66 avg v(qf66) from=2000p to=2100p
   set d0 = "$&r0"
   set d16 = "$&r16"
   set d31 = "$&r31"
+  set df63 = "$&rf63"
+  set df64 = "$&rf64"
+  set df65 = "$&rf65"
+  set df66 = "$&rf66"
   setplot const
   destroy all
-  let reads = vector(3)
+  let reads = vector(7)
   let reads[0] = $d0
   let reads[1] = $d16
   let reads[2] = $d31
+  let reads[3] = $df63
+  let reads[4] = $df64
+  let reads[5] = $df65
+  let reads[6] = $df66
   let high_read = reads gt vmid
   let hi = high_read * mid + (1 - high_read) * hi
   let lo = high_read * lo + (1 - high_read) * mid
@@ -105,6 +186,9 @@ while tries lt 8
 end
 let offsets = (lo + hi) / 2
 let offset16 = offsets[1]
+
+* the 7-bit copies idle in precharge from here, so their clock edges add no time steps to the searches below
+alter @vclkf[pulse] = [ $&supply $&supply 10p 40p 40p 585p 1250p ]
 
 * sampling instants by bisection on the step time about the second clock edge
 let bases = vmid + offset16
@@ -139,12 +223,36 @@ end
 let instants = (early + late) / 2
 
 let offset_mv = offsets * 1000
+let window_mv = window * 1000
 let offset_code0_mv = offset_mv[0]
 let offset_code16_mv = offset_mv[1]
 let offset_code31_mv = offset_mv[2]
+let offset_fine63_mv = offset_mv[3]
+let offset_fine64_mv = offset_mv[4]
+let offset_fine65_mv = offset_mv[5]
+let offset_fine66_mv = offset_mv[6]
+let window_code0_mv = window_mv[0]
+let window_code16_mv = window_mv[1]
+let window_code31_mv = window_mv[2]
+let window_fine63_mv = window_mv[3]
+let window_fine64_mv = window_mv[4]
+let window_fine65_mv = window_mv[5]
+let window_fine66_mv = window_mv[6]
 echo "offset_code0_mv = $&offset_code0_mv"
 echo "offset_code16_mv = $&offset_code16_mv"
 echo "offset_code31_mv = $&offset_code31_mv"
+echo "offset_fine63_mv = $&offset_fine63_mv"
+echo "offset_fine64_mv = $&offset_fine64_mv"
+echo "offset_fine65_mv = $&offset_fine65_mv"
+echo "offset_fine66_mv = $&offset_fine66_mv"
+echo "window_code0_mv = $&window_code0_mv"
+echo "window_code16_mv = $&window_code16_mv"
+echo "window_code31_mv = $&window_code31_mv"
+echo "window_fine63_mv = $&window_fine63_mv"
+echo "window_fine64_mv = $&window_fine64_mv"
+echo "window_fine65_mv = $&window_fine65_mv"
+echo "window_fine66_mv = $&window_fine66_mv"
+echo "offset_tries = $&offset_tries"
 let aperture_ps = (instants[1] - instants[0]) * 1e12
 echo "aperture_ps = $&aperture_ps"
 let instant_ps = (instants[0] + instants[1]) / 2 * 1e12

@@ -39,8 +39,8 @@ vcal cal 0 0
 vtrim_low trim_low 0 0
 vtrim_high trim_high 0 {vdd}
 xdeskew vdd_bit 0 stb d0 d1 d2 d3 d4 clk0 clkb dsk_delay
-xeven vdd_bit 0 dqn vref clk0 cal trim_low trim_low trim_low trim_low trim_high even even_b sampler
-xodd vdd_bit 0 dqn vref clkb cal trim_low trim_low trim_low trim_low trim_high odd odd_b sampler
+xeven vdd_bit 0 dqn vref clk0 cal vdd_bit vdd_bit trim_low trim_low trim_low trim_low trim_high even even_b sampler
+xodd vdd_bit 0 dqn vref clkb cal vdd_bit vdd_bit trim_low trim_low trim_low trim_low trim_high odd odd_b sampler
 xdeser_clk deser_clk clk0 vdd_bit 0 sg13g2_buf_2
 xdeser_clkb deser_clkb clkb vdd_bit 0 sg13g2_buf_2
 xw_dq dqn 0 cparasitic C=6f

@@ -49,8 +49,8 @@ x8 n8 strobe vdd vss sg13g2_inv_1
 .subckt clock_loads vdd vss clk clkb
 vinp inp vss 0.65
 vinn inn vss 0.6
-xeven vdd vss inp inn clk vss vss vss vss vss vdd even evenb sampler
-xodd vdd vss inp inn clkb vss vss vss vss vss vdd odd oddb sampler
+xeven vdd vss inp inn clk vss vdd vdd vss vss vss vss vdd even evenb sampler
+xodd vdd vss inp inn clkb vss vdd vdd vss vss vss vss vdd odd oddb sampler
 xdeser_clk deser_clk clk vdd vss sg13g2_buf_2
 xdeser_clkb deser_clkb clkb vdd vss sg13g2_buf_2
 xtrim trim clk vdd vss sg13g2_inv_1

@@ -50,8 +50,8 @@ vt3 t3 0 0
 vt4 t4 0 {vdd}
 
 * even sampler on clk, odd sampler on clkb
-xsmpa vdd 0 inp inn clk cal t0 t1 t2 t3 t4 da dab sampler
-xsmpb vdd 0 inp inn clkb cal t0 t1 t2 t3 t4 db dbb sampler
+xsmpa vdd 0 inp inn clk cal vdd vdd t0 t1 t2 t3 t4 da dab sampler
+xsmpb vdd 0 inp inn clkb cal vdd vdd t0 t1 t2 t3 t4 db dbb sampler
 cwda da 0 5f
 cwdb db 0 5f
 cwdab dab 0 5f

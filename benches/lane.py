@@ -154,7 +154,7 @@ def lane_codes(trained):
     """DQ0's codes and the shared ones from a training result."""
     if trained.get("status_name") != "DONE":
         raise BenchError(f"training ended in {trained.get('status_name')!r}, not DONE")
-    limits = {"centre": 255, "phase": 31, "trim_pd": 31, "deskew": 31, "trim_even": 31, "trim_odd": 31}
+    limits = {"centre": 255, "phase": 31, "trim_pd": 127, "deskew": 31, "trim_even": 31, "trim_odd": 31}
     codes = {}
     for name, last in limits.items():
         value = trained.get(name)
@@ -344,13 +344,13 @@ def lane_deck(env, channel, codes, probes_file):
         *code_sources([f"P{bit}" for bit in range(5)], codes["phase"], vdd),
         *code_sources([f"TE{bit}" for bit in range(5)], codes["trim_even"], vdd),
         *code_sources([f"TO{bit}" for bit in range(5)], codes["trim_odd"], vdd),
-        *code_sources([f"TP{bit}" for bit in range(5)], codes["trim_pd"], vdd),
+        *code_sources([f"TP{bit}" for bit in range(7)], codes["trim_pd"], vdd),
         "vcal CAL 0 0",
         "vhold HOLD 0 0",
         "",
         "xlane VDD_BIT VDD_STB VDD_CTR VDD_REF VDD_LOAD 0 dqn stn scn gate_en",
         "+ C0 C1 C2 C3 C4 C5 C6 C7 D0 D1 D2 D3 D4 P0 P1 P2 P3 P4 CAL HOLD",
-        "+ TE0 TE1 TE2 TE3 TE4 TO0 TO1 TO2 TO3 TO4 TP0 TP1 TP2 TP3 TP4",
+        "+ TE0 TE1 TE2 TE3 TE4 TO0 TO1 TO2 TO3 TO4 TP0 TP1 TP2 TP3 TP4 TP5 TP6",
         "+ q0 q1 q2 q3 q4 q5 q6 q7 rclk dec decb rx_lane",
         "",
         ".control",

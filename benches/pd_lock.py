@@ -36,14 +36,22 @@ DATA_LEAD = 120e-12
 
 # trim: the logic's successive approximation, then the centre and its neighbour bisected
 TRIM_STATE = 0x7F
-SEARCH_STEPS = 5
-OFFSET_STEPS = 4
-OFFSET_SPAN = 4e-3
+TRIM_BITS = 7
+TRIM_TOP = 2 ** TRIM_BITS - 1
+TRIM_MID = 2 ** (TRIM_BITS - 1)
+SEARCH_STEPS = TRIM_BITS
+OFFSET_STEPS = 7
+OFFSET_SPAN = 8e-3
 TRIM_WORDS = SEARCH_STEPS + 2 * OFFSET_STEPS
 
-# the coarse words: two at phases COARSE_PHASES about the source's zero, then one empty
+LOGIC = settle.logic_parameters()
+ADMITTED = range(LOGIC["ADMIT_FIRST"], LOGIC["ADMIT_LAST"] + 1)
+LAST_ADMITTED = ADMITTED[-1]
+
+# the coarse words: two at phases COARSE_PHASES about the source's zero, then one empty; four
+# transitions 2 to 3 UI apart, the last on the last admitted boundary
 COARSE_PHASES = (-30e-12, 30e-12)
-COARSE_BOUNDARIES = (2, 5, 7, 10)
+COARSE_BOUNDARIES = (LAST_ADMITTED - 7, LAST_ADMITTED - 5, LAST_ADMITTED - 2, LAST_ADMITTED)
 SHIFT_LIMIT = 0.35 * UI
 
 # lock words: transitions a word, and the phases (ps) that each sense steps through about the
@@ -57,14 +65,21 @@ LOCK_COUNTS = {
 }
 RISE_PHASES_PS = (-24, 8, -8, 24, 16, -16, 0, 24, -24, 8)
 FALL_PHASES_PS = (16, -24, 24, -8, -16, 8, 24, -24, 0, -8)
-LOGIC = settle.logic_parameters()
-ADMITTED = range(LOGIC["ADMIT_FIRST"], LOGIC["ADMIT_LAST"] + 1)
-
-# carry words of the trim run: empty, empty, one with a large phase charge, empty; the charge
-# word sits about 100 ps late of the zero at every corner (-100 to +50 ps at the source)
+# words of the trim run after the trim: two empty, one rising and one falling transition alone at
+# the last admitted boundary, one with a large phase charge and an empty one; the charge word sits
+# about 100 ps late of the zero at every corner (-100 to +50 ps at the source), later than any
+# phase that the loop holds, and its first transition at boundary 0 meets the reset's release
+TAIL_PHASE = 0.0
 CARRY_PHASE = 150e-12
-CARRY_BOUNDARIES = (2, 4, 6, 8)
+CARRY_BOUNDARIES = (0, 2, 4, 6, 8)
 MIN_CARRY_CHARGE = 20e-3
+TRIM_RUN_COUNTS = [0, 0, 1, 1, len(CARRY_BOUNDARIES), 0]
+
+# tail: VINT's move over the last half UI before the reading; release: both reset switch gates
+# past 10% of their swing, the NMOS gate falling and the PMOS gate rising
+TAIL_SPAN = 0.5 * UI
+GATE_OFF = 0.1
+P1_ONSET = (1e-3, 3e-3)
 
 READ_BEFORE_COMPARE = 60e-12
 READ_AFTER_COMPARE = 1.5 * UI
@@ -75,6 +90,13 @@ MIN_LOCK_WORDS = 4
 
 TSTEP = "20p"
 TMAX = "50p"
+
+# the reset switch's turn-off sets the next word's pedestal, which the 50 ps step misplaces by up
+# to 7 mV from word to word, so a breakpoint every FINE_STEP holds the step short over the
+# turn-off at every corner, FINE_WINDOW after the source's edge 14
+FINE_STEP = 20e-12
+FINE_WINDOW = (1.2e-9, 2.6e-9)
+ONSET_WINDOW = (0.2e-9, 1.8e-9)
 
 RECORD = re.compile(r"^pd_lock record (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 TRIM_RESULT = re.compile(r"^pd_lock trim (\S+)\s*$")
@@ -186,7 +208,8 @@ def layout(mode, density=None, shift=0.0):
 
     mode coarse: word 0, two words of four transitions at COARSE_PHASES, an empty word.
     mode lock: word 0, the trim words on PRBS7, the lock words at shift plus their own offsets.
-    mode trim: word 0, the trim words, then empty, empty, charge and empty words.
+    mode trim: word 0, the trim words, then two empty words, two tail words, a charge word and an
+    empty one.
     Returns (events, planned, stop) where planned lists (word, boundary, rising, phase) of the
     transitions that the figures read.
     """
@@ -229,11 +252,14 @@ def layout(mode, density=None, shift=0.0):
         return events, planned, stop
 
     if mode == "trim":
-        charge = first + 2
+        for tail in (first + 2, first + 3):
+            add(tail, LAST_ADMITTED, not level, TAIL_PHASE)
+            planned.append((tail, LAST_ADMITTED, bool(level), TAIL_PHASE))
+        charge = first + 4
         for boundary in CARRY_BOUNDARIES:
             add(charge, boundary, not level, CARRY_PHASE)
             planned.append((charge, boundary, bool(level), CARRY_PHASE))
-        last = first + 3
+        last = first + 5
         stop = BURST_START + (WORD_UI * last + 16.5) * UI
         return events, planned, stop
     raise BenchError(f"unknown run {mode!r}")
@@ -246,12 +272,35 @@ def clock_source(name, node, start, v_high, edge):
             f"{UI - ramp:.6e} {2 * UI:.6e})")
 
 
+def fine_points(stop, extra=()):
+    """pwl points of a source that only places breakpoints, FINE_STEP apart over each word's
+    FINE_WINDOW and over the extra (start, end) windows."""
+    windows = []
+    word = 0
+    while BURST_START + (WORD_UI * word + 14) * UI + FINE_WINDOW[0] < stop:
+        edge = BURST_START + (WORD_UI * word + 14) * UI
+        windows.append((edge + FINE_WINDOW[0], edge + FINE_WINDOW[1]))
+        word += 1
+    windows = sorted(windows + list(extra))
+    merged = [list(windows[0])]
+    for start, end in windows[1:]:
+        if start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+    points = [(0.0, 0.0)]
+    for start, end in merged:
+        times = np.arange(start, min(end, stop), FINE_STEP)
+        points += [(time, 1e-3 * (index % 2)) for index, time in enumerate(times)]
+    return points
+
+
 def hold_release_time():
     """HOLD falls 12 UI into the last trim word, between its admit window and edge 15."""
     return BURST_START + (WORD_UI * TRIM_WORDS + 12) * UI
 
 
-def deck(env, mode, events, stop):
+def deck(env, mode, events, stop, extra=()):
     vdd = float(env["SIGNOFF_VDD"])
     values = {
         "ui": f"{UI:.6e}",
@@ -282,6 +331,8 @@ def deck(env, mode, events, stop):
     stimulus = [
         "vdata datasrc 0 " + prbs.pwl_text(data_points(events, stop)),
         clock_source("vclk", "clksrc", BURST_START, vdd, CLOCK_EDGE),
+        "vfine fine 0 " + prbs.pwl_text(fine_points(stop, extra)),
+        "rfine fine 0 1meg",
         f"vrstb rstbsrc 0 pwl(0 0 {GATE_OPEN:.6e} 0 {GATE_OPEN + 40e-12:.6e} {vdd})",
         hold,
     ]
@@ -306,7 +357,7 @@ def parse_log(log):
                 raise BenchError(f"garbled record: {line!r}") from None
             if not all(math.isfinite(value) for value in (word, now, stage, code, offset, late)):
                 raise BenchError(f"garbled record: {line!r}")
-            if late not in (0, 1) or code != int(code) or not 0 <= code <= 31 or stage not in (0, 1, 2):
+            if late not in (0, 1) or code != int(code) or not 0 <= code <= TRIM_TOP or stage not in (0, 1, 2):
                 raise BenchError(f"garbled record: {line!r}")
             records.append({"word": int(word), "time": now, "stage": int(stage), "code": int(code),
                             "offset": offset, "late": int(late)})
@@ -357,14 +408,14 @@ def distance(interval, low=-OFFSET_SPAN, high=OFFSET_SPAN):
 
 
 def trim_search(decide):
-    """The in-place trim: successive approximation from 16, then the centre and its neighbour
+    """The in-place trim: successive approximation from mid-code, then the centre and its neighbour
     bisected, and the one whose balance lies nearer 0 V kept (the centre on a tie).
 
     decide(code, offset) gives one word's decision (1 late). A late decision keeps the bit,
     because the comparator's offset rises with code. The neighbour lies on the side that the
     centre's balance points to. Returns the code, the balance interval of each code bisected,
     the (code, offset, decision) of every word in order, and whether the search ended at code 0
-    or 31 with its balance beyond the span.
+    or TRIM_TOP with its balance beyond the span.
     """
     history = []
 
@@ -373,7 +424,7 @@ def trim_search(decide):
         history.append((code, offset, late))
         return late
 
-    code, bit = 16, 16
+    code, bit = TRIM_MID, TRIM_MID
     while bit >= 1:
         if not word(code, 0.0):
             code -= bit
@@ -383,14 +434,14 @@ def trim_search(decide):
 
     centre = code
     centre_balance = balance(word, centre)
-    neighbour = min(centre + 1, 31) if centre_balance[1] <= 0 else max(centre - 1, 0)
+    neighbour = min(centre + 1, TRIM_TOP) if centre_balance[1] <= 0 else max(centre - 1, 0)
     neighbour_balance = balance(word, neighbour)
     balances = {neighbour: neighbour_balance, centre: centre_balance}
     if neighbour != centre and distance(neighbour_balance) < distance(centre_balance):
         chosen = neighbour
     else:
         chosen = centre
-    out_of_range = distance(balances[chosen]) >= 1.0 and chosen in (0, 31)
+    out_of_range = distance(balances[chosen]) >= 1.0 and chosen in (0, TRIM_TOP)
     return chosen, balances, history, out_of_range
 
 
@@ -485,7 +536,7 @@ def measured_words(wave, vdd, compare_times, planned, first_word, last_word):
                        for row, (word, boundary, _, phase) in zip(rows, expected)])
     if delays.size and np.max(np.abs(delays - np.median(delays))) > UI / 4:
         raise BenchError("data crossings at the D pin do not follow their source edges")
-    result = {word: {"phases": [], "rising": [], "parity": [], "placed": [], "admitted": []}
+    result = {word: {"phases": [], "rising": [], "parity": [], "placed": [], "admitted": [], "crossing": []}
               for word in range(first_word, last_word + 1)}
     for (crossing, phase, rising, parity), (word, boundary, placed_rising, placed) in zip(rows, expected):
         if bool(rising) != bool(placed_rising):
@@ -496,6 +547,7 @@ def measured_words(wave, vdd, compare_times, planned, first_word, last_word):
         record["parity"].append(int(parity))
         record["placed"].append(placed)
         record["admitted"].append(boundary in ADMITTED)
+        record["crossing"].append(float(crossing))
     return result
 
 
@@ -582,7 +634,9 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-WAVE_NAMES = ["v(d)", "v(clk)", "v(clkb)", "v(cmp)", "v(dec)", "v(en)", "v(vint)", "v(vrefpd)"]
+WAVE_NAMES = ["v(d)", "v(clk)", "v(clkb)", "v(cmp)", "v(dec)", "v(en)", "v(vint)", "v(vrefpd)",
+              "v(xcore.reset_p)", "v(xcore.reset_n)", "v(xcore.enable_late)", "v(xcore.pulse1a)",
+              "v(xcore.pulse1b)"]
 
 
 def read_wave(path):
@@ -594,7 +648,14 @@ def read_wave(path):
 
 def simulate(env, folder, mode, density=None, shift=0.0):
     events, planned, stop = layout(mode, density, shift)
-    log, spent = run_ngspice(folder, deck(env, mode, events, stop), mode)
+
+    # the trim run times the sequences after the trim at VINT, so their steps are held short too
+    extra = []
+    if mode == "trim":
+        extra = [(boundary_time(word, boundary) - phase - ONSET_WINDOW[0],
+                  boundary_time(word, boundary) - phase + ONSET_WINDOW[1])
+                 for word, boundary, _, phase in planned]
+    log, spent = run_ngspice(folder, deck(env, mode, events, stop, extra), mode)
     wave = read_wave(folder / "run.txt")
     analysis = max((float(value) for value in spice.ANALYSIS_TIME.findall(log)), default=0.0)
     return log, wave, planned, spent, analysis
@@ -679,6 +740,15 @@ def analyse_lock(log, wave, planned, vdd, density):
     print(f"balance_mv = {level * 1e3:.2f}")
     print(f"balance_reading_spread_mv = {spread * 1e3:.2f}")
     print(f"words_counted = {len(table)}")
+
+    # each lock word's move over the last half UI before its reading, which its fit takes as held
+    tails = []
+    for word, record in counted.items():
+        last = max((boundary for entry_word, boundary, _, _ in planned if entry_word == word and boundary in ADMITTED),
+                   default=None)
+        tails.append(tail_move(wave, times[word]))
+        print(f"lock word {word}: last admitted boundary {last}, tail {tails[-1] * 1e3:+.3f} mV")
+    print(f"lock_tail_mv = {max(abs(move) for move in tails) * 1e3:.3f}")
     print(f"rising_transitions = {sum(rising)}")
     print(f"falling_transitions = {len(rising) - sum(rising)}")
     print(f"even_edge_transitions = {parity.count(0)}")
@@ -745,6 +815,92 @@ def lock_figures(table, latch, balance_step):
     return figures, problems
 
 
+def step_near(t, times, span=50e-12):
+    """Largest spacing of the waveform's samples within span of any of times (s)."""
+    widest = 0.0
+    for at in np.atleast_1d(times):
+        inside = np.nonzero((t >= at - span) & (t <= at + span))[0]
+        if inside.size < 2:
+            raise BenchError(f"the waveform holds too few samples near {at * 1e9:.3f} ns")
+        lo, hi = max(inside[0] - 1, 0), min(inside[-1] + 1, t.size - 1)
+        widest = max(widest, float(np.max(np.diff(t[lo:hi + 1]))))
+    return widest
+
+
+def reset_releases(wave, vdd, compare_times):
+    """Time (s) after each compare but the last at which both reset switch gates are off: the NMOS
+    gate below GATE_OFF of VDD and the PMOS gate above 1 - GATE_OFF, the later of the two, with
+    the crossing times themselves."""
+    t = wave["time"]
+    nmos = measure.crossings(t, wave["v(xcore.reset_p)"], GATE_OFF * vdd, "fall")
+    pmos = measure.crossings(t, wave["v(xcore.reset_n)"], (1 - GATE_OFF) * vdd, "rise")
+    delays, crossings = [], []
+    for start, end in zip(compare_times[:-1], compare_times[1:]):
+        off_n = nmos[(nmos > start) & (nmos < end)]
+        off_p = pmos[(pmos > start) & (pmos < end)]
+        if off_n.size != 1 or off_p.size != 1:
+            raise BenchError(f"the reset gates after the compare at {start * 1e9:.3f} ns switch "
+                             f"{off_n.size} and {off_p.size} times, once each expected")
+        later = max(off_n[0], off_p[0])
+        delays.append(later - start)
+        crossings.append(later)
+    return np.array(delays), np.array(crossings)
+
+
+def p1_onset(wave, crossing, before=100e-12, limit=3 * UI):
+    """Time (s) at which a lone transition's sequence first moves VINT: VINT - VREFPD leaves its
+    level over the 100 ps before the data crossing by P1_ONSET[0] either way, taken back along its
+    move to P1_ONSET[1] to where it started."""
+    t = wave["time"]
+    v = wave["v(vint)"] - wave["v(vrefpd)"]
+    level = float(np.mean(np.interp(np.linspace(crossing - before, crossing, 11), t, v)))
+    after = (t > crossing) & (t < crossing + limit)
+    move = np.abs(v[after] - level)
+    low = measure.crossings(t[after], move, P1_ONSET[0], "rise")
+    high = measure.crossings(t[after], move, P1_ONSET[1], "rise")
+    if not low.size or not high.size or high[0] <= low[0]:
+        raise BenchError(f"VINT does not move within {limit / UI:g} UI of the data crossing at {crossing * 1e9:.3f} ns")
+    return low[0] - (high[0] - low[0]) * P1_ONSET[0] / (P1_ONSET[1] - P1_ONSET[0])
+
+
+def enable_lead(wave, vdd, crossing, limit=2 * UI):
+    """Time (s) from pd_core's p1 enable rising to the first p1 pulse of a data crossing rising at the
+    enable's gate, both at half VDD; negative where the enable cuts the front of that p1."""
+    t = wave["time"]
+    pulses = np.concatenate([measure.crossings(t, wave[name], vdd / 2, "rise")
+                             for name in ("v(xcore.pulse1a)", "v(xcore.pulse1b)")])
+    pulses = np.sort(pulses[(pulses > crossing) & (pulses < crossing + limit)])
+    if not pulses.size:
+        raise BenchError(f"no p1 pulse within {limit / UI:g} UI of the data crossing at {crossing * 1e9:.3f} ns")
+    enables = measure.crossings(t, wave["v(xcore.enable_late)"], vdd / 2, "rise")
+    enables = enables[(enables > crossing - 2 * UI) & (enables < pulses[0] + limit)]
+    if enables.size != 1:
+        raise BenchError(f"{enables.size} rises of the p1 enable about the data crossing at {crossing * 1e9:.3f} ns, one expected")
+    return float(pulses[0] - enables[0])
+
+
+def tail_move(wave, compare_time):
+    """VINT - VREFPD's move (V) over the TAIL_SPAN before a word's reading."""
+    t = wave["time"]
+    v = wave["v(vint)"] - wave["v(vrefpd)"]
+    read = compare_time - READ_BEFORE_COMPARE
+    return float(np.interp(read, t, v) - np.interp(read - TAIL_SPAN, t, v))
+
+
+def trim_step(balances, span=OFFSET_SPAN):
+    """The largest difference between the balances of the two codes bisected (V), the far end of
+    its interval, and the interval's half width. A balance beyond the span places no step."""
+    if len(balances) != 2:
+        raise BenchError("the trim bisected one code, so no step is placed")
+    (lo_a, hi_a), (lo_b, hi_b) = (balances[code] for code in sorted(balances))
+    for lo, hi in ((lo_a, hi_a), (lo_b, hi_b)):
+        if distance((lo, hi), -span, span) >= 1.0:
+            raise BenchError(f"a bisected balance lies beyond +-{span * 1e3:g} mV, so no step is placed")
+    far = max(abs(hi_b - lo_a), abs(hi_a - lo_b))
+    near = abs((lo_b + hi_b) - (lo_a + hi_a)) / 2
+    return far, far - near
+
+
 def trim_run(env, folder, vdd):
     log, wave, planned, spent, analysis = simulate(env, folder / "trim", "trim")
     print(f"cpu_s = {spice.process_cpu():.0f}")
@@ -760,22 +916,67 @@ def trim_run(env, folder, vdd):
     lo, hi = balances[code]
     print(f"trim_code = {code}")
     print(f"residual_mv = {(lo + hi) / 2 * 1e3:.2f}")
+    problems = []
+    try:
+        step, step_resolution = trim_step(balances)
+        print(f"trim_step_mv = {step * 1e3:.2f}")
+        print(f"trim_step_resolution_mv = {step_resolution * 1e3:.2f}")
+    except BenchError as problem:
+        problems.append(str(problem))
 
-    words = 1 + TRIM_WORDS + 4
+    first = TRIM_WORDS + 1
+    words = first + len(TRIM_RUN_COUNTS)
     times = compares(wave, vdd, words)
     check_hold(wave, vdd, times)
-    first = TRIM_WORDS + 1
     measured = measured_words(wave, vdd, times, planned, first, words - 1)
-    if [len(measured[word]["phases"]) for word in range(first, words)] != [0, 0, len(CARRY_BOUNDARIES), 0]:
-        raise BenchError("the carry words do not hold the transitions placed")
+    if [len(measured[word]["phases"]) for word in range(first, words)] != TRIM_RUN_COUNTS:
+        raise BenchError("the words after the trim do not hold the transitions placed")
     values = readings(wave, times)
-    pedestal, charged, after = values[first + 1], values[first + 2], values[first + 3]
-    charge = charged - pedestal
-    if abs(charge) < MIN_CARRY_CHARGE:
-        raise BenchError(f"the charge word reads {charge * 1e3:.1f} mV over the pedestal, under {MIN_CARRY_CHARGE * 1e3:.0f} mV")
+
+    # held words: the trim words with EN low and the two empty words after them
+    held = values[1:first + 2]
+    print(f"held_min_mv = {np.min(held) * 1e3:.2f}")
+    print(f"held_max_mv = {np.max(held) * 1e3:.2f}")
+    print(f"held_spread_mv = {(np.max(held) - np.min(held)) * 1e3:.2f}")
+
+    # tail of the lone transition at the last admitted boundary
+    tails = [first + 2, first + 3]
+    moves = [tail_move(wave, times[word]) for word in tails]
+    for word, move in zip(tails, moves):
+        sense = "rise" if measured[word]["rising"][0] else "fall"
+        print(f"tail_{sense}_mv = {move * 1e3:.3f}")
+        print(f"tail_{sense}_phase_ps = {measured[word]['phases'][0] * 1e12:.1f}")
+    print(f"tail_mv = {max(abs(move) for move in moves) * 1e3:.3f}")
+
+    # reset release against boundary 0's p1 at VINT, the p1 arriving as early as the tails' did
+    delays, releases = reset_releases(wave, vdd, times)
+    print(f"reset_release_ps = {np.max(delays[1:]) * 1e12:.1f}")
+    print(f"reset_release_first_word_ps = {delays[0] * 1e12:.1f}")
+    onsets = [p1_onset(wave, measured[word]["crossing"][0]) for word in tails]
+    latency = min(onset - measured[word]["crossing"][0] for onset, word in zip(onsets, tails))
+    charge = first + 4
+    boundary_zero = measured[charge]["crossing"][0]
+    margin = boundary_zero + latency - releases[charge - 1]
+    resolution = step_near(wave["time"], [releases[charge - 1], boundary_zero, *onsets])
+    print(f"p1_latency_ps = {latency * 1e12:.1f}")
+    print(f"boundary0_phase_ps = {measured[charge]['phases'][0] * 1e12:.1f}")
+    print(f"reset_margin_resolution_ps = {resolution * 1e12:.1f}")
+    print(f"reset_margin_ps = {(margin - resolution) * 1e12:.1f}")
+
+    # the p1 enable against the same p1 at the enable's gate; a later phase would start it earlier
+    lead = enable_lead(wave, vdd, boundary_zero)
+    print(f"p1_enable_lead_ps = {lead * 1e12:.1f}")
+    print(f"p1_enable_phase_limit_ps = {(measured[charge]['phases'][0] + lead) * 1e12:.1f}")
+
+    pedestal, charged, after = values[first + 1], values[charge], values[charge + 1]
+    charge_reading = charged - pedestal
+    if abs(charge_reading) < MIN_CARRY_CHARGE:
+        raise BenchError(f"the charge word reads {charge_reading * 1e3:.1f} mV over the pedestal, under {MIN_CARRY_CHARGE * 1e3:.0f} mV")
     print(f"carry_pedestal_mv = {pedestal * 1e3:.2f}")
-    print(f"carry_charge_mv = {charge * 1e3:.2f}")
-    print(f"carry_pct = {(after - pedestal) / charge * 100:.1f}")
+    print(f"carry_charge_mv = {charge_reading * 1e3:.2f}")
+    print(f"carry_pct = {(after - pedestal) / charge_reading * 100:.1f}")
+    if problems:
+        raise BenchError("; ".join(problems))
 
 
 def main(argv=None):

@@ -38,12 +38,14 @@ xcore vdd 0 d clk clkb en rst vrefpd vint pd_core
 
 * comparator as in the lane, with a bench offset in series with INP, 0 V outside the trim
 voffset cmpinp vint 0
+vtq tq 0 0
+vth th 0 0
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 {vdd}
-xcompare vdd 0 cmpinp vrefpd cmp 0 t0 t1 t2 t3 t4 dec decb sampler
+xcompare vdd 0 cmpinp vrefpd cmp 0 tq th t0 t1 t2 t3 t4 dec decb sampler
 
 * the logic's input flops on the decision
 cdec dec 0 5f
@@ -55,7 +57,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(dq) v(vref) v(d) v(clk) v(clkb) v(cmp) v(dec) v(en) v(rst) v(hold) v(vint) v(vrefpd)
+save v(dq) v(vref) v(d) v(clk) v(clkb) v(cmp) v(dec) v(en) v(rst) v(hold) v(vint) v(vrefpd) v(xcore.reset_p) v(xcore.reset_n) v(xcore.enable_late) v(xcore.pulse1a) v(xcore.pulse1b)
 let supply = @vdd[dc]
 let half = supply / 2
 let ui = {ui}
@@ -66,14 +68,14 @@ let steps = {offset_steps}
 
 * stage 0 successive approximation, 1 centre's balance, 2 neighbour's balance, 3 trimmed
 let stage = {first_stage}
-let code = 16
-let bit = 16
+let code = 64
+let bit = 64
 let tries = 0
 let lo = span_low
 let hi = span_high
 let offset = 0
-let centre = 16
-let neighbour = 16
+let centre = 64
+let neighbour = 64
 let word = 1
 
 * each word's decision is read 4 UI into the next word, where the comparator is idle and the
@@ -120,8 +122,8 @@ while stage lt 3
         if hi le 0
           let neighbour = code + 1
         end
-        if neighbour gt 31
-          let neighbour = 31
+        if neighbour gt 127
+          let neighbour = 127
         end
         if neighbour lt 0
           let neighbour = 0
@@ -161,16 +163,21 @@ while stage lt 3
   if stage eq 3
     let code = trimmed
   end
-  let level = supply * (floor(code / 16) % 2)
+  * seven bits, tq and th the quarter and half-weight legs
+  let level = supply * (floor(code / 64) % 2)
   alter vt4 dc = level
-  let level = supply * (floor(code / 8) % 2)
+  let level = supply * (floor(code / 32) % 2)
   alter vt3 dc = level
-  let level = supply * (floor(code / 4) % 2)
+  let level = supply * (floor(code / 16) % 2)
   alter vt2 dc = level
-  let level = supply * (floor(code / 2) % 2)
+  let level = supply * (floor(code / 8) % 2)
   alter vt1 dc = level
-  let level = supply * (code % 2)
+  let level = supply * (floor(code / 4) % 2)
   alter vt0 dc = level
+  let level = supply * (floor(code / 2) % 2)
+  alter vth dc = level
+  let level = supply * (code % 2)
+  alter vtq dc = level
   alter voffset dc = offset
 
   let word = word + 1
@@ -182,7 +189,7 @@ while stage lt 3
   resume
 end
 
-wrdata run.txt v(dq) v(vref) v(d) v(clk) v(clkb) v(cmp) v(dec) v(en) v(rst) v(hold) v(vint) v(vrefpd)
+wrdata run.txt v(dq) v(vref) v(d) v(clk) v(clkb) v(cmp) v(dec) v(en) v(rst) v(hold) v(vint) v(vrefpd) v(xcore.reset_p) v(xcore.reset_n) v(xcore.enable_late) v(xcore.pulse1a) v(xcore.pulse1b)
 rusage all
 .endc
 .end

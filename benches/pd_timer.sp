@@ -4,6 +4,9 @@
 .param tb1=2n tb2=37n trs1=1n trf1=33n trs2=35n trf2=58n thold=34n tstop=61n
 .csparam vdd={vdd} ui={ui} tb1={tb1} tb2={tb2} trs1={trs1} trs2={trs2} trf1={trf1} trf2={trf2} tstop={tstop}
 .option klu
+* trtol 0.5 instead of the default 7 shortens the steps on the edges alone and keeps the margins
+* within their printed resolution, for about 1.5 times the iterations
+.option trtol=0.5
 
 vdd vdd 0 {vdd}
 
@@ -32,23 +35,237 @@ xdut vdd 0 clk clkb rstb hold en cmp rst pd_timer
 * loads: the detector, its comparator and 10 fF of route on each output
 vvrefpd vrefpd 0 {vdd/2}
 xcore vdd 0 0 clk clkb en rst vrefpd vint pd_core
-xcompare vdd 0 vint vrefpd cmp 0 0 0 0 0 vdd dec decb sampler
+xcompare vdd 0 vint vrefpd cmp 0 0 0 0 0 0 0 vdd dec decb sampler
 xw_en en 0 cparasitic C=10f
 xw_cmp cmp 0 cparasitic C=10f
 xw_rst rst 0 cparasitic C=10f
 
 .control
 set num_threads=1
-save v(en) v(cmp) v(rst)
-tran 5p $&tstop 0 20p
-rusage tranpoints traniter
-linearize v(en) v(cmp) v(rst)
 
 compose burst_start values $&tb1 $&tb2
 compose burst_words values 3 2
 compose gate_open values $&trs1 $&trs2
 compose gate_shut values $&trf1 $&trf2
 compose held values 0 1
+let missing = 0
+
+save v(en) v(cmp) v(rst) v(clk) v(clkb) v(xcore.enable_late) v(xcore.reset_p) v(xcore.reset_n)
+tran 5p $&tstop 0 20p
+rusage tranpoints traniter
+
+* margins, read from the simulator's own points
+* each delay runs from the 50% crossing of the clock edge that sets it, at pd_core's pins:
+* clkb rising for en and the p1 enable, clk falling for rst and the reset switch gates
+* every delay is the latest over the words
+let last = length(time) - 1
+let half = vdd / 2
+let spread = 0
+let en_rise = 0
+let en_fall = 0
+let enable_rise = 0
+let rst_fall = 0
+let release_nmos = 0
+let release_pmos = 0
+let release_first = 0
+let release_other = 0
+
+let b = 0
+while b < 2
+  let w = 0
+  while w < burst_words[b]
+    let t15 = burst_start[b] + (16 * w + 15) * ui
+    let at = vector(9) * 0
+    let open = 1 - held[b]
+    let next = open * (w lt burst_words[b] - 1)
+
+    * searches: 0 clkb and 1 clk at edge 15, 2 en and 3 the p1 enable after clkb, 4 rst,
+    * 5 the nmos gate through 10% and 6 the pmos gate through 90% after clk,
+    * 7 clkb at edge 9 of the next word and 8 en falling after it
+    let j = 0
+    while j < 9
+      let need = 1
+      let wave = 0
+      let level = half
+      let sense = 1
+      let from = at[0]
+      if j eq 0
+        let wave = v(clkb)
+        let from = t15 - ui / 4
+      end
+      if j eq 1
+        let wave = v(clk)
+        let sense = -1
+        let from = t15 - ui / 4
+      end
+      if j eq 2
+        let wave = v(en)
+        let need = open
+      end
+      if j eq 3
+        let wave = v(xcore.enable_late)
+        let need = open
+      end
+      if j eq 4
+        let wave = v(rst)
+        let sense = -1
+        let from = at[1]
+      end
+      if j eq 5
+        let wave = v(xcore.reset_p)
+        let level = 0.1 * vdd
+        let sense = -1
+        let from = at[1]
+      end
+      if j eq 6
+        let wave = v(xcore.reset_n)
+        let level = 0.9 * vdd
+        let from = at[1]
+      end
+      if j eq 7
+        let wave = v(clkb)
+        let from = t15 + 9.75 * ui
+        let need = next
+      end
+      if j eq 8
+        let wave = v(en)
+        let sense = -1
+        let from = at[7]
+        let need = next
+      end
+
+      * first crossing from the near side within two ui of the start
+      * a wave still on the far side at the start, such as a reset gate that is not yet fully on
+      * at the clock edge at slow, is followed until it turns
+      * a wave that is not in the run stays at its one-point placeholder and counts as missing
+      if need
+        let ok = length(wave) eq length(time)
+        if ok
+          let k = floor(mean(time lt from) * length(time) + 0.5)
+          let ok = (k gt 1) and (k lt last - 1)
+        end
+        if ok
+          let stop = from + 2 * ui
+          while (k lt last - 1) and (time[k] lt stop) and (sense * (wave[k] - level) ge 0)
+            let k = k + 1
+          end
+          while (k lt last - 1) and (time[k] lt stop) and (sense * (wave[k] - level) lt 0)
+            let k = k + 1
+          end
+          let t0 = time[k - 2]
+          let t1 = time[k - 1]
+          let t2 = time[k]
+          let t3 = time[k + 1]
+          let y0 = wave[k - 2] - level
+          let y1 = wave[k - 1] - level
+          let y2 = wave[k] - level
+          let y3 = wave[k + 1] - level
+          let linear = t1 + (t2 - t1) * y1 / (y1 - y2)
+          let ok = (sense * y1 lt 0) and (sense * y2 ge 0) and (linear lt stop)
+        end
+        if ok
+          let at[j] = linear
+
+          * the cubic through four points against the line through two gives the resolution
+          let c0 = y0 / ((t0 - t1) * (t0 - t2) * (t0 - t3))
+          let c1 = y1 / ((t1 - t0) * (t1 - t2) * (t1 - t3))
+          let c2 = y2 / ((t2 - t0) * (t2 - t1) * (t2 - t3))
+          let c3 = y3 / ((t3 - t0) * (t3 - t1) * (t3 - t2))
+          let low = t1
+          let high = t2
+          let n = 0
+          while n < 30
+            let mid = (low + high) / 2
+            let p = c0 * (mid - t1) * (mid - t2) * (mid - t3) + c1 * (mid - t0) * (mid - t2) * (mid - t3)
+            let p = p + c2 * (mid - t0) * (mid - t1) * (mid - t3) + c3 * (mid - t0) * (mid - t1) * (mid - t2)
+            if p * y1 gt 0
+              let low = mid
+            else
+              let high = mid
+            end
+            let n = n + 1
+          end
+          if abs(mid - linear) gt spread
+            let spread = abs(mid - linear)
+          end
+        else
+          let missing = missing + 1
+          echo "no crossing: search $&j of word $&w, burst $&b"
+        end
+      end
+      let j = j + 1
+    end
+
+    if open
+      if at[2] - at[0] gt en_rise
+        let en_rise = at[2] - at[0]
+      end
+      if at[3] - at[0] gt enable_rise
+        let enable_rise = at[3] - at[0]
+      end
+    end
+    if next
+      if at[8] - at[7] gt en_fall
+        let en_fall = at[8] - at[7]
+      end
+    end
+    if at[4] - at[1] gt rst_fall
+      let rst_fall = at[4] - at[1]
+    end
+    if at[5] - at[1] gt release_nmos
+      let release_nmos = at[5] - at[1]
+    end
+    if at[6] - at[1] gt release_pmos
+      let release_pmos = at[6] - at[1]
+    end
+    let release = at[5] - at[1]
+    if at[6] gt at[5]
+      let release = at[6] - at[1]
+    end
+
+    * word 0 comes out of the reset it was held in through the whole word
+    if (w eq 0) and (release gt release_first)
+      let release_first = release
+    end
+    if (w gt 0) and (release gt release_other)
+      let release_other = release
+    end
+    let w = w + 1
+  end
+  let b = b + 1
+end
+
+* a delay is read from two crossings and the word 0 lag from four
+let delay_resolution_ps = 2 * spread * 1e12
+let release_lag_resolution_ps = 4 * spread * 1e12
+let en_rise_ps = en_rise * 1e12
+let en_fall_ps = en_fall * 1e12
+let enable_rise_ps = enable_rise * 1e12
+let rst_fall_ps = rst_fall * 1e12
+let release_nmos_ps = release_nmos * 1e12
+let release_pmos_ps = release_pmos * 1e12
+let release_ps = release_other * 1e12
+if release_first gt release_other
+  let release_ps = release_first * 1e12
+end
+
+* word 0's release less the latest of the other words'
+let release_word0_lag_ps = (release_first - release_other) * 1e12
+
+if missing eq 0
+  echo "en_rise_ps = $&en_rise_ps"
+  echo "en_fall_ps = $&en_fall_ps"
+  echo "enable_rise_ps = $&enable_rise_ps"
+  echo "rst_fall_ps = $&rst_fall_ps"
+  echo "release_nmos_ps = $&release_nmos_ps"
+  echo "release_pmos_ps = $&release_pmos_ps"
+  echo "release_ps = $&release_ps"
+  echo "release_word0_lag_ps = $&release_word0_lag_ps"
+  echo "delay_resolution_ps = $&delay_resolution_ps"
+  echo "release_lag_resolution_ps = $&release_lag_resolution_ps"
+end
+
+linearize v(en) v(cmp) v(rst)
 
 let dt = time[1] - time[0]
 let vh = vdd / 2
@@ -152,15 +369,15 @@ while b < 2
       end
     end
 
-    * en falls at edge 10 of the next word
+    * en falls at edge 9 of the next word
     if (w < burst_words[b] - 1) and (held[b] eq 0)
-      let k10 = floor((t15 + 11 * ui) / dt)
-      let k = k10
-      while (v(en)[k] gt vh) and (k < k10 + look)
+      let k9 = floor((t15 + 10 * ui) / dt)
+      let k = k9
+      while (v(en)[k] gt vh) and (k < k9 + look)
         let k = k + 1
       end
       let position_errors = position_errors + 1
-      if (k gt k10) and (k < k10 + look)
+      if (k gt k9) and (k < k9 + look)
         let position_errors = position_errors - 1
       end
     end
@@ -198,7 +415,7 @@ let cmp_edges = mean(abs(cmp_high[1, n - 1] - cmp_high[0, n - 2])) * (n - 1)
 let rst_edges = mean(abs(rst_high[1, n - 1] - rst_high[0, n - 2])) * (n - 1)
 * en makes no edge in the held burst
 let extra_edges = abs(en_edges - 6) + abs(cmp_edges - 10) + abs(rst_edges - 10)
-let position_errors = position_errors + extra_edges
+let position_errors = position_errors + extra_edges + missing
 
 let rst_delay_ps = rst_delay * 1e12
 let edge_delay_ps = edge_delay * 1e12

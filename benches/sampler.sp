@@ -30,7 +30,7 @@ vt2 t2 0 {vdd}
 vt3 t3 0 {vdd}
 vt4 t4 0 0
 
-xsmp vdds 0 inp inn clk cal t0 t1 t2 t3 t4 q qb sampler
+xsmp vdds 0 inp inn clk cal vdds vdds t0 t1 t2 t3 t4 q qb sampler
 
 * deser flop on q, a like dummy on qb
 xflop fq fqn 0 q vdd vdd 0 sg13g2_dfrbp_1
@@ -41,9 +41,9 @@ cwqb qb 0 5f
 * second instance for input capacitance by ac at both clock levels
 vcinp cinp 0 dc {vref} ac 1
 vcclk cclk 0 dc 0 ac 0
-xcap vdd 0 cinp inn cclk cal t0 t1 t2 t3 t4 cq cqb sampler
+xcap vdd 0 cinp inn cclk cal vdd vdd t0 t1 t2 t3 t4 cq cqb sampler
 vclkac aclk 0 dc 0 ac 1
-xclk vdd 0 inn inn aclk cal t0 t1 t2 t3 t4 aq aqb sampler
+xclk vdd 0 inn inn aclk cal vdd vdd t0 t1 t2 t3 t4 aq aqb sampler
 
 .control
 set num_threads=1

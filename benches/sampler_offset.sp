@@ -30,7 +30,7 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 
-xsmp vdd 0 inp inn clk cal t0 t1 t2 t3 t4 q qb sampler
+xsmp vdd 0 inp inn clk cal vdd vdd t0 t1 t2 t3 t4 q qb sampler
 
 * stand-in for the deser flop input and its wire
 cq q 0 8f

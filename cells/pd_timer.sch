@@ -107,17 +107,19 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 -220 0 0 {name=xrstn VDD=VDD VSS=VSS 
 C {lab_pin.sym} 740 -240 0 0 {name=l74 lab=cmp_i}
 C {lab_pin.sym} 740 -200 0 0 {name=l75 lab=cmp_d}
 C {lab_pin.sym} 860 -220 0 0 {name=l76 lab=rst_n}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1100 -320 0 0 {name=xdone VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 1040 -340 0 0 {name=l77 lab=word_n}
-C {lab_pin.sym} 1040 -300 0 0 {name=l78 lab=en15_n}
+C {sg13g2_stdcells/sg13g2_nand3b_1.sym} 1100 -320 0 0 {name=xdone VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1040 -360 0 0 {name=l123 lab=cmp_d}
+C {lab_pin.sym} 1040 -320 0 0 {name=l77 lab=word_n}
+C {lab_pin.sym} 1040 -280 0 0 {name=l78 lab=en15_n}
 C {lab_pin.sym} 1160 -320 0 0 {name=l79 lab=done}
-T {word 0 ends on the clkb phase of edge 15, not on the slower flop} 1040 -370 0 0 0.2 0.2 {}
+T {in word 0 cmp_d raises done while rst_n holds rst, so rst falls on rst_n alone as in later words} 1040 -420 0 0 0.2 0.2 {}
+T {en15 holds done from the fall of cmp_d until the word flop is set} 1040 -400 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_2.sym} 1100 -220 0 0 {name=xorst VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1040 -240 0 0 {name=l80 lab=rst_n}
 C {lab_pin.sym} 1040 -200 0 0 {name=l81 lab=done}
 C {lab_pin.sym} 1160 -220 0 0 {name=l82 lab=RST}
 T {nand2_2 for the integrator reset switch} 1040 -180 0 0 0.2 0.2 {}
-T {admit, edge 15 to edge 10 of the next word} 800 -100 0 0 0.2 0.2 {}
+T {admit, edge 15 to edge 9 of the next word} 800 -100 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 -40 0 0 {name=xsel15 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 740 -60 0 0 {name=l83 lab=k3}
 C {lab_pin.sym} 740 -20 0 0 {name=l84 lab=k2_n}
@@ -131,23 +133,24 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 160 0 0 {name=xen15 VDD=VDD VSS=VSS p
 C {lab_pin.sym} 740 140 0 0 {name=l90 lab=CLKB}
 C {lab_pin.sym} 740 180 0 0 {name=l91 lab=gate15}
 C {lab_pin.sym} 860 160 0 0 {name=l92 lab=en15_n}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 260 0 0 {name=xsel10 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 740 240 0 0 {name=l93 lab=j1}
-C {lab_pin.sym} 740 280 0 0 {name=l94 lab=j0_n}
-C {lab_pin.sym} 860 260 0 0 {name=l95 lab=sel10}
-C {sg13g2_stdcells/sg13g2_dllrq_1.sym} 800 360 0 0 {name=xgate10 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 710 340 0 0 {name=l96 lab=CLK}
-C {lab_pin.sym} 710 360 0 0 {name=l97 lab=sel10}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 260 0 0 {name=xsel9 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 740 240 0 0 {name=l93 lab=k0}
+C {lab_pin.sym} 740 280 0 0 {name=l94 lab=k3}
+C {lab_pin.sym} 860 260 0 0 {name=l95 lab=sel9}
+T {k0 and k3 are both high only from edge 7 to edge 9} 740 210 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dllrq_1.sym} 800 360 0 0 {name=xgate9 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 710 340 0 0 {name=l96 lab=CLKB}
+C {lab_pin.sym} 710 360 0 0 {name=l97 lab=sel9}
 C {lab_pin.sym} 710 380 0 0 {name=l98 lab=RSTB}
-C {lab_pin.sym} 890 340 0 0 {name=l99 lab=gate10}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 460 0 0 {name=xen10 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 740 440 0 0 {name=l100 lab=CLK}
-C {lab_pin.sym} 740 480 0 0 {name=l101 lab=gate10}
-C {lab_pin.sym} 860 460 0 0 {name=l102 lab=en10_n}
-T {clock phases of edges 15 and 10 set the edges of en, the counter window holds it between} 740 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 890 340 0 0 {name=l99 lab=gate9}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 460 0 0 {name=xen9 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 740 440 0 0 {name=l100 lab=CLKB}
+C {lab_pin.sym} 740 480 0 0 {name=l101 lab=gate9}
+C {lab_pin.sym} 860 460 0 0 {name=l102 lab=en9_n}
+T {clock phases of edges 15 and 9 set the edges of en, the counter window holds it between} 740 500 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 800 580 0 0 {name=xen VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 720 540 0 0 {name=l103 lab=k3_n}
-C {lab_pin.sym} 720 580 0 0 {name=l104 lab=j1}
+C {lab_pin.sym} 720 580 0 0 {name=l104 lab=k0}
 C {lab_pin.sym} 720 620 0 0 {name=l105 lab=word}
 C {lab_pin.sym} 880 580 0 0 {name=l106 lab=en_n}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 680 0 0 {name=xwin VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -155,7 +158,7 @@ C {lab_pin.sym} 760 680 0 0 {name=l107 lab=en_n}
 C {lab_pin.sym} 840 680 0 0 {name=l108 lab=window}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1100 460 0 0 {name=xadmit VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1040 440 0 0 {name=l109 lab=window}
-C {lab_pin.sym} 1040 480 0 0 {name=l110 lab=en10_n}
+C {lab_pin.sym} 1040 480 0 0 {name=l110 lab=en9_n}
 C {lab_pin.sym} 1160 460 0 0 {name=l111 lab=admit_n}
 C {sg13g2_stdcells/sg13g2_a21oi_2.sym} 1100 160 0 0 {name=xoen VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1020 120 0 0 {name=l112 lab=en15_n}
@@ -164,3 +167,14 @@ C {lab_pin.sym} 1020 200 0 0 {name=l115 lab=HOLD}
 C {lab_pin.sym} 1180 160 0 0 {name=l114 lab=EN}
 T {a21oi_2 drives the detector gating, 20 to 40 fF} 1040 220 0 0 0.2 0.2 {}
 T {HOLD pulls EN low in the output gate alone, so CMP, RST and the counters run as in use} 1040 250 0 0 0.2 0.2 {}
+T {clk balance} 1440 -100 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dllrq_1.sym} 1500 -40 0 0 {name=xbalance_gate VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1410 -60 0 0 {name=l116 lab=CLK}
+C {lab_pin.sym} 1410 -40 0 0 {name=l117 lab=VSS}
+C {lab_pin.sym} 1410 -20 0 0 {name=l118 lab=RSTB}
+C {lab_pin.sym} 1590 -60 0 0 {name=l119 lab=balance_gate}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 60 0 0 {name=xbalance_en VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1440 40 0 0 {name=l120 lab=CLK}
+C {lab_pin.sym} 1440 80 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 1560 60 0 0 {name=l122 lab=balance_en}
+T {dummies of gate9 and en9, which moved to clkb, keep the clk load} 1440 100 0 0 0.2 0.2 {}

@@ -26,7 +26,7 @@ T {own divider, so reset charge stays off vref} 440 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R4 w=0.5e-6 l=46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 70 0 0 {name=l9 lab=VREFPD}
 C {lab_pin.sym} 400 130 0 0 {name=l10 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 550 50 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 550 50 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=12 spiceprefix=X}
 C {lab_pin.sym} 550 20 0 0 {name=l11 lab=VREFPD}
 C {lab_pin.sym} 550 80 0 0 {name=l12 lab=VSS}
-T {8 pF, keeps the reset step small} 590 0 0 0 0.2 0.2 {}
+T {16 pF, so the first reset after the gate opens steps vrefpd by about 1 mV and its 190 ns recovery moves a word under 0.1 mV} 590 0 0 0 0.2 0.2 {}

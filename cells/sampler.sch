@@ -10,6 +10,8 @@ C {ipin.sym} -600 -720 0 0 {name=p92 lab=INP}
 C {ipin.sym} -600 -680 0 0 {name=p93 lab=INN}
 C {ipin.sym} -600 -640 0 0 {name=p94 lab=CLK}
 C {ipin.sym} -600 -600 0 0 {name=p95 lab=CAL}
+C {ipin.sym} -600 -590 0 0 {name=p104 lab=TQ}
+C {ipin.sym} -600 -580 0 0 {name=p103 lab=TH}
 C {ipin.sym} -600 -560 0 0 {name=p96 lab=T0}
 C {ipin.sym} -600 -520 0 0 {name=p97 lab=T1}
 C {ipin.sym} -600 -480 0 0 {name=p98 lab=T2}
@@ -256,6 +258,91 @@ C {lab_pin.sym} 1020 970 0 0 {name=l173 lab=SRCN4}
 C {lab_pin.sym} 1020 1030 0 0 {name=l174 lab=TAIL}
 C {lab_pin.sym} 980 1000 0 0 {name=l175 lab=T4}
 C {lab_pin.sym} 1020 1000 0 0 {name=l176 lab=VSS}
+T {half-weight leg, one unit steered between plus and a dump to vdd, so it moves the threshold by half of bit 0's step} 0 1130 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1160 0 0 {name=xtrimh VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 1160 0 0 {name=l191 lab=TH}
+C {lab_pin.sym} 40 1160 0 0 {name=l192 lab=THB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1160 0 0 {name=MUNITPH l=0.13u w=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 1130 0 0 {name=l193 lab=DPLUS}
+C {lab_pin.sym} 270 1190 0 0 {name=l194 lab=SRCPH}
+C {lab_pin.sym} 230 1160 0 0 {name=l195 lab=INN}
+C {lab_pin.sym} 270 1160 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1160 0 0 {name=MSWPH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1130 0 0 {name=l197 lab=SRCPH}
+C {lab_pin.sym} 520 1190 0 0 {name=l198 lab=TAIL}
+C {lab_pin.sym} 480 1160 0 0 {name=l199 lab=THB}
+C {lab_pin.sym} 520 1160 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1160 0 0 {name=MUNITDH l=0.13u w=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 1130 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 770 1190 0 0 {name=l202 lab=SRCDH}
+C {lab_pin.sym} 730 1160 0 0 {name=l203 lab=INN}
+C {lab_pin.sym} 770 1160 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1160 0 0 {name=MSWDH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1130 0 0 {name=l205 lab=SRCDH}
+C {lab_pin.sym} 1020 1190 0 0 {name=l206 lab=TAIL}
+C {lab_pin.sym} 980 1160 0 0 {name=l207 lab=TH}
+C {lab_pin.sym} 1020 1160 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1320 0 0 {name=MUNITNH l=0.13u w=0.18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 1290 0 0 {name=l209 lab=DMINUS}
+C {lab_pin.sym} 270 1350 0 0 {name=l210 lab=SRCNH}
+C {lab_pin.sym} 230 1320 0 0 {name=l211 lab=INN}
+C {lab_pin.sym} 270 1320 0 0 {name=l212 lab=VSS}
+T {held off, so minus carries the same drain load as plus and the data samplers' offset stays put} 300 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1320 0 0 {name=MSWNH l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1290 0 0 {name=l213 lab=SRCNH}
+C {lab_pin.sym} 520 1350 0 0 {name=l214 lab=TAIL}
+C {lab_pin.sym} 480 1320 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 520 1320 0 0 {name=l216 lab=VSS}
+T {quarter-weight leg, steered the same way, each unit two 0.18u x 0.13u pairs in series for about half the half leg's step} 0 1450 0 0 0.2 0.2 {}
+T {a single 0.26u device carries 1.7 to 3 times the current of a 0.13u one at this bias (reverse short-channel effect), so the length is made by stacking} 0 1420 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1480 0 0 {name=xtrimq VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} -40 1480 0 0 {name=l217 lab=TQ}
+C {lab_pin.sym} 40 1480 0 0 {name=l218 lab=TQB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1480 0 0 {name=MUNITPQ l=0.13u w=0.18u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 1450 0 0 {name=l219 lab=DPLUS}
+C {lab_pin.sym} 270 1510 0 0 {name=l220 lab=MIDPQ}
+C {lab_pin.sym} 230 1480 0 0 {name=l221 lab=INN}
+C {lab_pin.sym} 270 1480 0 0 {name=l222 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1480 0 0 {name=MSWPQ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1450 0 0 {name=l223 lab=SRCPQ}
+C {lab_pin.sym} 520 1510 0 0 {name=l224 lab=TAIL}
+C {lab_pin.sym} 480 1480 0 0 {name=l225 lab=TQB}
+C {lab_pin.sym} 520 1480 0 0 {name=l226 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1480 0 0 {name=MUNITDQ l=0.13u w=0.18u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 1450 0 0 {name=l227 lab=VDD}
+C {lab_pin.sym} 770 1510 0 0 {name=l228 lab=MIDDQ}
+C {lab_pin.sym} 730 1480 0 0 {name=l229 lab=INN}
+C {lab_pin.sym} 770 1480 0 0 {name=l230 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1480 0 0 {name=MSWDQ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1450 0 0 {name=l231 lab=SRCDQ}
+C {lab_pin.sym} 1020 1510 0 0 {name=l232 lab=TAIL}
+C {lab_pin.sym} 980 1480 0 0 {name=l233 lab=TQ}
+C {lab_pin.sym} 1020 1480 0 0 {name=l234 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1640 0 0 {name=MUNITNQ l=0.13u w=0.18u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 1610 0 0 {name=l235 lab=DMINUS}
+C {lab_pin.sym} 270 1670 0 0 {name=l236 lab=MIDNQ}
+C {lab_pin.sym} 230 1640 0 0 {name=l237 lab=INN}
+C {lab_pin.sym} 270 1640 0 0 {name=l238 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1640 0 0 {name=MSWNQ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1610 0 0 {name=l239 lab=SRCNQ}
+C {lab_pin.sym} 520 1670 0 0 {name=l240 lab=TAIL}
+C {lab_pin.sym} 480 1640 0 0 {name=l241 lab=VSS}
+C {lab_pin.sym} 520 1640 0 0 {name=l242 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1480 0 0 {name=MUNITPQ2 l=0.13u w=0.18u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 1450 0 0 {name=l243 lab=MIDPQ}
+C {lab_pin.sym} 1270 1510 0 0 {name=l244 lab=SRCPQ}
+C {lab_pin.sym} 1230 1480 0 0 {name=l245 lab=INN}
+C {lab_pin.sym} 1270 1480 0 0 {name=l246 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1480 0 0 {name=MUNITDQ2 l=0.13u w=0.18u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1450 0 0 {name=l247 lab=MIDDQ}
+C {lab_pin.sym} 1520 1510 0 0 {name=l248 lab=SRCDQ}
+C {lab_pin.sym} 1480 1480 0 0 {name=l249 lab=INN}
+C {lab_pin.sym} 1520 1480 0 0 {name=l250 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1640 0 0 {name=MUNITNQ2 l=0.13u w=0.18u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 770 1610 0 0 {name=l251 lab=MIDNQ}
+C {lab_pin.sym} 770 1670 0 0 {name=l252 lab=SRCNQ}
+C {lab_pin.sym} 730 1640 0 0 {name=l253 lab=INN}
+C {lab_pin.sym} 770 1640 0 0 {name=l254 lab=VSS}
 T {output latch} 1100 -360 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 -300 0 0 {name=xbufn1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 1060 -300 0 0 {name=l177 lab=OUTN}

@@ -71,7 +71,7 @@ Training
 
 Before training, LIMIT is written with the corner's centring code limit (ctr_code_limit of the block parameter file), RATIO with sixteen times the centring step over the deskew step, taken from the delay tables, and GATE from the read latency. Writing CTRL with START set begins training. TRIM_INVERT is set together with START only where a higher trim code lowers the sampler offset, which no corner of the present sampler does. While training runs, the logic issues its own reads and ignores rd_cmd. Each of its gate openings is nine seamless BL32 reads (five while a sampler is trimmed), and each step waits for the gate to shut before the codes move. The memory must return PRBS7 (x^7 + x^6 + 1) on every DQ, running on through seamless bursts, and DQ0's pattern must start from state 0x7F at the first burst of every gate opening. The checkers of the other bits align themselves after any gap.
 
-1. Offset. CAL and HOLD are asserted. CAL ties each sampler's input to VREF, and the seventeen comparators are trimmed one after another by successive approximation from code 16, each lane's even and then its odd sampler, and the detector's comparator last. A sampler takes 64 decisions a bit, four from each group of a FIFO pop. The resulting code is then evaluated again and moved by one toward balance, and that neighbour is kept only if its decisions balance better. The detector's comparator is searched the same way, one decision a detector word, with EN held low by HOLD (see Detector trim in place). A comparator whose decisions stay one-sided at code 0 or 31 stops training with OFFSET_RANGE. The step's time-out is TIMEOUT_OFFSET.
+1. Offset. CAL and HOLD are asserted. CAL ties each sampler's input to VREF, and the seventeen comparators are trimmed one after another by successive approximation from code 16, each lane's even and then its odd sampler, and the detector's comparator last. A sampler takes 64 decisions a bit, four from each group of a FIFO pop. The resulting code is then evaluated again and moved by one toward balance, and that neighbour is kept only if its decisions balance better. The detector's comparator is searched the same way, one decision a detector word, with EN held low by HOLD (see Detector trim in place). A comparator whose decisions stay one-sided at either end of its range (code 0 or 31, or 0 or 127 for the detector's seven-bit code from 64) stops training with OFFSET_RANGE. The step's time-out is TIMEOUT_OFFSET.
 2. Sweep. With the loop open, the centring code steps up from 0 by one code a gate opening, and the PRBS7 checkers count errors over 16 words at each code. The sweep ends when every lane has a whole pass window and DQ0 has reached the rising edge of its next window, or at code 255. One UI in codes (UI_CODES) is the distance between DQ0's two rising edges. DQ0's window centre is moved by whole UI to the lowest code of at least 24, and each other lane's deskew code is 16 plus its centre's distance from DQ0's (within half a UI) scaled by RATIO/16. DQ0 keeps deskew code 16. A missing window, a missing second DQ0 edge or a centre within 8 codes of TOP stops training with NO_WINDOW, and a deskew code outside 0 to 31 with DESKEW_RANGE. The step's time-out is TIMEOUT_SWEEP.
 3. Alignment. At the centre code, DQ0's first word of a gate opening is compared with the head of the PRBS7 pattern at bit offsets 0 to 8. The match sets the word former's bit offset (OFFSET) and the top of the centring range in use (TOP). No match stops training with ALIGN. This step shares the sweep's time-out.
 4. Phase trim. The phase-trim code is searched by successive approximation from code 16 until the detector's decisions balance at the trained centre, with 32 counted words a bit (words with at least MIN_TRANS admitted DQ0 transitions). A late majority clears the bit. A search that ends at code 0 or 31 stops training with PHASE_RANGE. The step's time-out is TIMEOUT_PHASE.
@@ -123,7 +123,7 @@ The status is sticky until the next START or reset.
 Tracking
 ~~~~~~~~
 
-pd_timer divides the detector's clock into words of 16 UI, counted from the first strobe edge after the gate opens, so word 0 holds the preamble and is held in reset. It admits the DQ0 transitions at boundaries 0 to 10 of each word, fires CMP at 14.5 UI and resets the integrator from 14.5 to 15.5 UI. The logic numbers the decisions by the detector's words, drops word 0 and the first word after any idle time, and reads a gate opening's last decision on clk after the gate shuts, from the comparator's latch. DEC high means that the strobe is late.
+pd_timer divides the detector's clock into words of 16 UI, counted from the first strobe edge after the gate opens, so word 0 holds the preamble and is held in reset. It admits the DQ0 transitions at boundaries 0 to 9 of each word, fires CMP at 14.5 UI and resets the integrator from 14.5 to 15.5 UI. The logic numbers the decisions by the detector's words, drops word 0 and the first word after any idle time, and reads a gate opening's last decision on clk after the gate shuts, from the comparator's latch. DEC high means that the strobe is late.
 
 The filter counts only words with at least MIN_TRANS admitted DQ0 transitions (default 1). Each such word adds one for late and subtracts one for early, and when the count reaches THRESH (default 4) either way, the centring code steps by one and the count clears. A late count shortens the delay. The new code waits for the next gap in which the gate shuts, and the filter ignores every decision until a gate opening at the new code has begun (PENDING). Because a decision is a sign and empty words are skipped, the step rate per counted word does not depend on transition density.
 
@@ -133,6 +133,32 @@ Detector trim in place
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The detector's comparator is a sampler whose INP is VINT and whose INN is VREFPD, with its CAL input tied low. HOLD (the logic's pd_hold) keeps pd_timer's EN low through whole words while its CMP and RST run as in use, so the integrator sees only the reset switch's charge injection and the comparator's kick-back. The trim found this way cancels the comparator's offset together with that charge. HOLD is a static level that changes only while the gate is shut.
+
+The comparator's trim has seven bits, where the samplers have five. Below bit 0 the sampler cell holds a half-weight leg (TH, one trim unit steered between the plus node and a dump to VDD) and a quarter-weight leg (TQ, the same with a stack of two units), which the samplers tie high. The logic searches the detector's code from 64 (code = 4·T + 2·TH + TQ, with T the 5-bit code), one decision count a bit as for the samplers. The steps about mid-code, from the characterisation deck char_sampler on the schematic, are listed below. The in-place trim of bench pd_trim (pd_core extracted) ended within 0.2 mV of balance at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Carry step 63 to 64 (mV)
+     - Quarter step 64 to 65 (mV)
+     - Half step 65 to 66 (mV)
+     - Mean step (mV)
+   * - typ
+     - 1.03
+     - 0.66
+     - 1.03
+     - 0.91
+   * - slow
+     - 0.84
+     - 0.28
+     - 0.94
+     - 0.69
+   * - fast
+     - 1.03
+     - 1.22
+     - 1.41
+     - 1.22
 
 Ports
 -----
@@ -232,9 +258,9 @@ Code outputs change only on the clk edge that takes gate_en low or while it is l
      - even and odd sampler trims, lane i on bits 5i to 5i+4
    * - trim_pd
      - out
-     - 5
+     - 7
      - clk
-     - detector comparator trim (TP0 to TP4)
+     - detector comparator trim (TP0 to TP6)
    * - word_valid
      - out
      - 1
@@ -294,9 +320,9 @@ Codes are static CMOS levels, bit 0 is the LSB, and code 0 is the shortest delay
      - 5
      - static
      - phase-trim code of the detector's clock
-   * - TE0 to TE4, TO0 to TO4, TP0 to TP4
+   * - TE0 to TE4, TO0 to TO4, TP0 to TP6
      - in
-     - 15
+     - 17
      - static
      - trims of the even sampler, the odd sampler and the detector's comparator
    * - CAL
@@ -458,8 +484,8 @@ Registers sit on a synchronous bus on clk. A write takes addr and wdata in the c
      - phase-trim code
    * - 0x13
      - TRIM_PD
-     - 4:0
-     - 0x0010
+     - 6:0
+     - 0x0040
      - rw
      - trim of the detector's comparator
    * - 0x18 to 0x1F
@@ -1032,11 +1058,9 @@ Known limits
 
 The detector does not yet meet its rows. The lock bench fits every lock word's integrator reading on its rising and falling transitions, and with the present core that fit leaves a residual of 13 to 120 mV rms at slow against its 2 mV bound, because a word's reading depends on each transition's sense and clock edge and on the transitions' spacing. The bench so places no lock that it can vouch for at any density, and rows pd_lock and pd_lock_uncertainty stay open. Its up and down currents differ by up to +26.1% over VINT's swing against 2%, and rising and falling data lock 82, 81 and 14 ps apart at typ, slow and fast, and even and odd edges 20, 45 and 0.3 ps. The zero moves with the corner (+20.6, +48.9 and −11.0 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. In the lane runs of the design notes (Detector zero), the trained phase trim leaves the detector 19.2, 29.9 and 5.8 ps early of its zero at typ, slow and fast (row pd_phase_zero, within ±10 ps), and its phases spread by 50.1, 37.7 and 23.3 ps between clock edges and data senses (row pd_phase_spread, at most 10 ps).
 
-The reset leaves 3.5% of a word's charge at slow and 1.2% at fast (bench pd_trim). The held words' pedestal varies by about 7 mV from word to word at typ and fast, so the in-place trim's bisection fails at typ and leaves +2.25 mV at fast, against ±2 mV.
-
 The lane's detector disagrees with the model's prediction for the same words at every corner (for example 0 early and 8 late at typ against 4 and 4), because its clock sits later at pd_core's pins than the model places it. A centring loop closed on this detector on transistors would move the samplers early of the point that the model trained.
 
-At slow pd_timer raises EN about 200 ps and releases RST about 250 ps after a word's edge 15 at pd_core's pins, while the next word's boundary-0 transition arrives half a UI less the phase error after that edge. With the detector clock more than about 60 ps late, that transition could start its first pulse before the detector is enabled. The margin has not been measured since p1's enable was changed, and the lock bench keeps its lock words within about 25 ps of its coarse zero.
+pd_core's p1 enable reaches its gate 883, 621 and 451 ps after edge 15 at slow, typ and fast (bench pd_timer), through the same kinds of cell as the data's own path to the p1 pulse. A boundary-0 transition whose data lie more than +73, +143 and +178 ps late of the detector clock at pd_core's pins (bench pd_trim, the charge word's phase plus the enable's lead) starts its p1 pulse before the enable, so the front of that pulse is cut. At slow that limit lies within 30 ps of the rising data's zero (+86.6 ps in the characterisation), so a loop resting late of the zero loses part of every boundary-0 p1. The enable's path belongs to the detector's redesign.
 
 The sampling clock's duty error is −22 to −28 ps in the lane against the plan's 10 ps, and the model and the timing budget carry it. rx_amp's duty error with one input static, as in the detector's data path, is 30 ps at slow and 50 ps at ss, 1.14 V, 0 °C. dqs_gate takes 243 ps at slow against the plan's 120 ps, and the sampler's clock to Q is 636 ps at slow against 300 ps, which the 8 UI preamble and the deserialiser's one-period capture absorb. The sampler's trim step is 3.6 to 5.6 mV against the plan's 2.5 mV, and the offset after trim still meets its row. The deskew range at fast is 216 ps and the centring range 1339 ps, against the plan's 230 ps and 1450 ps, while the specification's 200 ps and 625 ps are met. The delays bench measures every step of centring section 1 and every carry, not all 256 codes.
 

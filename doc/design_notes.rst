@@ -217,15 +217,15 @@ Lock bench circuit
    Every phase is taken at pd_core's pins by ``model.measure.detector_phases``. A word's reading is VINT − VREFPD 60 ps before its CMP rises at the pins, after every admitted sequence has ended and before the comparator's kick-back or RST act, and its decision is the latch 1.5 UI after CMP. Every transition placed must cross once at D, with the same delay from its source edge within a quarter UI and the sense placed, and every word must have one CMP, 16 UI after the one before.
 
 Trim
-   The gate opens with HOLD high and PRBS7 data on D. Word 0 is held in reset, and each later word gives one decision, which the control section reads from the latch 4 UI into the next word, where it also applies the next code and bench offset. The search is the logic's successive approximation from code 16, one word a bit at zero offset, a late decision keeping the bit. The resulting code (the centre) and then its neighbour, on the side to which the centre's balance points, are each bisected over ±4 mV in four words from 0 V. The bench offset is a voltage source in series with INP, and a late decision puts the balance below the offset. Each balance is then known within 0.5 mV, on an interval whose ends are multiples of 0.5 mV, so the row's ±2 mV fall on interval ends. The code whose interval middle lies nearer 0 V is kept, and the centre stays on a tie or where the neighbour's interval ends on the span. This is the noiseless form of the logic's rule of keeping the neighbour only where its decisions balance better. The trim therefore always takes 13 words, so the words after it can be laid out before the run. The script replays the echoed decisions through its own copy of the search and refuses a run whose codes or offsets differ from it, or whose kept balance lies beyond the span.
+   The gate opens with HOLD high and PRBS7 data on D. Word 0 is held in reset, and each later word gives one decision, which the control section reads from the latch 4 UI into the next word, where it also applies the next code and bench offset. The search is the logic's successive approximation over the comparator's seven bits from code 64, one word a bit at zero offset, a late decision keeping the bit. The resulting code (the centre) and then its neighbour, on the side to which the centre's balance points, are each bisected over ±8 mV in seven words from 0 V. The bench offset is a voltage source in series with INP, and a late decision puts the balance below the offset. Each balance is then known within 0.125 mV, on an interval whose ends are multiples of 0.125 mV, so the row's ±2 mV fall on interval ends. The code whose interval middle lies nearer 0 V is kept, and the centre stays on a tie or where the neighbour's interval ends on the span. This is the noiseless form of the logic's rule of keeping the neighbour only where its decisions balance better. The trim therefore always takes 21 words, so the words after it can be laid out before the run. The script replays the echoed decisions through its own copy of the search and refuses a run whose codes or offsets differ from it, or whose kept balance lies beyond the span.
 
-   The residual (pd_trim_residual) is the kept code's interval middle. The balance in VINT's terms is the mean reading of the kept code's four bisection words plus that middle: with that offset at INP its decisions change, so with none they change where VINT − VREFPD reaches the balance before the compare. HOLD falls 12 UI into the last trim word, after its admit window has shut and before edge 15, and the next word takes the kept code and a zero offset 4 UI in, before its compare.
+   The residual (pd_trim_residual) is the kept code's interval middle. The balance in VINT's terms is the mean reading of the kept code's seven bisection words plus that middle: with that offset at INP its decisions change, so with none they change where VINT − VREFPD reaches the balance before the compare. HOLD falls 12 UI into the last trim word, after its admit window has shut and before edge 15, and the next word takes the kept code and a zero offset 4 UI in, before its compare.
 
 Carry
-   In bench pd_trim (``python3 benches/pd_lock.py --trim-only``) four words follow the trim with EN free and the kept code: an empty word, a second empty word whose reading is the pedestal, a word with four transitions (boundaries 2, 4, 6 and 8) at +150 ps at the source, and an empty word. The charge word lies about 100 ps late of the detector's zero at every corner (about +50, −38 and −103 ps at the source at slow, typical and fast), so it holds a large charge of one sign. carry_pct is the last word's reading less the pedestal, in % of the charge word's reading less the pedestal. A charge word within 20 mV of the pedestal fails the run.
+   In bench pd_trim (``python3 benches/pd_lock.py --trim-only``) six words follow the trim with EN free and the kept code: an empty word, a second empty word whose reading is the pedestal, two words with a lone transition at the last admitted boundary (Detector word window), a word with five transitions (boundaries 0, 2, 4, 6 and 8) at +150 ps at the source, and an empty word. The charge word lies about 100 ps late of the detector's zero at every corner (about +50, −38 and −103 ps at the source at slow, typical and fast), so it holds a large charge of one sign. carry_pct is the last word's reading less the pedestal, in % of the charge word's reading less the pedestal. A charge word within 20 mV of the pedestal fails the run.
 
 Placement
-   pd_lock runs two ngspice processes, because the lock words must lie within about ±25 ps of the lock, where the reading is linear, and the lock is not known before the run. The first runs word 0, then two words of four transitions (boundaries 2, 5, 7 and 10) at −30 and +30 ps at the source, then an empty word, at code 16 with HOLD low, and stops after the last reading. The empty word's reading over the second word's gives the carry, and the two readings, the second cleared of the first's carry, are interpolated for the mixed zero with the pedestal taken as 0. The second process runs word 0, the 13 trim words and 10 lock words in one transient, with the lock words centred on that zero.
+   pd_lock runs two ngspice processes, because the lock words must lie within about ±25 ps of the lock, where the reading is linear, and the lock is not known before the run. The first runs word 0, then two words of four transitions (boundaries 2, 4, 7 and 9, the last on the last admitted boundary) at −30 and +30 ps at the source, then an empty word, at mid-code (64) with HOLD low, and stops after the last reading. The empty word's reading over the second word's gives the carry, and the two readings, the second cleared of the first's carry, are interpolated for the mixed zero with the pedestal taken as 0. The second process runs word 0, the 21 trim words and 10 lock words in one transient, with the lock words centred on that zero.
 
    The lock words hold exactly the density's transitions a bit. Each word's transitions are spread evenly over its 16 boundaries, so the data are as dense inside the admit window as outside it. A lone transition sits at boundary 5 or 6, and the first boundary moves by one from word to word, so that both senses meet both clock parities among the admitted transitions at every density. Rising transitions step through −24, +8, −8, +24, +16, −16, 0, +24, −24 and +8 ps about the coarse lock, one level for each word that holds any, and falling ones through +16, −24, +24, −8, −16, +8, +24, −24, 0 and −8 ps, so that the two senses' phases are not tied to each other.
 
@@ -973,6 +973,121 @@ Attempts
         - +7 mV, extracted −1 mV
         -
 
+Detector word window
+--------------------
+
+A word's reading must hold every admitted transition's whole sequence and nothing of the next word's. pd_core takes 0.9 UI (typ) to 1.5 UI (slow) from a clock edge to current at VINT, and 430, 615 and 303 ps at typ, slow and fast from a data crossing at its D pin to the first move of VINT (p1_latency_ps of bench pd_trim), so the sequence of boundary B ends on VINT up to 1.5 UI after edge B + 3. With B = 10 it ended after the reading at 14.71 UI at slow. pd_timer now admits boundaries 0 to 9, and the logic's admitted counts (ADMIT_LAST in rdphy_pkg), the model, the lane's word plan and the lock bench's words (its coarse words now at boundaries 2, 4, 7 and 9) follow the package.
+
+EN falls on edge 9, a CLKB edge, where it fell on edge 10, a CLK edge. The k counter's state after edge 7 is 1111, the only state with k0 and k3 both high, so sel9 = k0·k3 is latched through a dllrq on CLKB and gated with CLKB (en9_n), as en15_n marks edge 15, and the window level (k3_n + k0)·word covers edge 15 to edge 9. The dllrq and nand2 that left CLK stay on it as dummy loads, so CLK and CLKB carry 24.0 and 24.1 fF of the kit's typical pin capacitance (24.0 and 19.0 fF before). The pd_timer bench checks EN's fall at edge 9 and keeps timer_positions at 0 and rst_delay_ps at 240.7, 340.7 and 176.5 ps at typ, slow and fast (``signoff sim signoff/rdphy.toml pd_timer --corner C``, pd_core extracted).
+
+Tail before the reading
+   Bench pd_trim places a lone rising and a lone falling transition at boundary B at phase 0 at the source (+15 to +76 ps at the pins), and reads VINT − VREFPD's move over the half UI before the reading (row pd_tail, at most 0.5 mV). The lock bench prints the same move for every lock word. The table compares the lock words at slow before the change (the last committed core and timer, run again here with ``signoff sim signoff/rdphy.toml pd_lock --corner slow``) and after it, pd_core extracted, with the fit's residual.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Density
+        - Before: boundary-10 words, other words (mV)
+        - Before: fit residual (mV rms)
+        - After: every word (mV)
+        - After: fit residual (mV rms)
+      * - 0.05
+        - none, +0.05 to +0.13
+        - 23.1
+        - +0.09 to +0.13
+        - 21.6
+      * - 0.1
+        - +92.9 to +94.2, −0.19 to +0.12
+        - 13.1
+        - −0.08 to +0.12
+        - 17.4
+      * - 0.2
+        - +90.4 and +95.8, −0.19 to +0.12
+        - no fit (rising slope negative)
+        - −0.15 to +0.15
+        - 27.1
+      * - 0.35
+        - +86.8 to +97.0, −0.32 to +0.11
+        - 36.0
+        - −0.08 to +0.17
+        - 33.0
+      * - 0.5
+        - +79.5 to +98.6 (and +70.5 to +78.3 in three words whose last admitted boundary is 9)
+        - 101.2
+        - −0.08 to +0.17
+        - 33.2
+
+   No lock word's reading is still moving at its reading, and the fit still fails at every density, because a word's reading depends on each transition's sense, clock parity and spacing (Detector response by sense, clock parity and spacing). pd_tail reads 0.049, 0.163 and 0.043 mV at typ, slow and fast (runs of ``signoff sim signoff/rdphy.toml pd_trim --corner C``, pd_core extracted).
+
+Reset release before boundary 0
+   The later of the two reset switch gates is taken off where the NMOS gate falls through 10% of VDD and the PMOS gate rises through 90%, which leaves the switch well below its threshold. The charge word of pd_trim holds a transition at boundary 0 at +150 ps at the source, later than any phase that the loop holds (+155, +180 and +200 ps at the pins at slow, typ and fast). Its p1 reaches VINT at its data crossing plus the lone transitions' latency, and row pd_reset_margin is the time from the release to then, less the largest sample spacing about the crossings that it reads (10 ps). It reads 125.8, 162.2 and 90.0 ps at typ, slow and fast. The release comes 914, 1,029 and 845 ps after CMP, and word 0's release now lies within 5 ps of the others' (below).
+
+p1 enable before boundary 0
+   p1 is gated by pd_core's enable_late, which follows EN through a nand2, a mux2 and an xor2, so that EN's fall lands after the p1 of edge 9 ends. The pd_timer bench reads the enable 621, 883 and 451 ps after edge 15 at typ, slow and fast. The data's own path to the p1 pulse is shorter by about a UI less the phase, so a late boundary-0 transition starts its p1 pulse before the enable. In pd_trim's charge word the enable rises 36.5, 82.2 and 22.2 ps after that pulse at typ, slow and fast, so the front of the p1 of any boundary-0 transition later than +143, +73 and +178 ps at the pins is cut. At slow that lies within 30 ps of the characterised zero of rising data. The same enable falls 65 to 132 ps after the p1 of a boundary-9 transition ends, and about 80 ps before a boundary-10 pulse at phase 0 would start at slow, so its path is not simply too slow. The enable's timing belongs to the detector's redesign, which replaces its pulse and enable paths, and it stands on the pending list (pd-enable-front).
+
+Pedestal of the held words
+   Bench pd_trim's held words (the trim words with EN low and the two empty words after them) read −6.55 to +0.90 mV at typ with the bench as it was, with the reset gates' release scattered over 894 to 945 ps after CMP. The same deck run with a 10 ps maximum step read −0.92 to +0.15 mV, and the release came 892 ± 1 ps after CMP in every word. VINT − VREFPD moves by at most 1.2 mV through the comparator's precharge when CMP falls (about 580 ps after it rises) and lies within 0.7 mV of VREFPD from 700 ps on, before the NMOS gate starts to fall at about 775 ps, so the kick-back had settled (a copy of the deck with the gates and the comparator's inner nodes saved). The spread came from the solver's 50 ps step across the switch's turn-off, where VINT is pulled about 22 mV below VREFPD by the NMOS half's charge and recovers through the PMOS half as it turns off, so the final pedestal follows the exact step sequence. The deck now carries a source whose only job is to place breakpoints 20 ps apart from 1.2 to 2.6 ns after each word's edge 14 at the source, which covers the turn-off at every corner, and 0.2 ns before to 1.8 ns after each data transition of the words after the trim, which the tail, latency and enable figures read. A 10 ps spacing read the same readings within 0.1 mV.
+
+   Two circuit effects remained. Word 1 read 0.6 to 0.8 mV off the others at typ, because its release came 28 to 43 ps later: at the end of word 0 RST's nand2 saw done and rst_n rise together. done is now a nand3b of cmp_d, word and en15, so it is high well before edge 15 in word 0 and RST falls on rst_n alone in every word (release lag of word 0 1.1, 3.8 and 0.4 ps at typ, slow and fast, against 28.3, 43.0 and 22.2 ps). RST now rises 8 to 16 ps later, because the new gate loads cmp_d. And VREFPD fell 2.3 mV at fast at the first reset after the gate opened and recovered with the tap's 96 ns time constant (12 kΩ and 8 pF), which moved the readings by 0.2 to 0.37 mV a word. rx_vref's VREFPD capacitor is now 16 pF, and at fast the spread fell from 1.11 to 0.53 mV with the present switch.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Held words' spread (pd_held_spread), pd_core extracted
+        - typ
+        - slow
+        - fast
+      * - bench as it was (50 ps step; slow from the last clean CI run)
+        - 7.45 mV
+        - 1.3 mV
+        - 7.44 mV
+      * - breakpoints over the turn-off
+        - 1.07 mV
+        - 0.83 mV
+        - 1.11 mV
+      * - and VREFPD 16 pF
+        - 0.97 mV
+        -
+        - 0.53 mV
+      * - and word 0's release mended, seven-bit trim
+        - 0.37 mV
+        - 0.57 mV
+        - 0.88 mV
+
+   The words of the last row differ only in their data, trim code, bench offset and previous decision, and their readings show no pattern with the decision. At fast the readings alternate by about 0.5 mV between some neighbouring words, which follows neither the decision nor the offset, and was not traced further.
+
+Comparator trim step
+   The detector's comparator balanced within 2 mV only where its balance happened to fall, with 5-bit steps of 2.3 to 5.1 mV near mid-code. A half-weight sixth leg (TH, one unit steered between the plus node and a dump to VDD, with a held-off copy on the minus node so that both nodes carry the same drain load) gave 6-bit steps of 2.25 and 2.53 mV at fast in the characterisation, but in place the step from code 33 to 34 read 2.875 ± 0.125 mV at fast, because the 5-bit step there is about 5.1 mV (2.25 + 2.875). That left the 3 mV row to the code where the trim lands. A quarter-weight leg (TQ) was added below it, and the comparator's code has seven bits (code = 4·T + 2·TH + TQ). Its first unit, one device of twice the length, carried 1.7 to 3.0 times a unit's current at VDD/2, not half, because of the reverse short-channel effect, and the code was not monotonic (Design failures). Each of its branches is now a stack of two units, doubled (m = 2). One such stack carries 0.40 to 0.43 of a unit at every corner, so the leg tracks the other units over corners. The samplers tie both legs high, so their offsets moved by under 0.4 mV at code 16, and each carries the two dump currents in evaluation.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - typ
+        - slow
+        - fast
+      * - largest single step about mid-code, char_sampler (schematic)
+        - 1.03 mV
+        - 0.94 mV
+        - 1.41 mV
+      * - in-place step between the two codes bisected (pd_trim_step)
+        - 0.38 mV
+        - 0.88 mV
+        - 0.88 mV
+      * - in-place trim code and residual (pd_trim_residual)
+        - 65, −0.06 mV
+        - 62, +0.06 mV
+        - 67, −0.19 mV
+      * - carry (carry_pct)
+        - 1.0%
+        - 3.6%
+        - 0.8%
+
+   The trim bisects each of its two codes over ±8 mV in seven words, so a balance is known within 0.125 mV and the step's far end within 0.125 mV, and the whole trim takes 21 words. The logic searches the detector's code from 64 in seven steps, its register TRIM_PD has seven bits, and the model trains the detector's comparator with the characterised step (pd_trim_step_mv, 0.91, 0.69 and 1.22 mV).
+
+Bench cost
+   The breakpoints, the longer trim and the words after it raise pd_trim's cost from 34,847 to 83,622 Newton iterations at typ (75,572 and 90,603 at slow and fast) and 69 to 251 CPU s on this machine, and pd_lock's to 79,448 to 81,434 iterations a density at slow (272 to 284 CPU s). With 1,566 MOSFET instances in the deck (pd_core 892, pd_timer 474, the comparator 88) and 28 words that is about 4.7 million device evaluations a word at typ, against the plan's 1.2 million (pd-lock-cpu).
+
 Layout
 ------
 
@@ -1595,6 +1710,21 @@ Sampler offset bench
 
 Word timer edges
    A word timer decoded from flop outputs raised RST about 800 ps after edge 14 at the slow corner, more than one UI. CMP and both EN edges are now gated straight from the clock phases, and every edge is within 295 ps of its strobe edge at slow.
+
+Lock deck's step across the reset
+   The lock bench's deck ran with a 50 ps maximum step, and the reset switch's turn-off, where VINT sits about 22 mV below VREFPD and recovers while the PMOS half turns off, fell on whatever steps the data and the trim's pauses left. The held words' pedestal then moved by about 7.4 mV from word to word at typ and fast, which stopped the trim's bisection at typ. A source that only places breakpoints 20 ps apart over every turn-off brought the spread to about 1 mV and below (Detector word window).
+
+Word 0's reset release
+   At the end of word 0 RST's nand2 saw done and rst_n rise within 9 ps of each other, so its two series NMOS switched together and word 0's release came 22 to 43 ps after the other words'. Word 1's pedestal then sat 0.6 to 0.8 mV off. done is now a nand3b that rises with cmp_d in word 0, so RST falls on rst_n alone in every word.
+
+Half-weight trim leg alone
+   A sixth, half-weight leg made the comparator's steps half of the local 5-bit step, which is about 5.1 mV at fast near mid-code, and the in-place step read 2.875 ± 0.125 mV there against the 3 mV row, with about 0.3 mV of word-to-word scatter on top. A quarter-weight leg was added.
+
+Quarter trim leg of twice the length
+   A 0.18 × 0.26 µm unit for the quarter-weight leg carried 1.7 to 3.0 times the current of the 0.18 × 0.13 µm unit at VDD/2 (reverse short-channel effect), so the quarter step was larger than the half step and the 7-bit code was not monotonic (3.66, 3.19 and 4.31 mV at typ, slow and fast). Each branch is now a stack of two units, which tracks the other units over corners.
+
+Strobe characterisation without an operating point at fast
+   With the trim legs in every sampler, KLU found no operating point for char_strobe at fast (transient operating point, trouble with node vref). The characterisation now runs that deck again under Sparse where KLU fails, as the lane bench does for the lane. typ and slow keep KLU and their figures.
 
 Bench that passed on a failed run
    ``tran 1p {tstop}`` is not expanded inside ``.control``, so the deserialiser bench's simulation failed and it still printed ``errors = 0``. Every check now counts a failure unless it positively passes.

@@ -43,7 +43,7 @@ Serious findings
    * - R6
      - pd_timer clocked by RCLK fired RST over the next word's first p1 and moved the lock by up to 26 ps.
      - serious
-     - pd_timer runs on the PD's own CLK and CLKB, admits boundaries 0 to 10, fires CMP at 14.5 UI and holds RST from just after 14.5 UI to 15.5 UI.
+     - pd_timer runs on the PD's own CLK and CLKB, admits boundaries 0 to 9 (0 to 10 until L30), fires CMP at 14.5 UI and holds RST from just after 14.5 UI to 15.5 UI.
      - The pd_timer bench at typical, slow and fast corners checks every edge's position and the RST delay after CMP.
    * - R7
      - Slow corner, centring code 95 to 96. A loaded section also slows the next, so the step is about 61 ps against a deskew step of 16 ps, and a carry turns negative at fast.
@@ -257,3 +257,47 @@ The trained lane was read again as a design review reads it: pd_core's schematic
      - The plan now allows 8 CPU minutes a density for pd_lock and 4 a corner for pd_trim. The bench runs the fewest words that its figures allow (a coarse process of four words, word 0, 13 trim words and 10 lock words).
      - The CPU times that the README records from the clean CI run. Both benches stay over their budgets (pd-lock-cpu on the pending list).
 
+Review of the lock measurement
+------------------------------
+
+The lock bench, the reset rebuild and the integrator's waveforms of a clean CI run at slow were read again as a design review reads them, and a reader with no part in the design checked each finding against the files. The cases below concern the word timer, the reset and the comparator, which any detector core keeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - L30
+     - At slow every lock word whose last admitted transition sat at boundary 10 still moved VINT by 87 to 99 mV over the half UI before its reading, because pd_core takes up to 1.5 UI from a clock edge to current at VINT and the compare cut that transition's p4.
+     - fixed
+     - pd_timer admits boundaries 0 to 9 (EN falls on edge 9), and the logic, the model and the benches' word plans follow the package's ADMIT_LAST. Every lock word at slow now moves by under 0.2 mV there.
+     - Row pd_tail from bench pd_trim at every corner (lone rising and falling transitions at the last admitted boundary, at most 0.5 mV), and lock_tail_mv with each word's move printed by bench pd_lock.
+   * - L31
+     - The held words' pedestal moved by 7 mV from word to word at typ and fast, and pd_trim_residual, met before, was lost.
+     - fixed
+     - The spread came from the lock deck's 50 ps step across the reset switch's turn-off, not from the comparator's kick-back, which settles 100 ps before the switch starts to turn off. The deck places breakpoints 20 ps apart over every turn-off. Word 0's late release (RST's nand2 with both inputs switching) and VREFPD's slow recovery after the first reset of a burst were mended in pd_timer and rx_vref (16 pF on VREFPD).
+     - Row pd_held_spread from bench pd_trim at every corner (at most 1 mV), with pd_trim_residual and carry_pct.
+   * - L34
+     - At slow the reset switch still conducted while the next word's boundary-0 p1 was at pd_core's pins, and only the core's long latency kept that p1 off VINT.
+     - fixed for the switch, open for the p1 enable
+     - The window has two sides: the last admitted sequence ends before the reading (L30), and the later reset gate is off before boundary 0's p1 reaches VINT, at a phase later than any that the loop holds. The same reading found that pd_core's p1 enable rises after the p1 pulse of a boundary-0 transition later than +73 ps at the pins at slow (+143 and +178 ps at typ and fast), which cuts the front of that pulse. The enable's path belongs to the detector's redesign.
+     - Row pd_reset_margin from bench pd_trim at every corner (positive, less its resolution). The enable's lead (p1_enable_lead_ps and p1_enable_phase_limit_ps) is printed by bench pd_trim, and pending row pd-enable-front holds it.
+   * - L35
+     - The comparator's trim step of up to 5.6 mV at fast left its ±2 mV row to where the balance fell.
+     - fixed
+     - The detector's comparator has a 7-bit trim, a half-weight and a quarter-weight leg below bit 0 of the sampler's own trim, which the samplers tie high. Its steps about mid-code are at most 1.41 mV at every corner, and the logic searches seven bits for it.
+     - Row pd_trim_step from bench pd_trim at every corner (at most 3 mV), with pd_trim_residual, and the characterised steps (pd_trim_step_mv, pd_trim_step_max_mv) of the model bench.
+   * - m12
+     - pd_timer's release margin at slow had not been measured since the admit chain was mended.
+     - measured
+     - The pd_timer bench prints, at every corner, EN's rise after edge 15 and fall after edge 9 at pd_core's pin, the p1 enable's rise inside pd_core, RST's fall and the release of both reset switch gates, each the latest over its words with its resolution, and the lag of word 0's release.
+     - Bench pd_timer (rows timer_positions and timer_reset_delay), and the p1 enable's lead in bench pd_trim (L34).
+   * - m13
+     - ``make lock-corners`` failed at typ at every density, because the coarse words' readings asked for a shift of −403 ps.
+     - recorded
+     - The lock-corners runs were made again with the word window fixed, and their figures and failures are recorded in the design notes (Detector word window).
+     - ``make lock-corners``, not part of CI.

@@ -56,6 +56,10 @@ export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
 # database instead of a second pin access
 export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 \
   -no_pin_access
+
+# antennas left after routing are repaired in the hook, which makes access points for the diodes
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)/post_drt.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 0
 

@@ -3,13 +3,13 @@
 * the byte), LOAD (the other seven bits' deskew input stages)
 .subckt rx_lane VDD_BIT VDD_STB VDD_CTR VDD_REF VDD_LOAD VSS DQ DQST DQSC GATE_EN
 + C0 C1 C2 C3 C4 C5 C6 C7 D0 D1 D2 D3 D4 P0 P1 P2 P3 P4 CAL HOLD
-+ TE0 TE1 TE2 TE3 TE4 TO0 TO1 TO2 TO3 TO4 TP0 TP1 TP2 TP3 TP4
++ TE0 TE1 TE2 TE3 TE4 TO0 TO1 TO2 TO3 TO4 TP0 TP1 TP2 TP3 TP4 TP5 TP6
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 RCLK DEC DECB
 xref VDD_REF VSS VREF VREFPD rx_vref
 xstrobe VDD_STB VSS DQST DQSC GATE_EN C0 C1 C2 C3 C4 C5 C6 C7 STB rx_strobe
 xbit VDD_BIT VSS DQ VREF STB D0 D1 D2 D3 D4 CAL TE0 TE1 TE2 TE3 TE4 TO0 TO1 TO2 TO3 TO4
 + GATE_EN Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 RCLK CLK0 rx_bit
-xcentre VDD_CTR VSS DQ VREF VREFPD CLK0 P0 P1 P2 P3 P4 GATE_EN HOLD TP0 TP1 TP2 TP3 TP4 DEC DECB
+xcentre VDD_CTR VSS DQ VREF VREFPD CLK0 P0 P1 P2 P3 P4 GATE_EN HOLD TP0 TP1 TP2 TP3 TP4 TP5 TP6 DEC DECB
 + rx_centre
 
 * other bits on the strobe: each deskew cell loads it only through its input inverter, whose own

@@ -10,7 +10,8 @@ FIGURES = ("dq_input_cap_ff", "dqs_input_cap_ff", "rx_amp_delay_ps", "pd_amp_del
            "duty_error_ps", "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
            "sampler_aperture_ps", "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps", "pd_zero_rise_ps",
            "pd_zero_fall_ps", "pd_zero_even_ps", "pd_zero_odd_ps", "pd_carry", "pd_fit_rms_mv", "pd_pedestal_mv", "pd_residual_mv",
-           "pd_dec_delay_ps", "pd_data_delay_rise_ps", "pd_data_delay_fall_ps", "pd_trim_even_ps", "pd_trim_odd_ps")
+           "pd_dec_delay_ps", "pd_data_delay_rise_ps", "pd_data_delay_fall_ps", "pd_trim_even_ps", "pd_trim_odd_ps",
+           "pd_trim_step_mv", "pd_trim_step_resolution_mv", "pd_trim_step_max_mv", "pd_trim_step_max_resolution_mv")
 
 
 def decks_for(environ):
@@ -34,6 +35,25 @@ def settle_lines(loop, gain, stuck=None):
     elif gain < 0:
         note += f"; the detector gain is {gain:.4g} mV/ps, so each step moves the code away from the lock"
     return [note, f"settle_words = {loop.figure()}", f"settled = {int(loop.settled)}"]
+
+
+def figure_lines(values):
+    """The block figures of the parameter file in FIGURES' order, then the detector comparator's single steps."""
+    lines = []
+    for name in FIGURES:
+        if name not in values:
+            continue
+        if values[name] is None:
+            lines.append(f"{name} not measured")
+            continue
+        lines.append(f"{name} = {values[name]:.4g}")
+    if "pd_trim_steps_mv" in values:
+        steps = values["pd_trim_steps_mv"]
+        if sorted(steps) != sorted(characterise.FINE_STEPS):
+            raise characterise.CharacterisationError(f"pd_trim_steps_mv names {', '.join(steps)}, not "
+                                                     f"{', '.join(characterise.FINE_STEPS)}")
+        lines += [f"pd_trim_step_{kind}_mv = {float(steps[kind]):.4g}" for kind in characterise.FINE_STEPS]
+    return lines
 
 
 def main():
@@ -60,13 +80,8 @@ def main():
     for line in settle_lines(loop, values["pd_gain_mv_per_ps"], values.get("pd_stuck_decision")):
         print(line)
     print(f"ctr_code_limit = {values['ctr_code_limit']}")
-    for name in FIGURES:
-        if name not in values:
-            continue
-        if values[name] is None:
-            print(f"{name} not measured")
-            continue
-        print(f"{name} = {values[name]:.4g}")
+    for line in figure_lines(values):
+        print(line)
     for line in characterise.count_lines(folder, cpu):
         print(line)
     for name, seconds in cpu.items():

@@ -52,10 +52,18 @@ BENCH_KEYS = {
              "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms", "sampler_aperture_ps",
              "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps", "pd_residual_mv", "pd_dec_delay_ps",
              "supply_ua", "ctr_code_limit", "pd_zero_by_edge", "pd_data_delay_rise_ps", "pd_data_delay_fall_ps",
-             "pd_trim_even_ps", "pd_trim_odd_ps"),
+             "pd_trim_even_ps", "pd_trim_odd_ps", "pd_trim_step_mv", "pd_trim_step_max_mv"),
     "model": ("vdd", "ui_ps", "dq_input_cap_ff", "duty_error_ps", "input_noise_mv_rms", "ctr_delay", "ctr_code_limit",
-              "pd_gain_mv_per_ps", "pd_residual_mv"),
+              "pd_gain_mv_per_ps", "pd_residual_mv", "pd_trim_step_mv"),
 }
+
+# copies whose offsets char_sampler bisects: codes 0, 16 and 31 of the 5-bit trim, and the detector
+# comparator's 7-bit codes 63 to 66 (c7 = 4 c5 + 2 TH + TQ), whose three steps are the carry into
+# c5 16 with both fractional legs going back, the quarter leg, and the half leg with the quarter going back
+OFFSET_COPIES = ("code0", "code16", "code31", "fine63", "fine64", "fine65", "fine66")
+FINE_COPIES = ("fine63", "fine64", "fine65", "fine66")
+FINE_STEPS = ("carry", "quarter", "half")
+FINE_FIGURES = ("pd_trim_step_mv", "pd_trim_step_max_mv", "pd_trim_step_resolution_mv", "pd_trim_step_max_resolution_mv")
 
 # pd_core's and pd_timer's loads on the detector's data and clocks, which char_strobe puts on
 # the matching cell and the phase trim
@@ -114,6 +122,18 @@ def deck_text(name, env, includes=(), values=None):
             f".include {kit_cells()}"]
     head += [f".include {item}" for item in includes]
     return "\n".join(head) + "\n" + text + "\n"
+
+
+OPERATING_POINT_FAILURE = "The operating point could not be simulated"
+
+
+def sparse_deck(text):
+    """The deck without its KLU option, so that ngspice solves it under Sparse."""
+    lines = text.splitlines()
+    kept = [line for line in lines if line.strip() != "option klu"]
+    if len(kept) != len(lines) - 1:
+        raise CharacterisationError("the deck holds no single KLU option to take out")
+    return "\n".join(kept) + "\n"
 
 
 def run_ngspice(folder, text):
@@ -403,7 +423,15 @@ def characterise_strobe(env, folder, channel, loads):
     includes = [channel, *(LANE / name for name in ("rx_strobe.spice", "rx_bit.spice")), folder / "stimulus.spice"]
     values = {"tstop": f"{stop:.6e}", "tmax": "200p", **{name: f"{loads[name]:.3f}f" for name in PD_LOADS}}
     text = deck_text("char_strobe", env, includes, values)
-    _, cpu = run_ngspice(folder, text)
+
+    # where KLU finds no operating point (it fails at fast since the detector comparator's trim
+    # legs came in), the whole deck runs again under Sparse, whose gmin stepping finds it
+    log, code, cpu = spice.run(folder, text)
+    if OPERATING_POINT_FAILURE in log:
+        text = sparse_deck(text)
+        log, code, spent = spice.run(folder, text)
+        cpu += spent
+    spice.check(log, code, folder, CharacterisationError)
     wave = measure.read_wrdata(folder / "strobe.txt", STROBE_PROBES)
     return strobe_figures(wave, schedule, stop, vdd), cpu
 
@@ -641,6 +669,50 @@ def mismatch_header(env, folder):
     return path
 
 
+def searched_offsets(found, where="char_sampler"):
+    """Each copy's offset from the deck's bisection, and the width of the bracket that it ends in, in mV.
+
+    The search halves a window of +-window_mv offset_tries times, so each offset is the middle
+    of a bracket of 2 window / 2**tries. An offset in the outermost bracket of its window may lie
+    beyond the window, so it fails.
+    """
+    tries, = require(found, ["offset_tries"], where)
+    if tries < 1 or tries != int(tries):
+        raise CharacterisationError(f"{where}: {tries:g} bisection tries")
+    offsets, brackets = {}, {}
+    for copy in OFFSET_COPIES:
+        offset, window = require(found, [f"offset_{copy}_mv", f"window_{copy}_mv"], where)
+        if window <= 0:
+            raise CharacterisationError(f"{where}: search window of {copy} is {window:g} mV")
+        bracket = 2 * window / 2 ** int(tries)
+        if abs(offset) > window - bracket:
+            raise CharacterisationError(f"{where}: offset of {copy} at {offset:.3f} mV, the edge of its "
+                                        f"+-{window:g} mV search")
+        offsets[f"offset_{copy}_mv"] = offset
+        brackets[copy] = bracket
+    return offsets, brackets
+
+
+def fine_trim_steps(offsets_mv, bracket_mv):
+    """The detector comparator's 7-bit trim step about mid-code, mean and largest, with their resolutions, in mV.
+
+    offsets_mv holds the offsets at codes 63 to 66 in order. The mean keeps the trim's sign, and
+    the largest is the largest magnitude of the three single steps, so a step against the trim's
+    direction counts too. Each offset lies within half its bracket, so a single step resolves a
+    whole bracket and the mean over three steps a third of one.
+    """
+    offsets = np.asarray(offsets_mv, float)
+    if offsets.shape != (len(FINE_COPIES),) or not np.all(np.isfinite(offsets)) or not bracket_mv > 0:
+        raise CharacterisationError(f"7-bit trim: offsets {', '.join(map(str, offsets_mv))} mV with a "
+                                    f"bracket of {bracket_mv} mV")
+    steps = np.diff(offsets)
+    return {"pd_trim_step_mv": float(offsets[-1] - offsets[0]) / steps.size,
+            "pd_trim_step_max_mv": float(np.max(np.abs(steps))),
+            "pd_trim_step_resolution_mv": bracket_mv / steps.size,
+            "pd_trim_step_max_resolution_mv": bracket_mv,
+            "pd_trim_steps_mv": dict(zip(FINE_STEPS, steps.tolist()))}
+
+
 def characterise_sampler(env, folder, clock_to_q=True):
     """Offsets, aperture and clock to Q in one deck; the noise copy in a deck of its own, with no clock to follow.
 
@@ -650,12 +722,13 @@ def characterise_sampler(env, folder, clock_to_q=True):
     folder = Path(folder)
     log, cpu = run_ngspice(folder, deck_text("char_sampler", env, values={"clock_to_q": str(int(clock_to_q))}))
     found = figures_of(log)
-    names = ["offset_code0_mv", "offset_code16_mv", "offset_code31_mv", "aperture_ps"]
+    offsets, brackets = searched_offsets(found)
+    names = ["aperture_ps"]
     if clock_to_q:
         names += ["sample_delay_ps", "clk_to_q_rise_ps", "clk_to_q_fall_ps"]
     elif "clk_to_q_rise_ps" in found:
         raise CharacterisationError("char_sampler ran its clock to Q transient though it was not asked to")
-    values = dict(zip(names, require(found, names, "char_sampler")))
+    values = {**offsets, "offset_brackets_mv": brackets, **dict(zip(names, require(found, names, "char_sampler")))}
     log, cpu_noise = run_ngspice(folder / "noise", deck_text("char_noise", env))
     found = figures_of(log)
     values["noise_density_nv"], = require(found, ["noise_density_nv"], "char_noise")
@@ -767,11 +840,15 @@ def centre_code(ctr_table, fixed_ps, guard=16, preamble=8):
 
 def parameters(env, strobe, sampler, samples, inputs, pd):
     step = (sampler["offset_code31_mv"] - sampler["offset_code0_mv"]) / 31
+    brackets = sampler["offset_brackets_mv"]
+    fine = fine_trim_steps([sampler[f"offset_{copy}_mv"] for copy in FINE_COPIES],
+                           max(brackets[copy] for copy in FINE_COPIES))
     dsk_mid = float(np.interp(16, strobe["dsk_delay"]["codes"], strobe["dsk_delay"]["delay_ps"]))
     fixed = strobe["rx_amp_delay_ps"] + strobe["dqs_gate_delay_ps"] + dsk_mid
     code = centre_code(strobe["ctr_delay"], fixed)
     duty = strobe["duty_error_by_code"]
-    comparator_threshold = sampler["offset_code16_mv"] - pd["pd_pedestal_mv"]
+    # the comparator's own copy at mid-code, so the residual and the step come from the same copies
+    comparator_threshold = sampler["offset_fine64_mv"] - pd["pd_pedestal_mv"]
     values = {
         "generator": "model/make_blocks.py (signoff sim signoff/rdphy.toml model, which runs model/characterise.py)",
         "corner": env["SIGNOFF_CORNER"],
@@ -809,7 +886,10 @@ def parameters(env, strobe, sampler, samples, inputs, pd):
         "pd_carry": round(pd["pd_carry"], 4),
         "pd_fit_rms_mv": round(pd["pd_fit_rms_mv"], 2),
         "pd_pedestal_mv": round(pd["pd_pedestal_mv"], 3),
-        "pd_residual_mv": round(trimmed_residual(comparator_threshold, step), 3),
+        "pd_residual_mv": round(trimmed_residual(comparator_threshold, fine["pd_trim_step_mv"]), 3),
+        **{name: round(fine[name], 3) for name in FINE_FIGURES},
+        "pd_trim_steps_mv": {kind: round(value, 3) for kind, value in fine["pd_trim_steps_mv"].items()},
+        "pd_trim_offsets_mv": {copy[len("fine"):]: round(sampler[f"offset_{copy}_mv"], 3) for copy in FINE_COPIES},
         "pd_dec_delay_ps": None if pd["pd_dec_delay_ps"] is None else round(pd["pd_dec_delay_ps"], 2),
         **({"pd_stuck_decision": pd["pd_stuck_decision"]} if pd["pd_stuck_decision"] else {}),
         "pd_points": pd["pd_points"],

@@ -33,7 +33,7 @@ module rdphy_ctrl
   output logic [4:0]   phase_code,
   output logic [39:0]  trim_even,
   output logic [39:0]  trim_odd,
-  output logic [4:0]   trim_pd,
+  output logic [6:0]   trim_pd,
 
   // read data, DQ0 in bits 15:0, oldest bit first
   output logic         word_valid,
@@ -59,7 +59,7 @@ module rdphy_ctrl
   logic [39:0] deskew_shadow;
   logic [4:0] phase_shadow;
   logic [79:0] sampler_shadow;
-  logic [4:0] pd_shadow;
+  logic [6:0] pd_shadow;
   logic cal_shadow, pd_hold_shadow;
   logic [3:0] offset_active, offset_next;
 
@@ -395,7 +395,7 @@ module rdphy_ctrl
   // offset trims, one comparator at a time
   logic offset_start, collect, abort;
   logic offset_step, offset_done, offset_fail, offset_evaluating, offset_detector;
-  logic [84:0] trim_codes;
+  logic [79:0] trim_codes;
 
   wire sampler_write = write_trim_even || write_trim_odd || write_trim_pd;
   wire [4:0] sampler_index = write_trim_pd ? 5'd16 : {1'b0, write_lane, write_trim_odd};
@@ -405,8 +405,8 @@ module rdphy_ctrl
     .newer_valid((group_pair || group_zero) && collect), .older_valid(group_pair && collect),
     .newer, .older,
     .pd_valid(pd_valid && !pd_drop && collect), .pd_late,
-    .write(sampler_write), .write_index(sampler_index), .write_code(write_value[4:0]),
-    .codes(trim_codes), .step(offset_step), .evaluating(offset_evaluating),
+    .write(sampler_write), .write_index(sampler_index), .write_code(write_value[6:0]),
+    .codes(trim_codes), .pd_code(pd_shadow), .step(offset_step), .evaluating(offset_evaluating),
     .done(offset_done), .range_fail(offset_fail), .detector(offset_detector)
   );
 
@@ -414,7 +414,6 @@ module rdphy_ctrl
     assign sampler_shadow[5*i +: 5] = trim_codes[10*i +: 5];
     assign sampler_shadow[40 + 5*i +: 5] = trim_codes[10*i + 5 +: 5];
   end
-  assign pd_shadow = trim_codes[84:80];
 
   // deskew and phase trim
   logic sweep_clear, sweep_valid, sweep_complete, compute, compute_done;
@@ -481,7 +480,7 @@ module rdphy_ctrl
       phase_code <= 5'd16;
       trim_even <= {LANES{5'd16}};
       trim_odd <= {LANES{5'd16}};
-      trim_pd <= 5'd16;
+      trim_pd <= 7'd64;
       cal <= 1'b0;
       pd_hold <= 1'b0;
     end else begin

@@ -20,8 +20,9 @@ module rdphy_offset
 
   input  logic        write,
   input  logic [4:0]  write_index,
-  input  logic [4:0]  write_code,
-  output logic [84:0] codes,
+  input  logic [6:0]  write_code,
+  output logic [79:0] codes,
+  output logic [6:0]  pd_code,
   output logic        step,
   output logic        evaluating,
   output logic        done,
@@ -29,7 +30,7 @@ module rdphy_offset
   output logic        detector
 );
 
-  localparam int COMPARATORS = 2 * LANES + 1;
+  localparam int SAMPLERS = 2 * LANES;
   localparam int CW = $clog2(DECISIONS + 9);
 
   typedef enum logic [1:0] {SEARCH, CENTRE, NEIGHBOUR} phase_t;
@@ -45,12 +46,12 @@ module rdphy_offset
   logic one_sided;
   logic moved;
   logic fail;
-  wire [4:0] code [COMPARATORS];
-  logic [4:0] next_code;
+  wire [4:0] code [SAMPLERS];
+  logic [6:0] next_code;
   logic next_fail;
 
   // comparator 2l is lane l's even sampler, 2l+1 its odd one, and the last the detector's
-  assign detector = pass == 5'(2 * LANES);
+  assign detector = pass == 5'(SAMPLERS);
   wire [2:0] lane = pass[3:1];
   wire odd = pass[0];
   // the lane's samples of both groups through the kit's four-way cells
@@ -103,27 +104,26 @@ module rdphy_offset
     .a0(code_quarter[0]), .a1(code_quarter[1]), .a2(code_quarter[2]), .a3(code_quarter[3]),
     .select(pass[3:2]), .y(sampler_code)
   );
-  wire [4:0] current = detector ? code[2 * LANES] : sampler_code;
+  // the detector's code is seven bits, its two LSBs the quarter and half-weight legs, so its top code is 127
+  wire [6:0] current = detector ? pd_code : {2'b0, sampler_code};
+  wire [6:0] last = {detector, detector, 5'd31};
   wire high = {ones, 1'b0} > {1'b0, count};
   wire keep_centre = moved && distance >= spread;
   wire sided = (keep_centre || !moved) ? one_sided : (ones == '0 || ones == count);
+  // one code step, up or down, for the centre and the neighbour
+  wire up = phase == CENTRE ? !high : downward;
+  wire move = phase == CENTRE ? (high ? current != 7'd0 : current != last) : keep_centre;
+  wire [6:0] stepped = current + {{6{!up}}, 1'b1};
   always_comb begin
     next_code = current;
     next_fail = 1'b0;
-    case (phase)
-      SEARCH: begin
-        if (high) next_code[bit_index] = 1'b0;
-        if (bit_index != 3'd0) next_code[bit_index - 3'd1] = 1'b1;
-      end
-      CENTRE: begin
-        if (high && current != 5'd0) next_code = current - 5'd1;
-        else if (!high && current != 5'd31) next_code = current + 5'd1;
-      end
-      default: begin
-        if (keep_centre) next_code = downward ? current + 5'd1 : current - 5'd1;
-        next_fail = sided && (next_code == 5'd0 || next_code == 5'd31);
-      end
-    endcase
+    if (phase == SEARCH) begin
+      if (high) next_code[bit_index] = 1'b0;
+      if (bit_index != 3'd0) next_code[bit_index - 3'd1] = 1'b1;
+    end else begin
+      if (move) next_code = stepped;
+      next_fail = phase != CENTRE && sided && (next_code == 7'd0 || next_code == last);
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -187,7 +187,8 @@ module rdphy_offset
             end else begin
               pass <= pass + 5'd1;
               phase <= SEARCH;
-              bit_index <= 3'd4;
+              // the detector's pass starts at bit 6
+              bit_index <= {1'b1, pass[3:0] == 4'hf, 1'b0};
             end
           end
         endcase
@@ -198,19 +199,29 @@ module rdphy_offset
   // trim codes, each behind a clock gate of its own
   wire [4:0] target = busy ? pass : write_index;
   wire loading = !abort && (busy ? measured : write);
-  for (genvar n = 0; n < COMPARATORS; n++) begin : g_code
+  for (genvar n = 0; n < SAMPLERS; n++) begin : g_code
     logic code_clk;
     logic [4:0] value;
     wire load = !abort && !busy && start || loading && target == 5'(n);
     rdphy_clock_gate code_gate (.clk, .enable(load), .gclk(code_clk));
     always_ff @(posedge code_clk or negedge rst_n) begin
       if (!rst_n) value <= 5'd16;
-      else if (busy) value <= next_code;
+      else if (busy) value <= next_code[4:0];
       else if (start) value <= 5'd16;
-      else value <= write_code;
+      else value <= write_code[4:0];
     end
     assign code[n] = value;
     assign codes[5*n +: 5] = value;
+  end
+
+  logic pd_code_clk;
+  wire pd_load = !abort && !busy && start || loading && target == 5'(SAMPLERS);
+  rdphy_clock_gate pd_code_gate (.clk, .enable(pd_load), .gclk(pd_code_clk));
+  always_ff @(posedge pd_code_clk or negedge rst_n) begin
+    if (!rst_n) pd_code <= 7'd64;
+    else if (busy) pd_code <= next_code;
+    else if (start) pd_code <= 7'd64;
+    else pd_code <= write_code;
   end
 
 endmodule

@@ -7,7 +7,7 @@ package rdphy_pkg;
   // detector word, boundaries that pd_timer admits
   localparam int WORD_UI = 16;
   localparam int ADMIT_FIRST = 0;
-  localparam int ADMIT_LAST = 10;
+  localparam int ADMIT_LAST = 9;
 
   // byte and datapath
   localparam int LANES = 8;

@@ -52,7 +52,7 @@ module rdphy_regs
   input  logic [7:0]  centre,
   input  logic [3:0]  offset,
   input  logic [4:0]  phase,
-  input  logic [4:0]  trim_pd,
+  input  logic [6:0]  trim_pd,
   input  logic [39:0] deskew,
   input  logic [39:0] trim_even,
   input  logic [39:0] trim_odd
@@ -179,7 +179,7 @@ module rdphy_regs
       2'd0: code_page = centre;
       2'd1: code_page = {4'd0, offset};
       2'd2: code_page = {3'd0, phase};
-      default: code_page = {3'd0, trim_pd};
+      default: code_page = {1'd0, trim_pd};
     endcase
   end
 

@@ -141,7 +141,7 @@ async def case_training(dut, corner):
     dut._log.info("worst sampler offset after trim %.2f mV", worst)
     checks.check(abs(worst) <= step, f"a sampler keeps {worst:.1f} mV after trim")
     detector = analog.offset_mv(16, codes["trim_pd"])
-    limit = abs(analog.p["pd_residual_mv"]) + step
+    limit = abs(analog.p["pd_residual_mv"]) + abs(analog.pd_step)
     checks.check(abs(detector) <= limit, f"the detector's comparator keeps {detector:.1f} mV after trim")
     checks.check(abs(error) < 0.06 * UI, f"a lane samples {error:.0f} ps from its bit centre")
     await harness.write(ERRORS, 0)
@@ -205,6 +205,8 @@ async def b_seamless(dut):
         await write_codes(harness, codes)
         readback = await harness.read(CENTRE)
         checks.check(readback == codes["centre"], f"centre reads back {readback}")
+        readback = await harness.read(TRIM_PD)
+        checks.check(readback == codes["trim_pd"], f"trim_pd reads back {readback} against {codes['trim_pd']}")
         for base, name in ((DESKEW, "deskew"), (TRIM_EVEN, "trim_even"), (TRIM_ODD, "trim_odd")):
             values = [await harness.read(base + lane) for lane in range(8)]
             checks.check(values == codes[name], f"{name} reads back {values} against {codes[name]}")
@@ -406,4 +408,41 @@ async def i_gaps(dut):
         checks.check(all(not gate for _, gate, _ in harness.byte.centre_changes),
                      f"{label}: the centring code moved with the gate open")
     checks.check(codes["status_name"] == "DONE", "training")
+    checks.close(harness)
+
+
+@cocotb.test()
+async def j_detector_trim(dut):
+    """The detector's comparator trimmed to a balance in each half of its seven-bit range, then written by hand."""
+    checks = Checks(dut, "j_detector_trim")
+    harness = await setup(dut, params_for("typ"))
+    analog = harness.analog
+    limit = abs(analog.p["pd_residual_mv"]) + abs(analog.pd_step)
+    for index, balance in enumerate((100, 28)):
+        # reset before training again, because a second START after DONE is still open (design review L20)
+        if index:
+            await harness.reset()
+            await harness.set_gate()
+        analog.pd_best = balance
+        codes = await trained(harness, checks, "typ")
+        code = codes["trim_pd"]
+        detector = analog.offset_mv(16, code)
+        dut._log.info("detector code %d against a balance at %d, %.2f mV after trim", code, balance, detector)
+        checks.check((code > 63) == (balance > 63), f"detector code {code} against a balance at {balance}")
+        checks.check(abs(detector) <= limit, f"the detector's comparator keeps {detector:.1f} mV after trim")
+        readback = await harness.read(TRIM_PD)
+        checks.check(readback == code, f"trim_pd reads back {readback} against {code}")
+
+    # both ends of the range by hand, and a sampler code that keeps five bits
+    await harness.write(CTRL, MANUAL)
+    for value in (127, 0):
+        await harness.write(TRIM_PD, value)
+        await harness.cycles(4)
+        readback = await harness.read(TRIM_PD)
+        output = int(dut.trim_pd.value)
+        checks.check(readback == value, f"trim_pd reads back {readback} after a write of {value}")
+        checks.check(output == value, f"trim_pd output {output} after a write of {value}")
+    await harness.write(TRIM_EVEN, 63)
+    readback = await harness.read(TRIM_EVEN)
+    checks.check(readback == 31, f"trim_even 0 reads back {readback} after a write of 63")
     checks.close(harness)

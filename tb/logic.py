@@ -8,7 +8,8 @@ from model.spice import process_cpu
 from tb.model import load_params
 
 CASES = ["a_training_typ", "a_training_slow", "a_training_fast", "b_seamless", "c_range_end",
-         "d_pending_step", "e_codes_static", "f_offset_range", "g_reset_retrain", "h_no_strobe", "i_gaps"]
+         "d_pending_step", "e_codes_static", "f_offset_range", "g_reset_retrain", "h_no_strobe", "i_gaps",
+         "j_detector_trim"]
 
 
 def tally(results_xml, checks_file, cases):

@@ -33,7 +33,7 @@ REQUIRED = (
     "generator", "corner", "process", "vdd", "temp", "ui_ps",
     "dq_input_cap_ff", "dqs_input_cap_ff", "rx_amp_delay_ps", "pd_amp_delay_ps",
     "dqs_gate_delay_ps", "ctr_delay", "dsk_delay", "duty_error_ps",
-    "sampler_offset_mv", "trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
+    "sampler_offset_mv", "trim_step_mv", "pd_trim_step_mv", "sampler_sigma_mv", "input_noise_mv_rms",
     "sampler_aperture_ps", "sampler_clk_to_q_ps", "pd_gain_mv_per_ps", "pd_zero_ps",
     "pd_residual_mv", "pd_dec_delay_ps", "supply_ua", "ctr_code_limit",
     "pd_zero_by_edge", "pd_data_delay_rise_ps", "pd_data_delay_fall_ps", "pd_trim_even_ps", "pd_trim_odd_ps",
@@ -49,6 +49,11 @@ CROSSTALK_MV = 15.0
 
 # comparators drawn without mismatch: DQ0's two samplers and the detector's, as in the transistor lane
 NOMINAL = (0, 8, 16)
+
+# the detector's comparator takes a quarter and a half-weight trim bit (TQ, TH) below bit 0, which
+# every sampler ties high, so a sampler at code 16 is the detector's comparator at code 67
+PD_TRIM_LAST = 127
+PD_SAMPLER_CODE = 67
 
 # deserialiser output delay after its loading edge
 DESER_PS = 150.0
@@ -97,8 +102,15 @@ def check_params(params):
     limit = params["ctr_code_limit"]
     if isinstance(limit, bool) or not isinstance(limit, int) or not 0 <= limit <= 255:
         raise ValueError(f"ctr_code_limit is {limit!r}, a centring code from 0 to 255 is needed")
-    if params["trim_step_mv"] == 0:
-        raise ValueError("trim_step_mv is zero")
+    steps = {name: params[name] for name in ("trim_step_mv", "pd_trim_step_mv")}
+    for name, step in steps.items():
+        if isinstance(step, bool) or not isinstance(step, (int, float)) or not math.isfinite(step) or step == 0:
+            raise ValueError(f"{name} is {step!r}, a finite step other than zero is needed")
+
+    # one TRIM_INVERT bit serves every comparator
+    if (steps["trim_step_mv"] > 0) != (steps["pd_trim_step_mv"] > 0):
+        raise ValueError(f"trim_step_mv {steps['trim_step_mv']} and pd_trim_step_mv {steps['pd_trim_step_mv']} "
+                         "differ in sign")
     return params
 
 
@@ -140,6 +152,7 @@ class Analog:
         self.dsk_codes = np.asarray(params["dsk_delay"]["codes"], float)
         self.dsk_ps = np.asarray(params["dsk_delay"]["delay_ps"], float)
         self.step = float(params["trim_step_mv"])
+        self.pd_step = float(params["pd_trim_step_mv"])
         self.noise = float(params["input_noise_mv_rms"])
         self.gain = float(params["pd_gain_mv_per_ps"])
         self.zero = float(params["pd_zero_ps"])
@@ -157,8 +170,8 @@ class Analog:
                 raw[index] = value
         self.raw_mv = raw
         # in place, the detector's comparator is left with the characterised residual at its best code
-        best = 16 - round(raw[16] / self.step)
-        self.pd_best = int(min(31, max(0, best)))
+        best = PD_SAMPLER_CODE - round(raw[16] / self.pd_step)
+        self.pd_best = int(min(PD_TRIM_LAST, max(0, best)))
 
     def pd_clock_offset(self, odd):
         """The phase trim's own delay to its CLK (even) or CLKB (odd) rise, less the table's at code 16."""
@@ -186,7 +199,7 @@ class Analog:
 
     def offset_mv(self, index, code):
         if index == 16:
-            return self.p["pd_residual_mv"] + self.step * (code - self.pd_best)
+            return self.p["pd_residual_mv"] + self.pd_step * (code - self.pd_best)
         return self.raw_mv[index] + self.step * (code - 16)
 
     def noise_mv(self, count=None):

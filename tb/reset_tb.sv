@@ -20,7 +20,8 @@ module reset_tb;
   logic gate_en, cal, pd_hold;
   logic [7:0] centre_code;
   logic [39:0] deskew_code, trim_even, trim_odd;
-  logic [4:0] phase_code, trim_pd;
+  logic [4:0] phase_code;
+  logic [6:0] trim_pd;
   logic word_valid;
   logic [127:0] word_data;
   logic [3:0] status;
@@ -28,16 +29,16 @@ module reset_tb;
 
   rdphy_ctrl dut (.*);
 
-  wire [287:0] outputs = {rdata, cmd_read, cmd_bl32, cmd_phase, gate_en, cal, pd_hold, centre_code,
+  wire [289:0] outputs = {rdata, cmd_read, cmd_bl32, cmd_phase, gate_en, cal, pd_hold, centre_code,
                           deskew_code, phase_code, trim_even, trim_odd, trim_pd, word_valid, word_data,
                           status, busy};
 
   always #5 clk = ~clk;
 
-  function automatic int unknown(input logic [287:0] bits);
+  function automatic int unknown(input logic [289:0] bits);
     int count;
     count = 0;
-    for (int i = 0; i < 288; i++) if (bits[i] !== 1'b0 && bits[i] !== 1'b1) count++;
+    for (int i = 0; i < 290; i++) if (bits[i] !== 1'b0 && bits[i] !== 1'b1) count++;
     return count;
   endfunction
 

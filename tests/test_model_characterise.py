@@ -427,6 +427,16 @@ def test_committed_files_pass_the_table_check():
         values = json.loads((c.ROOT / "tests/cases" / f"blocks_{corner}.json").read_text())
         c.check_parameters(values)
         assert values["ctr_code_limit"] == c.ctr_code_limit(values)
+        c.require_keys(values, "lane")
+        offsets = [values["pd_trim_offsets_mv"][str(code)] for code in (63, 64, 65, 66)]
+        steps = [values["pd_trim_steps_mv"][kind] for kind in c.FINE_STEPS]
+        assert steps == pytest.approx(np.diff(offsets), abs=2e-3)
+        assert values["pd_trim_step_mv"] == pytest.approx((offsets[-1] - offsets[0]) / 3, abs=2e-3)
+        assert values["pd_trim_step_max_mv"] == pytest.approx(max(map(abs, steps)), abs=2e-3)
+        # the largest single step is never below the mean of the three
+        assert values["pd_trim_step_max_mv"] >= abs(values["pd_trim_step_mv"]) > 0
+        assert values["pd_trim_step_max_resolution_mv"] > values["pd_trim_step_resolution_mv"] > 0
+        assert abs(values["pd_residual_mv"]) <= abs(values["pd_trim_step_mv"]) / 2 + 1e-3
 
 
 def test_ctr_code_limit_known_answer():
@@ -453,3 +463,135 @@ def test_failed_deck_raises(monkeypatch, tmp_path):
     monkeypatch.setattr(c.spice, "run", lambda folder, text: ("Error: no such model\n", 1, 0.2))
     with pytest.raises(c.CharacterisationError):
         c.run_ngspice(tmp_path, "deck")
+
+
+def sampler_log(offsets=None, windows=None, tries=8, skip=()):
+    """A char_sampler log: the bisected offsets with their windows, and the aperture."""
+    offsets = {"code0": -85.125, "code16": 1.125, "code31": 52.875, "fine63": -1.172, "fine64": -0.328,
+               "fine65": 0.328, "fine66": 1.359, **(offsets or {})}
+    windows = {"code0": 192.0, "code16": 24.0, "code31": 192.0, "fine63": 12.0, "fine64": 12.0, "fine65": 12.0,
+               "fine66": 24.0, **(windows or {})}
+    lines = [f"offset_{copy}_mv = {value}" for copy, value in offsets.items()]
+    lines += [f"window_{copy}_mv = {value}" for copy, value in windows.items()]
+    lines += [f"offset_tries = {tries}", "aperture_ps = 25.3"]
+    return "\n".join(line for line in lines if line.split(" = ")[0] not in skip) + "\n"
+
+
+def test_searched_offsets_known_brackets():
+    offsets, brackets = c.searched_offsets(c.figures_of(sampler_log()))
+    assert offsets["offset_fine63_mv"] == -1.172 and offsets["offset_code31_mv"] == 52.875
+    # 2 x 12 mV, 2 x 24 mV and 2 x 192 mV over 2**8
+    assert brackets["fine64"] == pytest.approx(0.09375)
+    assert brackets["fine66"] == pytest.approx(0.1875)
+    assert brackets["code0"] == pytest.approx(1.5)
+    _, brackets = c.searched_offsets(c.figures_of(sampler_log(tries=9)))
+    assert brackets["code16"] == pytest.approx(0.09375)
+    assert brackets["fine65"] == pytest.approx(0.046875)
+
+
+@pytest.mark.parametrize("edge", [-1, 1])
+def test_searched_offsets_at_the_window_edge_fail(edge):
+    # every decision one way leaves the offset in the outermost bracket, half a bracket inside
+    log = sampler_log(offsets={"fine65": edge * (12.0 - 0.046875)})
+    with pytest.raises(c.CharacterisationError, match="fine65.*edge"):
+        c.searched_offsets(c.figures_of(log))
+    log = sampler_log(offsets={"code0": edge * (192.0 - 0.75)})
+    with pytest.raises(c.CharacterisationError, match="code0.*edge"):
+        c.searched_offsets(c.figures_of(log))
+    # the next bracket inward is a reading
+    offsets, _ = c.searched_offsets(c.figures_of(sampler_log(offsets={"fine65": edge * (12.0 - 3 * 0.046875)})))
+    assert abs(offsets["offset_fine65_mv"]) == pytest.approx(11.859375)
+
+
+def test_searched_offsets_missing_or_garbled_fail():
+    for name in ("offset_fine63_mv", "offset_fine66_mv", "window_fine64_mv", "offset_tries"):
+        with pytest.raises(c.CharacterisationError, match=name):
+            c.searched_offsets(c.figures_of(sampler_log(skip=(name,))))
+    with pytest.raises(c.CharacterisationError):
+        c.searched_offsets(c.figures_of(sampler_log(offsets={"fine65": "nan"})))
+    with pytest.raises(c.CharacterisationError):
+        c.searched_offsets(c.figures_of(sampler_log(windows={"code16": 0.0})))
+    with pytest.raises(c.CharacterisationError):
+        c.searched_offsets(c.figures_of(sampler_log(tries=0)))
+
+
+def offsets_of(steps, start=-2.0):
+    return list(np.cumsum([start, *steps]))
+
+
+def test_fine_trim_steps_known_answer():
+    # codes 63 to 66 1.2 mV apart
+    found = c.fine_trim_steps([-2.0, -0.8, 0.4, 1.6], 0.09375)
+    assert found["pd_trim_step_mv"] == pytest.approx(1.2)
+    assert found["pd_trim_step_max_mv"] == pytest.approx(1.2)
+    assert found["pd_trim_steps_mv"] == pytest.approx({"carry": 1.2, "quarter": 1.2, "half": 1.2})
+    # a single step to a whole bracket, the mean over three to a third of one
+    assert found["pd_trim_step_max_resolution_mv"] == pytest.approx(0.09375)
+    assert found["pd_trim_step_resolution_mv"] == pytest.approx(0.03125)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (1, 2, 0), (2, 0, 1), (2, 1, 0)])
+def test_fine_trim_steps_largest_in_every_place(order):
+    steps = [(0.7, 1.0, 1.9)[index] for index in order]
+    found = c.fine_trim_steps(offsets_of(steps), 0.09375)
+    assert found["pd_trim_step_mv"] == pytest.approx(3.6 / 3)
+    assert found["pd_trim_step_max_mv"] == pytest.approx(1.9)
+    assert found["pd_trim_steps_mv"] == pytest.approx(dict(zip(c.FINE_STEPS, steps)))
+
+
+def test_fine_trim_steps_count_a_step_against_the_trim():
+    # a quarter leg that outweighs the half leg, as a single 0.26u unit did at fast: the carry
+    # and the half leg step back, so the mean is small and the largest is the quarter leg
+    found = c.fine_trim_steps([-1.359, -3.516, 0.797, -0.891], 0.09375)
+    assert found["pd_trim_steps_mv"] == pytest.approx({"carry": -2.157, "quarter": 4.313, "half": -1.688})
+    assert found["pd_trim_step_mv"] == pytest.approx(0.156, abs=1e-3)
+    assert found["pd_trim_step_max_mv"] == pytest.approx(4.313)
+    # a step back larger than any forward step is the largest too
+    found = c.fine_trim_steps(offsets_of([1.0, -2.5, 1.0]), 0.09375)
+    assert found["pd_trim_step_max_mv"] == pytest.approx(2.5)
+    # a falling trim keeps its sign in the mean
+    found = c.fine_trim_steps(offsets_of([-1.0, -1.3, -0.7], start=2.0), 0.09375)
+    assert found["pd_trim_step_mv"] == pytest.approx(-1.0)
+    assert found["pd_trim_step_max_mv"] == pytest.approx(1.3)
+
+
+def test_fine_trim_steps_garbled_fail():
+    with pytest.raises(c.CharacterisationError):
+        c.fine_trim_steps([-2.0, float("nan"), 0.4, 1.6], 0.09375)
+    for bracket in (0.0, -0.09375, float("nan")):
+        with pytest.raises(c.CharacterisationError):
+            c.fine_trim_steps([-2.0, -0.8, 0.4, 1.6], bracket)
+    # the three codes of the 6-bit trim are not enough
+    with pytest.raises(c.CharacterisationError):
+        c.fine_trim_steps([-2.0, -0.8, 0.4], 0.09375)
+    with pytest.raises(c.CharacterisationError):
+        c.fine_trim_steps([-2.0, -0.8, 0.4, 1.6, 2.8], 0.09375)
+
+
+def test_characterise_sampler_reads_the_fine_copies(monkeypatch, tmp_path):
+    logs = {"char_sampler": sampler_log(), "noise": "noise_density_nv = 19.4\nnoise_node_v = 0.7\nnoise_split_mv = 2\n"}
+    monkeypatch.setattr(c, "deck_text", lambda name, env, values=None: name)
+    monkeypatch.setattr(c, "run_ngspice", lambda folder, text: (logs["noise" if text == "char_noise" else text], 1.0))
+    env = {"SIGNOFF_VDD": "1.2"}
+    values, cpu = c.characterise_sampler(env, tmp_path, clock_to_q=False)
+    assert values["offset_fine64_mv"] == -0.328 and values["offset_code16_mv"] == 1.125
+    assert values["offset_fine66_mv"] == 1.359
+    assert values["offset_brackets_mv"]["fine63"] == pytest.approx(0.09375)
+    assert cpu == 2.0
+    logs["char_sampler"] = sampler_log(skip=("offset_fine65_mv",))
+    with pytest.raises(c.CharacterisationError, match="offset_fine65_mv"):
+        c.characterise_sampler(env, tmp_path, clock_to_q=False)
+    # a log of the 6-bit deck names no 7-bit copy
+    logs["char_sampler"] = sampler_log(skip=tuple(f"{kind}_fine{code}_mv" for kind in ("offset", "window")
+                                                  for code in (63, 64, 65, 66)))
+    with pytest.raises(c.CharacterisationError, match="fine63"):
+        c.characterise_sampler(env, tmp_path, clock_to_q=False)
+
+
+def test_sparse_deck_drops_the_one_klu_option_and_refuses_a_deck_without_it():
+    deck = ".control\nset num_threads=1\noption klu\ntran 20p 1n\n.endc\n"
+    assert c.sparse_deck(deck) == ".control\nset num_threads=1\ntran 20p 1n\n.endc\n"
+    with pytest.raises(c.CharacterisationError):
+        c.sparse_deck(".control\ntran 20p 1n\n.endc\n")
+    with pytest.raises(c.CharacterisationError):
+        c.sparse_deck(deck + "option klu\n")

@@ -32,6 +32,9 @@ def deck_results(lane_bench=True):
         "pd_data_delay_fall_ps": 540.0, "pd_trim_even_ps": 455.0, "pd_trim_odd_ps": 430.0,
     }
     sampler = {"offset_code0_mv": -85.1, "offset_code16_mv": 1.1, "offset_code31_mv": 52.9,
+               "offset_fine63_mv": -3.2, "offset_fine64_mv": -2.1, "offset_fine65_mv": -0.9, "offset_fine66_mv": 0.3,
+               "offset_brackets_mv": {"code0": 2.25, "code16": 0.1875, "code31": 2.25, "fine63": 0.09375,
+                                      "fine64": 0.09375, "fine65": 0.09375, "fine66": 0.09375},
                "aperture_ps": 253.1, "noise_density_nv": 19.4}
     samples = None
     if lane_bench:
@@ -65,6 +68,78 @@ def test_lane_keys_cover_training_and_the_lane():
     assert agreement._load_params(values) == (pytest.approx(87.5e-15), 1.2)
     for key in ("pd_gain_mv_per_ps", "pd_zero_ps", "pd_residual_mv", "pd_amp_delay_ps"):
         assert key in c.BENCH_KEYS["lane"]
+
+
+def test_parameters_carry_the_fine_trim_step():
+    values = c.parameters(ENV, *deck_results(lane_bench=False))
+    # codes 63 to 66 at -3.2, -2.1, -0.9 and +0.3 mV: steps of 1.1, 1.2 and 1.2 mV
+    assert values["pd_trim_step_mv"] == pytest.approx(3.5 / 3, abs=1e-3)
+    assert values["pd_trim_step_max_mv"] == pytest.approx(1.2)
+    assert values["pd_trim_steps_mv"] == pytest.approx({"carry": 1.1, "quarter": 1.2, "half": 1.2})
+    assert values["pd_trim_offsets_mv"] == {"63": -3.2, "64": -2.1, "65": -0.9, "66": 0.3}
+    assert values["pd_trim_step_resolution_mv"] == pytest.approx(0.031)
+    assert values["pd_trim_step_max_resolution_mv"] == pytest.approx(0.094)
+    assert values["trim_step_mv"] == pytest.approx(138.0 / 31, abs=1e-3)
+    c.require_keys(values, "model")
+
+    # the 5-bit copies play no part, and a coarser bracket on any of the four fine copies sets the resolution
+    strobe, sampler, samples, inputs, pd = deck_results(lane_bench=False)
+    sampler["offset_code16_mv"] = 5.0
+    assert c.parameters(ENV, strobe, sampler, samples, inputs, pd)["pd_trim_step_mv"] == pytest.approx(3.5 / 3, abs=1e-3)
+    for copy in c.FINE_COPIES:
+        coarse = dict(sampler, offset_brackets_mv=dict(sampler["offset_brackets_mv"], **{copy: 0.75}))
+        values = c.parameters(ENV, strobe, coarse, samples, inputs, pd)
+        assert values["pd_trim_step_max_resolution_mv"] == pytest.approx(0.75)
+        assert values["pd_trim_step_resolution_mv"] == pytest.approx(0.25)
+    del sampler["offset_fine65_mv"]
+    with pytest.raises(KeyError):
+        c.parameters(ENV, strobe, sampler, samples, inputs, pd)
+
+
+def test_residual_is_left_by_the_fine_trim():
+    # the comparator's own copy at mid-code, -2.1 mV, less the -0.2 mV pedestal: -1.9 mV, which the
+    # 1.167 mV step trims to +0.433 mV, where the 5-bit step of 4.45 mV would leave all of it
+    values = c.parameters(ENV, *deck_results(lane_bench=False))
+    assert values["pd_residual_mv"] == pytest.approx(-1.9 + 2 * 3.5 / 3, abs=1e-3)
+    strobe, sampler, samples, inputs, pd = deck_results(lane_bench=False)
+    sampler["offset_code16_mv"] = 3.0
+    assert c.parameters(ENV, strobe, sampler, samples, inputs, pd)["pd_residual_mv"] == values["pd_residual_mv"]
+    # within half a step of a code either side, nothing is trimmed
+    sampler["offset_fine64_mv"] = -0.2 + 0.5
+    assert c.parameters(ENV, strobe, sampler, samples, inputs, pd)["pd_residual_mv"] == pytest.approx(0.5, abs=1e-3)
+    sampler["offset_fine64_mv"] = -0.2 - 0.5
+    assert c.parameters(ENV, strobe, sampler, samples, inputs, pd)["pd_residual_mv"] == pytest.approx(-0.5, abs=1e-3)
+
+
+SAMPLER_PINS = ("VDD", "VSS", "INP", "INN", "CLK", "CAL", "TQ", "TH", "T0", "T1", "T2", "T3", "T4", "Q", "QB")
+
+
+def comparator_code(line):
+    """c7 = 4 c5 + 2 TH + TQ of a sampler instance line, with high and vdd as ones and low as zeros."""
+    nodes = line.split()[1:-1]
+    if len(nodes) != len(SAMPLER_PINS) or line.split()[-1] != "sampler":
+        raise ValueError(f"not a sampler instance: {line}")
+    pins = dict(zip(SAMPLER_PINS, nodes))
+    level = {"high": 1, "vdd": 1, "low": 0}
+    c5 = sum(level[pins[f"T{bit}"]] << bit for bit in range(5))
+    return 4 * c5 + 2 * level[pins["TH"]] + level[pins["TQ"]]
+
+
+def test_comparator_code_known_answer():
+    assert comparator_code("x vdd 0 a b c cal high low low low low low high q qb sampler") == 65
+    assert comparator_code("x vdd 0 a b c cal low high low low low low high q qb sampler") == 66
+    assert comparator_code("x vdd 0 a b c cal vdd vdd high high high high high q qb sampler") == 127
+    with pytest.raises(ValueError):
+        comparator_code("x vdd 0 a b c cal high low low low low high q qb sampler")
+
+
+def test_char_sampler_copies_sit_at_their_codes():
+    lines = (c.BENCHES / "char_sampler.sp").read_text().splitlines()
+    found = {line.split()[0]: comparator_code(line) for line in lines if line.startswith("x") and line.endswith("sampler")}
+    for copy in c.FINE_COPIES:
+        assert found["x" + copy.replace("fine", "f")] == int(copy[len("fine"):])
+    # the 5-bit copies keep both fractional legs in the dump, as the data samplers do
+    assert [found[name] - 3 for name in ("xs0", "xs16", "xs31")] == [0, 64, 124]
 
 
 def test_model_decks_yield_what_eye_and_settle_read():

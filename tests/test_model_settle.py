@@ -6,7 +6,7 @@ import pytest
 
 from model import settle
 
-LOGIC = {"THRESH_RESET": 4, "MIN_TRANS_RESET": 1, "WORD_UI": 16, "ADMIT_FIRST": 0, "ADMIT_LAST": 10}
+LOGIC = {"THRESH_RESET": 4, "MIN_TRANS_RESET": 1, "WORD_UI": 16, "ADMIT_FIRST": 0, "ADMIT_LAST": 9}
 
 
 def params(step_ps=5.0, gain=0.5, residual=0.0, limit=255):
@@ -58,12 +58,12 @@ def test_start_code_refuses_a_missing_or_bad_limit():
 
 def test_words_of_a_opening_admit_their_window():
     every = np.ones(63, dtype=bool)
-    assert settle.opening_transitions(every, LOGIC) == [11, 11, 11, 8]
-    # the transition into bit 8 is word 1's first admitted boundary, into bit 19 no word's
+    assert settle.opening_transitions(every, LOGIC) == [10, 10, 10, 8]
+    # the transitions into bits 8 and 17 are word 1's first and last admitted boundaries, into 18 no word's
     flips = np.zeros(63, dtype=bool)
-    flips[8 - 1] = True
-    flips[19 - 1] = True
-    assert settle.opening_transitions(flips, LOGIC) == [1, 0, 0, 0]
+    flips[[8 - 1, 17 - 1, 18 - 1]] = True
+    assert settle.opening_transitions(flips, LOGIC) == [2, 0, 0, 0]
+    assert settle.opening_transitions(flips, dict(LOGIC, ADMIT_LAST=10)) == [3, 0, 0, 0]
     narrow = dict(LOGIC, ADMIT_FIRST=5, ADMIT_LAST=5)
     assert settle.opening_transitions(every, narrow) == [1, 1, 1, 1]
 
@@ -104,7 +104,7 @@ def test_lock_code_inverts_the_table():
 
 def test_package_values_are_read(tmp_path):
     found = settle.logic_parameters()
-    assert set(found) == set(settle.NAMES)
+    assert found == LOGIC
     path = tmp_path / "pkg.sv"
     path.write_text("localparam int THRESH_RESET = 4;\nlocalparam int WORD_UI = 16;\n")
     with pytest.raises(ValueError):
@@ -187,7 +187,7 @@ def test_worst_run_over_seeds_fails_with_one_bad_table():
 
 
 def test_committed_parameter_files_settle():
-    expected = {"typ": 420, "slow": 296, "fast": 584}
+    expected = {"typ": 436, "slow": 312, "fast": 604}
     for path in sorted(Path(__file__).parent.glob("cases/blocks_*.json")):
         values = json.loads(path.read_text())
         outcome = settle.worst_run(values, settle.logic_parameters())

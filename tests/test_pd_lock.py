@@ -58,11 +58,13 @@ def test_layout_places_the_lock_words_after_the_trim_at_the_shift(density):
     first = pd_lock.TRIM_WORDS + 1
     words = {word for word, _, _, _ in planned}
     assert min(words) >= first and max(words) <= first + len(pd_lock.LOCK_COUNTS[density]) - 1
-    plan = [event for word in pd_lock.lock_plan(density, 0) for event in word]
+    # the lock words run on from the level that the trim words leave
+    lead = int(events[len(events) - len(planned) - 1][1])
+    plan = [event for word in pd_lock.lock_plan(density, lead) for event in word]
     assert len(planned) == len(plan)
     times = dict(events)
     for word, boundary, rising, phase in planned:
-        assert phase == pytest.approx(shift + [o for b, r, o in pd_lock.lock_plan(density)[word - first]
+        assert phase == pytest.approx(shift + [o for b, r, o in pd_lock.lock_plan(density, lead)[word - first]
                                                if b == boundary][0])
         assert pd_lock.boundary_time(word, boundary) - phase in times
     # events alternate in sense and run in time order, the last trim transition before the admit window ends
@@ -81,11 +83,21 @@ def test_layout_of_the_coarse_and_trim_runs():
         [(1, pd_lock.COARSE_PHASES[0])] * 4 + [(2, pd_lock.COARSE_PHASES[1])] * 4)
     assert len(events) == 8
     assert stop > pd_lock.BURST_START + (16 * 3 + 14.5) * UI
+    assert [boundary for _, boundary, _, _ in planned[:4]] == list(pd_lock.COARSE_BOUNDARIES)
+    assert pd_lock.COARSE_BOUNDARIES[-1] == pd_lock.ADMITTED[-1]
     events, planned, stop = pd_lock.layout("trim")
-    charge = pd_lock.TRIM_WORDS + 3
-    assert {word for word, _, _, _ in planned} == {charge}
-    assert [phase for _, _, _, phase in planned] == [pd_lock.CARRY_PHASE] * len(pd_lock.CARRY_BOUNDARIES)
-    assert stop > pd_lock.BURST_START + (16 * (pd_lock.TRIM_WORDS + 4) + 14.5) * UI
+    first = pd_lock.TRIM_WORDS + 1
+    tails = [entry for entry in planned if entry[0] in (first + 2, first + 3)]
+    assert [(word, boundary, phase) for word, boundary, _, phase in tails] == [
+        (first + 2, pd_lock.ADMITTED[-1], pd_lock.TAIL_PHASE), (first + 3, pd_lock.ADMITTED[-1], pd_lock.TAIL_PHASE)]
+    assert tails[0][2] != tails[1][2]
+    charge = [entry for entry in planned if entry[0] == first + 4]
+    assert [boundary for _, boundary, _, _ in charge] == list(pd_lock.CARRY_BOUNDARIES)
+    assert charge[0][1] == 0
+    assert {phase for _, _, _, phase in charge} == {pd_lock.CARRY_PHASE}
+    assert len(planned) == len(tails) + len(charge)
+    assert [sum(entry[0] == word for entry in planned) for word in range(first, first + 6)] == pd_lock.TRIM_RUN_COUNTS
+    assert stop > pd_lock.BURST_START + (16 * (first + 5) + 14.5) * UI
     with pytest.raises(pd_lock.BenchError):
         pd_lock.layout("other")
 
@@ -104,20 +116,20 @@ def test_data_points_swing_about_the_reference_with_the_driver_edges():
 
 # trim search and residual
 
-def comparator(balance_code, step=5.6e-3):
+def comparator(balance_code, step=1.4e-3):
     """Decisions of a comparator whose balance rises by step a code through 0 V at balance_code."""
     return lambda code, offset: int(offset > step * (code - balance_code))
 
 
-@pytest.mark.parametrize("balance, expected", [(19.4, 19), (20.6, 21), (3.3, 3), (28.2, 28), (14.87, 15)])
+@pytest.mark.parametrize("balance, expected", [(19.4, 19), (20.6, 21), (3.3, 3), (118.2, 118), (84.87, 85)])
 def test_trim_search_ends_at_the_code_nearest_balance(balance, expected):
     code, balances, history, out_of_range = pd_lock.trim_search(comparator(balance))
     assert code == expected
     assert not out_of_range
     lo, hi = balances[code]
-    assert lo < 5.6e-3 * (code - balance) < hi
-    assert hi - lo == pytest.approx(0.5e-3)
-    assert history[0][:2] == (16, 0.0)
+    assert lo < 1.4e-3 * (code - balance) < hi
+    assert hi - lo == pytest.approx(2 * pd_lock.OFFSET_SPAN / 2 ** pd_lock.OFFSET_STEPS)
+    assert history[0][:2] == (64, 0.0)
     assert all(offset == 0.0 for _, offset, _ in history[:pd_lock.SEARCH_STEPS])
     assert len(history) == pd_lock.TRIM_WORDS
 
@@ -158,7 +170,7 @@ def test_trim_search_moves_down_where_the_centre_decides_early_in_both_orders():
 
 
 def test_trim_search_stays_on_a_tie():
-    # balances at -2.8 and +2.8 mV lie equally far from 0 V, and the centre stays
+    # balances at -0.7 and +0.7 mV lie equally far from 0 V, and the centre stays
     code, balances, _, _ = pd_lock.trim_search(comparator(14.5))
     assert code == 14
     assert balances[14][1] <= 0
@@ -166,7 +178,7 @@ def test_trim_search_stays_on_a_tie():
 
 def test_trim_search_reports_a_one_sided_end():
     code, _, _, out_of_range = pd_lock.trim_search(lambda code, offset: 1)
-    assert code == 31 and out_of_range
+    assert code == 127 and out_of_range
     code, _, _, out_of_range = pd_lock.trim_search(lambda code, offset: 0)
     assert code == 0 and out_of_range
 
@@ -175,21 +187,22 @@ def test_trim_search_reports_a_one_sided_end():
 def test_balance_is_found_by_bisection(threshold):
     lo, hi = pd_lock.balance(lambda code, offset: int(offset > threshold), 16)
     assert lo < threshold < hi
-    assert hi - lo == pytest.approx(0.5e-3)
+    assert hi - lo == pytest.approx(0.125e-3)
 
 
-def test_balance_intervals_end_on_half_millivolts_and_the_row_limits():
+def test_balance_intervals_end_on_eighths_of_a_millivolt_and_the_row_limits():
     for threshold in (-2.05e-3, -1.95e-3, 1.95e-3, 2.05e-3, 0.3e-3):
         lo, hi = pd_lock.balance(lambda code, offset: int(offset > threshold), 16)
-        assert lo / 0.5e-3 == pytest.approx(round(lo / 0.5e-3))
+        assert lo / 0.125e-3 == pytest.approx(round(lo / 0.125e-3))
         assert (abs((lo + hi) / 2) < 2e-3) == (abs(threshold) < 2e-3)
 
 
 def test_distance_ranks_a_balance_beyond_the_span_last():
     assert pd_lock.distance((-0.5e-3, 0.0)) == pytest.approx(0.25e-3)
     assert pd_lock.distance((0.0, 0.5e-3)) == pytest.approx(0.25e-3)
-    assert pd_lock.distance((-4e-3, -3.5e-3)) > 1.0
-    assert pd_lock.distance((3.5e-3, 4e-3)) > 1.0
+    assert pd_lock.distance((-8e-3, -7.5e-3)) > 1.0
+    assert pd_lock.distance((7.5e-3, 8e-3)) > 1.0
+    assert pd_lock.distance((-4e-3, -3.5e-3)) < 1.0
 
 
 def trim_records(balance_code):
@@ -212,7 +225,7 @@ def trim_records(balance_code):
 def test_replay_trim_follows_the_records():
     code, balances = pd_lock.replay_trim(trim_records(14.87))
     assert code == 15
-    assert balances[15][0] < 5.6e-3 * 0.13 < balances[15][1]
+    assert balances[15][0] < 1.4e-3 * 0.13 < balances[15][1]
 
 
 @pytest.mark.parametrize("field, change", [("code", 1), ("offset", 1e-3), ("late", 1)])
@@ -230,7 +243,7 @@ def test_replay_trim_refuses_a_short_or_long_run_and_a_residual_beyond_the_span(
     with pytest.raises(pd_lock.BenchError):
         pd_lock.replay_trim(records + [dict(records[-1], word=len(records) + 1)])
     with pytest.raises(pd_lock.BenchError, match="beyond"):
-        pd_lock.replay_trim(trim_records(40.0))
+        pd_lock.replay_trim(trim_records(160.0))
 
 
 def test_check_records_refuses_a_deck_that_differs_from_the_search():
@@ -267,7 +280,7 @@ def test_parse_log_reads_records_and_results():
 @pytest.mark.parametrize("change", [
     ("0 24 0 0", "0 24 0 x"),
     ("0 24 0 0", "0 24 0 2"),
-    ("0 24 0 0", "0 40 0 0"),
+    ("0 24 0 0", "0 128 0 0"),
     ("1 17 0.001 1", "4 17 0.001 1"),
     ("record 2", "record 4"),
     ('"pd_lock trim 18"\n', ""),
@@ -597,3 +610,132 @@ def test_lock_figures_refuse_too_few_words_or_a_falling_slope():
         word["phases"] = [-phase for phase in word["phases"]]
     with pytest.raises(pd_lock.BenchError, match="no lock"):
         pd_lock.lock_figures(words, [int(word["reading"] > 0) for word in words], 0.25e-3)
+
+
+# trim run figures
+
+def test_trim_step_is_the_far_end_of_the_two_balances_in_both_orders():
+    low, high = (-1.5e-3, -1.0e-3), (1.0e-3, 1.5e-3)
+    for balances in ({40: low, 41: high}, {40: high, 41: low}):
+        step, resolution = pd_lock.trim_step(balances)
+        assert step == pytest.approx(3.0e-3)
+        assert resolution == pytest.approx(0.5e-3)
+
+
+def test_trim_step_refuses_one_code_or_a_balance_beyond_the_span():
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.trim_step({40: (-1e-3, -0.5e-3)})
+    span = pd_lock.OFFSET_SPAN
+    with pytest.raises(pd_lock.BenchError, match="beyond"):
+        pd_lock.trim_step({40: (-1e-3, -0.5e-3), 41: (span - 0.5e-3, span)})
+
+
+def ramp_wave(t, start, slope, level=0.6, before=0.0):
+    """VINT flat at level (VREFPD at 0.6 V) until start, then moving at slope (V/s)."""
+    vint = level + before + np.where(t > start, slope * (t - start), 0.0)
+    return {"time": t, "v(vint)": vint, "v(vrefpd)": np.full_like(t, 0.6)}
+
+
+@pytest.mark.parametrize("slope", [0.6e9, -0.1e9])
+def test_p1_onset_finds_where_vint_starts_to_move_either_way(slope):
+    t = np.arange(0.0, 5e-9, 5e-12)
+    wave = ramp_wave(t, 2.437e-9, slope, before=-3e-3)
+    assert pd_lock.p1_onset(wave, 2.0e-9) == pytest.approx(2.437e-9, abs=2e-12)
+
+
+def test_p1_onset_refuses_a_vint_that_never_moves():
+    t = np.arange(0.0, 5e-9, 5e-12)
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.p1_onset(ramp_wave(t, 4.5e-9, 0.6e9), 2.0e-9)
+
+
+def test_tail_move_reads_the_last_half_ui_before_the_reading():
+    t = np.arange(0.0, 5e-9, 2e-12)
+    compare = 4e-9
+    read = compare - pd_lock.READ_BEFORE_COMPARE
+    wave = ramp_wave(t, read - pd_lock.TAIL_SPAN, 2e6)
+    assert pd_lock.tail_move(wave, compare) == pytest.approx(2e6 * pd_lock.TAIL_SPAN, rel=1e-2)
+    late = ramp_wave(t, read - pd_lock.TAIL_SPAN / 2, 2e6)
+    assert pd_lock.tail_move(late, compare) == pytest.approx(2e6 * pd_lock.TAIL_SPAN / 2, rel=1e-2)
+    assert pd_lock.tail_move(ramp_wave(t, read + 10e-12, 2e6), compare) == pytest.approx(0.0)
+
+
+def gates(t, offs_n, offs_p, ramp=40e-12):
+    """reset_p high, falling at offs_n, and reset_n low, rising at offs_p, each back at the next start."""
+    nmos = np.full_like(t, VDD)
+    pmos = np.zeros_like(t)
+    for off in offs_n:
+        nmos = np.minimum(nmos, np.clip(VDD * (0.5 - (t - off) / ramp), 0.0, VDD) + VDD * (t > off + 2e-9))
+    for off in offs_p:
+        pmos = np.maximum(pmos, np.clip(VDD * (0.5 + (t - off) / ramp), 0.0, VDD) * (t < off + 2e-9))
+    return nmos, pmos
+
+
+def test_reset_releases_take_the_later_gate_in_both_orders():
+    t = np.arange(0.0, 12e-9, 1e-12)
+    compares = [1e-9, 5e-9, 9e-9]
+    # the pmos gate later after the first compare, the nmos gate later after the second
+    nmos, pmos = gates(t, [1.9e-9, 6.0e-9], [2.0e-9, 5.95e-9])
+    wave = {"time": t, "v(xcore.reset_p)": nmos, "v(xcore.reset_n)": pmos}
+    delays, times = pd_lock.reset_releases(wave, VDD, compares)
+    off = 0.4 * 40e-12
+    assert delays == pytest.approx([1.0e-9 + off, 1.0e-9 + off], abs=1e-12)
+    assert times == pytest.approx([2.0e-9 + off, 6.0e-9 + off], abs=1e-12)
+
+
+def test_reset_releases_refuse_a_gate_that_never_turns_off():
+    t = np.arange(0.0, 12e-9, 1e-12)
+    nmos, pmos = gates(t, [1.9e-9], [2.0e-9, 5.95e-9])
+    wave = {"time": t, "v(xcore.reset_p)": nmos, "v(xcore.reset_n)": pmos}
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.reset_releases(wave, VDD, [1e-9, 5e-9, 9e-9])
+
+
+def test_fine_points_place_breakpoints_over_every_window():
+    stop = pd_lock.BURST_START + 40 * UI
+    extra = [(20e-9, 20.5e-9)]
+    points = np.array(pd_lock.fine_points(stop, extra))
+    times = points[1:, 0]
+    assert np.all(np.diff(times) > 0)
+    assert np.max(np.diff(times[(times > 20e-9) & (times < 20.5e-9)])) <= pd_lock.FINE_STEP * 1.001
+    for word in (0, 1):
+        edge = pd_lock.BURST_START + (16 * word + 14) * UI
+        inside = times[(times >= edge + pd_lock.FINE_WINDOW[0]) & (times < edge + pd_lock.FINE_WINDOW[1])]
+        assert inside.size == pytest.approx((pd_lock.FINE_WINDOW[1] - pd_lock.FINE_WINDOW[0]) / pd_lock.FINE_STEP, abs=1)
+    assert set(np.round(points[1:, 1] * 1e3)) == {0.0, 1.0}
+
+
+def test_step_near_reads_the_widest_sample_spacing_and_refuses_an_empty_stretch():
+    t = np.concatenate((np.arange(0.0, 1e-9, 10e-12), np.arange(1e-9, 2e-9, 40e-12)))
+    assert pd_lock.step_near(t, [0.5e-9]) == pytest.approx(10e-12)
+    assert pd_lock.step_near(t, [0.5e-9, 1.5e-9]) == pytest.approx(40e-12)
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.step_near(t, [5e-9])
+
+
+def enable_wave(t, enable_at, pulses_a, pulses_b):
+    def steps(times):
+        level = np.zeros_like(t)
+        for on, off in times:
+            level[(t >= on) & (t < off)] = VDD
+        return level
+    return {"time": t, "v(xcore.enable_late)": steps([(enable_at, t[-1] + 1)]),
+            "v(xcore.pulse1a)": steps(pulses_a), "v(xcore.pulse1b)": steps(pulses_b)}
+
+
+def test_enable_lead_is_the_first_pulse_less_the_enable_either_replica():
+    t = np.arange(0.0, 10e-9, 1e-12)
+    for a, b in (([(2.5e-9, 2.9e-9)], [(2.6e-9, 2.9e-9)]), ([(2.6e-9, 2.9e-9)], [(2.5e-9, 2.9e-9)])):
+        assert pd_lock.enable_lead(enable_wave(t, 2.4e-9, a, b), VDD, 2.0e-9) == pytest.approx(100e-12, abs=2e-12)
+    late = enable_wave(t, 2.58e-9, [(2.5e-9, 2.9e-9)], [])
+    assert pd_lock.enable_lead(late, VDD, 2.0e-9) == pytest.approx(-80e-12, abs=2e-12)
+
+
+def test_enable_lead_refuses_a_missing_pulse_or_enable():
+    t = np.arange(0.0, 10e-9, 1e-12)
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.enable_lead(enable_wave(t, 2.4e-9, [], []), VDD, 2.0e-9)
+    never = enable_wave(t, 2.4e-9, [(2.5e-9, 2.9e-9)], [])
+    never["v(xcore.enable_late)"][:] = 0.0
+    with pytest.raises(pd_lock.BenchError):
+        pd_lock.enable_lead(never, VDD, 2.0e-9)

@@ -16,8 +16,8 @@ def params():
         "pd_amp_delay_ps": 95.0, "dqs_gate_delay_ps": 170.0,
         "ctr_delay": {"codes": [0, 128, 255], "delay_ps": [2000.0, 2900.0, 3800.0]},
         "dsk_delay": {"codes": [0, 31], "delay_ps": [475.0, 775.0]},
-        "duty_error_ps": -20.0, "sampler_offset_mv": -1.0, "trim_step_mv": 2.0, "sampler_sigma_mv": 3.0,
-        "input_noise_mv_rms": 1.0, "sampler_aperture_ps": 10.0, "sampler_clk_to_q_ps": 400.0,
+        "duty_error_ps": -20.0, "sampler_offset_mv": -1.0, "trim_step_mv": 2.0, "pd_trim_step_mv": 1.0,
+        "sampler_sigma_mv": 3.0, "input_noise_mv_rms": 1.0, "sampler_aperture_ps": 10.0, "sampler_clk_to_q_ps": 400.0,
         "pd_gain_mv_per_ps": 0.5, "pd_zero_ps": -5.0, "pd_residual_mv": 1.5, "pd_dec_delay_ps": 400.0,
         "supply_ua": {"bit": 1.0, "stb": 1.0, "ctr": 1.0, "ref": 1.0}, "ctr_code_limit": 200,
         "pd_zero_by_edge": {"rise_even": 20.0, "rise_odd": -5.0, "fall_even": -30.0, "fall_odd": 0.0},
@@ -32,7 +32,7 @@ def test_params_load(tmp_path):
     assert load_params(path)["corner"] == "typ"
 
 
-@pytest.mark.parametrize("key", ["pd_gain_mv_per_ps", "ctr_delay", "supply_ua", "ctr_code_limit"])
+@pytest.mark.parametrize("key", ["pd_gain_mv_per_ps", "ctr_delay", "supply_ua", "ctr_code_limit", "pd_trim_step_mv"])
 def test_params_missing_key(key):
     broken = params()
     del broken[key]
@@ -103,7 +103,7 @@ def test_params_not_json(tmp_path):
 
 def test_package_values(tmp_path):
     assert package_value("ADMIT_FIRST") == 0
-    assert package_value("ADMIT_LAST") == 10
+    assert package_value("ADMIT_LAST") == 9
     assert package_value("THRESH_RESET") == 4
     with pytest.raises(ValueError):
         package_value("NO_SUCH_NAME")
@@ -134,9 +134,11 @@ def test_offsets_follow_the_trim_step_sign():
     assert analog.offset_mv(3, 11) == pytest.approx(0.0)
     negative = params()
     negative["trim_step_mv"] = -2.0
+    negative["pd_trim_step_mv"] = -1.0
     analog = Analog(negative, offsets_mv={3: 10.0})
     assert analog.offset_mv(3, 21) == pytest.approx(0.0)
     assert analog.offset_mv(16, analog.pd_best) == pytest.approx(1.5)
+    assert analog.pd_best == 66
 
 
 def test_neighbour_edge_couples_with_its_sign():
@@ -202,7 +204,38 @@ def test_lane_comparators_are_nominal():
     for index in (0, 8):
         assert analog.offset_mv(index, 16) == pytest.approx(-1.0)
     assert analog.offset_mv(3, 16) != pytest.approx(-1.0)
-    assert analog.pd_best == 16
+    # -1 mV at code 67 (a sampler's code 16 with TQ and TH high) in steps of 1 mV
+    assert analog.pd_best == 68
+
+
+def test_detector_comparator_takes_its_own_step_on_seven_bits():
+    analog = Analog(params(), offsets_mv={16: 10.0})
+    assert analog.pd_best == 57
+    assert analog.offset_mv(16, 57) == pytest.approx(1.5)
+    assert analog.offset_mv(16, 59) == pytest.approx(3.5)
+    assert analog.offset_mv(16, 55) == pytest.approx(-0.5)
+    # the samplers keep the 5-bit step
+    assert analog.offset_mv(3, 17) - analog.offset_mv(3, 16) == pytest.approx(2.0)
+    assert Analog(params(), offsets_mv={16: -25.0}).pd_best == 92
+    assert Analog(params(), offsets_mv={16: -70.0}).pd_best == 127
+    assert Analog(params(), offsets_mv={16: 80.0}).pd_best == 0
+
+
+@pytest.mark.parametrize("name", ["trim_step_mv", "pd_trim_step_mv"])
+@pytest.mark.parametrize("step", [0.0, float("nan"), float("inf"), "1.0", None, True])
+def test_params_garbled_trim_steps(name, step):
+    broken = params()
+    broken[name] = step
+    with pytest.raises(ValueError, match=name):
+        check_params(broken)
+
+
+@pytest.mark.parametrize("steps", [(2.0, -1.0), (-2.0, 1.0)])
+def test_params_trim_steps_of_opposite_sign(steps):
+    broken = params()
+    broken["trim_step_mv"], broken["pd_trim_step_mv"] = steps
+    with pytest.raises(ValueError, match="differ in sign"):
+        check_params(broken)
 
 
 def test_prbs_table_matches_the_register_for_every_state():
