@@ -577,20 +577,20 @@ The codes trained on the model for the lane in the last clean CI run were as bel
      - fast
    * - centring
      - 48
-     - 41
-     - 99
+     - 40
+     - 100
    * - DQ0 deskew
      - 16
      - 16
      - 16
    * - phase trim
+     - 23
      - 25
-     - 29
-     - 22
-   * - even, odd and detector trims
-     - 16, 16, 16
-     - 16, 16, 15
-     - 16, 16, 16
+     - 21
+   * - even and odd trims (5 bits), detector trim (7 bits)
+     - 16, 16, 66
+     - 16, 16, 65
+     - 16, 16, 65
 
 Results
 -------
@@ -624,9 +624,9 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - lane
    * - sampling margin at the sampler input (sampling_margin)
      - ≥ 125 ps at slow
-     - 292.0 ps
-     - 279.5 ps
-     - 291.1 ps
+     - 291.7 ps
+     - 279.8 ps
+     - 291.9 ps
      - lane
    * - model against the lane's eye, larger error (model_agreement)
      - ≤ 20%
@@ -636,21 +636,21 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - lane and model
    * - receive energy per DQ bit, shares included (energy_per_bit, stretch)
      - ≤ 3 pJ/bit at typ
-     - 1.04 pJ/bit
-     - 0.93 pJ/bit
-     - 1.22 pJ/bit
+     - 1.05 pJ/bit
+     - 0.94 pJ/bit
+     - 1.24 pJ/bit
      - lane
    * - phase-detector lock from eye centre at densities 0.05, 0.1, 0.2, 0.35, 0.5 (pd_lock)
      - ±30 ps at slow
      -
-     - no lock placed: the fit's residual is 23.1, 13.1, 36.0 and 101.2 mV rms at 0.05, 0.1, 0.35 and 0.5 against 2 mV, and the rising slope is negative at 0.2 (missed)
+     - no lock placed: the fit's residual is 21.6, 17.4, 27.1, 33.0 and 33.2 mV rms against 2 mV (missed)
      -
      - pd_core extracted, pd_timer and comparator schematic
    * - sampler offset after trim, mean ± 3σ of 30 samples (sampler_offset)
      - within ±15 mV
-     - −9.9 to +7.1 mV
-     - −12.4 to +10.8 mV
-     - −12.7 to +9.0 mV
+     - −9.7 to +6.6 mV
+     - −12.3 to +10.5 mV
+     - −12.3 to +8.0 mV
      - schematic
    * - largest deskew step (deskew_step)
      - ≤ 20 ps
@@ -680,7 +680,7 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - ≤ 1.0
      - 0.87
      - 0.83
-     - 0.97
+     - 0.98
      - schematic
    * - least centring step (centre_monotonic)
      - ≥ 0 ps
@@ -690,19 +690,19 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - schematic
    * - eye height at the receiver input at 1e-12 with crosstalk (eye_height)
      - ≥ 150 mV
-     - 387.3 mV
-     - 387.5 mV
+     - 387.4 mV
+     - 387.7 mV
      - 387.6 mV
      - model, estimate
    * - centring settle from 0.4 UI at density 0.1, worst of 20 seeds (centring_settle)
      - ≤ 2,000 words
-     - 420
-     - 296
-     - 584
+     - 436
+     - 312
+     - 604
      - model
    * - logic bench failures, cases run (logic_failures, logic_cases)
      - 0, ≥ 3
-     - 1 (i_gaps, missed), 11
+     - 1 (i_gaps, missed), 12
      -
      -
      - RTL in Icarus, model in the loop
@@ -720,33 +720,57 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - pd_core extracted
    * - detector comparator residual after the in-place trim (pd_trim_residual)
      - ±2 mV
-     - trim failed (missed)
-     - +0.75 mV
-     - +2.25 mV (missed)
+     - −0.06 mV
+     - +0.06 mV
+     - −0.19 mV
      - pd_core extracted, comparator schematic
+   * - detector comparator trim step between the codes bisected in place (pd_trim_step)
+     - ≤ 3 mV
+     - 0.38 mV
+     - 0.88 mV
+     - 0.88 mV
+     - pd_core extracted, comparator schematic
+   * - spread of the held words' readings (pd_held_spread)
+     - ≤ 1 mV
+     - 0.37 mV
+     - 0.57 mV
+     - 0.88 mV
+     - pd_core extracted
+   * - VINT's move over the half UI before the reading, lone transition at boundary 9 (pd_tail)
+     - ≤ 0.5 mV
+     - 0.049 mV
+     - 0.163 mV
+     - 0.043 mV
+     - pd_core extracted
+   * - reset switch off before boundary 0's p1 reaches VINT, data later than the loop holds (pd_reset_margin)
+     - > 0 ps
+     - 125.8 ps
+     - 162.2 ps
+     - 90.0 ps
+     - pd_core extracted
    * - charge of a word left on VINT at the next compare (carry_pct)
      - ≤ 5%
-     - not read (missed)
-     - 3.5%
-     - 1.2%
+     - 1.0%
+     - 3.6%
+     - 0.8%
      - pd_core extracted
    * - largest uncertainty of the rising, falling and mixed locks (pd_lock_uncertainty)
      - ≤ 5 ps at slow
      -
-     - 98.8, 38.0, none, 656.7, 171.8 ps (missed)
+     - 50.5, 81.1, 11.3, 50.8, 19,854 ps (missed)
      -
      - pd_core extracted
    * - detector clock's mean phase less the characterised zero in the lane (pd_phase_zero)
      - ±10 ps
-     - −19.8 ps (missed)
-     - −38.7 ps (missed)
-     - −9.6 ps
+     - −17.9 ps (missed)
+     - −36.9 ps (missed)
+     - −8.2 ps
      - lane
    * - detector phase spread between clock edges and data senses in the lane (pd_phase_spread)
      - ≤ 10 ps
-     - 50.4 ps (missed)
-     - 37.7 ps (missed)
-     - 23.3 ps (missed)
+     - 45.3 ps (missed)
+     - 31.3 ps (missed)
+     - 18.8 ps (missed)
      - lane
    * - runt pulses at the gate output, EN across a strobe period (gate_runts)
      - 0
@@ -780,12 +804,12 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - schematic
    * - CMP rising to RST rising (timer_reset_delay)
      - ≥ 100 ps
-     - 217 ps
-     - 305 ps
-     - 163 ps
-     - schematic
+     - 240.7 ps
+     - 340.7 ps
+     - 176.5 ps
+     - pd_timer schematic, pd_core extracted
 
-The first seventeen rows are the locked rows of the specification, and the last eight are the project's own, from the design review. Every row whose limit holds only at one corner is judged there, and its other figures are shown for reference.
+The first seventeen rows are the locked rows of the specification, and the others are the project's own, from the design review. Every row whose limit holds only at one corner is judged there, and its other figures are shown for reference.
 
 Lane figures
 ~~~~~~~~~~~~
@@ -798,25 +822,25 @@ Lane figures
      - slow
      - fast
    * - sampling margin, left and right (ps)
-     - 292.0, 302.2
-     - 279.5, 315.1
-     - 291.1, 295.9
+     - 291.7, 302.5
+     - 279.8, 314.3
+     - 291.9, 295.6
    * - eye at the sampler input, lane then model, height (mV) and width (ps)
      - 400.8, 621 and 399.1, 622
-     - 400.5, 610 and 399.1, 611
-     - 400.4, 611 and 399.1, 611
+     - 400.6, 610 and 399.1, 611
+     - 401.3, 610 and 399.1, 611
    * - sampling clock duty error, mean (least to most) (ps)
-     - −28.4 (−32.4 to −24.2)
-     - −22.2 (−25.0 to −19.0)
-     - −23.6 (−27.9 to −16.5)
+     - −28.2 (−33.6 to −23.9)
+     - −22.5 (−25.7 to −19.4)
+     - −23.5 (−28.3 to −16.6)
    * - strobe latency, pad to sampling edge (UI)
      - 5
      - 7
      - 4
    * - detector words early and late, lane (model)
      - 0, 8 (4, 4)
-     - 1, 7 (6, 2)
-     - 3, 5 (8, 0)
+     - 1, 7 (3, 5)
+     - 0, 8 (3, 5)
 
 The margin is the least distance of a sampling edge at the sampler's clock pin from a crossing of DQ0 with VREF at the sampler input, without the sampler's own aperture. Energy is counted over the data part of each burst, with DQ0's own supply in full and the strobe, detector and reference supplies divided by eight. The eye is read over exactly the lane's data bits, on the lane's waveform and on the model's noiseless response to the same driver patterns. The duty error is the sampler clock's high time less 625 ps. The detector's decisions are read per detector word as the logic reads them.
 
@@ -833,29 +857,29 @@ These come from the model bench (``python3 -m model.bench``) in the same run, wi
      - slow
      - fast
    * - eye height at 1e-12 (mV), estimate
-     - 387.3
-     - 387.5
+     - 387.4
+     - 387.7
      - 387.6
    * - eye width at 1e-12 (ps), estimate
      - 588
      - 577
      - 577
    * - centring settle (words)
-     - 420
-     - 308
-     - 572
+     - 436
+     - 312
+     - 604
    * - detector gain (mV/ps per transition), zero (ps), pd_core extracted
-     - 0.670, +20.6
-     - 0.606, +48.9
-     - 0.452, −11.0
+     - 0.655, +21.0
+     - 0.583, +46.9
+     - 0.447, −3.3
    * - detector zero for rising and falling data (ps)
-     - +61.7, −20.6
-     - +89.5, +8.2
-     - −4.0, −17.9
+     - +62.3, −20.2
+     - +87.4, +6.5
+     - +2.4, −8.9
    * - detector zero for even (CLK) and odd (CLKB) edges (ps)
-     - +30.8, +10.3
-     - +26.4, +71.3
-     - −11.1, −10.8
+     - +32.5, +9.6
+     - +25.4, +68.5
+     - −0.8, −5.8
 
 The gain and zeros are those of the committed parameter files. A positive zero means that the detector balances with its clock late of its data eye's centre at pd_core's pins. The mixed zero weighs rising and falling data on both edges equally.
 
@@ -950,17 +974,17 @@ The logic (rdphy_ctrl) is taken through the stock ihp-sg13g2 platform of OpenROA
    * - Figure
      - Value
    * - cells (with clock tree, repair and hold buffers)
-     - 9,048
+     - 9,140
    * - standard-cell area (fill and antenna diodes not counted)
-     - 178,918 µm²
+     - 180,446 µm²
    * - worst setup slack, slow and fast
      - 0.000 ns and 0.000 ns (latches that borrow within their limit)
    * - worst hold slack, slow and fast
-     - +0.162 ns and +0.050 ns
+     - +0.195 ns and +0.084 ns (hold repair margin 0.1 ns)
    * - detailed router violations
      - 0
    * - CPU time and wall time of the flow
-     - 2,729 s and 1,605 s (three threads, in the clean CI run, with the release run beside it)
+     - 1,394 s and 411 s (in the clean CI run, beside the other benches)
 
 clk is 10 ns and rclk, DQ0's RCLK, 5 ns. The eight groups and DEC are constrained within 1.0 ns either side of rclk rising at the ports, which holds a lane's Q-to-RCLK spread of 0.25 ns and the lanes' RCLK spread of at most the deskew range with more than twice that to spare. The byte's floorplan must keep the eight RCLK and group routes within 0.3 ns of each other. The groups enter latches that shut on rclk falling. Crossings between clk and rclk are bounded as data paths, and the write pointer's Gray bits must reach their synchroniser within one rclk period. The code outputs, GATE_EN, CAL and HOLD leave 5 ns of the clk period to the analog side, because they move only while the gate is shut.
 
@@ -1056,12 +1080,12 @@ PROBES is the probes file of a lane run (build/signoff/rdphy/spec/lane/typ/lane/
 Known limits
 ------------
 
-The detector does not yet meet its rows. The lock bench fits every lock word's integrator reading on its rising and falling transitions, and with the present core that fit leaves a residual of 13 to 120 mV rms at slow against its 2 mV bound, because a word's reading depends on each transition's sense and clock edge and on the transitions' spacing. The bench so places no lock that it can vouch for at any density, and rows pd_lock and pd_lock_uncertainty stay open. Its up and down currents differ by up to +26.1% over VINT's swing against 2%, and rising and falling data lock 82, 81 and 14 ps apart at typ, slow and fast, and even and odd edges 20, 45 and 0.3 ps. The zero moves with the corner (+20.6, +48.9 and −11.0 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. In the lane runs of the design notes (Detector zero), the trained phase trim leaves the detector 19.2, 29.9 and 5.8 ps early of its zero at typ, slow and fast (row pd_phase_zero, within ±10 ps), and its phases spread by 50.1, 37.7 and 23.3 ps between clock edges and data senses (row pd_phase_spread, at most 10 ps).
+The detector does not yet meet its rows. The lock bench fits every lock word's integrator reading on its rising and falling transitions, and with the present core that fit leaves a residual of 17 to 33 mV rms at slow against its 2 mV bound, with every admitted sequence complete before the reading, because a word's reading depends on each transition's sense and clock edge and on the transitions' spacing. The bench so places no lock that it can vouch for at any density, and rows pd_lock and pd_lock_uncertainty stay open. Its up and down currents differ by up to +26.1% over VINT's swing against 2%, and rising and falling data lock 82.5, 80.9 and 11.3 ps apart at typ, slow and fast, and even and odd edges 22.9, 43.2 and 5.0 ps. The zero moves with the corner (+21.0, +46.9 and −3.3 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. In the lanes of the clean CI run, the trained phase trim leaves the detector 17.9, 36.9 and 8.2 ps early of its zero at typ, slow and fast (row pd_phase_zero, within ±10 ps), and its phases spread by 45.3, 31.3 and 18.8 ps between clock edges and data senses (row pd_phase_spread, at most 10 ps).
 
 The lane's detector disagrees with the model's prediction for the same words at every corner (for example 0 early and 8 late at typ against 4 and 4), because its clock sits later at pd_core's pins than the model places it. A centring loop closed on this detector on transistors would move the samplers early of the point that the model trained.
 
-pd_core's p1 enable reaches its gate 883, 621 and 451 ps after edge 15 at slow, typ and fast (bench pd_timer), through the same kinds of cell as the data's own path to the p1 pulse. A boundary-0 transition whose data lie more than +73, +143 and +178 ps late of the detector clock at pd_core's pins (bench pd_trim, the charge word's phase plus the enable's lead) starts its p1 pulse before the enable, so the front of that pulse is cut. At slow that limit lies within 30 ps of the rising data's zero (+86.6 ps in the characterisation), so a loop resting late of the zero loses part of every boundary-0 p1. The enable's path belongs to the detector's redesign.
+pd_core's p1 enable reaches its gate 883, 621 and 451 ps after edge 15 at slow, typ and fast (bench pd_timer), through the same kinds of cell as the data's own path to the p1 pulse. A boundary-0 transition whose data lie more than +73, +143 and +178 ps late of the detector clock at pd_core's pins (bench pd_trim, the charge word's phase plus the enable's lead) starts its p1 pulse before the enable, so the front of that pulse is cut. At slow that limit lies within 30 ps of the rising data's zero (+87.4 ps in the characterisation of the clean CI run), so a loop resting late of the zero loses part of every boundary-0 p1. The enable's path belongs to the detector's redesign.
 
-The sampling clock's duty error is −22 to −28 ps in the lane against the plan's 10 ps, and the model and the timing budget carry it. rx_amp's duty error with one input static, as in the detector's data path, is 30 ps at slow and 50 ps at ss, 1.14 V, 0 °C. dqs_gate takes 243 ps at slow against the plan's 120 ps, and the sampler's clock to Q is 636 ps at slow against 300 ps, which the 8 UI preamble and the deserialiser's one-period capture absorb. The sampler's trim step is 3.6 to 5.6 mV against the plan's 2.5 mV, and the offset after trim still meets its row. The deskew range at fast is 216 ps and the centring range 1339 ps, against the plan's 230 ps and 1450 ps, while the specification's 200 ps and 625 ps are met. The delays bench measures every step of centring section 1 and every carry, not all 256 codes.
+The sampling clock's duty error is −22 to −28 ps in the lane against the plan's 10 ps, and the model and the timing budget carry it. rx_amp's duty error with one input static, as in the detector's data path, is 30 ps at slow and 50 ps at ss, 1.14 V, 0 °C. dqs_gate takes 243 ps at slow against the plan's 120 ps, and the sampler's clock to Q is 636 ps at slow against 300 ps, which the 8 UI preamble and the deserialiser's one-period capture absorb. The sampler's trim step is 3.5 to 8.4 mV a code on average over its range and 2.3 to 5.1 mV near mid-code, against the plan's 2.5 mV, and the offset after trim still meets its row. The detector's comparator has its own seven-bit trim with steps of at most 1.41 mV. The deskew range at fast is 216 ps and the centring range 1339 ps, against the plan's 230 ps and 1450 ps, while the specification's 200 ps and 625 ps are met. The delays bench measures every step of centring section 1 and every carry, not all 256 codes.
 
 At ss, 1.14 V, 0 °C, inside the specification's range but not a locked corner, the lane finds no operating point through its bench with the odd sampler's trim at 19. The circuit has a valid state there, and a lane with the trims loaded after the operating point carried 128 bits with no error and 278.5 ps of margin. At the same crossing the sampler leaves 3 of 21 reads within about 10 mV of its trip point undecided in the half period, so an offset search there can end anywhere within about ±10 mV. Where KLU finds no operating point for the lane at a locked corner (at fast in the last clean CI run), the bench starts its transient from the operating point that the Sparse solver finds.

@@ -16,6 +16,9 @@ Deserialiser capture and end of burst
 PD data matching delay
    The phase-trim deskew cell has a code-0 delay of about 475 ps at typical, far more than the 95 ps of the PD's data amplifier, so with the amplifier alone the trim would sit below code 0. rx_centre delays the PD's data through a deskew cell held at mid-code, and the phase trim then lands about one amplifier delay above mid-code, tracking it over corners.
 
+Detector comparator trim
+   The plan gives the detector's comparator a finer trim unit or a half-weight sixth leg, for a step of at most 3 mV. A half-weight leg alone left in-place steps of up to 2.875 ± 0.125 mV at fast, because the 5-bit step near mid-code reaches about 5.1 mV there, and the bench resolves the step only to within the held words' scatter. The comparator therefore has two legs below bit 0, a half-weight and a quarter-weight one, and a 7-bit code that the logic searches from 64 (Detector word window). The samplers keep their 5-bit trims and tie both legs high.
+
 Energy accounting
    rx_lane has separate supplies for DQ0's own cells (deskew, samplers, deserialiser), the strobe path, the centring detector and the reference. The energy figure counts the first in full and the other three divided by eight. The seven deskew cells that stand for the other bits' load on the strobe have a supply of their own and are not counted, because DQ0's cells already stand for one bit.
 
@@ -1085,6 +1088,9 @@ Comparator trim step
 
    The trim bisects each of its two codes over ±8 mV in seven words, so a balance is known within 0.125 mV and the step's far end within 0.125 mV, and the whole trim takes 21 words. The logic searches the detector's code from 64 in seven steps, its register TRIM_PD has seven bits, and the model trains the detector's comparator with the characterised step (pd_trim_step_mv, 0.91, 0.69 and 1.22 mV).
 
+Lock bench at typ and fast
+   The commands of ``make lock-corners`` (``signoff sim signoff/rdphy.toml pd_lock --corner typ -j 3`` and the same at fast, pd_core extracted) were run with the window fixed. At typ the coarse pass placed the mixed zero at −60.2 ps, where it asked for −403 ps before, and the trim kept code 65 with its balance at +0.09 mV. The fit failed at every density: at 0.05 the falling words read no rising slope against phase (−0.040 mV/ps), and at 0.1 to 0.5 the residual was 9.75, 9.38, 7.38 and 10.93 mV rms against 2 mV. At fast the coarse zero was −31.8 ps, the trim kept code 67 (+2.83 mV), and the residual was 7.55, 5.32, 4.13, 6.80 and 12.25 mV rms at densities 0.05 to 0.5. Every lock word's tail was within 0.1 mV at typ, and within 0.24 to 0.37 mV at fast at densities 0.05 to 0.2, but 0.50 and 0.54 mV at 0.35 and 0.5, in words that hold transitions on most of the admitted boundaries; those were not traced further. Each density cost 311 to 392 CPU s on this machine. The fits fail for the reason they fail at slow (Detector response by sense, clock parity and spacing), and these runs are records, not rows.
+
 Bench cost
    The breakpoints, the longer trim and the words after it raise pd_trim's cost from 34,847 to 83,622 Newton iterations at typ (75,572 and 90,603 at slow and fast) and 69 to 251 CPU s on this machine, and pd_lock's to 79,448 to 81,434 iterations a density at slow (272 to 284 CPU s). With 1,566 MOSFET instances in the deck (pd_core 892, pd_timer 474, the comparator 88) and 28 words that is about 4.7 million device evaluations a word at typ, against the plan's 1.2 million (pd-lock-cpu).
 
@@ -1253,6 +1259,9 @@ The figures below come from a run of ``tclsh flow/run.tcl`` on the smaller logic
      - 1,007 s (16.8 minutes)
 
 A setup slack of exactly zero marks a latch that borrows within its limit, and the fast hold slack is the HOLD_SLACK_MARGIN that the repair keeps. These figures predate the run-time changes below, which leave the netlist, the constraints and the repair targets as they were.
+
+Hold margin and antennas with the 7-bit detector trim
+   The detector comparator's 7-bit code (Detector word window) moved the placement enough that one antenna was left after routing. The stock repair then placed two diodes, and the router's second pass stopped on an assertion (GuideProcessor::coverPins), because it reuses the stored pin access points and the diodes had none. Antennas left after routing are now repaired in flow/post_drt.tcl, which makes access points for the new cells before routing again, and the stock step after routing is skipped. With the 6-bit code the routed hold slack at fast was +0.038 ns; with the 7-bit code it came out at −0.0085 ns with the repair's margin at 0.05 ns, because the routed wires add more than the estimate that the repair sees. HOLD_SLACK_MARGIN is now 0.1 ns, and ``NUM_CORES=3 tclsh flow/run.tcl`` gave setup 0.000 ns at both corners, hold +0.195 and +0.084 ns at slow and fast, no route violation, 9,140 cells and 180,446 µm², in 1,303 CPU s and 635 s of wall time on this machine.
 
 Flow run time
    The flow must cost at most 25 CPU minutes (1,500 s), counted as the user and system time of every process that flow/run.tcl waits for. flow/run.tcl also writes build/flow/stages.rpt, the wall and CPU time of each stage from the ``/usr/bin/time`` line that closes its log, with the mean number of busy threads (CPU over wall).
