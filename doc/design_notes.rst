@@ -984,40 +984,40 @@ A word's reading must hold every admitted transition's whole sequence and nothin
 EN falls on edge 9, a CLKB edge, where it fell on edge 10, a CLK edge. The k counter's state after edge 7 is 1111, the only state with k0 and k3 both high, so sel9 = k0·k3 is latched through a dllrq on CLKB and gated with CLKB (en9_n), as en15_n marks edge 15, and the window level (k3_n + k0)·word covers edge 15 to edge 9. The dllrq and nand2 that left CLK stay on it as dummy loads, so CLK and CLKB carry 24.0 and 24.1 fF of the kit's typical pin capacitance (24.0 and 19.0 fF before). The pd_timer bench checks EN's fall at edge 9 and keeps timer_positions at 0 and rst_delay_ps at 240.7, 340.7 and 176.5 ps at typ, slow and fast (``signoff sim signoff/rdphy.toml pd_timer --corner C``, pd_core extracted).
 
 Tail before the reading
-   Bench pd_trim places a lone rising and a lone falling transition at boundary B at phase 0 at the source (+15 to +76 ps at the pins), and reads VINT − VREFPD's move over the half UI before the reading (row pd_tail, at most 0.5 mV). The lock bench prints the same move for every lock word. The table compares the lock words at slow before the change (the last committed core and timer, run again here with ``signoff sim signoff/rdphy.toml pd_lock --corner slow``) and after it, pd_core extracted, with the fit's residual.
+   Bench pd_trim places a lone rising and a lone falling transition at boundary B at phase 0 at the source (+15 to +76 ps at the pins), and reads VINT − VREFPD's move over the half UI before the reading (row pd_tail, at most 0.5 mV). The lock bench prints the same move for every lock word. The table gives every lock word's move at slow before the change (the previous commit's core, timer and bench, run again with ``signoff sim signoff/rdphy.toml pd_lock --corner slow``) and after it (the clean CI run), pd_core extracted, each with its last admitted boundary (none for an empty word), and the fit's residual. Before, every word whose last admitted transition sat at boundary 10 moved by 79 to 99 mV, and three words at density 0.5 whose last admitted boundary was 9 moved by 71 to 78 mV; these were not traced further, because that window is gone.
 
    .. list-table::
       :header-rows: 1
 
       * - Density
-        - Before: boundary-10 words, other words (mV)
+        - Before: each lock word, last admitted boundary and move (mV)
         - Before: fit residual (mV rms)
-        - After: every word (mV)
+        - After: each lock word, last admitted boundary and move (mV)
         - After: fit residual (mV rms)
       * - 0.05
-        - none, +0.05 to +0.13
+        - 5: +0.09, 6: +0.08, none: +0.08, 6: +0.12, 5: +0.07, 6: +0.13, none: +0.05, 6: +0.06, 5: +0.06, 6: +0.07
         - 23.1
-        - +0.09 to +0.13
+        - 5: +0.096, 6: +0.101, none: +0.092, 6: +0.120, 5: +0.091, 6: +0.134, none: +0.086, 6: +0.097, 5: +0.090, 6: +0.096
         - 21.6
       * - 0.1
-        - +92.9 to +94.2, −0.19 to +0.12
+        - 9: −0.07, 6: +0.12, 9: −0.09, none: +0.06, 9: −0.19, 10: +92.85, 5: +0.07, 10: +94.15, 9: −0.12, 10: +94.00
         - 13.1
-        - −0.08 to +0.12
+        - 9: −0.051, 6: +0.118, 9: −0.033, none: +0.090, 9: −0.084, 2: +0.065, 5: +0.093, 2: +0.076, 9: −0.078, 2: +0.035
         - 17.4
       * - 0.2
-        - +90.4 and +95.8, −0.19 to +0.12
+        - 9: −0.03, 7: +0.12, 9: −0.19, none: +0.06, 9: −0.17, 10: +95.78, 6: +0.09, 10: +90.39, 6: +0.09, 7: +0.05
         - no fit (rising slope negative)
-        - −0.15 to +0.15
+        - 9: −0.053, 7: +0.121, 9: −0.148, none: +0.089, 9: −0.142, 6: +0.023, 6: +0.145, 6: +0.076, 6: +0.147, 7: +0.085
         - 27.1
       * - 0.35
-        - +86.8 to +97.0, −0.32 to +0.11
+        - 9: +0.08, 8: +0.11, 9: −0.32, none: +0.05, 10: +86.84, 10: +92.61, 10: +97.03, 10: +92.66, 10: +87.05, 10: +94.77
         - 36.0
-        - −0.08 to +0.17
+        - 9: +0.122, 8: +0.171, 9: −0.082, none: +0.088, 7: −0.014, 7: −0.003, 7: +0.037, 7: +0.034, 7: −0.012, 7: +0.014
         - 33.0
       * - 0.5
-        - +79.5 to +98.6 (and +70.5 to +78.3 in three words whose last admitted boundary is 9)
+        - 10: +95.24, 9: −0.03, 10: +79.45, none: +0.07, 9: +70.54, 9: −0.22, 10: +98.55, 9: +76.97, 10: +94.61, 9: +78.33
         - 101.2
-        - −0.08 to +0.17
+        - 8: +0.050, 9: −0.053, 8: +0.173, none: +0.106, 9: +0.066, 9: −0.078, 8: +0.061, 9: −0.069, 8: +0.090, 9: −0.059
         - 33.2
 
    No lock word's reading is still moving at its reading, and the fit still fails at every density, because a word's reading depends on each transition's sense, clock parity and spacing (Detector response by sense, clock parity and spacing). pd_tail reads 0.049, 0.163 and 0.043 mV at typ, slow and fast (runs of ``signoff sim signoff/rdphy.toml pd_trim --corner C``, pd_core extracted).
