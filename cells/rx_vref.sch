@@ -29,4 +29,4 @@ C {lab_pin.sym} 400 130 0 0 {name=l10 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 550 50 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=12 spiceprefix=X}
 C {lab_pin.sym} 550 20 0 0 {name=l11 lab=VREFPD}
 C {lab_pin.sym} 550 80 0 0 {name=l12 lab=VSS}
-T {16 pF, so the first reset after the gate opens steps vrefpd by about 1 mV and its 190 ns recovery moves a word under 0.1 mV} 590 0 0 0 0.2 0.2 {}
+T {16 pF, so the first reset after the gate opens steps vrefpd by about 1.3 mV and its 190 ns recovery moves it under 0.15 mV a word} 590 0 0 0 0.2 0.2 {}

@@ -1031,7 +1031,7 @@ p1 enable before boundary 0
 Pedestal of the held words
    Bench pd_trim's held words (the trim words with EN low and the two empty words after them) read −6.55 to +0.90 mV at typ with the bench as it was, with the reset gates' release scattered over 894 to 945 ps after CMP. The same deck run with a 10 ps maximum step read −0.92 to +0.15 mV, and the release came 892 ± 1 ps after CMP in every word. VINT − VREFPD moves by at most 1.2 mV through the comparator's precharge when CMP falls (about 580 ps after it rises) and lies within 0.7 mV of VREFPD from 700 ps on, before the NMOS gate starts to fall at about 775 ps, so the kick-back had settled (a copy of the deck with the gates and the comparator's inner nodes saved). The spread came from the solver's 50 ps step across the switch's turn-off, where VINT is pulled about 22 mV below VREFPD by the NMOS half's charge and recovers through the PMOS half as it turns off, so the final pedestal follows the exact step sequence. The deck now carries a source whose only job is to place breakpoints 20 ps apart from 1.2 to 2.6 ns after each word's edge 14 at the source, which covers the turn-off at every corner, and 0.2 ns before to 1.8 ns after each data transition of the words after the trim, which the tail, latency and enable figures read. A 10 ps spacing read the same readings within 0.1 mV.
 
-   Two circuit effects remained. Word 1 read 0.6 to 0.8 mV off the others at typ, because its release came 28 to 43 ps later: at the end of word 0 RST's nand2 saw done and rst_n rise together. done is now a nand3b of cmp_d, word and en15, so it is high well before edge 15 in word 0 and RST falls on rst_n alone in every word (release lag of word 0 1.1, 3.8 and 0.4 ps at typ, slow and fast, against 28.3, 43.0 and 22.2 ps). RST now rises 8 to 16 ps later, because the new gate loads cmp_d. And VREFPD fell 2.3 mV at fast at the first reset after the gate opened and recovered with the tap's 96 ns time constant (12 kΩ and 8 pF), which moved the readings by 0.2 to 0.37 mV a word. rx_vref's VREFPD capacitor is now 16 pF, and at fast the spread fell from 1.11 to 0.53 mV with the present switch.
+   Two circuit effects remained. Word 1 read 0.6 to 0.8 mV off the others at typ, because its release came 28 to 43 ps later: at the end of word 0 RST's nand2 saw done and rst_n rise together. done is now a nand3b of cmp_d, word and en15, so it is high well before edge 15 in word 0 and RST falls on rst_n alone in every word (release lag of word 0 1.1, 3.8 and 0.4 ps at typ, slow and fast, against 28.3, 43.0 and 22.2 ps). RST now rises 8 to 16 ps later, because the new gate loads cmp_d. And VREFPD fell 2.3 mV at fast at the first reset after the gate opened and recovered with the tap's 96 ns time constant (12 kΩ and 8 pF), which moved the readings by 0.2 to 0.37 mV a word. rx_vref's VREFPD capacitor is now 16 pF, which halves the step (1.28 mV at fast in the clean CI run) and moves VREFPD by 0.10 to 0.14 mV a word in its recovery, and at fast the spread fell from 1.11 to 0.53 mV with the present switch.
 
    .. list-table::
       :header-rows: 1
