@@ -74,18 +74,18 @@ The faults check of signoff/rdphy.toml took 253 s of wall time after the spec ch
 
 ## Run time
 
-A clean clone of the commit that narrowed the detector's word window and gave its comparator a 7-bit trim, run with `.ci/run` (shared/ beside it, HOME unset) alone on the 8-core machine, not pinned, took 18.2 minutes of wall time and 103.8 CPU minutes, exit 0: make test 0.7 minutes (528 unit tests), signoff 17.5 minutes (rdphy spec check 13.3 minutes, faults 4.2 minutes, with signoff/pd_core.toml beside it). The spec runs cost 5,399 CPU s and the fault runs 659 s. The longest path was the flow, 6.4 to 13.2 minutes into the spec check, with pd_trim at fast ending at 12.8 minutes. This machine runs the same work three to four times faster than the one of the earlier clean runs (the lane's transient at typ took 202 CPU s of ngspice here against 1,266 s there, for 36,526 Newton iterations against 36,262), so CPU seconds are compared here only between runs on one machine, and the work is counted as Newton iterations times the MOSFET instances of the run's netlist where the bench prints both. On the slowest machine seen this run would cost about 310 CPU minutes, past CI's 120 minutes on two cores (ci-time in signoff/pending). `make ci-time` prints the tables below from a run's build/ folder.
+A clean clone of the commit that narrowed the detector's word window and gave its comparator a 7-bit trim, run with `.ci/run` (shared/ beside it, HOME unset) alone on the 8-core machine, not pinned, took 18.2 minutes of wall time and 103.8 CPU minutes, exit 0: make test 0.7 minutes (528 unit tests), signoff 17.5 minutes (rdphy spec check 13.3 minutes, faults 4.2 minutes, with signoff/pd_core.toml beside it). The spec runs cost 5,399 CPU s and the fault runs 659 s. The longest path was the flow, 6.4 to 13.2 minutes into the spec check, with pd_trim at fast ending at 12.8 minutes. This machine runs the same work three to four times faster than the one of the earlier clean runs (the lane's transient at typ took 202 CPU s of ngspice here against 1,266 s there, for 36,526 Newton iterations against 36,262), so CPU seconds are compared here only between runs on one machine, and the work is counted as Newton iterations (summed over every transient of a run, read from its ngspice log) times the MOSFET instances of the run's netlist. On the slowest machine seen this run would cost about 310 CPU minutes, past CI's 120 minutes on two cores (ci-time in signoff/pending). `make ci-time` prints the tables below from a run's build/ folder.
 
 | Bench | CPU s a run, this commit, 8 cores (typ, slow, fast) | Newton iterations × MOSFET instances | Plan |
 |---|---|---|---|
 | lane (characterisation, training, transient and figures) | 299, 309, 328 | transient 36,526, 34,255, 37,716 × 2,828 = 103, 97, 107 million | 11 minutes, transient 75 million |
 | lane: ngspice process | 202, 222, 222 | | transient 8 minutes |
-| model (characterisation, channel fit, eye, settle) | 68, 66, 79 | not counted yet | 4 minutes |
+| model (characterisation, channel fit, eye, settle) | 68, 66, 79 | characterisation decks 29, 27, 31 million | 4 minutes |
 | pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 (coarse and main process) | 1,289 in all (every run fails its fit) | 79,448 to 82,256 iterations (main) and about 8,900 (coarse) a density × 1,566 = about 140 million, 3.9 million a word | 8 minutes and 1.2 million a word |
 | pd_trim (in-place trim, residual, step, held words, tail, reset margin, carry) | 208, 189, 222 | 83,622, 75,572, 90,603 × 1,566 = 131, 118, 142 million, 4.2 to 5.1 million a word | 4 minutes and 1.2 million a word |
-| delays | 67, 85, 64 | not counted yet | 4 minutes |
-| sampler_offset, 30 samples a corner | 134, 121, 136 | not counted yet | 4 minutes |
-| dqs_gate, deser, pd_timer | 19, 27, 52; 6, 24, 44; 17, 25, 55 | pd_timer 19,501, 16,717, 20,369 × 1,451 = 28, 24, 30 million | 5 minutes together |
+| delays | 67, 85, 64 | 214,805, 242,496, 198,860 × 446 = 96, 108, 89 million | 4 minutes |
+| sampler_offset, 30 samples a corner | 134, 121, 136 | not counted: its deck prints no iteration count (90 MOSFETs) | 4 minutes |
+| dqs_gate, deser, pd_timer | 19, 27, 52; 6, 24, 44; 17, 25, 55 | dqs_gate 7.0, 7.3, 6.7; deser 14.5, 14.5, 14.8; pd_timer 28.5, 24.4, 29.6 million (1,462 MOSFETs) | 5 minutes together |
 | logic (cocotb, 12 cases), reset | 72, under 1 | | 3 minutes together |
 | flow (OpenROAD) | 1,394 (411 s wall) | | 25 minutes |
 | faults of rdphy.toml (three) | 659 in all (sampler_trim_leg 484, pd_merge_order 175), 253 s of wall time | | 12 minutes |
