@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import characterise, lock_fit, measure, prbs, settle, spice  # noqa: E402
+from tb import offset_search  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "pd_lock.sp"
 
@@ -43,6 +44,9 @@ SEARCH_STEPS = TRIM_BITS
 OFFSET_STEPS = 7
 OFFSET_SPAN = 8e-3
 TRIM_WORDS = SEARCH_STEPS + 2 * OFFSET_STEPS
+
+# whether a late decision asks the logic's search for a lower code, at the documented TRIM_INVERT
+LATE_LOWERS = offset_search.Search(detector=True).lowering(offset_search.DECISIONS) > 0
 
 LOGIC = settle.logic_parameters()
 ADMITTED = range(LOGIC["ADMIT_FIRST"], LOGIC["ADMIT_LAST"] + 1)
@@ -312,6 +316,7 @@ def deck(env, mode, events, stop, extra=()):
         "offset_high": f"{OFFSET_SPAN:.6e}",
         "offset_steps": str(OFFSET_STEPS),
         "first_stage": "3" if mode == "coarse" else "0",
+        "late_lowers": str(int(LATE_LOWERS)),
     }
     body = TEMPLATE.read_text().splitlines()
     text = "\n".join(body[1:])
@@ -408,14 +413,15 @@ def distance(interval, low=-OFFSET_SPAN, high=OFFSET_SPAN):
 
 
 def trim_search(decide):
-    """The in-place trim: successive approximation from mid-code, then the centre and its neighbour
-    bisected, and the one whose balance lies nearer 0 V kept (the centre on a tie).
+    """The in-place trim: the logic's successive approximation from mid-code at the documented
+    TRIM_INVERT, then the centre and its neighbour bisected, and the one whose balance lies nearer
+    0 V kept (the centre on a tie).
 
-    decide(code, offset) gives one word's decision (1 late). A late decision keeps the bit,
-    because the comparator's offset rises with code. The neighbour lies on the side that the
-    centre's balance points to. Returns the code, the balance interval of each code bisected,
-    the (code, offset, decision) of every word in order, and whether the search ended at code 0
-    or TRIM_TOP with its balance beyond the span.
+    decide(code, offset) gives one word's decision (1 late), which stands for all the logic's
+    decisions at that code. The neighbour lies on the side that the centre's balance points to.
+    Returns the code, the balance interval of each code bisected, the (code, offset, decision) of
+    every word in order, and whether the search ended at code 0 or TRIM_TOP with its balance
+    beyond the span.
     """
     history = []
 
@@ -424,15 +430,11 @@ def trim_search(decide):
         history.append((code, offset, late))
         return late
 
-    code, bit = TRIM_MID, TRIM_MID
-    while bit >= 1:
-        if not word(code, 0.0):
-            code -= bit
-        bit //= 2
-        if bit:
-            code += bit
+    search = offset_search.Search(detector=True, invert=offset_search.TRIM_INVERT)
+    while search.phase == "search":
+        search.record(offset_search.DECISIONS * word(search.code, 0.0))
 
-    centre = code
+    centre = search.code
     centre_balance = balance(word, centre)
     neighbour = min(centre + 1, TRIM_TOP) if centre_balance[1] <= 0 else max(centre - 1, 0)
     neighbour_balance = balance(word, neighbour)
@@ -446,7 +448,8 @@ def trim_search(decide):
 
 
 def replay_trim(records):
-    """Checks the deck's trim records against trim_search and returns its code and balances."""
+    """Checks the deck's trim records against trim_search and returns its code, its balances and
+    whether it ended at a range end with its balance beyond the span."""
     queue = [record for record in records]
 
     def decide(code, offset):
@@ -462,15 +465,13 @@ def replay_trim(records):
     code, balances, _, out_of_range = trim_search(decide)
     if queue:
         raise BenchError(f"{len(queue)} trim records after the search's last word")
-    if out_of_range:
-        raise BenchError(f"trim ends at code {code} with its balance beyond +-{OFFSET_SPAN * 1e3:g} mV")
-    if distance(balances[code]) >= 1.0:
+    if distance(balances[code]) >= 1.0 and not out_of_range:
         raise BenchError(f"residual at code {code} outside +-{OFFSET_SPAN * 1e3:g} mV")
-    return code, balances
+    return code, balances, out_of_range
 
 
 def check_records(records, deck_code, deck_balances):
-    code, balances = replay_trim(records)
+    code, balances, out_of_range = replay_trim(records)
     if code != deck_code:
         raise BenchError(f"the deck's trim code {deck_code} differs from the search's {code}")
     if set(balances) != set(deck_balances):
@@ -478,7 +479,7 @@ def check_records(records, deck_code, deck_balances):
     for key, interval in balances.items():
         if max(abs(a - b) for a, b in zip(interval, deck_balances[key])) > 1e-6 * OFFSET_SPAN:
             raise BenchError(f"the deck's balance interval at code {key} differs from the bisection's")
-    return code, balances
+    return code, balances, out_of_range
 
 
 # waveforms
@@ -720,7 +721,9 @@ def analyse_lock(log, wave, planned, vdd, density):
     records, deck_code, deck_balances = parse_log(log)
     if len(records) != TRIM_WORDS:
         raise BenchError(f"{len(records)} trim words, {TRIM_WORDS} expected")
-    code, balances = check_records(records, deck_code, deck_balances)
+    code, balances, out_of_range = check_records(records, deck_code, deck_balances)
+    if out_of_range:
+        raise BenchError(f"the trim ends at code {code} with its balance beyond +-{OFFSET_SPAN * 1e3:g} mV")
     lock_words = len(LOCK_COUNTS[density])
     words = 1 + TRIM_WORDS + lock_words
     times = compares(wave, vdd, words)
@@ -912,17 +915,22 @@ def trim_run(env, folder, vdd):
     records, deck_code, deck_balances = parse_log(log)
     if len(records) != TRIM_WORDS:
         raise BenchError(f"{len(records)} trim words, {TRIM_WORDS} expected")
-    code, balances = check_records(records, deck_code, deck_balances)
-    lo, hi = balances[code]
+    code, balances, out_of_range = check_records(records, deck_code, deck_balances)
     print(f"trim_code = {code}")
-    print(f"residual_mv = {(lo + hi) / 2 * 1e3:.2f}")
+    print(f"range_end = {int(out_of_range)}")
     problems = []
-    try:
-        step, step_resolution = trim_step(balances)
-        print(f"trim_step_mv = {step * 1e3:.2f}")
-        print(f"trim_step_resolution_mv = {step_resolution * 1e3:.2f}")
-    except BenchError as problem:
-        problems.append(str(problem))
+    if out_of_range:
+        problems.append(f"the trim ends at code {code} with its balance beyond +-{OFFSET_SPAN * 1e3:g} mV, "
+                        "so neither its residual nor its step is placed")
+    else:
+        lo, hi = balances[code]
+        print(f"residual_mv = {(lo + hi) / 2 * 1e3:.2f}")
+        try:
+            step, step_resolution = trim_step(balances)
+            print(f"trim_step_mv = {step * 1e3:.2f}")
+            print(f"trim_step_resolution_mv = {step_resolution * 1e3:.2f}")
+        except BenchError as problem:
+            problems.append(str(problem))
 
     first = TRIM_WORDS + 1
     words = first + len(TRIM_RUN_COUNTS)

@@ -93,8 +93,12 @@ while stage lt 3
   echo "pd_lock record $&word $&now $&stage $&code $&offset $&late"
 
   if stage eq 0
-    * successive approximation, a late decision keeps the bit
-    if not late
+    * the logic's successive approximation at the documented TRIM_INVERT
+    let lower = late
+    if {late_lowers} eq 0
+      let lower = not late
+    end
+    if lower
       let code = code - bit
     end
     let bit = floor(bit / 2)

@@ -41,12 +41,13 @@ set num_threads=1
 let supply = @vdd[dc]
 let vmid = supply / 2
 
-* stages are the raw offset at code 16, the trim search, its refinement and the offset at the found code
+* stages: raw offset at code 16, the logic's search (successive approximation, centre, neighbour)
+* under cal, and the offset at the code found
 let stage = 0
 let code = 16
-let base = 0
 let bit = 16
-let refine = 0
+let downward = 0
+let moved = 0
 let lo = -64m
 let hi = 64m
 let start_lo = lo
@@ -61,12 +62,12 @@ let raw_ok = 0
 let offset = 0
 let offset_ok = 0
 
-while stage lt 4
+while stage lt 5
 
   * inputs, cal and code, with inn held at vref as in use
   let vdiff = 0
   let calv = 0
-  if stage eq 1 or stage eq 2
+  if stage ge 1 and stage le 3
     let calv = supply
   else
     let vdiff = (lo + hi) / 2
@@ -101,7 +102,7 @@ while stage lt 4
   let decision = qread gt 0.5
 
   * a high decision puts the threshold below vdiff
-  if stage eq 0 or stage eq 3
+  if stage eq 0 or stage eq 4
     if decision
       let hi = vdiff
     else
@@ -116,9 +117,8 @@ while stage lt 4
         let raw = result
         let raw_ok = not edge
         let stage = 1
-        let base = 0
-        let bit = 16
         let code = 16
+        let bit = 16
       else
         if edge and (widened eq 0)
           let widened = 1
@@ -131,45 +131,56 @@ while stage lt 4
         else
           let offset = result
           let offset_ok = not edge
-          let stage = 4
+          let stage = 5
         end
       end
     end
     continue
   end
 
-  * successive approximation, a high decision keeps the bit
+  * the logic's search with TRIM_INVERT clear, one read standing for all its decisions at a code;
+  * benches/offset_replay.py replays these records through the logic's search
+  echo "offset search $&code $&decision"
+  let lower = decision
+
   if stage eq 1
-    if decision
-      let base = code
+    if lower
+      let code = code - bit
     end
     let bit = bit / 2
     if bit ge 1
-      let code = base + bit
+      let code = code + bit
     else
       let stage = 2
-      let refine = 0
-      let code = base
     end
     continue
   end
 
-  * refine by one code toward the last code that reads high
-  if refine eq 0
-    if decision and (code lt 31)
-      let refine = 1
-      let code = code + 1
-      continue
-    end
-    if (not decision) and (code gt 0)
+  * centre: one code toward balance
+  if stage eq 2
+    let downward = lower
+    let moved = 0
+    if lower and (code gt 0)
       let code = code - 1
+      let moved = 1
     end
-  else
-    if not decision
+    if (not lower) and (code lt 31)
+      let code = code + 1
+      let moved = 1
+    end
+    let stage = 3
+    continue
+  end
+
+  * neighbour: a single read lies no nearer balance than the centre's, so the centre is kept
+  if moved
+    if downward
+      let code = code + 1
+    else
       let code = code - 1
     end
   end
-  let stage = 3
+  let stage = 4
   let lo = -8m
   let hi = 8m
   let start_lo = lo

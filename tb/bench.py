@@ -8,8 +8,9 @@ from cocotb.triggers import First, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
 from tb.model import (
-    ADMIT, BYTE, CLK_PS, DESER_PS, LANES, SEEDS, SKEWS_PS, UI, Analog, Lines, prbs7,
+    ADMIT, BYTE, CLK_PS, DESER_PS, LANES, SEEDS, SKEWS_PS, UI, Analog, Lines, decide, prbs7,
 )
+from tb.offset_search import TRIM_INVERT
 
 STATUS_NAMES = {
     0: "IDLE", 1: "BUSY", 2: "DONE", 3: "OFFSET_RANGE", 4: "OFFSET_TIMEOUT",
@@ -146,9 +147,9 @@ class Byte:
         odd = np.asarray(opening["odd"][first:], dtype=bool)[:, None]
         t_sample = t_far + opening["strobe"] + np.where(odd, self.a.duty, 0.0) + opening["deskew"]
         value = np.zeros(t_sample.shape) if opening["codes"]["cal"] else self.lines.voltages(BYTE, t_sample)
-        value += np.where(odd, opening["offset_odd"], opening["offset_even"])
-        value += self.a.noise_mv(value.size).reshape(count, LANES)
-        packed = ((value > 0).astype(np.int64) << BYTE_SHIFTS).sum(axis=1)
+        high = decide(value, np.where(odd, opening["trip_odd"], opening["trip_even"]),
+                      self.a.noise_mv(value.size).reshape(count, LANES))
+        packed = (high << BYTE_SHIFTS).sum(axis=1)
         opening["packed"].extend(packed.tolist())
 
         for k in range(first, first + count):
@@ -175,30 +176,31 @@ class Byte:
         opening["strobe"] = self.a.strobe_ps(codes["centre_code"])
         opening["deskew"] = np.array([self.a.dsk(field(codes["deskew_code"], lane)) for lane in range(LANES)])
         opening["phase"] = self.a.dsk(codes["phase_code"])
-        opening["offset_even"] = np.array([self.a.offset_mv(lane, field(codes["trim_even"], lane))
+        opening["trip_even"] = np.array([self.a.trip_mv(lane, field(codes["trim_even"], lane))
                                            for lane in range(LANES)])
-        opening["offset_odd"] = np.array([self.a.offset_mv(LANES + lane, field(codes["trim_odd"], lane))
+        opening["trip_odd"] = np.array([self.a.trip_mv(LANES + lane, field(codes["trim_odd"], lane))
                                           for lane in range(LANES)])
         return opening
 
     def decision(self, word):
         opening = self.opening
         codes = opening["codes"]
-        offset = self.a.offset_mv(16, codes["trim_pd"]) + float(self.a.noise_mv())
+        trip = self.a.trip_mv(16, codes["trim_pd"])
+        noise = float(self.a.noise_mv())
         if word == 0:
             if self.idle_decision is not None:
                 return self.idle_decision
-            return int(offset > 0)
+            return int(decide(0.0, trip, noise))
         times = opening["t_far"][16 * word - 1:16 * word + 16]
         if max(np.diff(times)) > 1.5 * UI:
             return self.idle_decision if self.idle_decision is not None else int(self.a.rng.integers(0, 2))
         if codes["pd_hold"]:
-            return int(offset > 0)
+            return int(decide(0.0, trip, noise))
 
         # each admitted transition adds G times its phase error at pd_core's pins from the zero of
         # its data sense and clock edge
         origin = self.phase_ps + SKEWS_PS[0] + self.a.pd_data_delay()
-        value = offset
+        value = 0.0
         for boundary in ADMIT:
             k = 16 * word + boundary
             t_now, t_before = opening["t_pd"][k], opening["t_pd"][k - 1]
@@ -209,7 +211,7 @@ class Byte:
                 crossing = self.phase_ps + SKEWS_PS[0] + self.a.pd_data_delay(bool(level)) + slot * UI
                 error = t_now - crossing - UI / 2
                 value += self.a.gain * (error - self.a.pd_zero(bool(level), opening["odd"][k]))
-        return int(value > 0)
+        return int(decide(value, trip, noise))
 
     async def run(self):
         dut = self.dut
@@ -320,10 +322,10 @@ def pack_plan(plan, start):
 
 
 class Harness:
-    def __init__(self, dut, params, phase_ps=1900, seed=1, offsets_mv=None, strobe=True, gate_delay=4):
+    def __init__(self, dut, params, phase_ps=1900, seed=1, trips_mv=None, strobe=True, gate_delay=4):
         self.gate_len = 3
         self.dut = dut
-        self.analog = Analog(params, seed=seed, offsets_mv=offsets_mv)
+        self.analog = Analog(params, seed=seed, trips_mv=trips_mv)
         self.limit = int(params["ctr_code_limit"])
         self.trained_at = 0
         self.byte = Byte(dut, self.analog, phase_ps, gate_delay=gate_delay, strobe=strobe)
@@ -408,10 +410,9 @@ class Harness:
 
     async def train(self, limit_cycles=60000):
         dut = self.dut
-        invert = 1 if self.analog.step < 0 else 0
         await self.set_limit()
         await self.write(0x03, (self.ratio() << 8) | (1 << 4) | 4)
-        await self.write(0x00, 0x1 | 0x2 | (invert << 3))
+        await self.write(0x00, 0x1 | 0x2 | (int(TRIM_INVERT) << 3))
         await self.cycles(2)
 
         # status is a register on clk, so waking on its changes sees every clk edge at which it leaves

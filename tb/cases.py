@@ -136,11 +136,11 @@ async def case_training(dut, corner):
     analog = harness.analog
     step = abs(analog.step)
     trims = codes["trim_even"] + codes["trim_odd"]
-    residuals = [analog.offset_mv(index, trims[index]) for index in range(16)]
+    residuals = [analog.trip_mv(index, trims[index]) for index in range(16)]
     worst = max(residuals, key=abs)
     dut._log.info("worst sampler offset after trim %.2f mV", worst)
     checks.check(abs(worst) <= step, f"a sampler keeps {worst:.1f} mV after trim")
-    detector = analog.offset_mv(16, codes["trim_pd"])
+    detector = analog.trip_mv(16, codes["trim_pd"])
     limit = abs(analog.p["pd_residual_mv"]) + abs(analog.pd_step)
     checks.check(abs(detector) <= limit, f"the detector's comparator keeps {detector:.1f} mV after trim")
     checks.check(abs(error) < 0.06 * UI, f"a lane samples {error:.0f} ps from its bit centre")
@@ -308,7 +308,7 @@ async def f_offset_range(dut):
     checks = Checks(dut, "f_offset_range")
     params = params_for("typ")
     reach = abs(params["trim_step_mv"]) * 16
-    harness = await setup(dut, params, offsets_mv={3: reach + 30.0})
+    harness = await setup(dut, params, trips_mv={3: reach + 30.0})
     status = await harness.train()
     words = await harness.read(0x0D)
     timeout = await harness.read(TIMEOUT_OFFSET)
@@ -426,7 +426,7 @@ async def j_detector_trim(dut):
         analog.pd_best = balance
         codes = await trained(harness, checks, "typ")
         code = codes["trim_pd"]
-        detector = analog.offset_mv(16, code)
+        detector = analog.trip_mv(16, code)
         dut._log.info("detector code %d against a balance at %d, %.2f mV after trim", code, balance, detector)
         checks.check((code > 63) == (balance > 63), f"detector code {code} against a balance at {balance}")
         checks.check(abs(detector) <= limit, f"the detector's comparator keeps {detector:.1f} mV after trim")

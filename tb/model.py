@@ -144,7 +144,7 @@ def prbs7(count, state):
 class Analog:
     """Delays, comparators and the detector of the byte, from one block parameter file."""
 
-    def __init__(self, params, seed=1, offsets_mv=None, ctr_shift_ps=0.0):
+    def __init__(self, params, seed=1, trips_mv=None, ctr_shift_ps=0.0):
         self.p = check_params(params)
         self.rng = np.random.default_rng(seed)
         self.ctr_codes = np.asarray(params["ctr_delay"]["codes"], float)
@@ -160,13 +160,14 @@ class Analog:
         self.duty = float(params["duty_error_ps"])
         self.ctr_shift_ps = ctr_shift_ps
 
-        # untrimmed offsets: 8 even samplers, 8 odd, then the detector's comparator
+        # untrimmed trip points at code 16 (characterised as the input at which Q goes high): 8 even
+        # samplers, 8 odd, then the detector's comparator
         sigma = float(params["sampler_sigma_mv"])
         mean = float(params["sampler_offset_mv"])
         raw = mean + sigma * np.random.default_rng(seed + 1000).standard_normal(17)
         raw[list(NOMINAL)] = mean
-        if offsets_mv is not None:
-            for index, value in offsets_mv.items():
+        if trips_mv is not None:
+            for index, value in trips_mv.items():
                 raw[index] = value
         self.raw_mv = raw
         # in place, the detector's comparator is left with the characterised residual at its best code
@@ -197,13 +198,20 @@ class Analog:
     def strobe_ps(self, centre):
         return self.p["rx_amp_delay_ps"] + self.p["dqs_gate_delay_ps"] + self.ctr(centre)
 
-    def offset_mv(self, index, code):
+    def trip_mv(self, index, code):
+        """Input about VREF above which comparator index decides high (a sampler's Q, the detector's
+        late); a positive trim step raises it with code, as on the transistors."""
         if index == 16:
             return self.p["pd_residual_mv"] + self.pd_step * (code - self.pd_best)
         return self.raw_mv[index] + self.step * (code - 16)
 
     def noise_mv(self, count=None):
         return self.rng.normal(0.0, self.noise, count)
+
+
+def decide(input_mv, trip_mv, noise_mv=0.0):
+    """A comparator's decision, high where its input about VREF lies above its trip point."""
+    return (np.asarray(input_mv) + noise_mv - trip_mv > 0).astype(np.int64)
 
 
 def neighbours(lanes, step):

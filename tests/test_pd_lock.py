@@ -223,8 +223,8 @@ def trim_records(balance_code):
 
 
 def test_replay_trim_follows_the_records():
-    code, balances = pd_lock.replay_trim(trim_records(14.87))
-    assert code == 15
+    code, balances, out_of_range = pd_lock.replay_trim(trim_records(14.87))
+    assert code == 15 and not out_of_range
     assert balances[15][0] < 1.4e-3 * 0.13 < balances[15][1]
 
 
@@ -242,14 +242,14 @@ def test_replay_trim_refuses_a_short_or_long_run_and_a_residual_beyond_the_span(
     records = trim_records(14.2)
     with pytest.raises(pd_lock.BenchError):
         pd_lock.replay_trim(records + [dict(records[-1], word=len(records) + 1)])
-    with pytest.raises(pd_lock.BenchError, match="beyond"):
-        pd_lock.replay_trim(trim_records(160.0))
+    code, _, out_of_range = pd_lock.replay_trim(trim_records(160.0))
+    assert code == 127 and out_of_range
 
 
 def test_check_records_refuses_a_deck_that_differs_from_the_search():
     records = trim_records(14.87)
-    code, balances = pd_lock.replay_trim(records)
-    assert pd_lock.check_records(records, code, dict(balances))[0] == 15
+    code, balances, _ = pd_lock.replay_trim(records)
+    assert pd_lock.check_records(records, code, dict(balances))[:3:2] == (15, False)
     with pytest.raises(pd_lock.BenchError):
         pd_lock.check_records(records, 14, dict(balances))
     shifted = {key: (lo + 0.5e-3, hi + 0.5e-3) for key, (lo, hi) in balances.items()}
@@ -476,7 +476,7 @@ def test_check_hold_passes_en_after_the_release_and_refuses_it_before():
 
 def test_balance_reading_adds_the_bisected_offset_to_the_words_own_reading():
     records = trim_records(14.87)
-    code, balances = pd_lock.replay_trim(records)
+    code, balances, _ = pd_lock.replay_trim(records)
     values = np.zeros(pd_lock.TRIM_WORDS + 1)
     for record in records:
         values[record["word"]] = -5e-3 if record["code"] == code and record["stage"] else 9e-3

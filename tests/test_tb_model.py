@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.prbs import prbs7 as reference_prbs7
-from tb.model import (EDGE_FRACTION, LEVEL_MV, UI, Analog, Lines, check_params, load_params,
+from tb.model import (EDGE_FRACTION, LEVEL_MV, UI, Analog, Lines, check_params, decide, load_params,
                       package_value, prbs7, prbs7_steps)
 
 
@@ -129,16 +129,30 @@ def test_delay_tables_interpolate():
 
 
 def test_offsets_follow_the_trim_step_sign():
-    analog = Analog(params(), offsets_mv={3: 10.0})
-    assert analog.offset_mv(3, 16) == pytest.approx(10.0)
-    assert analog.offset_mv(3, 11) == pytest.approx(0.0)
+    analog = Analog(params(), trips_mv={3: 10.0})
+    assert analog.trip_mv(3, 16) == pytest.approx(10.0)
+    assert analog.trip_mv(3, 11) == pytest.approx(0.0)
     negative = params()
     negative["trim_step_mv"] = -2.0
     negative["pd_trim_step_mv"] = -1.0
-    analog = Analog(negative, offsets_mv={3: 10.0})
-    assert analog.offset_mv(3, 21) == pytest.approx(0.0)
-    assert analog.offset_mv(16, analog.pd_best) == pytest.approx(1.5)
+    analog = Analog(negative, trips_mv={3: 10.0})
+    assert analog.trip_mv(3, 21) == pytest.approx(0.0)
+    assert analog.trip_mv(16, analog.pd_best) == pytest.approx(1.5)
     assert analog.pd_best == 66
+
+
+def test_decisions_are_high_above_the_trip_point():
+    assert decide(5.0, 3.0) == 1
+    assert decide(3.0, 5.0) == 0
+    assert decide(3.0, 5.0, 2.5) == 1
+    assert list(decide(np.array([-1.0, 1.0]), np.array([0.0, 0.0]))) == [0, 1]
+
+
+def test_a_higher_code_turns_a_sampler_low_at_its_balance():
+    # trip point 10 mV at code 16 and 2 mV a code, so 0 mV at code 11
+    analog = Analog(params(), trips_mv={3: 10.0})
+    highs = [int(decide(0.0, analog.trip_mv(3, code))) for code in range(32)]
+    assert highs == [1] * 11 + [0] * 21
 
 
 def test_neighbour_edge_couples_with_its_sign():
@@ -202,23 +216,23 @@ def test_analog_copies_nothing_it_is_given():
 def test_lane_comparators_are_nominal():
     analog = Analog(params(), seed=7)
     for index in (0, 8):
-        assert analog.offset_mv(index, 16) == pytest.approx(-1.0)
-    assert analog.offset_mv(3, 16) != pytest.approx(-1.0)
+        assert analog.trip_mv(index, 16) == pytest.approx(-1.0)
+    assert analog.trip_mv(3, 16) != pytest.approx(-1.0)
     # -1 mV at code 67 (a sampler's code 16 with TQ and TH high) in steps of 1 mV
     assert analog.pd_best == 68
 
 
 def test_detector_comparator_takes_its_own_step_on_seven_bits():
-    analog = Analog(params(), offsets_mv={16: 10.0})
+    analog = Analog(params(), trips_mv={16: 10.0})
     assert analog.pd_best == 57
-    assert analog.offset_mv(16, 57) == pytest.approx(1.5)
-    assert analog.offset_mv(16, 59) == pytest.approx(3.5)
-    assert analog.offset_mv(16, 55) == pytest.approx(-0.5)
+    assert analog.trip_mv(16, 57) == pytest.approx(1.5)
+    assert analog.trip_mv(16, 59) == pytest.approx(3.5)
+    assert analog.trip_mv(16, 55) == pytest.approx(-0.5)
     # the samplers keep the 5-bit step
-    assert analog.offset_mv(3, 17) - analog.offset_mv(3, 16) == pytest.approx(2.0)
-    assert Analog(params(), offsets_mv={16: -25.0}).pd_best == 92
-    assert Analog(params(), offsets_mv={16: -70.0}).pd_best == 127
-    assert Analog(params(), offsets_mv={16: 80.0}).pd_best == 0
+    assert analog.trip_mv(3, 17) - analog.trip_mv(3, 16) == pytest.approx(2.0)
+    assert Analog(params(), trips_mv={16: -25.0}).pd_best == 92
+    assert Analog(params(), trips_mv={16: -70.0}).pd_best == 127
+    assert Analog(params(), trips_mv={16: 80.0}).pd_best == 0
 
 
 @pytest.mark.parametrize("name", ["trim_step_mv", "pd_trim_step_mv"])
