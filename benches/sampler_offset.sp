@@ -138,10 +138,10 @@ while stage lt 5
     continue
   end
 
-  * the logic's search with TRIM_INVERT clear, one read standing for all its decisions at a code;
-  * benches/offset_replay.py replays these records through the logic's search
+  * the logic's search with TRIM_INVERT clear, where a low decision asks for a lower code, one read
+  * standing for all its decisions at a code; benches/offset_replay.py replays these records
   echo "offset search $&code $&decision"
-  let lower = decision
+  let lower = not decision
 
   if stage eq 1
     if lower

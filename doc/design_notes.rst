@@ -44,7 +44,7 @@ Block characterisation
 
    Both delay tables must rise with code, and no step (ps a code between neighbouring table codes) may differ from the step next to it by more than a factor of 2. The characterisation refuses a run that breaks this rule, and ``python3 -m model.characterise --check FILE`` applies it to a parameter file.
 
-   The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
+   A sampler's offset in the parameter file is its trip point, the input about VREF at which Q goes high, and the model's comparators decide high above it. The trim step is the mean over the whole code range, (offset at 31 minus offset at 0)/31. The duty error is given at the centring code that puts the strobe mid-bit with the least latency, as the lane chooses it. The detector's residual is the comparator's threshold (its offset less the reset pedestal) after the nearest whole trim code, which is what an in-place trim leaves.
 
 Strobe latency limit
    The strobe's latency from the pad to the sampler clock is the sum of rx_amp, dqs_gate, ctr_delay and dsk_delay at code 16. ctr_code_limit in the parameter file is the largest centring code at which it stays below 8 UI (5,000 ps). Centring puts the latency half a UI past a whole number of UI, so the two centre solutions nearest the limit lie at 7.5 UI, where the second strobe edge of the burst samples bit 0, and at 8.5 UI, where the first edge after idle would have to, and that edge leaves the loaded centring line narrowed. The limit lies midway between them. A first version set it at 7.5 UI, which cut through the 7.5 UI solution itself, so at the slow corner no centre was left below it (the logic bench's training ended with NO_WINDOW, DQ0's centre at code 41 against a limit of 37). The figures below come from the committed parameter files (``python3 -m model.make_blocks``, schematic).
@@ -220,7 +220,7 @@ Lock bench circuit
    Every phase is taken at pd_core's pins by ``model.measure.detector_phases``. A word's reading is VINT − VREFPD 60 ps before its CMP rises at the pins, after every admitted sequence has ended and before the comparator's kick-back or RST act, and its decision is the latch 1.5 UI after CMP. Every transition placed must cross once at D, with the same delay from its source edge within a quarter UI and the sense placed, and every word must have one CMP, 16 UI after the one before.
 
 Trim
-   The gate opens with HOLD high and PRBS7 data on D. Word 0 is held in reset, and each later word gives one decision, which the control section reads from the latch 4 UI into the next word, where it also applies the next code and bench offset. The search is the logic's successive approximation over the comparator's seven bits from code 64, one word a bit at zero offset, a late decision keeping the bit. The resulting code (the centre) and then its neighbour, on the side to which the centre's balance points, are each bisected over ±8 mV in seven words from 0 V. The bench offset is a voltage source in series with INP, and a late decision puts the balance below the offset. Each balance is then known within 0.125 mV, on an interval whose ends are multiples of 0.125 mV, so the row's ±2 mV fall on interval ends. The code whose interval middle lies nearer 0 V is kept, and the centre stays on a tie or where the neighbour's interval ends on the span. This is the noiseless form of the logic's rule of keeping the neighbour only where its decisions balance better. The trim therefore always takes 21 words, so the words after it can be laid out before the run. The script replays the echoed decisions through its own copy of the search and refuses a run whose codes or offsets differ from it, or whose kept balance lies beyond the span.
+   The gate opens with HOLD high and PRBS7 data on D. Word 0 is held in reset, and each later word gives one decision, which the control section reads from the latch 4 UI into the next word, where it also applies the next code and bench offset. The search is the logic's successive approximation over the comparator's seven bits from code 64 with TRIM_INVERT clear, one word a bit at zero offset, a late decision keeping the bit. The script takes it from tb/offset_search.py, the logic's search in Python, which tests/test_offset_search.py holds to rdphy_offset in Icarus, and fills the deck's sense from it. The resulting code (the centre) and then its neighbour, on the side to which the centre's balance points, are each bisected over ±8 mV in seven words from 0 V. The bench offset is a voltage source in series with INP, and a late decision puts the balance below the offset. Each balance is then known within 0.125 mV, on an interval whose ends are multiples of 0.125 mV, so the row's ±2 mV fall on interval ends. The code whose interval middle lies nearer 0 V is kept, and the centre stays on a tie or where the neighbour's interval ends on the span. This is the noiseless form of the logic's rule of keeping the neighbour only where its decisions balance better. The trim therefore always takes 21 words, so the words after it can be laid out before the run. The script replays the echoed decisions through its own copy of the search and refuses a run whose codes or offsets differ from it, or whose kept balance lies beyond the span.
 
    The residual (pd_trim_residual) is the kept code's interval middle. The balance in VINT's terms is the mean reading of the kept code's seven bisection words plus that middle: with that offset at INP its decisions change, so with none they change where VINT − VREFPD reaches the balance before the compare. HOLD falls 12 UI into the last trim word, after its admit window has shut and before edge 15, and the next word takes the kept code and a zero offset 4 UI in, before its compare.
 
@@ -1880,7 +1880,7 @@ Review benches run time
    The three benches took 532 CPU s together at typical on the loaded machine before and 525 s after. deser and pd_timer ran the same simulation both times with the same figures, so their 8 s and 5 s more are the load's noise. From the quiet figures above (270 to 335 s) the cut of about 35% of dqs_gate's time brings them to about 250 to 315 s, so at typical they are at or just above the 300 s budget, and deser and pd_timer, nearly 90% of the time, were not cut.
 
 Sampler offset bench run time
-   A sample runs 18 transients of 2.3 ns: five bisections of the raw offset at code 16, five successive-approximation decisions, one or two refinement decisions and six bisections of the offset after trim (ten more when that search has to widen). Each transient's operating point failed its direct Newton solve and fell back to dynamic gmin stepping, and 18 operating points alone took 2.3 CPU s against 1.2 s when the direct attempt was skipped, with node voltages equal within 1e-9 relative. The deck so sets ``.option noopiter``. Over 30 mismatch samples at typical every trim code, raw offset and offset after trim came out the same (−9.943 to +7.076 mV mean ± 3σ in both runs, ``signoff sim signoff/rdphy.toml sampler_offset --corner typ --out DIR``, schematic). Run side by side on the loaded machine, samples 1 to 10 took 9.73 CPU s a sample before and 8.52 s after (−12%). The earlier fault runs took 6.0 to 6.7 s a sample on a quieter machine, so a sample now costs about 5.3 to 5.9 s, inside its 8 s budget, and the trim-leg fault's 90 samples about 8 to 9 CPU minutes.
+   A sample runs 18 transients of 2.3 ns: five bisections of the raw offset at code 16, five successive-approximation decisions, the centre's and its neighbour's decisions and six bisections of the offset after trim (ten more when that search has to widen). Each transient's operating point failed its direct Newton solve and fell back to dynamic gmin stepping, and 18 operating points alone took 2.3 CPU s against 1.2 s when the direct attempt was skipped, with node voltages equal within 1e-9 relative. The deck so sets ``.option noopiter``. Over 30 mismatch samples at typical every trim code, raw offset and offset after trim came out the same (−9.943 to +7.076 mV mean ± 3σ in both runs, ``signoff sim signoff/rdphy.toml sampler_offset --corner typ --out DIR``, schematic). Run side by side on the loaded machine, samples 1 to 10 took 9.73 CPU s a sample before and 8.52 s after (−12%). The earlier fault runs took 6.0 to 6.7 s a sample on a quieter machine, so a sample now costs about 5.3 to 5.9 s, inside its 8 s budget, and the trim-leg fault's 90 samples about 8 to 9 CPU minutes.
 
    Reading each decision at 1.8 to 1.9 ns, before the precharge, instead of at 2.2 to 2.3 ns saved no measurable time and moved the third sample's offset by one bisection step (−3.375 to −3.625 mV), because a decision near the threshold resolves late, so the read stays late in the hold. KLU gave the same figures with no clear gain.
 
@@ -2324,6 +2324,9 @@ Close word decided early at slow
 
 Offset search and the code copy
    With the offset search evaluating one comparator a clk cycle, its 16 cycles overlapped the opening of the gate for the next read, so only the codes already evaluated reached the samplers and the other seven odd samplers were measured again at their old code. The search ended 13 to 19 mV off on those samplers, and the data words still passed because the eye is far larger. Codes are now copied, and the next read issued, only once an evaluation is complete, and the logic bench checks every trimmed residual against one trim step.
+
+Offset search sense
+   With TRIM_INVERT clear, the setting that the datasheet gives for training, the logic cleared a bit on a majority of high decisions, while a higher trim code raises the trip point of the transistor sampler and of the detector's comparator at every corner. Every search on the transistors therefore ran to a range end. The model hid this. It decided high where the input plus the characterised trip point was positive, which reversed the trip point's sign, and its bench chose TRIM_INVERT from the sign of the model's step. The transistor benches searched in the transistors' own sense, not the logic's. With the logic's search at TRIM_INVERT clear on transistor decisions under CAL (``signoff sim signoff/rdphy.toml sampler_offset --corner typ,slow,fast``, schematic), all 30 mismatch samples at each corner ended one-sided at code 0 or 31 (12 and 18 at typ, 13 and 17 at slow, 11 and 19 at fast), with offsets after trim from −80.1 to +68.1 mV at typ. The detector's in-place trim (``signoff sim signoff/rdphy.toml pd_trim --corner typ,slow,fast``, pd_core extracted) ended at code 0, 127 and 0 at typ, slow and fast. In the logic bench, with the model deciding in the transistors' sense, training ended in OFFSET_RANGE at typ, slow and fast with sampler offsets of up to 140 mV after trim. The logic now clears a bit on a majority of low decisions with TRIM_INVERT clear, the model decides high above the trip point, and the logic bench trains with TRIM_INVERT clear. The model's trip points and steps keep their values, and training on the model (``python3 -m tb.train``) finds the same trim codes as before at typ, slow and fast. Each trimmed residual now enters the decisions with its own sign, so the sweep's window edges moved a little: at slow the centre is 41 against 40 and the phase trim 24 against 25, and at fast one deskew and one sampler trim code moved by one.
 
 Training at slow finds no centre below the latency limit
    With LIMIT written from ctr_code_limit (37 at slow), training on the slow parameter file ends in NO_WINDOW (``python3 -m tb.train --params tests/cases/blocks_slow.json``, model). The sweep finds DQ0's window from code 11 to 71 and the next window from code 74, so one UI is 63 codes and DQ0's centre is at 41. The window below it would be centred at -22. Training accepts a centre from MIN_CENTRE (24) up to the limit less the range guard (29, exclusive), so the only centre lies 13 codes above the highest code that training accepts (28). The whole range below the limit is 368 ps, about 0.6 UI, because the strobe's latency is already 4,315 ps (6.9 UI) at code 0. At code 41 the latency is 4,723 ps (7.56 UI), just past the 7.5 UI that the limit is drawn at, and bit 0 is still taken by sample 1 there. On a copy of the logic that ignores LIMIT, training at slow ends at code 41 with error-free words. The logic was not changed. The limit was moved to 8 UI instead (see Strobe latency limit), which puts it at 68 at slow, and training there now ends DONE at code 41, with case a passing at every parameter set.

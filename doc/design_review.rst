@@ -291,6 +291,11 @@ The lock bench, the reset rebuild and the integrator's waveforms of a clean CI r
      - fixed
      - The detector's comparator has a 7-bit trim, a half-weight and a quarter-weight leg below bit 0 of the sampler's own trim, which the samplers tie high. Its steps about mid-code are at most 1.41 mV at every corner, and the logic searches seven bits for it.
      - Row pd_trim_step from bench pd_trim at every corner (at most 3 mV), with pd_trim_residual, and the characterised steps (pd_trim_step_mv, pd_trim_step_max_mv) of the model bench.
+   * - L36
+     - Trained with TRIM_INVERT clear, as documented, every transistor comparator's offset search ended at a range end.
+     - fixed
+     - The logic lowers a code on low decisions, and the model decides high above the trip point.
+     - Rows trim_range_end and pd_trim_range_end.
    * - m12
      - pd_timer's release margin at slow had not been measured since the admit chain was mended.
      - measured

@@ -69,17 +69,19 @@ module rdphy_offset
   wire [15:0] lane_samples = lane[2] ? high_lanes : low_lanes;
   wire [7:0] lane_newer = lane_samples[7:0];
   wire [7:0] lane_older = lane_samples[15:8];
+  // a decision asks for a lower code where it is low, because a higher code raises the
+  // comparators' trip point, and where it is high with invert set
   logic [7:0] valid;
   logic [7:0] decision;
   always_comb begin
     for (int k = 0; k < 4; k++) begin
-      decision[k] = lane_newer[2 * k + int'(odd)] != invert;
-      decision[4 + k] = lane_older[2 * k + int'(odd)] != invert;
+      decision[k] = lane_newer[2 * k + int'(odd)] == invert;
+      decision[4 + k] = lane_older[2 * k + int'(odd)] == invert;
     end
     valid = {{4{older_valid && !detector}}, {4{newer_valid && !detector}}};
     if (detector) begin
       valid = {7'b0, pd_valid};
-      decision = {7'b0, pd_late != invert};
+      decision = {7'b0, pd_late == invert};
     end
   end
 

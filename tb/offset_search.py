@@ -35,10 +35,11 @@ class Search:
         return self.phase == "done"
 
     def lowering(self, high):
-        """Decisions that ask for a lower code."""
+        """Decisions that ask for a lower code: the low ones, because a higher code raises the
+        comparator's trip point, or the high ones with invert."""
         if high != int(high) or not 0 <= high <= self.decisions:
             raise RangeError(f"{high} high decisions of {self.decisions}")
-        return self.decisions - high if self.invert else high
+        return high if self.invert else self.decisions - high
 
     def record(self, high):
         if self.done:

@@ -20,47 +20,47 @@ def graded(centre, slope, top=32):
 
 
 def test_known_codes():
-    code, fail, history = search(lambda code: trip_at(11)[code], invert=True)
+    code, fail, history = search(lambda code: trip_at(11)[code], invert=False)
     assert (code, fail) == (10, False)
     assert [c for c, _ in history] == [16, 8, 12, 10, 11, 10, 11]
 
 
 def test_sense_follows_invert():
     # the same comparator drives the other sense to a range end
-    code, fail, _ = search(lambda code: trip_at(11)[code], invert=False)
+    code, fail, _ = search(lambda code: trip_at(11)[code], invert=True)
     assert (code, fail) == (31, True)
-    code, fail, _ = search(lambda code: trip_at(20)[code], invert=False)
+    code, fail, _ = search(lambda code: trip_at(20)[code], invert=True)
     assert (code, fail) == (0, True)
-    code, fail, _ = search(lambda code: DECISIONS - trip_at(20)[code], invert=False)
+    code, fail, _ = search(lambda code: DECISIONS - trip_at(20)[code], invert=True)
     assert (code, fail) == (19, False)
 
 
 def test_range_ends():
-    assert search(lambda code: 0, invert=True)[:2] == (0, True)
-    assert search(lambda code: DECISIONS, invert=True)[:2] == (31, True)
-    assert search(lambda code: 0, invert=True, detector=True)[:2] == (0, True)
-    assert search(lambda code: DECISIONS, invert=True, detector=True)[:2] == (127, True)
+    assert search(lambda code: 0, invert=False)[:2] == (0, True)
+    assert search(lambda code: DECISIONS, invert=False)[:2] == (31, True)
+    assert search(lambda code: 0, invert=False, detector=True)[:2] == (0, True)
+    assert search(lambda code: DECISIONS, invert=False, detector=True)[:2] == (127, True)
 
     # a balance at the end code itself is not one-sided
-    code, fail, _ = search(lambda code: 32 if code == 0 else 0, invert=True)
+    code, fail, _ = search(lambda code: 32 if code == 0 else 0, invert=False)
     assert (code, fail) == (0, False)
 
 
 def test_neighbour_nearer_balance():
     # centre 11 reads 40 high of 64 and its neighbour 12 reads 30, nearer balance, so 12 is kept
     profile = [DECISIONS] * 11 + [40, 30] + [0] * 19
-    code, fail, history = search(lambda code: profile[code], invert=True)
+    code, fail, history = search(lambda code: profile[code], invert=False)
     assert history[-2:] == [(11, 40), (12, 30)]
     assert (code, fail) == (12, False)
     # with the distances the other way round the centre is kept
     profile = [DECISIONS] * 11 + [34, 20] + [0] * 19
-    code, fail, history = search(lambda code: profile[code], invert=True)
+    code, fail, history = search(lambda code: profile[code], invert=False)
     assert history[-2:] == [(11, 34), (12, 20)]
     assert (code, fail) == (11, False)
 
 
 def test_detector_starts_at_64():
-    code, fail, history = search(lambda code: trip_at(100, 128)[code], detector=True, invert=True)
+    code, fail, history = search(lambda code: trip_at(100, 128)[code], detector=True, invert=False)
     assert history[0][0] == 64 and (code, fail) == (99, False)
     assert len(history) == 9
 
