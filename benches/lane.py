@@ -49,6 +49,7 @@ MATCH_CODE = 16
 DECISION_DELAY = 4 * UI
 
 OPERATING_POINT_FAILURE = "The operating point could not be simulated"
+TRANSIENT_OP = "Transient op started"
 
 
 class BenchError(RuntimeError):
@@ -81,10 +82,13 @@ def run_ngspice(folder, deck_text, name="run"):
     return log, spent
 
 
-def operating_point_deck(deck):
-    """The lane deck cut to its operating point under Sparse, written to op.raw in ASCII."""
+def operating_point_deck(deck, klu=False):
+    """The lane deck cut to its operating point, under Sparse written to op.raw in ASCII, or under
+    KLU as a probe that writes nothing."""
     lines = deck.splitlines()
-    changes = {"option klu": [], "save ": [], "wrdata ": [], "tran ": ["op", "set filetype=ascii", "write op.raw all"]}
+    changes = {"save ": [], "wrdata ": [], "tran ": ["op"] if klu else ["op", "set filetype=ascii", "write op.raw all"]}
+    if not klu:
+        changes["option klu"] = []
     result = []
     for line in lines:
         starts = [start for start in changes if line.startswith(start)]
@@ -95,6 +99,16 @@ def operating_point_deck(deck):
     if changes:
         raise BenchError("the lane deck has no line starting " + ", ".join(repr(start) for start in changes))
     return "\n".join(result) + "\n"
+
+
+def klu_point_found(log, code):
+    """Whether the KLU probe found the operating point by Newton, gmin or source stepping.
+
+    ngspice's last resort, a transient from zero, is refused: in the lane's transient at slow
+    with centring code 41 it ran for over an hour without ending, where the probe's own ended in
+    under a minute.
+    """
+    return code == 0 and TRANSIENT_OP not in log and OPERATING_POINT_FAILURE not in log and not spice.failures(log)
 
 
 def initial_conditions(raw_text):
@@ -667,28 +681,33 @@ def lane_run(env, channel, codes, name):
     The times are the ngspice processes' CPU seconds and ngspice's own analysis and transient
     times, which ngspice 45 counts as elapsed time.
 
-    Where KLU finds no operating point, which latches without a defined DC state can cause,
-    the operating point is solved under Sparse and the KLU transient starts from it (uic).
+    A probe cut to the operating point runs under KLU first. Where it finds none without
+    ngspice's transient from zero, which latches without a defined DC state can cause, the
+    operating point is solved under Sparse and the KLU transient starts from it (uic).
     """
     folder = Path(env["SIGNOFF_DIR"]) / name
     probes = "probes.txt"
     deck, stimulus = lane_deck(env, channel, codes, probes)
-    try:
-        log, spent = run_ngspice(folder, deck)
-        extra = 0.0
-        extra_cpu = 0.0
-        fallback = 0
-    except OperatingPointError as failure:
+    probe_log, probe_code, extra_cpu = spice.run(folder, operating_point_deck(deck, klu=True), "probe")
+    extra = spice.analysis_seconds(probe_log)
+    fallback = int(not klu_point_found(probe_log, probe_code))
+    if not fallback:
+        try:
+            log, spent = run_ngspice(folder, deck)
+        except OperatingPointError as failure:
+            extra += spice.analysis_seconds(failure.log)
+            extra_cpu += failure.cpu
+            fallback = 1
+    if fallback:
         op_log, op_cpu = run_ngspice(folder, operating_point_deck(deck), "op")
-        extra = spice.analysis_seconds(failure.log) + elapsed_seconds(op_log)[0]
-        extra_cpu = failure.cpu + op_cpu
+        extra += elapsed_seconds(op_log)[0]
+        extra_cpu += op_cpu
         (folder / "initial.spice").write_text(initial_conditions((folder / "op.raw").read_text()))
         started = deck.replace("\n.control\n", "\n.include initial.spice\n.control\n", 1)
         started, count = re.subn(r"^tran 20p (\S+)$", r"tran 20p \1 0 20p uic", started, flags=re.MULTILINE)
         if count != 1:
             raise BenchError("the lane deck has no single tran line")
         log, spent = run_ngspice(folder, started)
-        fallback = 1
     wave = measure.read_wrdata(folder / probes, PROBES)
     total, transient = elapsed_seconds(log)
     return wave, stimulus, (spent + extra_cpu, total + extra, transient, *transient_counts(log)), fallback

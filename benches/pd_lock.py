@@ -46,7 +46,7 @@ OFFSET_SPAN = 8e-3
 TRIM_WORDS = SEARCH_STEPS + 2 * OFFSET_STEPS
 
 # whether a late decision asks the logic's search for a lower code, at the documented TRIM_INVERT
-LATE_LOWERS = offset_search.Search(detector=True).lowering(offset_search.DECISIONS) > 0
+LATE_LOWERS = offset_search.Search(detector=True, invert=offset_search.TRIM_INVERT).lowering(1) == 1
 
 LOGIC = settle.logic_parameters()
 ADMITTED = range(LOGIC["ADMIT_FIRST"], LOGIC["ADMIT_LAST"] + 1)

@@ -2450,6 +2450,9 @@ Logic size
 Lane operating point with trained codes
    With the trained codes, KLU found no operating point for the lane at the fast corner (centring 101, phase trim 21) and later at the slow corner (centring 41, phase trim 29, trims 15): dynamic and true gmin stepping, source stepping and the transient operating point all failed, and the singular nodes reported first lie in pd_core's latches on the static detector clock. Small changes moved the failure between corners. At fast, the seven whole deskew cells of the first lane converged in 1,404 iterations where the input stages with their drivers' drains on a node of their own did not, the drains on their rails converged only with a 1 nA current tolerance (3,285 iterations), and at the default 1 pA they failed. Under Sparse 1.3 the same decks converged by source stepping (96 CPU seconds at fast, 110 at slow). Handed to KLU as nodesets, the Sparse solution still failed at slow. Where KLU fails, the bench now solves the operating point under Sparse and starts the KLU transient from it (uic, with an initial condition on every node inside a subcircuit), and counts the CPU time of all three runs (op_fallback = 1). Top-level nodes (pads, channel, sources) cannot take an initial condition under KLU and settle in the first 1.5 ns, while the gate is still shut or just opened on a parked strobe. This works around the failure and does not mend it. As in the note on slow and cold above, latches without a defined DC state are the likely cause.
 
+Lane transient op without an end at slow
+   With the model's comparators deciding in the transistors' sense, training at slow found centring code 41 and phase trim 24, and KLU's Newton, gmin and source stepping found no operating point for that lane. ngspice then went on to its transient from zero, which inside the lane's ``tran`` ran for over 60 minutes without ending, so the clean CI run lost every lane row at slow. The same deck cut to ``op`` gave up in its own transient from zero after 42 s. The bench now probes KLU's operating point with the deck cut to ``op`` (probe.sp), and where the probe needs the transient from zero or fails, it takes the Sparse operating point and starts the KLU transient from it, as above. The probe's CPU time counts in the lane's.
+
 Behavioural drivers extrapolated past their last point
    The first lane run with behavioural drivers ended with DQ at −8.8 V at the receiver from 126 ns on, through the last bits and the postamble of the second pair, because pwl() continues its last segment beyond its last point. It still read 0 errors, because that segment fell toward a zero. Each driver waveform now ends on a hold point past the stop time, and a test reads it back from the deck.
 

@@ -177,9 +177,9 @@ class Byte:
         opening["deskew"] = np.array([self.a.dsk(field(codes["deskew_code"], lane)) for lane in range(LANES)])
         opening["phase"] = self.a.dsk(codes["phase_code"])
         opening["trip_even"] = np.array([self.a.trip_mv(lane, field(codes["trim_even"], lane))
-                                           for lane in range(LANES)])
+                                         for lane in range(LANES)])
         opening["trip_odd"] = np.array([self.a.trip_mv(LANES + lane, field(codes["trim_odd"], lane))
-                                          for lane in range(LANES)])
+                                        for lane in range(LANES)])
         return opening
 
     def decision(self, word):

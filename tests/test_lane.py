@@ -556,6 +556,21 @@ def test_operating_point_deck_drops_klu_and_the_transient():
         lane.operating_point_deck(deck.replace("option klu\n", ""))
 
 
+def test_probe_deck_keeps_klu_and_writes_nothing():
+    deck = "title\n.control\noption klu\nsave v(a)\ntran 20p 1n\nwrdata p.txt v(a)\nrusage all\n.endc\n.end\n"
+    lines = lane.operating_point_deck(deck, klu=True).splitlines()
+    assert lines == ["title", ".control", "option klu", "op", "rusage all", ".endc", ".end"]
+
+
+def test_klu_point_needs_newton_gmin_or_source_stepping():
+    found = "Doing analysis at TEMP = 105.000000\nUsing KLU as Direct Linear Solver\nTotal analysis time (seconds) = 3.1\n"
+    assert lane.klu_point_found(found, 0)
+    assert not lane.klu_point_found(found, 1)
+    assert not lane.klu_point_found(found + "Note: Transient op started\nNote: Transient op finished successfully\n", 0)
+    assert not lane.klu_point_found(found + lane.OPERATING_POINT_FAILURE + "\n", 0)
+    assert not lane.klu_point_found(found + "doAnalyses: OP:  Timestep too small\n", 0)
+
+
 def edge(time, centre, width):
     """A smooth edge from -0.3 to +0.5 through zero, curved on both sides."""
     return 0.4 * np.tanh((time - centre) / width) + 0.1 - 0.1 * np.exp(-((time - centre) / width) ** 2)

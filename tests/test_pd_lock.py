@@ -176,6 +176,12 @@ def test_trim_search_stays_on_a_tie():
     assert balances[14][1] <= 0
 
 
+def test_deck_searches_in_the_sense_of_the_script():
+    # a comparator that is always late runs the search to code 0 only where late lowers the code
+    assert pd_lock.LATE_LOWERS == (pd_lock.trim_search(lambda code, offset: 1)[0] == 0)
+    assert not pd_lock.LATE_LOWERS
+
+
 def test_trim_search_reports_a_one_sided_end():
     code, _, _, out_of_range = pd_lock.trim_search(lambda code, offset: 1)
     assert code == 127 and out_of_range

@@ -131,7 +131,7 @@ ngspice 45, xschem, KLayout, Magic, netgen, Icarus Verilog 13, Verilator, Yosys 
 | benches/ | ngspice decks, the characterisation decks (char_*), the lane bench script |
 | model/ | channel model and vector fit, block characterisation, statistical eye, centring settle, model-to-lane comparison, PRBS and waveform measurements (Python) |
 | rtl/ | the logic in SystemVerilog, its file list and lint waivers |
-| tb/ | the cocotb logic bench with its model of the analog side, the training entry point and the reset test |
+| tb/ | the cocotb logic bench with its model of the analog side, the training entry point, the reset test and the logic's offset search in Python for the transistor benches |
 | layout/ | the KLayout script that draws pd_core, its LEF pin reader and the plot script |
 | flow/ | the OpenROAD flow of the logic: its Tcl script, configuration, constraints, hooks and report reader |
 | signoff/ | signoff configurations (rdphy.toml of kind models, pd_core.toml of kind analog), the locked limits and the pending list |
