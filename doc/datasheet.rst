@@ -577,7 +577,7 @@ The codes trained on the model for the lane in the last clean CI run were as bel
      - fast
    * - centring
      - 48
-     - 40
+     - 41
      - 100
    * - DQ0 deskew
      - 16
@@ -585,7 +585,7 @@ The codes trained on the model for the lane in the last clean CI run were as bel
      - 16
    * - phase trim
      - 23
-     - 25
+     - 24
      - 21
    * - even and odd trims (5 bits), detector trim (7 bits)
      - 16, 16, 66
@@ -625,19 +625,19 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
    * - sampling margin at the sampler input (sampling_margin)
      - ≥ 125 ps at slow
      - 291.7 ps
-     - 279.8 ps
+     - 296.1 ps
      - 291.9 ps
      - lane
    * - model against the lane's eye, larger error (model_agreement)
      - ≤ 20%
      - 0.4%
-     - 0.4%
+     - 0.3%
      - 0.5%
      - lane and model
    * - receive energy per DQ bit, shares included (energy_per_bit, stretch)
      - ≤ 3 pJ/bit at typ
      - 1.05 pJ/bit
-     - 0.94 pJ/bit
+     - 0.90 pJ/bit
      - 1.24 pJ/bit
      - lane
    * - phase-detector lock from eye centre at densities 0.05, 0.1, 0.2, 0.35, 0.5 (pd_lock)
@@ -652,6 +652,18 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - −12.3 to +10.5 mV
      - −12.3 to +8.0 mV
      - schematic
+   * - samplers whose offset search, the logic's with TRIM_INVERT clear, ends one-sided at a range end (trim_range_end)
+     - 0 of 30
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - detector comparator's in-place trim ending one-sided at a range end, the logic's search with TRIM_INVERT clear (pd_trim_range_end)
+     - 0
+     - 0
+     - 0
+     - 0
+     - pd_core extracted, comparator schematic
    * - largest deskew step (deskew_step)
      - ≤ 20 ps
      - 11.7 ps
@@ -763,13 +775,13 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
    * - detector clock's mean phase less the characterised zero in the lane (pd_phase_zero)
      - ±10 ps
      - −17.9 ps (missed)
-     - −36.9 ps (missed)
+     - −31.4 ps (missed)
      - −8.2 ps
      - lane
    * - detector phase spread between clock edges and data senses in the lane (pd_phase_spread)
      - ≤ 10 ps
      - 45.3 ps (missed)
-     - 31.3 ps (missed)
+     - 29.1 ps (missed)
      - 18.8 ps (missed)
      - lane
    * - runt pulses at the gate output, EN across a strobe period (gate_runts)
@@ -823,15 +835,15 @@ Lane figures
      - fast
    * - sampling margin, left and right (ps)
      - 291.7, 302.5
-     - 279.8, 314.3
+     - 296.1, 298.2
      - 291.9, 295.6
    * - eye at the sampler input, lane then model, height (mV) and width (ps)
      - 400.8, 621 and 399.1, 622
-     - 400.6, 610 and 399.1, 611
+     - 400.2, 610 and 399.1, 611
      - 401.3, 610 and 399.1, 611
    * - sampling clock duty error, mean (least to most) (ps)
      - −28.2 (−33.6 to −23.9)
-     - −22.5 (−25.7 to −19.4)
+     - −21.5 (−24.2 to −18.7)
      - −23.5 (−28.3 to −16.6)
    * - strobe latency, pad to sampling edge (UI)
      - 5
@@ -839,7 +851,7 @@ Lane figures
      - 4
    * - detector words early and late, lane (model)
      - 0, 8 (4, 4)
-     - 1, 7 (3, 5)
+     - 3, 5 (3, 5)
      - 0, 8 (3, 5)
 
 The margin is the least distance of a sampling edge at the sampler's clock pin from a crossing of DQ0 with VREF at the sampler input, without the sampler's own aperture. Energy is counted over the data part of each burst, with DQ0's own supply in full and the strobe, detector and reference supplies divided by eight. The eye is read over exactly the lane's data bits, on the lane's waveform and on the model's noiseless response to the same driver patterns. The duty error is the sampler clock's high time less 625 ps. The detector's decisions are read per detector word as the logic reads them.
@@ -974,17 +986,17 @@ The logic (rdphy_ctrl) is taken through the stock ihp-sg13g2 platform of OpenROA
    * - Figure
      - Value
    * - cells (with clock tree, repair and hold buffers)
-     - 9,140
+     - 9,057
    * - standard-cell area (fill and antenna diodes not counted)
-     - 180,446 µm²
+     - 180,814 µm²
    * - worst setup slack, slow and fast
      - 0.000 ns and 0.000 ns (latches that borrow within their limit)
    * - worst hold slack, slow and fast
-     - +0.195 ns and +0.084 ns (hold repair margin 0.1 ns)
+     - +0.225 ns and +0.075 ns (hold repair margin 0.1 ns)
    * - detailed router violations
      - 0
    * - CPU time and wall time of the flow
-     - 1,394 s and 411 s (in the clean CI run, beside the other benches)
+     - 1,192 s and 382 s (in the clean CI run, beside the other benches)
 
 clk is 10 ns and rclk, DQ0's RCLK, 5 ns. The eight groups and DEC are constrained within 1.0 ns either side of rclk rising at the ports, which holds a lane's Q-to-RCLK spread of 0.25 ns and the lanes' RCLK spread of at most the deskew range with more than twice that to spare. The byte's floorplan must keep the eight RCLK and group routes within 0.3 ns of each other. The groups enter latches that shut on rclk falling. Crossings between clk and rclk are bounded as data paths, and the write pointer's Gray bits must reach their synchroniser within one rclk period. The code outputs, GATE_EN, CAL and HOLD leave 5 ns of the clk period to the analog side, because they move only while the gate is shut.
 
@@ -1088,4 +1100,4 @@ pd_core's p1 enable reaches its gate 883, 621 and 451 ps after edge 15 at slow, 
 
 The sampling clock's duty error is −22 to −28 ps in the lane against the plan's 10 ps, and the model and the timing budget carry it. rx_amp's duty error with one input static, as in the detector's data path, is 30 ps at slow and 50 ps at ss, 1.14 V, 0 °C. dqs_gate takes 243 ps at slow against the plan's 120 ps, and the sampler's clock to Q is 636 ps at slow against 300 ps, which the 8 UI preamble and the deserialiser's one-period capture absorb. The sampler's trim step is 3.5 to 8.4 mV a code on average over its range and 2.3 to 5.1 mV near mid-code, against the plan's 2.5 mV, and the offset after trim still meets its row. The detector's comparator has its own seven-bit trim with steps of at most 1.41 mV. The deskew range at fast is 216 ps and the centring range 1339 ps, against the plan's 230 ps and 1450 ps, while the specification's 200 ps and 625 ps are met. The delays bench measures every step of centring section 1 and every carry, not all 256 codes.
 
-At ss, 1.14 V, 0 °C, inside the specification's range but not a locked corner, the lane finds no operating point through its bench with the odd sampler's trim at 19. The circuit has a valid state there, and a lane with the trims loaded after the operating point carried 128 bits with no error and 278.5 ps of margin. At the same crossing the sampler leaves 3 of 21 reads within about 10 mV of its trip point undecided in the half period, so an offset search there can end anywhere within about ±10 mV. Where KLU finds no operating point for the lane at a locked corner (at fast in the last clean CI run), the bench starts its transient from the operating point that the Sparse solver finds.
+At ss, 1.14 V, 0 °C, inside the specification's range but not a locked corner, the lane finds no operating point through its bench with the odd sampler's trim at 19. The circuit has a valid state there, and a lane with the trims loaded after the operating point carried 128 bits with no error and 278.5 ps of margin. At the same crossing the sampler leaves 3 of 21 reads within about 10 mV of its trip point undecided in the half period, so an offset search there can end anywhere within about ±10 mV. Where KLU finds the lane's operating point only through ngspice's transient from zero, or not at all (at slow in the last clean CI run), the bench starts its transient from the operating point that the Sparse solver finds.

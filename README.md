@@ -18,15 +18,17 @@ The logic (rtl/, SystemVerilog) trains the byte over read bursts: it trims the o
 
 ## Results
 
-Every figure below comes from the clean CI run of the commit that narrowed the detector's word window, gave its comparator a 7-bit trim and mended the held words' pedestal (`.ci/run` on a fresh clone alone on the 8-core machine, HOME unset, `signoff run` on signoff/rdphy.toml and signoff/pd_core.toml) unless its row says otherwise. pd_core is drawn by a KLayout script and every bench that holds it simulates its extracted netlist (wiring capacitance only); the other blocks are schematic netlists with estimated wire loads. At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes that the logic found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling and one gate close and reopen in a 49 UI gap. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient. Figures marked model are estimates from the statistical model, with 2 ps rms random jitter and the sampler's input noise from its .noise run (0.86, 0.86 and 0.84 mV rms at typ, slow and fast).
+Every figure below comes from the clean CI run of the commit that probes the lane's operating point, after the logic's offset search was made to train the present comparators with TRIM_INVERT clear (`.ci/run` on a fresh clone alone on an 8-core machine, HOME unset, `signoff run` on signoff/rdphy.toml and signoff/pd_core.toml) unless its row says otherwise. pd_core is drawn by a KLayout script and every bench that holds it simulates its extracted netlist (wiring capacitance only); the other blocks are schematic netlists with estimated wire loads. At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file, and runs the transistor lane with the codes that the logic found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling and one gate close and reopen in a 49 UI gap. A short run like this proves no low error rate, and ngspice's devices are noiseless in transient. Figures marked model are estimates from the statistical model, with 2 ps rms random jitter and the sampler's input noise from its .noise run (0.86, 0.86 and 0.84 mV rms at typ, slow and fast).
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, transistor lane, trained codes | 0 | 0 of 128 | 0 of 128 | 0 of 128 | schematic, pd_core extracted |
-| sampling margin at the sampler input | ≥ 125 ps (slow) | 291.7 ps | 279.8 ps | 291.9 ps | schematic, pd_core extracted |
-| model against the lane's eye, larger error | ≤ 20% | 0.4% | 0.4% | 0.5% | model and schematic, pd_core extracted |
-| energy per DQ bit, shares included (stretch) | ≤ 3 pJ/bit (typ) | 1.05 pJ/bit | 0.94 pJ/bit | 1.24 pJ/bit | schematic, pd_core extracted |
+| sampling margin at the sampler input | ≥ 125 ps (slow) | 291.7 ps | 296.1 ps | 291.9 ps | schematic, pd_core extracted |
+| model against the lane's eye, larger error | ≤ 20% | 0.4% | 0.3% | 0.5% | model and schematic, pd_core extracted |
+| energy per DQ bit, shares included (stretch) | ≤ 3 pJ/bit (typ) | 1.05 pJ/bit | 0.90 pJ/bit | 1.24 pJ/bit | schematic, pd_core extracted |
 | sampler offset after trim, mean ± 3σ of 30 samples | within ±15 mV | −9.7 to +6.6 mV | −12.3 to +10.5 mV | −12.3 to +8.0 mV | schematic |
+| samplers whose offset search, as the logic runs it with TRIM_INVERT clear, ends one-sided at a range end (own row) | 0 of 30 | 0 | 0 | 0 | schematic |
+| detector comparator's in-place trim ending one-sided at a range end, logic's search with TRIM_INVERT clear (own row) | 0 | 0 | 0 | 0 | pd_core extracted, comparator schematic |
 | deskew step, largest | ≤ 20 ps | 11.7 ps | 16.4 ps | 8.3 ps | schematic |
 | deskew range | ≥ 200 ps | 296 ps | 394 ps | 216 ps | schematic |
 | centring range | ≥ 625 ps | 1860 ps | 2512 ps | 1339 ps | schematic |
@@ -42,18 +44,18 @@ Every figure below comes from the clean CI run of the commit that narrowed the d
 | VINT's move over the half UI before the reading, lone transition at boundary 9 (own row) | ≤ 0.5 mV | 0.049 mV | 0.163 mV | 0.043 mV | pd_core extracted |
 | reset switch off before boundary 0's p1 reaches VINT (own row) | > 0 ps | 125.8 ps | 162.2 ps | 90.0 ps | pd_core extracted |
 | charge left on VINT at the next compare (own row) | ≤ 5% | 1.0% | 3.6% | 0.8% | pd_core extracted |
-| lane: detector clock's mean phase less the characterised zero (own row) | ±10 ps | −17.9 ps (open) | −36.9 ps (open) | −8.2 ps | schematic, pd_core extracted |
-| lane: detector phase spread between clock edges and data senses (own row) | ≤ 10 ps | 45.3 ps (open) | 31.3 ps (open) | 18.8 ps (open) | schematic, pd_core extracted |
+| lane: detector clock's mean phase less the characterised zero (own row) | ±10 ps | −17.9 ps (open) | −31.4 ps (open) | −8.2 ps | schematic, pd_core extracted |
+| lane: detector phase spread between clock edges and data senses (own row) | ≤ 10 ps | 45.3 ps (open) | 29.1 ps (open) | 18.8 ps (open) | schematic, pd_core extracted |
 | pd_timer edges off their places, CMP to RST (own rows) | 0, ≥ 100 ps | 0, 240.7 ps | 0, 340.7 ps | 0, 176.5 ps | pd_timer schematic, pd_core extracted |
 | pd_core up/down current, worst over VINT ± 150 mV (own row) | ±2% | +17.9% | +26.3% | +16.6% (open) | extracted |
 | pd_core DRC (kit deck), LVS, layout fault | 0, match, caught | 0, match, caught | | | layout |
 | logic bench failures (cases) | 0 (≥ 3) | 1 (12), i_gaps (open) | | | Icarus, model in the loop |
 | unknown output bits after reset | 0 | 0 | | | Icarus |
-| flow: worst setup and hold slack, slow and fast, 5% derate | ≥ 0 ns | setup 0.000 ns (0.000 slow, 0.000 fast); hold +0.084 ns (+0.195 slow, +0.084 fast) | | | routed logic, OpenRCX |
+| flow: worst setup and hold slack, slow and fast, 5% derate | ≥ 0 ns | setup 0.000 ns (0.000 slow, 0.000 fast); hold +0.075 ns (+0.225 slow, +0.075 fast) | | | routed logic, OpenRCX |
 | flow: route violations | 0 | 0 | | | detailed router |
 | faults planted and caught | 4 | 4 of 4 | | | signoff faults check |
 
-pd_timer admits boundaries 0 to 9 of each 16 UI word, so every admitted sequence has ended on the integrator half a UI before the reading at every corner, and the reset switch is off before the next word's first pulse reaches it. The lock bench's deck now holds its step short across each reset switch turn-off, which the 50 ps step had turned into 7 mV of word-to-word pedestal, and the held words read within 0.9 mV of each other at every corner. The detector's comparator has a 7-bit trim, a half-weight and a quarter-weight leg below the sampler's own five bits, with steps of at most 1.41 mV in the characterisation. The lock bench fits every lock word's integrator reading, less the comparator's balance, on its rising and falling transitions, and at slow with the present core the fit still fails at every density, because a word's reading depends on each transition's sense, clock edge and spacing (design notes, Detector response by sense, clock parity and spacing), so the row stays open. pd_core's p1 enable cuts the front of a boundary-0 transition's first pulse when the data lie more than +73 ps late of the detector clock at slow (pd-enable-front in signoff/pending). The trained codes (centring, phase trim, detector trim) were 48, 23 and 66 at typ, 40, 25 and 65 at slow and 100, 21 and 65 at fast. The sampling clock's duty error in the lane is −28.2, −22.5 and −23.5 ps, against the plan's 10 ps; the model carries it. pd_core's zero, from the model's characterisation of the extracted core with transitions on both clock edges and both senses, is +21.0, +46.9 and −3.3 ps with gains of 0.655, 0.583 and 0.447 mV/ps per transition, and rising and falling data lock 82.5, 80.9 and 11.3 ps apart. The logic maps to 5,871 cells of the kit's typical library (`make cells`) against the plan's 5,000, and the routed block holds 9,140 cells in 180,446 µm². Rows not yet met, and plan targets still missed, stand in signoff/pending with their reasons. The datasheet has the operation, ports, register map, codes, the block figures, the model's figures, energy by share, the layout and the plots.
+pd_timer admits boundaries 0 to 9 of each 16 UI word, so every admitted sequence has ended on the integrator half a UI before the reading at every corner, and the reset switch is off before the next word's first pulse reaches it. The lock bench's deck now holds its step short across each reset switch turn-off, which the 50 ps step had turned into 7 mV of word-to-word pedestal, and the held words read within 0.9 mV of each other at every corner. The detector's comparator has a 7-bit trim, a half-weight and a quarter-weight leg below the sampler's own five bits, with steps of at most 1.41 mV in the characterisation. The lock bench fits every lock word's integrator reading, less the comparator's balance, on its rising and falling transitions, and at slow with the present core the fit still fails at every density, because a word's reading depends on each transition's sense, clock edge and spacing (design notes, Detector response by sense, clock parity and spacing), so the row stays open. pd_core's p1 enable cuts the front of a boundary-0 transition's first pulse when the data lie more than +73 ps late of the detector clock at slow (pd-enable-front in signoff/pending). The trained codes (centring, phase trim, detector trim) were 48, 23 and 66 at typ, 41, 24 and 65 at slow and 100, 21 and 65 at fast. The sampling clock's duty error in the lane is −28.2, −21.5 and −23.5 ps, against the plan's 10 ps; the model carries it. pd_core's zero, from the model's characterisation of the extracted core with transitions on both clock edges and both senses, is +21.0, +46.9 and −3.3 ps with gains of 0.655, 0.583 and 0.447 mV/ps per transition, and rising and falling data lock 82.5, 80.9 and 11.3 ps apart. The logic maps to 5,868 cells of the kit's typical library (`make cells`) against the plan's 5,000, and the routed block holds 9,057 cells in 180,814 µm². Rows not yet met, and plan targets still missed, stand in signoff/pending with their reasons. The datasheet has the operation, ports, register map, codes, the block figures, the model's figures, energy by share, the layout and the plots.
 
 ### Faults
 
@@ -62,11 +64,11 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Slip | Caught by | Figure under the fault | Cost |
 |---|---|---|---|---|
 | reset_drain_via (pd_core.toml) | pd_core's reset switch drain stack stops at Metal5 | lvs | mismatch | 9 s of wall time |
-| sampler_trim_leg | trim bit 3's switches take their gates from the wrong side of its inverter | sampler_offset | −76.1 mV at fast (3σ of 30 samples) | 484 CPU s (90 samples) |
-| pd_merge_order | pd_core's first merge mux takes its latches in the wrong order, in schematic and layout alike | centring_settle (model bench) | 20,000 words, not settled, at every corner | 175 CPU s (3 model runs) |
+| sampler_trim_leg | trim bit 3's switches take their gates from the wrong side of its inverter | sampler_offset | −76.1 mV at fast (3σ of 30 samples) | 524 CPU s (90 samples) |
+| pd_merge_order | pd_core's first merge mux takes its latches in the wrong order, in schematic and layout alike | centring_settle (model bench) | 20,000 words, not settled, at every corner | 542 CPU s (3 model runs) |
 | fifo_latch_reset | the read FIFO's latches lose their reset term | reset_unknowns | 256 unknown bits | under 1 CPU s |
 
-The faults check of signoff/rdphy.toml took 253 s of wall time after the spec check in the clean CI run, with 659 CPU s in its runs.
+The faults check of signoff/rdphy.toml took 364 s of wall time after the spec check in the clean CI run, with 1,067 CPU s in its runs.
 
 ### Release
 
@@ -74,23 +76,23 @@ The faults check of signoff/rdphy.toml took 253 s of wall time after the spec ch
 
 ## Run time
 
-A clean clone of the commit that narrowed the detector's word window and gave its comparator a 7-bit trim, run with `.ci/run` (shared/ beside it, HOME unset) alone on the 8-core machine, not pinned, took 18.2 minutes of wall time and 103.8 CPU minutes, exit 0: make test 0.7 minutes (528 unit tests), signoff 17.5 minutes (rdphy spec check 13.3 minutes, faults 4.2 minutes, with signoff/pd_core.toml beside it). The spec runs cost 5,399 CPU s and the fault runs 659 s. The longest path was the flow, 6.4 to 13.2 minutes into the spec check, with pd_trim at fast ending at 12.8 minutes. This machine runs the same work three to four times faster than the one of the earlier clean runs (the lane's transient at typ took 202 CPU s of ngspice here against 1,266 s there, for 36,526 Newton iterations against 36,262), so CPU seconds are compared here only between runs on one machine, and the work is counted as Newton iterations (summed over every transient of a run, read from its ngspice log) times the MOSFET instances of the run's netlist. On the slowest machine seen this run would cost about 310 CPU minutes, past CI's 120 minutes on two cores (ci-time in signoff/pending). `make ci-time` prints the tables below from a run's build/ folder.
+A clean clone of the commit that probes the lane's operating point, run with `.ci/run` (shared/ beside it, HOME unset) alone on an 8-core machine, not pinned, took 42.8 minutes of wall time and 243.2 CPU minutes, exit 0: make test 0.8 minutes (551 unit tests), signoff 42.1 minutes (rdphy spec check 36.0 minutes, faults 6.1 minutes, with signoff/pd_core.toml beside it). The spec runs cost 13,200 CPU s and the fault runs 1,067 s. The longest path was pd_trim, 20.5 to 35.9 minutes into the spec check. CPU seconds differ between machines by more than the load explains: the lane's transient at typ, 36,526 Newton iterations, took 711 CPU s of ngspice on this machine, 202 s on the machine of the previous clean run and 1,266 s on the slowest seen. CPU seconds are therefore compared only between runs on one machine, and the work is counted as Newton iterations (summed over every transient of a run, read from its ngspice log) times the MOSFET instances of the run's netlist. On two cores of this machine the run would take at least 122 minutes, and on the slowest machine seen about 430 CPU minutes, past CI's 120 minutes on two cores (ci-time in signoff/pending). `make ci-time` prints the tables below from a run's build/ folder.
 
 | Bench | CPU s a run, this commit, 8 cores (typ, slow, fast) | Newton iterations × MOSFET instances | Plan |
 |---|---|---|---|
-| lane (characterisation, training, transient and figures) | 299, 309, 328 | transient 36,526, 34,255, 37,716 × 2,828 = 103, 97, 107 million | 11 minutes, transient 75 million |
-| lane: ngspice process | 202, 222, 222 | | transient 8 minutes |
-| model (characterisation, channel fit, eye, settle) | 68, 66, 79 | characterisation decks 29, 27, 31 million | 4 minutes |
-| pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 (coarse and main process) | 1,289 in all (every run fails its fit) | 79,448 to 82,256 iterations (main) and about 8,900 (coarse) a density × 1,566 = about 140 million, 3.9 million a word | 8 minutes and 1.2 million a word |
-| pd_trim (in-place trim, residual, step, held words, tail, reset margin, carry) | 208, 189, 222 | 83,622, 75,572, 90,603 × 1,566 = 131, 118, 142 million, 4.2 to 5.1 million a word | 4 minutes and 1.2 million a word |
-| delays | 67, 85, 64 | 214,805, 242,496, 198,860 × 446 = 96, 108, 89 million | 4 minutes |
-| sampler_offset, 30 samples a corner | 134, 121, 136 | not counted: its deck prints no iteration count (90 MOSFETs) | 4 minutes |
-| dqs_gate, deser, pd_timer | 19, 27, 52; 6, 24, 44; 17, 25, 55 | dqs_gate 7.0, 7.3, 6.7; deser 14.5, 14.5, 14.8; pd_timer 28.5, 24.4, 29.6 million (1,462 MOSFETs) | 5 minutes together |
-| logic (cocotb, 12 cases), reset | 72, under 1 | | 3 minutes together |
-| flow (OpenROAD) | 1,394 (411 s wall) | | 25 minutes |
-| faults of rdphy.toml (three) | 659 in all (sampler_trim_leg 484, pd_merge_order 175), 253 s of wall time | | 12 minutes |
-| signoff/pd_core.toml (DRC, LVS, extraction, fault, pd_match) | pd_match 14, 14, 14; DRC 18 s, LVS 3 s, extraction 3 s, fault 9 s of wall time | | 3 minutes |
-| make test (netlists, layout, lint, unit tests) | 0.7 minutes wall | | |
+| lane (characterisation, training, operating point probe, transient and figures) | 943, 1,112, 1,023 | transient 36,526, 35,481, 37,716 × 2,828 = 103, 100, 107 million | 11 minutes, transient 75 million |
+| lane: ngspice processes (probe, Sparse operating point at slow, transient) | 711, 892, 769 | | transient 8 minutes |
+| model (characterisation, channel fit, eye, settle) | 164, 149, 183 | characterisation decks 29, 27, 31 million | 4 minutes |
+| pd_lock, slow, densities 0.05, 0.1, 0.2, 0.35, 0.5 (coarse and main process) | 4,216 in all (every run fails its fit) | 79,448 to 82,256 iterations (main) and about 8,900 (coarse) a density × 1,566 = about 140 million, 3.9 million a word | 8 minutes and 1.2 million a word |
+| pd_trim (in-place trim, residual, step, held words, tail, reset margin, carry) | 798, 731, 870 | 83,622, 75,572, 90,603 × 1,566 = 131, 118, 142 million, 4.2 to 5.1 million a word | 4 minutes and 1.2 million a word |
+| delays | 211, 240, 194 | 214,805, 242,496, 198,860 × 446 = 96, 108, 89 million | 4 minutes |
+| sampler_offset, 30 samples a corner (with the search replay) | 120, 104, 118 | not counted: its deck prints no iteration count (90 MOSFETs) | 4 minutes |
+| dqs_gate, deser, pd_timer | 16, 17, 16; 78, 77, 77; 175, 147, 173 | dqs_gate 7.0, 7.3, 6.7; deser 14.5, 14.5, 14.8; pd_timer 28.5, 24.4, 29.6 million (1,462 MOSFETs) | 5 minutes together |
+| logic (cocotb, 12 cases), reset | 56, under 1 | | 3 minutes together |
+| flow (OpenROAD) | 1,192 (382 s wall) | | 25 minutes |
+| faults of rdphy.toml (three) | 1,067 in all (sampler_trim_leg 524, pd_merge_order 542), 364 s of wall time | | 12 minutes |
+| signoff/pd_core.toml (DRC, LVS, extraction, fault, pd_match) | pd_match 50, 49, 52; DRC 13 s, LVS 2 s, extraction 2 s, fault 8 s of wall time | | 3 minutes |
+| make test (netlists, layout, lint, unit tests) | 0.8 minutes wall | | |
 
 pd_trim and pd_lock hold the solver's step to 20 ps across every reset switch turn-off, and the 7-bit trim takes 21 words, which took pd_trim from 34,847 to 83,622 Newton iterations at typ. The budgets in device evaluations assume the detector's redesign, which replaces most of pd_core's and pd_timer's devices. Every bench prints its run's CPU time as `cpu_s`. The per-bench misses are listed in signoff/pending (lane-cpu, char-cpu, delays-cpu, review-cpu, pd-lock-cpu, faults-cpu, flow-cpu, pd-core-cpu).
 
