@@ -4,13 +4,9 @@
 
 vdd vdd 0 {vdd}
 
-* clock stand-in for the dsk_delay driver
+* clock stand-in for the dsk_delay driver: each copy gets an inv_4 of its own, loaded as one sampler's
+* CLK is in rx_bit, with the deserialiser's clock buffer and 10 fF of wire
 vclk clksrc 0 pulse({vdd} 0 10p 40p 40p {tper/2-40p} {tper})
-rclk clksrc clkin 100
-* three drivers in parallel for the ten clock pins
-xdrv1 clk clkin vdd 0 sg13g2_inv_4
-xdrv2 clk clkin vdd 0 sg13g2_inv_4
-xdrv3 clk clkin vdd 0 sg13g2_inv_4
 
 * vref stand-in with ladder impedance and decoupling
 vinn refsrc 0 {vref}
@@ -24,61 +20,101 @@ vlow low 0 0
 vp0 src0 0 {vref}
 rp0 src0 p0 40
 cp0 p0 0 150f
-xs0 vdd 0 p0 inn clk cal vdd vdd low low low low vdd q0 qb0 sampler
+rclk0 clksrc clkin0 100
+xdrv0 clk0 clkin0 vdd 0 sg13g2_inv_4
+xld0 ld0 clk0 vdd 0 sg13g2_buf_2
+cw0 clk0 0 10f
+xs0 vdd 0 p0 inn clk0 cal vdd vdd low low low low vdd q0 qb0 sampler
 cq0 q0 0 8f
 cqb0 qb0 0 8f
 vp1 src1 0 {vref}
 rp1 src1 p1 40
 cp1 p1 0 150f
-xs1 vdd 0 p1 inn clk cal vdd vdd low low low low vdd q1 qb1 sampler
+rclk1 clksrc clkin1 100
+xdrv1 clk1 clkin1 vdd 0 sg13g2_inv_4
+xld1 ld1 clk1 vdd 0 sg13g2_buf_2
+cw1 clk1 0 10f
+xs1 vdd 0 p1 inn clk1 cal vdd vdd low low low low vdd q1 qb1 sampler
 cq1 q1 0 8f
 cqb1 qb1 0 8f
 vp2 src2 0 {vref}
 rp2 src2 p2 40
 cp2 p2 0 150f
-xs2 vdd 0 p2 inn clk cal vdd vdd low low low low vdd q2 qb2 sampler
+rclk2 clksrc clkin2 100
+xdrv2 clk2 clkin2 vdd 0 sg13g2_inv_4
+xld2 ld2 clk2 vdd 0 sg13g2_buf_2
+cw2 clk2 0 10f
+xs2 vdd 0 p2 inn clk2 cal vdd vdd low low low low vdd q2 qb2 sampler
 cq2 q2 0 8f
 cqb2 qb2 0 8f
 vp3 src3 0 {vref}
 rp3 src3 p3 40
 cp3 p3 0 150f
-xs3 vdd 0 p3 inn clk cal vdd vdd low low low low vdd q3 qb3 sampler
+rclk3 clksrc clkin3 100
+xdrv3 clk3 clkin3 vdd 0 sg13g2_inv_4
+xld3 ld3 clk3 vdd 0 sg13g2_buf_2
+cw3 clk3 0 10f
+xs3 vdd 0 p3 inn clk3 cal vdd vdd low low low low vdd q3 qb3 sampler
 cq3 q3 0 8f
 cqb3 qb3 0 8f
 vp4 src4 0 {vref}
 rp4 src4 p4 40
 cp4 p4 0 150f
-xs4 vdd 0 p4 inn clk cal vdd vdd low low low low vdd q4 qb4 sampler
+rclk4 clksrc clkin4 100
+xdrv4 clk4 clkin4 vdd 0 sg13g2_inv_4
+xld4 ld4 clk4 vdd 0 sg13g2_buf_2
+cw4 clk4 0 10f
+xs4 vdd 0 p4 inn clk4 cal vdd vdd low low low low vdd q4 qb4 sampler
 cq4 q4 0 8f
 cqb4 qb4 0 8f
 vp5 src5 0 {vref}
 rp5 src5 p5 40
 cp5 p5 0 150f
-xs5 vdd 0 p5 inn clk cal vdd vdd low low low low vdd q5 qb5 sampler
+rclk5 clksrc clkin5 100
+xdrv5 clk5 clkin5 vdd 0 sg13g2_inv_4
+xld5 ld5 clk5 vdd 0 sg13g2_buf_2
+cw5 clk5 0 10f
+xs5 vdd 0 p5 inn clk5 cal vdd vdd low low low low vdd q5 qb5 sampler
 cq5 q5 0 8f
 cqb5 qb5 0 8f
 vp6 src6 0 {vref}
 rp6 src6 p6 40
 cp6 p6 0 150f
-xs6 vdd 0 p6 inn clk cal vdd vdd low low low low vdd q6 qb6 sampler
+rclk6 clksrc clkin6 100
+xdrv6 clk6 clkin6 vdd 0 sg13g2_inv_4
+xld6 ld6 clk6 vdd 0 sg13g2_buf_2
+cw6 clk6 0 10f
+xs6 vdd 0 p6 inn clk6 cal vdd vdd low low low low vdd q6 qb6 sampler
 cq6 q6 0 8f
 cqb6 qb6 0 8f
 vp7 src7 0 {vref}
 rp7 src7 p7 40
 cp7 p7 0 150f
-xs7 vdd 0 p7 inn clk cal vdd vdd low low low low vdd q7 qb7 sampler
+rclk7 clksrc clkin7 100
+xdrv7 clk7 clkin7 vdd 0 sg13g2_inv_4
+xld7 ld7 clk7 vdd 0 sg13g2_buf_2
+cw7 clk7 0 10f
+xs7 vdd 0 p7 inn clk7 cal vdd vdd low low low low vdd q7 qb7 sampler
 cq7 q7 0 8f
 cqb7 qb7 0 8f
 vp8 src8 0 {vref}
 rp8 src8 p8 40
 cp8 p8 0 150f
-xs8 vdd 0 p8 inn clk cal vdd vdd low low low low vdd q8 qb8 sampler
+rclk8 clksrc clkin8 100
+xdrv8 clk8 clkin8 vdd 0 sg13g2_inv_4
+xld8 ld8 clk8 vdd 0 sg13g2_buf_2
+cw8 clk8 0 10f
+xs8 vdd 0 p8 inn clk8 cal vdd vdd low low low low vdd q8 qb8 sampler
 cq8 q8 0 8f
 cqb8 qb8 0 8f
 vp9 src9 0 {vref}
 rp9 src9 p9 40
 cp9 p9 0 150f
-xs9 vdd 0 p9 inn clk cal vdd vdd low low low low vdd q9 qb9 sampler
+rclk9 clksrc clkin9 100
+xdrv9 clk9 clkin9 vdd 0 sg13g2_inv_4
+xld9 ld9 clk9 vdd 0 sg13g2_buf_2
+cw9 clk9 0 10f
+xs9 vdd 0 p9 inn clk9 cal vdd vdd low low low low vdd q9 qb9 sampler
 cq9 q9 0 8f
 cqb9 qb9 0 8f
 

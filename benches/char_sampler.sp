@@ -4,10 +4,10 @@
 
 vdd vdd 0 {vdd}
 
-* clock stand-in for the dsk_delay driver
+* clock stand-in for the dsk_delay driver: each copy gets an inv_4 of its own, loaded as one sampler's
+* CLK is in rx_bit, with the deserialiser's clock buffer and 10 fF of wire; on a shared driver the
+* slower edge nearly doubled the trip point at code 0
 vclk clksrc 0 pulse({vdd} 0 10p 40p 40p {tper/2-40p} {tper})
-rclk clksrc clkin 100
-xdrv clk clkin vdd 0 sg13g2_inv_4
 
 * vref stand-in with ladder impedance and decoupling
 vinn refsrc 0 {vref}
@@ -22,15 +22,27 @@ vhigh high 0 {vdd}
 vp0 p0src 0 {vref}
 rp0 p0src p0 40
 cp0 p0 0 150f
-xs0 vdd 0 p0 inn clk cal vdd vdd low low low low low q0 qb0 sampler
+rclk0 clksrc clkin0 100
+xdrv0 clk0 clkin0 vdd 0 sg13g2_inv_4
+xld0 ld0 clk0 vdd 0 sg13g2_buf_2
+cw0 clk0 0 10f
+xs0 vdd 0 p0 inn clk0 cal vdd vdd low low low low low q0 qb0 sampler
 vp16 p16src 0 {vref}
 rp16 p16src p16 40
 cp16 p16 0 150f
-xs16 vdd 0 p16 inn clk cal vdd vdd low low low low high q16 qb16 sampler
+rclk16 clksrc clkin16 100
+xdrv16 clk16 clkin16 vdd 0 sg13g2_inv_4
+xld16 ld16 clk16 vdd 0 sg13g2_buf_2
+cw16 clk16 0 10f
+xs16 vdd 0 p16 inn clk16 cal vdd vdd low low low low high q16 qb16 sampler
 vp31 p31src 0 {vref}
 rp31 p31src p31 40
 cp31 p31 0 150f
-xs31 vdd 0 p31 inn clk cal vdd vdd high high high high high q31 qb31 sampler
+rclk31 clksrc clkin31 100
+xdrv31 clk31 clkin31 vdd 0 sg13g2_inv_4
+xld31 ld31 clk31 vdd 0 sg13g2_buf_2
+cw31 clk31 0 10f
+xs31 vdd 0 p31 inn clk31 cal vdd vdd high high high high high q31 qb31 sampler
 
 * detector comparator's 7-bit codes 63 to 66 (c5 15 TH TQ high, c5 16 both low, c5 16 TQ high, c5 16 TH high),
 * each clocked by an inv_4 of its own as pd_timer's CMP drives it
@@ -79,19 +91,31 @@ vae_base ae_base 0 {vref}
 vae_step ae_src ae_base pulse(-90m 10m 1.2n 20p 20p 10n 20n)
 rae ae_src ae 40
 cae ae 0 150f
-xae vdd 0 ae inn clk cal vdd vdd low low low low high qae qbae sampler
+rclkae clksrc clkinae 100
+xdrvae clkae clkinae vdd 0 sg13g2_inv_4
+xldae ldae clkae vdd 0 sg13g2_buf_2
+cwae clkae 0 10f
+xae vdd 0 ae inn clkae cal vdd vdd low low low low high qae qbae sampler
 val_base al_base 0 {vref}
 val_step al_src al_base pulse(-10m 90m 1.2n 20p 20p 10n 20n)
 ral al_src al 40
 cal_pad al 0 150f
-xal vdd 0 al inn clk cal vdd vdd low low low low high qal qbal sampler
+rclkal clksrc clkinal 100
+xdrval clkal clkinal vdd 0 sg13g2_inv_4
+xldal ldal clkal vdd 0 sg13g2_buf_2
+cwal clkal 0 10f
+xal vdd 0 al inn clkal cal vdd vdd low low low low high qal qbal sampler
 
 * clock to q at 10 mV: low for the first evaluation, high for the second, low for the third
 vcq_base cq_base 0 {vref}
 vcq_step cq_src cq_base pwl(0 -10m 0.9n -10m 0.95n 10m 1.9n 10m 1.95n -10m)
 rcq cq_src cq 40
 ccq cq 0 150f
-xcq vdd 0 cq inn clk cal vdd vdd low low low low high qcq qbcq sampler
+rclkcq clksrc clkincq 100
+xdrvcq clkcq clkincq vdd 0 sg13g2_inv_4
+xldcq ldcq clkcq vdd 0 sg13g2_buf_2
+cwcq clkcq 0 10f
+xcq vdd 0 cq inn clkcq cal vdd vdd low low low low high qcq qbcq sampler
 
 * deser flop input and wire on every output
 cq0 q0 0 8f
@@ -260,13 +284,14 @@ let instant_ps = (instants[0] + instants[1]) / 2 * 1e12
 * clock edge and clock to q at 10 mV, which only training reads
 if {clock_to_q}
   tran 10p 4000p
-  meas tran clk2 when v(clk)=vmid rise=2
-  meas tran clk3 when v(clk)=vmid rise=3
+  meas tran clk2 when v(clkcq)=vmid rise=2
+  meas tran clk3 when v(clkcq)=vmid rise=3
+  meas tran clkae2 when v(clkae)=vmid rise=2
   meas tran qrise when v(qcq)=vmid rise=1 from=1000p
   meas tran qfall when v(qcq)=vmid fall=1 from=2400p
   let rise_ps = (qrise - clk2) * 1e12
   let fall_ps = (qfall - clk3) * 1e12
-  let sample_delay_ps = const.instant_ps - clk2 * 1e12
+  let sample_delay_ps = const.instant_ps - clkae2 * 1e12
   echo "clk_to_q_rise_ps = $&rise_ps"
   echo "clk_to_q_fall_ps = $&fall_ps"
   echo "sample_delay_ps = $&sample_delay_ps"
