@@ -7,7 +7,7 @@ CORNER ?= typ
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist channel layout layout-plot lane bench test plots clean lint reset logic cells flow ci-time lock-corners
+.PHONY: trim-crossings all netlist channel layout layout-plot lane bench test plots clean lint reset logic cells flow ci-time lock-corners
 
 all: netlist channel layout
 
@@ -48,6 +48,16 @@ lock-corners: all
 	@for log in build/lock-corners/*/spec/pd_lock/*/command.log; do \
 	  echo "$$log"; \
 	  grep -E '^(error|error_rise|error_fall|lock|lock_uncertainty|carry|residual_rms|words_counted|decision_lock|cpu)[a-z_]* = |failed|placed no lock' "$$log"; \
+	done
+
+# the trim's reach against the offset spread at every crossing of supply and temperature with typical,
+# slow and fast transistors (each corner's own passives), into build/trim-crossings
+TRIM_JOBS ?= 6
+trim-crossings: all
+	signoff sim $(CONFIG) trim_reach --corner typ,slow,fast --at vdd=1.14,1.26 --at temp=0,105 -j $(TRIM_JOBS) --out build/trim-crossings
+	@for log in build/trim-crossings/spec/trim_reach/*/command.log; do \
+	  echo "$$log"; \
+	  grep -E '^(trip_code|reach_|offset_|cover_margin|range_end|undecided|cpu)[a-z0-9_]* = |failed' "$$log"; \
 	done
 
 plots: layout-plot

@@ -14,10 +14,12 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 * noise: a copy with its clock at 0.4 vdd, where the input pair conducts while the precharge
-* devices still hold the integration nodes up, as at the start of an evaluation
+* devices still hold the integration nodes up, as at the start of an evaluation; code 16 with the
+* half leg's unit on plus (TH low) puts sixteen units on each side, so the nodes sit balanced
+* (with TH high one unit's difference split them by 25 mV at fast)
 vnclk nclk 0 {0.4*vdd}
 vnin nin 0 dc {vref} ac 1
-xn vdd 0 nin inn nclk cal vdd vdd low low low low high qn qbn sampler
+xn vdd 0 nin inn nclk cal vdd low low low low low high qn qbn sampler
 
 .control
 set num_threads=1

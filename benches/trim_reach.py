@@ -326,7 +326,7 @@ def main():
     print(f"reach_sigmas = {min(low - mean, high + mean) / upper:.2f}")
     print(f"cover_margin_mv = {margin:.2f}")
     print(f"range_end = {ends}")
-    print(f"codes = {' '.join(str(final[k]) for k in range(COPIES))}")
+    print(f"codes found: {' '.join(str(final[k]) for k in range(COPIES))}")
     print(f"undecided_reads = {undecided + undecided_reach}")
     print(f"iterations = {iterations + iterations_of(log)}")
     print(f"cpu_s = {cpu_reach + cpu_spread:.0f}")

@@ -134,7 +134,7 @@ Detector trim in place
 
 The detector's comparator is a sampler whose INP is VINT and whose INN is VREFPD, with its CAL input tied low. HOLD (the logic's pd_hold) keeps pd_timer's EN low through whole words while its CMP and RST run as in use, so the integrator sees only the reset switch's charge injection and the comparator's kick-back. The trim found this way cancels the comparator's offset together with that charge. HOLD is a static level that changes only while the gate is shut.
 
-The comparator's trim has seven bits, where the samplers have five. Below bit 0 the sampler cell holds a half-weight leg (TH, one trim unit steered between the plus node and a dump to VDD) and a quarter-weight leg (TQ, the same with a stack of two units), which the samplers tie high. The logic searches the detector's code from 64 (code = 4·T + 2·TH + TQ, with T the 5-bit code), one decision count a bit as for the samplers. The steps about mid-code, from the characterisation deck char_sampler on the schematic, are listed below. The in-place trim of bench pd_trim (pd_core extracted) ended within 0.2 mV of balance at every corner.
+The comparator's trim has seven bits, where the samplers have five. Below bit 0 the sampler cell holds a half-weight leg (TH, one trim unit steered between the plus node and a dump to VDD) and a quarter-weight leg (TQ, the same with a unit of four devices in series where the others have three), which the samplers tie high. The logic searches the detector's code from 64 (code = 4·T + 2·TH + TQ, with T the 5-bit code), one decision count a bit as for the samplers. The steps about mid-code, from the characterisation deck char_sampler on the schematic, are listed below. The in-place trim of bench pd_trim (pd_core extracted) ended within 0.2 mV of balance at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -145,20 +145,20 @@ The comparator's trim has seven bits, where the samplers have five. Below bit 0 
      - Half step 65 to 66 (mV)
      - Mean step (mV)
    * - typ
-     - 1.03
-     - 0.66
-     - 1.03
-     - 0.91
-   * - slow
      - 0.84
-     - 0.28
-     - 0.94
-     - 0.69
-   * - fast
      - 1.03
-     - 1.22
+     - 1.13
+     - 1.00
+   * - slow
+     - 0.56
+     - 0.47
+     - 0.84
+     - 0.63
+   * - fast
+     - 0.94
      - 1.41
-     - 1.22
+     - 1.41
+     - 1.25
 
 Ports
 -----
@@ -548,15 +548,15 @@ The delay figures come from the delays bench in the last clean CI run (schematic
    * - sampler trims (TE, TO) and detector trim (TP)
      - 5
      - input offset at code 0, 16 and 31 (mV)
-     - −85.1, +1.1, +52.9
-     - −73.1, +1.9, +37.9
-     - −95.6, +2.6, +76.9
+     - −106.9, +3.8, +57.4
+     - −59.6, +2.7, +37.1
+     - −151.9, +4.4, +70.9
    * -
      -
      - mean step (mV a code), untrimmed sigma (mV)
-     - 4.45, 9.2
-     - 3.58, 9.1
-     - 5.57, 10.1
+     - 5.30, 5.9
+     - 3.12, 5.9
+     - 7.19, 6.6
    * - centring code limit
      -
      - largest code with the strobe latency inside the 8 UI preamble
@@ -564,7 +564,7 @@ The delay figures come from the delays bench in the last clean CI run (schematic
      - 68
      - 255
 
-The trim steps are larger below code 16 than above it, and the mean step is (offset at 31 less offset at 0)/31. The sigma comes from ten mismatch copies (seed 1). The code-0 delays in the parameter files, taken behind the strobe path with the samplers as load, read 2219, 3056 and 1669 ps (centring) and 495, 694 and 366 ps (deskew) at typ, slow and fast.
+Each trim unit is three 0.15 × 0.13 µm devices in series whose gates sit at 0.66 VDD, set inside the sampler by a rhigh divider (3.7 µA at typ) with an 8 × 8 µm gate as its decoupling. Where the input pair is weak (slow, low supply, cold) that bias gives the units more drive against the pair than VREF would, so the trim's reach in mV changes about twofold over process, supply and temperature. ``make trim-crossings`` runs bench trim_reach at every crossing of 1.14 and 1.26 V, 0 and 105 °C with typ, slow and fast transistors. The characterisation gives each sampler copy an inv_4 of its own, loaded by the deserialiser's clock buffer and 10 fF of wire, as one sampler's CLK is in rx_bit. The trim steps are larger below code 16 than above it, and the mean step is (offset at 31 less offset at 0)/31. The sigma comes from ten mismatch copies (seed 1). The code-0 delays in the parameter files, taken behind the strobe path with the samplers as load, read 2219, 3056 and 1669 ps (centring) and 495, 694 and 366 ps (deskew) at typ, slow and fast.
 
 The codes trained on the model for the lane in the last clean CI run were as below.
 
@@ -664,6 +664,18 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - 0
      - 0
      - pd_core extracted, comparator schematic
+   * - sampler trim's least reach either side of code 16 in rx_bit beyond the mean and three upper sigmas (95%) of 30 untrimmed offsets, at ss, 1.14 V, 0 °C (trim_reach_cold)
+     - ≥ 0 mV
+     -
+     - +15.4 mV (reach 71.0 and 47.0 mV; mean +2.3 mV, sigma 8.63 mV, upper 11.04 mV)
+     -
+     - schematic
+   * - of the same 30 samples, offset searches under CAL ending one-sided at a range end (trim_range_end_cold)
+     - 0
+     -
+     - 0
+     -
+     - schematic
    * - largest deskew step (deskew_step)
      - ≤ 20 ps
      - 11.7 ps

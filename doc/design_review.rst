@@ -296,6 +296,11 @@ The lock bench, the reset rebuild and the integrator's waveforms of a clean CI r
      - fixed
      - The logic lowers a code on low decisions, and the model decides high above the trip point.
      - Rows trim_range_end and pd_trim_range_end.
+   * - L37
+     - At ss, 1.14 V, 0 °C the sampler trim reached about ±15 mV against a 12 mV offset sigma.
+     - fixed
+     - Stacked units biased at 0.66 VDD; 3 µm input gates.
+     - Rows trim_reach_cold and trim_range_end_cold (bench trim_reach).
    * - m12
      - pd_timer's release margin at slow had not been measured since the admit chain was mended.
      - measured
