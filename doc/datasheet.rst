@@ -564,7 +564,7 @@ The delay figures come from the delays bench in the last clean CI run (schematic
      - 68
      - 255
 
-Each trim unit is three 0.15 × 0.13 µm devices in series whose gates sit at 0.66 VDD, set inside the sampler by a rhigh divider (3.7 µA at typ) with an 8 × 8 µm gate as its decoupling. Where the input pair is weak (slow, low supply, cold) that bias gives the units more drive against the pair than VREF would, so the trim's reach in mV changes about twofold over process, supply and temperature. ``make trim-crossings`` runs bench trim_reach at every crossing of 1.14 and 1.26 V, 0 and 105 °C with typ, slow and fast transistors. The characterisation gives each sampler copy an inv_4 of its own, loaded by the deserialiser's clock buffer and 10 fF of wire, as one sampler's CLK is in rx_bit. The trim steps are larger below code 16 than above it, and the mean step is (offset at 31 less offset at 0)/31. The sigma comes from ten mismatch copies (seed 1). The code-0 delays in the parameter files, taken behind the strobe path with the samplers as load, read 2219, 3056 and 1669 ps (centring) and 495, 694 and 366 ps (deskew) at typ, slow and fast.
+The input's transmission gates are 3 µm wide, so that at ss, 1.14 V, 0 °C, where each device has only VDD/2 of gate drive, PLUS keeps little of the previous input. Each trim unit is three 0.15 × 0.13 µm devices in series whose gates sit at 0.66 VDD, set inside the sampler by a rhigh divider (3.7 µA at typ) with an 8 × 8 µm gate as its decoupling. Where the input pair is weak (slow, low supply, cold) that bias gives the units more drive against the pair than VREF would, so the trim's reach in mV changes about twofold over process, supply and temperature. ``make trim-crossings`` runs bench trim_reach at every crossing of 1.14 and 1.26 V, 0 and 105 °C with typ, slow and fast transistors; that sweep has not been run to its end on this circuit (trim-crossings in signoff/pending), and row trim_reach_cold holds the slow process's 1.14 V, 0 °C crossing. The characterisation gives each sampler copy an inv_4 of its own, loaded by the deserialiser's clock buffer and 10 fF of wire, as one sampler's CLK is in rx_bit. The trim steps are larger below code 16 than above it, and the mean step is (offset at 31 less offset at 0)/31. The sigma comes from ten mismatch copies (seed 1). The code-0 delays in the parameter files, taken behind the strobe path with the samplers as load, read 2219, 3056 and 1669 ps (centring) and 495, 694 and 366 ps (deskew) at typ, slow and fast.
 
 The codes trained on the model for the lane in the last clean CI run were as below.
 
@@ -577,7 +577,7 @@ The codes trained on the model for the lane in the last clean CI run were as bel
      - fast
    * - centring
      - 48
-     - 41
+     - 40
      - 100
    * - DQ0 deskew
      - 16
@@ -585,12 +585,12 @@ The codes trained on the model for the lane in the last clean CI run were as bel
      - 16
    * - phase trim
      - 23
-     - 24
+     - 26
      - 21
    * - even and odd trims (5 bits), detector trim (7 bits)
-     - 16, 16, 66
-     - 16, 16, 65
-     - 16, 16, 65
+     - 15, 15, 63
+     - 15, 15, 63
+     - 16, 16, 63
 
 Results
 -------
@@ -599,7 +599,7 @@ Every figure below comes from the last clean CI run (``signoff run`` on signoff/
 
 At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file and runs the transistor lane with the codes found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling, DQ0 20 ps late against the strobe at the far end, and one gate close and reopen in a 48 UI gap. The far-end drivers are behavioural sources behind 40 Ω with 60 ps edges, and the strobe drivers are connected to the pads only during bursts by a bench switch. A run of 128 bits proves no low error rate, and ngspice's devices are noiseless in transient.
 
-The model's estimates assume 2 ps rms random jitter and the sampler's input-referred noise from its .noise run (0.86, 0.86 and 0.84 mV rms at typ, slow and fast), read at 1e-12 with the aggressors' phase swept over one UI and the worst kept. Each sampler phase is read with the corner's measured duty error.
+The model's estimates assume 2 ps rms random jitter and the sampler's input-referred noise from its .noise run (1.55, 1.43 and 1.30 mV rms at typ, slow and fast), read at 1e-12 with the aggressors' phase swept over one UI and the worst kept. Each sampler phase is read with the corner's measured duty error.
 
 .. list-table::
    :header-rows: 1
@@ -624,33 +624,33 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - lane
    * - sampling margin at the sampler input (sampling_margin)
      - ≥ 125 ps at slow
-     - 291.7 ps
-     - 296.1 ps
-     - 291.9 ps
+     - 290.7 ps
+     - 285.7 ps
+     - 288.9 ps
      - lane
    * - model against the lane's eye, larger error (model_agreement)
      - ≤ 20%
      - 0.4%
      - 0.3%
-     - 0.5%
+     - 0.4%
      - lane and model
    * - receive energy per DQ bit, shares included (energy_per_bit, stretch)
      - ≤ 3 pJ/bit at typ
-     - 1.05 pJ/bit
-     - 0.90 pJ/bit
-     - 1.24 pJ/bit
+     - 1.08 pJ/bit
+     - 0.91 pJ/bit
+     - 1.28 pJ/bit
      - lane
    * - phase-detector lock from eye centre at densities 0.05, 0.1, 0.2, 0.35, 0.5 (pd_lock)
      - ±30 ps at slow
      -
-     - no lock placed: the fit's residual is 21.6, 17.4, 27.1, 33.0 and 33.2 mV rms against 2 mV (missed)
+     - no lock placed: the fit's residual is 21.5, 17.2, 28.6, 32.6 and 32.9 mV rms against 2 mV (missed)
      -
      - pd_core extracted, pd_timer and comparator schematic
    * - sampler offset after trim, mean ± 3σ of 30 samples (sampler_offset)
      - within ±15 mV
-     - −9.7 to +6.6 mV
-     - −12.3 to +10.5 mV
-     - −12.3 to +8.0 mV
+     - −9.2 to +7.2 mV
+     - −7.0 to +6.3 mV
+     - −12.8 to +8.3 mV
      - schematic
    * - samplers whose offset search, the logic's with TRIM_INVERT clear, ends one-sided at a range end (trim_range_end)
      - 0 of 30
@@ -667,7 +667,7 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
    * - sampler trim's least reach either side of code 16 in rx_bit beyond the mean and three upper sigmas (95%) of 30 untrimmed offsets, at ss, 1.14 V, 0 °C (trim_reach_cold)
      - ≥ 0 mV
      -
-     - +15.4 mV (reach 71.0 and 47.0 mV; mean +2.3 mV, sigma 8.63 mV, upper 11.04 mV)
+     - +26.4 mV (reach 71.5 and 47.5 mV; mean +0.75 mV, sigma 5.51 mV, upper 7.05 mV)
      -
      - schematic
    * - of the same 30 samples, offset searches under CAL ending one-sided at a range end (trim_range_end_cold)
@@ -714,15 +714,15 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - schematic
    * - eye height at the receiver input at 1e-12 with crosstalk (eye_height)
      - ≥ 150 mV
-     - 387.4 mV
-     - 387.7 mV
-     - 387.6 mV
+     - 377.9 mV
+     - 379.7 mV
+     - 381.3 mV
      - model, estimate
    * - centring settle from 0.4 UI at density 0.1, worst of 20 seeds (centring_settle)
      - ≤ 2,000 words
      - 436
      - 312
-     - 604
+     - 616
      - model
    * - logic bench failures, cases run (logic_failures, logic_cases)
      - 0, ≥ 3
@@ -738,45 +738,45 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - RTL in Icarus
    * - pd_core up current less down current, worst over VINT ± 150 mV (updown_match)
      - ±2%
-     - +16.5% (missed)
-     - +26.1% (missed)
-     - +17.7% (missed)
+     - +17.9% (missed)
+     - +26.3% (missed)
+     - +16.6% (missed)
      - pd_core extracted
    * - detector comparator residual after the in-place trim (pd_trim_residual)
      - ±2 mV
-     - −0.06 mV
+     - −0.31 mV
      - +0.06 mV
-     - −0.19 mV
+     - +0.56 mV
      - pd_core extracted, comparator schematic
    * - detector comparator trim step between the codes bisected in place (pd_trim_step)
      - ≤ 3 mV
+     - 1.12 mV
      - 0.38 mV
-     - 0.88 mV
-     - 0.88 mV
+     - 1.75 mV
      - pd_core extracted, comparator schematic
    * - spread of the held words' readings (pd_held_spread)
      - ≤ 1 mV
-     - 0.37 mV
-     - 0.57 mV
-     - 0.88 mV
+     - 0.33 mV
+     - 0.73 mV
+     - 0.87 mV
      - pd_core extracted
    * - VINT's move over the half UI before the reading, lone transition at boundary 9 (pd_tail)
      - ≤ 0.5 mV
-     - 0.049 mV
-     - 0.163 mV
-     - 0.043 mV
+     - 0.068 mV
+     - 0.119 mV
+     - 0.066 mV
      - pd_core extracted
    * - reset switch off before boundary 0's p1 reaches VINT, data later than the loop holds (pd_reset_margin)
      - > 0 ps
-     - 125.8 ps
-     - 162.2 ps
-     - 90.0 ps
+     - 126.0 ps
+     - 162.5 ps
+     - 90.1 ps
      - pd_core extracted
    * - charge of a word left on VINT at the next compare (carry_pct)
      - ≤ 5%
-     - 1.0%
-     - 3.6%
      - 0.8%
+     - 3.8%
+     - 0.7%
      - pd_core extracted
    * - largest uncertainty of the rising, falling and mixed locks (pd_lock_uncertainty)
      - ≤ 5 ps at slow
@@ -786,15 +786,15 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - pd_core extracted
    * - detector clock's mean phase less the characterised zero in the lane (pd_phase_zero)
      - ±10 ps
-     - −17.9 ps (missed)
-     - −31.4 ps (missed)
-     - −8.2 ps
+     - −19.6 ps (missed)
+     - −22.4 ps (missed)
+     - −10.6 ps (missed)
      - lane
    * - detector phase spread between clock edges and data senses in the lane (pd_phase_spread)
      - ≤ 10 ps
-     - 45.3 ps (missed)
-     - 29.1 ps (missed)
-     - 18.8 ps (missed)
+     - 44.6 ps (missed)
+     - 28.9 ps (missed)
+     - 19.0 ps (missed)
      - lane
    * - runt pulses at the gate output, EN across a strobe period (gate_runts)
      - 0
@@ -828,9 +828,9 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - schematic
    * - CMP rising to RST rising (timer_reset_delay)
      - ≥ 100 ps
-     - 240.7 ps
-     - 340.7 ps
-     - 176.5 ps
+     - 240.2 ps
+     - 339.6 ps
+     - 176.1 ps
      - pd_timer schematic, pd_core extracted
 
 The first seventeen rows are the locked rows of the specification, and the others are the project's own, from the design review. Every row whose limit holds only at one corner is judged there, and its other figures are shown for reference.
@@ -846,24 +846,24 @@ Lane figures
      - slow
      - fast
    * - sampling margin, left and right (ps)
-     - 291.7, 302.5
-     - 296.1, 298.2
-     - 291.9, 295.6
+     - 290.7, 302.7
+     - 285.7, 310.3
+     - 288.9, 296.9
    * - eye at the sampler input, lane then model, height (mV) and width (ps)
-     - 400.8, 621 and 399.1, 622
-     - 400.2, 610 and 399.1, 611
-     - 401.3, 610 and 399.1, 611
+     - 400.9, 620 and 399.1, 622
+     - 400.3, 610 and 399.1, 612
+     - 400.6, 609 and 399.1, 611
    * - sampling clock duty error, mean (least to most) (ps)
-     - −28.2 (−33.6 to −23.9)
-     - −21.5 (−24.2 to −18.7)
-     - −23.5 (−28.3 to −16.6)
+     - −28.1 (−32.6 to −24.2)
+     - −21.7 (−25.1 to −19.4)
+     - −23.4 (−28.8 to −17.3)
    * - strobe latency, pad to sampling edge (UI)
      - 5
      - 7
      - 4
    * - detector words early and late, lane (model)
-     - 0, 8 (4, 4)
-     - 3, 5 (3, 5)
+     - 0, 8 (5, 3)
+     - 0, 8 (2, 6)
      - 0, 8 (3, 5)
 
 The margin is the least distance of a sampling edge at the sampler's clock pin from a crossing of DQ0 with VREF at the sampler input, without the sampler's own aperture. Energy is counted over the data part of each burst, with DQ0's own supply in full and the strobe, detector and reference supplies divided by eight. The eye is read over exactly the lane's data bits, on the lane's waveform and on the model's noiseless response to the same driver patterns. The duty error is the sampler clock's high time less 625 ps. The detector's decisions are read per detector word as the logic reads them.
@@ -881,36 +881,36 @@ These come from the model bench (``python3 -m model.bench``) in the same run, wi
      - slow
      - fast
    * - eye height at 1e-12 (mV), estimate
-     - 387.4
-     - 387.7
-     - 387.6
+     - 377.9
+     - 379.7
+     - 381.3
    * - eye width at 1e-12 (ps), estimate
-     - 588
-     - 577
-     - 577
+     - 587
+     - 576
+     - 576
    * - centring settle (words)
      - 436
      - 312
-     - 604
+     - 616
    * - detector gain (mV/ps per transition), zero (ps), pd_core extracted
-     - 0.655, +21.0
-     - 0.583, +46.9
-     - 0.447, −3.3
+     - 0.648, +21.1
+     - 0.577, +46.9
+     - 0.442, −2.8
    * - detector zero for rising and falling data (ps)
-     - +62.3, −20.2
-     - +87.4, +6.5
-     - +2.4, −8.9
+     - +62.5, −20.2
+     - +87.3, +6.4
+     - +3.6, −9.1
    * - detector zero for even (CLK) and odd (CLKB) edges (ps)
-     - +32.5, +9.6
-     - +25.4, +68.5
-     - −0.8, −5.8
+     - +32.5, +9.8
+     - +25.2, +68.5
+     - +0.6, −6.1
 
 The gain and zeros are those of the committed parameter files. A positive zero means that the detector balances with its clock late of its data eye's centre at pd_core's pins. The mixed zero weighs rising and falling data on both edges equally.
 
 Block figures
 ~~~~~~~~~~~~~
 
-The rx_vref, rx_amp and sampler figures come from those blocks' own decks in benches/ (rx_vref.sp, rx_amp.sp, sampler.sp), run at each corner on the schematic. CI does not run these three decks. The other figures come from the clean CI run.
+The rx_vref, rx_amp and sampler figures come from those blocks' own decks in benches/ (rx_vref.sp, rx_amp.sp, sampler.sp), run at each corner on the schematic; the sampler's were taken again after its trim bias and 3 µm input gates, by hand with the kit's corner libraries (the earlier sampler gives 419, 641 and 279 ps of clock to Q, 91, 84 and 105 µA and 19.7, 15.1 and 22.7 fF with the clock low that way). CI does not run these three decks. The other figures come from the clean CI run.
 
 .. list-table::
    :header-rows: 1
@@ -936,17 +936,21 @@ The rx_vref, rx_amp and sampler figures come from those blocks' own decks in ben
      - 243
      - 122
    * - sampler, clock to Q at ±10 mV (ps)
-     - 415
-     - 636
-     - 276
+     - 409
+     - 599
+     - 285
+   * - sampler, supply current while clocked (µA), input capacitance, clock low and high (fF)
+     - 108, 30.4 and 33.8
+     - 96, 27.1 and 29.0
+     - 127, 32.6 and 37.2
    * - pd_core extracted, up/down mismatch at VREFPD (%)
      - +7.2
      - +14.4
      - +8.7
    * - detector comparator, in-place trim code
-     - 16
-     - 17
-     - 14
+     - 65
+     - 63
+     - 68
 
 Energy per bit
 --------------
@@ -961,29 +965,29 @@ A DQ bit's energy is its own cells (dsk_delay, both samplers and the deserialise
      - slow
      - fast
    * - the bit's own cells
-     - 0.340
-     - 0.290
-     - 0.383
+     - 0.374
+     - 0.314
+     - 0.447
    * - strobe path, one eighth
-     - 0.143
-     - 0.126
+     - 0.142
+     - 0.127
      - 0.164
    * - centring detector, one eighth
-     - 0.205
-     - 0.187
-     - 0.249
+     - 0.220
+     - 0.196
+     - 0.265
    * - reference, one eighth
      - 0.007
      - 0.006
      - 0.009
    * - total
-     - 0.695
-     - 0.609
-     - 0.805
+     - 0.743
+     - 0.642
+     - 0.885
    * - lane, shares included (energy_per_bit)
-     - 1.04
-     - 0.92
-     - 1.21
+     - 1.08
+     - 0.91
+     - 1.28
 
 The characterisation simulates neither the deserialiser's flops nor pd_timer, which the lane holds, and the lane's figure is about 0.35, 0.31 and 0.40 pJ/bit higher. Both lie well inside the specification's stretch row of 3 pJ/bit.
 
@@ -1008,7 +1012,7 @@ The logic (rdphy_ctrl) is taken through the stock ihp-sg13g2 platform of OpenROA
    * - detailed router violations
      - 0
    * - CPU time and wall time of the flow
-     - 1,192 s and 382 s (in the clean CI run, beside the other benches)
+     - 1,220 s and 408 s (in the clean CI run, beside the other benches)
 
 clk is 10 ns and rclk, DQ0's RCLK, 5 ns. The eight groups and DEC are constrained within 1.0 ns either side of rclk rising at the ports, which holds a lane's Q-to-RCLK spread of 0.25 ns and the lanes' RCLK spread of at most the deskew range with more than twice that to spare. The byte's floorplan must keep the eight RCLK and group routes within 0.3 ns of each other. The groups enter latches that shut on rclk falling. Crossings between clk and rclk are bounded as data paths, and the write pointer's Gray bits must reach their synchroniser within one rclk period. The code outputs, GATE_EN, CAL and HOLD leave 5 ns of the clk period to the analog side, because they move only while the gate is shut.
 
@@ -1104,12 +1108,12 @@ PROBES is the probes file of a lane run (build/signoff/rdphy/spec/lane/typ/lane/
 Known limits
 ------------
 
-The detector does not yet meet its rows. The lock bench fits every lock word's integrator reading on its rising and falling transitions, and with the present core that fit leaves a residual of 17 to 33 mV rms at slow against its 2 mV bound, with every admitted sequence complete before the reading, because a word's reading depends on each transition's sense and clock edge and on the transitions' spacing. The bench so places no lock that it can vouch for at any density, and rows pd_lock and pd_lock_uncertainty stay open. Its up and down currents differ by up to +26.1% over VINT's swing against 2%, and rising and falling data lock 82.5, 80.9 and 11.3 ps apart at typ, slow and fast, and even and odd edges 22.9, 43.2 and 5.0 ps. The zero moves with the corner (+21.0, +46.9 and −3.3 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. In the lanes of the clean CI run, the trained phase trim leaves the detector 17.9, 36.9 and 8.2 ps early of its zero at typ, slow and fast (row pd_phase_zero, within ±10 ps), and its phases spread by 45.3, 31.3 and 18.8 ps between clock edges and data senses (row pd_phase_spread, at most 10 ps).
+The detector does not yet meet its rows. The lock bench fits every lock word's integrator reading on its rising and falling transitions, and with the present core that fit leaves a residual of 17 to 33 mV rms at slow against its 2 mV bound, with every admitted sequence complete before the reading, because a word's reading depends on each transition's sense and clock edge and on the transitions' spacing. The bench so places no lock that it can vouch for at any density, and rows pd_lock and pd_lock_uncertainty stay open. Its up and down currents differ by up to +26.1% over VINT's swing against 2%, and rising and falling data lock 82.7, 80.9 and 12.7 ps apart at typ, slow and fast, and even and odd edges 22.9, 43.2 and 5.0 ps. The zero moves with the corner (+21.1, +46.9 and −2.8 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. In the lanes of the clean CI run, the trained phase trim leaves the detector 19.6, 22.4 and 10.6 ps early of its zero at typ, slow and fast (row pd_phase_zero, within ±10 ps; met at fast, −8.2 ps, before the samplers' 3 µm input gates added 23 fF to DQ0's input), and its phases spread by 44.6, 28.9 and 19.0 ps between clock edges and data senses (row pd_phase_spread, at most 10 ps).
 
-The lane's detector disagrees with the model's prediction for the same words at every corner (for example 0 early and 8 late at typ against 4 and 4), because its clock sits later at pd_core's pins than the model places it. A centring loop closed on this detector on transistors would move the samplers early of the point that the model trained.
+The lane's detector disagrees with the model's prediction for the same words at every corner (for example 0 early and 8 late at typ against 5 and 3), because its clock sits later at pd_core's pins than the model places it. A centring loop closed on this detector on transistors would move the samplers early of the point that the model trained.
 
 pd_core's p1 enable reaches its gate 883, 621 and 451 ps after edge 15 at slow, typ and fast (bench pd_timer), through the same kinds of cell as the data's own path to the p1 pulse. A boundary-0 transition whose data lie more than +73, +143 and +178 ps late of the detector clock at pd_core's pins (bench pd_trim, the charge word's phase plus the enable's lead) starts its p1 pulse before the enable, so the front of that pulse is cut. At slow that limit lies within 30 ps of the rising data's zero (+87.4 ps in the characterisation of the clean CI run), so a loop resting late of the zero loses part of every boundary-0 p1. The enable's path belongs to the detector's redesign.
 
-The sampling clock's duty error is −22 to −28 ps in the lane against the plan's 10 ps, and the model and the timing budget carry it. rx_amp's duty error with one input static, as in the detector's data path, is 30 ps at slow and 50 ps at ss, 1.14 V, 0 °C. dqs_gate takes 243 ps at slow against the plan's 120 ps, and the sampler's clock to Q is 636 ps at slow against 300 ps, which the 8 UI preamble and the deserialiser's one-period capture absorb. The sampler's trim step is 3.5 to 8.4 mV a code on average over its range and 2.3 to 5.1 mV near mid-code, against the plan's 2.5 mV, and the offset after trim still meets its row. The detector's comparator has its own seven-bit trim with steps of at most 1.41 mV. The deskew range at fast is 216 ps and the centring range 1339 ps, against the plan's 230 ps and 1450 ps, while the specification's 200 ps and 625 ps are met. The delays bench measures every step of centring section 1 and every carry, not all 256 codes.
+The sampling clock's duty error is −22 to −28 ps in the lane against the plan's 10 ps, and the model and the timing budget carry it. rx_amp's duty error with one input static, as in the detector's data path, is 30 ps at slow and 50 ps at ss, 1.14 V, 0 °C. dqs_gate takes 243 ps at slow against the plan's 120 ps, and the sampler's clock to Q is 599 ps at slow against 300 ps, which the 8 UI preamble and the deserialiser's one-period capture absorb. The sampler's trim step is 3.1 to 7.2 mV a code on average over its range (committed parameter files) and 2.8 to 5.6 mV about code 16 over the twelve crossings of supply and temperature (scratch decks), against the plan's 2.5 mV, and the offset after trim still meets its row. The detector's comparator has its own seven-bit trim with steps of at most 1.41 mV. The deskew range at fast is 216 ps and the centring range 1339 ps, against the plan's 230 ps and 1450 ps, while the specification's 200 ps and 625 ps are met. The delays bench measures every step of centring section 1 and every carry, not all 256 codes.
 
-At ss, 1.14 V, 0 °C, inside the specification's range but not a locked corner, the lane finds no operating point through its bench with the odd sampler's trim at 19. The circuit has a valid state there, and a lane with the trims loaded after the operating point carried 128 bits with no error and 278.5 ps of margin. At the same crossing the sampler leaves 3 of 21 reads within about 10 mV of its trip point undecided in the half period, so an offset search there can end anywhere within about ±10 mV. Where KLU finds the lane's operating point only through ngspice's transient from zero, or not at all (at slow in the last clean CI run), the bench starts its transient from the operating point that the Sparse solver finds.
+At ss, 1.14 V, 0 °C, inside the specification's range but not a locked corner, the lane found no operating point through its bench with the odd sampler's trim at 19, in a run made before the sampler's trim bias and 3 µm input gates and not repeated since. The circuit had a valid state there, and a lane with the trims loaded after the operating point carried 128 bits with no error and 278.5 ps of margin. In a scratch deck of that earlier sampler at the same crossing, 3 of 21 reads within about 10 mV of its trip point stayed undecided in the half period; bench trim_reach there now leaves 5 of its 480 reads undecided, and its 30 offset searches end inside the trim's range. Where KLU finds the lane's operating point only through ngspice's transient from zero, or not at all (at slow in the last clean CI run), the bench starts its transient from the operating point that the Sparse solver finds.

@@ -2331,7 +2331,7 @@ Offset search sense
 Trim reach at slow, low supply and cold
    At ss, 1.14 V, 0 °C the sampler's trim reached 15.5 mV below and 13.5 mV above code 16 in rx_bit, against untrimmed offsets of mean −10.2 mV and sigma 12.1 mV over 30 mismatch samples, and 7 of 30 offset searches under CAL ended at code 0 or 31 (bench trim_reach, ``signoff sim signoff/rdphy.toml trim_reach --corner slow --at temp=0``, schematic). The locked corners never ran that crossing, and the characterisation deck overstated the reach: its six copies shared one inv_4, whose slow edge nearly doubled the trip point at code 0. Each copy there now has a driver of its own, loaded as one sampler's CLK is in rx_bit.
 
-   There were two causes, both found in scratch decks of one sampler on such a driver, read after a whole period. The trim units took their gates from VREF, as the input pair does, so the steered current per mV of input followed the pair's I/gm, which falls in weak inversion: over the twelve crossings of 1.14 and 1.26 V, 0 and 105 °C with tt, ss and ff the reach above code 16 ran from 19 mV (ss, 1.14 V, 0 °C) to 76 mV (ff, 1.26 V, 105 °C). And the input's 1.5 µm transmission gates have only VDD/2 of gate drive there, so PLUS still carried 8 mV of the previous input a period later, and the samples' spread was twice their own (6.7 mV with the gates shorted, 7.7 mV at 3 µm).
+   The cause, found in scratch decks of one sampler on such a driver, read after a whole period: the trim units took their gates from VREF, as the input pair does, so the steered current per mV of input followed the pair's I/gm, which falls in weak inversion. Over the twelve crossings of 1.14 and 1.26 V, 0 and 105 °C with tt, ss and ff the reach above code 16 ran from 19 mV (ss, 1.14 V, 0 °C) to 76 mV (ff, 1.26 V, 105 °C). The spread is wide there too: the input's 1.5 µm transmission gates have only VDD/2 of gate drive at that crossing, so PLUS still carried about 8 mV of the previous input a period later, and the samples' untrimmed sigma was 10.4 mV against 6.7 mV with the gates shorted.
 
    Attempts, each over those crossings in the same scratch decks:
 
@@ -2339,8 +2339,11 @@ Trim reach at slow, low supply and cold
    2. Single 0.15 × 0.13 µm units with their gates at a fixed 0.55 or 0.6 of VDD from an ideal source. The reach above code 16 spread only 2× (58 to 125 mV at 0.55 VDD), but below code 16 it ran past −256 mV at typ and fast, because the steered current came near the input pair's own.
    3. The same units two to six high in series at 0.55 to 0.75 of VDD. Three in series at 0.62 VDD held the reach above code 16 between 29 and 60 mV over every crossing, with steps of 2.1 to 4.6 mV about code 16.
    4. That bias from a rhigh divider in the cell with a 50 fF gate on VBT. The units' gate charge kicked VBT down at each evaluation and the reach fell to 2.5 to 5 mV; 1 pF on VBT kept four fifths of the ideal source's, and 5 pF 94%.
+   5. 3 µm input transmission gates as well. They halve the untrimmed sigma at ss, 1.14 V, 0 °C (5.5 against 10.4 mV, scratch decks), and the samplers' offset after trim came out at −9.2 to +7.2, −7.0 to +6.3 and −12.8 to +8.3 mV at typ, slow and fast (clean CI run). They add 11 fF to each sampler's input (32 fF against the plan's 25 fF, plan-input-load), and in the same run the detector's phase at pd_core's pins at fast moved from −8.2 to −10.6 ps with the same trained phase-trim code, past its ±10 ps row, which is open at typ and slow.
+   6. The detector comparator's quarter leg as six devices in series, for half the half leg's current. In DC it carries that, but its inner nodes discharged too slowly for the evaluation, and its step was 0.09 to 0.19 mV against 2.1 to 2.5 mV for the half leg (char_sampler, typ and fast). With four in series it is 0.47 to 1.41 mV.
+   7. The stacked units with the 1.5 µm gates kept, to give the detector's phase at fast back. bench trim_reach still met its row (+15.8 mV, sigma 10.4 mV), but the offset after trim widened to −12.4 to +8.8, −13.1 to +11.5 and −14.1 to +7.4 mV at typ, slow and fast, and char_strobe found no operating point at typ under KLU or Sparse, so the characterisation stopped. The stacked units' floating inner nodes make that operating point hard, and the 3 µm version found it under Sparse in the clean CI run; the switch at the top of each stack found it under KLU, but its trim then fell with code at fast. The gates stay 3 µm.
 
-   The fix: each unit is three 0.15 × 0.13 µm devices in series with their gates on VBT, which 34 and 66 µm of rhigh set to 0.66 VDD (3.7 µA at typ) with an 8 × 8 µm gate for decoupling, and the input's transmission gates are 3 µm wide. The sampler keeps its pins. With it the trim reaches 71.0 and 47.0 mV either side of code 16 at ss, 1.14 V, 0 °C in rx_bit, 15.4 mV beyond the mean and three upper sigmas of the samples' offsets, and no search ends at a range end (bench trim_reach, schematic). The detector comparator's quarter leg took six devices in series at first, for half the half leg's current: in DC it carries that, but its inner nodes discharged too slowly for the evaluation, and its step was 0.09 to 0.19 mV against 2.1 to 2.5 mV for the half leg (char_sampler, typ and fast). With four in series its steps are 0.47 to 1.41 mV and the largest 7-bit step 0.84 to 1.41 mV (committed parameter files). The 8 × 8 µm gate and the divider add 64 µm² of gate and 3.7 µA to each of the seventeen comparators.
+   The fix: each unit is three 0.15 × 0.13 µm devices in series with their gates on VBT, which 34 and 66 µm of rhigh set to 0.66 VDD (3.7 µA at typ) with an 8 × 8 µm gate for decoupling; the quarter leg's unit is four in series; the input's transmission gates are 3 µm. The sampler keeps its pins. In the clean CI run bench trim_reach at ss, 1.14 V, 0 °C reads a reach of 71.5 and 47.5 mV either side of code 16 in rx_bit against offsets of mean +0.75 mV and sigma 5.51 mV (upper 7.05 mV), a cover margin of +26.4 mV, and no search ends at a range end. The divider and the gate add 64 µm² of gate and 3.7 µA to each of the seventeen comparators.
 
 Training at slow finds no centre below the latency limit
    With LIMIT written from ctr_code_limit (37 at slow), training on the slow parameter file ends in NO_WINDOW (``python3 -m tb.train --params tests/cases/blocks_slow.json``, model). The sweep finds DQ0's window from code 11 to 71 and the next window from code 74, so one UI is 63 codes and DQ0's centre is at 41. The window below it would be centred at -22. Training accepts a centre from MIN_CENTRE (24) up to the limit less the range guard (29, exclusive), so the only centre lies 13 codes above the highest code that training accepts (28). The whole range below the limit is 368 ps, about 0.6 UI, because the strobe's latency is already 4,315 ps (6.9 UI) at code 0. At code 41 the latency is 4,723 ps (7.56 UI), just past the 7.5 UI that the limit is drawn at, and bit 0 is still taken by sample 1 there. On a copy of the logic that ignores LIMIT, training at slow ends at code 41 with error-free words. The logic was not changed. The limit was moved to 8 UI instead (see Strobe latency limit), which puts it at 68 at slow, and training there now ends DONE at code 41, with case a passing at every parameter set.
