@@ -23,46 +23,46 @@ T {calibration mux} 0 -860 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -800 0 0 {name=xcal VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -40 -800 0 0 {name=l1 lab=CAL}
 C {lab_pin.sym} 40 -800 0 0 {name=l2 lab=CALB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -650 0 0 {name=MPASSN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -650 0 0 {name=MPASSN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -680 0 0 {name=l3 lab=INP}
 C {lab_pin.sym} 20 -620 0 0 {name=l4 lab=PLUS}
 C {lab_pin.sym} -20 -650 0 0 {name=l5 lab=CALB}
 C {lab_pin.sym} 20 -650 0 0 {name=l6 lab=VSS}
-T {3u: at ss, 1.14 V, 0 C each device has only VDD/2 of drive, and at 1.5u PLUS still carried 8 mV of the previous input a period later} 50 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -650 0 0 {name=MPASSP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u: at ss, 1.14 V, 0 C each device has only VDD/2 of drive (1.5u left 8 mV of the previous input on PLUS a period later); 3u loaded DQ with 32 fF a sampler} 50 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -650 0 0 {name=MPASSP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -680 0 0 {name=l7 lab=PLUS}
 C {lab_pin.sym} 270 -620 0 0 {name=l8 lab=INP}
 C {lab_pin.sym} 230 -650 0 0 {name=l9 lab=CAL}
 C {lab_pin.sym} 270 -650 0 0 {name=l10 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -650 0 0 {name=MCALN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -650 0 0 {name=MCALN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -680 0 0 {name=l11 lab=INN}
 C {lab_pin.sym} 520 -620 0 0 {name=l12 lab=PLUS}
 C {lab_pin.sym} 480 -650 0 0 {name=l13 lab=CAL}
 C {lab_pin.sym} 520 -650 0 0 {name=l14 lab=VSS}
 T {same size as the pass gate, so cal sees the same source impedance} 550 -690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -650 0 0 {name=MCALP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -650 0 0 {name=MCALP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -680 0 0 {name=l15 lab=PLUS}
 C {lab_pin.sym} 770 -620 0 0 {name=l16 lab=INN}
 C {lab_pin.sym} 730 -650 0 0 {name=l17 lab=CALB}
 C {lab_pin.sym} 770 -650 0 0 {name=l18 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MREFN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MREFN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l19 lab=INN}
 C {lab_pin.sym} 20 -470 0 0 {name=l20 lab=MINUS}
 C {lab_pin.sym} -20 -500 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 20 -500 0 0 {name=l22 lab=VSS}
 T {copy of the pass gate on the minus side} 50 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -500 0 0 {name=MREFP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -500 0 0 {name=MREFP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -530 0 0 {name=l23 lab=MINUS}
 C {lab_pin.sym} 270 -470 0 0 {name=l24 lab=INN}
 C {lab_pin.sym} 230 -500 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 270 -500 0 0 {name=l26 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -500 0 0 {name=MDUMN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -500 0 0 {name=MDUMN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -530 0 0 {name=l27 lab=INN}
 C {lab_pin.sym} 520 -470 0 0 {name=l28 lab=MINUS}
 C {lab_pin.sym} 480 -500 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 520 -500 0 0 {name=l30 lab=VSS}
 T {off copy of the cal gate, balances the two input nodes} 550 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -500 0 0 {name=MDUMP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -500 0 0 {name=MDUMP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 -530 0 0 {name=l31 lab=MINUS}
 C {lab_pin.sym} 770 -470 0 0 {name=l32 lab=INN}
 C {lab_pin.sym} 730 -500 0 0 {name=l33 lab=VDD}

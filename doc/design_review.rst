@@ -299,7 +299,7 @@ The lock bench, the reset rebuild and the integrator's waveforms of a clean CI r
    * - L37
      - At ss, 1.14 V, 0 °C the sampler trim reached about ±15 mV against a 12 mV offset sigma.
      - fixed
-     - Trim units stacked three high on a 0.66 VDD bias; 3 µm input gates.
+     - Trim units stacked three high on a 0.66 VDD bias; 2 µm input gates.
      - Rows trim_reach_cold and trim_range_end_cold (bench trim_reach).
    * - m12
      - pd_timer's release margin at slow had not been measured since the admit chain was mended.

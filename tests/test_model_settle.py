@@ -187,7 +187,7 @@ def test_worst_run_over_seeds_fails_with_one_bad_table():
 
 
 def test_committed_parameter_files_settle():
-    expected = {"typ": 436, "slow": 312, "fast": 616}
+    expected = {"typ": 436, "slow": 304, "fast": 592}
     for path in sorted(Path(__file__).parent.glob("cases/blocks_*.json")):
         values = json.loads(path.read_text())
         outcome = settle.worst_run(values, settle.logic_parameters())
