@@ -69,7 +69,7 @@ Every code (centring, deskew, phase trim, the trims, CAL and HOLD) is held in a 
 Training
 ~~~~~~~~
 
-Before training, LIMIT is written with the corner's centring code limit (ctr_code_limit of the block parameter file), RATIO with sixteen times the centring step over the deskew step, taken from the delay tables, and GATE from the read latency. Writing CTRL with START set begins training. TRIM_INVERT is left clear, because a higher trim code raises the trip point of every sampler and of the detector's comparator. While training runs, the logic issues its own reads and ignores rd_cmd. Each of its gate openings is nine seamless BL32 reads (five while a sampler is trimmed), and each step waits for the gate to shut before the codes move. The memory must return PRBS7 (x^7 + x^6 + 1) on every DQ, running on through seamless bursts, and DQ0's pattern must start from state 0x7F at the first burst of every gate opening. The checkers of the other bits align themselves after any gap.
+Before training, LIMIT is left at its reset value (255) on a chip of any corner, because the logic sets TOP itself at alignment; RATIO is written with sixteen times the centring step over the deskew step, taken from the delay tables, and GATE from the read latency. Writing CTRL with START set begins training. TRIM_INVERT is left clear, because a higher trim code raises the trip point of every sampler and of the detector's comparator. While training runs, the logic issues its own reads and ignores rd_cmd. Each of its gate openings is nine seamless BL32 reads (five while a sampler is trimmed), and each step waits for the gate to shut before the codes move. The memory must return PRBS7 (x^7 + x^6 + 1) on every DQ, running on through seamless bursts, and DQ0's pattern must start from state 0x7F at the first burst of every gate opening. The checkers of the other bits align themselves after any gap.
 
 1. Offset. CAL and HOLD are asserted. CAL ties each sampler's input to VREF, and the seventeen comparators are trimmed one after another by successive approximation from code 16, each lane's even and then its odd sampler, and the detector's comparator last. A sampler takes 64 decisions a bit, four from each group of a FIFO pop, and a majority of low decisions (high ones with TRIM_INVERT set) clears the bit. The resulting code is then evaluated again and moved by one toward balance, and that neighbour is kept only if its decisions balance better. The detector's comparator is searched the same way, one decision a detector word, with EN held low by HOLD (see Detector trim in place). A comparator whose decisions stay one-sided at either end of its range (code 0 or 31, or 0 or 127 for the detector's seven-bit code from 64) stops training with OFFSET_RANGE. The step's time-out is TIMEOUT_OFFSET.
 2. Sweep. With the loop open, the centring code steps up from 0 by one code a gate opening, and the PRBS7 checkers count errors over 16 words at each code. The sweep ends when every lane has a whole pass window and DQ0 has reached the rising edge of its next window, or at code 255. One UI in codes (UI_CODES) is the distance between DQ0's two rising edges. DQ0's window centre is moved by whole UI to the lowest code of at least 24, and each other lane's deskew code is 16 plus its centre's distance from DQ0's (within half a UI) scaled by RATIO/16. DQ0 keeps deskew code 16. A missing window, a missing second DQ0 edge or a centre within 8 codes of TOP stops training with NO_WINDOW, and a deskew code outside 0 to 31 with DESKEW_RANGE. The step's time-out is TIMEOUT_SWEEP.
@@ -409,13 +409,13 @@ Registers sit on a synchronous bus on clk. A write takes addr and wdata in the c
      - 7:0
      - 0x00FF
      - rw
-     - highest centring code allowed, the largest at which the strobe latency stays inside the preamble
+     - highest centring code allowed; the reset value suits every corner, and a lower one only lowers TOP
    * - 0x05
      - TOP
      - 7:0
      - 0x00FF
      - r
-     - upper end of the centring range in use, the lower of LIMIT and the code at which bit 0 would leave sample 0
+     - upper end of the centring range in use, the lower of LIMIT and the trained centre plus UI_CODES for each sample dropped at alignment (OFFSET) but one, plus UI_CODES/8 (0 if none is dropped); in the model TOP is 228, 55 and 255 at typ, slow and fast, a strobe latency of 7.64, 7.78 and 5.84 UI
    * - 0x06
      - TIMEOUT_OFFSET
      - 15:0

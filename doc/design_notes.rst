@@ -2351,6 +2351,9 @@ Training at slow finds no centre below the latency limit
 
    After a failed training the centring code is left at the sweep's last code (78 at slow), above the limit, and the sweep itself runs through codes above the limit. Reads with such a code can lose bit 0.
 
+TOP with LIMIT at its reset value
+   The datasheet asked for LIMIT to be written with the corner's ctr_code_limit, which a user of one chip cannot know: 68, the slow figure, ends training at fast in NO_WINDOW (DQ0's centre near code 100), and with the reset value 255 the logic's own TOP was 196 at slow (logic bench case k_reset_limit_slow, model), where the strobe latency passes the 8 UI preamble at code 68. TOP was the centre plus a UI for each dropped sample plus a quarter UI, which lets bit 0 reach sample 0, the first edge after idle; at slow the sweep also measures UI_CODES over two UI (125 codes), because the window in which sample 0 takes bit 0 fails. TOP is now the centre plus a UI for each dropped sample but one, plus UI_CODES/8: 228, 55 and 255 at typ, slow and fast, a latency of 7.64, 7.78 and 5.84 UI in the model, and training ends DONE at every corner with LIMIT left at 255 (cases k_reset_limit_typ, _slow and _fast). The trained codes are those of LIMIT written per corner.
+
 Baseline of the pending-step case
    With the regenerated typical parameter file, case d counted two steps and no net move. The trained code dithers by one step in every long gap, and the close word of the last read decides only after its gate shuts, so the case read its baseline code before that read's step was taken. The case now waits for the last close word before it reads the baseline.
 

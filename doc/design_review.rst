@@ -184,8 +184,8 @@ The first lane was read as a design review reads it (every leaf's netlist, the l
    * - L9
      - Codes could move only in gaps that the gate can open and shut in, and high centring codes put the strobe latency past the preamble at slow.
      - fixed
-     - The gate shuts and codes move only in gaps of at least 49 UI edge to edge. The centring code stays at or below ctr_code_limit, which the characterisation gives at each corner and training writes to LIMIT.
-     - Logic bench cases a, c and i. The lane's gap and gate timing are those that the logic produces.
+     - The gate shuts and codes move only in gaps of at least 49 UI edge to edge. The centring code stays at or below TOP, which the logic sets at alignment so that bit 0 stays off sample 0.
+     - Logic bench cases a, c, i and k. The lane's gap and gate timing are those that the logic produces.
    * - L10
      - The detector's comparator could be trimmed only through CAL.
      - fixed
@@ -301,6 +301,11 @@ The lock bench, the reset rebuild and the integrator's waveforms of a clean CI r
      - fixed
      - Trim units stacked three high on a 0.66 VDD bias; 2 µm input gates.
      - Rows trim_reach_cold and trim_range_end_cold (bench trim_reach).
+   * - L38
+     - With LIMIT at its reset value, TOP allowed the strobe latency past the preamble at slow.
+     - fixed
+     - TOP is the centre plus a UI a dropped sample but one, plus UI_CODES/8; LIMIT stays at reset at every corner.
+     - Logic bench cases k_reset_limit at typ, slow and fast.
    * - m12
      - pd_timer's release margin at slow had not been measured since the admit chain was mended.
      - measured

@@ -87,14 +87,17 @@ module rdphy_seq
   logic checking;
   logic [8:0] top_sum;
   logic [3:0] top_count;
-  logic top_quarter;
+  logic top_eighth;
   logic aligned;
   logic [3:0] found;
 
-  // highest code before bit 0 leaves the preamble, centre plus a UI a dropped sample plus a
-  // quarter UI, summed one term a cycle and held at 256 once over the range
+  // highest code at which the strobe path stays inside the preamble: bit 0 must not reach sample
+  // 0, the first edge after idle, so the centre plus a UI for each dropped sample but one, plus an
+  // eighth of UI_CODES; that keeps the latency at or below 7.75 UI even where the sweep measured
+  // UI_CODES over two UI (the 8.5 UI window failing, as at slow). Summed one term a cycle and held
+  // at 256 once over the range; no dropped sample leaves TOP at 0
   wire [7:0] derived_top = top_sum[8] ? 8'd255 : top_sum[7:0];
-  wire [7:0] top_term = top_quarter ? {2'b0, ui_codes[7:2]} : ui_codes;
+  wire [7:0] top_term = top_eighth ? {3'b0, ui_codes[7:3]} : ui_codes;
   wire [8:0] top_next = top_sum + {1'b0, top_term};
   assign top = (derived_top < limit) ? derived_top : limit;
   assign busy = (state != IDLE) && (state != STOP);
@@ -174,7 +177,7 @@ module rdphy_seq
       checking <= 1'b0;
       top_sum <= 9'h100;
       top_count <= '0;
-      top_quarter <= 1'b0;
+      top_eighth <= 1'b0;
     end else begin
       offset_start <= 1'b0;
       sweep_clear <= 1'b0;
@@ -208,7 +211,7 @@ module rdphy_seq
               ui_valid <= 1'b0;
               top_sum <= 9'h100;
               top_count <= '0;
-              top_quarter <= 1'b0;
+              top_eighth <= 1'b0;
               cal <= 1'b1;
               pd_hold <= 1'b1;
               offset_start <= 1'b1;
@@ -290,18 +293,18 @@ module rdphy_seq
 
           // word offset from the checker's alignment
           ALIGN: begin
-            if (top_quarter || top_count != 4'd0) begin
+            if (top_eighth || top_count != 4'd0) begin
               top_sum <= top_sum[8] ? top_sum : top_next;
-              if (top_quarter) top_quarter <= 1'b0;
+              if (top_eighth) top_eighth <= 1'b0;
               else top_count <= top_count - 4'd1;
             end
             if (word_valid && word_first && counted == '0) begin
               counted <= 5'd1;
               if (aligned) begin
                 load_offset <= found;
-                top_sum <= {1'b0, centre};
-                top_count <= found;
-                top_quarter <= 1'b1;
+                top_sum <= (found == 4'd0) ? 9'd0 : {1'b0, centre};
+                top_count <= (found == 4'd0) ? 4'd0 : found - 4'd1;
+                top_eighth <= found != 4'd0;
               end else begin
                 load_offset <= 4'd15;
               end

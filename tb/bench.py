@@ -327,6 +327,8 @@ class Harness:
         self.dut = dut
         self.analog = Analog(params, seed=seed, trips_mv=trips_mv)
         self.limit = int(params["ctr_code_limit"])
+        # what training writes to LIMIT; None leaves the register at its reset value
+        self.written_limit = self.limit
         self.trained_at = 0
         self.byte = Byte(dut, self.analog, phase_ps, gate_delay=gate_delay, strobe=strobe)
 
@@ -406,7 +408,8 @@ class Harness:
         return int(min(31, max(1, round(16 * ctr / dsk))))
 
     async def set_limit(self):
-        await self.write(0x04, self.limit)
+        if self.written_limit is not None:
+            await self.write(0x04, self.written_limit)
 
     async def train(self, limit_cycles=60000):
         dut = self.dut

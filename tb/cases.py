@@ -153,8 +153,10 @@ async def case_training(dut, corner):
 
 @cocotb.test()
 async def train(dut):
-    """Training alone, for the lane: writes the codes file named by RDPHY_CODES."""
+    """Training alone, for the lane, with LIMIT at its reset value as the datasheet asks: writes the
+    codes file named by RDPHY_CODES."""
     harness = await setup(dut, load_params(os.environ["RDPHY_PARAMS"]))
+    harness.written_limit = None
     await harness.train()
     codes = await harness.codes()
     dut._log.info("codes %s", codes)
@@ -446,3 +448,35 @@ async def j_detector_trim(dut):
     readback = await harness.read(TRIM_EVEN)
     checks.check(readback == 31, f"trim_even 0 reads back {readback} after a write of 63")
     checks.close(harness)
+
+
+async def case_reset_limit(dut, corner):
+    """Training with LIMIT left at its reset value, which a user can do without knowing the chip's
+    corner: DONE, and the logic's own TOP, the trained code and every tracked code inside the corner's
+    centring code limit."""
+    checks = Checks(dut, f"k_reset_limit_{corner}")
+    harness = await setup(dut, params_for(corner))
+    harness.written_limit = None
+    limit = await harness.read(0x04)
+    checks.check(limit == 255, f"LIMIT reads {limit} after reset, not 255")
+    codes = await trained(harness, checks, corner)
+    top = await harness.read(0x05)
+    checks.check(top <= harness.limit, f"{corner}: TOP {top} above the corner's centring code limit {harness.limit}")
+    await read_and_compare(harness, checks, mission_plan(), "BL16 and BL32 reads")
+    check_limit(checks, harness, codes, corner)
+    checks.close(harness)
+
+
+@cocotb.test()
+async def k_reset_limit_typ(dut):
+    await case_reset_limit(dut, "typ")
+
+
+@cocotb.test()
+async def k_reset_limit_slow(dut):
+    await case_reset_limit(dut, "slow")
+
+
+@cocotb.test()
+async def k_reset_limit_fast(dut):
+    await case_reset_limit(dut, "fast")

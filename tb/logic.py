@@ -9,7 +9,7 @@ from tb.model import load_params
 
 CASES = ["a_training_typ", "a_training_slow", "a_training_fast", "b_seamless", "c_range_end",
          "d_pending_step", "e_codes_static", "f_offset_range", "g_reset_retrain", "h_no_strobe", "i_gaps",
-         "j_detector_trim"]
+         "j_detector_trim", "k_reset_limit_typ", "k_reset_limit_slow", "k_reset_limit_fast"]
 
 
 def tally(results_xml, checks_file, cases):
@@ -44,7 +44,7 @@ def tally(results_xml, checks_file, cases):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tb.logic", description="logic bench, cases a to i")
+    parser = argparse.ArgumentParser(prog="python3 -m tb.logic", description="logic bench, cases a to k")
     parser.add_argument("--build", default="build/tb_logic")
     parser.add_argument("--params-dir", default="tests/cases")
     parser.add_argument("cases", nargs="*", default=CASES)
