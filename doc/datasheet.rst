@@ -134,7 +134,7 @@ Detector trim in place
 
 The detector's comparator is a sampler whose INP is VINT and whose INN is VREFPD, with its CAL input tied low. HOLD (the logic's pd_hold) keeps pd_timer's EN low through whole words while its CMP and RST run as in use, so the integrator sees only the reset switch's charge injection and the comparator's kick-back. The trim found this way cancels the comparator's offset together with that charge. HOLD is a static level that changes only while the gate is shut.
 
-The comparator's trim has seven bits, where the samplers have five. Below bit 0 the sampler cell holds a half-weight leg (TH, one trim unit steered between the plus node and a dump to VDD) and a quarter-weight leg (TQ, the same with a unit of four devices in series where the others have three), which the samplers tie high. The logic searches the detector's code from 64 (code = 4·T + 2·TH + TQ, with T the 5-bit code), one decision count a bit as for the samplers. The steps about mid-code, from the characterisation deck char_sampler on the schematic, are listed below. The in-place trim of bench pd_trim (pd_core extracted) ended within 0.2 mV of balance at every corner.
+The comparator's trim has seven bits, where the samplers have five. Below bit 0 the sampler cell holds a half-weight leg (TH, one trim unit steered between the plus node and a dump to VDD) and a quarter-weight leg (TQ, the same with a unit of four devices in series where the others have three), which the samplers tie high. The logic searches the detector's code from 64 (code = 4·T + 2·TH + TQ, with T the 5-bit code), one decision count a bit as for the samplers. The steps about mid-code, from the characterisation deck char_sampler on the schematic, are listed below. The in-place trim of bench pd_trim (pd_core extracted) ended within 0.5 mV of balance at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +145,8 @@ The comparator's trim has seven bits, where the samplers have five. Below bit 0 
      - Half step 65 to 66 (mV)
      - Mean step (mV)
    * - typ
-     - 0.84
-     - 1.03
+     - 0.75
+     - 1.13
      - 1.13
      - 1.00
    * - slow
@@ -156,8 +156,8 @@ The comparator's trim has seven bits, where the samplers have five. Below bit 0 
      - 0.63
    * - fast
      - 0.94
-     - 1.41
-     - 1.41
+     - 1.50
+     - 1.31
      - 1.25
 
 Ports
@@ -548,15 +548,15 @@ The delay figures come from the delays bench in the last clean CI run (schematic
    * - sampler trims (TE, TO) and detector trim (TP)
      - 5
      - input offset at code 0, 16 and 31 (mV)
-     - −106.9, +3.8, +57.4
-     - −59.6, +2.7, +37.1
-     - −151.9, +4.4, +70.9
+     - −102.4, +3.5, +59.6
+     - −57.4, +2.0, +39.4
+     - −151.9, +4.2, +73.1
    * -
      -
-     - mean step (mV a code), untrimmed sigma (mV)
-     - 5.30, 5.9
+     - mean step (mV a code), untrimmed sigma of ten copies of one seed (mV)
+     - 5.23, 6.2
      - 3.12, 5.9
-     - 7.19, 6.6
+     - 7.26, 6.6
    * - centring code limit
      -
      - largest code with the strobe latency inside the 8 UI preamble
@@ -564,7 +564,7 @@ The delay figures come from the delays bench in the last clean CI run (schematic
      - 68
      - 255
 
-The input's transmission gates are 3 µm wide, so that at ss, 1.14 V, 0 °C, where each device has only VDD/2 of gate drive, PLUS keeps little of the previous input. Each trim unit is three 0.15 × 0.13 µm devices in series whose gates sit at 0.66 VDD, set inside the sampler by a rhigh divider (3.7 µA at typ) with an 8 × 8 µm gate as its decoupling. Where the input pair is weak (slow, low supply, cold) that bias gives the units more drive against the pair than VREF would, so the trim's reach in mV changes about twofold over process, supply and temperature. ``make trim-crossings`` runs bench trim_reach at every crossing of 1.14 and 1.26 V, 0 and 105 °C with typ, slow and fast transistors; that sweep has not been run to its end on this circuit (trim-crossings in signoff/pending), and row trim_reach_cold holds the slow process's 1.14 V, 0 °C crossing. The characterisation gives each sampler copy an inv_4 of its own, loaded by the deserialiser's clock buffer and 10 fF of wire, as one sampler's CLK is in rx_bit. The trim steps are larger below code 16 than above it, and the mean step is (offset at 31 less offset at 0)/31. The sigma comes from ten mismatch copies (seed 1). The code-0 delays in the parameter files, taken behind the strobe path with the samplers as load, read 2219, 3056 and 1669 ps (centring) and 495, 694 and 366 ps (deskew) at typ, slow and fast.
+The input's transmission gates are 2 µm wide. At ss, 1.14 V, 0 °C each device has only VDD/2 of gate drive, and 1.5 µm gates left about 8 mV of the previous input on PLUS a period later; 3 µm gates loaded DQ0 enough to move the detector's phase at fast past its row. Each trim unit is three 0.15 × 0.13 µm devices in series whose gates sit at 0.66 VDD, set inside the sampler by a rhigh divider (3.7 µA at typ) with an 8 × 8 µm gate as its decoupling. Where the input pair is weak (slow, low supply, cold) that bias gives the units more drive against the pair than VREF would, so the trim's reach in mV changes about twofold over process, supply and temperature. ``make trim-crossings`` runs bench trim_reach at every crossing of 1.14 and 1.26 V, 0 and 105 °C with typ, slow and fast transistors; that sweep has not been run to its end on this circuit (trim-crossings in signoff/pending), and row trim_reach_cold holds the slow process's 1.14 V, 0 °C crossing. The characterisation gives each sampler copy an inv_4 of its own, loaded by the deserialiser's clock buffer and 10 fF of wire, as one sampler's CLK is in rx_bit. The trim steps are larger below code 16 than above it, and the mean step is (offset at 31 less offset at 0)/31. The sigma comes from the ten mismatch copies of one seed (seed 1), and so can understate the spread. The code-0 delays in the parameter files, taken behind the strobe path with the samplers as load, read 2219, 3056 and 1669 ps (centring) and 495, 694 and 366 ps (deskew) at typ, slow and fast.
 
 The codes trained on the model for the lane in the last clean CI run were as below.
 
@@ -588,9 +588,9 @@ The codes trained on the model for the lane in the last clean CI run were as bel
      - 26
      - 21
    * - even and odd trims (5 bits), detector trim (7 bits)
-     - 15, 15, 63
-     - 15, 15, 63
-     - 16, 16, 63
+     - 15, 15, 64
+     - 15, 15, 64
+     - 16, 16, 64
 
 Results
 -------
@@ -599,7 +599,7 @@ Every figure below comes from the last clean CI run (``signoff run`` on signoff/
 
 At each corner the lane bench characterises the blocks, trains the logic in Icarus on that parameter file and runs the transistor lane with the codes found. The lane carries 128 PRBS7 bits a corner in two seamless pairs of BL32 bursts, with both aggressors toggling, DQ0 20 ps late against the strobe at the far end, and one gate close and reopen in a 48 UI gap. The far-end drivers are behavioural sources behind 40 Ω with 60 ps edges, and the strobe drivers are connected to the pads only during bursts by a bench switch. A run of 128 bits proves no low error rate, and ngspice's devices are noiseless in transient.
 
-The model's estimates assume 2 ps rms random jitter and the sampler's input-referred noise from its .noise run (1.55, 1.43 and 1.30 mV rms at typ, slow and fast), read at 1e-12 with the aggressors' phase swept over one UI and the worst kept. Each sampler phase is read with the corner's measured duty error.
+The model's estimates assume 2 ps rms random jitter and the sampler's input-referred noise from its .noise run (1.45, 1.27 and 1.26 mV rms at typ, slow and fast), read at 1e-12 with the aggressors' phase swept over one UI and the worst kept. Each sampler phase is read with the corner's measured duty error.
 
 .. list-table::
    :header-rows: 1
@@ -624,9 +624,9 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - lane
    * - sampling margin at the sampler input (sampling_margin)
      - ≥ 125 ps at slow
-     - 290.7 ps
-     - 285.7 ps
-     - 288.9 ps
+     -
+     - met
+     -
      - lane
    * - model against the lane's eye, larger error (model_agreement)
      - ≤ 20%
@@ -637,20 +637,20 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
    * - receive energy per DQ bit, shares included (energy_per_bit, stretch)
      - ≤ 3 pJ/bit at typ
      - 1.08 pJ/bit
-     - 0.91 pJ/bit
+     - 0.95 pJ/bit
      - 1.28 pJ/bit
      - lane
    * - phase-detector lock from eye centre at densities 0.05, 0.1, 0.2, 0.35, 0.5 (pd_lock)
      - ±30 ps at slow
      -
-     - no lock placed: the fit's residual is 21.5, 17.2, 28.6, 32.6 and 32.9 mV rms against 2 mV (missed)
+     - no lock placed: the fit's residual is 21.7, 17.4, 26.5, 32.9 and 32.7 mV rms against 2 mV (missed)
      -
      - pd_core extracted, pd_timer and comparator schematic
    * - sampler offset after trim, mean ± 3σ of 30 samples (sampler_offset)
      - within ±15 mV
-     - −9.2 to +7.2 mV
-     - −7.0 to +6.3 mV
-     - −12.8 to +8.3 mV
+     - −11.1 to +8.1 mV
+     - −10.8 to +8.9 mV
+     - −11.7 to +7.1 mV
      - schematic
    * - samplers whose offset search, the logic's with TRIM_INVERT clear, ends one-sided at a range end (trim_range_end)
      - 0 of 30
@@ -667,7 +667,7 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
    * - sampler trim's least reach either side of code 16 in rx_bit beyond the mean and three upper sigmas (95%) of 30 untrimmed offsets, at ss, 1.14 V, 0 °C (trim_reach_cold)
      - ≥ 0 mV
      -
-     - +26.4 mV (reach 71.5 and 47.5 mV; mean +0.75 mV, sigma 5.51 mV, upper 7.05 mV)
+     - +23.2 mV (reach 70.0 and 54.0 mV; mean −0.47 mV, sigma 7.71 mV, upper 9.87 mV, from 30 copies of one seed)
      -
      - schematic
    * - of the same 30 samples, offset searches under CAL ending one-sided at a range end (trim_range_end_cold)
@@ -714,19 +714,19 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - schematic
    * - eye height at the receiver input at 1e-12 with crosstalk (eye_height)
      - ≥ 150 mV
-     - 377.9 mV
-     - 379.7 mV
-     - 381.3 mV
+     - 379.3 mV
+     - 381.7 mV
+     - 381.9 mV
      - model, estimate
    * - centring settle from 0.4 UI at density 0.1, worst of 20 seeds (centring_settle)
      - ≤ 2,000 words
      - 436
-     - 312
-     - 616
+     - 304
+     - 592
      - model
    * - logic bench failures, cases run (logic_failures, logic_cases)
      - 0, ≥ 3
-     - 1 (i_gaps, missed), 12
+     - 1 (i_gaps, missed), 15
      -
      -
      - RTL in Icarus, model in the loop
@@ -744,57 +744,57 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - pd_core extracted
    * - detector comparator residual after the in-place trim (pd_trim_residual)
      - ±2 mV
-     - −0.31 mV
      - +0.06 mV
-     - +0.56 mV
+     - −0.06 mV
+     - −0.44 mV
      - pd_core extracted, comparator schematic
    * - detector comparator trim step between the codes bisected in place (pd_trim_step)
      - ≤ 3 mV
-     - 1.12 mV
-     - 0.38 mV
      - 1.75 mV
+     - 0.88 mV
+     - 1.13 mV
      - pd_core extracted, comparator schematic
    * - spread of the held words' readings (pd_held_spread)
      - ≤ 1 mV
-     - 0.33 mV
-     - 0.73 mV
-     - 0.87 mV
+     - 0.39 mV
+     - 0.86 mV
+     - 0.94 mV
      - pd_core extracted
    * - VINT's move over the half UI before the reading, lone transition at boundary 9 (pd_tail)
      - ≤ 0.5 mV
-     - 0.068 mV
-     - 0.119 mV
-     - 0.066 mV
+     - 0.056 mV
+     - 0.117 mV
+     - 0.052 mV
      - pd_core extracted
    * - reset switch off before boundary 0's p1 reaches VINT, data later than the loop holds (pd_reset_margin)
      - > 0 ps
-     - 126.0 ps
-     - 162.5 ps
+     - 125.9 ps
+     - 162.4 ps
      - 90.1 ps
      - pd_core extracted
    * - charge of a word left on VINT at the next compare (carry_pct)
      - ≤ 5%
+     - 0.9%
+     - 3.9%
      - 0.8%
-     - 3.8%
-     - 0.7%
      - pd_core extracted
    * - largest uncertainty of the rising, falling and mixed locks (pd_lock_uncertainty)
      - ≤ 5 ps at slow
      -
-     - 50.5, 81.1, 11.3, 50.8, 19,854 ps (missed)
+     - 52.1, 83.7, 11.0, 50.9, 19,685 ps (missed)
      -
      - pd_core extracted
    * - detector clock's mean phase less the characterised zero in the lane (pd_phase_zero)
      - ±10 ps
-     - −19.6 ps (missed)
-     - −22.4 ps (missed)
-     - −10.6 ps (missed)
+     - −18.3 ps (missed)
+     - −26.5 ps (missed)
+     - −9.6 ps
      - lane
    * - detector phase spread between clock edges and data senses in the lane (pd_phase_spread)
      - ≤ 10 ps
-     - 44.6 ps (missed)
-     - 28.9 ps (missed)
-     - 19.0 ps (missed)
+     - 44.5 ps (missed)
+     - 30.4 ps (missed)
+     - 19.3 ps (missed)
      - lane
    * - runt pulses at the gate output, EN across a strobe period (gate_runts)
      - 0
@@ -828,9 +828,9 @@ The model's estimates assume 2 ps rms random jitter and the sampler's input-refe
      - schematic
    * - CMP rising to RST rising (timer_reset_delay)
      - ≥ 100 ps
-     - 240.2 ps
-     - 339.6 ps
-     - 176.1 ps
+     - 240.5 ps
+     - 339.7 ps
+     - 176.3 ps
      - pd_timer schematic, pd_core extracted
 
 The first seventeen rows are the locked rows of the specification, and the others are the project's own, from the design review. Every row whose limit holds only at one corner is judged there, and its other figures are shown for reference.
@@ -845,28 +845,20 @@ Lane figures
      - typ
      - slow
      - fast
-   * - sampling margin, left and right (ps)
-     - 290.7, 302.7
-     - 285.7, 310.3
-     - 288.9, 296.9
    * - eye at the sampler input, lane then model, height (mV) and width (ps)
-     - 400.9, 620 and 399.1, 622
-     - 400.3, 610 and 399.1, 612
-     - 400.6, 609 and 399.1, 611
+     - 400.7, 620 and 399.1, 622
+     - 400.3, 611 and 399.1, 612
+     - 400.4, 610 and 399.1, 612
    * - sampling clock duty error, mean (least to most) (ps)
-     - −28.1 (−32.6 to −24.2)
-     - −21.7 (−25.1 to −19.4)
-     - −23.4 (−28.8 to −17.3)
+     - −28.1 (−32.5 to −24.1)
+     - −22.2 (−25.2 to −19.7)
+     - −24.0 (−30.2 to −17.5)
    * - strobe latency, pad to sampling edge (UI)
      - 5
      - 7
      - 4
-   * - detector words early and late, lane (model)
-     - 0, 8 (5, 3)
-     - 0, 8 (2, 6)
-     - 0, 8 (3, 5)
 
-The margin is the least distance of a sampling edge at the sampler's clock pin from a crossing of DQ0 with VREF at the sampler input, without the sampler's own aperture. Energy is counted over the data part of each burst, with DQ0's own supply in full and the strobe, detector and reference supplies divided by eight. The eye is read over exactly the lane's data bits, on the lane's waveform and on the model's noiseless response to the same driver patterns. The duty error is the sampler clock's high time less 625 ps. The detector's decisions are read per detector word as the logic reads them.
+The sampling margins and the lane's detector-word counts are not given, because the same netlists run in plain ngspice with the kit's corner libraries placed the sampling edges about 100 ps early of the eye centre, with other detector words, where the CI run found them near it; the row of 125 ps at slow is met in both. They return once the two runs agree. Energy is counted over the data part of each burst, with DQ0's own supply in full and the strobe, detector and reference supplies divided by eight. The eye is read over exactly the lane's data bits, on the lane's waveform and on the model's noiseless response to the same driver patterns. The duty error is the sampler clock's high time less 625 ps.
 
 Model figures
 ~~~~~~~~~~~~~
@@ -881,36 +873,36 @@ These come from the model bench (``python3 -m model.bench``) in the same run, wi
      - slow
      - fast
    * - eye height at 1e-12 (mV), estimate
-     - 377.9
-     - 379.7
-     - 381.3
+     - 379.3
+     - 381.7
+     - 381.9
    * - eye width at 1e-12 (ps), estimate
      - 587
      - 576
      - 576
    * - centring settle (words)
      - 436
-     - 312
-     - 616
+     - 304
+     - 592
    * - detector gain (mV/ps per transition), zero (ps), pd_core extracted
-     - 0.648, +21.1
-     - 0.577, +46.9
-     - 0.442, −2.8
+     - 0.652, +21.1
+     - 0.581, +46.9
+     - 0.445, −2.8
    * - detector zero for rising and falling data (ps)
      - +62.5, −20.2
      - +87.3, +6.4
-     - +3.6, −9.1
+     - +3.5, −9.2
    * - detector zero for even (CLK) and odd (CLKB) edges (ps)
-     - +32.5, +9.8
-     - +25.2, +68.5
-     - +0.6, −6.1
+     - +32.6, +9.7
+     - +25.3, +68.5
+     - +0.6, −6.2
 
 The gain and zeros are those of the committed parameter files. A positive zero means that the detector balances with its clock late of its data eye's centre at pd_core's pins. The mixed zero weighs rising and falling data on both edges equally.
 
 Block figures
 ~~~~~~~~~~~~~
 
-The rx_vref, rx_amp and sampler figures come from those blocks' own decks in benches/ (rx_vref.sp, rx_amp.sp, sampler.sp), run at each corner on the schematic; the sampler's were taken again after its trim bias and 3 µm input gates, by hand with the kit's corner libraries (the earlier sampler gives 419, 641 and 279 ps of clock to Q, 91, 84 and 105 µA and 19.7, 15.1 and 22.7 fF with the clock low that way). CI does not run these three decks. The other figures come from the clean CI run.
+The rx_vref, rx_amp and sampler figures come from those blocks' own decks in benches/ (rx_vref.sp, rx_amp.sp, sampler.sp), run at each corner on the schematic; the sampler's were taken again after its input gates went to 2 µm, by hand with the kit's corner libraries (with 3 µm gates that way it gave 409, 599 and 285 ps of clock to Q and 30.4, 27.1 and 32.6 fF with the clock low). CI does not run these three decks. The other figures come from the clean CI run.
 
 .. list-table::
    :header-rows: 1
@@ -936,13 +928,13 @@ The rx_vref, rx_amp and sampler figures come from those blocks' own decks in ben
      - 243
      - 122
    * - sampler, clock to Q at ±10 mV (ps)
-     - 409
-     - 599
-     - 285
+     - 418
+     - 623
+     - 288
    * - sampler, supply current while clocked (µA), input capacitance, clock low and high (fF)
-     - 108, 30.4 and 33.8
-     - 96, 27.1 and 29.0
-     - 127, 32.6 and 37.2
+     - 108, 23.6 and 26.4
+     - 97, 19.6 and 20.7
+     - 127, 26.1 and 30.5
    * - pd_core extracted, up/down mismatch at VREFPD (%)
      - +7.2
      - +14.4
@@ -950,7 +942,7 @@ The rx_vref, rx_amp and sampler figures come from those blocks' own decks in ben
    * - detector comparator, in-place trim code
      - 65
      - 63
-     - 68
+     - 67
 
 Energy per bit
 --------------
@@ -965,36 +957,36 @@ A DQ bit's energy is its own cells (dsk_delay, both samplers and the deserialise
      - slow
      - fast
    * - the bit's own cells
-     - 0.374
-     - 0.314
-     - 0.447
+     - 0.375
+     - 0.312
+     - 0.439
    * - strobe path, one eighth
-     - 0.142
+     - 0.143
      - 0.127
      - 0.164
    * - centring detector, one eighth
-     - 0.220
-     - 0.196
+     - 0.219
+     - 0.195
      - 0.265
    * - reference, one eighth
      - 0.007
      - 0.006
      - 0.009
    * - total
-     - 0.743
-     - 0.642
-     - 0.885
+     - 0.744
+     - 0.640
+     - 0.878
    * - lane, shares included (energy_per_bit)
      - 1.08
-     - 0.91
+     - 0.95
      - 1.28
 
-The characterisation simulates neither the deserialiser's flops nor pd_timer, which the lane holds, and the lane's figure is about 0.35, 0.31 and 0.40 pJ/bit higher. Both lie well inside the specification's stretch row of 3 pJ/bit.
+The characterisation simulates neither the deserialiser's flops nor pd_timer, which the lane holds, and the lane's figure is about 0.34, 0.31 and 0.40 pJ/bit higher. Both lie well inside the specification's stretch row of 3 pJ/bit.
 
 Logic implementation
 --------------------
 
-The logic (rdphy_ctrl) is taken through the stock ihp-sg13g2 platform of OpenROAD-flow-scripts by ``tclsh flow/run.tcl`` (``make flow``, bench flow), with its constraints in flow/rdphy.sdc. It is timed after routing with the kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries and a 5% derate, on one OpenRCX extraction. Synthesis maps it to 5,778 cells of the typical library (``make cells``), and the routed block below holds its clock tree and repair buffers too.
+The logic (rdphy_ctrl) is taken through the stock ihp-sg13g2 platform of OpenROAD-flow-scripts by ``tclsh flow/run.tcl`` (``make flow``, bench flow), with its constraints in flow/rdphy.sdc. It is timed after routing with the kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries and a 5% derate, on one OpenRCX extraction. Synthesis maps it to 5,799 cells of the typical library (``make cells``), and the routed block below holds its clock tree and repair buffers too.
 
 .. list-table::
    :header-rows: 1
@@ -1002,17 +994,17 @@ The logic (rdphy_ctrl) is taken through the stock ihp-sg13g2 platform of OpenROA
    * - Figure
      - Value
    * - cells (with clock tree, repair and hold buffers)
-     - 9,057
+     - 9,100
    * - standard-cell area (fill and antenna diodes not counted)
-     - 180,814 µm²
+     - 180,179 µm²
    * - worst setup slack, slow and fast
      - 0.000 ns and 0.000 ns (latches that borrow within their limit)
    * - worst hold slack, slow and fast
-     - +0.225 ns and +0.075 ns (hold repair margin 0.1 ns)
+     - +0.220 ns and +0.049 ns (hold repair margin 0.1 ns)
    * - detailed router violations
      - 0
    * - CPU time and wall time of the flow
-     - 1,220 s and 408 s (in the clean CI run, beside the other benches)
+     - 1,094 s and 377 s (in the clean CI run, beside the other benches)
 
 clk is 10 ns and rclk, DQ0's RCLK, 5 ns. The eight groups and DEC are constrained within 1.0 ns either side of rclk rising at the ports, which holds a lane's Q-to-RCLK spread of 0.25 ns and the lanes' RCLK spread of at most the deskew range with more than twice that to spare. The byte's floorplan must keep the eight RCLK and group routes within 0.3 ns of each other. The groups enter latches that shut on rclk falling. Crossings between clk and rclk are bounded as data paths, and the write pointer's Gray bits must reach their synchroniser within one rclk period. The code outputs, GATE_EN, CAL and HOLD leave 5 ns of the clk period to the analog side, because they move only while the gate is shut.
 
@@ -1108,12 +1100,14 @@ PROBES is the probes file of a lane run (build/signoff/rdphy/spec/lane/typ/lane/
 Known limits
 ------------
 
-The detector does not yet meet its rows. The lock bench fits every lock word's integrator reading on its rising and falling transitions, and with the present core that fit leaves a residual of 17 to 33 mV rms at slow against its 2 mV bound, with every admitted sequence complete before the reading, because a word's reading depends on each transition's sense and clock edge and on the transitions' spacing. The bench so places no lock that it can vouch for at any density, and rows pd_lock and pd_lock_uncertainty stay open. Its up and down currents differ by up to +26.1% over VINT's swing against 2%, and rising and falling data lock 82.7, 80.9 and 12.7 ps apart at typ, slow and fast, and even and odd edges 22.9, 43.2 and 5.0 ps. The zero moves with the corner (+21.1, +46.9 and −2.8 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. In the lanes of the clean CI run, the trained phase trim leaves the detector 19.6, 22.4 and 10.6 ps early of its zero at typ, slow and fast (row pd_phase_zero, within ±10 ps; met at fast, −8.2 ps, before the samplers' 3 µm input gates added 23 fF to DQ0's input), and its phases spread by 44.6, 28.9 and 19.0 ps between clock edges and data senses (row pd_phase_spread, at most 10 ps).
+The detector does not yet meet its rows. The lock bench fits every lock word's integrator reading on its rising and falling transitions, and with the present core that fit leaves a residual of 17 to 33 mV rms at slow against its 2 mV bound, with every admitted sequence complete before the reading, because a word's reading depends on each transition's sense and clock edge and on the transitions' spacing. The bench so places no lock that it can vouch for at any density, and rows pd_lock and pd_lock_uncertainty stay open. Its up and down currents differ by up to +26.3% over VINT's swing against 2%, and rising and falling data lock 82.7, 80.9 and 12.7 ps apart at typ, slow and fast, and even and odd edges 22.9, 43.2 and 6.8 ps. The zero moves with the corner (+21.1, +46.9 and −2.8 ps), because the widths of the steering pulses from the kit's cells depend on the data's direction and the clock phase. In the lanes of the clean CI run, the trained phase trim leaves the detector 18.3, 26.5 and 9.6 ps early of its zero at typ, slow and fast (row pd_phase_zero, within ±10 ps, met at fast alone), and its phases spread by 44.5, 30.4 and 19.3 ps between clock edges and data senses (row pd_phase_spread, at most 10 ps).
 
-The lane's detector disagrees with the model's prediction for the same words at every corner (for example 0 early and 8 late at typ against 5 and 3), because its clock sits later at pd_core's pins than the model places it. A centring loop closed on this detector on transistors would move the samplers early of the point that the model trained.
+The trained codes hold only near the supply at which they were trained, so training must be run again after the supply moves, until the detector meets its lock row. The strobe path's delay at a held code moves by about 50 ps per 10 mV of supply, and a lane trained at 1.20 V and run at 1.26 V with the typ codes held (tt, 25 °C) read 56 of 128 bits wrong at the trained framing (a scratch lane run, not part of CI); the centring loop, which would follow such a move, rests on the detector, whose lock row is open.
+
+In the CI run the lane's detector disagrees with the model's prediction for the same words at every corner, because its clock sits later at pd_core's pins than the model places it. A centring loop closed on this detector on transistors would move the samplers early of the point that the model trained.
 
 pd_core's p1 enable reaches its gate 883, 621 and 451 ps after edge 15 at slow, typ and fast (bench pd_timer), through the same kinds of cell as the data's own path to the p1 pulse. A boundary-0 transition whose data lie more than +73, +143 and +178 ps late of the detector clock at pd_core's pins (bench pd_trim, the charge word's phase plus the enable's lead) starts its p1 pulse before the enable, so the front of that pulse is cut. At slow that limit lies within 30 ps of the rising data's zero (+87.4 ps in the characterisation of the clean CI run), so a loop resting late of the zero loses part of every boundary-0 p1. The enable's path belongs to the detector's redesign.
 
-The sampling clock's duty error is −22 to −28 ps in the lane against the plan's 10 ps, and the model and the timing budget carry it. rx_amp's duty error with one input static, as in the detector's data path, is 30 ps at slow and 50 ps at ss, 1.14 V, 0 °C. dqs_gate takes 243 ps at slow against the plan's 120 ps, and the sampler's clock to Q is 599 ps at slow against 300 ps, which the 8 UI preamble and the deserialiser's one-period capture absorb. The sampler's trim step is 3.1 to 7.2 mV a code on average over its range (committed parameter files) and 2.8 to 5.6 mV about code 16 over the twelve crossings of supply and temperature (scratch decks), against the plan's 2.5 mV, and the offset after trim still meets its row. The detector's comparator has its own seven-bit trim with steps of at most 1.41 mV. The deskew range at fast is 216 ps and the centring range 1339 ps, against the plan's 230 ps and 1450 ps, while the specification's 200 ps and 625 ps are met. The delays bench measures every step of centring section 1 and every carry, not all 256 codes.
+The sampling clock's duty error is −22 to −28 ps in the lane against the plan's 10 ps, and the model and the timing budget carry it. rx_amp's duty error with one input static, as in the detector's data path, is 30 ps at slow and 50 ps at ss, 1.14 V, 0 °C. dqs_gate takes 243 ps at slow against the plan's 120 ps, and the sampler's clock to Q is 623 ps at slow against 300 ps, which the 8 UI preamble and the deserialiser's one-period capture absorb. The sampler's trim step is 3.1 to 7.3 mV a code on average over its range (committed parameter files) and 2.8 to 5.6 mV about code 16 over the twelve crossings of supply and temperature (scratch decks), against the plan's 2.5 mV, and the offset after trim still meets its row. The detector's comparator has its own seven-bit trim with steps of at most 1.50 mV. The deskew range at fast is 216 ps and the centring range 1339 ps, against the plan's 230 ps and 1450 ps, while the specification's 200 ps and 625 ps are met. The delays bench measures every step of centring section 1 and every carry, not all 256 codes.
 
-At ss, 1.14 V, 0 °C, inside the specification's range but not a locked corner, the lane found no operating point through its bench with the odd sampler's trim at 19, in a run made before the sampler's trim bias and 3 µm input gates and not repeated since. The circuit had a valid state there, and a lane with the trims loaded after the operating point carried 128 bits with no error and 278.5 ps of margin. In a scratch deck of that earlier sampler at the same crossing, 3 of 21 reads within about 10 mV of its trip point stayed undecided in the half period; bench trim_reach there now leaves 5 of its 480 reads undecided, and its 30 offset searches end inside the trim's range. Where KLU finds the lane's operating point only through ngspice's transient from zero, or not at all (at slow in the last clean CI run), the bench starts its transient from the operating point that the Sparse solver finds.
+At ss, 1.14 V, 0 °C, inside the specification's range but not a locked corner, the lane found no operating point through its bench with the odd sampler's trim at 19, in a run made before the sampler's trim bias and its present input gates and not repeated since. The circuit had a valid state there, and a lane with the trims loaded after the operating point carried 128 bits with no error. In a scratch deck of that earlier sampler at the same crossing, 3 of 21 reads within about 10 mV of its trip point stayed undecided in the half period; bench trim_reach there now leaves 11 of its 480 reads undecided, and its 30 offset searches end inside the trim's range. Where KLU finds the lane's operating point only through ngspice's transient from zero, or not at all (at slow in an earlier clean CI run; in the last one KLU found it at every corner), the bench starts its transient from the operating point that the Sparse solver finds.

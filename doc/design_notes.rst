@@ -2339,12 +2339,12 @@ Trim reach at slow, low supply and cold
    2. Single 0.15 × 0.13 µm units with their gates at a fixed 0.55 or 0.6 of VDD from an ideal source. The reach above code 16 spread only 2× (58 to 125 mV at 0.55 VDD), but below code 16 it ran past −256 mV at typ and fast, because the steered current came near the input pair's own.
    3. The same units two to six high in series at 0.55 to 0.75 of VDD. Three in series at 0.62 VDD held the reach above code 16 between 29 and 60 mV over every crossing, with steps of 2.1 to 4.6 mV about code 16.
    4. That bias from a rhigh divider in the cell with a 50 fF gate on VBT. The units' gate charge kicked VBT down at each evaluation and the reach fell to 2.5 to 5 mV; 1 pF on VBT kept four fifths of the ideal source's, and 5 pF 94%.
-   5. 3 µm input transmission gates as well. They halve the untrimmed sigma at ss, 1.14 V, 0 °C (5.5 against 10.4 mV, scratch decks), and the samplers' offset after trim came out at −9.2 to +7.2, −7.0 to +6.3 and −12.8 to +8.3 mV at typ, slow and fast (clean CI run). They add 11 fF to each sampler's input (32 fF against the plan's 25 fF, plan-input-load), and in the same run the detector's phase at pd_core's pins at fast moved from −8.2 to −10.6 ps with the same trained phase-trim code, past its ±10 ps row, which is open at typ and slow.
+   5. 3 µm input transmission gates as well. Ten copies of one seed gave an untrimmed sigma of 5.5 against 10.4 mV at ss, 1.14 V, 0 °C (scratch decks), but ten samples of rx_bit's two samplers gave 8.7 to 10.2 mV at typ, slow, fast and that crossing, so the gates do not narrow the spread as that seed showed. The samplers' offset after trim came out at −9.2 to +7.2, −7.0 to +6.3 and −12.8 to +8.3 mV at typ, slow and fast (clean CI run). They add 11 fF to each sampler's input (32 fF against the plan's 25 fF, plan-input-load), and in the same run the detector's phase at pd_core's pins at fast moved from −8.2 to −10.6 ps with the same trained phase-trim code, past its ±10 ps row, which is open at typ and slow.
    6. The detector comparator's quarter leg as six devices in series, for half the half leg's current. In DC it carries that, but its inner nodes discharged too slowly for the evaluation, and its step was 0.09 to 0.19 mV against 2.1 to 2.5 mV for the half leg (char_sampler, typ and fast). With four in series it is 0.47 to 1.41 mV.
    7. The stacked units with the 1.5 µm gates kept, to give the detector's phase at fast back. bench trim_reach still met its row (+15.8 mV, sigma 10.4 mV), but the offset after trim widened to −12.4 to +8.8, −13.1 to +11.5 and −14.1 to +7.4 mV at typ, slow and fast, and char_strobe found no operating point at typ under KLU or Sparse, so the characterisation stopped. The stacked units' floating inner nodes make that operating point hard, and the 3 µm version found it under Sparse in the clean CI run; the switch at the top of each stack found it under KLU, but its trim then fell with code at fast.
    8. 2 µm input transmission gates, for less load on DQ0. char_strobe finds its operating point at every corner, and one corner each (``signoff sim signoff/rdphy.toml BENCH --corner C``, schematic, pd_core extracted) gave: the offset after trim −11.1 to +8.1, −10.8 to +8.9 and −11.7 to +7.1 mV at typ, slow and fast; trim_reach at ss, 1.14 V, 0 °C a cover margin of +23.2 mV (reach 70 and 54 mV, sigma 7.7 mV of 30 copies of one seed) with no range end; and the detector's phase at fast −9.6 ps (mean −8.6 ps within 0.98 ps), inside its row again, with the same trained codes. At typ and slow, where that row is open, it reads −18.3 and −26.5 ps against −19.6 and −22.4 ps with 3 µm gates, so the slow figure is 4.1 ps worse.
 
-   The fix: each unit is three 0.15 × 0.13 µm devices in series with their gates on VBT, which 34 and 66 µm of rhigh set to 0.66 VDD (3.7 µA at typ) with an 8 × 8 µm gate for decoupling; the quarter leg's unit is four in series; the input's transmission gates are 2 µm. The sampler keeps its pins. In the clean CI run bench trim_reach at ss, 1.14 V, 0 °C reads a reach of 71.5 and 47.5 mV either side of code 16 in rx_bit against offsets of mean +0.75 mV and sigma 5.51 mV (upper 7.05 mV), a cover margin of +26.4 mV, and no search ends at a range end. The divider and the gate add 64 µm² of gate and 3.7 µA to each of the seventeen comparators.
+   The fix: each unit is three 0.15 × 0.13 µm devices in series with their gates on VBT, which 34 and 66 µm of rhigh set to 0.66 VDD (3.7 µA at typ) with an 8 × 8 µm gate for decoupling; the quarter leg's unit is four in series; the input's transmission gates are 2 µm. The sampler keeps its pins. In the last clean CI run bench trim_reach at ss, 1.14 V, 0 °C reads a reach of 70.0 and 54.0 mV either side of code 16 in rx_bit against offsets of mean −0.47 mV and sigma 7.71 mV (upper 9.87 mV, 30 copies of one seed), a cover margin of +23.2 mV, and no search ends at a range end; with 3 µm gates it read +26.4 mV on a sigma of 5.51 mV. The divider and the gate add 64 µm² of gate and 3.7 µA to each of the seventeen comparators.
 
 Training at slow finds no centre below the latency limit
    With LIMIT written from ctr_code_limit (37 at slow), training on the slow parameter file ends in NO_WINDOW (``python3 -m tb.train --params tests/cases/blocks_slow.json``, model). The sweep finds DQ0's window from code 11 to 71 and the next window from code 74, so one UI is 63 codes and DQ0's centre is at 41. The window below it would be centred at -22. Training accepts a centre from MIN_CENTRE (24) up to the limit less the range guard (29, exclusive), so the only centre lies 13 codes above the highest code that training accepts (28). The whole range below the limit is 368 ps, about 0.6 UI, because the strobe's latency is already 4,315 ps (6.9 UI) at code 0. At code 41 the latency is 4,723 ps (7.56 UI), just past the 7.5 UI that the limit is drawn at, and bit 0 is still taken by sample 1 there. On a copy of the logic that ignores LIMIT, training at slow ends at code 41 with error-free words. The logic was not changed. The limit was moved to 8 UI instead (see Strobe latency limit), which puts it at 68 at slow, and training there now ends DONE at code 41, with case a passing at every parameter set.

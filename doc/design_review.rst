@@ -289,7 +289,7 @@ The lock bench, the reset rebuild and the integrator's waveforms of a clean CI r
    * - L35
      - The comparator's trim step of up to 5.6 mV at fast left its ±2 mV row to where the balance fell.
      - fixed
-     - The detector's comparator has a 7-bit trim, a half-weight and a quarter-weight leg below bit 0 of the sampler's own trim, which the samplers tie high. Its steps about mid-code are at most 1.41 mV at every corner, and the logic searches seven bits for it.
+     - The detector's comparator has a 7-bit trim, a half-weight and a quarter-weight leg below bit 0 of the sampler's own trim, which the samplers tie high. Its steps about mid-code are at most 1.50 mV at every corner, and the logic searches seven bits for it.
      - Row pd_trim_step from bench pd_trim at every corner (at most 3 mV), with pd_trim_residual, and the characterised steps (pd_trim_step_mv, pd_trim_step_max_mv) of the model bench.
    * - L36
      - Trained with TRIM_INVERT clear, as documented, every transistor comparator's offset search ended at a range end.
@@ -302,10 +302,10 @@ The lock bench, the reset rebuild and the integrator's waveforms of a clean CI r
      - Trim units stacked three high on a 0.66 VDD bias; 2 µm input gates.
      - Rows trim_reach_cold and trim_range_end_cold (bench trim_reach).
    * - L38
-     - With LIMIT at its reset value, TOP allowed the strobe latency past the preamble at slow.
+     - With LIMIT at reset, TOP let the strobe latency pass the preamble at slow.
      - fixed
-     - TOP is the centre plus a UI a dropped sample but one, plus UI_CODES/8; LIMIT stays at reset at every corner.
-     - Logic bench cases k_reset_limit at typ, slow and fast.
+     - TOP: centre, a UI a dropped sample but one, UI_CODES/8.
+     - Logic bench cases k_reset_limit at typ, slow, fast.
    * - m12
      - pd_timer's release margin at slow had not been measured since the admit chain was mended.
      - measured
@@ -316,3 +316,8 @@ The lock bench, the reset rebuild and the integrator's waveforms of a clean CI r
      - recorded
      - The lock-corners runs were made again with the word window fixed, and their figures and failures are recorded in the design notes (Detector word window).
      - ``make lock-corners``, not part of CI.
+   * - m14
+     - Lane margins and detector words not reproduced in plain ngspice; one seed's sigma given as the spread.
+     - recorded
+     - Withdrawn or marked as one seed's; retraining after a supply move stated.
+     - Datasheet Lane figures, Codes, Known limits.
