@@ -11,6 +11,8 @@ Two ngspice runs:
 
 The cover margin is the trim's reach either side of code 16, less the samples' mean and three times the
 upper bound of their sigma; the run's own search counts the copies that end one-sided at a range end.
+A transient whose time step falls too small is run once more with a 10 ps largest step, and the bench
+prints how many were (retried_transients); one that stops again fails the bench.
 """
 
 import math
@@ -49,6 +51,9 @@ FINAL = re.compile(r"^trim code (\S+) (\S+)\s*$")
 UNDECIDED = re.compile(r"^undecided (\S+)\s*$")
 LAST_EDGE = re.compile(r"^last edge (\S+)\s*$")
 ITERATIONS = re.compile(r"^Total iterations\s*=\s*(\d+)", re.MULTILINE)
+RETRIED = re.compile(r"^transient retried at (\S+)\s*$")
+# a transient that stops short with its time step too small is run once more with this largest step
+RETRY_STEP = 10e-12
 
 
 class BenchError(RuntimeError):
@@ -150,6 +155,15 @@ def parse_search(log):
 
 # decks
 
+def tran_lines(stop):
+    """A transient to stop, run again once with a largest step of RETRY_STEP where the first stops
+    short (time step too small), which it prints; the log check counts the two."""
+    stop_ps = stop * 1e12
+    return [f"tran 50p {stop_ps:.0f}p", "let tend = time[length(time) - 1]",
+            f"if tend lt {stop_ps - 10:.0f}p", 'echo "transient retried at $&tend"', "setplot const", "destroy all",
+            f"tran 50p {stop_ps:.0f}p 0 {RETRY_STEP * 1e12:.0f}p", "end"]
+
+
 def bisection_control(sources, window, tries, nodes, stop, tag, read_span=100e-12, edge=None):
     """Control lines that bisect each source's offset from vmid at once; a high read moves the
     offset down. Each read is Q's mean over read_span before the run's stop, or with edge before that
@@ -159,7 +173,7 @@ def bisection_control(sources, window, tries, nodes, stop, tag, read_span=100e-1
              "let tries = 0", f"while tries lt {tries}", "let mid = (lo + hi) / 2"]
     for k, source in enumerate(sources):
         lines += [f"let level = vmid + mid[{k}]", f"alter {source} dc = $&level"]
-    lines += [f"tran 50p {stop * 1e12:.0f}p"]
+    lines += tran_lines(stop)
     if edge:
         lines += [f"meas tran tlast when v({edge})=half rise=last", 'echo "last edge $&tlast"',
                   f"let tfrom = tlast - {read_span * 1e12:.0f}p", "let tto = tlast"]
@@ -233,7 +247,7 @@ def spread_deck(env, header):
     for k in range(COPIES):
         for b in range(5):
             lines += [f"let level = supply * (floor(code[{k}] / {1 << b}) % 2)", f"alter vt{k}_{b} dc = $&level"]
-    lines += ["tran 50p {:.0f}p".format(read_to * 1e12)]
+    lines += tran_lines(read_to)
     for k in range(COPIES):
         lines += [f"meas tran r{k} avg v(q{k}) from={(read_to - 100e-12) * 1e12:.0f}p to={read_to * 1e12:.0f}p",
                   f'set d{k} = "$&r{k}"']
@@ -265,10 +279,29 @@ def spread_deck(env, header):
     return "\n".join(lines) + "\n"
 
 
+def check_log(log, code, folder):
+    """ngspice's failures, less one stopped transient and its abort for each that was run again.
+
+    Returns the count of transients run again; any other failure, a retry without its stopped
+    transient, or a retried one that stopped again raises."""
+    retried = sum(1 for line in log.splitlines() if RETRIED.match(line))
+    if not retried:
+        spice.check(log, code, folder, BenchError)
+        return 0
+    found = spice.failures(log)
+    stopped = [line for line in found if "timestep too small" in line.lower()]
+    aborted = [line for line in found if "simulation(s) aborted" in line and line not in stopped]
+    other = [line for line in found if line not in stopped and line not in aborted]
+    if code != 0 or other or len(stopped) != retried or len(aborted) != retried:
+        raise BenchError(f"ngspice failed in {folder} (exit {code}) with {retried} transients run again: "
+                         + "; ".join(found[:5]))
+    return retried
+
+
 def run(folder, text, name):
     log, code, spent = spice.run(folder, text, name)
-    spice.check(log, code, folder, BenchError)
-    return log, spent
+    retried = check_log(log, code, folder)
+    return log, spent, retried
 
 
 def iterations_of(log):
@@ -287,7 +320,7 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
 
     text = reach_deck(env)
-    log, cpu_reach = run(folder / "reach", text, "reach")
+    log, cpu_reach, retried_reach = run(folder / "reach", text, "reach")
     found, undecided_reach = parse_trips(log, len(CODES))
     trips = {CODES[k]: value for k, value in found.items()}
     edges = [float(m.group(1)) for m in map(LAST_EDGE.match, log.splitlines()) if m]
@@ -306,7 +339,7 @@ def main():
 
     header = characterise.mismatch_header(env, folder / "spread")
     text = spread_deck(env, header)
-    log, cpu_spread = run(folder / "spread", text, "spread")
+    log, cpu_spread, retried_spread = run(folder / "spread", text, "spread")
     offsets, undecided = parse_trips(log, COPIES)
     records, final = parse_search(log)
     values = np.array([offsets[k] for k in range(COPIES)])
@@ -328,6 +361,7 @@ def main():
     print(f"range_end = {ends}")
     print(f"codes found: {' '.join(str(final[k]) for k in range(COPIES))}")
     print(f"undecided_reads = {undecided + undecided_reach}")
+    print(f"retried_transients = {retried_reach + retried_spread}")
     print(f"iterations = {iterations + iterations_of(log)}")
     print(f"cpu_s = {cpu_reach + cpu_spread:.0f}")
 

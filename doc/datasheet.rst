@@ -564,7 +564,7 @@ The delay figures come from the delays bench in the last clean CI run (schematic
      - 68
      - 255
 
-The input's transmission gates are 2 µm wide. At ss, 1.14 V, 0 °C each device has only VDD/2 of gate drive, and 1.5 µm gates left about 8 mV of the previous input on PLUS a period later; 3 µm gates loaded DQ0 enough to move the detector's phase at fast past its row. Each trim unit is three 0.15 × 0.13 µm devices in series whose gates sit at 0.66 VDD, set inside the sampler by a rhigh divider (3.7 µA at typ) with an 8 × 8 µm gate as its decoupling. Where the input pair is weak (slow, low supply, cold) that bias gives the units more drive against the pair than VREF would, so the trim's reach in mV changes about twofold over process, supply and temperature. ``make trim-crossings`` runs bench trim_reach at every crossing of 1.14 and 1.26 V, 0 and 105 °C with typ, slow and fast transistors; that sweep has not been run to its end on this circuit (trim-crossings in signoff/pending), and row trim_reach_cold holds the slow process's 1.14 V, 0 °C crossing. The characterisation gives each sampler copy an inv_4 of its own, loaded by the deserialiser's clock buffer and 10 fF of wire, as one sampler's CLK is in rx_bit. The trim steps are larger below code 16 than above it, and the mean step is (offset at 31 less offset at 0)/31. The sigma comes from the ten mismatch copies of one seed (seed 1), and so can understate the spread. The code-0 delays in the parameter files, taken behind the strobe path with the samplers as load, read 2219, 3056 and 1669 ps (centring) and 495, 694 and 366 ps (deskew) at typ, slow and fast.
+The input's transmission gates are 2 µm wide. At ss, 1.14 V, 0 °C each device has only VDD/2 of gate drive, and 1.5 µm gates left about 8 mV of the previous input on PLUS a period later; 3 µm gates loaded DQ0 enough to move the detector's phase at fast past its row. Each trim unit is three 0.15 × 0.13 µm devices in series whose gates sit at 0.66 VDD, set inside the sampler by a rhigh divider (3.7 µA at typ) with an 8 × 8 µm gate as its decoupling. Where the input pair is weak (slow, low supply, cold) that bias gives the units more drive against the pair than VREF would, so the trim's reach in mV changes about twofold over process, supply and temperature. ``make trim-crossings`` runs bench trim_reach at every crossing of 1.14 and 1.26 V, 0 and 105 °C with typ, slow and fast transistors; on this circuit every crossing gave a positive cover margin (least +20.0 mV at ss, 1.14 V, 105 °C; +23.2 mV at ss, 1.14 V, 0 °C) and none of its 360 offset searches ended at a range end, with untrimmed sigmas of 4.9 to 7.7 mV from 30 copies of one seed, and row trim_reach_cold holds the slow process's 1.14 V, 0 °C crossing in CI. The characterisation gives each sampler copy an inv_4 of its own, loaded by the deserialiser's clock buffer and 10 fF of wire, as one sampler's CLK is in rx_bit. The trim steps are larger below code 16 than above it, and the mean step is (offset at 31 less offset at 0)/31. The sigma comes from the ten mismatch copies of one seed (seed 1), and so can understate the spread. The code-0 delays in the parameter files, taken behind the strobe path with the samplers as load, read 2219, 3056 and 1669 ps (centring) and 495, 694 and 366 ps (deskew) at typ, slow and fast.
 
 The codes trained on the model for the lane in the last clean CI run were as below.
 

@@ -2351,6 +2351,9 @@ Training at slow finds no centre below the latency limit
 
    After a failed training the centring code is left at the sweep's last code (78 at slow), above the limit, and the sweep itself runs through codes above the limit. Reads with such a code can lose bit 0.
 
+Trim reach sweep stopped at ff, 1.26 V, 0 °C
+   ``make trim-crossings`` on the sampler with 2 µm input gates gave a cover margin at eleven of the twelve crossings (least +20.0 mV at ss, 1.14 V, 105 °C, no range end), but at ff, 1.26 V, 0 °C the reach run's fifth bisection transient stopped at 0.39 ns with its time step too small on VREF, and the bench failed, as it must. The cause is numerical: the same deck with that transient run again at a 10 ps largest step went through. The bench now runs a transient that stops short once more at a 10 ps largest step, prints the count as retried_transients, and fails where a retried one stops again or any other failure shows. At that crossing it then read a cover margin of +43.3 mV (reach 181.5 and 62.5 mV, sigma 5.97 mV) with one transient retried and no range end; at ss, 1.14 V, 0 °C it retried none and its figures did not change. The other ten crossings were run with the bench before the retry, where no transient stopped.
+
 TOP with LIMIT at its reset value
    The datasheet asked for LIMIT to be written with the corner's ctr_code_limit, which a user of one chip cannot know: 68, the slow figure, ends training at fast in NO_WINDOW (DQ0's centre near code 100), and with the reset value 255 the logic's own TOP was 196 at slow (logic bench case k_reset_limit_slow, model), where the strobe latency passes the 8 UI preamble at code 68. TOP was the centre plus a UI for each dropped sample plus a quarter UI, which lets bit 0 reach sample 0, the first edge after idle; at slow the sweep also measures UI_CODES over two UI (125 codes), because the window in which sample 0 takes bit 0 fails. TOP is now the centre plus a UI for each dropped sample but one, plus UI_CODES/8: 228, 55 and 255 at typ, slow and fast, a latency of 7.64, 7.78 and 5.84 UI in the model, and training ends DONE at every corner with LIMIT left at 255 (cases k_reset_limit_typ, _slow and _fast). The trained codes are those of LIMIT written per corner.
 

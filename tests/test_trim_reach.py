@@ -119,3 +119,41 @@ def test_spread_deck_gives_each_copy_its_own_clock(tmp_path, monkeypatch):
     deck = tr.reach_deck(env)
     assert len(re.findall(r"^xbit\d+ .* rx_bit$", deck, re.MULTILINE)) == len(tr.CODES)
     assert "rise=last" in deck
+
+
+STOPPED = ('doAnalyses: TRAN:  Timestep too small; time = 3.92185e-10, timestep = 6.25e-23: trouble with node "vref"\n'
+           "tran simulation(s) aborted\n")
+
+
+def test_check_log_counts_a_transient_run_again():
+    log = "last edge 3e-9\n" + STOPPED + "transient retried at 3.92185E-10\nlast edge 3e-9\n"
+    assert tr.check_log(log, 0, "here") == 1
+    assert tr.check_log(log + STOPPED + "transient retried at 1E-10\n", 0, "here") == 2
+    assert tr.check_log("last edge 3e-9\n", 0, "here") == 0
+
+
+@pytest.mark.parametrize("log, code", [
+    (STOPPED, 0),                                                   # stopped, never run again
+    (STOPPED + "transient retried at 4E-10\n" + STOPPED, 0),        # run again and stopped again
+    ("transient retried at 4E-10\n", 0),                            # a retry without its stopped run
+    (STOPPED + "transient retried at 4E-10\nError: no such vector tend\n", 0),
+    ("transient retried at 4E-10\n" + STOPPED, 1),                   # ngspice's exit code
+    ("last edge 3e-9\n", 1),
+])
+def test_check_log_refuses(log, code):
+    with pytest.raises(tr.BenchError):
+        tr.check_log(log, code, "here")
+
+
+def test_decks_run_a_stopped_transient_again_with_a_shorter_step(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    cells = tmp_path / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("")
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    for deck in (tr.reach_deck(env), tr.spread_deck(env, "hm.spice")):
+        first = re.findall(r"^tran 50p (\d+)p$", deck, re.MULTILINE)
+        again = re.findall(r"^tran 50p (\d+)p 0 10p$", deck, re.MULTILINE)
+        assert first and again == first
+        assert deck.count('echo "transient retried at $&tend"') == len(first)
+    assert re.findall(r"^if tend lt (\d+)p$", tr.reach_deck(env), re.MULTILINE) == ["3790"]

@@ -110,7 +110,7 @@ pd_trim and pd_lock hold the solver's step to 20 ps across every reset switch tu
 | `make layout-plot` | draws doc/pd_core_layout.png from that GDS (layout/plot_layout.py) |
 | `make bench BENCH=pd_lock CORNER=slow` | the lock bench at its five densities |
 | `make lock-corners` | the lock bench at its five densities at typ and fast, where its row is not judged, into build/lock-corners |
-| `make trim-crossings` | bench trim_reach at every crossing of 1.14 and 1.26 V, 0 and 105 °C with typ, slow and fast transistors, into build/trim-crossings (not yet run to its end on the present sampler) |
+| `make trim-crossings` | bench trim_reach at every crossing of 1.14 and 1.26 V, 0 and 105 °C with typ, slow and fast transistors, into build/trim-crossings (all twelve met the row's limits on the present sampler: least cover margin +20.0 mV, no range end) |
 | `python3 benches/plot_eye.py PROBES` | draws doc/lane_eye.png from the probes file of a lane run (build/signoff/rdphy/spec/lane/typ/lane/probes.txt) |
 | `make lint` | parses every RTL file with Yosys read_slang and lints it with Verilator -Wall (waivers with reasons in rtl/lint_waivers.vlt); `make test` runs it |
 | `make logic`, `make reset` | the cocotb logic bench and the reset test in Icarus |
