@@ -78,7 +78,7 @@ The faults check of signoff/rdphy.toml took 364 s of wall time after the spec ch
 
 ## Run time
 
-A clean clone of the commit that sets TOP in the logic so that LIMIT can stay at its reset value (the sampler with 2 µm input gates), run with `.ci/run` (shared/ beside it, HOME unset) on an 8-core machine, not pinned, with only three single-deck sampler runs beside it, took 40.6 minutes of wall time and 239.4 CPU minutes, exit 0: make test 0.6 minutes (567 unit tests), signoff 40.0 minutes (rdphy spec check 33.9 minutes, faults 6.1 minutes, with signoff/pd_core.toml beside it). The spec runs cost 12,939 CPU s and the fault runs 1,156 s. The longest path was pd_trim, 21.0 to 33.9 minutes into the spec check. CPU seconds differ between machines by more than the load explains: the lane's transient at typ, 36,148 Newton iterations, took about 800 CPU s of ngspice on this machine and 1,266 s for 36,285 iterations on the slowest seen. CPU seconds are therefore compared only between runs on one machine, and the work is counted as Newton iterations (summed over every transient of a run, read from its ngspice log) times the MOSFET instances of the run's netlist. On two cores of this machine the run would take at least 120 minutes, CI's whole limit on two cores, with no margin (ci-time in signoff/pending). `make ci-time` prints the tables below from a run's build/ folder.
+A clean clone of the commit that sets TOP in the logic so that LIMIT can stay at its reset value (the sampler with 2 µm input gates), run with `.ci/run` (shared/ beside it, HOME unset) on an 8-core machine, not pinned, with only three single-deck sampler runs beside it, took 40.6 minutes of wall time and 239.4 CPU minutes, exit 0: make test 0.6 minutes (567 unit tests), signoff 40.0 minutes (rdphy spec check 33.9 minutes, faults 6.1 minutes, with signoff/pd_core.toml beside it). The spec runs cost 12,939 CPU s and the fault runs 1,156 s. The longest path was pd_trim, 21.0 to 33.9 minutes into the spec check. CPU seconds differ between machines by more than the load explains: the lane's transient at typ, 36,148 Newton iterations, took about 800 CPU s of ngspice on this machine and 1,266 s for 36,285 iterations on the slowest seen. CPU seconds are therefore compared only between runs on one machine, and the work is counted as Newton iterations (summed over every transient of a run, read from its ngspice log) times the MOSFET instances of the run's netlist. On two cores of this machine the run would take at least 120 minutes, CI's whole limit on two cores, with no margin (ci-time in signoff/pending). A clean clone of the commit after it, which adds trim_reach's retry of a stopped transient, took 38.5 minutes of wall time and 221.1 CPU minutes alone on the same machine, exit 0, with the same verdicts and row figures (make test 575 unit tests, spec check 31.8 minutes, faults 370 s; lane 843, 807 and 873 CPU s, pd_lock 3,516, pd_trim 671, 603 and 729, trim_reach 410 with no transient retried); the table gives the run before it. `make ci-time` prints the tables below from a run's build/ folder.
 
 | Bench | CPU s a run, this commit, 8 cores (typ, slow, fast) | Newton iterations × MOSFET instances | Plan |
 |---|---|---|---|
